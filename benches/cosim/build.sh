@@ -1,0 +1,33 @@
+#!/bin/bash
+# Build the ensclk_ctrl co-simulation image
+set -euo pipefail
+
+if [ $# -lt 1 ] || [ $# -gt 2 ]; then
+    echo "usage: $0 OUTPUT_FOLDER [PRESETS_FILE]" >&2
+    exit 2
+fi
+
+here=$(cd "$(dirname "$0")" && pwd)
+root=$(cd "$here/../.." && pwd)
+mkdir -p "$1"
+out=$(cd "$1" && pwd)
+
+# Take the presets, or none for the RTL defaults
+if [ $# -eq 2 ]; then
+    presets=$(cd "$(dirname "$2")" && pwd)/$(basename "$2")
+    [ "$presets" = "$out/presets.vh" ] || cp "$presets" "$out/presets.vh"
+else
+    : > "$out/presets.vh"
+fi
+
+# Compile in the output folder so that its presets.vh is the one included
+echo "compiling ensclk_cosim into $out/ensclk_cosim.vvp"
+cd "$out"
+iverilog -g2012 -Wall -Wno-timescale -I "$out" -s ensclk_cosim -o "$out/ensclk_cosim.vvp" \
+    "$here/ensclk_cosim.sv" "$root"/rtl/*.sv
+
+# Point the subcircuit at this image
+sed "s|sim_args=\[\"ensclk_cosim.vvp\"\]|sim_args=[\"$out/ensclk_cosim.vvp\"]|" \
+    "$here/ensclk_ctrl_cosim.spice" > "$out/ensclk_ctrl_cosim.spice"
+grep -q "sim_args=\[\"$out/ensclk_cosim.vvp\"\]" "$out/ensclk_ctrl_cosim.spice"
+echo "wrote $out/ensclk_ctrl_cosim.spice"

@@ -1,0 +1,276 @@
+"""DCO block fit and band sweep"""
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from benches.waveform import WaveformError, crossings, read_wrdata  # noqa: E402
+
+COARSE_BITS = 7
+FINE_BITS = 64
+COARSE_TOP = 2 ** COARSE_BITS - 1
+
+# Rough law for the run length only. It errs on the slow side, so the fast corners get extra cycles.
+GUESS_PERIOD_S = 0.8e-9
+GUESS_FIXED_UNITS = 800.0
+GUESS_BAND_UNITS = 32.0
+
+SETTLE_CYCLES = 4
+MEASURED_CYCLES = 10
+STEPS_PER_CYCLE = 60
+
+# Codes whose adjacent pair holds each carry of the binary bank, and the two ends
+BAND_PAIRS = [0, 1, 3, 7, 15, 31, 63, 95, 126]
+
+
+class FitError(RuntimeError):
+    pass
+
+
+def period_guess(coarse, fine):
+    return GUESS_PERIOD_S * (1 + (GUESS_BAND_UNITS * coarse + fine) / GUESS_FIXED_UNITS)
+
+
+def buffer_cell(folder):
+    """Copy the kit's buf_2 subcircuit into folder and return its path."""
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
+    source = library / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    match = re.search(r"^\.subckt sky130_fd_sc_hd__buf_2 .*?^\.ends", source.read_text(), re.M | re.S | re.I)
+    if not match:
+        raise FitError(f"no sky130_fd_sc_hd__buf_2 in {source}")
+    path = Path(folder) / "buf_2.spice"
+    path.write_text(match.group(0) + "\n")
+    return path
+
+
+def bit_levels(coarse, fine):
+    if not 0 <= coarse <= COARSE_TOP or not 0 <= fine <= FINE_BITS:
+        raise FitError(f"code ({coarse}, {fine}) is out of range")
+    coarse_bits = [(coarse >> bit) & 1 for bit in range(COARSE_BITS)]
+    fine_bits = [1 if bit < fine else 0 for bit in range(FINE_BITS)]
+    return coarse_bits, fine_bits
+
+
+def deck_text(header, netlist, buffer, codes, folder, temperature=None):
+    """One deck that runs a short transient for every code, changing the static bit levels in between."""
+    coarse_ports = " ".join(f"bc{bit}" for bit in reversed(range(COARSE_BITS)))
+    fine_ports = " ".join(f"bf{bit}" for bit in reversed(range(FINE_BITS)))
+    lines = [
+        "dco band fit",
+        f".include {header}",
+    ]
+    if temperature is not None:
+        lines.append(f".temp {temperature}")
+    lines += [
+        f".include {netlist}",
+        f".include {buffer}",
+        ".csparam supply={vdd}",
+        ".options method=trap",
+        "",
+        "* supplies",
+        "vdco vdd_dco 0 dc {vdd}",
+        "vlogic vdd_logic 0 dc {vdd}",
+        "vload vdd_load 0 dc {vdd}",
+        "",
+        "* code drivers",
+    ]
+    for name, count in (("c", COARSE_BITS), ("f", FINE_BITS)):
+        for bit in range(count):
+            lines.append(f"v{name}{bit} {name}{bit} 0 dc 0")
+            lines.append(f"x{name}{bit} {name}{bit} 0 0 vdd_logic vdd_logic b{name}{bit} sky130_fd_sc_hd__buf_2")
+    lines += [
+        "",
+        "* oscillator and its loads",
+        f"xdco {coarse_ports} {fine_ports} out vdd_dco 0 dco",
+        "xout out tile vdd_load 0 outbuf",
+        "xtile tile 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1",
+    ]
+    for index in (1, 2):
+        lines += [
+            f"xloadp{index} load{index} out vdd_load vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 "
+            "ad=0.58 as=0.58 pd=4.58 ps=4.58",
+            f"xloadn{index} load{index} out 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 "
+            "ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        ]
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save v(out) i(vdco)", "print supply"]
+    files = []
+    for index, (coarse, fine) in enumerate(codes):
+        coarse_bits, fine_bits = bit_levels(coarse, fine)
+        for name, bits in (("c", coarse_bits), ("f", fine_bits)):
+            for bit, level in enumerate(bits):
+                lines.append(f"alter v{name}{bit} dc = {'$&supply' if level else '0'}")
+        period = period_guess(coarse, fine)
+        stop = (SETTLE_CYCLES + MEASURED_CYCLES + 2) * period
+        step = period / STEPS_PER_CYCLE
+        path = Path(folder) / f"code{index:03d}.txt"
+        files.append(path)
+        lines += [f"tran {step:.4g} {stop:.4g} 0 {step:.4g} uic", f"wrdata {path} v(out) i(vdco)", "destroy all"]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines), files
+
+
+def cycle_figures(time_s, volts, supply, settle_cycles=SETTLE_CYCLES):
+    """Frequency and duty of a rail-to-rail clock, from the edges after settle_cycles periods."""
+    level = supply / 2
+    rising = crossings(time_s, volts, level, rising=True)
+    falling = crossings(time_s, volts, level, rising=False)
+    rising = rising[settle_cycles:]
+    if rising.size < 3:
+        raise WaveformError(f"only {rising.size} rising edges after settling")
+    periods = np.diff(rising)
+    if np.any(periods <= 0) or periods.max() > 1.1 * periods.min():
+        raise WaveformError("the clock period is not steady")
+    frequency = (rising.size - 1) / (rising[-1] - rising[0])
+    high = []
+    for start, stop in zip(rising[:-1], rising[1:]):
+        falls = falling[(falling > start) & (falling < stop)]
+        if falls.size != 1:
+            raise WaveformError("the clock does not fall exactly once a period")
+        high.append((falls[0] - start) / (stop - start))
+    return frequency, float(np.mean(high)), (rising[0], rising[-1])
+
+
+def supply_power(time_s, current, supply, window):
+    start, stop = window
+    inside = (time_s >= start) & (time_s <= stop)
+    if inside.sum() < 2:
+        raise WaveformError("no current samples inside the measured cycles")
+    time_s, current = time_s[inside], current[inside]
+    charge = np.sum(np.diff(time_s) * (current[1:] + current[:-1]) / 2)
+    return -supply * charge / (time_s[-1] - time_s[0])
+
+
+def simulate(header, netlist, codes, folder, temperature=None):
+    """Run every code and return a dict for each: frequency_hz, duty, power_w."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    deck, files = deck_text(Path(header).resolve(), Path(netlist).resolve(), buffer_cell(folder), codes, folder,
+                            temperature)
+    deck_path = folder / "dco_fit.sp"
+    deck_path.write_text(deck)
+    for path in files:
+        path.unlink(missing_ok=True)
+
+    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    run = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True)
+    (folder / "dco_fit.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|Timestep too small", run.stdout + run.stderr, re.M):
+        raise FitError(f"ngspice failed on {deck_path}, see dco_fit.log")
+    match = re.search(r"^supply = (\S+)", run.stdout, re.M)
+    if not match:
+        raise FitError("ngspice printed no supply voltage")
+    supply = float(match.group(1))
+    results = []
+    for (coarse, fine), path in zip(codes, files):
+        wave = read_wrdata(path)
+        try:
+            frequency, duty, window = cycle_figures(wave["time"], wave["v(out)"], supply)
+            power = supply_power(wave["time"], wave["i(vdco)"], supply, window)
+        except (KeyError, WaveformError) as error:
+            raise FitError(f"code ({coarse}, {fine}): {error}") from None
+        results.append({"coarse": coarse, "fine": fine, "frequency_hz": frequency, "duty": duty, "power_w": power})
+    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+    print(f"ran {len(codes)} codes in {seconds:.1f} s of ngspice CPU time", flush=True)
+    return results
+
+
+def measure(header_path, netlist_path, codes, folder, temperature=None):
+    """Frequency and duty for each (coarse, fine_count) in codes."""
+    return [(row["frequency_hz"], row["duty"]) for row in simulate(header_path, netlist_path, codes, folder, temperature)]
+
+
+def band_overlaps(edges):
+    """Overlap of each adjacent band pair as a share of the wider band's fine range.
+
+    edges maps a coarse code to (frequency at fine 0, frequency at fine 64). A pair is taken where
+    both codes are present. A negative share is a gap between the bands.
+    """
+    overlaps = {}
+    for coarse in sorted(edges):
+        if coarse + 1 not in edges:
+            continue
+        upper_top, upper_bottom = edges[coarse]
+        lower_top, lower_bottom = edges[coarse + 1]
+        ranges = (upper_top - upper_bottom, lower_top - lower_bottom)
+        if min(ranges) <= 0:
+            raise FitError(f"band {coarse} or {coarse + 1} does not fall in frequency with the fine code")
+        shared = min(upper_top, lower_top) - max(upper_bottom, lower_bottom)
+        overlaps[coarse] = shared / max(ranges)
+    if not overlaps:
+        raise FitError("no adjacent band pair to compare")
+    return overlaps
+
+
+def band_sweep(header, netlist, folder, temperature=None, every=False):
+    coarse_codes = range(COARSE_TOP + 1) if every else sorted({c for pair in BAND_PAIRS for c in (pair, pair + 1)})
+    codes = [(coarse, fine) for coarse in coarse_codes for fine in (0, FINE_BITS)]
+    rows = simulate(header, netlist, codes, folder, temperature)
+    edges = {}
+    for row in rows:
+        top, bottom = edges.get(row["coarse"], (None, None))
+        if row["fine"] == 0:
+            top = row["frequency_hz"]
+        else:
+            bottom = row["frequency_hz"]
+        edges[row["coarse"]] = (top, bottom)
+    overlaps = band_overlaps(edges)
+    worst = min(overlaps, key=overlaps.get)
+    return {
+        "f_high_ghz": edges[0][0] / 1e9,
+        "f_low_ghz": edges[COARSE_TOP][1] / 1e9,
+        "overlap_pct": 100 * overlaps[worst],
+        "overlap_worst_code": worst,
+    }, edges
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("action", choices=["bands", "point"])
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--temp", type=float, action="append", help="temperature, repeat for several")
+    parser.add_argument("--every", action="store_true", help="sweep every coarse code")
+    parser.add_argument("--code", action="append", default=[], help="coarse,fine for action point")
+    args = parser.parse_args(argv)
+    if not args.header or not args.netlist:
+        parser.error("give --header and --netlist, or set SIGNOFF_HEADER and SIGNOFF_NETLIST")
+
+    temperatures = args.temp or [None]
+    try:
+        for temperature in temperatures:
+            folder = Path(args.folder) / ("header" if temperature is None else f"t{temperature:g}")
+            where = "the header's temperature" if temperature is None else f"{temperature:g} C"
+            if args.action == "bands":
+                print(f"sweeping band edges at {where}", flush=True)
+                figures, edges = band_sweep(args.header, args.netlist, folder, temperature, args.every)
+                for coarse in sorted(edges):
+                    top, bottom = edges[coarse]
+                    print(f"band {coarse:3d}: {bottom / 1e9:.4f} to {top / 1e9:.4f} GHz")
+                for name, value in figures.items():
+                    print(f"{name} = {value:.4g}")
+            else:
+                codes = [tuple(int(part) for part in text.split(",")) for text in args.code]
+                print(f"measuring {len(codes)} codes at {where}", flush=True)
+                for row in simulate(args.header, args.netlist, codes, folder, temperature):
+                    print(f"code {row['coarse']},{row['fine']}: frequency_mhz = {row['frequency_hz'] / 1e6:.3f}  "
+                          f"duty_pct = {100 * row['duty']:.2f}  power_mw = {1e3 * row['power_w']:.3f}")
+    except (FitError, WaveformError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,167 @@
+"""Loop figures from transistor edge times"""
+
+import dataclasses
+
+import numpy as np
+
+FRACTION_BITS = 20
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass
+class Cycle:
+    """One divider cycle, from the divider edge that starts it to the feedback edge that ends it."""
+
+    start: float
+    end: float
+    count: int
+    commanded: int
+    residue: float
+    sel: int
+    reference: float = np.nan
+    feedback: float = np.nan
+    period: float = np.nan
+    code: float = np.nan
+
+
+def _need(name, values, least=2):
+    array = np.asarray(values, float)
+    if array.ndim != 1 or array.size < least or not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name} needs at least {least} finite times")
+    if np.any(np.diff(array) <= 0):
+        raise MeasureError(f"{name} must rise strictly")
+    return array
+
+
+def divider_cycles(divider_edges, dco_rising, launches, setup=0.3e-9):
+    """Divider cycles with the count of DCO edges and what the logic had launched for them.
+
+    launches holds rows (time, modulus, accumulator) in launch order. The divider latches the launch
+    that was on its inputs at its own rising edge, and that launch sets the cycle after the edge.
+    """
+    divider_edges, dco_rising = _need("divider edges", divider_edges), _need("DCO edges", dco_rising)
+    launches = np.asarray(launches, float)
+    if launches.ndim != 2 or launches.shape[1] != 3 or launches.shape[0] < 1 or not np.all(np.isfinite(launches)):
+        raise MeasureError("launches need rows of time, modulus and accumulator")
+    cycles = []
+    for start, end in zip(divider_edges[:-1], divider_edges[1:]):
+        before = np.flatnonzero(launches[:, 0] < start - setup)
+        if before.size == 0:
+            continue
+        _, modulus, accumulator = launches[before[-1]]
+        inside = dco_rising[(dco_rising > start) & (dco_rising <= end)]
+        residue = accumulator / 2 ** FRACTION_BITS
+        if not 0 <= residue < 1:
+            raise MeasureError(f"accumulator {accumulator:g} lies outside its {FRACTION_BITS} bits")
+        cycle = Cycle(start, end, inside.size, int(modulus), residue, int(residue >= 0.5))
+        if inside.size >= 2:
+            cycle.period = (inside[-1] - inside[0]) / (inside.size - 1)
+        cycles.append(cycle)
+    if not cycles:
+        raise MeasureError("no divider cycle has a launch before it")
+    return cycles
+
+
+def attach_edges(cycles, reference_edges, feedback_edges, code_log):
+    """Give each cycle its feedback edge, the reference edge before it and the TDC code read after it.
+
+    code_log holds rows (time, code): the code that the logic read at that rising reference edge.
+    """
+    reference_edges, feedback_edges = _need("reference edges", reference_edges), _need("feedback edges", feedback_edges)
+    code_log = np.asarray(code_log, float)
+    if code_log.ndim != 2 or code_log.shape[1] != 2 or code_log.shape[0] < 1:
+        raise MeasureError("the code log needs rows of time and code")
+    for cycle in cycles:
+        after = feedback_edges[feedback_edges > cycle.end]
+        if after.size == 0:
+            continue
+        cycle.feedback = after[0]
+        earlier = reference_edges[reference_edges < cycle.feedback]
+        if earlier.size:
+            cycle.reference = earlier[-1]
+        later = np.flatnonzero(code_log[:, 0] > cycle.feedback)
+        if later.size:
+            cycle.code = code_log[later[0], 1]
+    return cycles
+
+
+def duty_error(cycles, dco_rising):
+    """Extra delay of the falling-edge path beyond half a period, from the feedback edges."""
+    dco_rising = _need("DCO edges", dco_rising)
+    delays = {0: [], 1: []}
+    for cycle in cycles:
+        if np.isfinite(cycle.feedback) and np.isfinite(cycle.period):
+            earlier = dco_rising[dco_rising < cycle.feedback]
+            if earlier.size:
+                delays[cycle.sel].append(cycle.feedback - earlier[-1] - cycle.sel * cycle.period / 2)
+    if not delays[0] or not delays[1]:
+        raise MeasureError("the duty error needs feedback edges from both retimer paths")
+    return float(np.median(delays[1]) - np.median(delays[0]))
+
+
+def lock_point(cycles, target_code, stages):
+    """The cancelled delay at which the loop holds the target code, from the TDC transfer fitted on raw delays."""
+    rows = [(cycle.feedback - cycle.reference, cycle.code) for cycle in cycles
+            if np.isfinite(cycle.code) and 0 < cycle.code < stages and np.isfinite(cycle.reference)]
+    if len(rows) < 4:
+        raise MeasureError("the lock point needs at least four unsaturated codes")
+    delay, code = np.array(rows).T
+    if np.ptp(delay) <= 0:
+        raise MeasureError("the codes were read at one delay only, so the TDC step is unknown")
+    slope, offset = np.polyfit(delay, code, 1)
+    if slope <= 0:
+        raise MeasureError("the TDC code falls as the delay grows")
+    return (target_code - offset) / slope, 1 / slope
+
+
+def cancelled_delay(cycle, duty):
+    """Reference-to-feedback delay with the known lead of the divider edge added back."""
+    retimed = cycle.residue - cycle.sel / 2
+    return cycle.feedback - cycle.reference + retimed * cycle.period - duty * cycle.sel
+
+
+def phase_errors(cycles, duty, lock):
+    return np.array([cancelled_delay(cycle, duty) - lock for cycle in cycles])
+
+
+def locked_flags(cycles, errors, limit=100e-12):
+    return np.array([cycle.count == cycle.commanded and np.isfinite(error) and abs(error) < limit
+                     for cycle, error in zip(cycles, errors)])
+
+
+def trailing_run(flags):
+    """How many flags at the end are true in a row."""
+    count = 0
+    for flag in reversed(list(flags)):
+        if not flag:
+            break
+        count += 1
+    return count
+
+
+def mean_frequency(dco_rising, start, end):
+    edges = _need("DCO edges", dco_rising)
+    inside = edges[(edges >= start) & (edges <= end)]
+    if inside.size < 3:
+        raise MeasureError("the frequency needs at least three DCO edges in its window")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def mean_power(time, currents, volts, start, end):
+    """Mean power drawn from the supplies in a window; currents flow into the circuit."""
+    time = np.asarray(time, float)
+    if end <= start or time.size < 2:
+        raise MeasureError("the power window is empty")
+    inside = (time >= start) & (time <= end)
+    if inside.sum() < 2:
+        raise MeasureError("the power window holds fewer than two points")
+    total = 0.0
+    for current in currents:
+        current = np.asarray(current, float)
+        if current.shape != time.shape or not np.all(np.isfinite(current)):
+            raise MeasureError("a supply current does not match its time axis")
+        total += np.trapezoid(current[inside], time[inside]) * volts
+    return total / (time[inside][-1] - time[inside][0])

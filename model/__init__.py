@@ -1,0 +1,1 @@
+"""ensclk loop model"""

@@ -1,0 +1,91 @@
+// Loop filter sign and clamp testbench
+`timescale 1ns / 1ps
+
+module tb_loop_filter;
+
+`include "harness.svh"
+
+    ensclk_ctrl dut (.*);
+
+    localparam int Q0 = 66;
+
+    int path [$];
+    int rises, falls, shape_errors, low_cycles;
+
+    // Hold a code for a number of cycles and record the fine code
+    task automatic hold(input int code, input int cycles);
+        path.delete();
+        @(negedge clk);
+        tdc_q = thermometer(code);
+        for (int t = 0; t < cycles; t++) begin
+            @(posedge clk);
+            #1;
+            path.push_back(ones(fine));
+            if (fine !== 64'((65'd1 << ones(fine)) - 1)) shape_errors++;
+        end
+    endtask
+
+    function automatic void count_moves();
+        rises = 0;
+        falls = 0;
+        for (int i = 1; i < path.size(); i++) begin
+            if (path[i] > path[i-1]) rises++;
+            if (path[i] < path[i-1]) falls++;
+        end
+    endfunction
+
+    initial begin
+        shape_errors = 0;
+        $display("loop filter: constant errors of +-2 TDC steps");
+        tdc_q = thermometer(Q0);
+        @(posedge rst_n);
+        write_register(LMS, 32'd0);
+
+        // Proportional path alone
+        write_register(GAINS, {3'd0, gain(0, 0, 0, 0), 3'd0, gain(1, 1, 0, 0)});
+        write_register(CONTROL, 32'b0001);
+        hold(Q0 + 2, 6);
+        check(path[$] == 31, "filter_proportional_late_lowers", $sformatf("fine %0d", path[$]));
+        hold(Q0 - 2, 6);
+        check(path[$] == 33, "filter_proportional_early_raises", $sformatf("fine %0d", path[$]));
+
+        // Integral path: a late code walks the code down to 0 and holds it there
+        write_register(GAINS, {3'd0, gain(1, 4, 0, 0), 3'd0, gain(0, 0, 0, 0)});
+        hold(Q0, 4);
+        hold(Q0 + 2, 600);
+        count_moves();
+        check(falls > 20 && rises == 0, "filter_integral_late_lowers",
+              $sformatf("%0d falls, %0d rises", falls, rises));
+        check(path[$] == 0 && dut.loop_filter.integrator == 0, "filter_clamp_low",
+              $sformatf("fine %0d, integrator %0d", path[$], dut.loop_filter.integrator));
+
+        // An early code must raise the code at once, with no windup to unwind
+        hold(Q0 - 2, 600);
+        count_moves();
+        check(path[7] > 0, "filter_no_windup_low", $sformatf("fine %0d after 8 cycles", path[7]));
+        check(rises > 20 && falls == 0, "filter_integral_early_raises",
+              $sformatf("%0d rises, %0d falls", rises, falls));
+        check(path[$] == 64 && dut.loop_filter.integrator == 64 << 16, "filter_clamp_high",
+              $sformatf("fine %0d, integrator %0d", path[$], dut.loop_filter.integrator));
+        hold(Q0 + 2, 8);
+        check(path[7] < 64, "filter_no_windup_high", $sformatf("fine %0d after 8 cycles", path[7]));
+
+        // Open loop keeps the preset
+        write_register(CODES, {17'd0, 7'd20, 1'b0, 7'd64});
+        write_register(CONTROL, 32'b0011);
+        hold(Q0 + 10, 20);
+        count_moves();
+        check(path[$] == 20 && rises == 0 && falls == 0, "filter_open_loop_preset",
+              $sformatf("fine %0d with %0d moves", path[$], rises + falls));
+
+        // Closing the loop starts from the preset
+        write_register(GAINS, {3'd0, gain(0, 0, 0, 0), 3'd0, gain(0, 0, 0, 0)});
+        write_register(CONTROL, 32'b0001);
+        hold(Q0 + 10, 4);
+        check(path[$] == 20, "filter_closes_from_preset", $sformatf("fine %0d", path[$]));
+
+        check(shape_errors == 0, "filter_thermometer_shape", $sformatf("%0d codes not a thermometer", shape_errors));
+        finish();
+    end
+
+endmodule
