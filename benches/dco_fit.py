@@ -21,13 +21,13 @@ FINE_BITS = 64
 COARSE_TOP = 2 ** COARSE_BITS - 1
 
 # Rough law for the run length only. It errs on the slow side, so the fast corners get extra cycles.
-GUESS_PERIOD_S = 0.8e-9
-GUESS_FIXED_UNITS = 800.0
+GUESS_PERIOD_S = 0.75e-9
+GUESS_FIXED_UNITS = 600.0
 GUESS_BAND_UNITS = 32.0
 
-SETTLE_CYCLES = 4
-MEASURED_CYCLES = 10
-STEPS_PER_CYCLE = 60
+SETTLE_CYCLES = 3
+MEASURED_CYCLES = 8
+STEPS_PER_CYCLE = 100
 
 # Codes whose adjacent pair holds each carry of the binary bank, and the two ends
 BAND_PAIRS = [0, 1, 3, 7, 15, 31, 63, 95, 126]
@@ -41,15 +41,19 @@ def period_guess(coarse, fine):
     return GUESS_PERIOD_S * (1 + (GUESS_BAND_UNITS * coarse + fine) / GUESS_FIXED_UNITS)
 
 
-def buffer_cell(folder):
-    """Copy the kit's buf_2 subcircuit into folder and return its path."""
+def buffer_cells(folder, counts):
+    """Copy the kit's buf_2 into folder, with a copy scaled by n for each n in counts, and return the path."""
     library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
     source = library / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     match = re.search(r"^\.subckt sky130_fd_sc_hd__buf_2 .*?^\.ends", source.read_text(), re.M | re.S | re.I)
     if not match:
         raise FitError(f"no sky130_fd_sc_hd__buf_2 in {source}")
-    path = Path(folder) / "buf_2.spice"
-    path.write_text(match.group(0) + "\n")
+    cells = [match.group(0)]
+    for count in sorted(set(counts)):
+        scaled = re.sub(r"^(X\S+ .*)$", rf"\1 m={count}", match.group(0), flags=re.M)
+        cells.append(scaled.replace("sky130_fd_sc_hd__buf_2 ", f"buf_2_times{count} ", 1))
+    path = Path(folder) / "buffers.spice"
+    path.write_text("\n\n".join(cells) + "\n")
     return path
 
 
@@ -61,39 +65,36 @@ def bit_levels(coarse, fine):
     return coarse_bits, fine_bits
 
 
-def deck_text(header, netlist, buffer, codes, folder, temperature=None):
-    """One deck that runs a short transient for every code, changing the static bit levels in between."""
+def deck_text(header, netlist, buffers, coarse, fine, wave, temperature=None, seed=1):
+    """Deck for one code, with the code's buffer inputs tied to the rails."""
+    coarse_bits, fine_bits = bit_levels(coarse, fine)
+    rail = {0: "0", 1: "vdd_logic"}
     coarse_ports = " ".join(f"bc{bit}" for bit in reversed(range(COARSE_BITS)))
-    fine_ports = " ".join(f"bf{bit}" for bit in reversed(range(FINE_BITS)))
+    fine_ports = " ".join("fine_high" if fine_bits[bit] else "fine_low" for bit in reversed(range(FINE_BITS)))
+    period = period_guess(coarse, fine)
+    stop = (SETTLE_CYCLES + MEASURED_CYCLES + 1) * period
+    step = period / STEPS_PER_CYCLE
     lines = [
-        "dco band fit",
+        f"dco fit at coarse {coarse} fine {fine}",
         f".include {header}",
     ]
     if temperature is not None:
         lines.append(f".temp {temperature}")
     lines += [
         f".include {netlist}",
-        f".include {buffer}",
+        f".include {buffers}",
         ".csparam supply={vdd}",
-        ".options method=trap",
+        f".options method=trap seed={seed}",
         "",
         "* supplies",
         "vdco vdd_dco 0 dc {vdd}",
         "vlogic vdd_logic 0 dc {vdd}",
         "vload vdd_load 0 dc {vdd}",
         "",
-        "* code drivers",
-    ]
-    for name, count in (("c", COARSE_BITS), ("f", FINE_BITS)):
-        for bit in range(count):
-            lines.append(f"v{name}{bit} {name}{bit} 0 dc 0")
-            lines.append(f"x{name}{bit} {name}{bit} 0 0 vdd_logic vdd_logic b{name}{bit} sky130_fd_sc_hd__buf_2")
-    lines += [
-        "",
         "* oscillator and its loads",
         f"xdco {coarse_ports} {fine_ports} out vdd_dco 0 dco",
         "xout out tile vdd_load 0 outbuf",
-        "xtile tile 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1",
+        "xtile tile 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 m=1",
     ]
     for index in (1, 2):
         lines += [
@@ -102,21 +103,34 @@ def deck_text(header, netlist, buffer, codes, folder, temperature=None):
             f"xloadn{index} load{index} out 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 "
             "ad=0.29 as=0.29 pd=2.58 ps=2.58",
         ]
-    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save v(out) i(vdco)", "print supply"]
-    files = []
-    for index, (coarse, fine) in enumerate(codes):
-        coarse_bits, fine_bits = bit_levels(coarse, fine)
-        for name, bits in (("c", coarse_bits), ("f", fine_bits)):
-            for bit, level in enumerate(bits):
-                lines.append(f"alter v{name}{bit} dc = {'$&supply' if level else '0'}")
-        period = period_guess(coarse, fine)
-        stop = (SETTLE_CYCLES + MEASURED_CYCLES + 2) * period
-        step = period / STEPS_PER_CYCLE
-        path = Path(folder) / f"code{index:03d}.txt"
-        files.append(path)
-        lines += [f"tran {step:.4g} {stop:.4g} 0 {step:.4g} uic", f"wrdata {path} v(out) i(vdco)", "destroy all"]
-    lines += ["quit", ".endc", ".end", ""]
-    return "\n".join(lines), files
+
+    # Drivers go last: their number changes with the code, and the mismatch draws of the
+    # oscillator must not shift with it.
+    lines += ["", "* code drivers"]
+    for bit, level in enumerate(coarse_bits):
+        lines.append(f"xc{bit} {rail[level]} 0 0 vdd_logic vdd_logic bc{bit} sky130_fd_sc_hd__buf_2")
+    # Fine bits at one level share a buf_2 scaled by their count. The lines are identical, so each one
+    # sees the impedance of its own buf_2, and the deck runs several times faster.
+    for level, count in ((1, fine), (0, FINE_BITS - fine)):
+        if count:
+            net = "fine_high" if level else "fine_low"
+            lines.append(f"xf{level} {rail[level]} 0 0 vdd_logic vdd_logic {net} buf_2_times{count}")
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(out) i(vdco)",
+        "print supply",
+        f"tran {step:.4g} {stop:.4g} 0 {step:.4g} uic",
+        f"wrdata {wave} v(out) i(vdco)",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
 
 
 def cycle_figures(time_s, volts, supply, settle_cycles=SETTLE_CYCLES):
@@ -150,36 +164,39 @@ def supply_power(time_s, current, supply, window):
     return -supply * charge / (time_s[-1] - time_s[0])
 
 
-def simulate(header, netlist, codes, folder, temperature=None):
-    """Run every code and return a dict for each: frequency_hz, duty, power_w."""
+def simulate(header, netlist, codes, folder, temperature=None, seed=None):
+    """Run every code and return a dict for each: coarse, fine, frequency_hz, duty, power_w."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    seed = int(os.environ.get("SIGNOFF_SEED", 1)) if seed is None else seed
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    deck, files = deck_text(Path(header).resolve(), Path(netlist).resolve(), buffer_cell(folder), codes, folder,
-                            temperature)
-    deck_path = folder / "dco_fit.sp"
-    deck_path.write_text(deck)
-    for path in files:
-        path.unlink(missing_ok=True)
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    buffers = buffer_cells(folder, [count for _, fine in codes for count in (fine, FINE_BITS - fine) if count])
 
-    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    run = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True)
-    (folder / "dco_fit.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|Timestep too small", run.stdout + run.stderr, re.M):
-        raise FitError(f"ngspice failed on {deck_path}, see dco_fit.log")
-    match = re.search(r"^supply = (\S+)", run.stdout, re.M)
-    if not match:
-        raise FitError("ngspice printed no supply voltage")
-    supply = float(match.group(1))
     results = []
-    for (coarse, fine), path in zip(codes, files):
-        wave = read_wrdata(path)
+    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    for index, (coarse, fine) in enumerate(codes):
+        name = f"code{index:03d}_{coarse}_{fine}"
+        wave = folder / f"{name}.txt"
+        wave.unlink(missing_ok=True)
+        deck = folder / f"{name}.sp"
+        deck.write_text(deck_text(header, netlist, buffers, coarse, fine, wave, temperature, seed))
+        run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+        log = run.stdout + run.stderr
+        (folder / f"{name}.log").write_text(log)
+        match = re.search(r"^supply = (\S+)", run.stdout, re.M)
+        if run.returncode != 0 or re.search(r"^Error|aborted|Timestep too small", log, re.M | re.I) or not match:
+            raise FitError(f"ngspice failed on {deck}, see {name}.log")
+        supply = float(match.group(1))
         try:
-            frequency, duty, window = cycle_figures(wave["time"], wave["v(out)"], supply)
-            power = supply_power(wave["time"], wave["i(vdco)"], supply, window)
+            columns = read_wrdata(wave)
+            frequency, duty, window = cycle_figures(columns["time"], columns["v(out)"], supply)
+            power = supply_power(columns["time"], columns["i(vdco)"], supply, window)
         except (KeyError, WaveformError) as error:
             raise FitError(f"code ({coarse}, {fine}): {error}") from None
         results.append({"coarse": coarse, "fine": fine, "frequency_hz": frequency, "duty": duty, "power_w": power})
+        print(f"code {coarse},{fine}: {frequency / 1e6:.3f} MHz, duty {100 * duty:.1f}%, {1e3 * power:.3f} mW",
+              flush=True)
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
     print(f"ran {len(codes)} codes in {seconds:.1f} s of ngspice CPU time", flush=True)
     return results
@@ -212,6 +229,13 @@ def band_overlaps(edges):
     return overlaps
 
 
+def least_overlap(edges):
+    """The band pair that shares least, as (upper band's coarse code, share)."""
+    overlaps = band_overlaps(edges)
+    worst = min(overlaps, key=overlaps.get)
+    return worst, overlaps[worst]
+
+
 def band_sweep(header, netlist, folder, temperature=None, every=False):
     coarse_codes = range(COARSE_TOP + 1) if every else sorted({c for pair in BAND_PAIRS for c in (pair, pair + 1)})
     codes = [(coarse, fine) for coarse in coarse_codes for fine in (0, FINE_BITS)]
@@ -224,24 +248,65 @@ def band_sweep(header, netlist, folder, temperature=None, every=False):
         else:
             bottom = row["frequency_hz"]
         edges[row["coarse"]] = (top, bottom)
-    overlaps = band_overlaps(edges)
-    worst = min(overlaps, key=overlaps.get)
-    return {
+    worst, share = least_overlap(edges)
+    figures = {
         "f_high_ghz": edges[0][0] / 1e9,
         "f_low_ghz": edges[COARSE_TOP][1] / 1e9,
-        "overlap_pct": 100 * overlaps[worst],
-        "overlap_worst_code": worst,
-    }, edges
+        "overlap_pct": 100 * share,
+    }
+    return figures, edges, band_overlaps(edges)
+
+
+def tune(header, netlist, target_hz, folder, temperature=None):
+    """Coarse and fine code nearest target_hz with the fine code near mid-range, and the fine-bank gain there."""
+    measured = {}
+
+    def frequency(coarse, fine):
+        if (coarse, fine) not in measured:
+            measured[(coarse, fine)] = simulate(header, netlist, [(coarse, fine)], folder, temperature)[0]
+        return measured[(coarse, fine)]["frequency_hz"]
+
+    # find the band whose middle is nearest the target
+    low, high = 0, COARSE_TOP
+    while low < high:
+        middle = (low + high) // 2
+        if frequency(middle, FINE_BITS // 2) > target_hz:
+            low = middle + 1
+        else:
+            high = middle
+    coarse = min({max(low - 1, 0), low}, key=lambda code: abs(frequency(code, FINE_BITS // 2) - target_hz))
+
+    # interpolate the fine code in period, then correct once
+    top, bottom = frequency(coarse, 0), frequency(coarse, FINE_BITS)
+    step_s = (1 / bottom - 1 / top) / FINE_BITS
+    fine = int(np.clip(round((1 / target_hz - 1 / top) / step_s), 0, FINE_BITS))
+    fine = int(np.clip(round(fine + (1 / target_hz - 1 / frequency(coarse, fine)) / step_s), 0, FINE_BITS))
+
+    # take the gain over eight steps around the code
+    below, above = max(fine - 4, 0), min(fine + 4, FINE_BITS)
+    gain = (frequency(coarse, above) - frequency(coarse, below)) / (above - below)
+    row = measured[(coarse, fine)] if (coarse, fine) in measured else simulate(
+        header, netlist, [(coarse, fine)], folder, temperature)[0]
+    return {
+        "coarse": coarse,
+        "fine": fine,
+        "frequency_mhz": row["frequency_hz"] / 1e6,
+        "k_dco_khz": gain / 1e3,
+        "fine_step_pct": -100 * gain / row["frequency_hz"],
+        "duty_pct": 100 * row["duty"],
+        "power_mw": 1e3 * row["power_w"],
+    }
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("action", choices=["bands", "point"])
+    parser.add_argument("action", choices=["bands", "tune", "point"])
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--temp", type=float, action="append", help="temperature, repeat for several")
     parser.add_argument("--every", action="store_true", help="sweep every coarse code")
+    parser.add_argument("--target", type=float, default=990.1e6, help="frequency in Hz for action tune")
     parser.add_argument("--code", action="append", default=[], help="coarse,fine for action point")
     args = parser.parse_args(argv)
     if not args.header or not args.netlist:
@@ -254,18 +319,21 @@ def main(argv=None):
             where = "the header's temperature" if temperature is None else f"{temperature:g} C"
             if args.action == "bands":
                 print(f"sweeping band edges at {where}", flush=True)
-                figures, edges = band_sweep(args.header, args.netlist, folder, temperature, args.every)
+                figures, edges, overlaps = band_sweep(args.header, args.netlist, folder, temperature, args.every)
                 for coarse in sorted(edges):
                     top, bottom = edges[coarse]
-                    print(f"band {coarse:3d}: {bottom / 1e9:.4f} to {top / 1e9:.4f} GHz")
+                    shared = f", {100 * overlaps[coarse]:.1f}% shared with band {coarse + 1}" if coarse in overlaps else ""
+                    print(f"band {coarse:3d}: {bottom / 1e9:.4f} to {top / 1e9:.4f} GHz{shared}")
                 for name, value in figures.items():
                     print(f"{name} = {value:.4g}")
+            elif args.action == "tune":
+                print(f"tuning to {args.target / 1e6:.3f} MHz at {where}", flush=True)
+                for name, value in tune(args.header, args.netlist, args.target, folder, temperature).items():
+                    print(f"{name} = {value:.6g}")
             else:
                 codes = [tuple(int(part) for part in text.split(",")) for text in args.code]
                 print(f"measuring {len(codes)} codes at {where}", flush=True)
-                for row in simulate(args.header, args.netlist, codes, folder, temperature):
-                    print(f"code {row['coarse']},{row['fine']}: frequency_mhz = {row['frequency_hz'] / 1e6:.3f}  "
-                          f"duty_pct = {100 * row['duty']:.2f}  power_mw = {1e3 * row['power_w']:.3f}")
+                simulate(args.header, args.netlist, codes, folder, temperature)
     except (FitError, WaveformError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""ensclk transistor loop bench"""
+"""ensclk loop bench"""
 
 import math
 import os
@@ -7,6 +7,7 @@ import re
 import resource
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -24,14 +25,17 @@ CHANNEL_HZ = 990.1e6
 REFERENCE_PERIOD = 10e-9
 TARGET_CODE = 66
 STAGES = 80
-RUN_TIME = 0.5e-6
+SETTLE_TIME = 0.5e-6
+TRANSISTOR_CYCLES = 10
 TIME_STEP = 20e-12
-START_ERROR_AIM = 350e-12
+SETTLE_START_AIM = 350e-12
+TRANSISTOR_START_AIM = 150e-12
 PROBE_TIME = 45e-9
 PROBE_TRIES = 3
 FIRST_REFERENCE_EDGE = 6e-9
 SUPPLIES = ("vdd_ref", "vdd_dco", "vdd_div", "vdd_ret", "vdd_tdc", "vdd_out", "vdd_buf")
 COARSE_PROBES = (0, 16, 32, 48, 64, 80, 96, 112, 127)
+WIRE_LOADS = (("ref", 4), ("dco", 4), ("divclk", 3), ("ckr", 4))
 
 
 class BenchError(RuntimeError):
@@ -56,14 +60,13 @@ def conditions():
 # Block fit
 
 def tune_dco(where):
-    """Coarse and fine codes for the channel, and the DCO gain there, from short DCO transients."""
+    """Coarse and fine codes for the channel, and the period law around them, from short DCO transients."""
     folder = where["folder"] / "dco"
     probes = dco_fit.measure(where["header"], where["netlist"], [(code, 32) for code in COARSE_PROBES], folder)
     frequencies = np.array([frequency for frequency, _ in probes])
     if np.any(np.diff(frequencies) >= 0):
         raise BenchError("the DCO frequency does not fall with the coarse code")
-    periods = 1 / frequencies
-    guess = int(round(np.interp(1 / CHANNEL_HZ, periods, COARSE_PROBES)))
+    guess = int(round(np.interp(1 / CHANNEL_HZ, 1 / frequencies, COARSE_PROBES)))
     candidates = [code for code in (guess - 1, guess, guess + 1) if 0 <= code <= 127]
     rows = dco_fit.measure(where["header"], where["netlist"], [(code, fine) for code in candidates for fine in (0, 32, 64)],
                            folder)
@@ -74,7 +77,7 @@ def tune_dco(where):
             continue
         fine = np.interp(1 / CHANNEL_HZ, [1 / empty, 1 / middle, 1 / full], [0, 32, 64])
         if best is None or abs(fine - 32) < abs(best[1] - 32):
-            best = (code, fine)
+            best = (code, fine, index)
     if best is None:
         raise BenchError(f"no coarse code near {guess} holds {CHANNEL_HZ / 1e6:.1f} MHz inside its fine range")
     coarse, fine = best[0], int(round(best[1]))
@@ -83,8 +86,17 @@ def tune_dco(where):
     if not gain < 0:
         raise BenchError("the fine bank does not lower the frequency")
     fine = int(round(fine + (CHANNEL_HZ - around[1][0]) / gain))
-    say(f"DCO preset coarse {coarse} fine {fine}, {around[1][0] / 1e6:.2f} MHz at fine {best[1]:.1f}, gain {gain / 1e6:.3f} MHz/LSB")
-    return {"coarse": coarse, "fine": fine, "gain": gain, "duty": around[1][1]}
+    if not 0 <= fine <= 64:
+        raise BenchError(f"fine code {fine} for the channel lies outside the bank")
+    period = 1 / around[1][0] + (fine - int(round(best[1]))) * (1 / around[2][0] - 1 / around[0][0]) / 8
+    band = [1 / rows[3 * best[2] + 1][0]]
+    if best[2] + 1 < len(candidates):
+        band.append(1 / rows[3 * (best[2] + 1) + 1][0])
+    elif best[2] > 0:
+        band.insert(0, 1 / rows[3 * (best[2] - 1) + 1][0])
+    say(f"DCO preset coarse {coarse} fine {fine}, gain {gain / 1e6:.3f} MHz/LSB, duty {around[1][1]:.3f}")
+    return {"coarse": coarse, "fine": fine, "gain": gain, "duty": around[1][1], "period": period,
+            "fine_step": (1 / around[2][0] - 1 / around[0][0]) / 8, "band_step": abs(band[1] - band[0])}
 
 
 def fit_tdc(where):
@@ -99,23 +111,24 @@ def fit_tdc(where):
 def loop_presets(dco, tdc, frequency=CHANNEL_HZ):
     figures = gains.BlockFigures(dco_gain=dco["gain"], frequency=frequency, tdc_step=tdc["step"])
     fields = gains.register_fields(figures)
-    period_steps = 1 / frequency / tdc["step"]
 
     def shifts(field):
         first, first_shift, second, second_shift = field
         return (first_shift if first else None, second, second_shift)
 
+    duty_steps = (dco["duty"] - 0.5) * dco["period"] / tdc["step"]
     return {"frequency_hz": frequency, "coarse": dco["coarse"], "fine": dco["fine"], "kp": shifts(fields["kp"]),
-            "ki": shifts(fields["ki"]), "q0": TARGET_CODE, "g": period_steps, "d": 0.0}
+            "ki": shifts(fields["ki"]), "q0": TARGET_CODE, "g": dco["period"] / tdc["step"], "d": duty_steps,
+            "mu_g": 3, "mu_d": 0}
 
 
-# Deck
+# Decks
 
 def ports(path, name):
     match = re.search(rf"(?ims)^\.subckt\s+{name}\s+(.*?)\n(?!\+)", Path(path).read_text())
     if not match:
         raise BenchError(f"{path} has no .subckt {name}")
-    return match[1].replace("\n+", " ").split()
+    return [word for word in match[1].replace("\n+", " ").split() if "=" not in word and word.lower() != "params:"]
 
 
 def kit_cells(folder, names):
@@ -148,89 +161,169 @@ def logic_node(port):
     return plain(port)
 
 
-def deck(where, cosim, stop, reference_delay, name):
-    logic = [logic_node(port) for port in ports(cosim, "ensclk_ctrl_cosim")]
-    analog = ["0" if port == "vss" else plain(port) for port in ports(ROOT / "spice/ensclk_analog.spice", "ensclk_analog")]
+def tdc_nodes():
+    return " ".join(f"tdc_q{index}" for index in range(STAGES - 1, -1, -1))
+
+
+def reference_lines(reference_delay):
     falling = FIRST_REFERENCE_EDGE + reference_delay
+    return [
+        "* reference through a kit driver; refbuf inverts, so its falling edge is the reference edge",
+        f"vpulse ref_pulse 0 pulse({{vdd}} 0 {falling:.6g} 100p 100p {REFERENCE_PERIOD / 2 - 100e-12:.6g} {REFERENCE_PERIOD:.6g})",
+        "xsource ref_pulse 0 0 vdd_source vdd_source ref_in sky130_fd_sc_hd__buf_4",
+    ]
+
+
+def transistor_lines(folder, cosim, with_tdc):
+    """The whole loop on transistors, with the logic co-simulated."""
+    logic = [logic_node(port) for port in ports(cosim, "ensclk_ctrl_cosim")]
+    top = ROOT / "spice/ensclk_analog.spice"
+    analog = ["0" if port == "vss" else plain(port) for port in ports(top, "ensclk_analog")]
+    if not with_tdc:
+        # Replace the detector by its input load, so the aiming probe runs several times faster
+        text = re.sub(r"(?m)^xtdc .*$", "xtdc_start ref vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1\n"
+                      "xtdc_stop ckr vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1", top.read_text())
+        top = folder / "ensclk_analog_probe.spice"
+        top.write_text(text)
+    lines = [f".include {top}", "xana " + " ".join(analog) + " ensclk_analog",
+             "xctrl " + " ".join(logic) + " ensclk_ctrl_cosim vsupply={vdd} tlogic=10p tedge=50p",
+             "* ring start", ".ic v(xana.xdco.n1)=0"]
+    if not with_tdc:
+        lines.append("* codes held low without the detector")
+        lines += [f"vcode{index} tdc_q{index} 0 dc 0" for index in range(STAGES)]
+    return lines, {"ref": "v(ref)", "feedback": "v(xana.ckr)", "dco": "v(xana.dco)", "divider": "v(xana.divclk)"}
+
+
+def settle_lines(folder, cosim, with_tdc, law):
+    """The loop with the behavioural DCO and divider, every other block on transistors."""
+    logic = [logic_node(port) for port in ports(cosim, "ensclk_settle_cosim")]
+    codes = list(range(65))
+    frequencies = [1 / (law["period"] + (code - law["fine"]) * law["fine_step"]) for code in codes]
+    fine_sum = " + ".join(f"v(fine_d{index})" for index in range(64))
+    lines = [
+        "* behavioural DCO on the period law fitted at this corner",
+        f"bcontrol control 0 v = {{({fine_sum}) / vdd}}",
+        "aoscillator control dco_state dco_law",
+        f".model dco_law d_osc cntl_array=[{' '.join(map(str, codes))}]",
+        f"+ freq_array=[{' '.join(f'{frequency:.9e}' for frequency in frequencies)}]",
+        f"+ duty_cycle={law['duty']:.5f} init_phase=0 rise_delay=1e-12 fall_delay=1e-12",
+        "adco [ dco_state ] [ dco ] dco_edge",
+        ".model dco_edge dac_bridge out_low=0 out_high={vdd} t_rise=60p t_fall=60p",
+        "",
+        "* blocks on transistors",
+        "xrefbuf ref_in ref vdd_ref 0 refbuf",
+        f"xtdc ref ckr {tdc_nodes()} vdd_tdc 0 tdc" if with_tdc else "* detector left out of the aiming probe",
+        "xretimer dco divclk sel ckr vdd_ret 0 retimer",
+        "xoutbuf dco clk_out vdd_out 0 outbuf",
+        "xbuf_sel sel_d 0 0 vdd_buf vdd_buf sel sky130_fd_sc_hd__buf_2",
+        *(f"xwire_{node} {node} 0 sky130_fd_pr__cap_mim_m3_1 W={side} L={side} MF=1 m=1" for node, side in WIRE_LOADS),
+        "xctrl " + " ".join(logic) + " ensclk_settle_cosim vsupply={vdd} tlogic=10p tedge=50p",
+    ]
+    if not with_tdc:
+        lines.append("* codes held low without the detector")
+        lines += [f"vcode{index} tdc_q{index} 0 dc 0" for index in range(STAGES)]
+    return lines, {"ref": "v(ref)", "feedback": "v(ckr)", "dco": "v(dco)", "divider": "v(divclk)"}
+
+
+def deck(where, kind, cosim, stop, reference_delay, name, with_tdc=True, law=None):
+    folder = where["folder"] / name
+    folder.mkdir(parents=True, exist_ok=True)
+    if kind == "transistor":
+        body, probes = transistor_lines(folder, cosim, with_tdc)
+    else:
+        body, probes = settle_lines(folder, cosim, with_tdc, law)
+    supplies = SUPPLIES if kind == "transistor" else tuple(supply for supply in SUPPLIES if supply not in ("vdd_dco", "vdd_div"))
+    saved = " ".join([*probes.values(), *(f"i(v{supply})" for supply in supplies)])
     lines = [
         f"ensclk loop {name}",
         f".include {where['header']}",
         f".include {where['netlist']}",
-        f".include {kit_cells(where['folder'], ['sky130_fd_sc_hd__buf_4', 'sky130_fd_sc_hd__buf_2'])}",
-        f".include {ROOT / 'spice/ensclk_analog.spice'}",
+        f".include {kit_cells(folder, ['sky130_fd_sc_hd__buf_4', 'sky130_fd_sc_hd__buf_2'])}",
         f".include {cosim}",
-        ".options method=trap",
+        ".options method=trap klu reltol=2e-3",
         "",
         "* supplies, one a block for the power breakdown",
-        *(f"v{supply} {supply} 0 dc {{vdd}}" for supply in SUPPLIES),
+        *(f"v{supply} {supply} 0 dc {{vdd}}" for supply in supplies),
         "vlogic vdd_logic 0 dc {vdd}",
         "vsource vdd_source 0 dc {vdd}",
         "",
-        "* reference through a kit driver; refbuf inverts, so its falling edge is the reference edge",
-        f"vpulse ref_pulse 0 pulse({{vdd}} 0 {falling:.6g} 100p 100p {REFERENCE_PERIOD / 2 - 100e-12:.6g} {REFERENCE_PERIOD:.6g})",
-        "xsource ref_pulse 0 0 vdd_source vdd_source ref_in sky130_fd_sc_hd__buf_4",
+        *reference_lines(reference_delay),
         "",
-        "* loop",
-        "xana " + " ".join(analog) + " ensclk_analog",
-        "xctrl " + " ".join(logic) + " ensclk_ctrl_cosim vsupply={vdd} tlogic=10p tedge=50p",
+        *body,
         "",
         "* tile clock load",
         "xtile clk_out 0 sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=1 m=1",
-        "",
-        "* ring start",
-        ".ic v(xana.xdco.ring0)=0",
         "",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save v(ref) v(xana.ckr) v(xana.dco) v(xana.divclk) " + " ".join(f"i(v{supply})" for supply in SUPPLIES),
+        f"save {saved}",
         f"tran {TIME_STEP / 4:.3g} {stop:.6g} 0 {TIME_STEP:.3g}",
-        f"wrdata {name}.txt v(ref) v(xana.ckr) v(xana.dco) v(xana.divclk) " + " ".join(f"i(v{supply})" for supply in SUPPLIES),
+        f"wrdata {name}.txt {saved}",
         "quit",
         ".endc",
         ".end",
     ]
-    path = where["folder"] / f"{name}.sp"
+    path = folder / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
-    return path
+    return path, probes, supplies
 
 
-def build_logic(where, values):
-    folder = where["folder"] / "logic"
+def build_logic(where, values, kind):
+    folder = where["folder"] / f"logic_{kind}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "presets.vh").write_text(cosim_presets.presets(**values))
-    run = subprocess.run(["bash", str(ROOT / "benches/cosim/build.sh"), str(folder), str(folder / "presets.vh")],
-                         capture_output=True, text=True)
+    command = ["bash", str(ROOT / "benches/cosim/build.sh"), str(folder), str(folder / "presets.vh")]
+    run = subprocess.run(command + ["settle"] * kind.startswith("settle"), capture_output=True, text=True)
     (folder / "build.log").write_text(run.stdout + run.stderr)
     if run.returncode:
         raise BenchError(f"the logic did not compile, see {folder / 'build.log'}")
-    return folder / "ensclk_ctrl_cosim.spice"
+    return folder / ("ensclk_settle_cosim.spice" if kind.startswith("settle") else "ensclk_ctrl_cosim.spice")
 
 
-def simulate(where, path):
-    (where["folder"] / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    environment = dict(os.environ)
-    environment.setdefault("SPICE_USERINIT_DIR", str(where["folder"]))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    run = subprocess.run(["ngspice", "-b", path.name], cwd=where["folder"], capture_output=True, text=True, env=environment)
-    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+def start(path):
+    folder = path.parent
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    log = open(path.with_suffix(".log"), "w")
+    return subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment)
+
+
+REVERSAL = re.compile(r"Error: time reversal \((\S+)->(\S+)\) in Icarus Shim VPI!")
+REVERSAL_LIMIT = 50e-12
+
+
+def reversals(text):
+    """Steps that ngspice took back after Icarus had run past them, and the largest of them.
+
+    The logic then sees its next input up to that much late. It acts only on clk and on codes that
+    have settled nanoseconds before clk, so a step of a few picoseconds changes nothing.
+    """
+    gaps = [float(ahead) - float(back) for ahead, back in REVERSAL.findall(text)]
+    return len(gaps), max(gaps, default=0.0)
+
+
+def finish(path, process):
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
     log = path.with_suffix(".log")
-    log.write_text(run.stdout + run.stderr)
-    if run.returncode or re.search(r"(?m)^(Error|ERROR)|simulation\(s\) aborted|Timestep too small", run.stdout + run.stderr):
+    text = log.read_text()
+    count, largest = reversals(text)
+    if largest > REVERSAL_LIMIT:
+        raise BenchError(f"ngspice took back {largest * 1e12:.0f} ps after the logic had run past it in {path.name}")
+    if process.returncode or re.search(r"(?m)^(Error|ERROR)|simulation\(s\) aborted|Timestep too small", REVERSAL.sub("", text)):
         raise BenchError(f"ngspice failed on {path.name}, see {log}")
-    return read_wrdata(path.with_suffix(".txt")), seconds
+    if count:
+        say(f"{path.name}: {count} steps taken back behind the logic, the largest {largest * 1e12:.1f} ps")
+    return read_wrdata(path.with_suffix(".txt")), usage.ru_utime + usage.ru_stime
+
+
+def simulate(path):
+    return finish(path, start(path))
 
 
 # Measurement
-
-def edges(wave, vdd):
-    level = vdd / 2
-    return {"reference": crossings(wave["time"], wave["v(ref)"], level),
-            "feedback": crossings(wave["time"], wave["v(xana.ckr)"], level),
-            "dco": crossings(wave["time"], wave["v(xana.dco)"], level),
-            "divider": crossings(wave["time"], wave["v(xana.divclk)"], level)}
-
 
 def read_log(path, columns):
     rows = []
@@ -244,66 +337,85 @@ def read_log(path, columns):
     return np.array(rows, float)
 
 
-def cycles_of(where, wave, vdd):
-    found = edges(wave, vdd)
-    launches = read_log(where["folder"] / "launches.log", 3)
+def cycles_of(path, wave, probes, vdd):
+    level = vdd / 2
+    found = {name: crossings(wave["time"], wave[probe], level) for name, probe in probes.items()}
+    launches = read_log(path.parent / "launches.log", 3)
     launches[:, 0] *= 1e-12
-    codes = read_log(where["folder"] / "codes.log", 2)
+    codes = read_log(path.parent / "codes.log", 5)
     codes[:, 0] *= 1e-12
     cycles = loop_measure.divider_cycles(found["divider"], found["dco"], launches)
-    loop_measure.attach_edges(cycles, found["reference"], found["feedback"], codes)
+    loop_measure.attach_edges(cycles, found["ref"], found["feedback"], codes[:, :2])
     cycles = [cycle for cycle in cycles if np.isfinite(cycle.reference) and np.isfinite(cycle.feedback) and np.isfinite(cycle.period)]
-    if len(cycles) < 4:
-        raise BenchError("fewer than four complete divider cycles")
-    return cycles, found
+    if len(cycles) < 2:
+        raise BenchError(f"{path.name} gave fewer than two complete divider cycles")
+    return cycles, found, codes
 
 
-def start_error(where, cycles, found, tdc):
-    """Phase error of the first complete cycle, from the TDC fit's lock point."""
-    lock = tdc["offset"] + (TARGET_CODE + 0.5) * tdc["step"]
+def fit_lock(tdc):
+    return tdc["offset"] + (TARGET_CODE - 0.5) * tdc["step"]
+
+
+def duty_or_zero(cycles, found):
     try:
-        duty = loop_measure.duty_error(cycles, found["dco"])
+        return loop_measure.duty_error(cycles, found["dco"])
     except loop_measure.MeasureError:
-        duty = 0.0
-    return loop_measure.phase_errors(cycles[:1], duty, lock)[0]
+        return 0.0
 
 
-def aim_reference(where, cosim, tdc):
-    """Shift the reference so that the run starts about START_ERROR_AIM late of the lock point."""
+def aim(where, kind, cosim, tdc, target, law=None):
+    """Shift the reference so that the first complete cycle starts about target late of the lock point."""
     delay = 0.0
     for attempt in range(PROBE_TRIES):
-        wave, seconds = simulate(where, deck(where, cosim, PROBE_TIME, delay, f"probe{attempt}"))
-        cycles, found = cycles_of(where, wave, where["vdd"])
-        error = start_error(where, cycles, found, tdc)
-        say(f"probe {attempt}: reference delay {delay * 1e9:.3f} ns gives a start error of {error * 1e12:.0f} ps ({seconds:.0f} s)")
-        if 0.7 * START_ERROR_AIM < error < 1.5 * START_ERROR_AIM:
+        path, probes, _ = deck(where, kind, cosim, PROBE_TIME, delay, f"{kind}_probe{attempt}", with_tdc=False, law=law)
+        wave, seconds = simulate(path)
+        cycles, found, _ = cycles_of(path, wave, probes, where["vdd"])
+        error = loop_measure.phase_errors(cycles[:1], duty_or_zero(cycles, found), fit_lock(tdc))[0]
+        say(f"{kind} probe {attempt}: reference delay {delay * 1e9:.3f} ns, start error {error * 1e12:.0f} ps ({seconds:.0f} s)")
+        if 0.6 * target < error < 1.6 * target:
             return delay
-        delay = (delay - (START_ERROR_AIM - error)) % REFERENCE_PERIOD
+        delay = (delay - (target - error)) % REFERENCE_PERIOD
         if delay > REFERENCE_PERIOD / 2:
             delay -= REFERENCE_PERIOD
     return delay
 
 
-def figures(where, wave, cycles, found):
+def settle_figures(path, wave, probes, supplies, vdd):
+    cycles, found, codes = cycles_of(path, wave, probes, vdd)
     duty = loop_measure.duty_error(cycles, found["dco"])
     lock, step = loop_measure.lock_point(cycles, TARGET_CODE, STAGES)
     errors = loop_measure.phase_errors(cycles, duty, lock)
     flags = loop_measure.locked_flags(cycles, errors)
     locked = loop_measure.trailing_run(flags)
-    values = {"locked_cycles": locked, "start_phase_error_ps": abs(errors[0]) * 1e12, "duty_error_ps": duty * 1e12,
-              "tdc_step_in_loop_ps": step * 1e12, "final_phase_error_rms_ps": float(np.sqrt(np.mean(errors[-20:] ** 2))) * 1e12}
+    values = {"locked_cycles": locked, "start_phase_error_ps": abs(errors[0]) * 1e12,
+              "settle_duty_error_ps": duty * 1e12, "settle_tdc_step_ps": step * 1e12,
+              "settle_final_error_rms_ps": float(np.sqrt(np.mean(errors[-20:] ** 2))) * 1e12,
+              "settle_final_fine": codes[-1, 2], "settle_final_g": codes[-1, 3] / 256, "settle_final_d": codes[-1, 4] / 64}
     if locked >= 2:
-        start, end = cycles[-locked].start, cycles[-1].end
-        values["frequency_mhz"] = loop_measure.mean_frequency(found["dco"], start, end) / 1e6
-        currents = [-wave[f"i(v{supply})"] for supply in SUPPLIES]
-        values["analog_power_mw"] = loop_measure.mean_power(wave["time"], currents, where["vdd"], start, end) * 1e3
-        for supply, current in zip(SUPPLIES, currents):
-            block = supply.removeprefix("vdd_")
-            values[f"power_{block}_mw"] = loop_measure.mean_power(wave["time"], [current], where["vdd"], start, end) * 1e3
+        values["frequency_mhz"] = loop_measure.mean_frequency(found["dco"], cycles[-locked].start, cycles[-1].end) / 1e6
     else:
         values["frequency_mhz"] = math.nan
-        values["analog_power_mw"] = math.nan
-    return values, errors, flags
+    return values, cycles, errors, flags
+
+
+def transistor_figures(path, wave, probes, supplies, vdd, lock, preset):
+    cycles, found, codes = cycles_of(path, wave, probes, vdd)
+    duty = duty_or_zero(cycles, found)
+    errors = loop_measure.phase_errors(cycles, duty, lock)
+    counted = [cycle for cycle in cycles[1:]]
+    right = sum(cycle.count == cycle.commanded for cycle in counted)
+    after = codes[codes[:, 0] > cycles[0].feedback + 2 * REFERENCE_PERIOD]
+    moved = (after[0, 2] - preset) if after.size else 0
+    sign = 0 if moved == 0 or errors[0] == 0 else (1 if np.sign(moved) == -np.sign(errors[0]) else -1)
+    currents = [-wave[f"i(v{supply})"] for supply in supplies]
+    start, end = counted[0].start, counted[-1].end
+    values = {"transistor_cycles": len(counted), "transistor_counts_right": right, "transistor_correction_sign": sign,
+              "transistor_start_error_ps": errors[0] * 1e12, "transistor_last_error_ps": errors[-1] * 1e12,
+              "transistor_fine_step": moved,
+              "analog_power_mw": loop_measure.mean_power(wave["time"], currents, vdd, start, end) * 1e3}
+    for supply, current in zip(supplies, currents):
+        values[f"power_{supply.removeprefix('vdd_')}_mw"] = loop_measure.mean_power(wave["time"], [current], vdd, start, end) * 1e3
+    return values, cycles, errors
 
 
 def plot(where, cycles, errors, flags):
@@ -313,12 +425,12 @@ def plot(where, cycles, errors, flags):
 
     times = np.array([cycle.feedback for cycle in cycles]) * 1e6
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axis.axhspan(-100, 100, color="0.9", label="lock window")
     axis.plot(times, errors * 1e12, "o-", markersize=3, label="phase error")
     axis.plot(times[flags], errors[flags] * 1e12, "o", markersize=3, color="tab:green", label="locked cycle")
-    axis.axhspan(-100, 100, color="0.9")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("cancelled phase error (ps)")
-    axis.set_title(f"ensclk transistor loop, 990.1 MHz, corner {where['corner']}", fontsize=9)
+    axis.set_title(f"ensclk settling run, 990.1 MHz, corner {where['corner']}", fontsize=9)
     axis.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(where["folder"] / "lock.png")
@@ -333,27 +445,47 @@ def main():
     dco = tune_dco(where)
     tdc = fit_tdc(where)
     values = loop_presets(dco, tdc)
-    say(f"gains kp {values['kp']} ki {values['ki']}, g {values['g']:.2f} steps")
-    cosim = build_logic(where, values)
+    say(f"gains kp {values['kp']} ki {values['ki']}, g {values['g']:.2f} steps, d {values['d']:.2f} steps")
 
-    # Aim the start, then run the loop
-    delay = aim_reference(where, cosim, tdc)
-    wave, seconds = simulate(where, deck(where, cosim, RUN_TIME, delay, "loop"))
-    say(f"transistor loop run took {seconds / 60:.1f} minutes of CPU time")
+    # Build the logic and aim both runs
+    settle_logic = build_logic(where, values, "settle")
+    transistor_logic = build_logic(where, values, "transistor")
+    probe_values = values | {"open_loop": True}
+    settle_delay = aim(where, "settle", build_logic(where, probe_values, "settle_probe"), tdc, SETTLE_START_AIM, dco)
+    transistor_delay = aim(where, "transistor", build_logic(where, probe_values, "transistor_probe"), tdc,
+                           TRANSISTOR_START_AIM)
 
-    # Measure
-    cycles, found = cycles_of(where, wave, where["vdd"])
-    results, errors, flags = figures(where, wave, cycles, found)
+    # Run the settling and transistor runs side by side
+    settle_path, settle_probes, settle_supplies = deck(where, "settle", settle_logic, SETTLE_TIME, settle_delay, "settle",
+                                                       law=dco)
+    stop = FIRST_REFERENCE_EDGE + transistor_delay + (TRANSISTOR_CYCLES + 3) * REFERENCE_PERIOD
+    transistor_path, transistor_probes, transistor_supplies = deck(where, "transistor", transistor_logic, stop,
+                                                                    transistor_delay, "transistor")
+    began = time.time()
+    settling, transistor = start(settle_path), start(transistor_path)
+    transistor_wave, transistor_seconds = finish(transistor_path, transistor)
+    settle_wave, settle_seconds = finish(settle_path, settling)
+    say(f"settling run {settle_seconds / 60:.1f} min, transistor run {transistor_seconds / 60:.1f} min of analysis, "
+        f"{(time.time() - began) / 60:.1f} min of wall time side by side")
+
+    # Measure the settling run
+    results, cycles, errors, flags = settle_figures(settle_path, settle_wave, settle_probes, settle_supplies, where["vdd"])
     for index, (cycle, error, flag) in enumerate(zip(cycles, errors, flags)):
-        say(f"cycle {index:2d} at {cycle.feedback * 1e9:7.2f} ns: count {cycle.count}/{cycle.commanded}, "
+        say(f"settling cycle {index:2d} at {cycle.feedback * 1e9:7.2f} ns: count {cycle.count} of {cycle.commanded}, "
             f"sel {cycle.sel}, code {cycle.code:4.0f}, phase error {error * 1e12:7.1f} ps" + ", locked" * bool(flag))
     plot(where, cycles, errors, flags)
-    results["loop_cpu_minutes"] = seconds / 60
-    results["reference_delay_ns"] = delay * 1e9
-    results["preset_coarse"] = dco["coarse"]
-    results["preset_fine"] = dco["fine"]
-    results["dco_gain_mhz_per_lsb"] = dco["gain"] / 1e6
-    results["tdc_step_ps"] = tdc["step"] * 1e12
+
+    # Measure the transistor run
+    lock, _ = loop_measure.lock_point(cycles, TARGET_CODE, STAGES)
+    measured, cycles, errors = transistor_figures(transistor_path, transistor_wave, transistor_probes, transistor_supplies,
+                                                  where["vdd"], fit_lock(tdc), values["fine"])
+    for index, (cycle, error) in enumerate(zip(cycles, errors)):
+        say(f"transistor cycle {index:2d} at {cycle.feedback * 1e9:7.2f} ns: count {cycle.count} of {cycle.commanded}, "
+            f"sel {cycle.sel}, code {cycle.code:4.0f}, phase error {error * 1e12:7.1f} ps")
+    results |= measured
+    results |= {"settle_cpu_minutes": settle_seconds / 60, "transistor_cpu_minutes": transistor_seconds / 60,
+                "preset_coarse": dco["coarse"], "preset_fine": dco["fine"], "dco_gain_mhz_per_lsb": dco["gain"] / 1e6,
+                "tdc_step_ps": tdc["step"] * 1e12, "settle_lock_point_ps": lock * 1e12, "fit_lock_point_ps": fit_lock(tdc) * 1e12}
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
 
@@ -361,7 +493,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, dco_fit.FitError, tdc_fit.FitError if hasattr(tdc_fit, "FitError") else BenchError,
-            loop_measure.MeasureError, WaveformError) as error:
+    except (BenchError, dco_fit.FitError, tdc_fit.FitError, loop_measure.MeasureError, WaveformError, ValueError) as error:
         print(f"loop: failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -96,3 +96,10 @@ def test_fine_code_falls_on_a_late_code(smoke):
 def test_cosim_time_is_small(smoke):
     _, wall = smoke
     assert wall / SIMULATED_US < LIMIT_S_PER_US
+
+
+def test_subcircuits_are_those_that_their_script_writes():
+    from benches.cosim import write_subckts
+
+    for name, text in write_subckts.texts().items():
+        assert (ROOT / "benches" / "cosim" / name).read_text() == text, f"{name} differs from write_subckts.py"

@@ -30,6 +30,8 @@ CHECKS = {
     "closed_loop": ["closed_fine_holds_lock_code", "closed_error_within_one_step", "closed_g_stays_near_true",
                     "closed_d_trains"],
     "reset": ["reset_known_outputs"],
+    "freeze": ["freeze_integer_channel", "freeze_half_channel", "freeze_near_integer_channel",
+               "freeze_fractional_channel_trains"],
 }
 
 

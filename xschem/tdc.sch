@@ -4,37 +4,37 @@ K {}
 V {}
 S {}
 E {}
-T {TDC: 80-stage lvt line, StrongARM flops with ratioed set-reset latches} 0 -400 0 0 0.5 0.5 {}
+T {TDC: 80-stage delay line, StrongARM flops with ratioed set-reset latches} 0 -400 0 0 0.5 0.5 {}
 C {ipin.sym} 0 -300 0 0 {name=p1 lab=start}
 C {ipin.sym} 0 -260 0 0 {name=p2 lab=stop}
 C {opin.sym} 200 -300 0 0 {name=p3 lab=q[79:0]}
 C {iopin.sym} 200 -260 0 0 {name=p4 lab=vdd}
 C {iopin.sym} 200 -220 0 0 {name=p5 lab=vss}
 T {Delay line} 0 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MLP[79:0] L=0.35 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MLP[79:0] L=0.15 W=5.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=n[80:1]}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=n[79:1],start}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {twice the nfet width at kit minimum L, sets the rising step} 60 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 120 0 0 {name=MLN[79:0] L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {standard Vt, the kit lvt pfet needs L = 0.35 and gave 40 ps steps} 60 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 120 0 0 {name=MLN[79:0] L=0.15 W=2.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 90 0 0 {name=l5 sig_type=std_logic lab=n[80:1]}
 C {lab_pin.sym} -20 120 0 0 {name=l6 sig_type=std_logic lab=n[79:1],start}
 C {lab_pin.sym} 20 150 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 120 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {sets the step near 26 ps at tt with two flop inputs per node} 60 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MDP L=0.35 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt, sized with the pfet for 27 ps at tt and over 20 ps at ff} 60 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MDP L=0.15 W=5.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 30 0 0 {name=l9 sig_type=std_logic lab=n[81]}
 C {lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=n[80]}
 C {lab_pin.sym} 420 -30 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {dummy stage, gives the last node a normal load} 460 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 120 0 0 {name=MDN L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {dummy stage, loads n[80] like every other node} 460 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 120 0 0 {name=MDN L=0.15 W=2.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 90 0 0 {name=l13 sig_type=std_logic lab=n[81]}
 C {lab_pin.sym} 380 120 0 0 {name=l14 sig_type=std_logic lab=n[80]}
 C {lab_pin.sym} 420 150 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 120 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {dummy stage, gives the last node a normal load} 460 100 0 0 0.2 0.2 {}
+T {dummy stage, loads n[80] like every other node} 460 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 60 0 0 {name=CW[79:0] model=cap_mim_m3_1 W=0.56 L=0.56 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 30 0 0 {name=l17 sig_type=std_logic lab=n[80:1]}
 C {lab_pin.sym} 800 90 0 0 {name=l18 sig_type=std_logic lab=vss}
@@ -44,30 +44,30 @@ C {lab_pin.sym} 1000 30 0 0 {name=l19 sig_type=std_logic lab=start}
 C {lab_pin.sym} 1000 90 0 0 {name=l20 sig_type=std_logic lab=vss}
 T {wire load estimate, 1 fF on start} 1030 40 0 0 0.2 0.2 {}
 T {Stop clock buffer} 1300 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MCP1 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MCP1 L=0.15 W=6.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 30 0 0 {name=l21 sig_type=std_logic lab=stop_b}
 C {lab_pin.sym} 1280 0 0 0 {name=l22 sig_type=std_logic lab=stop}
 C {lab_pin.sym} 1320 -30 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 0 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {small input load for the retimer} 1360 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 120 0 0 {name=MCN1 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {fan-out of 6 into the second stage} 1360 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 120 0 0 {name=MCN1 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 90 0 0 {name=l25 sig_type=std_logic lab=stop_b}
 C {lab_pin.sym} 1280 120 0 0 {name=l26 sig_type=std_logic lab=stop}
 C {lab_pin.sym} 1320 150 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 120 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {small input load for the retimer} 1360 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MCP2 L=0.15 W=12.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {fan-out of 6 into the second stage} 1360 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MCP2 L=0.15 W=28.0 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 30 0 0 {name=l29 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 1580 0 0 0 {name=l30 sig_type=std_logic lab=stop_b}
 C {lab_pin.sym} 1620 -30 0 0 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 0 0 0 {name=l32 sig_type=std_logic lab=vdd}
-T {drives 80 flops, about 70 ps edges at tt} 1660 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 120 0 0 {name=MCN2 L=0.15 W=6.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {80 flops and the spine, about 100 ps clock edges at tt} 1660 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 120 0 0 {name=MCN2 L=0.15 W=12.0 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 90 0 0 {name=l33 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 1580 120 0 0 {name=l34 sig_type=std_logic lab=stop_b}
 C {lab_pin.sym} 1620 150 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 120 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {drives 80 flops, about 70 ps edges at tt} 1660 100 0 0 0.2 0.2 {}
+T {80 flops and the spine, about 100 ps clock edges at tt} 1660 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 60 0 0 {name=CWC model=cap_mim_m3_1 W=6.0 L=6.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1900 30 0 0 {name=l37 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 1900 90 0 0 {name=l38 sig_type=std_logic lab=vss}
@@ -78,19 +78,19 @@ C {lab_pin.sym} 20 770 0 0 {name=l39 sig_type=std_logic lab=tail[78:0:2]}
 C {lab_pin.sym} -20 800 0 0 {name=l40 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 20 830 0 0 {name=l41 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 800 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {tail, wide enough to resolve in 100 ps at ss} 60 780 0 0 0.2 0.2 {}
+T {tail, twice the input device for a fast decision} 60 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 700 0 0 {name=MAE[39:0] L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 670 0 0 {name=l43 sig_type=std_logic lab=x[78:0:2]}
 C {lab_pin.sym} -220 700 0 0 {name=l44 sig_type=std_logic lab=n[78:2:2],start}
 C {lab_pin.sym} -180 730 0 0 {name=l45 sig_type=std_logic lab=tail[78:0:2]}
 C {lab_pin.sym} -180 700 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {input pair kept small, it loads the line} -140 680 0 0 0.2 0.2 {}
+T {small, two of these load every line node} -140 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 700 0 0 {name=MBE[39:0] L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 670 0 0 {name=l47 sig_type=std_logic lab=y[78:0:2]}
 C {lab_pin.sym} 180 700 0 0 {name=l48 sig_type=std_logic lab=n[79:1:2]}
 C {lab_pin.sym} 220 730 0 0 {name=l49 sig_type=std_logic lab=tail[78:0:2]}
 C {lab_pin.sym} 220 700 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {input pair kept small, it loads the line} 260 680 0 0 0.2 0.2 {}
+T {small, two of these load every line node} 260 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 600 0 0 {name=MXE[39:0] L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 570 0 0 {name=l51 sig_type=std_logic lab=sn[78:0:2]}
 C {lab_pin.sym} -220 600 0 0 {name=l52 sig_type=std_logic lab=sp[78:0:2]}
@@ -132,13 +132,13 @@ C {lab_pin.sym} 920 530 0 0 {name=l75 sig_type=std_logic lab=q[78:0:2]}
 C {lab_pin.sym} 880 500 0 0 {name=l76 sig_type=std_logic lab=sn[78:0:2]}
 C {lab_pin.sym} 920 470 0 0 {name=l77 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 500 0 0 {name=l78 sig_type=std_logic lab=vdd}
-T {set, must overpower the long keeper nfet at ss} 960 480 0 0 0.2 0.2 {}
+T {set, must overpower the long keeper nfet at every corner} 960 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 500 0 0 {name=MRE[39:0] L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 530 0 0 {name=l79 sig_type=std_logic lab=qb[78:0:2]}
 C {lab_pin.sym} 1280 500 0 0 {name=l80 sig_type=std_logic lab=sp[78:0:2]}
 C {lab_pin.sym} 1320 470 0 0 {name=l81 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 500 0 0 {name=l82 sig_type=std_logic lab=vdd}
-T {reset, must overpower the long keeper nfet at ss} 1360 480 0 0 0.2 0.2 {}
+T {reset, must overpower the long keeper nfet at every corner} 1360 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 700 0 0 {name=MKPE[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 730 0 0 {name=l83 sig_type=std_logic lab=q[78:0:2]}
 C {lab_pin.sym} 880 700 0 0 {name=l84 sig_type=std_logic lab=qb[78:0:2]}
@@ -150,7 +150,7 @@ C {lab_pin.sym} 920 790 0 0 {name=l87 sig_type=std_logic lab=q[78:0:2]}
 C {lab_pin.sym} 880 820 0 0 {name=l88 sig_type=std_logic lab=qb[78:0:2]}
 C {lab_pin.sym} 920 850 0 0 {name=l89 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 820 0 0 {name=l90 sig_type=std_logic lab=vss}
-T {long keeper so that set wins} 960 800 0 0 0.2 0.2 {}
+T {long keeper so that set and reset win} 960 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 700 0 0 {name=MJPE[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 730 0 0 {name=l91 sig_type=std_logic lab=qb[78:0:2]}
 C {lab_pin.sym} 1280 700 0 0 {name=l92 sig_type=std_logic lab=q[78:0:2]}
@@ -162,26 +162,26 @@ C {lab_pin.sym} 1320 790 0 0 {name=l95 sig_type=std_logic lab=qb[78:0:2]}
 C {lab_pin.sym} 1280 820 0 0 {name=l96 sig_type=std_logic lab=q[78:0:2]}
 C {lab_pin.sym} 1320 850 0 0 {name=l97 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 820 0 0 {name=l98 sig_type=std_logic lab=vss}
-T {long keeper so that reset wins} 1360 800 0 0 0.2 0.2 {}
+T {long keeper so that set and reset win} 1360 800 0 0 0.2 0.2 {}
 T {Flops on odd stages (start edge rises at the output)} 0 1250 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1700 0 0 {name=MTO[39:0] L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1670 0 0 {name=l99 sig_type=std_logic lab=tail[79:1:2]}
 C {lab_pin.sym} -20 1700 0 0 {name=l100 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 20 1730 0 0 {name=l101 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1700 0 0 {name=l102 sig_type=std_logic lab=vss}
-T {tail, wide enough to resolve in 100 ps at ss} 60 1680 0 0 0.2 0.2 {}
+T {tail, twice the input device for a fast decision} 60 1680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 1600 0 0 {name=MAO[39:0] L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 1570 0 0 {name=l103 sig_type=std_logic lab=x[79:1:2]}
 C {lab_pin.sym} -220 1600 0 0 {name=l104 sig_type=std_logic lab=n[80:2:2]}
 C {lab_pin.sym} -180 1630 0 0 {name=l105 sig_type=std_logic lab=tail[79:1:2]}
 C {lab_pin.sym} -180 1600 0 0 {name=l106 sig_type=std_logic lab=vss}
-T {input pair kept small, it loads the line} -140 1580 0 0 0.2 0.2 {}
+T {small, two of these load every line node} -140 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1600 0 0 {name=MBO[39:0] L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1570 0 0 {name=l107 sig_type=std_logic lab=y[79:1:2]}
 C {lab_pin.sym} 180 1600 0 0 {name=l108 sig_type=std_logic lab=n[79:1:2]}
 C {lab_pin.sym} 220 1630 0 0 {name=l109 sig_type=std_logic lab=tail[79:1:2]}
 C {lab_pin.sym} 220 1600 0 0 {name=l110 sig_type=std_logic lab=vss}
-T {input pair kept small, it loads the line} 260 1580 0 0 0.2 0.2 {}
+T {small, two of these load every line node} 260 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 1500 0 0 {name=MXO[39:0] L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 1470 0 0 {name=l111 sig_type=std_logic lab=sn[79:1:2]}
 C {lab_pin.sym} -220 1500 0 0 {name=l112 sig_type=std_logic lab=sp[79:1:2]}
@@ -223,13 +223,13 @@ C {lab_pin.sym} 920 1430 0 0 {name=l135 sig_type=std_logic lab=q[79:1:2]}
 C {lab_pin.sym} 880 1400 0 0 {name=l136 sig_type=std_logic lab=sn[79:1:2]}
 C {lab_pin.sym} 920 1370 0 0 {name=l137 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 1400 0 0 {name=l138 sig_type=std_logic lab=vdd}
-T {set, must overpower the long keeper nfet at ss} 960 1380 0 0 0.2 0.2 {}
+T {set, must overpower the long keeper nfet at every corner} 960 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 1400 0 0 {name=MRO[39:0] L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 1430 0 0 {name=l139 sig_type=std_logic lab=qb[79:1:2]}
 C {lab_pin.sym} 1280 1400 0 0 {name=l140 sig_type=std_logic lab=sp[79:1:2]}
 C {lab_pin.sym} 1320 1370 0 0 {name=l141 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 1400 0 0 {name=l142 sig_type=std_logic lab=vdd}
-T {reset, must overpower the long keeper nfet at ss} 1360 1380 0 0 0.2 0.2 {}
+T {reset, must overpower the long keeper nfet at every corner} 1360 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 1600 0 0 {name=MKPO[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1630 0 0 {name=l143 sig_type=std_logic lab=q[79:1:2]}
 C {lab_pin.sym} 880 1600 0 0 {name=l144 sig_type=std_logic lab=qb[79:1:2]}
@@ -241,7 +241,7 @@ C {lab_pin.sym} 920 1690 0 0 {name=l147 sig_type=std_logic lab=q[79:1:2]}
 C {lab_pin.sym} 880 1720 0 0 {name=l148 sig_type=std_logic lab=qb[79:1:2]}
 C {lab_pin.sym} 920 1750 0 0 {name=l149 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 1720 0 0 {name=l150 sig_type=std_logic lab=vss}
-T {long keeper so that set wins} 960 1700 0 0 0.2 0.2 {}
+T {long keeper so that set and reset win} 960 1700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 1600 0 0 {name=MJPO[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 1630 0 0 {name=l151 sig_type=std_logic lab=qb[79:1:2]}
 C {lab_pin.sym} 1280 1600 0 0 {name=l152 sig_type=std_logic lab=q[79:1:2]}
@@ -253,4 +253,4 @@ C {lab_pin.sym} 1320 1690 0 0 {name=l155 sig_type=std_logic lab=qb[79:1:2]}
 C {lab_pin.sym} 1280 1720 0 0 {name=l156 sig_type=std_logic lab=q[79:1:2]}
 C {lab_pin.sym} 1320 1750 0 0 {name=l157 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 1720 0 0 {name=l158 sig_type=std_logic lab=vss}
-T {long keeper so that reset wins} 1360 1700 0 0 0.2 0.2 {}
+T {long keeper so that set and reset win} 1360 1700 0 0 0.2 0.2 {}

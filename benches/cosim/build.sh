@@ -2,8 +2,19 @@
 # Build the ensclk_ctrl co-simulation image
 set -euo pipefail
 
-if [ $# -lt 1 ] || [ $# -gt 2 ]; then
-    echo "usage: $0 OUTPUT_FOLDER [PRESETS_FILE]" >&2
+if [ $# -lt 1 ] || [ $# -gt 3 ]; then
+    echo "usage: $0 OUTPUT_FOLDER [PRESETS_FILE [settle]]" >&2
+    exit 2
+fi
+
+# Pick the transistor-loop image or the one with the behavioural oscillator
+subckt=ensclk_ctrl_cosim
+defines=()
+if [ "${3:-}" = settle ]; then
+    subckt=ensclk_settle_cosim
+    defines=(-DDIVIDER_MODEL)
+elif [ $# -eq 3 ]; then
+    echo "$0: the third argument can only be settle" >&2
     exit 2
 fi
 
@@ -23,11 +34,11 @@ fi
 # Compile in the output folder so that its presets.vh is the one included
 echo "compiling ensclk_cosim into $out/ensclk_cosim.vvp"
 cd "$out"
-iverilog -g2012 -Wall -Wno-timescale -I "$out" -s ensclk_cosim -o "$out/ensclk_cosim.vvp" \
-    "$here/ensclk_cosim.sv" "$root"/rtl/*.sv
+iverilog -g2012 -Wall -Wno-timescale "${defines[@]}" -I "$out" -s ensclk_cosim -o "$out/ensclk_cosim.vvp" \
+    "$here/ensclk_cosim.sv" "$here/ensclk_divider_model.sv" "$root"/rtl/*.sv
 
 # Point the subcircuit at this image
 sed "s|sim_args=\[\"ensclk_cosim.vvp\"\]|sim_args=[\"$out/ensclk_cosim.vvp\"]|" \
-    "$here/ensclk_ctrl_cosim.spice" > "$out/ensclk_ctrl_cosim.spice"
-grep -q "sim_args=\[\"$out/ensclk_cosim.vvp\"\]" "$out/ensclk_ctrl_cosim.spice"
-echo "wrote $out/ensclk_ctrl_cosim.spice"
+    "$here/$subckt.spice" > "$out/$subckt.spice"
+grep -q "sim_args=\[\"$out/ensclk_cosim.vvp\"\]" "$out/$subckt.spice"
+echo "wrote $out/$subckt.spice"

@@ -8,8 +8,16 @@
 module ensclk_cosim (
     input  wire [31:0] tdc_high,
     input  wire [31:0] tdc_middle,
+`ifdef DIVIDER_MODEL
+    input  wire [17:0] tdc_low_clk,
+`else
     input  wire [16:0] tdc_low_clk,
+`endif
+`ifdef DIVIDER_MODEL
+    output wire [1:0]  controls,
+`else
     output wire [12:0] controls,
+`endif
     output wire [31:0] fine_high,
     output wire [31:0] fine_low
 );
@@ -59,7 +67,14 @@ module ensclk_cosim (
 `define RESET_RELEASE_PS 1000
 `endif
 
+`ifdef DIVIDER_MODEL
+    // The behavioural oscillator's output comes in below clk
+    wire [81:0] all_inputs = {tdc_high, tdc_middle, tdc_low_clk};
+    wire [80:0] inputs = all_inputs[81:1];
+    wire        dco = all_inputs[0] === 1'b1;
+`else
     wire [80:0] inputs = {tdc_high, tdc_middle, tdc_low_clk};
+`endif
     wire [79:0] tdc_q;
     wire        clk;
     wire [6:0]  coarse;
@@ -129,12 +144,29 @@ module ensclk_cosim (
     end
 
     always @(posedge clk) if (rst_n) begin
-        $fdisplay(code_log, "%0d %0d", $time, ctrl.cancel.count);
+        $fdisplay(code_log, "%0d %0d %0d %0d %0d", $time, ctrl.cancel.count, ctrl.fine_code, ctrl.g, $signed(ctrl.d));
         $fflush(code_log);
     end
 
+`ifdef DIVIDER_MODEL
+    // Stand in for the divider with its behaviour
+    wire divclk;
+
+    ensclk_divider_model #(
+        .FIRST_MODULUS(`FCW_RESET >> 20)
+    ) divider (
+        .dco,
+        .div_mod,
+        .divclk
+    );
+
+    assign controls  = {ret_sel, divclk};
+    assign fine_high = fine[63:32];
+    assign fine_low  = fine[31:0];
+`else
     assign controls  = {div_restart, ret_sel, div_mod, coarse};
     assign fine_high = fine[63:32];
     assign fine_low  = fine[31:0];
+`endif
 
 endmodule

@@ -1,0 +1,79 @@
+divider ratio and restart bench
+.include corner.spice
+.include stimulus.spice
+.include cells.spice
+.include divider.spice
+.include retimer.spice
+
+.param T={1/fin} td={2*T}
+Vbench vbench 0 {vdd}
+Vdiv vdiv 0 {vdd}
+Vret vret 0 {vdd}
+
+* DCO stand-in: pulse into a kit buffer, edges near those of the ring output
+Vdco dco_src 0 pulse(0 {vdd} {td} 60p 60p {T/2-60p} {T})
+Xdco dco_src 0 0 vbench vbench dco sky130_fd_sc_hd__buf_2
+
+* restart, division word and select through kit buffers
+Vrestart restart_src 0 pwl({0} {1*vdd} {td+9.8*T} {1*vdd} {td+9.8*T+100p} {0*vdd} {td+215.5*T} {0*vdd}
++ {td+215.5*T+100p} {1*vdd} {td+228.8*T} {1*vdd} {td+228.8*T+100p} {0*vdd})
+Xrestart restart_src 0 0 vbench vbench restart sky130_fd_sc_hd__buf_2
+Vmod0 mod0_src 0 pwl({0} {1*vdd} {td+21.500*T} {1*vdd} {td+21.500*T+100p} {0*vdd} {td+33.000*T} {0*vdd}
++ {td+33.000*T+100p} {1*vdd} {td+46.500*T} {1*vdd} {td+46.500*T+100p} {0*vdd} {td+62.000*T} {0*vdd}
++ {td+62.000*T+100p} {1*vdd} {td+79.500*T} {1*vdd} {td+79.500*T+100p} {0*vdd} {td+99.000*T} {0*vdd}
++ {td+99.000*T+100p} {1*vdd} {td+145.500*T} {1*vdd} {td+145.500*T+100p} {0*vdd} {td+153.000*T} {0*vdd}
++ {td+153.000*T+100p} {1*vdd} {td+160.500*T} {1*vdd} {td+160.500*T+100p} {0*vdd} {td+167.000*T} {0*vdd}
++ {td+167.000*T+100p} {1*vdd} {td+181.500*T} {1*vdd} {td+181.500*T+100p} {0*vdd} {td+198.000*T} {0*vdd}
++ {td+198.000*T+100p} {1*vdd} {td+246.500*T} {1*vdd} {td+246.500*T+100p} {0*vdd} {td+252.000*T} {0*vdd}
++ {td+252.000*T+100p} {1*vdd} {td+267.500*T} {1*vdd} {td+267.500*T+100p} {0*vdd})
+Xmod0 mod0_src 0 0 vbench vbench mod0 sky130_fd_sc_hd__buf_2
+Vmod1 mod1_src 0 pwl({0} {0*vdd} {td+21.500*T} {0*vdd} {td+21.500*T+100p} {1*vdd} {td+46.500*T} {1*vdd}
++ {td+46.500*T+100p} {0*vdd} {td+79.500*T} {0*vdd} {td+79.500*T+100p} {1*vdd} {td+120.500*T} {1*vdd}
++ {td+120.500*T+100p} {0*vdd} {td+128.500*T} {0*vdd} {td+128.500*T+100p} {1*vdd} {td+145.500*T} {1*vdd}
++ {td+145.500*T+100p} {0*vdd} {td+153.000*T} {0*vdd} {td+153.000*T+100p} {1*vdd} {td+167.000*T} {1*vdd}
++ {td+167.000*T+100p} {0*vdd} {td+181.500*T} {0*vdd} {td+181.500*T+100p} {1*vdd} {td+189.000*T} {1*vdd}
++ {td+189.000*T+100p} {0*vdd} {td+198.000*T} {0*vdd} {td+198.000*T+100p} {1*vdd} {td+207.500*T} {1*vdd}
++ {td+207.500*T+100p} {0*vdd} {td+216.500*T} {0*vdd} {td+216.500*T+100p} {1*vdd} {td+238.500*T} {1*vdd}
++ {td+238.500*T+100p} {0*vdd} {td+246.500*T} {0*vdd} {td+246.500*T+100p} {1*vdd} {td+252.000*T} {1*vdd}
++ {td+252.000*T+100p} {0*vdd} {td+259.500*T} {0*vdd} {td+259.500*T+100p} {1*vdd} {td+267.500*T} {1*vdd}
++ {td+267.500*T+100p} {0*vdd})
+Xmod1 mod1_src 0 0 vbench vbench mod1 sky130_fd_sc_hd__buf_2
+Vmod2 mod2_src 0 pwl({0} {1*vdd} {td+46.500*T} {1*vdd} {td+46.500*T+100p} {0*vdd} {td+120.500*T} {0*vdd}
++ {td+120.500*T+100p} {1*vdd} {td+128.500*T} {1*vdd} {td+128.500*T+100p} {0*vdd} {td+136.500*T} {0*vdd}
++ {td+136.500*T+100p} {1*vdd} {td+145.500*T} {1*vdd} {td+145.500*T+100p} {0*vdd} {td+153.000*T} {0*vdd}
++ {td+153.000*T+100p} {1*vdd} {td+167.000*T} {1*vdd} {td+167.000*T+100p} {0*vdd} {td+174.500*T} {0*vdd}
++ {td+174.500*T+100p} {1*vdd} {td+181.500*T} {1*vdd} {td+181.500*T+100p} {0*vdd} {td+207.500*T} {0*vdd}
++ {td+207.500*T+100p} {1*vdd} {td+216.500*T} {1*vdd} {td+216.500*T+100p} {0*vdd} {td+238.500*T} {0*vdd}
++ {td+238.500*T+100p} {1*vdd} {td+252.000*T} {1*vdd} {td+252.000*T+100p} {0*vdd} {td+259.500*T} {0*vdd}
++ {td+259.500*T+100p} {1*vdd} {td+267.500*T} {1*vdd} {td+267.500*T+100p} {0*vdd})
+Xmod2 mod2_src 0 0 vbench vbench mod2 sky130_fd_sc_hd__buf_2
+Vmod3 mod3_src 0 pwl({0} {0*vdd} {td+46.500*T} {0*vdd} {td+46.500*T+100p} {1*vdd} {td+120.500*T} {1*vdd}
++ {td+120.500*T+100p} {0*vdd} {td+128.500*T} {0*vdd} {td+128.500*T+100p} {1*vdd} {td+136.500*T} {1*vdd}
++ {td+136.500*T+100p} {0*vdd} {td+145.500*T} {0*vdd} {td+145.500*T+100p} {1*vdd} {td+153.000*T} {1*vdd}
++ {td+153.000*T+100p} {0*vdd} {td+167.000*T} {0*vdd} {td+167.000*T+100p} {1*vdd} {td+174.500*T} {1*vdd}
++ {td+174.500*T+100p} {0*vdd} {td+181.500*T} {0*vdd} {td+181.500*T+100p} {1*vdd} {td+207.500*T} {1*vdd}
++ {td+207.500*T+100p} {0*vdd} {td+216.500*T} {0*vdd} {td+216.500*T+100p} {1*vdd} {td+238.500*T} {1*vdd}
++ {td+238.500*T+100p} {0*vdd} {td+252.000*T} {0*vdd} {td+252.000*T+100p} {1*vdd} {td+259.500*T} {1*vdd}
++ {td+259.500*T+100p} {0*vdd} {td+267.500*T} {0*vdd} {td+267.500*T+100p} {1*vdd})
+Xmod3 mod3_src 0 0 vbench vbench mod3 sky130_fd_sc_hd__buf_2
+Vsel sel_src 0 0
+Xsel sel_src 0 0 vbench vbench sel sky130_fd_sc_hd__buf_2
+
+Xdivider dco mod3 mod2 mod1 mod0 restart divclk vdiv 0 divider
+Xretimer dco divclk sel ckr vret 0 retimer
+* divclk route and TDC stop line, wire load estimates and 80 sense-amp clocks
+Xwire_divclk divclk 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
+Xstop ckr 0 sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 MF=1 m=1
+Xwire_ckr ckr 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
+
+.tran 1p {td+282*T} 0 {T/100}
+.control
+set num_threads=1
+set rndseed=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata divider_ratio.txt v(dco) v(divclk) v(restart) v(mod3) v(mod2) v(mod1) v(mod0) v(ckr)
+quit
+.endc
+.end

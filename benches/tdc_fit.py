@@ -1,0 +1,402 @@
+"""TDC lean fit"""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from benches.waveform import WaveformError, crossings, read_wrdata  # noqa: E402
+
+STAGES = 80
+BENCHES = Path(__file__).resolve().parent
+STANDARD_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1")
+FIT_READS = ("fit_early.txt", "fit_late.txt")
+
+
+class FitError(RuntimeError):
+    pass
+
+
+def _column(columns, name):
+    for key in (name, f'"{name}"'):
+        if key in columns:
+            return columns[key]
+    raise FitError(f"waveform {name} is missing")
+
+
+def line_crossings(time, nodes, after):
+    """Time at which each stage's input and output cross, first after `after`.
+
+    nodes holds v(start), v(n[1]) ... v(n[K]). A rising start edge makes the
+    even nodes rise and the odd ones fall, so stage i is passed when its input
+    and output swap sides, which is also where its sense amplifier decides.
+    """
+    if len(nodes) < 2:
+        raise FitError("a line needs at least two nodes")
+    result = []
+    for stage in range(len(nodes) - 1):
+        difference = np.asarray(nodes[stage], float) - np.asarray(nodes[stage + 1], float)
+        edges = crossings(time, difference, 0.0, rising=(stage % 2 == 0))
+        edges = edges[edges > after]
+        if edges.size == 0:
+            raise FitError(f"the start edge never passed stage {stage}")
+        result.append(edges[0])
+    result = np.array(result)
+    if np.any(np.diff(result) <= 0):
+        raise FitError("the start edge does not pass the stages in order")
+    return result
+
+
+def fit_step(stage_times):
+    """Mean stage delay, as the least-squares slope of stage time against stage index."""
+    stage_times = np.asarray(stage_times, float)
+    if stage_times.size < 2 or not np.all(np.isfinite(stage_times)):
+        raise FitError("a step fit needs at least two finite stage times")
+    slope = np.polyfit(np.arange(stage_times.size), stage_times, 1)[0]
+    if slope <= 0:
+        raise FitError("stage times do not increase along the line")
+    return slope
+
+
+def read_code(time, bits, read_time, vdd):
+    """Number of ones in q at read_time, and the number of bubbles in it.
+
+    Every bit must sit within 20% of a rail, otherwise the flops have not
+    resolved and the read fails.
+    """
+    time = np.asarray(time, float)
+    if not time[0] <= read_time <= time[-1]:
+        raise FitError(f"read time {read_time:.3e} s is outside the waveform")
+    levels = np.array([np.interp(read_time, time, np.asarray(bit, float)) for bit in bits])
+    if levels.size == 0 or not np.all(np.isfinite(levels)):
+        raise FitError("q holds no finite values")
+    unsettled = np.flatnonzero((levels > 0.2 * vdd) & (levels < 0.8 * vdd))
+    if unsettled.size:
+        raise FitError(f"q[{unsettled[0]}] sits at {levels[unsettled[0]]:.2f} V, between the rails")
+    ones = levels > 0.5 * vdd
+    bubbles = int(np.count_nonzero(~ones[:-1] & ones[1:]))
+    return int(np.count_nonzero(ones)), bubbles
+
+
+def fit_offset(delays, codes, step, stages=STAGES):
+    """Start-to-stop delay at which the code steps from 0 to 1.
+
+    The line model is code = floor((delay - offset) / step) + 1, so each
+    unsaturated code places the offset within one step. The mean of the
+    centres of those intervals is returned.
+    """
+    delays, codes = np.asarray(delays, float), np.asarray(codes, float)
+    if delays.shape != codes.shape or delays.size == 0:
+        raise FitError("an offset fit needs equal, non-empty lists of delays and codes")
+    if step <= 0:
+        raise FitError("the step must be positive")
+    inside = (codes > 0) & (codes < stages)
+    if not np.any(inside):
+        raise FitError("every code is saturated, so the offset is not defined")
+    return float(np.mean(delays[inside] - (codes[inside] - 0.5) * step))
+
+
+def settle_time(time, bits, stop_time, read_time, vdd):
+    """Latest crossing of mid-supply by any q between a stop edge and the read."""
+    latest = 0.0
+    for bit in bits:
+        for rising in (True, False):
+            edges = crossings(time, bit, 0.5 * vdd, rising)
+            edges = edges[(edges > stop_time) & (edges < read_time)]
+            if edges.size:
+                latest = max(latest, edges.max() - stop_time)
+    return latest
+
+
+def edge_time(time, volts, vdd, rising, after=0.0):
+    """20-80% transition time of the first edge after `after`."""
+    low = crossings(time, volts, 0.2 * vdd, rising)
+    high = crossings(time, volts, 0.8 * vdd, rising)
+    first, second = (low, high) if rising else (high, low)
+    first = first[first > after]
+    if first.size == 0:
+        raise FitError("no edge found")
+    second = second[second > first[0]]
+    if second.size == 0:
+        raise FitError("an edge does not complete")
+    return second[0] - first[0]
+
+
+def standard_cells(text_of_netlists):
+    """The kit's standard cells that the benches use, unless the netlist has them."""
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
+    library = root / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    wanted = [name for name in STANDARD_CELLS
+              if not re.search(rf"^\.subckt\s+{name}\s", text_of_netlists, re.M | re.I)]
+    if not wanted:
+        return ""
+    try:
+        text = library.read_text()
+    except OSError as error:
+        raise FitError(f"cannot read the standard cells: {error}") from None
+    cells = []
+    for name in wanted:
+        match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", text, re.M | re.S | re.I)
+        if not match:
+            raise FitError(f"{name} is not in {library}")
+        cells.append(match.group(0))
+    return "\n\n".join(cells) + "\n"
+
+
+def run_deck(deck, header_path, netlist_paths, folder):
+    """Run one bench deck in folder with the corner header and the cell netlists."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if isinstance(netlist_paths, (str, Path)):
+        netlist_paths = [netlist_paths]
+
+    # Clear old inputs and results so that a failed run cannot pass on stale data
+    for old in [*folder.glob("*.txt"), *folder.glob("*.spice"), folder / deck]:
+        old.unlink(missing_ok=True)
+
+    # Copy the inputs
+    try:
+        netlists = "\n".join(Path(path).read_text() for path in netlist_paths)
+        shutil.copyfile(header_path, folder / "corner.spice")
+    except OSError as error:
+        raise FitError(f"cannot read an input: {error}") from None
+    (folder / "cells.spice").write_text(netlists)
+    (folder / "stdcells.spice").write_text(standard_cells(netlists))
+    shutil.copyfile(BENCHES / deck, folder / deck)
+
+    # The skywaterpdk flag cuts the kit's subcircuit expansion by more than half
+    print(f"running {deck} in {folder}", flush=True)
+    with open(folder / "ngspice.log", "w") as log:
+        result = subprocess.run(["ngspice", "-D", "skywaterpdk", "-b", deck], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT)
+    log_text = (folder / "ngspice.log").read_text(errors="replace")
+    if result.returncode != 0:
+        raise FitError(f"ngspice exited with {result.returncode}, see {folder / 'ngspice.log'}")
+    for pattern in (r"^Error", r"simulation\(s\) aborted", r"Timestep too small", r"singular matrix"):
+        match = re.search(pattern, log_text, re.M | re.I)
+        if match:
+            raise FitError(f"ngspice reported '{match.group(0)}', see {folder / 'ngspice.log'}")
+    return folder
+
+
+def read_waveforms(path):
+    try:
+        return read_wrdata(path)
+    except WaveformError as error:
+        raise FitError(str(error)) from None
+
+
+def measure(header_path, netlist_path, folder):
+    """Step, offset and span of the TDC, and the reference buffer's edges, at one corner.
+
+    Delays are taken between the rising edges of start and stop at the TDC
+    ports. The transfer is code = floor((delay - offset_s) / step_s) + 1,
+    held within 0 to 80, so a straight line through the middle of the steps
+    is code = (delay - offset_s) / step_s + 1/2.
+    """
+    return analyse_fit(run_deck("tdc_fit.sp", header_path, netlist_path, folder))
+
+
+def analyse_fit(folder):
+    """Figures of measure() from the waveforms of a finished tdc_fit.sp run."""
+    folder = Path(folder)
+    line = read_waveforms(folder / "fit_line.txt")
+    time = line["time"]
+    vdd = float(np.max(_column(line, "start")))
+    if vdd < 1.0:
+        raise FitError("start never rises, so the supply or the reference buffer is broken")
+
+    # Line crossings and step
+    start_edge = crossings(time, _column(line, "start"), 0.5 * vdd, True)
+    if start_edge.size != 1:
+        raise FitError(f"expected one start edge, found {start_edge.size}")
+    nodes = [_column(line, "start")] + [_column(line, f"xtdc.n[{stage}]") for stage in range(1, STAGES + 1)]
+    stage_times = line_crossings(time, nodes, start_edge[0]) - start_edge[0]
+    step = fit_step(stage_times)
+
+    # Codes at each stop delay
+    delays, codes, bubbles, settles = [], [], [], []
+    for name in FIT_READS:
+        read = read_waveforms(folder / name)
+        start = crossings(read["time"], _column(read, "start"), 0.5 * vdd, True)
+        stop = crossings(read["time"], _column(read, "stop"), 0.5 * vdd, True)
+        if start.size != 1 or stop.size != 2:
+            raise FitError(f"{name} needs one start edge, and two stop edges that clear and then sample")
+        stop = stop[1:]
+        bits = [_column(read, f"q{bit}") for bit in range(STAGES)]
+        code, bubble = read_code(read["time"], bits, read["time"][-1], vdd)
+        delays.append(stop[0] - start[0])
+        codes.append(code)
+        bubbles.append(bubble)
+        settles.append(settle_time(read["time"], bits, stop[0], read["time"][-1], vdd))
+    offset = fit_offset(delays, codes, step)
+
+    # Reference buffer, which inverts
+    reference = _column(line, "ref_in")
+    reference_fall = crossings(time, reference, 0.5 * vdd, False)
+    if reference_fall.size != 1:
+        raise FitError("expected one falling edge on ref_in")
+    return {
+        "step_s": step,
+        "offset_s": offset,
+        "span_s": stage_times[-1] - stage_times[0] + step,
+        "first_stage_s": stage_times[0],
+        "delays_s": delays,
+        "codes": codes,
+        "bubbles": int(sum(bubbles)),
+        "settle_s": max(settles),
+        "refbuf_delay_s": start_edge[0] - reference_fall[0],
+        "refbuf_rise_s": edge_time(time, _column(line, "start"), vdd, True),
+    }
+
+
+def _mean_power(time, current, vdd, begin, end):
+    inside = (time >= begin) & (time <= end)
+    if np.count_nonzero(inside) < 2:
+        raise FitError("the power window holds too few points")
+    energy = np.sum(np.diff(time[inside]) * 0.5 * (current[inside][1:] + current[inside][:-1]))
+    return -vdd * energy / (time[inside][-1] - time[inside][0])
+
+
+def analyse_transfer(folder):
+    """Codes, settle and recovery times and power from a finished tdc_transfer.sp run."""
+    wave = read_waveforms(Path(folder) / "transfer.txt")
+    time = wave["time"]
+    start = _column(wave, "start")
+    vdd = float(np.max(start))
+    starts = crossings(time, start, 0.5 * vdd, True)
+    falls = crossings(time, start, 0.5 * vdd, False)
+    stops = crossings(time, _column(wave, "stop"), 0.5 * vdd, True)
+    if starts.size < 2:
+        raise FitError("the transfer run needs at least two start edges")
+    period = float(np.median(np.diff(starts)))
+    bits = [_column(wave, f"q{bit}") for bit in range(STAGES)]
+
+    # One stop belongs to each start, the one nearest to it
+    delays, codes, bubbles, settles = [], [], [], []
+    for cycle, edge in enumerate(starts):
+        near = stops[np.abs(stops - edge) < 0.5 * period]
+        if near.size == 0:
+            raise FitError(f"cycle {cycle} has no stop edge")
+        stop = near[np.argmin(np.abs(near - edge))]
+        later = stops[stops > stop]
+        read = later[0] - 50e-12 if later.size else time[-1]
+        code, bubble = read_code(time, bits, read, vdd)
+        delays.append(stop - edge)
+        codes.append(code)
+        bubbles.append(bubble)
+        settles.append(settle_time(time, bits, stop, read, vdd))
+
+    # Line recovery after each falling start edge
+    last_node = crossings(time, _column(wave, "xtdc.n[80]"), 0.5 * vdd, False)
+    recoveries = []
+    for fall in falls:
+        returned = last_node[last_node > fall]
+        if returned.size == 0:
+            raise FitError("the line does not return to rest after start falls")
+        recoveries.append(returned[0] - fall)
+
+    # Power over whole cycles
+    begin, end = starts[0] - 0.5e-9, starts[-1] - 0.5e-9
+    return {
+        "delays_s": delays,
+        "codes": codes,
+        "bubbles": bubbles,
+        "settle_s": max(settles),
+        "recovery_s": max(recoveries),
+        "tdc_power_w": _mean_power(time, _column(wave, "i(vtdc)"), vdd, begin, end),
+        "refbuf_power_w": _mean_power(time, _column(wave, "i(vref)"), vdd, begin, end),
+        "refbuf_fall_s": edge_time(time, start, vdd, False),
+    }
+
+
+def analyse_resolve(folder, stage=40):
+    """Bisection rounds of a finished tdc_resolve.sp run: stop delay, decision and settle time."""
+    rounds = sorted(Path(folder).glob("resolve_*.txt"), key=lambda path: int(path.stem.split("_")[1]))
+    if not rounds:
+        raise FitError("no bisection rounds found")
+    results = []
+    for path in rounds:
+        wave = read_waveforms(path)
+        time = wave["time"]
+        vdd = float(np.max(_column(wave, "start")))
+        start = crossings(time, _column(wave, "start"), 0.5 * vdd, True)
+        stop = crossings(time, _column(wave, "stop"), 0.5 * vdd, True)
+        if start.size != 1 or stop.size != 2:
+            raise FitError(f"{path.name} needs one start edge and two stop edges")
+        bit = _column(wave, f"q{stage}")
+        level = float(bit[-1])
+        results.append({
+            "delay_s": stop[1] - start[0],
+            "passed": level > 0.5 * vdd,
+            "settled": not 0.2 * vdd < level < 0.8 * vdd,
+            "settle_s": settle_time(time, [bit], stop[1], time[-1], vdd),
+        })
+    passed = [result["delay_s"] for result in results if result["passed"]]
+    held = [result["delay_s"] for result in results if not result["passed"]]
+    if not passed or not held or min(passed) <= max(held):
+        raise FitError("the bisection did not bracket the threshold")
+    return {"rounds": results, "bracket_s": min(passed) - max(held),
+            "worst_settle_s": max(result["settle_s"] for result in results)}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("header", help="corner header (models, .temp, .param vdd)")
+    parser.add_argument("netlist", nargs="+", help="netlists holding the tdc and refbuf subcircuits")
+    parser.add_argument("folder", help="run folder for the decks and waveforms")
+    parser.add_argument("--transfer", action="store_true", help="run twelve reference cycles instead of the fit")
+    parser.add_argument("--resolve", action="store_true", help="bisect a stop edge onto a flop threshold instead")
+    arguments = parser.parse_args()
+    try:
+        if arguments.transfer:
+            return print_transfer(analyse_transfer(
+                run_deck("tdc_transfer.sp", arguments.header, arguments.netlist, arguments.folder)))
+        if arguments.resolve:
+            return print_resolve(analyse_resolve(
+                run_deck("tdc_resolve.sp", arguments.header, arguments.netlist, arguments.folder)))
+        result = measure(arguments.header, arguments.netlist, arguments.folder)
+    except FitError as error:
+        print(f"tdc_fit: {error}", file=sys.stderr)
+        return 1
+    print(f"step_ps = {result['step_s'] * 1e12:.2f}")
+    print(f"offset_ps = {result['offset_s'] * 1e12:.1f}")
+    print(f"span_ns = {result['span_s'] * 1e9:.3f}")
+    for delay, code in zip(result["delays_s"], result["codes"]):
+        print(f"code_at_{delay * 1e12:.0f}ps = {code}")
+    print(f"bubbles = {result['bubbles']}")
+    print(f"settle_ps = {result['settle_s'] * 1e12:.0f}")
+    print(f"refbuf_delay_ps = {result['refbuf_delay_s'] * 1e12:.1f}")
+    print(f"refbuf_rise_ps = {result['refbuf_rise_s'] * 1e12:.1f}")
+    return 0
+
+
+def print_transfer(result):
+    for delay, code, bubble in zip(result["delays_s"], result["codes"], result["bubbles"]):
+        print(f"delay_ps = {delay * 1e12:8.1f}   code = {code:2d}   bubbles = {bubble}")
+    print(f"settle_ps = {result['settle_s'] * 1e12:.0f}")
+    print(f"recovery_ns = {result['recovery_s'] * 1e9:.3f}")
+    print(f"tdc_power_mw = {result['tdc_power_w'] * 1e3:.3f}")
+    print(f"refbuf_power_mw = {result['refbuf_power_w'] * 1e3:.4f}")
+    print(f"refbuf_fall_ps = {result['refbuf_fall_s'] * 1e12:.1f}")
+    return 0
+
+
+def print_resolve(result):
+    for number, item in enumerate(result["rounds"], 1):
+        print(f"round {number:2d}: delay_ps = {item['delay_s'] * 1e12:.3f}   passed = {int(item['passed'])}"
+              f"   settled = {int(item['settled'])}   settle_ps = {item['settle_s'] * 1e12:.0f}")
+    print(f"bracket_ps = {result['bracket_s'] * 1e12:.4f}")
+    print(f"worst_settle_ps = {result['worst_settle_s'] * 1e12:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

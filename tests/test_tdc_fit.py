@@ -1,0 +1,319 @@
+import subprocess
+
+import numpy as np
+import pytest
+
+from benches import tdc_fit
+from benches.tdc_fit import (FitError, analyse_fit, analyse_resolve, analyse_transfer, edge_time, fit_offset,
+                             fit_step, line_crossings, read_code, settle_time)
+from benches.waveform import read_wrdata
+
+VDD = 1.8
+STEP = 27e-12
+OFFSET = -300e-12
+START = 1.0e-9
+
+
+def ramp(time, centre, width, rising=True):
+    volts = VDD * np.clip((time - centre) / width + 0.5, 0.0, 1.0)
+    return volts if rising else VDD - volts
+
+
+def synthetic_line(time, stages=80, step=STEP, width=60e-12):
+    """Start and line nodes with node k switching at START + k * step, even nodes rising."""
+    return [ramp(time, START + node * step, width, rising=(node % 2 == 0)) for node in range(stages + 1)]
+
+
+def code_for(delay, stages=80):
+    return int(np.clip(np.floor((delay - OFFSET) / STEP) + 1, 0, stages))
+
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as stream:
+        stream.write(" ".join(names) + "\n")
+        np.savetxt(stream, rows, fmt="%.9e")
+
+
+def write_read(path, time, stop_time, code, stages=80):
+    clear = ramp(time, 0.1e-9, 50e-12) - ramp(time, 0.3e-9, 50e-12)
+    columns = {"time": time, "start": ramp(time, START, 60e-12), "stop": clear + ramp(time, stop_time, 60e-12)}
+    for bit in range(stages):
+        columns[f"q{bit}"] = ramp(time, stop_time + 300e-12 + bit * 1e-12, 80e-12, rising=bit < code)
+    write_wrdata(path, columns)
+
+
+def write_fit_folder(folder, delays=(280e-12, 749e-12)):
+    time = np.arange(0, 5e-9, 1e-12)
+    nodes = synthetic_line(time)
+    columns = {"time": time, "ref_in": ramp(time, START - 100e-12, 100e-12, rising=False),
+               "start": nodes[0], "stop": ramp(time, START + delays[0], 60e-12)}
+    for node in range(1, 81):
+        columns[f'"xtdc.n[{node}]"'] = nodes[node]
+    write_wrdata(folder / "fit_line.txt", columns)
+    for name, delay in zip(tdc_fit.FIT_READS, delays):
+        write_read(folder / name, time, START + delay, code_for(delay))
+
+
+def test_line_crossings_fall_between_neighbouring_nodes():
+    print("stage crossings of a synthetic line")
+    time = np.arange(0, 4e-9, 0.5e-12)
+    stage_times = line_crossings(time, synthetic_line(time), 0.0) - START
+    assert np.allclose(stage_times, (np.arange(80) + 0.5) * STEP, atol=0.05e-12)
+    assert fit_step(stage_times) == pytest.approx(STEP, rel=1e-3)
+
+
+def test_a_line_started_by_a_falling_edge_fails():
+    time = np.arange(0, 4e-9, 0.5e-12)
+    inverted = [VDD - node for node in synthetic_line(time)]
+    with pytest.raises(FitError):
+        line_crossings(time, inverted, 0.0)
+
+
+def test_a_read_without_the_clearing_stop_fails(tmp_path):
+    write_fit_folder(tmp_path)
+    time = np.arange(0, 5e-9, 1e-12)
+    columns = read_wrdata(tmp_path / tdc_fit.FIT_READS[0])
+    columns["stop"] = ramp(time, START + 280e-12, 60e-12)
+    write_wrdata(tmp_path / tdc_fit.FIT_READS[0], columns)
+    with pytest.raises(FitError):
+        analyse_fit(tmp_path)
+
+
+def test_a_line_that_stops_halfway_fails():
+    time = np.arange(0, 4e-9, 0.5e-12)
+    nodes = synthetic_line(time)
+    nodes[41] = np.full_like(time, VDD * (41 % 2 == 1))
+    with pytest.raises(FitError):
+        line_crossings(time, nodes, 0.0)
+
+
+def test_step_fit_rejects_a_falling_or_short_series():
+    with pytest.raises(FitError):
+        fit_step([3e-12, 2e-12, 1e-12])
+    with pytest.raises(FitError):
+        fit_step([1e-12])
+    with pytest.raises(FitError):
+        fit_step([1e-12, np.nan, 3e-12])
+
+
+def test_code_counts_ones_and_bubbles():
+    time = np.linspace(0, 1e-9, 11)
+    bits = [np.full_like(time, VDD)] * 10 + [np.zeros_like(time)] + [np.full_like(time, VDD)] + [np.zeros_like(time)] * 68
+    assert read_code(time, bits, 0.5e-9, VDD) == (11, 1)
+
+
+def test_an_unresolved_bit_fails():
+    time = np.linspace(0, 1e-9, 11)
+    bits = [np.full_like(time, VDD)] * 10 + [np.full_like(time, 0.9)] + [np.zeros_like(time)] * 69
+    with pytest.raises(FitError):
+        read_code(time, bits, 0.5e-9, VDD)
+
+
+def test_a_read_outside_the_waveform_fails():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(FitError):
+        read_code(time, [np.zeros_like(time)] * 80, 2e-9, VDD)
+
+
+def test_offset_is_exact_at_the_centre_of_a_step():
+    delay = OFFSET + 10.5 * STEP
+    assert code_for(delay) == 11
+    assert fit_offset([delay], [11], STEP) == pytest.approx(OFFSET, abs=1e-15)
+
+
+def test_offset_from_many_delays_is_within_a_tenth_of_a_step():
+    delays = np.random.default_rng(7).uniform(-0.2e-9, 1.8e-9, 60)
+    codes = [code_for(delay) for delay in delays]
+    assert fit_offset(delays, codes, STEP) == pytest.approx(OFFSET, abs=0.1 * STEP)
+
+
+def test_saturated_codes_are_left_out_of_the_offset():
+    delays = [OFFSET + 10.5 * STEP, OFFSET - 5 * STEP, OFFSET + 200 * STEP]
+    assert fit_offset(delays, [11, 0, 80], STEP) == pytest.approx(OFFSET, abs=1e-15)
+    with pytest.raises(FitError):
+        fit_offset(delays[1:], [0, 80], STEP)
+
+
+@pytest.mark.parametrize("delays, codes, step", [([1e-10], [1, 2], STEP), ([], [], STEP), ([1e-10], [3], -STEP)])
+def test_garbled_offset_input_fails(delays, codes, step):
+    with pytest.raises(FitError):
+        fit_offset(delays, codes, step)
+
+
+@pytest.mark.parametrize("late_first", [False, True])
+def test_settle_time_is_the_latest_edge_in_either_order(late_first):
+    time = np.arange(0, 3e-9, 1e-12)
+    early = ramp(time, 1.3e-9, 50e-12)
+    late = ramp(time, 1.9e-9, 50e-12, rising=False)
+    bits = [late, early] if late_first else [early, late]
+    assert settle_time(time, bits, 1.0e-9, 2.9e-9, VDD) == pytest.approx(0.9e-9, abs=1e-12)
+
+
+def test_settle_time_counts_the_last_edge_of_a_glitch():
+    time = np.arange(0, 3e-9, 1e-12)
+    glitch = ramp(time, 1.2e-9, 50e-12) - ramp(time, 1.4e-9, 50e-12) + ramp(time, 1.7e-9, 50e-12)
+    assert settle_time(time, [glitch], 1.0e-9, 2.9e-9, VDD) == pytest.approx(0.7e-9, abs=1e-12)
+
+
+def test_edge_time_measures_twenty_to_eighty_percent():
+    time = np.arange(0, 2e-9, 0.5e-12)
+    assert edge_time(time, ramp(time, 1e-9, 100e-12), VDD, True) == pytest.approx(60e-12, abs=1e-13)
+    assert edge_time(time, ramp(time, 1e-9, 200e-12, rising=False), VDD, False) == pytest.approx(120e-12, abs=1e-13)
+    with pytest.raises(FitError):
+        edge_time(time, ramp(time, 1e-9, 100e-12, rising=False), VDD, True)
+
+
+def test_fit_of_a_synthetic_run(tmp_path):
+    print("fit of a synthetic run folder")
+    write_fit_folder(tmp_path)
+    result = analyse_fit(tmp_path)
+    assert result["step_s"] == pytest.approx(STEP, rel=1e-3)
+    assert result["span_s"] == pytest.approx(80 * STEP, rel=1e-3)
+    assert result["codes"] == [code_for(280e-12), code_for(749e-12)]
+    assert abs(result["offset_s"] - OFFSET) <= 0.5 * STEP
+    assert result["refbuf_delay_s"] == pytest.approx(100e-12, abs=0.5e-12)
+    assert result["settle_s"] == pytest.approx(300e-12 + 79e-12, abs=2e-12)
+
+
+def test_a_run_without_output_fails(tmp_path):
+    with pytest.raises(FitError):
+        analyse_fit(tmp_path)
+
+
+def test_a_garbled_read_fails(tmp_path):
+    write_fit_folder(tmp_path)
+    (tmp_path / tdc_fit.FIT_READS[1]).write_text("time start stop q0\n0 0 0\n")
+    with pytest.raises(FitError):
+        analyse_fit(tmp_path)
+
+
+def test_a_read_with_a_missing_bit_fails(tmp_path):
+    write_fit_folder(tmp_path)
+    path = tmp_path / tdc_fit.FIT_READS[0]
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    keep = [column for column, name in enumerate(names) if name != "q40"]
+    path.write_text("\n".join(" ".join(line.split()[column] for column in keep) for line in lines) + "\n")
+    with pytest.raises(FitError):
+        analyse_fit(tmp_path)
+
+
+def write_transfer(path, delays, period=10e-9, tdc_current=-0.4e-3, recovery=2.5e-9):
+    time = np.arange(0, len(delays) * period + 1e-9, 2e-12)
+    starts = [1.5e-9 + cycle * period for cycle in range(len(delays))]
+    start = sum(ramp(time, edge, 80e-12) - ramp(time, edge + 0.5 * period, 80e-12) for edge in starts)
+    last = sum(ramp(time, edge + 2e-9, 40e-12) - ramp(time, edge + 0.5 * period + recovery, 40e-12)
+               for edge in starts)
+    stop = ramp(time, 0.2e-9, 50e-12) - ramp(time, 0.6e-9, 50e-12)
+    codes = [code_for(delay) for delay in delays]
+    bits = np.zeros((80, time.size))
+    for edge, delay, code in zip(starts, delays, codes):
+        stop += ramp(time, edge + delay, 50e-12) - ramp(time, edge + delay + 4e-9, 50e-12)
+        settled = time > edge + delay + 400e-12
+        bits[:code, settled] = VDD
+        bits[code:, settled] = 0.0
+    columns = {"time": time, "ref_in": VDD - start, "start": start, "stop": stop, '"xtdc.n[80]"': last,
+               "i(vref)": np.full_like(time, -0.02e-3), "i(vtdc)": np.full_like(time, tdc_current)}
+    columns.update({f"q{bit}": bits[bit] for bit in range(80)})
+    write_wrdata(path / "transfer.txt", columns)
+    return codes
+
+
+def test_transfer_reads_each_cycle_and_the_power(tmp_path):
+    print("transfer of a synthetic four-cycle run")
+    delays = [-0.45e-9, 0.31e-9, 1.2e-9, 0.05e-9]
+    codes = write_transfer(tmp_path, delays)
+    result = analyse_transfer(tmp_path)
+    assert result["codes"] == codes
+    assert np.allclose(result["delays_s"], delays, atol=1e-12)
+    assert result["tdc_power_w"] == pytest.approx(VDD * 0.4e-3, rel=1e-6)
+    assert result["refbuf_power_w"] == pytest.approx(VDD * 0.02e-3, rel=1e-6)
+    assert result["recovery_s"] == pytest.approx(2.5e-9, abs=2e-12)
+    assert result["settle_s"] == pytest.approx(400e-12, abs=4e-12)
+
+
+def test_a_line_that_never_recovers_fails(tmp_path):
+    write_transfer(tmp_path, [0.3e-9, 0.6e-9], recovery=20e-9)
+    with pytest.raises(FitError):
+        analyse_transfer(tmp_path)
+
+
+def write_round(path, number, delay, passed, settle=500e-12):
+    time = np.arange(0, 5e-9, 1e-12)
+    stop = ramp(time, 0.2e-9, 50e-12) - ramp(time, 0.6e-9, 50e-12) + ramp(time, START + delay, 50e-12)
+    bit = ramp(time, START + delay + settle, 50e-12, rising=passed) if passed else np.zeros_like(time)
+    write_wrdata(path / f"resolve_{number}.txt", {"time": time, "start": ramp(time, START, 60e-12), "stop": stop,
+                                                  "q40": bit})
+
+
+@pytest.mark.parametrize("order", [(1, 2, 3), (3, 2, 1)])
+def test_resolve_finds_the_bracket_and_the_slowest_round(tmp_path, order):
+    rounds = {1: (800e-12, True, 450e-12), 2: (700e-12, False, 0.0), 3: (750e-12, True, 900e-12)}
+    for number, key in zip(order, (1, 2, 3)):
+        delay, passed, settle = rounds[key]
+        write_round(tmp_path, number, delay, passed, settle)
+    result = analyse_resolve(tmp_path)
+    assert result["bracket_s"] == pytest.approx(50e-12, abs=1e-12)
+    assert result["worst_settle_s"] == pytest.approx(900e-12, abs=2e-12)
+
+
+def test_resolve_without_a_bracket_fails(tmp_path):
+    write_round(tmp_path, 1, 800e-12, False)
+    write_round(tmp_path, 2, 700e-12, True)
+    with pytest.raises(FitError):
+        analyse_resolve(tmp_path)
+    with pytest.raises(FitError):
+        analyse_resolve(tmp_path / "absent")
+
+
+def fake_inputs(tmp_path, monkeypatch):
+    library = tmp_path / "pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice"
+    library.mkdir(parents=True)
+    (library / "sky130_fd_sc_hd.spice").write_text(
+        ".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X\n.ends\n"
+        ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    monkeypatch.setenv("PDK", "sky130A")
+    (tmp_path / "header.spice").write_text("* corner\n")
+    (tmp_path / "cells.spice").write_text(".subckt tdc a\n.ends\n")
+    return tmp_path / "header.spice", tmp_path / "cells.spice"
+
+
+@pytest.mark.parametrize("code, log", [(1, "simulation interrupted\n"), (0, "Error: unknown subckt: tdc\n"),
+                                       (0, "doAnalyses: TRAN:  Timestep too small\n")])
+def test_a_failing_simulator_fails(tmp_path, monkeypatch, code, log):
+    header, cells = fake_inputs(tmp_path, monkeypatch)
+
+    def fake_run(command, cwd, stdout, stderr):
+        stdout.write(log)
+        return subprocess.CompletedProcess(command, code)
+
+    monkeypatch.setattr(tdc_fit.subprocess, "run", fake_run)
+    with pytest.raises(FitError):
+        tdc_fit.measure(header, cells, tmp_path / "run")
+
+
+def test_a_silent_simulator_fails_even_over_an_earlier_run(tmp_path, monkeypatch):
+    header, cells = fake_inputs(tmp_path, monkeypatch)
+    (tmp_path / "run").mkdir()
+    write_fit_folder(tmp_path / "run")
+
+    def fake_run(command, cwd, stdout, stderr):
+        return subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(tdc_fit.subprocess, "run", fake_run)
+    with pytest.raises(FitError):
+        tdc_fit.measure(header, cells, tmp_path / "run")
+
+
+def test_standard_cells_come_from_the_kit_unless_the_netlist_has_them(tmp_path, monkeypatch):
+    fake_inputs(tmp_path, monkeypatch)
+    both = tdc_fit.standard_cells(".subckt tdc a\n.ends\n")
+    assert "sky130_fd_sc_hd__buf_2" in both and "sky130_fd_sc_hd__inv_1" in both
+    one = tdc_fit.standard_cells(".SUBCKT sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends\n")
+    assert "sky130_fd_sc_hd__buf_2" in one and "inv_1" not in one
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "absent"))
+    with pytest.raises(FitError):
+        tdc_fit.standard_cells("")
