@@ -29,8 +29,9 @@ SETTLE_CYCLES = 3
 MEASURED_CYCLES = 8
 STEPS_PER_CYCLE = 100
 
-# Codes whose adjacent pair holds each carry of the binary bank, and the two ends
-BAND_PAIRS = [0, 1, 3, 7, 15, 31, 63, 95, 126]
+# Pairs with each carry of the binary bank, the two ends, and plain steps of bit 0 in the upper half,
+# where bits 0 and 1 share n2 and the step is largest
+BAND_PAIRS = [0, 1, 3, 7, 15, 31, 63, 64, 95, 112, 124, 126]
 
 
 class FitError(RuntimeError):

@@ -108,11 +108,10 @@ def pulse_check(time_axis, volts, vdd, period, low=0.2, high=0.8):
     return high_rises.size
 
 
-def restart_count(input_rises, input_falls, release, first_output):
-    """Input rising edges from the falling edge that sees restart low to the first output edge."""
+def restart_count(input_rises, release, first_output):
+    """Input rising edges from the one that samples restart low to the first output edge."""
     input_rises = _edges(input_rises, "input")
-    input_falls = _edges(input_falls, "input falling")
-    later = input_falls[input_falls > release]
+    later = input_rises[input_rises > release]
     if later.size == 0 or first_output <= later[0]:
         raise MeasureError("no output edge after the release")
     return int(np.count_nonzero((input_rises > later[0]) & (input_rises <= first_output)))
@@ -159,7 +158,7 @@ def accumulator_sequence(integer, fraction, cycles):
     return ratios, selects
 
 
-# Staging and running
+# Stage and run the decks
 
 def stage(bench, run_dir, header, parameters):
     os.makedirs(run_dir, exist_ok=True)
@@ -206,7 +205,6 @@ def measure_ratio(wave, vdd, period):
     half = vdd / 2
     t = wave["time"]
     dco_rises = crossings(t, wave["v(dco)"], half)
-    dco_falls = crossings(t, wave["v(dco)"], half, rising=False)
     divclk = crossings(t, wave["v(divclk)"], half)
     releases = crossings(t, wave["v(restart)"], half, rising=False)
     asserts = crossings(t, wave["v(restart)"], half)
@@ -214,14 +212,16 @@ def measure_ratio(wave, vdd, period):
         raise MeasureError("restart does not alternate between releases and asserts")
     failures = 0
 
-    # restart to first edge
+    # Count input edges from each release to the first divclk edge
     for release in releases:
-        first = divclk[divclk > release][0]
-        count = restart_count(dco_rises, dco_falls, release, first)
+        after = divclk[divclk > release]
+        if after.size == 0:
+            raise MeasureError(f"no divclk edge after the release at {release * 1e9:.3f} ns")
+        count = restart_count(dco_rises, release, after[0])
         print(f"restart released at {release * 1e9:.3f} ns: first divclk edge on input edge {count}")
         failures += count != 4
 
-    # counts per cycle, in both runs
+    # Count every cycle between restarts against its word
     ends = np.append(asserts, np.inf)
     segments = [divclk[(divclk > release) & (divclk < end)] for release, end in zip(releases, ends)]
     tally = {}
@@ -236,7 +236,7 @@ def measure_ratio(wave, vdd, period):
         print(f"ratio {word:2d}: {len(tally[word])} cycles, {verdict}")
         failures += verdict != "pass"
 
-    # divclk delay and DCO edge
+    # Report the divclk delay and the DCO edge
     delays = divclk - dco_rises[launch_index(dco_rises, divclk)]
     rise_20 = crossings(t, wave["v(dco)"], 0.2 * vdd)
     rise_80 = crossings(t, wave["v(dco)"], 0.8 * vdd)
@@ -267,7 +267,9 @@ def measure_setup(wave, vdd, period):
     divclk = crossings(t, wave["v(divclk)"], half)
     late = crossings(t, wave["v(late)"], half)
     sampled = crossings(t, wave["v(xswept.a)"], half)
-    launch = launch_index(dco_rises, late)
+    # The sweep lags run from 0.55 to 1.13 periods, so the launching edge is the last one at least half a
+    # period before the pulse. Pulses are 1.5 periods wide, so one edge always catches them.
+    launch = launch_index(dco_rises, late - 0.5 * period)
     arrivals = late - dco_rises[launch]
     captured_late = []
     for index, edge in zip(launch, late):
@@ -301,7 +303,7 @@ def measure_r2(wave, vdd, period):
     retimed = retime_edges(dco_rises, dco_falls, edges, ckr)
     failures = 0
 
-    # launch times against the reference
+    # Time the launches against the reference and divclk
     launches = np.concatenate([crossings(t, wave[f"v(mod{bit})"], half, rising) for bit in range(4)
                                for rising in (True, False)] +
                               [crossings(t, wave["v(sel)"], half, rising) for rising in (True, False)])
@@ -310,7 +312,7 @@ def measure_r2(wave, vdd, period):
     print(f"mod and sel arrive {min(lags) * 1e9:.2f} to {max(lags) * 1e9:.2f} ns after the falling ref edge,"
           f" at least {min(gaps) * 1e9:.2f} ns from any divclk edge")
 
-    # cycle by cycle
+    # Check every cycle against the accumulator
     print(" cycle  commanded  latched  counted  sel  ckr from  delay_ps")
     delays = {"rise": [], "fall": []}
     for k, (ratio, select) in enumerate(zip(ratios, selects)):

@@ -25,10 +25,10 @@ CHANNEL_HZ = 990.1e6
 REFERENCE_PERIOD = 10e-9
 TARGET_CODE = 66
 STAGES = 80
-SETTLE_TIME = 0.5e-6
+SETTLE_CYCLES = 34
 TRANSISTOR_CYCLES = 10
 TIME_STEP = 20e-12
-SETTLE_START_AIM = 350e-12
+SETTLE_START_AIM = 300e-12
 TRANSISTOR_START_AIM = 150e-12
 PROBE_TIME = 45e-9
 PROBE_TRIES = 3
@@ -284,7 +284,7 @@ def build_logic(where, values, kind):
 
 def start(path):
     folder = path.parent
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset skywaterpdk\nset num_threads=1\n")
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     log = open(path.with_suffix(".log"), "w")
     return subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment)
@@ -372,7 +372,7 @@ def aim(where, kind, cosim, tdc, target, law=None):
         cycles, found, _ = cycles_of(path, wave, probes, where["vdd"])
         error = loop_measure.phase_errors(cycles[:1], duty_or_zero(cycles, found), fit_lock(tdc))[0]
         say(f"{kind} probe {attempt}: reference delay {delay * 1e9:.3f} ns, start error {error * 1e12:.0f} ps ({seconds:.0f} s)")
-        if 0.6 * target < error < 1.6 * target:
+        if 0.77 * target < error < 1.5 * target:
             return delay
         delay = (delay - (target - error)) % REFERENCE_PERIOD
         if delay > REFERENCE_PERIOD / 2:
@@ -456,7 +456,8 @@ def main():
                            TRANSISTOR_START_AIM)
 
     # Run the settling and transistor runs side by side
-    settle_path, settle_probes, settle_supplies = deck(where, "settle", settle_logic, SETTLE_TIME, settle_delay, "settle",
+    settle_stop = FIRST_REFERENCE_EDGE + settle_delay + (SETTLE_CYCLES + 1) * REFERENCE_PERIOD
+    settle_path, settle_probes, settle_supplies = deck(where, "settle", settle_logic, settle_stop, settle_delay, "settle",
                                                        law=dco)
     stop = FIRST_REFERENCE_EDGE + transistor_delay + (TRANSISTOR_CYCLES + 3) * REFERENCE_PERIOD
     transistor_path, transistor_probes, transistor_supplies = deck(where, "transistor", transistor_logic, stop,

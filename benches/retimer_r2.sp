@@ -1,5 +1,6 @@
 retimer and divider at 545 MHz with mod and sel launched on the reference
 .include corner.spice
+* Read fin and late of this run from stimulus.spice
 .include stimulus.spice
 .include cells.spice
 .include divider.spice
@@ -10,16 +11,16 @@ Vbench vbench 0 {vdd}
 Vdiv vdiv 0 {vdd}
 Vret vret 0 {vdd}
 
-* DCO stand-in: pulse into a kit buffer, edges near those of the ring output
+* Drive the DCO net from a pulse through a kit buffer, with edges like the ring output
 Vdco dco_src 0 pulse(0 {vdd} {td} 60p 60p {T/2-60p} {T})
 Xdco dco_src 0 0 vbench vbench dco sky130_fd_sc_hd__buf_2
 
-* 100 MHz reference, only used to time the launches
+* Make a 100 MHz reference to time the launches
 Vref ref_src 0 pulse(0 {vdd} {td+14*T+0.2n-100p} 100p 100p {5n-100p} 10n)
 Xref ref_src 0 0 vbench vbench ref sky130_fd_sc_hd__buf_2
 
-* launches on the falling reference edge, late by the logic delay
-Vrestart restart_src 0 pwl(0 {vdd} {td+9.8*T} {vdd} {td+9.8*T+100p} 0)
+* Release restart, then launch mod and sel after each falling reference edge, late by the logic delay
+Vrestart restart_src 0 pwl(0 {vdd} {td+9.5*T} {vdd} {td+9.5*T+100p} 0)
 Xrestart restart_src 0 0 vbench vbench restart sky130_fd_sc_hd__buf_2
 Vmod0 mod0_src 0 pwl({0} {1*vdd} {td+22.1750*T+0.2n+late} {1*vdd} {td+22.1750*T+0.2n+late+100p} {0*vdd} {td+27.6250*T+0.2n+late} {0*vdd}
 + {td+27.6250*T+0.2n+late+100p} {1*vdd} {td+33.0750*T+0.2n+late} {1*vdd} {td+33.0750*T+0.2n+late+100p} {0*vdd} {td+38.5250*T+0.2n+late} {0*vdd}
@@ -58,7 +59,7 @@ Xsel sel_src 0 0 vbench vbench sel sky130_fd_sc_hd__buf_2
 
 Xdivider dco mod3 mod2 mod1 mod0 restart divclk vdiv 0 divider
 Xretimer dco divclk sel ckr vret 0 retimer
-* divclk route and TDC stop line, wire load estimates and 80 sense-amp clocks
+* Load divclk with its route, and ckr with 80 sense-amp clocks and its route (wire load estimates)
 Xwire_divclk divclk 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 Xstop ckr 0 sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 MF=1 m=1
 Xwire_ckr ckr 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1

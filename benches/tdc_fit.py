@@ -10,14 +10,17 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
 
 from benches.waveform import WaveformError, crossings, read_wrdata  # noqa: E402
 
 STAGES = 80
 BENCHES = Path(__file__).resolve().parent
 STANDARD_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1")
-FIT_READS = ("fit_early.txt", "fit_late.txt")
+FIT_READS = ("fit_first.txt", "fit_second.txt")
+MINIMUM_FIT_STAGES = 20
 
 
 class FitError(RuntimeError):
@@ -199,7 +202,7 @@ def measure(header_path, netlist_path, folder):
     Delays are taken between the rising edges of start and stop at the TDC
     ports. The transfer is code = floor((delay - offset_s) / step_s) + 1,
     held within 0 to 80, so a straight line through the middle of the steps
-    is code = (delay - offset_s) / step_s + 1/2.
+    is code = (delay - offset_s) / step_s + 1/2. span_s is 80 steps.
     """
     return analyse_fit(run_deck("tdc_fit.sp", header_path, netlist_path, folder))
 
@@ -213,15 +216,21 @@ def analyse_fit(folder):
     if vdd < 1.0:
         raise FitError("start never rises, so the supply or the reference buffer is broken")
 
-    # Line crossings and step
+    # Find the stage crossings and the step
     start_edge = crossings(time, _column(line, "start"), 0.5 * vdd, True)
     if start_edge.size != 1:
         raise FitError(f"expected one start edge, found {start_edge.size}")
     nodes = [_column(line, "start")] + [_column(line, f"xtdc.n[{stage}]") for stage in range(1, STAGES + 1)]
     stage_times = line_crossings(time, nodes, start_edge[0]) - start_edge[0]
-    step = fit_step(stage_times)
 
-    # Codes at each stop delay
+    # Fit only the stages passed before the flops fire, which load the line differently afterwards
+    sample = crossings(time, _column(line, "stop"), 0.5 * vdd, True)[-1] - start_edge[0]
+    undisturbed = int(np.count_nonzero(stage_times < sample))
+    if undisturbed < MINIMUM_FIT_STAGES:
+        raise FitError(f"only {undisturbed} stages were passed before the first sample")
+    step = fit_step(stage_times[:undisturbed])
+
+    # Read the code at each stop delay
     delays, codes, bubbles, settles = [], [], [], []
     for name in FIT_READS:
         read = read_waveforms(folder / name)
@@ -229,16 +238,15 @@ def analyse_fit(folder):
         stop = crossings(read["time"], _column(read, "stop"), 0.5 * vdd, True)
         if start.size != 1 or stop.size != 2:
             raise FitError(f"{name} needs one start edge, and two stop edges that clear and then sample")
-        stop = stop[1:]
         bits = [_column(read, f"q{bit}") for bit in range(STAGES)]
         code, bubble = read_code(read["time"], bits, read["time"][-1], vdd)
-        delays.append(stop[0] - start[0])
+        delays.append(stop[1] - start[0])
         codes.append(code)
         bubbles.append(bubble)
-        settles.append(settle_time(read["time"], bits, stop[0], read["time"][-1], vdd))
+        settles.append(settle_time(read["time"], bits, stop[1], read["time"][-1], vdd))
     offset = fit_offset(delays, codes, step)
 
-    # Reference buffer, which inverts
+    # Time the reference buffer, which inverts
     reference = _column(line, "ref_in")
     reference_fall = crossings(time, reference, 0.5 * vdd, False)
     if reference_fall.size != 1:
@@ -246,8 +254,9 @@ def analyse_fit(folder):
     return {
         "step_s": step,
         "offset_s": offset,
-        "span_s": stage_times[-1] - stage_times[0] + step,
+        "span_s": STAGES * step,
         "first_stage_s": stage_times[0],
+        "fitted_stages": undisturbed,
         "delays_s": delays,
         "codes": codes,
         "bubbles": int(sum(bubbles)),
@@ -261,8 +270,8 @@ def _mean_power(time, current, vdd, begin, end):
     inside = (time >= begin) & (time <= end)
     if np.count_nonzero(inside) < 2:
         raise FitError("the power window holds too few points")
-    energy = np.sum(np.diff(time[inside]) * 0.5 * (current[inside][1:] + current[inside][:-1]))
-    return -vdd * energy / (time[inside][-1] - time[inside][0])
+    charge = np.sum(np.diff(time[inside]) * 0.5 * (current[inside][1:] + current[inside][:-1]))
+    return -vdd * charge / (time[inside][-1] - time[inside][0])
 
 
 def analyse_transfer(folder):
@@ -279,7 +288,7 @@ def analyse_transfer(folder):
     period = float(np.median(np.diff(starts)))
     bits = [_column(wave, f"q{bit}") for bit in range(STAGES)]
 
-    # One stop belongs to each start, the one nearest to it
+    # Pair each start with its nearest stop
     delays, codes, bubbles, settles = [], [], [], []
     for cycle, edge in enumerate(starts):
         near = stops[np.abs(stops - edge) < 0.5 * period]
@@ -294,7 +303,7 @@ def analyse_transfer(folder):
         bubbles.append(bubble)
         settles.append(settle_time(time, bits, stop, read, vdd))
 
-    # Line recovery after each falling start edge
+    # Time the line's return to rest after each falling start edge
     last_node = crossings(time, _column(wave, "xtdc.n[80]"), 0.5 * vdd, False)
     recoveries = []
     for fall in falls:
@@ -303,7 +312,7 @@ def analyse_transfer(folder):
             raise FitError("the line does not return to rest after start falls")
         recoveries.append(returned[0] - fall)
 
-    # Power over whole cycles
+    # Average the power over whole cycles
     begin, end = starts[0] - 0.5e-9, starts[-1] - 0.5e-9
     return {
         "delays_s": delays,
@@ -352,7 +361,7 @@ def main():
     parser.add_argument("header", help="corner header (models, .temp, .param vdd)")
     parser.add_argument("netlist", nargs="+", help="netlists holding the tdc and refbuf subcircuits")
     parser.add_argument("folder", help="run folder for the decks and waveforms")
-    parser.add_argument("--transfer", action="store_true", help="run twelve reference cycles instead of the fit")
+    parser.add_argument("--transfer", action="store_true", help="run eight reference cycles instead of the fit")
     parser.add_argument("--resolve", action="store_true", help="bisect a stop edge onto a flop threshold instead")
     arguments = parser.parse_args()
     try:
@@ -363,7 +372,7 @@ def main():
             return print_resolve(analyse_resolve(
                 run_deck("tdc_resolve.sp", arguments.header, arguments.netlist, arguments.folder)))
         result = measure(arguments.header, arguments.netlist, arguments.folder)
-    except FitError as error:
+    except (FitError, WaveformError) as error:
         print(f"tdc_fit: {error}", file=sys.stderr)
         return 1
     print(f"step_ps = {result['step_s'] * 1e12:.2f}")

@@ -10,13 +10,13 @@ Vref vdd_ref 0 {vdd}
 Vtdc vdd_tdc 0 {vdd}
 
 * reference through a standard cell, then refbuf into the TDC and a 50 fF clock tree
-Vsrc src 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
+Vsrc src 0 pwl(0 {vdd} 6n {vdd} 6.05n 0)
 Xsrc src 0 0 vdd vdd ref_in sky130_fd_sc_hd__buf_2
 Xrefbuf ref_in start vdd_ref 0 refbuf
 Xtree start 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
 
 * stop through a standard cell
-Vstp stp 0 pwl(0 0 0.1n 0 0.15n {vdd} 0.6n {vdd} 0.65n 0 1.42n 0 1.47n {vdd})
+Vstp stp 0 pwl(0 0 0.1n 0 0.15n {vdd} 0.6n {vdd} 0.65n 0 7.465n 0 7.515n {vdd})
 Xstp stp 0 0 vdd vdd stop sky130_fd_sc_hd__buf_2
 
 * TDC with one inverter load on each output
@@ -110,8 +110,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* clear the flops with an early stop, then sample the line
-tran 50p 5.2n
+* clear the flops, then sample late so that most of the line runs before the flops fire
+tran 50p 10.5n
 wrdata fit_line.txt ref_in start stop xtdc.clk "xtdc.n[1]" "xtdc.n[2]" "xtdc.n[3]" "xtdc.n[4]" "xtdc.n[5]"
 + "xtdc.n[6]" "xtdc.n[7]" "xtdc.n[8]" "xtdc.n[9]" "xtdc.n[10]" "xtdc.n[11]" "xtdc.n[12]" "xtdc.n[13]"
 + "xtdc.n[14]" "xtdc.n[15]" "xtdc.n[16]" "xtdc.n[17]" "xtdc.n[18]" "xtdc.n[19]" "xtdc.n[20]" "xtdc.n[21]"
@@ -123,17 +123,17 @@ wrdata fit_line.txt ref_in start stop xtdc.clk "xtdc.n[1]" "xtdc.n[2]" "xtdc.n[3
 + "xtdc.n[62]" "xtdc.n[63]" "xtdc.n[64]" "xtdc.n[65]" "xtdc.n[66]" "xtdc.n[67]" "xtdc.n[68]" "xtdc.n[69]"
 + "xtdc.n[70]" "xtdc.n[71]" "xtdc.n[72]" "xtdc.n[73]" "xtdc.n[74]" "xtdc.n[75]" "xtdc.n[76]" "xtdc.n[77]"
 + "xtdc.n[78]" "xtdc.n[79]" "xtdc.n[80]"
-wrdata fit_early.txt start stop q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21
+wrdata fit_first.txt start stop q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21
 + q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47 q48
 + q49 q50 q51 q52 q53 q54 q55 q56 q57 q58 q59 q60 q61 q62 q63 q64 q65 q66 q67 q68 q69 q70 q71 q72 q73 q74 q75
 + q76 q77 q78 q79
 let high = v(vdd)[0]
 set high = "$&high"
 
-* second stop on the same start edge, 17.5 typical steps later
-alter @vstp[pwl] = [ 0 0 0.1n 0 0.15n $high 0.6n $high 0.65n 0 1.89n 0 1.94n $high ]
-tran 50p 4.2n
-wrdata fit_late.txt start stop q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21
+* second stop on the same start edge, 17.5 typical steps earlier
+alter @vstp[pwl] = [ 0 0 0.1n 0 0.15n $high 0.6n $high 0.65n 0 7n 0 7.05n $high ]
+tran 50p 9.5n
+wrdata fit_second.txt start stop q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21
 + q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47 q48
 + q49 q50 q51 q52 q53 q54 q55 q56 q57 q58 q59 q60 q61 q62 q63 q64 q65 q66 q67 q68 q69 q70 q71 q72 q73 q74 q75
 + q76 q77 q78 q79

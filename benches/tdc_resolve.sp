@@ -10,13 +10,13 @@ Vref vdd_ref 0 {vdd}
 Vtdc vdd_tdc 0 {vdd}
 
 * reference through a standard cell, then refbuf into the TDC and a 50 fF clock tree
-Vsrc src 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
+Vsrc src 0 pwl(0 {vdd} 6n {vdd} 6.05n 0)
 Xsrc src 0 0 vdd vdd ref_in sky130_fd_sc_hd__buf_2
 Xrefbuf ref_in start vdd_ref 0 refbuf
 Xtree start 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
 
 * stop through a standard cell
-Vstp stp 0 pwl(0 0 0.1n 0 0.15n {vdd} 0.6n {vdd} 0.65n 0 1.6n 0 1.65n {vdd})
+Vstp stp 0 pwl(0 0 0.1n 0 0.15n {vdd} 0.6n {vdd} 0.65n 0 6.6n 0 6.65n {vdd})
 Xstp stp 0 0 vdd vdd stop sky130_fd_sc_hd__buf_2
 
 * TDC with one inverter load on each output
@@ -112,8 +112,8 @@ set wr_vecnames
 op
 let high = v(vdd)
 set high = "$&high"
-let early = 1.6e-9
-let late = 2.6e-9
+let early = 6.6e-9
+let late = 7.6e-9
 set early = "$&early"
 set late = "$&late"
 
@@ -125,9 +125,9 @@ while $round <= 15
   set middle = "$&middle"
   set rise = "$&rise"
   alter @vstp[pwl] = [ 0 0 0.1n 0 0.15n $high 0.6n $high 0.65n 0 $middle 0 $rise $high ]
-  tran 50p 5n
+  tran 50p 10n
   wrdata resolve_{$round}.txt start stop xtdc.clk "xtdc.sn[40]" "xtdc.sp[40]" q39 q40 q41
-  meas tran level find v(q40) at=4.9n
+  meas tran level find v(q40) at=9.9n
   if level > $high / 2
     set late = "$middle"
   else

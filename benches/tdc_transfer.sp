@@ -1,4 +1,4 @@
-TDC transfer over twelve reference cycles
+TDC transfer over eight reference cycles
 .include corner.spice
 .include stdcells.spice
 .include cells.spice
@@ -13,20 +13,17 @@ Vtdc vdd_tdc 0 {vdd}
 Vsrc src 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0 6.5n 0 6.55n {vdd} 11.5n {vdd} 11.55n 0 16.5n 0 16.55n {vdd} 21.5n
 + {vdd} 21.55n 0 26.5n 0 26.55n {vdd} 31.5n {vdd} 31.55n 0 36.5n 0 36.55n {vdd} 41.5n {vdd} 41.55n 0 46.5n 0
 + 46.55n {vdd} 51.5n {vdd} 51.55n 0 56.5n 0 56.55n {vdd} 61.5n {vdd} 61.55n 0 66.5n 0 66.55n {vdd} 71.5n {vdd}
-+ 71.55n 0 76.5n 0 76.55n {vdd} 81.5n {vdd} 81.55n 0 86.5n 0 86.55n {vdd} 91.5n {vdd} 91.55n 0 96.5n 0 96.55n
-+ {vdd} 101.5n {vdd} 101.55n 0 106.5n 0 106.55n {vdd} 111.5n {vdd} 111.55n 0 116.5n 0 116.55n {vdd})
++ 71.55n 0 76.5n 0 76.55n {vdd})
 Xsrc src 0 0 vdd vdd ref_in sky130_fd_sc_hd__buf_2
 Xrefbuf ref_in start vdd_ref 0 refbuf
 Xtree start 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
 
 * stop through a standard cell
-Vstp stp 0 pwl(0 0 0.1n 0 0.15n {vdd} 0.6n {vdd} 0.65n 0 1.190n 0 1.240n {vdd} 5.190n {vdd} 5.240n 0 11.514n 0
-+ 11.564n {vdd} 15.514n {vdd} 15.564n 0 21.841n 0 21.891n {vdd} 25.841n {vdd} 25.891n 0 32.167n 0 32.217n
-+ {vdd} 36.167n {vdd} 36.217n 0 42.472n 0 42.522n {vdd} 46.472n {vdd} 46.522n 0 52.799n 0 52.849n {vdd}
-+ 56.799n {vdd} 56.849n 0 63.131n 0 63.181n {vdd} 67.131n {vdd} 67.181n 0 73.443n 0 73.493n {vdd} 77.443n
-+ {vdd} 77.493n 0 83.756n 0 83.806n {vdd} 87.756n {vdd} 87.806n 0 94.089n 0 94.139n {vdd} 98.089n {vdd}
-+ 98.139n 0 104.405n 0 104.455n {vdd} 108.405n {vdd} 108.455n 0 114.718n 0 114.768n {vdd} 118.718n {vdd}
-+ 118.768n 0)
+Vstp stp 0 pwl(0 0 0.1n 0 0.15n {vdd} 0.6n {vdd} 0.65n 0 1.190n 0 1.240n {vdd} 5.190n {vdd} 5.240n 0 11.694n 0
++ 11.744n {vdd} 15.694n {vdd} 15.744n 0 22.201n 0 22.251n {vdd} 26.201n {vdd} 26.251n 0 32.707n 0 32.757n
++ {vdd} 36.707n {vdd} 36.757n 0 43.192n 0 43.242n {vdd} 47.192n {vdd} 47.242n 0 53.699n 0 53.749n {vdd}
++ 57.699n {vdd} 57.749n 0 64.211n 0 64.261n {vdd} 68.211n {vdd} 68.261n 0 74.703n 0 74.753n {vdd} 78.703n
++ {vdd} 78.753n 0)
 Xstp stp 0 0 vdd vdd stop sky130_fd_sc_hd__buf_2
 
 * TDC with one inverter load on each output
@@ -119,7 +116,7 @@ XL79 q79 0 0 vdd vdd qb79 sky130_fd_sc_hd__inv_1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 50p 122n
+tran 50p 82n
 wrdata transfer.txt ref_in start stop "xtdc.n[80]" i(vref) i(vtdc) q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12
 + q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39
 + q40 q41 q42 q43 q44 q45 q46 q47 q48 q49 q50 q51 q52 q53 q54 q55 q56 q57 q58 q59 q60 q61 q62 q63 q64 q65 q66

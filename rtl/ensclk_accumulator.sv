@@ -22,6 +22,7 @@ module ensclk_accumulator #(
 
     logic [19:0] phase;
     logic        carry;
+    logic        select_next;
     logic [19:0] history [1:RESIDUE_DELAY-1];
 
     // Step the phase
@@ -29,24 +30,30 @@ module ensclk_accumulator #(
         if (!rst_n) begin
             phase <= '0;
             carry <= 1'b0;
+            select_next <= 1'b0;
         end else if (!run) begin
             phase <= '0;
             carry <= 1'b0;
+            select_next <= 1'b0;
         end else begin
             {carry, phase} <= {1'b0, phase} + {1'b0, fcw_fraction};
+            select_next <= phase[19];
         end
     end
 
     // Launch modulus and edge select on the falling edge.
     // The divider and retimer latch them on the divclk edge that follows the
     // next rising ref edge, so a rising-edge launch would race that edge.
+    // The divider applies its modulus to the cycle after that edge, while the
+    // retimer applies its select to the edge itself, so the select goes out
+    // one reference cycle after the modulus of the same residue.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             div_mod <= INTEGER_RESET;
             ret_sel <= 1'b0;
         end else begin
             div_mod <= fcw_integer + 4'(carry);
-            ret_sel <= phase[19];
+            ret_sel <= select_next;
         end
     end
 

@@ -81,7 +81,8 @@ def test_divider_modulus_follows_the_carries(smoke):
     carry = np.where(np.arange(cycles) > 0, (phase >> 20) - ((phase - fraction) >> 20), 0)
     assert set(div_mod[1:]) == {9, 10}
     assert np.array_equal(div_mod, integer + carry)
-    assert np.array_equal(ret_sel, (phase % 2**20) >> 19)
+    # The select of a residue goes out one reference cycle after its modulus
+    assert np.array_equal(ret_sel[1:], (phase[:-1] % 2**20) >> 19)
 
 
 def test_fine_code_falls_on_a_late_code(smoke):

@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from benches.divider_fit import (MeasureError, accumulator_sequence, average_power, cycle_counts, highest_passing,
-                                 launch_index, main, pulse_check, restart_count, retime_edges, setup_boundary,
-                                 spread, word_at)
+                                 launch_index, main, measure_ratio, pulse_check, restart_count, retime_edges,
+                                 setup_boundary, spread, word_at)
 
 PERIOD = 1e-9
 
@@ -111,17 +111,19 @@ def test_pulse_check_rejects_a_runt_and_a_wide_pulse():
 
 
 def test_restart_counts_from_the_sampling_edge():
-    rises, falls = dco_edges()
-    # released in the high phase of period 10, sampled at the fall of period 10
-    first = rises[14] + 0.3 * PERIOD
-    assert restart_count(rises, falls, 10.2e-9, first) == 4
-    assert restart_count(rises, falls, 10.7e-9, first) == 3
+    rises, _ = dco_edges()
+    # released in period 10, sampled on rise 11, first output edge launched by rise 15
+    first = rises[15] + 0.3 * PERIOD
+    assert restart_count(rises, 10.2e-9, first) == 4
+    assert restart_count(rises, 11.1e-9, first) == 3
 
 
 def test_restart_without_an_output_edge_fails():
-    rises, falls = dco_edges()
+    rises, _ = dco_edges()
     with pytest.raises(MeasureError):
-        restart_count(rises, falls, 10.2e-9, 10.3e-9)
+        restart_count(rises, 10.2e-9, 10.9e-9)
+    with pytest.raises(MeasureError):
+        restart_count([], 10.2e-9, 15.3e-9)
 
 
 def test_setup_boundary_in_any_order():
@@ -188,3 +190,13 @@ def test_bisection_reports_a_top_that_passes_and_a_bottom_that_fails():
     assert highest_passing(lambda frequency: True, 1.6e9, 3.2e9, 4) == 3.2e9
     with pytest.raises(MeasureError):
         highest_passing(lambda frequency: False, 1.6e9, 3.2e9, 4)
+
+
+def test_ratio_measurement_without_divider_edges_fails():
+    time = np.linspace(0, 40e-9, 40001)
+    dco = np.where((time % PERIOD) < PERIOD / 2, 1.8, 0.0)
+    restart = np.where(time < 10.2e-9, 1.8, 0.0)
+    wave = {"time": time, "v(dco)": dco, "v(divclk)": np.zeros_like(time), "v(restart)": restart}
+    wave.update({f"v(mod{bit})": np.zeros_like(time) for bit in range(4)})
+    with pytest.raises(MeasureError):
+        measure_ratio(wave, 1.8, PERIOD)

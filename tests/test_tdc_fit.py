@@ -44,7 +44,7 @@ def write_read(path, time, stop_time, code, stages=80):
     write_wrdata(path, columns)
 
 
-def write_fit_folder(folder, delays=(280e-12, 749e-12)):
+def write_fit_folder(folder, delays=(1400e-12, 935e-12)):
     time = np.arange(0, 5e-9, 1e-12)
     nodes = synthetic_line(time)
     columns = {"time": time, "ref_in": ramp(time, START - 100e-12, 100e-12, rising=False),
@@ -75,7 +75,7 @@ def test_a_read_without_the_clearing_stop_fails(tmp_path):
     write_fit_folder(tmp_path)
     time = np.arange(0, 5e-9, 1e-12)
     columns = read_wrdata(tmp_path / tdc_fit.FIT_READS[0])
-    columns["stop"] = ramp(time, START + 280e-12, 60e-12)
+    columns["stop"] = ramp(time, START + 1400e-12, 60e-12)
     write_wrdata(tmp_path / tdc_fit.FIT_READS[0], columns)
     with pytest.raises(FitError):
         analyse_fit(tmp_path)
@@ -171,10 +171,29 @@ def test_fit_of_a_synthetic_run(tmp_path):
     result = analyse_fit(tmp_path)
     assert result["step_s"] == pytest.approx(STEP, rel=1e-3)
     assert result["span_s"] == pytest.approx(80 * STEP, rel=1e-3)
-    assert result["codes"] == [code_for(280e-12), code_for(749e-12)]
+    assert result["codes"] == [code_for(1400e-12), code_for(935e-12)]
+    assert result["fitted_stages"] == int(np.ceil((1400e-12 - 0.5 * STEP) / STEP))
     assert abs(result["offset_s"] - OFFSET) <= 0.5 * STEP
     assert result["refbuf_delay_s"] == pytest.approx(100e-12, abs=0.5e-12)
     assert result["settle_s"] == pytest.approx(300e-12 + 79e-12, abs=2e-12)
+
+
+def test_a_first_sample_too_early_for_the_step_fails(tmp_path):
+    write_fit_folder(tmp_path, delays=(300e-12, 935e-12))
+    with pytest.raises(FitError):
+        analyse_fit(tmp_path)
+
+
+def test_stages_passed_after_the_flops_fire_are_left_out_of_the_step(tmp_path):
+    write_fit_folder(tmp_path)
+    path = tmp_path / "fit_line.txt"
+    columns = read_wrdata(path)
+    time = columns["time"]
+    for node in range(60, 81):
+        columns[f'"xtdc.n[{node}]"'] = ramp(time, START + 59 * STEP + (node - 59) * 2 * STEP, 60e-12,
+                                            rising=(node % 2 == 0))
+    write_wrdata(path, columns)
+    assert analyse_fit(tmp_path)["step_s"] == pytest.approx(STEP, rel=1e-3)
 
 
 def test_a_run_without_output_fails(tmp_path):

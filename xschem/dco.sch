@@ -22,7 +22,7 @@ C {lab_pin.sym} 420 120 0 0 {name=l10 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 380 150 0 1 {name=l11 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 420 180 0 0 {name=l12 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 150 0 0 {name=l13 sig_type=std_logic lab=vss}
-T {L 0.3 (twice minimum) for flicker noise; W 8.5 reaches 1.37 GHz at ss 125 C, code 0} 460 185 0 0 0.2 0.2 {}
+T {L 0.3 (twice minimum) for flicker noise; W 8.5 reaches 1.36 GHz at ss 125 C, code 0} 460 185 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 320 0 0 {name=CW1 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 420 290 0 0 {name=l14 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 420 350 0 0 {name=l15 sig_type=std_logic lab=vss}
@@ -88,7 +88,7 @@ T {coarse bank, bits 0 and 1 on n2} 380 520 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 640 0 0 {name=CL0 model=cap_mim_m3_1 W=3.26 L=3.26 MF=1 spiceprefix=X}
 C {lab_pin.sym} 420 610 0 0 {name=l52 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 420 670 0 0 {name=l53 sig_type=std_logic lab=cl0}
-T {one band step, 0.45 of the fine range at tt} 480 675 0 0 0.2 0.2 {}
+T {one band step, 0.46 of the fine range at tt} 480 675 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 800 0 0 {name=ML0 L=0.15 W=1.1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 770 0 0 {name=l54 sig_type=std_logic lab=cl0}
 C {lab_pin.sym} 380 800 0 1 {name=l55 sig_type=std_logic lab=coarse[0]}
@@ -165,7 +165,7 @@ C {lab_pin.sym} 420 1610 0 0 {name=l96 sig_type=std_logic lab=ch2_2}
 C {lab_pin.sym} 380 1640 0 1 {name=l97 sig_type=std_logic lab=coarse[2]}
 C {lab_pin.sym} 420 1670 0 0 {name=l98 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 1640 0 0 {name=l99 sig_type=std_logic lab=vss}
-T {1 unit switches, R C as bit 2} 460 1675 0 0 0.2 0.2 {}
+T {one unit switch, R C as bit 2} 460 1675 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 1480 0 0 {name=CH2_3 model=cap_mim_m3_1 W=3.71 L=3.71 MF=2 spiceprefix=X}
 C {lab_pin.sym} 1120 1450 0 0 {name=l100 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 1120 1510 0 0 {name=l101 sig_type=std_logic lab=ch2_3}
@@ -215,7 +215,7 @@ C {lab_pin.sym} 420 1990 0 0 {name=l126 sig_type=std_logic lab=ch3_2}
 C {lab_pin.sym} 380 2020 0 1 {name=l127 sig_type=std_logic lab=coarse[2]}
 C {lab_pin.sym} 420 2050 0 0 {name=l128 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 2020 0 0 {name=l129 sig_type=std_logic lab=vss}
-T {1 unit switches, R C as bit 2} 460 2055 0 0 0.2 0.2 {}
+T {one unit switch, R C as bit 2} 460 2055 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 1860 0 0 {name=CH3_3 model=cap_mim_m3_1 W=3.71 L=3.71 MF=2 spiceprefix=X}
 C {lab_pin.sym} 1120 1830 0 0 {name=l130 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 1120 1890 0 0 {name=l131 sig_type=std_logic lab=ch3_3}
@@ -262,4 +262,4 @@ C {lab_pin.sym} 420 2370 0 0 {name=l154 sig_type=std_logic lab=fine[63:0]}
 C {lab_pin.sym} 380 2400 0 1 {name=l155 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 420 2430 0 0 {name=l156 sig_type=std_logic lab=fine[63:0]}
 C {lab_pin.sym} 420 2400 0 0 {name=l157 sig_type=std_logic lab=vdd}
-T {gate on n1, channel fed by fine[i], so a 1 adds capacitance; L 0.48 sets the band step to 0.45 of the fine range at tt} 460 2435 0 0 0.2 0.2 {}
+T {gate on n1, channel fed by fine[i], so a 1 adds capacitance; L 0.48 sets the band step to 0.46 of the fine range at tt} 460 2435 0 0 0.2 0.2 {}

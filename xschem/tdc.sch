@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {TDC: 80-stage delay line, StrongARM flops with ratioed set-reset latches} 0 -400 0 0 0.5 0.5 {}
+T {TDC with an 80-stage delay line and StrongARM flops} 0 -400 0 0 0.5 0.5 {}
 C {ipin.sym} 0 -300 0 0 {name=p1 lab=start}
 C {ipin.sym} 0 -260 0 0 {name=p2 lab=stop}
 C {opin.sym} 200 -300 0 0 {name=p3 lab=q[79:0]}
@@ -43,214 +43,238 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 60 0 0 {name=CWS model=cap_mim_m3_1 W=0.5
 C {lab_pin.sym} 1000 30 0 0 {name=l19 sig_type=std_logic lab=start}
 C {lab_pin.sym} 1000 90 0 0 {name=l20 sig_type=std_logic lab=vss}
 T {wire load estimate, 1 fF on start} 1030 40 0 0 0.2 0.2 {}
-T {Stop clock buffer} 1300 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MCP1 L=0.15 W=6.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 30 0 0 {name=l21 sig_type=std_logic lab=stop_b}
-C {lab_pin.sym} 1280 0 0 0 {name=l22 sig_type=std_logic lab=stop}
+T {Stop pulse generator} 1300 -120 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MDLP[3:1] L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 30 0 0 {name=l21 sig_type=std_logic lab=d[3:1]}
+C {lab_pin.sym} 1280 0 0 0 {name=l22 sig_type=std_logic lab=d[2:1],stop}
 C {lab_pin.sym} 1320 -30 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 0 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {fan-out of 6 into the second stage} 1360 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 120 0 0 {name=MCN1 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 90 0 0 {name=l25 sig_type=std_logic lab=stop_b}
-C {lab_pin.sym} 1280 120 0 0 {name=l26 sig_type=std_logic lab=stop}
+T {long channel, three stages hold the flop clock high for 0.8 ns at tt} 1360 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 120 0 0 {name=MDLN[3:1] L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 90 0 0 {name=l25 sig_type=std_logic lab=d[3:1]}
+C {lab_pin.sym} 1280 120 0 0 {name=l26 sig_type=std_logic lab=d[2:1],stop}
 C {lab_pin.sym} 1320 150 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 120 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {fan-out of 6 into the second stage} 1360 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MCP2 L=0.15 W=28.0 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 30 0 0 {name=l29 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 1580 0 0 0 {name=l30 sig_type=std_logic lab=stop_b}
-C {lab_pin.sym} 1620 -30 0 0 {name=l31 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1620 0 0 0 {name=l32 sig_type=std_logic lab=vdd}
-T {80 flops and the spine, about 100 ps clock edges at tt} 1660 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 120 0 0 {name=MCN2 L=0.15 W=12.0 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 90 0 0 {name=l33 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 1580 120 0 0 {name=l34 sig_type=std_logic lab=stop_b}
-C {lab_pin.sym} 1620 150 0 0 {name=l35 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1620 120 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {80 flops and the spine, about 100 ps clock edges at tt} 1660 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 60 0 0 {name=CWC model=cap_mim_m3_1 W=6.0 L=6.0 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1900 30 0 0 {name=l37 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 1900 90 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {wire load estimate, 75 fF for the clock spine along the line} 1930 40 0 0 0.2 0.2 {}
+T {long channel, 0.58 ns at ff is still long enough for every latch write} 1360 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -100 0 0 {name=MGP1 L=0.15 W=6.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -70 0 0 {name=l29 sig_type=std_logic lab=clock_b}
+C {lab_pin.sym} 1580 -100 0 0 {name=l30 sig_type=std_logic lab=stop}
+C {lab_pin.sym} 1620 -130 0 0 {name=l31 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1620 -100 0 0 {name=l32 sig_type=std_logic lab=vdd}
+T {NAND of stop and its delayed inverse drives the clock driver} 1660 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MGP2 L=0.15 W=6.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 30 0 0 {name=l33 sig_type=std_logic lab=clock_b}
+C {lab_pin.sym} 1580 0 0 0 {name=l34 sig_type=std_logic lab=d[3]}
+C {lab_pin.sym} 1620 -30 0 0 {name=l35 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1620 0 0 0 {name=l36 sig_type=std_logic lab=vdd}
+T {NAND of stop and its delayed inverse drives the clock driver} 1660 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 120 0 0 {name=MGN1 L=0.15 W=8.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 90 0 0 {name=l37 sig_type=std_logic lab=clock_b}
+C {lab_pin.sym} 1580 120 0 0 {name=l38 sig_type=std_logic lab=stop}
+C {lab_pin.sym} 1620 150 0 0 {name=l39 sig_type=std_logic lab=nand}
+C {lab_pin.sym} 1620 120 0 0 {name=l40 sig_type=std_logic lab=vss}
+T {series pair, twice the inverter width} 1660 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 220 0 0 {name=MGN2 L=0.15 W=8.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 190 0 0 {name=l41 sig_type=std_logic lab=nand}
+C {lab_pin.sym} 1580 220 0 0 {name=l42 sig_type=std_logic lab=d[3]}
+C {lab_pin.sym} 1620 250 0 0 {name=l43 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 220 0 0 {name=l44 sig_type=std_logic lab=vss}
+T {series pair, twice the inverter width} 1660 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 0 0 0 {name=MCP L=0.15 W=28.0 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1920 30 0 0 {name=l45 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 1880 0 0 0 {name=l46 sig_type=std_logic lab=clock_b}
+C {lab_pin.sym} 1920 -30 0 0 {name=l47 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1920 0 0 0 {name=l48 sig_type=std_logic lab=vdd}
+T {80 flops and the spine, 92 ps clock edges at tt} 1960 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 120 0 0 {name=MCN L=0.15 W=12.0 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1920 90 0 0 {name=l49 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 1880 120 0 0 {name=l50 sig_type=std_logic lab=clock_b}
+C {lab_pin.sym} 1920 150 0 0 {name=l51 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1920 120 0 0 {name=l52 sig_type=std_logic lab=vss}
+T {80 flops and the spine, 92 ps clock edges at tt} 1960 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 60 0 0 {name=CWC model=cap_mim_m3_1 W=6.0 L=6.0 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2200 30 0 0 {name=l53 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 2200 90 0 0 {name=l54 sig_type=std_logic lab=vss}
+T {wire load estimate, 75 fF for the clock spine along the line} 2230 40 0 0 0.2 0.2 {}
 T {Flops on even stages (start edge rises at the input)} 0 350 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MTE[39:0] L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 770 0 0 {name=l39 sig_type=std_logic lab=tail[78:0:2]}
-C {lab_pin.sym} -20 800 0 0 {name=l40 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 20 830 0 0 {name=l41 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 800 0 0 {name=l42 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 770 0 0 {name=l55 sig_type=std_logic lab=tail[78:0:2]}
+C {lab_pin.sym} -20 800 0 0 {name=l56 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 20 830 0 0 {name=l57 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 800 0 0 {name=l58 sig_type=std_logic lab=vss}
 T {tail, twice the input device for a fast decision} 60 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 700 0 0 {name=MAE[39:0] L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -180 670 0 0 {name=l43 sig_type=std_logic lab=x[78:0:2]}
-C {lab_pin.sym} -220 700 0 0 {name=l44 sig_type=std_logic lab=n[78:2:2],start}
-C {lab_pin.sym} -180 730 0 0 {name=l45 sig_type=std_logic lab=tail[78:0:2]}
-C {lab_pin.sym} -180 700 0 0 {name=l46 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -180 670 0 0 {name=l59 sig_type=std_logic lab=x[78:0:2]}
+C {lab_pin.sym} -220 700 0 0 {name=l60 sig_type=std_logic lab=n[78:2:2],start}
+C {lab_pin.sym} -180 730 0 0 {name=l61 sig_type=std_logic lab=tail[78:0:2]}
+C {lab_pin.sym} -180 700 0 0 {name=l62 sig_type=std_logic lab=vss}
 T {small, two of these load every line node} -140 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 700 0 0 {name=MBE[39:0] L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 670 0 0 {name=l47 sig_type=std_logic lab=y[78:0:2]}
-C {lab_pin.sym} 180 700 0 0 {name=l48 sig_type=std_logic lab=n[79:1:2]}
-C {lab_pin.sym} 220 730 0 0 {name=l49 sig_type=std_logic lab=tail[78:0:2]}
-C {lab_pin.sym} 220 700 0 0 {name=l50 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 670 0 0 {name=l63 sig_type=std_logic lab=y[78:0:2]}
+C {lab_pin.sym} 180 700 0 0 {name=l64 sig_type=std_logic lab=n[79:1:2]}
+C {lab_pin.sym} 220 730 0 0 {name=l65 sig_type=std_logic lab=tail[78:0:2]}
+C {lab_pin.sym} 220 700 0 0 {name=l66 sig_type=std_logic lab=vss}
 T {small, two of these load every line node} 260 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 600 0 0 {name=MXE[39:0] L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -180 570 0 0 {name=l51 sig_type=std_logic lab=sn[78:0:2]}
-C {lab_pin.sym} -220 600 0 0 {name=l52 sig_type=std_logic lab=sp[78:0:2]}
-C {lab_pin.sym} -180 630 0 0 {name=l53 sig_type=std_logic lab=x[78:0:2]}
-C {lab_pin.sym} -180 600 0 0 {name=l54 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -180 570 0 0 {name=l67 sig_type=std_logic lab=sn[78:0:2]}
+C {lab_pin.sym} -220 600 0 0 {name=l68 sig_type=std_logic lab=sp[78:0:2]}
+C {lab_pin.sym} -180 630 0 0 {name=l69 sig_type=std_logic lab=x[78:0:2]}
+C {lab_pin.sym} -180 600 0 0 {name=l70 sig_type=std_logic lab=vss}
 T {regenerating pair} -140 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MYE[39:0] L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 570 0 0 {name=l55 sig_type=std_logic lab=sp[78:0:2]}
-C {lab_pin.sym} 180 600 0 0 {name=l56 sig_type=std_logic lab=sn[78:0:2]}
-C {lab_pin.sym} 220 630 0 0 {name=l57 sig_type=std_logic lab=y[78:0:2]}
-C {lab_pin.sym} 220 600 0 0 {name=l58 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 570 0 0 {name=l71 sig_type=std_logic lab=sp[78:0:2]}
+C {lab_pin.sym} 180 600 0 0 {name=l72 sig_type=std_logic lab=sn[78:0:2]}
+C {lab_pin.sym} 220 630 0 0 {name=l73 sig_type=std_logic lab=y[78:0:2]}
+C {lab_pin.sym} 220 600 0 0 {name=l74 sig_type=std_logic lab=vss}
 T {regenerating pair} 260 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -200 500 0 0 {name=MUE[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -180 530 0 0 {name=l59 sig_type=std_logic lab=sn[78:0:2]}
-C {lab_pin.sym} -220 500 0 0 {name=l60 sig_type=std_logic lab=sp[78:0:2]}
-C {lab_pin.sym} -180 470 0 0 {name=l61 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -180 500 0 0 {name=l62 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -180 530 0 0 {name=l75 sig_type=std_logic lab=sn[78:0:2]}
+C {lab_pin.sym} -220 500 0 0 {name=l76 sig_type=std_logic lab=sp[78:0:2]}
+C {lab_pin.sym} -180 470 0 0 {name=l77 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -180 500 0 0 {name=l78 sig_type=std_logic lab=vdd}
 T {minimum, restores the high side} -140 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 500 0 0 {name=MVE[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 530 0 0 {name=l63 sig_type=std_logic lab=sp[78:0:2]}
-C {lab_pin.sym} 180 500 0 0 {name=l64 sig_type=std_logic lab=sn[78:0:2]}
-C {lab_pin.sym} 220 470 0 0 {name=l65 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 220 500 0 0 {name=l66 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 530 0 0 {name=l79 sig_type=std_logic lab=sp[78:0:2]}
+C {lab_pin.sym} 180 500 0 0 {name=l80 sig_type=std_logic lab=sn[78:0:2]}
+C {lab_pin.sym} 220 470 0 0 {name=l81 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 500 0 0 {name=l82 sig_type=std_logic lab=vdd}
 T {minimum, restores the high side} 260 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -500 500 0 0 {name=MPAE[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -480 530 0 0 {name=l67 sig_type=std_logic lab=sn[78:0:2]}
-C {lab_pin.sym} -520 500 0 0 {name=l68 sig_type=std_logic lab=clk}
-C {lab_pin.sym} -480 470 0 0 {name=l69 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -480 500 0 0 {name=l70 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -480 530 0 0 {name=l83 sig_type=std_logic lab=sn[78:0:2]}
+C {lab_pin.sym} -520 500 0 0 {name=l84 sig_type=std_logic lab=clk}
+C {lab_pin.sym} -480 470 0 0 {name=l85 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -480 500 0 0 {name=l86 sig_type=std_logic lab=vdd}
 T {precharge, minimum to keep the clock load low} -440 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 500 0 0 {name=MPBE[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 530 0 0 {name=l71 sig_type=std_logic lab=sp[78:0:2]}
-C {lab_pin.sym} 480 500 0 0 {name=l72 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 520 470 0 0 {name=l73 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 520 500 0 0 {name=l74 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 520 530 0 0 {name=l87 sig_type=std_logic lab=sp[78:0:2]}
+C {lab_pin.sym} 480 500 0 0 {name=l88 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 520 470 0 0 {name=l89 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 520 500 0 0 {name=l90 sig_type=std_logic lab=vdd}
 T {precharge, minimum to keep the clock load low} 560 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 500 0 0 {name=MSE[39:0] L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 530 0 0 {name=l75 sig_type=std_logic lab=q[78:0:2]}
-C {lab_pin.sym} 880 500 0 0 {name=l76 sig_type=std_logic lab=sn[78:0:2]}
-C {lab_pin.sym} 920 470 0 0 {name=l77 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 920 500 0 0 {name=l78 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 530 0 0 {name=l91 sig_type=std_logic lab=q[78:0:2]}
+C {lab_pin.sym} 880 500 0 0 {name=l92 sig_type=std_logic lab=sn[78:0:2]}
+C {lab_pin.sym} 920 470 0 0 {name=l93 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 500 0 0 {name=l94 sig_type=std_logic lab=vdd}
 T {set, must overpower the long keeper nfet at every corner} 960 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 500 0 0 {name=MRE[39:0] L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 530 0 0 {name=l79 sig_type=std_logic lab=qb[78:0:2]}
-C {lab_pin.sym} 1280 500 0 0 {name=l80 sig_type=std_logic lab=sp[78:0:2]}
-C {lab_pin.sym} 1320 470 0 0 {name=l81 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1320 500 0 0 {name=l82 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1320 530 0 0 {name=l95 sig_type=std_logic lab=qb[78:0:2]}
+C {lab_pin.sym} 1280 500 0 0 {name=l96 sig_type=std_logic lab=sp[78:0:2]}
+C {lab_pin.sym} 1320 470 0 0 {name=l97 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1320 500 0 0 {name=l98 sig_type=std_logic lab=vdd}
 T {reset, must overpower the long keeper nfet at every corner} 1360 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 700 0 0 {name=MKPE[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 730 0 0 {name=l83 sig_type=std_logic lab=q[78:0:2]}
-C {lab_pin.sym} 880 700 0 0 {name=l84 sig_type=std_logic lab=qb[78:0:2]}
-C {lab_pin.sym} 920 670 0 0 {name=l85 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 920 700 0 0 {name=l86 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 730 0 0 {name=l99 sig_type=std_logic lab=q[78:0:2]}
+C {lab_pin.sym} 880 700 0 0 {name=l100 sig_type=std_logic lab=qb[78:0:2]}
+C {lab_pin.sym} 920 670 0 0 {name=l101 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 700 0 0 {name=l102 sig_type=std_logic lab=vdd}
 T {keeper, minimum} 960 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 820 0 0 {name=MKNE[39:0] L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 790 0 0 {name=l87 sig_type=std_logic lab=q[78:0:2]}
-C {lab_pin.sym} 880 820 0 0 {name=l88 sig_type=std_logic lab=qb[78:0:2]}
-C {lab_pin.sym} 920 850 0 0 {name=l89 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 920 820 0 0 {name=l90 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 790 0 0 {name=l103 sig_type=std_logic lab=q[78:0:2]}
+C {lab_pin.sym} 880 820 0 0 {name=l104 sig_type=std_logic lab=qb[78:0:2]}
+C {lab_pin.sym} 920 850 0 0 {name=l105 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 820 0 0 {name=l106 sig_type=std_logic lab=vss}
 T {long keeper so that set and reset win} 960 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 700 0 0 {name=MJPE[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 730 0 0 {name=l91 sig_type=std_logic lab=qb[78:0:2]}
-C {lab_pin.sym} 1280 700 0 0 {name=l92 sig_type=std_logic lab=q[78:0:2]}
-C {lab_pin.sym} 1320 670 0 0 {name=l93 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1320 700 0 0 {name=l94 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1320 730 0 0 {name=l107 sig_type=std_logic lab=qb[78:0:2]}
+C {lab_pin.sym} 1280 700 0 0 {name=l108 sig_type=std_logic lab=q[78:0:2]}
+C {lab_pin.sym} 1320 670 0 0 {name=l109 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1320 700 0 0 {name=l110 sig_type=std_logic lab=vdd}
 T {keeper, minimum} 1360 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 820 0 0 {name=MJNE[39:0] L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 790 0 0 {name=l95 sig_type=std_logic lab=qb[78:0:2]}
-C {lab_pin.sym} 1280 820 0 0 {name=l96 sig_type=std_logic lab=q[78:0:2]}
-C {lab_pin.sym} 1320 850 0 0 {name=l97 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1320 820 0 0 {name=l98 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 790 0 0 {name=l111 sig_type=std_logic lab=qb[78:0:2]}
+C {lab_pin.sym} 1280 820 0 0 {name=l112 sig_type=std_logic lab=q[78:0:2]}
+C {lab_pin.sym} 1320 850 0 0 {name=l113 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 820 0 0 {name=l114 sig_type=std_logic lab=vss}
 T {long keeper so that set and reset win} 1360 800 0 0 0.2 0.2 {}
 T {Flops on odd stages (start edge rises at the output)} 0 1250 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1700 0 0 {name=MTO[39:0] L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1670 0 0 {name=l99 sig_type=std_logic lab=tail[79:1:2]}
-C {lab_pin.sym} -20 1700 0 0 {name=l100 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 20 1730 0 0 {name=l101 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1700 0 0 {name=l102 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1670 0 0 {name=l115 sig_type=std_logic lab=tail[79:1:2]}
+C {lab_pin.sym} -20 1700 0 0 {name=l116 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 20 1730 0 0 {name=l117 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1700 0 0 {name=l118 sig_type=std_logic lab=vss}
 T {tail, twice the input device for a fast decision} 60 1680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 1600 0 0 {name=MAO[39:0] L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -180 1570 0 0 {name=l103 sig_type=std_logic lab=x[79:1:2]}
-C {lab_pin.sym} -220 1600 0 0 {name=l104 sig_type=std_logic lab=n[80:2:2]}
-C {lab_pin.sym} -180 1630 0 0 {name=l105 sig_type=std_logic lab=tail[79:1:2]}
-C {lab_pin.sym} -180 1600 0 0 {name=l106 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -180 1570 0 0 {name=l119 sig_type=std_logic lab=x[79:1:2]}
+C {lab_pin.sym} -220 1600 0 0 {name=l120 sig_type=std_logic lab=n[80:2:2]}
+C {lab_pin.sym} -180 1630 0 0 {name=l121 sig_type=std_logic lab=tail[79:1:2]}
+C {lab_pin.sym} -180 1600 0 0 {name=l122 sig_type=std_logic lab=vss}
 T {small, two of these load every line node} -140 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1600 0 0 {name=MBO[39:0] L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 1570 0 0 {name=l107 sig_type=std_logic lab=y[79:1:2]}
-C {lab_pin.sym} 180 1600 0 0 {name=l108 sig_type=std_logic lab=n[79:1:2]}
-C {lab_pin.sym} 220 1630 0 0 {name=l109 sig_type=std_logic lab=tail[79:1:2]}
-C {lab_pin.sym} 220 1600 0 0 {name=l110 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 1570 0 0 {name=l123 sig_type=std_logic lab=y[79:1:2]}
+C {lab_pin.sym} 180 1600 0 0 {name=l124 sig_type=std_logic lab=n[79:1:2]}
+C {lab_pin.sym} 220 1630 0 0 {name=l125 sig_type=std_logic lab=tail[79:1:2]}
+C {lab_pin.sym} 220 1600 0 0 {name=l126 sig_type=std_logic lab=vss}
 T {small, two of these load every line node} 260 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 1500 0 0 {name=MXO[39:0] L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -180 1470 0 0 {name=l111 sig_type=std_logic lab=sn[79:1:2]}
-C {lab_pin.sym} -220 1500 0 0 {name=l112 sig_type=std_logic lab=sp[79:1:2]}
-C {lab_pin.sym} -180 1530 0 0 {name=l113 sig_type=std_logic lab=x[79:1:2]}
-C {lab_pin.sym} -180 1500 0 0 {name=l114 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -180 1470 0 0 {name=l127 sig_type=std_logic lab=sn[79:1:2]}
+C {lab_pin.sym} -220 1500 0 0 {name=l128 sig_type=std_logic lab=sp[79:1:2]}
+C {lab_pin.sym} -180 1530 0 0 {name=l129 sig_type=std_logic lab=x[79:1:2]}
+C {lab_pin.sym} -180 1500 0 0 {name=l130 sig_type=std_logic lab=vss}
 T {regenerating pair} -140 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1500 0 0 {name=MYO[39:0] L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 1470 0 0 {name=l115 sig_type=std_logic lab=sp[79:1:2]}
-C {lab_pin.sym} 180 1500 0 0 {name=l116 sig_type=std_logic lab=sn[79:1:2]}
-C {lab_pin.sym} 220 1530 0 0 {name=l117 sig_type=std_logic lab=y[79:1:2]}
-C {lab_pin.sym} 220 1500 0 0 {name=l118 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 1470 0 0 {name=l131 sig_type=std_logic lab=sp[79:1:2]}
+C {lab_pin.sym} 180 1500 0 0 {name=l132 sig_type=std_logic lab=sn[79:1:2]}
+C {lab_pin.sym} 220 1530 0 0 {name=l133 sig_type=std_logic lab=y[79:1:2]}
+C {lab_pin.sym} 220 1500 0 0 {name=l134 sig_type=std_logic lab=vss}
 T {regenerating pair} 260 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -200 1400 0 0 {name=MUO[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -180 1430 0 0 {name=l119 sig_type=std_logic lab=sn[79:1:2]}
-C {lab_pin.sym} -220 1400 0 0 {name=l120 sig_type=std_logic lab=sp[79:1:2]}
-C {lab_pin.sym} -180 1370 0 0 {name=l121 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -180 1400 0 0 {name=l122 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -180 1430 0 0 {name=l135 sig_type=std_logic lab=sn[79:1:2]}
+C {lab_pin.sym} -220 1400 0 0 {name=l136 sig_type=std_logic lab=sp[79:1:2]}
+C {lab_pin.sym} -180 1370 0 0 {name=l137 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -180 1400 0 0 {name=l138 sig_type=std_logic lab=vdd}
 T {minimum, restores the high side} -140 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1400 0 0 {name=MVO[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 1430 0 0 {name=l123 sig_type=std_logic lab=sp[79:1:2]}
-C {lab_pin.sym} 180 1400 0 0 {name=l124 sig_type=std_logic lab=sn[79:1:2]}
-C {lab_pin.sym} 220 1370 0 0 {name=l125 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 220 1400 0 0 {name=l126 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 1430 0 0 {name=l139 sig_type=std_logic lab=sp[79:1:2]}
+C {lab_pin.sym} 180 1400 0 0 {name=l140 sig_type=std_logic lab=sn[79:1:2]}
+C {lab_pin.sym} 220 1370 0 0 {name=l141 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 1400 0 0 {name=l142 sig_type=std_logic lab=vdd}
 T {minimum, restores the high side} 260 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -500 1400 0 0 {name=MPAO[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -480 1430 0 0 {name=l127 sig_type=std_logic lab=sn[79:1:2]}
-C {lab_pin.sym} -520 1400 0 0 {name=l128 sig_type=std_logic lab=clk}
-C {lab_pin.sym} -480 1370 0 0 {name=l129 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -480 1400 0 0 {name=l130 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -480 1430 0 0 {name=l143 sig_type=std_logic lab=sn[79:1:2]}
+C {lab_pin.sym} -520 1400 0 0 {name=l144 sig_type=std_logic lab=clk}
+C {lab_pin.sym} -480 1370 0 0 {name=l145 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -480 1400 0 0 {name=l146 sig_type=std_logic lab=vdd}
 T {precharge, minimum to keep the clock load low} -440 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 1400 0 0 {name=MPBO[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 1430 0 0 {name=l131 sig_type=std_logic lab=sp[79:1:2]}
-C {lab_pin.sym} 480 1400 0 0 {name=l132 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 520 1370 0 0 {name=l133 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 520 1400 0 0 {name=l134 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 520 1430 0 0 {name=l147 sig_type=std_logic lab=sp[79:1:2]}
+C {lab_pin.sym} 480 1400 0 0 {name=l148 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 520 1370 0 0 {name=l149 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 520 1400 0 0 {name=l150 sig_type=std_logic lab=vdd}
 T {precharge, minimum to keep the clock load low} 560 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 1400 0 0 {name=MSO[39:0] L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 1430 0 0 {name=l135 sig_type=std_logic lab=q[79:1:2]}
-C {lab_pin.sym} 880 1400 0 0 {name=l136 sig_type=std_logic lab=sn[79:1:2]}
-C {lab_pin.sym} 920 1370 0 0 {name=l137 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 920 1400 0 0 {name=l138 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 1430 0 0 {name=l151 sig_type=std_logic lab=q[79:1:2]}
+C {lab_pin.sym} 880 1400 0 0 {name=l152 sig_type=std_logic lab=sn[79:1:2]}
+C {lab_pin.sym} 920 1370 0 0 {name=l153 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 1400 0 0 {name=l154 sig_type=std_logic lab=vdd}
 T {set, must overpower the long keeper nfet at every corner} 960 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 1400 0 0 {name=MRO[39:0] L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 1430 0 0 {name=l139 sig_type=std_logic lab=qb[79:1:2]}
-C {lab_pin.sym} 1280 1400 0 0 {name=l140 sig_type=std_logic lab=sp[79:1:2]}
-C {lab_pin.sym} 1320 1370 0 0 {name=l141 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1320 1400 0 0 {name=l142 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1320 1430 0 0 {name=l155 sig_type=std_logic lab=qb[79:1:2]}
+C {lab_pin.sym} 1280 1400 0 0 {name=l156 sig_type=std_logic lab=sp[79:1:2]}
+C {lab_pin.sym} 1320 1370 0 0 {name=l157 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1320 1400 0 0 {name=l158 sig_type=std_logic lab=vdd}
 T {reset, must overpower the long keeper nfet at every corner} 1360 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 1600 0 0 {name=MKPO[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 1630 0 0 {name=l143 sig_type=std_logic lab=q[79:1:2]}
-C {lab_pin.sym} 880 1600 0 0 {name=l144 sig_type=std_logic lab=qb[79:1:2]}
-C {lab_pin.sym} 920 1570 0 0 {name=l145 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 920 1600 0 0 {name=l146 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 1630 0 0 {name=l159 sig_type=std_logic lab=q[79:1:2]}
+C {lab_pin.sym} 880 1600 0 0 {name=l160 sig_type=std_logic lab=qb[79:1:2]}
+C {lab_pin.sym} 920 1570 0 0 {name=l161 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 1600 0 0 {name=l162 sig_type=std_logic lab=vdd}
 T {keeper, minimum} 960 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1720 0 0 {name=MKNO[39:0] L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 1690 0 0 {name=l147 sig_type=std_logic lab=q[79:1:2]}
-C {lab_pin.sym} 880 1720 0 0 {name=l148 sig_type=std_logic lab=qb[79:1:2]}
-C {lab_pin.sym} 920 1750 0 0 {name=l149 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 920 1720 0 0 {name=l150 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 1690 0 0 {name=l163 sig_type=std_logic lab=q[79:1:2]}
+C {lab_pin.sym} 880 1720 0 0 {name=l164 sig_type=std_logic lab=qb[79:1:2]}
+C {lab_pin.sym} 920 1750 0 0 {name=l165 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 1720 0 0 {name=l166 sig_type=std_logic lab=vss}
 T {long keeper so that set and reset win} 960 1700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 1600 0 0 {name=MJPO[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 1630 0 0 {name=l151 sig_type=std_logic lab=qb[79:1:2]}
-C {lab_pin.sym} 1280 1600 0 0 {name=l152 sig_type=std_logic lab=q[79:1:2]}
-C {lab_pin.sym} 1320 1570 0 0 {name=l153 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1320 1600 0 0 {name=l154 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1320 1630 0 0 {name=l167 sig_type=std_logic lab=qb[79:1:2]}
+C {lab_pin.sym} 1280 1600 0 0 {name=l168 sig_type=std_logic lab=q[79:1:2]}
+C {lab_pin.sym} 1320 1570 0 0 {name=l169 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1320 1600 0 0 {name=l170 sig_type=std_logic lab=vdd}
 T {keeper, minimum} 1360 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 1720 0 0 {name=MJNO[39:0] L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 1690 0 0 {name=l155 sig_type=std_logic lab=qb[79:1:2]}
-C {lab_pin.sym} 1280 1720 0 0 {name=l156 sig_type=std_logic lab=q[79:1:2]}
-C {lab_pin.sym} 1320 1750 0 0 {name=l157 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1320 1720 0 0 {name=l158 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 1690 0 0 {name=l171 sig_type=std_logic lab=qb[79:1:2]}
+C {lab_pin.sym} 1280 1720 0 0 {name=l172 sig_type=std_logic lab=q[79:1:2]}
+C {lab_pin.sym} 1320 1750 0 0 {name=l173 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 1720 0 0 {name=l174 sig_type=std_logic lab=vss}
 T {long keeper so that set and reset win} 1360 1700 0 0 0.2 0.2 {}

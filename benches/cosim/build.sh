@@ -24,7 +24,7 @@ mkdir -p "$1"
 out=$(cd "$1" && pwd)
 
 # Take the presets, or none for the RTL defaults
-if [ $# -eq 2 ]; then
+if [ $# -ge 2 ] && [ -n "$2" ]; then
     presets=$(cd "$(dirname "$2")" && pwd)/$(basename "$2")
     [ "$presets" = "$out/presets.vh" ] || cp "$presets" "$out/presets.vh"
 else

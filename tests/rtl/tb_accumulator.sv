@@ -49,7 +49,7 @@ module tb_accumulator;
             // Check the falling-edge launch
             @(negedge clk);
             #1;
-            if (div_mod !== 4'(9 + carry[j]) || ret_sel !== phase[j][19]) launch_errors++;
+            if (div_mod !== 4'(9 + carry[j]) || j >= 2 && ret_sel !== phase[j-1][19]) launch_errors++;
         end
 
         check(phase_errors == 0, "accumulator_phase_and_carry", $sformatf("%0d mismatches", phase_errors));

@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan of ensclk was read by reviewers who had no part in it and worked concrete cases through it. Each fault below was shown with a failing case, and the plan was corrected before design. A second reading of the plan and the specification gave the cases C1 to C3, which were found without simulation. The table keeps the failing case, its severity, the fix taken and the test or run that covers it. A row whose test comes with a part that is not built yet says so, and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - 990.1 MHz at tt. The divider edge leads the ideal edge by r·T, so a cancellation that subtracts g·r' doubles the quantisation error. The loop never holds two locked cycles and the LMS drives g through zero.
+     - high
+     - e = q − q0 + g·r' − d·ret_sel, with q0 near the top of the line, g clamped positive and r' taken from the divider cycle that produced the code.
+     - ``tests/test_model.py``: the loop locks on 990.1 MHz with the right sign and stays near T/2 with the g·r' term flipped. ``tests/rtl/tb_cancel.sv``: e within one TDC step with the true taps, and the LMS moves g and d to their true values. The loop bench on 990.1 MHz: locked cycles of the settling run, and the count and correction sign of the ten-cycle transistor run.
+   * - R2
+     - 545 MHz (N = 5, fraction 0.45) at ss and ff. ret_sel and div_mod, launched on ref, reach the retimer 0.6 to 2.1 ns late while its flops rise within one DCO period of ref, so ckr comes from the wrong flop or glitches.
+     - high
+     - sel and mod are launched on the falling edge of ref and latched inside the retimer and divider on the rising edge of divclk, with that cycle in the residue pipeline.
+     - ``benches/retimer_r2.sp`` with sel toggling nearly every cycle at 545 MHz at ss and ff, run once outside CI and recorded in the note on the retimer at 545 MHz. ``tests/rtl/tb_accumulator.sv`` checks that div_mod and ret_sel change only on falling edges.
+   * - R3
+     - Gain trim at 990.1 MHz, then a change to 500 MHz. K_DCO falls as f² and g rises as 1/f, so the loop gain halves: 1.5 MHz of bandwidth and 2.65 dB of peaking.
+     - high
+     - The DCO law rescales α, ρ and the LMS seed of g at every channel change, and cal_fail judges K_DCO scaled to f_nom.
+     - Comes with the DCO law and the model bench (bandwidth and peaking rows after channel changes in both directions).
+   * - R4
+     - Relock with the band checked by a 16-cycle count, which is ±6% (about ±3 bands). A 0.78% preset error saturates the TDC for 74 to 309 cycles.
+     - high
+     - Long counts at cold start only, weights measured in closed loop, and a channel change that solves the law.
+     - Comes with the sequencer and the model relock row.
+   * - R5
+     - A 128-entry band table in free-running flops draws 5.3 mW, so the total reaches about 18 mW.
+     - high
+     - A 9-word DCO law and clock gates on calibration-only registers.
+     - Comes with the flow bench (logic power). The first loop logic has 344 flops in Yosys, about 120 of them calibration registers that still need their clock gates.
+   * - R6
+     - Background band switch with a band step of up to 0.7 of the fine range: a switch at 75% lands below 25% and switches back.
+     - high
+     - Band step 0.45 to 0.55 of the fine range, thresholds at 10% and 90%, and a step predicted to about 1 LSB.
+     - The band step of the DCO schematic is measured in its block benches. The ramp rows come with re-centring in the model.
+   * - R7
+     - 1.0 GHz integer channel. With the lock point at code 0 an early ckr reads 0 and is taken as no error, and saturated codes count as lock.
+     - high
+     - Lock point q0 near the top of the line, saturated codes clamped with their sign, divider restart on ref, lock only on unsaturated codes.
+     - ``tests/rtl/tb_decode.sv``: q = 0 gives −E_SAT and q = K gives +E_SAT, and the LMS holds on saturated codes. ``benches/tdc_transfer.sp``: the range of the line below q0 at tt, ss and ff. Lock detection comes with its part.
+   * - R8
+     - One-cycle datapath at ss_100C_1v60 with a 5% derate needs 9.7 to 13.4 ns against 7.8 ns, and one cycle of latency peaks at 1.68 dB with the planned damping.
+     - high
+     - Two pipeline stages with precomputed gains and a damping of 1.2.
+     - ``tests/rtl/tb_pipeline.sv``: a step in the code reaches e one clock later and the fine code two clocks later. ``tests/test_model.py`` designs the gains with two cycles of latency. Setup slack comes with the flow bench.
+   * - R9
+     - The loop bench at 1.5 us of transistor simulation takes about 65 minutes.
+     - high
+     - A 0.5 us transistor run, a lean block fit, and the start error used as the phase step.
+     - The loop bench prints the CPU time of its runs. At tt the whole transistor loop costs 8.2 s of CPU time a simulated nanosecond, so 0.5 us takes about 68 minutes. The bench therefore takes the two-run form, as the note on the loop CPU time records.
+   * - R10
+     - A DCO sized to 1.3 GHz on the schematic reaches only 0.59 to 1.04 GHz at ss if the layout keeps 0.45 to 0.8 of its speed.
+     - medium
+     - Wire loads of at least 40% of node capacitance in the schematic, a 3.5 mW target, and the drawn DCO measured and resized before the loop is closed on it.
+     - The DCO schematic carries the wire-load capacitors. The dco bench on the extracted layout comes with the drawn DCO.
+   * - R11
+     - Fine-bank quantisation at a 0.1% step gives 6.5 ps of jitter, not 3.5 ps, so the total is about 8.4 ps.
+     - medium
+     - Budget corrected. Halving the step or dithering the fine code is decided by the model.
+     - Comes with the model jitter row.
+   * - C1
+     - 900.1 MHz (fraction 0.001). ret_sel toggles every 5 us, inside the loop bandwidth, so the type-II loop drives the sum of e to zero and sign(e) counts more cycles the wrong way. d moves away from its true value. On integer channels both regressors are constant and a temperature ramp winds up g and d.
+     - high
+     - Each tap is frozen when its regressor repeats inside the loop bandwidth: g when 2F lies within 1/16 of an integer, d when F does. Training on a safe fraction at cold start and the temperature correction of a frozen g come with the sequencer.
+     - ``tests/rtl/tb_freeze.sv``: no tap moves on integer and near-integer channels, only d trains on the half-integer one, and both train on 990.1 MHz. ``tests/test_model.py`` checks the same freeze in the model. Near-integer channels in the spur set come with the spur row.
+   * - C2
+     - Locked at 1.0 GHz, heating raises k by 10% and the integrator settles at 909 units. That reading fits k = 1.1 with A = 550 as well as k = 1 with A = 641. A change to 0.5 GHz with the second solution lands 91 units off, more than the whole fine range.
+     - high
+     - While locked on one channel only k follows the integrator. A is updated only from readings at two well-separated periods. Relock cases follow a full temperature swing between 0.5 and 1.0 GHz in both directions.
+     - Comes with re-centring and the DCO law, with the relock cases in the model bench.
+   * - C3
+     - A band step is about half of the 64-unit fine range, so switching coarse bit 1 alone in closed loop needs 64 units from the integrator and only about 32 are there. Bits 2 to 6 are worse, and measuring carries instead doubles the error with each bit.
+     - high
+     - Bit i is switched against all lower bits, so the net step is one band, on a channel where that carry is reachable, and averaged long enough that the accumulated weight error stays within the 0.3% relock budget.
+     - Comes with the cold-start sequencer and its logic bench case.
