@@ -28,6 +28,8 @@ GUESS_BAND_UNITS = 32.0
 SETTLE_CYCLES = 3
 MEASURED_CYCLES = 8
 STEPS_PER_CYCLE = 100
+RUN_ATTEMPTS = 3
+RUN_MARGIN = 1.25
 
 # Pairs with each carry of the binary bank, the two ends, and plain steps of bit 0 in the upper half,
 # where bits 0 and 1 share n2 and the step is largest
@@ -66,13 +68,13 @@ def bit_levels(coarse, fine):
     return coarse_bits, fine_bits
 
 
-def deck_text(header, netlist, buffers, coarse, fine, wave, temperature=None, seed=1):
+def deck_text(header, netlist, buffers, coarse, fine, wave, temperature=None, seed=1, period=None):
     """Deck for one code, with the code's buffer inputs tied to the rails."""
     coarse_bits, fine_bits = bit_levels(coarse, fine)
     rail = {0: "0", 1: "vdd_logic"}
     coarse_ports = " ".join(f"bc{bit}" for bit in reversed(range(COARSE_BITS)))
     fine_ports = " ".join("fine_high" if fine_bits[bit] else "fine_low" for bit in reversed(range(FINE_BITS)))
-    period = period_guess(coarse, fine)
+    period = period_guess(coarse, fine) if period is None else period
     stop = (SETTLE_CYCLES + MEASURED_CYCLES + 1) * period
     step = period / STEPS_PER_CYCLE
     lines = [
@@ -165,39 +167,57 @@ def supply_power(time_s, current, supply, window):
     return -supply * charge / (time_s[-1] - time_s[0])
 
 
+def run_code(folder, name, deck):
+    """Run one deck and measure its clock, raising FitError if ngspice fails."""
+    wave = folder / f"{name}.txt"
+    wave.unlink(missing_ok=True)
+    (folder / f"{name}.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (folder / f"{name}.log").write_text(log)
+    match = re.search(r"^supply = (\S+)", run.stdout, re.M)
+    if run.returncode != 0 or re.search(r"^Error|aborted|Timestep too small", log, re.M | re.I) or not match:
+        raise FitError(f"ngspice failed on {folder / name}.sp, see {name}.log")
+    supply = float(match.group(1))
+    columns = read_wrdata(wave)
+    if "v(out)" not in columns or "i(vdco)" not in columns:
+        raise FitError(f"{wave} lacks v(out) or i(vdco)")
+    frequency, duty, window = cycle_figures(columns["time"], columns["v(out)"], supply)
+    power = supply_power(columns["time"], columns["i(vdco)"], supply, window)
+    return {"frequency_hz": frequency, "duty": duty, "power_w": power}
+
+
 def simulate(header, netlist, codes, folder, temperature=None, seed=None):
     """Run every code and return a dict for each: coarse, fine, frequency_hz, duty, power_w."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    seed = int(os.environ.get("SIGNOFF_SEED", 1)) if seed is None else seed
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1) if seed is None else seed
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     buffers = buffer_cells(folder, [count for _, fine in codes for count in (fine, FINE_BITS - fine) if count])
 
     results = []
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    scale = 1.0
     for index, (coarse, fine) in enumerate(codes):
         name = f"code{index:03d}_{coarse}_{fine}"
-        wave = folder / f"{name}.txt"
-        wave.unlink(missing_ok=True)
-        deck = folder / f"{name}.sp"
-        deck.write_text(deck_text(header, netlist, buffers, coarse, fine, wave, temperature, seed))
-        run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-        log = run.stdout + run.stderr
-        (folder / f"{name}.log").write_text(log)
-        match = re.search(r"^supply = (\S+)", run.stdout, re.M)
-        if run.returncode != 0 or re.search(r"^Error|aborted|Timestep too small", log, re.M | re.I) or not match:
-            raise FitError(f"ngspice failed on {deck}, see {name}.log")
-        supply = float(match.group(1))
-        try:
-            columns = read_wrdata(wave)
-            frequency, duty, window = cycle_figures(columns["time"], columns["v(out)"], supply)
-            power = supply_power(columns["time"], columns["i(vdco)"], supply, window)
-        except (KeyError, WaveformError) as error:
-            raise FitError(f"code ({coarse}, {fine}): {error}") from None
-        results.append({"coarse": coarse, "fine": fine, "frequency_hz": frequency, "duty": duty, "power_w": power})
-        print(f"code {coarse},{fine}: {frequency / 1e6:.3f} MHz, duty {100 * duty:.1f}%, {1e3 * power:.3f} mW",
-              flush=True)
+        for attempt in range(RUN_ATTEMPTS):
+            period = scale * period_guess(coarse, fine)
+            try:
+                row = run_code(folder, name, deck_text(header, netlist, buffers, coarse, fine, folder / f"{name}.txt",
+                                                       temperature, seed, period))
+                break
+            except WaveformError as error:
+                if attempt == RUN_ATTEMPTS - 1:
+                    raise FitError(f"code ({coarse}, {fine}): {error}") from None
+                scale *= 2
+                print(f"code {coarse},{fine}: {error}, running again twice as long", flush=True)
+
+        # Later runs follow the measured speed with some margin, so a fast corner runs no extra cycles.
+        scale = RUN_MARGIN / (row["frequency_hz"] * period_guess(coarse, fine))
+        results.append({"coarse": coarse, "fine": fine, **row})
+        print(f"code {coarse},{fine}: {row['frequency_hz'] / 1e6:.3f} MHz, duty {100 * row['duty']:.1f}%, "
+              f"{1e3 * row['power_w']:.3f} mW", flush=True)
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
     print(f"ran {len(codes)} codes in {seconds:.1f} s of ngspice CPU time", flush=True)
     return results

@@ -25,14 +25,17 @@ CHANNEL_HZ = 990.1e6
 REFERENCE_PERIOD = 10e-9
 TARGET_CODE = 66
 STAGES = 80
-SETTLE_CYCLES = 34
+SETTLE_CYCLES = 30
 TRANSISTOR_CYCLES = 10
 TIME_STEP = 20e-12
-SETTLE_START_AIM = 300e-12
+SETTLE_START_AIM = 260e-12
 TRANSISTOR_START_AIM = 150e-12
-PROBE_TIME = 45e-9
+PROBE_TIME = 40e-9
 PROBE_TRIES = 3
+CLOSE_AFTER = 2
 FIRST_REFERENCE_EDGE = 6e-9
+TRANSISTOR_OPTIONS = "method=trap klu reltol=2e-3"
+SETTLE_OPTIONS = "method=trap klu reltol=4e-3"
 SUPPLIES = ("vdd_ref", "vdd_dco", "vdd_div", "vdd_ret", "vdd_tdc", "vdd_out", "vdd_buf")
 COARSE_PROBES = (0, 16, 32, 48, 64, 80, 96, 112, 127)
 WIRE_LOADS = (("ref", 4), ("dco", 4), ("divclk", 3), ("ckr", 4))
@@ -181,11 +184,12 @@ def transistor_lines(folder, cosim, with_tdc):
     analog = ["0" if port == "vss" else plain(port) for port in ports(top, "ensclk_analog")]
     if not with_tdc:
         # Replace the detector by its input load, so the aiming probe runs several times faster
-        text = re.sub(r"(?m)^xtdc .*$", "xtdc_start ref vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1\n"
-                      "xtdc_stop ckr vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1", top.read_text())
+        text = re.sub(r"(?m)^xtdc .*$", "xtdc_start ref vss sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5 MF=1 m=1\n"
+                      "xtdc_stop ckr vss sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7 MF=1 m=1", top.read_text())
         top = folder / "ensclk_analog_probe.spice"
         top.write_text(text)
     lines = [f".include {top}", "xana " + " ".join(analog) + " ensclk_analog",
+             "* tile clock load", "xtile clk_out 0 sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=1 m=1",
              "xctrl " + " ".join(logic) + " ensclk_ctrl_cosim vsupply={vdd} tlogic=10p tedge=50p",
              "* ring start", ".ic v(xana.xdco.n1)=0"]
     if not with_tdc:
@@ -210,11 +214,10 @@ def settle_lines(folder, cosim, with_tdc, law):
         "adco [ dco_state ] [ dco ] dco_edge",
         ".model dco_edge dac_bridge out_low=0 out_high={vdd} t_rise=60p t_fall=60p",
         "",
-        "* blocks on transistors",
+        "* blocks of the loop on transistors; outbuf is left out, since it only loads the DCO",
         "xrefbuf ref_in ref vdd_ref 0 refbuf",
         f"xtdc ref ckr {tdc_nodes()} vdd_tdc 0 tdc" if with_tdc else "* detector left out of the aiming probe",
         "xretimer dco divclk sel ckr vdd_ret 0 retimer",
-        "xoutbuf dco clk_out vdd_out 0 outbuf",
         "xbuf_sel sel_d 0 0 vdd_buf vdd_buf sel sky130_fd_sc_hd__buf_2",
         *(f"xwire_{node} {node} 0 sky130_fd_pr__cap_mim_m3_1 W={side} L={side} MF=1 m=1" for node, side in WIRE_LOADS),
         "xctrl " + " ".join(logic) + " ensclk_settle_cosim vsupply={vdd} tlogic=10p tedge=50p",
@@ -232,7 +235,10 @@ def deck(where, kind, cosim, stop, reference_delay, name, with_tdc=True, law=Non
         body, probes = transistor_lines(folder, cosim, with_tdc)
     else:
         body, probes = settle_lines(folder, cosim, with_tdc, law)
-    supplies = SUPPLIES if kind == "transistor" else tuple(supply for supply in SUPPLIES if supply not in ("vdd_dco", "vdd_div"))
+    if kind == "transistor":
+        supplies, options = SUPPLIES, TRANSISTOR_OPTIONS
+    else:
+        supplies, options = tuple(supply for supply in SUPPLIES if supply not in ("vdd_dco", "vdd_div", "vdd_out")), SETTLE_OPTIONS
     saved = " ".join([*probes.values(), *(f"i(v{supply})" for supply in supplies)])
     lines = [
         f"ensclk loop {name}",
@@ -240,7 +246,7 @@ def deck(where, kind, cosim, stop, reference_delay, name, with_tdc=True, law=Non
         f".include {where['netlist']}",
         f".include {kit_cells(folder, ['sky130_fd_sc_hd__buf_4', 'sky130_fd_sc_hd__buf_2'])}",
         f".include {cosim}",
-        ".options method=trap klu reltol=2e-3",
+        f".options {options}",
         "",
         "* supplies, one a block for the power breakdown",
         *(f"v{supply} {supply} 0 dc {{vdd}}" for supply in supplies),
@@ -250,9 +256,6 @@ def deck(where, kind, cosim, stop, reference_delay, name, with_tdc=True, law=Non
         *reference_lines(reference_delay),
         "",
         *body,
-        "",
-        "* tile clock load",
-        "xtile clk_out 0 sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=1 m=1",
         "",
         ".control",
         "set num_threads=1",
@@ -363,7 +366,7 @@ def duty_or_zero(cycles, found):
         return 0.0
 
 
-def aim(where, kind, cosim, tdc, target, law=None):
+def aim(where, kind, cosim, tdc, target, law=None, window=(0.8, 1.4)):
     """Shift the reference so that the first complete cycle starts about target late of the lock point."""
     delay = 0.0
     for attempt in range(PROBE_TRIES):
@@ -372,7 +375,7 @@ def aim(where, kind, cosim, tdc, target, law=None):
         cycles, found, _ = cycles_of(path, wave, probes, where["vdd"])
         error = loop_measure.phase_errors(cycles[:1], duty_or_zero(cycles, found), fit_lock(tdc))[0]
         say(f"{kind} probe {attempt}: reference delay {delay * 1e9:.3f} ns, start error {error * 1e12:.0f} ps ({seconds:.0f} s)")
-        if 0.77 * target < error < 1.5 * target:
+        if window[0] * target < error < window[1] * target:
             return delay
         delay = (delay - (target - error)) % REFERENCE_PERIOD
         if delay > REFERENCE_PERIOD / 2:
@@ -398,6 +401,15 @@ def settle_figures(path, wave, probes, supplies, vdd):
     return values, cycles, errors, flags
 
 
+def correction_sign(error, fine_move):
+    """+1 when the fine code moved against the phase error (a late edge lowers it), -1 when with it, 0 for no move."""
+    if not (math.isfinite(error) and math.isfinite(fine_move)):
+        raise BenchError("the correction sign needs a finite error and fine-code move")
+    if error == 0 or fine_move == 0:
+        return 0
+    return 1 if (fine_move < 0) == (error > 0) else -1
+
+
 def transistor_figures(path, wave, probes, supplies, vdd, lock, preset):
     cycles, found, codes = cycles_of(path, wave, probes, vdd)
     duty = duty_or_zero(cycles, found)
@@ -406,7 +418,7 @@ def transistor_figures(path, wave, probes, supplies, vdd, lock, preset):
     right = sum(cycle.count == cycle.commanded for cycle in counted)
     after = codes[codes[:, 0] > cycles[0].feedback + 2 * REFERENCE_PERIOD]
     moved = (after[0, 2] - preset) if after.size else 0
-    sign = 0 if moved == 0 or errors[0] == 0 else (1 if np.sign(moved) == -np.sign(errors[0]) else -1)
+    sign = correction_sign(errors[0], moved)
     currents = [-wave[f"i(v{supply})"] for supply in supplies]
     start, end = counted[0].start, counted[-1].end
     values = {"transistor_cycles": len(counted), "transistor_counts_right": right, "transistor_correction_sign": sign,
@@ -447,26 +459,26 @@ def main():
     values = loop_presets(dco, tdc)
     say(f"gains kp {values['kp']} ki {values['ki']}, g {values['g']:.2f} steps, d {values['d']:.2f} steps")
 
-    # Build the logic and aim both runs
-    settle_logic = build_logic(where, values, "settle")
-    transistor_logic = build_logic(where, values, "transistor")
+    # Aim and start the settling run, then aim and run the transistor run beside it
+    run_values = values | {"close_after": CLOSE_AFTER}
+    settle_logic = build_logic(where, run_values, "settle")
+    transistor_logic = build_logic(where, run_values, "transistor")
     probe_values = values | {"open_loop": True}
-    settle_delay = aim(where, "settle", build_logic(where, probe_values, "settle_probe"), tdc, SETTLE_START_AIM, dco)
-    transistor_delay = aim(where, "transistor", build_logic(where, probe_values, "transistor_probe"), tdc,
-                           TRANSISTOR_START_AIM)
-
-    # Run the settling and transistor runs side by side
+    settle_delay = aim(where, "settle", build_logic(where, probe_values, "settle_probe"), tdc, SETTLE_START_AIM, dco,
+                       window=(0.85, 1.4))
     settle_stop = FIRST_REFERENCE_EDGE + settle_delay + (SETTLE_CYCLES + 1) * REFERENCE_PERIOD
     settle_path, settle_probes, settle_supplies = deck(where, "settle", settle_logic, settle_stop, settle_delay, "settle",
                                                        law=dco)
+    began = time.time()
+    settling = start(settle_path)
+    transistor_delay = aim(where, "transistor", build_logic(where, probe_values, "transistor_probe"), tdc,
+                           TRANSISTOR_START_AIM)
     stop = FIRST_REFERENCE_EDGE + transistor_delay + (TRANSISTOR_CYCLES + 3) * REFERENCE_PERIOD
     transistor_path, transistor_probes, transistor_supplies = deck(where, "transistor", transistor_logic, stop,
                                                                     transistor_delay, "transistor")
-    began = time.time()
-    settling, transistor = start(settle_path), start(transistor_path)
-    transistor_wave, transistor_seconds = finish(transistor_path, transistor)
+    transistor_wave, transistor_seconds = simulate(transistor_path)
     settle_wave, settle_seconds = finish(settle_path, settling)
-    say(f"settling run {settle_seconds / 60:.1f} min, transistor run {transistor_seconds / 60:.1f} min of analysis, "
+    say(f"settling run {settle_seconds / 60:.1f} min and transistor run {transistor_seconds / 60:.1f} min of CPU time, "
         f"{(time.time() - began) / 60:.1f} min of wall time side by side")
 
     # Measure the settling run

@@ -101,6 +101,25 @@ module ensclk_cosim (
         #(`RESET_RELEASE_PS - 1) rst_n = 1'b1;
     end
 
+    // Close the loop through the register bus once the feedback edges are real.
+    // The codes read before then come from the power-up state of the TDC and
+    // the divider, so the loop is held open on its preset until that edge.
+    logic [3:0]  bus_addr = 4'd0;
+    logic [31:0] bus_wdata = 32'd0;
+    logic        bus_we = 1'b0;
+
+`ifdef CLOSE_AFTER_CYCLES
+    int rising_edges = 0;
+
+    always @(posedge clk) if (rst_n) rising_edges <= rising_edges + 1;
+
+    always @(negedge clk) begin
+        bus_addr  <= 4'd1;
+        bus_wdata <= 32'(`CLOSE_CONTROL);
+        bus_we    <= rst_n && rising_edges == `CLOSE_AFTER_CYCLES;
+    end
+`endif
+
     ensclk_ctrl #(
         .RESIDUE_DELAY(`RESIDUE_DELAY),
         .FCW_RESET(`FCW_RESET),
@@ -124,9 +143,9 @@ module ensclk_cosim (
         .div_mod,
         .ret_sel,
         .div_restart,
-        .addr(4'd0),
-        .wdata(32'd0),
-        .we(1'b0),
+        .addr(bus_addr),
+        .wdata(bus_wdata),
+        .we(bus_we),
         .rdata
     );
 

@@ -34,7 +34,7 @@ def _checked(name, value, low, high):
 
 def presets(frequency_hz=990.1e6, coarse=64, fine=32, kp=(2, 1, 6), ki=(8, 1, 10), q0=66, e_sat=24.0,
             g=40.0, d=0.0, mu_g=0, mu_d=0, enable=True, open_loop=False, lms=True, residue_delay=3,
-            reset_release_ps=1000):
+            reset_release_ps=1000, close_after=None):
     """Text of presets.vh. g, d and e_sat are in TDC steps, kp and ki are gain_field arguments."""
     integer, fraction = channel(frequency_hz)
     g_word = _checked("g * 256", round(g * 256), 256, 65535)
@@ -56,6 +56,11 @@ def presets(frequency_hz=990.1e6, coarse=64, fine=32, kp=(2, 1, 6), ki=(8, 1, 10
         "MU_D_RESET": f"2'd{_checked('mu_d', mu_d, 0, 3)}",
         "RESET_RELEASE_PS": str(_checked("reset_release_ps", reset_release_ps, 2, 10**6)),
     }
+    if close_after is not None:
+        # Start open without training, and close with the LMS on after close_after rising edges
+        values["CONTROL_RESET"] = f"4'b{int(enable) | 1 << 1:04b}"
+        values["CLOSE_AFTER_CYCLES"] = str(_checked("close_after", close_after, 1, 1000))
+        values["CLOSE_CONTROL"] = f"4'b{control & ~0b10:04b}"
     return "".join(f"`define {name} {value}\n" for name, value in values.items())
 
 

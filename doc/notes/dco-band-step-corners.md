@@ -2,7 +2,7 @@
 
 ## Symptom
 
-With a fine unit of 0.42/0.41 µm the least band overlap was 46.6% at tt, 27 °C, but 24.6% at ss, −40 °C and 65% at ff, 125 °C. The specification asks for at least 30% at every corner and both temperature ends.
+With a fine unit of 0.42/0.41 µm the least band overlap was 46.6% at tt, 27 °C, but 24.6% at ss, −40 °C and 59.1% at ff, 125 °C. The specification asks for at least 30% at every corner and both temperature ends.
 
 ## Cause
 
@@ -10,12 +10,14 @@ The band step is a MIM capacitance measured in fine steps, which are MOS capacit
 
 ## Fix
 
-The fine unit was lengthened to 0.48 µm, which sets the band step to 0.46 of the fine range at tt, 27 °C. The subset sweep of `benches/dco_fit.py bands` then gives these least overlaps.
+The fine unit was lengthened to 0.48 µm, which sets the band step to 0.46 of the fine range at tt, 27 °C. The sweep of `benches/dco_fit.py bands` then gives these least overlaps.
 
 | Corner | −40 °C | 27 °C | 125 °C |
 |---|---|---|---|
-| tt | 48.9% | 53.7% | 58.7% |
-| ss | 34.9% | | 50.4% |
+| tt | 47.8% | 52.3% | 57.8% |
+| ss | 33.1% | | 48.5% |
 | ff | 57.1% | | 64.0% |
+
+The lowest pairs are plain steps of bit 0 with bit 1 off, in the upper half of the codes (for example 124 to 125), because bits 0 and 1 share n2 and a second unit there adds a little less than the first. The sweep of every coarse code at ss, −40 °C gives the same 33.1% as the subset, which is why the subset holds such pairs. Five mismatch samples at tt gave 53.4 to 54.1% with the first subset of pairs, against 53.7% without mismatch.
 
 Note that the band step in fine units moves by about ±25% over process and temperature. At tt it is 0.51 of the fine range at −40 °C and 0.41 at 125 °C, so a weight measured at 27 °C is about 10% off at either end of the temperature range. The law's weights must be measured at the corner in use, and a background band switch late in a temperature ramp can land a few fine steps from the predicted code.

@@ -10,4 +10,4 @@ Each kit transistor is a subcircuit that carries its own binned model cards with
 
 ## Fix
 
-`benches/tdc_fit.py` starts ngspice with `-D skywaterpdk`, which cuts the expansion of the same deck from 65 s to 25 s. The fit also samples one start edge twice, restarting the transient with `alter` instead of loading a second deck. A fit now takes about 90 s at tt. Any deck that holds the TDC gains the same by that flag.
+`benches/tdc_fit.py` starts ngspice with `-D skywaterpdk`, which cuts the expansion of the same deck from 65 s to 25 s. The fit also samples one start edge twice, restarting the transient with `alter` instead of loading a second deck. A fit now takes 92 to 98 s at tt. Any deck that holds the TDC gains the same by that flag.

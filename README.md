@@ -1,0 +1,67 @@
+# ensclk
+
+ensclk is a fractional-N all-digital PLL that clocks one tile of an accelerator on SKY130 at 1.8 V. It multiplies a 100 MHz reference to any frequency from 0.5 to 1.0 GHz in steps of 100 MHz / 2^20. A three-stage ring DCO with a binary MIM coarse bank and a unary MOS fine bank is locked through a TSPC multi-modulus divider, a dual-edge retimer and an 80-stage TDC. The retimer passes the divider edge on the rising or the falling DCO edge, as the accumulator residue dictates, which halves the span that the TDC must cover. The logic cancels the remaining quantisation error from the residue, and one sign-LMS engine with two taps scales that cancellation by the TDC gain and removes the duty-cycle error of the falling-edge path.
+
+```
+ REF_IN ─► refbuf ─► ref ─────────────────────► tdc start          tdc_q[79:0] ─┐
+                                          ckr ─► tdc stop                       │
+ dco ─┬─► outbuf ─► CLK_OUT (200 fF)                                            ▼
+      ├─► divider (5 to 11) ─► divclk ─► retimer (rise or fall) ─► ckr    ensclk_ctrl (ref domain)
+      └──────────────────────────────────────► retimer clock             accumulator, cancellation,
+ ▲  coarse[6:0] fine[63:0] ◄── sky130_fd_sc_hd__buf_2 ◄──────────────── two-tap LMS, PI filter,
+ └──────────── div_mod[3:0] ret_sel ◄── sky130_fd_sc_hd__buf_2 ◄──────── registers
+```
+
+## Results
+
+Every figure below names the run that made it and whether it comes from the model, the schematic or an extracted layout. No block is drawn yet, so every transistor figure is from the schematic, simulated with junction areas and estimated wire loads.
+
+RESULTS_TABLE
+
+The limits are those of the specification. The rows that are not met or not built yet are listed in `signoff/pending`, which CI prints.
+
+## Two commands
+
+On a fresh machine of this kind (Debian with ngspice, xschem, Icarus Verilog, Yosys and the sky130A PDK under `$PDK_ROOT`), these two commands do all the set-up:
+
+```
+make loop    # the main job: the loop bench at the typical corner
+make test    # the project's tests, then the whole sign-off
+```
+
+Both install the Python packages of `requirements.txt` (numpy, scipy, matplotlib, pytest) and netlist the schematics first. `make test` ends with `signoff run signoff/ensclk.toml` and prints `signoff/pending`.
+
+## Sign-off
+
+The project needs the `signoff` command, which judges what the project has built against the locked limits of the specification. It builds nothing itself. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason, so the IP is not signed off while that list holds a row.
+
+`signoff/ensclk.toml` lists the six leaf blocks as cells and includes `signoff/ensclk.limits.toml`, an unchanged copy of the locked limits. While you work, you run one bench at one corner:
+
+```
+signoff sim signoff/ensclk.toml loop --corner tt
+```
+
+## The loop bench
+
+A run of the whole loop on transistors costs about 8 s of CPU time a simulated nanosecond at tt, so 0.5 us would take about 68 minutes (see `doc/notes/loop-cpu-time.md`). The loop bench therefore takes the two-run form of the specification. At the corner that it is given, it does the following:
+
+1. It fits the DCO from short transients (the coarse and fine codes for 990.1 MHz, the fine-bank gain, the period law and the duty cycle) and the TDC from its lean fit (step and offset), and designs the PI gains for 2.8 MHz and a damping of 1.2.
+2. The settling run has a behavioural DCO on the fitted period law (an XSPICE `d_osc`) and a behavioural divider (Verilog), with refbuf, retimer, TDC, outbuf and the kit buffer on transistors. The logic is co-simulated in Icarus through `d_cosim`. It starts from the preset codes with a phase error of about 300 ps and prints `locked_cycles`, `frequency_mhz` and `start_phase_error_ps`.
+3. The transistor run has every block on transistors and the logic co-simulated. It starts near lock with a phase error of about 150 ps and runs ten reference cycles. It prints the cycles whose divider count was the commanded one (`transistor_counts_right`), the sign of the loop's first correction (`transistor_correction_sign`, +1 when a late edge lowered the fine code) and `analog_power_mw` with its breakdown by block.
+
+Both runs are started side by side, each in one ngspice thread, and the bench prints the CPU time of each. A locked cycle is a reference cycle in which the divider gave the commanded count and the cancelled phase error, measured on the waveforms, is below 100 ps. The phase error of a cycle is the delay from the reference edge to the retimed feedback edge, with the residue lead r'·T added back and the measured duty-cycle term removed, less the delay at which the TDC reads q0 on average.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf schematics of refbuf, dco, divider, retimer, tdc and outbuf |
+| `spice/` | the loop above the leaves, with the kit buffers between logic and blocks |
+| `rtl/` | ensclk_ctrl in SystemVerilog (accumulator, cancellation, LMS, PI filter, registers) |
+| `model/` | the Python loop model: gain design and the edge-by-edge loop |
+| `benches/` | block benches, the lean fits, the loop bench and its measurement, the co-simulation wrapper |
+| `tests/` | pytest tests, the SystemVerilog testbenches under `tests/rtl/` |
+| `doc/` | the design review, the register map and the design notes |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+
+The register map is in `doc/registers.md`, and the review of the plan with the test or run that covers each finding is in `doc/design_review.rst`.
