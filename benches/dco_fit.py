@@ -31,9 +31,9 @@ STEPS_PER_CYCLE = 100
 RUN_ATTEMPTS = 3
 RUN_MARGIN = 1.25
 
-# Pairs with each carry of the binary bank, the two ends, and plain steps of bit 0 in the upper half,
-# where bits 0 and 1 share n2 and the step is largest
-BAND_PAIRS = [0, 1, 3, 7, 15, 31, 63, 64, 95, 112, 124, 126]
+# Pairs with each carry of the binary bank, the two ends, and plain steps of bit 0 with bit 1 off,
+# where the step is largest because bits 0 and 1 share n2
+BAND_PAIRS = [0, 1, 3, 7, 15, 16, 31, 63, 64, 95, 112, 124, 126]
 
 
 class FitError(RuntimeError):
@@ -44,15 +44,15 @@ def period_guess(coarse, fine):
     return GUESS_PERIOD_S * (1 + (GUESS_BAND_UNITS * coarse + fine) / GUESS_FIXED_UNITS)
 
 
-def buffer_cells(folder, counts):
-    """Copy the kit's buf_2 into folder, with a copy scaled by n for each n in counts, and return the path."""
+def buffer_cells(folder):
+    """Copy the kit's buf_2 into folder, with a copy scaled by n for every fine count n, and return the path."""
     library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
     source = library / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     match = re.search(r"^\.subckt sky130_fd_sc_hd__buf_2 .*?^\.ends", source.read_text(), re.M | re.S | re.I)
     if not match:
         raise FitError(f"no sky130_fd_sc_hd__buf_2 in {source}")
     cells = [match.group(0)]
-    for count in sorted(set(counts)):
+    for count in range(1, FINE_BITS + 1):
         scaled = re.sub(r"^(X\S+ .*)$", rf"\1 m={count}", match.group(0), flags=re.M)
         cells.append(scaled.replace("sky130_fd_sc_hd__buf_2 ", f"buf_2_times{count} ", 1))
     path = Path(folder) / "buffers.spice"
@@ -194,7 +194,7 @@ def simulate(header, netlist, codes, folder, temperature=None, seed=None):
     seed = int(os.environ.get("SIGNOFF_SEED") or 1) if seed is None else seed
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
-    buffers = buffer_cells(folder, [count for _, fine in codes for count in (fine, FINE_BITS - fine) if count])
+    buffers = buffer_cells(folder)
 
     results = []
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime

@@ -8,6 +8,7 @@ import resource
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -25,10 +26,10 @@ CHANNEL_HZ = 990.1e6
 REFERENCE_PERIOD = 10e-9
 TARGET_CODE = 66
 STAGES = 80
-SETTLE_CYCLES = 30
+SETTLE_CYCLES = 34
 TRANSISTOR_CYCLES = 10
 TIME_STEP = 20e-12
-SETTLE_START_AIM = 260e-12
+SETTLE_START_AIM = 320e-12
 TRANSISTOR_START_AIM = 150e-12
 PROBE_TIME = 40e-9
 PROBE_TRIES = 3
@@ -453,9 +454,10 @@ def main():
     where = conditions()
     say(f"corner {where['corner']}, folder {where['folder']}")
 
-    # Fit the blocks at this corner
-    dco = tune_dco(where)
-    tdc = fit_tdc(where)
+    # Fit the DCO and the TDC at this corner, side by side
+    with ThreadPoolExecutor(2) as pool:
+        dco_fit_run, tdc_fit_run = pool.submit(tune_dco, where), pool.submit(fit_tdc, where)
+        dco, tdc = dco_fit_run.result(), tdc_fit_run.result()
     values = loop_presets(dco, tdc)
     say(f"gains kp {values['kp']} ki {values['ki']}, g {values['g']:.2f} steps, d {values['d']:.2f} steps")
 
@@ -465,7 +467,7 @@ def main():
     transistor_logic = build_logic(where, run_values, "transistor")
     probe_values = values | {"open_loop": True}
     settle_delay = aim(where, "settle", build_logic(where, probe_values, "settle_probe"), tdc, SETTLE_START_AIM, dco,
-                       window=(0.85, 1.4))
+                       window=(0.9, 1.3))
     settle_stop = FIRST_REFERENCE_EDGE + settle_delay + (SETTLE_CYCLES + 1) * REFERENCE_PERIOD
     settle_path, settle_probes, settle_supplies = deck(where, "settle", settle_logic, settle_stop, settle_delay, "settle",
                                                        law=dco)

@@ -89,14 +89,19 @@ def attach_edges(cycles, reference_edges, feedback_edges, code_log):
 
 
 def duty_error(cycles, dco_rising):
-    """Extra delay of the falling-edge path beyond half a period, from the feedback edges."""
+    """Extra delay of the falling-edge path beyond half a period, from the feedback edges.
+
+    Both paths start at the first rising DCO edge after the divider edge. The retimer's own delay
+    can exceed half a period at the slow corner, so the DCO edge just before the feedback edge is
+    not always that one.
+    """
     dco_rising = _need("DCO edges", dco_rising)
     delays = {0: [], 1: []}
     for cycle in cycles:
         if np.isfinite(cycle.feedback) and np.isfinite(cycle.period):
-            earlier = dco_rising[dco_rising < cycle.feedback]
-            if earlier.size:
-                delays[cycle.sel].append(cycle.feedback - earlier[-1] - cycle.sel * cycle.period / 2)
+            launch = dco_rising[dco_rising > cycle.end]
+            if launch.size and launch[0] < cycle.feedback:
+                delays[cycle.sel].append(cycle.feedback - launch[0] - cycle.sel * cycle.period / 2)
     if not delays[0] or not delays[1]:
         raise MeasureError("the duty error needs feedback edges from both retimer paths")
     return float(np.median(delays[1]) - np.median(delays[0]))

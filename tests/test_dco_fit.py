@@ -119,7 +119,7 @@ class Run:
 
 @pytest.mark.parametrize("result", [Run(1, "supply = 1.8\n"), Run(0, ""), Run(0, "supply = 1.8\n")])
 def test_failed_or_empty_simulation_raises(tmp_path, monkeypatch, result):
-    monkeypatch.setattr(dco_fit, "buffer_cells", lambda folder, counts: tmp_path / "buffers.spice")
+    monkeypatch.setattr(dco_fit, "buffer_cells", lambda folder: tmp_path / "buffers.spice")
     monkeypatch.setattr(subprocess, "run", lambda *args, **kwargs: result)
     with pytest.raises(FitError):
         dco_fit.measure(tmp_path / "h.spice", tmp_path / "n.spice", [(0, 0)], tmp_path)

@@ -9,7 +9,7 @@ STEP, OFFSET, STAGES, TARGET = 25e-12, 40e-12, 80, 66
 RETIMER, DUTY = 120e-12, 15e-12
 
 
-def synthetic_loop(errors, duty=DUTY, skip_count=None):
+def synthetic_loop(errors, duty=DUTY, skip_count=None, retimer=RETIMER):
     """Ideal DCO and divider, with the feedback edge placed so that its cancelled delay carries the given errors."""
     cycles = len(errors)
     accumulator = (np.arange(1, cycles + 1) * FRACTION) % 2 ** 20
@@ -27,7 +27,7 @@ def synthetic_loop(errors, duty=DUTY, skip_count=None):
     residue = accumulator / 2 ** 20
     sel = (residue >= 0.5).astype(int)
     retimed = residue - sel / 2
-    feedback = dco[indices[1:] + 1] + RETIMER + sel * (PERIOD / 2 + duty)
+    feedback = dco[indices[1:] + 1] + retimer + sel * (PERIOD / 2 + duty)
     lock = OFFSET + (TARGET + 0.5) * STEP
     reference = feedback + retimed * PERIOD - duty * sel - lock - np.asarray(errors)
     codes = np.clip(np.floor((feedback - reference - OFFSET) / STEP), 0, STAGES)
@@ -63,6 +63,12 @@ def test_a_late_start_reads_positive_and_an_early_one_negative():
     late = measured(settling(60, 250e-12))[-1]
     early = measured(settling(60, -250e-12))[-1]
     assert late[0] > 200e-12 and early[0] < -200e-12
+
+
+def test_duty_error_holds_with_a_retimer_slower_than_half_a_period():
+    cycles, duty, point, step, lock, found = measured(settling(60, 300e-12), retimer=0.7 * PERIOD)
+    assert duty == pytest.approx(DUTY, abs=0.5e-12)
+    assert found[0] == pytest.approx(300e-12, abs=6e-12)
 
 
 def test_duty_error_keeps_its_sign():

@@ -16,7 +16,28 @@ ensclk is a fractional-N all-digital PLL that clocks one tile of an accelerator 
 
 Every figure below names the run that made it and whether it comes from the model, the schematic or an extracted layout. No block is drawn yet, so every transistor figure is from the schematic, simulated with junction areas and estimated wire loads.
 
-RESULTS_TABLE
+The loop figures come from `signoff sim signoff/ensclk.toml loop --corner CORNER`, one corner a run, on the schematics. The settling run then held 31 reference cycles and aimed its start at 260 ps; the bench now runs 35 cycles aimed at 320 ps, so that the start error keeps its margin above 200 ps. The ss figures of the settling run are its waveforms measured again after the duty-error fix in the note on the mean frequency of the settling run.
+
+| Figure | tt | ss | ff | Limit | Run | Source |
+|---|---|---|---|---|---|---|
+| Locked cycles at the end of the run | 22 | 24 | 24 | at least 20 | settling run | schematic, behavioural DCO and divider |
+| Start phase error | 206.7 ps | 203.9 ps | 221.3 ps | at least 200 ps | settling run | schematic, behavioural DCO and divider |
+| Mean DCO frequency over the locked cycles | 990.80 MHz | 990.74 MHz | 990.85 MHz | 990.001 to 990.199 MHz (missed) | settling run | schematic, behavioural DCO and divider |
+| Cycles with the commanded divider count | 10 of 10 | 10 of 10 | 10 of 10 | | ten-cycle transistor run | schematic |
+| Sign of the first correction | right | right | right | | ten-cycle transistor run | schematic |
+| Analog power, locked on 990.1 MHz | 5.36 mW | 4.32 mW | 6.77 mW | at most 14 mW at tt | ten-cycle transistor run | schematic |
+| CPU time of the settling and transistor runs | 24.4 and 18.3 min | | | | both runs | |
+
+Power at tt by block, from the same transistor run: DCO 3.14 mW, outbuf into 200 fF 1.14 mW, TDC 0.68 mW, divider 0.24 mW, retimer 0.14 mW, refbuf 0.02 mW, kit buffers 0.002 mW. The logic is not synthesised yet, so the total power goal is open.
+
+| Block figure | tt | ss | ff | Run | Source |
+|---|---|---|---|---|---|
+| TDC step | 26.0 ps | 34.3 ps | 21.0 ps | `python3 benches/tdc_fit.py` | schematic |
+| TDC span of 80 stages | 2.08 ns | 2.75 ns | 1.68 ns | `python3 benches/tdc_fit.py` | schematic |
+| DCO preset for 990.1 MHz (coarse, fine) | 21, 32 | | | loop bench block fit | schematic |
+| DCO fine-bank gain at 990.1 MHz | −0.79 MHz/LSB | | | loop bench block fit | schematic |
+| DCO power at 990 MHz | 3.0 mW | | | loop bench block fit | schematic |
+| Least overlap of adjacent coarse bands | 52.3% (27 °C) | 33.1% (−40 °C) | 57.1% (−40 °C) | `python3 benches/dco_fit.py bands` | schematic |
 
 The limits are those of the specification. The rows that are not met or not built yet are listed in `signoff/pending`, which CI prints.
 
@@ -43,10 +64,10 @@ signoff sim signoff/ensclk.toml loop --corner tt
 
 ## The loop bench
 
-A run of the whole loop on transistors costs about 8 s of CPU time a simulated nanosecond at tt, so 0.5 us would take about 68 minutes (see `doc/notes/loop-cpu-time.md`). The loop bench therefore takes the two-run form of the specification. At the corner that it is given, it does the following:
+A run of the whole loop on transistors costs about 8 s of CPU time a simulated nanosecond at tt, so 0.5 us would take about 68 minutes, as the design note on the loop CPU time records. The loop bench therefore takes the two-run form of the specification. At the corner that it is given, it does the following:
 
 1. It fits the DCO from short transients (the coarse and fine codes for 990.1 MHz, the fine-bank gain, the period law and the duty cycle) and the TDC from its lean fit (step and offset), and designs the PI gains for 2.8 MHz and a damping of 1.2.
-2. The settling run has a behavioural DCO on the fitted period law (an XSPICE `d_osc`) and a behavioural divider (Verilog), with refbuf, retimer, TDC, outbuf and the kit buffer on transistors. The logic is co-simulated in Icarus through `d_cosim`. It starts from the preset codes with a phase error of about 300 ps and prints `locked_cycles`, `frequency_mhz` and `start_phase_error_ps`.
+2. The settling run has a behavioural DCO on the fitted period law (an XSPICE `d_osc`) and a behavioural divider (Verilog), with refbuf, retimer, TDC, outbuf and the kit buffer on transistors. The logic is co-simulated in Icarus through `d_cosim`. It starts from the preset codes with a phase error of about 300 ps, holds the loop open on its preset until the first real feedback edge has been read, runs 35 reference cycles and prints `locked_cycles`, `frequency_mhz` and `start_phase_error_ps`.
 3. The transistor run has every block on transistors and the logic co-simulated. It starts near lock with a phase error of about 150 ps and runs ten reference cycles. It prints the cycles whose divider count was the commanded one (`transistor_counts_right`), the sign of the loop's first correction (`transistor_correction_sign`, +1 when a late edge lowered the fine code) and `analog_power_mw` with its breakdown by block.
 
 Both runs are started side by side, each in one ngspice thread, and the bench prints the CPU time of each. A locked cycle is a reference cycle in which the divider gave the commanded count and the cancelled phase error, measured on the waveforms, is below 100 ps. The phase error of a cycle is the delay from the reference edge to the retimed feedback edge, with the residue lead r'·T added back and the measured duty-cycle term removed, less the delay at which the TDC reads q0 on average.
@@ -64,4 +85,4 @@ Both runs are started side by side, each in one ngspice thread, and the bench pr
 | `doc/` | the design review, the register map and the design notes |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 
-The register map is in `doc/registers.md`, and the review of the plan with the test or run that covers each finding is in `doc/design_review.rst`.
+The datasheet is in `doc/datasheet.md`, the register map is in `doc/registers.md`, and the review of the plan with the test or run that covers each finding is in `doc/design_review.rst`.

@@ -10,4 +10,4 @@ The other two stages stay fast, so the drive of the loaded stage reverses soon a
 
 ## Fix
 
-Bits 2 to 6 of the coarse bank are placed on every ring node, one third of each bit per node, so every stage slows alike and each node still swings from rail to rail. Bits 0 and 1 stay on n2 and the fine bank on n1, where they add at most 15% to the node. Because each high bit is split in the same proportion, the period depends on the total coarse capacitance alone and the binary carries stay consistent. The subset sweep of `benches/dco_fit.py bands` shows 44 to 55% overlap at every carry at tt and ss.
+Bits 2 to 6 of the coarse bank are placed on every ring node, one third of each bit per node, so every stage slows alike and each node still swings from rail to rail. Bits 0 and 1 stay on n2 and the fine bank on n1, where each adds at most about half the capacitance of its node, which keeps the swing. Because each high bit is split in the same proportion, the period depends on the total coarse capacitance alone and the binary carries stay consistent. In the sweep of every coarse code no carry shares less than the plain steps of bit 0 (see the note on the band step over corners).

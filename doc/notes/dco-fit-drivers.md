@@ -10,6 +10,6 @@ Every transistor is evaluated at every time step, whether it switches or not. Th
 
 ## Fix
 
-`benches/dco_fit.py` writes each code as its own deck. The coarse bits keep one buf_2 each. The fine bits at 1 share one copy of buf_2 whose transistors carry m equal to their count, and the bits at 0 share another. The fine lines are identical, so each one sees the same impedance as with its own buf_2. A code now takes about 5 s, and the 34-code sweep under 3 minutes.
+`benches/dco_fit.py` writes each code as its own deck. The coarse bits keep one buf_2 each. The fine bits at 1 share one copy of buf_2 whose transistors carry m equal to their count, and the bits at 0 share another. The fine lines are identical, so each one sees the same impedance as with its own buf_2. A code now takes about 5 s, and the band sweep of 46 codes about 3.5 minutes of CPU time at one temperature.
 
 In the loop bench every fine bit changes on its own, so it needs its own buf_2, and you should budget for the 426 transistors there.

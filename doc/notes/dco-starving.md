@@ -10,4 +10,4 @@ The series devices cost about 14% of the speed. Widening the stages to win it ba
 
 ## Fix
 
-The ring runs from the rails with no starving device. The nfets keep twice the minimum length (0.3 µm) against flicker noise, and the pfets use the lvt minimum of 0.35 µm. The schematic reaches 1.37 GHz at ss, 125 °C and draws 3.0 mW at 990 MHz at tt. Note that this departs from the lightly starved ring of the plan. If the drawn ring has speed to spare, a light footer can be added back and its effect on f_high checked with `benches/dco_fit.py bands`.
+The ring runs from the rails with no starving device. The nfets keep twice the minimum length (0.3 µm) against flicker noise, and the pfets use the lvt minimum of 0.35 µm. The schematic reaches 1.36 GHz at ss, 125 °C and draws 3.0 mW at 990 MHz at tt. Note that this departs from the lightly starved ring of the plan. If the drawn ring has speed to spare, a light footer can be added back and its effect on f_high checked with `benches/dco_fit.py bands`.

@@ -13,4 +13,4 @@ An open switch leaves its unit capacitor in series with the drain junction and o
 - Bits 2 to 6 use units of 30 fF and bits 0 and 1 units of 23 fF, each with a switch of two fingers. The two fingers share one drain, which halves the junction on the floating plate, and the switch width follows the capacitor, so every unit has the same R C.
 - The fine bank uses a pfet with its gate on n1 and its channel fed by fine[i]. It puts no junction on the ring node, and a 1 on fine[i] still adds capacitance.
 
-The estimated device capacitance at code 0 is now 108, 86 and 91 fF on n1, n2 and n3, of which the open bank is about 20 fF a node.
+The estimated device capacitance at code 0 is now 109, 86 and 91 fF on n1, n2 and n3, of which the open bank is about 20 fF a node.

@@ -1,0 +1,23 @@
+# Mean frequency of the settling run
+
+## Failure
+
+The first settling runs on 990.1 MHz (`signoff sim signoff/ensclk.toml loop`, one corner each, schematic) locked, but their mean DCO frequency over the locked cycles missed the specification's 100 ppm:
+
+| Corner | Start error | Locked cycles | Mean frequency over them |
+|---|---|---|---|
+| tt | 206.7 ps | 22 | 990.80 MHz |
+| ss | 203.9 ps | 24 | 990.74 MHz |
+| ff | 221.3 ps | 24 | 990.85 MHz |
+
+The ss figures are those of the same waveforms measured again after the duty-error fix below. This is the first recorded attempt at `lock_frequency`.
+
+## Cause
+
+The loop was designed for a damping of 1.2 and 2.8 MHz, so its phase-step response has a slow real pole near 0.54 ωn. The 31 reference cycles of the run end before that tail has settled. The phase error crosses into the 100 ps window at cycle 7 and then drifts by another 140 ps through the 22 locked cycles, which is 630 ppm of mean frequency error over that window. The fine code meanwhile changes by one or two LSB (0.08% each) from cycle to cycle around its settled value.
+
+A second fault showed at ss: the duty-error measurement took the DCO edge just before the feedback edge as the one that launched it. The retimer there is slower than half a DCO period, so on the falling-edge path that edge is one period late, and the measured duty error came out as −1,011 ps. The cycles are now timed from the first rising DCO edge after the divider edge.
+
+## Fix and next attempt
+
+The duty-error measurement is mended and has a test with a retimer slower than half a period. The frequency row stays open. Running the settling run to its 0.5 us would settle the tail but takes about 40 minutes of CPU time at tt, which with the block fit and the transistor run does not fit in the 45 minutes of the bench. The next attempts are a gear shift of the filter for the first cycles after a channel change, which the plan already foresees, and a settling run started closer to lock in frequency, so that the locked window holds only the settled loop.

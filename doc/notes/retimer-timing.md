@@ -1,0 +1,41 @@
+# Retimer timing
+
+The retimer (xschem/retimer.sch) moves each divider edge onto the DCO edge that the residue asks for. Sampler A, a TSPC flop on ck, takes divclk on the rising DCO edge one period after the divider edge. Sampler B, the same flop on ck_n, takes A on the falling DCO edge that follows. A NAND mux passes A when the latched sel is low and B when it is high, and a two-stage driver carries the result onto ckr. sel is captured by a static flop on the rising edge of divclk, while A and B are both low, so the mux select never moves under a pulse.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| dco | input | DCO output, rail to rail |
+| divclk | input | divider output |
+| sel | input | edge select for the next divider edge, from a sky130_fd_sc_hd__buf_2 |
+| ckr | output | TDC stop, 80 sense-amp clocks (about 150 fF) and their wire |
+| vdd, vss | supply | 1.8 V |
+
+## Timing
+
+With sel low, ckr rises a fixed delay after the rising DCO edge one period after the divider edge. With sel high, it rises a fixed delay after the falling DCO edge half a period later. The two delays differ by a few picoseconds, which the LMS takes up with the duty-cycle term d. ckr stays high for one DCO period. sel must be steady around the rising edge of divclk in the same window as mod (see divider-timing.md).
+
+The setup margin is the latest divclk arrival that sampler A still takes on time, less the real divclk delay of the divider at the same corner and frequency. `benches/retimer_setup.sp` sweeps the arrival of buffered pulses in steps of 0.02 periods, so the margin is known to that step.
+
+## Measured
+
+The results are from the schematic with junction areas and wire load estimates, with ckr loaded by 150 fF and 20 fF of wire.
+
+| Corner | ckr after rising DCO edge | ckr after falling DCO edge | Difference |
+|---|---|---|---|
+| tt, 1.8 V, 27 °C | CKR_TT_RISE | CKR_TT_FALL | CKR_TT_DIFF |
+| ss, 1.71 V, 125 °C | 691.2 ps | 688.1 ps | −3.1 ps |
+| ff, 1.89 V, −40 °C | 416.2 ps | 416.1 ps | −0.1 ps |
+| ss, 1.71 V, −40 °C | 736.4 ps | 720.3 ps | −16.0 ps |
+| ff, 1.71 V, 125 °C | 480.9 ps | 474.9 ps | −6.0 ps |
+
+The delays come from `benches/retimer_r2.sp` at 545 MHz and vary by less than 0.2 ps from cycle to cycle.
+
+| DCO frequency at ss, 1.71 V, 125 °C | Setup margin |
+|---|---|
+| 1.3 GHz | 298 ps |
+| 1.4 GHz | 247 ps |
+| 1.6 GHz | 165 ps |
+
+At 990.1 MHz, tt, the retimer draws 0.177 mW (`benches/divider_power.sp`). The schematic has 72 transistors (76 with the driver multipliers) and 6 wire load capacitors. A setup run takes 130 to 180 s of CPU time and an R2 run about 100 s.
