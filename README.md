@@ -28,6 +28,8 @@ The loop figures come from `signoff sim signoff/ensclk.toml loop --corner CORNER
 | Analog power, locked on 990.1 MHz | 5.36 mW | 4.32 mW | 6.77 mW | at most 14 mW at tt | ten-cycle transistor run | schematic |
 | CPU time of the settling and transistor runs | 24.4 and 18.3 min | | | | both runs | |
 
+The band sweep holds 46 of the 128 coarse codes, chosen so that every carry of the binary bank is among the adjacent pairs. A sweep of every code at ss, −40 °C gave 33.1%, and five mismatch samples at tt gave 53.4 to 54.1%. Note that the ring is not starved, because a starved ring did not reach 1.3 GHz at ss and 125 °C, and that the fine step is 0.12% at ss and 125 °C, above the 0.1% that the plan allows at 990 MHz.
+
 Power at tt by block, from the same transistor run: DCO 3.14 mW, outbuf into 200 fF 1.14 mW, TDC 0.68 mW, divider 0.24 mW, retimer 0.14 mW, refbuf 0.02 mW, kit buffers 0.002 mW. The logic is not synthesised yet, so the total power goal is open.
 
 | Block figure | tt | ss | ff | Run | Source |
@@ -36,8 +38,11 @@ Power at tt by block, from the same transistor run: DCO 3.14 mW, outbuf into 200
 | TDC span of 80 stages | 2.08 ns | 2.75 ns | 1.68 ns | `python3 benches/tdc_fit.py` | schematic |
 | DCO preset for 990.1 MHz (coarse, fine) | 21, 32 | | | loop bench block fit | schematic |
 | DCO fine-bank gain at 990.1 MHz | −0.79 MHz/LSB | | | loop bench block fit | schematic |
-| DCO power at 990 MHz | 3.0 mW | | | loop bench block fit | schematic |
-| Least overlap of adjacent coarse bands | 52.3% (27 °C) | 33.1% (−40 °C) | 57.1% (−40 °C) | `python3 benches/dco_fit.py bands` | schematic |
+| DCO power at 990 MHz | 3.0 mW | 2.2 mW | 4.0 mW | `python3 benches/dco_fit.py tune` | schematic |
+| DCO highest frequency (coarse 0, fine 0), −40 and 125 °C | 2.191 and 1.679 GHz | 1.724 and 1.361 GHz | 2.684 and 2.025 GHz | `python3 benches/dco_fit.py bands` | schematic |
+| DCO lowest frequency (coarse 127, fine 64), −40 and 125 °C | 0.304 and 0.245 GHz | 0.213 and 0.178 GHz | 0.421 and 0.330 GHz | `python3 benches/dco_fit.py bands` | schematic |
+| Least overlap of adjacent coarse bands, −40 and 125 °C | 46.8% and 57.0% | 33.9% and 48.5% | 56.6% and 63.9% | `python3 benches/dco_fit.py bands` | schematic |
+| outbuf 20 to 80% edge into 200 fF | | 76 ps (125 °C), 85 ps (−40 °C) | | `benches/dco_outbuf.sp` | schematic |
 
 The limits are those of the specification. The rows that are not met or not built yet are listed in `signoff/pending`, which CI prints.
 

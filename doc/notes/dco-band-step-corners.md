@@ -14,10 +14,10 @@ The fine unit was lengthened to 0.48 µm, which sets the band step to 0.46 of th
 
 | Corner | −40 °C | 27 °C | 125 °C |
 |---|---|---|---|
-| tt | 47.8% | 52.3% | 57.8% |
-| ss | 33.1% | | 48.5% |
-| ff | 57.1% | | 64.0% |
+| tt | 46.8% | 51.8% | 57.0% |
+| ss | 33.9% | | 48.5% |
+| ff | 56.6% | | 63.9% |
 
-The lowest pairs are plain steps of bit 0 with bit 1 off, in the upper half of the codes (for example 124 to 125), because bits 0 and 1 share n2 and a second unit there adds a little less than the first. The sweep of every coarse code at ss, −40 °C gives the same 33.1% as the subset, which is why the subset holds such pairs. Five mismatch samples at tt gave 53.4 to 54.1% with the first subset of pairs, against 53.7% without mismatch.
+The lowest pairs are plain steps of bit 0 with bit 1 off (124 to 125 at ss, −40 °C, 16 to 17 at tt), because bits 0 and 1 share n2 and a second unit there adds a little less than the first. The sweep of every coarse code gave 33.1% at ss, −40 °C and 51.7% at tt, 27 °C, within a point of the subset, which is why the subset holds such pairs. Figures from runs of different length differ by up to a point, so read the 30% limit with that margin. Five mismatch samples at tt gave 53.4 to 54.1% with the first subset of pairs, against 53.7% without mismatch.
 
 Note that the band step in fine units moves by about ±25% over process and temperature. At tt it is 0.51 of the fine range at −40 °C and 0.41 at 125 °C, so a weight measured at 27 °C is about 10% off at either end of the temperature range. The law's weights must be measured at the corner in use, and a background band switch late in a temperature ramp can land a few fine steps from the predicted code.
