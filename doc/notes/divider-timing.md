@@ -24,16 +24,16 @@ restart is sampled on the rising edge of in. While it is high, the clock of cell
 
 The results are from the schematic with junction areas and wire load estimates, driven by buf_2 cells and loaded by the retimer, 9 fF of divclk wire and the retimer's stop load. `benches/divider_fit.py` runs each deck and prints the figures.
 
-| Corner | Input | Ratios 5 to 11 | Highest toggle frequency | out delay from in | First edge after restart |
-|---|---|---|---|---|---|
-| tt, 1.8 V, 27 °C | 1.6 GHz | pass | FMAX_TT | 317.6 ps | 4th input edge |
-| ss, 1.71 V, 125 °C | 1.7 GHz | pass | FMAX_SS | 419.4 ps | 4th input edge |
-| ff, 1.89 V, −40 °C | 2.0 GHz | pass | 3.875 GHz | 246.1 ps | 4th input edge |
-| ss, 1.71 V, −40 °C | 1.7 GHz | pass | not run | 415.1 ps | 4th input edge |
-| ff, 1.71 V, 125 °C | 2.0 GHz | pass | not run | 304.5 ps | 4th input edge |
-| ss, 1.71 V, 125 °C | 0.45 GHz | pass | | 424.6 ps | 4th input edge |
-| ff, 1.89 V, −40 °C | 0.45 GHz | pass | | 251.3 ps | 4th input edge |
+| Corner | Input | Ratios checked | Result | Highest toggle frequency | out delay from in | First edge after restart |
+|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 °C | 1.6 GHz | 5 to 11 | pass | 2.9 GHz | 317.6 ps | 4th input edge |
+| ss, 1.71 V, 125 °C | 1.7 GHz | 5 to 11 | pass | 2.2 GHz | 419.4 ps | 4th input edge |
+| ff, 1.89 V, −40 °C | 2.0 GHz | 5 to 11 | pass | 3.875 GHz | 246.1 ps | 4th input edge |
+| ss, 1.71 V, −40 °C | 1.7 GHz | 5 to 8, 10, 11 | pass | not run | 415.1 ps | 4th input edge |
+| ff, 1.71 V, 125 °C | 2.0 GHz | 5 to 8, 10, 11 | pass | not run | 304.5 ps | 4th input edge |
+| ss, 1.71 V, 125 °C | 0.45 GHz | 5 to 8, 10, 11 | pass | | 424.6 ps | 4th input edge |
+| ff, 1.89 V, −40 °C | 0.45 GHz | 5 to 8, 10, 11 | pass | | 251.3 ps | 4th input edge |
 
-The ratio runs (`benches/divider_ratio.sp`) step through every ratio twice and through changes across the range switch, and restart twice. The toggle runs (`benches/divider_toggle.sp`) cover 5, 6, 7, 8, 10 and 11 and the range switch, and the highest toggle frequency is the last passing point of a bisection on the counts, within 0.125 GHz. The out delay varies by less than 1.6 ps with ratio and history. At 990.1 MHz, tt and ratio 10 the divider draws 0.237 mW (`benches/divider_power.sp`).
+The ratio runs (`benches/divider_ratio.sp`) step through every ratio twice and through changes across the range switch, and restart twice. The toggle runs (`benches/divider_toggle.sp`) cover 5, 6, 7, 8, 10 and 11 and the range switch, and the highest toggle frequency is the last passing point of a bisection on the counts, within 0.125 GHz. Near the highest frequency the release of restart in that deck falls inside the sampling window, so the first edge can come one input period later. The out delay varies by less than 1.6 ps with ratio and history. At 990.1 MHz, tt and ratio 10 the divider draws 0.237 mW (`benches/divider_power.sp`).
 
-The schematic has 180 transistors and 7 wire load capacitors. A ratio run takes 180 to 200 s of CPU time, a toggle run 55 to 80 s, and the power run 90 s.
+The schematic has 190 transistors and 7 wire load capacitors. A ratio run takes 180 to 200 s of CPU time, a toggle run 55 to 80 s, and the power run 90 s.

@@ -18,6 +18,17 @@ The loop was designed for a damping of 1.2 and 2.8 MHz, so its phase-step respon
 
 A second fault showed at ss: the duty-error measurement took the DCO edge just before the feedback edge as the one that launched it. The retimer there is slower than half a DCO period, so on the falling-edge path that edge is one period late, and the measured duty error came out as −1,011 ps. The cycles are now timed from the first rising DCO edge after the divider edge.
 
+The model (`model.scenarios.lock` with the tt block figures, fine-bank gain −0.79 MHz/LSB and TDC step 25.9 ps) shows the same. From a 230 ps start it gives these mean frequency errors over the locked cycles:
+
+| Reference cycles in the run | Locked cycles | Mean frequency error over them |
+|---|---|---|
+| 31 | 21 | −493 ppm |
+| 35 | 25 | −456 ppm |
+| 45 | 35 | −280 ppm |
+| 50 | 40 | −226 ppm |
+
+The first locked cycle carries up to 100 ps of phase error, and the loop removes it over the locked window, so the window's mean frequency is off by about that error divided by the window. With the start error held above 200 ps, the window must be near a microsecond long, or the loop must settle several times faster than this design, before 100 ppm can be met.
+
 ## Fix and next attempt
 
 The duty-error measurement is mended and has a test with a retimer slower than half a period. The frequency row stays open. Running the settling run to its 0.5 us would settle the tail but takes about 40 minutes of CPU time at tt, which with the block fit and the transistor run does not fit in the 45 minutes of the bench. The next attempts are a gear shift of the filter for the first cycles after a channel change, which the plan already foresees, and a settling run started closer to lock in frequency, so that the locked window holds only the settled loop.

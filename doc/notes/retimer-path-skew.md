@@ -10,4 +10,4 @@ Two effects added. The mux output NAND had input B at the bottom of its nfet sta
 
 ## Fix
 
-The output NAND is split into two half stacks with the inputs in opposite order, so both paths see the same gate. The ck_n inverter was made smaller than the ck inverter (1.1/0.55 µm against 1.5/0.75 µm). With the 150 fF stop load, the two paths now differ by −3 to +5 ps over tt, ss and ff, which the LMS takes up with the duty-cycle term.
+The output NAND is split into two half stacks with the inputs in opposite order, so both paths see the same gate. The ck_n inverter was made smaller than the ck inverter (1.1/0.55 µm against 1.5/0.75 µm). With the 150 fF stop load, the falling-edge path now leads by 0.1 to 3.5 ps at tt, ss and ff, and by 16 ps at ss, −40 °C (`benches/retimer_r2.sp`). The LMS takes this up with the duty-cycle term.

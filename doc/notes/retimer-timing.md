@@ -14,7 +14,7 @@ The retimer (xschem/retimer.sch) moves each divider edge onto the DCO edge that 
 
 ## Timing
 
-With sel low, ckr rises a fixed delay after the rising DCO edge one period after the divider edge. With sel high, it rises a fixed delay after the falling DCO edge half a period later. The two delays differ by a few picoseconds, which the LMS takes up with the duty-cycle term d. ckr stays high for one DCO period. sel must be steady around the rising edge of divclk in the same window as mod (see divider-timing.md).
+With sel low, ckr rises a fixed delay after the rising DCO edge one period after the divider edge. With sel high, it rises a fixed delay after the falling DCO edge half a period later. The two delays differ by 0.1 to 16 ps, which the LMS takes up with the duty-cycle term d. ckr stays high for one DCO period. sel must be steady around the rising edge of divclk in the same window as mod (see divider-timing.md).
 
 The setup margin is the latest divclk arrival that sampler A still takes on time, less the real divclk delay of the divider at the same corner and frequency. `benches/retimer_setup.sp` sweeps the arrival of buffered pulses in steps of 0.02 periods, so the margin is known to that step.
 
@@ -24,7 +24,7 @@ The results are from the schematic with junction areas and wire load estimates, 
 
 | Corner | ckr after rising DCO edge | ckr after falling DCO edge | Difference |
 |---|---|---|---|
-| tt, 1.8 V, 27 °C | CKR_TT_RISE | CKR_TT_FALL | CKR_TT_DIFF |
+| tt, 1.8 V, 27 °C | 526.4 ps | 523.0 ps | −3.5 ps |
 | ss, 1.71 V, 125 °C | 691.2 ps | 688.1 ps | −3.1 ps |
 | ff, 1.89 V, −40 °C | 416.2 ps | 416.1 ps | −0.1 ps |
 | ss, 1.71 V, −40 °C | 736.4 ps | 720.3 ps | −16.0 ps |
@@ -38,4 +38,4 @@ The delays come from `benches/retimer_r2.sp` at 545 MHz and vary by less than 0.
 | 1.4 GHz | 247 ps |
 | 1.6 GHz | 165 ps |
 
-At 990.1 MHz, tt, the retimer draws 0.177 mW (`benches/divider_power.sp`). The schematic has 72 transistors (76 with the driver multipliers) and 6 wire load capacitors. A setup run takes 130 to 180 s of CPU time and an R2 run about 100 s.
+At 990.1 MHz, tt, the retimer draws 0.177 mW (`benches/divider_power.sp`). The schematic has 72 transistors (76 with the driver multipliers) and 6 wire load capacitors. A setup run takes about 180 s of CPU time and an R2 run 70 to 105 s.
