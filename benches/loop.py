@@ -4,7 +4,6 @@
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -384,7 +383,7 @@ def aim(where, kind, cosim, tdc, target, law=None, window=(0.8, 1.4)):
     return delay
 
 
-def settle_figures(path, wave, probes, supplies, vdd):
+def settle_figures(path, wave, probes, vdd):
     cycles, found, codes = cycles_of(path, wave, probes, vdd)
     duty = loop_measure.duty_error(cycles, found["dco"])
     lock, step = loop_measure.lock_point(cycles, TARGET_CODE, STAGES)
@@ -469,8 +468,7 @@ def main():
     settle_delay = aim(where, "settle", build_logic(where, probe_values, "settle_probe"), tdc, SETTLE_START_AIM, dco,
                        window=(0.9, 1.3))
     settle_stop = FIRST_REFERENCE_EDGE + settle_delay + (SETTLE_CYCLES + 1) * REFERENCE_PERIOD
-    settle_path, settle_probes, settle_supplies = deck(where, "settle", settle_logic, settle_stop, settle_delay, "settle",
-                                                       law=dco)
+    settle_path, settle_probes, _ = deck(where, "settle", settle_logic, settle_stop, settle_delay, "settle", law=dco)
     began = time.time()
     settling = start(settle_path)
     transistor_delay = aim(where, "transistor", build_logic(where, probe_values, "transistor_probe"), tdc,
@@ -484,7 +482,7 @@ def main():
         f"{(time.time() - began) / 60:.1f} min of wall time side by side")
 
     # Measure the settling run
-    results, cycles, errors, flags = settle_figures(settle_path, settle_wave, settle_probes, settle_supplies, where["vdd"])
+    results, cycles, errors, flags = settle_figures(settle_path, settle_wave, settle_probes, where["vdd"])
     for index, (cycle, error, flag) in enumerate(zip(cycles, errors, flags)):
         say(f"settling cycle {index:2d} at {cycle.feedback * 1e9:7.2f} ns: count {cycle.count} of {cycle.commanded}, "
             f"sel {cycle.sel}, code {cycle.code:4.0f}, phase error {error * 1e12:7.1f} ps" + ", locked" * bool(flag))
