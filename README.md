@@ -16,19 +16,20 @@ ensclk is a fractional-N all-digital PLL that clocks one tile of an accelerator 
 
 Every figure below names the run that made it and whether it comes from the model, the schematic or an extracted layout. No block is drawn yet, so every transistor figure is from the schematic, simulated with junction areas and estimated wire loads.
 
-The loop figures come from `signoff sim signoff/ensclk.toml loop --corner CORNER`, one corner a run, on the schematics. The settling run then held 31 reference cycles and aimed its start at 260 ps; the bench now runs 35 cycles aimed at 320 ps, so that the start error keeps its margin above 200 ps. The ss figures of the settling run are its waveforms measured again after the duty-error fix in the note on the mean frequency of the settling run.
+The loop figures come from `signoff run signoff/ensclk.toml` as `.ci/run` ran it on a clean clone, with every block on its schematic. The settling run holds 35 reference cycles and is aimed at a start error of 320 ps. `doc/figures/loop_settling_tt.png` is its phase error at tt.
 
 | Figure | tt | ss | ff | Limit | Run | Source |
 |---|---|---|---|---|---|---|
-| Locked cycles at the end of the run | 22 | 24 | 24 | at least 20 | settling run | schematic, behavioural DCO and divider |
-| Start phase error | 206.7 ps | 203.9 ps | 221.3 ps | at least 200 ps | settling run | schematic, behavioural DCO and divider |
-| Mean DCO frequency over the locked cycles | 990.80 MHz | 990.74 MHz | 990.85 MHz | 990.001 to 990.199 MHz (missed) | settling run | schematic, behavioural DCO and divider |
+| Locked cycles at the end of the run | 25 | 26 | 27 | at least 20 | settling run | schematic, behavioural DCO and divider |
+| Start phase error | 270.5 ps | 259.8 ps | 288.0 ps | at least 200 ps | settling run | schematic, behavioural DCO and divider |
+| Mean DCO frequency over the locked cycles | 990.78 MHz | 990.89 MHz | 990.78 MHz | 990.001 to 990.199 MHz (missed) | settling run | schematic, behavioural DCO and divider |
 | Cycles with the commanded divider count | 10 of 10 | 10 of 10 | 10 of 10 | | ten-cycle transistor run | schematic |
 | Sign of the first correction | right | right | right | | ten-cycle transistor run | schematic |
+| Start error of the transistor run | 179.2 ps | 194.7 ps | 162.2 ps | | ten-cycle transistor run | schematic |
 | Analog power, locked on 990.1 MHz | 5.36 mW | 4.32 mW | 6.77 mW | at most 14 mW at tt | ten-cycle transistor run | schematic |
-| CPU time of the settling and transistor runs | 24.4 and 18.3 min | | | | both runs | |
+| CPU time of the settling and transistor runs | 24.9 and 17.7 min | 21.8 and 14.5 min | 26.6 and 19.5 min | | both runs | |
 
-The band sweep holds 46 of the 128 coarse codes, chosen so that every carry of the binary bank is among the adjacent pairs. A sweep of every code at ss, −40 °C gave 33.1%, and five mismatch samples at tt gave 53.4 to 54.1%. Note that the ring is not starved, because a starved ring did not reach 1.3 GHz at ss and 125 °C, and that the fine step is 0.12% at ss and 125 °C, above the 0.1% that the plan allows at 990 MHz.
+The mean frequency misses its limit at every corner while the phase error stays inside 100 ps. The first locked cycle still carries up to 100 ps of error, which the loop removes inside the locked window, so the window's mean frequency is off by several hundred ppm. The model gives about −230 ppm even for a 0.5 us run, as the note on the mean frequency of the settling run records.
 
 Power at tt by block, from the same transistor run: DCO 3.14 mW, outbuf into 200 fF 1.14 mW, TDC 0.68 mW, divider 0.24 mW, retimer 0.14 mW, refbuf 0.02 mW, kit buffers 0.002 mW. The logic is not synthesised yet, so the total power goal is open.
 

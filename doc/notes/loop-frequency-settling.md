@@ -10,7 +10,7 @@ The first settling runs on 990.1 MHz (`signoff sim signoff/ensclk.toml loop`, on
 | ss | 203.9 ps | 24 | 990.74 MHz |
 | ff | 221.3 ps | 24 | 990.85 MHz |
 
-The ss figures are those of the same waveforms measured again after the duty-error fix below. This is the first recorded attempt at `lock_frequency`.
+The ss figures are those of the same waveforms measured again after the duty-error fix below. The bench was then run for 35 cycles from a start aimed at 320 ps, and `signoff run` in `.ci/run` gave 990.78, 990.89 and 990.78 MHz at tt, ss and ff with 25, 26 and 27 locked cycles. Both runs belong to the first recorded attempt at `lock_frequency`.
 
 ## Cause
 
