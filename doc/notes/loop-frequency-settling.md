@@ -31,4 +31,4 @@ The first locked cycle carries up to 100 ps of phase error, and the loop removes
 
 ## Fix and next attempt
 
-The duty-error measurement is mended and has a test with a retimer slower than half a period. The frequency row stays open. Running the settling run to its 0.5 us would settle the tail but takes about 40 minutes of CPU time at tt, which with the block fit and the transistor run does not fit in the 45 minutes of the bench. The next attempts are a gear shift of the filter for the first cycles after a channel change, which the plan already foresees, and a settling run started closer to lock in frequency, so that the locked window holds only the settled loop.
+The duty-error measurement is mended and has a test with a retimer slower than half a period. The frequency row stays open. A settling run of 0.5 us would not be enough by the model (about −230 ppm), and it already takes about 40 minutes of CPU time at tt, which with the block fit and the transistor run does not fit in the 45 minutes of the bench. The next attempts are a gear shift of the filter for the first cycles after a channel change, which the plan already foresees, so that the loop removes most of its start error before the first locked cycle, and a look at a faster-settling damping within the 2 dB peaking limit.
