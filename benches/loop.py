@@ -414,7 +414,7 @@ def transistor_figures(path, wave, probes, supplies, vdd, lock, preset):
     cycles, found, codes = cycles_of(path, wave, probes, vdd)
     duty = duty_or_zero(cycles, found)
     errors = loop_measure.phase_errors(cycles, duty, lock)
-    counted = [cycle for cycle in cycles[1:]]
+    counted = cycles[1:]
     right = sum(cycle.count == cycle.commanded for cycle in counted)
     after = codes[codes[:, 0] > cycles[0].feedback + 2 * REFERENCE_PERIOD]
     moved = (after[0, 2] - preset) if after.size else 0

@@ -180,12 +180,10 @@ module ensclk_cosim (
     );
 
     assign controls  = {ret_sel, divclk};
-    assign fine_high = fine[63:32];
-    assign fine_low  = fine[31:0];
 `else
     assign controls  = {div_restart, ret_sel, div_mod, coarse};
+`endif
     assign fine_high = fine[63:32];
     assign fine_low  = fine[31:0];
-`endif
 
 endmodule
