@@ -23,10 +23,16 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 loop: setup all
 	signoff sim signoff/ensclk.toml loop --corner tt
 
-# Run the project's tests, then the whole sign-off
+# Run the project's tests, then the whole sign-off of every configuration
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 test: setup all
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/ensclk.toml; status=$$?; echo "Open items in signoff/pending:"; cat signoff/pending; exit $$status
+	@status=0; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "CPU time of the benches:"; $(PYTHON) -m benches.cpu build/signoff || status=1; \
+	echo "Open items in signoff/pending:"; cat signoff/pending; \
+	exit $$status
 
 clean:
 	rm -rf build
