@@ -35,14 +35,14 @@ C {lab_pin.sym} 380 120 0 0 {name=l14 sig_type=std_logic lab=n[80]}
 C {lab_pin.sym} 420 150 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 120 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {dummy stage, loads n[80] like every other node} 460 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 60 0 0 {name=CW[79:0] model=cap_mim_m3_1 W=0.56 L=0.56 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 60 0 0 {name=CW[79:0] model=cap_mim_m3_1 W=0.92 L=0.92 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 30 0 0 {name=l17 sig_type=std_logic lab=n[80:1]}
 C {lab_pin.sym} 800 90 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {wire load estimate, 1 fF per line node} 830 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 60 0 0 {name=CWS model=cap_mim_m3_1 W=0.56 L=0.56 MF=1 spiceprefix=X}
+T {wire load estimate, 2.4 fF per line node: 12 um of metal1 (one 5 um stage pitch and two 3.5 um drops to the flop inputs) at 0.2 fF/um, min width between neighbours by the kit's extraction rules (25.8 aF/um2, 40.6 aF/um fringe, 44 aF/um side wall). MIM 2 fF/um2 and 0.19 fF/um of edge} 830 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 60 0 0 {name=CWS model=cap_mim_m3_1 W=0.75 L=0.75 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 30 0 0 {name=l19 sig_type=std_logic lab=start}
 C {lab_pin.sym} 1000 90 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {wire load estimate, 1 fF on start} 1030 40 0 0 0.2 0.2 {}
+T {wire load estimate, 1.7 fF on start: one stage pitch and one drop, 8.5 um at 0.2 fF/um} 1030 40 0 0 0.2 0.2 {}
 T {Stop pulse generator} 1300 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MDLP[3:1] L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 30 0 0 {name=l21 sig_type=std_logic lab=d[3:1]}
@@ -95,7 +95,7 @@ T {80 flops and the spine, 92 ps clock edges at tt} 1960 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 60 0 0 {name=CWC model=cap_mim_m3_1 W=6.0 L=6.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2200 30 0 0 {name=l53 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 2200 90 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {wire load estimate, 75 fF for the clock spine along the line} 2230 40 0 0 0.2 0.2 {}
+T {wire load estimate, 75 fF for the clock spine, 80 stage pitches of 5 um} 2230 40 0 0 0.2 0.2 {}
 T {Flops on even stages (start edge rises at the input)} 0 350 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MTE[39:0] L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l55 sig_type=std_logic lab=tail[78:0:2]}
