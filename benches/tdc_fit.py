@@ -1,10 +1,8 @@
 """TDC lean fit"""
 
 import argparse
-import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,13 +12,18 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from benches import ngspice  # noqa: E402
 from benches.waveform import WaveformError, crossings, read_wrdata  # noqa: E402
 
 STAGES = 80
+REFERENCE_PERIOD = 10e-9
 BENCHES = Path(__file__).resolve().parent
 STANDARD_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1")
 FIT_READS = ("fit_first.txt", "fit_second.txt")
+THRESHOLD_READS = ("thresholds_second.txt", "thresholds_third.txt")
 MINIMUM_FIT_STAGES = 20
+STOP_PATH_GATES = ("stop", "d[1]", "d[2]", "d[3]", "clock_b")
+STOP_PATH_NETS = (*STOP_PATH_GATES, "nand", "clk", "vdd", "vss")
 
 
 class FitError(RuntimeError):
@@ -132,29 +135,8 @@ def edge_time(time, volts, vdd, rising, after=0.0):
     return second[0] - first[0]
 
 
-def standard_cells(text_of_netlists):
-    """The kit's standard cells that the benches use, unless the netlist has them."""
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
-    library = root / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    wanted = [name for name in STANDARD_CELLS
-              if not re.search(rf"^\.subckt\s+{name}\s", text_of_netlists, re.M | re.I)]
-    if not wanted:
-        return ""
-    try:
-        text = library.read_text()
-    except OSError as error:
-        raise FitError(f"cannot read the standard cells: {error}") from None
-    cells = []
-    for name in wanted:
-        match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", text, re.M | re.S | re.I)
-        if not match:
-            raise FitError(f"{name} is not in {library}")
-        cells.append(match.group(0))
-    return "\n\n".join(cells) + "\n"
-
-
 def run_deck(deck, header_path, netlist_paths, folder):
-    """Run one bench deck in folder with the corner header and the cell netlists."""
+    """Run one bench deck in folder with the corner header and the cell netlists; return its CPU seconds."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if isinstance(netlist_paths, (str, Path)):
@@ -168,25 +150,59 @@ def run_deck(deck, header_path, netlist_paths, folder):
     try:
         netlists = "\n".join(Path(path).read_text() for path in netlist_paths)
         shutil.copyfile(header_path, folder / "corner.spice")
+        (folder / "stdcells.spice").write_text(ngspice.kit_cells(STANDARD_CELLS, netlists))
     except OSError as error:
         raise FitError(f"cannot read an input: {error}") from None
+    except ngspice.SimulationError as error:
+        raise FitError(str(error)) from None
     (folder / "cells.spice").write_text(netlists)
-    (folder / "stdcells.spice").write_text(standard_cells(netlists))
     shutil.copyfile(BENCHES / deck, folder / deck)
 
-    # The skywaterpdk flag cuts the kit's subcircuit expansion by more than half
     print(f"running {deck} in {folder}", flush=True)
-    with open(folder / "ngspice.log", "w") as log:
-        result = subprocess.run(["ngspice", "-D", "skywaterpdk", "-b", deck], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT)
-    log_text = (folder / "ngspice.log").read_text(errors="replace")
-    if result.returncode != 0:
-        raise FitError(f"ngspice exited with {result.returncode}, see {folder / 'ngspice.log'}")
-    for pattern in (r"^Error", r"simulation\(s\) aborted", r"Timestep too small", r"singular matrix"):
-        match = re.search(pattern, log_text, re.M | re.I)
-        if match:
-            raise FitError(f"ngspice reported '{match.group(0)}', see {folder / 'ngspice.log'}")
-    return folder
+    try:
+        _, seconds = ngspice.run(folder / deck)
+    except ngspice.SimulationError as error:
+        raise FitError(str(error)) from None
+    return seconds
+
+
+def stop_stage(netlist_text):
+    """The TDC's own stop stage as a subcircuit tdc_stop (stop, vdd, vss), taken from its netlist.
+
+    It holds every device of subcircuit tdc on the path from stop to the flop clock: the pulse
+    generator, its NAND, the clock driver and the spine wire. The flops' clock inputs hang on clk
+    behind the clock driver and are left out, since they do not load stop.
+    """
+    match = re.search(r"(?mis)^\.subckt\s+tdc\s(.*?)^\.ends", netlist_text)
+    if not match:
+        raise FitError("the netlist holds no subcircuit tdc")
+    lines = re.sub(r"\n\+", " ", match[1]).splitlines()
+    ports = lines[0].split()
+    if not {"stop", "vdd", "vss"} <= set(ports):
+        raise FitError("subcircuit tdc has no ports stop, vdd and vss")
+
+    # Keep the transistors gated by the stop path and the capacitors on its nets
+    kept, gated_by_stop = [], 0
+    for line in lines[1:]:
+        words = line.split()
+        if not words or not words[0].upper().startswith("X"):
+            continue
+        model = next((word for word in words[1:] if "sky130_fd_pr__" in word), "")
+        if "fet" in model and len(words) > 5 and words[2] in STOP_PATH_GATES:
+            nets = words[1:5]
+            gated_by_stop += words[2] == "stop"
+        elif "cap_mim" in model and len(words) > 3 and words[1] in STOP_PATH_NETS[:-2]:
+            nets = words[1:3]
+        else:
+            continue
+        strays = [net for net in nets if net not in STOP_PATH_NETS]
+        if strays:
+            raise FitError(f"{words[0]} on the stop path also reaches {strays[0]}")
+        kept.append(line)
+    if not gated_by_stop:
+        raise FitError("no device of subcircuit tdc is gated by stop")
+    return "* stop stage of tdc, generated by benches/tdc_fit.py from its netlist\n" \
+           ".subckt tdc_stop stop vdd vss\n" + "\n".join(kept) + "\n.ends\n"
 
 
 def read_waveforms(path):
@@ -204,7 +220,8 @@ def measure(header_path, netlist_path, folder):
     held within 0 to 80, so a straight line through the middle of the steps
     is code = (delay - offset_s) / step_s + 1/2. span_s is 80 steps.
     """
-    return analyse_fit(run_deck("tdc_fit.sp", header_path, netlist_path, folder))
+    seconds = run_deck("tdc_fit.sp", header_path, netlist_path, folder)
+    return dict(analyse_fit(folder), cpu_s=seconds)
 
 
 def analyse_fit(folder):
@@ -264,6 +281,119 @@ def analyse_fit(folder):
         "refbuf_delay_s": start_edge[0] - reference_fall[0],
         "refbuf_rise_s": edge_time(time, _column(line, "start"), vdd, True),
     }
+
+
+def analyse_thresholds(folder):
+    """Threshold delay of every stage from a finished tdc_thresholds.sp run.
+
+    The first transient samples after the start edge has passed the whole line, so every stage
+    crossing is timed before the flops fire and the read must be full. The codes of the other
+    reads place the thresholds against the crossings, with code = number of thresholds at or
+    below the stop delay. Delays are taken between the start and stop edges at the TDC ports.
+    """
+    folder = Path(folder)
+    line = read_waveforms(folder / "thresholds_line.txt")
+    time = line["time"]
+    vdd = float(np.max(_column(line, "start")))
+    if vdd < 1.0:
+        raise FitError("start never rises, so the supply or the reference buffer is broken")
+    start_edge = crossings(time, _column(line, "start"), 0.5 * vdd, True)
+    if start_edge.size != 1:
+        raise FitError(f"expected one start edge, found {start_edge.size}")
+    nodes = [_column(line, "start")] + [_column(line, f"xtdc.n[{stage}]") for stage in range(1, STAGES + 1)]
+    stage_times = line_crossings(time, nodes, start_edge[0]) - start_edge[0]
+
+    # Read every code, the first of them full
+    delays, codes = [], []
+    for name in ("thresholds_first.txt", *THRESHOLD_READS):
+        read = read_waveforms(folder / name)
+        start = crossings(read["time"], _column(read, "start"), 0.5 * vdd, True)
+        stop = crossings(read["time"], _column(read, "stop"), 0.5 * vdd, True)
+        if start.size != 1 or stop.size != 2:
+            raise FitError(f"{name} needs one start edge, and two stop edges that clear and then sample")
+        bits = [_column(read, f"q{bit}") for bit in range(STAGES)]
+        codes.append(read_code(read["time"], bits, read["time"][-1], vdd)[0])
+        delays.append(stop[1] - start[0])
+    if codes[0] != STAGES or stage_times[-1] >= delays[0]:
+        raise FitError(f"the first read gave {codes[0]} of {STAGES}, so the line was not passed before the sample")
+
+    offset = threshold_offset(stage_times, delays, codes)
+    thresholds = stage_times + offset
+    step = fit_step(thresholds)
+    residual = thresholds - np.polyval(np.polyfit(np.arange(STAGES), thresholds, 1), np.arange(STAGES))
+    return {
+        "thresholds_s": thresholds,
+        "step_s": step,
+        "offset_s": offset,
+        "dnl_lsb": float(np.max(np.abs(np.diff(thresholds) / step - 1))),
+        "inl_lsb": float(np.max(np.abs(residual)) / step),
+        "delays_s": delays,
+        "codes": codes,
+    }
+
+
+def threshold_offset(stage_times, delays, codes):
+    """Constant from stage crossing to flop threshold that agrees with every read.
+
+    A read of code c at delay D puts the thresholds of stages c - 1 and c on either side of D, which
+    bounds the constant. The middle of the bounds that all reads share is returned.
+    """
+    stage_times = np.asarray(stage_times, float)
+    if len(delays) != len(codes) or not len(delays):
+        raise FitError("the reads need one code for each delay")
+    low, high = -np.inf, np.inf
+    for delay, code in zip(delays, codes):
+        if not 0 <= code <= stage_times.size:
+            raise FitError(f"code {code} lies outside the line")
+        if code < stage_times.size:
+            low = max(low, delay - stage_times[code])
+        if code > 0:
+            high = min(high, delay - stage_times[code - 1])
+    if not np.isfinite(low) or not np.isfinite(high):
+        raise FitError("the reads do not bound the thresholds on both sides")
+    if low >= high:
+        raise FitError("the reads disagree with the stage crossings")
+    return 0.5 * (low + high)
+
+
+def _checked_thresholds(values, name):
+    values = np.asarray(values, float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError(f"{name} must be a non-empty list of finite delays")
+    if np.any(np.diff(values) <= 0):
+        raise ValueError(f"{name} must increase along the line")
+    return values
+
+
+def line_bits(delay, thresholds, period=REFERENCE_PERIOD, high_time=None, fall_thresholds=None):
+    """Flop outputs q[0] to q[K-1] for a stop edge delay seconds after a rising start edge.
+
+    start is the reference, a clock of the given period that stays high for high_time (half the
+    period unless given). The rising front passes stage k at thresholds[k] after the rising edge
+    and the falling front at fall_thresholds[k] (the same delays unless given) after the falling
+    edge. A flop reads one once the rising front has passed its stage and the falling front has not.
+    """
+    rising = _checked_thresholds(thresholds, "thresholds")
+    falling = rising if fall_thresholds is None else _checked_thresholds(fall_thresholds, "fall_thresholds")
+    high_time = 0.5 * period if high_time is None else high_time
+    if falling.size != rising.size:
+        raise ValueError("the rising and falling thresholds differ in number")
+    if not 0 < high_time < period:
+        raise ValueError("start must be high for part of the period")
+    if rising[-1] >= high_time or falling[-1] >= period - high_time:
+        raise ValueError("a front must leave the line before the next edge of start")
+    phase = delay % period
+    return ((rising <= phase) & ~(falling <= phase - high_time)).astype(int)
+
+
+def transfer_code(delay, thresholds, period=REFERENCE_PERIOD, high_time=None, fall_thresholds=None):
+    """TDC code for a stop edge delay seconds after a rising start edge, over the whole reference period.
+
+    A rising front in the line gives its number of ones, a full line gives K, and an empty line
+    or a falling front (q[0] low) gives 0. Arguments as for line_bits.
+    """
+    bits = line_bits(delay, thresholds, period, high_time, fall_thresholds)
+    return int(bits.sum()) if bits[0] else 0
 
 
 def _mean_power(time, current, vdd, begin, end):
@@ -326,8 +456,34 @@ def analyse_transfer(folder):
     }
 
 
+def held_settle(time, bit, sample, read, vdd, name="q"):
+    """Time from a sampling stop edge until a flop output reaches the rail it holds at the next stop edge.
+
+    The output must sit within 20% of a rail at the next stop edge (read), and once it has reached
+    that rail it must stay there until then.
+    """
+    time, bit = np.asarray(time, float), np.asarray(bit, float)
+    if not time[0] < sample < read <= time[-1]:
+        raise FitError(f"{name}: the stop edges do not fall inside the waveform in order")
+    level = float(np.interp(read, time, bit))
+    if not np.isfinite(level) or 0.2 * vdd < level < 0.8 * vdd:
+        raise FitError(f"{name} sits at {level:.2f} V at the next stop edge, so its flop did not settle")
+    window = (time > sample) & (time <= read)
+    if np.count_nonzero(window) < 2:
+        raise FitError(f"{name}: too few points between the stop edges")
+    at_rail = bit[window] >= 0.8 * vdd if level >= 0.8 * vdd else bit[window] <= 0.2 * vdd
+    reached = int(np.argmax(at_rail))
+    if not at_rail[reached:].all():
+        raise FitError(f"{name} leaves its rail before the next stop edge, so its flop does not hold")
+    return float(time[window][reached] - sample)
+
+
 def analyse_resolve(folder, stage=40):
-    """Bisection rounds of a finished tdc_resolve.sp run: stop delay, decision and settle time."""
+    """Bisection rounds of a finished tdc_resolve.sp run: stop delay, decision, settle time and hold.
+
+    Each round has one start edge and three stop edges: one that clears the flops, the sample,
+    and the next stop one reference period later, before which q must have settled and held.
+    """
     rounds = sorted(Path(folder).glob("resolve_*.txt"), key=lambda path: int(path.stem.split("_")[1]))
     if not rounds:
         raise FitError("no bisection rounds found")
@@ -338,22 +494,23 @@ def analyse_resolve(folder, stage=40):
         vdd = float(np.max(_column(wave, "start")))
         start = crossings(time, _column(wave, "start"), 0.5 * vdd, True)
         stop = crossings(time, _column(wave, "stop"), 0.5 * vdd, True)
-        if start.size != 1 or stop.size != 2:
-            raise FitError(f"{path.name} needs one start edge and two stop edges")
+        if start.size != 1 or stop.size != 3:
+            raise FitError(f"{path.name} needs one start edge and three stop edges (clear, sample, next)")
         bit = _column(wave, f"q{stage}")
-        level = float(bit[-1])
+        rail = held_settle(time, bit, stop[1], stop[2], vdd, f"q{stage} in {path.name}")
         results.append({
             "delay_s": stop[1] - start[0],
-            "passed": level > 0.5 * vdd,
-            "settled": not 0.2 * vdd < level < 0.8 * vdd,
-            "settle_s": settle_time(time, [bit], stop[1], time[-1], vdd),
+            "passed": float(np.interp(stop[2], time, bit)) > 0.5 * vdd,
+            "settle_s": settle_time(time, [bit], stop[1], stop[2], vdd),
+            "rail_s": rail,
         })
     passed = [result["delay_s"] for result in results if result["passed"]]
     held = [result["delay_s"] for result in results if not result["passed"]]
     if not passed or not held or min(passed) <= max(held):
         raise FitError("the bisection did not bracket the threshold")
     return {"rounds": results, "bracket_s": min(passed) - max(held),
-            "worst_settle_s": max(result["settle_s"] for result in results)}
+            "worst_settle_s": max(result["settle_s"] for result in results),
+            "worst_rail_s": max(result["rail_s"] for result in results)}
 
 
 def main():
@@ -366,11 +523,11 @@ def main():
     arguments = parser.parse_args()
     try:
         if arguments.transfer:
-            return print_transfer(analyse_transfer(
-                run_deck("tdc_transfer.sp", arguments.header, arguments.netlist, arguments.folder)))
+            seconds = run_deck("tdc_transfer.sp", arguments.header, arguments.netlist, arguments.folder)
+            return print_transfer(analyse_transfer(arguments.folder), seconds)
         if arguments.resolve:
-            return print_resolve(analyse_resolve(
-                run_deck("tdc_resolve.sp", arguments.header, arguments.netlist, arguments.folder)))
+            seconds = run_deck("tdc_resolve.sp", arguments.header, arguments.netlist, arguments.folder)
+            return print_resolve(analyse_resolve(arguments.folder), seconds)
         result = measure(arguments.header, arguments.netlist, arguments.folder)
     except (FitError, WaveformError) as error:
         print(f"tdc_fit: {error}", file=sys.stderr)
@@ -384,10 +541,11 @@ def main():
     print(f"settle_ps = {result['settle_s'] * 1e12:.0f}")
     print(f"refbuf_delay_ps = {result['refbuf_delay_s'] * 1e12:.1f}")
     print(f"refbuf_rise_ps = {result['refbuf_rise_s'] * 1e12:.1f}")
+    print(f"cpu_s = {result['cpu_s']:.0f}")
     return 0
 
 
-def print_transfer(result):
+def print_transfer(result, seconds):
     for delay, code, bubble in zip(result["delays_s"], result["codes"], result["bubbles"]):
         print(f"delay_ps = {delay * 1e12:8.1f}   code = {code:2d}   bubbles = {bubble}")
     print(f"settle_ps = {result['settle_s'] * 1e12:.0f}")
@@ -395,15 +553,18 @@ def print_transfer(result):
     print(f"tdc_power_mw = {result['tdc_power_w'] * 1e3:.3f}")
     print(f"refbuf_power_mw = {result['refbuf_power_w'] * 1e3:.4f}")
     print(f"refbuf_fall_ps = {result['refbuf_fall_s'] * 1e12:.1f}")
+    print(f"cpu_s = {seconds:.0f}")
     return 0
 
 
-def print_resolve(result):
+def print_resolve(result, seconds):
     for number, item in enumerate(result["rounds"], 1):
         print(f"round {number:2d}: delay_ps = {item['delay_s'] * 1e12:.3f}   passed = {int(item['passed'])}"
-              f"   settled = {int(item['settled'])}   settle_ps = {item['settle_s'] * 1e12:.0f}")
+              f"   settle_ps = {item['settle_s'] * 1e12:.0f}   rail_ps = {item['rail_s'] * 1e12:.0f}")
     print(f"bracket_ps = {result['bracket_s'] * 1e12:.4f}")
     print(f"worst_settle_ps = {result['worst_settle_s'] * 1e12:.0f}")
+    print(f"worst_rail_ps = {result['worst_rail_s'] * 1e12:.0f}")
+    print(f"cpu_s = {seconds:.0f}")
     return 0
 
 

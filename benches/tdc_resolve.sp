@@ -9,8 +9,8 @@ Vdd vdd 0 {vdd}
 Vref vdd_ref 0 {vdd}
 Vtdc vdd_tdc 0 {vdd}
 
-* reference through a standard cell, then refbuf into the TDC and a 50 fF clock tree
-Vsrc src 0 pwl(0 {vdd} 6n {vdd} 6.05n 0)
+* reference through a standard cell, then refbuf into the TDC and a 50 fF clock tree; start falls 5 ns after it rises
+Vsrc src 0 pwl(0 {vdd} 6n {vdd} 6.05n 0 11n 0 11.05n {vdd})
 Xsrc src 0 0 vdd vdd ref_in sky130_fd_sc_hd__buf_2
 Xrefbuf ref_in start vdd_ref 0 refbuf
 Xtree start 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
@@ -118,23 +118,34 @@ set early = "$&early"
 set late = "$&late"
 
 * fifteen halvings take a 1 ns bracket below 0.1 ps
+* the sampling stop falls 2 ns later, and the next stop comes one reference period after it, so q must hold through the falling front
 set round = 1
 while $round <= 15
   let middle = ($early + $late) / 2
   let rise = middle + 50e-12
+  let fall = middle + 2e-9
+  let drop = fall + 50e-12
+  let next = middle + 10e-9
+  let nextrise = next + 50e-12
+  let read = next
   set middle = "$&middle"
   set rise = "$&rise"
-  alter @vstp[pwl] = [ 0 0 0.1n 0 0.15n $high 0.6n $high 0.65n 0 $middle 0 $rise $high ]
-  tran 50p 10n
+  set fall = "$&fall"
+  set drop = "$&drop"
+  set next = "$&next"
+  set nextrise = "$&nextrise"
+  set read = "$&read"
+  alter @vstp[pwl] = [ 0 0 0.1n 0 0.15n $high 0.6n $high 0.65n 0 $middle 0 $rise $high $fall $high $drop 0 $next 0 $nextrise $high ]
+  tran 50p 17.8n
   wrdata resolve_{$round}.txt start stop xtdc.clk "xtdc.sn[40]" "xtdc.sp[40]" q39 q40 q41
-  meas tran level find v(q40) at=9.9n
+  meas tran level find v(q40) at=$read
   if level > $high / 2
     set late = "$middle"
   else
     set early = "$middle"
   end
-  let next = $round + 1
-  set round = "$&next"
+  let following = $round + 1
+  set round = "$&following"
 end
 .endc
 .end

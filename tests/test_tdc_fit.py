@@ -1,11 +1,12 @@
-import subprocess
+import os
 
 import numpy as np
 import pytest
 
 from benches import tdc_fit
-from benches.tdc_fit import (FitError, analyse_fit, analyse_resolve, analyse_transfer, edge_time, fit_offset,
-                             fit_step, line_crossings, read_code, settle_time)
+from benches.tdc_fit import (FitError, analyse_fit, analyse_resolve, analyse_thresholds, analyse_transfer, edge_time,
+                             fit_offset, fit_step, held_settle, line_bits, line_crossings, read_code, settle_time,
+                             stop_stage, threshold_offset, transfer_code)
 from benches.waveform import read_wrdata
 
 VDD = 1.8
@@ -259,12 +260,14 @@ def test_a_line_that_never_recovers_fails(tmp_path):
         analyse_transfer(tmp_path)
 
 
-def write_round(path, number, delay, passed, settle=500e-12):
-    time = np.arange(0, 5e-9, 1e-12)
-    stop = ramp(time, 0.2e-9, 50e-12) - ramp(time, 0.6e-9, 50e-12) + ramp(time, START + delay, 50e-12)
-    bit = ramp(time, START + delay + settle, 50e-12, rising=passed) if passed else np.zeros_like(time)
+def write_round(path, number, delay, passed, settle=500e-12, bit=None):
+    time = np.arange(0, 12e-9, 2e-12)
+    stop = (ramp(time, 0.2e-9, 50e-12) - ramp(time, 0.6e-9, 50e-12) + ramp(time, START + delay, 50e-12)
+            - ramp(time, START + delay + 2e-9, 50e-12) + ramp(time, START + delay + 10e-9, 50e-12))
+    if bit is None:
+        bit = ramp(time, START + delay + settle, 50e-12) if passed else np.zeros_like(time)
     write_wrdata(path / f"resolve_{number}.txt", {"time": time, "start": ramp(time, START, 60e-12), "stop": stop,
-                                                  "q40": bit})
+                                                  "q40": bit(time) if callable(bit) else bit})
 
 
 @pytest.mark.parametrize("order", [(1, 2, 3), (3, 2, 1)])
@@ -287,7 +290,7 @@ def test_resolve_without_a_bracket_fails(tmp_path):
         analyse_resolve(tmp_path / "absent")
 
 
-def fake_inputs(tmp_path, monkeypatch):
+def fake_inputs(tmp_path, monkeypatch, log="", status=0):
     library = tmp_path / "pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice"
     library.mkdir(parents=True)
     (library / "sky130_fd_sc_hd.spice").write_text(
@@ -297,19 +300,22 @@ def fake_inputs(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK", "sky130A")
     (tmp_path / "header.spice").write_text("* corner\n")
     (tmp_path / "cells.spice").write_text(".subckt tdc a\n.ends\n")
+
+    # Stand in for ngspice with a script that prints a log and exits
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (folder / "ngspice.txt").write_text(log)
+    script = folder / "ngspice"
+    script.write_text(f"#!/bin/sh\ncat {folder / 'ngspice.txt'}\nexit {status}\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
     return tmp_path / "header.spice", tmp_path / "cells.spice"
 
 
-@pytest.mark.parametrize("code, log", [(1, "simulation interrupted\n"), (0, "Error: unknown subckt: tdc\n"),
-                                       (0, "doAnalyses: TRAN:  Timestep too small\n")])
-def test_a_failing_simulator_fails(tmp_path, monkeypatch, code, log):
-    header, cells = fake_inputs(tmp_path, monkeypatch)
-
-    def fake_run(command, cwd, stdout, stderr):
-        stdout.write(log)
-        return subprocess.CompletedProcess(command, code)
-
-    monkeypatch.setattr(tdc_fit.subprocess, "run", fake_run)
+@pytest.mark.parametrize("status, log", [(1, "simulation interrupted\n"), (0, "Error: unknown subckt: tdc\n"),
+                                         (0, "doAnalyses: TRAN:  Timestep too small\n")])
+def test_a_failing_simulator_fails(tmp_path, monkeypatch, status, log):
+    header, cells = fake_inputs(tmp_path, monkeypatch, log, status)
     with pytest.raises(FitError):
         tdc_fit.measure(header, cells, tmp_path / "run")
 
@@ -318,21 +324,205 @@ def test_a_silent_simulator_fails_even_over_an_earlier_run(tmp_path, monkeypatch
     header, cells = fake_inputs(tmp_path, monkeypatch)
     (tmp_path / "run").mkdir()
     write_fit_folder(tmp_path / "run")
-
-    def fake_run(command, cwd, stdout, stderr):
-        return subprocess.CompletedProcess(command, 0)
-
-    monkeypatch.setattr(tdc_fit.subprocess, "run", fake_run)
     with pytest.raises(FitError):
         tdc_fit.measure(header, cells, tmp_path / "run")
 
 
-def test_standard_cells_come_from_the_kit_unless_the_netlist_has_them(tmp_path, monkeypatch):
-    fake_inputs(tmp_path, monkeypatch)
-    both = tdc_fit.standard_cells(".subckt tdc a\n.ends\n")
-    assert "sky130_fd_sc_hd__buf_2" in both and "sky130_fd_sc_hd__inv_1" in both
-    one = tdc_fit.standard_cells(".SUBCKT sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends\n")
-    assert "sky130_fd_sc_hd__buf_2" in one and "inv_1" not in one
+def test_a_clean_run_returns_its_cpu_time(tmp_path, monkeypatch):
+    header, cells = fake_inputs(tmp_path, monkeypatch, "Simulation done\n")
+    seconds = tdc_fit.run_deck("tdc_fit.sp", header, cells, tmp_path / "run")
+    assert 0 <= seconds < 5
+    assert (tmp_path / "run" / "tdc_fit.sp").is_file()
+
+
+def test_kit_cells_come_from_the_kit_unless_the_netlist_has_them(tmp_path, monkeypatch):
+    header, _ = fake_inputs(tmp_path, monkeypatch, "Simulation done\n")
+    cells = tmp_path / "own.spice"
+    cells.write_text(".subckt tdc a\n.ends\n.SUBCKT sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends\n")
+    tdc_fit.run_deck("tdc_fit.sp", header, cells, tmp_path / "run")
+    written = (tmp_path / "run" / "stdcells.spice").read_text()
+    assert "sky130_fd_sc_hd__buf_2" in written and "inv_1" not in written
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "absent"))
     with pytest.raises(FitError):
-        tdc_fit.standard_cells("")
+        tdc_fit.run_deck("tdc_fit.sp", header, tmp_path / "cells.spice", tmp_path / "run")
+
+
+def test_resolve_fails_on_a_flop_that_has_not_settled_at_the_next_stop(tmp_path):
+    print("resolve with a synthetic flop stuck between the rails")
+    write_round(tmp_path, 1, 800e-12, True)
+    write_round(tmp_path, 2, 700e-12, False, bit=lambda time: np.full_like(time, 0.5 * VDD))
+    with pytest.raises(FitError, match="did not settle"):
+        analyse_resolve(tmp_path)
+
+
+def test_resolve_fails_on_a_flop_that_drops_its_one_before_the_next_stop(tmp_path):
+    write_round(tmp_path, 1, 700e-12, False)
+    write_round(tmp_path, 2, 800e-12, True, bit=lambda time: ramp(time, START + 1.3e-9, 50e-12)
+                - ramp(time, START + 4e-9, 50e-12) + ramp(time, START + 6e-9, 50e-12))
+    with pytest.raises(FitError, match="does not hold"):
+        analyse_resolve(tmp_path)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_held_settle_times_the_arrival_at_either_rail(rising):
+    time = np.arange(0, 12e-9, 2e-12)
+    bit = ramp(time, 2.0e-9, 100e-12, rising=rising)
+    assert held_settle(time, bit, 1.0e-9, 11e-9, VDD) == pytest.approx(1.03e-9, abs=3e-12)
+
+
+def test_held_settle_fails_on_a_sag_without_a_crossing():
+    time = np.arange(0, 12e-9, 2e-12)
+    sag = ramp(time, 2.0e-9, 100e-12) - 0.4 * (ramp(time, 5e-9, 50e-12) - ramp(time, 6e-9, 50e-12))
+    with pytest.raises(FitError, match="does not hold"):
+        held_settle(time, sag, 1.0e-9, 11e-9, VDD)
+
+
+def test_held_settle_fails_on_stop_edges_outside_the_waveform():
+    time = np.arange(0, 5e-9, 2e-12)
+    with pytest.raises(FitError):
+        held_settle(time, np.zeros_like(time), 1.0e-9, 11e-9, VDD)
+    with pytest.raises(FitError):
+        held_settle(time, np.zeros_like(time), 3.0e-9, 2.0e-9, VDD)
+
+
+STOP_NETLIST = """** sch_path: tdc.sch
+.subckt tdc start stop q[1] q[0] vdd vss
+*.ipin start
+XMLP[1] n[2] n[1] vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=5.0 nf=2
+XMDLP[1] d[1] stop vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 nf=1
+XMDLN[1] d[1] stop vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1
+XMDLP[2] d[2] d[1] vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 nf=1
+XMGP1 clock_b stop vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6.0 nf=2
+XMGN1 clock_b stop nand vss sky130_fd_pr__nfet_01v8 L=0.15 W=8.0
++ nf=2
+XMCP clk clock_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=28.0 nf=4
+XCWC clk vss sky130_fd_pr__cap_mim_m3_1 W=6.0 L=6.0 MF=1 m=1
+XCW[1] n[1] vss sky130_fd_pr__cap_mim_m3_1 W=0.92 L=0.92 MF=1 m=1
+XMTE[0] tail[0] clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 nf=1
+.ends
+.end
+"""
+
+
+def test_stop_stage_keeps_the_stop_path_and_nothing_else():
+    print("stop stage of a synthetic TDC netlist")
+    text = stop_stage(STOP_NETLIST)
+    names = [line.split()[0] for line in text.splitlines() if line.startswith("X")]
+    assert names == ["XMDLP[1]", "XMDLN[1]", "XMDLP[2]", "XMGP1", "XMGN1", "XMCP", "XCWC"]
+    assert ".subckt tdc_stop stop vdd vss" in text and "nf=2" in text.split("XMGN1")[1].splitlines()[0]
+
+
+def test_stop_stage_fails_without_a_tdc_or_a_stop_device():
+    with pytest.raises(FitError):
+        stop_stage(STOP_NETLIST.replace(".subckt tdc ", ".subckt dco "))
+    with pytest.raises(FitError):
+        stop_stage("\n".join(line for line in STOP_NETLIST.splitlines() if " stop " not in line[3:]))
+
+
+def test_stop_stage_fails_on_a_stop_device_that_reaches_another_net():
+    with pytest.raises(FitError, match="reaches"):
+        stop_stage(STOP_NETLIST.replace("XMDLN[1] d[1] stop vss", "XMDLN[1] q[0] stop vss"))
+
+
+def write_threshold_folder(folder, switches, offset, delays=(3.2e-9, 1.33e-9, 0.87e-9)):
+    """Line whose node k switches at START + switches[k]; stage k is passed midway between its nodes."""
+    time = np.arange(0, 5e-9, 1e-12)
+    stage_times = 0.5 * (switches[:-1] + switches[1:])
+    thresholds = stage_times + offset
+    nodes = [ramp(time, START + switch, 60e-12, rising=(node % 2 == 0)) for node, switch in enumerate(switches)]
+    columns = {"time": time, "ref_in": VDD - nodes[0], "start": nodes[0], "stop": ramp(time, START + delays[0], 60e-12)}
+    for node in range(1, len(switches)):
+        columns[f'"xtdc.n[{node}]"'] = nodes[node]
+    write_wrdata(folder / "thresholds_line.txt", columns)
+    for name, delay in zip(("thresholds_first.txt", *tdc_fit.THRESHOLD_READS), delays):
+        write_read(folder / name, time, START + delay, int(np.count_nonzero(thresholds <= delay)))
+    return stage_times
+
+
+def uneven_switches():
+    steps = 28e-12 * (1 + 0.05 * np.random.default_rng(3).standard_normal(80))
+    return np.concatenate([[0.0], np.cumsum(steps)])
+
+
+def test_thresholds_of_a_synthetic_uneven_line(tmp_path):
+    print("thresholds of a synthetic line with uneven stages")
+    stage_times = write_threshold_folder(tmp_path, uneven_switches(), -150e-12)
+    result = analyse_thresholds(tmp_path)
+    assert result["codes"][0] == 80
+    assert np.allclose(np.diff(result["thresholds_s"]), np.diff(stage_times), atol=0.2e-12)
+    assert result["offset_s"] == pytest.approx(-150e-12, abs=28e-12)
+    assert result["step_s"] == pytest.approx(np.polyfit(np.arange(80), stage_times, 1)[0], rel=1e-3)
+    assert 0.05 < result["dnl_lsb"] < 0.3
+
+
+def test_thresholds_fail_when_the_first_read_is_not_full(tmp_path):
+    write_threshold_folder(tmp_path, uneven_switches(), -150e-12, delays=(1.8e-9, 1.33e-9, 0.87e-9))
+    with pytest.raises(FitError):
+        analyse_thresholds(tmp_path)
+
+
+def test_thresholds_fail_on_a_missing_read(tmp_path):
+    write_threshold_folder(tmp_path, uneven_switches(), -150e-12)
+    (tmp_path / tdc_fit.THRESHOLD_READS[1]).unlink()
+    with pytest.raises(FitError):
+        analyse_thresholds(tmp_path)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_threshold_offset_is_the_middle_of_the_shared_bounds(order):
+    stage_times = np.arange(80) * 10e-12
+    reads = [(305e-12, 31), (512e-12, 52)]
+    delays, codes = zip(*[reads[index] for index in order])
+    # 305 ps with 31 ones bounds the offset to (-5, 5] ps, 512 ps with 52 ones to (-8, 2] ps
+    assert threshold_offset(stage_times, delays, codes) == pytest.approx(-1.5e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("delays, codes", [([305e-12, 512e-12], [31, 40]), ([305e-12], [0]), ([305e-12], [1, 2]),
+                                           ([305e-12], [90])])
+def test_threshold_offset_fails_on_reads_that_disagree_or_do_not_bound(delays, codes):
+    with pytest.raises(FitError):
+        threshold_offset(np.arange(80) * 10e-12, delays, codes)
+
+
+LINE = np.arange(80) * 28e-12 + 20e-12
+
+
+@pytest.mark.parametrize("delay, code", [(10e-12, 0), (20e-12, 1), (47e-12, 1), (49e-12, 2), (1.0e-9, 36),
+                                         (2.3e-9, 80), (5.0e-9, 80), (5.05e-9, 0), (7.5e-9, 0), (9.99e-9, 0),
+                                         (-0.5e-9, 0), (10.05e-9, 2), (-9.95e-9, 2)])
+def test_transfer_over_the_whole_reference_period(delay, code):
+    assert transfer_code(delay, LINE) == code
+
+
+def test_a_falling_front_reads_zero_though_the_line_holds_ones():
+    bits = line_bits(6.0e-9, LINE)
+    assert bits[0] == 0 and bits.sum() == 80 - 36
+    assert transfer_code(6.0e-9, LINE) == 0
+
+
+def test_transfer_follows_its_own_falling_thresholds_and_high_time():
+    fall = LINE + 100e-12
+    assert transfer_code(4.1e-9, LINE, high_time=4e-9, fall_thresholds=fall) == 80
+    assert transfer_code(4.13e-9, LINE, high_time=4e-9, fall_thresholds=fall) == 0
+    assert line_bits(4.2e-9, LINE, high_time=4e-9, fall_thresholds=fall).sum() == 80 - 3
+
+
+def test_transfer_reads_an_uneven_line_stage_by_stage():
+    line = LINE.copy()
+    line[10:] += 14e-12
+    assert transfer_code(line[10] - 1e-12, line) == 10
+    assert transfer_code(line[9] + 1e-12, line) == 10
+    assert transfer_code(line[10] + 1e-12, line) == 11
+
+
+@pytest.mark.parametrize("thresholds", [LINE[::-1], [], [20e-12, np.nan], np.arange(80) * 70e-12])
+def test_transfer_fails_on_garbled_thresholds(thresholds):
+    with pytest.raises(ValueError):
+        transfer_code(1e-9, thresholds)
+
+
+def test_transfer_fails_on_unequal_falling_thresholds_or_a_bad_high_time():
+    with pytest.raises(ValueError):
+        transfer_code(1e-9, LINE, fall_thresholds=LINE[:40])
+    with pytest.raises(ValueError):
+        transfer_code(1e-9, LINE, high_time=11e-9)
