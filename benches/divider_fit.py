@@ -2,20 +2,18 @@
 
 import argparse
 import os
-import re
-import resource
 import shutil
-import subprocess
 import sys
 import time
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from benches import ngspice, tdc_fit  # noqa: E402
 from benches.waveform import WaveformError, crossings, read_wrdata  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-KIT_CELLS = ("buf_2", "clkbuf_4")
+KIT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_4")
 
 
 class MeasureError(RuntimeError):
@@ -160,39 +158,44 @@ def accumulator_sequence(integer, fraction, cycles):
 
 # Stage and run the decks
 
-def stage(bench, run_dir, header, parameters):
+def stage(bench, run_dir, header, parameters, netlists=None):
+    """Copy a deck and its inputs into run_dir; ckr is loaded by the stop stage cut from the TDC netlist."""
+    netlists = netlists or {block: os.path.join(ROOT, "build", "xschem", f"{block}.spice")
+                            for block in ("divider", "retimer", "tdc")}
     os.makedirs(run_dir, exist_ok=True)
     shutil.copy(header, os.path.join(run_dir, "corner.spice"))
     with open(os.path.join(run_dir, "stimulus.spice"), "w") as stream:
         stream.write("".join(f".param {name}={value}\n" for name, value in parameters.items()))
-    library = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"),
-                           "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
-    with open(library) as stream:
-        text = stream.read()
-    cells = []
-    for cell in KIT_CELLS:
-        match = re.search(rf"^\.subckt sky130_fd_sc_hd__{cell} .*?^\.ends", text, re.S | re.M)
-        if not match:
-            raise MeasureError(f"kit cell {cell} not found")
-        cells.append(match.group(0))
+    try:
+        cells = ngspice.kit_cells(KIT_CELLS)
+    except ngspice.SimulationError as error:
+        raise MeasureError(str(error)) from None
     with open(os.path.join(run_dir, "cells.spice"), "w") as stream:
-        stream.write("\n\n".join(cells) + "\n")
-    for block in ("divider", "retimer"):
-        netlist = os.path.join(ROOT, "build", "xschem", f"{block}.spice")
+        stream.write(cells)
+    for block, netlist in netlists.items():
         if not os.path.exists(netlist):
             raise MeasureError(f"{netlist} is missing, run make first")
-        shutil.copy(netlist, run_dir)
+    for block in ("divider", "retimer"):
+        shutil.copy(netlists[block], os.path.join(run_dir, f"{block}.spice"))
+    with open(netlists["tdc"]) as stream:
+        try:
+            stop = tdc_fit.stop_stage(stream.read())
+        except tdc_fit.FitError as error:
+            raise MeasureError(str(error)) from None
+    with open(os.path.join(run_dir, "tdc_stop.spice"), "w") as stream:
+        stream.write(stop)
     shutil.copy(os.path.join(ROOT, "benches", f"{bench}.sp"), run_dir)
 
 
 def simulate(bench, run_dir):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     start = time.time()
-    with open(os.path.join(run_dir, f"{bench}.log"), "w") as log:
-        status = subprocess.run(["ngspice", "-b", f"{bench}.sp"], cwd=run_dir, stdout=log, stderr=subprocess.STDOUT)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    if status.returncode != 0:
-        raise MeasureError(f"ngspice failed on {bench}, see {run_dir}/{bench}.log")
+    for old in (f"{bench}.txt", f"{bench}.log"):
+        if os.path.exists(os.path.join(run_dir, old)):
+            os.remove(os.path.join(run_dir, old))
+    try:
+        _, cpu = ngspice.run(os.path.join(run_dir, f"{bench}.sp"))
+    except ngspice.SimulationError as error:
+        raise MeasureError(str(error)) from None
     print(f"{bench}: transient done in {time.time() - start:.0f} s wall, {cpu:.0f} s CPU", flush=True)
     return read_wrdata(os.path.join(run_dir, f"{bench}.txt")), cpu
 

@@ -5,11 +5,13 @@ divider ratio and restart bench
 .include cells.spice
 .include divider.spice
 .include retimer.spice
+.include tdc_stop.spice
 
 .param T={1/fin} td={2*T}
 Vbench vbench 0 {vdd}
 Vdiv vdiv 0 {vdd}
 Vret vret 0 {vdd}
+Vstop vstop 0 {vdd}
 
 * Drive the DCO net from a pulse through a kit buffer, with edges like the ring output
 Vdco dco_src 0 pulse(0 {vdd} {td} 60p 60p {T/2-60p} {T})
@@ -62,10 +64,10 @@ Xsel sel_src 0 0 vbench vbench sel sky130_fd_sc_hd__buf_2
 
 Xdivider dco mod3 mod2 mod1 mod0 restart divclk vdiv 0 divider
 Xretimer dco divclk sel ckr vret 0 retimer
-* Load divclk with its route, and ckr with 80 sense-amp clocks and its route (wire load estimates)
+* Load divclk with its route, and ckr with the TDC's own stop stage and the route of the loop (wire load estimates)
 Xwire_divclk divclk 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
-Xstop ckr 0 sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 MF=1 m=1
-Xwire_ckr ckr 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
+Xstop ckr vstop 0 tdc_stop
+Xwire_ckr ckr 0 sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
 
 .tran 1p {td+282*T} 0 {T/100}
 .control

@@ -5,11 +5,13 @@ retimer setup bench
 .include cells.spice
 .include divider.spice
 .include retimer.spice
+.include tdc_stop.spice
 
 .param T={1/fin} td={2*T}
 Vbench vbench 0 {vdd}
 Vdiv vdiv 0 {vdd}
 Vret vret 0 {vdd}
+Vstop vstop 0 {vdd}
 
 * Drive the DCO net from a pulse through a kit buffer, with edges like the ring output
 Vdco dco_src 0 pulse(0 {vdd} {td} 60p 60p {T/2-60p} {T})
@@ -26,10 +28,10 @@ Vlow low_src 0 0
 Xlow low_src 0 0 vbench vbench low sky130_fd_sc_hd__buf_2
 Xdivider dco low mod2 mod1 low restart divclk vdiv 0 divider
 Xretimer dco divclk low ckr vret 0 retimer
-* Load divclk with its route, and ckr with 80 sense-amp clocks and its route (wire load estimates)
+* Load divclk with its route, and ckr with the TDC's own stop stage and the route of the loop (wire load estimates)
 Xwire_divclk divclk 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
-Xstop ckr 0 sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 MF=1 m=1
-Xwire_ckr ckr 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
+Xstop ckr vstop 0 tdc_stop
+Xwire_ckr ckr 0 sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
 
 * Sweep the arrival of pulses 1.5 periods wide from a kit clock buffer into a second retimer
 Vlate late_src 0 pwl({0} {0} {td+10*T+(0.55+0*0.02)*T} {0} {td+10*T+(0.55+0*0.02)*T+60p} {vdd} {td+11.5*T+(0.55+0*0.02)*T} {vdd}
@@ -66,8 +68,8 @@ Vlate late_src 0 pwl({0} {0} {td+10*T+(0.55+0*0.02)*T} {0} {td+10*T+(0.55+0*0.02
 Xlate late_src 0 0 vbench vbench late sky130_fd_sc_hd__clkbuf_4
 Xwire_late late 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 Xswept dco late low ckr_swept vret 0 retimer
-Xstop_swept ckr_swept 0 sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 MF=1 m=1
-Xwire_swept ckr_swept 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
+Xstop_swept ckr_swept vstop 0 tdc_stop
+Xwire_swept ckr_swept 0 sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
 
 .tran 1p {td+194*T} 0 {T/100}
 .control

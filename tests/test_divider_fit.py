@@ -1,9 +1,12 @@
+import os
+
 import numpy as np
 import pytest
 
 from benches.divider_fit import (MeasureError, accumulator_sequence, average_power, cycle_counts, highest_passing,
                                  launch_index, main, measure_ratio, pulse_check, restart_count, retime_edges,
-                                 setup_boundary, spread, word_at)
+                                 setup_boundary, simulate, spread, stage, word_at)
+from benches.waveform import WaveformError
 
 PERIOD = 1e-9
 
@@ -200,3 +203,69 @@ def test_ratio_measurement_without_divider_edges_fails():
     wave.update({f"v(mod{bit})": np.zeros_like(time) for bit in range(4)})
     with pytest.raises(MeasureError):
         measure_ratio(wave, 1.8, PERIOD)
+
+
+TDC_NETLIST = """.subckt tdc start stop q[0] vdd vss
+XMDLN[1] d[1] stop vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1
+XMGP1 clock_b stop vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6.0 nf=2
+XMLN[0] n[1] start vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.0 nf=2
+.ends
+"""
+
+
+def fake_kit(tmp_path, monkeypatch, log="", status=0):
+    library = tmp_path / "pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice"
+    library.mkdir(parents=True)
+    (library / "sky130_fd_sc_hd.spice").write_text(
+        ".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X\n.ends\n"
+        ".subckt sky130_fd_sc_hd__clkbuf_4 A VGND VNB VPB VPWR X\n.ends\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    monkeypatch.setenv("PDK", "sky130A")
+    netlists = {}
+    for block, text in (("divider", ".subckt divider a\n.ends\n"), ("retimer", ".subckt retimer a\n.ends\n"),
+                        ("tdc", TDC_NETLIST)):
+        netlists[block] = str(tmp_path / f"{block}.spice")
+        (tmp_path / f"{block}.spice").write_text(text)
+    (tmp_path / "corner.spice").write_text("* corner\n")
+
+    # Stand in for ngspice with a script that prints a log and exits
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (folder / "log.txt").write_text(log)
+    (folder / "ngspice").write_text(f"#!/bin/sh\ncat {folder / 'log.txt'}\nexit {status}\n")
+    (folder / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    return netlists
+
+
+def test_stage_loads_ckr_with_the_stop_stage_of_the_tdc(tmp_path, monkeypatch):
+    print("staging a retimer deck with the stop stage cut from a TDC netlist")
+    netlists = fake_kit(tmp_path, monkeypatch)
+    stage("retimer_r2", tmp_path / "run", tmp_path / "corner.spice", {"fin": 545e6}, netlists)
+    stop = (tmp_path / "run" / "tdc_stop.spice").read_text()
+    assert "XMDLN[1]" in stop and "XMGP1" in stop and "XMLN[0]" not in stop
+    assert "sky130_fd_sc_hd__clkbuf_4" in (tmp_path / "run" / "cells.spice").read_text()
+    deck = (tmp_path / "run" / "retimer_r2.sp").read_text()
+    assert "Xstop ckr vstop 0 tdc_stop" in deck and ".include tdc_stop.spice" in deck
+    assert ".param fin=545000000.0" in (tmp_path / "run" / "stimulus.spice").read_text()
+
+
+def test_stage_fails_on_a_missing_netlist_or_a_tdc_without_a_stop_path(tmp_path, monkeypatch):
+    netlists = fake_kit(tmp_path, monkeypatch)
+    with pytest.raises(MeasureError):
+        stage("retimer_r2", tmp_path / "run", tmp_path / "corner.spice", {"fin": 545e6},
+              dict(netlists, tdc=str(tmp_path / "absent.spice")))
+    (tmp_path / "tdc.spice").write_text(".subckt tdc start stop vdd vss\n.ends\n")
+    with pytest.raises(MeasureError):
+        stage("retimer_r2", tmp_path / "run", tmp_path / "corner.spice", {"fin": 545e6}, netlists)
+
+
+@pytest.mark.parametrize("status, log", [(1, "interrupted\n"), (0, "Error: no such vector v(ckr)\n"),
+                                         (0, "Simulation done\n")])
+def test_a_failing_or_silent_simulator_fails(tmp_path, monkeypatch, status, log):
+    netlists = fake_kit(tmp_path, monkeypatch, log, status)
+    stage("divider_ratio", tmp_path / "run", tmp_path / "corner.spice", {"fin": 1.6e9}, netlists)
+    (tmp_path / "run" / "divider_ratio.txt").write_text("time v(dco)\n0 0\n1e-9 1.8\n")
+    with pytest.raises((MeasureError, WaveformError)):
+        wave, _ = simulate("divider_ratio", tmp_path / "run")
+        measure_ratio(wave, 1.8, 1 / 1.6e9)
