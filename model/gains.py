@@ -6,7 +6,8 @@ from dataclasses import dataclass
 from scipy.optimize import brentq
 
 from model.logic import G_FRACTION, ShiftAdd
-from model.loop import REFERENCE_PERIOD, bandwidth, closed_loop_db, frequency_grid, peaking, stable
+from model.plant import REFERENCE_PERIOD
+from model.response import bandwidth, closed_loop_db, frequency_grid, peaking, stable
 
 TARGET_BANDWIDTH = 2.8e6
 TARGET_DAMPING = 1.2

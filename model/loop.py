@@ -1,4 +1,4 @@
-"""Loop equations and edge-by-edge loop"""
+"""Edge-by-edge loop"""
 
 import bisect
 import math
@@ -7,142 +7,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from model.logic import HALF, MODULUS
-
-REFERENCE_PERIOD = 10e-9
-
-
-# Loop equations
-#
-# Gains are per reference cycle. proportional = Kv kp and integral = Kv ki,
-# where Kv is the feedback edge shift in TDC steps that one fine LSB causes
-# over one reference cycle. The fine code moves latency cycles after the
-# code it answers, and the TDC samples alpha of a cycle after that move.
-
-def filter_response(z, proportional, integral):
-    return proportional + integral / (1 - 1 / z)
-
-
-def dco_response(z, alpha):
-    return (alpha + (1 - alpha) / z) / (1 - 1 / z)
-
-
-def open_loop(z, proportional, integral, latency=2, alpha=0.0):
-    return filter_response(z, proportional, integral) * dco_response(z, alpha) * z ** -latency
-
-
-def closed_loop(z, proportional, integral, latency=2, alpha=0.0):
-    gain = open_loop(z, proportional, integral, latency, alpha)
-    return gain / (1 + gain)
-
-
-def characteristic(proportional, integral, latency=2, alpha=0.0):
-    """Coefficients of (z-1)^2 z^latency + ((P+I) z - P) (alpha z + 1 - alpha)"""
-    poles = np.polymul([1.0, -2.0, 1.0], np.r_[1.0, np.zeros(latency)])
-    zeros = np.polymul([proportional + integral, -proportional], [alpha, 1 - alpha])
-    return np.polyadd(poles, zeros)
-
-
-def stable(proportional, integral, latency=2, alpha=0.0):
-    return bool(np.max(np.abs(np.roots(characteristic(proportional, integral, latency, alpha)))) < 1)
-
-
-def frequency_grid(reference_period=REFERENCE_PERIOD, points=4000):
-    return np.logspace(3, math.log10(0.5 / reference_period), points)
-
-
-def closed_loop_db(frequencies, proportional, integral, latency=2, alpha=0.0,
-                   reference_period=REFERENCE_PERIOD):
-    z = np.exp(2j * np.pi * np.asarray(frequencies, float) * reference_period)
-    return 20 * np.log10(np.abs(closed_loop(z, proportional, integral, latency, alpha)))
-
-
-def phase_step_response(cycles, proportional, integral, latency=2, alpha=0.0):
-    """Phase error per feedback edge after a unit phase step at edge 0, linear loop"""
-    phase = np.zeros(cycles)
-    shift = np.zeros(cycles + 1)
-    total = 0.0
-    for j in range(cycles):
-        if j:
-            phase[j] = phase[j - 1] + (1 - alpha) * shift[j - 1] + alpha * shift[j]
-        else:
-            phase[j] = 1.0
-
-        # Answer edge j latency edges later
-        total += phase[j]
-        if j + latency < cycles + 1:
-            shift[j + latency] = -(proportional * phase[j] + integral * total)
-    return phase
-
-
-def bandwidth(frequencies, gain_db):
-    """Frequency at which gain_db falls through -3 dB, interpolated on log f"""
-    frequencies, gain_db = np.asarray(frequencies, float), np.asarray(gain_db, float)
-    if frequencies.ndim != 1 or frequencies.shape != gain_db.shape or frequencies.size < 2:
-        raise ValueError("bandwidth needs two equal columns of at least two points")
-    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(gain_db))):
-        raise ValueError("bandwidth input holds values that are not finite")
-    if np.any(frequencies <= 0) or np.any(np.diff(frequencies) <= 0):
-        raise ValueError("frequencies must be positive and increasing")
-    below = np.flatnonzero((gain_db[:-1] >= -3) & (gain_db[1:] < -3))
-    if below.size == 0:
-        raise ValueError("response never falls through -3 dB")
-    i = below[0]
-    share = (-3 - gain_db[i]) / (gain_db[i + 1] - gain_db[i])
-    return float(np.exp(np.log(frequencies[i]) + share * np.log(frequencies[i + 1] / frequencies[i])))
-
-
-def peaking(gain_db):
-    gain_db = np.asarray(gain_db, float)
-    if gain_db.size == 0 or not np.all(np.isfinite(gain_db)):
-        raise ValueError("peaking needs a finite, non-empty response")
-    return float(max(0.0, gain_db.max()))
-
-
-# Blocks
-
-@dataclass(frozen=True)
-class Dco:
-    """Period law T = k (base + n) over the fine code n, coarse code fixed
-
-    duty_error is how late the falling edge comes after half a period (s).
-    """
-
-    k: float
-    base: float
-    duty_error: float = 0.0
-
-    @classmethod
-    def tuned(cls, frequency, gain, code, duty_error=0.0):
-        """DCO running at frequency on fine code code, with K_DCO = gain (Hz per LSB, negative)"""
-        if not (math.isfinite(frequency) and frequency > 0):
-            raise ValueError(f"DCO frequency {frequency!r} must be positive")
-        if not (math.isfinite(gain) and gain < 0):
-            raise ValueError(f"K_DCO {gain!r} must be negative: more fine code lowers the frequency")
-        k = -gain / frequency ** 2
-        return cls(k, 1 / (frequency * k) - code, duty_error)
-
-    def period(self, code):
-        return self.k * (self.base + code)
-
-    def frequency(self, code):
-        return 1 / self.period(code)
-
-
-@dataclass(frozen=True)
-class Tdc:
-    step: float
-    stages: int = 80
-    offset: float = 0.0
-
-    def __post_init__(self):
-        if not (math.isfinite(self.step) and self.step > 0):
-            raise ValueError(f"TDC step {self.step!r} must be positive")
-        if not math.isfinite(self.offset):
-            raise ValueError("TDC offset must be finite")
-
-    def code(self, delay):
-        """Code of a stop edge delay seconds after the start edge"""
-        return min(max(math.floor((delay - self.offset) / self.step), 0), self.stages)
+from model.plant import PLANT_LATENCY, REFERENCE_PERIOD, Dco, Tdc  # noqa: F401
 
 
 def fcw(frequency, reference_period=REFERENCE_PERIOD):
@@ -208,28 +73,32 @@ class Run:
 
 def lock_point(j, delay, tdc, target, reference_period):
     """Time at which feedback edge j lands on the middle of code target"""
-    return (j + delay - 1) * reference_period + tdc.offset + (target + 0.5) * tdc.step
+    return (j + delay - 1) * reference_period + tdc.centre(target)
 
 
 def simulate(logic, dco, tdc, cycles, start_phase_error=0.0, reference_period=REFERENCE_PERIOD,
-             code_delay=0.0, before_edge=None):
+             code_delay=0.0, before_edge=None, latency=PLANT_LATENCY):
     """Close the loop over cycles feedback edges
 
     Feedback edge j carries carry c_j and residue r_j, reaches the TDC after
-    reference edge j + D - 1 and is read at reference edge j + D. The first D
-    reference edges have no feedback edge, so the logic reads the target code.
-    before_edge(m, logic), when given, is called ahead of reference edge m.
+    reference edge j + D - 1 and is read at reference edge j + D, where D is
+    the plant latency. The logic's own residue delay is its register and
+    need not match D. The first D reference edges have no feedback edge, so
+    the logic reads the target code. before_edge(m, logic), when given, is
+    called ahead of reference edge m.
     """
     if not isinstance(cycles, int) or cycles < 1:
         raise ValueError(f"cycles = {cycles!r} must be a positive integer")
     if not all(math.isfinite(x) for x in (start_phase_error, reference_period, code_delay)):
         raise ValueError("start phase error, reference period and code delay must be finite")
+    if not isinstance(latency, int) or not 2 <= latency <= 16:
+        raise ValueError(f"plant latency {latency!r} must be 2..16 reference edges")
     if tdc.stages != logic.stages:
         raise ValueError("the TDC and the logic disagree on the number of stages")
     if tdc.offset + tdc.stages * tdc.step > reference_period + code_delay:
         raise ValueError("the TDC line is longer than a reference cycle")
 
-    delay, target = logic.delay, logic.target
+    delay, target = latency, logic.target
     ratio = logic.integer + logic.fraction / MODULUS
     period = reference_period / ratio
 

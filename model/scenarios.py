@@ -4,7 +4,8 @@ from dataclasses import dataclass, replace
 
 from model.gains import BlockFigures, design, g_register
 from model.logic import ControlLogic
-from model.loop import REFERENCE_PERIOD, Dco, Tdc, fcw, simulate
+from model.loop import fcw, simulate
+from model.plant import PLANT_LATENCY, REFERENCE_PERIOD, Dco, Tdc
 
 
 @dataclass(frozen=True)
@@ -29,13 +30,14 @@ class Blocks:
 
 def lock(cycles, blocks=Blocks(), start_phase_error=0.0, frequency_error=0.0, preset=32,
          g_scale=1.0, d_offset=0.0, mu_g=8, mu_d=1, delay=3, gains=None,
-         logic_class=ControlLogic, before_edge=None):
+         logic_class=ControlLogic, before_edge=None, latency=PLANT_LATENCY):
     """Close the loop on a channel from a preset fine code and a phase error
 
     frequency_error is the relative DCO frequency error at the preset code
     (positive is fast). g and d start at g_scale times the true period in
     TDC steps and d_offset TDC steps off the true duty error. gains is the
     Design whose encoded kp, ki are loaded, by default the one for blocks.
+    delay is the logic's residue delay and latency the plant's.
     """
     integer, fraction = fcw(blocks.frequency, blocks.reference_period)
     channel = (integer + fraction / (1 << 20)) / blocks.reference_period
@@ -52,4 +54,4 @@ def lock(cycles, blocks=Blocks(), start_phase_error=0.0, frequency_error=0.0, pr
     tdc = Tdc(blocks.tdc_step, blocks.stages, blocks.tdc_offset)
 
     return simulate(logic, dco, tdc, cycles, start_phase_error, blocks.reference_period,
-                    blocks.code_delay, before_edge)
+                    blocks.code_delay, before_edge, latency)

@@ -5,7 +5,9 @@ import pytest
 
 from model.gains import BlockFigures, design, encode, g_register, register_fields, response, trim_spread
 from model.logic import E_SAT, MODULUS, TARGET_CODE, ControlLogic, ShiftAdd
-from model.loop import Dco, Tdc, bandwidth, fcw, peaking, phase_step_response, settling_cycle
+from model.loop import fcw, settling_cycle
+from model.plant import Dco, Tdc
+from model.response import bandwidth, peaking, phase_step_response
 from model.scenarios import Blocks, lock
 
 NOMINAL = Blocks()
@@ -128,11 +130,23 @@ def test_lms_moves_d_to_the_duty_error(offset):
     assert abs(final - true_d) < abs(run.d[0] / 64 - true_d) / 4
 
 
-@pytest.mark.parametrize("delay", [2, 4])
-def test_other_residue_delays_lock(delay):
-    run = lock(600, NOMINAL, 300e-12, frequency_error=3e-4, delay=delay)
-    print(f"residue delay {delay}: {rms(run.phase_error[200:]) * 1e12:.1f} ps rms")
-    assert rms(run.phase_error[200:]) < 20e-12
+@pytest.mark.parametrize("latency", [3, 4])
+def test_residue_delay_matching_the_plant_locks(latency):
+    run = lock(1500, NOMINAL, 300e-12, frequency_error=3e-4, delay=latency, latency=latency)
+    settled = run.phase_error[300:]
+    print(f"plant latency {latency}, residue delay {latency}: {rms(settled) * 1e12:.1f} ps rms")
+    assert rms(settled) < 20e-12
+    assert np.abs(settled).max() < 50e-12
+
+
+@pytest.mark.parametrize("latency", [3, 4])
+@pytest.mark.parametrize("slip", [-1, 1])
+def test_residue_delay_one_cycle_off_the_plant_fails(latency, slip):
+    run = lock(1500, NOMINAL, 300e-12, frequency_error=3e-4, delay=latency + slip, latency=latency)
+    settled = run.phase_error[300:]
+    print(f"plant latency {latency}, residue delay {latency + slip}: {rms(settled) * 1e12:.1f} ps rms, "
+          f"largest {np.abs(settled).max() * 1e12:.0f} ps")
+    assert np.abs(settled).max() > 100e-12
 
 
 # Gain design

@@ -1,0 +1,303 @@
+"""Loop plant: DCO, TDC, divider and retimer"""
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+REFERENCE_PERIOD = 10e-9
+COARSE_BITS = 7
+FINE_MAX = 64
+STAGES = 80
+
+# Reference edges from the modulus that the logic issues to the edge that reads the divider
+# cycle it set: launched on the falling ref edge, latched on the next divclk edge, counted in the
+# cycle after, read one edge later.
+PLANT_LATENCY = 3
+
+
+class PlantError(ValueError):
+    pass
+
+
+def _finite(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)) \
+            or not math.isfinite(value):
+        raise PlantError(f"{name} = {value!r} is not a finite number")
+    return float(value)
+
+
+def _between(temperature, low, high, value_low, value_high):
+    share = (temperature - low) / (high - low)
+    return value_low + share * (value_high - value_low)
+
+
+# DCO
+
+@dataclass(frozen=True)
+class Dco:
+    """Period law T = k (base + n) over the fine code n, coarse code and temperature fixed
+
+    duty_error is how late the falling edge comes after half a period (s).
+    """
+
+    k: float
+    base: float
+    duty_error: float = 0.0
+
+    @classmethod
+    def tuned(cls, frequency, gain, code, duty_error=0.0):
+        """DCO running at frequency on fine code code, with K_DCO = gain (Hz per LSB, negative)"""
+        if not (math.isfinite(frequency) and frequency > 0):
+            raise ValueError(f"DCO frequency {frequency!r} must be positive")
+        if not (math.isfinite(gain) and gain < 0):
+            raise ValueError(f"K_DCO {gain!r} must be negative: more fine code lowers the frequency")
+        k = -gain / frequency ** 2
+        return cls(k, 1 / (frequency * k) - code, duty_error)
+
+    def period(self, code):
+        return self.k * (self.base + code)
+
+    def frequency(self, code):
+        return 1 / self.period(code)
+
+    def gain(self, code):
+        """K_DCO in Hz per fine LSB at code"""
+        return -self.k * self.frequency(code) ** 2
+
+
+@dataclass(frozen=True)
+class LawPoint:
+    """DCO law at one temperature: period = k (base + sum c_i w_i + n), in fine units"""
+
+    temperature: float
+    k: float
+    base: float
+    weights: tuple
+    duty_error: float = 0.0
+
+    def __post_init__(self):
+        for name in ("temperature", "k", "base", "duty_error"):
+            _finite(name, getattr(self, name))
+        if self.k <= 0:
+            raise PlantError(f"fine unit {self.k!r} s must be positive")
+        if len(self.weights) != COARSE_BITS:
+            raise PlantError(f"the law needs {COARSE_BITS} coarse weights, got {len(self.weights)}")
+        for bit, weight in enumerate(self.weights):
+            if _finite(f"weight {bit}", weight) <= 0:
+                raise PlantError(f"coarse weight {bit} = {weight} must be positive")
+
+
+@dataclass(frozen=True)
+class DcoLaw:
+    """DCO law over coarse code, fine code and temperature
+
+    k, the base and each coarse weight w_i move linearly between the two
+    temperatures where they were fitted. Weights are in fine units at their
+    own temperature, so the logic's scale s at temperature T is w_i(T_cal) / w_i(T).
+    """
+
+    cold: LawPoint
+    hot: LawPoint
+
+    def __post_init__(self):
+        if not self.cold.temperature < self.hot.temperature:
+            raise PlantError("the law's two temperatures must differ, cold first")
+
+    def point(self, temperature):
+        temperature = _finite("temperature", temperature)
+        low, high = self.cold.temperature, self.hot.temperature
+
+        def blend(name):
+            return _between(temperature, low, high, getattr(self.cold, name), getattr(self.hot, name))
+
+        weights = tuple(_between(temperature, low, high, a, b) for a, b in zip(self.cold.weights, self.hot.weights))
+        return LawPoint(temperature, blend("k"), blend("base"), weights, blend("duty_error"))
+
+    def band(self, coarse, temperature):
+        """Fine units of the coarse code at temperature"""
+        if not isinstance(coarse, (int, np.integer)) or not 0 <= coarse < 1 << COARSE_BITS:
+            raise PlantError(f"coarse code {coarse!r} is out of range")
+        point = self.point(temperature)
+        return sum(weight for bit, weight in enumerate(point.weights) if coarse >> bit & 1)
+
+    def period(self, coarse, fine, temperature):
+        point = self.point(temperature)
+        return point.k * (point.base + self.band(coarse, temperature) + fine)
+
+    def at(self, coarse, temperature):
+        """Dco on one coarse code at one temperature"""
+        point = self.point(temperature)
+        return Dco(point.k, point.base + self.band(coarse, temperature), point.duty_error)
+
+    def code_for(self, frequency, temperature):
+        """Coarse code that puts frequency nearest mid-range of the fine bank, and the fine code there"""
+        point = self.point(temperature)
+        units = 1 / (frequency * point.k) - point.base
+        best = min(range(1 << COARSE_BITS), key=lambda code: abs(units - self.band(code, temperature) - FINE_MAX / 2))
+        return best, units - self.band(best, temperature)
+
+
+def fit_law_point(temperature, rows):
+    """Least-squares law at one temperature from rows of (coarse, fine, period, duty)
+
+    period = kA + sum c_i (k w_i) + k n is linear in kA, k w_i and k.
+    """
+    rows = list(rows)
+    if len(rows) < COARSE_BITS + 2:
+        raise PlantError(f"a law fit needs at least {COARSE_BITS + 2} codes, got {len(rows)}")
+    matrix, periods, duties = [], [], []
+    for coarse, fine, period, duty in rows:
+        if not 0 <= coarse < 1 << COARSE_BITS or not 0 <= fine <= FINE_MAX:
+            raise PlantError(f"code ({coarse}, {fine}) is out of range")
+        if not (_finite("period", period) > 0 and 0 < _finite("duty", duty) < 1):
+            raise PlantError(f"code ({coarse}, {fine}) has period {period} and duty {duty}")
+        matrix.append([1.0, *[(coarse >> bit) & 1 for bit in range(COARSE_BITS)], fine])
+        periods.append(period)
+        duties.append((duty - 0.5) * period)
+    matrix = np.array(matrix, float)
+    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise PlantError("the codes do not separate every coarse bit and the fine bank")
+    solution, *_ = np.linalg.lstsq(matrix, np.array(periods), rcond=None)
+    k = solution[-1]
+    if k <= 0:
+        raise PlantError("the period does not grow with the fine code")
+    residual = np.abs(matrix @ solution - periods).max() / k
+    return LawPoint(temperature, k, solution[0] / k, tuple(solution[1:-1] / k), float(np.mean(duties))), residual
+
+
+def law_codes():
+    """Codes that fit the law: both fine ends on band 0, then each coarse bit alone at mid-range"""
+    return [(0, 0), (0, FINE_MAX)] + [(1 << bit, FINE_MAX // 2) for bit in range(COARSE_BITS)]
+
+
+# TDC
+
+@dataclass(frozen=True)
+class Tdc:
+    """Delay line started by the reference, read by the retimed feedback edge
+
+    Stage j (1..K) passes the rising front offset + j step after the reference
+    edge, or at thresholds[j - 1] when a sampled line is given. The line
+    also carries the falling reference front, high_time later. The decode
+    reads a rising front as its code, an empty line or a falling front as
+    0 and a full line as K.
+    """
+
+    step: float
+    stages: int = STAGES
+    offset: float = 0.0
+    reference_period: float = REFERENCE_PERIOD
+    high_time: float = None
+    stage_delays: tuple = None
+    thresholds: np.ndarray = field(init=False, repr=False, compare=False)
+
+    def __post_init__(self):
+        if not (math.isfinite(self.step) and self.step > 0):
+            raise ValueError(f"TDC step {self.step!r} must be positive")
+        if not math.isfinite(self.offset):
+            raise ValueError("TDC offset must be finite")
+        if not (isinstance(self.stages, int) and 2 <= self.stages <= 255):
+            raise ValueError(f"TDC stages {self.stages!r} must be an integer in 2..255")
+        if self.high_time is None:
+            object.__setattr__(self, "high_time", self.reference_period / 2)
+        if self.stage_delays is None:
+            thresholds = self.offset + self.step * np.arange(1, self.stages + 1)
+        else:
+            thresholds = np.asarray(self.stage_delays, float)
+            if thresholds.shape != (self.stages,) or not np.all(np.isfinite(thresholds)):
+                raise ValueError(f"a sampled line needs {self.stages} finite stage delays")
+            if np.any(np.diff(thresholds) <= 0) or thresholds[0] <= 0:
+                raise ValueError("stage delays must be positive and increase along the line")
+        if thresholds[-1] >= self.high_time or self.high_time >= self.reference_period:
+            raise ValueError("the TDC line is longer than the reference high time")
+        object.__setattr__(self, "thresholds", thresholds)
+
+    @classmethod
+    def sampled(cls, stage_delays, reference_period=REFERENCE_PERIOD, high_time=None):
+        delays = np.asarray(stage_delays, float)
+        step = float((delays[-1] - delays[0]) / (delays.size - 1)) if delays.size > 1 else float("nan")
+        return cls(step, int(delays.size), float(delays[0] - step), reference_period, high_time, tuple(delays))
+
+    @classmethod
+    def from_fit(cls, figures, reference_period=REFERENCE_PERIOD, high_time=None):
+        """Line from the TDC fit, whose code steps from 0 to 1 at offset_s"""
+        step = _finite("TDC step", figures["step_s"])
+        offset = _finite("TDC offset", figures["offset_s"])
+        return cls(step, STAGES, offset - step, reference_period, high_time)
+
+    def centre(self, code):
+        """Stop delay in the middle of code, 0 < code < K"""
+        if not 0 < code < self.stages:
+            raise ValueError(f"code {code!r} has no middle inside the line")
+        return float(self.thresholds[code - 1] + self.thresholds[code]) / 2
+
+    def code(self, delay):
+        """Code of a stop edge delay seconds after a reference edge, over the whole reference period"""
+        if not math.isfinite(delay):
+            raise ValueError(f"stop delay {delay!r} is not finite")
+        delay = delay % self.reference_period
+        rising = int(np.searchsorted(self.thresholds, delay, side="right"))
+        falling = int(np.searchsorted(self.thresholds + self.high_time, delay, side="right"))
+        if falling:
+            return 0
+        return rising
+
+
+# Divider and retimer
+
+@dataclass(frozen=True)
+class Divider:
+    """Delay from the launching DCO edge to the divclk edge"""
+
+    delay: float = 0.3e-9
+
+    def __post_init__(self):
+        if _finite("divider delay", self.delay) <= 0:
+            raise PlantError("the divider delay must be positive")
+
+
+@dataclass(frozen=True)
+class Retimer:
+    """Delay from the retiming DCO edge to ckr, on the rising and on the falling path, and flop A's setup"""
+
+    rise_delay: float = 0.15e-9
+    fall_delay: float = 0.15e-9
+    setup: float = 0.05e-9
+
+    def __post_init__(self):
+        for name in ("rise_delay", "fall_delay", "setup"):
+            if _finite(name, getattr(self, name)) < 0:
+                raise PlantError(f"retimer {name} must not be negative")
+
+    def periods_late(self, divider, period):
+        """Whole DCO periods by which a divclk edge misses the next rising DCO edge"""
+        return max(0, math.ceil((divider.delay + self.setup) / period) - 1)
+
+
+@dataclass(frozen=True)
+class Plant:
+    """Every block between the logic's outputs and the TDC code it reads"""
+
+    dco: Dco
+    tdc: Tdc
+    divider: Divider = Divider()
+    retimer: Retimer = Retimer()
+    latency: int = PLANT_LATENCY
+
+    def __post_init__(self):
+        if not isinstance(self.latency, int) or not 2 <= self.latency <= 16:
+            raise PlantError(f"plant latency {self.latency!r} must be 2..16 reference edges")
+
+    @property
+    def duty_error(self):
+        """Lateness of the falling-edge path against half a period (s)"""
+        return self.dco.duty_error + self.retimer.fall_delay - self.retimer.rise_delay
+
+
+def fit_retimer(rise_delays, fall_delays, setup=0.05e-9):
+    """Retimer from the median ckr delays of each path (s)"""
+    rise, fall = np.asarray(rise_delays, float), np.asarray(fall_delays, float)
+    if rise.size == 0 or fall.size == 0 or not (np.all(np.isfinite(rise)) and np.all(np.isfinite(fall))):
+        raise PlantError("a retimer fit needs finite ckr delays on both paths")
+    return Retimer(float(np.median(rise)), float(np.median(fall)), setup)
