@@ -526,3 +526,12 @@ def test_transfer_fails_on_unequal_falling_thresholds_or_a_bad_high_time():
         transfer_code(1e-9, LINE, fall_thresholds=LINE[:40])
     with pytest.raises(ValueError):
         transfer_code(1e-9, LINE, high_time=11e-9)
+
+
+def test_transfer_agrees_with_the_model_line_over_the_whole_period():
+    from model.plant import Tdc
+
+    line = 20e-12 + np.cumsum(28e-12 * (1 + 0.05 * np.random.default_rng(5).standard_normal(80)))
+    model = Tdc.sampled(line)
+    delays = np.linspace(-10e-9, 20e-9, 3001) + 0.37e-12
+    assert [transfer_code(delay, line) for delay in delays] == [model.code(delay) for delay in delays]
