@@ -456,14 +456,15 @@ def analyse_transfer(folder):
     }
 
 
-def held_settle(time, bit, sample, read, vdd, name="q"):
-    """Time from a sampling stop edge until a flop output reaches the rail it holds at the next stop edge.
+def held_settle(time, bit, sample, release, read, vdd, name="q"):
+    """Time from a sampling stop edge until a flop output reaches, for good, the rail it holds at the next one.
 
-    The output must sit within 20% of a rail at the next stop edge (read), and once it has reached
-    that rail it must stay there until then.
+    The output must sit within 20% of a rail at the next stop edge (read). It may swing while its
+    flop decides, but from the falling edge of the sampling stop pulse (release) on it must stay
+    at that rail, since the conversion is over by then.
     """
     time, bit = np.asarray(time, float), np.asarray(bit, float)
-    if not time[0] < sample < read <= time[-1]:
+    if not time[0] < sample < release < read <= time[-1]:
         raise FitError(f"{name}: the stop edges do not fall inside the waveform in order")
     level = float(np.interp(read, time, bit))
     if not np.isfinite(level) or 0.2 * vdd < level < 0.8 * vdd:
@@ -471,18 +472,22 @@ def held_settle(time, bit, sample, read, vdd, name="q"):
     window = (time > sample) & (time <= read)
     if np.count_nonzero(window) < 2:
         raise FitError(f"{name}: too few points between the stop edges")
-    at_rail = bit[window] >= 0.8 * vdd if level >= 0.8 * vdd else bit[window] <= 0.2 * vdd
-    reached = int(np.argmax(at_rail))
-    if not at_rail[reached:].all():
-        raise FitError(f"{name} leaves its rail before the next stop edge, so its flop does not hold")
-    return float(time[window][reached] - sample)
+    away = bit[window] < 0.8 * vdd if level >= 0.8 * vdd else bit[window] > 0.2 * vdd
+    if not away.any():
+        return 0.0
+    last = float(time[window][np.flatnonzero(away)[-1]])
+    if last > release:
+        raise FitError(f"{name} leaves its rail {(last - release) * 1e9:.2f} ns after the stop pulse, "
+                       "so its flop does not hold")
+    return last - sample
 
 
 def analyse_resolve(folder, stage=40):
     """Bisection rounds of a finished tdc_resolve.sp run: stop delay, decision, settle time and hold.
 
     Each round has one start edge and three stop edges: one that clears the flops, the sample,
-    and the next stop one reference period later, before which q must have settled and held.
+    and the next stop one reference period later. q must have settled by the next stop and held
+    its rail from the end of the sampling stop pulse.
     """
     rounds = sorted(Path(folder).glob("resolve_*.txt"), key=lambda path: int(path.stem.split("_")[1]))
     if not rounds:
@@ -496,8 +501,12 @@ def analyse_resolve(folder, stage=40):
         stop = crossings(time, _column(wave, "stop"), 0.5 * vdd, True)
         if start.size != 1 or stop.size != 3:
             raise FitError(f"{path.name} needs one start edge and three stop edges (clear, sample, next)")
+        releases = crossings(time, _column(wave, "stop"), 0.5 * vdd, False)
+        releases = releases[(releases > stop[1]) & (releases < stop[2])]
+        if releases.size != 1:
+            raise FitError(f"{path.name} needs the sampling stop pulse to end before the next stop edge")
         bit = _column(wave, f"q{stage}")
-        rail = held_settle(time, bit, stop[1], stop[2], vdd, f"q{stage} in {path.name}")
+        rail = held_settle(time, bit, stop[1], releases[0], stop[2], vdd, f"q{stage} in {path.name}")
         results.append({
             "delay_s": stop[1] - start[0],
             "passed": float(np.interp(stop[2], time, bit)) > 0.5 * vdd,

@@ -367,22 +367,29 @@ def test_resolve_fails_on_a_flop_that_drops_its_one_before_the_next_stop(tmp_pat
 def test_held_settle_times_the_arrival_at_either_rail(rising):
     time = np.arange(0, 12e-9, 2e-12)
     bit = ramp(time, 2.0e-9, 100e-12, rising=rising)
-    assert held_settle(time, bit, 1.0e-9, 11e-9, VDD) == pytest.approx(1.03e-9, abs=3e-12)
+    assert held_settle(time, bit, 1.0e-9, 3.0e-9, 11e-9, VDD) == pytest.approx(1.03e-9, abs=3e-12)
 
 
-def test_held_settle_fails_on_a_sag_without_a_crossing():
+def test_held_settle_allows_a_runt_while_the_flop_decides():
     time = np.arange(0, 12e-9, 2e-12)
-    sag = ramp(time, 2.0e-9, 100e-12) - 0.4 * (ramp(time, 5e-9, 50e-12) - ramp(time, 6e-9, 50e-12))
+    runt = 0.6 * (ramp(time, 1.8e-9, 50e-12) - ramp(time, 2.0e-9, 50e-12))
+    assert held_settle(time, runt, 1.0e-9, 3.0e-9, 11e-9, VDD) == pytest.approx(1.008e-9, abs=3e-12)
+
+
+@pytest.mark.parametrize("depth", [0.4, 1.2])
+def test_held_settle_fails_on_a_sag_or_a_flip_after_the_stop_pulse(depth):
+    time = np.arange(0, 12e-9, 2e-12)
+    sag = ramp(time, 2.0e-9, 100e-12) - depth * (ramp(time, 5e-9, 50e-12) - ramp(time, 6e-9, 50e-12))
     with pytest.raises(FitError, match="does not hold"):
-        held_settle(time, sag, 1.0e-9, 11e-9, VDD)
+        held_settle(time, sag, 1.0e-9, 3.0e-9, 11e-9, VDD)
 
 
-def test_held_settle_fails_on_stop_edges_outside_the_waveform():
+def test_held_settle_fails_on_stop_edges_outside_the_waveform_or_out_of_order():
     time = np.arange(0, 5e-9, 2e-12)
     with pytest.raises(FitError):
-        held_settle(time, np.zeros_like(time), 1.0e-9, 11e-9, VDD)
+        held_settle(time, np.zeros_like(time), 1.0e-9, 3.0e-9, 11e-9, VDD)
     with pytest.raises(FitError):
-        held_settle(time, np.zeros_like(time), 3.0e-9, 2.0e-9, VDD)
+        held_settle(time, np.zeros_like(time), 3.0e-9, 2.0e-9, 4.0e-9, VDD)
 
 
 STOP_NETLIST = """** sch_path: tdc.sch
