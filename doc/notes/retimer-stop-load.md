@@ -6,7 +6,7 @@ The retimer and divider benches loaded ckr with a 145 fF capacitor (cap_mim_m3_1
 
 ## Cause
 
-The load was chosen before the TDC had its pulse generator and clock driver, when ckr still clocked the flops directly.
+The capacitor stood for the flop clocks themselves, which the TDC's own clock driver carries, and not for the input of the TDC's stop path.
 
 ## Fix
 
