@@ -10,9 +10,11 @@ The deck is `benches/retimer_r2.sp`, run with `benches/divider_fit.py`:
 python3 benches/divider_fit.py retimer_r2 --header <corner header> --vdd 1.71 --fin 545e6 --late 2.0e-9 --dir <run folder>
 ```
 
-It holds the divider and retimer schematics at 545 MHz (N = 5, fraction 0.45) for 20 divider cycles after a restart. The DCO net is driven by a pulse through sky130_fd_sc_hd__buf_2 (20 to 80% edges of 59 to 77 ps over the corners). The 100 MHz reference rises 0.2 ns after the DCO edge that would launch an ideal divider edge, so every divider edge leads ref by its residue, as in lock. mod and sel follow a first-order accumulator (mod alternates between 5 and 6, sel changes on 17 of 19 edges) and change `late` after each falling ref edge, each through its own buf_2. Before divider edge k the deck launches the word of the cycle that starts at edge k and the select of edge k itself, which is the order of ensclk_accumulator (ret_sel one reference cycle after the div_mod of the same residue). divclk carries a 9 fF wire estimate, and ckr carries a 150 fF capacitor for the 80 sense-amp clocks plus 20 fF of wire. The script checks every cycle against the accumulator: the word and sel at the divclk edge, the input edges counted, the DCO edge that ckr follows, and that every ckr pulse crosses 20% and 80% of the supply once each way and is one DCO period wide.
+It holds the divider and retimer schematics at 545 MHz (N = 5, fraction 0.45) for 20 divider cycles after a restart. The DCO net is driven by a pulse through sky130_fd_sc_hd__buf_2 (20 to 80% edges of 59 to 77 ps over the corners). The 100 MHz reference rises 0.2 ns after the DCO edge that would launch an ideal divider edge, so every divider edge leads ref by its residue, as in lock. mod and sel follow a first-order accumulator (mod alternates between 5 and 6, sel changes on 17 of 19 edges) and change `late` after each falling ref edge, each through its own buf_2. Before divider edge k the deck launches the word of the cycle that starts at edge k and the select of edge k itself, which is the order of ensclk_accumulator (ret_sel one reference cycle after the div_mod of the same residue). divclk carries a 9 fF wire estimate, and ckr carries the TDC's own stop stage and 35 fF of wire. The script checks every cycle against the accumulator: the word and sel at the divclk edge, the input edges counted, the DCO edge that ckr follows, and that every ckr pulse crosses 20% and 80% of the supply once each way and is one DCO period wide.
 
 ## Result
+
+The runs in the table below were made with an earlier load on ckr, a 150 fF capacitor and 20 fF of wire. The runs with 2.0 ns launches at tt, ss and ff were repeated with the stop stage, again with 0 wrong cycles, and their delays are in the note on the ckr load.
 
 Each run had 0 wrong cycles out of 20. Every ckr edge came from the intended sampler, there was no runt pulse, and every cycle counted its commanded ratio.
 

@@ -9,7 +9,7 @@ The retimer (xschem/retimer.sch) moves each divider edge onto the DCO edge that 
 | dco | input | DCO output, rail to rail |
 | divclk | input | divider output |
 | sel | input | edge select for the next divider edge, from a sky130_fd_sc_hd__buf_2 |
-| ckr | output | TDC stop, 80 sense-amp clocks (about 150 fF) and their wire |
+| ckr | output | TDC stop, the input of its pulse generator (about 25 to 30 fF) and 35 fF of wire |
 | vdd, vss | supply | 1.8 V |
 
 ## Timing
@@ -20,17 +20,15 @@ The setup margin is the latest divclk arrival that sampler A still takes on time
 
 ## Measured
 
-The results are from the schematic with junction areas and wire load estimates, with ckr loaded by 150 fF and 20 fF of wire.
+The results are from the schematic with junction areas and wire load estimates, with ckr loaded by the TDC's own stop stage and 35 fF of wire (see the note on the ckr load).
 
 | Corner | ckr after rising DCO edge | ckr after falling DCO edge | Difference |
 |---|---|---|---|
-| tt, 1.8 V, 27 °C | 526.4 ps | 523.0 ps | −3.5 ps |
-| ss, 1.71 V, 125 °C | 691.2 ps | 688.1 ps | −3.1 ps |
-| ff, 1.89 V, −40 °C | 416.2 ps | 416.1 ps | −0.1 ps |
-| ss, 1.71 V, −40 °C | 736.4 ps | 720.3 ps | −16.0 ps |
-| ff, 1.71 V, 125 °C | 480.9 ps | 474.9 ps | −6.0 ps |
+| tt, 1.8 V, 27 °C | 468.3 ps | 464.9 ps | −3.5 ps |
+| ss, 1.71 V, 125 °C | 615.2 ps | 612.1 ps | −3.2 ps |
+| ff, 1.89 V, −40 °C | 368.0 ps | 367.5 ps | −0.5 ps |
 
-The delays come from `benches/retimer_r2.sp` at 545 MHz and vary by less than 0.2 ps from cycle to cycle.
+The delays come from `benches/retimer_r2.sp` at 545 MHz and vary by less than 0.2 ps from cycle to cycle. The crossings of supply, temperature and the capacitor corner are in the note on the block crossings.
 
 | DCO frequency at ss, 1.71 V, 125 °C | Setup margin |
 |---|---|
@@ -38,4 +36,4 @@ The delays come from `benches/retimer_r2.sp` at 545 MHz and vary by less than 0.
 | 1.4 GHz | 247 ps |
 | 1.6 GHz | 165 ps |
 
-At 990.1 MHz, tt, the retimer draws 0.177 mW (`benches/divider_power.sp`). The schematic has 72 transistors (76 with the driver multipliers) and 6 wire load capacitors. A setup run takes about 180 s of CPU time and an R2 run 70 to 105 s.
+At 990.1 MHz, tt, the retimer drew 0.177 mW (`benches/divider_power.sp`) into the earlier 145 fF load, which is an upper bound now. The schematic has 72 transistors (76 with the driver multipliers) and 6 wire load capacitors. A setup run takes about 180 s of CPU time and an R2 run 70 to 105 s.
