@@ -1,0 +1,19 @@
+# TDC stage thresholds
+
+The tdc bench gives the model the transfer of one sampled TDC as the threshold delay of every stage, the stop delay after the start edge (both at the TDC ports) at which that stage's flop starts to read one. `benches/tdc_thresholds.sp` holds one start edge. Its first transient samples only after the edge has left the line, so every stage crossing is timed before any flop fires and loads the line, and the read must be full. Two more reads on the same edge, at about 1.40 and 0.94 ns, place the thresholds against the crossings: a code c at delay D puts the thresholds of stages c − 1 and c on either side of D. The bench fails when the reads disagree with the crossings.
+
+## Results
+
+Schematic with the wire estimate of the line, tt, 1.8 V, 27 °C, run with `benches/tdc_bench.py` in a scratch folder. The two samples use the kit's mismatch models (section tt_mm) with seeds 1 and 2.
+
+| Line | Step over 80 stages | First threshold | Span | Worst DNL | Worst INL | CPU time |
+|---|---|---|---|---|---|---|
+| typical | 28.11 ps | −166.9 ps | 2.249 ns | 0.102 LSB | 0.055 LSB | 80 s |
+| seed 1 | 28.06 ps | −168.6 ps | 2.246 ns | 0.123 LSB | 0.108 LSB | 73 s |
+| seed 2 | 28.17 ps | −165.9 ps | 2.254 ns | 0.112 LSB | 0.096 LSB | 73 s |
+
+Even and odd stages alternate between 25.5 and 30.8 ps, because the rising front passes the pfet-driven and nfet-driven edges in turn. That gives a DNL of 0.10 LSB without any mismatch, and mismatch adds little to it.
+
+## Thresholds before the start edge
+
+The first threshold lies about 167 ps before the start edge. The stop edge has to pass the pulse generator's NAND and the clock driver before the flops sample, which takes longer than the start edge needs to pass the first stages. The lean fit shows the same as its offset (−176.7 ps at tt). A model of the sampled line must therefore accept negative threshold delays.
