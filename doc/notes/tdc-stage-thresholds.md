@@ -4,7 +4,7 @@ The tdc bench gives the model the transfer of one sampled TDC as the threshold d
 
 ## Results
 
-Schematic with the wire estimate of the line, tt, 1.8 V, 27 °C, run with `benches/tdc_bench.py` in a scratch folder. The two samples use the kit's mismatch models (section tt_mm) with seeds 1 and 2.
+Schematic with the wire estimate of the line, tt, 1.8 V, 27 °C, from the deck and the analysis that the tdc bench runs (CPU time of the deck alone). The two samples use the kit's mismatch models (section tt_mm) with seeds 1 and 2.
 
 | Line | Step over 80 stages | First threshold | Span | Worst DNL | Worst INL | CPU time |
 |---|---|---|---|---|---|---|
