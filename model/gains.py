@@ -1,7 +1,9 @@
 """Loop gain design"""
 
+import bisect
 import math
 from dataclasses import dataclass
+from functools import lru_cache
 
 from scipy.optimize import brentq
 
@@ -10,7 +12,7 @@ from model.plant import REFERENCE_PERIOD
 from model.response import bandwidth, closed_loop_db, frequency_grid, peaking, stable
 
 TARGET_BANDWIDTH = 2.8e6
-TARGET_DAMPING = 1.2
+TARGET_DAMPING = 1.0
 
 
 @dataclass(frozen=True)
@@ -136,6 +138,32 @@ def encode(value):
     return min(SHIFT_ADD_TABLE, key=lambda code: (abs(code.value - value), code.s1 != 0, -code.a0, -code.a1))
 
 
+def neighbours(value, count=4):
+    """The count distinct shift-add gains on each side of value, each in its preferred encoding"""
+    values = sorted({code.value for code in SHIFT_ADD_TABLE})
+    middle = bisect.bisect_left(values, value)
+    return [encode(near) for near in values[max(middle - count, 0):middle + count]]
+
+
+def encode_pair(figures, kp, ki):
+    """Shift-add pair nearest the exact response: 0.1 dB of peaking weighs as much as 5% of bandwidth"""
+    width, peak = response(figures, kp, ki)
+    best, best_miss = None, math.inf
+    for kp_code in neighbours(kp):
+        for ki_code in neighbours(ki):
+            try:
+                pair_width, pair_peak = response(figures, kp_code.value, ki_code.value)
+            except ValueError:
+                continue
+            miss = max(abs(pair_peak - peak) / 0.1, abs(pair_width / width - 1) / 0.05)
+            if miss < best_miss:
+                best, best_miss = (kp_code, ki_code), miss
+    if best is None:
+        raise ValueError("no shift-add pair near the design is stable")
+    return best
+
+
+@lru_cache(maxsize=512)
 def design(figures, target_bandwidth=TARGET_BANDWIDTH, damping=TARGET_DAMPING):
     """kp and ki in fine LSB per TDC step, real and encoded, with their response"""
     if not isinstance(figures, BlockFigures):
@@ -151,7 +179,7 @@ def design(figures, target_bandwidth=TARGET_BANDWIDTH, damping=TARGET_DAMPING):
     ki = integral_for(proportional, damping) / figures.loop_gain
 
     # Encode and evaluate both
-    kp_code, ki_code = encode(kp), encode(ki)
+    kp_code, ki_code = encode_pair(figures, kp, ki)
     exact = response(figures, kp, ki)
     encoded = response(figures, kp_code.value, ki_code.value)
     return Design(figures, kp, ki, kp_code, ki_code, *encoded, *exact)
@@ -175,6 +203,23 @@ def trim_spread(result, dco_tolerance=0.05, g_tolerance=0.02):
             bandwidths.append(width)
             peaks.append(peak)
     return min(bandwidths), max(bandwidths), max(peaks)
+
+
+# Reset gains: the plan's nominal channel, 990.1 MHz with a 25 ps TDC step and 1 MHz per fine LSB
+RESET_FIGURES = BlockFigures(dco_gain=-1e6, frequency=990.1e6, tdc_step=25e-12)
+
+
+def gain_word(code):
+    """13-bit gain register word: a0 in 4:0, s0 in 5, a1 in 10:6, s1 != 0 in 11, s1 < 0 in 12"""
+    if not isinstance(code, ShiftAdd):
+        raise ValueError("a gain word needs a ShiftAdd gain")
+    return code.a0 | code.s0 << 5 | code.a1 << 6 | (code.s1 != 0) << 11 | (code.s1 < 0) << 12
+
+
+def reset_words(damping=TARGET_DAMPING):
+    """Reset words of kp and ki, designed on RESET_FIGURES"""
+    result = design(RESET_FIGURES, TARGET_BANDWIDTH, damping)
+    return {"kp": gain_word(result.kp_code), "ki": gain_word(result.ki_code)}
 
 
 def g_register(figures):

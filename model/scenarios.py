@@ -5,10 +5,14 @@ from dataclasses import dataclass, replace
 import numpy as np
 
 from model.gains import BlockFigures, design, g_register
-from model.logic import MODULUS, STAGES, ControlLogic
+from model.logic import MODULUS, STAGES, ControlLogic, ShiftAdd
 from model.loop import fcw, simulate
 from model.plant import PLANT_LATENCY, REFERENCE_PERIOD, Dco, Tdc
 from model.spectrum import phase_radians, worst_tone
+
+# Reference cycles of doubled proportional gain after the loop closes. Six or more settle a 320 ps,
+# 0.05% start within 7 cycles at every corner step, and longer gears gain nothing.
+ACQUIRE_CYCLES = 8
 
 SPUR_OFFSETS = (1 / 1024, 1 / 256, 1 / 64, 1 / 16)
 SPUR_TRIM_CYCLES = 2000
@@ -43,9 +47,29 @@ class Blocks:
         return replace(self, frequency=frequency, dco_gain=self.dco_gain * (frequency / self.frequency) ** 2)
 
 
+def doubled(gain):
+    return ShiftAdd(gain.s0, max(gain.a0 - 1, 0), gain.s1, max(gain.a1 - 1, 0))
+
+
+def acquisition_gear(cycles=ACQUIRE_CYCLES, chained=None):
+    """before_edge hook that doubles kp for the first cycles reference edges, the integrator kept"""
+    tracking = {}
+
+    def hook(m, logic):
+        if m == 0:
+            tracking["kp"] = logic.kp
+            if cycles:
+                logic.kp = doubled(logic.kp)
+        if m == cycles:
+            logic.kp = tracking["kp"]
+        if chained is not None:
+            chained(m, logic)
+    return hook
+
+
 def lock(cycles, blocks=Blocks(), start_phase_error=0.0, frequency_error=0.0, preset=32,
          g_scale=1.0, d_offset=0.0, mu_g=8, mu_d=1, delay=3, gains=None,
-         logic_class=ControlLogic, before_edge=None, latency=PLANT_LATENCY, tdc=None):
+         logic_class=ControlLogic, before_edge=None, latency=PLANT_LATENCY, tdc=None, acquire=0):
     """Close the loop on a channel from a preset fine code and a phase error
 
     frequency_error is the relative DCO frequency error at the preset code
@@ -53,7 +77,8 @@ def lock(cycles, blocks=Blocks(), start_phase_error=0.0, frequency_error=0.0, pr
     TDC steps and d_offset TDC steps off the true duty error. gains is the
     Design whose encoded kp, ki are loaded, by default the one for blocks.
     delay is the logic's residue delay and latency the plant's. tdc, when
-    given, replaces the uniform line of blocks (a sampled line).
+    given, replaces the uniform line of blocks (a sampled line). acquire is
+    the length of the acquisition gear in reference cycles.
     """
     integer, fraction = fcw(blocks.frequency, blocks.reference_period)
     channel = (integer + fraction / (1 << 20)) / blocks.reference_period
@@ -70,6 +95,8 @@ def lock(cycles, blocks=Blocks(), start_phase_error=0.0, frequency_error=0.0, pr
     if tdc is None:
         tdc = Tdc(blocks.tdc_step, blocks.stages, blocks.tdc_offset, blocks.reference_period)
 
+    if acquire:
+        before_edge = acquisition_gear(acquire, before_edge)
     return simulate(logic, dco, tdc, cycles, start_phase_error, blocks.reference_period,
                     blocks.code_delay, before_edge, latency)
 

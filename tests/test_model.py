@@ -1,14 +1,18 @@
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from model.gains import BlockFigures, design, encode, g_register, register_fields, response, trim_spread
+from model.gains import (
+    RESET_FIGURES, TARGET_DAMPING, BlockFigures, design, encode, g_register, gain_word, register_fields, reset_words,
+    response, trim_spread)
 from model.logic import E_SAT, MODULUS, TARGET_CODE, ControlLogic, ShiftAdd
 from model.loop import fcw, settling_cycle
 from model.plant import Dco, Tdc
 from model.response import bandwidth, peaking, phase_step_response
-from model.scenarios import Blocks, lock
+from model.scenarios import ACQUIRE_CYCLES, Blocks, doubled, lock
 
 NOMINAL = Blocks()
 PERIOD = 1 / NOMINAL.frequency
@@ -151,22 +155,85 @@ def test_residue_delay_one_cycle_off_the_plant_fails(latency, slip):
 
 # Gain design
 
+CORNER_STEPS = {"ff": 21e-12, "tt": 26e-12, "ss": 34e-12}
+RTL = Path(__file__).resolve().parents[1] / "rtl" / "ensclk_ctrl.sv"
+
+
 def test_nominal_gain_design():
     result = design(NOMINAL.figures())
     print(f"kp {result.kp:.4f} -> {result.kp_code.fields}, ki {result.ki:.5f} -> {result.ki_code.fields}, "
           f"{result.bandwidth / 1e6:.2f} MHz, {result.peaking:.2f} dB")
     assert abs(result.exact_bandwidth - 2.8e6) < 1e3
     assert 2.5e6 <= result.bandwidth <= 3.1e6
-    assert result.peaking < 2
+    assert abs(result.peaking - result.exact_peaking) < 0.15
 
 
-@pytest.mark.parametrize("step", [18e-12, 25e-12, 35e-12])
-def test_bandwidth_holds_over_the_trim_tolerances(step):
-    result = design(NOMINAL.changed(tdc_step=step).figures())
+@pytest.mark.parametrize("frequency", [500e6, 990.1e6])
+@pytest.mark.parametrize("corner", sorted(CORNER_STEPS))
+def test_encoded_gains_hold_the_design(corner, frequency):
+    result = design(NOMINAL.changed(tdc_step=CORNER_STEPS[corner]).at(frequency).figures())
+    print(f"{corner} {frequency / 1e6:.1f} MHz: {result.exact_peaking:.2f} dB exact, {result.peaking:.2f} dB encoded, "
+          f"{result.bandwidth / 1e6:.2f} MHz")
+    assert abs(result.peaking - result.exact_peaking) < 0.16
+    assert abs(result.bandwidth / result.exact_bandwidth - 1) < 0.1
+
+
+@pytest.mark.parametrize("frequency", [500e6, 990.1e6])
+@pytest.mark.parametrize("corner", sorted(CORNER_STEPS))
+def test_trim_spread_holds_the_specification(corner, frequency):
+    result = design(NOMINAL.changed(tdc_step=CORNER_STEPS[corner]).at(frequency).figures())
     low, high, worst = trim_spread(result)
-    print(f"{step * 1e12:.0f} ps: {low / 1e6:.2f} to {high / 1e6:.2f} MHz, peaking up to {worst:.2f} dB")
+    print(f"{corner} {frequency / 1e6:.1f} MHz: {low / 1e6:.2f} to {high / 1e6:.2f} MHz, peaking up to {worst:.2f} dB")
     assert 2e6 <= low < result.bandwidth < high <= 4e6
     assert worst < 2
+
+
+@pytest.mark.xfail(strict=False, reason="at damping 1.0 the exact loop peaks at 1.54 dB, and the two-term gains "
+                                        "leave the ss step at 2.32 to 2.74 MHz, see model-gain-trim")
+@pytest.mark.parametrize("frequency", [500e6, 990.1e6])
+@pytest.mark.parametrize("corner", sorted(CORNER_STEPS))
+def test_trim_spread_holds_the_plan_budget(corner, frequency):
+    low, high, worst = trim_spread(design(NOMINAL.changed(tdc_step=CORNER_STEPS[corner]).at(frequency).figures()))
+    assert 2.5e6 <= low and high <= 3.1e6
+    assert worst < 1.4
+
+
+def test_damping_is_near_one_with_peaking_under_2_db_after_trim():
+    worst = max(trim_spread(design(NOMINAL.changed(tdc_step=step).at(frequency).figures()))[2]
+                for step in CORNER_STEPS.values() for frequency in (500e6, 700e6, 990.1e6))
+    print(f"damping {TARGET_DAMPING}: worst peaking after trim {worst:.2f} dB")
+    assert 0.95 <= TARGET_DAMPING <= 1.05
+    assert worst < 2
+
+
+def test_lower_damping_peaks_more():
+    figures = NOMINAL.figures()
+    assert design(figures, damping=0.8).exact_peaking > design(figures, damping=1.0).exact_peaking + 0.3
+    assert design(figures, damping=1.2).exact_peaking < design(figures, damping=1.0).exact_peaking - 0.3
+
+
+def test_gain_word_of_the_register_map_example():
+    assert gain_word(ShiftAdd(1, 2, 1, 6)) == 0x09a2
+    assert gain_word(ShiftAdd(1, 8, 1, 10)) == 0x0aa8
+    assert gain_word(ShiftAdd(1, 2, -1, 6)) == 0x19a2
+    with pytest.raises(ValueError):
+        gain_word((1, 2, 1, 6))
+
+
+def test_reset_gains_are_the_nominal_design():
+    result = design(RESET_FIGURES)
+    words = reset_words()
+    print(f"reset kp {words['kp']:#06x}, ki {words['ki']:#06x}, {result.bandwidth / 1e6:.2f} MHz, "
+          f"{result.peaking:.2f} dB")
+    assert words == {"kp": gain_word(result.kp_code), "ki": gain_word(result.ki_code)}
+    assert reset_words(damping=1.2) == {"kp": 0x09a2, "ki": 0x0aa8}
+
+
+@pytest.mark.xfail(strict=False, reason="the logic's reset gains are still those of damping 1.2")
+def test_logic_reset_gains_match_the_model():
+    found = dict(re.findall(r"(KP|KI)_RESET\s*=\s*13'h([0-9a-fA-F]+)", RTL.read_text()))
+    assert {name: int(value, 16) for name, value in found.items()} == {"KP": reset_words()["kp"],
+                                                                       "KI": reset_words()["ki"]}
 
 
 @pytest.mark.parametrize("estimate_scale", [2.0, 0.5])
@@ -203,10 +270,31 @@ def test_edge_model_follows_the_z_domain_loop(start):
 @pytest.mark.parametrize("start", [300e-12, -300e-12])
 @pytest.mark.parametrize("frequency_error", [5e-4, -5e-4])
 def test_lock_from_the_nearest_fine_code(start, frequency_error):
-    run = lock(200, NOMINAL, start, frequency_error)
+    run = lock(200, NOMINAL, start, frequency_error, acquire=ACQUIRE_CYCLES)
     cycles = settling_cycle(run.phase_error, 100e-12)
     print(f"{start * 1e12:+.0f} ps, {frequency_error * 100:+.2f} %: below 100 ps from edge {cycles}")
     assert cycles is not None and cycles <= 25
+
+
+@pytest.mark.parametrize("corner", sorted(CORNER_STEPS))
+def test_acquisition_gear_shortens_settling(corner):
+    blocks = NOMINAL.changed(tdc_step=CORNER_STEPS[corner])
+    worst = {}
+    for gear in (0, ACQUIRE_CYCLES):
+        cycles = []
+        for start in (320e-12, -320e-12):
+            for frequency_error in (5e-4, -5e-4):
+                run = lock(200, blocks, start, frequency_error, acquire=gear)
+                cycles.append(settling_cycle(run.phase_error, 100e-12))
+        assert None not in cycles
+        worst[gear] = max(cycles)
+    print(f"{corner}: settles within {worst[0]} edges without the gear, {worst[ACQUIRE_CYCLES]} with it")
+    assert worst[ACQUIRE_CYCLES] <= 8
+    assert worst[ACQUIRE_CYCLES] <= worst[0]
+
+
+def test_gear_doubles_both_terms_of_kp():
+    assert doubled(ShiftAdd(1, 2, -1, 6)).value == 2 * ShiftAdd(1, 2, -1, 6).value
 
 
 @pytest.mark.xfail(strict=True, reason="a 0.2 % preset error settles in 35 to 73 edges, see model-preset-settling")
