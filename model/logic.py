@@ -185,3 +185,167 @@ class ControlLogic:
         self.g, self.d = g, d
         self.integrator, self.fine = integrator, fine
         return Outputs(fine, self.integer + carry, phase >> (FRACTION_BITS - 1))
+
+
+# Register map of ensclk_ctrl
+FCW, CONTROL, CODES, GAINS, TARGET, LMS, STATUS, TAPS = range(8)
+
+RESET_REGISTERS = {
+    FCW: (9 << 20) | 944767,
+    CONTROL: 0b0101,
+    CODES: (32 << 8) | 64,
+    GAINS: (0x0AA8 << 16) | 0x09A2,
+    TARGET: (E_SAT << 8) | TARGET_CODE,
+    LMS: 40 << G_FRACTION,
+}
+
+
+def field(word, low, width):
+    return (word >> low) & ((1 << width) - 1)
+
+
+def signed_field(word, low, width):
+    value = field(word, low, width)
+    return value - (1 << width) if value >> (width - 1) else value
+
+
+def gain_from_field(word):
+    """ShiftAdd of a 13-bit gain field"""
+    second = 0 if not field(word, 11, 1) else (-1 if field(word, 12, 1) else 1)
+    return ShiftAdd(field(word, 5, 1), field(word, 0, 5), second, field(word, 6, 5))
+
+
+class Step(NamedTuple):
+    coarse: int
+    fine: int
+    modulus: int
+    sel: int
+    restart: int
+    lock: int
+    cal_fail: int
+    state: int
+
+
+class Controller(ControlLogic):
+    """ensclk_ctrl at its pins, one rising reference edge per step
+
+    step(code, count) takes the TDC code read at this edge and the number
+    of divclk rising edges in the reference cycle just ended. A write()
+    takes effect at the next edge, as a bus write with we high does, and
+    read() returns what rdata shows now. The outputs returned are those
+    after the falling edge that follows.
+    """
+
+    def __init__(self, registers=None, delay=3, stages=STAGES):
+        self.registers = dict(RESET_REGISTERS)
+        for address, value in (registers or {}).items():
+            self.check_write(address, value)
+            self.registers[address] = value
+        super().__init__(5, 0, ShiftAdd(0, 0, 0, 0), ShiftAdd(0, 0, 0, 0), g=G_LIMITS[0],
+                         delay=delay, stages=stages)
+        self.pending = []
+        self.reload = False
+        self.carry = 0
+        self.select_next = 0
+        self.load_registers()
+        self.g, self.d = self.g_seed, self.d_seed
+        self.modulus, self.sel = self.integer, 0
+        preset = min(self.preset, FINE_MAX)
+        self.integrator, self.fine = preset << INTEGRATOR_FRACTION, preset
+        self.count = 0
+        self.state = 0
+
+    @staticmethod
+    def check_write(address, value):
+        if not isinstance(address, int) or isinstance(address, bool) or not 0 <= address <= 15:
+            raise ValueError(f"register address {address!r} is not in 0..15")
+        if not isinstance(value, int) or isinstance(value, bool) or not 0 <= value < 1 << 32:
+            raise ValueError(f"register value {value!r} is not a 32-bit word")
+
+    def load_registers(self):
+        """Decode the register words into the datapath fields"""
+        words = self.registers
+        self.integer, self.fraction = field(words[FCW], 20, 4), field(words[FCW], 0, 20)
+        control = words[CONTROL]
+        self.enable, self.open_loop = field(control, 0, 1), field(control, 1, 1)
+        self.lms_enable, self.restart = field(control, 2, 1), field(control, 3, 1)
+        self.coarse_manual, self.preset = field(words[CODES], 0, 7), field(words[CODES], 8, 7)
+        self.kp, self.ki = gain_from_field(field(words[GAINS], 0, 13)), gain_from_field(field(words[GAINS], 16, 13))
+        self.target, self.saturation = field(words[TARGET], 0, 8), field(words[TARGET], 8, 15)
+        self.g_seed, self.d_seed = field(words[LMS], 0, 16), signed_field(words[LMS], 16, 12)
+        self.mu_g, self.mu_d = 1 << field(words[LMS], 28, 2), 1 << field(words[LMS], 30, 2)
+        self.freeze_g = near_integer((2 * self.fraction) % MODULUS)
+        self.freeze_d = near_integer(self.fraction)
+
+    def write(self, address, data):
+        self.check_write(address, data)
+        self.pending.append((address, data))
+
+    def read(self, address):
+        words = self.registers
+        if address in (FCW, CONTROL, CODES, GAINS, TARGET, LMS):
+            masks = {FCW: 0xFFFFFF, CONTROL: 0xF, CODES: 0x7F7F, GAINS: 0x1FFF1FFF, TARGET: 0x7FFFFF,
+                     LMS: 0xFFFFFFFF}
+            return words[address] & masks[address]
+        if address == STATUS:
+            return ((self.error & 0xFFFF) << 16) | (int(self.saturated) << 7) | self.fine
+        if address == TAPS:
+            return ((self.d & 0xFFF) << 16) | self.g
+        return 0
+
+    def step(self, code, count):
+        if not isinstance(code, int) or isinstance(code, bool) or not 0 <= code <= self.stages:
+            raise ValueError(f"TDC code {code!r} is not an integer in 0..{self.stages}")
+        if not isinstance(count, int) or isinstance(count, bool) or not 0 <= count <= 255:
+            raise ValueError(f"divclk count {count!r} is not an integer in 0..255")
+        run = self.enable and not self.restart
+        closed = run and not self.open_loop
+        preset = min(self.preset, FINE_MAX)
+
+        # Split the residues of this code and the next
+        residue = self.history[-1]
+        ahead = self.history[-2] if self.delay > 2 else self.phase
+        lead, sel = residue & (HALF - 1), residue >> (FRACTION_BITS - 1)
+
+        # Evaluate every register from the old state
+        error = self.cancel(code, sel)
+        cancel_term = self.residue_term(ahead & (HALF - 1))
+        if not self.lms_enable or self.reload:
+            g, d = self.g_seed, self.d_seed
+        elif run:
+            g, d = self.train()
+        else:
+            g, d = self.g, self.d
+        if closed:
+            integrator, fine = self.filter()
+        else:
+            integrator, fine = preset << INTEGRATOR_FRACTION, preset
+        if run:
+            total = self.phase + self.fraction
+            carry, phase, select_next = total >> FRACTION_BITS, total & (MODULUS - 1), self.phase >> (FRACTION_BITS - 1)
+        else:
+            carry, phase, select_next = 0, 0, 0
+        reload = any(address == LMS for address, _ in self.pending)
+
+        # Clock them
+        self.history = [self.phase] + self.history[:-1]
+        self.phase, self.carry, self.select_next = phase, carry, select_next
+        self.cancel_term = cancel_term
+        self.error = error
+        self.saturated = code in (0, self.stages)
+        self.regressor = sign(lead - QUARTER)
+        self.error_select = sel
+        self.g, self.d = g, d
+        self.integrator, self.fine = integrator, fine
+        self.count = count
+        for address, data in self.pending:
+            if address in RESET_REGISTERS:
+                self.registers[address] = data
+        self.pending = []
+        self.reload = reload
+        self.load_registers()
+
+        # Launch on the falling edge
+        self.modulus = self.integer + self.carry
+        self.sel = self.select_next
+        return Step(self.coarse_manual, self.fine, self.modulus, self.sel, self.restart, 0, 0, self.state)
