@@ -86,7 +86,7 @@ class ControlLogic:
     """
 
     def __init__(self, integer, fraction, kp, ki, g, d=0, preset=32, mu_g=8, mu_d=1,
-                 delay=3, target=TARGET_CODE, stages=STAGES, saturation=E_SAT):
+                 delay=3, target=TARGET_CODE, stages=STAGES, saturation=E_SAT, acquire_cycles=0):
         checks = {
             "integer part": (integer, 5, 10),
             "fraction": (fraction, 0, MODULUS - 1),
@@ -99,6 +99,7 @@ class ControlLogic:
             "stages": (stages, 2, 255),
             "target": (target, 1, stages - 1),
             "saturation": (saturation, 0, (1 << 15) - 1),
+            "acquire_cycles": (acquire_cycles, 0, 255),
         }
         for name, (value, low, high) in checks.items():
             if not isinstance(value, int) or isinstance(value, bool) or not low <= value <= high:
@@ -110,6 +111,7 @@ class ControlLogic:
         self.kp, self.ki = kp, ki
         self.mu_g, self.mu_d = mu_g, mu_d
         self.delay, self.target, self.stages, self.saturation = delay, target, stages, saturation
+        self.acquire_cycles = acquire_cycles
         self.freeze_g = near_integer((2 * fraction) % MODULUS)
         self.freeze_d = near_integer(fraction)
 
@@ -124,6 +126,8 @@ class ControlLogic:
         self.g, self.d = g, d
         self.integrator = preset << INTEGRATOR_FRACTION
         self.fine = preset
+        self.closed_last = False
+        self.acquire_count = 0
 
     def residue_term(self, residue):
         """g r' in units of 1/64 TDC step"""
@@ -154,7 +158,10 @@ class ControlLogic:
         """Stage two: integrator and fine code from the registered error"""
         scaled = self.error << 10
         integrator = clamp(self.integrator - self.ki.times(scaled), 0, FINE_MAX << INTEGRATOR_FRACTION)
-        level = round_shift(integrator - self.kp.times(scaled), INTEGRATOR_FRACTION)
+        proportional = self.kp.times(scaled)
+        if self.acquire_count:
+            proportional *= 2
+        level = round_shift(integrator - proportional, INTEGRATOR_FRACTION)
         return integrator, clamp(level, 0, FINE_MAX)
 
     def step(self, q):
@@ -171,6 +178,10 @@ class ControlLogic:
         cancel_term = self.residue_term(ahead & (HALF - 1))
         g, d = self.train()
         integrator, fine = self.filter()
+        if not self.closed_last:
+            acquire_count = self.acquire_cycles
+        else:
+            acquire_count = max(self.acquire_count - 1, 0)
         total = self.phase + self.fraction
         carry, phase = total >> FRACTION_BITS, total & (MODULUS - 1)
 
@@ -184,4 +195,5 @@ class ControlLogic:
         self.error_select = sel
         self.g, self.d = g, d
         self.integrator, self.fine = integrator, fine
+        self.closed_last, self.acquire_count = True, acquire_count
         return Outputs(fine, self.integer + carry, phase >> (FRACTION_BITS - 1))

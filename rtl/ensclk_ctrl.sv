@@ -11,6 +11,7 @@ module ensclk_ctrl #(
     parameter logic [12:0] KI_RESET = 13'h0aa8,
     parameter logic [7:0]  Q0_RESET = 8'd66,
     parameter logic [14:0] E_SAT_RESET = 15'd1536,
+    parameter logic [7:0]  ACQUIRE_CYCLES_RESET = 8'd0,
     parameter logic [15:0] G_RESET = 16'd10240,
     parameter logic [11:0] D_RESET = 12'd0,
     parameter logic [1:0]  MU_G_RESET = 2'd0,
@@ -54,11 +55,14 @@ module ensclk_ctrl #(
     logic [12:0] kp, ki;
     logic [7:0]  q0;
     logic [14:0] e_sat;
+    logic [7:0]  acquire_cycles;
     logic [15:0] g_seed;
     logic signed [11:0] d_seed;
     logic [1:0]  mu_g, mu_d;
 
     logic               run, closed, reload;
+    logic               closed_last, acquire;
+    logic [7:0]         acquire_count;
     logic [19:0]        twice_fraction;
     logic               freeze_g, freeze_d;
     logic [18:0]        residue_ahead, residue;
@@ -80,6 +84,7 @@ module ensclk_ctrl #(
             ki                                          <= KI_RESET;
             q0                                          <= Q0_RESET;
             e_sat                                       <= E_SAT_RESET;
+            acquire_cycles                              <= ACQUIRE_CYCLES_RESET;
             g_seed                                      <= G_RESET;
             d_seed                                      <= D_RESET;
             mu_g                                        <= MU_G_RESET;
@@ -97,8 +102,9 @@ module ensclk_ctrl #(
                     ki <= wdata[28:16];
                 end
                 TARGET: begin
-                    q0    <= wdata[7:0];
-                    e_sat <= wdata[22:8];
+                    q0             <= wdata[7:0];
+                    e_sat          <= wdata[22:8];
+                    acquire_cycles <= wdata[30:23];
                 end
                 LMS: begin
                     g_seed <= wdata[15:0];
@@ -118,7 +124,7 @@ module ensclk_ctrl #(
             CONTROL: rdata = {28'd0, restart, lms_enable, open_loop, enable};
             CODES:   rdata = {17'd0, fine_preset, 1'b0, coarse_manual};
             GAINS:   rdata = {3'd0, ki, 3'd0, kp};
-            TARGET:  rdata = {9'd0, e_sat, q0};
+            TARGET:  rdata = {1'b0, acquire_cycles, e_sat, q0};
             LMS:     rdata = {mu_d, mu_g, d_seed, g_seed};
             STATUS:  rdata = {error, 8'd0, saturated, fine_code};
             TAPS:    rdata = {4'd0, d, g};
@@ -135,6 +141,21 @@ module ensclk_ctrl #(
     // Decode the modes
     assign run    = enable && !restart;
     assign closed = run && !open_loop;
+
+    // Count the acquisition cycles from the closing edge
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            closed_last   <= 1'b0;
+            acquire_count <= 8'd0;
+        end else begin
+            closed_last <= closed;
+            if (!closed)                  acquire_count <= 8'd0;
+            else if (!closed_last)        acquire_count <= acquire_cycles;
+            else if (acquire_count != '0) acquire_count <= acquire_count - 8'd1;
+        end
+    end
+
+    assign acquire = acquire_count != '0;
 
     // Freeze a tap whose regressor drifts inside the loop bandwidth
     assign twice_fraction = {fcw_fraction[18:0], 1'b0};
@@ -206,6 +227,7 @@ module ensclk_ctrl #(
         .clk,
         .rst_n,
         .closed,
+        .acquire,
         .preset(fine_preset),
         .kp,
         .ki,

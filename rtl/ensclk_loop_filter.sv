@@ -6,6 +6,7 @@ module ensclk_loop_filter #(
     input  logic               clk,
     input  logic               rst_n,
     input  logic               closed,
+    input  logic               acquire,
     input  logic [6:0]         preset,
     input  logic [12:0]        kp,
     input  logic [12:0]        ki,
@@ -20,7 +21,7 @@ module ensclk_loop_filter #(
     logic [6:0]         preset_code;
     logic signed [23:0] integrator;
     logic signed [25:0] scaled;
-    logic signed [27:0] proportional, integral;
+    logic signed [27:0] base, proportional, integral;
     logic signed [27:0] integrator_next, level;
     logic [6:0]         code_next;
 
@@ -38,8 +39,11 @@ module ensclk_loop_filter #(
     assign preset_code = (preset > 7'd64) ? 7'd64 : preset;
 
     assign scaled       = 26'(error) <<< 10;
-    assign proportional = shift_add(scaled, kp);
+    assign base         = shift_add(scaled, kp);
     assign integral     = shift_add(scaled, ki);
+
+    // Double the proportional term while acquiring
+    assign proportional = acquire ? base <<< 1 : base;
 
     // Integrate and add the proportional path
     always_comb begin

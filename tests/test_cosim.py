@@ -38,7 +38,13 @@ def test_gain_fields_match_the_rtl_defaults():
     assert gain_field(None, 1, 3) == 3 << 6 | 1 << 11
 
 
-@pytest.mark.parametrize("values", [{"g": 0.5}, {"d": 40.0}, {"fine": 65}, {"q0": 80}, {"kp": (1, 2, 3)}])
+def test_acquisition_count_is_written():
+    assert "`define ACQUIRE_CYCLES_RESET 8'd12\n" in presets(acquire_cycles=12)
+    assert "`define ACQUIRE_CYCLES_RESET 8'd0\n" in presets()
+
+
+@pytest.mark.parametrize("values", [{"g": 0.5}, {"d": 40.0}, {"fine": 65}, {"q0": 80}, {"kp": (1, 2, 3)},
+                                    {"acquire_cycles": 256}, {"acquire_cycles": -1}])
 def test_presets_out_of_range_fail(values):
     with pytest.raises(ValueError):
         presets(**values)

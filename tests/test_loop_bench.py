@@ -1,6 +1,7 @@
 import pytest
 
 from benches import loop
+from model.logic import TARGET_CODE, ControlLogic, ShiftAdd
 
 
 def test_late_edge_and_lower_code_is_the_right_correction():
@@ -60,3 +61,23 @@ def test_bench_needs_the_sign_off_conditions(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(loop.BenchError):
         loop.conditions()
+
+
+def fine_codes(acquire_cycles, code, steps=10):
+    logic = ControlLogic(9, 0, ShiftAdd(1, 1, 0, 0), ShiftAdd(0, 0, 0, 0), g=10342, mu_g=0, mu_d=0,
+                         acquire_cycles=acquire_cycles)
+    return [logic.step(code).fine for _ in range(steps)]
+
+
+def test_acquisition_doubles_the_proportional_step_for_its_count():
+    assert fine_codes(4, TARGET_CODE + 2) == [32, 30, 30, 30, 30, 31, 31, 31, 31, 31]
+    assert fine_codes(4, TARGET_CODE - 2) == [32, 34, 34, 34, 34, 33, 33, 33, 33, 33]
+
+
+def test_no_acquisition_keeps_the_single_step():
+    assert fine_codes(0, TARGET_CODE + 2) == [32] + [31] * 9
+
+
+def test_acquisition_count_out_of_range_fails():
+    with pytest.raises(ValueError):
+        fine_codes(256, TARGET_CODE)

@@ -51,6 +51,9 @@ module ensclk_cosim (
 `ifndef E_SAT_RESET
 `define E_SAT_RESET 15'd1536
 `endif
+`ifndef ACQUIRE_CYCLES_RESET
+`define ACQUIRE_CYCLES_RESET 8'd0
+`endif
 `ifndef G_RESET
 `define G_RESET 16'd10240
 `endif
@@ -130,6 +133,7 @@ module ensclk_cosim (
         .KI_RESET(`KI_RESET),
         .Q0_RESET(`Q0_RESET),
         .E_SAT_RESET(`E_SAT_RESET),
+        .ACQUIRE_CYCLES_RESET(`ACQUIRE_CYCLES_RESET),
         .G_RESET(`G_RESET),
         .D_RESET(`D_RESET),
         .MU_G_RESET(`MU_G_RESET),

@@ -34,7 +34,7 @@ def _checked(name, value, low, high):
 
 def presets(frequency_hz=990.1e6, coarse=64, fine=32, kp=(2, 1, 6), ki=(8, 1, 10), q0=66, e_sat=24.0,
             g=40.0, d=0.0, mu_g=0, mu_d=0, enable=True, open_loop=False, lms=True, residue_delay=3,
-            reset_release_ps=1000, close_after=None):
+            reset_release_ps=1000, close_after=None, acquire_cycles=0):
     """Text of presets.vh. g, d and e_sat are in TDC steps, kp and ki are gain_field arguments."""
     integer, fraction = channel(frequency_hz)
     g_word = _checked("g * 256", round(g * 256), 256, 65535)
@@ -50,6 +50,7 @@ def presets(frequency_hz=990.1e6, coarse=64, fine=32, kp=(2, 1, 6), ki=(8, 1, 10
         "KI_RESET": f"13'h{gain_field(*ki):04x}",
         "Q0_RESET": f"8'd{_checked('q0', q0, 1, 79)}",
         "E_SAT_RESET": f"15'd{_checked('e_sat * 64', round(e_sat * 64), 0, 32767)}",
+        "ACQUIRE_CYCLES_RESET": f"8'd{_checked('acquire_cycles', acquire_cycles, 0, 255)}",
         "G_RESET": f"16'd{g_word}",
         "D_RESET": f"12'h{d_word & 0xfff:03x}",
         "MU_G_RESET": f"2'd{_checked('mu_g', mu_g, 0, 3)}",

@@ -11,6 +11,8 @@ module tb_loop_filter;
 
     int path [$];
     int rises, falls, shape_errors, low_cycles;
+    int doubled, single, others;
+    logic [31:0] target;
 
     // Hold a code for a number of cycles and record the fine code
     task automatic hold(input int code, input int cycles);
@@ -31,6 +33,18 @@ module tb_loop_filter;
         for (int i = 1; i < path.size(); i++) begin
             if (path[i] > path[i-1]) rises++;
             if (path[i] < path[i-1]) falls++;
+        end
+    endfunction
+
+    // Count the codes of the doubled and the single proportional step
+    function automatic void count_steps(input int doubled_code, input int single_code);
+        doubled = 0;
+        single = 0;
+        others = 0;
+        foreach (path[i]) begin
+            if (path[i] == doubled_code)     doubled++;
+            else if (path[i] == single_code) single++;
+            else if (path[i] != 32)          others++;
         end
     endfunction
 
@@ -83,6 +97,31 @@ module tb_loop_filter;
         write_register(CONTROL, 32'b0001);
         hold(Q0 + 10, 4);
         check(path[$] == 20, "filter_closes_from_preset", $sformatf("fine %0d", path[$]));
+
+        // Acquisition doubles the proportional step for its cycle count
+        write_register(GAINS, {3'd0, gain(0, 0, 0, 0), 3'd0, gain(1, 1, 0, 0)});
+        write_register(TARGET, {1'b0, 8'd4, 15'd1536, 8'(Q0)});
+        read_register(TARGET, target);
+        check(target[30:23] == 4 && target[22:0] == {15'd1536, 8'(Q0)}, "filter_acquire_field",
+              $sformatf("TARGET reads %h", target));
+        write_register(CODES, {17'd0, 7'd32, 1'b0, 7'd64});
+        write_register(CONTROL, 32'b0011);
+        hold(Q0 + 2, 4);
+        write_register(CONTROL, 32'b0001);
+        hold(Q0 + 2, 12);
+        count_steps(30, 31);
+        check(doubled == 4 && others == 0 && path[$] == 31, "filter_acquire_doubles_proportional",
+              $sformatf("%0d doubled, %0d other codes, last %0d", doubled, others, path[$]));
+
+        // A zero count leaves the gain alone
+        write_register(TARGET, {1'b0, 8'd0, 15'd1536, 8'(Q0)});
+        write_register(CONTROL, 32'b0011);
+        hold(Q0 + 2, 4);
+        write_register(CONTROL, 32'b0001);
+        hold(Q0 + 2, 12);
+        count_steps(30, 31);
+        check(doubled == 0 && others == 0 && path[$] == 31, "filter_acquire_zero_off",
+              $sformatf("%0d doubled, %0d other codes, last %0d", doubled, others, path[$]));
 
         check(shape_errors == 0, "filter_thermometer_shape", $sformatf("%0d codes not a thermometer", shape_errors));
         finish();
