@@ -284,6 +284,7 @@ class Controller(ControlLogic):
         self.coarse_manual, self.preset = field(words[CODES], 0, 7), field(words[CODES], 8, 7)
         self.kp, self.ki = gain_from_field(field(words[GAINS], 0, 13)), gain_from_field(field(words[GAINS], 16, 13))
         self.target, self.saturation = field(words[TARGET], 0, 8), field(words[TARGET], 8, 15)
+        self.acquire_cycles = field(words[TARGET], 23, 8)
         self.g_seed, self.d_seed = field(words[LMS], 0, 16), signed_field(words[LMS], 16, 12)
         self.mu_g, self.mu_d = 1 << field(words[LMS], 28, 2), 1 << field(words[LMS], 30, 2)
         self.freeze_g = near_integer((2 * self.fraction) % MODULUS)
@@ -296,7 +297,7 @@ class Controller(ControlLogic):
     def read(self, address):
         words = self.registers
         if address in (FCW, CONTROL, CODES, GAINS, TARGET, LMS):
-            masks = {FCW: 0xFFFFFF, CONTROL: 0xF, CODES: 0x7F7F, GAINS: 0x1FFF1FFF, TARGET: 0x7FFFFF,
+            masks = {FCW: 0xFFFFFF, CONTROL: 0xF, CODES: 0x7F7F, GAINS: 0x1FFF1FFF, TARGET: 0x7FFFFFFF,
                      LMS: 0xFFFFFFFF}
             return words[address] & masks[address]
         if address == STATUS:
@@ -332,6 +333,12 @@ class Controller(ControlLogic):
             integrator, fine = self.filter()
         else:
             integrator, fine = preset << INTEGRATOR_FRACTION, preset
+        if not closed:
+            acquire_count = 0
+        elif not self.closed_last:
+            acquire_count = self.acquire_cycles
+        else:
+            acquire_count = max(self.acquire_count - 1, 0)
         if run:
             total = self.phase + self.fraction
             carry, phase, select_next = total >> FRACTION_BITS, total & (MODULUS - 1), self.phase >> (FRACTION_BITS - 1)
@@ -349,6 +356,7 @@ class Controller(ControlLogic):
         self.error_select = sel
         self.g, self.d = g, d
         self.integrator, self.fine = integrator, fine
+        self.closed_last, self.acquire_count = closed, acquire_count
         self.count = count
         for address, data in self.pending:
             if address in RESET_REGISTERS:

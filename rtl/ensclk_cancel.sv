@@ -24,6 +24,7 @@ module ensclk_cancel #(
     localparam logic [18:0] QUARTER = 19'd1 << 18;
 
     logic [CODE_BITS-1:0] count;
+    logic                 early, late;
     logic [13:0]          cancel_term;
     logic signed [17:0]   sum;
     logic signed [15:0]   error_next;
@@ -33,6 +34,14 @@ module ensclk_cancel #(
         count = '0;
         for (int i = 0; i < K; i++) count = count + CODE_BITS'(tdc_q[i]);
     end
+
+    // Read the polarity of the front.
+    // A stop that comes after ref has fallen finds ref's falling front in the
+    // line, zeros at the start and ones above them. It is taken as early, like
+    // an empty line. Two stages are read at the start so that a bubble at a
+    // rising front of one or two stages still reads as rising.
+    assign late  = count == CODE_BITS'(K);
+    assign early = !(tdc_q[0] || tdc_q[1]) && !late;
 
     // Scale the residue one cycle early.
     // The product is registered from the residue one stage ahead, which keeps
@@ -53,8 +62,8 @@ module ensclk_cancel #(
         else                        error_next = 16'(sum);
 
         // Clamp saturated codes with their sign
-        if (count == '0)                 error_next = -16'(signed'({1'b0, e_sat}));
-        else if (count == CODE_BITS'(K)) error_next = 16'(signed'({1'b0, e_sat}));
+        if (early)     error_next = -16'(signed'({1'b0, e_sat}));
+        else if (late) error_next = 16'(signed'({1'b0, e_sat}));
     end
 
     // Register the error with its regressors
@@ -67,7 +76,7 @@ module ensclk_cancel #(
             error_select  <= 1'b0;
         end else begin
             error         <= error_next;
-            saturated     <= (count == '0) || (count == CODE_BITS'(K));
+            saturated     <= early || late;
             residue_above <= residue > QUARTER;
             residue_below <= residue < QUARTER;
             error_select  <= select;

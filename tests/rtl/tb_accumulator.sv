@@ -44,12 +44,14 @@ module tb_accumulator;
             if (dut.accumulator.phase !== phase[j] || dut.accumulator.carry !== carry[j])
                 phase_errors++;
             if (j >= 3 && dut.accumulator.residue !== phase[j-2][18:0]) residue_errors++;
-            carries += carry[j];
 
             // Check the falling-edge launch
             @(negedge clk);
             #1;
             if (div_mod !== 4'(9 + carry[j]) || j >= 2 && ret_sel !== phase[j-1][19]) launch_errors++;
+
+            // Count the N + 1 launches that the divider sees
+            if (div_mod === 4'd10) carries++;
         end
 
         check(phase_errors == 0, "accumulator_phase_and_carry", $sformatf("%0d mismatches", phase_errors));

@@ -75,6 +75,15 @@ module tb_decode;
         apply('1, error);
         check(error == E_SAT && dut.saturated, "decode_saturated_late",
               $sformatf("e = %0d for q = K", error));
+        apply(~thermometer(40), error);
+        check(error == -E_SAT && dut.saturated, "decode_falling_front_early",
+              $sformatf("e = %0d for a falling front at stage 40", error));
+        apply(~thermometer(2), error);
+        check(error == -E_SAT && dut.saturated, "decode_falling_front_low",
+              $sformatf("e = %0d for a falling front at stage 2", error));
+        apply(~thermometer(79), error);
+        check(error == -E_SAT && dut.saturated, "decode_falling_front_high",
+              $sformatf("e = %0d for a falling front at stage 79", error));
         apply(thermometer(1), error);
         check(error == 64 * (1 - Q0) && !dut.saturated, "decode_edge_codes_unsaturated",
               $sformatf("e = %0d for q = 1", error));
@@ -95,7 +104,7 @@ module tb_decode;
               $sformatf("g %0d, d %0d after a seed write", dut.g, dut.d));
         g_before = dut.g;
         d_before = dut.d;
-        for (int t = 0; t < 200; t++) apply(t % 2 ? '1 : '0, error);
+        for (int t = 0; t < 300; t++) apply(t % 3 == 0 ? '1 : t % 3 == 1 ? '0 : ~thermometer(10 + t % 60), error);
         check(dut.g == g_before && dut.d == d_before, "decode_lms_holds_on_saturation",
               $sformatf("g %0d -> %0d, d %0d -> %0d", g_before, dut.g, d_before, dut.d));
 
