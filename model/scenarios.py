@@ -5,7 +5,7 @@ from dataclasses import dataclass, replace
 import numpy as np
 
 from model.gains import BlockFigures, design, g_register
-from model.logic import MODULUS, STAGES, ControlLogic, ShiftAdd
+from model.logic import MODULUS, STAGES, ControlLogic
 from model.loop import fcw, simulate
 from model.plant import PLANT_LATENCY, REFERENCE_PERIOD, Dco, Tdc
 from model.spectrum import phase_radians, worst_tone
@@ -47,26 +47,6 @@ class Blocks:
         return replace(self, frequency=frequency, dco_gain=self.dco_gain * (frequency / self.frequency) ** 2)
 
 
-def doubled(gain):
-    return ShiftAdd(gain.s0, max(gain.a0 - 1, 0), gain.s1, max(gain.a1 - 1, 0))
-
-
-def acquisition_gear(cycles=ACQUIRE_CYCLES, chained=None):
-    """before_edge hook that doubles kp for the first cycles reference edges, the integrator kept"""
-    tracking = {}
-
-    def hook(m, logic):
-        if m == 0:
-            tracking["kp"] = logic.kp
-            if cycles:
-                logic.kp = doubled(logic.kp)
-        if m == cycles:
-            logic.kp = tracking["kp"]
-        if chained is not None:
-            chained(m, logic)
-    return hook
-
-
 def lock(cycles, blocks=Blocks(), start_phase_error=0.0, frequency_error=0.0, preset=32,
          g_scale=1.0, d_offset=0.0, mu_g=8, mu_d=1, delay=3, gains=None,
          logic_class=ControlLogic, before_edge=None, latency=PLANT_LATENCY, tdc=None, acquire=0):
@@ -90,13 +70,11 @@ def lock(cycles, blocks=Blocks(), start_phase_error=0.0, frequency_error=0.0, pr
         integer, fraction, gains.kp_code, gains.ki_code,
         g=round(g_register(figures) * g_scale),
         d=round((blocks.duty_error / blocks.tdc_step + d_offset) * 64),
-        preset=preset, mu_g=mu_g, mu_d=mu_d, delay=delay, stages=blocks.stages)
+        preset=preset, mu_g=mu_g, mu_d=mu_d, delay=delay, stages=blocks.stages, acquire_cycles=acquire)
     dco = Dco.tuned(channel * (1 + frequency_error), blocks.dco_gain, preset, blocks.duty_error)
     if tdc is None:
         tdc = Tdc(blocks.tdc_step, blocks.stages, blocks.tdc_offset, blocks.reference_period)
 
-    if acquire:
-        before_edge = acquisition_gear(acquire, before_edge)
     return simulate(logic, dco, tdc, cycles, start_phase_error, blocks.reference_period,
                     blocks.code_delay, before_edge, latency)
 

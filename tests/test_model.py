@@ -12,7 +12,7 @@ from model.logic import E_SAT, MODULUS, TARGET_CODE, ControlLogic, ShiftAdd
 from model.loop import fcw, settling_cycle
 from model.plant import Dco, Tdc
 from model.response import bandwidth, peaking, phase_step_response
-from model.scenarios import ACQUIRE_CYCLES, Blocks, doubled, lock
+from model.scenarios import ACQUIRE_CYCLES, Blocks, lock
 
 NOMINAL = Blocks()
 PERIOD = 1 / NOMINAL.frequency
@@ -291,10 +291,6 @@ def test_acquisition_gear_shortens_settling(corner):
     print(f"{corner}: settles within {worst[0]} edges without the gear, {worst[ACQUIRE_CYCLES]} with it")
     assert worst[ACQUIRE_CYCLES] <= 8
     assert worst[ACQUIRE_CYCLES] <= worst[0]
-
-
-def test_gear_doubles_both_terms_of_kp():
-    assert doubled(ShiftAdd(1, 2, -1, 6)).value == 2 * ShiftAdd(1, 2, -1, 6).value
 
 
 @pytest.mark.xfail(strict=True, reason="a 0.2 % preset error settles in 35 to 73 edges, see model-preset-settling")
