@@ -10,8 +10,8 @@ from model.loop import fcw, simulate
 from model.plant import PLANT_LATENCY, REFERENCE_PERIOD, Dco, Tdc
 from model.spectrum import phase_radians, worst_tone
 
-# Reference cycles of doubled proportional gain after the loop closes. Six or more settle a 320 ps,
-# 0.05% start within 7 cycles at every corner step, and longer gears gain nothing.
+# Reference cycles of doubled proportional gain after the loop closes. Eight settle a 320 ps,
+# 0.05% start within 7 cycles at every corner step, six take 9 at the ss step, and longer gears gain nothing.
 ACQUIRE_CYCLES = 8
 
 SPUR_OFFSETS = (1 / 1024, 1 / 256, 1 / 64, 1 / 16)

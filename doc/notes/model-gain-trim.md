@@ -13,4 +13,4 @@ The gains are two-term shift-adds. Around some values the nearest codes are 10 t
 
 Figures from `model.gains.design` and `trim_spread` (model, K_DCO of 1 MHz per LSB at 990.1 MHz scaled with f²). Every case holds the specification's 2 to 4 MHz and 2 dB. The plan's 2.5 to 3.1 MHz and 1.4 dB are kept as an expected failure in the model tests. A third shift-add term would bring the ss step inside 2.5 MHz.
 
-The acquisition gear doubles kp for 8 reference cycles after the loop closes. From 320 ps and a preset 0.05% off the channel, the model settles below 100 ps within 6 cycles at the tt and ff steps and 7 at the ss step, against 12 and 31 without the gear. Six cycles are enough, and a longer gear gains nothing. A preset 0.2% off still takes 45 to 57 cycles with the gear, because the integrator must take up the frequency error, so the law must preset the fine code within half an LSB.
+The acquisition gear doubles kp for 8 reference cycles after the loop closes. From 320 ps and a preset 0.05% off the channel, the model settles below 100 ps within 6 cycles at the tt and ff steps and 7 at the ss step, against 12 and 31 without the gear. A gear of 6 cycles takes 9 at the ss step, and a longer gear than 8 gains nothing. A preset 0.2% off still takes 45 to 57 cycles with the gear, because the integrator must take up the frequency error, so the law must preset the fine code within half an LSB.
