@@ -271,7 +271,9 @@ def supply_of(log):
     return float(match[1])
 
 
-def simulate(folder, name, text):
+def simulate(folder, name, text, wave=None):
+    if wave:
+        (folder / wave).unlink(missing_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log, seconds = run(deck)
@@ -280,12 +282,20 @@ def simulate(folder, name, text):
 
 def drain_noise(folder, header, copies):
     """Drain current noise of each copy: frequencies and one-sided PSD rows (A^2/Hz)"""
-    log, seconds = simulate(folder, "noise", noise_deck(header, copies))
+    for stale in folder.glob("noise*.txt"):
+        stale.unlink()
+    _, seconds = simulate(folder, "noise", noise_deck(header, copies))
+    frequencies, spectra = read_noise(folder, len(copies))
+    return frequencies, spectra, seconds
+
+
+def read_noise(folder, count):
+    """The count spectra that the noise deck wrote, squared from V/sqrt(Hz) on the 1 ohm probe"""
     spectra = []
     frequencies = None
-    for index in range(len(copies)):
+    for index in range(count):
         try:
-            columns = read_wrdata(folder / f"noise{index}.txt")
+            columns = read_wrdata(Path(folder) / f"noise{index}.txt")
         except WaveformError as error:
             raise NoiseError(str(error)) from None
         if "frequency" not in columns or "onoise_spectrum" not in columns:
@@ -294,8 +304,10 @@ def drain_noise(folder, header, copies):
             frequencies = columns["frequency"]
         elif columns["frequency"].shape != frequencies.shape or np.any(columns["frequency"] != frequencies):
             raise NoiseError(f"noise{index}.txt has another frequency grid")
+        if np.any(columns["onoise_spectrum"] <= 0):
+            raise NoiseError(f"noise{index}.txt holds a density that is not positive")
         spectra.append(columns["onoise_spectrum"] ** 2)
-    return frequencies, np.array(spectra), seconds
+    return frequencies, np.array(spectra)
 
 
 def split_noise(frequencies, spectra, offsets):
@@ -320,7 +332,7 @@ def oscillator_noise(header, netlist, folder, coarse, fine, offsets, frequency=C
     # Settle the ring and find its period and the phase of its reference edge
     guess = 1 / frequency
     log, used = simulate(folder, "settle", ring_deck(header, netlist, folder, coarse, fine, guess,
-                                                     SETTLE_CYCLES * guess))
+                                                     SETTLE_CYCLES * guess), "ring.txt")
     seconds += used
     supply = supply_of(log)
     settle = read_ring(folder / "ring.txt")
@@ -335,7 +347,8 @@ def oscillator_noise(header, netlist, folder, coarse, fine, offsets, frequency=C
     kicks = [(reference + (1 + KICK_SPACING * index + phase) * period, node)
              for index, (node, phase) in enumerate(planned)]
     stop = kicks[-1][0] + (KICK_SPACING + 0.5) * period
-    log, used = simulate(folder, "kicks", ring_deck(header, netlist, folder, coarse, fine, period, stop, kicks))
+    log, used = simulate(folder, "kicks", ring_deck(header, netlist, folder, coarse, fine, period, stop, kicks),
+                         "ring.txt")
     seconds += used
     wave = read_ring(folder / "ring.txt")
     edges = {}
@@ -403,7 +416,8 @@ def reference_noise(header, netlist, folder, offsets):
     seconds = 0.0
 
     # Find the output crossing of a quiet edge
-    log, used = simulate(folder, "edge", reference_deck(header, netlist, cells, REFERENCE_EDGE + 1e-9))
+    log, used = simulate(folder, "edge", reference_deck(header, netlist, cells, REFERENCE_EDGE + 1e-9),
+                         "edge.txt")
     seconds += used
     supply = supply_of(log)
     quiet = read_edge(folder / "edge.txt")
@@ -413,7 +427,8 @@ def reference_noise(header, netlist, folder, offsets):
     count = EDGE_KICK_TIMES.size
     kick_times = [crossing + (index + 1) * REFERENCE_PERIOD + offset for index, offset in enumerate(EDGE_KICK_TIMES)]
     log, used = simulate(folder, "edge", reference_deck(header, netlist, cells,
-                                                        crossing + (count + 1) * REFERENCE_PERIOD, kick_times))
+                                                        crossing + (count + 1) * REFERENCE_PERIOD, kick_times),
+                         "edge.txt")
     seconds += used
     wave = read_edge(folder / "edge.txt")
     shifts = np.array([first_rise(wave, supply, REFERENCE_EDGE + (index + 1) * REFERENCE_PERIOD)
