@@ -4,8 +4,8 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
-from model.gains import BlockFigures, design, g_register
-from model.logic import MODULUS, STAGES, ControlLogic
+from model.gains import BlockFigures, design, g_register, trim_spread
+from model.logic import G_FRACTION, MODULUS, RESET_REGISTERS, LMS, STAGES, ControlLogic
 from model.loop import fcw, simulate
 from model.plant import PLANT_LATENCY, REFERENCE_PERIOD, Dco, Tdc
 from model.spectrum import phase_radians, worst_tone
@@ -13,6 +13,18 @@ from model.spectrum import phase_radians, worst_tone
 # Reference cycles of doubled proportional gain after the loop closes. Eight settle a 320 ps,
 # 0.05% start within 7 cycles at every corner step, six take 9 at the ss step, and longer gears gain nothing.
 ACQUIRE_CYCLES = 8
+
+BANDWIDTH_LIMITS = (2e6, 4e6)
+RESPONSE_CHANNELS = (500e6, 1000e6)
+
+# Cold-start training channel. Near 0.3, F and 2F stay at least 1/16 from an integer, so neither tap freezes,
+# and 0.3014 rather than 0.3 gives a residue pattern that walks across the TDC steps. Over the ten residues
+# of F = 0.3 the quantisation error repeats and biases g by 3 to 5%.
+TRAINING_FRACTION = 316000 / MODULUS
+LMS_CYCLES = 6000
+LMS_FINAL_CYCLES = 1000
+G_TOLERANCE = 0.03
+D_TOLERANCE = 0.5
 
 SPUR_OFFSETS = (1 / 1024, 1 / 256, 1 / 64, 1 / 16)
 SPUR_TRIM_CYCLES = 2000
@@ -124,3 +136,56 @@ def worst_spur_dbc(blocks, stage_delays=None):
         tdc = Tdc.sampled(stage_delays, blocks.reference_period)
         blocks = blocks.changed(tdc_step=tdc.step, stages=tdc.stages, tdc_offset=tdc.offset)
     return worst_row(spur_sweep(blocks, tdc=tdc))[-1]
+
+
+# Loop response after gain trim
+
+def worst_bandwidth(values, limits=BANDWIDTH_LIMITS):
+    """The bandwidth with the least margin to either limit"""
+    values = [float(value) for value in values]
+    if not values or not all(np.isfinite(values)):
+        raise ValueError("no finite bandwidths to pick the worst from")
+    low, high = limits
+    return min(values, key=lambda value: min(value - low, high - value))
+
+
+def response_after_trim(blocks, channels=RESPONSE_CHANNELS):
+    """Worst bandwidth (Hz) and peaking (dB) over the channels, gains designed on each and trimmed within
+    K_DCO +-5% and g +-2%, with one row (channel, low, high, peaking) for each channel"""
+    rows = []
+    for channel in channels:
+        low, high, peak = trim_spread(design(blocks.at(channel).figures()))
+        rows.append((channel, low, high, peak))
+    width = worst_bandwidth([value for row in rows for value in row[1:3]])
+    return width, max(row[3] for row in rows), rows
+
+
+# LMS convergence from cold start
+
+def converged_cycle(g, d, final_cycles=LMS_FINAL_CYCLES, g_tolerance=G_TOLERANCE, d_tolerance=D_TOLERANCE):
+    """First cycle from which g stays within g_tolerance of its final mean (relative) and d within
+    d_tolerance TDC steps of its own, or None; g and d in register units (1/256 and 1/64 step)"""
+    g, d = np.asarray(g, float) / (1 << G_FRACTION), np.asarray(d, float) / 64
+    if g.ndim != 1 or g.shape != d.shape or g.size <= final_cycles:
+        raise ValueError(f"convergence needs two equal series longer than {final_cycles} cycles")
+    if not (np.all(np.isfinite(g)) and np.all(np.isfinite(d))):
+        raise ValueError("the tap series hold values that are not finite")
+    g_final, d_final = g[-final_cycles:].mean(), d[-final_cycles:].mean()
+    outside = np.flatnonzero((np.abs(g - g_final) > g_tolerance * g_final) | (np.abs(d - d_final) > d_tolerance))
+    if outside.size == 0:
+        return 0
+    if outside[-1] >= g.size - final_cycles:
+        return None
+    return int(outside[-1] + 1)
+
+
+def lms_convergence(blocks, cycles=LMS_CYCLES):
+    """Cycles for both taps to train from their reset seeds on the cold-start channel, or None, and the run"""
+    integer = int(blocks.frequency * blocks.reference_period)
+    integer = min(max(integer, 5), 9)
+    here = blocks.at((integer + TRAINING_FRACTION) / blocks.reference_period)
+    figures = here.figures()
+    reset_g = RESET_REGISTERS[LMS] & 0xFFFF
+    run = lock(cycles, here, 0.0, frequency_error=-here.dco_gain * 0.5 / here.frequency,
+               g_scale=reset_g / g_register(figures), d_offset=-here.duty_error / here.tdc_step)
+    return converged_cycle(run.g, run.d), run
