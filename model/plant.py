@@ -87,6 +87,10 @@ class LawPoint:
             if _finite(f"weight {bit}", weight) <= 0:
                 raise PlantError(f"coarse weight {bit} = {weight} must be positive")
 
+    def period(self, coarse, fine):
+        band = sum(weight for bit, weight in enumerate(self.weights) if coarse >> bit & 1)
+        return self.k * (self.base + band + fine)
+
 
 @dataclass(frozen=True)
 class DcoLaw:
@@ -166,9 +170,20 @@ def fit_law_point(temperature, rows):
     return LawPoint(temperature, k, solution[0] / k, tuple(solution[1:-1] / k), float(np.mean(duties))), residual
 
 
-def law_codes():
-    """Codes that fit the law: both fine ends on band 0, then each coarse bit alone at mid-range"""
-    return [(0, 0), (0, FINE_MAX)] + [(1 << bit, FINE_MAX // 2) for bit in range(COARSE_BITS)]
+LAW_CENTRE = 32
+
+
+def law_codes(centre=LAW_CENTRE):
+    """Codes that fit the law: both fine ends on the centre band, then the centre with each coarse bit
+    flipped at mid-range
+
+    The centre lies in the middle of the bands that the channels use, so that the fine unit and the
+    weights of the low bits are those around the channels (the law is linear in capacitance, and the
+    ring is not exactly).
+    """
+    if not 0 <= centre < 1 << COARSE_BITS:
+        raise PlantError(f"law centre {centre!r} is not a coarse code")
+    return [(centre, 0), (centre, FINE_MAX)] + [(centre ^ 1 << bit, FINE_MAX // 2) for bit in range(COARSE_BITS)]
 
 
 # TDC
