@@ -200,8 +200,11 @@ class ControlLogic:
 
 
 # Register map of ensclk_ctrl
-FCW, CONTROL, CODES, GAINS, TARGET, LMS, STATUS, TAPS = range(8)
+FCW, CONTROL, CODES, GAINS, TARGET, LMS, STATUS, TAPS, NOMINAL, LAW_INDEX, LAW_DATA, SEQUENCE = range(12)
+WRITABLE = {FCW: 0xFFFFFF, CONTROL: 0x3F, CODES: 0x7F7F, GAINS: 0x1FFF1FFF, TARGET: 0x7FFFFFFF,
+            LMS: 0xFFFFFFFF, NOMINAL: 0xFFFFF, LAW_INDEX: 0xF}
 
+R_NOMINAL = 198541
 RESET_REGISTERS = {
     FCW: (9 << 20) | 944767,
     CONTROL: 0b0101,
@@ -209,7 +212,38 @@ RESET_REGISTERS = {
     GAINS: (0x0AA8 << 16) | 0x09A2,
     TARGET: (E_SAT << 8) | TARGET_CODE,
     LMS: 40 << G_FRACTION,
+    NOMINAL: R_NOMINAL,
+    LAW_INDEX: 0,
 }
+
+# Sequencer states
+IDLE, START, SEARCH, GAIN, WEIGHT, TRAIN, SOLVE, ACQUIRE, TRACK, FAIL = range(10)
+
+# Law words: r, A, w0..w6, sigma
+LAW_R, LAW_A, LAW_W0, LAW_SIGMA = 0, 1, 2, 9
+LAW_WIDTH = 24
+LAW_BITS = [(20, False), (18, True), (13, False), (14, False), (15, False), (16, False), (17, False),
+            (18, False), (18, False), (14, False)]
+SIGMA_ONE = 1 << 12
+
+# Sequence timing in reference cycles
+COUNT_LAG = 4
+SEARCH_WINDOW = 256
+GAIN_WINDOW = 2048
+SETTLE_CYCLES = 256
+AVERAGE_CYCLES = 256
+TRAIN_CYCLES = 2048
+TRACK_WINDOW = 256
+DIVIDE_CYCLES = 25
+LOCK_CYCLES = 64
+LOSS_SATURATED = 8
+STEP_SATURATED = 16
+CLOSE_DELAY = 3
+
+TRAIN_FRACTION = 0x4CCCD
+FINE_LOW, FINE_HIGH = 410, 3686
+QUOTIENT_MAX = (1 << 24) - 1
+COUNT_MODULUS = 16
 
 
 def field(word, low, width):
@@ -227,6 +261,50 @@ def gain_from_field(word):
     return ShiftAdd(field(word, 5, 1), field(word, 0, 5), second, field(word, 6, 5))
 
 
+def divide(numerator, denominator):
+    """Quotient of the serial divider, all ones when it would not fit in 24 bits"""
+    if denominator <= 0 or numerator >> 24 >= denominator:
+        return QUOTIENT_MAX
+    return numerator // denominator
+
+
+def gain_value(word):
+    """Gain of a 13-bit field with 32 fraction bits"""
+    gain = gain_from_field(word)
+    return gain.s0 * (1 << 32 >> gain.a0) + gain.s1 * (1 << 32 >> gain.a1)
+
+
+def nearest_power(value):
+    """Exponent of the power of two nearest to value > 0, rounding up above 1.5"""
+    power = value.bit_length() - 1
+    return power + 1 if 2 * value > 3 << power else power
+
+
+def encode_gain(value):
+    """13-bit field of the two-term gain nearest to value (32 fraction bits)"""
+    if value <= 0:
+        return 0
+    top = min(value.bit_length() - 1, 32)
+
+    # Add a second term below the first, or take it from the power above
+    candidates = []
+    for first, sign_bit in ((top, 0), (top + 1, 1)):
+        rest = abs(value - (1 << first))
+        if rest == 0:
+            candidates.append((0, first, 0, 0))
+            continue
+        second = nearest_power(rest)
+        candidates.append((abs(rest - (1 << second)), first, second, sign_bit))
+    error, first, second, sign_bit = min(candidates, key=lambda candidate: candidate[0])
+
+    # Drop a term that falls below the field
+    shift0, shift1 = 32 - first, 32 - second
+    word = (shift0 & 31) | (1 << 5) if 0 <= shift0 <= 31 else 0
+    if error != abs(value - (1 << first)) and 0 <= shift1 <= 31:
+        word |= (shift1 << 6) | (1 << 11) | (sign_bit << 12)
+    return word
+
+
 class Step(NamedTuple):
     coarse: int
     fine: int
@@ -241,18 +319,18 @@ class Step(NamedTuple):
 class Controller(ControlLogic):
     """ensclk_ctrl at its pins, one rising reference edge per step
 
-    step(code, count) takes the TDC code read at this edge and the number
-    of divclk rising edges in the reference cycle just ended. A write()
-    takes effect at the next edge, as a bus write with we high does, and
-    read() returns what rdata shows now. The outputs returned are those
-    after the falling edge that follows.
+    step(code, count) takes the TDC code read at this edge (a falling front
+    reads 0) and the number of divclk rising edges in the reference cycle
+    just ended. A write() takes effect at the next edge, as a bus write with
+    we high does, and read() returns what rdata shows now. The outputs
+    returned are those after the falling edge that follows.
     """
 
     def __init__(self, registers=None, delay=3, stages=STAGES):
         self.registers = dict(RESET_REGISTERS)
         for address, value in (registers or {}).items():
             self.check_write(address, value)
-            self.registers[address] = value
+            self.registers[address] = value & WRITABLE.get(address, 0)
         super().__init__(5, 0, ShiftAdd(0, 0, 0, 0), ShiftAdd(0, 0, 0, 0), g=G_LIMITS[0],
                          delay=delay, stages=stages)
         self.pending = []
@@ -264,8 +342,43 @@ class Controller(ControlLogic):
         self.modulus, self.sel = self.integer, 0
         preset = min(self.preset, FINE_MAX)
         self.integrator, self.fine = preset << INTEGRATOR_FRACTION, preset
-        self.count = 0
-        self.state = 0
+        self.synchronised = [0, 0, 0]
+        self.reset_sequencer()
+        self.law = [0] * 10
+        self.law[LAW_SIGMA] = SIGMA_ONE
+        self.calibrate_last = 0
+        self.select_datapath()
+
+    def idle(self):
+        self.state, self.part, self.timer, self.bit = IDLE, 0, 0, 0
+        self.out = dict(coarse=64, phi=5 << FRACTION_BITS, run=0, closed=0, preset=32, offset=0,
+                        kp=0, ki=0, set_g=0, g=G_LIMITS[0], train=0, restart=0, lock=0, cal_fail=0)
+
+    def reset_sequencer(self):
+        self.idle()
+        self.window = 0
+        self.solve_bit = 0
+        self.calibrated = 0
+        self.code_a = self.code_b = 0
+        self.forced_code, self.forced_preset, self.resume_phase = 0, 0, 0
+        self.sample = self.sample_before = 0
+        self.fine_total = self.first_window = self.walked = self.windows = 0
+        self.total = 0
+        self.code = 0
+        self.target_phi = 0
+        self.forced = 0
+        self.after = IDLE
+        self.quotient = 0
+        self.rho = self.units = self.remainder = self.scale = 0
+        self.search_coarse = self.count_high = self.count_low = 0
+        self.base_at_search = 0
+        self.level_a = self.guess = 0
+        self.g_reference = self.g_start = self.units_start = self.scale_word = self.error_limit = 0
+        self.lock_count = self.saturated_count = 0
+        self.pending_switch = 0
+        self.predicted = 0
+        self.sigma_used = self.sigma_last = 0
+        self.r_last = 0
 
     @staticmethod
     def check_write(address, value):
@@ -277,16 +390,35 @@ class Controller(ControlLogic):
     def load_registers(self):
         """Decode the register words into the datapath fields"""
         words = self.registers
-        self.integer, self.fraction = field(words[FCW], 20, 4), field(words[FCW], 0, 20)
+        self.phi_register = words[FCW]
         control = words[CONTROL]
         self.enable, self.open_loop = field(control, 0, 1), field(control, 1, 1)
         self.lms_enable, self.restart = field(control, 2, 1), field(control, 3, 1)
+        self.auto, self.calibrate = field(control, 4, 1), field(control, 5, 1)
         self.coarse_manual, self.preset = field(words[CODES], 0, 7), field(words[CODES], 8, 7)
-        self.kp, self.ki = gain_from_field(field(words[GAINS], 0, 13)), gain_from_field(field(words[GAINS], 16, 13))
+        self.kp_word, self.ki_word = field(words[GAINS], 0, 13), field(words[GAINS], 16, 13)
         self.target, self.saturation = field(words[TARGET], 0, 8), field(words[TARGET], 8, 15)
         self.acquire_cycles = field(words[TARGET], 23, 8)
         self.g_seed, self.d_seed = field(words[LMS], 0, 16), signed_field(words[LMS], 16, 12)
         self.mu_g, self.mu_d = 1 << field(words[LMS], 28, 2), 1 << field(words[LMS], 30, 2)
+        self.r_nominal = words[NOMINAL]
+
+    def select_datapath(self):
+        """Point the datapath at the registers or at the sequencer"""
+        out = self.out
+        if self.auto:
+            phi, kp, ki = out["phi"], out["kp"], out["ki"]
+            self.run_now, self.closed_now = out["run"], out["closed"]
+            self.preset_now, self.coarse_now, self.restart_now = out["preset"], out["coarse"], out["restart"]
+            self.train_now = out["train"] and self.lms_enable
+        else:
+            phi, kp, ki = self.phi_register, self.kp_word, self.ki_word
+            self.run_now = self.enable and not self.restart
+            self.closed_now = self.run_now and not self.open_loop
+            self.preset_now, self.coarse_now, self.restart_now = self.preset, self.coarse_manual, self.restart
+            self.train_now = self.run_now
+        self.integer, self.fraction = phi >> FRACTION_BITS, phi & (MODULUS - 1)
+        self.kp, self.ki = gain_from_field(kp), gain_from_field(ki)
         self.freeze_g = near_integer((2 * self.fraction) % MODULUS)
         self.freeze_d = near_integer(self.fraction)
 
@@ -295,25 +427,403 @@ class Controller(ControlLogic):
         self.pending.append((address, data))
 
     def read(self, address):
-        words = self.registers
-        if address in (FCW, CONTROL, CODES, GAINS, TARGET, LMS):
-            masks = {FCW: 0xFFFFFF, CONTROL: 0xF, CODES: 0x7F7F, GAINS: 0x1FFF1FFF, TARGET: 0x7FFFFFFF,
-                     LMS: 0xFFFFFFFF}
-            return words[address] & masks[address]
+        if address in WRITABLE:
+            return self.registers[address]
         if address == STATUS:
-            return ((self.error & 0xFFFF) << 16) | (int(self.saturated) << 7) | self.fine
+            return ((self.error & 0xFFFF) << 16) | (self.out["cal_fail"] << 9) | (self.out["lock"] << 8) \
+                | (int(self.saturated) << 7) | self.fine
         if address == TAPS:
             return ((self.d & 0xFFF) << 16) | self.g
+        if address == LAW_DATA:
+            index = self.registers[LAW_INDEX]
+            return self.law[index] & ((1 << LAW_BITS[index][0]) - 1) if index < 10 else 0
+        if address == SEQUENCE:
+            return (self.out["coarse"] << 8) | self.state
         return 0
+
+    # Sequencer
+
+    def store(self, index, value):
+        """Write a law word, cut to its register width"""
+        width, signed = LAW_BITS[index]
+        value &= (1 << width) - 1
+        self.law[index] = value - (1 << width) if signed and value >> (width - 1) else value
+
+    def filter(self, offset=0):
+        """Stage two with an integrator offset from the sequencer"""
+        scaled = self.error << 10
+        proportional = self.kp.times(scaled)
+        if self.acquire_count:
+            proportional *= 2
+        integrator = clamp(self.integrator - self.ki.times(scaled) + offset, 0, FINE_MAX << INTEGRATOR_FRACTION)
+        level = round_shift(integrator - proportional, INTEGRATOR_FRACTION)
+        return integrator, clamp(level, 0, FINE_MAX)
+
+    def start_solve(self, phi, after, forced=None, preset=32):
+        """Solve the law for channel phi, or set it up on a forced coarse code"""
+        self.state, self.part, self.timer = SOLVE, 0, DIVIDE_CYCLES
+        self.target_phi, self.after = phi, after
+        self.forced = forced is not None
+        self.forced_code, self.forced_preset = (forced or 0), preset
+        self.quotient = divide(1 << 40, phi)
+        self.out["lock"] = 0
+
+    def start_window(self, coarse, preset, length):
+        self.out.update(coarse=coarse, phi=5 << FRACTION_BITS, run=1, closed=0, preset=preset, train=0)
+        self.timer, self.total, self.window = 0, 0, length
+
+    def counting(self, count):
+        """Sum the counts of a window, true at its last cycle"""
+        if self.timer >= COUNT_LAG:
+            self.total += count
+        self.timer += 1
+        return self.timer == COUNT_LAG + self.window
+
+    def band(self, code):
+        """Fine units of a coarse code at the present scale"""
+        total = sum(self.law[LAW_W0 + bit] for bit in range(7) if code >> bit & 1)
+        return total * self.law[LAW_SIGMA] >> 12
+
+    def fail(self):
+        self.state = FAIL
+        self.out.update(cal_fail=1, lock=0, closed=0, run=1, restart=0, train=0)
+
+    def sequence(self, count, fine, error, saturated):
+        out, law = self.out, self.law
+        out["offset"], out["set_g"] = 0, 0
+        started = self.auto and self.calibrate and not self.calibrate_last
+        self.calibrate_last = self.calibrate
+
+        if not self.auto:
+            self.idle()
+            return
+        if started:
+            self.idle()
+            self.calibrated, self.sigma_last = 0, 0
+            self.store(LAW_SIGMA, SIGMA_ONE)
+            self.state, self.part, self.timer = START, 0, DIVIDE_CYCLES
+            self.quotient = divide(1 << 40, self.phi_register)
+            return
+
+        state = self.state
+        if state == START:
+            # Take the design point of the gains from the register channel
+            self.timer -= 1
+            if self.timer:
+                return
+            if self.part == 0:
+                self.units_start = (self.r_nominal * self.quotient) >> 18
+                self.g_start = self.g_reference = (self.g_seed * self.phi_register) >> 24
+                self.quotient = divide(1 << 32, self.units_start)
+                self.part, self.timer = 1, DIVIDE_CYCLES
+                return
+            self.scale_word = self.quotient
+            self.error_limit = (self.g_reference * 41) >> 11
+            self.state, self.bit, self.code = SEARCH, 6, 0
+            self.start_window(1 << 6, 32, SEARCH_WINDOW)
+
+        elif state == SEARCH:
+            # Keep a bit while the band stays at or above the channel
+            if not self.counting(count):
+                return
+            trial = self.code | 1 << self.bit
+            if 5 * self.total << 12 >= self.phi_register:
+                self.code = trial
+            if self.bit:
+                self.bit -= 1
+                self.start_window(self.code | 1 << self.bit, 32, SEARCH_WINDOW)
+            else:
+                self.search_coarse = self.code
+                self.state, self.part = GAIN, 0
+                self.start_window(self.code, 8, GAIN_WINDOW)
+
+        elif state == GAIN:
+            # Count at fine codes 8 and 56, then divide for r and the base
+            if self.part == 0:
+                if self.counting(count):
+                    self.count_high = self.total
+                    self.part = 1
+                    self.start_window(self.search_coarse, 56, GAIN_WINDOW)
+                return
+            if self.part == 1:
+                if self.counting(count):
+                    self.count_low = self.total
+                    spread = self.count_high - self.count_low
+                    if spread <= 0:
+                        self.fail()
+                        return
+                    self.quotient = divide(15 * self.count_high * self.count_low, 8 * spread)
+                    self.part, self.timer = 2, DIVIDE_CYCLES
+                return
+            self.timer -= 1
+            if self.timer:
+                return
+            spread = self.count_high - self.count_low
+            if self.part == 2:
+                self.store(LAW_R, self.quotient)
+                self.quotient = divide(3072 * self.count_low, spread)
+                self.part, self.timer = 3, DIVIDE_CYCLES
+                return
+            self.base_at_search = self.quotient - (8 << 6)
+            if not self.r_nominal >> 1 <= law[LAW_R] <= self.r_nominal << 1:
+                self.fail()
+                return
+            self.state, self.bit, self.guess = WEIGHT, 0, 32 << 6
+            self.weight_count()
+
+        elif state == WEIGHT:
+            self.weigh(count, fine)
+
+        elif state == SOLVE:
+            self.solve()
+
+        elif state == TRAIN:
+            self.timer -= 1
+            if self.part == 0 and self.timer == 0:
+                self.g_reference = (self.g * self.target_phi) >> 24
+                self.quotient = divide(self.g_start << 32, self.units_start * self.g_reference)
+                self.part, self.timer = 1, DIVIDE_CYCLES
+            elif self.part == 1 and self.timer == 0:
+                self.scale_word = self.quotient
+                self.error_limit = (self.g_reference * 41) >> 11
+                self.start_solve(self.phi_register, ACQUIRE)
+
+        elif state in (ACQUIRE, TRACK):
+            self.track(count, fine, error, saturated)
+
+        elif state == FAIL and self.calibrated and self.phi_register != self.target_phi:
+            out["cal_fail"] = 0
+            self.start_solve(self.phi_register, ACQUIRE)
+
+    def weight_count(self):
+        """Count the lower code of bit i with its lower bits all set"""
+        upper = self.search_coarse >> (self.bit + 1) << (self.bit + 1)
+        self.code_a, self.code_b = upper | ((1 << self.bit) - 1), upper | 1 << self.bit
+        self.part = 0
+        self.start_window(self.code_a, 56, SEARCH_WINDOW)
+
+    def weigh(self, count, fine):
+        law = self.law
+        if self.part == 0:
+            # Lock on the lower code near fine code 56
+            if not self.counting(count):
+                return
+            phi = self.total * 20480
+            if 5 <= phi >> FRACTION_BITS <= 10:
+                self.start_solve(phi, WEIGHT, forced=self.code_a, preset=56)
+                self.resume_phase = 1
+            else:
+                # Count both codes where the divider can't follow the band
+                self.part = 3
+                self.start_window(self.code_a, 56, GAIN_WINDOW)
+            return
+
+        if self.part >= 3:
+            if self.part == 3:
+                if self.counting(count):
+                    self.count_high = self.total
+                    self.part = 4
+                    self.start_window(self.code_b, 56, GAIN_WINDOW)
+                return
+            if self.part == 4:
+                if self.counting(count):
+                    self.count_low = self.total
+                    self.quotient = divide(law[LAW_R] * 8192 * max(self.count_high - self.count_low, 0),
+                                           5 * self.count_high * self.count_low)
+                    self.part, self.timer = 5, DIVIDE_CYCLES
+                return
+            self.timer -= 1
+            if self.timer == 0:
+                self.weighed(self.quotient)
+            return
+
+        # Settle, then average the fine code
+        self.timer += 1
+        if self.timer > SETTLE_CYCLES:
+            self.total += fine
+        if self.timer < SETTLE_CYCLES + AVERAGE_CYCLES:
+            return
+        level = self.total >> 2
+        self.timer, self.total = 0, 0
+        if self.part == 1:
+            self.level_a = level
+            self.out["coarse"] = self.code_b
+            self.out["offset"] = -(self.guess << 10)
+            self.part = 2
+            return
+        self.weighed(self.level_a - level)
+
+    def weighed(self, step):
+        """Store weight i from its step over the lower bits, then go on"""
+        law = self.law
+        self.store(LAW_W0 + self.bit, step + sum(law[LAW_W0:LAW_W0 + self.bit]))
+        self.guess = clamp(step, -(FINE_MAX << 6), FINE_MAX << 6)
+        if self.bit < 6:
+            self.bit += 1
+            self.weight_count()
+            return
+
+        # Refer the base to coarse code 0 and train on a safe fraction
+        self.store(LAW_A, self.base_at_search - sum(law[LAW_W0 + bit] for bit in range(7) if self.search_coarse >> bit & 1))
+        self.calibrated = 1
+        self.start_solve((self.phi_register & ~(MODULUS - 1)) | TRAIN_FRACTION, TRAIN)
+
+    def solve(self):
+        law, out = self.law, self.out
+        if self.part == 0:
+            self.timer -= 1
+            if self.timer:
+                return
+            self.rho = self.quotient
+            self.units = (law[LAW_R] * self.rho) >> 18
+            self.part = 1
+        elif self.part == 1:
+            self.scale = min((self.units * self.scale_word) >> 20, 0xFFFF)
+            self.remainder = self.units - law[LAW_A] - (16 << 6)
+            self.code, self.solve_bit, self.part = 0, 6, 2
+        elif self.part == 2:
+            # Take each coarse bit that still fits, from the top
+            weight = law[LAW_W0 + self.solve_bit] * law[LAW_SIGMA] >> 12
+            if self.remainder >= weight:
+                self.code |= 1 << self.solve_bit
+                self.remainder -= weight
+            if self.solve_bit:
+                self.solve_bit -= 1
+            else:
+                self.part = 3
+        elif self.part == 3:
+            # Preset the codes and gains, and restart the divider
+            level = self.remainder + (16 << 6)
+            if self.forced:
+                code, preset = self.forced_code, self.forced_preset
+            else:
+                code, preset = self.code, clamp((level + 32) >> 6, 0, FINE_MAX)
+            out.update(coarse=code, phi=self.target_phi, run=0, closed=0, preset=preset, restart=1, train=0,
+                       kp=encode_gain(gain_value(self.kp_word) * self.scale >> 12),
+                       ki=encode_gain(gain_value(self.ki_word) * self.scale >> 12),
+                       set_g=1, g=clamp((self.g_reference * self.rho) >> 16, *G_LIMITS))
+            if not self.forced and not 0 <= level <= FINE_MAX << 6:
+                self.fail()
+                return
+            self.part, self.timer = 4, CLOSE_DELAY
+        elif self.part == 4:
+            out.update(restart=0, run=1)
+            self.part = 5
+        else:
+            # Close the loop once the first feedback code is read
+            self.timer -= 1
+            if self.timer:
+                return
+            out["closed"] = 1
+            self.lock_count = self.saturated_count = self.walked = 0
+            self.state, self.timer, self.total = self.after, 0, 0
+            if self.after == WEIGHT:
+                self.part = self.resume_phase
+            elif self.after == TRAIN:
+                self.part, self.timer = 0, TRAIN_CYCLES
+                out["train"] = 1
+            else:
+                out["train"] = 1
+                self.part = 0
+
+    def track(self, count, fine, error, saturated):
+        law, out = self.law, self.out
+        if self.phi_register != self.target_phi:
+            self.start_solve(self.phi_register, ACQUIRE)
+            return
+
+        # Count good and saturated codes
+        self.saturated_count = min(self.saturated_count + 1, 31) if saturated else 0
+        good = not saturated and abs(error) < self.error_limit
+        self.lock_count = min(self.lock_count + 1, LOCK_CYCLES) if good else 0
+
+        if self.state == ACQUIRE:
+            # Walk the fine code out of a long saturation, then take the walk back
+            if self.saturated_count >= STEP_SATURATED:
+                direction = -1 if error > 0 else 1
+                self.walked = clamp(self.walked + direction, -63, 63)
+                out["offset"] = direction << 16
+            elif not saturated and self.walked:
+                out["offset"] = -self.walked << 16
+                self.walked = 0
+            if self.lock_count == LOCK_CYCLES:
+                out["lock"] = 1
+                self.state, self.part, self.timer, self.total, self.fine_total = TRACK, 0, 0, 0, 0
+                self.windows = 0
+                self.pending_switch = 0
+                self.first_window = 1
+            return
+
+        if self.saturated_count >= LOSS_SATURATED:
+            self.start_solve(self.phi_register, ACQUIRE)
+            return
+
+        # Finish a scale or g update that is dividing
+        self.timer += 1
+        self.total += count - 1
+        self.fine_total += fine
+        if self.timer == DIVIDE_CYCLES and self.part == 1:
+            sigma = clamp(self.quotient, SIGMA_ONE >> 1, SIGMA_ONE << 1)
+            extrapolated = 2 * sigma - self.sigma_last if self.sigma_last else sigma
+            self.store(LAW_SIGMA, clamp(extrapolated, SIGMA_ONE >> 1, SIGMA_ONE << 1))
+            self.sigma_last = sigma
+            self.part = 0
+        elif self.timer == DIVIDE_CYCLES and self.part == 2:
+            out.update(set_g=1, g=clamp(self.quotient, *G_LIMITS))
+            self.part = 0
+        if self.timer < TRACK_WINDOW:
+            return
+
+        # Check that every reference cycle saw one divclk edge, to one in 1,024
+        self.windows = (self.windows + 1) % 4
+        if self.windows == 0:
+            if abs(self.total) > 1:
+                self.start_solve(self.phi_register, ACQUIRE)
+                return
+            self.total = 0
+        level = self.fine_total >> 2
+        self.timer, self.fine_total = 0, 0
+        previous, self.sample = self.sample, level
+        code = out["coarse"]
+
+        if self.first_window:
+            # Take a first level before the slope means anything
+            self.first_window = 0
+        elif self.pending_switch:
+            # Learn the scale from the settled jump, net of the slope
+            jump = -(level - 2 * previous + self.sample_before)
+            self.pending_switch = 0
+            if jump * self.predicted > 0:
+                self.quotient = divide(self.sigma_used * abs(jump), abs(self.predicted))
+                self.part = 1
+        elif level < FINE_LOW and code > 0 or level > FINE_HIGH and code < 127:
+            # Step one band and offset the integrator by the predicted step
+            new = code - 1 if level < FINE_LOW else code + 1
+            difference = sum(((new >> bit & 1) - (code >> bit & 1)) * law[LAW_W0 + bit] for bit in range(7))
+            self.predicted = clamp(difference * law[LAW_SIGMA] >> 12, -(FINE_MAX << 6), FINE_MAX << 6)
+            out["coarse"] = new
+            out["offset"] = -(self.predicted << 10)
+            self.sigma_used = law[LAW_SIGMA]
+            self.sample_before = previous
+            self.pending_switch = 1
+        else:
+            # Follow temperature with r alone on this channel
+            units = law[LAW_A] + self.band(code) + level
+            r = (units * self.target_phi) >> 22
+            if self.freeze_g and law[LAW_R]:
+                self.quotient = divide(self.g * r, law[LAW_R])
+                self.part = 2
+            self.store(LAW_R, r)
 
     def step(self, code, count):
         if not isinstance(code, int) or isinstance(code, bool) or not 0 <= code <= self.stages:
             raise ValueError(f"TDC code {code!r} is not an integer in 0..{self.stages}")
-        if not isinstance(count, int) or isinstance(count, bool) or not 0 <= count <= 255:
-            raise ValueError(f"divclk count {count!r} is not an integer in 0..255")
-        run = self.enable and not self.restart
-        closed = run and not self.open_loop
-        preset = min(self.preset, FINE_MAX)
+        if not isinstance(count, int) or isinstance(count, bool) or not 0 <= count < COUNT_MODULUS:
+            raise ValueError(f"divclk count {count!r} is not an integer in 0..{COUNT_MODULUS - 1}")
+        self.select_datapath()
+        run, closed = self.run_now, self.closed_now
+        preset = min(self.preset_now, FINE_MAX)
+        out = self.out
 
         # Split the residues of this code and the next
         residue = self.history[-1]
@@ -323,14 +833,16 @@ class Controller(ControlLogic):
         # Evaluate every register from the old state
         error = self.cancel(code, sel)
         cancel_term = self.residue_term(ahead & (HALF - 1))
-        if not self.lms_enable or self.reload:
+        if not self.auto and (not self.lms_enable or self.reload):
             g, d = self.g_seed, self.d_seed
-        elif run:
+        elif self.auto and out["set_g"]:
+            g, d = out["g"], self.d
+        elif self.train_now:
             g, d = self.train()
         else:
             g, d = self.g, self.d
         if closed:
-            integrator, fine = self.filter()
+            integrator, fine = self.filter(out["offset"] if self.auto else 0)
         else:
             integrator, fine = preset << INTEGRATOR_FRACTION, preset
         if not closed:
@@ -345,8 +857,11 @@ class Controller(ControlLogic):
         else:
             carry, phase, select_next = 0, 0, 0
         reload = any(address == LMS for address, _ in self.pending)
+        counted = self.synchronised[-1]
+        self.sequence(counted, self.fine, self.error, self.saturated)
 
         # Clock them
+        self.synchronised = [count] + self.synchronised[:-1]
         self.history = [self.phase] + self.history[:-1]
         self.phase, self.carry, self.select_next = phase, carry, select_next
         self.cancel_term = cancel_term
@@ -357,15 +872,18 @@ class Controller(ControlLogic):
         self.g, self.d = g, d
         self.integrator, self.fine = integrator, fine
         self.closed_last, self.acquire_count = closed, acquire_count
-        self.count = count
         for address, data in self.pending:
-            if address in RESET_REGISTERS:
-                self.registers[address] = data
+            if address in WRITABLE:
+                self.registers[address] = data & WRITABLE[address]
+            elif address == LAW_DATA and self.registers[LAW_INDEX] < 10 and not self.auto:
+                self.store(self.registers[LAW_INDEX], data)
         self.pending = []
         self.reload = reload
         self.load_registers()
+        self.select_datapath()
 
         # Launch on the falling edge
         self.modulus = self.integer + self.carry
         self.sel = self.select_next
-        return Step(self.coarse_manual, self.fine, self.modulus, self.sel, self.restart, 0, 0, self.state)
+        return Step(self.coarse_now, self.fine, self.modulus, self.sel, self.restart_now, out["lock"],
+                    out["cal_fail"], self.state)

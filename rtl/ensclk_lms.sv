@@ -7,6 +7,8 @@ module ensclk_lms #(
     input  logic                clk,
     input  logic                rst_n,
     input  logic                load,
+    input  logic                set_g,
+    input  logic [15:0]         g_value,
     input  logic                train,
     input  logic [15:0]         g_seed,
     input  logic signed [11:0]  d_seed,
@@ -67,6 +69,8 @@ module ensclk_lms #(
         end else if (load) begin
             g <= g_seed;
             d <= d_seed;
+        end else if (set_g) begin
+            g <= g_value;
         end else if (train && !saturated) begin
             if (!freeze_g) g <= g_next[15:0];
             if (!freeze_d) d <= d_next[11:0];

@@ -8,6 +8,7 @@ module ensclk_loop_filter #(
     input  logic               closed,
     input  logic               acquire,
     input  logic [6:0]         preset,
+    input  logic signed [23:0] offset,
     input  logic [12:0]        kp,
     input  logic [12:0]        ki,
     input  logic signed [15:0] error,
@@ -47,7 +48,7 @@ module ensclk_loop_filter #(
 
     // Integrate and add the proportional path
     always_comb begin
-        integrator_next = 28'(integrator) - integral;
+        integrator_next = 28'(integrator) - integral + 28'(offset);
         if (integrator_next < 0)          integrator_next = '0;
         else if (integrator_next > I_MAX) integrator_next = I_MAX;
 

@@ -11,11 +11,14 @@ logic [63:0] fine;
 logic [3:0]  div_mod;
 logic        ret_sel;
 logic        div_restart;
+logic        divclk = 1'b0;
+logic        lock, cal_fail;
 logic [31:0] rdata;
 int          failures = 0;
 
 localparam logic [3:0] FCW = 4'h0, CONTROL = 4'h1, CODES = 4'h2, GAINS = 4'h3,
-                       TARGET = 4'h4, LMS = 4'h5, STATUS = 4'h6, TAPS = 4'h7;
+                       TARGET = 4'h4, LMS = 4'h5, STATUS = 4'h6, TAPS = 4'h7,
+                       NOMINAL = 4'h8, LAW_INDEX = 4'h9, LAW_DATA = 4'ha, SEQUENCE = 4'hb;
 
 always #5 clk = ~clk;
 

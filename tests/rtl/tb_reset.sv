@@ -7,13 +7,13 @@ module tb_reset;
 
     ensclk_ctrl dut (.*);
 
-    logic [108:0] unknown = '0;
+    logic [110:0] unknown = '0;
     int           samples = 0;
 
     // Mark every output bit that is ever x or z
     task automatic sample();
-        logic [108:0] outputs = {coarse, fine, div_mod, ret_sel, div_restart, rdata};
-        for (int i = 0; i < 109; i++) if ($isunknown(outputs[i])) unknown[i] = 1'b1;
+        logic [110:0] outputs = {coarse, fine, div_mod, ret_sel, div_restart, lock, cal_fail, rdata};
+        for (int i = 0; i < 111; i++) if ($isunknown(outputs[i])) unknown[i] = 1'b1;
         samples++;
     endtask
 

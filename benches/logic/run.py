@@ -1,0 +1,81 @@
+#!/usr/bin/env python3
+"""Logic bench: cocotb cases of ensclk_ctrl around the plant, then the Icarus reset test"""
+
+import json
+import os
+import re
+import subprocess
+import sys
+import tempfile
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+CASES = ["cold_start", "channel_down", "channel_up", "band_switch", "loss_of_lock", "calibration_fails"]
+
+
+def run_cases(folder):
+    """Build and run the cocotb cases, and return the result of each by name"""
+    from cocotb_tools.runner import get_runner
+
+    results = folder / "cases.jsonl"
+    results.unlink(missing_ok=True)
+    runner = get_runner("icarus")
+    print("building ensclk_ctrl for cocotb", flush=True)
+    runner.build(sources=sorted((ROOT / "rtl").glob("*.sv")), hdl_toplevel="ensclk_ctrl", build_dir=folder / "build",
+                 build_args=["-g2012"], timescale=("1ps", "1ps"), always=True)
+    print("running the closed-loop cases", flush=True)
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
+    runner.test(test_module="benches.logic.test_ensclk", hdl_toplevel="ensclk_ctrl", build_dir=folder / "build",
+                test_dir=folder, results_xml=str(folder / "results.xml"),
+                extra_env={"LOGIC_RESULTS": str(results)})
+    found = {}
+    if results.exists():
+        for line in results.read_text().splitlines():
+            entry = json.loads(line)
+            found[entry["case"]] = entry
+    return found
+
+
+def reset_count(folder):
+    result = subprocess.run([sys.executable, str(ROOT / "tests" / "rtl" / "reset_test.py"), "--folder", str(folder)],
+                            capture_output=True, text=True)
+    sys.stdout.write(result.stdout)
+    found = re.search(r"^reset_unknown_outputs = (\d+)$", result.stdout, re.MULTILINE)
+    if result.returncode or not found:
+        raise RuntimeError("the reset test did not run: " + result.stderr)
+    return int(found.group(1))
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="logic_")) / "logic"
+    folder.mkdir(parents=True, exist_ok=True)
+    start = time.process_time()
+    try:
+        found = run_cases(folder)
+        unknown = reset_count(folder / "reset")
+    except Exception as error:
+        print(f"logic bench could not run: {error}", file=sys.stderr)
+        return 1
+
+    # Count a case that printed nothing as a failure
+    failures = 0
+    for name in CASES:
+        entry = found.get(name)
+        if entry is None:
+            print(f"case {name}: no result")
+            failures += 1
+        else:
+            print(f"case {name}: {'pass' if entry['passed'] else 'FAIL'} ({entry['detail']})")
+            failures += not entry["passed"]
+    children = os.times()
+    print(f"cpu_minutes = {(time.process_time() - start + children.children_user + children.children_system) / 60:.2f}")
+    print(f"failures = {failures}")
+    print(f"cases = {len(CASES)}")
+    print(f"reset_unknown_outputs = {unknown}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
