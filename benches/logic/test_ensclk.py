@@ -7,7 +7,7 @@ import cocotb
 from cocotb.triggers import Timer
 
 from benches.logic.plant_loop import LoopPlant, Outputs, test_law
-from model.logic import (ACQUIRE, CONTROL, FAIL, FCW, NOMINAL, R_NOMINAL, TRACK, Controller)
+from model.logic import CONTROL, FAIL, FCW, NOMINAL, R_NOMINAL, Controller, Step
 from model.plant import Tdc
 
 STAGES = 80
@@ -87,16 +87,17 @@ class Bench:
         dut.we.value = 0
         await Timer(1, unit="ns")
 
-        # Compare every output after the falling edge
+        # Compare every output after the falling edge, and drive the plant from the RTL
         found = self.outputs()
         if found != tuple(expected):
             self.mismatches += 1
             if self.mismatches <= MISMATCHES_SHOWN:
                 dut._log.error("edge %d: RTL %s, model %s", self.edge, found, tuple(expected))
-        self.last = expected
+        step = expected if found is None else Step(*found)
+        self.last = step
 
         # Run the plant to the next edge and send it its divclk edges
-        self.code, self.count = self.plant.advance(Outputs(*expected[:5]))
+        self.code, self.count = self.plant.advance(Outputs(*step[:5]))
         for _ in range(self.count):
             dut.divclk.value = 1
             await Timer(100, unit="ps")
@@ -104,8 +105,8 @@ class Bench:
             await Timer(100, unit="ps")
         await Timer(3800 - 200 * self.count, unit="ps")
         self.edge += 1
-        self.history.append(expected)
-        return expected
+        self.history.append(step)
+        return step
 
     async def run(self, cycles, until=None):
         """Run up to cycles edges, or stop at the first that satisfies until"""
