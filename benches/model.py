@@ -25,9 +25,6 @@ TEMPERATURE_ENDS = (-40.0, 125.0)
 STAGES = 80
 KIT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1")
 
-# One extra code checks the law away from the codes that fit it
-LAW_CHECK_CODE = (21, 20)
-
 # TDC stops over two reference cycles: a clear at rest, then on the first cycle the rising front, a full
 # line, the falling front and an empty line, and on the second cycle the rising front again. Each stop
 # is held high and low for at least the flops' pulse window and settling time (up to 1.2 ns at ss).
@@ -80,16 +77,13 @@ def fit_dco(where):
     points = []
     for temperature in TEMPERATURE_ENDS:
         folder = where["folder"] / f"dco_{temperature:+.0f}C"
-        codes = plant.law_codes() + [LAW_CHECK_CODE]
-        rows = dco_fit.simulate(where["header"], where["netlist"], codes, folder, temperature)
+        rows = dco_fit.simulate(where["header"], where["netlist"], plant.law_codes(), folder, temperature)
         measured = [(row["coarse"], row["fine"], 1 / row["frequency_hz"], row["duty"]) for row in rows]
-        point, _ = plant.fit_law_point(temperature, measured[:-1])
-        coarse, fine, period, _ = measured[-1]
-        check = point.period(coarse, fine)
-        miss = (check - period) / point.k
+        point, residual = plant.fit_law_point(temperature, measured)
         say(f"DCO law at {temperature:+.0f} C: unit {point.k * 1e15:.3f} fs, base {point.base:.1f}, weights "
-            f"{', '.join(f'{weight:.1f}' for weight in point.weights)} fine units, duty error "
-            f"{point.duty_error * 1e12:.1f} ps, code {coarse},{fine} off the law by {miss:+.2f} fine units")
+            f"{', '.join(f'{weight:.1f}' for weight in point.weights)} fine units, curvature "
+            f"{point.curvature:.3g}, duty error {point.duty_error * 1e12:.1f} ps, largest miss {residual:.2f} "
+            "fine units")
         points.append(point)
     return plant.DcoLaw(*points)
 
@@ -357,7 +351,7 @@ def plant_blocks(law, line, retimer, temperature):
     """Blocks of the model at the corner temperature on the 990.1 MHz channel"""
     point = law.point(temperature)
     duty_error = point.duty_error + retimer.fall_delay - retimer.rise_delay
-    return scenarios.Blocks(frequency=CHANNEL_HZ, dco_gain=-point.k * CHANNEL_HZ ** 2, tdc_step=line.step,
+    return scenarios.Blocks(frequency=CHANNEL_HZ, dco_gain=law.fine_gain(CHANNEL_HZ, temperature), tdc_step=line.step,
                             duty_error=duty_error, stages=line.stages, tdc_offset=line.offset,
                             reference_period=REFERENCE_PERIOD)
 

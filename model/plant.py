@@ -4,6 +4,7 @@ import math
 from dataclasses import dataclass, field
 
 import numpy as np
+from scipy.optimize import least_squares
 
 REFERENCE_PERIOD = 10e-9
 COARSE_BITS = 7
@@ -68,16 +69,21 @@ class Dco:
 
 @dataclass(frozen=True)
 class LawPoint:
-    """DCO law at one temperature: period = k (base + sum c_i w_i + n), in fine units"""
+    """DCO law at one temperature: period = k u (1 + curvature u) with u = base + sum c_i w_i + n in fine units
+
+    The curvature term carries the ring's departure from a delay linear in its load over the whole
+    coarse range. The logic's own law is linear, and it is accurate near the codes where it was measured.
+    """
 
     temperature: float
     k: float
     base: float
     weights: tuple
     duty_error: float = 0.0
+    curvature: float = 0.0
 
     def __post_init__(self):
-        for name in ("temperature", "k", "base", "duty_error"):
+        for name in ("temperature", "k", "base", "duty_error", "curvature"):
             _finite(name, getattr(self, name))
         if self.k <= 0:
             raise PlantError(f"fine unit {self.k!r} s must be positive")
@@ -87,9 +93,23 @@ class LawPoint:
             if _finite(f"weight {bit}", weight) <= 0:
                 raise PlantError(f"coarse weight {bit} = {weight} must be positive")
 
+    def units(self, coarse, fine):
+        return self.base + sum(weight for bit, weight in enumerate(self.weights) if coarse >> bit & 1) + fine
+
     def period(self, coarse, fine):
-        band = sum(weight for bit, weight in enumerate(self.weights) if coarse >> bit & 1)
-        return self.k * (self.base + band + fine)
+        units = self.units(coarse, fine)
+        return self.k * units * (1 + self.curvature * units)
+
+    def unit_period(self, coarse, fine):
+        """Period step of one fine unit at the code (s)"""
+        return self.k * (1 + 2 * self.curvature * self.units(coarse, fine))
+
+    def units_for(self, period):
+        """Fine units u that give period"""
+        ratio = period / self.k
+        if abs(self.curvature) < 1e-15:
+            return ratio
+        return (math.sqrt(1 + 4 * self.curvature * ratio) - 1) / (2 * self.curvature)
 
 
 @dataclass(frozen=True)
@@ -116,7 +136,7 @@ class DcoLaw:
             return _between(temperature, low, high, getattr(self.cold, name), getattr(self.hot, name))
 
         weights = tuple(_between(temperature, low, high, a, b) for a, b in zip(self.cold.weights, self.hot.weights))
-        return LawPoint(temperature, blend("k"), blend("base"), weights, blend("duty_error"))
+        return LawPoint(temperature, blend("k"), blend("base"), weights, blend("duty_error"), blend("curvature"))
 
     def band(self, coarse, temperature):
         """Fine units of the coarse code at temperature"""
@@ -126,26 +146,34 @@ class DcoLaw:
         return sum(weight for bit, weight in enumerate(point.weights) if coarse >> bit & 1)
 
     def period(self, coarse, fine, temperature):
-        point = self.point(temperature)
-        return point.k * (point.base + self.band(coarse, temperature) + fine)
+        return self.point(temperature).period(coarse, fine)
 
     def at(self, coarse, temperature):
-        """Dco on one coarse code at one temperature"""
+        """Dco on one coarse code at one temperature, linear in the fine code around mid-range"""
         point = self.point(temperature)
-        return Dco(point.k, point.base + self.band(coarse, temperature), point.duty_error)
+        middle = FINE_MAX // 2
+        k = point.unit_period(coarse, middle)
+        return Dco(k, point.period(coarse, middle) / k - middle, point.duty_error)
+
+    def fine_gain(self, frequency, temperature):
+        """K_DCO (Hz per fine LSB, negative) where the law puts frequency"""
+        coarse, fine = self.code_for(frequency, temperature)
+        return -self.point(temperature).unit_period(coarse, fine) * frequency ** 2
 
     def code_for(self, frequency, temperature):
         """Coarse code that puts frequency nearest mid-range of the fine bank, and the fine code there"""
         point = self.point(temperature)
-        units = 1 / (frequency * point.k) - point.base
+        units = point.units_for(1 / frequency) - point.base
         best = min(range(1 << COARSE_BITS), key=lambda code: abs(units - self.band(code, temperature) - FINE_MAX / 2))
         return best, units - self.band(best, temperature)
 
 
 def fit_law_point(temperature, rows):
-    """Least-squares law at one temperature from rows of (coarse, fine, period, duty)
+    """Least-squares law at one temperature from rows of (coarse, fine, period, duty), and its largest
+    miss in fine units
 
-    period = kA + sum c_i (k w_i) + k n is linear in kA, k w_i and k.
+    Without curvature, period = kA + sum c_i (k w_i) + k n is linear in kA, k w_i and k. Eleven codes
+    or more also fit the curvature, starting from the linear law.
     """
     rows = list(rows)
     if len(rows) < COARSE_BITS + 2:
@@ -159,23 +187,37 @@ def fit_law_point(temperature, rows):
         matrix.append([1.0, *[(coarse >> bit) & 1 for bit in range(COARSE_BITS)], fine])
         periods.append(period)
         duties.append((duty - 0.5) * period)
-    matrix = np.array(matrix, float)
+    matrix, periods = np.array(matrix, float), np.array(periods)
     if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
         raise PlantError("the codes do not separate every coarse bit and the fine bank")
-    solution, *_ = np.linalg.lstsq(matrix, np.array(periods), rcond=None)
+    solution, *_ = np.linalg.lstsq(matrix, periods, rcond=None)
     k = solution[-1]
     if k <= 0:
         raise PlantError("the period does not grow with the fine code")
-    residual = np.abs(matrix @ solution - periods).max() / k
-    return LawPoint(temperature, k, solution[0] / k, tuple(solution[1:-1] / k), float(np.mean(duties))), residual
+    point = LawPoint(temperature, k, solution[0] / k, tuple(solution[1:-1] / k), float(np.mean(duties)))
+
+    # Add the curvature where the codes leave a check
+    if len(rows) >= COARSE_BITS + 4:
+        def miss(values):
+            units = matrix @ np.r_[values[1:-1], 1.0]
+            return (values[0] * units * (1 + values[-1] * units) - periods) / k
+
+        start = np.r_[k, point.base, point.weights, 0.0]
+        result = least_squares(miss, start, x_scale=np.r_[k, np.abs(start[1:-1]) + 1, 1e-5], method="lm")
+        if not result.success or result.x[0] <= 0:
+            raise PlantError("the law's curvature does not fit")
+        values = result.x
+        point = LawPoint(temperature, values[0], values[1], tuple(values[2:-1]), point.duty_error, values[-1])
+    residual = max(abs(point.period(coarse, fine) - period) for (coarse, fine, period, _) in rows) / point.k
+    return point, residual
 
 
 LAW_CENTRE = 32
 
 
-def law_codes(centre=LAW_CENTRE):
+def law_codes(centre=LAW_CENTRE, curvature=True):
     """Codes that fit the law: both fine ends on the centre band, then the centre with each coarse bit
-    flipped at mid-range
+    flipped at mid-range, and two codes more for the curvature and its check
 
     The centre lies in the middle of the bands that the channels use, so that the fine unit and the
     weights of the low bits are those around the channels (the law is linear in capacitance, and the
@@ -183,7 +225,8 @@ def law_codes(centre=LAW_CENTRE):
     """
     if not 0 <= centre < 1 << COARSE_BITS:
         raise PlantError(f"law centre {centre!r} is not a coarse code")
-    return [(centre, 0), (centre, FINE_MAX)] + [(centre ^ 1 << bit, FINE_MAX // 2) for bit in range(COARSE_BITS)]
+    codes = [(centre, 0), (centre, FINE_MAX)] + [(centre ^ 1 << bit, FINE_MAX // 2) for bit in range(COARSE_BITS)]
+    return codes + [(centre // 2 + 5, 20), (centre + centre // 2 + 7, 44)] if curvature else codes
 
 
 # TDC

@@ -166,7 +166,7 @@ def test_blocks_take_the_law_at_the_corner_temperature():
     hot = LawPoint(125.0, 1.3e-12, 900.0, (25.0,) * 7, 15e-12)
     line = Tdc(26e-12, offset=-150e-12)
     blocks = bench.plant_blocks(DcoLaw(cold, hot), line, Retimer(150e-12, 170e-12), 125.0)
-    assert np.isclose(blocks.dco_gain, -1.3e-12 * 990.1e6 ** 2)
+    assert np.isclose(blocks.dco_gain, -1.3e-12 * 990.1e6 ** 2, rtol=1e-9)
     assert np.isclose(blocks.duty_error, 35e-12)
     assert blocks.tdc_step == 26e-12 and blocks.tdc_offset == -150e-12
     colder = bench.plant_blocks(DcoLaw(cold, hot), line, Retimer(170e-12, 150e-12), -40.0)

@@ -174,3 +174,43 @@ def test_retimer_fit_takes_the_median_of_each_path():
 def test_garbled_blocks_raise(call):
     with pytest.raises(PlantError):
         call()
+
+
+# Curvature of the law
+
+CURVED = DcoLaw(LawPoint(-40.0, 0.68e-12, 660.0, (34.0, 67.0, 129.0, 258.0, 517.0, 983.0, 2080.0), -17e-12, 2e-5),
+                LawPoint(125.0, 0.95e-12, 610.0, (28.0, 55.0, 106.0, 212.0, 424.0, 810.0, 1710.0), -6e-12, 3e-5))
+
+
+def test_law_fit_recovers_the_curvature():
+    for temperature in (-40.0, 125.0):
+        point = CURVED.point(temperature)
+        fitted, residual = fit_law_point(temperature, law_rows(CURVED, temperature))
+        print(f"{temperature:g} C: curvature {fitted.curvature:.3g} against {point.curvature:.3g}, "
+              f"residual {residual:.2e} fine units")
+        assert math.isclose(fitted.curvature, point.curvature, rel_tol=1e-4)
+        assert math.isclose(fitted.k, point.k, rel_tol=1e-6)
+        assert residual < 1e-3
+
+
+def test_linear_fit_of_a_curved_ring_misses_far_codes():
+    rows = law_rows(CURVED, -40.0)
+    linear, _ = fit_law_point(-40.0, rows[:9])
+    coarse, fine, period, _ = rows[9]
+    miss = (linear.period(coarse, fine) - period) / linear.k
+    print(f"linear law over a curved ring: {miss:.1f} fine units off at code {coarse},{fine}")
+    assert abs(miss) > 5
+
+
+def test_fine_gain_is_the_local_slope():
+    frequency = 990.1e6
+    coarse, fine = CURVED.code_for(frequency, 27.0)
+    slope = (CURVED.period(coarse, fine + 0.5, 27.0) - CURVED.period(coarse, fine - 0.5, 27.0))
+    assert math.isclose(CURVED.fine_gain(frequency, 27.0), -slope * frequency ** 2, rel_tol=1e-6)
+    assert math.isclose(CURVED.period(coarse, fine, 27.0), 1 / frequency, rel_tol=1e-9)
+
+
+def test_dco_of_a_curved_law_matches_it_at_mid_range():
+    dco = CURVED.at(40, 27.0)
+    assert math.isclose(dco.period(32), CURVED.period(40, 32, 27.0), rel_tol=1e-12)
+    assert abs(dco.period(0) / CURVED.period(40, 0, 27.0) - 1) < 1e-3
