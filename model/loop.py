@@ -169,3 +169,101 @@ def settling_cycle(phase_error, limit):
     if outside[-1] == phase_error.size - 1:
         return None
     return int(outside[-1] + 1)
+
+
+# Closed loop around the whole controller
+
+class LoopPlant:
+    """DCO, divider, retimer and TDC around the controller, one reference cycle at a time
+
+    advance(step) takes the controller outputs after reference edge m and
+    returns the TDC code read at edge m + 1 and the divclk rising edges in
+    between. The fine and coarse codes reach the ring code_delay after the
+    edge, and div_mod and ret_sel are taken by the divider edge after the
+    falling reference edge. temperature may be changed between cycles.
+    """
+
+    def __init__(self, law, tdc, temperature, divider=None, retimer=None, coarse=64, fine=32, modulus=9,
+                 start_time=1.3e-9, code_delay=0.3e-9, reference_period=REFERENCE_PERIOD):
+        from model.plant import Divider, Retimer
+
+        self.law, self.tdc, self.temperature = law, tdc, temperature
+        self.divider = Divider() if divider is None else divider
+        self.retimer = Retimer() if retimer is None else retimer
+        self.code_delay, self.reference_period = code_delay, reference_period
+        self.edge = 0
+        self.period = law.period(coarse, fine, temperature)
+        self.next_rise = start_time
+        self.modulus = modulus
+        self.sel = 0
+        self.remaining = modulus
+        self.held = False
+        self.pending_divclk, self.pending_stops = [], []
+        self.code = 0
+        self.phase = 0.0
+
+    def kick(self, seconds):
+        """Delay the ring's next edges, as a phase step"""
+        self.next_rise += seconds
+
+    def advance(self, step):
+        start = self.edge * self.reference_period
+        end = start + self.reference_period
+        launch = start + self.reference_period / 2
+        retune = start + self.code_delay
+
+        # Hold the divider while restart is high, and release it on the next edge
+        if step.restart:
+            self.held = True
+        elif self.held:
+            self.held = False
+            self.remaining = self.modulus = step.modulus
+            self.next_rise = max(self.next_rise, start)
+
+        duty = self.law.point(self.temperature).duty_error
+        period = self.law.period(step.coarse, step.fine, self.temperature)
+        retuned = False
+        cursor = start
+        while True:
+            # Retune the ring at the code delay, keeping its phase
+            if not retuned and self.next_rise >= retune:
+                share = (self.next_rise - retune) / self.period
+                self.phase += (retune - cursor) / self.period
+                cursor = retune
+                self.next_rise = retune + share * period
+                self.period, retuned = period, True
+            if self.next_rise >= end:
+                break
+            rise = self.next_rise
+            self.next_rise += self.period
+            if self.held:
+                continue
+
+            # Count down on every rising DCO edge
+            self.remaining -= 1
+            if self.remaining:
+                continue
+            divclk = rise + self.divider.delay
+            modulus, sel = (step.modulus, step.sel) if divclk >= launch else (self.modulus, self.sel)
+            self.remaining = modulus
+            self.pending_divclk.append(divclk)
+
+            # Retime on the next rising edge, or on the falling edge after it
+            retimed = rise + (1 + self.retimer.periods_late(self.divider, self.period)) * self.period
+            if sel:
+                stop = retimed + self.period / 2 + duty + self.retimer.fall_delay
+            else:
+                stop = retimed + self.retimer.rise_delay
+            self.pending_stops.append(stop)
+        self.phase += (end - cursor) / self.period
+        self.modulus, self.sel = step.modulus, step.sel
+
+        # Read the last stop of the cycle, or hold the flops
+        count = sum(1 for time in self.pending_divclk if start < time <= end)
+        self.pending_divclk = [time for time in self.pending_divclk if time > end]
+        inside = [time for time in self.pending_stops if start < time <= end]
+        self.pending_stops = [time for time in self.pending_stops if time > end]
+        if inside:
+            self.code = self.tdc.code(inside[-1] - start)
+        self.edge += 1
+        return self.code, count

@@ -4,9 +4,11 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
-from model.gains import BlockFigures, design, g_register, trim_spread
-from model.logic import G_FRACTION, MODULUS, RESET_REGISTERS, LMS, STAGES, ControlLogic
-from model.loop import fcw, simulate
+from model.gains import BlockFigures, design, g_register, gain_word, trim_spread
+from model.logic import (
+    CONTROL, E_SAT, FCW, G_FRACTION, GAINS, LMS, MODULUS, RESET_REGISTERS, STAGES, TARGET, TARGET_CODE,
+    ControlLogic, Controller)
+from model.loop import LoopPlant, fcw, simulate
 from model.plant import PLANT_LATENCY, REFERENCE_PERIOD, Dco, Tdc
 from model.spectrum import phase_radians, worst_tone
 
@@ -189,3 +191,176 @@ def lms_convergence(blocks, cycles=LMS_CYCLES):
     run = lock(cycles, here, 0.0, frequency_error=-here.dco_gain * 0.5 / here.frequency,
                g_scale=reset_g / g_register(figures), d_offset=-here.duty_error / here.tdc_step)
     return converged_cycle(run.g, run.d), run
+
+
+# Closed loop around the whole controller
+
+CALIBRATE = 0b110101
+COLD_START_CYCLES = 40000
+RELOCK_CYCLES = 1000
+FREQUENCY_WINDOW = 100
+PHASE_LIMIT = 100e-12
+FREQUENCY_LIMIT = 100e-6
+
+# Channel changes over the range in both directions: full-range, integer, near-integer and fractional
+RELOCK_CHANNELS = (500.0e6, 1000.0e6, 743.17e6, (6 + 1 / 1024) * 100e6, 899.9e6, 533.3e6, 990.1e6)
+
+# Before each change the ring is delayed by a share of the reference period, so that the first
+# codes come from anywhere in it
+RELOCK_KICKS = (0.0, 2.9e-9, 6.1e-9, 7.6e-9, 4.4e-9, 9.3e-9, 1.7e-9)
+
+RAMP_SPAN = (-40.0, 125.0)
+RAMP_CYCLES = 20000
+RAMP_CHANNELS = (500.0e6, 1000.0e6)
+LOCK_SETTLE = 200
+TRACK_STATE = 8
+
+
+def channel_word(frequency, reference_period=REFERENCE_PERIOD):
+    integer, fraction = fcw(frequency, reference_period)
+    return integer << 20 | fraction
+
+
+def controller_registers(blocks, frequency=990.1e6, acquire=ACQUIRE_CYCLES):
+    """Register words for a cold start on frequency: gains designed on the blocks there, LMS steps
+    as the model's, the acquisition gear"""
+    here = blocks.at(frequency)
+    result = design(here.figures())
+    target = acquire << 23 | E_SAT << 8 | TARGET_CODE
+    lms = 3 << 28 | 0 << 30 | g_register(here.figures())
+    return {FCW: channel_word(frequency, blocks.reference_period), GAINS: gain_word(result.ki_code) << 16
+            | gain_word(result.kp_code), TARGET: target, LMS: lms}
+
+
+@dataclass
+class Trace:
+    """One value per reference edge of a closed-loop run"""
+
+    error: list
+    saturated: list
+    count: list
+    phase: list
+    lock: list
+    coarse: list
+    fine: list
+    state: list
+
+    @classmethod
+    def empty(cls):
+        return cls([], [], [], [], [], [], [], [])
+
+
+class ClosedLoop:
+    """Controller and plant, run one reference edge at a time"""
+
+    def __init__(self, law, tdc, temperature, divider=None, retimer=None, registers=None):
+        self.controller = Controller(registers)
+        self.plant = LoopPlant(law, tdc, temperature, divider, retimer, reference_period=tdc.reference_period)
+        self.tdc = tdc
+        self.code, self.count = 0, 0
+        self.last = None
+
+    def run(self, cycles, until=None, temperature=None, trace=None):
+        """Run up to cycles edges; stop after the first whose outputs satisfy until. temperature(m), when
+        given, sets the plant's temperature before edge m. Returns the edges run."""
+        for taken in range(cycles):
+            if temperature is not None:
+                self.plant.temperature = temperature(taken)
+            step = self.controller.step(self.code, self.count)
+            if trace is not None:
+                trace.error.append(self.controller.error)
+                trace.saturated.append(self.controller.saturated)
+                trace.count.append(self.count)
+                trace.phase.append(self.plant.phase)
+                trace.lock.append(step.lock)
+                trace.coarse.append(step.coarse)
+                trace.fine.append(step.fine)
+                trace.state.append(step.state)
+            self.code, self.count = self.plant.advance(step)
+            self.last = step
+            if until is not None and until(step):
+                return taken + 1
+        return cycles
+
+    def write(self, address, data):
+        self.controller.write(address, data)
+
+    def cold_start(self, limit=COLD_START_CYCLES):
+        self.write(CONTROL, CALIBRATE)
+        taken = self.run(limit, until=lambda step: step.lock or step.cal_fail)
+        if not self.last.lock:
+            raise ValueError(f"cold start ended without lock after {taken} cycles (cal_fail {self.last.cal_fail}, "
+                             f"state {self.last.state})")
+        return taken
+
+
+def settled_cycle(trace, channel, step, reference_period=REFERENCE_PERIOD, window=FREQUENCY_WINDOW):
+    """First edge from which, to the end of the run, every phase error stays below 100 ps with no
+    saturated code and the mean frequency over every whole window from there lies within 100 ppm of
+    channel, or None when that leaves less than two windows of the run
+
+    The mean is taken over window reference cycles (1 us) because the fine code dithers by one LSB
+    (0.05 to 0.1%) and a shorter mean measures the dither rather than the lock.
+    """
+    error = np.abs(np.asarray(trace.error, float)) / 64 * step
+    saturated = np.asarray(trace.saturated, bool)
+    phase = np.asarray(trace.phase, float)
+    if not (error.size == saturated.size == phase.size) or error.size <= 2 * window:
+        raise ValueError("the run is too short to judge its settling")
+    if not (np.all(np.isfinite(error)) and np.all(np.isfinite(phase))):
+        raise ValueError("the run holds values that are not finite")
+    frequency = (phase[window:] - phase[:-window]) / (window * reference_period)
+    good = (error < PHASE_LIMIT) & ~saturated
+    good[:-window] &= np.abs(frequency / channel - 1) < FREQUENCY_LIMIT
+    bad = np.flatnonzero(~good)
+    settled = 0 if bad.size == 0 else int(bad[-1] + 1)
+    return settled if settled <= error.size - 2 * window else None
+
+
+def relock_sweep(law, tdc, temperature, divider=None, retimer=None, blocks=None, cycles=RELOCK_CYCLES):
+    """Relock time (s, or None) of each channel change: rows of (from, to, time)"""
+    blocks = Blocks(tdc_step=tdc.step, dco_gain=law.fine_gain(990.1e6, temperature)) if blocks is None else blocks
+    loop = ClosedLoop(law, tdc, temperature, divider, retimer, controller_registers(blocks))
+    loop.cold_start()
+    rows, previous = [], 990.1e6
+    for channel, kick in zip(RELOCK_CHANNELS, RELOCK_KICKS):
+        loop.plant.kick(kick)
+        loop.write(FCW, channel_word(channel, tdc.reference_period))
+        trace = Trace.empty()
+        loop.run(cycles, trace=trace)
+        settled = settled_cycle(trace, fcw_frequency(channel, tdc.reference_period), tdc.step,
+                                tdc.reference_period)
+        rows.append((previous, channel, None if settled is None else settled * tdc.reference_period))
+        previous = channel
+    return rows
+
+
+def fcw_frequency(channel, reference_period=REFERENCE_PERIOD):
+    integer, fraction = fcw(channel, reference_period)
+    return (integer + fraction / MODULUS) / reference_period
+
+
+def ramp(law, tdc, channel, heating, divider=None, retimer=None, blocks=None, cycles=RAMP_CYCLES):
+    """Slips, the largest phase error (s) and the band switches through a full-range temperature ramp
+    on a channel, and the run
+
+    The loop calibrates on 990.1 MHz at the starting end and changes to the channel, then the
+    temperature moves linearly to the other end over cycles reference cycles. A slip is a reference cycle without exactly one divclk
+    edge. A saturated code counts as the saturation error.
+    """
+    low, high = RAMP_SPAN
+    begin, end = (low, high) if heating else (high, low)
+    blocks = Blocks(tdc_step=tdc.step, dco_gain=law.fine_gain(990.1e6, begin)) if blocks is None else blocks
+    loop = ClosedLoop(law, tdc, begin, divider, retimer, controller_registers(blocks))
+    loop.cold_start()
+    loop.write(FCW, channel_word(channel, tdc.reference_period))
+    loop.run(RELOCK_CYCLES, until=lambda step: step.lock and step.state == TRACK_STATE)
+    loop.run(LOCK_SETTLE)
+    trace = Trace.empty()
+    loop.run(cycles, temperature=lambda m: begin + (end - begin) * m / cycles, trace=trace)
+    counts = np.asarray(trace.count)
+    slips = int(np.count_nonzero(counts != 1))
+    error = np.abs(np.asarray(trace.error, float)) / 64 * tdc.step
+    switches = int(np.count_nonzero(np.diff(trace.coarse)))
+    return slips, float(error.max()), switches, trace
+

@@ -1,7 +1,12 @@
 import numpy as np
 import pytest
 
-from model.scenarios import TRAINING_FRACTION, Blocks, converged_cycle, lms_convergence, response_after_trim, worst_bandwidth
+from model.logic import Step
+from model.loop import LoopPlant
+from model.plant import DcoLaw, LawPoint, Tdc
+from model.scenarios import (
+    TRAINING_FRACTION, Blocks, Trace, converged_cycle, fcw_frequency, lms_convergence, response_after_trim,
+    settled_cycle, worst_bandwidth)
 
 
 # Worst bandwidth and peaking
@@ -79,3 +84,69 @@ def test_lms_trains_both_taps_from_reset(step):
     assert cycles is not None and cycles < 2000
     assert abs(run.g[-1000:].mean() / 256 / true_g - 1) < 0.015
     assert abs(run.d[-1000:].mean() / 64 - blocks.duty_error / step) < 0.4
+
+
+# Closed loop around the controller
+
+
+FLAT = DcoLaw(LawPoint(-40.0, 1e-12, 900.0, (30.0, 60.0, 120.0, 240.0, 480.0, 960.0, 1920.0)),
+              LawPoint(125.0, 1e-12, 900.0, (30.0, 60.0, 120.0, 240.0, 480.0, 960.0, 1920.0)))
+
+
+def flat_trace(cycles, error_ps=0.0, ppm=0.0, step=26e-12, channel=1e9):
+    phase = np.arange(cycles) * 10e-9 * channel * (1 + ppm * 1e-6)
+    error = np.full(cycles, error_ps * 1e-12 / step * 64)
+    return Trace(list(error), [False] * cycles, [1] * cycles, list(phase), [1] * cycles, [0] * cycles,
+                 [32] * cycles, [8] * cycles)
+
+
+def test_plant_counts_one_divclk_edge_a_cycle_on_an_integer_channel():
+    plant = LoopPlant(FLAT, Tdc(26e-12), 27.0, coarse=0, fine=100)
+    codes, counts = [], []
+    for _ in range(20):
+        code, count = plant.advance(Step(0, 100, 10, 0, 0, 0, 0, 8))
+        codes.append(code)
+        counts.append(count)
+    print(f"codes {codes[-5:]}, counts {counts[-5:]}, phase {plant.phase:.3f} periods")
+    assert counts[2:] == [1] * 18
+    assert len(set(codes[2:])) == 1
+    assert abs(plant.phase - 200) < 1e-6
+
+
+def test_plant_kick_delays_the_feedback_edge():
+    codes = {}
+    for kick in (0.0, 260e-12):
+        plant = LoopPlant(FLAT, Tdc(26e-12), 27.0, coarse=0, fine=100)
+        plant.kick(kick)
+        for _ in range(5):
+            code, _ = plant.advance(Step(0, 100, 10, 0, 0, 0, 0, 8))
+        codes[kick] = code
+    assert codes[260e-12] - codes[0.0] == 10
+
+
+def test_settled_cycle_of_known_runs():
+    trace = flat_trace(1000)
+    assert settled_cycle(trace, 1e9, 26e-12) == 0
+    late = flat_trace(1000)
+    late.error[:300] = [200e-12 / 26e-12 * 64] * 300
+    assert settled_cycle(late, 1e9, 26e-12) == 300
+    assert settled_cycle(flat_trace(1000, ppm=150), 1e9, 26e-12) is None
+    assert settled_cycle(flat_trace(1000, ppm=50), 1e9, 26e-12) == 0
+
+
+def test_loss_of_lock_late_in_the_run_is_not_settled():
+    trace = flat_trace(1000)
+    trace.saturated[900] = True
+    assert settled_cycle(trace, 1e9, 26e-12) is None
+
+
+@pytest.mark.parametrize("trace", [flat_trace(150), Trace([np.nan] * 500, [False] * 500, [1] * 500,
+                                                           list(range(500)), [1] * 500, [0] * 500, [0] * 500,
+                                                           [8] * 500)])
+def test_garbled_runs_raise(trace):
+    with pytest.raises(ValueError):
+        settled_cycle(trace, 1e9, 26e-12)
+
+
+def test_channel_of_a_word_is_exact():
+    assert abs(fcw_frequency(990.1e6) - (9 + 944767 / (1 << 20)) * 1e8) < 1e-3
