@@ -362,6 +362,39 @@ def jitter(where, law, blocks):
     return noise.jitter(where["header"], where["netlist"], where["folder"] / "noise", design)
 
 
+def relock_and_ramp(where, law, line, divider, retimer, blocks):
+    """Print relock_us, ramp_slips and ramp_phase_error_ps; a cold start that ends without lock leaves
+    its rows unprinted, since the loop then has no relock time or ramp to measure"""
+    try:
+        relock = scenarios.relock_sweep(law, line, where["temperature"], divider, retimer, blocks)
+    except scenarios.ColdStartError as error:
+        say(f"relock: {error}, so relock_us is not printed")
+    else:
+        for before, after, seconds in relock:
+            settled = "did not settle within the run" if seconds is None else f"{seconds * 1e6:.2f} us"
+            say(f"relock {before / 1e6:.2f} to {after / 1e6:.2f} MHz: {settled}")
+        run_us = scenarios.RELOCK_CYCLES * REFERENCE_PERIOD * 1e6
+        if any(seconds is None for _, _, seconds in relock):
+            say(f"relock_us is printed as the run length, {run_us:.0f} us, which the worst change exceeds")
+            print(f"relock_us = {run_us:.2f}")
+        else:
+            print(f"relock_us = {max(seconds for _, _, seconds in relock) * 1e6:.2f}")
+
+    slips, worst = 0, 0.0
+    try:
+        for channel in scenarios.RAMP_CHANNELS:
+            for heating in (True, False):
+                count, error, switches, _ = scenarios.ramp(law, line, channel, heating, divider, retimer, blocks)
+                say(f"ramp {'heating' if heating else 'cooling'} on {channel / 1e6:.0f} MHz: {count} slips, "
+                    f"largest phase error {error * 1e12:.0f} ps, {switches} band switches")
+                slips, worst = slips + count, max(worst, error)
+    except scenarios.ColdStartError as error:
+        say(f"ramp: {error}, so ramp_slips and ramp_phase_error_ps are not printed")
+        return
+    print(f"ramp_slips = {slips}")
+    print(f"ramp_phase_error_ps = {worst * 1e12:.1f}")
+
+
 def main():
     began = time.process_time()
     try:
@@ -405,28 +438,7 @@ def main():
             for name, value in figures.items():
                 print(f"{name} = {value:.4g}")
 
-        # Relock over the channel set
-        relock = scenarios.relock_sweep(law, line, where["temperature"], divider, retimer, blocks)
-        for before, after, seconds in relock:
-            settled = "did not settle within the run" if seconds is None else f"{seconds * 1e6:.2f} us"
-            say(f"relock {before / 1e6:.2f} to {after / 1e6:.2f} MHz: {settled}")
-        run_us = scenarios.RELOCK_CYCLES * REFERENCE_PERIOD * 1e6
-        if any(seconds is None for _, _, seconds in relock):
-            say(f"relock_us is printed as the run length, {run_us:.0f} us, which the worst change exceeds")
-            print(f"relock_us = {run_us:.2f}")
-        else:
-            print(f"relock_us = {max(seconds for _, _, seconds in relock) * 1e6:.2f}")
-
-        # Temperature ramps at both ends of the range, heating and cooling
-        slips, worst = 0, 0.0
-        for channel in scenarios.RAMP_CHANNELS:
-            for heating in (True, False):
-                count, error, switches, _ = scenarios.ramp(law, line, channel, heating, divider, retimer, blocks)
-                say(f"ramp {'heating' if heating else 'cooling'} on {channel / 1e6:.0f} MHz: {count} slips, "
-                    f"largest phase error {error * 1e12:.0f} ps, {switches} band switches")
-                slips, worst = slips + count, max(worst, error)
-        print(f"ramp_slips = {slips}")
-        print(f"ramp_phase_error_ps = {worst * 1e12:.1f}")
+        relock_and_ramp(where, law, line, divider, retimer, blocks)
     except (BenchError, dco_fit.FitError, tdc_fit.FitError, divider_fit.MeasureError, WaveformError,
             ngspice.SimulationError, noise.NoiseError, plant.PlantError, SpectrumError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr, flush=True)

@@ -250,6 +250,10 @@ class Trace:
         return cls([], [], [], [], [], [], [], [])
 
 
+class ColdStartError(ValueError):
+    """The controller ended its cold start without lock"""
+
+
 class ClosedLoop:
     """Controller and plant, run one reference edge at a time"""
 
@@ -289,7 +293,7 @@ class ClosedLoop:
         self.write(CONTROL, CALIBRATE)
         taken = self.run(limit, until=lambda step: step.lock or step.cal_fail)
         if not self.last.lock:
-            raise ValueError(f"cold start ended without lock after {taken} cycles (cal_fail {self.last.cal_fail}, "
+            raise ColdStartError(f"cold start ended without lock after {taken} cycles (cal_fail {self.last.cal_fail}, "
                              f"state {self.last.state})")
         return taken
 
