@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """ensclk model bench"""
 
-import math
 import os
 import resource
 import sys
@@ -410,7 +409,8 @@ def main():
             f"with the retimer paths, divider delay {divider.delay * 1e12:.0f} ps")
 
         # Loop response after trim
-        width, peak, rows = scenarios.response_after_trim(blocks)
+        width, peak, rows = scenarios.response_after_trim(
+            blocks, dco_gain=lambda channel: law.fine_gain(channel, where["temperature"]))
         for channel, low, high, worst in rows:
             say(f"{channel / 1e6:.0f} MHz after trim: {low / 1e6:.2f} to {high / 1e6:.2f} MHz, peaking up to "
                 f"{worst:.2f} dB")

@@ -191,14 +191,20 @@ def register_fields(figures, target_bandwidth=TARGET_BANDWIDTH, damping=TARGET_D
     return {"kp": result.kp_code.fields, "ki": result.ki_code.fields}
 
 
-def trim_spread(result, dco_tolerance=0.05, g_tolerance=0.02):
-    """Lowest and highest bandwidth and the worst peaking with K_DCO and g off by their tolerances"""
+def trim_spread(result, dco_tolerance=0.05, g_tolerance=0.02, bias=1.0):
+    """Lowest and highest bandwidth and the worst peaking with K_DCO and g off by their tolerances
+
+    bias is the ratio of the true loop gain to the one the gains were designed for, such as a K_DCO
+    that departs from the f^2 rescaling on another channel.
+    """
     if not (0 <= dco_tolerance < 1 and 0 <= g_tolerance < 1):
         raise ValueError("tolerances must lie in 0..1")
+    if not (math.isfinite(bias) and bias > 0):
+        raise ValueError(f"gain bias {bias!r} must be positive")
     bandwidths, peaks = [], []
     for dco_sign in (-1, 1):
         for g_sign in (-1, 1):
-            scale = (1 + dco_sign * dco_tolerance) * (1 + g_sign * g_tolerance)
+            scale = bias * (1 + dco_sign * dco_tolerance) * (1 + g_sign * g_tolerance)
             width, peak = response(result.figures, result.kp_code.value, result.ki_code.value, scale)
             bandwidths.append(width)
             peaks.append(peak)

@@ -151,12 +151,19 @@ def worst_bandwidth(values, limits=BANDWIDTH_LIMITS):
     return min(values, key=lambda value: min(value - low, high - value))
 
 
-def response_after_trim(blocks, channels=RESPONSE_CHANNELS):
-    """Worst bandwidth (Hz) and peaking (dB) over the channels, gains designed on each and trimmed within
-    K_DCO +-5% and g +-2%, with one row (channel, low, high, peaking) for each channel"""
+def response_after_trim(blocks, channels=RESPONSE_CHANNELS, dco_gain=None):
+    """Worst bandwidth (Hz) and peaking (dB) over the channels, with one row (channel, low, high, peaking)
+    for each channel
+
+    The gains of each channel are designed on the blocks rescaled to it (K_DCO with f^2), as the logic
+    rescales them, and trimmed within K_DCO +-5% and g +-2%. dco_gain(channel), when given, is the
+    true K_DCO there, and its departure from the rescaled one moves the loop gain.
+    """
     rows = []
     for channel in channels:
-        low, high, peak = trim_spread(design(blocks.at(channel).figures()))
+        here = blocks.at(channel)
+        bias = 1.0 if dco_gain is None else dco_gain(channel) / here.dco_gain
+        low, high, peak = trim_spread(design(here.figures()), bias=bias)
         rows.append((channel, low, high, peak))
     width = worst_bandwidth([value for row in rows for value in row[1:3]])
     return width, max(row[3] for row in rows), rows

@@ -150,3 +150,12 @@ def test_garbled_runs_raise(trace):
 
 def test_channel_of_a_word_is_exact():
     assert abs(fcw_frequency(990.1e6) - (9 + 944767 / (1 << 20)) * 1e8) < 1e-3
+
+
+@pytest.mark.parametrize("bias", [0.7, 1.4])
+def test_k_dco_off_the_rescaling_moves_the_response(bias):
+    blocks = Blocks(tdc_step=26e-12)
+    width, _, _ = response_after_trim(blocks)
+    biased, _, _ = response_after_trim(blocks, dco_gain=lambda channel: bias * blocks.at(channel).dco_gain)
+    print(f"K_DCO {bias}x the rescaled value: {biased / 1e6:.2f} MHz against {width / 1e6:.2f} MHz")
+    assert (biased < 0.85 * width) if bias < 1 else (biased > 1.15 * width)
