@@ -306,7 +306,13 @@ def divider_deck(header, netlist, cells, wave, frequency):
 
 
 def analyse_divider(wave, vdd):
-    """Divider delay and the ckr delays of both retimer paths"""
+    """Divider delay and the ckr delays of both retimer paths
+
+    Each ckr edge is timed from the rising DCO edge after the one that launched its divclk edge, or
+    from the falling edge after that one when sel was high. The two paths must agree within a quarter
+    of a period, so that a ckr taken from the wrong edge shows as half a period between them. The
+    delays may exceed half a DCO period (ss), so the last DCO edge before ckr does not tell the path.
+    """
     time_axis = wave["time"]
     half = 0.5 * vdd
     dco_rises = crossings(time_axis, wave["dco"], half, True)
@@ -318,16 +324,27 @@ def analyse_divider(wave, vdd):
     counts = divider_fit.cycle_counts(dco_rises, divclk[1:])
     if np.any(counts != DIVIDER_RATIO):
         raise BenchError(f"the divider counted {counts.tolist()} against {DIVIDER_RATIO}")
-    delays = divclk - dco_rises[divider_fit.launch_index(dco_rises, divclk)]
-    paths = {"rise": [], "fall": []}
-    for index, (kind, delay) in enumerate(divider_fit.retime_edges(dco_rises, dco_falls, divclk, ckr)):
-        select = np.interp(divclk[index], time_axis, wave["sel"]) > half
-        if kind != ("fall" if select else "rise"):
-            raise BenchError(f"divider edge {index} took the {kind} path with sel {int(select)}")
-        paths[kind].append(delay)
-    if not paths["rise"] or not paths["fall"]:
+    launches = divider_fit.launch_index(dco_rises, divclk)
+    period = float(np.median(np.diff(dco_rises)))
+    paths = {False: [], True: []}
+    for index in range(divclk.size - 1):
+        inside = ckr[(ckr > divclk[index]) & (ckr <= divclk[index + 1])]
+        if inside.size != 1 or launches[index] + 1 >= dco_rises.size:
+            raise BenchError(f"divider edge {index} has {inside.size} ckr edges")
+        rise = dco_rises[launches[index] + 1]
+        select = bool(np.interp(divclk[index], time_axis, wave["sel"]) > half)
+        edge = dco_falls[dco_falls > rise][0] if select else rise
+        paths[select].append(float(inside[0] - edge))
+    if not paths[False] or not paths[True]:
         raise BenchError("the run did not time both retimer paths")
-    return float(np.median(delays)), plant.fit_retimer(paths["rise"], paths["fall"])
+    if min(paths[False] + paths[True]) <= 0:
+        raise BenchError("a ckr edge comes before the DCO edge of its path, so it took the wrong edge")
+    retimer = plant.fit_retimer(paths[False], paths[True])
+    if abs(retimer.fall_delay - retimer.rise_delay) > period / 4:
+        raise BenchError(f"ckr follows the rising path by {retimer.rise_delay * 1e12:.0f} ps and the falling path "
+                         f"by {retimer.fall_delay * 1e12:.0f} ps, so one path takes the wrong DCO edge")
+    delays = divclk - dco_rises[launches]
+    return float(np.median(delays)), retimer
 
 
 def fit_divider(where, frequency=CHANNEL_HZ):

@@ -122,6 +122,7 @@ def test_stops_rise_in_order_and_clear_of_each_other():
 # Divider and retimer
 
 def divider_wave(frequency=990.1e6, divider_delay=300e-12, rise=150e-12, fall=180e-12, wrong_path=False):
+    """Waveforms of the divider deck with known delays; wrong_path takes the other DCO edge when sel is high"""
     period = 1 / frequency
     time_axis = np.arange(0, 90e-9, 5e-12)
     dco = VDD * ((((time_axis - 1e-9) % period) < period / 2) & (time_axis >= 1e-9))
@@ -145,6 +146,12 @@ def test_divider_and_retimer_delays_of_a_known_run():
     assert abs(delay - 300e-12) < 6e-12
     assert abs(retimer.rise_delay - 150e-12) < 6e-12
     assert abs(retimer.fall_delay - 180e-12) < 6e-12
+
+
+def test_delays_longer_than_half_a_period_are_timed_from_their_own_edge():
+    delay, retimer = bench.analyse_divider(divider_wave(rise=620e-12, fall=640e-12), VDD)
+    assert abs(retimer.rise_delay - 620e-12) < 6e-12
+    assert abs(retimer.fall_delay - 640e-12) < 6e-12
 
 
 def test_swapped_retimer_paths_fail():
