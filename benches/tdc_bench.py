@@ -64,8 +64,9 @@ def main():
         say(f"corner {where['corner']}, seed {where['seed']}, folder {where['folder']}")
 
         # Time every stage of this sample's line
-        seconds = tdc_fit.run_deck(DECK, where["header"], where["netlist"], where["folder"])
-        result = tdc_fit.analyse_thresholds(where["folder"])
+        line = where["folder"] / "line"
+        seconds = tdc_fit.run_deck(DECK, where["header"], where["netlist"], line)
+        result = tdc_fit.analyse_thresholds(line)
         thresholds = result["thresholds_s"]
         write_delays(where["folder"] / "stage_delays.txt", thresholds)
         say(f"reads {result['codes']} at {', '.join(f'{delay * 1e12:.0f}' for delay in result['delays_s'])} ps")

@@ -142,19 +142,25 @@ def run_deck(deck, header_path, netlist_paths, folder):
     if isinstance(netlist_paths, (str, Path)):
         netlist_paths = [netlist_paths]
 
-    # Clear old inputs and results so that a failed run cannot pass on stale data
-    for old in [*folder.glob("*.txt"), *folder.glob("*.spice"), folder / deck]:
-        old.unlink(missing_ok=True)
-
-    # Copy the inputs
+    # Read the inputs first, since they may lie in the run folder
     try:
         netlists = "\n".join(Path(path).read_text() for path in netlist_paths)
-        shutil.copyfile(header_path, folder / "corner.spice")
-        (folder / "stdcells.spice").write_text(ngspice.kit_cells(STANDARD_CELLS, netlists))
+        header = Path(header_path).read_text()
+        kit = ngspice.kit_cells(STANDARD_CELLS, netlists)
     except OSError as error:
         raise FitError(f"cannot read an input: {error}") from None
     except ngspice.SimulationError as error:
         raise FitError(str(error)) from None
+
+    # Clear old results so that a failed run cannot pass on stale data
+    inputs = {Path(path).resolve() for path in [header_path, *netlist_paths]}
+    for old in [*folder.glob("*.txt"), *folder.glob("*.spice"), folder / deck]:
+        if old.resolve() not in inputs:
+            old.unlink(missing_ok=True)
+
+    # Write the inputs under the names that the decks include
+    (folder / "corner.spice").write_text(header)
+    (folder / "stdcells.spice").write_text(kit)
     (folder / "cells.spice").write_text(netlists)
     shutil.copyfile(BENCHES / deck, folder / deck)
 

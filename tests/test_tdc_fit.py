@@ -542,3 +542,16 @@ def test_transfer_agrees_with_the_model_line_over_the_whole_period():
     model = Tdc.sampled(line)
     delays = np.linspace(-10e-9, 20e-9, 3001) + 0.37e-12
     assert [transfer_code(delay, line) for delay in delays] == [model.code(delay) for delay in delays]
+
+
+def test_inputs_inside_the_run_folder_survive_the_clean_up(tmp_path, monkeypatch):
+    fake_inputs(tmp_path, monkeypatch, "Simulation done\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "header.spice").write_text("* corner of the sign-off run\n")
+    (folder / "cells.spice").write_text(".subckt tdc a\n.ends\n.subckt refbuf a\n.ends\n")
+    (folder / "fit_line.txt").write_text("stale\n")
+    tdc_fit.run_deck("tdc_fit.sp", folder / "header.spice", folder / "cells.spice", folder)
+    assert "refbuf" in (folder / "cells.spice").read_text()
+    assert (folder / "corner.spice").read_text() == "* corner of the sign-off run\n"
+    assert not (folder / "fit_line.txt").exists()
