@@ -23,7 +23,8 @@ FIT_READS = ("fit_first.txt", "fit_second.txt")
 THRESHOLD_READS = ("thresholds_second.txt", "thresholds_third.txt")
 MINIMUM_FIT_STAGES = 20
 STOP_PATH_GATES = ("stop", "d[1]", "d[2]", "d[3]", "clock_b")
-STOP_PATH_NETS = (*STOP_PATH_GATES, "nand", "clk", "vdd", "vss")
+STOP_PATH_SIGNALS = (*STOP_PATH_GATES, "nand", "clk")
+STOP_PATH_NETS = (*STOP_PATH_SIGNALS, "vdd", "vss")
 
 
 class FitError(RuntimeError):
@@ -197,7 +198,7 @@ def stop_stage(netlist_text):
         if "fet" in model and len(words) > 5 and words[2] in STOP_PATH_GATES:
             nets = words[1:5]
             gated_by_stop += words[2] == "stop"
-        elif "cap_mim" in model and len(words) > 3 and words[1] in STOP_PATH_NETS[:-2]:
+        elif "cap_mim" in model and len(words) > 3 and words[1] in STOP_PATH_SIGNALS:
             nets = words[1:3]
         else:
             continue
