@@ -15,3 +15,5 @@ Each round of `benches/tdc_resolve.sp` now runs one whole reference period. star
 The swing is real. Close to the threshold the flop is still undecided when its clock pulse ends, and the set-reset latch resolves from where the pulse left it (see the note on flops that drift after the stop edge). At tt, round 8 (2 ps from the threshold) put a 0.84 V runt on q[40] and round 14 (0.04 ps) a 1.05 V runt, both within 0.2 ns of the end of the clock pulse, and both rounds ended at 0. The first version of the check failed these rounds as a lost hold, so the hold is now judged only after the stop pulse.
 
 At tt, 1.8 V, 27 °C the bisection bracketed the threshold of stage 40 to 0.037 ps at a stop delay of 971.8 ps. q[40] crossed mid-supply at most 1.04 ns after stop and reached its rail for good at most 1.17 ns after stop, and no round moved after the stop pulse, through the falling front or up to the next stop edge. The run took about 15 minutes of CPU time.
+
+At ss, 1.71 V, 125 °C the threshold was bracketed to 0.030 ps at 1310.6 ps. q[40] crossed mid-supply at most 1.46 ns and reached its rail for good at most 1.72 ns after stop, inside the 2 ns stop pulse, and again nothing moved later (876 s of CPU time). A flop that resolves after the end of the stop pulse is failed as one that does not hold, so the pulse width of the deck bounds the decision time that the bench accepts.
