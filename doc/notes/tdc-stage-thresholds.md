@@ -4,13 +4,16 @@ The tdc bench gives the model the transfer of one sampled TDC as the threshold d
 
 ## Results
 
-Schematic with the wire estimate of the line, tt, 1.8 V, 27 °C, from the deck and the analysis that the tdc bench runs (CPU time of the deck alone). The two samples use the kit's mismatch models (section tt_mm) with seeds 1 and 2.
+Schematic with the wire estimate of the line, tt, 1.8 V, 27 °C. The typical line comes from the deck and the analysis that the tdc bench runs. The five samples are the tdc bench's own figures from `signoff sim signoff/ensclk.toml tdc --samples 5`, which draws the kit's mismatch models (section tt_mm) with seeds 1 to 5.
 
-| Line | Step over 80 stages | First threshold | Span | Worst DNL | Worst INL | CPU time |
+| Line | Step over 80 stages | First threshold | Span | Worst DNL | Worst INL | CPU time of the deck |
 |---|---|---|---|---|---|---|
 | typical | 28.11 ps | −166.9 ps | 2.249 ns | 0.102 LSB | 0.055 LSB | 80 s |
-| seed 1 | 28.06 ps | −168.6 ps | 2.246 ns | 0.123 LSB | 0.108 LSB | 73 s |
-| seed 2 | 28.17 ps | −165.9 ps | 2.254 ns | 0.112 LSB | 0.096 LSB | 73 s |
+| seed 1 | 28.06 ps | −168.6 ps | 2.246 ns | 0.123 LSB | 0.108 LSB | 98 s |
+| seed 2 | 28.17 ps | −165.9 ps | 2.254 ns | 0.112 LSB | 0.096 LSB | 90 s |
+| seed 3 | 28.09 ps | −153.6 ps | 2.247 ns | 0.113 LSB | 0.110 LSB | 97 s |
+| seed 4 | 28.14 ps | −171.1 ps | 2.250 ns | 0.114 LSB | 0.080 LSB | 99 s |
+| seed 5 | 28.12 ps | −173.6 ps | 2.250 ns | 0.111 LSB | 0.106 LSB | 87 s |
 
 Even and odd stages alternate between 25.5 and 30.8 ps, because the rising front passes the pfet-driven and nfet-driven edges in turn. That gives a DNL of 0.10 LSB without any mismatch, and mismatch adds little to it.
 
