@@ -28,14 +28,16 @@ Every block but the divider kept working at every crossing. The TDC covers its s
 
 ## Divider at ss, −40 °C
 
-The divider missed its plan target at the slow and cold crossing. At 2.07 GHz, 1.2 times the 1.724 GHz top band of ss at −40 °C, both cycles of ratio 8 counted 4, and the first edge after the restart came on the 7th input edge instead of the 4th. Ratio 5, which the band search uses, counted right. A bisection of the toggle run (`--fmax 1.7e9 2.07e9 --fmax-steps 3`) gave:
+The divider missed its plan target at the slow and cold crossing for one ratio. At 2.07 GHz, 1.2 times the 1.724 GHz top band of ss at −40 °C, both cycles of ratio 8 counted 4, and the first edge after the restart came on the 7th input edge instead of the 4th. Ratio 5, which the band search uses at the top band, counted right, as did 6, 7, 10 and 11. A bisection of the toggle run (`--fmax 1.7e9 2.07e9 --fmax-steps 3`) gave:
 
 | Input | Result |
 |---|---|
 | 1.700 GHz | every ratio passes, first edge on input edge 4 |
 | 1.885 GHz | every ratio passes, first edge on input edge 5 |
 | 1.931 GHz | every ratio passes, first edge on input edge 5 |
-| 1.978 GHz | the first cycle after the changes 11 to 6 and 6 to 7 counts 5, first edge on input edge 6 |
+| 1.978 GHz | the first cycle after the changes 5 to 6 and 6 to 7 counts 5, first edge on input edge 6 |
 | 2.070 GHz | both cycles of ratio 8 count 4, first edge on input edge 7 |
 
-The highest toggle frequency at this crossing is therefore 1.93 GHz, 1.12 times the top band, against 2.2 GHz at ss, 125 °C. Every word change of the 2.07 GHz run came at least 0.56 ns from a divclk edge, outside the window of the word capture. The path that fails has not been traced yet. The divider is unchanged, and the crossing stands as an open item.
+Two more runs recorded the division word inside the divider. At 1.978 GHz the deck changed mod 0.11 to 0.16 ns before a divclk edge, inside the capture window of ±0.5 ns, so the divider took the old word while the script read the new one. These two cycles fail on the deck's timing, and ratio 8 counted right in the same run. At 2.07 GHz the divider captured 1000 for both ratio 8 cycles, but modout1 still pulsed every 4 input periods: cell 1 did not see the long mod-out of cell 2 in time. That is a real speed limit of the range extension, between 1.98 and 2.07 GHz at this crossing, against 2.2 GHz at ss, 125 °C.
+
+The loop uses ratio 8 only for channels up to about 0.9 GHz, and the band search runs at ratio 5, which passes. The restart release was also slower, by up to three input periods, which shifts the first edge after a channel change at 2 GHz but not at the channel frequencies. The divider is unchanged, and the crossing stands as an open item.
