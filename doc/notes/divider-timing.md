@@ -29,7 +29,7 @@ The results are from the schematic with junction areas and wire load estimates, 
 | tt, 1.8 V, 27 °C | 1.6 GHz | 5 to 11 | pass | 2.9 GHz | 317.6 ps | 4th input edge |
 | ss, 1.71 V, 125 °C | 1.7 GHz | 5 to 11 | pass | 2.2 GHz | 419.4 ps | 4th input edge |
 | ff, 1.89 V, −40 °C | 2.0 GHz | 5 to 11 | pass | 3.875 GHz | 246.1 ps | 4th input edge |
-| ss, 1.71 V, −40 °C | 1.7 GHz | 5 to 8, 10, 11 | pass | 1.93 GHz, see the note on the block crossings | 415.1 ps | 4th input edge |
+| ss, 1.71 V, −40 °C | 1.7 GHz | 5 to 8, 10, 11 | pass | between 1.98 and 2.07 GHz, see the note on the block crossings | 415.1 ps | 4th input edge |
 | ff, 1.71 V, 125 °C | 2.0 GHz | 5 to 8, 10, 11 | pass | at least 2.43 GHz | 304.5 ps | 4th input edge |
 | ss, 1.71 V, 125 °C | 0.45 GHz | 5 to 8, 10, 11 | pass | | 424.6 ps | 4th input edge |
 | ff, 1.89 V, −40 °C | 0.45 GHz | 5 to 8, 10, 11 | pass | | 251.3 ps | 4th input edge |
