@@ -2,9 +2,39 @@
 
 from dataclasses import dataclass, replace
 
-from model.gains import BlockFigures, design, g_register
-from model.logic import ControlLogic
-from model.loop import REFERENCE_PERIOD, Dco, Tdc, fcw, simulate
+import numpy as np
+
+from model.gains import BlockFigures, design, g_register, gain_word, trim_spread
+from model.logic import (
+    CONTROL, E_SAT, FCW, G_FRACTION, GAINS, LMS, MODULUS, RESET_REGISTERS, STAGES, TARGET, TARGET_CODE,
+    ControlLogic, Controller)
+from model.loop import LoopPlant, fcw, simulate
+from model.plant import PLANT_LATENCY, REFERENCE_PERIOD, Dco, Tdc
+from model.spectrum import phase_radians, worst_tone
+
+# Reference cycles of doubled proportional gain after the loop closes. Eight settle a 320 ps,
+# 0.05% start within 7 cycles at every corner step, six take 9 at the ss step, and longer gears gain nothing.
+ACQUIRE_CYCLES = 8
+
+BANDWIDTH_LIMITS = (2e6, 4e6)
+RESPONSE_CHANNELS = (500e6, 1000e6)
+
+# Cold-start training channel. Near 0.3, F and 2F stay at least 1/16 from an integer, so neither tap freezes,
+# and 0.3014 rather than 0.3 gives a residue pattern that walks across the TDC steps. Over the ten residues
+# of F = 0.3 the quantisation error repeats and biases g by 3 to 5%.
+TRAINING_FRACTION = 316000 / MODULUS
+LMS_CYCLES = 6000
+LMS_FINAL_CYCLES = 1000
+G_TOLERANCE = 0.03
+D_TOLERANCE = 0.5
+
+SPUR_OFFSETS = (1 / 1024, 1 / 256, 1 / 64, 1 / 16)
+SPUR_TRIM_CYCLES = 2000
+SPUR_CYCLES = 4096
+
+# A channel that falls exactly on a fine code never moves the code, so every channel is also run
+# with the DCO this many fine LSB off it.
+SPUR_FINE_POSITIONS = (0.25, 0.5, 0.75)
 
 
 @dataclass(frozen=True)
@@ -26,16 +56,23 @@ class Blocks:
     def changed(self, **changes):
         return replace(self, **changes)
 
+    def at(self, frequency):
+        """Same blocks on another channel: K_DCO = k f^2 scales with the square of the frequency"""
+        return replace(self, frequency=frequency, dco_gain=self.dco_gain * (frequency / self.frequency) ** 2)
+
 
 def lock(cycles, blocks=Blocks(), start_phase_error=0.0, frequency_error=0.0, preset=32,
          g_scale=1.0, d_offset=0.0, mu_g=8, mu_d=1, delay=3, gains=None,
-         logic_class=ControlLogic, before_edge=None):
+         logic_class=ControlLogic, before_edge=None, latency=PLANT_LATENCY, tdc=None, acquire=0):
     """Close the loop on a channel from a preset fine code and a phase error
 
     frequency_error is the relative DCO frequency error at the preset code
     (positive is fast). g and d start at g_scale times the true period in
     TDC steps and d_offset TDC steps off the true duty error. gains is the
     Design whose encoded kp, ki are loaded, by default the one for blocks.
+    delay is the logic's residue delay and latency the plant's. tdc, when
+    given, replaces the uniform line of blocks (a sampled line). acquire is
+    the length of the acquisition gear in reference cycles.
     """
     integer, fraction = fcw(blocks.frequency, blocks.reference_period)
     channel = (integer + fraction / (1 << 20)) / blocks.reference_period
@@ -47,9 +84,294 @@ def lock(cycles, blocks=Blocks(), start_phase_error=0.0, frequency_error=0.0, pr
         integer, fraction, gains.kp_code, gains.ki_code,
         g=round(g_register(figures) * g_scale),
         d=round((blocks.duty_error / blocks.tdc_step + d_offset) * 64),
-        preset=preset, mu_g=mu_g, mu_d=mu_d, delay=delay, stages=blocks.stages)
+        preset=preset, mu_g=mu_g, mu_d=mu_d, delay=delay, stages=blocks.stages, acquire_cycles=acquire)
     dco = Dco.tuned(channel * (1 + frequency_error), blocks.dco_gain, preset, blocks.duty_error)
-    tdc = Tdc(blocks.tdc_step, blocks.stages, blocks.tdc_offset)
+    if tdc is None:
+        tdc = Tdc(blocks.tdc_step, blocks.stages, blocks.tdc_offset, blocks.reference_period)
 
     return simulate(logic, dco, tdc, cycles, start_phase_error, blocks.reference_period,
-                    blocks.code_delay, before_edge)
+                    blocks.code_delay, before_edge, latency)
+
+
+def spur_channels(reference_period=REFERENCE_PERIOD):
+    """Channels from 0.5 to 1.0 GHz with fractions near 0, 1/2 and 1, and 990.1 MHz"""
+    ratios = {9 + 944767 / MODULUS}
+    for integer in range(5, 10):
+        for offset in SPUR_OFFSETS:
+            ratios.update({integer + offset, integer + 1 - offset})
+        ratios.update({integer + 0.5 - 1 / 256, integer + 0.5 + 1 / 256})
+    return [ratio / reference_period for ratio in sorted(ratios)]
+
+
+def spur_sweep(blocks, channels=None, tdc=None, positions=SPUR_FINE_POSITIONS):
+    """Worst output phase tone of each channel after LMS trim: (channel Hz, fine position, tone Hz, dBc)"""
+    channels = spur_channels(blocks.reference_period) if channels is None else channels
+    rows = []
+    for channel in channels:
+        here = blocks.at(channel)
+        for position in positions:
+            run = lock(SPUR_TRIM_CYCLES + SPUR_CYCLES, here, frequency_error=-here.dco_gain * position / channel,
+                       tdc=tdc)
+            phase = phase_radians(run.phase_error[SPUR_TRIM_CYCLES:], channel)
+            rows.append((channel, position, *worst_tone(phase, 1 / blocks.reference_period)))
+    return rows
+
+
+def worst_row(rows):
+    """Row with the highest level, the level being its last entry"""
+    rows = list(rows)
+    if not rows:
+        raise ValueError("no rows to pick the worst from")
+    return max(rows, key=lambda row: row[-1])
+
+
+def worst_spur_dbc(blocks, stage_delays=None):
+    """Worst fractional spur over the channel set (dBc)
+
+    stage_delays are the K threshold delays (s) of a sampled TDC line from
+    its start edge. The loop gains are designed on their mean step.
+    """
+    tdc = None
+    if stage_delays is not None:
+        if len(stage_delays) != STAGES:
+            raise ValueError(f"a sampled line needs {STAGES} stage delays, got {len(stage_delays)}")
+        tdc = Tdc.sampled(stage_delays, blocks.reference_period)
+        blocks = blocks.changed(tdc_step=tdc.step, stages=tdc.stages, tdc_offset=tdc.offset)
+    return worst_row(spur_sweep(blocks, tdc=tdc))[-1]
+
+
+# Loop response after gain trim
+
+def worst_bandwidth(values, limits=BANDWIDTH_LIMITS):
+    """The bandwidth with the least margin to either limit"""
+    values = [float(value) for value in values]
+    if not values or not all(np.isfinite(values)):
+        raise ValueError("no finite bandwidths to pick the worst from")
+    low, high = limits
+    return min(values, key=lambda value: min(value - low, high - value))
+
+
+def response_after_trim(blocks, channels=RESPONSE_CHANNELS, dco_gain=None):
+    """Worst bandwidth (Hz) and peaking (dB) over the channels, with one row (channel, low, high, peaking)
+    for each channel
+
+    The gains of each channel are designed on the blocks rescaled to it (K_DCO with f^2), as the logic
+    rescales them, and trimmed within K_DCO +-5% and g +-2%. dco_gain(channel), when given, is the
+    true K_DCO there, and its departure from the rescaled one moves the loop gain.
+    """
+    rows = []
+    for channel in channels:
+        here = blocks.at(channel)
+        bias = 1.0 if dco_gain is None else dco_gain(channel) / here.dco_gain
+        low, high, peak = trim_spread(design(here.figures()), bias=bias)
+        rows.append((channel, low, high, peak))
+    width = worst_bandwidth([value for row in rows for value in row[1:3]])
+    return width, max(row[3] for row in rows), rows
+
+
+# LMS convergence from cold start
+
+def converged_cycle(g, d, final_cycles=LMS_FINAL_CYCLES, g_tolerance=G_TOLERANCE, d_tolerance=D_TOLERANCE):
+    """First cycle from which g stays within g_tolerance of its final mean (relative) and d within
+    d_tolerance TDC steps of its own, or None; g and d in register units (1/256 and 1/64 step)"""
+    g, d = np.asarray(g, float) / (1 << G_FRACTION), np.asarray(d, float) / 64
+    if g.ndim != 1 or g.shape != d.shape or g.size <= final_cycles:
+        raise ValueError(f"convergence needs two equal series longer than {final_cycles} cycles")
+    if not (np.all(np.isfinite(g)) and np.all(np.isfinite(d))):
+        raise ValueError("the tap series hold values that are not finite")
+    g_final, d_final = g[-final_cycles:].mean(), d[-final_cycles:].mean()
+    outside = np.flatnonzero((np.abs(g - g_final) > g_tolerance * g_final) | (np.abs(d - d_final) > d_tolerance))
+    if outside.size == 0:
+        return 0
+    if outside[-1] >= g.size - final_cycles:
+        return None
+    return int(outside[-1] + 1)
+
+
+def lms_convergence(blocks, cycles=LMS_CYCLES):
+    """Cycles for both taps to train from their reset seeds on the cold-start channel, or None, and the run"""
+    integer = int(blocks.frequency * blocks.reference_period)
+    integer = min(max(integer, 5), 9)
+    here = blocks.at((integer + TRAINING_FRACTION) / blocks.reference_period)
+    figures = here.figures()
+    reset_g = RESET_REGISTERS[LMS] & 0xFFFF
+    run = lock(cycles, here, 0.0, frequency_error=-here.dco_gain * 0.5 / here.frequency,
+               g_scale=reset_g / g_register(figures), d_offset=-here.duty_error / here.tdc_step)
+    return converged_cycle(run.g, run.d), run
+
+
+# Closed loop around the whole controller
+
+CALIBRATE = 0b110101
+COLD_START_CYCLES = 40000
+RELOCK_CYCLES = 1000
+FREQUENCY_WINDOW = 100
+PHASE_LIMIT = 100e-12
+FREQUENCY_LIMIT = 100e-6
+
+# Channel changes over the range in both directions: full-range, integer, near-integer and fractional
+RELOCK_CHANNELS = (500.0e6, 1000.0e6, 743.17e6, (6 + 1 / 1024) * 100e6, 899.9e6, 533.3e6, 990.1e6)
+
+# Before each change the ring is delayed by a share of the reference period, so that the first
+# codes come from anywhere in it
+RELOCK_KICKS = (0.0, 2.9e-9, 6.1e-9, 7.6e-9, 4.4e-9, 9.3e-9, 1.7e-9)
+
+RAMP_SPAN = (-40.0, 125.0)
+RAMP_CYCLES = 20000
+RAMP_CHANNELS = (500.0e6, 1000.0e6)
+LOCK_SETTLE = 200
+TRACK_STATE = 8
+
+
+def channel_word(frequency, reference_period=REFERENCE_PERIOD):
+    integer, fraction = fcw(frequency, reference_period)
+    return integer << 20 | fraction
+
+
+def controller_registers(blocks, frequency=990.1e6, acquire=ACQUIRE_CYCLES):
+    """Register words for a cold start on frequency: gains designed on the blocks there, LMS steps
+    as the model's, the acquisition gear"""
+    here = blocks.at(frequency)
+    result = design(here.figures())
+    target = acquire << 23 | E_SAT << 8 | TARGET_CODE
+    lms = 3 << 28 | 0 << 30 | g_register(here.figures())
+    return {FCW: channel_word(frequency, blocks.reference_period), GAINS: gain_word(result.ki_code) << 16
+            | gain_word(result.kp_code), TARGET: target, LMS: lms}
+
+
+@dataclass
+class Trace:
+    """One value per reference edge of a closed-loop run"""
+
+    error: list
+    saturated: list
+    count: list
+    phase: list
+    lock: list
+    coarse: list
+    fine: list
+    state: list
+
+    @classmethod
+    def empty(cls):
+        return cls([], [], [], [], [], [], [], [])
+
+
+class ColdStartError(ValueError):
+    """The controller ended its cold start without lock"""
+
+
+class ClosedLoop:
+    """Controller and plant, run one reference edge at a time"""
+
+    def __init__(self, law, tdc, temperature, divider=None, retimer=None, registers=None):
+        self.controller = Controller(registers)
+        self.plant = LoopPlant(law, tdc, temperature, divider, retimer, reference_period=tdc.reference_period)
+        self.tdc = tdc
+        self.code, self.count = 0, 0
+        self.last = None
+
+    def run(self, cycles, until=None, temperature=None, trace=None):
+        """Run up to cycles edges; stop after the first whose outputs satisfy until. temperature(m), when
+        given, sets the plant's temperature before edge m. Returns the edges run."""
+        for taken in range(cycles):
+            if temperature is not None:
+                self.plant.temperature = temperature(taken)
+            step = self.controller.step(self.code, self.count)
+            if trace is not None:
+                trace.error.append(self.controller.error)
+                trace.saturated.append(self.controller.saturated)
+                trace.count.append(self.count)
+                trace.phase.append(self.plant.phase)
+                trace.lock.append(step.lock)
+                trace.coarse.append(step.coarse)
+                trace.fine.append(step.fine)
+                trace.state.append(step.state)
+            self.code, self.count = self.plant.advance(step)
+            self.last = step
+            if until is not None and until(step):
+                return taken + 1
+        return cycles
+
+    def write(self, address, data):
+        self.controller.write(address, data)
+
+    def cold_start(self, limit=COLD_START_CYCLES):
+        self.write(CONTROL, CALIBRATE)
+        taken = self.run(limit, until=lambda step: step.lock or step.cal_fail)
+        if not self.last.lock:
+            raise ColdStartError(f"cold start ended without lock after {taken} cycles (cal_fail {self.last.cal_fail}, "
+                             f"state {self.last.state})")
+        return taken
+
+
+def settled_cycle(trace, channel, step, reference_period=REFERENCE_PERIOD, window=FREQUENCY_WINDOW):
+    """First edge from which, to the end of the run, every phase error stays below 100 ps with no
+    saturated code and the mean frequency over every whole window from there lies within 100 ppm of
+    channel, or None when that leaves less than two windows of the run
+
+    The mean is taken over window reference cycles (1 us) because the fine code dithers by one LSB
+    (0.05 to 0.1%) and a shorter mean measures the dither rather than the lock.
+    """
+    error = np.abs(np.asarray(trace.error, float)) / 64 * step
+    saturated = np.asarray(trace.saturated, bool)
+    phase = np.asarray(trace.phase, float)
+    if not (error.size == saturated.size == phase.size) or error.size <= 2 * window:
+        raise ValueError("the run is too short to judge its settling")
+    if not (np.all(np.isfinite(error)) and np.all(np.isfinite(phase))):
+        raise ValueError("the run holds values that are not finite")
+    frequency = (phase[window:] - phase[:-window]) / (window * reference_period)
+    good = (error < PHASE_LIMIT) & ~saturated
+    good[:-window] &= np.abs(frequency / channel - 1) < FREQUENCY_LIMIT
+    bad = np.flatnonzero(~good)
+    settled = 0 if bad.size == 0 else int(bad[-1] + 1)
+    return settled if settled <= error.size - 2 * window else None
+
+
+def relock_sweep(law, tdc, temperature, divider=None, retimer=None, blocks=None, cycles=RELOCK_CYCLES):
+    """Relock time (s, or None) of each channel change: rows of (from, to, time)"""
+    blocks = Blocks(tdc_step=tdc.step, dco_gain=law.fine_gain(990.1e6, temperature)) if blocks is None else blocks
+    loop = ClosedLoop(law, tdc, temperature, divider, retimer, controller_registers(blocks))
+    loop.cold_start()
+    rows, previous = [], 990.1e6
+    for channel, kick in zip(RELOCK_CHANNELS, RELOCK_KICKS):
+        loop.plant.kick(kick)
+        loop.write(FCW, channel_word(channel, tdc.reference_period))
+        trace = Trace.empty()
+        loop.run(cycles, trace=trace)
+        settled = settled_cycle(trace, fcw_frequency(channel, tdc.reference_period), tdc.step,
+                                tdc.reference_period)
+        rows.append((previous, channel, None if settled is None else settled * tdc.reference_period))
+        previous = channel
+    return rows
+
+
+def fcw_frequency(channel, reference_period=REFERENCE_PERIOD):
+    integer, fraction = fcw(channel, reference_period)
+    return (integer + fraction / MODULUS) / reference_period
+
+
+def ramp(law, tdc, channel, heating, divider=None, retimer=None, blocks=None, cycles=RAMP_CYCLES):
+    """Slips, the largest phase error (s) and the band switches through a full-range temperature ramp
+    on a channel, and the run
+
+    The loop calibrates on 990.1 MHz at the starting end and changes to the channel, then the
+    temperature moves linearly to the other end over cycles reference cycles. A slip is a reference cycle without exactly one divclk
+    edge. A saturated code counts as the saturation error.
+    """
+    low, high = RAMP_SPAN
+    begin, end = (low, high) if heating else (high, low)
+    blocks = Blocks(tdc_step=tdc.step, dco_gain=law.fine_gain(990.1e6, begin)) if blocks is None else blocks
+    loop = ClosedLoop(law, tdc, begin, divider, retimer, controller_registers(blocks))
+    loop.cold_start()
+    loop.write(FCW, channel_word(channel, tdc.reference_period))
+    loop.run(RELOCK_CYCLES, until=lambda step: step.lock and step.state == TRACK_STATE)
+    loop.run(LOCK_SETTLE)
+    trace = Trace.empty()
+    loop.run(cycles, temperature=lambda m: begin + (end - begin) * m / cycles, trace=trace)
+    counts = np.asarray(trace.count)
+    slips = int(np.count_nonzero(counts != 1))
+    error = np.abs(np.asarray(trace.error, float)) / 64 * tdc.step
+    switches = int(np.count_nonzero(np.diff(trace.coarse)))
+    return slips, float(error.max()), switches, trace
+

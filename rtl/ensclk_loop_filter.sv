@@ -6,7 +6,9 @@ module ensclk_loop_filter #(
     input  logic               clk,
     input  logic               rst_n,
     input  logic               closed,
+    input  logic               acquire,
     input  logic [6:0]         preset,
+    input  logic signed [23:0] offset,
     input  logic [12:0]        kp,
     input  logic [12:0]        ki,
     input  logic signed [15:0] error,
@@ -20,7 +22,7 @@ module ensclk_loop_filter #(
     logic [6:0]         preset_code;
     logic signed [23:0] integrator;
     logic signed [25:0] scaled;
-    logic signed [27:0] proportional, integral;
+    logic signed [27:0] base, proportional, integral;
     logic signed [27:0] integrator_next, level;
     logic [6:0]         code_next;
 
@@ -38,12 +40,15 @@ module ensclk_loop_filter #(
     assign preset_code = (preset > 7'd64) ? 7'd64 : preset;
 
     assign scaled       = 26'(error) <<< 10;
-    assign proportional = shift_add(scaled, kp);
+    assign base         = shift_add(scaled, kp);
     assign integral     = shift_add(scaled, ki);
+
+    // Double the proportional term while acquiring
+    assign proportional = acquire ? base <<< 1 : base;
 
     // Integrate and add the proportional path
     always_comb begin
-        integrator_next = 28'(integrator) - integral;
+        integrator_next = 28'(integrator) - integral + 28'(offset);
         if (integrator_next < 0)          integrator_next = '0;
         else if (integrator_next > I_MAX) integrator_next = I_MAX;
 
