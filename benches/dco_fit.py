@@ -3,8 +3,6 @@
 import argparse
 import os
 import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from benches import ngspice  # noqa: E402
 from benches.waveform import WaveformError, crossings, read_wrdata  # noqa: E402
 
 COARSE_BITS = 7
@@ -44,17 +43,17 @@ def period_guess(coarse, fine):
     return GUESS_PERIOD_S * (1 + (GUESS_BAND_UNITS * coarse + fine) / GUESS_FIXED_UNITS)
 
 
-def buffer_cells(folder):
-    """Copy the kit's buf_2 into folder, with a copy scaled by n for every fine count n, and return the path."""
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
-    source = library / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    match = re.search(r"^\.subckt sky130_fd_sc_hd__buf_2 .*?^\.ends", source.read_text(), re.M | re.S | re.I)
-    if not match:
-        raise FitError(f"no sky130_fd_sc_hd__buf_2 in {source}")
-    cells = [match.group(0)]
-    for count in range(1, FINE_BITS + 1):
-        scaled = re.sub(r"^(X\S+ .*)$", rf"\1 m={count}", match.group(0), flags=re.M)
-        cells.append(scaled.replace("sky130_fd_sc_hd__buf_2 ", f"buf_2_times{count} ", 1))
+def scaled_buffer(count):
+    return f"buf_2_times{count}"
+
+
+def buffer_cells(folder, counts=range(1, FINE_BITS + 1)):
+    """Write the kit's buf_2 into folder, with a copy scaled by n for every n in counts, and return the path."""
+    cell = ngspice.kit_cells(["sky130_fd_sc_hd__buf_2"]).strip()
+    cells = [cell]
+    for count in counts:
+        scaled = re.sub(r"^(X\S+ .*)$", rf"\1 m={count}", cell, flags=re.M)
+        cells.append(scaled.replace("sky130_fd_sc_hd__buf_2 ", f"{scaled_buffer(count)} ", 1))
     path = Path(folder) / "buffers.spice"
     path.write_text("\n\n".join(cells) + "\n")
     return path
@@ -168,23 +167,25 @@ def supply_power(time_s, current, supply, window):
 
 
 def run_code(folder, name, deck):
-    """Run one deck and measure its clock, raising FitError if ngspice fails."""
+    """Run one deck and measure its clock, with its ngspice CPU seconds"""
     wave = folder / f"{name}.txt"
     wave.unlink(missing_ok=True)
-    (folder / f"{name}.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (folder / f"{name}.log").write_text(log)
-    match = re.search(r"^supply = (\S+)", run.stdout, re.M)
-    if run.returncode != 0 or re.search(r"^Error|aborted|Timestep too small", log, re.M | re.I) or not match:
-        raise FitError(f"ngspice failed on {folder / name}.sp, see {name}.log")
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    try:
+        log, seconds = ngspice.run(path)
+    except ngspice.SimulationError as error:
+        raise FitError(str(error)) from None
+    match = re.search(r"^supply = (\S+)", log, re.M)
+    if not match:
+        raise FitError(f"ngspice printed no supply on {path}")
     supply = float(match.group(1))
     columns = read_wrdata(wave)
     if "v(out)" not in columns or "i(vdco)" not in columns:
         raise FitError(f"{wave} lacks v(out) or i(vdco)")
     frequency, duty, window = cycle_figures(columns["time"], columns["v(out)"], supply)
     power = supply_power(columns["time"], columns["i(vdco)"], supply, window)
-    return {"frequency_hz": frequency, "duty": duty, "power_w": power}
+    return {"frequency_hz": frequency, "duty": duty, "power_w": power}, seconds
 
 
 def simulate(header, netlist, codes, folder, temperature=None, seed=None):
@@ -192,20 +193,20 @@ def simulate(header, netlist, codes, folder, temperature=None, seed=None):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     seed = int(os.environ.get("SIGNOFF_SEED") or 1) if seed is None else seed
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     buffers = buffer_cells(folder)
 
     results = []
-    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    seconds = 0.0
     scale = 1.0
     for index, (coarse, fine) in enumerate(codes):
         name = f"code{index:03d}_{coarse}_{fine}"
         for attempt in range(RUN_ATTEMPTS):
             period = scale * period_guess(coarse, fine)
             try:
-                row = run_code(folder, name, deck_text(header, netlist, buffers, coarse, fine, folder / f"{name}.txt",
-                                                       temperature, seed, period))
+                row, used = run_code(folder, name, deck_text(header, netlist, buffers, coarse, fine,
+                                                             folder / f"{name}.txt", temperature, seed, period))
+                seconds += used
                 break
             except WaveformError as error:
                 if attempt == RUN_ATTEMPTS - 1:
@@ -218,7 +219,6 @@ def simulate(header, netlist, codes, folder, temperature=None, seed=None):
         results.append({"coarse": coarse, "fine": fine, **row})
         print(f"code {coarse},{fine}: {row['frequency_hz'] / 1e6:.3f} MHz, duty {100 * row['duty']:.1f}%, "
               f"{1e3 * row['power_w']:.3f} mW", flush=True)
-    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
     print(f"ran {len(codes)} codes in {seconds:.1f} s of ngspice CPU time", flush=True)
     return results
 

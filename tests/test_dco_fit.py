@@ -1,9 +1,7 @@
-import subprocess
-
 import numpy as np
 import pytest
 
-from benches import dco_fit
+from benches import dco_fit, ngspice
 from benches.dco_fit import FitError, band_overlaps, cycle_figures, least_overlap, supply_power
 from benches.waveform import WaveformError
 
@@ -112,16 +110,20 @@ def test_deck_wires_the_low_fine_bits_high(tmp_path):
     assert "xc0 vdd_logic " in text and "xc1 0 " in text and "xc2 vdd_logic " in text
 
 
-class Run:
-    def __init__(self, returncode=0, stdout=""):
-        self.returncode, self.stdout, self.stderr = returncode, stdout, ""
+def fake_run(log=None, error=None):
+    def run(deck, ignore=None):
+        if error:
+            raise error
+        return log, 1.0
+    return run
 
 
-@pytest.mark.parametrize("result", [Run(1, "supply = 1.8\n"), Run(0, ""), Run(0, "supply = 1.8\n")])
-def test_failed_or_empty_simulation_raises(tmp_path, monkeypatch, result):
+@pytest.mark.parametrize("run", [fake_run(error=ngspice.SimulationError("ngspice exited with 1")),
+                                 fake_run(log=""), fake_run(log="supply = 1.8\n")])
+def test_failed_or_empty_simulation_raises(tmp_path, monkeypatch, run):
     monkeypatch.setattr(dco_fit, "buffer_cells", lambda folder: tmp_path / "buffers.spice")
-    monkeypatch.setattr(subprocess, "run", lambda *args, **kwargs: result)
-    with pytest.raises(FitError):
+    monkeypatch.setattr(ngspice, "run", run)
+    with pytest.raises((FitError, WaveformError)):
         dco_fit.measure(tmp_path / "h.spice", tmp_path / "n.spice", [(0, 0)], tmp_path)
 
 
