@@ -35,6 +35,10 @@ RUN_MARGIN = 1.25
 # where the step is largest because bits 0 and 1 share n2
 BAND_PAIRS = [0, 1, 3, 7, 15, 16, 31, 63, 64, 95, 112, 124, 126]
 
+# Loads of the ring as in the analog top level: wire estimates (MIM side in um) and the divider word
+WIRE_LOADS = (("out", 4), ("divclk", 3), ("ckr", 4))
+LOAD_MODULUS = 9
+
 
 class FitError(RuntimeError):
     pass
@@ -94,18 +98,20 @@ def deck_text(header, netlist, buffers, coarse, fine, wave, temperature=None, se
         "vlogic vdd_logic 0 dc {vdd}",
         "vload vdd_load 0 dc {vdd}",
         "",
-        "* oscillator and its loads",
+        "* oscillator and what it drives in the loop",
         f"xdco {coarse_ports} {fine_ports} out vdd_dco 0 dco",
         "xout out tile vdd_load 0 outbuf",
         "xtile tile 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 m=1",
+        f"xdivider out {' '.join(f'mod{bit}' for bit in reversed(range(4)))} restart divclk vdd_load 0 divider",
+        "xretimer out divclk sel ckr vdd_load 0 retimer",
+        *(f"xwire_{node} {node} 0 sky130_fd_pr__cap_mim_m3_1 W={side} L={side} MF=1 m=1" for node, side in WIRE_LOADS),
+        "",
+        "* divider word of the main channel, restart and sel low, through kit buffers as in the loop",
+        *(f"xmod{bit} {rail[(LOAD_MODULUS >> bit) & 1]} 0 0 vdd_logic vdd_logic mod{bit} sky130_fd_sc_hd__buf_2"
+          for bit in range(4)),
+        "xrestart 0 0 0 vdd_logic vdd_logic restart sky130_fd_sc_hd__buf_2",
+        "xsel 0 0 0 vdd_logic vdd_logic sel sky130_fd_sc_hd__buf_2",
     ]
-    for index in (1, 2):
-        lines += [
-            f"xloadp{index} load{index} out vdd_load vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 "
-            "ad=0.58 as=0.58 pd=4.58 ps=4.58",
-            f"xloadn{index} load{index} out 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 "
-            "ad=0.29 as=0.29 pd=2.58 ps=2.58",
-        ]
 
     # Drivers go last: their number changes with the code, and the mismatch draws of the
     # oscillator must not shift with it.
