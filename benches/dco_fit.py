@@ -71,6 +71,23 @@ def bit_levels(coarse, fine):
     return coarse_bits, fine_bits
 
 
+def load_lines(rail):
+    """What the ring output drives in the loop, on vdd_load, with its control inputs through kit buffers"""
+    return [
+        "xout out tile vdd_load 0 outbuf",
+        "xtile tile 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 m=1",
+        f"xdivider out {' '.join(f'mod{bit}' for bit in reversed(range(4)))} restart divclk vdd_load 0 divider",
+        "xretimer out divclk sel ckr vdd_load 0 retimer",
+        *(f"xwire_{node} {node} 0 sky130_fd_pr__cap_mim_m3_1 W={side} L={side} MF=1 m=1" for node, side in WIRE_LOADS),
+        "",
+        "* divider word of the main channel, restart and sel low, through kit buffers as in the loop",
+        *(f"xmod{bit} {rail[(LOAD_MODULUS >> bit) & 1]} 0 0 vdd_logic vdd_logic mod{bit} sky130_fd_sc_hd__buf_2"
+          for bit in range(4)),
+        "xrestart 0 0 0 vdd_logic vdd_logic restart sky130_fd_sc_hd__buf_2",
+        "xsel 0 0 0 vdd_logic vdd_logic sel sky130_fd_sc_hd__buf_2",
+    ]
+
+
 def deck_text(header, netlist, buffers, coarse, fine, wave, temperature=None, seed=1, period=None):
     """Deck for one code, with the code's buffer inputs tied to the rails."""
     coarse_bits, fine_bits = bit_levels(coarse, fine)
@@ -99,17 +116,7 @@ def deck_text(header, netlist, buffers, coarse, fine, wave, temperature=None, se
         "",
         "* oscillator and what it drives in the loop",
         f"xdco {coarse_ports} {fine_ports} out vdd_dco 0 dco",
-        "xout out tile vdd_load 0 outbuf",
-        "xtile tile 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 m=1",
-        f"xdivider out {' '.join(f'mod{bit}' for bit in reversed(range(4)))} restart divclk vdd_load 0 divider",
-        "xretimer out divclk sel ckr vdd_load 0 retimer",
-        *(f"xwire_{node} {node} 0 sky130_fd_pr__cap_mim_m3_1 W={side} L={side} MF=1 m=1" for node, side in WIRE_LOADS),
-        "",
-        "* divider word of the main channel, restart and sel low, through kit buffers as in the loop",
-        *(f"xmod{bit} {rail[(LOAD_MODULUS >> bit) & 1]} 0 0 vdd_logic vdd_logic mod{bit} sky130_fd_sc_hd__buf_2"
-          for bit in range(4)),
-        "xrestart 0 0 0 vdd_logic vdd_logic restart sky130_fd_sc_hd__buf_2",
-        "xsel 0 0 0 vdd_logic vdd_logic sel sky130_fd_sc_hd__buf_2",
+        *load_lines(rail),
     ]
 
     # Drivers go last: their number changes with the code, and the mismatch draws of the
