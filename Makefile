@@ -30,3 +30,11 @@ test: setup all
 
 clean:
 	rm -rf build
+
+# Sweep the DCO bands at tt and draw their tuning curves at both temperature ends
+.PHONY: dco-figure
+dco-figure: setup all
+	signoff sim signoff/ensclk.toml dco --corner tt --samples 0 --out build/dco_figure
+	$(PYTHON) benches/dco_bench.py plot build/dco_figure/spec/dco/tt_temp_-40/command.log \
+		build/dco_figure/spec/dco/tt_temp_125/command.log --label "-40 C" --label "125 C" \
+		--title "dco bench, schematic, tt 1.8 V (make dco-figure)" --out doc/figures/dco_tuning_tt.png

@@ -1,0 +1,282 @@
+import math
+
+import numpy as np
+import pytest
+
+from benches import dco_bench
+from benches.dco_bench import BandError, PeriodLaw, Segment
+from benches.waveform import WaveformError
+
+UNIT = 1e-12
+FIXED = 1500
+BAND = 30
+FINE = 64
+
+
+def law_edges(weights=None, band=BAND):
+    """Edges of a linear period law, with the binary bit weights in band steps unless weights is given"""
+    weights = [2 ** bit for bit in range(7)] if weights is None else weights
+    edges = {}
+    for coarse in range(128):
+        added = band * sum(weight for bit, weight in enumerate(weights) if coarse >> bit & 1)
+        edges[coarse] = (1 / (UNIT * (FIXED + added)), 1 / (UNIT * (FIXED + added + FINE)))
+    return edges
+
+
+def test_binary_law_passes_with_its_overlap():
+    figures = dco_bench.band_figures(law_edges())
+    assert figures["f_high_ghz"] == pytest.approx(1 / (UNIT * FIXED) / 1e9)
+    assert figures["f_low_ghz"] == pytest.approx(1 / (UNIT * (FIXED + 127 * BAND + FINE)) / 1e9)
+    assert 45 < figures["overlap_pct"] < 54
+
+
+def test_bit_weights_of_a_known_law():
+    weights = dco_bench.bit_weights(law_edges())
+    expected = [2 ** bit * BAND / FINE for bit in range(7)]
+    assert weights == pytest.approx(expected, rel=0.03)
+
+
+@pytest.mark.parametrize("bit", [0, 3, 6])
+def test_dead_bit_fails(bit):
+    weights = [2 ** index for index in range(7)]
+    weights[bit] = 0
+    with pytest.raises(BandError, match=f"bit {bit} is dead"):
+        dco_bench.check_bands(law_edges(weights))
+
+
+def test_reversed_bit_fails():
+    weights = [2 ** index for index in range(7)]
+    weights[2] = -4
+    with pytest.raises(BandError, match="bit 2 is dead or reversed"):
+        dco_bench.check_bands(law_edges(weights))
+
+
+@pytest.mark.parametrize("pair", [(0, 1), (40, 41), (126, 127)])
+def test_swapped_band_pair_fails(pair):
+    edges = law_edges()
+    edges[pair[0]], edges[pair[1]] = edges[pair[1]], edges[pair[0]]
+    with pytest.raises(BandError, match="is not below band"):
+        dco_bench.check_bands(edges)
+
+
+def test_swapped_bits_fail():
+    weights = [2 ** index for index in range(7)]
+    weights[4], weights[5] = weights[5], weights[4]
+    with pytest.raises(BandError):
+        dco_bench.check_bands(law_edges(weights))
+
+
+def test_band_that_rises_with_the_fine_code_fails():
+    edges = law_edges()
+    edges[9] = edges[9][::-1]
+    with pytest.raises(BandError, match="band 9 does not fall"):
+        dco_bench.check_bands(edges)
+
+
+def test_gap_is_a_figure_not_an_error():
+    weights = [1.7] + [2 ** index for index in range(1, 7)]
+    figures = dco_bench.band_figures(law_edges(weights, band=36))
+    assert figures["overlap_pct"] == pytest.approx(100 * (1 - 1.7 * 36 / 64), abs=1)
+    assert figures["least_overlap_band"] in (0, 2, 4)
+
+
+def test_missing_band_fails():
+    edges = law_edges()
+    del edges[77]
+    with pytest.raises(BandError, match="lacks"):
+        dco_bench.check_bands(edges)
+
+
+def test_sensitivity_code_is_the_band_centred_on_the_target():
+    edges = law_edges()
+    coarse = dco_bench.sensitivity_code(edges, target=1 / (UNIT * (FIXED + 20 * BAND + 32)))
+    assert coarse == 20
+
+
+def test_sideband_of_the_review_figure():
+    # 0.69 GHz/V and 1 mV at 10 MHz give about -29 dBc
+    assert dco_bench.sideband_dbc(0.69e9) == pytest.approx(-29.2, abs=0.1)
+    assert dco_bench.sideband_dbc(-0.69e9) == pytest.approx(-29.2, abs=0.1)
+    assert dco_bench.sideband_dbc(1.38e9) == pytest.approx(-29.2 + 20 * math.log10(2), abs=0.1)
+
+
+def test_supply_figures_of_known_steps():
+    step = dco_bench.SUPPLY_STEP_V
+    nominal = 990e6
+    frequencies = [nominal, nominal + 0.7e9 * step, nominal - 0.7e9 * step, nominal - 59e6 * step,
+                   nominal + 59e6 * step]
+    figures = dco_bench.supply_figures(frequencies)
+    assert figures["dco_supply_mhz_per_v"] == pytest.approx(700)
+    assert figures["dco_fine_rail_khz_per_mv"] == pytest.approx(-59)
+    assert figures["dco_supply_frequency_mhz"] == pytest.approx(990)
+
+
+def clock_edges(period, start, stop):
+    return np.arange(start, stop, period)
+
+
+def test_segment_frequency_of_known_edges():
+    edges = clock_edges(1e-9, 0, 20e-9)
+    assert dco_bench.segment_frequency(edges, 3e-9, 9.5e-9) == pytest.approx(1e9)
+
+
+def test_segment_with_too_few_edges_is_none():
+    edges = clock_edges(1e-9, 0, 20e-9)
+    assert dco_bench.segment_frequency(edges, 3.5e-9, 4.9e-9) is None
+
+
+def test_unsteady_segment_fails():
+    edges = np.concatenate([clock_edges(1e-9, 0, 5e-9), clock_edges(1.2e-9, 5e-9, 12e-9)])
+    with pytest.raises(WaveformError):
+        dco_bench.segment_frequency(edges, 0, 12e-9)
+
+
+def square(segments, periods, vdd=1.8, points=1000):
+    """Square wave that runs each segment at its own period"""
+    times, stop = dco_bench.timeline(segments)
+    edges = [0.0]
+    bounds = times[1:] + [stop]
+    for period, bound in zip(periods, bounds):
+        while edges[-1] + period < bound:
+            edges.append(edges[-1] + period)
+    time = np.linspace(0, stop, int(points * stop / min(periods)))
+    index = np.searchsorted(edges, time, side="right") - 1
+    phase = (time - np.array(edges)[index]) / np.diff(edges + [stop])[index]
+    return time, vdd * (phase < 0.5)
+
+
+def test_frequencies_are_found_segment_by_segment():
+    segments = [Segment(0, 0, 1e-9), Segment(0, 64, 1.1e-9), Segment(5, 0, 1.3e-9)]
+    periods = [1e-9, 1.1e-9, 1.3e-9]
+    time, volts = square(segments, periods)
+    found = dco_bench.segment_frequencies(time, volts, segments, 1.8)
+    assert found == pytest.approx([1 / period for period in periods], rel=2e-3)
+
+
+def test_segments_swapped_in_time_give_swapped_frequencies():
+    segments = [Segment(0, 0, 1.2e-9), Segment(0, 64, 1.2e-9)]
+    time, volts = square(segments, [1.0e-9, 1.25e-9])
+    low_first = dco_bench.segment_frequencies(time, volts, segments, 1.8)
+    time, volts = square(segments, [1.25e-9, 1.0e-9])
+    high_first = dco_bench.segment_frequencies(time, volts, segments, 1.8)
+    assert low_first == pytest.approx(high_first[::-1], rel=2e-3)
+    assert low_first[0] > low_first[1]
+
+
+def test_slow_ring_leaves_short_segments():
+    segments = [Segment(0, 0, 1e-9), Segment(0, 64, 1e-9)]
+    time, volts = square(segments, [1e-9, 3e-9])
+    found = dco_bench.segment_frequencies(time, volts, segments, 1.8)
+    assert found[0] == pytest.approx(1e9, rel=2e-3) and found[1] is None
+
+
+def test_pwl_holds_each_level_until_its_segment():
+    text = dco_bench.pwl_points([0, 0, 1.8, 1.8, 0], [0, 1e-9, 2e-9, 3e-9, 4e-9])
+    values = [float(value) for value in text.split()]
+    assert values[0::2] == pytest.approx([0, 2e-9, 2.02e-9, 4e-9, 4.02e-9])
+    assert values[1::2] == [0, 0, 1.8, 1.8, 0]
+
+
+def test_source_levels_follow_the_codes():
+    segments = [Segment(5, 0, 1e-9), Segment(64, 64, 1e-9), Segment(0, 32, 1e-9, ring_step=0.045, rail_step=-0.045)]
+    levels = dco_bench.source_levels(segments, 1.8)
+    assert [level[0] for level in levels[:7]] == [1.8, 0, 1.8, 0, 0, 0, 0]
+    assert [level[1] for level in levels[:7]] == [0] * 6 + [1.8]
+    assert [level[2] for level in levels[7:9]] == [1.8, 0]
+    assert [level[1] for level in levels[7:9]] == [1.8, 1.8]
+    assert levels[9] == pytest.approx([1.8, 1.8, 1.845]) and levels[10] == pytest.approx([1.8, 1.8, 1.755])
+
+
+def test_groups_keep_periods_within_their_spread():
+    periods = [1.0, 1.1, 1.19, 1.25, 1.4, 1.45, 3.0]
+    groups = dco_bench.groups_of([Segment(0, 0, period) for period in periods])
+    assert [[segment.period for segment in group] for group in groups] == [[1.0, 1.1, 1.19], [1.25, 1.4, 1.45], [3.0]]
+
+
+def test_deck_alters_every_source_between_transients():
+    groups = [[Segment(0, 0, 0.5e-9), Segment(0, 64, 0.55e-9)], [Segment(64, 0, 2e-9)]]
+    text = dco_bench.deck_text("h.spice", "n.spice", "b.spice", groups, "bands", 1.8)
+    assert text.count("\ntran ") == 2 and text.count("wrdata bands") == 2
+    for source in dco_bench.SOURCES:
+        assert f"alter @{source}[pwl]" in text
+    assert "klu" in text and "method=trap" in text
+    ports = next(line for line in text.splitlines() if line.startswith("xdco ")).split()[1:]
+    assert ports[:7] == [f"coarse{bit}" for bit in range(6, -1, -1)]
+    assert ports[7:39] == ["fine_upper"] * 32 and ports[39:71] == ["fine_lower"] * 32
+
+
+def test_fine_codes_are_the_halves_only():
+    assert dco_bench.fine_halves(0) == (0, 0)
+    assert dco_bench.fine_halves(32) == (1, 0)
+    assert dco_bench.fine_halves(64) == (1, 1)
+    with pytest.raises(BandError):
+        dco_bench.fine_halves(31)
+
+
+def test_period_law_through_its_probes():
+    edges = law_edges()
+    probe = {code: edges[code[0]][0 if code[1] == 0 else 1] for code in dco_bench.PROBE_CODES}
+    law = PeriodLaw(probe)
+    assert law(0, 0) == pytest.approx(UNIT * FIXED)
+    assert law(64, 0) == pytest.approx(UNIT * (FIXED + 64 * BAND))
+    assert law(100, 64) == pytest.approx(UNIT * (FIXED + 100 * BAND + FINE), rel=1e-6)
+
+
+def test_probes_out_of_order_fail():
+    edges = law_edges()
+    probe = {code: edges[code[0]][0 if code[1] == 0 else 1] for code in dco_bench.PROBE_CODES}
+    probe[(64, 0)], probe[(127, 64)] = probe[(127, 64)], probe[(64, 0)]
+    with pytest.raises(BandError):
+        PeriodLaw(probe)
+
+
+def test_bench_without_signoff_fails(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert dco_bench.main([]) == 1
+
+
+def band_log(edges):
+    return "".join(f"band {coarse:3d}: {bottom / 1e9:.4f} to {top / 1e9:.4f} GHz, 40.0% shared\n"
+                   for coarse, (top, bottom) in sorted(edges.items()))
+
+
+def test_band_lines_are_read_back():
+    edges = law_edges()
+    found = dco_bench.read_bands("probing\n" + band_log(edges) + "overlap_pct = 40\n")
+    assert found[0] == pytest.approx(edges[0], rel=1e-4)
+    assert found[127] == pytest.approx(edges[127], rel=1e-3)
+
+
+def test_missing_or_repeated_band_lines_fail():
+    edges = law_edges()
+    text = band_log(edges)
+    with pytest.raises(BandError):
+        dco_bench.read_bands(text.replace("band  77:", "band 77 was lost:"))
+    with pytest.raises(BandError):
+        dco_bench.read_bands(text + text.splitlines()[5] + "\n")
+    with pytest.raises(BandError):
+        dco_bench.read_bands("")
+
+
+def test_plot_of_two_logs(tmp_path):
+    for name in ("cold", "hot"):
+        (tmp_path / f"{name}.log").write_text(band_log(law_edges()))
+    path = tmp_path / "tuning.png"
+    status = dco_bench.main(["plot", str(tmp_path / "cold.log"), str(tmp_path / "hot.log"), "--label", "-40 C",
+                             "--label", "125 C", "--out", str(path)])
+    assert status == 0 and path.stat().st_size > 1000
+
+
+def test_skipped_edges_leave_out_the_disturbed_period():
+    edges = np.array([0.0, 0.8e-9, 1.8e-9, 2.8e-9, 3.8e-9])
+    assert dco_bench.segment_frequency(edges, 0, 4e-9, skip=1) == pytest.approx(1e9)
+    with pytest.raises(WaveformError):
+        dco_bench.segment_frequency(edges, 0, 4e-9, skip=0)
+    assert dco_bench.segment_frequency(edges, 0, 4e-9, skip=4) is None
+
+
+def test_opened_bits_get_more_periods_to_settle():
+    segments = [Segment(3, 64, 1e-9), Segment(4, 0, 1e-9), Segment(4, 64, 1e-9), Segment(5, 0, 1e-9)]
+    skips = [segment.skip for segment in dco_bench.settled(segments)]
+    assert skips == [dco_bench.SKIP_EDGES, dco_bench.OPENED_SKIP_EDGES, dco_bench.SKIP_EDGES, dco_bench.SKIP_EDGES]
