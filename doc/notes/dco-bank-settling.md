@@ -6,7 +6,7 @@ The first band-edge sweep ran every code in one transient, changed the code thro
 
 ## Cause
 
-A coarse switch that opens leaves its MIM plate floating at ground. Each time the ring node falls, the plate is pulled below ground, the drain junction and the switch itself conduct, and the plate climbs to its own level over a few periods. Until then the open unit loads the ring less than it will later, and the ring runs fast. A switch that closes grounds its plate within about 20 ps and needs no such time. These periods were measured after a code change at tt, −40 °C, whole loop load:
+A coarse switch that opens leaves its MIM plate floating at ground. Each time the ring node falls, the plate is pulled below ground, the drain junction and the switch itself conduct, and the plate climbs to its own level over a few periods. Until then the open unit loads the ring less than it will later, and the ring runs fast. A switch that closes grounds its plate within about 20 ps and needs no such time. These periods were measured after a code change at tt, −40 °C, with the first coarse sizes and the whole loop load:
 
 | Change | Period holding the change | Next | Third | Fourth | Settled |
 |---|---|---|---|---|---|

@@ -2,11 +2,11 @@
 
 ## Symptom
 
-With the ring's whole loop load (outbuf into its 200 fF tile, the divider at ratio 9, the retimer and the wire estimates of the dco, divclk and ckr nets), the sweep of all 256 band edges took 6.9 minutes of CPU time at tt, −40 °C, against a budget of about 3 minutes. Its least overlap was 46.1% (bands 32 and 33), while the same sweep with outbuf and the dco wire alone gave 44.5% (bands 124 and 125).
+With the ring's whole loop load (outbuf into its 200 fF tile, the divider at ratio 9, the retimer and the wire estimates of the dco, divclk and ckr nets), the sweep of all 256 band edges took 6.9 minutes of CPU time at tt, −40 °C, against a budget of about 3 minutes. Its least overlap was 46.1% (bands 32 and 33), while the same sweep without the divider and the retimer took 1.9 minutes and gave 44.5% (bands 124 and 125). Both sweeps ran on the first coarse sizes.
 
 ## Cause
 
-The divider and the retimer add 275 devices to the 180 of the DCO, its output load and its code drivers, and a time point costs about 2.6 times as much. The divider's switching also reaches the ring through the DCO's output stage, so the period ripples in step with the divider by up to ±0.04% in the bottom band (308.2 to 308.5 MHz at coarse 127, tt, −40 °C). There the fine range is only 1.4% of the frequency, so a band edge taken from one period moves the overlap by up to 3 points. Averaging over the nine periods of the divider cycle would cost several times more again.
+The divider and the retimer add 275 devices to the 180 or so of the DCO, its output load and its code drivers, and each time point costs that much more. The divider's switching also reaches the ring through the DCO's output stage, so the period ripples in step with the divider by up to ±0.04% in the bottom band (308.2 to 308.5 MHz at coarse 127, tt, −40 °C). There the fine range is only 1.4% of the frequency, so a band edge taken from one period moves the overlap by up to 3 points. Averaging over the nine periods of the divider cycle would cost several times more again.
 
 ## Fix
 
