@@ -3,8 +3,6 @@
 import argparse
 import os
 import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from benches import ngspice  # noqa: E402
 from benches.waveform import WaveformError, crossings, read_wrdata  # noqa: E402
 
 COARSE_BITS = 7
@@ -35,6 +34,10 @@ RUN_MARGIN = 1.25
 # where the step is largest because bits 0 and 1 share n2
 BAND_PAIRS = [0, 1, 3, 7, 15, 16, 31, 63, 64, 95, 112, 124, 126]
 
+# Loads of the ring as in the analog top level: wire estimates (MIM side in um) and the divider word
+WIRE_LOADS = (("out", 4), ("divclk", 3), ("ckr", 4))
+LOAD_MODULUS = 9
+
 
 class FitError(RuntimeError):
     pass
@@ -44,17 +47,17 @@ def period_guess(coarse, fine):
     return GUESS_PERIOD_S * (1 + (GUESS_BAND_UNITS * coarse + fine) / GUESS_FIXED_UNITS)
 
 
-def buffer_cells(folder):
-    """Copy the kit's buf_2 into folder, with a copy scaled by n for every fine count n, and return the path."""
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
-    source = library / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    match = re.search(r"^\.subckt sky130_fd_sc_hd__buf_2 .*?^\.ends", source.read_text(), re.M | re.S | re.I)
-    if not match:
-        raise FitError(f"no sky130_fd_sc_hd__buf_2 in {source}")
-    cells = [match.group(0)]
-    for count in range(1, FINE_BITS + 1):
-        scaled = re.sub(r"^(X\S+ .*)$", rf"\1 m={count}", match.group(0), flags=re.M)
-        cells.append(scaled.replace("sky130_fd_sc_hd__buf_2 ", f"buf_2_times{count} ", 1))
+def scaled_buffer(count):
+    return f"buf_2_times{count}"
+
+
+def buffer_cells(folder, counts=range(1, FINE_BITS + 1)):
+    """Write the kit's buf_2 into folder, with a copy scaled by n for every n in counts, and return the path."""
+    cell = ngspice.kit_cells(["sky130_fd_sc_hd__buf_2"]).strip()
+    cells = [cell]
+    for count in counts:
+        scaled = re.sub(r"^(X\S+ .*)$", rf"\1 m={count}", cell, flags=re.M)
+        cells.append(scaled.replace("sky130_fd_sc_hd__buf_2 ", f"{scaled_buffer(count)} ", 1))
     path = Path(folder) / "buffers.spice"
     path.write_text("\n\n".join(cells) + "\n")
     return path
@@ -66,6 +69,23 @@ def bit_levels(coarse, fine):
     coarse_bits = [(coarse >> bit) & 1 for bit in range(COARSE_BITS)]
     fine_bits = [1 if bit < fine else 0 for bit in range(FINE_BITS)]
     return coarse_bits, fine_bits
+
+
+def load_lines(rail):
+    """What the ring output drives in the loop, on vdd_load, with its control inputs through kit buffers"""
+    return [
+        "xout out tile vdd_load 0 outbuf",
+        "xtile tile 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 m=1",
+        f"xdivider out {' '.join(f'mod{bit}' for bit in reversed(range(4)))} restart divclk vdd_load 0 divider",
+        "xretimer out divclk sel ckr vdd_load 0 retimer",
+        *(f"xwire_{node} {node} 0 sky130_fd_pr__cap_mim_m3_1 W={side} L={side} MF=1 m=1" for node, side in WIRE_LOADS),
+        "",
+        "* divider word of the main channel, restart and sel low, through kit buffers as in the loop",
+        *(f"xmod{bit} {rail[(LOAD_MODULUS >> bit) & 1]} 0 0 vdd_logic vdd_logic mod{bit} sky130_fd_sc_hd__buf_2"
+          for bit in range(4)),
+        "xrestart 0 0 0 vdd_logic vdd_logic restart sky130_fd_sc_hd__buf_2",
+        "xsel 0 0 0 vdd_logic vdd_logic sel sky130_fd_sc_hd__buf_2",
+    ]
 
 
 def deck_text(header, netlist, buffers, coarse, fine, wave, temperature=None, seed=1, period=None):
@@ -94,18 +114,10 @@ def deck_text(header, netlist, buffers, coarse, fine, wave, temperature=None, se
         "vlogic vdd_logic 0 dc {vdd}",
         "vload vdd_load 0 dc {vdd}",
         "",
-        "* oscillator and its loads",
+        "* oscillator and what it drives in the loop",
         f"xdco {coarse_ports} {fine_ports} out vdd_dco 0 dco",
-        "xout out tile vdd_load 0 outbuf",
-        "xtile tile 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 m=1",
+        *load_lines(rail),
     ]
-    for index in (1, 2):
-        lines += [
-            f"xloadp{index} load{index} out vdd_load vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 "
-            "ad=0.58 as=0.58 pd=4.58 ps=4.58",
-            f"xloadn{index} load{index} out 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 "
-            "ad=0.29 as=0.29 pd=2.58 ps=2.58",
-        ]
 
     # Drivers go last: their number changes with the code, and the mismatch draws of the
     # oscillator must not shift with it.
@@ -168,23 +180,25 @@ def supply_power(time_s, current, supply, window):
 
 
 def run_code(folder, name, deck):
-    """Run one deck and measure its clock, raising FitError if ngspice fails."""
+    """Run one deck and measure its clock, with its ngspice CPU seconds"""
     wave = folder / f"{name}.txt"
     wave.unlink(missing_ok=True)
-    (folder / f"{name}.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (folder / f"{name}.log").write_text(log)
-    match = re.search(r"^supply = (\S+)", run.stdout, re.M)
-    if run.returncode != 0 or re.search(r"^Error|aborted|Timestep too small", log, re.M | re.I) or not match:
-        raise FitError(f"ngspice failed on {folder / name}.sp, see {name}.log")
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    try:
+        log, seconds = ngspice.run(path)
+    except ngspice.SimulationError as error:
+        raise FitError(str(error)) from None
+    match = re.search(r"^supply = (\S+)", log, re.M)
+    if not match:
+        raise FitError(f"ngspice printed no supply on {path}")
     supply = float(match.group(1))
     columns = read_wrdata(wave)
     if "v(out)" not in columns or "i(vdco)" not in columns:
         raise FitError(f"{wave} lacks v(out) or i(vdco)")
     frequency, duty, window = cycle_figures(columns["time"], columns["v(out)"], supply)
     power = supply_power(columns["time"], columns["i(vdco)"], supply, window)
-    return {"frequency_hz": frequency, "duty": duty, "power_w": power}
+    return {"frequency_hz": frequency, "duty": duty, "power_w": power}, seconds
 
 
 def simulate(header, netlist, codes, folder, temperature=None, seed=None):
@@ -192,20 +206,20 @@ def simulate(header, netlist, codes, folder, temperature=None, seed=None):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     seed = int(os.environ.get("SIGNOFF_SEED") or 1) if seed is None else seed
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     buffers = buffer_cells(folder)
 
     results = []
-    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    seconds = 0.0
     scale = 1.0
     for index, (coarse, fine) in enumerate(codes):
         name = f"code{index:03d}_{coarse}_{fine}"
         for attempt in range(RUN_ATTEMPTS):
             period = scale * period_guess(coarse, fine)
             try:
-                row = run_code(folder, name, deck_text(header, netlist, buffers, coarse, fine, folder / f"{name}.txt",
-                                                       temperature, seed, period))
+                row, used = run_code(folder, name, deck_text(header, netlist, buffers, coarse, fine,
+                                                             folder / f"{name}.txt", temperature, seed, period))
+                seconds += used
                 break
             except WaveformError as error:
                 if attempt == RUN_ATTEMPTS - 1:
@@ -218,7 +232,6 @@ def simulate(header, netlist, codes, folder, temperature=None, seed=None):
         results.append({"coarse": coarse, "fine": fine, **row})
         print(f"code {coarse},{fine}: {row['frequency_hz'] / 1e6:.3f} MHz, duty {100 * row['duty']:.1f}%, "
               f"{1e3 * row['power_w']:.3f} mW", flush=True)
-    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
     print(f"ran {len(codes)} codes in {seconds:.1f} s of ngspice CPU time", flush=True)
     return results
 
