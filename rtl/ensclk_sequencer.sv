@@ -673,17 +673,15 @@ module ensclk_sequencer (
     // Clock the sequence
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state_q <= IDLE; part_q <= '0; timer_q <= '0; bit_q <= '0; solve_bit_q <= '0;
-            window_q <= '0; total_q <= '0; fine_total_q <= '0; code_q <= '0;
-            forced_q <= 1'b0; after_q <= IDLE; resume_q <= '0; remainder_q <= '0;
+            state_q <= IDLE; part_q <= '0; timer_q <= '0; bit_q <= '0;
+            total_q <= '0; fine_total_q <= '0; code_q <= '0;
             lock_count_q <= '0; saturated_count_q <= '0; walked_q <= '0; windows_q <= '0;
             first_window_q <= 1'b0; pending_q <= 1'b0; calibrated_q <= 1'b0; calibrate_last_q <= 1'b0;
             offset <= '0; set_g <= 1'b0; run <= 1'b0; closed <= 1'b0; train <= 1'b0; restart <= 1'b0;
             lock <= 1'b0; cal_fail <= 1'b0; coarse <= 7'd64;
         end else begin
-            state_q <= state_n; part_q <= part_n; timer_q <= timer_n; bit_q <= bit_n; solve_bit_q <= solve_bit_n;
-            window_q <= window_n; total_q <= total_n; fine_total_q <= fine_total_n; code_q <= code_n;
-            forced_q <= forced_n; after_q <= after_n; resume_q <= resume_n; remainder_q <= remainder_n;
+            state_q <= state_n; part_q <= part_n; timer_q <= timer_n; bit_q <= bit_n;
+            total_q <= total_n; fine_total_q <= fine_total_n; code_q <= code_n;
             lock_count_q <= lock_count_n; saturated_count_q <= saturated_count_n; walked_q <= walked_n;
             windows_q <= windows_n; first_window_q <= first_window_n; pending_q <= pending_n;
             calibrated_q <= calibrated_n; calibrate_last_q <= calibrate_last_n;
@@ -693,6 +691,18 @@ module ensclk_sequencer (
     end
 
     // Keep rarely written words behind clock gates
+    ensclk_gated_register #(.WIDTH(3)) solve_bit_register (
+        .clk, .rst_n, .load(solve_bit_n != solve_bit_q), .value(solve_bit_n), .q(solve_bit_q));
+    ensclk_gated_register #(.WIDTH(12)) window_register (
+        .clk, .rst_n, .load(window_n != window_q), .value(window_n), .q(window_q));
+    ensclk_gated_register #(.WIDTH(1)) forced_register (
+        .clk, .rst_n, .load(forced_n != forced_q), .value(forced_n), .q(forced_q));
+    ensclk_gated_register #(.WIDTH(4)) after_register (
+        .clk, .rst_n, .load(after_n != after_q), .value(after_n), .q(after_q));
+    ensclk_gated_register #(.WIDTH(3)) resume_register (
+        .clk, .rst_n, .load(resume_n != resume_q), .value(resume_n), .q(resume_q));
+    ensclk_gated_register #(.WIDTH(28)) remainder_register (
+        .clk, .rst_n, .load(remainder_n != remainder_q), .value(remainder_n), .q(remainder_q));
     ensclk_gated_register #(.WIDTH(24)) target_register (
         .clk, .rst_n, .load(target_n != target_q), .value(target_n), .q(target_q));
     ensclk_gated_register #(.WIDTH(7)) forced_code_register (

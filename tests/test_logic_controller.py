@@ -66,3 +66,63 @@ def test_seed_write_reloads_the_taps_one_edge_later():
 def test_garbled_inputs_fail(call):
     with pytest.raises(ValueError):
         call(Controller())
+
+
+# Sequencer around the plant
+
+from benches.logic.plant_loop import LoopPlant, Outputs, sample_law  # noqa: E402
+from model.logic import FAIL, LAW_A, LAW_R, LAW_W0, NOMINAL, R_NOMINAL, TRACK  # noqa: E402
+from model.plant import Tdc  # noqa: E402
+
+CALIBRATE = 0b110101
+
+
+def close(controller, plant, cycles, until):
+    outputs = Outputs(controller.coarse_now, controller.fine, controller.modulus, controller.sel, 0)
+    for taken in range(cycles):
+        step = controller.step(*plant.advance(outputs))
+        outputs = Outputs(*step[:5])
+        if until(step):
+            return taken + 1, step
+    return None, step
+
+
+@pytest.fixture(scope="module")
+def calibrated():
+    plant = LoopPlant(sample_law(), Tdc(26e-12), temperature=27.0)
+    controller = Controller()
+    controller.write(CONTROL, CALIBRATE)
+    print("\ncold start of the controller model on 990.1 MHz", flush=True)
+    cycles, step = close(controller, plant, 25000, lambda step: step.lock or step.cal_fail)
+    return controller, plant, cycles, step
+
+
+def test_cold_start_locks_with_the_plant_law(calibrated):
+    controller, plant, cycles, step = calibrated
+    assert cycles is not None and step.lock and not step.cal_fail and step.state == TRACK
+    point = plant.law.point(27.0)
+    law = controller.law
+    print(f"locked after {cycles} cycles, law {law}")
+    assert abs(law[LAW_R] / 16 * point.k / 10e-9 - 1) < 0.01
+    assert abs(law[LAW_A] / 64 / point.base - 1) < 0.01
+    for bit in range(7):
+        assert abs(law[LAW_W0 + bit] / 64 / point.weights[bit] - 1) < 0.015, bit
+
+
+def test_channel_change_relocks(calibrated):
+    controller, plant, _, _ = calibrated
+    for megahertz in (530.0, 1000.0, 990.1):
+        controller.write(FCW, round(megahertz / 100 * (1 << 20)))
+        cycles, step = close(controller, plant, 2000, lambda step: step.lock)
+        print(f"{megahertz} MHz locked after {cycles} cycles on coarse {step.coarse}, fine {step.fine}")
+        assert cycles is not None and cycles < 400
+        assert 8 <= step.fine <= 56
+
+
+def test_gain_far_from_nominal_fails_calibration():
+    plant = LoopPlant(sample_law(), Tdc(26e-12), temperature=27.0)
+    controller = Controller({NOMINAL: R_NOMINAL // 3})
+    controller.write(CONTROL, CALIBRATE)
+    cycles, step = close(controller, plant, 8000, lambda step: step.cal_fail or step.lock)
+    assert cycles is not None and step.cal_fail and not step.lock and step.state == FAIL
+    print(f"cal_fail after {cycles} cycles on coarse {step.coarse}")

@@ -8,7 +8,7 @@ from model.plant import REFERENCE_PERIOD, DcoLaw, Divider, LawPoint, Retimer, Td
 CODE_DELAY = 0.3e-9
 
 
-def test_law(seed_weights=(1.0, 1.004, 0.997, 1.003, 0.998, 1.002, 1.0)):
+def sample_law(seed_weights=(1.0, 1.004, 0.997, 1.003, 0.998, 1.002, 1.0)):
     """DCO law with a first schematic's range at -40 and 125 C"""
     def point(temperature, k, base, step, duty):
         weights = tuple(step * (1 << bit) * share for bit, share in enumerate(seed_weights))

@@ -30,12 +30,38 @@ def run_cases(folder):
     runner.test(test_module="benches.logic.test_ensclk", hdl_toplevel="ensclk_ctrl", build_dir=folder / "build",
                 test_dir=folder, results_xml=str(folder / "results.xml"),
                 extra_env={"LOGIC_RESULTS": str(results)})
+    return read_results(results)
+
+
+def read_results(path):
+    """Results of the cases by name, from the lines that the cocotb module appends"""
     found = {}
-    if results.exists():
-        for line in results.read_text().splitlines():
+    if not Path(path).exists():
+        return found
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        try:
             entry = json.loads(line)
-            found[entry["case"]] = entry
+            name, passed, detail = entry["case"], entry["passed"], entry["detail"]
+        except (ValueError, KeyError, TypeError) as error:
+            raise ValueError(f"{path}:{number}: unreadable case result {line!r}") from error
+        if not isinstance(name, str) or not isinstance(passed, bool) or not isinstance(detail, str):
+            raise ValueError(f"{path}:{number}: case result of the wrong types {line!r}")
+        found[name] = entry
     return found
+
+
+def tally(found, names=CASES):
+    """Failed cases, counting a case that left no result as failed"""
+    failures = 0
+    for name in names:
+        entry = found.get(name)
+        if entry is None:
+            print(f"case {name}: no result")
+            failures += 1
+        else:
+            print(f"case {name}: {'pass' if entry['passed'] else 'FAIL'} ({entry['detail']})")
+            failures += not entry["passed"]
+    return failures
 
 
 def reset_count(folder):
@@ -59,16 +85,7 @@ def main():
         print(f"logic bench could not run: {error}", file=sys.stderr)
         return 1
 
-    # Count a case that printed nothing as a failure
-    failures = 0
-    for name in CASES:
-        entry = found.get(name)
-        if entry is None:
-            print(f"case {name}: no result")
-            failures += 1
-        else:
-            print(f"case {name}: {'pass' if entry['passed'] else 'FAIL'} ({entry['detail']})")
-            failures += not entry["passed"]
+    failures = tally(found)
     children = os.times()
     print(f"cpu_minutes = {(time.process_time() - start + children.children_user + children.children_system) / 60:.2f}")
     print(f"failures = {failures}")

@@ -6,7 +6,7 @@ import os
 import cocotb
 from cocotb.triggers import Timer
 
-from benches.logic.plant_loop import LoopPlant, Outputs, test_law
+from benches.logic.plant_loop import LoopPlant, Outputs, sample_law
 from model.logic import CONTROL, FAIL, FCW, NOMINAL, R_NOMINAL, Controller, Step
 from model.plant import Tdc
 
@@ -38,7 +38,7 @@ class Bench:
 
     def __init__(self, dut, temperature=27.0):
         self.dut = dut
-        self.plant = LoopPlant(test_law(), Tdc(TDC_STEP, STAGES), temperature=temperature)
+        self.plant = LoopPlant(sample_law(), Tdc(TDC_STEP, STAGES), temperature=temperature)
         self.model = Controller()
         self.code, self.count = 0, 0
         self.edge = 0
