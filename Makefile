@@ -30,3 +30,7 @@ test: setup all
 
 clean:
 	rm -rf build
+
+# Run the logic bench (cocotb around the model, and the reset test)
+logic-bench: setup
+	signoff sim signoff/ensclk.toml logic --corner tt

@@ -126,3 +126,20 @@ def test_gain_far_from_nominal_fails_calibration():
     cycles, step = close(controller, plant, 8000, lambda step: step.cal_fail or step.lock)
     assert cycles is not None and step.cal_fail and not step.lock and step.state == FAIL
     print(f"cal_fail after {cycles} cycles on coarse {step.coarse}")
+
+
+def test_channel_outside_the_law_fails_on_the_nearest_band():
+    # Slow the ring so that its top band reaches only about 0.95 GHz
+    law = sample_law()
+    slow = type(law)(law.cold.__class__(law.cold.temperature, 1.2e-12, 877.0, law.cold.weights, 8e-12),
+                     law.hot.__class__(law.hot.temperature, 1.3e-12, 877.0, law.hot.weights, 12e-12))
+    plant = LoopPlant(slow, Tdc(26e-12), temperature=27.0)
+    controller = Controller({FCW: round(7.0 * (1 << 20))})
+    controller.write(CONTROL, CALIBRATE)
+    cycles, step = close(controller, plant, 30000, lambda step: step.lock or step.cal_fail)
+    assert cycles is not None and step.lock, "calibration on 700 MHz must succeed"
+
+    controller.write(FCW, round(10.0 * (1 << 20)))
+    cycles, step = close(controller, plant, 200, lambda step: step.cal_fail)
+    print(f"1 GHz on a ring that tops out near 0.95 GHz: cal_fail after {cycles} cycles, coarse {step.coarse}")
+    assert cycles is not None and step.cal_fail and not step.lock and step.coarse == 0 and step.state == FAIL

@@ -91,6 +91,12 @@ def main():
     print(f"failures = {failures}")
     print(f"cases = {len(CASES)}")
     print(f"reset_unknown_outputs = {unknown}")
+
+    # Fail the run when a case left no result, since its simulation did not finish
+    missing = [name for name in CASES if name not in found]
+    if missing:
+        print(f"logic bench: no result from {', '.join(missing)}", file=sys.stderr)
+        return 1
     return 0
 
 
