@@ -32,5 +32,6 @@ clean:
 	rm -rf build
 
 # Run the logic bench (cocotb around the model, and the reset test)
+.PHONY: logic-bench
 logic-bench: setup
 	signoff sim signoff/ensclk.toml logic --corner tt

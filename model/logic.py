@@ -221,7 +221,6 @@ IDLE, START, SEARCH, GAIN, WEIGHT, TRAIN, SOLVE, ACQUIRE, TRACK, FAIL = range(10
 
 # Law words: r, A, w0..w6, sigma
 LAW_R, LAW_A, LAW_W0, LAW_SIGMA = 0, 1, 2, 9
-LAW_WIDTH = 24
 LAW_BITS = [(20, False), (18, True), (13, False), (14, False), (15, False), (16, False), (17, False),
             (18, False), (18, False), (14, False)]
 SIGMA_ONE = 1 << 12
@@ -263,7 +262,9 @@ def gain_from_field(word):
 
 def divide(numerator, denominator):
     """Quotient of the serial divider, all ones when it would not fit in 24 bits"""
-    if denominator <= 0 or numerator >> 24 >= denominator:
+    numerator &= (1 << 48) - 1
+    denominator &= (1 << 48) - 1
+    if denominator == 0 or numerator >> 24 >= denominator:
         return QUOTIENT_MAX
     return numerator // denominator
 
@@ -363,6 +364,7 @@ class Controller(ControlLogic):
         self.forced_code, self.forced_preset, self.resume_phase = 0, 0, 0
         self.sample = self.sample_before = 0
         self.fine_total = self.first_window = self.walked = self.windows = 0
+        self.point_phi = self.point_units = self.point_valid = self.negative = 0
         self.total = 0
         self.code = 0
         self.target_phi = 0
@@ -378,7 +380,6 @@ class Controller(ControlLogic):
         self.pending_switch = 0
         self.predicted = 0
         self.sigma_used = self.sigma_last = 0
-        self.r_last = 0
 
     @staticmethod
     def check_write(address, value):
@@ -499,7 +500,7 @@ class Controller(ControlLogic):
             return
         if started:
             self.idle()
-            self.calibrated, self.sigma_last = 0, 0
+            self.calibrated, self.sigma_last, self.point_valid = 0, 0, 0
             self.store(LAW_SIGMA, SIGMA_ONE)
             self.state, self.part, self.timer = START, 0, DIVIDE_CYCLES
             self.quotient = divide(1 << 40, self.phi_register)
@@ -771,6 +772,9 @@ class Controller(ControlLogic):
         elif self.timer == DIVIDE_CYCLES and self.part == 2:
             out.update(set_g=1, g=clamp(self.quotient, *G_LIMITS))
             self.part = 0
+        elif self.timer == DIVIDE_CYCLES and self.part == 3:
+            self.store(LAW_A, -self.quotient if self.negative else self.quotient)
+            self.part = 0
         if self.timer < TRACK_WINDOW:
             return
 
@@ -807,13 +811,22 @@ class Controller(ControlLogic):
             self.sample_before = previous
             self.pending_switch = 1
         else:
-            # Follow temperature with r alone on this channel
-            units = law[LAW_A] + self.band(code) + level
-            r = (units * self.target_phi) >> 22
-            if self.freeze_g and law[LAW_R]:
-                self.quotient = divide(self.g * r, law[LAW_R])
-                self.part = 2
-            self.store(LAW_R, r)
+            spread = self.point_phi - self.target_phi
+            settled = self.band(code) + level
+            if self.point_valid and abs(spread) > self.target_phi >> 2:
+                # Solve A from this period and a well-separated one
+                numerator = settled * self.target_phi - self.point_units * self.point_phi
+                self.negative = (numerator < 0) != (spread < 0)
+                self.quotient = divide(abs(numerator), abs(spread))
+                self.part = 3
+            else:
+                # Follow temperature with r alone on this channel
+                r = ((law[LAW_A] + settled) * self.target_phi) >> 22
+                if self.freeze_g and law[LAW_R]:
+                    self.quotient = divide(self.g * r, law[LAW_R])
+                    self.part = 2
+                self.store(LAW_R, r)
+            self.point_phi, self.point_units, self.point_valid = self.target_phi, settled, 1
 
     def step(self, code, count):
         if not isinstance(code, int) or isinstance(code, bool) or not 0 <= code <= self.stages:

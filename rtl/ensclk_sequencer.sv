@@ -100,6 +100,9 @@ module ensclk_sequencer (
     logic signed [13:0]  predicted_q, predicted_n;
     logic [13:0]         sigma_used_q, sigma_used_n, sigma_last_q, sigma_last_n;
     logic                calibrate_last_q, calibrate_last_n;
+    logic [23:0]         point_phi_q, point_phi_n;
+    logic signed [25:0]  point_units_q, point_units_n;
+    logic                point_valid_q, point_valid_n, negative_q, negative_n;
 
     logic [6:0]          coarse_n, preset_n;
     logic [23:0]         phi_n;
@@ -235,7 +238,7 @@ module ensclk_sequencer (
 
     always_comb begin
         logic                counted;
-        logic signed [63:0]  product, sum, step, jump, level, units, band, r;
+        logic signed [63:0]  product, sum, step, jump, level, units, band, r, spread;
         logic [6:0]          trial, new_code;
         logic [27:0]         channel_count;
         logic signed [7:0]   direction;
@@ -254,6 +257,8 @@ module ensclk_sequencer (
         first_window_n = first_window_q; pending_n = pending_q; sample_n = sample_q;
         sample_before_n = sample_before_q; predicted_n = predicted_q; sigma_used_n = sigma_used_q;
         sigma_last_n = sigma_last_q;
+        point_phi_n = point_phi_q; point_units_n = point_units_q; point_valid_n = point_valid_q;
+        negative_n = negative_q;
         coarse_n = coarse; phi_n = phi; run_n = run; closed_n = closed; preset_n = preset;
         kp_n = kp; ki_n = ki; g_value_n = g_value; train_n = train; restart_n = restart;
         lock_n = lock; cal_fail_n = cal_fail;
@@ -263,7 +268,7 @@ module ensclk_sequencer (
         numerator = '0;
         denominator = '0;
         counted = 1'b0;
-        product = '0; sum = '0; step = '0; jump = '0; level = '0; units = '0; band = '0; r = '0;
+        product = '0; sum = '0; step = '0; jump = '0; level = '0; units = '0; band = '0; r = '0; spread = '0;
         trial = '0; new_code = '0; channel_count = '0; direction = '0;
 
         // Clear the pulses
@@ -289,6 +294,7 @@ module ensclk_sequencer (
             lock_n = 1'b0; cal_fail_n = 1'b0;
             calibrated_n = 1'b0;
             sigma_last_n = '0;
+            point_valid_n = 1'b0;
             `STORE(LAW_SIGMA, SIGMA_ONE)
             divide_start = 1'b1;
             numerator = 48'd1 << 40;
@@ -591,6 +597,9 @@ module ensclk_sequencer (
                                 set_g_n = 1'b1;
                                 g_value_n = quotient < 24'd256 ? 16'd256 : quotient > 24'hffff ? 16'hffff : 16'(quotient);
                                 part_n = '0;
+                            end else if (timer_n == 12'(DIVIDE_CYCLES) && part_q == 3'd3) begin
+                                `STORE(LAW_A, negative_q ? -64'(quotient) : 64'(quotient))
+                                part_n = '0;
                             end
 
                             if (timer_n >= 12'(TRACK_WINDOW)) begin
@@ -632,19 +641,33 @@ module ensclk_sequencer (
                                         sample_before_n = sample_q;
                                         pending_n = 1'b1;
                                     end else begin
-                                        // Follow temperature with r alone on this channel
                                         band = '0;
                                         for (int i = 0; i < 7; i++) if (coarse[i]) band = band + 64'(law_q[LAW_W0 + i]);
                                         band = (band * 64'(law_q[LAW_SIGMA])) >>> 12;
-                                        units = law_word(LAW_A, law_q[LAW_A]) + band + level;
-                                        r = (units * 64'(target_q)) >>> 22;
-                                        if (freeze_g && law_q[LAW_R] != '0) begin
+                                        units = band + level;
+                                        spread = 64'(point_phi_q) - 64'(target_q);
+                                        if (point_valid_q && (spread < 0 ? -spread : spread) > 64'(target_q >> 2)) begin
+                                            // Solve A from this period and a well-separated one
+                                            sum = units * 64'(target_q) - 64'(point_units_q) * 64'(point_phi_q);
+                                            negative_n = (sum < 0) != (spread < 0);
                                             divide_start = 1'b1;
-                                            numerator = 48'(64'(g) * 64'(law_cut(LAW_R, r)));
-                                            denominator = 48'(law_q[LAW_R]);
-                                            part_n = 3'd2;
+                                            numerator = 48'(sum < 0 ? -sum : sum);
+                                            denominator = 48'(spread < 0 ? -spread : spread);
+                                            part_n = 3'd3;
+                                        end else begin
+                                            // Follow temperature with r alone on this channel
+                                            r = ((law_word(LAW_A, law_q[LAW_A]) + units) * 64'(target_q)) >>> 22;
+                                            if (freeze_g && law_q[LAW_R] != '0) begin
+                                                divide_start = 1'b1;
+                                                numerator = 48'(64'(g) * 64'(law_cut(LAW_R, r)));
+                                                denominator = 48'(law_q[LAW_R]);
+                                                part_n = 3'd2;
+                                            end
+                                            `STORE(LAW_R, r)
                                         end
-                                        `STORE(LAW_R, r)
+                                        point_phi_n = target_q;
+                                        point_units_n = 26'(units);
+                                        point_valid_n = 1'b1;
                                     end
                                 end
                             end
@@ -703,6 +726,13 @@ module ensclk_sequencer (
         .clk, .rst_n, .load(resume_n != resume_q), .value(resume_n), .q(resume_q));
     ensclk_gated_register #(.WIDTH(28)) remainder_register (
         .clk, .rst_n, .load(remainder_n != remainder_q), .value(remainder_n), .q(remainder_q));
+    ensclk_gated_register #(.WIDTH(24)) point_phi_register (
+        .clk, .rst_n, .load(point_phi_n != point_phi_q), .value(point_phi_n), .q(point_phi_q));
+    ensclk_gated_register #(.WIDTH(26)) point_units_register (
+        .clk, .rst_n, .load(point_units_n != point_units_q), .value(point_units_n), .q(point_units_q));
+    ensclk_gated_register #(.WIDTH(2)) point_flags_register (
+        .clk, .rst_n, .load({point_valid_n, negative_n} != {point_valid_q, negative_q}),
+        .value({point_valid_n, negative_n}), .q({point_valid_q, negative_q}));
     ensclk_gated_register #(.WIDTH(24)) target_register (
         .clk, .rst_n, .load(target_n != target_q), .value(target_n), .q(target_q));
     ensclk_gated_register #(.WIDTH(7)) forced_code_register (

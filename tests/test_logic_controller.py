@@ -113,6 +113,7 @@ def test_channel_change_relocks(calibrated):
     controller, plant, _, _ = calibrated
     for megahertz in (530.0, 1000.0, 990.1):
         controller.write(FCW, round(megahertz / 100 * (1 << 20)))
+        close(controller, plant, 1, lambda step: False)
         cycles, step = close(controller, plant, 2000, lambda step: step.lock)
         print(f"{megahertz} MHz locked after {cycles} cycles on coarse {step.coarse}, fine {step.fine}")
         assert cycles is not None and cycles < 400

@@ -1,15 +1,14 @@
 """Edge-by-edge plant around ensclk_ctrl"""
 
-import math
 from dataclasses import dataclass
 
-from model.plant import REFERENCE_PERIOD, DcoLaw, Divider, LawPoint, Retimer, Tdc
+from model.plant import REFERENCE_PERIOD, DcoLaw, Divider, LawPoint, Retimer
 
 CODE_DELAY = 0.3e-9
 
 
 def sample_law(seed_weights=(1.0, 1.004, 0.997, 1.003, 0.998, 1.002, 1.0)):
-    """DCO law with a first schematic's range at -40 and 125 C"""
+    """DCO law near the range and fine-bank gain of the first DCO schematic at tt, at -40 and 125 C"""
     def point(temperature, k, base, step, duty):
         weights = tuple(step * (1 << bit) * share for bit, share in enumerate(seed_weights))
         return LawPoint(temperature, k, base, weights, duty)

@@ -7,7 +7,7 @@ import cocotb
 from cocotb.triggers import Timer
 
 from benches.logic.plant_loop import LoopPlant, Outputs, sample_law
-from model.logic import CONTROL, FAIL, FCW, NOMINAL, R_NOMINAL, Controller, Step
+from model.logic import CONTROL, FAIL, FCW, LAW_A, NOMINAL, R_NOMINAL, Controller, Step
 from model.plant import Tdc
 
 STAGES = 80
@@ -18,6 +18,7 @@ COLD_START_CYCLES = 24000
 RELOCK_CYCLES = 1500
 MISMATCHES_SHOWN = 5
 COOLING_PER_CYCLE = 0.005
+TRACK_SETTLE = 800
 
 
 def channel_word(megahertz):
@@ -142,13 +143,20 @@ async def closed_loop_cases(dut):
     record(dut, "cold_start", cycles is not None and bench.last.lock and bench.mismatches == 0,
            f"lock after {cycles} cycles, {bench.mismatches} mismatches, law {bench.model.law}")
 
-    # Channel change down the range
+    # Channel change down the range, then settle there so that A is solved from both periods
+    await bench.run(TRACK_SETTLE)
     before = bench.mismatches
+    base_before = bench.model.law[LAW_A]
     await bench.cycle([(FCW, channel_word(530.0))])
     cycles = await bench.run(RELOCK_CYCLES, until=lambda step: step.lock)
-    record(dut, "channel_down", cycles is not None and bench.mismatches == before,
-           f"530 MHz locked after {cycles} cycles on coarse {bench.last.coarse}, "
-           f"{bench.mismatches - before} mismatches")
+    locked = cycles is not None
+    await bench.run(TRACK_SETTLE)
+    base = bench.model.law[LAW_A] / 64
+    truth = bench.plant.law.point(bench.plant.temperature).base
+    record(dut, "channel_down", locked and bench.last.lock and abs(base / truth - 1) < 0.005
+           and bench.mismatches == before,
+           f"530 MHz locked after {cycles} cycles on coarse {bench.last.coarse}, A from {base_before / 64:.1f} "
+           f"to {base:.1f} against {truth:.1f} in the plant, {bench.mismatches - before} mismatches")
 
     # Channel change up to an integer channel at the top of the range
     before = bench.mismatches

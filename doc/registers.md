@@ -67,7 +67,7 @@ The sequencer keeps the DCO law in ten words. The period is k (A + Σ c_i w_i/s 
 | Index | Word | Bits | Format | Written by |
 |---|---|---|---|---|
 | 0 | r | 20 | fine units in one reference period, 4 fraction bits | the fine-gain counts, then every tracking window |
-| 1 | A | 18, signed | fine units at coarse code 0 and fine code 0, 6 fraction bits | the end of calibration |
+| 1 | A | 18, signed | fine units at coarse code 0 and fine code 0, 6 fraction bits | the end of calibration, then two well-separated channels |
 | 2 to 8 | w0 to w6 | 13 to 18 | coarse weights in fine units, 6 fraction bits | the weight measurement |
 | 9 | σ | 14 | 1/s, 12 fraction bits (4096 is 1) | every band switch |
 
@@ -90,7 +90,7 @@ A weight is measured in closed loop. The lower code of bit i (its lower bits all
 
 A channel change solves r/(N + F) = A + Σ c_i w_i σ + n greedily from the top bit, with n aimed at 16 and so landing between 16 and about 48. It scales the gains and the g seed (g is proportional to 1/f), restarts the divider for one cycle, presets the fine code and closes the loop three cycles later. The acquisition gear then runs for `acquire_cycles`. If the TDC saturates for 16 cycles in a row, the fine code is walked one LSB a cycle by the sign of the saturation until a code is read, and the walk is then taken back, so that the loop resumes from the frequency it had.
 
-While locked, the fine code is averaged over windows of 256 cycles. When the average leaves 10% to 90% of the fine range, the coarse code steps by one and the integrator is offset by the predicted step Σ ±w_i σ in the same cycle. The window after the switch measures the settled jump net of the slope (the level after, less twice the level at the switch, plus the level before), and σ is scaled by the jump over the prediction and extrapolated from its last two values. In a window without a switch, r follows the fine code on the channel (k alone), and where g is frozen (2F near an integer) g is scaled by the change of r.
+While locked, the fine code is averaged over windows of 256 cycles. When the average leaves 10% to 90% of the fine range, the coarse code steps by one and the integrator is offset by the predicted step Σ ±w_i σ in the same cycle. The window after the switch measures the settled jump net of the slope (the level after, less twice the level at the switch, plus the level before), and σ is scaled by the jump over the prediction and extrapolated from its last two values. In a window without a switch, r follows the fine code on the channel (k alone), and where g is frozen (2F near an integer) g is scaled by the change of r. The first such window on a channel whose frequency differs by more than a quarter from the last settled channel solves A from the two settled periods instead, and r follows from the next window.
 
 Lock is lost after 8 saturated codes in a row, or when the divclk edges over 1,024 cycles differ from the cycles by more than one, and the channel change is then run again. cal_fail is set when the fine-gain counts do not fall with the fine code, when r lies outside 0.5 to 2 times the nominal (K_DCO scaled to the nominal channel outside 0.5 to 2 times its nominal value), or when the solved fine code of a channel lies outside 0 to 64.
 
