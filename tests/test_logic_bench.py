@@ -59,7 +59,9 @@ def test_gain_encoding_known_answers():
 
 def test_divider_saturates_where_the_quotient_would_not_fit():
     assert divide(1 << 40, 9 << 20) == (1 << 20) // 9
-    assert divide(1 << 48, 1) == (1 << 24) - 1
+    assert divide(1 << 47, 1) == (1 << 24) - 1
+    # Cut the operands to the 48-bit ports
+    assert divide((1 << 48) + 10, 3) == 3
     assert divide(5, 0) == (1 << 24) - 1
 
 
