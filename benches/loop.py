@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 """ensclk loop bench"""
 
+import functools
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -16,29 +18,45 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from benches import dco_fit, loop_measure, tdc_fit  # noqa: E402
+from benches import dco_fit, loop_measure, ngspice, tdc_fit  # noqa: E402
 from benches.cosim import presets as cosim_presets  # noqa: E402
 from benches.waveform import WaveformError, crossings, read_wrdata  # noqa: E402
-from model import gains  # noqa: E402
+from model import gains, scenarios  # noqa: E402
+from model.logic import ControlLogic  # noqa: E402
 
 CHANNEL_HZ = 990.1e6
 REFERENCE_PERIOD = 10e-9
 TARGET_CODE = 66
 STAGES = 80
+RESIDUE_DELAY = 3
+MU_G = 3
 SETTLE_CYCLES = 34
 TRANSISTOR_CYCLES = 10
+FREQUENCY_CYCLES = 20
+LOCK_LIMIT = 100e-12
 TIME_STEP = 20e-12
-SETTLE_START_AIM = 320e-12
-TRANSISTOR_START_AIM = 150e-12
-PROBE_TIME = 40e-9
-PROBE_TRIES = 3
+SETTLE_START_AIM = 230e-12
+SETTLE_START_LEAST = 200e-12
+TRANSISTOR_START_AIM = 80e-12
+TRANSISTOR_WINDOW = (60e-12, 100e-12)
+SETTLE_PROBE_CYCLES = 7
+TRANSISTOR_PROBE_CYCLES = 1
 CLOSE_AFTER = 2
 FIRST_REFERENCE_EDGE = 6e-9
+EDGE_CYCLES = 40
+ACQUIRE_CHOICES = range(0, 17)
+ACQUIRE_PPM = 50
 TRANSISTOR_OPTIONS = "method=trap klu reltol=2e-3"
 SETTLE_OPTIONS = "method=trap klu reltol=4e-3"
 SUPPLIES = ("vdd_ref", "vdd_dco", "vdd_div", "vdd_ret", "vdd_tdc", "vdd_out", "vdd_buf")
 COARSE_PROBES = (0, 16, 32, 48, 64, 80, 96, 112, 127)
 WIRE_LOADS = (("ref", 4), ("dco", 4), ("divclk", 3), ("ckr", 4))
+KIT_CELLS = ("sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__buf_2")
+
+# Input bridge, logic and half the output edge of the co-simulated divider
+BRIDGE_DELAY = 10e-12 + 10e-12 + 25e-12
+# A linear ramp spends 60% of its time between 20% and 80%
+RAMP_SHARE = 0.6
 
 
 class BenchError(RuntimeError):
@@ -60,7 +78,7 @@ def conditions():
             "folder": folder, "vdd": float(os.environ["SIGNOFF_VDD"]), "corner": os.environ["SIGNOFF_CORNER"]}
 
 
-# Block fit
+# Block fits
 
 def tune_dco(where):
     """Coarse and fine codes for the channel, and the period law around them, from short DCO transients."""
@@ -92,14 +110,50 @@ def tune_dco(where):
     if not 0 <= fine <= 64:
         raise BenchError(f"fine code {fine} for the channel lies outside the bank")
     period = 1 / around[1][0] + (fine - int(round(best[1]))) * (1 / around[2][0] - 1 / around[0][0]) / 8
-    band = [1 / rows[3 * best[2] + 1][0]]
-    if best[2] + 1 < len(candidates):
-        band.append(1 / rows[3 * (best[2] + 1) + 1][0])
-    elif best[2] > 0:
-        band.insert(0, 1 / rows[3 * (best[2] - 1) + 1][0])
-    say(f"DCO preset coarse {coarse} fine {fine}, gain {gain / 1e6:.3f} MHz/LSB, duty {around[1][1]:.3f}")
+    say(f"DCO preset coarse {coarse} fine {fine}, {1e-6 / period:.3f} MHz, gain {gain / 1e6:.3f} MHz/LSB, "
+        f"duty {around[1][1]:.3f}")
     return {"coarse": coarse, "fine": fine, "gain": gain, "duty": around[1][1], "period": period,
-            "fine_step": (1 / around[2][0] - 1 / around[0][0]) / 8, "band_step": abs(band[1] - band[0])}
+            "fine_step": (1 / around[2][0] - 1 / around[0][0]) / 8}
+
+
+def edge_deck(text, wave, period):
+    """A DCO fit deck run long enough for several divider cycles, saving the ring and divider outputs."""
+    changes = ((r"(?m)^save .*$", "save v(out) v(divclk)"),
+               (r"(?m)^tran .*$", f"tran {period / 100:.4g} {EDGE_CYCLES * period:.4g} 0 {period / 100:.4g} uic"),
+               (r"(?m)^wrdata .*$", f"wrdata {wave} v(out) v(divclk)"))
+    for pattern, line in changes:
+        text, count = re.subn(pattern, line, text)
+        if count != 1:
+            raise BenchError(f"the DCO fit deck has {count} lines matching {pattern}")
+    return text
+
+
+def fit_edges(where, dco):
+    """Edge times of the loaded ring at its preset code, and the delay of the divider it clocks."""
+    folder = where["folder"] / "edges"
+    folder.mkdir(parents=True, exist_ok=True)
+    period = 1 / CHANNEL_HZ
+    wave = folder / "edges.txt"
+    text = dco_fit.deck_text(where["header"], where["netlist"], dco_fit.buffer_cells(folder), dco["coarse"], dco["fine"],
+                             wave, period=period)
+    path = folder / "edges.sp"
+    path.write_text(edge_deck(text, wave, period))
+    try:
+        _, seconds = ngspice.run(path)
+        columns = read_wrdata(wave)
+    except (ngspice.SimulationError, WaveformError) as error:
+        raise BenchError(f"edge fit: {error}") from None
+
+    time_s, out = columns["time"], columns["v(out)"]
+    settled = time_s > EDGE_CYCLES * period / 4
+    rise, fall = loop_measure.transition_times(time_s[settled], out[settled], float(out[settled].min()),
+                                               float(out[settled].max()))
+    dco_rising = crossings(time_s, out, where["vdd"] / 2)
+    divider_rising = crossings(time_s, columns["v(divclk)"], where["vdd"] / 2)
+    delay = loop_measure.divider_delay(dco_rising, divider_rising, dco_fit.LOAD_MODULUS)
+    say(f"DCO edges {rise * 1e12:.1f} ps rising, {fall * 1e12:.1f} ps falling (20-80%), divider delay "
+        f"{delay * 1e12:.1f} ps ({seconds:.0f} s)")
+    return {"rise": rise, "fall": fall, "divider_delay": delay}
 
 
 def fit_tdc(where):
@@ -111,18 +165,71 @@ def fit_tdc(where):
     return {"step": step, "offset": offset}
 
 
-def loop_presets(dco, tdc, frequency=CHANNEL_HZ):
-    figures = gains.BlockFigures(dco_gain=dco["gain"], frequency=frequency, tdc_step=tdc["step"])
-    fields = gains.register_fields(figures)
+def fit_lock(tdc):
+    return tdc["offset"] + (TARGET_CODE - 0.5) * tdc["step"]
 
-    def shifts(field):
-        first, first_shift, second, second_shift = field
+
+# Loop design
+
+def loop_design(dco, tdc):
+    figures = gains.BlockFigures(dco_gain=dco["gain"], frequency=CHANNEL_HZ, tdc_step=tdc["step"])
+    return gains.design(figures)
+
+
+def model_blocks(dco, step, duty_error):
+    return scenarios.Blocks(frequency=CHANNEL_HZ, dco_gain=dco["gain"], tdc_step=step, duty_error=duty_error,
+                            stages=STAGES)
+
+
+def close_at_first_action(m, logic):
+    """Close the model's logic where the bench closes the loop, one edge after the first real code."""
+    if m == RESIDUE_DELAY + 1:
+        logic.acquire_count = 0
+        logic.closed_last = False
+
+
+def model_run(blocks, design, cycles, start, acquire_cycles, frequency_error=0.0, g_scale=1.0, d_offset=0.0,
+              preset=32):
+    return scenarios.lock(cycles, blocks, start_phase_error=start, frequency_error=frequency_error, preset=preset,
+                          g_scale=g_scale, d_offset=d_offset, mu_g=MU_G, mu_d=0, delay=RESIDUE_DELAY, gains=design,
+                          logic_class=functools.partial(ControlLogic, acquire_cycles=acquire_cycles),
+                          before_edge=close_at_first_action)
+
+
+def window_ppm(phase_error, cycles=FREQUENCY_CYCLES):
+    """Mean frequency error over the last cycles from the drift of the phase error (late is slow)."""
+    return -(phase_error[-1] - phase_error[-1 - cycles]) / (cycles * REFERENCE_PERIOD) * 1e6
+
+
+def acquisition_cycles(blocks, design):
+    """Gear cycles that bring the model's last-window frequency nearest the channel from either sign of start.
+
+    The fewest cycles win a tie. A count whose window leaves the lock window is never taken.
+    """
+    misses = {}
+    for count in ACQUIRE_CHOICES:
+        worst = 0.0
+        for start in (SETTLE_START_AIM, -SETTLE_START_AIM):
+            errors = model_run(blocks, design, SETTLE_CYCLES, start, count).phase_error
+            if np.any(np.abs(errors[-FREQUENCY_CYCLES - 1:]) >= LOCK_LIMIT):
+                worst = math.inf
+            worst = max(worst, abs(window_ppm(errors)))
+        misses[count] = worst
+    best = min(misses, key=lambda count: (misses[count], count))
+    if not misses[best] <= ACQUIRE_PPM:
+        say(f"the model misses the channel by {misses[best]:.0f} ppm over its last {FREQUENCY_CYCLES} cycles at best")
+    return best, misses[best]
+
+
+def loop_presets(dco, tdc, design, acquire_cycles, frequency=CHANNEL_HZ):
+    def shifts(code):
+        first, first_shift, second, second_shift = code.fields
         return (first_shift if first else None, second, second_shift)
 
     duty_steps = (dco["duty"] - 0.5) * dco["period"] / tdc["step"]
-    return {"frequency_hz": frequency, "coarse": dco["coarse"], "fine": dco["fine"], "kp": shifts(fields["kp"]),
-            "ki": shifts(fields["ki"]), "q0": TARGET_CODE, "g": dco["period"] / tdc["step"], "d": duty_steps,
-            "mu_g": 3, "mu_d": 0}
+    return {"frequency_hz": frequency, "coarse": dco["coarse"], "fine": dco["fine"], "kp": shifts(design.kp_code),
+            "ki": shifts(design.ki_code), "q0": TARGET_CODE, "g": dco["period"] / tdc["step"], "d": duty_steps,
+            "mu_g": MU_G, "mu_d": 0, "residue_delay": RESIDUE_DELAY, "acquire_cycles": acquire_cycles}
 
 
 # Decks
@@ -132,17 +239,6 @@ def ports(path, name):
     if not match:
         raise BenchError(f"{path} has no .subckt {name}")
     return [word for word in match[1].replace("\n+", " ").split() if "=" not in word and word.lower() != "params:"]
-
-
-def kit_cells(folder, names):
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
-    text = (library / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice").read_text()
-    found = [re.search(rf"(?ims)^\.subckt {name} .*?^\.ends", text) for name in names]
-    if not all(found):
-        raise BenchError("a kit cell is missing from sky130_fd_sc_hd.spice")
-    path = folder / "kit_cells.spice"
-    path.write_text("\n".join(match[0] for match in found) + "\n")
-    return path
 
 
 def plain(port):
@@ -198,21 +294,22 @@ def transistor_lines(folder, cosim, with_tdc):
     return lines, {"ref": "v(ref)", "feedback": "v(xana.ckr)", "dco": "v(xana.dco)", "divider": "v(xana.divclk)"}
 
 
-def settle_lines(folder, cosim, with_tdc, law):
+def settle_lines(cosim, with_tdc, law):
     """The loop with the behavioural DCO and divider, every other block on transistors."""
     logic = [logic_node(port) for port in ports(cosim, "ensclk_settle_cosim")]
     codes = list(range(65))
     frequencies = [1 / (law["period"] + (code - law["fine"]) * law["fine_step"]) for code in codes]
     fine_sum = " + ".join(f"v(fine_d{index})" for index in range(64))
     lines = [
-        "* behavioural DCO on the period law fitted at this corner",
+        "* behavioural DCO on the period law and edges fitted at this corner",
         f"bcontrol control 0 v = {{({fine_sum}) / vdd}}",
         "aoscillator control dco_state dco_law",
         f".model dco_law d_osc cntl_array=[{' '.join(map(str, codes))}]",
         f"+ freq_array=[{' '.join(f'{frequency:.9e}' for frequency in frequencies)}]",
         f"+ duty_cycle={law['duty']:.5f} init_phase=0 rise_delay=1e-12 fall_delay=1e-12",
         "adco [ dco_state ] [ dco ] dco_edge",
-        ".model dco_edge dac_bridge out_low=0 out_high={vdd} t_rise=60p t_fall=60p",
+        f".model dco_edge dac_bridge out_low=0 out_high={{vdd}} t_rise={law['rise'] / RAMP_SHARE:.4g} "
+        f"t_fall={law['fall'] / RAMP_SHARE:.4g}",
         "",
         "* blocks of the loop on transistors; outbuf is left out, since it only loads the DCO",
         "xrefbuf ref_in ref vdd_ref 0 refbuf",
@@ -220,7 +317,8 @@ def settle_lines(folder, cosim, with_tdc, law):
         "xretimer dco divclk sel ckr vdd_ret 0 retimer",
         "xbuf_sel sel_d 0 0 vdd_buf vdd_buf sel sky130_fd_sc_hd__buf_2",
         *(f"xwire_{node} {node} 0 sky130_fd_pr__cap_mim_m3_1 W={side} L={side} MF=1 m=1" for node, side in WIRE_LOADS),
-        "xctrl " + " ".join(logic) + " ensclk_settle_cosim vsupply={vdd} tlogic=10p tedge=50p",
+        "xctrl " + " ".join(logic) + f" ensclk_settle_cosim vsupply={{vdd}} tlogic=10p tedge=50p "
+        f"tdivider={law['tdivider']:.4g}",
     ]
     if not with_tdc:
         lines.append("* codes held low without the detector")
@@ -233,18 +331,18 @@ def deck(where, kind, cosim, stop, reference_delay, name, with_tdc=True, law=Non
     folder.mkdir(parents=True, exist_ok=True)
     if kind == "transistor":
         body, probes = transistor_lines(folder, cosim, with_tdc)
-    else:
-        body, probes = settle_lines(folder, cosim, with_tdc, law)
-    if kind == "transistor":
         supplies, options = SUPPLIES, TRANSISTOR_OPTIONS
     else:
-        supplies, options = tuple(supply for supply in SUPPLIES if supply not in ("vdd_dco", "vdd_div", "vdd_out")), SETTLE_OPTIONS
+        body, probes = settle_lines(cosim, with_tdc, law)
+        supplies = tuple(supply for supply in SUPPLIES if supply not in ("vdd_dco", "vdd_div", "vdd_out"))
+        options = SETTLE_OPTIONS
     saved = " ".join([*probes.values(), *(f"i(v{supply})" for supply in supplies)])
+    cells = ngspice.write_kit_cells(folder, KIT_CELLS)
     lines = [
         f"ensclk loop {name}",
         f".include {where['header']}",
         f".include {where['netlist']}",
-        f".include {kit_cells(folder, ['sky130_fd_sc_hd__buf_4', 'sky130_fd_sc_hd__buf_2'])}",
+        f".include {cells}",
         f".include {cosim}",
         f".options {options}",
         "",
@@ -285,13 +383,12 @@ def build_logic(where, values, kind):
     return folder / ("ensclk_settle_cosim.spice" if kind.startswith("settle") else "ensclk_ctrl_cosim.spice")
 
 
-def start(path):
-    folder = path.parent
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset skywaterpdk\nset num_threads=1\n")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    log = open(path.with_suffix(".log"), "w")
-    return subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment)
+def stop_time(delay, cycles):
+    """End of a run that reads the codes of cycles feedback edges from the closing one on."""
+    return FIRST_REFERENCE_EDGE + delay + (CLOSE_AFTER + cycles + 0.5) * REFERENCE_PERIOD
 
+
+# Running
 
 REVERSAL = re.compile(r"Error: time reversal \((\S+)->(\S+)\) in Icarus Shim VPI!")
 REVERSAL_LIMIT = 50e-12
@@ -307,19 +404,25 @@ def reversals(text):
     return len(gaps), max(gaps, default=0.0)
 
 
+def start(path):
+    try:
+        return ngspice.start(path)
+    except ngspice.SimulationError as error:
+        raise BenchError(str(error)) from None
+
+
 def finish(path, process):
-    _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    log = path.with_suffix(".log")
-    text = log.read_text()
+    """Wait for a co-simulation, check it, and return its waveforms and CPU seconds."""
+    try:
+        text, seconds = ngspice.finish(path, process, ignore=REVERSAL.pattern)
+    except ngspice.SimulationError as error:
+        raise BenchError(str(error)) from None
     count, largest = reversals(text)
     if largest > REVERSAL_LIMIT:
         raise BenchError(f"ngspice took back {largest * 1e12:.0f} ps after the logic had run past it in {path.name}")
-    if process.returncode or re.search(r"(?m)^(Error|ERROR)|simulation\(s\) aborted|Timestep too small", REVERSAL.sub("", text)):
-        raise BenchError(f"ngspice failed on {path.name}, see {log}")
     if count:
         say(f"{path.name}: {count} steps taken back behind the logic, the largest {largest * 1e12:.1f} ps")
-    return read_wrdata(path.with_suffix(".txt")), usage.ru_utime + usage.ru_stime
+    return read_wrdata(path.with_suffix(".txt")), seconds
 
 
 def simulate(path):
@@ -355,50 +458,22 @@ def cycles_of(path, wave, probes, vdd):
     return cycles, found, codes
 
 
-def fit_lock(tdc):
-    return tdc["offset"] + (TARGET_CODE - 0.5) * tdc["step"]
+def closing_cycle(cycles, codes):
+    """Index of the cycle whose code the loop acts on first once it is closed."""
+    if codes.shape[0] <= CLOSE_AFTER:
+        raise BenchError(f"the logic read {codes.shape[0]} codes, too few to close the loop")
+    read = codes[CLOSE_AFTER, 0]
+    found = [index for index, cycle in enumerate(cycles) if abs(cycle.code_time - read) < 1e-12]
+    if len(found) != 1:
+        raise BenchError(f"no single cycle has its code read at {read * 1e9:.3f} ns, where the loop closes")
+    return found[0]
 
 
-def duty_or_zero(cycles, found):
-    try:
-        return loop_measure.duty_error(cycles, found["dco"])
-    except loop_measure.MeasureError:
-        return 0.0
-
-
-def aim(where, kind, cosim, tdc, target, law=None, window=(0.8, 1.4)):
-    """Shift the reference so that the first complete cycle starts about target late of the lock point."""
-    delay = 0.0
-    for attempt in range(PROBE_TRIES):
-        path, probes, _ = deck(where, kind, cosim, PROBE_TIME, delay, f"{kind}_probe{attempt}", with_tdc=False, law=law)
-        wave, seconds = simulate(path)
-        cycles, found, _ = cycles_of(path, wave, probes, where["vdd"])
-        error = loop_measure.phase_errors(cycles[:1], duty_or_zero(cycles, found), fit_lock(tdc))[0]
-        say(f"{kind} probe {attempt}: reference delay {delay * 1e9:.3f} ns, start error {error * 1e12:.0f} ps ({seconds:.0f} s)")
-        if window[0] * target < error < window[1] * target:
-            return delay
-        delay = (delay - (target - error)) % REFERENCE_PERIOD
-        if delay > REFERENCE_PERIOD / 2:
-            delay -= REFERENCE_PERIOD
-    return delay
-
-
-def settle_figures(path, wave, probes, vdd):
-    cycles, found, codes = cycles_of(path, wave, probes, vdd)
-    duty = loop_measure.duty_error(cycles, found["dco"])
-    lock, step = loop_measure.lock_point(cycles, TARGET_CODE, STAGES)
-    errors = loop_measure.phase_errors(cycles, duty, lock)
-    flags = loop_measure.locked_flags(cycles, errors)
-    locked = loop_measure.trailing_run(flags)
-    values = {"locked_cycles": locked, "start_phase_error_ps": abs(errors[0]) * 1e12,
-              "settle_duty_error_ps": duty * 1e12, "settle_tdc_step_ps": step * 1e12,
-              "settle_final_error_rms_ps": float(np.sqrt(np.mean(errors[-20:] ** 2))) * 1e12,
-              "settle_final_fine": codes[-1, 2], "settle_final_g": codes[-1, 3] / 256, "settle_final_d": codes[-1, 4] / 64}
-    if locked >= 2:
-        values["frequency_mhz"] = loop_measure.mean_frequency(found["dco"], cycles[-locked].start, cycles[-1].end) / 1e6
-    else:
-        values["frequency_mhz"] = math.nan
-    return values, cycles, errors, flags
+def first_move(codes, closing, preset):
+    """First change of the fine code from its preset after the closing edge, or 0."""
+    after = codes[codes[:, 0] > closing]
+    moved = after[after[:, 2] != preset]
+    return float(moved[0, 2] - preset) if moved.size else 0.0
 
 
 def correction_sign(error, fine_move):
@@ -410,97 +485,253 @@ def correction_sign(error, fine_move):
     return 1 if (fine_move < 0) == (error > 0) else -1
 
 
-def transistor_figures(path, wave, probes, supplies, vdd, lock, preset):
+def start_failures(error, floor, window=TRANSISTOR_WINDOW):
+    """Why a transistor-run start cannot show its first correction, if it cannot."""
+    failures = []
+    if not abs(error) > floor:
+        failures.append(f"the transistor run starts {error * 1e12:.1f} ps from lock, inside the "
+                        f"{floor * 1e12:.1f} ps below which its first correction rounds to no move")
+    if not window[0] <= error <= window[1]:
+        failures.append(f"the transistor run starts {error * 1e12:.1f} ps from lock, outside its aim of "
+                        f"{window[0] * 1e12:.0f} to {window[1] * 1e12:.0f} ps")
+    return failures
+
+
+def supply_power(wave, supplies, vdd, begin, end):
+    """Mean power of each supply over a window. ngspice gives a source's current flowing into its + node."""
+    return {supply: loop_measure.mean_power(wave["time"], [-wave[f"i(v{supply})"]], vdd, begin, end)
+            for supply in supplies}
+
+
+def probe_state(path, wave, probes, vdd, lock=None, duty=None):
+    """Cycles of an open-loop probe, its own lock point and duty error where it has codes, and its closing error."""
     cycles, found, codes = cycles_of(path, wave, probes, vdd)
-    duty = duty_or_zero(cycles, found)
+    closing = closing_cycle(cycles, codes)
+    if lock is None:
+        lock, step = loop_measure.lock_point(cycles[closing:], TARGET_CODE, STAGES)
+        duty = loop_measure.duty_error(cycles, found["dco"])
+    else:
+        step = math.nan
+    error = loop_measure.phase_errors(cycles[closing:closing + 1], duty, lock)[0]
+    return {"cycles": cycles, "found": found, "closing": closing, "lock": lock, "step": step, "duty": duty,
+            "error": error}
+
+
+def shifted(delay, error, target):
+    """Reference delay that moves a start error to the target; a later reference edge lowers the error."""
+    delay = (delay + error - target) % REFERENCE_PERIOD
+    return delay - REFERENCE_PERIOD if delay > REFERENCE_PERIOD / 2 else delay
+
+
+def run_figures(path, wave, probes, vdd):
+    """Cycles, errors against the run's own lock point, and what they rest on."""
+    cycles, found, codes = cycles_of(path, wave, probes, vdd)
+    closing = closing_cycle(cycles, codes)
+    duty = loop_measure.duty_error(cycles, found["dco"])
+    lock, step = loop_measure.lock_point(cycles[closing:], TARGET_CODE, STAGES)
     errors = loop_measure.phase_errors(cycles, duty, lock)
-    counted = cycles[1:]
-    right = sum(cycle.count == cycle.commanded for cycle in counted)
-    after = codes[codes[:, 0] > cycles[0].feedback + 2 * REFERENCE_PERIOD]
-    moved = (after[0, 2] - preset) if after.size else 0
-    sign = correction_sign(errors[0], moved)
-    currents = [-wave[f"i(v{supply})"] for supply in supplies]
-    start, end = counted[0].start, counted[-1].end
-    values = {"transistor_cycles": len(counted), "transistor_counts_right": right, "transistor_correction_sign": sign,
-              "transistor_start_error_ps": errors[0] * 1e12, "transistor_last_error_ps": errors[-1] * 1e12,
-              "transistor_fine_step": moved,
-              "analog_power_mw": loop_measure.mean_power(wave["time"], currents, vdd, start, end) * 1e3}
-    for supply, current in zip(supplies, currents):
-        values[f"power_{supply.removeprefix('vdd_')}_mw"] = loop_measure.mean_power(wave["time"], [current], vdd, start, end) * 1e3
-    return values, cycles, errors
+    flags = loop_measure.locked_flags(cycles, errors, LOCK_LIMIT)
+    return {"cycles": cycles, "found": found, "codes": codes, "closing": closing, "duty": duty, "lock": lock,
+            "step": step, "errors": errors, "flags": flags}
 
 
-def plot(where, cycles, errors, flags):
+def agreement(run, blocks_of, design, acquire_cycles, values, frequency_error):
+    """The model started from the run's state at its closing cycle, against the run's own errors."""
+    closing, errors = run["closing"], run["errors"]
+    tracked = errors[closing:]
+    blocks = blocks_of(run["step"], run["duty"])
+    g_scale = values["g"] / blocks.figures().g
+    d_offset = values["d"] - run["duty"] / run["step"]
+    model = model_run(blocks, design, len(tracked), tracked[0], acquire_cycles, frequency_error, g_scale, d_offset,
+                      values["fine"])
+    return loop_measure.step_agreement(tracked, model.phase_error, tracked[0]), model.phase_error
+
+
+def plot(where, run, name):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    times = np.array([cycle.feedback for cycle in cycles]) * 1e6
+    cycles, errors, flags = run["cycles"], run["errors"], run["flags"]
+    times = np.array([cycle.feedback for cycle in cycles]) * 1e9
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
-    axis.axhspan(-100, 100, color="0.9", label="lock window")
+    axis.axhspan(-LOCK_LIMIT * 1e12, LOCK_LIMIT * 1e12, color="0.9", label="lock window")
+    axis.axvline(times[run["closing"]], color="0.5", linestyle=":", label="loop closed")
     axis.plot(times, errors * 1e12, "o-", markersize=3, label="phase error")
     axis.plot(times[flags], errors[flags] * 1e12, "o", markersize=3, color="tab:green", label="locked cycle")
-    axis.set_xlabel("time (us)")
+    axis.set_xlabel("time (ns)")
     axis.set_ylabel("cancelled phase error (ps)")
-    axis.set_title(f"ensclk settling run, 990.1 MHz, corner {where['corner']}", fontsize=9)
-    axis.legend(fontsize=8)
+    axis.set_title(f"Settling run of the loop bench at {where['corner']}, 990.1 MHz\n"
+                   "schematic, behavioural DCO and divider", fontsize=9)
+    axis.legend(fontsize=7)
     figure.tight_layout()
-    figure.savefig(where["folder"] / "lock.png")
+    figure.savefig(where["folder"] / name)
     plt.close(figure)
+
+
+def cpu_minutes():
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 def main():
     where = conditions()
     say(f"corner {where['corner']}, folder {where['folder']}")
+    failures = []
 
-    # Fit the DCO and the TDC at this corner, side by side
+    # Fit the DCO, its edges and the TDC at this corner, side by side
     with ThreadPoolExecutor(2) as pool:
-        dco_fit_run, tdc_fit_run = pool.submit(tune_dco, where), pool.submit(fit_tdc, where)
-        dco, tdc = dco_fit_run.result(), tdc_fit_run.result()
-    values = loop_presets(dco, tdc)
-    say(f"gains kp {values['kp']} ki {values['ki']}, g {values['g']:.2f} steps, d {values['d']:.2f} steps")
+        tdc_run = pool.submit(fit_tdc, where)
+        dco = tune_dco(where)
+        edges = fit_edges(where, dco)
+        tdc = tdc_run.result()
+    fit_minutes = cpu_minutes()
 
-    # Aim and start the settling run, then aim and run the transistor run beside it
-    run_values = values | {"close_after": CLOSE_AFTER}
-    settle_logic = build_logic(where, run_values, "settle")
-    transistor_logic = build_logic(where, run_values, "transistor")
-    probe_values = values | {"open_loop": True}
-    settle_delay = aim(where, "settle", build_logic(where, probe_values, "settle_probe"), tdc, SETTLE_START_AIM, dco,
-                       window=(0.9, 1.3))
-    settle_stop = FIRST_REFERENCE_EDGE + settle_delay + (SETTLE_CYCLES + 1) * REFERENCE_PERIOD
-    settle_path, settle_probes, _ = deck(where, "settle", settle_logic, settle_stop, settle_delay, "settle", law=dco)
+    # Design the gains and the gear with the model
+    design = loop_design(dco, tdc)
+    peaking = gains.trim_spread(design)[2]
+    acquire, model_ppm = acquisition_cycles(model_blocks(dco, tdc["step"], (dco["duty"] - 0.5) * dco["period"]), design)
+    values = loop_presets(dco, tdc, design, acquire)
+    floor = loop_measure.correction_floor(design.kp_code.value, design.ki_code.value, tdc["step"])
+    say(f"gains kp {design.kp_code.value:.5g} ki {design.ki_code.value:.5g} at damping {gains.TARGET_DAMPING}, "
+        f"{design.bandwidth / 1e6:.2f} MHz, peaking {peaking:.2f} dB after trim, gear {acquire} cycles "
+        f"({model_ppm:.0f} ppm in the model), "
+        f"g {values['g']:.2f} steps, first-correction floor {floor * 1e12:.1f} ps")
+    if peaking >= 2.0:
+        raise BenchError(f"the gains peak {peaking:.2f} dB after trim")
+
+    # Probe both loops open: the settling loop with its detector gives the lock point and the duty error
+    law = dco | edges | {"tdivider": edges["divider_delay"] - BRIDGE_DELAY}
+    if law["tdivider"] <= 0:
+        raise BenchError(f"the divider delay {edges['divider_delay'] * 1e12:.0f} ps is below the bridges' own")
+    probe_values = values | {"close_after": CLOSE_AFTER, "lms": False}
+    settle_probe, settle_probes, _ = deck(where, "settle", build_logic(where, probe_values, "settle_probe"),
+                                         stop_time(0.0, SETTLE_PROBE_CYCLES), 0.0, "settle_probe", law=law)
+    transistor_probe, transistor_probes, _ = deck(where, "transistor", build_logic(where, probe_values, "transistor_probe"),
+                                                  stop_time(0.0, TRANSISTOR_PROBE_CYCLES), 0.0, "transistor_probe",
+                                                  with_tdc=False)
+    settle_process, transistor_process = start(settle_probe), start(transistor_probe)
+    settle_wave, settle_seconds = finish(settle_probe, settle_process)
+    transistor_wave, transistor_seconds = finish(transistor_probe, transistor_process)
+    settle_state = probe_state(settle_probe, settle_wave, settle_probes, where["vdd"])
+    lock, duty = settle_state["lock"], settle_state["duty"]
+    transistor_state = probe_state(transistor_probe, transistor_wave, transistor_probes, where["vdd"], lock, duty)
+    realized = loop_measure.follow_delay(settle_state["found"]["dco"], settle_state["found"]["divider"])
+    law["tdivider"] += edges["divider_delay"] - realized
+    probe_minutes = (settle_seconds + transistor_seconds) / 60
+    say(f"settling probe: lock point {lock * 1e12:.1f} ps ({(lock - fit_lock(tdc)) * 1e12:+.1f} ps from the TDC fit), "
+        f"duty error {duty * 1e12:.1f} ps, closing error {settle_state['error'] * 1e12:.0f} ps ({settle_seconds:.0f} s)")
+    say(f"settling probe: divider delay {realized * 1e12:.1f} ps against {edges['divider_delay'] * 1e12:.1f} ps "
+        f"fitted, so the run's digital delay is {law['tdivider'] * 1e12:.1f} ps")
+    say(f"transistor probe: closing error {transistor_state['error'] * 1e12:.0f} ps ({transistor_seconds:.0f} s)")
+
+    # Aim both runs, with d preset from the duty error that the loop sees
+    settle_delay = shifted(0.0, settle_state["error"], SETTLE_START_AIM)
+    transistor_delay = shifted(0.0, transistor_state["error"], TRANSISTOR_START_AIM)
+    run_values = values | {"close_after": CLOSE_AFTER, "d": duty / tdc["step"]}
+    settle_path, settle_probes, _ = deck(where, "settle", build_logic(where, run_values, "settle"),
+                                         stop_time(settle_delay, SETTLE_CYCLES), settle_delay, "settle", law=law)
+    transistor_path, transistor_probes, supplies = deck(where, "transistor", build_logic(where, run_values, "transistor"),
+                                                        stop_time(transistor_delay, TRANSISTOR_CYCLES), transistor_delay,
+                                                        "transistor")
     began = time.time()
-    settling = start(settle_path)
-    transistor_delay = aim(where, "transistor", build_logic(where, probe_values, "transistor_probe"), tdc,
-                           TRANSISTOR_START_AIM)
-    stop = FIRST_REFERENCE_EDGE + transistor_delay + (TRANSISTOR_CYCLES + 3) * REFERENCE_PERIOD
-    transistor_path, transistor_probes, transistor_supplies = deck(where, "transistor", transistor_logic, stop,
-                                                                    transistor_delay, "transistor")
-    transistor_wave, transistor_seconds = simulate(transistor_path)
-    settle_wave, settle_seconds = finish(settle_path, settling)
+    settle_process, transistor_process = start(settle_path), start(transistor_path)
+    transistor_wave, transistor_seconds = finish(transistor_path, transistor_process)
+    settle_wave, settle_seconds = finish(settle_path, settle_process)
     say(f"settling run {settle_seconds / 60:.1f} min and transistor run {transistor_seconds / 60:.1f} min of CPU time, "
         f"{(time.time() - began) / 60:.1f} min of wall time side by side")
 
-    # Measure the settling run
-    results, cycles, errors, flags = settle_figures(settle_path, settle_wave, settle_probes, where["vdd"])
-    for index, (cycle, error, flag) in enumerate(zip(cycles, errors, flags)):
+    # Measure the settling run against its own lock point
+    settle = run_figures(settle_path, settle_wave, settle_probes, where["vdd"])
+    for index, (cycle, error, flag) in enumerate(zip(settle["cycles"], settle["errors"], settle["flags"])):
         say(f"settling cycle {index:2d} at {cycle.feedback * 1e9:7.2f} ns: count {cycle.count} of {cycle.commanded}, "
-            f"sel {cycle.sel}, code {cycle.code:4.0f}, phase error {error * 1e12:7.1f} ps" + ", locked" * bool(flag))
-    plot(where, cycles, errors, flags)
+            f"sel {cycle.sel}, code {cycle.code:4.0f}, phase error {error * 1e12:7.1f} ps" + ", locked" * bool(flag)
+            + ", loop closes" * (index == settle["closing"]))
+    plot(where, settle, "lock.png")
+    found = settle["found"]
+    results = {
+        "locked_cycles": loop_measure.trailing_run(settle["flags"]),
+        "start_phase_error_ps": abs(settle["errors"][settle["closing"]]) * 1e12,
+        "frequency_mhz": loop_measure.window_frequency(found["dco"], settle["cycles"], FREQUENCY_CYCLES) / 1e6,
+        "settle_duty_error_ps": settle["duty"] * 1e12,
+        "settle_tdc_step_ps": settle["step"] * 1e12,
+        "settle_lock_point_ps": settle["lock"] * 1e12,
+        "settle_final_error_ps": settle["errors"][-1] * 1e12,
+        "settle_last20_mean_error_ps": float(np.mean(settle["errors"][-FREQUENCY_CYCLES:])) * 1e12,
+        "settle_divider_delay_ps": loop_measure.follow_delay(found["dco"], found["divider"]) * 1e12,
+        "settle_final_fine": settle["codes"][-1, 2],
+        "settle_final_g": settle["codes"][-1, 3] / 256,
+        "settle_final_d": settle["codes"][-1, 4] / 64,
+    }
+    if results["start_phase_error_ps"] < SETTLE_START_LEAST * 1e12:
+        failures.append(f"the settling run starts {results['start_phase_error_ps']:.0f} ps from lock, "
+                        f"below {SETTLE_START_LEAST * 1e12:.0f} ps")
 
-    # Measure the transistor run
-    lock, _ = loop_measure.lock_point(cycles, TARGET_CODE, STAGES)
-    measured, cycles, errors = transistor_figures(transistor_path, transistor_wave, transistor_probes, transistor_supplies,
-                                                  where["vdd"], fit_lock(tdc), values["fine"])
-    for index, (cycle, error) in enumerate(zip(cycles, errors)):
+    # Measure the ten transistor cycles from the closing one against their own lock point
+    transistor = run_figures(transistor_path, transistor_wave, transistor_probes, where["vdd"])
+    closing = transistor["closing"]
+    ten = slice(closing, closing + TRANSISTOR_CYCLES)
+    if len(transistor["cycles"]) < closing + TRANSISTOR_CYCLES:
+        raise BenchError(f"the transistor run has {len(transistor['cycles']) - closing} cycles from its closing one, "
+                         f"not {TRANSISTOR_CYCLES}")
+    for index, (cycle, error) in enumerate(zip(transistor["cycles"], transistor["errors"])):
         say(f"transistor cycle {index:2d} at {cycle.feedback * 1e9:7.2f} ns: count {cycle.count} of {cycle.commanded}, "
-            f"sel {cycle.sel}, code {cycle.code:4.0f}, phase error {error * 1e12:7.1f} ps")
-    results |= measured
-    results |= {"settle_cpu_minutes": settle_seconds / 60, "transistor_cpu_minutes": transistor_seconds / 60,
-                "preset_coarse": dco["coarse"], "preset_fine": dco["fine"], "dco_gain_mhz_per_lsb": dco["gain"] / 1e6,
-                "tdc_step_ps": tdc["step"] * 1e12, "settle_lock_point_ps": lock * 1e12, "fit_lock_point_ps": fit_lock(tdc) * 1e12}
+            f"sel {cycle.sel}, code {cycle.code:4.0f}, phase error {error * 1e12:7.1f} ps"
+            + ", loop closes" * (index == closing))
+    counted = transistor["cycles"][ten]
+    start_error = transistor["errors"][closing]
+    moved = first_move(transistor["codes"], transistor["codes"][CLOSE_AFTER, 0], values["fine"])
+    preset_frequency = 1 / np.mean([cycle.period for cycle in transistor["cycles"][:closing + 1]])
+    power = supply_power(transistor_wave, supplies, where["vdd"], counted[0].start, counted[-1].end)
+    run_floor = loop_measure.correction_floor(design.kp_code.value, design.ki_code.value, transistor["step"])
+    results |= {
+        "transistor_start_phase_error_ps": start_error * 1e12,
+        "transistor_locked_cycles": int(np.count_nonzero(transistor["flags"][ten])),
+        "transistor_counts_right": sum(cycle.count == cycle.commanded for cycle in counted),
+        "transistor_correction_sign": correction_sign(start_error, moved),
+        "transistor_fine_move": moved,
+        "transistor_floor_ps": run_floor * 1e12,
+        "transistor_last_error_ps": transistor["errors"][ten][-1] * 1e12,
+        "transistor_lock_point_ps": transistor["lock"] * 1e12,
+        "transistor_duty_error_ps": transistor["duty"] * 1e12,
+        "transistor_preset_frequency_mhz": preset_frequency / 1e6,
+        "analog_power_mw": sum(power.values()) * 1e3,
+        **{f"power_{supply.removeprefix('vdd_')}_mw": value * 1e3 for supply, value in power.items()},
+    }
+    failures += start_failures(start_error, run_floor)
+
+    # Start the model from the state of each run and compare
+    settle_agreement, _ = agreement(settle, lambda step, duty: model_blocks(dco, step, duty), design, acquire,
+                                    run_values, 1 / (dco["period"] * CHANNEL_HZ) - 1)
+    transistor_agreement, _ = agreement({**transistor, "errors": transistor["errors"][:closing + TRANSISTOR_CYCLES]},
+                                        lambda step, duty: model_blocks(dco, step, duty), design, acquire,
+                                        run_values, preset_frequency / CHANNEL_HZ - 1)
+    results |= {
+        "step_agreement_pct": loop_measure.worst({"settle": settle_agreement, "transistor": transistor_agreement})[1],
+        "settle_agreement_pct": settle_agreement,
+        "transistor_agreement_pct": transistor_agreement,
+        "acquire_cycles": acquire,
+        "damping": gains.TARGET_DAMPING,
+        "peaking_after_trim_db": peaking,
+        "preset_coarse": dco["coarse"],
+        "preset_fine": dco["fine"],
+        "dco_gain_mhz_per_lsb": dco["gain"] / 1e6,
+        "dco_rise_ps": edges["rise"] * 1e12,
+        "dco_fall_ps": edges["fall"] * 1e12,
+        "divider_delay_ps": edges["divider_delay"] * 1e12,
+        "tdc_step_ps": tdc["step"] * 1e12,
+        "fit_lock_point_ps": fit_lock(tdc) * 1e12,
+        "probe_lock_point_ps": lock * 1e12,
+        "fit_cpu_minutes": fit_minutes,
+        "probe_cpu_minutes": probe_minutes,
+        "settle_cpu_minutes": settle_seconds / 60,
+        "transistor_cpu_minutes": transistor_seconds / 60,
+        "loop_cpu_minutes": cpu_minutes(),
+    }
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
+    if failures:
+        raise BenchError("; ".join(failures))
 
 
 if __name__ == "__main__":

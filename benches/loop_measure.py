@@ -4,7 +4,10 @@ import dataclasses
 
 import numpy as np
 
+from benches.waveform import WaveformError, crossings
+
 FRACTION_BITS = 20
+LOCK_REACH = 12
 
 
 class MeasureError(RuntimeError):
@@ -25,6 +28,7 @@ class Cycle:
     feedback: float = np.nan
     period: float = np.nan
     code: float = np.nan
+    code_time: float = np.nan
 
 
 def _need(name, values, least=2):
@@ -84,7 +88,7 @@ def attach_edges(cycles, reference_edges, feedback_edges, code_log):
             cycle.reference = earlier[-1]
         later = np.flatnonzero(code_log[:, 0] > cycle.feedback)
         if later.size:
-            cycle.code = code_log[later[0], 1]
+            cycle.code_time, cycle.code = code_log[later[0]]
     return cycles
 
 
@@ -107,12 +111,17 @@ def duty_error(cycles, dco_rising):
     return float(np.median(delays[1]) - np.median(delays[0]))
 
 
-def lock_point(cycles, target_code, stages):
-    """The cancelled delay at which the loop holds the target code, from the TDC transfer fitted on raw delays."""
+def lock_point(cycles, target_code, stages, reach=LOCK_REACH):
+    """The cancelled delay at which the loop holds the target code, from the TDC transfer fitted on raw delays.
+
+    Only codes within reach of the target enter the straight line, because the line bends over the
+    20 codes that the residue spans and the loop only cares where it reads the target.
+    """
     rows = [(cycle.feedback - cycle.reference, cycle.code) for cycle in cycles
-            if np.isfinite(cycle.code) and 0 < cycle.code < stages and np.isfinite(cycle.reference)]
+            if np.isfinite(cycle.code) and 0 < cycle.code < stages and np.isfinite(cycle.reference)
+            and abs(cycle.code - target_code) <= reach]
     if len(rows) < 4:
-        raise MeasureError("the lock point needs at least four unsaturated codes")
+        raise MeasureError(f"the lock point needs at least four unsaturated codes within {reach} of {target_code}")
     delay, code = np.array(rows).T
     if np.ptp(delay) <= 0:
         raise MeasureError("the codes were read at one delay only, so the TDC step is unknown")
@@ -170,3 +179,91 @@ def mean_power(time, currents, volts, start, end):
             raise MeasureError("a supply current does not match its time axis")
         total += np.trapezoid(current[inside], time[inside]) * volts
     return total / (time[inside][-1] - time[inside][0])
+
+
+def window_frequency(dco_rising, cycles, count=20):
+    """Mean DCO frequency over the last count divider cycles."""
+    if count < 1 or len(cycles) < count:
+        raise MeasureError(f"the frequency window needs {count} cycles, the run has {len(cycles)}")
+    return mean_frequency(dco_rising, cycles[-count].start, cycles[-1].end)
+
+
+def transition_times(time, volts, low, high, skip=3):
+    """Mean 20-80% rise and fall times of a clock swinging from low to high, after skip edges."""
+    if not high > low:
+        raise MeasureError("the clock needs a high level above its low level")
+    swing = high - low
+    times = []
+    for rising in (True, False):
+        first = np.asarray(_crossings(time, volts, low + (0.2 if rising else 0.8) * swing, rising))[skip:]
+        second = np.asarray(_crossings(time, volts, low + (0.8 if rising else 0.2) * swing, rising))
+        edges = []
+        for start in first:
+            after = second[second > start]
+            if after.size:
+                edges.append(after[0] - start)
+        if len(edges) < 2:
+            raise MeasureError(f"fewer than two complete {'rising' if rising else 'falling'} edges")
+        times.append(float(np.mean(edges)))
+    return tuple(times)
+
+
+def _crossings(time, volts, level, rising):
+    try:
+        return crossings(time, volts, level, rising)
+    except WaveformError as error:
+        raise MeasureError(str(error)) from None
+
+
+def divider_delay(dco_rising, divider_rising, modulus, skip=1):
+    """Delay from the DCO edge that clocks the divider to its output edge, and check its count."""
+    dco_rising = _need("DCO edges", dco_rising)
+    divider_rising = _need("divider edges", divider_rising, least=skip + 3)[skip:]
+    counts = [np.count_nonzero((dco_rising > start) & (dco_rising <= end))
+              for start, end in zip(divider_rising[:-1], divider_rising[1:])]
+    if any(count != modulus for count in counts):
+        raise MeasureError(f"the divider counted {counts} DCO edges a cycle, not {modulus}")
+    return follow_delay(dco_rising, divider_rising)
+
+
+def follow_delay(leading, trailing, spread=0.1):
+    """Median delay from the last leading edge to each trailing edge, which must hold within spread of a period."""
+    leading, trailing = _need("leading edges", leading), _need("trailing edges", trailing)
+    delays = []
+    for edge in trailing:
+        before = leading[leading < edge]
+        if before.size:
+            delays.append(edge - before[-1])
+    if len(delays) < 2:
+        raise MeasureError("fewer than two edges follow a leading edge")
+    if np.ptp(delays) > spread * np.median(np.diff(leading)):
+        raise MeasureError("the delay between the edges is not steady")
+    return float(np.median(delays))
+
+
+def correction_floor(kp, ki, step):
+    """Smallest start error whose first correction moves the fine code.
+
+    The code moves once (P + I) e reaches half an LSB, and the TDC adds up to half a step.
+    """
+    if not (kp > 0 and ki >= 0 and step > 0):
+        raise MeasureError("the floor needs positive gains and TDC step")
+    return (0.5 / (kp + ki) + 0.5) * step
+
+
+def step_agreement(measured, modelled, start):
+    """Largest difference between two phase-error tracks as a percentage of the start error."""
+    measured, modelled = np.asarray(measured, float), np.asarray(modelled, float)
+    if measured.shape != modelled.shape or measured.ndim != 1 or measured.size < 2:
+        raise MeasureError("the tracks to compare need the same length of at least two cycles")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(modelled)) and np.isfinite(start) and start != 0):
+        raise MeasureError("the tracks and the start error must be finite, and the start error non-zero")
+    return float(100 * np.max(np.abs(measured - modelled)) / abs(start))
+
+
+def worst(values):
+    """The largest of named figures, and its name."""
+    if not values or not all(np.isfinite(value) for value in values.values()):
+        raise MeasureError("the worst of no values, or of values that are not finite")
+    name = max(values, key=values.get)
+    return name, values[name]

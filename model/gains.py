@@ -9,7 +9,7 @@ from model.logic import G_FRACTION, ShiftAdd
 from model.loop import REFERENCE_PERIOD, bandwidth, closed_loop_db, frequency_grid, peaking, stable
 
 TARGET_BANDWIDTH = 2.8e6
-TARGET_DAMPING = 1.2
+TARGET_DAMPING = 1.05
 
 
 @dataclass(frozen=True)

@@ -1,6 +1,7 @@
+import numpy as np
 import pytest
 
-from benches import loop
+from benches import loop, loop_measure
 from model.logic import TARGET_CODE, ControlLogic, ShiftAdd
 
 
@@ -31,6 +32,12 @@ def test_reversals_are_counted_and_the_largest_is_found():
     assert count == 2
     assert largest == pytest.approx(6.97466e-12, rel=1e-4)
     assert loop.reversals("no such lines\n") == (0, 0.0)
+
+
+def test_largest_reversal_is_found_when_it_comes_first():
+    text = ("Error: time reversal (1.614e-08->1.613302534e-08) in Icarus Shim VPI!\n"
+            "Error: time reversal (3.515e-09->3.514208434e-09) in Icarus Shim VPI!\n")
+    assert loop.reversals(text) == (2, pytest.approx(6.97466e-12, rel=1e-4))
 
 
 def test_logic_log_is_read_as_integers(tmp_path):
@@ -81,3 +88,109 @@ def test_no_acquisition_keeps_the_single_step():
 def test_acquisition_count_out_of_range_fails():
     with pytest.raises(ValueError):
         fine_codes(256, TARGET_CODE)
+
+
+def code_rows(fines, first=6e-9):
+    return np.array([(first + 10e-9 * index, 66, fine, 10342, 0) for index, fine in enumerate(fines)], float)
+
+
+def test_first_move_after_closing_is_the_correction():
+    codes = code_rows([32, 32, 32, 31, 30, 29, 33])
+    assert loop.first_move(codes, codes[loop.CLOSE_AFTER, 0], 32) == -1
+    codes = code_rows([32, 32, 32, 33, 31, 30, 29])
+    assert loop.first_move(codes, codes[loop.CLOSE_AFTER, 0], 32) == 1
+
+
+def test_moves_before_closing_are_not_the_correction():
+    codes = code_rows([40, 25, 32, 32, 31])
+    assert loop.first_move(codes, codes[loop.CLOSE_AFTER, 0], 32) == -1
+
+
+def test_no_move_reads_zero():
+    codes = code_rows([32] * 6)
+    assert loop.first_move(codes, codes[loop.CLOSE_AFTER, 0], 32) == 0
+    assert loop.correction_sign(80e-12, loop.first_move(codes, codes[loop.CLOSE_AFTER, 0], 32)) == 0
+
+
+def test_closing_cycle_is_the_one_read_at_the_closing_edge():
+    codes = code_rows([32] * 6)
+    cycles = [loop_measure.Cycle(0, 1, 9, 9, 0.0, 0, code_time=time) for time in codes[1:, 0]]
+    assert loop.closing_cycle(cycles, codes) == loop.CLOSE_AFTER - 1
+
+
+def test_closing_cycle_must_exist():
+    codes = code_rows([32] * 6)
+    cycles = [loop_measure.Cycle(0, 1, 9, 9, 0.0, 0, code_time=time) for time in codes[3:, 0]]
+    with pytest.raises(loop.BenchError):
+        loop.closing_cycle(cycles, codes)
+    with pytest.raises(loop.BenchError):
+        loop.closing_cycle(cycles, codes[:loop.CLOSE_AFTER])
+
+
+def test_a_late_start_moves_the_reference_later():
+    assert loop.shifted(0.0, 300e-12, 80e-12) == pytest.approx(220e-12)
+    assert loop.shifted(1e-9, -100e-12, 80e-12) == pytest.approx(0.82e-9)
+    assert loop.shifted(0.0, -6e-9, 0.0) == pytest.approx(4e-9)
+
+
+def test_supply_power_counts_current_drawn_from_the_source():
+    time = np.linspace(0, 10e-9, 101)
+    wave = {"time": time, "i(vvdd_dco)": np.full_like(time, -2e-3), "i(vvdd_tdc)": np.full_like(time, -1e-3)}
+    power = loop.supply_power(wave, ("vdd_dco", "vdd_tdc"), 1.8, 0, 10e-9)
+    assert power == {"vdd_dco": pytest.approx(3.6e-3), "vdd_tdc": pytest.approx(1.8e-3)}
+
+
+def test_supply_power_needs_every_supply():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(KeyError):
+        loop.supply_power({"time": time}, ("vdd_dco",), 1.8, 0, 10e-9)
+
+
+@pytest.mark.parametrize("error,floor,count", [(80e-12, 50e-12, 0), (55e-12, 60e-12, 2), (80e-12, 90e-12, 1),
+                                               (120e-12, 50e-12, 1), (-80e-12, 50e-12, 1)])
+def test_transistor_start_must_lie_in_its_window_above_the_floor(error, floor, count):
+    assert len(loop.start_failures(error, floor)) == count
+
+
+def test_edge_deck_runs_longer_and_saves_the_divider():
+    text = "title\nsave v(out) i(vdco)\ntran 1p 12n 0 1p uic\nwrdata a.txt v(out) i(vdco)\n"
+    deck = loop.edge_deck(text, "edges.txt", 1e-9)
+    assert "save v(out) v(divclk)" in deck and "wrdata edges.txt v(out) v(divclk)" in deck
+    assert f"{loop.EDGE_CYCLES * 1e-9:.4g} 0" in deck
+
+
+def test_edge_deck_needs_its_lines():
+    with pytest.raises(loop.BenchError):
+        loop.edge_deck("title\ntran 1p 12n\n", "edges.txt", 1e-9)
+
+
+@pytest.fixture(scope="module")
+def typical():
+    dco = {"gain": -0.79e6, "period": 1 / loop.CHANNEL_HZ, "duty": 0.48, "fine": 32}
+    tdc = {"step": 26e-12}
+    return dco, tdc, loop.loop_design(dco, tdc)
+
+
+def test_gear_count_brings_the_model_into_frequency(typical):
+    dco, tdc, design = typical
+    blocks = loop.model_blocks(dco, tdc["step"], -20e-12)
+    count, miss = loop.acquisition_cycles(blocks, design)
+    print(f"gear of {count} cycles, {miss:.0f} ppm")
+    assert 2 <= count <= 12 and miss <= loop.ACQUIRE_PPM
+    for start in (loop.SETTLE_START_AIM, -loop.SETTLE_START_AIM):
+        errors = loop.model_run(blocks, design, loop.SETTLE_CYCLES, start, count).phase_error
+        assert abs(loop.window_ppm(errors)) <= miss
+        assert abs(loop.window_ppm(loop.model_run(blocks, design, loop.SETTLE_CYCLES, start, 0).phase_error)) > 100
+
+
+def test_model_starts_from_the_given_error(typical):
+    dco, tdc, design = typical
+    blocks = loop.model_blocks(dco, tdc["step"], -20e-12)
+    errors = loop.model_run(blocks, design, 6, 80e-12, 0).phase_error
+    assert errors[0] == pytest.approx(80e-12, abs=1e-12)
+    assert errors[-1] < errors[0]
+
+
+def test_window_drift_of_a_slow_loop_reads_low():
+    errors = np.linspace(0, 20e-12, 30)
+    assert loop.window_ppm(errors) == pytest.approx(-20e-12 * 20 / 29 / 200e-9 * 1e6)

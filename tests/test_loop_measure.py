@@ -134,3 +134,142 @@ def test_power_window_must_hold_points():
         lm.mean_power(time, [np.ones(11)], 1.8, 2e-9, 3e-9)
     with pytest.raises(lm.MeasureError):
         lm.mean_power(time, [np.ones(10)], 1.8, 0, 1e-9)
+
+
+def test_lock_point_takes_the_codes_near_the_target_on_a_bent_line():
+    dco, divider, launches, reference, feedback, code_log, lock = synthetic_loop(settling(60, 300e-12))
+    # Stretch the steps far below the target, where a straight line over every code would bend
+    delay = feedback - reference
+    codes = code_log[:, 1]
+    far = codes < TARGET - 14
+    code_log = code_log.copy()
+    code_log[far, 1] = np.floor((delay[far] - OFFSET) / STEP) - (TARGET - 14 - codes[far]) * 1.5
+    cycles = lm.divider_cycles(divider, dco, launches)
+    lm.attach_edges(cycles, reference, feedback, code_log)
+    point, _ = lm.lock_point(cycles, TARGET, STAGES)
+    assert point == pytest.approx(lock, abs=5e-12)
+
+
+def window_cycles(first_period, last_period, cycles=30, modulus=9, change=10):
+    """Divider cycles over DCO edges that run at first_period for change cycles and then at last_period."""
+    periods = np.where(np.arange(cycles * modulus) < change * modulus, first_period, last_period)
+    edges = np.concatenate([[0.0], np.cumsum(periods)])
+    return edges, [lm.Cycle(edges[k * modulus], edges[(k + 1) * modulus], modulus, modulus, 0.0, 0)
+                   for k in range(cycles)]
+
+
+def test_frequency_window_is_the_last_twenty_cycles():
+    edges, cycles = window_cycles(1 / 980e6, 1 / 990.1e6)
+    assert lm.window_frequency(edges, cycles) == pytest.approx(990.1e6, rel=1e-9)
+    print("frequency over the last 20 cycles:", lm.window_frequency(edges, cycles))
+
+
+def test_frequency_window_does_not_reach_into_the_settling_cycles():
+    edges, cycles = window_cycles(1 / 980e6, 1 / 990.1e6, cycles=25, change=5)
+    assert lm.window_frequency(edges, cycles) == pytest.approx(990.1e6, rel=1e-9)
+    assert lm.window_frequency(edges, cycles, 21) < 990.0e6
+
+
+def test_frequency_window_needs_twenty_cycles():
+    edges, cycles = window_cycles(1 / 990.1e6, 1 / 990.1e6, cycles=19)
+    with pytest.raises(lm.MeasureError):
+        lm.window_frequency(edges, cycles)
+
+
+def clock(rise, fall, period=1e-9, cycles=12, step=1e-12, high=1.8):
+    time = np.arange(0, cycles * period, step)
+    phase = time % period
+    volts = np.clip(np.where(phase < period / 2, phase / rise, (period - phase) / fall), 0, 1) * high
+    return time, volts
+
+
+def test_edge_times_of_a_known_clock():
+    time, volts = clock(100e-12, 60e-12)
+    rise, fall = lm.transition_times(time, volts, 0.0, 1.8)
+    assert rise == pytest.approx(60e-12, abs=1e-12)
+    assert fall == pytest.approx(36e-12, abs=1e-12)
+
+
+def test_edge_times_keep_rise_and_fall_apart():
+    time, volts = clock(60e-12, 100e-12)
+    rise, fall = lm.transition_times(time, volts, 0.0, 1.8)
+    assert rise < fall
+
+
+def test_edge_times_need_a_swing():
+    time, volts = clock(100e-12, 60e-12)
+    with pytest.raises(lm.MeasureError):
+        lm.transition_times(time, volts, 1.8, 1.8)
+    with pytest.raises(lm.MeasureError):
+        lm.transition_times(time, np.zeros_like(time), 0.0, 1.8)
+
+
+def test_divider_delay_of_known_edges():
+    dco = np.arange(200) * 1e-9
+    divider = dco[5::9] + 300e-12
+    assert lm.divider_delay(dco, divider, 9) == pytest.approx(300e-12)
+
+
+def test_divider_delay_fails_on_a_wrong_count():
+    dco = np.arange(200) * 1e-9
+    with pytest.raises(lm.MeasureError):
+        lm.divider_delay(dco, dco[5::10] + 300e-12, 9)
+
+
+def test_unsteady_delay_fails():
+    leading = np.arange(20) * 1e-9
+    trailing = leading[2::4] + np.array([100e-12, 300e-12, 100e-12, 300e-12, 100e-12])
+    with pytest.raises(lm.MeasureError):
+        lm.follow_delay(leading, trailing)
+
+
+def test_correction_floor_of_known_gains():
+    assert lm.correction_floor(0.25, 0.0, 26e-12) == pytest.approx(65e-12)
+    assert lm.correction_floor(0.5, 0.0, 26e-12) == pytest.approx(39e-12)
+
+
+@pytest.mark.parametrize("gains", [(0.0, 0.01, 26e-12), (0.3, -0.01, 26e-12), (0.3, 0.01, 0.0)])
+def test_correction_floor_needs_positive_figures(gains):
+    with pytest.raises(lm.MeasureError):
+        lm.correction_floor(*gains)
+
+
+def test_step_agreement_is_the_largest_difference_over_the_start():
+    measured = np.array([200e-12, 120e-12, 60e-12, 20e-12])
+    modelled = np.array([200e-12, 100e-12, 70e-12, 20e-12])
+    assert lm.step_agreement(measured, modelled, 200e-12) == pytest.approx(10.0)
+    assert lm.step_agreement(measured, modelled, -200e-12) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("tracks", [([1.0, 2.0], [1.0]), ([1.0, np.nan], [1.0, 2.0]), ([1.0], [1.0])])
+def test_step_agreement_fails_on_bad_tracks(tracks):
+    with pytest.raises(lm.MeasureError):
+        lm.step_agreement(*tracks, 1.0)
+
+
+def test_step_agreement_needs_a_start_error():
+    with pytest.raises(lm.MeasureError):
+        lm.step_agreement([0.0, 1.0], [0.0, 1.0], 0.0)
+
+
+def test_worst_is_found_in_either_order():
+    assert lm.worst({"settle": 12.0, "transistor": 31.0}) == ("transistor", 31.0)
+    assert lm.worst({"transistor": 31.0, "settle": 12.0}) == ("transistor", 31.0)
+    assert lm.worst({"settle": 31.0, "transistor": 12.0}) == ("settle", 31.0)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(lm.MeasureError):
+        lm.worst({})
+    with pytest.raises(lm.MeasureError):
+        lm.worst({"settle": np.nan, "transistor": 1.0})
+
+
+def test_duty_error_needs_both_paths():
+    dco, divider, launches, reference, feedback, code_log, lock = synthetic_loop(settling(4, 100e-12))
+    cycles = lm.divider_cycles(divider, dco, launches)
+    lm.attach_edges(cycles, reference, feedback, code_log)
+    for cycle in cycles:
+        cycle.sel = 0
+    with pytest.raises(lm.MeasureError):
+        lm.duty_error(cycles, dco)

@@ -25,16 +25,26 @@ def digital(nodes):
     return ["d_" + node for node in nodes]
 
 
-def subckt(name, title, outputs, pins, order_note, extra_inputs=()):
-    """The bridges and d_cosim instance around the logic. Icarus takes its vectors as tdc_q[79:0], clk, then the extra inputs."""
+def subckt(name, title, outputs, pins, order_note, extra_inputs=(), delayed=None):
+    """The bridges and d_cosim instance around the logic. Icarus takes its vectors as tdc_q[79:0], clk, then the extra inputs.
+
+    delayed names one output that passes a digital delay of tdivider on its way out.
+    """
     tdc = names("tdc_q", 79)
     inputs = ["clk"] + tdc + list(extra_inputs)
     ports = inputs + pins + ["vdd", "vss"]
+    logic_outputs = [f"{node}_early" if node == delayed else node for node in outputs]
+    parameters = "vsupply=1.8 tlogic=10p tedge=50p" + " tdivider=1p" * bool(delayed)
+    delay = "" if delayed is None else f"""
+* Delay {delayed} by the divider's own delay less that of the bridges and the logic
+a{delayed}_delay d_{delayed}_early d_{delayed} ensclk_divider_delay
+.model ensclk_divider_delay d_buffer rise_delay={{tdivider}} fall_delay={{tdivider}}
+"""
     return f"""* {title}
 {HEADER}
 
 {wrap(f".subckt {name}", ports)}
-+ vsupply=1.8 tlogic=10p tedge=50p
++ {parameters}
 
 * Logic levels in
 {wrap("ainputs [", inputs)} ]
@@ -42,8 +52,8 @@ def subckt(name, title, outputs, pins, order_note, extra_inputs=()):
 
 * {order_note}
 {wrap("alogic [", digital(tdc + ["clk"] + list(extra_inputs)))} ]
-{wrap("+ [", digital(outputs))} ] ensclk_logic
-
+{wrap("+ [", digital(logic_outputs))} ] ensclk_logic
+{delay}
 * Logic levels out
 {wrap("aoutputs [", digital(outputs))} ]
 {wrap("+ [", outputs)} ] ensclk_dac
@@ -67,7 +77,8 @@ def texts():
         "ensclk_settle_cosim.spice": subckt("ensclk_settle_cosim", "ensclk_ctrl with the behavioural divider",
                                             ["ret_sel", "divclk"] + names("fine", 63),
                                             ["ret_sel", "divclk"] + names("fine", 63),
-                                            "The output vector is ret_sel, divclk, fine[63:0]", extra_inputs=["dco"]),
+                                            "The output vector is ret_sel, divclk, fine[63:0]", extra_inputs=["dco"],
+                                            delayed="divclk"),
     }
 
 
