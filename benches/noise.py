@@ -17,7 +17,7 @@ from benches.dco_fit import buffer_cells, deck_text  # noqa: E402
 from benches.ngspice import SimulationError, run, write_kit_cells  # noqa: E402
 from benches.waveform import WaveformError, crossings, read_wrdata  # noqa: E402
 from model import noise as equations  # noqa: E402
-from model.loop import REFERENCE_PERIOD  # noqa: E402
+from model.plant import REFERENCE_PERIOD  # noqa: E402
 
 CHANNEL = 990.1e6
 
@@ -379,15 +379,18 @@ def oscillator_noise(header, netlist, folder, coarse, fine, offsets, frequency=C
     white, flicker = split_noise(frequencies, spectra, offsets)
 
     # Sum the devices
-    ssb = np.zeros(len(offsets))
+    ssb, thermal = np.zeros(len(offsets)), np.zeros(len(offsets))
     row = 0
-    for device, chosen in zip(devices, owners):
+    for chosen in owners:
         rows = slice(row, row + len(chosen))
         ssb += equations.device_phase_noise(offsets, phases[chosen], sensitivity[chosen], white[rows],
                                             flicker[rows])
+        thermal += equations.device_phase_noise(offsets, phases[chosen], sensitivity[chosen], white[rows],
+                                                np.zeros_like(flicker[rows]))
         row += len(chosen)
     return {
         "ssb": ssb,
+        "ssb_thermal": thermal,
         "period": period,
         "phases": phases,
         "nodes": [node for _, node in kicks],
@@ -527,13 +530,16 @@ def estimate(header, netlist, folder, design):
         offsets, equations.output_spectra(offsets, loop, oscillator["ssb"], reference["psd"], fine_scale=0.5))
     dithered = equations.jitter_by_source(
         offsets, equations.output_spectra(offsets, loop, oscillator["ssb"], reference["psd"], dither=True))
-    at_1mhz = float(np.interp(0.0, np.log(offsets / 1e6), equations.phase_noise_dbc(oscillator["ssb"])))
+    def at_1mhz(ssb):
+        return float(np.interp(0.0, np.log(offsets / 1e6), equations.phase_noise_dbc(ssb)))
+
     figures = {
         "rj_ps": parts["total"] * 1e12,
         **{f"rj_{name}_ps": parts[name] * 1e12 for name in spectra},
         "rj_halved_step_ps": halved["total"] * 1e12,
         "rj_dithered_ps": dithered["total"] * 1e12,
-        "dco_phase_noise_1mhz_dbc": at_1mhz,
+        "dco_phase_noise_1mhz_dbc": at_1mhz(oscillator["ssb"]),
+        "dco_thermal_noise_1mhz_dbc": at_1mhz(oscillator["ssb_thermal"]),
         "dco_frequency_mhz": 1e-6 / oscillator["period"],
         "noise_cpu_s": oscillator["seconds"] + reference["seconds"],
     }
@@ -547,7 +553,7 @@ def jitter(header, netlist, folder, design):
     as $SIGNOFF_HEADER and $SIGNOFF_NETLIST. folder is a scratch folder for
     the decks. design is a mapping with:
 
-    proportional, integral  loop gains per reference cycle (model.loop terms: Kv kp, Kv ki)
+    proportional, integral  loop gains per reference cycle (model.response terms: Kv kp, Kv ki)
     latency                 cycles from a TDC code to the fine code that answers it
     alpha                   share of a cycle from a code update to the sample that first sees it (default 0)
     tdc_step                TDC step in s
@@ -560,7 +566,8 @@ def jitter(header, netlist, folder, design):
 
     Returns a dict of floats: rj_ps, one rj_<source>_ps for each source
     (dco, tdc, fine, refbuf), rj_halved_step_ps and rj_dithered_ps for the two
-    ways to a finer code, dco_phase_noise_1mhz_dbc of the free-running DCO,
+    ways to a finer code, dco_phase_noise_1mhz_dbc of the free-running DCO
+    and dco_thermal_noise_1mhz_dbc of its thermal part alone,
     dco_frequency_mhz of the kicked ring and noise_cpu_s of ngspice. Raises
     NoiseError or SimulationError when any part cannot be measured.
     """

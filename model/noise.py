@@ -5,7 +5,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model.loop import REFERENCE_PERIOD, closed_loop, dco_response, open_loop
+from model.plant import REFERENCE_PERIOD
+from model.response import closed_loop, dco_response, open_loop
 
 BAND = (10e3, 50e6)
 
@@ -107,7 +108,7 @@ def white_psd(variance, reference_period=REFERENCE_PERIOD):
 
 # Loop shaping
 #
-# Gains are those of model.loop: proportional and integral per reference
+# Gains are those of model.response: proportional and integral per reference
 # cycle, latency in cycles and alpha the share of a cycle between a code
 # update and the sample that first sees it. Every transfer is evaluated at
 # z = exp(j 2 pi f T_ref), so the discrete loop is read as the continuous
