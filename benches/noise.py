@@ -26,9 +26,9 @@ RING = ("n1", "n2", "n3")
 
 # Kicks on the ring, each node at KICK_PHASES phases, one kick every KICK_SPACING cycles.
 # The ring has recovered its amplitude KICK_RECOVERY cycles after a kick.
-KICK_PHASES = 14
-KICK_SPACING = 4
-KICK_RECOVERY = 2
+KICK_PHASES = 12
+KICK_SPACING = 2
+KICK_RECOVERY = 1
 KICK_CHARGE = 3e-15
 KICK_HALF_WIDTH = 10e-12
 SETTLE_CYCLES = 16
@@ -277,6 +277,7 @@ def simulate(folder, name, text, wave=None):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log, seconds = run(deck)
+    print(f"{folder.name}/{name}: {seconds:.1f} s of ngspice CPU time", flush=True)
     return log, seconds
 
 
