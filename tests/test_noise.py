@@ -203,7 +203,7 @@ def test_edge_fit_keeps_the_sign_and_order_of_the_shifts():
 
 def test_edge_fit_fails_without_edges_after_a_kick():
     edges, kicks = kicked_edges([1e-12, 1e-12])
-    edges = {name: times[times < kicks[1] + 1.5e-9] for name, times in edges.items()}
+    edges = {name: times[times < kicks[1] + 0.5e-9] for name, times in edges.items()}
     with pytest.raises(NoiseError):
         edge_offsets(edges, kicks, 1e-9)
 
