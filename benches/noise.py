@@ -17,6 +17,7 @@ from benches.dco_fit import buffer_cells, deck_text  # noqa: E402
 from benches.ngspice import SimulationError, run, write_kit_cells  # noqa: E402
 from benches.waveform import WaveformError, crossings, read_wrdata  # noqa: E402
 from model import noise as equations  # noqa: E402
+from model.gains import BlockFigures, design  # noqa: E402
 from model.plant import REFERENCE_PERIOD  # noqa: E402
 
 CHANNEL = 990.1e6
@@ -514,8 +515,10 @@ def estimate(header, netlist, folder, design):
     """Everything behind jitter(): spectra by source on the offset grid, the jitter and the run's figures"""
     loop = loop_of(design)
     coarse, fine = design["coarse"], design["fine"]
-    if not (isinstance(coarse, int) and isinstance(fine, int) and 0 <= coarse <= 127 and 0 <= fine <= 64):
+    whole = all(isinstance(code, (int, np.integer)) and not isinstance(code, bool) for code in (coarse, fine))
+    if not (whole and 0 <= coarse <= 127 and 0 <= fine <= 64):
         raise NoiseError(f"DCO code ({coarse!r}, {fine!r}) is out of range")
+    coarse, fine = int(coarse), int(fine)
     folder = Path(folder).resolve()
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     for path in (header, netlist):
@@ -604,8 +607,6 @@ def plot(path, offsets, spectra, oscillator, frequency, title):
 
 
 def main(argv=None):
-    from model.gains import BlockFigures, design
-
     parser = argparse.ArgumentParser(description="Random jitter of the locked loop from device noise")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))

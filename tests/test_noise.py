@@ -304,3 +304,22 @@ def test_jitter_fails_on_a_missing_netlist(tmp_path):
     header.write_text("* header\n")
     with pytest.raises(NoiseError):
         bench.jitter(header, tmp_path / "cells.spice", tmp_path, design)
+
+
+@pytest.mark.parametrize("coarse, fine", [(128, 32), (21, 65), (21.0, 32), (True, 32), (-1, 32)])
+def test_jitter_fails_on_a_code_out_of_range(tmp_path, coarse, fine):
+    design = dict(proportional=0.1, integral=0.002, latency=2, tdc_step=26e-12, fine_step=8e-4,
+                  coarse=coarse, fine=fine)
+    with pytest.raises(NoiseError):
+        bench.estimate(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, design)
+
+
+def test_design_from_gains_carries_the_loop_gains():
+    from model.gains import BlockFigures, design
+
+    figures = BlockFigures(-822.5e3, 990.1e6, 26e-12)
+    result = design(figures)
+    mapping = bench.design_from_gains(result, 21, 32)
+    assert mapping["proportional"] == pytest.approx(figures.loop_gain * result.kp_code.value)
+    assert mapping["fine_step"] == pytest.approx(822.5e3 / 990.1e6)
+    assert loop_of(mapping).latency == figures.latency
