@@ -47,7 +47,8 @@ REFERENCE_EDGE = 2e-9
 NOISE_SWEEP = (1e3, 1e10, 10)
 WHITE_FREQUENCY = 1e9
 
-SPICEINIT_NOISE = ".options sparse"
+# Run .noise on the Sparse solver, because KLU gives wrong noise results
+NOISE_OPTIONS = ".options sparse"
 
 
 class NoiseError(RuntimeError):
@@ -239,7 +240,7 @@ def noise_deck(header, copies):
     copies is a list of (device, gate volts, drain volts). A current-controlled
     source reads the drain current, so the probe adds no noise.
     """
-    lines = ["drain current noise at held bias points", f".include {header}", SPICEINIT_NOISE, "",
+    lines = ["drain current noise at held bias points", f".include {header}", NOISE_OPTIONS, "",
              "vhold hold_vdd 0 dc {vdd}"]
     rails = {"vdd": "hold_vdd", "vss": "0", "0": "0"}
     for index, (device, gate, drain) in enumerate(copies):
@@ -306,8 +307,8 @@ def read_noise(folder, count):
             frequencies = columns["frequency"]
         elif columns["frequency"].shape != frequencies.shape or np.any(columns["frequency"] != frequencies):
             raise NoiseError(f"noise{index}.txt has another frequency grid")
-        if np.any(columns["onoise_spectrum"] <= 0):
-            raise NoiseError(f"noise{index}.txt holds a density that is not positive")
+        if np.any(columns["onoise_spectrum"] < 0):
+            raise NoiseError(f"noise{index}.txt holds a negative density")
         spectra.append(columns["onoise_spectrum"] ** 2)
     return frequencies, np.array(spectra)
 
@@ -317,8 +318,11 @@ def split_noise(frequencies, spectra, offsets):
     frequencies = np.asarray(frequencies, float)
     if frequencies[0] > min(offsets) or frequencies[-1] < WHITE_FREQUENCY:
         raise NoiseError("the noise sweep does not cover the offsets and the white level")
-    if np.any(spectra <= 0) or not np.all(np.isfinite(spectra)):
-        raise NoiseError("a noise spectrum is not positive and finite")
+    if np.any(spectra < 0) or not np.all(np.isfinite(spectra)):
+        raise NoiseError("a noise spectrum is negative or not finite")
+
+    # Floor the spectra of a device held fully off, so that their logarithm exists
+    spectra = np.maximum(spectra, 1e-300)
     log_f = np.log(frequencies)
     white = np.exp([np.interp(math.log(WHITE_FREQUENCY), log_f, np.log(row)) for row in spectra])
     total = np.exp([np.interp(np.log(offsets), log_f, np.log(row)) for row in spectra])

@@ -251,9 +251,10 @@ def test_noise_output_is_read_as_squared_density(tmp_path):
     None,
     "",
     " frequency onoise_spectrum\n1e3 abc\n",
-    " frequency inoise_spectrum\n1e3 1e-11\n1e6 1e-11\n",
-    " frequency onoise_spectrum\n1e3 nan\n1e6 1e-11\n",
-    " frequency onoise_spectrum\n1e3 0\n1e6 1e-11\n",
+    " frequency inoise_spectrum\n1e3 1e-11\n1e6 1e-11\n1e9 1e-11\n",
+    " frequency onoise_spectrum\n1e3 nan\n1e6 1e-11\n1e9 1e-11\n",
+    " frequency onoise_spectrum\n1e3 -1e-11\n1e6 1e-11\n1e9 1e-11\n",
+    " frequency onoise_spectrum\n1e3 1e-11\n1e6 1e-11\n",
 ])
 def test_missing_or_garbled_noise_output_fails(tmp_path, text):
     write_noise(tmp_path / "noise0.txt", [2e-11, 1e-11, 5e-12])
@@ -278,6 +279,12 @@ def test_split_noise_finds_white_level_and_flicker():
     found_white, found_flicker = split_noise(frequencies, spectra, offsets)
     assert found_white[0] == pytest.approx(white, rel=2e-3)
     assert found_flicker[0] == pytest.approx(flicker_level / offsets, rel=2e-3)
+
+
+def test_split_noise_takes_a_device_held_off():
+    frequencies = np.logspace(3, 10, 71)
+    white, flicker = split_noise(frequencies, np.zeros((1, 71)), np.array([1e4]))
+    assert white[0] < 1e-250 and flicker[0, 0] == 0
 
 
 def test_split_noise_fails_on_a_short_sweep():
