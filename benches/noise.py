@@ -32,7 +32,7 @@ KICK_SPACING = 2
 KICK_RECOVERY = 1
 KICK_CHARGE = 3e-15
 KICK_HALF_WIDTH = 10e-12
-SETTLE_CYCLES = 16
+SETTLE_CYCLES = 12
 STEPS_PER_CYCLE = 200
 FIT_LIMIT = 0.3e-12
 
@@ -40,7 +40,7 @@ FIT_LIMIT = 0.3e-12
 # just after its output crossing
 EDGE_KICK_TIMES = np.linspace(-300e-12, 20e-12, 17)
 EDGE_KICK_CHARGE = 1e-15
-EDGE_STEP = 1e-12
+EDGE_STEP = 2e-12
 REFERENCE_EDGE = 2e-9
 
 # Drain current noise of each held device; flicker is read at the offsets, white far above them

@@ -17,7 +17,7 @@ The refbuf edge jitter is found the same way, from 17 kicks of 1 fC on its outpu
 | Random jitter from the fine-code quantisation | 6.26 ps |
 | Random jitter from refbuf | 0.015 ps |
 | Random jitter, total | 6.80 ps |
-| ngspice CPU time | 128 s |
+| ngspice CPU time | 126 to 143 s |
 
 The figures come from `python3 benches/noise.py` at tt (coarse 21, fine 32, K_DCO −822.5 kHz/LSB, TDC step 26.0 ps), model on schematic sensitivities. `doc/figures/phase_noise_tt.png` shows the spectra of the same run. The edges of the kicked ring fit their model to 1.7 fs rms. With 20 phases a node in place of 14, or with half the kick charge, the phase noise at 1 MHz moved by less than 0.03 dB (tt, before the DCO fit carried the divider and retimer load).
 
