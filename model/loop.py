@@ -9,9 +9,6 @@ import numpy as np
 from model.logic import HALF, MODULUS
 from model.plant import PLANT_LATENCY, REFERENCE_PERIOD, Dco, Tdc  # noqa: F401
 
-# The z-domain response moved to model.response. Its names stay importable from here for the noise model.
-from model.response import closed_loop, dco_response, open_loop  # noqa: F401,E402
-
 
 def fcw(frequency, reference_period=REFERENCE_PERIOD):
     """Integer part and 20-bit fraction of a channel"""
