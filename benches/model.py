@@ -29,7 +29,7 @@ KIT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1")
 # is held high and low for at least the flops' pulse window and settling time (up to 1.2 ns at ss).
 REFERENCE_FALL = 2.5e-9
 CLEAR_STOP = 0.2e-9
-TDC_STOPS = (0.8e-9, 4.0e-9, 6.5e-9, 9.0e-9, 11.4e-9)
+TDC_STOPS = (1.0e-9, 4.0e-9, 6.5e-9, 9.0e-9, 11.4e-9)
 STOP_WIDTH = 1.2e-9
 LAST_READ = 2.0e-9
 SOURCE_EDGE = 50e-12

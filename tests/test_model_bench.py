@@ -69,7 +69,7 @@ def test_transfer_of_a_known_line():
     assert abs(figures["high_time"] - HIGH) < 5e-12
     assert fronts == ["empty", "rising", "full", "falling", "empty", "rising"]
     codes = [code for _, _, code in figures["reads"]]
-    assert codes[1] == int((0.8e-9 - 40e-12) // STEP) + 1
+    assert codes[1] == int((1.0e-9 - 40e-12) // STEP) + 1
     assert codes[5] == int((1.4e-9 - 40e-12) // STEP) + 1
     line = Tdc.from_fit({"step_s": figures["step"], "offset_s": figures["offset"]}, high_time=figures["high_time"])
     bench.check_transfer(line, figures["reads"])
@@ -84,7 +84,7 @@ def test_a_model_line_of_twice_the_step_is_caught():
 
 def test_a_slow_line_leaves_too_few_stages_before_the_first_read():
     with pytest.raises(bench.BenchError):
-        bench.analyse_tdc(line_wave(step=2 * STEP), VDD)
+        bench.analyse_tdc(line_wave(step=3 * STEP), VDD)
 
 
 def test_a_line_read_backwards_fails_the_transfer():
@@ -106,7 +106,7 @@ def test_model_that_reads_a_falling_front_as_its_code_is_caught():
 
 
 def test_missing_stop_fails():
-    wave = line_wave(stops=[START - 2.3e-9, START + 0.8e-9])
+    wave = line_wave(stops=[START - 2.3e-9, START + 1.0e-9])
     with pytest.raises(bench.BenchError):
         bench.analyse_tdc(wave, VDD)
 
