@@ -150,7 +150,7 @@ def tdc_deck(header, netlist, cells, wave):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 20p {stop * 1e9:.4f}n",
+        f"tran 50p {stop * 1e9:.4f}n",
         f"wrdata {wave} ref_in start stop {nodes} {bits}",
         "quit",
         ".endc",

@@ -2,11 +2,11 @@
 
 ## Symptom
 
-The model bench runs the full-range ramp (−40 to 125 °C in 200 µs) at 500 MHz and 1 GHz, heating and cooling, with the controller model around the plant fitted at the corner. At tt the two ramps on 1 GHz hold lock without a slip but peak at 259 and 233 ps, and both ramps on 500 MHz slip. At ff the heating ramp on 1 GHz slips from its first band switch on.
+The model bench runs the full-range ramp (−40 to 125 °C in 200 µs) at 500 MHz and 1 GHz, heating and cooling, with the controller model around the plant fitted at the corner. At tt and ss the two ramps on 1 GHz hold lock without a slip but peak at 197 to 415 ps, and both ramps on 500 MHz slip. At ff the heating ramp on 1 GHz slips from its first band switch on. The bench prints 3018, 2776 and 6039 slips and 1688, 2264 and 1306 ps at tt, ss and ff.
 
 ## Cause
 
-The ring drifts 0.1 to 0.15% per °C, so on the ramp the fine code moves about 2.5 LSB a microsecond and the DCO crosses 9 to 13 bands. Re-centring looks at the fine level once per 256-cycle window and steps only when the window's mean leaves 10 to 90% of the range, and the window after a switch is spent on the scale s. A window therefore sees up to 6.4 LSB of drift, the whole margin below 10%. In the 1 GHz heating ramp at ff the fine code reached 0 about 80 cycles before the next decision, the TDC saturated, and the sequencer restarted the channel change instead of stepping the band. On 500 MHz the channel change from the 990.1 MHz cold start already fails at −40 °C, for the reason given in the note on relock on a curved ring, so the heating ramp starts out of lock. Where the switches do happen, each one lands within a few LSB and peaks near 250 ps at tt.
+The ring drifts 0.1 to 0.15% per °C, so on the ramp the fine code moves about 2.5 LSB a microsecond and the DCO crosses 9 to 13 bands. Re-centring looks at the fine level once per 256-cycle window and steps only when the window's mean leaves 10 to 90% of the range, and the window after a switch is spent on the scale s. A window therefore sees up to 6.4 LSB of drift, the whole margin below 10%. In the 1 GHz heating ramp at ff the fine code reached 0 about 80 cycles before the next decision, the TDC saturated, and the sequencer restarted the channel change instead of stepping the band. On 500 MHz the channel change from the 990.1 MHz cold start already fails at −40 °C, for the reason given in the note on relock on a curved ring, so the heating ramp starts out of lock. Where the switches do happen, each one lands a few LSB off and peaks near 250 ps at tt.
 
 ## Fix
 

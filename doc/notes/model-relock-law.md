@@ -2,7 +2,7 @@
 
 ## Symptom
 
-The model bench at tt runs seven channel changes from the cold start on 990.1 MHz. Five settle within 0.5 to 1.8 µs. The change from 990.1 to 500 MHz and the change from 899.9 to 533.3 MHz never settle within the 10 µs run, and the change from 743.17 to 600.098 MHz settles after 7.3 µs because a band switch follows it.
+The model bench runs seven channel changes from the cold start on 990.1 MHz. At tt five settle within 0.6 to 2.4 µs, and the changes from 990.1 to 500 MHz and from 743.17 to 600.098 MHz never settle within the 10 µs run. Three changes fail at ff and four at ss. Every failing change ends near 500 or 600 MHz, far from the cold-start band, and a change that locks with its fine code near an end of the range is followed by a band switch that restarts the settling.
 
 ## Cause
 
@@ -12,4 +12,4 @@ The ring's period is not linear in its load over the coarse range. Fitted at tt 
 
 Not made here. The sequencer needs a way out of a wrong band: when the fine code sits at an end of its range in acquisition, step the coarse code as re-centring does and solve again. A law with a curvature term, or weights measured around each channel's band, would also bring the preset within a few fine LSB.
 
-Figures from `model.scenarios.relock_sweep` (model, the controller model around the plant fitted at tt).
+Figures from `model.scenarios.relock_sweep` (model, the controller model around the plant that the model bench fitted from the schematics at each corner).
