@@ -6,7 +6,7 @@ The model bench gives a worst fractional spur of −29.8 dBc at tt, −27.8 dBc 
 
 ## Cause
 
-Two quantisers are left after the cancellation. The TDC code is floored to its step, and on a near-integer channel the residue lead r'·T walks slowly across the steps, so the quantisation error becomes a sawtooth of one step (26 ps at tt) instead of white noise. The fine code then moves in a limit cycle between two codes to follow it, and a 0.08% fine step at 1 GHz gives a frequency modulation of the same order. A sawtooth of one TDC step alone reads 20·log10(π·f·step), −30.8 dBc at 1 GHz with the 28 ps step at tt, so the limit can't be met at the top of the range with this step. The tone scales with the output frequency, so the worst channels are those near 1 GHz.
+Two quantisers are left after the cancellation. The TDC code is floored to its step, and on a near-integer channel the residue lead r'·T walks slowly across the steps, so the quantisation error becomes a sawtooth of one step (26 ps at tt) instead of white noise. The fine code then moves in a limit cycle between two codes to follow it, and a 0.08% fine step at 1 GHz gives a frequency modulation of the same order. A sawtooth of one TDC step alone reads 20·log10(f·step), −31.1 dBc at 1 GHz with the 28 ps step at tt, so the limit can't be met at the top of the range with this step. The tone scales with the output frequency, so the worst channels are those near 1 GHz.
 
 | Change to the model (999.9 MHz and its neighbours, 26 ps step) | Worst spur |
 |---|---|
