@@ -44,3 +44,8 @@ dco-figure: setup all
 	$(PYTHON) benches/dco_bench.py plot build/dco_figure/spec/dco/tt_temp_-40/command.log \
 		build/dco_figure/spec/dco/tt_temp_125/command.log --label "-40 C" --label "125 C" \
 		--title "dco bench, schematic, tt 1.8 V (make dco-figure)" --out doc/figures/dco_tuning_tt.png
+
+# Run the logic bench (cocotb around the model, and the reset test)
+.PHONY: logic-bench
+logic-bench: setup
+	signoff sim signoff/ensclk.toml logic --corner tt

@@ -29,7 +29,7 @@ KIT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1")
 # is held high and low for at least the flops' pulse window and settling time (up to 1.2 ns at ss).
 REFERENCE_FALL = 2.5e-9
 CLEAR_STOP = 0.2e-9
-TDC_STOPS = (0.8e-9, 4.0e-9, 6.5e-9, 9.0e-9, 11.4e-9)
+TDC_STOPS = (1.0e-9, 4.0e-9, 6.5e-9, 9.0e-9, 11.4e-9)
 STOP_WIDTH = 1.2e-9
 LAST_READ = 2.0e-9
 SOURCE_EDGE = 50e-12
@@ -150,7 +150,7 @@ def tdc_deck(header, netlist, cells, wave):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 20p {stop * 1e9:.4f}n",
+        f"tran 50p {stop * 1e9:.4f}n",
         f"wrdata {wave} ref_in start stop {nodes} {bits}",
         "quit",
         ".endc",

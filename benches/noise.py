@@ -17,7 +17,8 @@ from benches.dco_fit import buffer_cells, deck_text  # noqa: E402
 from benches.ngspice import SimulationError, run, write_kit_cells  # noqa: E402
 from benches.waveform import WaveformError, crossings, read_wrdata  # noqa: E402
 from model import noise as equations  # noqa: E402
-from model.loop import REFERENCE_PERIOD  # noqa: E402
+from model.gains import BlockFigures, design  # noqa: E402
+from model.plant import REFERENCE_PERIOD  # noqa: E402
 
 CHANNEL = 990.1e6
 
@@ -26,12 +27,12 @@ RING = ("n1", "n2", "n3")
 
 # Kicks on the ring, each node at KICK_PHASES phases, one kick every KICK_SPACING cycles.
 # The ring has recovered its amplitude KICK_RECOVERY cycles after a kick.
-KICK_PHASES = 14
-KICK_SPACING = 4
-KICK_RECOVERY = 2
+KICK_PHASES = 12
+KICK_SPACING = 2
+KICK_RECOVERY = 1
 KICK_CHARGE = 3e-15
 KICK_HALF_WIDTH = 10e-12
-SETTLE_CYCLES = 16
+SETTLE_CYCLES = 12
 STEPS_PER_CYCLE = 200
 FIT_LIMIT = 0.3e-12
 
@@ -39,14 +40,15 @@ FIT_LIMIT = 0.3e-12
 # just after its output crossing
 EDGE_KICK_TIMES = np.linspace(-300e-12, 20e-12, 17)
 EDGE_KICK_CHARGE = 1e-15
-EDGE_STEP = 1e-12
+EDGE_STEP = 2e-12
 REFERENCE_EDGE = 2e-9
 
 # Drain current noise of each held device; flicker is read at the offsets, white far above them
 NOISE_SWEEP = (1e3, 1e10, 10)
 WHITE_FREQUENCY = 1e9
 
-SPICEINIT_NOISE = ".options sparse"
+# Run .noise on the Sparse solver, because KLU gives wrong noise results
+NOISE_OPTIONS = ".options sparse"
 
 
 class NoiseError(RuntimeError):
@@ -238,7 +240,7 @@ def noise_deck(header, copies):
     copies is a list of (device, gate volts, drain volts). A current-controlled
     source reads the drain current, so the probe adds no noise.
     """
-    lines = ["drain current noise at held bias points", f".include {header}", SPICEINIT_NOISE, "",
+    lines = ["drain current noise at held bias points", f".include {header}", NOISE_OPTIONS, "",
              "vhold hold_vdd 0 dc {vdd}"]
     rails = {"vdd": "hold_vdd", "vss": "0", "0": "0"}
     for index, (device, gate, drain) in enumerate(copies):
@@ -277,6 +279,7 @@ def simulate(folder, name, text, wave=None):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log, seconds = run(deck)
+    print(f"{folder.name}/{name}: {seconds:.1f} s of ngspice CPU time", flush=True)
     return log, seconds
 
 
@@ -304,8 +307,8 @@ def read_noise(folder, count):
             frequencies = columns["frequency"]
         elif columns["frequency"].shape != frequencies.shape or np.any(columns["frequency"] != frequencies):
             raise NoiseError(f"noise{index}.txt has another frequency grid")
-        if np.any(columns["onoise_spectrum"] <= 0):
-            raise NoiseError(f"noise{index}.txt holds a density that is not positive")
+        if np.any(columns["onoise_spectrum"] < 0):
+            raise NoiseError(f"noise{index}.txt holds a negative density")
         spectra.append(columns["onoise_spectrum"] ** 2)
     return frequencies, np.array(spectra)
 
@@ -315,8 +318,11 @@ def split_noise(frequencies, spectra, offsets):
     frequencies = np.asarray(frequencies, float)
     if frequencies[0] > min(offsets) or frequencies[-1] < WHITE_FREQUENCY:
         raise NoiseError("the noise sweep does not cover the offsets and the white level")
-    if np.any(spectra <= 0) or not np.all(np.isfinite(spectra)):
-        raise NoiseError("a noise spectrum is not positive and finite")
+    if np.any(spectra < 0) or not np.all(np.isfinite(spectra)):
+        raise NoiseError("a noise spectrum is negative or not finite")
+
+    # Floor the spectra of a device held fully off, so that their logarithm exists
+    spectra = np.maximum(spectra, 1e-300)
     log_f = np.log(frequencies)
     white = np.exp([np.interp(math.log(WHITE_FREQUENCY), log_f, np.log(row)) for row in spectra])
     total = np.exp([np.interp(np.log(offsets), log_f, np.log(row)) for row in spectra])
@@ -379,15 +385,18 @@ def oscillator_noise(header, netlist, folder, coarse, fine, offsets, frequency=C
     white, flicker = split_noise(frequencies, spectra, offsets)
 
     # Sum the devices
-    ssb = np.zeros(len(offsets))
+    ssb, thermal = np.zeros(len(offsets)), np.zeros(len(offsets))
     row = 0
-    for device, chosen in zip(devices, owners):
+    for chosen in owners:
         rows = slice(row, row + len(chosen))
         ssb += equations.device_phase_noise(offsets, phases[chosen], sensitivity[chosen], white[rows],
                                             flicker[rows])
+        thermal += equations.device_phase_noise(offsets, phases[chosen], sensitivity[chosen], white[rows],
+                                                np.zeros_like(flicker[rows]))
         row += len(chosen)
     return {
         "ssb": ssb,
+        "ssb_thermal": thermal,
         "period": period,
         "phases": phases,
         "nodes": [node for _, node in kicks],
@@ -510,8 +519,10 @@ def estimate(header, netlist, folder, design):
     """Everything behind jitter(): spectra by source on the offset grid, the jitter and the run's figures"""
     loop = loop_of(design)
     coarse, fine = design["coarse"], design["fine"]
-    if not (isinstance(coarse, int) and isinstance(fine, int) and 0 <= coarse <= 127 and 0 <= fine <= 64):
+    whole = all(isinstance(code, (int, np.integer)) and not isinstance(code, bool) for code in (coarse, fine))
+    if not (whole and 0 <= coarse <= 127 and 0 <= fine <= 64):
         raise NoiseError(f"DCO code ({coarse!r}, {fine!r}) is out of range")
+    coarse, fine = int(coarse), int(fine)
     folder = Path(folder).resolve()
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     for path in (header, netlist):
@@ -527,13 +538,16 @@ def estimate(header, netlist, folder, design):
         offsets, equations.output_spectra(offsets, loop, oscillator["ssb"], reference["psd"], fine_scale=0.5))
     dithered = equations.jitter_by_source(
         offsets, equations.output_spectra(offsets, loop, oscillator["ssb"], reference["psd"], dither=True))
-    at_1mhz = float(np.interp(0.0, np.log(offsets / 1e6), equations.phase_noise_dbc(oscillator["ssb"])))
+    def at_1mhz(ssb):
+        return float(np.interp(0.0, np.log(offsets / 1e6), equations.phase_noise_dbc(ssb)))
+
     figures = {
         "rj_ps": parts["total"] * 1e12,
         **{f"rj_{name}_ps": parts[name] * 1e12 for name in spectra},
         "rj_halved_step_ps": halved["total"] * 1e12,
         "rj_dithered_ps": dithered["total"] * 1e12,
-        "dco_phase_noise_1mhz_dbc": at_1mhz,
+        "dco_phase_noise_1mhz_dbc": at_1mhz(oscillator["ssb"]),
+        "dco_thermal_noise_1mhz_dbc": at_1mhz(oscillator["ssb_thermal"]),
         "dco_frequency_mhz": 1e-6 / oscillator["period"],
         "noise_cpu_s": oscillator["seconds"] + reference["seconds"],
     }
@@ -547,7 +561,7 @@ def jitter(header, netlist, folder, design):
     as $SIGNOFF_HEADER and $SIGNOFF_NETLIST. folder is a scratch folder for
     the decks. design is a mapping with:
 
-    proportional, integral  loop gains per reference cycle (model.loop terms: Kv kp, Kv ki)
+    proportional, integral  loop gains per reference cycle (model.response terms: Kv kp, Kv ki)
     latency                 cycles from a TDC code to the fine code that answers it
     alpha                   share of a cycle from a code update to the sample that first sees it (default 0)
     tdc_step                TDC step in s
@@ -560,7 +574,8 @@ def jitter(header, netlist, folder, design):
 
     Returns a dict of floats: rj_ps, one rj_<source>_ps for each source
     (dco, tdc, fine, refbuf), rj_halved_step_ps and rj_dithered_ps for the two
-    ways to a finer code, dco_phase_noise_1mhz_dbc of the free-running DCO,
+    ways to a finer code, dco_phase_noise_1mhz_dbc of the free-running DCO
+    and dco_thermal_noise_1mhz_dbc of its thermal part alone,
     dco_frequency_mhz of the kicked ring and noise_cpu_s of ngspice. Raises
     NoiseError or SimulationError when any part cannot be measured.
     """
@@ -596,8 +611,6 @@ def plot(path, offsets, spectra, oscillator, frequency, title):
 
 
 def main(argv=None):
-    from model.gains import BlockFigures, design
-
     parser = argparse.ArgumentParser(description="Random jitter of the locked loop from device noise")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))

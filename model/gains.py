@@ -12,7 +12,7 @@ from model.plant import REFERENCE_PERIOD
 from model.response import bandwidth, closed_loop_db, frequency_grid, peaking, stable
 
 TARGET_BANDWIDTH = 2.8e6
-TARGET_DAMPING = 1.0
+TARGET_DAMPING = 1.05
 
 
 @dataclass(frozen=True)

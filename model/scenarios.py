@@ -13,7 +13,7 @@ from model.plant import PLANT_LATENCY, REFERENCE_PERIOD, Dco, Tdc
 from model.spectrum import phase_radians, worst_tone
 
 # Reference cycles of doubled proportional gain after the loop closes. Eight settle a 320 ps,
-# 0.05% start within 7 cycles at every corner step, six take 9 at the ss step, and longer gears gain nothing.
+# 0.05% start within 6 cycles at every corner step, six take 7 to 8, and longer gears gain nothing.
 ACQUIRE_CYCLES = 8
 
 BANDWIDTH_LIMITS = (2e6, 4e6)

@@ -203,7 +203,7 @@ def test_edge_fit_keeps_the_sign_and_order_of_the_shifts():
 
 def test_edge_fit_fails_without_edges_after_a_kick():
     edges, kicks = kicked_edges([1e-12, 1e-12])
-    edges = {name: times[times < kicks[1] + 1.5e-9] for name, times in edges.items()}
+    edges = {name: times[times < kicks[1] + 0.5e-9] for name, times in edges.items()}
     with pytest.raises(NoiseError):
         edge_offsets(edges, kicks, 1e-9)
 
@@ -251,9 +251,10 @@ def test_noise_output_is_read_as_squared_density(tmp_path):
     None,
     "",
     " frequency onoise_spectrum\n1e3 abc\n",
-    " frequency inoise_spectrum\n1e3 1e-11\n1e6 1e-11\n",
-    " frequency onoise_spectrum\n1e3 nan\n1e6 1e-11\n",
-    " frequency onoise_spectrum\n1e3 0\n1e6 1e-11\n",
+    " frequency inoise_spectrum\n1e3 1e-11\n1e6 1e-11\n1e9 1e-11\n",
+    " frequency onoise_spectrum\n1e3 nan\n1e6 1e-11\n1e9 1e-11\n",
+    " frequency onoise_spectrum\n1e3 -1e-11\n1e6 1e-11\n1e9 1e-11\n",
+    " frequency onoise_spectrum\n1e3 1e-11\n1e6 1e-11\n",
 ])
 def test_missing_or_garbled_noise_output_fails(tmp_path, text):
     write_noise(tmp_path / "noise0.txt", [2e-11, 1e-11, 5e-12])
@@ -280,6 +281,12 @@ def test_split_noise_finds_white_level_and_flicker():
     assert found_flicker[0] == pytest.approx(flicker_level / offsets, rel=2e-3)
 
 
+def test_split_noise_takes_a_device_held_off():
+    frequencies = np.logspace(3, 10, 71)
+    white, flicker = split_noise(frequencies, np.zeros((1, 71)), np.array([1e4]))
+    assert white[0] < 1e-250 and flicker[0, 0] == 0
+
+
 def test_split_noise_fails_on_a_short_sweep():
     frequencies = np.logspace(5, 8, 31)
     with pytest.raises(NoiseError):
@@ -304,3 +311,22 @@ def test_jitter_fails_on_a_missing_netlist(tmp_path):
     header.write_text("* header\n")
     with pytest.raises(NoiseError):
         bench.jitter(header, tmp_path / "cells.spice", tmp_path, design)
+
+
+@pytest.mark.parametrize("coarse, fine", [(128, 32), (21, 65), (21.0, 32), (True, 32), (-1, 32)])
+def test_jitter_fails_on_a_code_out_of_range(tmp_path, coarse, fine):
+    design = dict(proportional=0.1, integral=0.002, latency=2, tdc_step=26e-12, fine_step=8e-4,
+                  coarse=coarse, fine=fine)
+    with pytest.raises(NoiseError):
+        bench.estimate(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, design)
+
+
+def test_design_from_gains_carries_the_loop_gains():
+    from model.gains import BlockFigures, design
+
+    figures = BlockFigures(-822.5e3, 990.1e6, 26e-12)
+    result = design(figures)
+    mapping = bench.design_from_gains(result, 21, 32)
+    assert mapping["proportional"] == pytest.approx(figures.loop_gain * result.kp_code.value)
+    assert mapping["fine_step"] == pytest.approx(822.5e3 / 990.1e6)
+    assert loop_of(mapping).latency == figures.latency
