@@ -365,6 +365,7 @@ class Controller(ControlLogic):
         self.sample = self.sample_before = 0
         self.fine_total = self.first_window = self.walked = self.windows = 0
         self.point_phi = self.point_units = self.point_valid = self.negative = 0
+        self.product = self.held = self.settled = self.wait = self.kp_hold = self.ki_hold = 0
         self.total = 0
         self.code = 0
         self.target_phi = 0
@@ -489,6 +490,10 @@ class Controller(ControlLogic):
         self.state = FAIL
         self.out.update(cal_fail=1, lock=0, closed=0, run=1, restart=0, train=0)
 
+    def multiply(self, a, b):
+        """Issue a product to the shared multiplier, read back at the next edge"""
+        self.product = a * b
+
     def sequence(self, count, fine, error, saturated):
         out, law = self.out, self.law
         out["offset"], out["set_g"] = 0, 0
@@ -509,19 +514,27 @@ class Controller(ControlLogic):
         state = self.state
         if state == START:
             # Take the design point of the gains from the register channel
-            self.timer -= 1
-            if self.timer:
-                return
             if self.part == 0:
-                self.units_start = (self.r_nominal * self.quotient) >> 18
-                self.g_start = self.g_reference = (self.g_seed * self.phi_register) >> 24
+                self.timer -= 1
+                if self.timer == 0:
+                    self.multiply(self.quotient, self.r_nominal)
+                    self.part = 1
+            elif self.part == 1:
+                self.units_start = self.product >> 18
+                self.multiply(self.phi_register, self.g_seed)
+                self.part = 2
+            elif self.part == 2:
+                self.g_start = self.g_reference = self.product >> 24
                 self.quotient = divide(1 << 32, self.units_start)
-                self.part, self.timer = 1, DIVIDE_CYCLES
-                return
-            self.scale_word = self.quotient
-            self.error_limit = (self.g_reference * 41) >> 11
-            self.state, self.bit, self.code = SEARCH, 6, 0
-            self.start_window(1 << 6, 32, SEARCH_WINDOW)
+                self.part, self.timer = 3, DIVIDE_CYCLES
+            else:
+                self.timer -= 1
+                if self.timer:
+                    return
+                self.scale_word = self.quotient
+                self.error_limit = (self.g_reference * 41) >> 11
+                self.state, self.bit, self.code = SEARCH, 6, 0
+                self.start_window(1 << 6, 32, SEARCH_WINDOW)
 
         elif state == SEARCH:
             # Keep a bit while the band stays at or above the channel
@@ -549,17 +562,20 @@ class Controller(ControlLogic):
             if self.part == 1:
                 if self.counting(count):
                     self.count_low = self.total
-                    spread = self.count_high - self.count_low
-                    if spread <= 0:
+                    if self.count_high <= self.count_low:
                         self.fail()
                         return
-                    self.quotient = divide(15 * self.count_high * self.count_low, 8 * spread)
-                    self.part, self.timer = 2, DIVIDE_CYCLES
+                    self.multiply(self.count_high, self.count_low)
+                    self.part = 4
+                return
+            spread = self.count_high - self.count_low
+            if self.part == 4:
+                self.quotient = divide(15 * self.product, 8 * spread)
+                self.part, self.timer = 2, DIVIDE_CYCLES
                 return
             self.timer -= 1
             if self.timer:
                 return
-            spread = self.count_high - self.count_low
             if self.part == 2:
                 self.store(LAW_R, self.quotient)
                 self.quotient = divide(3072 * self.count_low, spread)
@@ -579,15 +595,24 @@ class Controller(ControlLogic):
             self.solve()
 
         elif state == TRAIN:
-            self.timer -= 1
-            if self.part == 0 and self.timer == 0:
-                self.g_reference = (self.g * self.target_phi) >> 24
-                self.quotient = divide(self.g_start << 32, self.units_start * self.g_reference)
+            if self.part == 0:
+                self.timer -= 1
+                if self.timer == 0:
+                    self.multiply(self.target_phi, self.g)
+                    self.part = 2
+            elif self.part == 2:
+                self.g_reference = self.product >> 24
+                self.multiply(self.units_start, self.g_reference)
+                self.part = 3
+            elif self.part == 3:
+                self.quotient = divide(self.g_start << 32, self.product)
                 self.part, self.timer = 1, DIVIDE_CYCLES
-            elif self.part == 1 and self.timer == 0:
-                self.scale_word = self.quotient
-                self.error_limit = (self.g_reference * 41) >> 11
-                self.start_solve(self.phi_register, ACQUIRE)
+            else:
+                self.timer -= 1
+                if self.timer == 0:
+                    self.scale_word = self.quotient
+                    self.error_limit = (self.g_reference * 41) >> 11
+                    self.start_solve(self.phi_register, ACQUIRE)
 
         elif state in (ACQUIRE, TRACK):
             self.track(count, fine, error, saturated)
@@ -625,17 +650,22 @@ class Controller(ControlLogic):
                     self.count_high = self.total
                     self.part = 4
                     self.start_window(self.code_b, 56, GAIN_WINDOW)
-                return
-            if self.part == 4:
+            elif self.part == 4:
                 if self.counting(count):
                     self.count_low = self.total
-                    self.quotient = divide(law[LAW_R] * 8192 * max(self.count_high - self.count_low, 0),
-                                           5 * self.count_high * self.count_low)
-                    self.part, self.timer = 5, DIVIDE_CYCLES
-                return
-            self.timer -= 1
-            if self.timer == 0:
-                self.weighed(self.quotient)
+                    self.multiply(max(self.count_high - self.count_low, 0), law[LAW_R])
+                    self.part = 6
+            elif self.part == 6:
+                self.held = self.product << 13
+                self.multiply(self.count_high, self.count_low)
+                self.part = 7
+            elif self.part == 7:
+                self.quotient = divide(self.held, 5 * self.product)
+                self.part, self.timer = 5, DIVIDE_CYCLES
+            else:
+                self.timer -= 1
+                if self.timer == 0:
+                    self.weighed(self.quotient)
             return
 
         # Settle, then average the fine code
@@ -671,28 +701,45 @@ class Controller(ControlLogic):
 
     def solve(self):
         law, out = self.law, self.out
-        if self.part == 0:
+        part = self.part
+        if part == 0:
             self.timer -= 1
             if self.timer:
                 return
             self.rho = self.quotient
-            self.units = (law[LAW_R] * self.rho) >> 18
+            self.multiply(self.quotient, law[LAW_R])
             self.part = 1
-        elif self.part == 1:
-            self.scale = min((self.units * self.scale_word) >> 20, 0xFFFF)
+        elif part == 1:
+            self.units = self.product >> 18
             self.remainder = self.units - law[LAW_A] - (16 << 6)
-            self.code, self.solve_bit, self.part = 0, 6, 2
-        elif self.part == 2:
+            self.multiply(self.units, self.scale_word)
+            self.part = 2
+        elif part == 2:
+            self.scale = min(self.product >> 20, 0xFFFF)
+            self.code, self.solve_bit = 0, 6
+            self.multiply(law[LAW_W0 + 6], law[LAW_SIGMA])
+            self.part = 3
+        elif part == 3:
             # Take each coarse bit that still fits, from the top
-            weight = law[LAW_W0 + self.solve_bit] * law[LAW_SIGMA] >> 12
+            weight = self.product >> 12
             if self.remainder >= weight:
                 self.code |= 1 << self.solve_bit
                 self.remainder -= weight
             if self.solve_bit:
                 self.solve_bit -= 1
+                self.multiply(law[LAW_W0 + self.solve_bit], law[LAW_SIGMA])
             else:
-                self.part = 3
-        elif self.part == 3:
+                self.multiply(gain_value(self.kp_word), self.scale)
+                self.part = 4
+        elif part == 4:
+            self.kp_hold = encode_gain(self.product >> 12)
+            self.multiply(gain_value(self.ki_word), self.scale)
+            self.part = 5
+        elif part == 5:
+            self.ki_hold = encode_gain(self.product >> 12)
+            self.multiply(self.rho, self.g_reference)
+            self.part = 6
+        elif part == 6:
             # Preset the codes and gains, and restart the divider
             level = self.remainder + (16 << 6)
             if self.forced:
@@ -700,16 +747,14 @@ class Controller(ControlLogic):
             else:
                 code, preset = self.code, clamp((level + 32) >> 6, 0, FINE_MAX)
             out.update(coarse=code, phi=self.target_phi, run=0, closed=0, preset=preset, restart=1, train=0,
-                       kp=encode_gain(gain_value(self.kp_word) * self.scale >> 12),
-                       ki=encode_gain(gain_value(self.ki_word) * self.scale >> 12),
-                       set_g=1, g=clamp((self.g_reference * self.rho) >> 16, *G_LIMITS))
+                       kp=self.kp_hold, ki=self.ki_hold, set_g=1, g=clamp(self.product >> 16, *G_LIMITS))
             if not self.forced and not 0 <= level <= FINE_MAX << 6:
                 self.fail()
                 return
-            self.part, self.timer = 4, CLOSE_DELAY
-        elif self.part == 4:
+            self.part, self.timer = 7, CLOSE_DELAY
+        elif part == 7:
             out.update(restart=0, run=1)
-            self.part = 5
+            self.part = 8
         else:
             # Close the loop once the first feedback code is read
             self.timer -= 1
@@ -750,7 +795,7 @@ class Controller(ControlLogic):
             if self.lock_count == LOCK_CYCLES:
                 out["lock"] = 1
                 self.state, self.part, self.timer, self.total, self.fine_total = TRACK, 0, 0, 0, 0
-                self.windows = 0
+                self.windows = self.wait = 0
                 self.pending_switch = 0
                 self.first_window = 1
             return
@@ -759,22 +804,10 @@ class Controller(ControlLogic):
             self.start_solve(self.phi_register, ACQUIRE)
             return
 
-        # Finish a scale or g update that is dividing
         self.timer += 1
         self.total += count - 1
         self.fine_total += fine
-        if self.timer == DIVIDE_CYCLES and self.part == 1:
-            sigma = clamp(self.quotient, SIGMA_ONE >> 1, SIGMA_ONE << 1)
-            extrapolated = 2 * sigma - self.sigma_last if self.sigma_last else sigma
-            self.store(LAW_SIGMA, clamp(extrapolated, SIGMA_ONE >> 1, SIGMA_ONE << 1))
-            self.sigma_last = sigma
-            self.part = 0
-        elif self.timer == DIVIDE_CYCLES and self.part == 2:
-            out.update(set_g=1, g=clamp(self.quotient, *G_LIMITS))
-            self.part = 0
-        elif self.timer == DIVIDE_CYCLES and self.part == 3:
-            self.store(LAW_A, -self.quotient if self.negative else self.quotient)
-            self.part = 0
+        self.update_law()
         if self.timer < TRACK_WINDOW:
             return
 
@@ -798,35 +831,90 @@ class Controller(ControlLogic):
             jump = -(level - 2 * previous + self.sample_before)
             self.pending_switch = 0
             if jump * self.predicted > 0:
-                self.quotient = divide(self.sigma_used * abs(jump), abs(self.predicted))
-                self.part = 1
+                self.multiply(self.sigma_used, abs(jump))
+                self.part = 4
         elif level < FINE_LOW and code > 0 or level > FINE_HIGH and code < 127:
             # Step one band and offset the integrator by the predicted step
             new = code - 1 if level < FINE_LOW else code + 1
-            difference = sum(((new >> bit & 1) - (code >> bit & 1)) * law[LAW_W0 + bit] for bit in range(7))
-            self.predicted = clamp(difference * law[LAW_SIGMA] >> 12, -(FINE_MAX << 6), FINE_MAX << 6)
-            out["coarse"] = new
+            difference = 0
+            for bit in range(7):
+                if new >> bit & 1 and not code >> bit & 1:
+                    difference += law[LAW_W0 + bit]
+                elif code >> bit & 1 and not new >> bit & 1:
+                    difference -= law[LAW_W0 + bit]
+            self.multiply(difference, law[LAW_SIGMA])
+            self.sample_before = previous
+            self.part = 5
+        else:
+            self.multiply(sum(law[LAW_W0 + bit] for bit in range(7) if code >> bit & 1), law[LAW_SIGMA])
+            self.part = 6
+
+    def update_law(self):
+        """Steps of the tracking updates after a window, one product a cycle"""
+        law, out = self.law, self.out
+        part = self.part
+        if self.wait:
+            # Finish a scale, g or base update that is dividing
+            self.wait -= 1
+            if self.wait:
+                return
+            if part == 1:
+                sigma = clamp(self.quotient, SIGMA_ONE >> 1, SIGMA_ONE << 1)
+                extrapolated = 2 * sigma - self.sigma_last if self.sigma_last else sigma
+                self.store(LAW_SIGMA, clamp(extrapolated, SIGMA_ONE >> 1, SIGMA_ONE << 1))
+                self.sigma_last = sigma
+            elif part == 2:
+                out.update(set_g=1, g=clamp(self.quotient, *G_LIMITS))
+            elif part == 3:
+                self.store(LAW_A, -self.quotient if self.negative else self.quotient)
+            self.part = 0
+        elif part == 4:
+            self.quotient = divide(self.product, abs(self.predicted))
+            self.part, self.wait = 1, DIVIDE_CYCLES
+        elif part == 5:
+            code = out["coarse"]
+            self.predicted = clamp(self.product >> 12, -(FINE_MAX << 6), FINE_MAX << 6)
+            out["coarse"] = code - 1 if self.sample < FINE_LOW else code + 1
             out["offset"] = -(self.predicted << 10)
             self.sigma_used = law[LAW_SIGMA]
-            self.sample_before = previous
             self.pending_switch = 1
-        else:
+            self.part = 0
+        elif part == 6:
+            self.settled = (self.product >> 12) + self.sample
             spread = self.point_phi - self.target_phi
-            settled = self.band(code) + level
             if self.point_valid and abs(spread) > self.target_phi >> 2:
                 # Solve A from this period and a well-separated one
-                numerator = settled * self.target_phi - self.point_units * self.point_phi
-                self.negative = (numerator < 0) != (spread < 0)
-                self.quotient = divide(abs(numerator), abs(spread))
-                self.part = 3
+                self.multiply(self.settled, self.target_phi)
+                self.part = 7
             else:
                 # Follow temperature with r alone on this channel
-                r = ((law[LAW_A] + settled) * self.target_phi) >> 22
-                if self.freeze_g and law[LAW_R]:
-                    self.quotient = divide(self.g * r, law[LAW_R])
-                    self.part = 2
+                self.multiply(law[LAW_A] + self.settled, self.target_phi)
+                self.part = 9
+        elif part == 7:
+            self.held = self.product
+            self.multiply(self.point_units, self.point_phi)
+            self.part = 8
+        elif part == 8:
+            numerator = self.held - self.product
+            spread = self.point_phi - self.target_phi
+            self.negative = (numerator < 0) != (spread < 0)
+            self.quotient = divide(abs(numerator), abs(spread))
+            self.point_phi, self.point_units, self.point_valid = self.target_phi, self.settled, 1
+            self.part, self.wait = 3, DIVIDE_CYCLES
+        elif part == 9:
+            r = (self.product >> 22) & ((1 << LAW_BITS[LAW_R][0]) - 1)
+            self.point_phi, self.point_units, self.point_valid = self.target_phi, self.settled, 1
+            if self.freeze_g and law[LAW_R]:
+                self.held = r
+                self.multiply(self.g, r)
+                self.part = 10
+            else:
                 self.store(LAW_R, r)
-            self.point_phi, self.point_units, self.point_valid = self.target_phi, settled, 1
+                self.part = 0
+        elif part == 10:
+            self.quotient = divide(self.product, law[LAW_R])
+            self.store(LAW_R, self.held)
+            self.part, self.wait = 2, DIVIDE_CYCLES
 
     def step(self, code, count):
         if not isinstance(code, int) or isinstance(code, bool) or not 0 <= code <= self.stages:

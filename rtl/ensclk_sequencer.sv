@@ -64,7 +64,7 @@ module ensclk_sequencer (
 
     // Registers, each with its next value
     logic [3:0]          state_q, state_n;
-    logic [2:0]          part_q, part_n;
+    logic [3:0]          part_q, part_n;
     logic [11:0]         timer_q, timer_n;
     logic [2:0]          bit_q, bit_n, solve_bit_q, solve_bit_n;
     logic [11:0]         window_q, window_n;
@@ -75,7 +75,7 @@ module ensclk_sequencer (
     logic                forced_q, forced_n;
     logic [6:0]          forced_code_q, forced_code_n, forced_preset_q, forced_preset_n;
     logic [3:0]          after_q, after_n;
-    logic [2:0]          resume_q, resume_n;
+    logic [3:0]          resume_q, resume_n;
     logic [23:0]         rho_q, rho_n;
     logic [25:0]         units_q, units_n;
     logic signed [27:0]  remainder_q, remainder_n;
@@ -103,6 +103,13 @@ module ensclk_sequencer (
     logic [23:0]         point_phi_q, point_phi_n;
     logic signed [25:0]  point_units_q, point_units_n;
     logic                point_valid_q, point_valid_n, negative_q, negative_n;
+    logic [4:0]          wait_q, wait_n;
+    logic signed [61:0]  product_q, held_q, held_n;
+    logic signed [25:0]  settled_q, settled_n;
+    logic [12:0]         kp_hold_q, kp_hold_n, ki_hold_q, ki_hold_n;
+    logic                multiply_start;
+    logic signed [35:0]  multiplicand;
+    logic signed [25:0]  multiplier;
 
     logic [6:0]          coarse_n, preset_n;
     logic [23:0]         phi_n;
@@ -202,7 +209,7 @@ module ensclk_sequencer (
     // Repeated steps
     `define START_SOLVE(CHANNEL, AFTER, FORCED, CODE, PRESET) \
         begin \
-            state_n = SOLVE; part_n = 3'd0; timer_n = 12'(DIVIDE_CYCLES); \
+            state_n = SOLVE; part_n = 4'd0; timer_n = 12'(DIVIDE_CYCLES); \
             target_n = CHANNEL; after_n = AFTER; forced_n = FORCED; \
             forced_code_n = CODE; forced_preset_n = PRESET; \
             divide_start = 1'b1; numerator = 48'd1 << 40; denominator = 48'(CHANNEL); \
@@ -226,8 +233,15 @@ module ensclk_sequencer (
         begin \
             code_a_n = ((search_coarse_n >> (bit_n + 3'd1)) << (bit_n + 3'd1)) | ((7'd1 << bit_n) - 7'd1); \
             code_b_n = ((search_coarse_n >> (bit_n + 3'd1)) << (bit_n + 3'd1)) | (7'd1 << bit_n); \
-            part_n = 3'd0; \
+            part_n = 4'd0; \
             `START_WINDOW(code_a_n, 7'd56, SEARCH_WINDOW) \
+        end
+
+    `define MULTIPLY(A, B) \
+        begin \
+            multiply_start = 1'b1; \
+            multiplicand = 36'(A); \
+            multiplier = 26'(B); \
         end
 
     `define STORE(INDEX, VALUE) \
@@ -259,6 +273,8 @@ module ensclk_sequencer (
         sigma_last_n = sigma_last_q;
         point_phi_n = point_phi_q; point_units_n = point_units_q; point_valid_n = point_valid_q;
         negative_n = negative_q;
+        wait_n = wait_q; held_n = held_q; settled_n = settled_q; kp_hold_n = kp_hold_q; ki_hold_n = ki_hold_q;
+        multiply_start = 1'b0; multiplicand = '0; multiplier = '0;
         coarse_n = coarse; phi_n = phi; run_n = run; closed_n = closed; preset_n = preset;
         kp_n = kp; ki_n = ki; g_value_n = g_value; train_n = train; restart_n = restart;
         lock_n = lock; cal_fail_n = cal_fail;
@@ -304,20 +320,29 @@ module ensclk_sequencer (
             case (state_q)
                 START: begin
                     // Take the design point of the gains from the register channel
-                    timer_n = timer_q - 12'd1;
-                    if (timer_n == '0) begin
-                        if (part_q == 3'd0) begin
-                            units_start_n = 26'((64'(r_nominal) * 64'(quotient)) >> 18);
-                            g_start_n = 16'((64'(g_seed) * 64'(channel)) >> 24);
-                            g_reference_n = g_start_n;
-                            divide_start = 1'b1;
-                            numerator = 48'd1 << 32;
-                            denominator = 48'(units_start_n);
-                            part_n = 3'd1;
-                            timer_n = 12'(DIVIDE_CYCLES);
-                        end else begin
+                    if (part_q == 4'd0) begin
+                        timer_n = timer_q - 12'd1;
+                        if (timer_n == '0) begin
+                            `MULTIPLY(quotient, r_nominal)
+                            part_n = 4'd1;
+                        end
+                    end else if (part_q == 4'd1) begin
+                        units_start_n = 26'(product_q >>> 18);
+                        `MULTIPLY(channel, g_seed)
+                        part_n = 4'd2;
+                    end else if (part_q == 4'd2) begin
+                        g_start_n = 16'(product_q >>> 24);
+                        g_reference_n = g_start_n;
+                        divide_start = 1'b1;
+                        numerator = 48'd1 << 32;
+                        denominator = 48'(units_start_q);
+                        part_n = 4'd3;
+                        timer_n = 12'(DIVIDE_CYCLES);
+                    end else begin
+                        timer_n = timer_q - 12'd1;
+                        if (timer_n == '0) begin
                             scale_word_n = quotient;
-                            error_limit_n = 12'((32'(g_reference_n) * 32'd41) >> 11);
+                            error_limit_n = 12'((32'(g_reference_q) * 32'd41) >> 11);
                             state_n = SEARCH; bit_n = 3'd6; code_n = '0;
                             `START_WINDOW(7'd64, 7'd32, SEARCH_WINDOW)
                         end
@@ -344,34 +369,37 @@ module ensclk_sequencer (
 
                 GAIN: begin
                     // Count at fine codes 8 and 56, then divide for r and the base
-                    if (part_q <= 3'd1) begin
+                    if (part_q <= 4'd1) begin
                         if (timer_q >= 12'(COUNT_LAG)) total_n = total_q + 20'(count);
                         timer_n = timer_q + 12'd1;
                         counted = timer_n == 12'(COUNT_LAG) + window_q;
                     end
-                    if (part_q == 3'd0 && counted) begin
+                    if (part_q == 4'd0 && counted) begin
                         count_high_n = 16'(total_n);
-                        part_n = 3'd1;
+                        part_n = 4'd1;
                         `START_WINDOW(search_coarse_q, 7'd56, GAIN_WINDOW)
-                    end else if (part_q == 3'd1 && counted) begin
+                    end else if (part_q == 4'd1 && counted) begin
                         count_low_n = 16'(total_n);
                         if (count_high_q <= count_low_n) begin
                             `FAIL
                         end else begin
-                            divide_start = 1'b1;
-                            numerator = 48'(64'd15 * 64'(count_high_q) * 64'(count_low_n));
-                            denominator = 48'(64'd8 * 64'(count_high_q - count_low_n));
-                            part_n = 3'd2;
-                            timer_n = 12'(DIVIDE_CYCLES);
+                            `MULTIPLY(count_high_q, count_low_n)
+                            part_n = 4'd4;
                         end
-                    end else if (part_q >= 3'd2) begin
+                    end else if (part_q == 4'd4) begin
+                        divide_start = 1'b1;
+                        numerator = 48'(product_q * 62'sd15);
+                        denominator = 48'(64'd8 * 64'(count_high_q - count_low_q));
+                        part_n = 4'd2;
+                        timer_n = 12'(DIVIDE_CYCLES);
+                    end else if (part_q == 4'd2 || part_q == 4'd3) begin
                         timer_n = timer_q - 12'd1;
-                        if (timer_n == '0 && part_q == 3'd2) begin
+                        if (timer_n == '0 && part_q == 4'd2) begin
                             `STORE(LAW_R, 64'(quotient))
                             divide_start = 1'b1;
                             numerator = 48'(64'd3072 * 64'(count_low_q));
                             denominator = 48'(count_high_q - count_low_q);
-                            part_n = 3'd3;
+                            part_n = 4'd3;
                             timer_n = 12'(DIVIDE_CYCLES);
                         end else if (timer_n == '0) begin
                             base_n = 25'(signed'({1'b0, quotient}) - 25'sd512);
@@ -386,7 +414,7 @@ module ensclk_sequencer (
                 end
 
                 WEIGHT: begin
-                    if (part_q == 3'd0) begin
+                    if (part_q == 4'd0) begin
                         // Lock on the lower code near fine code 56
                         if (timer_q >= 12'(COUNT_LAG)) total_n = total_q + 20'(count);
                         timer_n = timer_q + 12'd1;
@@ -394,32 +422,38 @@ module ensclk_sequencer (
                             channel_count = 28'(total_n) * 28'd20480;
                             if (channel_count[27:20] >= 8'd5 && channel_count[27:20] <= 8'd10) begin
                                 `START_SOLVE(channel_count[23:0], WEIGHT, 1'b1, code_a_q, 7'd56)
-                                resume_n = 3'd1;
+                                resume_n = 4'd1;
                             end else begin
                                 // Count both codes where the divider can't follow the band
-                                part_n = 3'd3;
+                                part_n = 4'd3;
                                 `START_WINDOW(code_a_q, 7'd56, GAIN_WINDOW)
                             end
                         end
-                    end else if (part_q == 3'd3 || part_q == 3'd4) begin
+                    end else if (part_q == 4'd3 || part_q == 4'd4) begin
                         if (timer_q >= 12'(COUNT_LAG)) total_n = total_q + 20'(count);
                         timer_n = timer_q + 12'd1;
                         if (timer_n == 12'(COUNT_LAG) + window_q) begin
-                            if (part_q == 3'd3) begin
+                            if (part_q == 4'd3) begin
                                 count_high_n = 16'(total_n);
-                                part_n = 3'd4;
+                                part_n = 4'd4;
                                 `START_WINDOW(code_b_q, 7'd56, GAIN_WINDOW)
                             end else begin
                                 count_low_n = 16'(total_n);
-                                divide_start = 1'b1;
-                                numerator = 48'(64'(law_q[LAW_R]) * 64'd8192 *
-                                                (count_high_q > count_low_n ? 64'(count_high_q - count_low_n) : 64'd0));
-                                denominator = 48'(64'd5 * 64'(count_high_q) * 64'(count_low_n));
-                                part_n = 3'd5;
-                                timer_n = 12'(DIVIDE_CYCLES);
+                                `MULTIPLY(count_high_q > count_low_n ? 16'(count_high_q - count_low_n) : 16'd0, law_q[LAW_R])
+                                part_n = 4'd6;
                             end
                         end
-                    end else if (part_q == 3'd5) begin
+                    end else if (part_q == 4'd6) begin
+                        held_n = product_q <<< 13;
+                        `MULTIPLY(count_high_q, count_low_q)
+                        part_n = 4'd7;
+                    end else if (part_q == 4'd7) begin
+                        divide_start = 1'b1;
+                        numerator = 48'(held_q);
+                        denominator = 48'(product_q * 62'sd5);
+                        part_n = 4'd5;
+                        timer_n = 12'(DIVIDE_CYCLES);
+                    end else if (part_q == 4'd5) begin
                         timer_n = timer_q - 12'd1;
                         if (timer_n == '0) begin
                             step = 64'(quotient);
@@ -433,11 +467,11 @@ module ensclk_sequencer (
                             level = 64'(total_n) >>> 2;
                             timer_n = '0;
                             total_n = '0;
-                            if (part_q == 3'd1) begin
+                            if (part_q == 4'd1) begin
                                 level_a_n = 13'(level);
                                 coarse_n = code_b_q;
                                 offset_n = -(24'(guess_q) <<< 10);
-                                part_n = 3'd2;
+                                part_n = 4'd2;
                             end else begin
                                 step = 64'(level_a_q) - level;
                                 counted = 1'b1;
@@ -466,28 +500,47 @@ module ensclk_sequencer (
                 end
 
                 SOLVE: begin
-                    if (part_q == 3'd0) begin
+                    if (part_q == 4'd0) begin
                         timer_n = timer_q - 12'd1;
                         if (timer_n == '0) begin
                             rho_n = quotient;
-                            units_n = 26'((64'(law_q[LAW_R]) * 64'(quotient)) >> 18);
-                            part_n = 3'd1;
+                            `MULTIPLY(quotient, law_q[LAW_R])
+                            part_n = 4'd1;
                         end
-                    end else if (part_q == 3'd1) begin
-                        product = (64'(units_q) * 64'(scale_word_q)) >> 20;
+                    end else if (part_q == 4'd1) begin
+                        units_n = 26'(product_q >>> 18);
+                        remainder_n = 28'(64'(units_n) - law_word(LAW_A, law_q[LAW_A]) - 64'sd1024);
+                        `MULTIPLY(units_n, scale_word_q)
+                        part_n = 4'd2;
+                    end else if (part_q == 4'd2) begin
+                        product = product_q >>> 20;
                         scale_n = product > 64'hffff ? 16'hffff : 16'(product);
-                        remainder_n = 28'(64'(units_q) - law_word(LAW_A, law_q[LAW_A]) - 64'sd1024);
-                        code_n = '0; solve_bit_n = 3'd6; part_n = 3'd2;
-                    end else if (part_q == 3'd2) begin
+                        code_n = '0; solve_bit_n = 3'd6;
+                        `MULTIPLY(law_q[LAW_W0 + 6], law_q[LAW_SIGMA])
+                        part_n = 4'd3;
+                    end else if (part_q == 4'd3) begin
                         // Take each coarse bit that still fits, from the top
-                        product = (64'(law_q[LAW_W0 + int'(solve_bit_q)]) * 64'(law_q[LAW_SIGMA])) >> 12;
+                        product = product_q >>> 12;
                         if (64'(remainder_q) >= product) begin
                             code_n = code_q | (7'd1 << solve_bit_q);
                             remainder_n = 28'(64'(remainder_q) - product);
                         end
-                        if (solve_bit_q != '0) solve_bit_n = solve_bit_q - 3'd1;
-                        else                   part_n = 3'd3;
-                    end else if (part_q == 3'd3) begin
+                        if (solve_bit_q != '0) begin
+                            solve_bit_n = solve_bit_q - 3'd1;
+                            `MULTIPLY(law_q[LAW_W0 + int'(solve_bit_n)], law_q[LAW_SIGMA])
+                        end else begin
+                            `MULTIPLY(gain_value(kp_word), scale_q)
+                            part_n = 4'd4;
+                        end
+                    end else if (part_q == 4'd4) begin
+                        kp_hold_n = encode_gain(48'(product_q >>> 12));
+                        `MULTIPLY(gain_value(ki_word), scale_q)
+                        part_n = 4'd5;
+                    end else if (part_q == 4'd5) begin
+                        ki_hold_n = encode_gain(48'(product_q >>> 12));
+                        `MULTIPLY(rho_q, g_reference_q)
+                        part_n = 4'd6;
+                    end else if (part_q == 4'd6) begin
                         // Preset the codes and gains, and restart the divider
                         level = 64'(remainder_q) + 64'sd1024;
                         if (forced_q) begin
@@ -499,21 +552,21 @@ module ensclk_sequencer (
                             preset_n = product < 0 ? 7'd0 : product > 64 ? 7'd64 : 7'(product);
                         end
                         phi_n = target_q; run_n = 1'b0; closed_n = 1'b0; restart_n = 1'b1; train_n = 1'b0;
-                        kp_n = encode_gain((gain_value(kp_word) * 48'(scale_q)) >>> 12);
-                        ki_n = encode_gain((gain_value(ki_word) * 48'(scale_q)) >>> 12);
+                        kp_n = kp_hold_q;
+                        ki_n = ki_hold_q;
                         set_g_n = 1'b1;
-                        product = (64'(g_reference_q) * 64'(rho_q)) >> 16;
+                        product = product_q >>> 16;
                         g_value_n = product < 256 ? 16'd256 : product > 65535 ? 16'hffff : 16'(product);
                         if (!forced_q && (level < 0 || level > LEVEL_MAX)) begin
                             `FAIL
                         end else begin
-                            part_n = 3'd4;
+                            part_n = 4'd7;
                             timer_n = 12'(CLOSE_DELAY);
                         end
-                    end else if (part_q == 3'd4) begin
+                    end else if (part_q == 4'd7) begin
                         restart_n = 1'b0;
                         run_n = 1'b1;
-                        part_n = 3'd5;
+                        part_n = 4'd8;
                     end else begin
                         // Close the loop once the first feedback code is read
                         timer_n = timer_q - 12'd1;
@@ -536,18 +589,29 @@ module ensclk_sequencer (
                 end
 
                 TRAIN: begin
-                    timer_n = timer_q - 12'd1;
-                    if (part_q == 3'd0 && timer_n == '0) begin
-                        g_reference_n = 16'((64'(g) * 64'(target_q)) >> 24);
+                    if (part_q == 4'd0) begin
+                        timer_n = timer_q - 12'd1;
+                        if (timer_n == '0) begin
+                            `MULTIPLY(target_q, g)
+                            part_n = 4'd2;
+                        end
+                    end else if (part_q == 4'd2) begin
+                        g_reference_n = 16'(product_q >>> 24);
+                        `MULTIPLY(units_start_q, g_reference_n)
+                        part_n = 4'd3;
+                    end else if (part_q == 4'd3) begin
                         divide_start = 1'b1;
                         numerator = 48'(g_start_q) << 32;
-                        denominator = 48'(64'(units_start_q) * 64'(g_reference_n));
-                        part_n = 3'd1;
+                        denominator = 48'(product_q);
+                        part_n = 4'd1;
                         timer_n = 12'(DIVIDE_CYCLES);
-                    end else if (part_q == 3'd1 && timer_n == '0) begin
-                        scale_word_n = quotient;
-                        error_limit_n = 12'((32'(g_reference_q) * 32'd41) >> 11);
-                        `START_SOLVE(channel, ACQUIRE, 1'b0, 7'd0, 7'd32)
+                    end else begin
+                        timer_n = timer_q - 12'd1;
+                        if (timer_n == '0) begin
+                            scale_word_n = quotient;
+                            error_limit_n = 12'((32'(g_reference_q) * 32'd41) >> 11);
+                            `START_SOLVE(channel, ACQUIRE, 1'b0, 7'd0, 7'd32)
+                        end
                     end
                 end
 
@@ -576,30 +640,97 @@ module ensclk_sequencer (
                             if (lock_count_n == 7'(LOCK_CYCLES)) begin
                                 lock_n = 1'b1;
                                 state_n = TRACK; part_n = '0; timer_n = '0; total_n = '0; fine_total_n = '0;
-                                windows_n = '0; pending_n = 1'b0; first_window_n = 1'b1;
+                                windows_n = '0; wait_n = '0; pending_n = 1'b0; first_window_n = 1'b1;
                             end
                         end else if (saturated_count_n >= 5'(LOSS_SATURATED)) begin
                             `START_SOLVE(channel, ACQUIRE, 1'b0, 7'd0, 7'd32)
                         end else begin
-                            // Finish a scale or g update that is dividing
                             timer_n = timer_q + 12'd1;
                             total_n = total_q + 20'(count) - 20'sd1;
                             fine_total_n = fine_total_q + 16'(fine);
-                            if (timer_n == 12'(DIVIDE_CYCLES) && part_q == 3'd1) begin
-                                product = quotient < 24'(SIGMA_ONE >> 1) ? 64'(SIGMA_ONE >> 1) :
-                                          quotient > 24'(SIGMA_ONE << 1) ? 64'(SIGMA_ONE << 1) : 64'(quotient);
-                                sum = sigma_last_q != '0 ? 2 * product - 64'(sigma_last_q) : product;
-                                sum = sum < (SIGMA_ONE >> 1) ? 64'(SIGMA_ONE >> 1) : sum > (SIGMA_ONE << 1) ? 64'(SIGMA_ONE << 1) : sum;
-                                `STORE(LAW_SIGMA, sum)
-                                sigma_last_n = 14'(product);
+
+                            // Step the tracking updates, one product a cycle
+                            if (wait_q != '0) begin
+                                // Finish a scale, g or base update that is dividing
+                                wait_n = wait_q - 5'd1;
+                                if (wait_n == '0) begin
+                                    if (part_q == 4'd1) begin
+                                        product = quotient < 24'(SIGMA_ONE >> 1) ? 64'(SIGMA_ONE >> 1) :
+                                                  quotient > 24'(SIGMA_ONE << 1) ? 64'(SIGMA_ONE << 1) : 64'(quotient);
+                                        sum = sigma_last_q != '0 ? 2 * product - 64'(sigma_last_q) : product;
+                                        sum = sum < (SIGMA_ONE >> 1) ? 64'(SIGMA_ONE >> 1) : sum > (SIGMA_ONE << 1) ? 64'(SIGMA_ONE << 1) : sum;
+                                        `STORE(LAW_SIGMA, sum)
+                                        sigma_last_n = 14'(product);
+                                    end else if (part_q == 4'd2) begin
+                                        set_g_n = 1'b1;
+                                        g_value_n = quotient < 24'd256 ? 16'd256 : quotient > 24'hffff ? 16'hffff : 16'(quotient);
+                                    end else if (part_q == 4'd3) begin
+                                        `STORE(LAW_A, negative_q ? -64'(quotient) : 64'(quotient))
+                                    end
+                                    part_n = '0;
+                                end
+                            end else if (part_q == 4'd4) begin
+                                divide_start = 1'b1;
+                                numerator = 48'(product_q);
+                                denominator = 48'(predicted_q < 0 ? -64'(predicted_q) : 64'(predicted_q));
+                                part_n = 4'd1;
+                                wait_n = 5'(DIVIDE_CYCLES);
+                            end else if (part_q == 4'd5) begin
+                                product = product_q >>> 12;
+                                predicted_n = product < -64'sd4096 ? -14'sd4096 : product > 64'sd4096 ? 14'sd4096 : 14'(product);
+                                coarse_n = sample_q < 13'(FINE_LOW) ? coarse - 7'd1 : coarse + 7'd1;
+                                offset_n = -(24'(predicted_n) <<< 10);
+                                sigma_used_n = 14'(law_q[LAW_SIGMA]);
+                                pending_n = 1'b1;
                                 part_n = '0;
-                            end else if (timer_n == 12'(DIVIDE_CYCLES) && part_q == 3'd2) begin
-                                set_g_n = 1'b1;
-                                g_value_n = quotient < 24'd256 ? 16'd256 : quotient > 24'hffff ? 16'hffff : 16'(quotient);
-                                part_n = '0;
-                            end else if (timer_n == 12'(DIVIDE_CYCLES) && part_q == 3'd3) begin
-                                `STORE(LAW_A, negative_q ? -64'(quotient) : 64'(quotient))
-                                part_n = '0;
+                            end else if (part_q == 4'd6) begin
+                                settled_n = 26'((product_q >>> 12) + 62'(sample_q));
+                                spread = 64'(point_phi_q) - 64'(target_q);
+                                if (point_valid_q && (spread < 0 ? -spread : spread) > 64'(target_q >> 2)) begin
+                                    // Solve A from this period and a well-separated one
+                                    `MULTIPLY(settled_n, target_q)
+                                    part_n = 4'd7;
+                                end else begin
+                                    // Follow temperature with r alone on this channel
+                                    `MULTIPLY(law_word(LAW_A, law_q[LAW_A]) + 64'(settled_n), target_q)
+                                    part_n = 4'd9;
+                                end
+                            end else if (part_q == 4'd7) begin
+                                held_n = product_q;
+                                `MULTIPLY(point_units_q, point_phi_q)
+                                part_n = 4'd8;
+                            end else if (part_q == 4'd8) begin
+                                sum = 64'(held_q) - 64'(product_q);
+                                spread = 64'(point_phi_q) - 64'(target_q);
+                                negative_n = (sum < 0) != (spread < 0);
+                                divide_start = 1'b1;
+                                numerator = 48'(sum < 0 ? -sum : sum);
+                                denominator = 48'(spread < 0 ? -spread : spread);
+                                point_phi_n = target_q;
+                                point_units_n = settled_q;
+                                point_valid_n = 1'b1;
+                                part_n = 4'd3;
+                                wait_n = 5'(DIVIDE_CYCLES);
+                            end else if (part_q == 4'd9) begin
+                                r = 64'(law_cut(LAW_R, product_q >>> 22));
+                                point_phi_n = target_q;
+                                point_units_n = settled_q;
+                                point_valid_n = 1'b1;
+                                if (freeze_g && law_q[LAW_R] != '0) begin
+                                    held_n = 62'(r);
+                                    `MULTIPLY(g, r)
+                                    part_n = 4'd10;
+                                end else begin
+                                    `STORE(LAW_R, r)
+                                    part_n = '0;
+                                end
+                            end else if (part_q == 4'd10) begin
+                                divide_start = 1'b1;
+                                numerator = 48'(product_q);
+                                denominator = 48'(law_q[LAW_R]);
+                                `STORE(LAW_R, 64'(held_q))
+                                part_n = 4'd2;
+                                wait_n = 5'(DIVIDE_CYCLES);
                             end
 
                             if (timer_n >= 12'(TRACK_WINDOW)) begin
@@ -621,53 +752,26 @@ module ensclk_sequencer (
                                         // Learn the scale from the settled jump, net of the slope
                                         jump = -(level - 2 * 64'(sample_q) + 64'(sample_before_q));
                                         pending_n = 1'b0;
-                                        if ((jump > 0 && predicted_q > 0) || (jump < 0 && predicted_q < 0)) begin
-                                            divide_start = 1'b1;
-                                            numerator = 48'(64'(sigma_used_q) * (jump < 0 ? -jump : jump));
-                                            denominator = 48'(predicted_q < 0 ? -64'(predicted_q) : 64'(predicted_q));
-                                            part_n = 3'd1;
+                                        if ((jump > 0 && predicted_n > 0) || (jump < 0 && predicted_n < 0)) begin
+                                            `MULTIPLY(sigma_used_n, jump < 0 ? -jump : jump)
+                                            part_n = 4'd4;
                                         end
-                                    end else if ((level < FINE_LOW && coarse != '0) || (level > FINE_HIGH && coarse != 7'd127)) begin
+                                    end else if ((level < FINE_LOW && coarse_n != '0) || (level > FINE_HIGH && coarse_n != 7'd127)) begin
                                         // Step one band and offset the integrator by the predicted step
-                                        new_code = level < FINE_LOW ? coarse - 7'd1 : coarse + 7'd1;
+                                        new_code = level < FINE_LOW ? coarse_n - 7'd1 : coarse_n + 7'd1;
                                         sum = '0;
-                                        for (int i = 0; i < 7; i++)
-                                            sum = sum + (64'(new_code[i]) - 64'(coarse[i])) * 64'(law_q[LAW_W0 + i]);
-                                        product = (sum * 64'(law_q[LAW_SIGMA])) >>> 12;
-                                        predicted_n = product < -64'sd4096 ? -14'sd4096 : product > 64'sd4096 ? 14'sd4096 : 14'(product);
-                                        coarse_n = new_code;
-                                        offset_n = -(24'(predicted_n) <<< 10);
-                                        sigma_used_n = 14'(law_q[LAW_SIGMA]);
+                                        for (int i = 0; i < 7; i++) begin
+                                            if (new_code[i] && !coarse_n[i]) sum = sum + 64'(law_n[LAW_W0 + i]);
+                                            else if (coarse_n[i] && !new_code[i]) sum = sum - 64'(law_n[LAW_W0 + i]);
+                                        end
+                                        `MULTIPLY(sum, law_n[LAW_SIGMA])
                                         sample_before_n = sample_q;
-                                        pending_n = 1'b1;
+                                        part_n = 4'd5;
                                     end else begin
                                         band = '0;
-                                        for (int i = 0; i < 7; i++) if (coarse[i]) band = band + 64'(law_q[LAW_W0 + i]);
-                                        band = (band * 64'(law_q[LAW_SIGMA])) >>> 12;
-                                        units = band + level;
-                                        spread = 64'(point_phi_q) - 64'(target_q);
-                                        if (point_valid_q && (spread < 0 ? -spread : spread) > 64'(target_q >> 2)) begin
-                                            // Solve A from this period and a well-separated one
-                                            sum = units * 64'(target_q) - 64'(point_units_q) * 64'(point_phi_q);
-                                            negative_n = (sum < 0) != (spread < 0);
-                                            divide_start = 1'b1;
-                                            numerator = 48'(sum < 0 ? -sum : sum);
-                                            denominator = 48'(spread < 0 ? -spread : spread);
-                                            part_n = 3'd3;
-                                        end else begin
-                                            // Follow temperature with r alone on this channel
-                                            r = ((law_word(LAW_A, law_q[LAW_A]) + units) * 64'(target_q)) >>> 22;
-                                            if (freeze_g && law_q[LAW_R] != '0) begin
-                                                divide_start = 1'b1;
-                                                numerator = 48'(64'(g) * 64'(law_cut(LAW_R, r)));
-                                                denominator = 48'(law_q[LAW_R]);
-                                                part_n = 3'd2;
-                                            end
-                                            `STORE(LAW_R, r)
-                                        end
-                                        point_phi_n = target_q;
-                                        point_units_n = 26'(units);
-                                        point_valid_n = 1'b1;
+                                        for (int i = 0; i < 7; i++) if (coarse_n[i]) band = band + 64'(law_n[LAW_W0 + i]);
+                                        `MULTIPLY(band, law_n[LAW_SIGMA])
+                                        part_n = 4'd6;
                                     end
                                 end
                             end
@@ -692,6 +796,7 @@ module ensclk_sequencer (
     `undef FAIL
     `undef WEIGHT_COUNT
     `undef STORE
+    `undef MULTIPLY
 
     // Clock the sequence
     always_ff @(posedge clk or negedge rst_n) begin
@@ -700,6 +805,7 @@ module ensclk_sequencer (
             total_q <= '0; fine_total_q <= '0; code_q <= '0;
             lock_count_q <= '0; saturated_count_q <= '0; walked_q <= '0; windows_q <= '0;
             first_window_q <= 1'b0; pending_q <= 1'b0; calibrated_q <= 1'b0; calibrate_last_q <= 1'b0;
+            wait_q <= '0;
             offset <= '0; set_g <= 1'b0; run <= 1'b0; closed <= 1'b0; train <= 1'b0; restart <= 1'b0;
             lock <= 1'b0; cal_fail <= 1'b0; coarse <= 7'd64;
         end else begin
@@ -708,6 +814,7 @@ module ensclk_sequencer (
             lock_count_q <= lock_count_n; saturated_count_q <= saturated_count_n; walked_q <= walked_n;
             windows_q <= windows_n; first_window_q <= first_window_n; pending_q <= pending_n;
             calibrated_q <= calibrated_n; calibrate_last_q <= calibrate_last_n;
+            wait_q <= wait_n;
             offset <= offset_n; set_g <= set_g_n; run <= run_n; closed <= closed_n; train <= train_n;
             restart <= restart_n; lock <= lock_n; cal_fail <= cal_fail_n; coarse <= coarse_n;
         end
@@ -722,10 +829,20 @@ module ensclk_sequencer (
         .clk, .rst_n, .load(forced_n != forced_q), .value(forced_n), .q(forced_q));
     ensclk_gated_register #(.WIDTH(4)) after_register (
         .clk, .rst_n, .load(after_n != after_q), .value(after_n), .q(after_q));
-    ensclk_gated_register #(.WIDTH(3)) resume_register (
+    ensclk_gated_register #(.WIDTH(4)) resume_register (
         .clk, .rst_n, .load(resume_n != resume_q), .value(resume_n), .q(resume_q));
     ensclk_gated_register #(.WIDTH(28)) remainder_register (
         .clk, .rst_n, .load(remainder_n != remainder_q), .value(remainder_n), .q(remainder_q));
+    // Share one multiplier between every step, its product read at the next edge
+    ensclk_gated_register #(.WIDTH(62)) product_register (
+        .clk, .rst_n, .load(multiply_start), .value(62'(multiplicand) * 62'(multiplier)), .q(product_q));
+    ensclk_gated_register #(.WIDTH(62)) held_register (
+        .clk, .rst_n, .load(held_n != held_q), .value(held_n), .q(held_q));
+    ensclk_gated_register #(.WIDTH(26)) settled_register (
+        .clk, .rst_n, .load(settled_n != settled_q), .value(settled_n), .q(settled_q));
+    ensclk_gated_register #(.WIDTH(26)) gain_hold_register (
+        .clk, .rst_n, .load({kp_hold_n, ki_hold_n} != {kp_hold_q, ki_hold_q}), .value({kp_hold_n, ki_hold_n}),
+        .q({kp_hold_q, ki_hold_q}));
     ensclk_gated_register #(.WIDTH(24)) point_phi_register (
         .clk, .rst_n, .load(point_phi_n != point_phi_q), .value(point_phi_n), .q(point_phi_q));
     ensclk_gated_register #(.WIDTH(26)) point_units_register (

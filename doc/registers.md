@@ -86,6 +86,8 @@ The sequencer keeps the DCO law in ten words. The period is k (A + Σ c_i w_i/s 
 | TRACK | 8 | Locked, with background re-centring and law updates |
 | FAIL | 9 | cal_fail. The DCO stays on the nearest band with LOCK low |
 
+The sequencer's arithmetic goes through one shared multiplier, whose product is read at the next edge, and one serial divider that takes 25 cycles, so no reference cycle holds more than one product.
+
 A weight is measured in closed loop. The lower code of bit i (its lower bits all set) is counted at fine code 56, the loop locks on the channel that the count gives, the fine code is averaged over 256 cycles after 256 cycles of settling, then the upper code (bit i alone) is switched in with the integrator offset by the last step, and the fine code is averaged again. The difference is the step of bit i over all lower bits. Where the count gives a channel outside the divider's ratios (5 to 10 in the integer part), both codes are instead counted over 2,048 cycles and the step comes from the two counts and r.
 
 A channel change solves r/(N + F) = A + Σ c_i w_i σ + n greedily from the top bit, with n aimed at 16 and so landing between 16 and about 48. It scales the gains and the g seed (g is proportional to 1/f), restarts the divider for one cycle, presets the fine code and closes the loop three cycles later. The acquisition gear then runs for `acquire_cycles`. If the TDC saturates for 16 cycles in a row, the fine code is walked one LSB a cycle by the sign of the saturation until a code is read, and the walk is then taken back, so that the loop resumes from the frequency it had.
