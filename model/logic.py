@@ -238,6 +238,7 @@ LOCK_CYCLES = 64
 LOSS_SATURATED = 8
 STEP_SATURATED = 16
 CLOSE_DELAY = 3
+ACQUIRE_LIMIT = 4000
 
 TRAIN_FRACTION = 0x4CCCD
 FINE_LOW, FINE_HIGH = 410, 3686
@@ -504,11 +505,7 @@ class Controller(ControlLogic):
             self.idle()
             return
         if started:
-            self.idle()
-            self.calibrated, self.sigma_last, self.point_valid = 0, 0, 0
-            self.store(LAW_SIGMA, SIGMA_ONE)
-            self.state, self.part, self.timer = START, 0, DIVIDE_CYCLES
-            self.quotient = divide(1 << 40, self.phi_register)
+            self.begin_calibration()
             return
 
         state = self.state
@@ -620,6 +617,13 @@ class Controller(ControlLogic):
         elif state == FAIL and self.calibrated and self.phi_register != self.target_phi:
             out["cal_fail"] = 0
             self.start_solve(self.phi_register, ACQUIRE)
+
+    def begin_calibration(self):
+        self.idle()
+        self.calibrated, self.sigma_last, self.point_valid = 0, 0, 0
+        self.store(LAW_SIGMA, SIGMA_ONE)
+        self.state, self.part, self.timer = START, 0, DIVIDE_CYCLES
+        self.quotient = divide(1 << 40, self.phi_register)
 
     def weight_count(self):
         """Count the lower code of bit i with its lower bits all set"""
@@ -798,6 +802,12 @@ class Controller(ControlLogic):
                 self.windows = self.wait = 0
                 self.pending_switch = 0
                 self.first_window = 1
+                return
+
+            # Calibrate again when the law no longer finds lock
+            self.timer += 1
+            if self.timer == ACQUIRE_LIMIT:
+                self.begin_calibration()
             return
 
         if self.saturated_count >= LOSS_SATURATED:

@@ -53,6 +53,7 @@ module ensclk_sequencer (
     localparam int LOSS_SATURATED = 8;
     localparam int STEP_SATURATED = 16;
     localparam int CLOSE_DELAY = 3;
+    localparam int ACQUIRE_LIMIT = 4000;
     localparam logic [19:0] TRAIN_FRACTION = 20'h4cccd;
     localparam int FINE_LOW = 410;
     localparam int FINE_HIGH = 3686;
@@ -244,6 +245,21 @@ module ensclk_sequencer (
             multiplier = 26'(B); \
         end
 
+    `define BEGIN_CALIBRATION \
+        begin \
+            state_n = START; part_n = '0; timer_n = 12'(DIVIDE_CYCLES); bit_n = '0; \
+            coarse_n = 7'd64; phi_n = 24'd5 << 20; run_n = 1'b0; closed_n = 1'b0; preset_n = 7'd32; \
+            kp_n = '0; ki_n = '0; g_value_n = 16'd256; train_n = 1'b0; restart_n = 1'b0; \
+            lock_n = 1'b0; cal_fail_n = 1'b0; \
+            calibrated_n = 1'b0; \
+            sigma_last_n = '0; \
+            point_valid_n = 1'b0; \
+            `STORE(LAW_SIGMA, SIGMA_ONE) \
+            divide_start = 1'b1; \
+            numerator = 48'd1 << 40; \
+            denominator = 48'(channel); \
+        end
+
     `define STORE(INDEX, VALUE) \
         begin \
             law_n[INDEX] = law_cut(INDEX, VALUE); \
@@ -304,17 +320,7 @@ module ensclk_sequencer (
 
         end else if (calibrate && !calibrate_last_q) begin
             // Start a cold calibration
-            state_n = START; part_n = '0; timer_n = 12'(DIVIDE_CYCLES); bit_n = '0;
-            coarse_n = 7'd64; phi_n = 24'd5 << 20; run_n = 1'b0; closed_n = 1'b0; preset_n = 7'd32;
-            kp_n = '0; ki_n = '0; g_value_n = 16'd256; train_n = 1'b0; restart_n = 1'b0;
-            lock_n = 1'b0; cal_fail_n = 1'b0;
-            calibrated_n = 1'b0;
-            sigma_last_n = '0;
-            point_valid_n = 1'b0;
-            `STORE(LAW_SIGMA, SIGMA_ONE)
-            divide_start = 1'b1;
-            numerator = 48'd1 << 40;
-            denominator = 48'(channel);
+            `BEGIN_CALIBRATION
 
         end else begin
             case (state_q)
@@ -641,6 +647,10 @@ module ensclk_sequencer (
                                 lock_n = 1'b1;
                                 state_n = TRACK; part_n = '0; timer_n = '0; total_n = '0; fine_total_n = '0;
                                 windows_n = '0; wait_n = '0; pending_n = 1'b0; first_window_n = 1'b1;
+                            end else begin
+                                // Calibrate again when the law no longer finds lock
+                                timer_n = timer_q + 12'd1;
+                                if (timer_n == 12'(ACQUIRE_LIMIT)) `BEGIN_CALIBRATION
                             end
                         end else if (saturated_count_n >= 5'(LOSS_SATURATED)) begin
                             `START_SOLVE(channel, ACQUIRE, 1'b0, 7'd0, 7'd32)
@@ -797,6 +807,7 @@ module ensclk_sequencer (
     `undef WEIGHT_COUNT
     `undef STORE
     `undef MULTIPLY
+    `undef BEGIN_CALIBRATION
 
     // Clock the sequence
     always_ff @(posedge clk or negedge rst_n) begin

@@ -26,7 +26,7 @@ def test_tally_counts_failed_and_missing_cases(tmp_path):
 
     # Count a case that left no line as failed
     write_results(tmp_path / "short.jsonl", entries[:4])
-    assert run.tally(run.read_results(tmp_path / "short.jsonl")) == 3
+    assert run.tally(run.read_results(tmp_path / "short.jsonl")) == 1 + len(run.CASES) - 4
     assert run.tally(run.read_results(tmp_path / "absent.jsonl")) == len(run.CASES)
 
 

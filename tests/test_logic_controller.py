@@ -71,7 +71,7 @@ def test_garbled_inputs_fail(call):
 # Sequencer around the plant
 
 from benches.logic.plant_loop import LoopPlant, Outputs, sample_law  # noqa: E402
-from model.logic import FAIL, LAW_A, LAW_R, LAW_W0, NOMINAL, R_NOMINAL, TRACK  # noqa: E402
+from model.logic import FAIL, LAW_A, LAW_R, LAW_W0, NOMINAL, R_NOMINAL, START, TRACK  # noqa: E402
 from model.plant import Tdc  # noqa: E402
 
 CALIBRATE = 0b110101
@@ -144,3 +144,19 @@ def test_channel_outside_the_law_fails_on_the_nearest_band():
     cycles, step = close(controller, plant, 200, lambda step: step.cal_fail)
     print(f"1 GHz on a ring that tops out near 0.95 GHz: cal_fail after {cycles} cycles, coarse {step.coarse}")
     assert cycles is not None and step.cal_fail and not step.lock and step.coarse == 0 and step.state == FAIL
+
+
+def test_large_temperature_step_calibrates_again():
+    plant = LoopPlant(sample_law(), Tdc(26e-12), temperature=27.0)
+    controller = Controller()
+    controller.write(CONTROL, CALIBRATE)
+    cycles, step = close(controller, plant, 25000, lambda step: step.lock)
+    assert cycles is not None
+
+    # Step the ring by 33 C at once, which moves it beyond the reach of its band
+    plant.temperature = 60.0
+    lost, step = close(controller, plant, 500, lambda step: not step.lock)
+    restarted, step = close(controller, plant, 6000, lambda step: step.state == START)
+    relocked, step = close(controller, plant, 30000, lambda step: step.lock)
+    print(f"lock lost after {lost} cycles, calibration restarted after {restarted}, lock again after {relocked}")
+    assert lost is not None and restarted is not None and relocked is not None

@@ -11,7 +11,8 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-CASES = ["cold_start", "channel_down", "channel_up", "band_switch", "loss_of_lock", "calibration_fails"]
+CASES = ["cold_start", "channel_down", "channel_up", "band_switch", "loss_of_lock", "recalibration",
+         "calibration_fails"]
 
 
 def run_cases(folder):

@@ -7,7 +7,7 @@ import cocotb
 from cocotb.triggers import Timer
 
 from benches.logic.plant_loop import LoopPlant, Outputs, sample_law
-from model.logic import CONTROL, FAIL, FCW, LAW_A, NOMINAL, R_NOMINAL, Controller, Step
+from model.logic import CONTROL, FAIL, FCW, LAW_A, NOMINAL, R_NOMINAL, START, Controller, Step
 from model.plant import Tdc
 
 STAGES = 80
@@ -193,6 +193,17 @@ async def closed_loop_cases(dut):
     relocked = await bench.run(RELOCK_CYCLES, until=lambda step: step.lock) if lost else None
     record(dut, "loss_of_lock", lost is not None and relocked is not None and bench.mismatches == before,
            f"lock lost after {lost} cycles, regained after {relocked}, {bench.mismatches - before} mismatches")
+
+
+    # Step the ring beyond the reach of its law, so that the sequencer calibrates again
+    before = bench.mismatches
+    bench.plant.temperature += 33.0
+    lost = await bench.run(500, until=lambda step: not step.lock)
+    restarted = await bench.run(6000, until=lambda step: step.state == START) if lost else None
+    relocked = await bench.run(COLD_START_CYCLES, until=lambda step: step.lock) if restarted else None
+    record(dut, "recalibration", relocked is not None and bench.mismatches == before,
+           f"lock lost after {lost} cycles, calibration restarted after {restarted}, lock again after {relocked}, "
+           f"{bench.mismatches - before} mismatches")
 
 
 @cocotb.test()

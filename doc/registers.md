@@ -82,7 +82,7 @@ The sequencer keeps the DCO law in ten words. The period is k (A + Σ c_i w_i/s 
 | WEIGHT | 4 | Measures each weight against all lower bits, from bit 0 up |
 | TRAIN | 5 | Locks on N + 0.3 (N from FCW) and trains the LMS for 2,048 cycles, where neither tap freezes |
 | SOLVE | 6 | Solves the law for a channel, restarts the divider and presets the codes and gains |
-| ACQUIRE | 7 | Closed loop until 64 cycles in a row have \|e\| below 50 ps and no saturated code |
+| ACQUIRE | 7 | Closed loop until 64 cycles in a row have \|e\| below 50 ps and no saturated code. After 4,000 cycles without lock the cold start runs again |
 | TRACK | 8 | Locked, with background re-centring and law updates |
 | FAIL | 9 | cal_fail. The DCO stays on the nearest band with LOCK low |
 
