@@ -82,9 +82,11 @@ The sequencer keeps the DCO law in ten words. The period is k (A + Σ c_i w_i/s 
 | WEIGHT | 4 | Measures each weight against all lower bits, from bit 0 up |
 | TRAIN | 5 | Locks on N + 0.3 (N from FCW) and trains the LMS for 2,048 cycles, where neither tap freezes |
 | SOLVE | 6 | Solves the law for a channel, restarts the divider and presets the codes and gains |
-| ACQUIRE | 7 | Closed loop until 64 cycles in a row have \|e\| below 50 ps and no saturated code |
+| ACQUIRE | 7 | Closed loop until 64 cycles in a row have \|e\| below 50 ps and no saturated code. After 4,000 cycles without lock the cold start runs again |
 | TRACK | 8 | Locked, with background re-centring and law updates |
 | FAIL | 9 | cal_fail. The DCO stays on the nearest band with LOCK low |
+
+The sequencer's arithmetic goes through one shared multiplier, whose product is read at the next edge, and one serial divider that takes 25 cycles, so no reference cycle holds more than one product.
 
 A weight is measured in closed loop. The lower code of bit i (its lower bits all set) is counted at fine code 56, the loop locks on the channel that the count gives, the fine code is averaged over 256 cycles after 256 cycles of settling, then the upper code (bit i alone) is switched in with the integrator offset by the last step, and the fine code is averaged again. The difference is the step of bit i over all lower bits. Where the count gives a channel outside the divider's ratios (5 to 10 in the integer part), both codes are instead counted over 2,048 cycles and the step comes from the two counts and r.
 
