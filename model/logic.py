@@ -209,7 +209,7 @@ RESET_REGISTERS = {
     FCW: (9 << 20) | 944767,
     CONTROL: 0b0101,
     CODES: (32 << 8) | 64,
-    GAINS: (0x0AA8 << 16) | 0x09A2,
+    GAINS: (0x0A68 << 16) | 0x0A22,
     TARGET: (E_SAT << 8) | TARGET_CODE,
     LMS: 40 << G_FRACTION,
     NOMINAL: R_NOMINAL,

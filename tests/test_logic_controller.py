@@ -11,7 +11,7 @@ def test_reset_registers_read_back():
     assert controller.read(FCW) == (9 << 20) | 944767
     assert controller.read(CONTROL) == 0b0101
     assert controller.read(CODES) == (32 << 8) | 64
-    assert controller.read(GAINS) == (0x0AA8 << 16) | 0x09A2
+    assert controller.read(GAINS) == (0x0A68 << 16) | 0x0A22
     assert controller.read(TARGET) == (1536 << 8) | 66
     assert controller.read(TAPS) == 10240
     assert controller.read(15) == 0
@@ -19,7 +19,7 @@ def test_reset_registers_read_back():
 
 def test_datapath_follows_the_loop_model():
     controller = Controller()
-    reference = ControlLogic(9, 944767, ShiftAdd(1, 2, 1, 6), ShiftAdd(1, 8, 1, 10), g=10240, mu_g=1, mu_d=1)
+    reference = ControlLogic(9, 944767, ShiftAdd(1, 2, 1, 8), ShiftAdd(1, 8, 1, 9), g=10240, mu_g=1, mu_d=1)
     generator = random.Random(3)
     for edge in range(400):
         code = generator.choice([0, 80, *range(40, 80)])

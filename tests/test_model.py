@@ -8,7 +8,7 @@ import pytest
 from model.gains import (
     RESET_FIGURES, TARGET_DAMPING, BlockFigures, design, encode, g_register, gain_word, register_fields, reset_words,
     response, trim_spread)
-from model.logic import E_SAT, MODULUS, TARGET_CODE, ControlLogic, ShiftAdd
+from model.logic import E_SAT, GAINS, MODULUS, RESET_REGISTERS, TARGET_CODE, ControlLogic, ShiftAdd
 from model.loop import fcw, settling_cycle
 from model.plant import Dco, Tdc
 from model.response import bandwidth, peaking, phase_step_response
@@ -233,11 +233,12 @@ def test_reset_gains_are_the_nominal_design():
     assert reset_words(damping=1.2) == {"kp": 0x09a2, "ki": 0x0aa8}
 
 
-@pytest.mark.xfail(strict=False, reason="the logic's reset gains are still those of damping 1.2")
 def test_logic_reset_gains_match_the_model():
     found = dict(re.findall(r"(KP|KI)_RESET\s*=\s*13'h([0-9a-fA-F]+)", RTL.read_text()))
-    assert {name: int(value, 16) for name, value in found.items()} == {"KP": reset_words()["kp"],
-                                                                       "KI": reset_words()["ki"]}
+    words = reset_words()
+    print(f"RTL reset kp {found.get('KP')}, ki {found.get('KI')}")
+    assert {name: int(value, 16) for name, value in found.items()} == {"KP": words["kp"], "KI": words["ki"]}
+    assert RESET_REGISTERS[GAINS] == words["ki"] << 16 | words["kp"]
 
 
 @pytest.mark.parametrize("estimate_scale", [2.0, 0.5])

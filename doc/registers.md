@@ -24,8 +24,8 @@ To calibrate, write the channel to FCW, then write CONTROL with `automatic`, `ca
 | | | 5 | calibrate | RW | `CONTROL_RESET[5]` | 0 | A rising edge starts the cold start in automatic mode |
 | 0x2 | CODES | 6:0 | coarse | RW | `COARSE_RESET` | 64 | Coarse code driven on `coarse[6:0]` in manual mode |
 | | | 14:8 | fine preset | RW | `FINE_RESET` | 32 | Fine code in open loop and the integrator start value (0 to 64) |
-| 0x3 | GAINS | 12:0 | kp | RW | `KP_RESET` | 0x09a2 | Proportional gain, 2^-2 + 2^-6 fine LSB per TDC step |
-| | | 28:16 | ki | RW | `KI_RESET` | 0x0aa8 | Integral gain, 2^-8 + 2^-10 fine LSB per TDC step |
+| 0x3 | GAINS | 12:0 | kp | RW | `KP_RESET` | 0x0a22 | Proportional gain, 2^-2 + 2^-8 fine LSB per TDC step |
+| | | 28:16 | ki | RW | `KI_RESET` | 0x0a68 | Integral gain, 2^-8 + 2^-9 fine LSB per TDC step |
 | 0x4 | TARGET | 7:0 | q0 | RW | `Q0_RESET` | 66 | Lock code of the TDC |
 | | | 22:8 | E_SAT | RW | `E_SAT_RESET` | 1536 | Error given to a saturated code, in 1/64 TDC step |
 | | | 30:23 | acquire_cycles | RW | `ACQUIRE_CYCLES_RESET` | 0 | Cycles with the proportional gain doubled after the loop closes |
