@@ -232,11 +232,14 @@ GAIN_WINDOW = 2048
 SETTLE_CYCLES = 256
 AVERAGE_CYCLES = 256
 TRAIN_CYCLES = 2048
-TRACK_WINDOW = 256
+TRACK_WINDOW = 64
+CHECK_WINDOWS = 16
 DIVIDE_CYCLES = 25
 LOCK_CYCLES = 64
 LOSS_SATURATED = 8
 STEP_SATURATED = 16
+SLIP_LIMIT = 2
+PIN_CYCLES = 16
 CLOSE_DELAY = 3
 ACQUIRE_LIMIT = 4000
 
@@ -378,7 +381,7 @@ class Controller(ControlLogic):
         self.base_at_search = 0
         self.level_a = self.guess = 0
         self.g_reference = self.g_start = self.units_start = self.scale_word = self.error_limit = 0
-        self.lock_count = self.saturated_count = 0
+        self.lock_count = self.saturated_count = self.pinned = 0
         self.pending_switch = 0
         self.predicted = 0
         self.sigma_used = self.sigma_last = 0
@@ -765,7 +768,7 @@ class Controller(ControlLogic):
             if self.timer:
                 return
             out["closed"] = 1
-            self.lock_count = self.saturated_count = self.walked = 0
+            self.lock_count = self.saturated_count = self.walked = self.pinned = 0
             self.state, self.timer, self.total = self.after, 0, 0
             if self.after == WEIGHT:
                 self.part = self.resume_phase
@@ -788,6 +791,27 @@ class Controller(ControlLogic):
         self.lock_count = min(self.lock_count + 1, LOCK_CYCLES) if good else 0
 
         if self.state == ACQUIRE:
+            # Count slipped cycles and cycles with the fine code held at an end
+            self.total += count - 1
+            if fine == FINE_MAX:
+                self.pinned = min(max(self.pinned, 0) + 1, PIN_CYCLES)
+            elif fine == 0:
+                self.pinned = max(min(self.pinned, 0) - 1, -PIN_CYCLES)
+            else:
+                self.pinned = 0
+
+            # Step one band toward the channel when the law picked the wrong one
+            if self.total <= -SLIP_LIMIT or self.pinned <= -PIN_CYCLES:
+                direction = -1
+            elif self.total >= SLIP_LIMIT or self.pinned >= PIN_CYCLES:
+                direction = 1
+            else:
+                direction = 0
+            code = out["coarse"]
+            if direction and 0 <= code + direction <= 127:
+                self.step_band(code, code + direction)
+                return
+
             # Walk the fine code out of a long saturation, then take the walk back
             if self.saturated_count >= STEP_SATURATED:
                 direction = -1 if error > 0 else 1
@@ -822,13 +846,13 @@ class Controller(ControlLogic):
             return
 
         # Check that every reference cycle saw one divclk edge, to one in 1,024
-        self.windows = (self.windows + 1) % 4
+        self.windows = (self.windows + 1) % CHECK_WINDOWS
         if self.windows == 0:
             if abs(self.total) > 1:
                 self.start_solve(self.phi_register, ACQUIRE)
                 return
             self.total = 0
-        level = self.fine_total >> 2
+        level = self.fine_total
         self.timer, self.fine_total = 0, 0
         previous, self.sample = self.sample, level
         code = out["coarse"]
@@ -858,6 +882,23 @@ class Controller(ControlLogic):
         else:
             self.multiply(sum(law[LAW_W0 + bit] for bit in range(7) if code >> bit & 1), law[LAW_SIGMA])
             self.part = 6
+
+    def step_band(self, code, new):
+        """Solve again on the next band, with the fine code preset where the last band ran out"""
+        difference = self.band_difference(code, new)
+        end = FINE_MAX if new > code else 0
+        self.start_solve(self.phi_register, ACQUIRE, forced=new,
+                         preset=clamp(end - ((difference + 32) >> 6), 0, FINE_MAX))
+
+    def band_difference(self, code, new):
+        """Law units of coarse code new less those of code, in 1/64 fine LSB and unscaled"""
+        difference = 0
+        for bit in range(7):
+            if new >> bit & 1 and not code >> bit & 1:
+                difference += self.law[LAW_W0 + bit]
+            elif code >> bit & 1 and not new >> bit & 1:
+                difference -= self.law[LAW_W0 + bit]
+        return difference
 
     def update_law(self):
         """Steps of the tracking updates after a window, one product a cycle"""

@@ -47,11 +47,13 @@ module ensclk_sequencer (
     localparam int SETTLE_CYCLES = 256;
     localparam int AVERAGE_CYCLES = 256;
     localparam int TRAIN_CYCLES = 2048;
-    localparam int TRACK_WINDOW = 256;
+    localparam int TRACK_WINDOW = 64;
     localparam int DIVIDE_CYCLES = 25;
     localparam int LOCK_CYCLES = 64;
     localparam int LOSS_SATURATED = 8;
     localparam int STEP_SATURATED = 16;
+    localparam int SLIP_LIMIT = 2;
+    localparam int PIN_CYCLES = 16;
     localparam int CLOSE_DELAY = 3;
     localparam int ACQUIRE_LIMIT = 4000;
     localparam logic [19:0] TRAIN_FRACTION = 20'h4cccd;
@@ -95,7 +97,8 @@ module ensclk_sequencer (
     logic [6:0]          lock_count_q, lock_count_n;
     logic [4:0]          saturated_count_q, saturated_count_n;
     logic signed [6:0]   walked_q, walked_n;
-    logic [1:0]          windows_q, windows_n;
+    logic signed [5:0]   pinned_q, pinned_n;
+    logic [3:0]          windows_q, windows_n;
     logic                first_window_q, first_window_n, pending_q, pending_n;
     logic [12:0]         sample_q, sample_n, sample_before_q, sample_before_n;
     logic signed [13:0]  predicted_q, predicted_n;
@@ -269,9 +272,9 @@ module ensclk_sequencer (
     always_comb begin
         logic                counted;
         logic signed [63:0]  product, sum, step, jump, level, units, band, r, spread;
-        logic [6:0]          trial, new_code;
+        logic [6:0]          trial, new_code, band_preset;
         logic [27:0]         channel_count;
-        logic signed [7:0]   direction;
+        logic signed [7:0]   direction, band_step;
 
         // Hold every register by default
         state_n = state_q; part_n = part_q; timer_n = timer_q; bit_n = bit_q; solve_bit_n = solve_bit_q;
@@ -283,7 +286,7 @@ module ensclk_sequencer (
         guess_n = guess_q; calibrated_n = calibrated_q; code_a_n = code_a_q; code_b_n = code_b_q;
         units_start_n = units_start_q; g_start_n = g_start_q; g_reference_n = g_reference_q;
         scale_word_n = scale_word_q; error_limit_n = error_limit_q; lock_count_n = lock_count_q;
-        saturated_count_n = saturated_count_q; walked_n = walked_q; windows_n = windows_q;
+        saturated_count_n = saturated_count_q; walked_n = walked_q; pinned_n = pinned_q; windows_n = windows_q;
         first_window_n = first_window_q; pending_n = pending_q; sample_n = sample_q;
         sample_before_n = sample_before_q; predicted_n = predicted_q; sigma_used_n = sigma_used_q;
         sigma_last_n = sigma_last_q;
@@ -301,7 +304,7 @@ module ensclk_sequencer (
         denominator = '0;
         counted = 1'b0;
         product = '0; sum = '0; step = '0; jump = '0; level = '0; units = '0; band = '0; r = '0; spread = '0;
-        trial = '0; new_code = '0; channel_count = '0; direction = '0;
+        trial = '0; new_code = '0; band_preset = '0; channel_count = '0; direction = '0; band_step = '0;
 
         // Clear the pulses
         offset_n = '0;
@@ -578,7 +581,7 @@ module ensclk_sequencer (
                         timer_n = timer_q - 12'd1;
                         if (timer_n == '0) begin
                             closed_n = 1'b1;
-                            lock_count_n = '0; saturated_count_n = '0; walked_n = '0;
+                            lock_count_n = '0; saturated_count_n = '0; walked_n = '0; pinned_n = '0;
                             state_n = after_q; total_n = '0;
                             if (after_q == WEIGHT) begin
                                 part_n = resume_q;
@@ -633,24 +636,48 @@ module ensclk_sequencer (
                             lock_count_n = '0;
 
                         if (state_q == ACQUIRE) begin
-                            // Walk the fine code out of a long saturation, then take the walk back
-                            if (saturated_count_n >= 5'(STEP_SATURATED)) begin
-                                direction = error > 0 ? -8'sd1 : 8'sd1;
-                                product = 64'(walked_q) + 64'(direction);
-                                walked_n = product < -63 ? -7'sd63 : product > 63 ? 7'sd63 : 7'(product);
-                                offset_n = 24'(direction) <<< 16;
-                            end else if (!saturated && walked_q != '0) begin
-                                offset_n = -(24'(walked_q) <<< 16);
-                                walked_n = '0;
-                            end
-                            if (lock_count_n == 7'(LOCK_CYCLES)) begin
-                                lock_n = 1'b1;
-                                state_n = TRACK; part_n = '0; timer_n = '0; total_n = '0; fine_total_n = '0;
-                                windows_n = '0; wait_n = '0; pending_n = 1'b0; first_window_n = 1'b1;
+                            // Count slipped cycles and cycles with the fine code held at an end
+                            total_n = total_q + 20'(count) - 20'sd1;
+                            if (fine == 7'd64)
+                                pinned_n = pinned_q < 0 ? 6'sd1 : pinned_q == 6'(PIN_CYCLES) ? pinned_q : pinned_q + 6'sd1;
+                            else if (fine == 7'd0)
+                                pinned_n = pinned_q > 0 ? -6'sd1 : pinned_q == -6'(PIN_CYCLES) ? pinned_q : pinned_q - 6'sd1;
+                            else
+                                pinned_n = '0;
+
+                            // Step one band toward the channel when the law picked the wrong one
+                            if (total_n <= -20'(SLIP_LIMIT) || pinned_n <= -6'(PIN_CYCLES)) band_step = -8'sd1;
+                            else if (total_n >= 20'(SLIP_LIMIT) || pinned_n >= 6'(PIN_CYCLES)) band_step = 8'sd1;
+                            new_code = coarse + 7'(band_step);
+                            if ((band_step < 0 && coarse != 7'd0) || (band_step > 0 && coarse != 7'd127)) begin
+                                sum = '0;
+                                for (int i = 0; i < 7; i++) begin
+                                    if (new_code[i] && !coarse[i]) sum = sum + 64'(law_q[LAW_W0 + i]);
+                                    else if (coarse[i] && !new_code[i]) sum = sum - 64'(law_q[LAW_W0 + i]);
+                                end
+                                level = (band_step > 0 ? 64'sd64 : 64'sd0) - ((sum + 64'sd32) >>> 6);
+                                band_preset = level < 0 ? 7'd0 : level > 64 ? 7'd64 : 7'(level);
+                                `START_SOLVE(channel, ACQUIRE, 1'b1, new_code, band_preset)
                             end else begin
-                                // Calibrate again when the law no longer finds lock
-                                timer_n = timer_q + 12'd1;
-                                if (timer_n == 12'(ACQUIRE_LIMIT)) `BEGIN_CALIBRATION
+                                // Walk the fine code out of a long saturation, then take the walk back
+                                if (saturated_count_n >= 5'(STEP_SATURATED)) begin
+                                    direction = error > 0 ? -8'sd1 : 8'sd1;
+                                    product = 64'(walked_q) + 64'(direction);
+                                    walked_n = product < -63 ? -7'sd63 : product > 63 ? 7'sd63 : 7'(product);
+                                    offset_n = 24'(direction) <<< 16;
+                                end else if (!saturated && walked_q != '0) begin
+                                    offset_n = -(24'(walked_q) <<< 16);
+                                    walked_n = '0;
+                                end
+                                if (lock_count_n == 7'(LOCK_CYCLES)) begin
+                                    lock_n = 1'b1;
+                                    state_n = TRACK; part_n = '0; timer_n = '0; total_n = '0; fine_total_n = '0;
+                                    windows_n = '0; wait_n = '0; pending_n = 1'b0; first_window_n = 1'b1;
+                                end else begin
+                                    // Calibrate again when the law no longer finds lock
+                                    timer_n = timer_q + 12'd1;
+                                    if (timer_n == 12'(ACQUIRE_LIMIT)) `BEGIN_CALIBRATION
+                                end
                             end
                         end else if (saturated_count_n >= 5'(LOSS_SATURATED)) begin
                             `START_SOLVE(channel, ACQUIRE, 1'b0, 7'd0, 7'd32)
@@ -745,12 +772,12 @@ module ensclk_sequencer (
 
                             if (timer_n >= 12'(TRACK_WINDOW)) begin
                                 // Check that every reference cycle saw one divclk edge, to one in 1,024
-                                windows_n = windows_q + 2'd1;
+                                windows_n = windows_q + 4'd1;
                                 if (windows_n == '0 && (total_n > 1 || total_n < -1)) begin
                                     `START_SOLVE(channel, ACQUIRE, 1'b0, 7'd0, 7'd32)
                                 end else begin
                                     if (windows_n == '0) total_n = '0;
-                                    level = 64'(fine_total_n) >> 2;
+                                    level = 64'(fine_total_n);
                                     timer_n = '0;
                                     fine_total_n = '0;
                                     sample_n = 13'(level);
@@ -814,7 +841,7 @@ module ensclk_sequencer (
         if (!rst_n) begin
             state_q <= IDLE; part_q <= '0; timer_q <= '0; bit_q <= '0;
             total_q <= '0; fine_total_q <= '0; code_q <= '0;
-            lock_count_q <= '0; saturated_count_q <= '0; walked_q <= '0; windows_q <= '0;
+            lock_count_q <= '0; saturated_count_q <= '0; walked_q <= '0; pinned_q <= '0; windows_q <= '0;
             first_window_q <= 1'b0; pending_q <= 1'b0; calibrated_q <= 1'b0; calibrate_last_q <= 1'b0;
             wait_q <= '0;
             offset <= '0; set_g <= 1'b0; run <= 1'b0; closed <= 1'b0; train <= 1'b0; restart <= 1'b0;
@@ -823,6 +850,7 @@ module ensclk_sequencer (
             state_q <= state_n; part_q <= part_n; timer_q <= timer_n; bit_q <= bit_n;
             total_q <= total_n; fine_total_q <= fine_total_n; code_q <= code_n;
             lock_count_q <= lock_count_n; saturated_count_q <= saturated_count_n; walked_q <= walked_n;
+            pinned_q <= pinned_n;
             windows_q <= windows_n; first_window_q <= first_window_n; pending_q <= pending_n;
             calibrated_q <= calibrated_n; calibrate_last_q <= calibrate_last_n;
             wait_q <= wait_n;

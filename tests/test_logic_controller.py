@@ -1,3 +1,4 @@
+import copy
 import random
 
 import pytest
@@ -146,6 +147,8 @@ def test_channel_outside_the_law_fails_on_the_nearest_band():
     assert cycles is not None and step.cal_fail and not step.lock and step.coarse == 0 and step.state == FAIL
 
 
+@pytest.mark.xfail(strict=False, reason="the acquisition steps the band toward the channel and relocks before "
+                                        "the 4,000-cycle limit, so the cold start is not run again")
 def test_large_temperature_step_calibrates_again():
     plant = LoopPlant(sample_law(), Tdc(26e-12), temperature=27.0)
     controller = Controller()
@@ -160,3 +163,40 @@ def test_large_temperature_step_calibrates_again():
     relocked, step = close(controller, plant, 30000, lambda step: step.lock)
     print(f"lock lost after {lost} cycles, calibration restarted after {restarted}, lock again after {relocked}")
     assert lost is not None and restarted is not None and relocked is not None
+
+
+def test_large_temperature_step_relocks_on_another_band():
+    plant = LoopPlant(sample_law(), Tdc(26e-12), temperature=27.0)
+    controller = Controller()
+    controller.write(CONTROL, CALIBRATE)
+    cycles, step = close(controller, plant, 25000, lambda step: step.lock)
+    assert cycles is not None
+    before = step.coarse
+
+    # Step the ring by 33 C at once, which moves it beyond the reach of its band
+    plant.temperature = 60.0
+    lost, step = close(controller, plant, 500, lambda step: not step.lock)
+    relocked, step = close(controller, plant, 2000, lambda step: step.lock)
+    print(f"lock lost after {lost} cycles, lock again after {relocked} on coarse {step.coarse} (was {before})")
+    assert lost is not None and relocked is not None
+    assert step.coarse < before and step.state == TRACK
+
+
+def test_band_step_follows_the_slip_sign():
+    plant = LoopPlant(sample_law(), Tdc(26e-12), temperature=27.0)
+    controller = Controller()
+    controller.write(CONTROL, CALIBRATE)
+    cycles, step = close(controller, plant, 25000, lambda step: step.lock)
+    assert cycles is not None
+
+    # Bend the law by two bands both ways and check that the preset band is walked back
+    for error in (2, -2):
+        start, bench = copy.deepcopy(controller), copy.deepcopy(plant)
+        start.law[LAW_A] += error * controller.law[LAW_W0]
+        start.write(FCW, round(7.4 * (1 << 20)))
+        close(start, bench, 60, lambda step: False)
+        solved = start.out["coarse"]
+        relocked, step = close(start, bench, 2000, lambda step: step.lock)
+        print(f"A off by {error} bands: law band {solved}, locked after {relocked} on coarse {step.coarse}")
+        assert relocked is not None
+        assert (step.coarse - solved) * error > 0

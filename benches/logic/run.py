@@ -11,7 +11,7 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-CASES = ["cold_start", "channel_down", "channel_up", "band_switch", "loss_of_lock", "recalibration",
+CASES = ["cold_start", "channel_down", "channel_up", "band_switch", "loss_of_lock", "temperature_step",
          "calibration_fails"]
 
 

@@ -7,7 +7,7 @@ import cocotb
 from cocotb.triggers import Timer
 
 from benches.logic.plant_loop import LoopPlant, Outputs, sample_law
-from model.logic import CONTROL, FAIL, FCW, LAW_A, NOMINAL, R_NOMINAL, START, Controller, Step
+from model.logic import CONTROL, FAIL, FCW, LAW_A, NOMINAL, R_NOMINAL, START, TRACK, Controller, Step
 from model.plant import Tdc
 
 STAGES = 80
@@ -195,14 +195,23 @@ async def closed_loop_cases(dut):
            f"lock lost after {lost} cycles, regained after {relocked}, {bench.mismatches - before} mismatches")
 
 
-    # Step the ring beyond the reach of its law, so that the sequencer calibrates again
+    # Step the ring beyond the reach of its band, so that the sequencer steps the band or calibrates again
     before = bench.mismatches
+    start_coarse = bench.last.coarse
     bench.plant.temperature += 33.0
     lost = await bench.run(500, until=lambda step: not step.lock)
-    restarted = await bench.run(6000, until=lambda step: step.state == START) if lost else None
-    relocked = await bench.run(COLD_START_CYCLES, until=lambda step: step.lock) if restarted else None
-    record(dut, "recalibration", relocked is not None and bench.mismatches == before,
-           f"lock lost after {lost} cycles, calibration restarted after {restarted}, lock again after {relocked}, "
+    calibrated = False
+
+    def relocked_in_track(step):
+        nonlocal calibrated
+        calibrated = calibrated or step.state == START
+        return step.lock and step.state == TRACK
+
+    relocked = await bench.run(COLD_START_CYCLES, until=relocked_in_track) if lost else None
+    record(dut, "temperature_step", relocked is not None and bench.last.coarse != start_coarse
+           and bench.mismatches == before,
+           f"lock lost after {lost} cycles, lock again after {relocked} on coarse {bench.last.coarse} "
+           f"(was {start_coarse}), cold start run again {calibrated}, "
            f"{bench.mismatches - before} mismatches")
 
 
