@@ -82,7 +82,7 @@ The sequencer keeps the DCO law in ten words. The period is k (A + Σ c_i w_i/s 
 | WEIGHT | 4 | Measures each weight against all lower bits, from bit 0 up |
 | TRAIN | 5 | Locks on N + 0.3 (N from FCW) and trains the LMS for 2,048 cycles, where neither tap freezes |
 | SOLVE | 6 | Solves the law for a channel, restarts the divider and presets the codes and gains |
-| ACQUIRE | 7 | Closed loop until 64 cycles in a row have \|e\| below 50 ps and no saturated code. After 4,000 cycles without lock the cold start runs again |
+| ACQUIRE | 7 | Closed loop until 64 cycles in a row have \|e\| below 50 ps and no saturated code. Steps the coarse code toward the channel when the loop slips or holds the fine code at an end. After 4,000 cycles without lock the cold start runs again |
 | TRACK | 8 | Locked, with background re-centring and law updates |
 | FAIL | 9 | cal_fail. The DCO stays on the nearest band with LOCK low |
 
@@ -92,7 +92,9 @@ A weight is measured in closed loop. The lower code of bit i (its lower bits all
 
 A channel change solves r/(N + F) = A + Σ c_i w_i σ + n greedily from the top bit, with n aimed at 16 and so landing between 16 and about 48. It scales the gains and the g seed (g is proportional to 1/f), restarts the divider for one cycle, presets the fine code and closes the loop three cycles later. The acquisition gear then runs for `acquire_cycles`. If the TDC saturates for 16 cycles in a row, the fine code is walked one LSB a cycle by the sign of the saturation until a code is read, and the walk is then taken back, so that the loop resumes from the frequency it had.
 
-While locked, the fine code is averaged over windows of 256 cycles. When the average leaves 10% to 90% of the fine range, the coarse code steps by one and the integrator is offset by the predicted step Σ ±w_i σ in the same cycle. The window after the switch measures the settled jump net of the slope (the level after, less twice the level at the switch, plus the level before), and σ is scaled by the jump over the prediction and extrapolated from its last two values. In a window without a switch, r follows the fine code on the channel (k alone), and where g is frozen (2F near an integer) g is scaled by the change of r. The first such window on a channel whose frequency differs by more than a quarter from the last settled channel solves A from the two settled periods instead, and r follows from the next window.
+The law is linear, and the ring's period curves over the coarse range, so the solved band can miss the channel by a band or two at the ends of the range. In acquisition the divclk edges are counted against the reference cycles, and the fine code is watched at its ends. When the count is off by 2 in either direction, or the fine code sits at 0 or 64 for 16 cycles in a row, the channel is solved again on the next coarse code in that direction (down when the DCO runs slow or the fine code sits at 0). The fine code is preset where the last band ran out, moved by the law's step between the two codes (Σ ±w_i, unscaled), and the divider restarts.
+
+While locked, the fine code is averaged over windows of 64 cycles, which see at most 1.6 LSB of drift on the specification's temperature ramp. When the average leaves 10% to 90% of the fine range, the coarse code steps by one and the integrator is offset by the predicted step Σ ±w_i σ in the same cycle. The window after the switch measures the settled jump net of the slope (the level after, less twice the level at the switch, plus the level before), and σ is scaled by the jump over the prediction and extrapolated from its last two values. In a window without a switch, r follows the fine code on the channel (k alone), and where g is frozen (2F near an integer) g is scaled by the change of r. The first such window on a channel whose frequency differs by more than a quarter from the last settled channel solves A from the two settled periods instead, and r follows from the next window.
 
 Lock is lost after 8 saturated codes in a row, or when the divclk edges over 1,024 cycles differ from the cycles by more than one, and the channel change is then run again. cal_fail is set when the fine-gain counts do not fall with the fine code, when r lies outside 0.5 to 2 times the nominal (K_DCO scaled to the nominal channel outside 0.5 to 2 times its nominal value), or when the solved fine code of a channel lies outside 0 to 64.
 

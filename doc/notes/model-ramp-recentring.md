@@ -13,3 +13,19 @@ The ring drifts 0.1 to 0.15% per °C, so on the ramp the fine code moves about 2
 Not made here. Re-centring should decide on a shorter window or on every cycle, with the threshold set by the drift a window can see, and the switch should not have to wait out the scale window. The plan's tracking budget (31 to 48 ps at damping 1.0) holds only when switches land within 1 LSB.
 
 Figures from `model.scenarios.ramp` (model, the controller model around the plant fitted by the model bench at tt and ff).
+
+## Second attempt
+
+Re-centring now averages the fine code over 64-cycle windows, so a decision comes every 0.64 µs and a window sees at most 1.6 LSB of drift, against the 6.4 LSB margin below 10%. The switch and the integrator offset still land in the same cycle, and the window after a switch still measures the jump for σ. The loss-of-lock count still covers 1,024 cycles (16 windows). The channel change to 500 MHz at −40 °C now locks through the band steps of the acquisition state (see the note on relock on a curved ring), so the ramps on 500 MHz start in lock.
+
+| run | tt | ss | ff |
+|---|---|---|---|
+| model bench, before | 3018 slips, 1688 ps | 2776 slips, 2264 ps | 6039 slips, 1306 ps |
+| scenario, after | 28 slips, 1660 ps | 146 slips, 377 ps | 4 slips, 261 ps |
+| model bench, after | 5 slips, 1519 ps | 125 slips, 377 ps | 6 slips, 522 ps |
+
+The scenario row is `model.scenarios.ramp` on the plant figures that an earlier model bench run printed at each corner, and the bench rows are the model bench (model, the controller model around the plant fitted from the schematics).
+
+Three faults remain. On 500 MHz at tt the heating ramp crosses from coarse 64 to 63. The law holds bit 6 at exactly the sum of the lower bits (see the third attempt in the note on relock on a curved ring), so the switch predicts no step, while the ring moves 52 fine units the wrong way. The fine code hits 0 and the loop drops out. During a ramp the loop can't lock again, because the ramp leaves a steady error of 2 to 3 TDC steps at 500 MHz, above the error limit of the lock detector, so the rest of the ramp runs in acquisition and each band change goes through a new solve (141 to 169 ps each). At ss the cooling ramp on 500 MHz counts 109 slips in the bench and 132 in the scenario, with the largest phase error at 189 to 226 ps. In the scenario these are pairs of a reference cycle with no divclk edge and one with two, because the divclk edge sits at the reference edge the count is taken on, and the net count never moves by more than one edge over the ramp. On 1000 MHz no cycle slips, and the switches peak at 197 to 377 ps because the predicted step misses by a few LSB.
+
+The fixes that follow are a signed weight for bit 6 with a switch that skips codes whose law step is too small or of the wrong sign, a lock window that allows for the ramp error, and a slip count taken on the net divclk count or on the phase.
