@@ -236,7 +236,9 @@ class Tdc:
     """Delay line started by the reference, read by the retimed feedback edge
 
     Stage j (1..K) passes the rising front offset + j step after the reference
-    edge, or at thresholds[j - 1] when a sampled line is given. The line
+    edge, or at thresholds[j - 1] when a sampled line is given. Thresholds may
+    lie before the reference edge, since the stop path to the flops is slower
+    than the first stages. The line
     also carries the falling reference front, high_time later. The decode
     reads a rising front as its code, an empty line or a falling front as
     0 and a full line as K.
@@ -249,6 +251,7 @@ class Tdc:
     high_time: float = None
     stage_delays: tuple = None
     thresholds: np.ndarray = field(init=False, repr=False, compare=False)
+    window_start: float = field(init=False, repr=False, compare=False)
 
     def __post_init__(self):
         if not (math.isfinite(self.step) and self.step > 0):
@@ -265,11 +268,19 @@ class Tdc:
             thresholds = np.asarray(self.stage_delays, float)
             if thresholds.shape != (self.stages,) or not np.all(np.isfinite(thresholds)):
                 raise ValueError(f"a sampled line needs {self.stages} finite stage delays")
-            if np.any(np.diff(thresholds) <= 0) or thresholds[0] <= 0:
-                raise ValueError("stage delays must be positive and increase along the line")
+            if np.any(np.diff(thresholds) <= 0):
+                raise ValueError("stage delays must increase along the line")
         if thresholds[-1] >= self.high_time or self.high_time >= self.reference_period:
             raise ValueError("the TDC line is longer than the reference high time")
+
+        # The stop path is slower than the first stages, so the line may start before the start edge,
+        # but the falling front must leave it before the next start edge
+        if thresholds[0] <= self.high_time - self.reference_period:
+            raise ValueError("the TDC line starts before the reference low time")
+        if thresholds[-1] + self.high_time >= thresholds[0] + self.reference_period:
+            raise ValueError("the TDC line does not empty before the next start edge")
         object.__setattr__(self, "thresholds", thresholds)
+        object.__setattr__(self, "window_start", min(0.0, float(thresholds[0])))
 
     @classmethod
     def sampled(cls, stage_delays, reference_period=REFERENCE_PERIOD, high_time=None):
@@ -294,7 +305,7 @@ class Tdc:
         """Code of a stop edge delay seconds after a reference edge, over the whole reference period"""
         if not math.isfinite(delay):
             raise ValueError(f"stop delay {delay!r} is not finite")
-        delay = delay % self.reference_period
+        delay = (delay - self.window_start) % self.reference_period + self.window_start
         rising = int(np.searchsorted(self.thresholds, delay, side="right"))
         falling = int(np.searchsorted(self.thresholds + self.high_time, delay, side="right"))
         if falling:
