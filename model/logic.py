@@ -10,6 +10,8 @@ QUARTER = MODULUS >> 2
 
 FINE_MAX = 64
 INTEGRATOR_FRACTION = 16
+FINE_RESIDUE_BITS = 8
+FINE_RESIDUE_START = 1 << (FINE_RESIDUE_BITS - 1)
 ERROR_FRACTION = 6
 STAGES = 80
 TARGET_CODE = 66
@@ -126,6 +128,7 @@ class ControlLogic:
         self.g, self.d = g, d
         self.integrator = preset << INTEGRATOR_FRACTION
         self.fine = preset
+        self.fine_residue = FINE_RESIDUE_START
         self.closed_last = False
         self.acquire_count = 0
 
@@ -154,15 +157,25 @@ class ControlLogic:
             d = clamp(d + self.mu_d * direction * (1 if self.error_select else -1), *D_LIMITS)
         return g, d
 
+    def quantise(self, level):
+        """Fine code of a filter level with first-order error feedback, and the top FINE_RESIDUE_BITS
+        below one LSB that it carries to the next cycle; a clamped code keeps the residue"""
+        below = INTEGRATOR_FRACTION - FINE_RESIDUE_BITS
+        total = level + (self.fine_residue << below)
+        if total < 0:
+            return 0, self.fine_residue
+        if total >> INTEGRATOR_FRACTION > FINE_MAX:
+            return FINE_MAX, self.fine_residue
+        return total >> INTEGRATOR_FRACTION, (total >> below) & ((1 << FINE_RESIDUE_BITS) - 1)
+
     def filter(self):
-        """Stage two: integrator and fine code from the registered error"""
+        """Stage two: integrator, fine code and residue from the registered error"""
         scaled = self.error << 10
         integrator = clamp(self.integrator - self.ki.times(scaled), 0, FINE_MAX << INTEGRATOR_FRACTION)
         proportional = self.kp.times(scaled)
         if self.acquire_count:
             proportional *= 2
-        level = round_shift(integrator - proportional, INTEGRATOR_FRACTION)
-        return integrator, clamp(level, 0, FINE_MAX)
+        return (integrator, *self.quantise(integrator - proportional))
 
     def step(self, q):
         if not isinstance(q, int) or isinstance(q, bool) or not 0 <= q <= self.stages:
@@ -177,7 +190,7 @@ class ControlLogic:
         error = self.cancel(q, sel)
         cancel_term = self.residue_term(ahead & (HALF - 1))
         g, d = self.train()
-        integrator, fine = self.filter()
+        integrator, fine, fine_residue = self.filter()
         if not self.closed_last:
             acquire_count = self.acquire_cycles
         else:
@@ -194,7 +207,7 @@ class ControlLogic:
         self.regressor = sign(lead - QUARTER)
         self.error_select = sel
         self.g, self.d = g, d
-        self.integrator, self.fine = integrator, fine
+        self.integrator, self.fine, self.fine_residue = integrator, fine, fine_residue
         self.closed_last, self.acquire_count = True, acquire_count
         return Outputs(fine, self.integer + carry, phase >> (FRACTION_BITS - 1))
 
@@ -459,8 +472,7 @@ class Controller(ControlLogic):
         if self.acquire_count:
             proportional *= 2
         integrator = clamp(self.integrator - self.ki.times(scaled) + offset, 0, FINE_MAX << INTEGRATOR_FRACTION)
-        level = round_shift(integrator - proportional, INTEGRATOR_FRACTION)
-        return integrator, clamp(level, 0, FINE_MAX)
+        return (integrator, *self.quantise(integrator - proportional))
 
     def start_solve(self, phi, after, forced=None, preset=32):
         """Solve the law for channel phi, or set it up on a forced coarse code"""
@@ -953,9 +965,9 @@ class Controller(ControlLogic):
         else:
             g, d = self.g, self.d
         if closed:
-            integrator, fine = self.filter(out["offset"] if self.auto else 0)
+            integrator, fine, fine_residue = self.filter(out["offset"] if self.auto else 0)
         else:
-            integrator, fine = preset << INTEGRATOR_FRACTION, preset
+            integrator, fine, fine_residue = preset << INTEGRATOR_FRACTION, preset, FINE_RESIDUE_START
         if not closed:
             acquire_count = 0
         elif not self.closed_last:
@@ -981,7 +993,7 @@ class Controller(ControlLogic):
         self.regressor = sign(lead - QUARTER)
         self.error_select = sel
         self.g, self.d = g, d
-        self.integrator, self.fine = integrator, fine
+        self.integrator, self.fine, self.fine_residue = integrator, fine, fine_residue
         self.closed_last, self.acquire_count = closed, acquire_count
         for address, data in self.pending:
             if address in WRITABLE:

@@ -17,6 +17,7 @@ module ensclk_loop_filter #(
 );
 
     localparam logic signed [27:0] I_MAX = 28'sd64 <<< 16;
+    localparam logic [7:0] HALF = 8'h80;
     localparam logic [6:0] FINE_START = (FINE_RESET > 7'd64) ? 7'd64 : FINE_RESET;
 
     logic [6:0]         preset_code;
@@ -25,6 +26,7 @@ module ensclk_loop_filter #(
     logic signed [27:0] base, proportional, integral;
     logic signed [27:0] integrator_next, level;
     logic [6:0]         code_next;
+    logic [7:0]         fine_residue, fine_residue_next;
 
     // Apply a two-term shift-add gain (s0 2^-a0 + s1 2^-a1)
     function automatic logic signed [27:0] shift_add(input logic signed [25:0] value,
@@ -52,23 +54,35 @@ module ensclk_loop_filter #(
         if (integrator_next < 0)          integrator_next = '0;
         else if (integrator_next > I_MAX) integrator_next = I_MAX;
 
-        level = (integrator_next - proportional + (28'sd1 <<< 15)) >>> 16;
-        if (level < 0)       code_next = 7'd0;
-        else if (level > 64) code_next = 7'd64;
-        else                 code_next = 7'(level);
+        // Carry the top 8 bits below one fine LSB to the next cycle (first-order error feedback), so that
+        // the mean code follows the filter to 1/256 LSB instead of rounding it. Eight bits keep the logic
+        // inside its flop budget. A clamped code keeps the residue.
+        level = integrator_next - proportional + $signed(28'({fine_residue, 8'd0}));
+        fine_residue_next = fine_residue;
+        if (level < 0) begin
+            code_next = 7'd0;
+        end else if ((level >>> 16) > 64) begin
+            code_next = 7'd64;
+        end else begin
+            code_next = 7'(level >>> 16);
+            fine_residue_next = level[15:8];
+        end
     end
 
     // Hold the preset while the loop is open
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            integrator <= 24'(FINE_START) <<< 16;
-            code       <= FINE_START;
+            integrator   <= 24'(FINE_START) <<< 16;
+            code         <= FINE_START;
+            fine_residue <= HALF;
         end else if (!closed) begin
-            integrator <= 24'(preset_code) <<< 16;
-            code       <= preset_code;
+            integrator   <= 24'(preset_code) <<< 16;
+            code         <= preset_code;
+            fine_residue <= HALF;
         end else begin
-            integrator <= integrator_next[23:0];
-            code       <= code_next;
+            integrator   <= integrator_next[23:0];
+            code         <= code_next;
+            fine_residue <= fine_residue_next;
         end
     end
 

@@ -69,7 +69,7 @@ def test_residue_reaches_the_code_delay_edges_later():
 def test_filter_step_by_hand():
     logic = ControlLogic(9, 944767, ShiftAdd(1, 2, 0, 0), ShiftAdd(1, 8, 0, 0), g=10342, mu_g=0, mu_d=0)
     logic.error = 3 * 64
-    integrator, fine = logic.filter()
+    integrator, fine, _ = logic.filter()
     assert integrator == (32 << 16) - 768
     assert fine == 31
 

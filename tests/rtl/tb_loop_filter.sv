@@ -12,6 +12,8 @@ module tb_loop_filter;
     int path [$];
     int rises, falls, shape_errors, low_cycles;
     int doubled, single, others;
+    int total, lowest, highest;
+    logic signed [23:0] held;
     logic [31:0] target;
 
     // Hold a code for a number of cycles and record the fine code
@@ -33,6 +35,32 @@ module tb_loop_filter;
         for (int i = 1; i < path.size(); i++) begin
             if (path[i] > path[i-1]) rises++;
             if (path[i] < path[i-1]) falls++;
+        end
+    endfunction
+
+    // Count the moves of the code summed over windows of 8 cycles, which the dither leaves monotonic
+    function automatic void count_window_moves();
+        int sum, last;
+        rises = 0;
+        falls = 0;
+        for (int i = 0; i + 8 <= path.size(); i += 8) begin
+            sum = 0;
+            for (int j = i; j < i + 8; j++) sum += path[j];
+            if (i > 0 && sum > last) rises++;
+            if (i > 0 && sum < last) falls++;
+            last = sum;
+        end
+    endfunction
+
+    // Sum the recorded codes and find their span
+    function automatic void sum_codes();
+        total = 0;
+        lowest = 64;
+        highest = 0;
+        foreach (path[i]) begin
+            total += path[i];
+            if (path[i] < lowest) lowest = path[i];
+            if (path[i] > highest) highest = path[i];
         end
     endfunction
 
@@ -67,7 +95,7 @@ module tb_loop_filter;
         write_register(GAINS, {3'd0, gain(1, 4, 0, 0), 3'd0, gain(0, 0, 0, 0)});
         hold(Q0, 4);
         hold(Q0 + 2, 600);
-        count_moves();
+        count_window_moves();
         check(falls > 20 && rises == 0, "filter_integral_late_lowers",
               $sformatf("%0d falls, %0d rises", falls, rises));
         check(path[$] == 0 && dut.loop_filter.integrator == 0, "filter_clamp_low",
@@ -75,8 +103,8 @@ module tb_loop_filter;
 
         // An early code must raise the code at once, with no windup to unwind
         hold(Q0 - 2, 600);
-        count_moves();
         check(path[7] > 0, "filter_no_windup_low", $sformatf("fine %0d after 8 cycles", path[7]));
+        count_window_moves();
         check(rises > 20 && falls == 0, "filter_integral_early_raises",
               $sformatf("%0d rises, %0d falls", rises, falls));
         check(path[$] == 64 && dut.loop_filter.integrator == 64 << 16, "filter_clamp_high",
@@ -92,11 +120,29 @@ module tb_loop_filter;
         check(path[$] == 20 && rises == 0 && falls == 0, "filter_open_loop_preset",
               $sformatf("fine %0d with %0d moves", path[$], rises + falls));
 
-        // Closing the loop starts from the preset
+        // Closing the loop starts from the preset, and a whole code is not dithered
         write_register(GAINS, {3'd0, gain(0, 0, 0, 0), 3'd0, gain(0, 0, 0, 0)});
         write_register(CONTROL, 32'b0001);
-        hold(Q0 + 10, 4);
-        check(path[$] == 20, "filter_closes_from_preset", $sformatf("fine %0d", path[$]));
+        hold(Q0 + 10, 64);
+        check(path[0] == 20, "filter_closes_from_preset", $sformatf("fine %0d", path[0]));
+        count_moves();
+        check(path[$] == 20 && rises == 0 && falls == 0, "filter_dither_whole_code_holds",
+              $sformatf("fine %0d with %0d moves", path[$], rises + falls));
+
+        // The mean of a dithered code follows the integrator's fraction
+        write_register(GAINS, {3'd0, gain(1, 4, 0, 0), 3'd0, gain(0, 0, 0, 0)});
+        hold(Q0 + 2, 3);
+        write_register(GAINS, {3'd0, gain(0, 0, 0, 0), 3'd0, gain(0, 0, 0, 0)});
+        hold(Q0, 2);
+        held = dut.loop_filter.integrator;
+        hold(Q0 + 10, 64);
+        sum_codes();
+        check(held[15:0] != 0 && dut.loop_filter.integrator == held
+              && (64 * longint'(held) - (longint'(total) <<< 16)) <= 65536
+              && ((longint'(total) <<< 16) - 64 * longint'(held)) <= 65536,
+              "filter_dither_mean", $sformatf("64 codes sum to %0d against %.4f a cycle", total, held / 65536.0));
+        check(lowest == held >>> 16 && highest == lowest + 1, "filter_dither_two_codes",
+              $sformatf("codes %0d to %0d around %.4f", lowest, highest, held / 65536.0));
 
         // Acquisition doubles the proportional step for its cycle count
         write_register(GAINS, {3'd0, gain(0, 0, 0, 0), 3'd0, gain(1, 1, 0, 0)});
