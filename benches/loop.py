@@ -23,6 +23,7 @@ from benches.cosim import presets as cosim_presets  # noqa: E402
 from benches.waveform import WaveformError, crossings, read_wrdata  # noqa: E402
 from model import gains, scenarios  # noqa: E402
 from model.logic import ControlLogic  # noqa: E402
+from model.plant import PLANT_LATENCY  # noqa: E402
 
 CHANNEL_HZ = 990.1e6
 REFERENCE_PERIOD = 10e-9
@@ -40,10 +41,12 @@ SETTLE_START_LEAST = 200e-12
 TRANSISTOR_START_AIM = 80e-12
 TRANSISTOR_WINDOW = (60e-12, 100e-12)
 SETTLE_PROBE_CYCLES = 7
+LOCK_PROBE_CYCLES = 4
 TRANSISTOR_PROBE_CYCLES = 1
 CLOSE_AFTER = 2
 FIRST_REFERENCE_EDGE = 6e-9
-EDGE_CYCLES = 40
+EDGE_CYCLES = 50
+EDGE_SETTLING = 0.3
 ACQUIRE_CHOICES = range(0, 17)
 ACQUIRE_PPM = 50
 TRANSISTOR_OPTIONS = "method=trap klu reltol=2e-3"
@@ -117,9 +120,15 @@ def tune_dco(where):
 
 
 def edge_deck(text, wave, period):
-    """A DCO fit deck run long enough for several divider cycles, saving the ring and divider outputs."""
+    """A DCO fit deck that starts like the loop and runs for several divider cycles.
+
+    The loop decks start from an operating point with one ring node held low, not from all nodes at
+    zero. The open bank plates keep their start charge for far longer than a run, so the ring settles
+    to another frequency from that start, and the loop is preset from this deck.
+    """
     changes = ((r"(?m)^save .*$", "save v(out) v(divclk)"),
-               (r"(?m)^tran .*$", f"tran {period / 100:.4g} {EDGE_CYCLES * period:.4g} 0 {period / 100:.4g} uic"),
+               (r"(?m)^\.control$", ".ic v(xdco.n1)=0\n.control"),
+               (r"(?m)^tran .*$", f"tran {period / 100:.4g} {EDGE_CYCLES * period:.4g} 0 {period / 100:.4g}"),
                (r"(?m)^wrdata .*$", f"wrdata {wave} v(out) v(divclk)"))
     for pattern, line in changes:
         text, count = re.subn(pattern, line, text)
@@ -145,15 +154,30 @@ def fit_edges(where, dco):
         raise BenchError(f"edge fit: {error}") from None
 
     time_s, out = columns["time"], columns["v(out)"]
-    settled = time_s > EDGE_CYCLES * period / 4
+    settled = time_s > EDGE_CYCLES * period * EDGE_SETTLING
     rise, fall = loop_measure.transition_times(time_s[settled], out[settled], float(out[settled].min()),
                                                float(out[settled].max()))
     dco_rising = crossings(time_s, out, where["vdd"] / 2)
     divider_rising = crossings(time_s, columns["v(divclk)"], where["vdd"] / 2)
     delay = loop_measure.divider_delay(dco_rising, divider_rising, dco_fit.LOAD_MODULUS)
-    say(f"DCO edges {rise * 1e12:.1f} ps rising, {fall * 1e12:.1f} ps falling (20-80%), divider delay "
+    frequency = loop_measure.mean_frequency(dco_rising, time_s[settled][0], time_s[-1])
+    try:
+        _, duty, _ = dco_fit.cycle_figures(time_s[settled], out[settled], where["vdd"], settle_cycles=0)
+    except WaveformError as error:
+        raise BenchError(f"edge fit: {error}") from None
+    say(f"DCO at coarse {dco['coarse']} fine {dco['fine']} from the loop's start: {frequency / 1e6:.3f} MHz settled, "
+        f"edges {rise * 1e12:.1f} ps rising and {fall * 1e12:.1f} ps falling (20-80%), divider delay "
         f"{delay * 1e12:.1f} ps ({seconds:.0f} s)")
-    return {"rise": rise, "fall": fall, "divider_delay": delay}
+    return {"rise": rise, "fall": fall, "divider_delay": delay, "period": 1 / frequency, "duty": duty, "cpu_s": seconds}
+
+
+def loop_preset(dco, edges):
+    """Fine code that puts the ring, as it runs from the loop's start, on the channel."""
+    fine = int(round(dco["fine"] + (CHANNEL_HZ - 1 / edges["period"]) / dco["gain"]))
+    if not 0 <= fine <= 64:
+        raise BenchError(f"the ring runs at {1e-6 / edges['period']:.3f} MHz from the loop's start, and fine code "
+                         f"{fine} for the channel lies outside the bank")
+    return fine
 
 
 def fit_tdc(where):
@@ -183,7 +207,7 @@ def model_blocks(dco, step, duty_error):
 
 def close_at_first_action(m, logic):
     """Close the model's logic where the bench closes the loop, one edge after the first real code."""
-    if m == RESIDUE_DELAY + 1:
+    if m == PLANT_LATENCY + 1:
         logic.acquire_count = 0
         logic.closed_last = False
 
@@ -201,7 +225,7 @@ def window_ppm(phase_error, cycles=FREQUENCY_CYCLES):
     return -(phase_error[-1] - phase_error[-1 - cycles]) / (cycles * REFERENCE_PERIOD) * 1e6
 
 
-def acquisition_cycles(blocks, design):
+def acquisition_cycles(blocks, design, cycles=SETTLE_CYCLES):
     """Gear cycles that bring the model's last-window frequency nearest the channel from either sign of start.
 
     The fewest cycles win a tie. A count whose window leaves the lock window is never taken.
@@ -210,7 +234,7 @@ def acquisition_cycles(blocks, design):
     for count in ACQUIRE_CHOICES:
         worst = 0.0
         for start in (SETTLE_START_AIM, -SETTLE_START_AIM):
-            errors = model_run(blocks, design, SETTLE_CYCLES, start, count).phase_error
+            errors = model_run(blocks, design, cycles, start, count).phase_error
             if np.any(np.abs(errors[-FREQUENCY_CYCLES - 1:]) >= LOCK_LIMIT):
                 worst = math.inf
             worst = max(worst, abs(window_ppm(errors)))
@@ -459,13 +483,18 @@ def cycles_of(path, wave, probes, vdd):
 
 
 def closing_cycle(cycles, codes):
-    """Index of the cycle whose code the loop acts on first once it is closed."""
-    if codes.shape[0] <= CLOSE_AFTER:
+    """Index of the first cycle whose code is read after the edge that closes the loop.
+
+    The loop first acts on the code read at that edge, whose cycle was set by the divider's own start
+    and has no launch to measure it by. The cycle after it still runs on the preset, so the runs
+    start from it.
+    """
+    if codes.shape[0] <= CLOSE_AFTER + 1:
         raise BenchError(f"the logic read {codes.shape[0]} codes, too few to close the loop")
-    read = codes[CLOSE_AFTER, 0]
-    found = [index for index, cycle in enumerate(cycles) if abs(cycle.code_time - read) < 1e-12]
-    if len(found) != 1:
-        raise BenchError(f"no single cycle has its code read at {read * 1e9:.3f} ns, where the loop closes")
+    read, following = codes[CLOSE_AFTER, 0], codes[CLOSE_AFTER + 1, 0]
+    found = [index for index, cycle in enumerate(cycles) if abs(cycle.code_time - following) < 1e-12]
+    if len(found) != 1 or any(cycle.code_time <= read for cycle in cycles[found[0]:]):
+        raise BenchError(f"no single cycle has its code read at {following * 1e9:.3f} ns, after the loop closes")
     return found[0]
 
 
@@ -503,18 +532,27 @@ def supply_power(wave, supplies, vdd, begin, end):
             for supply in supplies}
 
 
-def probe_state(path, wave, probes, vdd, lock=None, duty=None):
-    """Cycles of an open-loop probe, its own lock point and duty error where it has codes, and its closing error."""
+def probe_state(path, wave, probes, vdd):
+    """Cycles of an open-loop probe, the index of its closing cycle and its DCO edges."""
     cycles, found, codes = cycles_of(path, wave, probes, vdd)
-    closing = closing_cycle(cycles, codes)
-    if lock is None:
-        lock, step = loop_measure.lock_point(cycles[closing:], TARGET_CODE, STAGES)
-        duty = loop_measure.duty_error(cycles, found["dco"])
-    else:
-        step = math.nan
-    error = loop_measure.phase_errors(cycles[closing:closing + 1], duty, lock)[0]
-    return {"cycles": cycles, "found": found, "closing": closing, "lock": lock, "step": step, "duty": duty,
-            "error": error}
+    return {"cycles": cycles, "found": found, "codes": codes, "closing": closing_cycle(cycles, codes)}
+
+
+def transistor_probe_deck(where, values, index):
+    name = f"transistor_probe{index}"
+    return deck(where, "transistor", build_logic(where, values, name), stop_time(0.0, TRANSISTOR_PROBE_CYCLES), 0.0, name,
+                with_tdc=False)
+
+
+def ring_frequency(state):
+    """Mean DCO frequency of a probe over its second half, once the ring has settled from its start."""
+    edges = state["found"]["dco"]
+    return loop_measure.mean_frequency(edges, edges[len(edges) // 2], edges[-1])
+
+
+def closing_error(state, duty, lock):
+    closing = state["closing"]
+    return loop_measure.phase_errors(state["cycles"][closing:closing + 1], duty, lock)[0]
 
 
 def shifted(delay, error, target):
@@ -542,9 +580,12 @@ def agreement(run, blocks_of, design, acquire_cycles, values, frequency_error):
     blocks = blocks_of(run["step"], run["duty"])
     g_scale = values["g"] / blocks.figures().g
     d_offset = values["d"] - run["duty"] / run["step"]
-    model = model_run(blocks, design, len(tracked), tracked[0], acquire_cycles, frequency_error, g_scale, d_offset,
-                      values["fine"])
-    return loop_measure.step_agreement(tracked, model.phase_error, tracked[0]), model.phase_error
+
+    # The model's first edge is the one the loop first acts on, one cycle ahead of the first tracked one
+    start = tracked[0] + frequency_error * REFERENCE_PERIOD
+    model = model_run(blocks, design, len(tracked) + 1, start, acquire_cycles, frequency_error, g_scale, d_offset,
+                      values["fine"]).phase_error[1:]
+    return loop_measure.step_agreement(tracked, model, tracked[0]), model
 
 
 def plot(where, run, name):
@@ -600,38 +641,64 @@ def main():
     if peaking >= 2.0:
         raise BenchError(f"the gains peak {peaking:.2f} dB after trim")
 
-    # Probe both loops open: the settling loop with its detector gives the lock point and the duty error
-    law = dco | edges | {"tdivider": edges["divider_delay"] - BRIDGE_DELAY}
+    # Probe both loops open without the detector, for the duty error and the start of each ring
+    law = dco | edges | {"fine": dco["fine"], "tdivider": edges["divider_delay"] - BRIDGE_DELAY}
     if law["tdivider"] <= 0:
         raise BenchError(f"the divider delay {edges['divider_delay'] * 1e12:.0f} ps is below the bridges' own")
-    probe_values = values | {"close_after": CLOSE_AFTER, "lms": False}
+    values["fine"] = loop_preset(dco, edges)
+    say(f"fine preset {values['fine']} for the ring as it runs in the loop")
+    probe_values = values | {"open_loop": True, "lms": False}
     settle_probe, settle_probes, _ = deck(where, "settle", build_logic(where, probe_values, "settle_probe"),
-                                         stop_time(0.0, SETTLE_PROBE_CYCLES), 0.0, "settle_probe", law=law)
-    transistor_probe, transistor_probes, _ = deck(where, "transistor", build_logic(where, probe_values, "transistor_probe"),
-                                                  stop_time(0.0, TRANSISTOR_PROBE_CYCLES), 0.0, "transistor_probe",
-                                                  with_tdc=False)
+                                         stop_time(0.0, SETTLE_PROBE_CYCLES), 0.0, "settle_probe", with_tdc=False, law=law)
+    transistor_probe, transistor_probes, _ = transistor_probe_deck(where, probe_values, 0)
     settle_process, transistor_process = start(settle_probe), start(transistor_probe)
     settle_wave, settle_seconds = finish(settle_probe, settle_process)
     transistor_wave, transistor_seconds = finish(transistor_probe, transistor_process)
     settle_state = probe_state(settle_probe, settle_wave, settle_probes, where["vdd"])
-    lock, duty = settle_state["lock"], settle_state["duty"]
-    transistor_state = probe_state(transistor_probe, transistor_wave, transistor_probes, where["vdd"], lock, duty)
+    transistor_state = probe_state(transistor_probe, transistor_wave, transistor_probes, where["vdd"])
+    duty = loop_measure.duty_error(settle_state["cycles"], settle_state["found"]["dco"])
     realized = loop_measure.follow_delay(settle_state["found"]["dco"], settle_state["found"]["divider"])
     law["tdivider"] += edges["divider_delay"] - realized
-    probe_minutes = (settle_seconds + transistor_seconds) / 60
-    say(f"settling probe: lock point {lock * 1e12:.1f} ps ({(lock - fit_lock(tdc)) * 1e12:+.1f} ps from the TDC fit), "
-        f"duty error {duty * 1e12:.1f} ps, closing error {settle_state['error'] * 1e12:.0f} ps ({settle_seconds:.0f} s)")
-    say(f"settling probe: divider delay {realized * 1e12:.1f} ps against {edges['divider_delay'] * 1e12:.1f} ps "
-        f"fitted, so the run's digital delay is {law['tdivider'] * 1e12:.1f} ps")
-    say(f"transistor probe: closing error {transistor_state['error'] * 1e12:.0f} ps ({transistor_seconds:.0f} s)")
+    say(f"settling probe: duty error {duty * 1e12:.1f} ps, divider delay {realized * 1e12:.1f} ps against "
+        f"{edges['divider_delay'] * 1e12:.1f} ps fitted, so the run's digital delay is {law['tdivider'] * 1e12:.1f} ps "
+        f"({settle_seconds:.0f} s)")
+    ring = ring_frequency(transistor_state)
+    transistor_fine = int(round(values["fine"] + (CHANNEL_HZ - ring) / dco["gain"]))
+    say(f"transistor probe: ring at {ring / 1e6:.3f} MHz on fine {values['fine']}, so its preset is {transistor_fine} "
+        f"({transistor_seconds:.0f} s)")
+    if not 0 <= transistor_fine <= 64:
+        raise BenchError(f"the transistor run's fine preset {transistor_fine} lies outside the bank")
+
+    # Probe the settling loop with its detector near its aim, for the lock point of the loop
+    lock_delay = shifted(0.0, closing_error(settle_state, duty, fit_lock(tdc)), SETTLE_START_AIM)
+    lock_probe, lock_probes, _ = deck(where, "settle", build_logic(where, probe_values, "settle_lock_probe"),
+                                      stop_time(lock_delay, LOCK_PROBE_CYCLES), lock_delay, "lock_probe", law=law)
+    retuned = transistor_fine != values["fine"]
+    if retuned:
+        transistor_probe, transistor_probes, _ = transistor_probe_deck(where, probe_values | {"fine": transistor_fine}, 1)
+        transistor_process = start(transistor_probe)
+    lock_wave, lock_seconds = simulate(lock_probe)
+    if retuned:
+        transistor_wave, seconds = finish(transistor_probe, transistor_process)
+        transistor_seconds += seconds
+        transistor_state = probe_state(transistor_probe, transistor_wave, transistor_probes, where["vdd"])
+        ring = ring_frequency(transistor_state)
+        say(f"transistor probe: ring at {ring / 1e6:.3f} MHz on fine {transistor_fine} ({seconds:.0f} s)")
+    lock_state = probe_state(lock_probe, lock_wave, lock_probes, where["vdd"])
+    lock, lock_step = loop_measure.lock_point(lock_state["cycles"][lock_state["closing"]:], TARGET_CODE, STAGES)
+    probe_minutes = (settle_seconds + transistor_seconds + lock_seconds) / 60
+    say(f"lock probe: lock point {lock * 1e12:.1f} ps ({(lock - fit_lock(tdc)) * 1e12:+.1f} ps from the TDC fit), "
+        f"step {lock_step * 1e12:.2f} ps, closing error {closing_error(lock_state, duty, lock) * 1e12:.0f} ps "
+        f"({lock_seconds:.0f} s)")
 
     # Aim both runs, with d preset from the duty error that the loop sees
-    settle_delay = shifted(0.0, settle_state["error"], SETTLE_START_AIM)
-    transistor_delay = shifted(0.0, transistor_state["error"], TRANSISTOR_START_AIM)
+    settle_delay = shifted(lock_delay, closing_error(lock_state, duty, lock), SETTLE_START_AIM)
+    transistor_delay = shifted(0.0, closing_error(transistor_state, duty, lock), TRANSISTOR_START_AIM)
     run_values = values | {"close_after": CLOSE_AFTER, "d": duty / tdc["step"]}
     settle_path, settle_probes, _ = deck(where, "settle", build_logic(where, run_values, "settle"),
                                          stop_time(settle_delay, SETTLE_CYCLES), settle_delay, "settle", law=law)
-    transistor_path, transistor_probes, supplies = deck(where, "transistor", build_logic(where, run_values, "transistor"),
+    transistor_values = run_values | {"fine": transistor_fine}
+    transistor_path, transistor_probes, supplies = deck(where, "transistor", build_logic(where, transistor_values, "transistor"),
                                                         stop_time(transistor_delay, TRANSISTOR_CYCLES), transistor_delay,
                                                         "transistor")
     began = time.time()
@@ -680,7 +747,7 @@ def main():
             + ", loop closes" * (index == closing))
     counted = transistor["cycles"][ten]
     start_error = transistor["errors"][closing]
-    moved = first_move(transistor["codes"], transistor["codes"][CLOSE_AFTER, 0], values["fine"])
+    moved = first_move(transistor["codes"], transistor["codes"][CLOSE_AFTER, 0], transistor_fine)
     preset_frequency = 1 / np.mean([cycle.period for cycle in transistor["cycles"][:closing + 1]])
     power = supply_power(transistor_wave, supplies, where["vdd"], counted[0].start, counted[-1].end)
     run_floor = loop_measure.correction_floor(design.kp_code.value, design.ki_code.value, transistor["step"])
@@ -695,17 +762,20 @@ def main():
         "transistor_lock_point_ps": transistor["lock"] * 1e12,
         "transistor_duty_error_ps": transistor["duty"] * 1e12,
         "transistor_preset_frequency_mhz": preset_frequency / 1e6,
+        "transistor_probe_frequency_mhz": ring / 1e6,
+        "transistor_preset_fine": transistor_fine,
         "analog_power_mw": sum(power.values()) * 1e3,
         **{f"power_{supply.removeprefix('vdd_')}_mw": value * 1e3 for supply, value in power.items()},
     }
     failures += start_failures(start_error, run_floor)
 
     # Start the model from the state of each run and compare
+    law_period = law["period"] + (values["fine"] - law["fine"]) * law["fine_step"]
     settle_agreement, _ = agreement(settle, lambda step, duty: model_blocks(dco, step, duty), design, acquire,
-                                    run_values, 1 / (dco["period"] * CHANNEL_HZ) - 1)
+                                    run_values, 1 / (law_period * CHANNEL_HZ) - 1)
     transistor_agreement, _ = agreement({**transistor, "errors": transistor["errors"][:closing + TRANSISTOR_CYCLES]},
                                         lambda step, duty: model_blocks(dco, step, duty), design, acquire,
-                                        run_values, preset_frequency / CHANNEL_HZ - 1)
+                                        transistor_values, preset_frequency / CHANNEL_HZ - 1)
     results |= {
         "step_agreement_pct": loop_measure.worst({"settle": settle_agreement, "transistor": transistor_agreement})[1],
         "settle_agreement_pct": settle_agreement,
@@ -714,7 +784,10 @@ def main():
         "damping": gains.TARGET_DAMPING,
         "peaking_after_trim_db": peaking,
         "preset_coarse": dco["coarse"],
-        "preset_fine": dco["fine"],
+        "preset_fine": values["fine"],
+        "fit_preset_fine": dco["fine"],
+        "fit_preset_frequency_mhz": 1e-6 / dco["period"],
+        "loop_start_frequency_mhz": 1e-6 / edges["period"],
         "dco_gain_mhz_per_lsb": dco["gain"] / 1e6,
         "dco_rise_ps": edges["rise"] * 1e12,
         "dco_fall_ps": edges["fall"] * 1e12,

@@ -112,19 +112,21 @@ def test_no_move_reads_zero():
     assert loop.correction_sign(80e-12, loop.first_move(codes, codes[loop.CLOSE_AFTER, 0], 32)) == 0
 
 
-def test_closing_cycle_is_the_one_read_at_the_closing_edge():
+def test_closing_cycle_is_the_one_read_after_the_closing_edge():
     codes = code_rows([32] * 6)
     cycles = [loop_measure.Cycle(0, 1, 9, 9, 0.0, 0, code_time=time) for time in codes[1:, 0]]
-    assert loop.closing_cycle(cycles, codes) == loop.CLOSE_AFTER - 1
+    assert loop.closing_cycle(cycles, codes) == loop.CLOSE_AFTER
+    cycles = [loop_measure.Cycle(0, 1, 9, 9, 0.0, 0, code_time=time) for time in codes[3:, 0]]
+    assert loop.closing_cycle(cycles, codes) == 0
 
 
 def test_closing_cycle_must_exist():
     codes = code_rows([32] * 6)
-    cycles = [loop_measure.Cycle(0, 1, 9, 9, 0.0, 0, code_time=time) for time in codes[3:, 0]]
+    cycles = [loop_measure.Cycle(0, 1, 9, 9, 0.0, 0, code_time=time) for time in codes[4:, 0]]
     with pytest.raises(loop.BenchError):
         loop.closing_cycle(cycles, codes)
     with pytest.raises(loop.BenchError):
-        loop.closing_cycle(cycles, codes[:loop.CLOSE_AFTER])
+        loop.closing_cycle(cycles, codes[:loop.CLOSE_AFTER + 1])
 
 
 def test_a_late_start_moves_the_reference_later():
@@ -152,11 +154,12 @@ def test_transistor_start_must_lie_in_its_window_above_the_floor(error, floor, c
     assert len(loop.start_failures(error, floor)) == count
 
 
-def test_edge_deck_runs_longer_and_saves_the_divider():
-    text = "title\nsave v(out) i(vdco)\ntran 1p 12n 0 1p uic\nwrdata a.txt v(out) i(vdco)\n"
+def test_edge_deck_runs_longer_from_the_loop_start_and_saves_the_divider():
+    text = "title\n.control\nsave v(out) i(vdco)\ntran 1p 12n 0 1p uic\nwrdata a.txt v(out) i(vdco)\n.endc\n"
     deck = loop.edge_deck(text, "edges.txt", 1e-9)
     assert "save v(out) v(divclk)" in deck and "wrdata edges.txt v(out) v(divclk)" in deck
-    assert f"{loop.EDGE_CYCLES * 1e-9:.4g} 0" in deck
+    assert f"{loop.EDGE_CYCLES * 1e-9:.4g} 0" in deck and "uic" not in deck
+    assert deck.index(".ic v(xdco.n1)=0") < deck.index(".control")
 
 
 def test_edge_deck_needs_its_lines():
