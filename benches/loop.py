@@ -42,7 +42,7 @@ TRANSISTOR_START_AIM = 80e-12
 TRANSISTOR_WINDOW = (60e-12, 100e-12)
 SETTLE_PROBE_CYCLES = 7
 LOCK_PROBE_CYCLES = 4
-TRANSISTOR_PROBE_CYCLES = 1
+TRANSISTOR_PROBE_CYCLES = 7
 CLOSE_AFTER = 2
 FIRST_REFERENCE_EDGE = 6e-9
 EDGE_CYCLES = 50
@@ -52,7 +52,7 @@ ACQUIRE_PPM = 50
 TRANSISTOR_OPTIONS = "method=trap klu reltol=2e-3"
 SETTLE_OPTIONS = "method=trap klu reltol=4e-3"
 SUPPLIES = ("vdd_ref", "vdd_dco", "vdd_div", "vdd_ret", "vdd_tdc", "vdd_out", "vdd_buf")
-COARSE_PROBES = (0, 16, 32, 48, 64, 80, 96, 112, 127)
+COARSE_PROBES = (0, 8, 16, 24, 32, 48, 64)
 WIRE_LOADS = (("ref", 4), ("dco", 4), ("divclk", 3), ("ckr", 4))
 KIT_CELLS = ("sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__buf_2")
 
@@ -561,12 +561,12 @@ def shifted(delay, error, target):
     return delay - REFERENCE_PERIOD if delay > REFERENCE_PERIOD / 2 else delay
 
 
-def run_figures(path, wave, probes, vdd):
+def run_figures(path, wave, probes, vdd, step=None):
     """Cycles, errors against the run's own lock point, and what they rest on."""
     cycles, found, codes = cycles_of(path, wave, probes, vdd)
     closing = closing_cycle(cycles, codes)
     duty = loop_measure.duty_error(cycles, found["dco"])
-    lock, step = loop_measure.lock_point(cycles[closing:], TARGET_CODE, STAGES)
+    lock, step = loop_measure.lock_point(cycles[closing:], TARGET_CODE, STAGES, step=step)
     errors = loop_measure.phase_errors(cycles, duty, lock)
     flags = loop_measure.locked_flags(cycles, errors, LOCK_LIMIT)
     return {"cycles": cycles, "found": found, "codes": codes, "closing": closing, "duty": duty, "lock": lock,
@@ -663,9 +663,10 @@ def main():
         f"{edges['divider_delay'] * 1e12:.1f} ps fitted, so the run's digital delay is {law['tdivider'] * 1e12:.1f} ps "
         f"({settle_seconds:.0f} s)")
     ring = ring_frequency(transistor_state)
+    transistor_duty = loop_measure.duty_error(transistor_state["cycles"], transistor_state["found"]["dco"])
     transistor_fine = int(round(values["fine"] + (CHANNEL_HZ - ring) / dco["gain"]))
-    say(f"transistor probe: ring at {ring / 1e6:.3f} MHz on fine {values['fine']}, so its preset is {transistor_fine} "
-        f"({transistor_seconds:.0f} s)")
+    say(f"transistor probe: ring at {ring / 1e6:.3f} MHz on fine {values['fine']}, so its preset is {transistor_fine}, "
+        f"duty error {transistor_duty * 1e12:.1f} ps ({transistor_seconds:.0f} s)")
     if not 0 <= transistor_fine <= 64:
         raise BenchError(f"the transistor run's fine preset {transistor_fine} lies outside the bank")
 
@@ -683,7 +684,9 @@ def main():
         transistor_seconds += seconds
         transistor_state = probe_state(transistor_probe, transistor_wave, transistor_probes, where["vdd"])
         ring = ring_frequency(transistor_state)
-        say(f"transistor probe: ring at {ring / 1e6:.3f} MHz on fine {transistor_fine} ({seconds:.0f} s)")
+        transistor_duty = loop_measure.duty_error(transistor_state["cycles"], transistor_state["found"]["dco"])
+        say(f"transistor probe: ring at {ring / 1e6:.3f} MHz on fine {transistor_fine}, duty error "
+            f"{transistor_duty * 1e12:.1f} ps ({seconds:.0f} s)")
     lock_state = probe_state(lock_probe, lock_wave, lock_probes, where["vdd"])
     lock, lock_step = loop_measure.lock_point(lock_state["cycles"][lock_state["closing"]:], TARGET_CODE, STAGES)
     probe_minutes = (settle_seconds + transistor_seconds + lock_seconds) / 60
@@ -691,13 +694,13 @@ def main():
         f"step {lock_step * 1e12:.2f} ps, closing error {closing_error(lock_state, duty, lock) * 1e12:.0f} ps "
         f"({lock_seconds:.0f} s)")
 
-    # Aim both runs, with d preset from the duty error that the loop sees
+    # Aim both runs, each with d preset from the duty error that its own loop shows
     settle_delay = shifted(lock_delay, closing_error(lock_state, duty, lock), SETTLE_START_AIM)
-    transistor_delay = shifted(0.0, closing_error(transistor_state, duty, lock), TRANSISTOR_START_AIM)
+    transistor_delay = shifted(0.0, closing_error(transistor_state, transistor_duty, lock), TRANSISTOR_START_AIM)
     run_values = values | {"close_after": CLOSE_AFTER, "d": duty / tdc["step"]}
     settle_path, settle_probes, _ = deck(where, "settle", build_logic(where, run_values, "settle"),
                                          stop_time(settle_delay, SETTLE_CYCLES), settle_delay, "settle", law=law)
-    transistor_values = run_values | {"fine": transistor_fine}
+    transistor_values = run_values | {"fine": transistor_fine, "d": transistor_duty / tdc["step"]}
     transistor_path, transistor_probes, supplies = deck(where, "transistor", build_logic(where, transistor_values, "transistor"),
                                                         stop_time(transistor_delay, TRANSISTOR_CYCLES), transistor_delay,
                                                         "transistor")
@@ -735,7 +738,7 @@ def main():
                         f"below {SETTLE_START_LEAST * 1e12:.0f} ps")
 
     # Measure the ten transistor cycles from the closing one against their own lock point
-    transistor = run_figures(transistor_path, transistor_wave, transistor_probes, where["vdd"])
+    transistor = run_figures(transistor_path, transistor_wave, transistor_probes, where["vdd"], lock_step)
     closing = transistor["closing"]
     ten = slice(closing, closing + TRANSISTOR_CYCLES)
     if len(transistor["cycles"]) < closing + TRANSISTOR_CYCLES:
@@ -795,6 +798,8 @@ def main():
         "tdc_step_ps": tdc["step"] * 1e12,
         "fit_lock_point_ps": fit_lock(tdc) * 1e12,
         "probe_lock_point_ps": lock * 1e12,
+        "settle_probe_duty_error_ps": duty * 1e12,
+        "transistor_probe_duty_error_ps": transistor_duty * 1e12,
         "fit_cpu_minutes": fit_minutes,
         "probe_cpu_minutes": probe_minutes,
         "settle_cpu_minutes": settle_seconds / 60,

@@ -111,11 +111,12 @@ def duty_error(cycles, dco_rising):
     return float(np.median(delays[1]) - np.median(delays[0]))
 
 
-def lock_point(cycles, target_code, stages, reach=LOCK_REACH):
+def lock_point(cycles, target_code, stages, reach=LOCK_REACH, step=None):
     """The cancelled delay at which the loop holds the target code, from the TDC transfer fitted on raw delays.
 
     Only codes within reach of the target enter the straight line, because the line bends over the
-    20 codes that the residue spans and the loop only cares where it reads the target.
+    20 codes that the residue spans and the loop only cares where it reads the target. A given step
+    fixes the slope, so that a short run only places the line.
     """
     rows = [(cycle.feedback - cycle.reference, cycle.code) for cycle in cycles
             if np.isfinite(cycle.code) and 0 < cycle.code < stages and np.isfinite(cycle.reference)
@@ -123,6 +124,10 @@ def lock_point(cycles, target_code, stages, reach=LOCK_REACH):
     if len(rows) < 4:
         raise MeasureError(f"the lock point needs at least four unsaturated codes within {reach} of {target_code}")
     delay, code = np.array(rows).T
+    if step is not None:
+        if not step > 0:
+            raise MeasureError("the TDC step must be positive")
+        return target_code * step - np.mean(code * step - delay), step
     if np.ptp(delay) <= 0:
         raise MeasureError("the codes were read at one delay only, so the TDC step is unknown")
     slope, offset = np.polyfit(delay, code, 1)

@@ -273,3 +273,14 @@ def test_duty_error_needs_both_paths():
         cycle.sel = 0
     with pytest.raises(lm.MeasureError):
         lm.duty_error(cycles, dco)
+
+
+def test_lock_point_with_a_given_step_places_the_line_alone():
+    cycles, duty, point, step, lock, found = measured(settling(12, 80e-12))
+    fixed, given = lm.lock_point(cycles, TARGET, STAGES, step=STEP)
+    assert given == STEP
+    assert fixed == pytest.approx(lock, abs=4e-12)
+    shifted, _ = lm.lock_point(cycles, TARGET, STAGES, step=1.1 * STEP)
+    assert abs(shifted - lock) > 10e-12
+    with pytest.raises(lm.MeasureError):
+        lm.lock_point(cycles, TARGET, STAGES, step=0.0)

@@ -20,6 +20,7 @@ build.sh writes `RUN/ensclk_cosim.vvp` and a copy of the subcircuit, `RUN/ensclk
 | `COARSE_RESET`, `FINE_RESET` | coarse code, fine preset | coarse, fine |
 | `KP_RESET`, `KI_RESET` | gains | kp, ki (gain_field arguments) |
 | `Q0_RESET`, `E_SAT_RESET` | lock code, saturation error | q0, e_sat (TDC steps) |
+| `ACQUIRE_CYCLES_RESET` | reference cycles of doubled proportional gain after the loop closes | acquire_cycles |
 | `G_RESET`, `D_RESET` | LMS seeds | g, d (TDC steps) |
 | `MU_G_RESET`, `MU_D_RESET` | LMS steps | mu_g, mu_d |
 | `RESIDUE_DELAY` | code-to-residue delay | residue_delay |
@@ -44,6 +45,9 @@ The ports are, in order: clk, tdc_q[79:0], fine[63:0], coarse[6:0], div_mod[3:0]
 | vsupply | 1.8 | Input threshold (half of it) and output high level |
 | tlogic | 10p | Delay of every input bridge and of the logic outputs |
 | tedge | 50p | Output rise and fall time |
+| tdivider | 1p | Digital delay of divclk (ensclk_settle_cosim only) |
+
+In ensclk_settle_cosim, divclk passes a digital delay of tdivider after the logic. The loop bench sets it so that the behavioural divider switches as late after its DCO edge as the divider on transistors, less the delays of the bridges and the logic.
 
 Inputs are compared with vsupply/2 against ground, and outputs swing from 0 to vsupply, so vss must be the ground node. vdd and vss are not used inside. The outputs are ideal sources, so a transistor bench must drive each analog block through a sky130_fd_sc_hd__buf_2. tdc_q is sampled at the rising clk as the bridges see it, and div_mod and ret_sel change tlogic plus half an edge after the falling clk.
 
