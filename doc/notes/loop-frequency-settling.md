@@ -32,3 +32,30 @@ The first locked cycle carries up to 100 ps of phase error, and the loop removes
 ## Fix and next attempt
 
 The duty-error measurement is mended and has a test with a retimer slower than half a period. The frequency row stays open. A settling run of 0.5 us would not be enough by the model (about −230 ppm), and it already takes about 40 minutes of CPU time at tt, which with the block fit and the transistor run does not fit in the 45 minutes of the bench. The next attempts are a gear shift of the filter for the first cycles after a channel change, which the plan already foresees, so that the loop removes most of its start error before the first locked cycle, and a look at a faster-settling damping within the 2 dB peaking limit.
+
+## Second attempt: the gear and the damping, in the model
+
+The figure was redefined as the mean DCO frequency over the last 20 reference cycles of the settling run, so that the entry transient no longer counts. The filter got an acquisition gear: for a set number of reference cycles after the loop closes, the proportional gain is doubled and the integrator is left alone. The damping was lowered to 1.05, which keeps the peaking after trim at 1.39 dB at tt (1.65 dB at 1.0, which also fails the model's own lock test without the gear).
+
+The model (`model.scenarios.lock`, bit-true logic, tt figures of this attempt: K_DCO −0.784 MHz/LSB, TDC step 28.1 ps, duty error −96 ps) was run for 34 cycles from ±230 ps:
+
+| Damping | Gear cycles | First cycle in the window | Last-20-cycle frequency error |
+|---|---|---|---|
+| 1.2 | 0 | 8 | +270 and −231 ppm |
+| 1.2 | 4 | 6 | 0 and 0 ppm |
+| 1.05 | 0 | 8 | +231 and −270 ppm |
+| 1.05 | 2 | 6 | +112 and −151 ppm |
+| 1.05 | 5 | 6 | 0 and −33 ppm |
+| 1.05 | 6 | 6 | 0 and 0 ppm |
+
+The bench now picks the gear length itself, from the model at the corner's fitted figures: the count whose worse start misses the channel least over the last 20 cycles, the fewest cycles winning a tie.
+
+## Third attempt: the settling run with the gear
+
+The settling run, aimed at 230 ps and run for 34 cycles after the loop closes, gave at tt (schematic, behavioural DCO and divider, 5 gear cycles):
+
+| Corner | Start error | Locked cycles | Last-20-cycle frequency |
+|---|---|---|---|
+| tt | 232.7 ps | 31 | 990.123 MHz (+23 ppm) |
+
+The phase enters the window at cycle 4 and then rests near −48 ps (see loop-lock-point), which moves the mean frequency of the last 20 cycles by less than 30 ppm.
