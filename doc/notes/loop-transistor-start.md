@@ -1,0 +1,17 @@
+# Start of the ten-cycle transistor run
+
+## Failure
+
+The ten-cycle transistor run of the first loop started 162 to 195 ps from lock, outside the lock window, and a start near 40 to 55 ps would show no correction at all. In the first run of the reworked bench at tt it started at 31.9 ps against its own lock point, below the 49.2 ps under which its first correction rounds to no move, and drifted to −80 ps over its ten cycles.
+
+## Cause
+
+The fine code moves only once (P + I) e reaches half an LSB, and the TDC adds up to half a step. With kp 0.375 and ki 0.0083 at tt that floor is 0.5 / 0.383 + 0.5 = 1.8 steps, about 51 ps. A run must therefore start well above it.
+
+The reworked bench first aimed the run and preset its d with the duty error of the settling loop (−96 ps). The transistor loop's falling-edge path differs (−39 ps), because the retimer sees the ring's own edges rather than the behavioural DCO's ramps. The aim was off by that difference on the falling-edge cycles, and the wrong d pulled the settled phase away.
+
+## Fix
+
+The transistor probe (open loop, TDC replaced by its input load) now runs seven cycles after the closing edge, so that it holds cycles of both retimer paths. Its duty error presets the run's d and corrects its aim, and its ring frequency checks the fine preset. The run is aimed at 80 ps against the lock point of the settling loop's detector probe, and measured against its own lock point, placed with its own codes on the probe's slope. The bench prints the floor and fails a run whose start lies outside 60 to 100 ps or below the floor.
+
+At tt the run then started at 75.7 ps (floor 50.7 ps), every one of its ten cycles stayed inside 100 ps (down to −46.3 ps), the divider gave the commanded count in all ten, and the first correction lowered the fine code by two LSB against the late start.
