@@ -40,6 +40,7 @@ SETTLE_START_AIM = 230e-12
 SETTLE_START_LEAST = 200e-12
 TRANSISTOR_START_AIM = 80e-12
 TRANSISTOR_WINDOW = (60e-12, 100e-12)
+TRANSISTOR_FLOOR_MARGIN = 20e-12
 SETTLE_PROBE_CYCLES = 7
 LOCK_PROBE_CYCLES = 4
 TRANSISTOR_PROBE_CYCLES = 7
@@ -555,6 +556,14 @@ def closing_error(state, duty, lock):
     return loop_measure.phase_errors(state["cycles"][closing:closing + 1], duty, lock)[0]
 
 
+def transistor_aim(floor, window=TRANSISTOR_WINDOW, aim=TRANSISTOR_START_AIM, margin=TRANSISTOR_FLOOR_MARGIN):
+    """Start error to aim the transistor run at: near aim, and clear of the floor where the floor is high."""
+    target = max(aim, min(floor + margin, (floor + window[1]) / 2))
+    if not window[0] <= target <= window[1] or target <= floor:
+        raise BenchError(f"no start between the floor of {floor * 1e12:.1f} ps and {window[1] * 1e12:.0f} ps")
+    return target
+
+
 def shifted(delay, error, target):
     """Reference delay that moves a start error to the target; a later reference edge lowers the error."""
     delay = (delay + error - target) % REFERENCE_PERIOD
@@ -696,7 +705,9 @@ def main():
 
     # Aim both runs, each with d preset from the duty error that its own loop shows
     settle_delay = shifted(lock_delay, closing_error(lock_state, duty, lock), SETTLE_START_AIM)
-    transistor_delay = shifted(0.0, closing_error(transistor_state, transistor_duty, lock), TRANSISTOR_START_AIM)
+    transistor_delay = shifted(0.0, closing_error(transistor_state, transistor_duty, lock),
+                               transistor_aim(loop_measure.correction_floor(design.kp_code.value, design.ki_code.value,
+                                                                            lock_step)))
     run_values = values | {"close_after": CLOSE_AFTER, "d": duty / tdc["step"]}
     settle_path, settle_probes, _ = deck(where, "settle", build_logic(where, run_values, "settle"),
                                          stop_time(settle_delay, SETTLE_CYCLES), settle_delay, "settle", law=law)

@@ -197,3 +197,17 @@ def test_model_starts_from_the_given_error(typical):
 def test_window_drift_of_a_slow_loop_reads_low():
     errors = np.linspace(0, 20e-12, 30)
     assert loop.window_ppm(errors) == pytest.approx(-20e-12 * 20 / 29 / 200e-9 * 1e6)
+
+
+def test_transistor_aim_stays_near_eighty_above_a_low_floor():
+    assert loop.transistor_aim(50e-12) == pytest.approx(80e-12)
+
+
+def test_transistor_aim_clears_a_high_floor():
+    aim = loop.transistor_aim(78e-12)
+    assert 78e-12 < aim <= 100e-12 and aim == pytest.approx(89e-12)
+
+
+def test_transistor_aim_fails_without_room():
+    with pytest.raises(loop.BenchError):
+        loop.transistor_aim(100e-12)
