@@ -10,4 +10,6 @@ The fine-bank quantisation is the largest source of random jitter. One fine LSB 
 
 The figures come from `python3 benches/noise.py` at tt (coarse 21, fine 32, K_DCO −822.5 kHz/LSB, TDC step 26.0 ps, gains of `model.gains.design` at 0.0998 and 0.00242 a cycle), model on schematic sensitivities.
 
-The stretch limit of 9 ps is met at tt with the plain rounded code, so the design keeps it. If the drawn DCO loses that margin, the dithered code is the one to add. It gives the lower jitter and needs only an accumulator on the fraction bits of the integrator in the logic. A halved step needs 128 fine units and their drivers, because 64 units of half the size would leave less fine range than one band step and the bands would no longer overlap. Note that a first-order dither on a slowly moving code makes idle tones, so the dithered code must pass the model's fractional-spur sweep before it lands.
+The logic now dithers the fine code (first-order error feedback on the top 8 bits of the filter's fraction), because the rounded code also set the fractional spur near integer channels, as the note on that spur describes. The dithered code gives the lower jitter and needs only 8 more flops. A halved step would have needed 128 fine units and their drivers, because 64 units of half the size would leave less fine range than one band step and the bands would no longer overlap. The first-order dither makes no idle tone above the TDC's own on the spur sweep, which is now met at every corner.
+
+Note that `rj_ps`, the figure of the jitter rows, is still computed for the rounded code, so it overstates the jitter of the dithered design (6.53 ps against 3.73 ps for the dithered code, model bench at tt).
