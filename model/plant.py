@@ -238,10 +238,9 @@ class Tdc:
     Stage j (1..K) passes the rising front offset + j step after the reference
     edge, or at thresholds[j - 1] when a sampled line is given. Thresholds may
     lie before the reference edge, since the stop path to the flops is slower
-    than the first stages. The line
-    also carries the falling reference front, high_time later. The decode
-    reads a rising front as its code, an empty line or a falling front as
-    0 and a full line as K.
+    than the first stages. The line also carries the falling reference front,
+    high_time later. The decode reads a rising front as its code, an empty
+    line or a falling front as 0 and a full line as K.
     """
 
     step: float
