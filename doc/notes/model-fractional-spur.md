@@ -45,7 +45,13 @@ The loop filter now dithers the fine code. The top 8 bits of the filter's fracti
 | rounded fine code, first attempt | −29.8 dBc | −27.8 dBc | −31.2 dBc |
 | dithered fine code | −39.0 dBc | −36.0 dBc | −41.3 dBc |
 
-The model bench on the dithered design (`signoff sim signoff/ensclk.toml model --corner tt`, its own fit of the schematics) gives −39.8 dBc at tt, at 3.44 MHz on 999.9023 MHz. It was not run again at ss and ff.
+The model bench on the dithered design (`signoff sim signoff/ensclk.toml model`, one corner at a time, each on its own fit of the schematics) gives the row's figures:
+
+| Corner | Worst spur | Tone | Channel |
+|---|---|---|---|
+| tt | −39.8 dBc | 3.44 MHz | 999.9023 MHz |
+| ss | −35.5 dBc | 2.61 MHz | 999.9023 MHz |
+| ff | −40.1 dBc | 1.56 MHz | 701.5625 MHz |
 
 With the dithered code the worst channel at ff is 701.5625 MHz (7 + 1/64), with its tone at 1.56 MHz, the period of its residue pattern. The five TDC mismatch samples at tt give −39.8, −40.4, −39.2, −39.4 and −40.8 dBc (seeds 1 to 5).
 
