@@ -40,7 +40,7 @@ The spur limit thus needs g within about 3% and d within about a quarter of a st
 
 The loop filter now dithers the fine code. The top 8 bits of the filter's fraction below one fine LSB are carried to the next cycle (first-order error feedback), so the code toggles between the two codes around the filter value with the right mean, instead of rounding it. The carried fraction starts at one half whenever the loop is open, so the first code after closing is the rounded one as before, and a filter value on a whole code is never dithered. A clamped code keeps its carried fraction. The 8 bits keep the logic inside its budget of about 400 free-running flops. The model (`ControlLogic.quantise`) is bit-true to the RTL.
 
-| Worst spur over the channel set | tt | ss | ff |
+| Worst spur over the channel set, blocks of the first runs | tt | ss | ff |
 |---|---|---|---|
 | rounded fine code, first attempt | −29.8 dBc | −27.8 dBc | −31.2 dBc |
 | dithered fine code | −39.0 dBc | −36.0 dBc | −41.3 dBc |
