@@ -82,3 +82,73 @@ The plan of ensclk was read by reviewers who had no part in it and worked concre
      - high
      - Bit i is switched against all lower bits, so the net step is one band, on a channel where that carry is reachable, and averaged long enough that the accumulated weight error stays within the 0.3% relock budget.
      - Comes with the cold-start sequencer and its logic bench case.
+
+Review of the first loop
+------------------------
+
+The first closed loop was read in the same way: the six schematics and the SPICE level above them, the logic against the model, and the loop bench with its figures and its settling waveform at tt. Each case below was shown on the project's own files, figures or short runs. R18 to R21 came from a second reading of the corrected plan, and R22 from the waveforms of a clean-clone CI run of the first loop. C1 to C3 above were found in the same way as R1 to R11, by working cases through the plan and the specification by hand, without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R12
+     - A stop 6.0 ns after ref finds ref's falling front in the line, and a stop at 7.5 ns finds it empty. The decode took the first as an ordinary code, and the model read +E_SAT where the logic read −E_SAT.
+     - high
+     - The decode reads the polarity of the front. A rising front gives the code, an empty line or a falling front is −E_SAT, a full line +E_SAT, and the LMS holds on every saturated code. The plant model has the same transfer over the whole reference period.
+     - ``tests/rtl/tb_decode.sv`` with a falling front, an empty and a full line. The plant model's transfer is checked against ``benches/tdc_fit.py``'s transfer from −10 to 20 ns. The relock row of the model bench starts from phase errors anywhere in the reference period.
+   * - R13
+     - Weights measured at 27 °C and used at 125 °C land a band switch about 3.2 LSB off, because the coarse bank is MIM and the fine bank MOS.
+     - high
+     - The law carries the scale σ of the fine unit, learned from every band switch. The model takes w(T) from the DCO law fitted at both temperature ends.
+     - The logic bench's band-switch case after a temperature ramp. The model bench fits the law at −40 and 125 °C, and its ramp rows run at every corner.
+   * - R14
+     - The settling run's mean frequency over all locked cycles measured the entry transient, and the settled phase rested 55 to 79 ps off the run's own lock point.
+     - high
+     - The locked frequency is the mean over the last 20 reference cycles. Each run is measured against the lock point of its own loop, from a detector probe near the aim.
+     - The loop bench's ``frequency_mhz`` at every corner (lock_frequency). The notes on the settled phase and on the mean frequency of the settling run record the three attempts.
+   * - R15
+     - The settling run's divider switched 46 to 56 ps after its DCO edge and its DCO rose in 36 ps, against 263 to 471 ps and 94 to 187 ps on transistors.
+     - high
+     - The behavioural DCO's edge rate and the divider's delay are fitted at the corner in the same bench run.
+     - The loop bench prints the fitted divider delay and the DCO edges of the settling run at every corner.
+   * - R16
+     - The ring moves about 0.7 GHz/V at 990 MHz, so 1 mV of ripple at 10 MHz gives a sideband near −29 dBc.
+     - medium
+     - The datasheet states the sensitivity to both rails and the ripple that the tile supply must hold.
+     - The dco bench prints ``dco_supply_mhz_per_v`` and ``dco_fine_rail_khz_per_mv`` at every corner and temperature end. The figures are in the datasheet.
+   * - R17
+     - ckr in the retimer and divider benches drove five times its real load, the DCO fit a third of its loop load, and the TDC line carried almost no wire. A dead coarse bit or an unsettled flop passed.
+     - medium
+     - ckr drives the TDC's own stop stage and the loop's wire estimate. The DCO fit drives outbuf into 200 fF, the divider's first stage, the retimer and the wire. The TDC line carries 2.4 fF a stage from its pitch. The band-edge bench fails on a dead or reversed bit and the resolve bench on a flop that does not settle or hold.
+     - ``tests/test_dco_bench.py`` with a swapped band pair and a dead bit, ``tests/test_tdc_fit.py`` with a stuck and a drooping flop, and the TDC step at tt with the wire estimate (28.3 ps, ``python3 benches/tdc_fit.py``).
+   * - R18
+     - An acquisition gear that raises both gains leaves its extra integrator move behind, and the phase rests near −0.2 to −0.34 of the start error.
+     - high
+     - The gear doubles the proportional gain alone and keeps the integrator. The model picks its length at the corner.
+     - ``tests/rtl/tb_loop_filter.sv`` for the gear, the loop bench's gear choice from starts of ±230 ps in ``tests/test_loop_bench.py``, and lock_frequency at every corner.
+   * - R19
+     - A transistor run started at 40 to 55 ps makes no first correction, because the fine code moves only when (P + I)·e reaches half an LSB.
+     - high
+     - The run is aimed near 80 ps, and the bench prints the floor at the corner and accepts only a start above it.
+     - The loop bench prints ``transistor_floor_ps`` at every corner. lock_transistor_start and lock_transistor_sign at every corner.
+   * - R20
+     - Heating at ss with σ learned 20 °C earlier lands a band switch 1.7 to 2.1 LSB off, and the peak reaches 163 to 188 ps.
+     - medium
+     - σ is extrapolated from its last two values, the jump is measured net of the integrator's slope, and the damping is lowered to 1.05.
+     - The model bench's ramp rows at every corner, heating and cooling.
+   * - R21
+     - The first loop logic already had 348 flops before the sequencer and the law were added.
+     - low
+     - About 400 free-running flops and 2.5 mW for the logic, every calibration-only register behind a clock gate.
+     - The flop count in ``tests/test_rtl.py``: 388 free-running flops and 1,245 behind 60 sky130_fd_sc_hd__dlclkp gates. The logic power comes with the flow bench.
+   * - R22
+     - The ten-cycle transistor run never locked, because at its preset codes the ring ran 0.17 to 0.66% slow.
+     - high
+     - The run is preset from the ring as it runs in the loop (a transistor probe before the run), starts near 80 ps, and every one of its ten cycles must stay inside 100 ps.
+     - lock_transistor_held at every corner.

@@ -1,20 +1,20 @@
 # ensclk datasheet
 
-ensclk synthesises 0.5 to 1.0 GHz from a 100 MHz reference on SKY130 at 1.8 V ±5%, from −40 to 125 °C. The measured figures are in the results table of the README, each with the run that made it. This sheet gives the ports, the blocks and the operating rules that you need to place the IP.
+ensclk synthesises 0.5 to 1.0 GHz from a 100 MHz reference on SKY130 at 1.8 V ±5%, from −40 to 125 °C, in steps of 100 MHz / 2^20. A three-stage ring DCO is locked through a multi-modulus divider, a dual-edge retimer and an 80-stage TDC, and the loop logic (ensclk_ctrl) calibrates the DCO, solves each channel from its law and tracks temperature in the background. This sheet gives what you need to place the IP and run it. The register map is in `doc/registers.md`, and each figure below names the run that made it and whether it comes from the model, the schematic or an extracted layout. No block is drawn yet, so every transistor figure comes from the schematics with junction areas and kit capacitors as wire-load estimates.
 
-## Ports of the loop
+## Ports
 
 | Port | Direction | Description |
 |---|---|---|
 | `REF_IN` | in | 100 MHz reference, rail to rail, inverted by refbuf so that its falling edge is the reference edge |
 | `CLK_OUT` | out | tile clock into 200 fF |
 | `ref` | out | buffered reference, the clock of ensclk_ctrl |
-| `tdc_q[79:0]` | out | thermometer code of the TDC to the logic, held from one feedback edge to the next |
-| `coarse[6:0]`, `fine[63:0]` | in | DCO codes from the logic, through sky130_fd_sc_hd__buf_2 |
-| `div_mod[3:0]`, `ret_sel`, `div_restart` | in | divider ratio, retimer select and divider restart from the logic, through sky130_fd_sc_hd__buf_2 |
+| `addr[3:0]`, `wdata[31:0]`, `we`, `rdata[31:0]` | bus | register bus of ensclk_ctrl, in the `ref` domain |
+| `rst_n` | in | asynchronous reset of ensclk_ctrl, active low |
+| `lock`, `cal_fail` | out | status of the sequencer, also in the STATUS register |
 | `vdd_ref`, `vdd_dco`, `vdd_div`, `vdd_ret`, `vdd_tdc`, `vdd_out`, `vdd_buf`, `vss` | supply | one supply a block, joined outside; the separate pins give the power breakdown |
 
-The logic, its ports and its registers are described in the register map (`doc/registers.md`).
+Between the analog blocks and the logic run `tdc_q[79:0]` (TDC to logic), `coarse[6:0]`, `fine[63:0]`, `div_mod[3:0]`, `ret_sel` and `div_restart` (logic to blocks, each through sky130_fd_sc_hd__buf_2), and `divclk` (divider to the logic's edge counter).
 
 ## Blocks
 
@@ -22,19 +22,61 @@ The logic, its ports and its registers are described in the register map (`doc/r
 |---|---|---|
 | refbuf | one inverter driving the TDC start and the logic clock tree | in, out, vdd, vss |
 | dco | three-stage inverter ring on nfet_01v8_lvt, binary cap_mim_m3_1 coarse bank (7 bits), 64 unary MOS fine capacitors, output buffer | coarse[6:0], fine[63:0], out, vdd, vss |
-| divider | TSPC chain of 2/3 cells with range extension, ratio equal to mod (5 to 11), mod latched on the rising edge of out for the next cycle | in, mod[3:0], restart, out, vdd, vss |
-| retimer | sampler A on the rising DCO edge, sampler B on the next falling edge, sel latched on the rising edge of divclk for the edge that it makes | dco, divclk, sel, ckr, vdd, vss |
-| tdc | 80 inverter stages started by start, StrongARM flops fired by a short pulse from stop, held until the next stop | start, stop, q[79:0], vdd, vss |
+| divider | TSPC chain of 2/3 cells with range extension, ratios 5 to 11, mod latched on the rising edge of out for the next cycle, synchronous restart | in, mod[3:0], restart, out, vdd, vss |
+| retimer | sampler A on the rising DCO edge, sampler B on the next falling edge, sel latched on the rising edge of divclk | dco, divclk, sel, ckr, vdd, vss |
+| tdc | 80 lvt inverter stages started by ref, each node loaded by 2.4 fF of wire, StrongARM flops fired by a short pulse from ckr, held until the next ckr | start, stop, q[79:0], vdd, vss |
 | outbuf | tapered inverter chain into the 200 fF tile clock load | in, out, vdd, vss |
 
-A coarse or fine bit at 1 adds capacitance and lowers the frequency. The DCO period follows k·(A + Σ c_i·w_i + n), where n is the number of fine bits at 1, and the band step is about half of the fine range. The TDC code is the number of ones in `tdc_q`. q[i] is 1 once the start edge has passed stage i when stop rises.
+A coarse or fine bit at 1 adds capacitance and lowers the frequency. The DCO period follows k·(A + Σ c_i·w_i/s + n) in fine units, where n is the number of fine bits at 1 and s the scale of the fine unit against its size at calibration.
 
 ## Operation
 
-The logic runs on the rising edge of `ref`. It launches `div_mod` and `ret_sel` on the falling edge, and `ret_sel` one reference cycle after the `div_mod` of the same residue, because the divider applies its modulus to the cycle after its latching edge while the retimer applies its select to that edge. The loop locks the feedback edge of residue 0 to code 66 near the top of the TDC line. The cancelled error e = q − q0 + g·r' − d·ret_sel (in TDC steps) drives a proportional-integral filter onto the fine bank through two pipeline stages. g and d are trained by a sign-LMS and frozen on channels whose fraction lies within 1/16 of an integer (both taps) or of a half-integer (g).
+### Cold start
 
-The gains are two-term shift-adds in fine LSB per TDC step. For 990.1 MHz at tt (fine-bank gain −0.79 MHz/LSB, TDC step 25.9 ps) the loop bench sets kp = 2^−2 + 2^−4 and ki = 2^−8 + 2^−9, which the model gives as about 2.8 MHz of bandwidth with a damping of 1.2.
+After reset the logic is in manual mode and drives the codes in its registers. To calibrate, write the channel to FCW and then write CONTROL with `automatic`, `calibrate`, `lms_enable` and `enable` set. The sequencer then runs these steps:
+
+1. A binary search of the coarse code by divclk counts over 256 reference cycles, with the divider at 5.
+2. The fine-bank gain from two counts over 2,048 cycles at fine codes 8 and 56.
+3. Each coarse weight, measured in closed loop against all lower bits as the settled step of the fine code.
+4. The LMS trained on a fraction where neither tap freezes (N + 0.3).
+5. The channel change onto the FCW channel.
+
+`lock` rises after 64 cycles in a row with |e| below 50 ps and no saturated code. The cold start takes about 20,800 reference cycles (208 µs) in the logic bench.
+
+### Channel change
+
+Each write of a new channel to FCW in automatic mode starts a channel change. The sequencer solves the law for the coarse code and a fine code aimed at 16 of the 64 units, rescales the gains and the LMS seed of g for the new frequency, restarts the divider on `ref`, presets the fine code and closes the loop. The proportional gain is doubled for the first `acquire_cycles` cycles and the integrator is kept when the tracking gains return. When the divclk count runs off by two edges or the fine code sits at an end for 16 cycles, the sequencer solves again on the next coarse code. The model gives the worst relock over its channel set as 3.79, 2.32 and 3.23 µs at tt, ss and ff (model bench, model fitted to the schematics).
+
+### Temperature tracking
+
+While locked, the fine code is averaged over windows of 64 cycles. When the average leaves 10% to 90% of the bank, the coarse code steps by one and the integrator is offset by the predicted step in the same cycle, and the scale s is learned from the settled jump. k follows the fine code on the channel. The full temperature ramp of the specification is not met yet, as the results table of the README shows.
+
+### Loss of lock and failed calibration
+
+Lock is lost after 8 saturated codes in a row or when the divclk count over 1,024 cycles is off by more than one edge, and the channel change then runs again. `cal_fail` is set when the target lies outside the law's range or the fine-bank gain, scaled to the nominal channel, lies outside 0.5 to 2 times its nominal value. The DCO then stays on the nearest band and `lock` stays low.
+
+## Supply
+
+The ring runs from its rails, so its supply sets a large share of the output spurs. The dco bench prints both sensitivities at every corner and temperature end (schematic, `signoff run signoff/dco.toml`).
+
+| Corner | Ring supply (MHz/V near 990 MHz) | Fine bits' logic rail (kHz/mV) | Sideband of 1 mV at 10 MHz |
+|---|---|---|---|
+| tt, −40 and 125 °C | 741 and 717 | −33.9 and −39.8 | −28.6 and −28.9 dBc |
+| ss, −40 and 125 °C | 926 and 835 | −45.3 and −49.5 | −26.7 and −27.6 dBc |
+| ff, −40 and 125 °C | 609 and 604 | −27.5 and −30.7 | −30.3 and −30.4 dBc |
+
+A ripple of amplitude V at an offset f_m above the loop bandwidth gives a sideband of 20·log10(K·V / 2f_m). To keep it below the specification's −32 dBc at the worst sensitivity (926 MHz/V), the ring supply must hold its ripple under 2·f_m·0.025/926 MHz/V, which is 0.54 mV at 10 MHz and rises in proportion to the offset. Below the loop bandwidth (about 3 MHz) the loop suppresses the ripple. Give `vdd_dco` its own filtered supply, and keep the logic rail of the fine bits quiet to the same order, since it moves the ring by about 50 kHz/mV.
+
+## Why a TDC and a ring
+
+A bang-bang detector gives one bit of phase a cycle, so a loop built on it slews a phase error at a fixed rate. The multi-bit TDC measures the error to a step of 28.3 ps at tt (22.5 ps at ff, 37.8 ps at ss) over 2.26 ns, so a start error of 230 ps is read in one cycle and the loop settles it in about 4 reference cycles with the acquisition gear (settling run, schematic). That is what allows a relock within 4 µs after a band search. The TDC's quantisation adds 2.4 ps rms of jitter at tt (model bench, model on schematic sensitivities), which the budget can carry.
+
+An LC oscillator would have lower phase noise, but a tile has no room for a coil. The ring's free-running phase noise is −103.3 dBc/Hz at 1 MHz at tt (model bench, from the schematic's impulse sensitivity and device noise), and the wide loop of about 3 MHz that the TDC allows holds its share of the integrated jitter to 1.5 ps. The integrated random jitter is 6.5 ps rms at tt from 10 kHz to 50 MHz (model bench, estimated from device noise), against 12 ps. The largest share comes from the fine bank's quantisation.
+
+## Power
+
+The analog blocks draw 5.40 mW locked on 990.1 MHz at tt (ten-cycle transistor run, schematic): DCO 3.14 mW, outbuf into 200 fF about 1.1 mW, TDC 0.72 mW, divider 0.24 mW, retimer 0.14 mW, refbuf 0.02 mW. The logic synthesises to 396 free-running flops and 1,245 flops behind 60 clock gates, and its power comes with the OpenROAD flow.
 
 ## Simulation notes
 
-Every transistor figure so far comes from the schematics with junction areas and kit capacitors as wire-load estimates. No block is drawn. The whole loop on transistors costs about 8 s of CPU time a simulated nanosecond, so the loop bench runs the two-run form of the specification: a settling run with a behavioural DCO and divider fitted at the corner, and ten reference cycles on transistors alone.
+The whole loop on transistors costs about 8 s of CPU time a simulated nanosecond, so the loop bench runs the two-run form of the specification. The settling run has a behavioural DCO and divider fitted at the corner (period law, duty cycle, edge rate and divider delay from block decks of the same run), with refbuf, retimer and TDC on transistors. The ten-cycle run has every block on transistors and starts inside the lock window. The logic is co-simulated in Icarus through d_cosim in both. Cold start, channel changes, the temperature ramp, jitter and spurs come from the edge-by-edge model fitted at each corner.
