@@ -52,10 +52,11 @@ The bench now picks the gear length itself, from the model at the corner's fitte
 
 ## Third attempt: the settling run with the gear
 
-The settling run, aimed at 230 ps and run for 34 cycles after the loop closes, gave at tt (schematic, behavioural DCO and divider, 5 gear cycles):
+The settling run, aimed at 230 ps and run for 34 cycles after the loop closes, gave (schematic, behavioural DCO and divider, 5 gear cycles at both corners):
 
 | Corner | Start error | Locked cycles | Last-20-cycle frequency |
 |---|---|---|---|
 | tt | 232.7 ps | 31 | 990.123 MHz (+23 ppm) |
+| ss | 226.2 ps | 31 | 990.164 MHz (+65 ppm) |
 
-The phase enters the window at cycle 4 and then rests near −48 ps (see loop-lock-point), which moves the mean frequency of the last 20 cycles by less than 30 ppm.
+At tt the phase enters the window at cycle 4 and then rests near −48 ps (−27 ps at ss, see loop-lock-point), which moves the mean frequency of the last 20 cycles by less than the limit.

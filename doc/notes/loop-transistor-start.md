@@ -15,3 +15,5 @@ The reworked bench first aimed the run and preset its d with the duty error of t
 The transistor probe (open loop, TDC replaced by its input load) now runs seven cycles after the closing edge, so that it holds cycles of both retimer paths. Its duty error presets the run's d and corrects its aim, and its ring frequency checks the fine preset. The run is aimed at 80 ps against the lock point of the settling loop's detector probe, and measured against its own lock point, placed with its own codes on the probe's slope. The bench prints the floor and fails a run whose start lies outside 60 to 100 ps or below the floor.
 
 At tt the run then started at 75.7 ps (floor 50.7 ps), every one of its ten cycles stayed inside 100 ps (down to −46.3 ps), the divider gave the commanded count in all ten, and the first correction lowered the fine code by two LSB against the late start.
+
+At ss the floor is 79.4 ps (TDC step 38.5 ps in the loop), so the run is aimed at 89 ps, halfway between the floor and the top of the window. It started at 104.6 ps and three of its first cycles lay above 100 ps. The transistor loop's own lock point lay 35 ps before the settling loop's (8 ps at tt), and the aim cannot know that offset, because the transistor probe runs without its TDC to stay affordable. With a window only 21 ps wide above the floor, lock_transistor_start and lock_transistor_held stay open at ss. A transistor probe with its TDC would give the offset for about 8 CPU-minutes more, beyond the bench's 45.
