@@ -52,11 +52,12 @@ The bench now picks the gear length itself, from the model at the corner's fitte
 
 ## Third attempt: the settling run with the gear
 
-The settling run, aimed at 230 ps and run for 34 cycles after the loop closes, gave (schematic, behavioural DCO and divider, 5 gear cycles at both corners):
+The settling run, aimed at 230 ps and run for 34 cycles after the loop closes, gave (schematic, behavioural DCO and divider, 5 gear cycles at tt and ss, 6 at ff):
 
 | Corner | Start error | Locked cycles | Last-20-cycle frequency |
 |---|---|---|---|
 | tt | 232.7 ps | 31 | 990.123 MHz (+23 ppm) |
 | ss | 226.2 ps | 31 | 990.164 MHz (+65 ppm) |
+| ff | 228.2 ps | 31 | 990.051 MHz (−49 ppm) |
 
-At tt the phase enters the window at cycle 4 and then rests near −48 ps (−27 ps at ss, see loop-lock-point), which moves the mean frequency of the last 20 cycles by less than the limit.
+At tt the phase enters the window at cycle 4 and then rests near −48 ps (−27 ps at ss and −41 ps at ff, see loop-lock-point), which moves the mean frequency of the last 20 cycles by less than the limit.

@@ -2,7 +2,7 @@
 
 ## Failure
 
-The loop bench (schematic, `signoff sim signoff/ensclk.toml loop --corner tt`, then `--corner ss`) gave a step agreement of 9.3% and 5.3% for the settling run at tt and ss, and 74.8% and 60.6% for the ten-cycle transistor run, against the specification's 20%. The transistor run fell from 75.7 to −46.3 ps over its ten cycles, while the model started from the same state fell only to +10 ps.
+The loop bench (schematic, `signoff sim signoff/ensclk.toml loop` at tt, ss and ff) gave a step agreement of 9.3%, 5.3% and 10.4% for the settling run, and 74.8%, 60.6% and 87.2% for the ten-cycle transistor run, against the specification's 20%. The transistor run fell from 75.7 to −46.3 ps over its ten cycles, while the model started from the same state fell only to +10 ps.
 
 ## Cause
 

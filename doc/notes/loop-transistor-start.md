@@ -16,4 +16,4 @@ The transistor probe (open loop, TDC replaced by its input load) now runs seven 
 
 At tt the run then started at 75.7 ps (floor 50.7 ps), every one of its ten cycles stayed inside 100 ps (down to −46.3 ps), the divider gave the commanded count in all ten, and the first correction lowered the fine code by two LSB against the late start.
 
-At ss the floor is 79.4 ps (TDC step 38.5 ps in the loop), so the run is aimed at 89 ps, halfway between the floor and the top of the window. It started at 104.6 ps and three of its first cycles lay above 100 ps. The transistor loop's own lock point lay 35 ps before the settling loop's (8 ps at tt), and the aim cannot know that offset, because the transistor probe runs without its TDC to stay affordable. With a window only 21 ps wide above the floor, lock_transistor_start and lock_transistor_held stay open at ss. A transistor probe with its TDC would give the offset for about 8 CPU-minutes more, beyond the bench's 45.
+At ff it started at 66.6 ps (floor 35.2 ps) and held all ten cycles inside 100 ps. At ss the floor is 79.4 ps (TDC step 38.5 ps in the loop), so the run is aimed at 89 ps, halfway between the floor and the top of the window. It started at 104.6 ps and three of its first cycles lay above 100 ps. The transistor loop's own lock point lay 35 ps before the settling loop's (8 ps at tt), and the aim cannot know that offset, because the transistor probe runs without its TDC to stay affordable. With a window only 21 ps wide above the floor, lock_transistor_start and lock_transistor_held stay open at ss. A transistor probe with its TDC would give the offset for about 8 CPU-minutes more, beyond the bench's 45.
