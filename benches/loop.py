@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """ensclk loop bench"""
 
-import functools
 import math
 import os
 import re
@@ -22,7 +21,6 @@ from benches import dco_fit, loop_measure, ngspice, tdc_fit  # noqa: E402
 from benches.cosim import presets as cosim_presets  # noqa: E402
 from benches.waveform import WaveformError, crossings, read_wrdata  # noqa: E402
 from model import gains, scenarios  # noqa: E402
-from model.logic import ControlLogic  # noqa: E402
 from model.plant import PLANT_LATENCY  # noqa: E402
 
 CHANNEL_HZ = 990.1e6
@@ -217,8 +215,7 @@ def model_run(blocks, design, cycles, start, acquire_cycles, frequency_error=0.0
               preset=32):
     return scenarios.lock(cycles, blocks, start_phase_error=start, frequency_error=frequency_error, preset=preset,
                           g_scale=g_scale, d_offset=d_offset, mu_g=MU_G, mu_d=0, delay=RESIDUE_DELAY, gains=design,
-                          logic_class=functools.partial(ControlLogic, acquire_cycles=acquire_cycles),
-                          before_edge=close_at_first_action)
+                          acquire=acquire_cycles, before_edge=close_at_first_action)
 
 
 def window_ppm(phase_error, cycles=FREQUENCY_CYCLES):
@@ -515,16 +512,16 @@ def correction_sign(error, fine_move):
     return 1 if (fine_move < 0) == (error > 0) else -1
 
 
-def start_failures(error, floor, window=TRANSISTOR_WINDOW):
-    """Why a transistor-run start cannot show its first correction, if it cannot."""
-    failures = []
+def start_failures(error, floor):
+    """Why a transistor-run start cannot show its first correction, if it cannot.
+
+    A start outside the lock window is printed and left to its row, so that the other rows of the
+    run are still measured.
+    """
     if not abs(error) > floor:
-        failures.append(f"the transistor run starts {error * 1e12:.1f} ps from lock, inside the "
-                        f"{floor * 1e12:.1f} ps below which its first correction rounds to no move")
-    if not window[0] <= error <= window[1]:
-        failures.append(f"the transistor run starts {error * 1e12:.1f} ps from lock, outside its aim of "
-                        f"{window[0] * 1e12:.0f} to {window[1] * 1e12:.0f} ps")
-    return failures
+        return [f"the transistor run starts {error * 1e12:.1f} ps from lock, inside the "
+                f"{floor * 1e12:.1f} ps below which its first correction rounds to no move"]
+    return []
 
 
 def supply_power(wave, supplies, vdd, begin, end):

@@ -146,7 +146,7 @@ The first closed loop was read in the same way: the six schematics and the SPICE
      - The first loop logic already had 348 flops before the sequencer and the law were added.
      - low
      - About 400 free-running flops and 2.5 mW for the logic, every calibration-only register behind a clock gate.
-     - The flop count in ``tests/test_rtl.py``: 388 free-running flops and 1,245 behind 60 sky130_fd_sc_hd__dlclkp gates. The logic power comes with the flow bench.
+     - The flop count in ``tests/test_rtl.py``: 381 free-running flops and 1,269 behind sky130_fd_sc_hd__dlclkp gates. The logic power comes with the flow bench.
    * - R22
      - The ten-cycle transistor run never locked, because at its preset codes the ring ran 0.17 to 0.66% slow.
      - high

@@ -119,6 +119,8 @@ module ensclk_sequencer (
     logic [23:0]         phi_n;
     logic                run_n, closed_n, set_g_n, train_n, restart_n, lock_n, cal_fail_n;
     logic signed [23:0]  offset_n;
+    logic signed [23:0]  offset_held;
+    logic                offset_applied;
     logic [12:0]         kp_n, ki_n;
     logic [15:0]         g_value_n;
 
@@ -844,7 +846,7 @@ module ensclk_sequencer (
             lock_count_q <= '0; saturated_count_q <= '0; walked_q <= '0; pinned_q <= '0; windows_q <= '0;
             first_window_q <= 1'b0; pending_q <= 1'b0; calibrated_q <= 1'b0; calibrate_last_q <= 1'b0;
             wait_q <= '0;
-            offset <= '0; set_g <= 1'b0; run <= 1'b0; closed <= 1'b0; train <= 1'b0; restart <= 1'b0;
+            offset_applied <= 1'b0; set_g <= 1'b0; run <= 1'b0; closed <= 1'b0; train <= 1'b0; restart <= 1'b0;
             lock <= 1'b0; cal_fail <= 1'b0; coarse <= 7'd64;
         end else begin
             state_q <= state_n; part_q <= part_n; timer_q <= timer_n; bit_q <= bit_n;
@@ -854,10 +856,17 @@ module ensclk_sequencer (
             windows_q <= windows_n; first_window_q <= first_window_n; pending_q <= pending_n;
             calibrated_q <= calibrated_n; calibrate_last_q <= calibrate_last_n;
             wait_q <= wait_n;
-            offset <= offset_n; set_g <= set_g_n; run <= run_n; closed <= closed_n; train <= train_n;
+            offset_applied <= offset_n != '0; set_g <= set_g_n; run <= run_n; closed <= closed_n; train <= train_n;
             restart <= restart_n; lock <= lock_n; cal_fail <= cal_fail_n; coarse <= coarse_n;
         end
     end
+
+    // Hold the integrator offset behind a gate and apply it for one cycle
+    // The offset is zero in all but the cycle of a switch, so only its flag runs free.
+    ensclk_gated_register #(.WIDTH(24)) offset_register (
+        .clk, .rst_n, .load(offset_n != '0), .value(offset_n), .q(offset_held));
+
+    assign offset = offset_applied ? offset_held : '0;
 
     // Keep rarely written words behind clock gates
     ensclk_gated_register #(.WIDTH(3)) solve_bit_register (

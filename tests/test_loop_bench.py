@@ -148,9 +148,9 @@ def test_supply_power_needs_every_supply():
         loop.supply_power({"time": time}, ("vdd_dco",), 1.8, 0, 10e-9)
 
 
-@pytest.mark.parametrize("error,floor,count", [(80e-12, 50e-12, 0), (55e-12, 60e-12, 2), (80e-12, 90e-12, 1),
-                                               (120e-12, 50e-12, 1), (-80e-12, 50e-12, 1)])
-def test_transistor_start_must_lie_in_its_window_above_the_floor(error, floor, count):
+@pytest.mark.parametrize("error,floor,count", [(80e-12, 50e-12, 0), (55e-12, 60e-12, 1), (80e-12, 90e-12, 1),
+                                               (120e-12, 50e-12, 0), (-80e-12, 50e-12, 0), (-40e-12, 50e-12, 1)])
+def test_transistor_start_must_clear_its_floor(error, floor, count):
     assert len(loop.start_failures(error, floor)) == count
 
 

@@ -40,10 +40,10 @@ module ensclk_cosim (
 `define FINE_RESET 7'd32
 `endif
 `ifndef KP_RESET
-`define KP_RESET 13'h09a2
+`define KP_RESET 13'h0a22
 `endif
 `ifndef KI_RESET
-`define KI_RESET 13'h0aa8
+`define KI_RESET 13'h0a68
 `endif
 `ifndef Q0_RESET
 `define Q0_RESET 8'd66
@@ -147,10 +147,14 @@ module ensclk_cosim (
         .div_mod,
         .ret_sel,
         .div_restart,
+        // The bench runs the logic in manual mode, where the divclk count feeds only the sequencer
+        .divclk(1'b0),
         .addr(bus_addr),
         .wdata(bus_wdata),
         .we(bus_we),
-        .rdata
+        .rdata,
+        .lock(),
+        .cal_fail()
     );
 
     // Log launches and codes for the loop bench
