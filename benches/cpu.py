@@ -1,5 +1,6 @@
 """CPU time of the benches"""
 
+import atexit
 import re
 import resource
 import sys
@@ -21,6 +22,11 @@ def minutes():
 
 def print_minutes():
     print(f"{FIGURE} = {minutes():.3f}", flush=True)
+
+
+def print_at_exit():
+    """Print the CPU minutes of the bench when it ends, whether it passes or fails"""
+    atexit.register(print_minutes)
 
 
 def bench_minutes(text):

@@ -456,4 +456,6 @@ def bench():
 
 
 if __name__ == "__main__":
+    from benches import cpu
+    cpu.print_at_exit()
     sys.exit(main())

@@ -821,6 +821,8 @@ def main():
 
 
 if __name__ == "__main__":
+    from benches import cpu
+    cpu.print_at_exit()
     try:
         main()
     except (BenchError, dco_fit.FitError, tdc_fit.FitError, loop_measure.MeasureError, WaveformError, ValueError) as error:

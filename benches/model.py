@@ -466,4 +466,6 @@ def main():
 
 
 if __name__ == "__main__":
+    from benches import cpu
+    cpu.print_at_exit()
     sys.exit(main())

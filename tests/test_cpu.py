@@ -47,3 +47,15 @@ def test_own_minutes_grow():
     before = cpu.minutes()
     sum(index * index for index in range(200000))
     assert cpu.minutes() >= before >= 0
+
+
+def test_printed_at_exit_of_a_failing_bench(tmp_path):
+    import subprocess
+    import sys
+    from pathlib import Path
+
+    root = Path(__file__).resolve().parents[1]
+    script = "import sys; sys.path.insert(0, sys.argv[1]); from benches import cpu; cpu.print_at_exit(); sys.exit(3)"
+    result = subprocess.run([sys.executable, "-c", script, str(root)], capture_output=True, text=True)
+    assert result.returncode == 3
+    assert cpu.bench_minutes(result.stdout) is not None

@@ -102,4 +102,8 @@ def main():
 
 
 if __name__ == "__main__":
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
+    from benches import cpu
+    cpu.print_at_exit()
     sys.exit(main())
