@@ -58,7 +58,7 @@ kp and ki use the same 13-bit format, gain = s0 2^-a0 + s1 2^-a1, in fine-code L
 | 11 | s1 on | Second term on |
 | 12 | s1 negative | Second term subtracted |
 
-The defaults (kp = 0.266, ki = 0.0049) give a closed-loop bandwidth of 2.8 MHz and 1.1 dB of peaking with the two cycles of latency, for g = 40 and a fine step of 1 MHz. In manual mode, scale both in proportion to 1/(g K_DCO) when g or the fine-bank gain moves. In automatic mode the sequencer does this at every channel change: it scales the register gains by (X/G)/(X0/G0), where X is the channel's period in fine units and G the reference period in TDC steps, and X0 and G0 are the same for the FCW channel, the nominal fine-bank gain and the g seed at the start of calibration. It then writes the nearest two-term gains.
+The defaults (kp = 0.254, ki = 0.0059) give a closed-loop bandwidth of 2.78 MHz and 1.41 dB of peaking with the two cycles of latency, at a damping of 1.05, for a TDC step of 25 ps and a fine step of 1 MHz on 990.1 MHz (`model.gains.reset_words`, model). In manual mode, scale both in proportion to 1/(g K_DCO) when g or the fine-bank gain moves. In automatic mode the sequencer does this at every channel change: it scales the register gains by (X/G)/(X0/G0), where X is the channel's period in fine units and G the reference period in TDC steps, and X0 and G0 are the same for the FCW channel, the nominal fine-bank gain and the g seed at the start of calibration. It then writes the nearest two-term gains.
 
 ## DCO law
 

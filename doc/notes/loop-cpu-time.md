@@ -23,4 +23,4 @@ KLU with `reltol=2e-3` is kept. None of the settings brings the run near 30 minu
 
 ## Fix
 
-The loop bench takes the two-run form of the specification. The settling run has a behavioural DCO (an XSPICE `d_osc` on the period law fitted at the corner) and a behavioural divider (in the co-simulated Verilog), with refbuf, retimer, TDC, outbuf and the kit buffers on transistors. The transistor run has every block on transistors and runs ten reference cycles from a start near lock. Both runs are started side by side, one thread each.
+The loop bench takes the two-run form of the specification. The settling run has a behavioural DCO (an XSPICE `d_osc` on the period law fitted at the corner) and a behavioural divider (in the co-simulated Verilog), with refbuf, retimer, TDC and the kit buffers on transistors. outbuf only loads the DCO, so the behavioural DCO leaves it out. The transistor run has every block on transistors and runs ten reference cycles from a start near lock. Both runs are started side by side, one thread each.

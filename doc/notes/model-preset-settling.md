@@ -21,6 +21,6 @@ A frequency error must be taken up by the integrator. Until it is, the proportio
 
 ## Fix
 
-Preset the fine code to the nearest code from the DCO law, so that the preset is within half a fine step (±0.05%) of the channel. You should start the transistor loop run this way, because it then settles within 12 of its 50 reference cycles.
+Preset the fine code to the nearest code from the DCO law, so that the preset is within half a fine step (±0.05%) of the channel. You should start the transistor loop run this way, because the model then settles it within 12 reference cycles.
 
 A larger preset error needs the gear shift of the channel-change sequence. The model was run with kp = 2^-2 + 2^-3 and ki = 2^-7 + 2^-8 (5.0 MHz, 1.5 dB) for the first 50 reference edges through the `before_edge` hook of `simulate`. A 0.2% error then settled in 12 to 36 edges and a 0.3% error in 18 to 39 edges, so 25 edges at 0.2% are still not met in every sign combination.
