@@ -348,6 +348,24 @@ def settle_lines(cosim, with_tdc, law):
     return lines, {"ref": "v(ref)", "feedback": "v(ckr)", "dco": "v(dco)", "divider": "v(divclk)"}
 
 
+def logic_include(cosim, folder):
+    """Copy of the co-simulation subcircuit that names its Icarus image relative to the deck's folder
+
+    ngspice lowercases the strings of a model card, so an absolute path with capitals would not be
+    found. The run folders below the bench's own folder have lowercase names.
+    """
+    text = Path(cosim).read_text()
+    found = re.findall(r'sim_args=\["([^"]+)"\]', text)
+    if len(found) != 1:
+        raise BenchError(f"{cosim} does not name one Icarus image")
+    relative = os.path.relpath(Path(cosim).parent / found[0], folder)
+    if relative != relative.lower():
+        raise BenchError(f"the Icarus image {relative} has capitals, which ngspice would lowercase")
+    path = Path(folder) / "logic.spice"
+    path.write_text(text.replace(f'sim_args=["{found[0]}"]', f'sim_args=["{relative}"]'))
+    return path
+
+
 def deck(where, kind, cosim, stop, reference_delay, name, with_tdc=True, law=None):
     folder = where["folder"] / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -365,7 +383,7 @@ def deck(where, kind, cosim, stop, reference_delay, name, with_tdc=True, law=Non
         f".include {where['header']}",
         f".include {where['netlist']}",
         f".include {cells}",
-        f".include {cosim}",
+        f".include {logic_include(cosim, folder)}",
         f".options {options}",
         "",
         "* supplies, one a block for the power breakdown",

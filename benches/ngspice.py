@@ -6,7 +6,7 @@ import subprocess
 from pathlib import Path
 
 FAILURE = re.compile(r"(?mi)^\s*error\b.*$|simulation\(s\) aborted|timestep too small|singular matrix|"
-                     r"^\s*\S+ failed\b.*$")
+                     r"^\s*\S+ failed\b.*$|unable to open input file|mismatched XSPICE/co-simulator")
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset skywaterpdk\nset num_threads=1\n"
 CELL_LIBRARY = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 

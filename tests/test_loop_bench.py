@@ -211,3 +211,21 @@ def test_transistor_aim_clears_a_high_floor():
 def test_transistor_aim_fails_without_room():
     with pytest.raises(loop.BenchError):
         loop.transistor_aim(100e-12)
+
+
+def test_logic_include_names_the_image_relative_to_the_deck(tmp_path):
+    logic = tmp_path / "Capital" / "logic_settle"
+    logic.mkdir(parents=True)
+    deck_folder = tmp_path / "Capital" / "settle"
+    deck_folder.mkdir()
+    cosim = logic / "ensclk_settle_cosim.spice"
+    cosim.write_text(f'.model ensclk_logic d_cosim simulation="ivlng" sim_args=["{logic}/ensclk_cosim.vvp"]\n')
+    text = loop.logic_include(cosim, deck_folder).read_text()
+    assert 'sim_args=["../logic_settle/ensclk_cosim.vvp"]' in text
+
+
+def test_logic_include_needs_one_image(tmp_path):
+    cosim = tmp_path / "cosim.spice"
+    cosim.write_text(".model ensclk_logic d_cosim simulation=\"ivlng\"\n")
+    with pytest.raises(loop.BenchError):
+        loop.logic_include(cosim, tmp_path)

@@ -51,3 +51,10 @@ def test_kit_cells():
     assert ngspice.kit_cells(["sky130_fd_sc_hd__buf_2"], present=text) == ""
     with pytest.raises(ngspice.SimulationError):
         ngspice.kit_cells(["sky130_fd_sc_hd__nokit_9"])
+
+
+def test_co_simulation_without_its_image_raises(tmp_path):
+    deck = write(tmp_path, "cosim.sp", "cosim\nv1 a 0 dc 1\nr1 a 0 1k\n.control\nop\n"
+                 "echo /run/logic/ensclk_cosim.vvp: Unable to open input file.\n.endc\n.end\n")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(deck)
