@@ -1,51 +1,83 @@
 # ensclk
 
-ensclk is a fractional-N all-digital PLL that clocks one tile of an accelerator on SKY130 at 1.8 V. It multiplies a 100 MHz reference to any frequency from 0.5 to 1.0 GHz in steps of 100 MHz / 2^20. A three-stage ring DCO with a binary MIM coarse bank and a unary MOS fine bank is locked through a TSPC multi-modulus divider, a dual-edge retimer and an 80-stage TDC. The retimer passes the divider edge on the rising or the falling DCO edge, as the accumulator residue dictates, which halves the span that the TDC must cover. The logic cancels the remaining quantisation error from the residue, and one sign-LMS engine with two taps scales that cancellation by the TDC gain and removes the duty-cycle error of the falling-edge path.
+ensclk is a fractional-N all-digital PLL that clocks one tile of an accelerator on SKY130 at 1.8 V. It multiplies a 100 MHz reference to any frequency from 0.5 to 1.0 GHz in steps of 100 MHz / 2^20, relocks after a channel change and tracks the die temperature in the background. A three-stage ring DCO with a binary MIM coarse bank and a unary MOS fine bank is locked through a TSPC multi-modulus divider, a dual-edge retimer and an 80-stage TDC. The retimer passes the divider edge on the rising or the falling DCO edge, as the accumulator residue dictates, which halves the span that the TDC must cover. The logic cancels the remaining quantisation error from the residue, and one sign-LMS engine with two taps scales that cancellation by the TDC gain and removes the duty-cycle error of the falling-edge path. A sequencer calibrates the DCO at cold start, keeps its law in ten words, solves each channel from that law and re-centres the band as temperature moves.
 
 ```
  REF_IN ─► refbuf ─► ref ─────────────────────► tdc start          tdc_q[79:0] ─┐
                                           ckr ─► tdc stop                       │
  dco ─┬─► outbuf ─► CLK_OUT (200 fF)                                            ▼
       ├─► divider (5 to 11) ─► divclk ─► retimer (rise or fall) ─► ckr    ensclk_ctrl (ref domain)
-      └──────────────────────────────────────► retimer clock             accumulator, cancellation,
+      │                          └────────────────────────────────────► divclk count, sequencer,
+      └──────────────────────────────────────► retimer clock             DCO law, cancellation,
  ▲  coarse[6:0] fine[63:0] ◄── sky130_fd_sc_hd__buf_2 ◄──────────────── two-tap LMS, PI filter,
  └──────────── div_mod[3:0] ret_sel ◄── sky130_fd_sc_hd__buf_2 ◄──────── registers
 ```
 
 ## Results
 
-Every figure below names the run that made it and whether it comes from the model, the schematic or an extracted layout. No block is drawn yet, so every transistor figure is from the schematic, simulated with junction areas and estimated wire loads.
+Every figure below names the run that made it and whether it comes from the model, the schematic or an extracted layout. No block is drawn yet, so every transistor figure is from the schematics, simulated with junction areas and estimated wire loads, and the model is fitted at each corner to block simulations of those schematics. The rows that are not met or not built yet are listed in `signoff/pending`, which CI prints.
 
-The loop figures come from `signoff run signoff/ensclk.toml` as `.ci/run` ran it on a clean clone, with every block on its schematic. The settling run holds 35 reference cycles and is aimed at a start error of 320 ps. `doc/figures/loop_settling_tt.png` is its phase error at tt.
+The figures of the tables below come from `signoff run signoff/ensclk.toml` and `signoff run signoff/dco.toml` as `.ci/run` ran them on a clean clone. `doc/figures/loop_settling_tt.png` is the settling run at tt, `doc/figures/dco_tuning_tt.png` the DCO's bands at tt and both temperature ends, and `doc/figures/phase_noise_tt.png` the phase noise by source at tt.
 
-| Figure | tt | ss | ff | Limit | Run | Source |
-|---|---|---|---|---|---|---|
-| Locked cycles at the end of the run | 25 | 26 | 27 | at least 20 | settling run | schematic, behavioural DCO and divider |
-| Start phase error | 270.5 ps | 259.8 ps | 288.0 ps | at least 200 ps | settling run | schematic, behavioural DCO and divider |
-| Mean DCO frequency over the locked cycles | 990.78 MHz | 990.89 MHz | 990.78 MHz | 990.001 to 990.199 MHz (missed) | settling run | schematic, behavioural DCO and divider |
-| Cycles with the commanded divider count | 10 of 10 | 10 of 10 | 10 of 10 | | ten-cycle transistor run | schematic |
-| Sign of the first correction | right | right | right | | ten-cycle transistor run | schematic |
-| Start error of the transistor run | 179.2 ps | 194.7 ps | 162.2 ps | | ten-cycle transistor run | schematic |
-| Analog power, locked on 990.1 MHz | 5.36 mW | 4.32 mW | 6.77 mW | at most 14 mW at tt | ten-cycle transistor run | schematic |
-| CPU time of the settling and transistor runs | 24.9 and 17.7 min | 21.8 and 14.5 min | 26.6 and 19.5 min | | both runs | |
+### Loop
 
-The mean frequency misses its limit at every corner while the phase error stays inside 100 ps. The first locked cycle still carries up to 100 ps of error, which the loop removes inside the locked window, so the window's mean frequency is off by several hundred ppm. The model gives about −230 ppm even for a 0.5 us run, as the note on the mean frequency of the settling run records.
+The loop bench takes the two-run form of the specification (`signoff run signoff/ensclk.toml`, bench loop, schematic). The settling run has a behavioural DCO and divider fitted at the corner, with refbuf, retimer and TDC on transistors. The ten-cycle run has every block on transistors. `doc/figures/loop_settling_tt.png` is the settling run at tt.
 
-Power at tt by block, from the same transistor run: DCO 3.14 mW, outbuf into 200 fF 1.14 mW, TDC 0.68 mW, divider 0.24 mW, retimer 0.14 mW, refbuf 0.02 mW, kit buffers 0.002 mW. The logic is not synthesised yet, so the total power goal is open.
-
-| Block figure | tt | ss | ff | Run | Source |
+| Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| TDC step | 26.0 ps | 34.3 ps | 21.0 ps | `python3 benches/tdc_fit.py` | schematic |
-| TDC span of 80 stages | 2.08 ns | 2.75 ns | 1.68 ns | `python3 benches/tdc_fit.py` | schematic |
-| DCO preset for 990.1 MHz (coarse, fine) | 21, 32 | | | loop bench block fit | schematic |
-| DCO fine-bank gain at 990.1 MHz | −0.79 MHz/LSB | | | loop bench block fit | schematic |
-| DCO power at 990 MHz | 3.0 mW | 2.2 mW | 4.0 mW | `python3 benches/dco_fit.py tune` | schematic |
-| DCO highest frequency (coarse 0, fine 0), −40 and 125 °C | 2.191 and 1.679 GHz | 1.724 and 1.361 GHz | 2.684 and 2.025 GHz | `python3 benches/dco_fit.py bands` | schematic |
-| DCO lowest frequency (coarse 127, fine 64), −40 and 125 °C | 0.304 and 0.245 GHz | 0.213 and 0.178 GHz | 0.421 and 0.330 GHz | `python3 benches/dco_fit.py bands` | schematic |
-| Least overlap of adjacent coarse bands, −40 and 125 °C | 46.8% and 57.0% | 33.9% and 48.5% | 56.6% and 63.9% | `python3 benches/dco_fit.py bands` | schematic |
-| outbuf 20 to 80% edge into 200 fF | | 76 ps (125 °C), 85 ps (−40 °C) | | `benches/dco_outbuf.sp` | schematic |
+| Start phase error | 232.9 ps | 211.6 ps | 219.4 ps | at least 200 ps | settling run |
+| Locked cycles at the end of the run | 31 | 31 | 31 | at least 20 | settling run |
+| Mean DCO frequency over the last 20 cycles | 990.068 MHz | 990.135 MHz | 990.083 MHz | 990.001 to 990.199 MHz | settling run |
+| Start phase error | 76.5 ps | 88.9 ps | 64.8 ps | 60 to 100 ps | ten-cycle run |
+| Floor below which the first correction rounds to no move | 54.2 ps | 79.1 ps | 33.4 ps | below the start | ten-cycle run |
+| Cycles inside the lock window | 10 | 10 | 10 | 10 | ten-cycle run |
+| Cycles with the commanded divider count | 10 | 10 | 10 | 10 | ten-cycle run |
+| Sign of the first correction | +1 | +1 | +1 | +1 | ten-cycle run |
+| Step agreement with the model, worse run (missed) | 65.4% | 62.4% | 83.7% | at most 20% | both runs |
+| Step agreement of the settling run alone | 7.0% | 5.5% | 5.7% | | settling run |
+| Analog power, locked on 990.1 MHz | 5.40 mW | 4.37 mW | 6.80 mW | at most 14 mW at tt | ten-cycle run |
+| Acquisition gear chosen by the model | 13 cycles | 7 cycles | 6 cycles | | bench fit |
+| CPU time of the whole bench | 45.4 min | 38.1 min | 51.5 min | | |
 
-The limits are those of the specification. The rows that are not met or not built yet are listed in `signoff/pending`, which CI prints.
+Power at tt by block, from the same ten-cycle run: DCO 3.14 mW, outbuf into 200 fF 1.14 mW, TDC 0.72 mW, divider 0.24 mW, retimer 0.14 mW, refbuf 0.02 mW, kit buffers 0.002 mW. The logic's power comes with the OpenROAD flow, so the total power goal is open.
+
+The model agreement misses because the ring of the ten-cycle run keeps drifting by about 0.07% after its start, while the model holds one frequency for each code. The settling run, whose DCO holds its law from the first edge, agrees within 7%.
+
+### Model
+
+The model bench fits the plant at each corner from lean block decks of the schematics (the DCO law at −40 and 125 °C, the TDC over the whole reference period, the divider and retimer delays), closes the loop around the bit-true model of ensclk_ctrl and runs the scenarios (`signoff run signoff/ensclk.toml`, bench model, model).
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Worst relock over the channel set, band search included | 3.66 µs | 2.29 µs | 3.25 µs | at most 4 µs |
+| Cycle slips through the temperature ramp (missed) | 19 | 35 | 40 | 0 |
+| Largest phase error through the ramp (missed) | 1829 ps | 340 ps | 1415 ps | at most 150 ps |
+| Random jitter, 10 kHz to 50 MHz on 990.1 MHz, from device noise | 6.54 ps | | | at most 12 ps (stretch 9 ps) |
+| Worst fractional spur after LMS trim | −39.8 dBc | −35.5 dBc | −40.1 dBc | at most −32 dBc |
+| Worst fractional spur, five TDC mismatch samples (tdc bench) | −39.2 to −40.8 dBc | | | at most −32 dBc |
+| Bandwidth after gain trim, worst of 0.5 and 1.0 GHz | 3.82 MHz | 2.33 MHz | 3.77 MHz | 2 to 4 MHz |
+| Peaking after gain trim | 1.38 dB | 1.68 dB | 1.48 dB | at most 2 dB |
+| LMS convergence from cold start | 1.18 µs | 5.86 µs | 4.20 µs | stretch: at most 20 µs |
+
+The jitter at tt splits into the fine bank's quantisation 5.9 ps, the TDC's quantisation 2.4 ps, the DCO's device noise 1.5 ps and the reference buffer 0.02 ps. The DCO's free-running phase noise is −103.3 dBc/Hz at 1 MHz. The estimate still takes the fine code as rounded, and the dithered code that the loop now drives gives 3.7 ps. The temperature ramp is the open item of the model: the law holds the weight of the top coarse bit at the sum of the lower bits, while the ring steps the other way between codes 63 and 64 (see the notes on re-centring through the ramp and on the relock law).
+
+### Logic
+
+The logic bench closes ensclk_ctrl, simulated in Icarus under cocotb, around the plant model and checks every output against the bit-true model in every reference cycle (`signoff run signoff/ensclk.toml`, bench logic). It ran 7 cases (cold start, channel changes down and up, a band switch on a cooling ramp, loss of lock and relock, a temperature step, a calibration that cannot succeed) with 0 failures, and the reset test found 0 unknown outputs. A coarse synthesis in Yosys gives 381 free-running flops and 1,269 behind clock gates. The logic is not yet taken through the OpenROAD flow.
+
+### DCO
+
+The dco bench sweeps every coarse code at both fine ends with short transients, at each corner and both temperature ends, with the outbuf and its 200 fF tile as load (`signoff run signoff/dco.toml`, schematic). The rows of `dco.toml` stay open until the DCO is drawn and extracted.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Lowest frequency (code 127, fine bank full), −40 and 125 °C | 0.341 and 0.273 GHz | 0.238 and 0.199 GHz | 0.471 and 0.369 GHz | at most 0.5 GHz |
+| Highest frequency (code 0, fine bank empty), −40 and 125 °C | 2.230 and 1.707 GHz | 1.756 and 1.385 GHz | 2.731 and 2.058 GHz | at least 1.0 GHz |
+| Least overlap of adjacent bands, −40 and 125 °C | 49.9 and 60.2% | 37.5 and 52.5% | 61.0 and 66.3% | at least 30% |
+| Least overlap, five mismatch samples at tt | 54.8 to 56.7% | | | at least 30% |
+| Ring supply sensitivity near 990 MHz, −40 and 125 °C | 741 and 717 MHz/V | 926 and 835 MHz/V | 609 and 604 MHz/V | |
+
+The DCO's crossings of the corners (ss at −40 °C, ff at 1.71 V and 125 °C, MIM high with ff devices and MIM low with ss devices) are in the note on the DCO crossings, and those of the other blocks in the note on the crossings of the blocks.
 
 ## Two commands
 
@@ -56,13 +88,13 @@ make loop    # the main job: the loop bench at the typical corner
 make test    # the project's tests, then the whole sign-off
 ```
 
-Both install the Python packages of `requirements.txt` (numpy, scipy, matplotlib, pytest) and netlist the schematics first. `make test` ends with `signoff run signoff/ensclk.toml` and prints `signoff/pending`.
+Both install the Python packages of `requirements.txt` (numpy, scipy, matplotlib, pytest, cocotb) and netlist the schematics first. `make test` runs `signoff run` on every configuration in `signoff/` (`dco.toml` and `ensclk.toml`), prints the CPU minutes of each bench run and their total, and prints `signoff/pending`. `.ci/run` installs the system packages it needs and runs `make test`.
 
 ## Sign-off
 
 The project needs the `signoff` command, which judges what the project has built against the locked limits of the specification. It builds nothing itself. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason, so the IP is not signed off while that list holds a row.
 
-`signoff/ensclk.toml` lists the six leaf blocks as cells and includes `signoff/ensclk.limits.toml`, an unchanged copy of the locked limits. While you work, you run one bench at one corner:
+`signoff/ensclk.toml` lists the six leaf blocks as cells, includes `signoff/ensclk.limits.toml`, an unchanged copy of the locked limits, and holds the benches loop, model, dco, tdc and logic with three planted faults. `signoff/dco.toml` holds the DCO rows for the drawn and extracted DCO, which is not drawn yet. While you work, you run one bench at one corner:
 
 ```
 signoff sim signoff/ensclk.toml loop --corner tt
@@ -70,13 +102,15 @@ signoff sim signoff/ensclk.toml loop --corner tt
 
 ## The loop bench
 
-A run of the whole loop on transistors costs about 8 s of CPU time a simulated nanosecond at tt, so 0.5 us would take about 68 minutes, as the design note on the loop CPU time records. The loop bench therefore takes the two-run form of the specification. At the corner that it is given, it does the following:
+A run of the whole loop on transistors costs about 8 s of CPU time a simulated nanosecond at tt, so the loop bench takes the two-run form of the specification. At the corner that it is given, it does the following:
 
-1. It fits the DCO from short transients (the coarse and fine codes for 990.1 MHz, the fine-bank gain, the period law and the duty cycle) and the TDC from its lean fit (step and offset), and designs the PI gains for 2.8 MHz and a damping of 1.2.
-2. The settling run has a behavioural DCO on the fitted period law (an XSPICE `d_osc`) and a behavioural divider (Verilog), with refbuf, retimer, TDC, outbuf and the kit buffer on transistors. The logic is co-simulated in Icarus through `d_cosim`. It starts from the preset codes with a phase error of about 300 ps, holds the loop open on its preset until the first real feedback edge has been read, runs 35 reference cycles and prints `locked_cycles`, `frequency_mhz` and `start_phase_error_ps`.
-3. The transistor run has every block on transistors and the logic co-simulated. It starts near lock with a phase error of about 150 ps and runs ten reference cycles. It prints the cycles whose divider count was the commanded one (`transistor_counts_right`), the sign of the loop's first correction (`transistor_correction_sign`, +1 when a late edge lowered the fine code) and `analog_power_mw` with its breakdown by block.
+1. It fits the DCO with its whole loop load (codes for 990.1 MHz, fine-bank gain, period law, duty cycle, edge rate and divider delay) and the TDC from its lean fit, and designs the PI gains for 2.8 MHz at a damping of 1.05. The model picks the length of the acquisition gear at the corner.
+2. Open-loop probes find the lock point of the loop with its TDC, the duty error of each loop and the frequency of the ring as it starts in the loop.
+3. The settling run has a behavioural DCO on the fitted period law (an XSPICE `d_osc`) and a behavioural divider, with refbuf, retimer and TDC on transistors and the logic co-simulated in Icarus through `d_cosim`. It starts about 230 ps from lock, runs 34 cycles after the loop closes and prints `locked_cycles`, `start_phase_error_ps` and `frequency_mhz`, the mean DCO frequency over the last 20 reference cycles.
+4. The ten-cycle run has every block on transistors, starts inside the lock window near 80 ps (clear of the floor below which its first correction rounds to no move), and prints `transistor_start_phase_error_ps`, `transistor_locked_cycles`, `transistor_counts_right`, `transistor_correction_sign`, the floor and `analog_power_mw` with its breakdown by block.
+5. The model is started from the state of each run with the figures fitted in the same bench run, and `step_agreement_pct` is the worse of the two runs.
 
-Both runs are started side by side, each in one ngspice thread, and the bench prints the CPU time of each. A locked cycle is a reference cycle in which the divider gave the commanded count and the cancelled phase error, measured on the waveforms, is below 100 ps. The phase error of a cycle is the delay from the reference edge to the retimed feedback edge, with the residue lead r'·T added back and the measured duty-cycle term removed, less the delay at which the TDC reads q0 on average.
+A locked cycle is a reference cycle in which the divider gave the commanded count and the cancelled phase error, measured on the waveforms against the lock point of the same run, is below 100 ps.
 
 ## Repository
 
@@ -84,10 +118,10 @@ Both runs are started side by side, each in one ngspice thread, and the bench pr
 |---|---|
 | `xschem/` | leaf schematics of refbuf, dco, divider, retimer, tdc and outbuf |
 | `spice/` | the loop above the leaves, with the kit buffers between logic and blocks |
-| `rtl/` | ensclk_ctrl in SystemVerilog (accumulator, cancellation, LMS, PI filter, registers) |
-| `model/` | the Python loop model: gain design and the edge-by-edge loop |
-| `benches/` | block benches, the lean fits, the loop bench and its measurement, the co-simulation wrapper |
-| `tests/` | pytest tests, the SystemVerilog testbenches under `tests/rtl/` |
+| `rtl/` | ensclk_ctrl in SystemVerilog (accumulator, cancellation, LMS, PI filter with dithered fine code, sequencer with the DCO law, clock-gated registers) |
+| `model/` | the Python model: plant blocks and their fits, the logic's bit-true mirror, the edge-by-edge loop, the z-domain response with the gain design, the noise estimate and the scenarios |
+| `benches/` | block decks and fits, the loop, model, dco, tdc and logic benches, the noise estimate, the co-simulation wrapper and the ngspice runner |
+| `tests/` | pytest tests, the SystemVerilog testbenches under `tests/rtl/` and the planted faults under `tests/faults/` |
 | `doc/` | the design review, the register map and the design notes |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 

@@ -45,7 +45,7 @@ After reset the logic is in manual mode and drives the codes in its registers. T
 
 ### Channel change
 
-Each write of a new channel to FCW in automatic mode starts a channel change. The sequencer solves the law for the coarse code and a fine code aimed at 16 of the 64 units, rescales the gains and the LMS seed of g for the new frequency, restarts the divider on `ref`, presets the fine code and closes the loop. The proportional gain is doubled for the first `acquire_cycles` cycles and the integrator is kept when the tracking gains return. When the divclk count runs off by two edges or the fine code sits at an end for 16 cycles, the sequencer solves again on the next coarse code. The model gives the worst relock over its channel set as 3.79, 2.32 and 3.23 µs at tt, ss and ff (model bench, model fitted to the schematics).
+Each write of a new channel to FCW in automatic mode starts a channel change. The sequencer solves the law for the coarse code and a fine code aimed at 16 of the 64 units, rescales the gains and the LMS seed of g for the new frequency, restarts the divider on `ref`, presets the fine code and closes the loop. The proportional gain is doubled for the first `acquire_cycles` cycles and the integrator is kept when the tracking gains return. When the divclk count runs off by two edges or the fine code sits at an end for 16 cycles, the sequencer solves again on the next coarse code. The model gives the worst relock over its channel set as 3.66, 2.29 and 3.25 µs at tt, ss and ff (model bench in the clean-clone CI run, model fitted to the schematics).
 
 ### Temperature tracking
 
