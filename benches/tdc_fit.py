@@ -231,21 +231,26 @@ def measure(header_path, netlist_path, folder):
     return dict(analyse_fit(folder), cpu_s=seconds)
 
 
-def analyse_fit(folder):
-    """Figures of measure() from the waveforms of a finished tdc_fit.sp run."""
-    folder = Path(folder)
-    line = read_waveforms(folder / "fit_line.txt")
+def line_run(path):
+    """Waveforms of a line run, its supply, its one start edge and each stage's crossing after it"""
+    line = read_waveforms(path)
     time = line["time"]
     vdd = float(np.max(_column(line, "start")))
     if vdd < 1.0:
         raise FitError("start never rises, so the supply or the reference buffer is broken")
-
-    # Find the stage crossings and the step
     start_edge = crossings(time, _column(line, "start"), 0.5 * vdd, True)
     if start_edge.size != 1:
         raise FitError(f"expected one start edge, found {start_edge.size}")
     nodes = [_column(line, "start")] + [_column(line, f"xtdc.n[{stage}]") for stage in range(1, STAGES + 1)]
-    stage_times = line_crossings(time, nodes, start_edge[0]) - start_edge[0]
+    return line, time, vdd, start_edge, line_crossings(time, nodes, start_edge[0]) - start_edge[0]
+
+
+def analyse_fit(folder):
+    """Figures of measure() from the waveforms of a finished tdc_fit.sp run."""
+    folder = Path(folder)
+
+    # Find the stage crossings and the step
+    line, time, vdd, start_edge, stage_times = line_run(folder / "fit_line.txt")
 
     # Fit only the stages passed before the flops fire, which load the line differently afterwards
     sample = crossings(time, _column(line, "stop"), 0.5 * vdd, True)[-1] - start_edge[0]
@@ -299,16 +304,7 @@ def analyse_thresholds(folder):
     below the stop delay. Delays are taken between the start and stop edges at the TDC ports.
     """
     folder = Path(folder)
-    line = read_waveforms(folder / "thresholds_line.txt")
-    time = line["time"]
-    vdd = float(np.max(_column(line, "start")))
-    if vdd < 1.0:
-        raise FitError("start never rises, so the supply or the reference buffer is broken")
-    start_edge = crossings(time, _column(line, "start"), 0.5 * vdd, True)
-    if start_edge.size != 1:
-        raise FitError(f"expected one start edge, found {start_edge.size}")
-    nodes = [_column(line, "start")] + [_column(line, f"xtdc.n[{stage}]") for stage in range(1, STAGES + 1)]
-    stage_times = line_crossings(time, nodes, start_edge[0]) - start_edge[0]
+    line, time, vdd, start_edge, stage_times = line_run(folder / "thresholds_line.txt")
 
     # Read every code, the first of them full
     delays, codes = [], []
