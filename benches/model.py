@@ -81,7 +81,7 @@ def fit_dco(where):
         point, residual = plant.fit_law_point(temperature, measured)
         say(f"DCO law at {temperature:+.0f} C: unit {point.k * 1e15:.3f} fs, base {point.base:.1f}, weights "
             f"{', '.join(f'{weight:.1f}' for weight in point.weights)} fine units, curvature "
-            f"{point.curvature:.3g}, duty error {point.duty_error * 1e12:.1f} ps, largest miss {residual:.2f} "
+            f"{point.curvature:.3g} and {point.cubic:.3g}, duty error {point.duty_error * 1e12:.1f} ps, largest miss {residual:.2f} "
             "fine units")
         points.append(point)
     return plant.DcoLaw(*points)

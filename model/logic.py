@@ -366,6 +366,7 @@ class Controller(ControlLogic):
         self.law[LAW_SIGMA] = SIGMA_ONE
         self.calibrate_last = 0
         self.select_datapath()
+        self.coarse = self.coarse_now
 
     def idle(self):
         self.state, self.part, self.timer, self.bit = IDLE, 0, 0, 0
@@ -1036,6 +1037,7 @@ class Controller(ControlLogic):
         self.g, self.d = g, d
         self.integrator, self.fine, self.fine_residue = integrator, fine, fine_residue
         self.closed_last, self.acquire_count = closed, acquire_count
+        self.coarse = self.coarse_now
         for address, data in self.pending:
             if address in WRITABLE:
                 self.registers[address] = data & WRITABLE[address]
@@ -1049,5 +1051,5 @@ class Controller(ControlLogic):
         # Launch on the falling edge
         self.modulus = self.integer + self.carry
         self.sel = self.select_next
-        return Step(self.coarse_now, self.fine, self.modulus, self.sel, self.restart_now, out["lock"],
+        return Step(self.coarse, self.fine, self.modulus, self.sel, self.restart_now, out["lock"],
                     out["cal_fail"], self.state)

@@ -69,10 +69,11 @@ class Dco:
 
 @dataclass(frozen=True)
 class LawPoint:
-    """DCO law at one temperature: period = k u (1 + curvature u) with u = base + sum c_i w_i + n in fine units
+    """DCO law at one temperature: period = k u (1 + a u + b u^2) with u = base + sum c_i w_i + n in fine units
 
-    The curvature term carries the ring's departure from a delay linear in its load over the whole
-    coarse range. The logic's own law is linear, and it is accurate near the codes where it was measured.
+    The curvature terms a and b carry the ring's departure from a delay linear in its load over the
+    whole coarse range. The logic's own law is linear, and it is accurate near the codes where it was
+    measured.
     """
 
     temperature: float
@@ -81,9 +82,10 @@ class LawPoint:
     weights: tuple
     duty_error: float = 0.0
     curvature: float = 0.0
+    cubic: float = 0.0
 
     def __post_init__(self):
-        for name in ("temperature", "k", "base", "duty_error", "curvature"):
+        for name in ("temperature", "k", "base", "duty_error", "curvature", "cubic"):
             _finite(name, getattr(self, name))
         if self.k <= 0:
             raise PlantError(f"fine unit {self.k!r} s must be positive")
@@ -96,20 +98,36 @@ class LawPoint:
     def units(self, coarse, fine):
         return self.base + sum(weight for bit, weight in enumerate(self.weights) if coarse >> bit & 1) + fine
 
+    def period_of(self, units):
+        return self.k * units * (1 + self.curvature * units + self.cubic * units ** 2)
+
     def period(self, coarse, fine):
-        units = self.units(coarse, fine)
-        return self.k * units * (1 + self.curvature * units)
+        return self.period_of(self.units(coarse, fine))
+
+    def slope(self, units):
+        return self.k * (1 + 2 * self.curvature * units + 3 * self.cubic * units ** 2)
 
     def unit_period(self, coarse, fine):
         """Period step of one fine unit at the code (s)"""
-        return self.k * (1 + 2 * self.curvature * self.units(coarse, fine))
+        return self.slope(self.units(coarse, fine))
 
     def units_for(self, period):
         """Fine units u that give period"""
         ratio = period / self.k
         if abs(self.curvature) < 1e-15:
-            return ratio
-        return (math.sqrt(1 + 4 * self.curvature * ratio) - 1) / (2 * self.curvature)
+            units = ratio
+        else:
+            units = (math.sqrt(max(1 + 4 * self.curvature * ratio, 0.0)) - 1) / (2 * self.curvature)
+        if self.cubic == 0.0:
+            return units
+
+        # Refine the quadratic root on the cubic law
+        for _ in range(50):
+            step = (self.period_of(units) - period) / self.slope(units)
+            units -= step
+            if abs(step) < 1e-9:
+                return units
+        raise PlantError(f"no code of the law gives a period of {period!r} s")
 
 
 @dataclass(frozen=True)
@@ -136,7 +154,8 @@ class DcoLaw:
             return _between(temperature, low, high, getattr(self.cold, name), getattr(self.hot, name))
 
         weights = tuple(_between(temperature, low, high, a, b) for a, b in zip(self.cold.weights, self.hot.weights))
-        return LawPoint(temperature, blend("k"), blend("base"), weights, blend("duty_error"), blend("curvature"))
+        return LawPoint(temperature, blend("k"), blend("base"), weights, blend("duty_error"), blend("curvature"),
+                        blend("cubic"))
 
     def band(self, coarse, temperature):
         """Fine units of the coarse code at temperature"""
@@ -173,7 +192,7 @@ def fit_law_point(temperature, rows):
     miss in fine units
 
     Without curvature, period = kA + sum c_i (k w_i) + k n is linear in kA, k w_i and k. Eleven codes
-    or more also fit the curvature, starting from the linear law.
+    or more also fit the curvature a, and thirteen or more the cubic term b, starting from the linear law.
     """
     rows = list(rows)
     if len(rows) < COARSE_BITS + 2:
@@ -196,18 +215,22 @@ def fit_law_point(temperature, rows):
         raise PlantError("the period does not grow with the fine code")
     point = LawPoint(temperature, k, solution[0] / k, tuple(solution[1:-1] / k), float(np.mean(duties)))
 
-    # Add the curvature where the codes leave a check
-    if len(rows) >= COARSE_BITS + 4:
+    # Add the curvature terms where the codes leave a check
+    terms = 2 if len(rows) >= COARSE_BITS + 6 else 1 if len(rows) >= COARSE_BITS + 4 else 0
+    if terms:
         def miss(values):
-            units = matrix @ np.r_[values[1:-1], 1.0]
-            return (values[0] * units * (1 + values[-1] * units) - periods) / k
+            units = matrix @ np.r_[values[1:COARSE_BITS + 2], 1.0]
+            shape = 1 + sum(term * units ** (power + 1) for power, term in enumerate(values[COARSE_BITS + 2:]))
+            return (values[0] * units * shape - periods) / k
 
-        start = np.r_[k, point.base, point.weights, 0.0]
-        result = least_squares(miss, start, x_scale=np.r_[k, np.abs(start[1:-1]) + 1, 1e-5], method="lm")
+        start = np.r_[k, point.base, point.weights, np.zeros(terms)]
+        scale = np.r_[k, np.abs(start[1:COARSE_BITS + 2]) + 1, [1e-5, 1e-9][:terms]]
+        result = least_squares(miss, start, x_scale=scale, method="lm")
         if not result.success or result.x[0] <= 0:
             raise PlantError("the law's curvature does not fit")
         values = result.x
-        point = LawPoint(temperature, values[0], values[1], tuple(values[2:-1]), point.duty_error, values[-1])
+        point = LawPoint(temperature, values[0], values[1], tuple(values[2:COARSE_BITS + 2]), point.duty_error,
+                         *values[COARSE_BITS + 2:])
     residual = max(abs(point.period(coarse, fine) - period) for (coarse, fine, period, _) in rows) / point.k
     return point, residual
 
@@ -217,16 +240,23 @@ LAW_CENTRE = 32
 
 def law_codes(centre=LAW_CENTRE, curvature=True):
     """Codes that fit the law: both fine ends on the centre band, then the centre with each coarse bit
-    flipped at mid-range, and two codes more for the curvature and its check
+    flipped at mid-range, two codes more for the curvature and its check, and the two codes either
+    side of the top bit's switch
 
     The centre lies in the middle of the bands that the channels use, so that the fine unit and the
     weights of the low bits are those around the channels (the law is linear in capacitance, and the
-    ring is not exactly).
+    ring is not exactly). The top bit is otherwise seen only at centre + 64, where a law of one
+    curvature term set its weight about 50 fine units below the lower bits together and made the bank
+    step back at codes 63 and 64, which the ring does not.
     """
     if not 0 <= centre < 1 << COARSE_BITS:
         raise PlantError(f"law centre {centre!r} is not a coarse code")
     codes = [(centre, 0), (centre, FINE_MAX)] + [(centre ^ 1 << bit, FINE_MAX // 2) for bit in range(COARSE_BITS)]
-    return codes + [(centre // 2 + 5, 20), (centre + centre // 2 + 7, 44)] if curvature else codes
+    if not curvature:
+        return codes
+    top = 1 << COARSE_BITS - 1
+    return codes + [(centre // 2 + 5, 20), (centre + centre // 2 + 7, 44), (top - 1, FINE_MAX // 2),
+                    (top, FINE_MAX // 2)]
 
 
 # TDC

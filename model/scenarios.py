@@ -221,6 +221,7 @@ RAMP_CYCLES = 20000
 RAMP_CHANNELS = (500.0e6, 1000.0e6)
 LOCK_SETTLE = 200
 TRACK_STATE = 8
+CLOSE_DELAY_LIMIT = 4
 
 
 def channel_word(frequency, reference_period=REFERENCE_PERIOD):
@@ -261,6 +262,10 @@ class ColdStartError(ValueError):
     """The controller ended its cold start without lock"""
 
 
+class ChannelChangeError(ColdStartError):
+    """The controller did not lock on a new channel"""
+
+
 class ClosedLoop:
     """Controller and plant, run one reference edge at a time"""
 
@@ -295,6 +300,23 @@ class ClosedLoop:
 
     def write(self, address, data):
         self.controller.write(address, data)
+
+    def change_channel(self, channel, limit=RELOCK_CYCLES):
+        """Write the channel word and run until the loop tracks in lock on it; returns the edges run
+
+        The step after the write still shows the old channel's lock, so the run first waits for the
+        controller to leave tracking.
+        """
+        self.write(FCW, channel_word(channel, self.tdc.reference_period))
+        left = self.run(CLOSE_DELAY_LIMIT, until=lambda step: step.state != TRACK_STATE)
+        if self.last.state == TRACK_STATE:
+            raise ChannelChangeError(f"the controller kept tracking {left} cycles after the change to "
+                                     f"{channel / 1e6:.2f} MHz")
+        taken = self.run(limit, until=lambda step: step.lock and step.state == TRACK_STATE)
+        if not (self.last.lock and self.last.state == TRACK_STATE):
+            raise ChannelChangeError(f"no lock on {channel / 1e6:.2f} MHz within {limit} cycles (state "
+                                     f"{self.last.state})")
+        return left + taken
 
     def cold_start(self, limit=COLD_START_CYCLES):
         self.write(CONTROL, CALIBRATE)
@@ -351,26 +373,43 @@ def fcw_frequency(channel, reference_period=REFERENCE_PERIOD):
     return (integer + fraction / MODULUS) / reference_period
 
 
+def cycle_slips(phase, channel, reference_period=REFERENCE_PERIOD):
+    """Cycle slips of a run from the DCO phase (cycles) at each reference edge
+
+    The phase error against the channel, in DCO cycles from the first edge, is rounded to the nearest
+    whole cycle, and every cycle by which that whole number changes is a slip. A divclk edge that falls on the
+    reference edge where the count is taken moves one count to the next cycle and the phase not at all,
+    so it is no slip.
+    """
+    phase = np.asarray(phase, float)
+    if phase.ndim != 1 or phase.size < 2:
+        raise ValueError("a slip count needs the phase of two edges or more")
+    if not np.all(np.isfinite(phase)):
+        raise ValueError("the phase holds values that are not finite")
+    if not (np.isfinite(channel) and channel > 0 and np.isfinite(reference_period) and reference_period > 0):
+        raise ValueError(f"channel {channel!r} and reference period {reference_period!r} must be positive")
+    error = phase - phase[0] - np.arange(phase.size) * channel * reference_period
+    return int(np.abs(np.diff(np.rint(error))).sum())
+
+
 def ramp(law, tdc, channel, heating, divider=None, retimer=None, blocks=None, cycles=RAMP_CYCLES):
     """Slips, the largest phase error (s) and the band switches through a full-range temperature ramp
     on a channel, and the run
 
     The loop calibrates on 990.1 MHz at the starting end and changes to the channel, then the
-    temperature moves linearly to the other end over cycles reference cycles. A slip is a reference cycle without exactly one divclk
-    edge. A saturated code counts as the saturation error.
+    temperature moves linearly to the other end over cycles reference cycles. Slips are counted on
+    the DCO phase against the channel word. A saturated code counts as the saturation error.
     """
     low, high = RAMP_SPAN
     begin, end = (low, high) if heating else (high, low)
     blocks = Blocks(tdc_step=tdc.step, dco_gain=law.fine_gain(990.1e6, begin)) if blocks is None else blocks
     loop = ClosedLoop(law, tdc, begin, divider, retimer, controller_registers(blocks))
     loop.cold_start()
-    loop.write(FCW, channel_word(channel, tdc.reference_period))
-    loop.run(RELOCK_CYCLES, until=lambda step: step.lock and step.state == TRACK_STATE)
+    loop.change_channel(channel)
     loop.run(LOCK_SETTLE)
     trace = Trace.empty()
     loop.run(cycles, temperature=lambda m: begin + (end - begin) * m / cycles, trace=trace)
-    counts = np.asarray(trace.count)
-    slips = int(np.count_nonzero(counts != 1))
+    slips = cycle_slips(trace.phase, fcw_frequency(channel, tdc.reference_period), tdc.reference_period)
     error = np.abs(np.asarray(trace.error, float)) / 64 * tdc.step
     switches = int(np.count_nonzero(np.diff(trace.coarse)))
     return slips, float(error.max()), switches, trace

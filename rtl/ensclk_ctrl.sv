@@ -288,7 +288,13 @@ module ensclk_ctrl #(
         .law_read
     );
 
-    assign coarse      = automatic_mode ? seq_coarse : coarse_manual;
+    // Launch the coarse code one cycle after the sequencer, as the fine code leaves the filter
+    // A band step and its integrator offset then reach the ring in the same cycle.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) coarse <= COARSE_RESET;
+        else        coarse <= automatic_mode ? seq_coarse : coarse_manual;
+    end
+
     assign div_restart = automatic_mode ? seq_restart : restart;
 
 endmodule

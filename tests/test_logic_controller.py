@@ -37,7 +37,10 @@ def test_write_lands_at_the_next_edge():
     controller.write(CODES, (20 << 8) | 17)
     assert controller.read(CODES) == (32 << 8) | 64
     result = controller.step(66, 9)
-    assert (result.coarse, controller.read(CODES)) == (17, (20 << 8) | 17)
+    assert (result.coarse, controller.read(CODES)) == (64, (20 << 8) | 17)
+
+    # Check that the coarse code follows one edge later, with the fine path
+    assert controller.step(66, 9).coarse == 17
 
     # Check that open loop holds the new preset
     controller.write(CONTROL, 0b0111)
@@ -79,7 +82,7 @@ CALIBRATE = 0b110101
 
 
 def close(controller, plant, cycles, until):
-    outputs = Outputs(controller.coarse_now, controller.fine, controller.modulus, controller.sel, 0)
+    outputs = Outputs(controller.coarse, controller.fine, controller.modulus, controller.sel, 0)
     for taken in range(cycles):
         step = controller.step(*plant.advance(outputs))
         outputs = Outputs(*step[:5])
@@ -144,7 +147,9 @@ def test_channel_outside_the_law_fails_on_the_nearest_band():
     controller.write(FCW, round(10.0 * (1 << 20)))
     cycles, step = close(controller, plant, 200, lambda step: step.cal_fail)
     print(f"1 GHz on a ring that tops out near 0.95 GHz: cal_fail after {cycles} cycles, coarse {step.coarse}")
-    assert cycles is not None and step.cal_fail and not step.lock and step.coarse == 0 and step.state == FAIL
+    assert cycles is not None and step.cal_fail and not step.lock and step.state == FAIL
+    step = controller.step(*plant.advance(Outputs(*step[:5])))
+    assert step.cal_fail and step.coarse == 0 and step.state == FAIL
 
 
 @pytest.mark.xfail(strict=False, reason="the acquisition steps the band toward the channel and relocks before "

@@ -193,6 +193,39 @@ def test_law_fit_recovers_the_curvature():
         assert residual < 1e-3
 
 
+BENT = DcoLaw(LawPoint(-40.0, 0.58e-12, 740.0, (28.0, 57.0, 111.0, 225.0, 447.0, 901.0, 1800.0), -37e-12, 1.2e-4,
+                       -1.5e-8),
+              LawPoint(125.0, 0.86e-12, 640.0, (22.0, 46.0, 88.0, 178.0, 353.0, 712.0, 1420.0), -27e-12, 1.4e-4,
+                       -1.8e-8))
+
+
+def test_law_fit_recovers_the_cubic_term_and_the_top_bit():
+    for temperature in (-40.0, 125.0):
+        point = BENT.point(temperature)
+        fitted, residual = fit_law_point(temperature, law_rows(BENT, temperature))
+        print(f"{temperature:g} C: terms {fitted.curvature:.3g}, {fitted.cubic:.3g} against {point.curvature:.3g}, "
+              f"{point.cubic:.3g}, residual {residual:.2e} fine units")
+        assert math.isclose(fitted.cubic, point.cubic, rel_tol=1e-3)
+        assert math.isclose(fitted.weights[6], point.weights[6], rel_tol=1e-5)
+        assert residual < 1e-3
+
+
+def test_one_term_fit_of_a_bent_ring_steps_back_at_the_top_bit():
+    rows = law_rows(BENT, -40.0)
+    one_term, _ = fit_law_point(-40.0, rows[:11])
+    assert one_term.cubic == 0.0
+    step = one_term.period(64, 32) - one_term.period(63, 32)
+    truth = BENT.period(64, 32, -40.0) - BENT.period(63, 32, -40.0)
+    print(f"step from code 63 to 64: {step * 1e12:.1f} ps on one term against {truth * 1e12:.1f} ps")
+    assert truth > 0 and step < truth / 2
+
+
+def test_units_for_inverts_the_cubic_law():
+    point = BENT.point(27.0)
+    for units in (800.0, 2500.0, 4000.0):
+        assert math.isclose(point.units_for(point.period_of(units)), units, rel_tol=1e-9)
+
+
 def test_linear_fit_of_a_curved_ring_misses_far_codes():
     rows = law_rows(CURVED, -40.0)
     linear, _ = fit_law_point(-40.0, rows[:9])

@@ -5,7 +5,7 @@ from model.logic import Step
 from model.loop import LoopPlant
 from model.plant import DcoLaw, LawPoint, Tdc
 from model.scenarios import (
-    TRAINING_FRACTION, Blocks, Trace, converged_cycle, fcw_frequency, lms_convergence, response_after_trim,
+    TRAINING_FRACTION, Blocks, Trace, converged_cycle, cycle_slips, fcw_frequency, lms_convergence, response_after_trim,
     settled_cycle, worst_bandwidth)
 
 
@@ -159,3 +159,47 @@ def test_k_dco_off_the_rescaling_moves_the_response(bias):
     biased, _, _ = response_after_trim(blocks, dco_gain=lambda channel: bias * blocks.at(channel).dco_gain)
     print(f"K_DCO {bias}x the rescaled value: {biased / 1e6:.2f} MHz against {width / 1e6:.2f} MHz")
     assert (biased < 0.85 * width) if bias < 1 else (biased > 1.15 * width)
+
+
+# Cycle slips on the DCO phase
+
+def slip_phase(steps, cycles=400, ratio=9.9, wobble=0.2):
+    """Locked DCO phase with a slow wobble and a whole-cycle step at each (edge, size)"""
+    edges = np.arange(cycles)
+    phase = 3.25 + edges * ratio + wobble * np.sin(edges / 17)
+    for edge, size in steps:
+        phase[edge:] += size
+    return phase
+
+
+@pytest.mark.parametrize("steps, slips", [
+    ([], 0),
+    ([(150, 1.0)], 1),
+    ([(150, -1.0)], 1),
+    ([(100, 1.0), (300, 2.0)], 3),
+    ([(100, 1.0), (101, -1.0)], 2),
+])
+def test_cycle_slips_count_whole_cycles(steps, slips):
+    assert cycle_slips(slip_phase(steps), 990e6, 10e-9) == slips
+
+
+def test_cycle_slips_ignore_a_count_moved_by_one_edge():
+    # Divclk counts of 0 then 2 at the count's own edge leave the phase alone
+    assert cycle_slips(slip_phase([], wobble=0.45), 990e6, 10e-9) == 0
+
+
+def test_cycle_slips_see_a_channel_off_by_one_cycle_in_200():
+    phase = slip_phase([], wobble=0.01)
+    assert cycle_slips(phase, 990e6, 10e-9) == 0
+    assert cycle_slips(phase, 990e6 + 1 / (200 * 10e-9), 10e-9) == 2
+
+
+@pytest.mark.parametrize("phase, channel", [
+    ([1.0], 990e6),
+    ([1.0, float("nan"), 3.0], 990e6),
+    ([1.0, 10.9], -990e6),
+    ([[1.0, 10.9]], 990e6),
+])
+def test_cycle_slips_refuse_garbled_input(phase, channel):
+    with pytest.raises(ValueError):
+        cycle_slips(phase, channel, 10e-9)
