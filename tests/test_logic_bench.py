@@ -3,8 +3,9 @@ import json
 import pytest
 
 from benches.logic import run
-from benches.logic.plant_loop import LoopPlant, Outputs, sample_law
-from model.logic import divide, encode_gain, gain_from_field, gain_value, nearest_power
+from benches.logic.plant_loop import sample_law
+from model.logic import Step, divide, encode_gain, gain_from_field, gain_value, nearest_power
+from model.loop import LoopPlant
 from model.plant import Tdc
 
 
@@ -69,7 +70,7 @@ def test_plant_counts_divclk_edges_of_a_known_frequency():
     law = sample_law()
     plant = LoopPlant(law, Tdc(26e-12), temperature=27.0, coarse=20, fine=32, modulus=5)
     frequency = 1 / law.period(20, 32, 27.0)
-    total = sum(plant.advance(Outputs(20, 32, 5, 0, 0))[1] for _ in range(1000))
+    total = sum(plant.advance(Step(20, 32, 5, 0, 0, 0, 0, 0))[1] for _ in range(1000))
     expected = 1000 * 10e-9 * frequency / 5
     print(f"plant: {total} divclk edges against {expected:.1f}")
     assert abs(total - expected) <= 1

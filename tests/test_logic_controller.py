@@ -71,18 +71,18 @@ def test_garbled_inputs_fail(call):
 
 # Sequencer around the plant
 
-from benches.logic.plant_loop import LoopPlant, Outputs, sample_law  # noqa: E402
-from model.logic import FAIL, LAW_A, LAW_R, LAW_W0, NOMINAL, R_NOMINAL, START, TRACK  # noqa: E402
+from benches.logic.plant_loop import sample_law  # noqa: E402
+from model.logic import FAIL, LAW_A, LAW_R, LAW_W0, NOMINAL, R_NOMINAL, START, TRACK, Step  # noqa: E402
+from model.loop import LoopPlant  # noqa: E402
 from model.plant import Tdc  # noqa: E402
 
 CALIBRATE = 0b110101
 
 
 def close(controller, plant, cycles, until):
-    outputs = Outputs(controller.coarse_now, controller.fine, controller.modulus, controller.sel, 0)
+    step = Step(controller.coarse_now, controller.fine, controller.modulus, controller.sel, 0, 0, 0, controller.state)
     for taken in range(cycles):
-        step = controller.step(*plant.advance(outputs))
-        outputs = Outputs(*step[:5])
+        step = controller.step(*plant.advance(step))
         if until(step):
             return taken + 1, step
     return None, step

@@ -6,8 +6,9 @@ import os
 import cocotb
 from cocotb.triggers import Timer
 
-from benches.logic.plant_loop import LoopPlant, Outputs, sample_law
+from benches.logic.plant_loop import sample_law
 from model.logic import CONTROL, FAIL, FCW, LAW_A, NOMINAL, R_NOMINAL, START, TRACK, Controller, Step
+from model.loop import LoopPlant
 from model.plant import Tdc
 
 STAGES = 80
@@ -98,7 +99,7 @@ class Bench:
         self.last = step
 
         # Run the plant to the next edge and send it its divclk edges
-        self.code, self.count = self.plant.advance(Outputs(*step[:5]))
+        self.code, self.count = self.plant.advance(step)
         for _ in range(self.count):
             dut.divclk.value = 1
             await Timer(100, unit="ps")
@@ -188,7 +189,7 @@ async def closed_loop_cases(dut):
     # Kick the DCO phase by half a reference period and relock
     before = bench.mismatches
     await bench.run(RELOCK_CYCLES, until=lambda step: step.lock)
-    bench.plant.next_rise += 4.7e-9
+    bench.plant.kick(4.7e-9)
     lost = await bench.run(400, until=lambda step: not step.lock)
     relocked = await bench.run(RELOCK_CYCLES, until=lambda step: step.lock) if lost else None
     record(dut, "loss_of_lock", lost is not None and relocked is not None and bench.mismatches == before,
