@@ -329,24 +329,35 @@ module ensclk_sequencer (
 
         end else begin
             case (state_q)
-                START: begin
-                    // Take the design point of the gains from the register channel
+                START, TRAIN: begin
+                    // Find the gain scale and error limit, at the design point in START and at the trained g in TRAIN
                     if (part_q == 4'd0) begin
                         timer_n = timer_q - 12'd1;
                         if (timer_n == '0) begin
-                            `MULTIPLY(quotient, r_nominal)
+                            if (state_q == START) `MULTIPLY(quotient, r_nominal)
+                            else `MULTIPLY(target_q, g)
                             part_n = 4'd1;
                         end
                     end else if (part_q == 4'd1) begin
-                        units_start_n = 26'(product_q >>> 18);
-                        `MULTIPLY(channel, g_seed)
+                        if (state_q == START) begin
+                            units_start_n = 26'(product_q >>> 18);
+                            `MULTIPLY(channel, g_seed)
+                        end else begin
+                            g_reference_n = 16'(product_q >>> 24);
+                            `MULTIPLY(units_start_q, g_reference_n)
+                        end
                         part_n = 4'd2;
                     end else if (part_q == 4'd2) begin
-                        g_start_n = 16'(product_q >>> 24);
-                        g_reference_n = g_start_n;
+                        if (state_q == START) begin
+                            g_start_n = 16'(product_q >>> 24);
+                            g_reference_n = g_start_n;
+                            numerator = 48'd1 << 32;
+                            denominator = 48'(units_start_q);
+                        end else begin
+                            numerator = 48'(g_start_q) << 32;
+                            denominator = 48'(product_q);
+                        end
                         divide_start = 1'b1;
-                        numerator = 48'd1 << 32;
-                        denominator = 48'(units_start_q);
                         part_n = 4'd3;
                         timer_n = 12'(DIVIDE_CYCLES);
                     end else begin
@@ -354,8 +365,12 @@ module ensclk_sequencer (
                         if (timer_n == '0) begin
                             scale_word_n = quotient;
                             error_limit_n = 12'((32'(g_reference_q) * 32'd41) >> 11);
-                            state_n = SEARCH; bit_n = 3'd6; code_n = '0;
-                            `START_WINDOW(7'd64, 7'd32, SEARCH_WINDOW)
+                            if (state_q == START) begin
+                                state_n = SEARCH; bit_n = 3'd6; code_n = '0;
+                                `START_WINDOW(7'd64, 7'd32, SEARCH_WINDOW)
+                            end else begin
+                                `START_SOLVE(channel, ACQUIRE, 1'b0, 7'd0, 7'd32)
+                            end
                         end
                     end
                 end
@@ -595,33 +610,6 @@ module ensclk_sequencer (
                                 train_n = 1'b1;
                                 part_n = '0;
                             end
-                        end
-                    end
-                end
-
-                TRAIN: begin
-                    if (part_q == 4'd0) begin
-                        timer_n = timer_q - 12'd1;
-                        if (timer_n == '0) begin
-                            `MULTIPLY(target_q, g)
-                            part_n = 4'd2;
-                        end
-                    end else if (part_q == 4'd2) begin
-                        g_reference_n = 16'(product_q >>> 24);
-                        `MULTIPLY(units_start_q, g_reference_n)
-                        part_n = 4'd3;
-                    end else if (part_q == 4'd3) begin
-                        divide_start = 1'b1;
-                        numerator = 48'(g_start_q) << 32;
-                        denominator = 48'(product_q);
-                        part_n = 4'd1;
-                        timer_n = 12'(DIVIDE_CYCLES);
-                    end else begin
-                        timer_n = timer_q - 12'd1;
-                        if (timer_n == '0) begin
-                            scale_word_n = quotient;
-                            error_limit_n = 12'((32'(g_reference_q) * 32'd41) >> 11);
-                            `START_SOLVE(channel, ACQUIRE, 1'b0, 7'd0, 7'd32)
                         end
                     end
                 end
