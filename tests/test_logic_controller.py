@@ -89,13 +89,26 @@ def close(controller, plant, cycles, until):
 
 
 @pytest.fixture(scope="module")
-def calibrated():
+def cold_started():
     plant = LoopPlant(sample_law(), Tdc(26e-12), temperature=27.0)
     controller = Controller()
     controller.write(CONTROL, CALIBRATE)
     print("\ncold start of the controller model on 990.1 MHz", flush=True)
     cycles, step = close(controller, plant, 25000, lambda step: step.lock or step.cal_fail)
     return controller, plant, cycles, step
+
+
+@pytest.fixture(scope="module")
+def calibrated(cold_started):
+    return copy.deepcopy(cold_started)
+
+
+@pytest.fixture
+def locked(cold_started):
+    """A copy of the loop at its first locked cycle, for a test to disturb"""
+    controller, plant, cycles, step = copy.deepcopy(cold_started)
+    assert cycles is not None and step.lock
+    return controller, plant, step
 
 
 def test_cold_start_locks_with_the_plant_law(calibrated):
@@ -149,12 +162,8 @@ def test_channel_outside_the_law_fails_on_the_nearest_band():
 
 @pytest.mark.xfail(strict=False, reason="the acquisition steps the band toward the channel and relocks before "
                                         "the 4,000-cycle limit, so the cold start is not run again")
-def test_large_temperature_step_calibrates_again():
-    plant = LoopPlant(sample_law(), Tdc(26e-12), temperature=27.0)
-    controller = Controller()
-    controller.write(CONTROL, CALIBRATE)
-    cycles, step = close(controller, plant, 25000, lambda step: step.lock)
-    assert cycles is not None
+def test_large_temperature_step_calibrates_again(locked):
+    controller, plant, step = locked
 
     # Step the ring by 33 C at once, which moves it beyond the reach of its band
     plant.temperature = 60.0
@@ -165,12 +174,8 @@ def test_large_temperature_step_calibrates_again():
     assert lost is not None and restarted is not None and relocked is not None
 
 
-def test_large_temperature_step_relocks_on_another_band():
-    plant = LoopPlant(sample_law(), Tdc(26e-12), temperature=27.0)
-    controller = Controller()
-    controller.write(CONTROL, CALIBRATE)
-    cycles, step = close(controller, plant, 25000, lambda step: step.lock)
-    assert cycles is not None
+def test_large_temperature_step_relocks_on_another_band(locked):
+    controller, plant, step = locked
     before = step.coarse
 
     # Step the ring by 33 C at once, which moves it beyond the reach of its band
@@ -182,12 +187,8 @@ def test_large_temperature_step_relocks_on_another_band():
     assert step.coarse < before and step.state == TRACK
 
 
-def test_band_step_follows_the_slip_sign():
-    plant = LoopPlant(sample_law(), Tdc(26e-12), temperature=27.0)
-    controller = Controller()
-    controller.write(CONTROL, CALIBRATE)
-    cycles, step = close(controller, plant, 25000, lambda step: step.lock)
-    assert cycles is not None
+def test_band_step_follows_the_slip_sign(locked):
+    controller, plant, step = locked
 
     # Bend the law by two bands both ways and check that the preset band is walked back
     for error in (2, -2):
