@@ -525,20 +525,31 @@ class Controller(ControlLogic):
             return
 
         state = self.state
-        if state == START:
-            # Take the design point of the gains from the register channel
+        if state in (START, TRAIN):
+            # Find the gain scale and error limit, at the design point in START and at the trained g in TRAIN
+            starting = state == START
             if self.part == 0:
                 self.timer -= 1
                 if self.timer == 0:
-                    self.multiply(self.quotient, self.r_nominal)
+                    if starting:
+                        self.multiply(self.quotient, self.r_nominal)
+                    else:
+                        self.multiply(self.target_phi, self.g)
                     self.part = 1
             elif self.part == 1:
-                self.units_start = self.product >> 18
-                self.multiply(self.phi_register, self.g_seed)
+                if starting:
+                    self.units_start = self.product >> 18
+                    self.multiply(self.phi_register, self.g_seed)
+                else:
+                    self.g_reference = self.product >> 24
+                    self.multiply(self.units_start, self.g_reference)
                 self.part = 2
             elif self.part == 2:
-                self.g_start = self.g_reference = self.product >> 24
-                self.quotient = divide(1 << 32, self.units_start)
+                if starting:
+                    self.g_start = self.g_reference = self.product >> 24
+                    self.quotient = divide(1 << 32, self.units_start)
+                else:
+                    self.quotient = divide(self.g_start << 32, self.product)
                 self.part, self.timer = 3, DIVIDE_CYCLES
             else:
                 self.timer -= 1
@@ -546,8 +557,11 @@ class Controller(ControlLogic):
                     return
                 self.scale_word = self.quotient
                 self.error_limit = (self.g_reference * 41) >> 11
-                self.state, self.bit, self.code = SEARCH, 6, 0
-                self.start_window(1 << 6, 32, SEARCH_WINDOW)
+                if starting:
+                    self.state, self.bit, self.code = SEARCH, 6, 0
+                    self.start_window(1 << 6, 32, SEARCH_WINDOW)
+                else:
+                    self.start_solve(self.phi_register, ACQUIRE)
 
         elif state == SEARCH:
             # Keep a bit while the band stays at or above the channel
@@ -606,26 +620,6 @@ class Controller(ControlLogic):
 
         elif state == SOLVE:
             self.solve()
-
-        elif state == TRAIN:
-            if self.part == 0:
-                self.timer -= 1
-                if self.timer == 0:
-                    self.multiply(self.target_phi, self.g)
-                    self.part = 2
-            elif self.part == 2:
-                self.g_reference = self.product >> 24
-                self.multiply(self.units_start, self.g_reference)
-                self.part = 3
-            elif self.part == 3:
-                self.quotient = divide(self.g_start << 32, self.product)
-                self.part, self.timer = 1, DIVIDE_CYCLES
-            else:
-                self.timer -= 1
-                if self.timer == 0:
-                    self.scale_word = self.quotient
-                    self.error_limit = (self.g_reference * 41) >> 11
-                    self.start_solve(self.phi_register, ACQUIRE)
 
         elif state in (ACQUIRE, TRACK):
             self.track(count, fine, error, saturated)
