@@ -261,6 +261,13 @@ FINE_LOW, FINE_HIGH = 410, 3686
 QUOTIENT_MAX = (1 << 24) - 1
 COUNT_MODULUS = 16
 
+# Doubled proportional gain after a band switch, in multiples of the acquisition gear (a shift)
+SWITCH_GEAR_SHIFT = 2
+
+# A level slope of one unit a window is 16 integrator units a cycle
+DRIFT_SHIFT = 4
+DRIFT_LIMIT = 1023
+
 
 def field(word, low, width):
     return (word >> low) & ((1 << width) - 1)
@@ -370,7 +377,7 @@ class Controller(ControlLogic):
 
     def idle(self):
         self.state, self.part, self.timer, self.bit = IDLE, 0, 0, 0
-        self.out = dict(coarse=64, phi=5 << FRACTION_BITS, run=0, closed=0, preset=32, offset=0,
+        self.out = dict(coarse=64, phi=5 << FRACTION_BITS, run=0, closed=0, preset=32, offset=0, gear=0,
                         kp=0, ki=0, set_g=0, g=G_LIMITS[0], train=0, restart=0, lock=0, cal_fail=0)
 
     def reset_sequencer(self):
@@ -380,7 +387,7 @@ class Controller(ControlLogic):
         self.calibrated = 0
         self.code_a = self.code_b = 0
         self.forced_code, self.forced_preset, self.resume_phase = 0, 0, 0
-        self.sample = self.sample_before = 0
+        self.sample = self.sample_before = self.drift = 0
         self.fine_total = self.first_window = self.walked = self.windows = 0
         self.point_phi = self.point_units = self.point_valid = self.negative = 0
         self.product = self.held = self.settled = self.wait = self.kp_hold = self.ki_hold = 0
@@ -398,7 +405,7 @@ class Controller(ControlLogic):
         self.lock_count = self.saturated_count = self.pinned = 0
         self.pending_switch = 0
         self.predicted = 0
-        self.sigma_used = self.sigma_last = 0
+        self.sigma_used = 0
 
     @staticmethod
     def check_write(address, value):
@@ -482,6 +489,7 @@ class Controller(ControlLogic):
         """Solve the law for channel phi, or set it up on a forced coarse code"""
         self.state, self.part, self.timer = SOLVE, 0, DIVIDE_CYCLES
         self.target_phi, self.after = phi, after
+        self.drift = 0
         self.forced = forced is not None
         self.forced_code, self.forced_preset = (forced or 0), preset
         self.quotient = divide(1 << 40, phi)
@@ -512,8 +520,13 @@ class Controller(ControlLogic):
         self.product = a * b
 
     def sequence(self, count, fine, error, saturated):
+        self.run_sequence(count, fine, error, saturated)
+        if self.state == TRACK:
+            self.out["offset"] += self.drift << DRIFT_SHIFT
+
+    def run_sequence(self, count, fine, error, saturated):
         out, law = self.out, self.law
-        out["offset"], out["set_g"] = 0, 0
+        out["offset"], out["set_g"], out["gear"] = 0, 0, 0
         started = self.auto and self.calibrate and not self.calibrate_last
         self.calibrate_last = self.calibrate
 
@@ -630,7 +643,7 @@ class Controller(ControlLogic):
 
     def begin_calibration(self):
         self.idle()
-        self.calibrated, self.sigma_last, self.point_valid = 0, 0, 0
+        self.calibrated, self.point_valid = 0, 0
         self.store(LAW_SIGMA, SIGMA_ONE)
         self.state, self.part, self.timer = START, 0, DIVIDE_CYCLES
         self.quotient = divide(1 << 40, self.phi_register)
@@ -831,7 +844,7 @@ class Controller(ControlLogic):
                 out["lock"] = 1
                 self.state, self.part, self.timer, self.total, self.fine_total = TRACK, 0, 0, 0, 0
                 self.windows = self.wait = 0
-                self.pending_switch = 0
+                self.pending_switch = self.drift = 0
                 self.first_window = 1
                 return
 
@@ -867,28 +880,35 @@ class Controller(ControlLogic):
         if self.first_window:
             # Take a first level before the slope means anything
             self.first_window = 0
+        elif self.pending_switch == 2:
+            # Skip the window the step settles in, keeping the level that the slope would have reached
+            self.sample_before = 3 * previous - 2 * self.sample_before
+            self.pending_switch = 1
         elif self.pending_switch:
             # Learn the scale from the settled jump, net of the slope
-            jump = -(level - 2 * previous + self.sample_before)
+            jump = -(level - self.sample_before)
             self.pending_switch = 0
             if jump * self.predicted > 0:
                 self.multiply(self.sigma_used, abs(jump))
                 self.part = 4
-        elif level < FINE_LOW and code > 0 or level > FINE_HIGH and code < 127:
-            # Step one band and offset the integrator by the predicted step
-            new = code - 1 if level < FINE_LOW else code + 1
-            difference = 0
-            for bit in range(7):
-                if new >> bit & 1 and not code >> bit & 1:
-                    difference += law[LAW_W0 + bit]
-                elif code >> bit & 1 and not new >> bit & 1:
-                    difference -= law[LAW_W0 + bit]
-            self.multiply(difference, law[LAW_SIGMA])
-            self.sample_before = previous
-            self.part = 5
         else:
-            self.multiply(sum(law[LAW_W0 + bit] for bit in range(7) if code >> bit & 1), law[LAW_SIGMA])
-            self.part = 6
+            # Feed the fine level's slope forward to the integrator
+            self.drift = clamp(level - previous, -DRIFT_LIMIT, DRIFT_LIMIT)
+            if level < FINE_LOW and code > 0 or level > FINE_HIGH and code < 127:
+                # Step one band and offset the integrator by the predicted step
+                new = code - 1 if level < FINE_LOW else code + 1
+                difference = 0
+                for bit in range(7):
+                    if new >> bit & 1 and not code >> bit & 1:
+                        difference += law[LAW_W0 + bit]
+                    elif code >> bit & 1 and not new >> bit & 1:
+                        difference -= law[LAW_W0 + bit]
+                self.multiply(difference, law[LAW_SIGMA])
+                self.sample_before = previous
+                self.part = 5
+            else:
+                self.multiply(sum(law[LAW_W0 + bit] for bit in range(7) if code >> bit & 1), law[LAW_SIGMA])
+                self.part = 6
 
     def step_band(self, code, new):
         """Solve again on the next band, with the fine code preset where the last band ran out"""
@@ -917,10 +937,7 @@ class Controller(ControlLogic):
             if self.wait:
                 return
             if part == 1:
-                sigma = clamp(self.quotient, SIGMA_ONE >> 1, SIGMA_ONE << 1)
-                extrapolated = 2 * sigma - self.sigma_last if self.sigma_last else sigma
-                self.store(LAW_SIGMA, clamp(extrapolated, SIGMA_ONE >> 1, SIGMA_ONE << 1))
-                self.sigma_last = sigma
+                self.store(LAW_SIGMA, clamp(self.quotient, SIGMA_ONE >> 1, SIGMA_ONE << 1))
             elif part == 2:
                 out.update(set_g=1, g=clamp(self.quotient, *G_LIMITS))
             elif part == 3:
@@ -934,8 +951,9 @@ class Controller(ControlLogic):
             self.predicted = clamp(self.product >> 12, -(FINE_MAX << 6), FINE_MAX << 6)
             out["coarse"] = code - 1 if self.sample < FINE_LOW else code + 1
             out["offset"] = -(self.predicted << 10)
+            out["gear"] = 1
             self.sigma_used = law[LAW_SIGMA]
-            self.pending_switch = 1
+            self.pending_switch = 2
             self.part = 0
         elif part == 6:
             self.settled = (self.product >> 12) + self.sample
@@ -1008,6 +1026,8 @@ class Controller(ControlLogic):
             acquire_count = 0
         elif not self.closed_last:
             acquire_count = self.acquire_cycles
+        elif self.auto and out["gear"]:
+            acquire_count = self.acquire_cycles << SWITCH_GEAR_SHIFT
         else:
             acquire_count = max(self.acquire_count - 1, 0)
         if run:

@@ -72,7 +72,7 @@ module ensclk_ctrl #(
 
     logic               run, closed, reload;
     logic               closed_last, acquire;
-    logic [7:0]         acquire_count;
+    logic [9:0]         acquire_count;
     logic [19:0]        twice_fraction;
     logic               freeze_g, freeze_d;
     logic [18:0]        residue_ahead, residue;
@@ -88,7 +88,7 @@ module ensclk_ctrl #(
     logic [19:0]        channel_fraction;
     logic [6:0]         seq_coarse, seq_preset, preset;
     logic [23:0]        seq_phi;
-    logic               seq_run, seq_closed, seq_set_g, seq_train, seq_restart;
+    logic               seq_run, seq_closed, seq_set_g, seq_gear, seq_train, seq_restart;
     logic signed [23:0] seq_offset;
     logic [12:0]        seq_kp, seq_ki, kp_used, ki_used;
     logic [15:0]        seq_g;
@@ -147,16 +147,17 @@ module ensclk_ctrl #(
     assign kp_used = automatic_mode ? seq_kp : kp;
     assign ki_used = automatic_mode ? seq_ki : ki;
 
-    // Count the acquisition cycles from the closing edge
+    // Count the acquisition cycles from the closing edge, and four times as many after a band switch
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             closed_last   <= 1'b0;
-            acquire_count <= 8'd0;
+            acquire_count <= '0;
         end else begin
             closed_last <= closed;
-            if (!closed)                  acquire_count <= 8'd0;
-            else if (!closed_last)        acquire_count <= acquire_cycles;
-            else if (acquire_count != '0) acquire_count <= acquire_count - 8'd1;
+            if (!closed)                          acquire_count <= '0;
+            else if (!closed_last)                acquire_count <= 10'(acquire_cycles);
+            else if (automatic_mode && seq_gear)  acquire_count <= {acquire_cycles, 2'b00};
+            else if (acquire_count != '0)         acquire_count <= acquire_count - 10'd1;
         end
     end
 
@@ -279,6 +280,7 @@ module ensclk_ctrl #(
         .kp(seq_kp),
         .ki(seq_ki),
         .set_g(seq_set_g),
+        .gear(seq_gear),
         .g_value(seq_g),
         .train(seq_train),
         .restart(seq_restart),

@@ -28,6 +28,7 @@ module ensclk_sequencer (
     output logic [12:0]        kp,
     output logic [12:0]        ki,
     output logic               set_g,
+    output logic               gear,
     output logic [15:0]        g_value,
     output logic               train,
     output logic               restart,
@@ -61,6 +62,8 @@ module ensclk_sequencer (
     localparam int FINE_HIGH = 3686;
     localparam int SIGMA_ONE = 4096;
     localparam int LEVEL_MAX = 64 << 6;
+    localparam int DRIFT_SHIFT = 4;
+    localparam int DRIFT_LIMIT = 1023;
 
     // Law words: r, A, w0..w6, sigma
     localparam int LAW_R = 0, LAW_A = 1, LAW_W0 = 2, LAW_SIGMA = 9;
@@ -99,10 +102,13 @@ module ensclk_sequencer (
     logic signed [6:0]   walked_q, walked_n;
     logic signed [5:0]   pinned_q, pinned_n;
     logic [3:0]          windows_q, windows_n;
-    logic                first_window_q, first_window_n, pending_q, pending_n;
-    logic [12:0]         sample_q, sample_n, sample_before_q, sample_before_n;
+    logic                first_window_q, first_window_n;
+    logic [1:0]          pending_q, pending_n;
+    logic [12:0]         sample_q, sample_n;
+    logic signed [14:0]  sample_before_q, sample_before_n;
+    logic signed [10:0]  drift_q, drift_n;
     logic signed [13:0]  predicted_q, predicted_n;
-    logic [13:0]         sigma_used_q, sigma_used_n, sigma_last_q, sigma_last_n;
+    logic [13:0]         sigma_used_q, sigma_used_n;
     logic                calibrate_last_q, calibrate_last_n;
     logic [23:0]         point_phi_q, point_phi_n;
     logic signed [25:0]  point_units_q, point_units_n;
@@ -117,7 +123,7 @@ module ensclk_sequencer (
 
     logic [6:0]          coarse_n, preset_n;
     logic [23:0]         phi_n;
-    logic                run_n, closed_n, set_g_n, train_n, restart_n, lock_n, cal_fail_n;
+    logic                run_n, closed_n, set_g_n, gear_n, train_n, restart_n, lock_n, cal_fail_n;
     logic signed [23:0]  offset_n;
     logic signed [23:0]  offset_held;
     logic                offset_applied;
@@ -219,7 +225,7 @@ module ensclk_sequencer (
             target_n = CHANNEL; after_n = AFTER; forced_n = FORCED; \
             forced_code_n = CODE; forced_preset_n = PRESET; \
             divide_start = 1'b1; numerator = 48'd1 << 40; denominator = 48'(CHANNEL); \
-            lock_n = 1'b0; \
+            lock_n = 1'b0; drift_n = '0; \
         end
 
     `define START_WINDOW(CODE, PRESET, LENGTH) \
@@ -257,7 +263,6 @@ module ensclk_sequencer (
             kp_n = '0; ki_n = '0; g_value_n = 16'd256; train_n = 1'b0; restart_n = 1'b0; \
             lock_n = 1'b0; cal_fail_n = 1'b0; \
             calibrated_n = 1'b0; \
-            sigma_last_n = '0; \
             point_valid_n = 1'b0; \
             `STORE(LAW_SIGMA, SIGMA_ONE) \
             divide_start = 1'b1; \
@@ -291,7 +296,7 @@ module ensclk_sequencer (
         saturated_count_n = saturated_count_q; walked_n = walked_q; pinned_n = pinned_q; windows_n = windows_q;
         first_window_n = first_window_q; pending_n = pending_q; sample_n = sample_q;
         sample_before_n = sample_before_q; predicted_n = predicted_q; sigma_used_n = sigma_used_q;
-        sigma_last_n = sigma_last_q;
+        drift_n = drift_q;
         point_phi_n = point_phi_q; point_units_n = point_units_q; point_valid_n = point_valid_q;
         negative_n = negative_q;
         wait_n = wait_q; held_n = held_q; settled_n = settled_q; kp_hold_n = kp_hold_q; ki_hold_n = ki_hold_q;
@@ -311,6 +316,7 @@ module ensclk_sequencer (
         // Clear the pulses
         offset_n = '0;
         set_g_n = 1'b0;
+        gear_n = 1'b0;
         calibrate_last_n = calibrate;
 
         if (!automatic_mode) begin
@@ -662,7 +668,7 @@ module ensclk_sequencer (
                                 if (lock_count_n == 7'(LOCK_CYCLES)) begin
                                     lock_n = 1'b1;
                                     state_n = TRACK; part_n = '0; timer_n = '0; total_n = '0; fine_total_n = '0;
-                                    windows_n = '0; wait_n = '0; pending_n = 1'b0; first_window_n = 1'b1;
+                                    windows_n = '0; wait_n = '0; pending_n = '0; first_window_n = 1'b1; drift_n = '0;
                                 end else begin
                                     // Calibrate again when the law no longer finds lock
                                     timer_n = timer_q + 12'd1;
@@ -684,10 +690,7 @@ module ensclk_sequencer (
                                     if (part_q == 4'd1) begin
                                         product = quotient < 24'(SIGMA_ONE >> 1) ? 64'(SIGMA_ONE >> 1) :
                                                   quotient > 24'(SIGMA_ONE << 1) ? 64'(SIGMA_ONE << 1) : 64'(quotient);
-                                        sum = sigma_last_q != '0 ? 2 * product - 64'(sigma_last_q) : product;
-                                        sum = sum < (SIGMA_ONE >> 1) ? 64'(SIGMA_ONE >> 1) : sum > (SIGMA_ONE << 1) ? 64'(SIGMA_ONE << 1) : sum;
-                                        `STORE(LAW_SIGMA, sum)
-                                        sigma_last_n = 14'(product);
+                                        `STORE(LAW_SIGMA, product)
                                     end else if (part_q == 4'd2) begin
                                         set_g_n = 1'b1;
                                         g_value_n = quotient < 24'd256 ? 16'd256 : quotient > 24'hffff ? 16'hffff : 16'(quotient);
@@ -708,7 +711,8 @@ module ensclk_sequencer (
                                 coarse_n = sample_q < 13'(FINE_LOW) ? coarse - 7'd1 : coarse + 7'd1;
                                 offset_n = -(24'(predicted_n) <<< 10);
                                 sigma_used_n = 14'(law_q[LAW_SIGMA]);
-                                pending_n = 1'b1;
+                                pending_n = 2'd2;
+                                gear_n = 1'b1;
                                 part_n = '0;
                             end else if (part_q == 4'd6) begin
                                 settled_n = 26'((product_q >>> 12) + 62'(sample_q));
@@ -775,30 +779,39 @@ module ensclk_sequencer (
                                     if (first_window_q) begin
                                         // Take a first level before the slope means anything
                                         first_window_n = 1'b0;
-                                    end else if (pending_q) begin
+                                    end else if (pending_q == 2'd2) begin
+                                        // Skip the window the step settles in, keeping the level that the slope would have reached
+                                        sample_before_n = 15'(3 * 64'(sample_q) - 2 * 64'(sample_before_q));
+                                        pending_n = 2'd1;
+                                    end else if (pending_q == 2'd1) begin
                                         // Learn the scale from the settled jump, net of the slope
-                                        jump = -(level - 2 * 64'(sample_q) + 64'(sample_before_q));
-                                        pending_n = 1'b0;
+                                        jump = -(level - 64'(sample_before_q));
+                                        pending_n = 2'd0;
                                         if ((jump > 0 && predicted_n > 0) || (jump < 0 && predicted_n < 0)) begin
                                             `MULTIPLY(sigma_used_n, jump < 0 ? -jump : jump)
                                             part_n = 4'd4;
                                         end
-                                    end else if ((level < FINE_LOW && coarse_n != '0) || (level > FINE_HIGH && coarse_n != 7'd127)) begin
-                                        // Step one band and offset the integrator by the predicted step
-                                        new_code = level < FINE_LOW ? coarse_n - 7'd1 : coarse_n + 7'd1;
-                                        sum = '0;
-                                        for (int i = 0; i < 7; i++) begin
-                                            if (new_code[i] && !coarse_n[i]) sum = sum + 64'(law_n[LAW_W0 + i]);
-                                            else if (coarse_n[i] && !new_code[i]) sum = sum - 64'(law_n[LAW_W0 + i]);
-                                        end
-                                        `MULTIPLY(sum, law_n[LAW_SIGMA])
-                                        sample_before_n = sample_q;
-                                        part_n = 4'd5;
                                     end else begin
-                                        band = '0;
-                                        for (int i = 0; i < 7; i++) if (coarse_n[i]) band = band + 64'(law_n[LAW_W0 + i]);
-                                        `MULTIPLY(band, law_n[LAW_SIGMA])
-                                        part_n = 4'd6;
+                                        // Feed the fine level's slope forward to the integrator
+                                        step = level - 64'(sample_q);
+                                        drift_n = step < -DRIFT_LIMIT ? -11'sd1023 : step > DRIFT_LIMIT ? 11'sd1023 : 11'(step);
+                                        if ((level < FINE_LOW && coarse_n != '0) || (level > FINE_HIGH && coarse_n != 7'd127)) begin
+                                            // Step one band and offset the integrator by the predicted step
+                                            new_code = level < FINE_LOW ? coarse_n - 7'd1 : coarse_n + 7'd1;
+                                            sum = '0;
+                                            for (int i = 0; i < 7; i++) begin
+                                                if (new_code[i] && !coarse_n[i]) sum = sum + 64'(law_n[LAW_W0 + i]);
+                                                else if (coarse_n[i] && !new_code[i]) sum = sum - 64'(law_n[LAW_W0 + i]);
+                                            end
+                                            `MULTIPLY(sum, law_n[LAW_SIGMA])
+                                            sample_before_n = 15'(sample_q);
+                                            part_n = 4'd5;
+                                        end else begin
+                                            band = '0;
+                                            for (int i = 0; i < 7; i++) if (coarse_n[i]) band = band + 64'(law_n[LAW_W0 + i]);
+                                            `MULTIPLY(band, law_n[LAW_SIGMA])
+                                            part_n = 4'd6;
+                                        end
                                     end
                                 end
                             end
@@ -832,9 +845,9 @@ module ensclk_sequencer (
             state_q <= IDLE; part_q <= '0; timer_q <= '0; bit_q <= '0;
             total_q <= '0; fine_total_q <= '0; code_q <= '0;
             lock_count_q <= '0; saturated_count_q <= '0; walked_q <= '0; pinned_q <= '0; windows_q <= '0;
-            first_window_q <= 1'b0; pending_q <= 1'b0; calibrated_q <= 1'b0; calibrate_last_q <= 1'b0;
+            first_window_q <= 1'b0; pending_q <= '0; calibrated_q <= 1'b0; calibrate_last_q <= 1'b0;
             wait_q <= '0;
-            offset_applied <= 1'b0; set_g <= 1'b0; run <= 1'b0; closed <= 1'b0; train <= 1'b0; restart <= 1'b0;
+            offset_applied <= 1'b0; set_g <= 1'b0; gear <= 1'b0; run <= 1'b0; closed <= 1'b0; train <= 1'b0; restart <= 1'b0;
             lock <= 1'b0; cal_fail <= 1'b0; coarse <= 7'd64;
         end else begin
             state_q <= state_n; part_q <= part_n; timer_q <= timer_n; bit_q <= bit_n;
@@ -844,7 +857,7 @@ module ensclk_sequencer (
             windows_q <= windows_n; first_window_q <= first_window_n; pending_q <= pending_n;
             calibrated_q <= calibrated_n; calibrate_last_q <= calibrate_last_n;
             wait_q <= wait_n;
-            offset_applied <= offset_n != '0; set_g <= set_g_n; run <= run_n; closed <= closed_n; train <= train_n;
+            offset_applied <= offset_n != '0; set_g <= set_g_n; gear <= gear_n; run <= run_n; closed <= closed_n; train <= train_n;
             restart <= restart_n; lock <= lock_n; cal_fail <= cal_fail_n; coarse <= coarse_n;
         end
     end
@@ -854,7 +867,11 @@ module ensclk_sequencer (
     ensclk_gated_register #(.WIDTH(24)) offset_register (
         .clk, .rst_n, .load(offset_n != '0), .value(offset_n), .q(offset_held));
 
-    assign offset = offset_applied ? offset_held : '0;
+    // Add the drift of the fine level while tracking, so that a temperature ramp needs no standing error
+    ensclk_gated_register #(.WIDTH(11)) drift_register (
+        .clk, .rst_n, .load(drift_n != drift_q), .value(drift_n), .q(drift_q));
+
+    assign offset = (offset_applied ? offset_held : '0) + (state_q == TRACK ? 24'(drift_q) <<< DRIFT_SHIFT : '0);
 
     // Keep rarely written words behind clock gates
     ensclk_gated_register #(.WIDTH(3)) solve_bit_register (
@@ -926,14 +943,12 @@ module ensclk_sequencer (
         .clk, .rst_n, .load(error_limit_n != error_limit_q), .value(error_limit_n), .q(error_limit_q));
     ensclk_gated_register #(.WIDTH(13)) sample_register (
         .clk, .rst_n, .load(sample_n != sample_q), .value(sample_n), .q(sample_q));
-    ensclk_gated_register #(.WIDTH(13)) sample_before_register (
+    ensclk_gated_register #(.WIDTH(15)) sample_before_register (
         .clk, .rst_n, .load(sample_before_n != sample_before_q), .value(sample_before_n), .q(sample_before_q));
     ensclk_gated_register #(.WIDTH(14)) predicted_register (
         .clk, .rst_n, .load(predicted_n != predicted_q), .value(predicted_n), .q(predicted_q));
     ensclk_gated_register #(.WIDTH(14)) sigma_used_register (
         .clk, .rst_n, .load(sigma_used_n != sigma_used_q), .value(sigma_used_n), .q(sigma_used_q));
-    ensclk_gated_register #(.WIDTH(14)) sigma_last_register (
-        .clk, .rst_n, .load(sigma_last_n != sigma_last_q), .value(sigma_last_n), .q(sigma_last_q));
 
     ensclk_gated_register #(.WIDTH(24), .RESET(24'd5 << 20)) phi_register (
         .clk, .rst_n, .load(phi_n != phi), .value(phi_n), .q(phi));
