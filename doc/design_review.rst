@@ -140,7 +140,7 @@ The first closed loop was read in the same way: the six schematics and the SPICE
    * - R20
      - Heating at ss with σ learned 20 °C earlier lands a band switch 1.7 to 2.1 LSB off, and the peak reaches 163 to 188 ps.
      - medium
-     - σ is extrapolated from its last two values, the jump is measured net of the integrator's slope, and the damping is lowered to 1.05.
+     - The coarse output waits one cycle for the fine code that carries the offset, σ is learned from the window after the one the switch settles in, net of the integrator's slope, the slope of the fine level is fed forward to the integrator while tracking, the proportional gain is doubled for 32 cycles after a switch, and the damping is lowered to 1.05. Extrapolating σ from its last two values was tried and dropped, because it doubled the noise of the measured jump.
      - The model bench's ramp rows at every corner, heating and cooling.
    * - R21
      - The first loop logic already had 348 flops before the sequencer and the law were added.

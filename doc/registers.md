@@ -28,7 +28,7 @@ To calibrate, write the channel to FCW, then write CONTROL with `automatic`, `ca
 | | | 28:16 | ki | RW | `KI_RESET` | 0x0a68 | Integral gain, 2^-8 + 2^-9 fine LSB per TDC step |
 | 0x4 | TARGET | 7:0 | q0 | RW | `Q0_RESET` | 66 | Lock code of the TDC |
 | | | 22:8 | E_SAT | RW | `E_SAT_RESET` | 1536 | Error given to a saturated code, in 1/64 TDC step |
-| | | 30:23 | acquire_cycles | RW | `ACQUIRE_CYCLES_RESET` | 0 | Cycles with the proportional gain doubled after the loop closes |
+| | | 30:23 | acquire_cycles | RW | `ACQUIRE_CYCLES_RESET` | 0 | Cycles with the proportional gain doubled after the loop closes, and four times as many after a band switch while locked |
 | 0x5 | LMS | 15:0 | g seed | RW | `G_RESET` | 10240 | DCO period in TDC steps on the FCW channel, 8 fraction bits (40.0) |
 | | | 27:16 | d seed | RW | `D_RESET` | 0 | Duty-cycle error in TDC steps, signed, 6 fraction bits |
 | | | 29:28 | mu_g | RW | `MU_G_RESET` | 0 | g step of 2^mu_g LSB |
@@ -94,7 +94,7 @@ A channel change solves r/(N + F) = A + Σ c_i w_i σ + n greedily from the top 
 
 The law is linear, and the ring's period curves over the coarse range, so the solved band can miss the channel by a band or two at the ends of the range. In acquisition the divclk edges are counted against the reference cycles, and the fine code is watched at its ends. When the count is off by 2 in either direction, or the fine code sits at 0 or 64 for 16 cycles in a row, the channel is solved again on the next coarse code in that direction (down when the DCO runs slow or the fine code sits at 0). The fine code is preset where the last band ran out, moved by the law's step between the two codes (Σ ±w_i, unscaled), and the divider restarts.
 
-While locked, the fine code is averaged over windows of 64 cycles, which see at most 1.6 LSB of drift on the specification's temperature ramp. When the average leaves 10% to 90% of the fine range, the coarse code steps by one and the integrator is offset by the predicted step Σ ±w_i σ in the same cycle. The window after the switch measures the settled jump net of the slope (the level after, less twice the level at the switch, plus the level before), and σ is scaled by the jump over the prediction and extrapolated from its last two values. In a window without a switch, r follows the fine code on the channel (k alone), and where g is frozen (2F near an integer) g is scaled by the change of r. The first such window on a channel whose frequency differs by more than a quarter from the last settled channel solves A from the two settled periods instead, and r follows from the next window.
+While locked, the fine code is averaged over windows of 64 cycles, which see at most 1.6 LSB of drift on the specification's temperature ramp. When the average leaves 10% to 90% of the fine range, the coarse code steps by one and the integrator is offset by the predicted step Σ ±w_i σ. The coarse output is registered once more than the sequencer, so the new band and the offset fine code reach the ring in the same reference cycle. The proportional gain is then doubled for four times `acquire_cycles`. The window after the switch is skipped while the step settles, and the next one measures the settled jump against the level that the slope before the switch would have reached (three times the level at the switch less twice the level before). σ is scaled by the jump over the prediction. In every window without a switch, the change of the level since the last window is fed forward to the integrator on each cycle that follows (16 integrator units a cycle for each unit of change, up to ±1,023), so that a temperature ramp is followed without a standing phase error. In a window without a switch, r follows the fine code on the channel (k alone), and where g is frozen (2F near an integer) g is scaled by the change of r. The first such window on a channel whose frequency differs by more than a quarter from the last settled channel solves A from the two settled periods instead, and r follows from the next window.
 
 Lock is lost after 8 saturated codes in a row, or when the divclk edges over 1,024 cycles differ from the cycles by more than one, and the channel change is then run again. cal_fail is set when the fine-gain counts do not fall with the fine code, when r lies outside 0.5 to 2 times the nominal (K_DCO scaled to the nominal channel outside 0.5 to 2 times its nominal value), or when the solved fine code of a channel lies outside 0 to 64.
 
