@@ -31,3 +31,5 @@ Each band step solves the law again and restarts the divider, so a change that l
 ## Third attempt, not kept
 
 The weight of bit 6 came out exactly the sum of the lower weights at every corner, because the step measured between codes 63 and 64 is negative on this ring and the counted step was clamped at zero (divclk counts of 1955 at code 63 against 1999 at code 64 at tt). At the fitted corners bit 6 lies 39 to 65 fine units below the sum of bits 0 to 5. A signed step, counted for bit 6 at every corner, gives the law the true weight, but the linear law then solves the 500 MHz channel onto codes above 64, and the worst change at tt grew to 4.8 µs. Searching several codes for a band step (skipping codes whose law step is under half of bit 0 or of the wrong sign) did not bring it back within 4 µs at tt and ff (4.8 and 5.4 µs in the scenario), so the second attempt was kept.
+
+The negative step between codes 63 and 64 was later traced to the model's law fit, not to the ring (see the note on the DCO law of the model at the top coarse bit). With the corrected law the second attempt's logic is kept, the clamp on the weight of bit 6 no longer acts, and the worst relock falls to 2.22, 2.19 and 1.26 µs at tt, ss and ff (model bench, model fitted to the schematics).
