@@ -182,30 +182,22 @@ CURVED = DcoLaw(LawPoint(-40.0, 0.68e-12, 660.0, (34.0, 67.0, 129.0, 258.0, 517.
                 LawPoint(125.0, 0.95e-12, 610.0, (28.0, 55.0, 106.0, 212.0, 424.0, 810.0, 1710.0), -6e-12, 3e-5))
 
 
-def test_law_fit_recovers_the_curvature():
-    for temperature in (-40.0, 125.0):
-        point = CURVED.point(temperature)
-        fitted, residual = fit_law_point(temperature, law_rows(CURVED, temperature))
-        print(f"{temperature:g} C: curvature {fitted.curvature:.3g} against {point.curvature:.3g}, "
-              f"residual {residual:.2e} fine units")
-        assert math.isclose(fitted.curvature, point.curvature, rel_tol=1e-4)
-        assert math.isclose(fitted.k, point.k, rel_tol=1e-6)
-        assert residual < 1e-3
-
-
 BENT = DcoLaw(LawPoint(-40.0, 0.58e-12, 740.0, (28.0, 57.0, 111.0, 225.0, 447.0, 901.0, 1800.0), -37e-12, 1.2e-4,
                        -1.5e-8),
               LawPoint(125.0, 0.86e-12, 640.0, (22.0, 46.0, 88.0, 178.0, 353.0, 712.0, 1420.0), -27e-12, 1.4e-4,
                        -1.8e-8))
 
 
-def test_law_fit_recovers_the_cubic_term_and_the_top_bit():
+@pytest.mark.parametrize("law", [CURVED, BENT], ids=["curved", "bent"])
+def test_law_fit_recovers_its_terms_and_the_top_bit(law):
     for temperature in (-40.0, 125.0):
-        point = BENT.point(temperature)
-        fitted, residual = fit_law_point(temperature, law_rows(BENT, temperature))
+        point = law.point(temperature)
+        fitted, residual = fit_law_point(temperature, law_rows(law, temperature))
         print(f"{temperature:g} C: terms {fitted.curvature:.3g}, {fitted.cubic:.3g} against {point.curvature:.3g}, "
               f"{point.cubic:.3g}, residual {residual:.2e} fine units")
-        assert math.isclose(fitted.cubic, point.cubic, rel_tol=1e-3)
+        assert math.isclose(fitted.curvature, point.curvature, rel_tol=1e-4)
+        assert math.isclose(fitted.cubic, point.cubic, rel_tol=1e-3, abs_tol=1e-15)
+        assert math.isclose(fitted.k, point.k, rel_tol=1e-6)
         assert math.isclose(fitted.weights[6], point.weights[6], rel_tol=1e-5)
         assert residual < 1e-3
 
