@@ -5,6 +5,7 @@ import math
 import os
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -17,7 +18,9 @@ from benches.dco_fit import buffer_cells, deck_text  # noqa: E402
 from benches.ngspice import SimulationError, run, write_kit_cells  # noqa: E402
 from benches.waveform import WaveformError, crossings, read_wrdata  # noqa: E402
 from model import noise as equations  # noqa: E402
+from model import scenarios  # noqa: E402
 from model.gains import BlockFigures, design  # noqa: E402
+from model.logic import FINE_RESIDUE_BITS  # noqa: E402
 from model.plant import REFERENCE_PERIOD  # noqa: E402
 
 CHANNEL = 990.1e6
@@ -46,6 +49,10 @@ REFERENCE_EDGE = 2e-9
 # Drain current noise of each held device; flicker is read at the offsets, white far above them
 NOISE_SWEEP = (1e3, 1e10, 10)
 WHITE_FREQUENCY = 1e9
+
+# Bit-true lock on the channel, from which the line stages crossed are averaged
+LOCK_CYCLES = 3000
+LOCK_SETTLE = 1000
 
 # Run .noise on the Sparse solver, because KLU gives wrong noise results
 NOISE_OPTIONS = ".options sparse"
@@ -237,22 +244,28 @@ def reference_deck(header, netlist, cells, stop, kicks=()):
 def noise_deck(header, copies):
     """Every device copy held at its bias, with its drain current sensed as a voltage on 1 ohm
 
-    copies is a list of (device, gate volts, drain volts). A current-controlled
-    source reads the drain current, so the probe adds no noise.
+    copies is a list of (device, gate volts, drain volts) or (device, gate
+    volts, drain volts, source volts), the last for a device whose source is
+    off the rails. A current-controlled source reads the drain current, so the
+    probe adds no noise.
     """
     lines = ["drain current noise at held bias points", f".include {header}", NOISE_OPTIONS, "",
              "vhold hold_vdd 0 dc {vdd}"]
     rails = {"vdd": "hold_vdd", "vss": "0", "0": "0"}
-    for index, (device, gate, drain) in enumerate(copies):
+    for index, (device, gate, drain, *source_volts) in enumerate(copies):
         name, _, _, source, bulk, model, parameters = device
-        if source not in rails or bulk not in rails:
+        if bulk not in rails or (source not in rails and not source_volts):
             raise NoiseError(f"{name} has its source or bulk off the rails")
+        source_node = rails.get(source)
+        if source_volts:
+            source_node = f"sh{index}"
+            lines.append(f"vsh{index} sh{index} 0 dc {source_volts[0]:.6f}")
         lines += [
             f"vg{index} g{index} 0 dc {gate:.6f} ac 1",
             f"vh{index} h{index} 0 dc {drain:.6f}",
             f"vs{index} h{index} d{index} dc 0",
             f"hs{index} s{index} 0 vs{index} 1",
-            f"{name}_{index} d{index} g{index} {rails[source]} {rails[bulk]} {model} {parameters}",
+            f"{name}_{index} d{index} g{index} {source_node} {rails[bulk]} {model} {parameters}",
         ]
     low, high, per_decade = NOISE_SWEEP
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
@@ -480,11 +493,504 @@ def first_rise(wave, supply, after):
     return float(edges[0])
 
 
+# Edge paths of the detector
+#
+# Each path carries one edge through a cell to a timed crossing. Every node on
+# it is kicked at count times around its own transition, one kick a cycle, and
+# the shift of the timed crossing gives the node's edge sensitivity. The
+# devices that drive the node are then held along the quiet edge for .noise.
+
+@dataclass(frozen=True)
+class EdgePath:
+    """Nodes of one cell that an edge passes, in order, and the crossing that times it
+
+    before is the node that drives the first kicked node, and every name is
+    local to the cell, whose instance in the deck is instance.
+    """
+
+    name: str
+    cell: str
+    instance: str
+    before: str
+    kicked: tuple
+    timed: str
+    rising: bool
+    charge: float
+    half_width: float
+    ports: tuple = ()
+
+    def node(self, local):
+        return local if local in self.ports else f"{self.instance}.{local}"
+
+
+# The stop edge onto the flops' clock; the delay chain only ends the pulse
+STOP_PATH = EdgePath("stop", "tdc", "xtdc", "stop", ("clock_b", "clk"), "clk", True, 10e-15, 5e-12,
+                     ("start", "stop"))
+
+# The rising DCO edge through sampler A, the mux and the driver onto ckr, with sel low
+RETIMER_PATH = EdgePath("retimer", "retimer", "xretimer", "dco",
+                        ("dco_b", "ck", "a", "gate_a", "ckr_pre", "ckr_b", "ckr"), "ckr", True, 1e-15, 5e-12,
+                        ("dco", "divclk", "sel", "ckr"))
+
+# Line stages kicked on one rising start front, each timed a few stages on. A shift carries down a
+# uniform line unchanged, so each kick is the step in shift between its own timed node and the one
+# before. Even nodes rise with the front and odd nodes fall.
+LINE_SEGMENTS = ((8, 13), (17, 22), (26, 31), (35, 40), (44, 49), (53, 56))
+LINE_SAMPLES = (40, 41)
+LINE_CHARGE = 2e-15
+LINE_HALF_WIDTH = 3e-12
+
+PATH_KICKS = 11
+CHAIN_KICKS = 5
+QUIET_CYCLES = 3
+PERIODIC_LIMIT = 0.5e-12
+LINE_PERIOD = 4e-9
+LINE_STOP = 2.4e-9
+STOP_WIDTH = 1.2e-9
+RETIMER_RATIO = 4
+
+
+def drivers(text, cell, node):
+    """Transistors of a cell whose drain is node, as held_devices gives them"""
+    _, lines = subcircuit(text, cell)
+    devices = []
+    for line in lines:
+        fields = line.split(None, 6)
+        if len(fields) == 7 and fields[0].upper().startswith("X") and "fet" in fields[5] and fields[1] == node:
+            devices.append(tuple(fields))
+    if not devices:
+        raise NoiseError(f"no transistor of {cell} drives {node}")
+    return devices
+
+
+def kick_sources(kicks):
+    """Current sources of triangular charge kicks, (time, node, charge, half width), one source a node"""
+    by_node = {}
+    for time, node, charge, half_width in sorted(kicks):
+        by_node.setdefault(node, []).extend([f"{time - half_width:.6e} 0", f"{time:.6e} {charge / half_width:.6e}",
+                                             f"{time + half_width:.6e} 0"])
+    return [f"ikick{index} 0 {node} pwl(0 0 {' '.join(points)})" for index, (node, points) in
+            enumerate(sorted(by_node.items()))]
+
+
+def control(saved, stop, step, wave):
+    return [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {' '.join(saved)}",
+        "print supply",
+        f"tran {step:.4g} {stop:.4g}",
+        f"wrdata {wave} {' '.join(saved)}",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]
+
+
+def line_deck(header, netlist, cells, cycles, saved, kicks=()):
+    """TDC driven as in the loop: start through refbuf, stop from a kit buffer late in each cycle
+
+    The start period is shorter than the reference so that the run stays short; the front has
+    left the line well before each next edge.
+    """
+    half = LINE_PERIOD / 2
+    stop_points = ["0 0"]
+    for cycle in range(cycles):
+        rise = cycle * LINE_PERIOD + REFERENCE_EDGE + LINE_STOP
+        stop_points += [f"{rise:.6e} 0", f"{rise + 50e-12:.6e} {{vdd}}", f"{rise + STOP_WIDTH:.6e} {{vdd}}",
+                        f"{rise + STOP_WIDTH + 50e-12:.6e} 0"]
+    outputs = " ".join(f"q{bit}" for bit in reversed(range(80)))
+    lines = [
+        "TDC line and stop path edge sensitivity",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {cells}",
+        ".csparam supply={vdd}",
+        ".options method=trap",
+        "",
+        "vsource vdd_source 0 dc {vdd}",
+        "vref vdd_ref 0 dc {vdd}",
+        "vtdc vdd_tdc 0 dc {vdd}",
+        "",
+        "* reference through a kit driver and refbuf, with the logic's clock tree on start",
+        f"vpulse ref_pulse 0 pulse({{vdd}} 0 {REFERENCE_EDGE:.6g} 100p 100p {half - 100e-12:.6g} {LINE_PERIOD:.6g})",
+        "xsource ref_pulse 0 0 vdd_source vdd_source ref_in sky130_fd_sc_hd__buf_4",
+        "xrefbuf ref_in start vdd_ref 0 refbuf",
+        "xtree start 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1",
+        "",
+        "* stop through a kit buffer",
+        f"vstop stop_pulse 0 pwl({' '.join(stop_points)})",
+        "xstop stop_pulse 0 0 vdd_source vdd_source stop sky130_fd_sc_hd__buf_2",
+        "",
+        "* TDC, each output loaded by a logic input",
+        f"xtdc start stop {outputs} vdd_tdc 0 tdc",
+    ]
+    lines += [f"xload{bit} q{bit} 0 0 vdd_source vdd_source qb{bit} sky130_fd_sc_hd__inv_1" for bit in range(80)]
+    lines += ["", *kick_sources(kicks), ""]
+    stop = cycles * LINE_PERIOD + REFERENCE_EDGE
+    return "\n".join(lines + control(saved, stop, 20e-12, "paths.txt"))
+
+
+def retimer_deck(header, netlist, cells, cycles, saved, kicks=(), frequency=CHANNEL):
+    """Retimer on a DCO-like clock from a kit buffer, with divclk every RETIMER_RATIO periods and sel low"""
+    period = 1 / frequency
+    divider = RETIMER_RATIO * period
+    first = REFERENCE_EDGE + 0.5 * period
+    lines = [
+        "retimer edge sensitivity",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {cells}",
+        ".csparam supply={vdd}",
+        ".options method=trap",
+        "",
+        "vsource vdd_source 0 dc {vdd}",
+        "vret vdd_ret 0 dc {vdd}",
+        "",
+        "* DCO net with edges like the ring output, divclk half a period off its rising edges",
+        f"vdco dco_pulse 0 pulse(0 {{vdd}} {REFERENCE_EDGE:.6g} 80p 80p {period / 2 - 80e-12:.6g} {period:.6g})",
+        "xdco dco_pulse 0 0 vdd_source vdd_source dco sky130_fd_sc_hd__buf_2",
+        f"vdiv div_pulse 0 pulse(0 {{vdd}} {first:.6g} 80p 80p {divider / 2 - 80e-12:.6g} {divider:.6g})",
+        "xdiv div_pulse 0 0 vdd_source vdd_source divclk sky130_fd_sc_hd__buf_2",
+        "xsel 0 0 0 vdd_source vdd_source sel sky130_fd_sc_hd__buf_2",
+        "",
+        "xretimer dco divclk sel ckr vdd_ret 0 retimer",
+        "* divclk route, and ckr into the TDC's stop stage and its route",
+        "xwire_divclk divclk 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1",
+        "xstop ckr 0 sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8 MF=1 m=1",
+        "",
+        *kick_sources(kicks),
+        "",
+    ]
+    stop = first + cycles * divider
+    return "\n".join(lines + control(saved, stop, 20e-12, "paths.txt")), divider
+
+
+def path_column(wave, name):
+    for key in (name, f'"{name}"', f"v({name})"):
+        if key in wave:
+            return wave[key]
+    raise NoiseError(f"the run lacks {name}")
+
+
+def timed_edges(wave, name, supply, period, cycles, rising=True):
+    """Crossing of a node in each cycle; a cycle without exactly one crossing in its window fails"""
+    times = crossings(wave["time"], path_column(wave, name), supply / 2, rising)
+    if times.size == 0:
+        raise NoiseError(f"{name} never crosses")
+    edges = []
+    for cycle in range(cycles):
+        expected = times[0] + cycle * period
+        inside = times[np.abs(times - expected) < period / 2]
+        if inside.size != 1:
+            raise NoiseError(f"cycle {cycle} has {inside.size} crossings of {name}")
+        edges.append(float(inside[0]))
+    return np.array(edges)
+
+
+def quiet_edge(wave, name, supply, period, rising=True):
+    """Crossing in the last quiet cycle, after checking that it repeats from the cycle before"""
+    edges = timed_edges(wave, name, supply, period, QUIET_CYCLES, rising)
+    drift = edges[-1] - edges[-2] - period
+    if abs(drift) > PERIODIC_LIMIT:
+        raise NoiseError(f"the quiet {name} edge moves by {drift * 1e15:.0f} fs from cycle to cycle")
+    return edges[-1]
+
+
+def node_crossing(wave, name, supply, before, window):
+    """Last crossing of a node, either way, within window before a time"""
+    time = wave["time"]
+    volts = path_column(wave, name)
+    both = np.r_[crossings(time, volts, supply / 2, True), crossings(time, volts, supply / 2, False)]
+    inside = both[(both <= before) & (both > before - window)]
+    if inside.size == 0:
+        raise NoiseError(f"{name} does not cross in the {window * 1e12:.0f} ps before {before * 1e9:.3f} ns")
+    return float(inside.max())
+
+
+def kick_window(driver, own, count):
+    """Kick times from half a stage before the driving node crosses to a whole stage after the node's own
+    crossing, so that they cover the node's whole transition"""
+    stage = max(own - driver, 10e-12)
+    return np.linspace(driver - 0.5 * stage, own + stage, count)
+
+
+def path_sensitivity(plan, shifts, charge):
+    """Sensitivity in s/C of each node at its kick offsets, from shifts in kick order"""
+    shifts = np.asarray(shifts, float)
+    count = sum(offsets.size for offsets in plan.values())
+    if shifts.shape != (count,) or not np.all(np.isfinite(shifts)):
+        raise NoiseError(f"{shifts.size} shifts for {count} kicks")
+    result, start = {}, 0
+    for local, offsets in plan.items():
+        result[local] = shifts[start:start + offsets.size] / charge
+        start += offsets.size
+    return result
+
+
+def line_shifts(timed_shifts, kicked):
+    """Shift that each kicked segment added, from the shifts of every timed node of one cycle
+
+    timed_shifts holds one shift for each segment's timed node in line order, and kicked marks
+    the segments that had a kick; a segment without a kick must add nothing.
+    """
+    timed_shifts = np.asarray(timed_shifts, float)
+    if timed_shifts.ndim != 1 or timed_shifts.size != len(kicked) or not np.all(np.isfinite(timed_shifts)):
+        raise NoiseError("one finite shift is needed for each timed node")
+    return np.diff(np.r_[0.0, timed_shifts])
+
+
+def devices_noise(folder, header, copies, owners, offsets, windows, sensitivities):
+    """Edge jitter PSD of each node from its held drivers; owners maps a node to its rows in copies"""
+    frequencies, spectra, seconds = drain_noise(folder, header, copies)
+    white, flicker = split_noise(frequencies, spectra, offsets)
+    psd = {}
+    for node, rows in owners.items():
+        total = np.zeros(len(offsets))
+        for device_rows in rows:
+            total += equations.edge_jitter_psd(windows[node], sensitivities[node], white[device_rows],
+                                               flicker[device_rows])
+        psd[node] = total
+    return psd, seconds
+
+
+def held_copies(text, cell, nodes, moments, quiet, name_of, supply):
+    """Copies of the drivers of each node held at the quiet voltages of its moments, and their rows"""
+    rails = {"vdd": supply, "vss": 0.0, "0": 0.0}
+    copies, owners = [], {}
+    for node in nodes:
+        owners[node] = []
+        for device in drivers(text, cell, node):
+            rows = []
+            for moment in moments[node]:
+                def volts(local):
+                    if local in rails:
+                        return rails[local]
+                    return float(np.interp(moment, quiet["time"], path_column(quiet, name_of(local))))
+
+                copy = (device, volts(device[2]), volts(device[1]))
+                if device[3] not in rails:
+                    copy += (volts(device[3]),)
+                rows.append(len(copies))
+                copies.append(copy)
+            owners[node].append(rows)
+    return copies, owners
+
+
+def saved_nodes(text, cell, name_of, locals_):
+    """Deck names of the nodes and of their drivers' gates and sources"""
+    names = set(locals_)
+    for local in locals_:
+        try:
+            devices = drivers(text, cell, local)
+        except NoiseError:
+            continue
+        for device in devices:
+            names |= {device[2], device[3]}
+    names -= {"vdd", "vss", "0"}
+
+    # Quote names with brackets, which ngspice would read as vector indices
+    return [f'"{name_of(name)}"' if "[" in name else name_of(name) for name in sorted(names)]
+
+
+def line_nodes():
+    kicked = [kick for kick, _ in LINE_SEGMENTS]
+    timed = [time for _, time in LINE_SEGMENTS]
+    samples = [node for sample in LINE_SAMPLES for node in (sample - 1, sample)]
+    return [f"n[{index}]" for index in sorted({1, *kicked, *(kick - 1 for kick in kicked), *timed, *samples})]
+
+
+def line_schedule(windows):
+    """Cycle and segment of every line kick: each polarity's kicks fill its segments cycle after cycle"""
+    schedule = {}
+    for parity, offsets in windows.items():
+        segments = [index for index, (kick, _) in enumerate(LINE_SEGMENTS) if kick % 2 == parity]
+        schedule[parity] = [(position // len(segments), segments[position % len(segments)])
+                            for position in range(len(offsets))]
+    return schedule
+
+
+def measure_detector(folder, header, netlist, cells, offsets):
+    """Edge jitter PSD of one line stage of each polarity and of each stop-path node, from one TDC deck"""
+    folder.mkdir(parents=True, exist_ok=True)
+    text = Path(netlist).read_text()
+    path = STOP_PATH
+    saved = saved_nodes(text, "tdc", path.node, [*line_nodes(), path.before, *path.kicked])
+    seconds = 0.0
+
+    def name_of(local):
+        return path.node(local)
+
+    # Find the quiet edges and plan the kicks around them
+    log, used = simulate(folder, "quiet", line_deck(header, netlist, cells, QUIET_CYCLES, saved), "paths.txt")
+    seconds += used
+    supply = supply_of(log)
+    quiet = read_paths(folder / "paths.txt")
+    rising = quiet_edge(quiet, name_of("n[1]"), supply, LINE_PERIOD, rising=False)
+
+    # The rising front must reach the last timed node before the falling one enters the line
+    front = 0.45 * LINE_PERIOD
+
+    def line_crossing(index):
+        return node_crossing(quiet, name_of(f"n[{index}]"), supply, rising + front, front)
+
+    line_windows, line_crossings = {}, {}
+    for sample in LINE_SAMPLES:
+        driver, own = line_crossing(sample - 1), line_crossing(sample)
+        line_windows[sample % 2] = kick_window(driver, own, PATH_KICKS) - own
+        line_crossings[sample % 2] = own
+    schedule = line_schedule(line_windows)
+    crossing_of = {}
+    for kick, timed in LINE_SEGMENTS:
+        crossing_of[kick], crossing_of[timed] = line_crossing(kick), line_crossing(timed)
+        if not rising < crossing_of[kick] < crossing_of[timed]:
+            raise NoiseError(f"the front does not pass n[{kick}] and then n[{timed}]")
+    clock = quiet_edge(quiet, name_of(path.timed), supply, LINE_PERIOD, path.rising)
+    stop_plan, previous = {}, node_crossing(quiet, name_of(path.before), supply, clock, LINE_PERIOD / 2)
+    for local in path.kicked:
+        own = node_crossing(quiet, name_of(local), supply, clock + 1e-15, LINE_PERIOD / 2)
+        stop_plan[local] = kick_window(previous, own, CHAIN_KICKS) - clock
+        previous = own
+
+    # Kick the line on several segments a cycle and the stop path once a cycle
+    stop_schedule = [(local, offset) for local, kicks in stop_plan.items() for offset in kicks]
+    line_cycles = max(cycle for slots in schedule.values() for cycle, _ in slots) + 1
+    cycles = QUIET_CYCLES + max(line_cycles, len(stop_schedule))
+    kicks = []
+    for parity, slots in schedule.items():
+        for (cycle, segment), offset in zip(slots, line_windows[parity]):
+            kick = LINE_SEGMENTS[segment][0]
+            moment = crossing_of[kick] + (cycle + 1) * LINE_PERIOD + offset
+            kicks.append((moment, name_of(f"n[{kick}]"), LINE_CHARGE, LINE_HALF_WIDTH))
+    for index, (local, offset) in enumerate(stop_schedule):
+        kicks.append((clock + (index + 1) * LINE_PERIOD + offset, name_of(local), path.charge, path.half_width))
+    log, used = simulate(folder, "kicks", line_deck(header, netlist, cells, cycles, saved, kicks), "paths.txt")
+    seconds += used
+    wave = read_paths(folder / "paths.txt")
+
+    # Shifts of the timed edges against the last quiet cycle
+    def shifts(name, rising_edge, count):
+        edges = timed_edges(wave, name, supply, LINE_PERIOD, cycles, rising_edge)
+        return edges[QUIET_CYCLES:QUIET_CYCLES + count] - edges[QUIET_CYCLES - 1] \
+            - LINE_PERIOD * np.arange(1, count + 1)
+
+    timed_shifts = np.array([shifts(name_of(f"n[{timed}]"), timed % 2 == 0, line_cycles)
+                             for _, timed in LINE_SEGMENTS]).T
+    line_sensitivity = {parity: np.zeros(len(offsets_)) for parity, offsets_ in line_windows.items()}
+    for parity, slots in schedule.items():
+        for position, (cycle, segment) in enumerate(slots):
+            kicked = [index in [seg for cyc, seg in slots if cyc == cycle] for index in range(len(LINE_SEGMENTS))]
+            added = line_shifts(timed_shifts[cycle], kicked)
+            line_sensitivity[parity][position] = added[segment] / LINE_CHARGE
+    stop_sensitivity = path_sensitivity(stop_plan, shifts(name_of(path.timed), path.rising, len(stop_schedule)),
+                                        path.charge)
+
+    # Hold the drivers along the quiet edges
+    nodes = {f"n[{sample}]": sample % 2 for sample in LINE_SAMPLES}
+    moments = {node: line_crossings[parity] + line_windows[parity] for node, parity in nodes.items()}
+    moments.update({local: clock + window for local, window in stop_plan.items()})
+    copies, owners = held_copies(text, "tdc", [*nodes, *path.kicked], moments, quiet, name_of, supply)
+    windows = {**{node: line_windows[parity] for node, parity in nodes.items()}, **stop_plan}
+    sensitivities = {**{node: line_sensitivity[parity] for node, parity in nodes.items()}, **stop_sensitivity}
+    psd, used = devices_noise(folder, header, copies, owners, offsets, windows, sensitivities)
+    seconds += used
+    return {"line": {node: psd[node] for node in nodes}, "stop": {local: psd[local] for local in path.kicked},
+            "windows": windows, "sensitivity": sensitivities, "seconds": seconds}
+
+
+def measure_retimer(folder, header, netlist, cells, offsets, frequency=CHANNEL):
+    """Edge jitter PSD of each node on the retimer's path to ckr"""
+    folder.mkdir(parents=True, exist_ok=True)
+    text = Path(netlist).read_text()
+    path = RETIMER_PATH
+    saved = saved_nodes(text, path.cell, path.node, [path.before, *path.kicked])
+    _, period = retimer_deck(header, netlist, cells, 1, saved, (), frequency)
+    seconds = 0.0
+
+    # Find the quiet edges and plan the kicks around them
+    log, used = simulate(folder, "quiet", retimer_deck(header, netlist, cells, QUIET_CYCLES, saved, (),
+                                                       frequency)[0], "paths.txt")
+    seconds += used
+    supply = supply_of(log)
+    quiet = read_paths(folder / "paths.txt")
+    timed = quiet_edge(quiet, path.node(path.timed), supply, period, path.rising)
+    plan, previous = {}, node_crossing(quiet, path.node(path.before), supply, timed, period / 2)
+    for local in path.kicked:
+        own = node_crossing(quiet, path.node(local), supply, timed + 1e-15, period / 2)
+        plan[local] = kick_window(previous, own, PATH_KICKS) - timed
+        previous = own
+
+    # Kick once a cycle
+    schedule = [(local, offset) for local, kicks in plan.items() for offset in kicks]
+    cycles = QUIET_CYCLES + len(schedule)
+    kicks = [(timed + (index + 1) * period + offset, path.node(local), path.charge, path.half_width)
+             for index, (local, offset) in enumerate(schedule)]
+    log, used = simulate(folder, "kicks", retimer_deck(header, netlist, cells, cycles, saved, kicks, frequency)[0],
+                         "paths.txt")
+    seconds += used
+    wave = read_paths(folder / "paths.txt")
+    edges = timed_edges(wave, path.node(path.timed), supply, period, cycles, path.rising)
+    shifts = edges[QUIET_CYCLES:] - edges[QUIET_CYCLES - 1] - period * np.arange(1, len(schedule) + 1)
+    sensitivity = path_sensitivity(plan, shifts, path.charge)
+
+    # Hold the drivers along the quiet edge
+    moments = {local: timed + window for local, window in plan.items()}
+    copies, owners = held_copies(text, path.cell, path.kicked, moments, quiet, path.node, supply)
+    psd, used = devices_noise(folder, header, copies, owners, offsets, plan, sensitivity)
+    seconds += used
+    return {"retimer": psd, "windows": plan, "sensitivity": sensitivity, "seconds": seconds}
+
+
+def read_paths(path):
+    try:
+        return read_wrdata(path)
+    except WaveformError as error:
+        raise NoiseError(str(error)) from None
+
+
+def detector_parts(line, stop, retimer, stages):
+    """Edge jitter PSD of the line over stages, of the stop path and of the retimer, from their nodes' PSDs
+
+    Each line stage adds the mean of the two polarities, and the nodes of each path add.
+    """
+    if isinstance(stages, bool) or not isinstance(stages, (int, float)) or not 1 <= stages <= 80:
+        raise NoiseError(f"stages = {stages!r} must lie in 1..80")
+    if not (line and stop and retimer):
+        raise NoiseError("a path of the detector has no measured node")
+    return {
+        "line": stages * sum(line.values()) / len(line),
+        "stop": sum(stop.values()),
+        "retimer": sum(retimer.values()),
+    }
+
+
+def detector_noise(header, netlist, folder, offsets, stages, frequency=CHANNEL):
+    """Edge jitter PSD (s^2/Hz on offsets) of the interval that the TDC measures, with its parts
+
+    stages is the mean number of line stages that the start front crosses at lock, and each
+    stage adds the mean of the two polarities.
+    """
+    if isinstance(stages, bool) or not isinstance(stages, (int, float)) or not 1 <= stages <= 80:
+        raise NoiseError(f"stages = {stages!r} must lie in 1..80")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = write_kit_cells(folder, ["sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1"])
+    tdc = measure_detector(folder / "tdc", header, netlist, cells, offsets)
+    retimer = measure_retimer(folder / "retimer", header, netlist, cells, offsets, frequency)
+    parts = detector_parts(tdc["line"], tdc["stop"], retimer["retimer"], stages)
+    return {"psd": sum(parts.values()), "parts": parts, "stages": stages, "tdc": tdc, "retimer": retimer,
+            "seconds": tdc["seconds"] + retimer["seconds"]}
+
+
 # The estimate
 
 def loop_of(design):
     """model.noise.Loop from the design mapping that jitter() takes"""
-    required = ("proportional", "integral", "latency", "tdc_step", "fine_step", "coarse", "fine")
+    required = ("proportional", "integral", "latency", "tdc_step", "fine_step", "residue_bits", "coarse", "fine",
+                "stages")
     missing = [key for key in required if key not in design]
     if missing:
         raise NoiseError(f"the design lacks {', '.join(missing)}")
@@ -493,13 +999,14 @@ def loop_of(design):
             proportional=design["proportional"], integral=design["integral"], latency=design["latency"],
             tdc_step=design["tdc_step"], fine_step=design["fine_step"],
             frequency=design.get("frequency", CHANNEL), alpha=design.get("alpha", 0.0),
-            reference_period=design.get("reference_period", REFERENCE_PERIOD))
+            reference_period=design.get("reference_period", REFERENCE_PERIOD), residue_bits=design["residue_bits"])
     except ValueError as error:
         raise NoiseError(f"the design is not usable: {error}") from None
 
 
-def design_from_gains(result, coarse, fine):
-    """The design mapping of a model.gains.Design, with the DCO codes of the channel"""
+def design_from_gains(result, coarse, fine, stages):
+    """The design mapping of a model.gains.Design, with the DCO codes of the channel and the line
+    stages crossed at lock"""
     figures = result.figures
     return {
         "proportional": figures.loop_gain * result.kp_code.value,
@@ -510,9 +1017,20 @@ def design_from_gains(result, coarse, fine):
         "fine_step": -figures.dco_gain / figures.frequency,
         "frequency": figures.frequency,
         "reference_period": figures.reference_period,
+        "residue_bits": FINE_RESIDUE_BITS,
         "coarse": coarse,
         "fine": fine,
+        "stages": stages,
     }
+
+
+def stages_at_lock(blocks, cycles=LOCK_CYCLES, settle=LOCK_SETTLE):
+    """Mean number of line stages that the start front crosses at lock, from the bit-true loop on blocks"""
+    run = scenarios.lock(cycles, blocks)
+    codes = np.asarray(run.code[settle:], float)
+    if codes.size == 0 or np.any(codes <= 0) or np.any(codes >= blocks.stages):
+        raise NoiseError("the locked loop drove the TDC to an end of its line")
+    return float(codes.mean())
 
 
 def estimate(header, netlist, folder, design):
@@ -532,24 +1050,32 @@ def estimate(header, netlist, folder, design):
 
     oscillator = oscillator_noise(header, netlist, folder / "dco", coarse, fine, offsets, loop.frequency)
     reference = reference_noise(header, netlist, folder / "refbuf", offsets)
-    spectra = equations.output_spectra(offsets, loop, oscillator["ssb"], reference["psd"])
+    detector = detector_noise(header, netlist, folder / "detector", offsets, design["stages"], loop.frequency)
+
+    # Jitter of the loop's own fine code, and of the rounded code with the drawn and a halved step
+    sources = (offsets, loop, oscillator["ssb"], reference["psd"], detector["psd"])
+    spectra = equations.output_spectra(*sources)
     parts = equations.jitter_by_source(offsets, spectra)
-    halved = equations.jitter_by_source(
-        offsets, equations.output_spectra(offsets, loop, oscillator["ssb"], reference["psd"], fine_scale=0.5))
-    dithered = equations.jitter_by_source(
-        offsets, equations.output_spectra(offsets, loop, oscillator["ssb"], reference["psd"], dither=True))
+    rounded = equations.jitter_by_source(offsets, equations.output_spectra(*sources, residue_bits=0))
+    halved = equations.jitter_by_source(offsets, equations.output_spectra(*sources, fine_scale=0.5, residue_bits=0))
+
     def at_1mhz(ssb):
         return float(np.interp(0.0, np.log(offsets / 1e6), equations.phase_noise_dbc(ssb)))
+
+    def per_edge_fs(psd):
+        return math.sqrt(psd[-1] / 2 / loop.reference_period) * 1e15
 
     figures = {
         "rj_ps": parts["total"] * 1e12,
         **{f"rj_{name}_ps": parts[name] * 1e12 for name in spectra},
+        "rj_rounded_ps": rounded["total"] * 1e12,
         "rj_halved_step_ps": halved["total"] * 1e12,
-        "rj_dithered_ps": dithered["total"] * 1e12,
+        "tdc_stages_at_lock": detector["stages"],
+        **{f"{name}_edge_jitter_fs": per_edge_fs(psd) for name, psd in detector["parts"].items()},
         "dco_phase_noise_1mhz_dbc": at_1mhz(oscillator["ssb"]),
         "dco_thermal_noise_1mhz_dbc": at_1mhz(oscillator["ssb_thermal"]),
         "dco_frequency_mhz": 1e-6 / oscillator["period"],
-        "noise_cpu_s": oscillator["seconds"] + reference["seconds"],
+        "noise_cpu_s": oscillator["seconds"] + reference["seconds"] + detector["seconds"],
     }
     return figures, offsets, spectra, oscillator, reference
 
@@ -566,18 +1092,23 @@ def jitter(header, netlist, folder, design):
     alpha                   share of a cycle from a code update to the sample that first sees it (default 0)
     tdc_step                TDC step in s
     fine_step               period change of one fine LSB as a share of the period (|K_DCO| / f)
+    residue_bits            bits below the fine LSB that the loop filter carries (0 for a rounded code)
     coarse, fine            DCO codes of the channel at this corner
+    stages                  mean line stages that the start front crosses at lock
     frequency               channel in Hz (default 990.1e6)
     reference_period        in s (default 10e-9)
 
-    design_from_gains(result, coarse, fine) builds it from a model.gains.Design.
+    design_from_gains(result, coarse, fine, stages) builds it from a
+    model.gains.Design, and stages_at_lock(blocks) gives the stages.
 
     Returns a dict of floats: rj_ps, one rj_<source>_ps for each source
-    (dco, tdc, fine, refbuf), rj_halved_step_ps and rj_dithered_ps for the two
-    ways to a finer code, dco_phase_noise_1mhz_dbc of the free-running DCO
-    and dco_thermal_noise_1mhz_dbc of its thermal part alone,
-    dco_frequency_mhz of the kicked ring and noise_cpu_s of ngspice. Raises
-    NoiseError or SimulationError when any part cannot be measured.
+    (dco, tdc, fine, refbuf, tdc_thermal), rj_rounded_ps for a rounded fine
+    code and rj_halved_step_ps for a rounded code of half the step,
+    tdc_stages_at_lock, the white edge jitter of the line, the stop path and
+    the retimer in fs a reference cycle, dco_phase_noise_1mhz_dbc of the
+    free-running DCO and dco_thermal_noise_1mhz_dbc of its thermal part
+    alone, dco_frequency_mhz of the kicked ring and noise_cpu_s of ngspice.
+    Raises NoiseError or SimulationError when any part cannot be measured.
     """
     figures, *_ = estimate(header, netlist, folder, design)
     return figures
@@ -628,10 +1159,13 @@ def main(argv=None):
 
     try:
         gains = design(BlockFigures(args.dco_gain, args.frequency, args.tdc_step))
-        loop = design_from_gains(gains, args.coarse, args.fine)
+        blocks = scenarios.Blocks(frequency=args.frequency, dco_gain=args.dco_gain, tdc_step=args.tdc_step)
+        loop = design_from_gains(gains, args.coarse, args.fine, stages_at_lock(blocks))
         print(f"loop: proportional {loop['proportional']:.4f}, integral {loop['integral']:.5f} a cycle, "
-              f"fine step {100 * loop['fine_step']:.4f}%, TDC step {loop['tdc_step'] * 1e12:.1f} ps", flush=True)
-        print("kicking the ring and the reference buffer, then .noise at their bias points", flush=True)
+              f"fine step {100 * loop['fine_step']:.4f}%, TDC step {loop['tdc_step'] * 1e12:.1f} ps, "
+              f"{loop['stages']:.1f} line stages at lock", flush=True)
+        print("kicking the ring, the reference buffer, the TDC and the retimer, then .noise at their bias points",
+              flush=True)
         figures, offsets, spectra, oscillator, reference = estimate(args.header, args.netlist, args.folder, loop)
     except (NoiseError, SimulationError, WaveformError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from model.logic import FINE_RESIDUE_BITS
 from model.plant import REFERENCE_PERIOD
 from model.response import closed_loop, dco_response, open_loop
 
@@ -148,6 +149,35 @@ def first_order_dither(z):
     return 1 - 1 / z
 
 
+# Fine code error
+#
+# The filter level carries 16 bits below the fine LSB. The code is the floor
+# of the level plus the residue r of the last cycle, and the next residue
+# keeps the top b bits of what the floor dropped. The code error is then
+#
+#     e[n] = r[n-1] - r[n] - t[n]
+#
+# with t the bits below the residue, dropped every cycle. r is uniform on a
+# grid of 2^-b (variance (1 - 4^-b) / 12) and high-passed by 1 - 1/z, while
+# t (variance 4^-b / 12) reaches the bank unshaped. b = 0 carries nothing and
+# leaves the plain quantised code with its 1/12 LSB^2.
+
+def code_error_variances(residue_bits):
+    """Variances in LSB^2 a cycle of the shaped residue and of the unshaped truncation below it"""
+    if isinstance(residue_bits, bool) or not isinstance(residue_bits, (int, np.integer)) \
+            or not 0 <= residue_bits <= 16:
+        raise ValueError(f"residue_bits = {residue_bits!r} must be a whole number of bits from 0 to 16")
+    grid = 4.0 ** -residue_bits
+    return (1 - grid) / 12, grid / 12
+
+
+def fine_code_shaping(frequencies, loop, residue_bits, reference_period=REFERENCE_PERIOD):
+    """Output edge shift per fine LSB, squared, summed over the shaped and unshaped parts of the code error"""
+    shaped, unshaped = code_error_variances(residue_bits)
+    return 12 * (shaped * code_shaping(frequencies, loop, reference_period, first_order_dither)
+                 + unshaped * code_shaping(frequencies, loop, reference_period))
+
+
 # Integration
 
 def integrate(frequencies, psd, band=BAND):
@@ -191,7 +221,8 @@ class Loop:
     """The locked loop as its noise sees it
 
     tdc_step in s, fine_step the period change of one fine LSB as a share of
-    the period, frequency the channel in Hz.
+    the period, frequency the channel in Hz, residue_bits the bits below the
+    fine LSB that the filter carries to the next cycle (0 for a plain code).
     """
 
     proportional: float
@@ -202,6 +233,7 @@ class Loop:
     frequency: float
     alpha: float = 0.0
     reference_period: float = REFERENCE_PERIOD
+    residue_bits: int = FINE_RESIDUE_BITS
 
     def __post_init__(self):
         for name in ("proportional", "integral", "tdc_step", "fine_step", "frequency", "reference_period"):
@@ -213,6 +245,7 @@ class Loop:
             raise ValueError(f"latency = {self.latency!r} must be 0..8 cycles")
         if not (isinstance(self.alpha, (int, float)) and 0 <= self.alpha < 1):
             raise ValueError(f"alpha = {self.alpha!r} must lie in [0, 1)")
+        code_error_variances(self.residue_bits)
 
     @property
     def gains(self):
@@ -224,24 +257,30 @@ class Loop:
         return self.fine_step * self.reference_period
 
 
-def output_spectra(frequencies, loop, oscillator_ssb, reference_psd, fine_scale=1.0, dither=False):
+def output_spectra(frequencies, loop, oscillator_ssb, reference_psd, detector_psd, fine_scale=1.0,
+                   residue_bits=None):
     """One-sided time-deviation PSD (s^2/Hz) at the output, by source
 
-    oscillator_ssb is the free-running DCO phase noise (1/Hz) and
-    reference_psd the reference buffer edge jitter PSD (s^2/Hz), both on
-    frequencies. fine_scale scales the fine step and dither shapes the code
-    error by a first-order dither at the reference rate.
+    oscillator_ssb is the free-running DCO phase noise (1/Hz), reference_psd
+    the reference buffer's edge jitter PSD and detector_psd that of the TDC
+    line, its stop path and the retimer (s^2/Hz), all on frequencies.
+    fine_scale scales the fine step, and residue_bits, when given, replaces
+    the loop's own fine code shaping.
     """
     period = loop.reference_period
     shaping = reference_shaping(frequencies, loop.gains, period)
     shift = fine_scale * loop.code_edge_shift
+    bits = loop.residue_bits if residue_bits is None else residue_bits
+    detector_psd = np.asarray(detector_psd, float)
+    if detector_psd.shape != np.shape(frequencies) or np.any(detector_psd < 0):
+        raise ValueError("the detector's edge jitter needs one density, not negative, at each frequency")
     return {
         "dco": jitter_psd_from_phase_noise(oscillator_ssb, loop.frequency)
         * oscillator_shaping(frequencies, loop.gains, period),
         "tdc": white_psd(loop.tdc_step ** 2 / 12, period) * shaping,
-        "fine": white_psd(shift ** 2 / 12, period)
-        * code_shaping(frequencies, loop.gains, period, first_order_dither if dither else None),
+        "fine": white_psd(shift ** 2 / 12, period) * fine_code_shaping(frequencies, loop.gains, bits, period),
         "refbuf": np.asarray(reference_psd, float) * shaping,
+        "tdc_thermal": detector_psd * shaping,
     }
 
 

@@ -76,29 +76,33 @@ def test_doubling_the_tdc_step_doubles_its_jitter_and_leaves_the_rest():
     print("factor of 2 on the TDC step")
     grid = equations.band_grid()
     ssb = 1e-10 * (1e6 / grid) ** 2
-    single = equations.jitter_by_source(grid, equations.output_spectra(grid, loop(), ssb, np.zeros(grid.size)))
-    double = equations.jitter_by_source(grid, equations.output_spectra(grid, loop(tdc_step=52e-12), ssb,
-                                                                       np.zeros(grid.size)))
+    zero = np.zeros(grid.size)
+    single = equations.jitter_by_source(grid, equations.output_spectra(grid, loop(), ssb, zero, zero))
+    double = equations.jitter_by_source(grid, equations.output_spectra(grid, loop(tdc_step=52e-12), ssb, zero,
+                                                                       zero))
     assert double["tdc"] == pytest.approx(2 * single["tdc"], rel=1e-9)
     assert double["dco"] == pytest.approx(single["dco"], rel=1e-9)
     assert single["total"] == pytest.approx(math.sqrt(sum(single[name] ** 2 for name in
-                                                          ("dco", "tdc", "fine", "refbuf"))))
+                                                          ("dco", "tdc", "fine", "refbuf", "tdc_thermal"))))
 
 
 def test_a_halved_fine_step_halves_its_jitter():
     grid = equations.band_grid()
     zero = np.zeros(grid.size)
-    full = equations.jitter_by_source(grid, equations.output_spectra(grid, loop(), zero, zero))
-    half = equations.jitter_by_source(grid, equations.output_spectra(grid, loop(), zero, zero, fine_scale=0.5))
-    assert half["fine"] == pytest.approx(full["fine"] / 2, rel=1e-9)
+    for bits in (0, 8):
+        full = equations.jitter_by_source(grid, equations.output_spectra(grid, loop(), zero, zero, zero,
+                                                                         residue_bits=bits))
+        half = equations.jitter_by_source(grid, equations.output_spectra(grid, loop(), zero, zero, zero,
+                                                                         fine_scale=0.5, residue_bits=bits))
+        assert half["fine"] == pytest.approx(full["fine"] / 2, rel=1e-9)
 
 
 def test_tdc_quantisation_through_the_loop_matches_the_plan():
-    print("30 ps TDC step and 0.1% fine step through a 2.8 MHz loop")
+    print("30 ps TDC step and 0.1% fine step, rounded, through a 2.8 MHz loop")
     grid = equations.band_grid()
     zero = np.zeros(grid.size)
     parts = equations.jitter_by_source(grid, equations.output_spectra(grid, loop(tdc_step=30e-12, fine_step=1e-3),
-                                                                      zero, zero))
+                                                                      zero, zero, zero, residue_bits=0))
     assert parts["tdc"] == pytest.approx(2.6e-12, rel=0.1)
     assert parts["fine"] == pytest.approx(6.6e-12, rel=0.15)
 
@@ -295,18 +299,24 @@ def test_split_noise_fails_on_a_short_sweep():
 
 # Design mapping
 
+DESIGN = dict(proportional=0.1, integral=0.002, latency=2, tdc_step=26e-12, fine_step=8e-4, residue_bits=8,
+              coarse=21, fine=32, stages=56.4)
+
+
 def test_design_needs_every_loop_figure():
-    design = dict(proportional=0.1, integral=0.002, latency=2, tdc_step=26e-12, fine_step=8e-4, coarse=21, fine=32)
+    design = dict(DESIGN)
     assert loop_of(design).frequency == bench.CHANNEL
-    for key in ("proportional", "tdc_step", "fine_step", "coarse"):
+    assert loop_of(design).residue_bits == 8
+    for key in ("proportional", "tdc_step", "fine_step", "residue_bits", "coarse", "stages"):
         with pytest.raises(NoiseError):
             loop_of({name: value for name, value in design.items() if name != key})
-    with pytest.raises(NoiseError):
-        loop_of({**design, "tdc_step": -1})
+    for key, value in (("tdc_step", -1), ("residue_bits", 17), ("residue_bits", 2.5), ("residue_bits", True)):
+        with pytest.raises(NoiseError):
+            loop_of({**design, key: value})
 
 
 def test_jitter_fails_on_a_missing_netlist(tmp_path):
-    design = dict(proportional=0.1, integral=0.002, latency=2, tdc_step=26e-12, fine_step=8e-4, coarse=21, fine=32)
+    design = dict(DESIGN)
     header = tmp_path / "header.spice"
     header.write_text("* header\n")
     with pytest.raises(NoiseError):
@@ -315,8 +325,7 @@ def test_jitter_fails_on_a_missing_netlist(tmp_path):
 
 @pytest.mark.parametrize("coarse, fine", [(128, 32), (21, 65), (21.0, 32), (True, 32), (-1, 32)])
 def test_jitter_fails_on_a_code_out_of_range(tmp_path, coarse, fine):
-    design = dict(proportional=0.1, integral=0.002, latency=2, tdc_step=26e-12, fine_step=8e-4,
-                  coarse=coarse, fine=fine)
+    design = {**DESIGN, "coarse": coarse, "fine": fine}
     with pytest.raises(NoiseError):
         bench.estimate(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, design)
 
@@ -326,7 +335,8 @@ def test_design_from_gains_carries_the_loop_gains():
 
     figures = BlockFigures(-822.5e3, 990.1e6, 26e-12)
     result = design(figures)
-    mapping = bench.design_from_gains(result, 21, 32)
+    mapping = bench.design_from_gains(result, 21, 32, 56.4)
     assert mapping["proportional"] == pytest.approx(figures.loop_gain * result.kp_code.value)
+    assert mapping["residue_bits"] == 8 and mapping["stages"] == 56.4
     assert mapping["fine_step"] == pytest.approx(822.5e3 / 990.1e6)
     assert loop_of(mapping).latency == figures.latency
