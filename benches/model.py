@@ -375,7 +375,8 @@ def plant_blocks(law, line, retimer, temperature):
 def jitter(where, law, blocks):
     coarse, fine = law.code_for(CHANNEL_HZ, where["temperature"])
     stages = noise.stages_at_lock(blocks)
-    say(f"noise: the start front crosses {stages:.1f} line stages at lock on average")
+    say(f"noise: DCO codes {coarse} and {fine:.1f} on the channel, and the start front crosses {stages:.1f} "
+        "line stages at lock on average")
     design = noise.design_from_gains(gains.design(blocks.figures()), int(coarse), int(round(fine)), stages)
     return noise.jitter(where["header"], where["netlist"], where["folder"] / "noise", design)
 

@@ -1124,16 +1124,18 @@ def plot(path, offsets, spectra, oscillator, frequency, title):
     def dbc(psd):
         return 10 * np.log10(np.maximum(psd, 1e-40) * (2 * math.pi * frequency) ** 2 / 2)
 
+    labels = {"dco": "DCO", "tdc": "TDC quantisation", "fine": "fine code, dithered", "refbuf": "refbuf",
+              "tdc_thermal": "TDC line, stop path and retimer"}
     figure, axis = plt.subplots(figsize=(7, 4))
     axis.semilogx(offsets, equations.phase_noise_dbc(oscillator["ssb"]), "k:", label="DCO free-running")
     for name, psd in spectra.items():
-        axis.semilogx(offsets, dbc(psd), label=f"{name} in the loop")
+        axis.semilogx(offsets, dbc(psd), label=f"{labels.get(name, name)} in the loop")
     axis.semilogx(offsets, dbc(sum(spectra.values())), "k", lw=2, label="total")
     axis.set_xlabel("offset (Hz)")
     axis.set_ylabel("phase noise (dBc/Hz)")
     axis.set_ylim(-170, -60)
     axis.grid(True, which="both", lw=0.3)
-    axis.legend(fontsize=8, loc="lower left")
+    axis.legend(fontsize=8, loc="upper right")
     axis.set_title(title, fontsize=9)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -1152,7 +1154,8 @@ def main(argv=None):
     parser.add_argument("--tdc-step", type=float, required=True, help="TDC step in s")
     parser.add_argument("--frequency", type=float, default=CHANNEL)
     parser.add_argument("--figure", type=Path, help="PNG of the phase noise by source")
-    parser.add_argument("--title", default="phase noise by source, model on schematic sensitivities")
+    parser.add_argument("--title", default="phase noise by source on 990.1 MHz at tt, "
+                                           "model on schematic sensitivities (benches/noise.py)")
     args = parser.parse_args(argv)
     if not args.header or not args.netlist:
         parser.error("give --header and --netlist, or set SIGNOFF_HEADER and SIGNOFF_NETLIST")
