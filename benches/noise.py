@@ -1126,7 +1126,7 @@ def plot(path, offsets, spectra, oscillator, frequency, title):
 
     labels = {"dco": "DCO", "tdc": "TDC quantisation", "fine": "fine code, dithered", "refbuf": "refbuf",
               "tdc_thermal": "TDC line, stop path and retimer"}
-    figure, axis = plt.subplots(figsize=(7, 4))
+    figure, axis = plt.subplots(figsize=(9.5, 4))
     axis.semilogx(offsets, equations.phase_noise_dbc(oscillator["ssb"]), "k:", label="DCO free-running")
     for name, psd in spectra.items():
         axis.semilogx(offsets, dbc(psd), label=f"{labels.get(name, name)} in the loop")
@@ -1135,7 +1135,7 @@ def plot(path, offsets, spectra, oscillator, frequency, title):
     axis.set_ylabel("phase noise (dBc/Hz)")
     axis.set_ylim(-170, -60)
     axis.grid(True, which="both", lw=0.3)
-    axis.legend(fontsize=8, loc="upper right")
+    axis.legend(fontsize=8, loc="upper left", bbox_to_anchor=(1.01, 1))
     axis.set_title(title, fontsize=9)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)

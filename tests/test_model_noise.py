@@ -255,3 +255,14 @@ def test_quiet_edge_fails_when_the_edge_drifts():
 def test_timed_edges_fail_on_a_missing_node():
     with pytest.raises(NoiseError):
         bench.timed_edges(periodic_wave(1e-9, 3), "y", 1.8, 1e-9, 3)
+
+
+@pytest.mark.parametrize("step", [26e-12, 13e-12])
+def test_stages_at_lock_sit_a_quarter_period_below_the_target(step):
+    print(f"bit-true lock on 990.1 MHz with a {step * 1e12:.0f} ps TDC step")
+    from model.logic import TARGET_CODE
+    from model.scenarios import Blocks
+
+    # The residue lead averages a quarter of a DCO period, since the retimer halves its span
+    expected = TARGET_CODE - 1 / (4 * 990.1e6 * step)
+    assert bench.stages_at_lock(Blocks(dco_gain=-0.794e6, tdc_step=step)) == pytest.approx(expected, abs=0.6)

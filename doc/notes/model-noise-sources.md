@@ -53,7 +53,7 @@ The transistors that drive each kicked node are held at the voltages of the quie
 | Retimer | 278 fs |
 | Stop path | 45 fs |
 
-Together they are about 450 fs a cycle, against 8.1 ps rms for the quantisation of a 28.13 ps step, so the TDC's thermal noise adds 0.14 ps and moves `rj_ps` by less than 0.01 ps. The sensitivities of the line scatter by up to about 0.5 ps/fC from one kick to the next, because the crossings of the timed nodes move by a few hundred fs with the time steps of the run. Such scatter can only raise the estimate.
+Together they are about 450 fs a cycle, against 8.1 ps rms for the quantisation of a 28.13 ps step, so the TDC's thermal noise adds 0.14 ps and moves `rj_ps` by less than 0.01 ps. The sensitivities of the line scatter by up to about 0.5 ps/fC from one kick to the next, because the crossings of the timed nodes move by a few hundred fs with the time steps of the run. Such scatter can only raise the estimate. A run of the same TDC and retimer decks at tt with half of every kick charge gave 494 fs for the line, 295 fs for the retimer and 45 fs for the stop path. The scatter is fixed in time, so it weighs four times as much at half the charge, and the two runs together put the line near 285 fs and the retimer near 272 fs without it.
 
 ## What is left out
 
