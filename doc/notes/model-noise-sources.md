@@ -13,7 +13,11 @@ The model bench estimates the random jitter on 990.1 MHz at tt from device noise
 | refbuf | 0.016 ps |
 | Total (`rj_ps`) | 3.74 ps |
 
-The figures come from `signoff sim signoff/ensclk.toml model --corner tt` and are from the model on schematic sensitivities. The run fitted K_DCO at −0.794 MHz/LSB, and the law it fitted puts the channel at coarse 24 and fine 23.8, rounded to 24 for the DCO deck, where the kicked ring runs at 1007 MHz. The noise part took 455 s of ngspice CPU time, and the whole bench 14.8 CPU minutes. `doc/figures/phase_noise_tt.png` shows the spectra of `python3 benches/noise.py` with the same codes, K_DCO and TDC step, which gives the same figures to the third digit (its line count at lock comes from nominal blocks, 57.2 stages against 56.4).
+The figures come from `signoff sim signoff/ensclk.toml model --corner tt` and are from the model on schematic sensitivities. The run fitted K_DCO at −0.794 MHz/LSB, and the law it fitted puts the channel at coarse 24 and fine 23.8, rounded to 24 for the DCO deck, where the kicked ring runs at 1007 MHz. The noise part took 455 s of ngspice CPU time, and the whole bench 14.8 CPU minutes. `doc/figures/phase_noise_tt.png` shows the spectra of the same estimate, made at tt with the same codes, K_DCO and TDC step by
+
+    python3 benches/noise.py --coarse 24 --fine 24 --dco-gain=-793.8e3 --tdc-step 28.13e-12 --figure doc/figures/phase_noise_tt.png
+
+with `SIGNOFF_HEADER` and `SIGNOFF_NETLIST` set to the run's header and cells. Its figures agree with the bench's to the third digit. Only its line count at lock differs (57.2 stages against 56.4), because the script locks nominal blocks.
 
 ## Fine code
 
