@@ -17,7 +17,7 @@ The figures come from `signoff sim signoff/ensclk.toml model --corner tt` and ar
 
     python3 benches/noise.py --coarse 24 --fine 24 --dco-gain=-793.8e3 --tdc-step 28.13e-12 --figure doc/figures/phase_noise_tt.png
 
-with `SIGNOFF_HEADER` and `SIGNOFF_NETLIST` set to the run's header and cells. Its figures agree with the bench's to the third digit. Only its line count at lock differs (57.2 stages against 56.4), because the script locks nominal blocks.
+with `SIGNOFF_HEADER` set to the run's corner header and `SIGNOFF_NETLIST` to the cells of `build/xschem` in one file. Its figures agree with the bench's to the third digit. Only its line count at lock differs (57.2 stages against 56.4), because the script locks nominal blocks.
 
 ## Fine code
 
