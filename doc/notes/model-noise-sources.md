@@ -13,7 +13,7 @@ The model bench estimates the random jitter on 990.1 MHz at tt from device noise
 | refbuf | 0.016 ps |
 | Total (`rj_ps`) | 3.74 ps |
 
-The figures come from `signoff sim signoff/ensclk.toml model --corner tt` and are from the model on schematic sensitivities. The run fitted K_DCO at −0.794 MHz/LSB, and the law it fitted puts the channel at coarse 24 and fine 23.8, rounded to 24 for the DCO deck, where the kicked ring runs at 1007 MHz. The noise part took 455 s of ngspice CPU time, and the whole bench 14.8 CPU minutes. `doc/figures/phase_noise_tt.png` shows the spectra of the same estimate, made at tt with the same codes, K_DCO and TDC step by
+The figures come from `signoff sim signoff/ensclk.toml model --corner tt` and are from the model on schematic sensitivities. The run fitted K_DCO at −0.794 MHz/LSB, and its law puts the channel at coarse 24 and fine 23.7, rounded to 24 for the DCO deck, where the kicked ring runs at 1007 MHz. Two runs gave the same figures. The noise part took 396 to 455 s of ngspice CPU time, and the whole bench 12.5 to 14.8 CPU minutes. `doc/figures/phase_noise_tt.png` shows the spectra of the same estimate, made at tt with the same codes, K_DCO and TDC step by
 
     python3 benches/noise.py --coarse 24 --fine 24 --dco-gain=-793.8e3 --tdc-step 28.13e-12 --figure doc/figures/phase_noise_tt.png
 
