@@ -12,4 +12,4 @@ The figures come from `python3 benches/noise.py` at tt (coarse 21, fine 32, K_DC
 
 The logic now dithers the fine code (first-order error feedback on the top 8 bits of the filter's fraction), because the rounded code also set the fractional spur near integer channels, as the note on that spur describes. The dithered code gives the lower jitter and needs only 8 more flops. A halved step would have needed 128 fine units and their drivers, because 64 units of half the size would leave less fine range than one band step and the bands would no longer overlap. The first-order dither makes no idle tone above the TDC's own on the spur sweep, which is now met at every corner.
 
-Note that `rj_ps`, the figure of the jitter rows, is still computed for the rounded code, so it overstates the jitter of the dithered design (6.54 ps against 3.74 ps for the dithered code, `signoff sim signoff/ensclk.toml model --corner tt` on the dithered design).
+`rj_ps`, the figure of the jitter rows, is now computed for the dithered code that the logic drives (3.74 ps at tt), and the rounded code and the halved step are printed beside it for this comparison (see the note on the jitter sources).
