@@ -49,21 +49,21 @@ The model bench fits the plant at each corner from lean block decks of the schem
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Worst relock over the channel set, band search included | 3.66 µs | 2.29 µs | 3.25 µs | at most 4 µs |
-| Cycle slips through the temperature ramp (missed) | 19 | 35 | 40 | 0 |
-| Largest phase error through the ramp (missed) | 1829 ps | 340 ps | 1415 ps | at most 150 ps |
-| Random jitter, 10 kHz to 50 MHz on 990.1 MHz, from device noise | 6.54 ps | | | at most 12 ps (stretch 9 ps) |
-| Worst fractional spur after LMS trim | −39.8 dBc | −35.5 dBc | −40.1 dBc | at most −32 dBc |
+| Worst relock over the channel set, band search included | 2.22 µs | 2.19 µs | 1.26 µs | at most 4 µs |
+| Cycle slips through the temperature ramp | 0 | 0 | 0 | 0 |
+| Largest phase error through the ramp | 84 ps | 113 ps | 44 ps | at most 150 ps |
+| Random jitter, 10 kHz to 50 MHz on 990.1 MHz, from device noise | 3.74 ps | | | at most 12 ps (stretch 9 ps) |
+| Worst fractional spur after LMS trim | −39.3 dBc | −35.6 dBc | −40.5 dBc | at most −32 dBc |
 | Worst fractional spur, five TDC mismatch samples (tdc bench) | −39.2 to −40.8 dBc | | | at most −32 dBc |
-| Bandwidth after gain trim, worst of 0.5 and 1.0 GHz | 3.82 MHz | 2.33 MHz | 3.77 MHz | 2 to 4 MHz |
-| Peaking after gain trim | 1.38 dB | 1.68 dB | 1.48 dB | at most 2 dB |
-| LMS convergence from cold start | 1.18 µs | 5.86 µs | 4.20 µs | stretch: at most 20 µs |
+| Bandwidth after gain trim, worst of 0.5 and 1.0 GHz | 3.49 MHz | 2.32 MHz | 2.35 MHz | 2 to 4 MHz |
+| Peaking after gain trim | 1.37 dB | 1.69 dB | 1.56 dB | at most 2 dB |
+| LMS convergence from cold start | 1.17 µs | 5.82 µs | 4.22 µs | stretch: at most 20 µs |
 
-The jitter at tt splits into the fine bank's quantisation 5.9 ps, the TDC's quantisation 2.4 ps, the DCO's device noise 1.5 ps and the reference buffer 0.02 ps. The DCO's free-running phase noise is −103.3 dBc/Hz at 1 MHz. The estimate still takes the fine code as rounded, and the dithered code that the loop now drives gives 3.7 ps. The temperature ramp is the open item of the model: the law holds the weight of the top coarse bit at the sum of the lower bits, while the ring steps the other way between codes 63 and 64 (see the notes on re-centring through the ramp and on the relock law).
+The jitter at tt splits into the fine code's quantisation 2.4 ps as the loop dithers it, the TDC's quantisation 2.4 ps, the DCO's device noise 1.5 ps, the thermal edge jitter of the TDC line, its stop path and the retimer 0.14 ps, and the reference buffer 0.02 ps. The DCO's free-running phase noise is −103.3 dBc/Hz at 1 MHz. A rounded fine code would give 6.5 ps and a halved fine step 4.1 ps (note on the jitter sources). Through the temperature ramp the loop feeds the slope of its fine level forward and launches each band switch with the offset fine code in the same cycle, so it holds lock with no slip (note on re-centring through the ramp). The law of the model carries a cubic term and the codes either side of the top coarse bit, which the ring needs (note on the DCO law at the top coarse bit).
 
 ### Logic
 
-The logic bench closes ensclk_ctrl, simulated in Icarus under cocotb, around the plant model and checks every output against the bit-true model in every reference cycle (`signoff run signoff/ensclk.toml`, bench logic). It ran 7 cases (cold start, channel changes down and up, a band switch on a cooling ramp, loss of lock and relock, a temperature step, a calibration that cannot succeed) with 0 failures, and the reset test found 0 unknown outputs. A coarse synthesis in Yosys gives 381 free-running flops and 1,269 behind clock gates. The logic is not yet taken through the OpenROAD flow.
+The logic bench closes ensclk_ctrl, simulated in Icarus under cocotb, around the plant model and checks every output against the bit-true model in every reference cycle (`signoff run signoff/ensclk.toml`, bench logic). It ran 7 cases (cold start, channel changes down and up, a band switch on a cooling ramp, loss of lock and relock, a temperature step, a calibration that cannot succeed) with 0 failures, and the reset test found 0 unknown outputs. A coarse synthesis in Yosys gives 393 free-running flops and 1,268 behind clock gates. The logic is not yet taken through the OpenROAD flow.
 
 ### DCO
 

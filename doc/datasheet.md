@@ -45,11 +45,11 @@ After reset the logic is in manual mode and drives the codes in its registers. T
 
 ### Channel change
 
-Each write of a new channel to FCW in automatic mode starts a channel change. The sequencer solves the law for the coarse code and a fine code aimed at 16 of the 64 units, rescales the gains and the LMS seed of g for the new frequency, restarts the divider on `ref`, presets the fine code and closes the loop. The proportional gain is doubled for the first `acquire_cycles` cycles and the integrator is kept when the tracking gains return. When the divclk count runs off by two edges or the fine code sits at an end for 16 cycles, the sequencer solves again on the next coarse code. The model gives the worst relock over its channel set as 3.66, 2.29 and 3.25 µs at tt, ss and ff (model bench in the clean-clone CI run, model fitted to the schematics).
+Each write of a new channel to FCW in automatic mode starts a channel change. The sequencer solves the law for the coarse code and a fine code aimed at 16 of the 64 units, rescales the gains and the LMS seed of g for the new frequency, restarts the divider on `ref`, presets the fine code and closes the loop. The proportional gain is doubled for the first `acquire_cycles` cycles and the integrator is kept when the tracking gains return. When the divclk count runs off by two edges or the fine code sits at an end for 16 cycles, the sequencer solves again on the next coarse code. The model gives the worst relock over its channel set as 2.22, 2.19 and 1.26 µs at tt, ss and ff (model bench in the clean-clone CI run, model fitted to the schematics).
 
 ### Temperature tracking
 
-While locked, the fine code is averaged over windows of 64 cycles. When the average leaves 10% to 90% of the bank, the coarse code steps by one and the integrator is offset by the predicted step in the same cycle, and the scale s is learned from the settled jump. k follows the fine code on the channel. The full temperature ramp of the specification is not met yet, as the results table of the README shows.
+While locked, the fine code is averaged over windows of 64 cycles, and the change of that level from one window to the next is fed forward to the integrator, so the loop follows the ring's drift of about 0.19% per °C without a standing phase error. When the average leaves 10% to 90% of the bank, the coarse code steps by one and the integrator is offset by the predicted step. The coarse output waits one cycle for the fine path, so the new band and the offset fine code reach the ring together, and the proportional gain is doubled for four times `acquire_cycles` after the switch. The scale s is learned from the settled jump two windows later, and k follows the fine code on the channel. Through the specification's ramp, −40 to 125 °C in 200 µs on 0.5 and 1.0 GHz, heating and cooling, the model gives no cycle slip and a largest phase error of 84, 113 and 44 ps at tt, ss and ff (model bench in the clean-clone CI run, model fitted to the schematics).
 
 ### Loss of lock and failed calibration
 
@@ -71,7 +71,7 @@ A ripple of amplitude V at an offset f_m above the loop bandwidth gives a sideba
 
 A bang-bang detector gives one bit of phase a cycle, so a loop built on it slews a phase error at a fixed rate. The multi-bit TDC measures the error to a step of 28.3 ps at tt (22.5 ps at ff, 37.8 ps at ss) over 2.26 ns, so a start error of 230 ps is read in one cycle and the loop settles it in about 4 reference cycles with the acquisition gear (settling run, schematic). That is what allows a relock within 4 µs after a band search. The TDC's quantisation adds 2.4 ps rms of jitter at tt (model bench, model on schematic sensitivities), which the budget can carry.
 
-An LC oscillator would have lower phase noise, but a tile has no room for a coil. The ring's free-running phase noise is −103.3 dBc/Hz at 1 MHz at tt (model bench, from the schematic's impulse sensitivity and device noise), and the wide loop of about 3 MHz that the TDC allows holds its share of the integrated jitter to 1.5 ps. The integrated random jitter is 6.5 ps rms at tt from 10 kHz to 50 MHz (model bench, estimated from device noise), against 12 ps. The largest share comes from the fine bank's quantisation.
+An LC oscillator would have lower phase noise, but a tile has no room for a coil. The ring's free-running phase noise is −103.3 dBc/Hz at 1 MHz at tt (model bench, from the schematic's impulse sensitivity and device noise), and the wide loop of about 3 MHz that the TDC allows holds its share of the integrated jitter to 1.5 ps. The integrated random jitter is 3.7 ps rms at tt from 10 kHz to 50 MHz (model bench, estimated from device noise), against 12 ps. The dithered fine code and the TDC's quantisation give the largest shares, 2.4 ps each.
 
 ## Power
 
