@@ -65,8 +65,8 @@ The plan of ensclk was read by reviewers who had no part in it and worked concre
    * - R11
      - Fine-bank quantisation at a 0.1% step gives 6.5 ps of jitter, not 3.5 ps, so the total is about 8.4 ps.
      - medium
-     - Budget corrected. Halving the step or dithering the fine code is decided by the model.
-     - Comes with the model jitter row.
+     - Budget corrected. The model chose a fine code dithered by first-order error feedback over a halved step.
+     - The model bench's jitter row, which takes the dithered code as the loop drives it (3.74 ps at tt, 6.5 ps rounded and 4.1 ps with a halved step printed beside it).
    * - C1
      - 900.1 MHz (fraction 0.001). ret_sel toggles every 5 us, inside the loop bandwidth, so the type-II loop drives the sum of e to zero and sign(e) counts more cycles the wrong way. d moves away from its true value. On integer channels both regressors are constant and a temperature ramp winds up g and d.
      - high
@@ -146,7 +146,7 @@ The first closed loop was read in the same way: the six schematics and the SPICE
      - The first loop logic already had 348 flops before the sequencer and the law were added.
      - low
      - About 400 free-running flops and 2.5 mW for the logic, every calibration-only register behind a clock gate.
-     - The flop count in ``tests/test_rtl.py``: 381 free-running flops and 1,269 behind sky130_fd_sc_hd__dlclkp gates. The logic power comes with the flow bench.
+     - The flop count in ``tests/test_rtl.py``: 393 free-running flops and 1,268 behind sky130_fd_sc_hd__dlclkp gates. The logic power comes with the flow bench.
    * - R22
      - The ten-cycle transistor run never locked, because at its preset codes the ring ran 0.17 to 0.66% slow.
      - high

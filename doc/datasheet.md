@@ -75,7 +75,7 @@ An LC oscillator would have lower phase noise, but a tile has no room for a coil
 
 ## Power
 
-The analog blocks draw 5.40 mW locked on 990.1 MHz at tt (ten-cycle transistor run, schematic): DCO 3.14 mW, outbuf into 200 fF about 1.1 mW, TDC 0.72 mW, divider 0.24 mW, retimer 0.14 mW, refbuf 0.02 mW. The logic synthesises to 381 free-running flops and 1,269 flops behind clock gates, and its power comes with the OpenROAD flow.
+The analog blocks draw 5.40 mW locked on 990.1 MHz at tt (ten-cycle transistor run, schematic): DCO 3.14 mW, outbuf into 200 fF about 1.1 mW, TDC 0.72 mW, divider 0.24 mW, retimer 0.14 mW, refbuf 0.02 mW. The logic synthesises to 393 free-running flops and 1,268 flops behind clock gates, and its power comes with the OpenROAD flow.
 
 ## Simulation notes
 
