@@ -41,7 +41,7 @@ The loop bench takes the two-run form of the specification (`signoff run signoff
 
 Power at tt by block, from the same ten-cycle run: DCO 3.14 mW, outbuf into 200 fF 1.14 mW, TDC 0.72 mW, divider 0.24 mW, retimer 0.14 mW, refbuf 0.02 mW, kit buffers 0.002 mW. The logic's power comes with the OpenROAD flow, so the total power goal is open.
 
-The model agreement misses because the ring of the ten-cycle run keeps drifting by about 0.07% after its start, while the model holds one frequency for each code. The settling run, whose DCO holds its law from the first edge, agrees within 7%.
+The model agreement misses because the ring of the ten-cycle run keeps drifting by about 0.07% after its start, while the model holds one frequency for each code. The open coarse plates of the ring node that starts high are pulled below ground, clamped by their switch junctions, and creep back over hundreds of nanoseconds. A second attempt that started every ring node low met the row at tt and ss (13.7 and 18.7%) and gave 35.3% at ff, but it moved the ten-cycle run's start at ss to 111.3 ps, out of its window, and was not kept (note on the model agreement of the transistor run). The settling run, whose DCO holds its law from the first edge, agrees within 7%.
 
 ### Model
 
