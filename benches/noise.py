@@ -196,6 +196,13 @@ def ring_deck(header, netlist, folder, coarse, fine, period, stop, kicks=None):
     return "\n".join(lines)
 
 
+def preamble(title, header, netlist, cells, rails):
+    """Title, includes and supplies of a kicked deck: the kit drivers' supply and one per block rail"""
+    return [title, f".include {header}", f".include {netlist}", f".include {cells}", ".csparam supply={vdd}",
+            ".options method=trap", "", "vsource vdd_source 0 dc {vdd}",
+            *(f"v{rail} vdd_{rail} 0 dc {{vdd}}" for rail in rails), ""]
+
+
 def reference_deck(header, netlist, cells, stop, kicks=()):
     """refbuf driven as in the loop, loaded by its wire, the TDC start stage and the logic clock tree"""
     points = ["0 0"]
@@ -204,16 +211,7 @@ def reference_deck(header, netlist, cells, stop, kicks=()):
                    f"{time + KICK_HALF_WIDTH:.6e} 0"]
     half = REFERENCE_PERIOD / 2
     return "\n".join([
-        "refbuf edge sensitivity",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {cells}",
-        ".csparam supply={vdd}",
-        ".options method=trap",
-        "",
-        "vsource vdd_source 0 dc {vdd}",
-        "vref vdd_ref 0 dc {vdd}",
-        "",
+        *preamble("refbuf edge sensitivity", header, netlist, cells, ("ref",)),
         "* reference through a kit driver; refbuf inverts, so its input falls for the reference edge",
         f"vpulse ref_pulse 0 pulse({{vdd}} 0 {REFERENCE_EDGE:.6g} 100p 100p {half - 100e-12:.6g} {REFERENCE_PERIOD:.6g})",
         "xsource ref_pulse 0 0 vdd_source vdd_source ref_in sky130_fd_sc_hd__buf_4",
@@ -604,17 +602,7 @@ def line_deck(header, netlist, cells, cycles, saved, kicks=()):
                         f"{rise + STOP_WIDTH + 50e-12:.6e} 0"]
     outputs = " ".join(f"q{bit}" for bit in reversed(range(80)))
     lines = [
-        "TDC line and stop path edge sensitivity",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {cells}",
-        ".csparam supply={vdd}",
-        ".options method=trap",
-        "",
-        "vsource vdd_source 0 dc {vdd}",
-        "vref vdd_ref 0 dc {vdd}",
-        "vtdc vdd_tdc 0 dc {vdd}",
-        "",
+        *preamble("TDC line and stop path edge sensitivity", header, netlist, cells, ("ref", "tdc")),
         "* reference through a kit driver and refbuf, with the logic's clock tree on start",
         f"vpulse ref_pulse 0 pulse({{vdd}} 0 {REFERENCE_EDGE:.6g} 100p 100p {half - 100e-12:.6g} {LINE_PERIOD:.6g})",
         "xsource ref_pulse 0 0 vdd_source vdd_source ref_in sky130_fd_sc_hd__buf_4",
@@ -640,16 +628,7 @@ def retimer_deck(header, netlist, cells, cycles, saved, kicks=(), frequency=CHAN
     divider = RETIMER_RATIO * period
     first = REFERENCE_EDGE + 0.5 * period
     lines = [
-        "retimer edge sensitivity",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {cells}",
-        ".csparam supply={vdd}",
-        ".options method=trap",
-        "",
-        "vsource vdd_source 0 dc {vdd}",
-        "vret vdd_ret 0 dc {vdd}",
-        "",
+        *preamble("retimer edge sensitivity", header, netlist, cells, ("ret",)),
         "* DCO net with edges like the ring output, divclk half a period off its rising edges",
         f"vdco dco_pulse 0 pulse(0 {{vdd}} {REFERENCE_EDGE:.6g} 80p 80p {period / 2 - 80e-12:.6g} {period:.6g})",
         "xdco dco_pulse 0 0 vdd_source vdd_source dco sky130_fd_sc_hd__buf_2",
