@@ -897,13 +897,7 @@ class Controller(ControlLogic):
             if level < FINE_LOW and code > 0 or level > FINE_HIGH and code < 127:
                 # Step one band and offset the integrator by the predicted step
                 new = code - 1 if level < FINE_LOW else code + 1
-                difference = 0
-                for bit in range(7):
-                    if new >> bit & 1 and not code >> bit & 1:
-                        difference += law[LAW_W0 + bit]
-                    elif code >> bit & 1 and not new >> bit & 1:
-                        difference -= law[LAW_W0 + bit]
-                self.multiply(difference, law[LAW_SIGMA])
+                self.multiply(self.band_difference(code, new), law[LAW_SIGMA])
                 self.sample_before = previous
                 self.part = 5
             else:

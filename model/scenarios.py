@@ -6,7 +6,7 @@ import numpy as np
 
 from model.gains import BlockFigures, design, g_register, gain_word, trim_spread
 from model.logic import (
-    CONTROL, E_SAT, FCW, G_FRACTION, GAINS, LMS, MODULUS, RESET_REGISTERS, STAGES, TARGET, TARGET_CODE,
+    CONTROL, E_SAT, FCW, G_FRACTION, GAINS, LMS, MODULUS, RESET_REGISTERS, STAGES, TARGET, TARGET_CODE, TRACK,
     ControlLogic, Controller)
 from model.loop import LoopPlant, fcw, simulate
 from model.plant import PLANT_LATENCY, REFERENCE_PERIOD, Dco, Tdc
@@ -220,7 +220,7 @@ RAMP_SPAN = (-40.0, 125.0)
 RAMP_CYCLES = 20000
 RAMP_CHANNELS = (500.0e6, 1000.0e6)
 LOCK_SETTLE = 200
-TRACK_STATE = 8
+TRACK_STATE = TRACK
 CLOSE_DELAY_LIMIT = 4
 
 
