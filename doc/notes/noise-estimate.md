@@ -19,6 +19,6 @@ The refbuf edge jitter is found the same way, from 17 kicks of 1 fC on its outpu
 | Random jitter, total | 6.80 ps |
 | ngspice CPU time | 126 to 143 s |
 
-The figures come from `python3 benches/noise.py` at tt (coarse 21, fine 32, K_DCO −822.5 kHz/LSB, TDC step 26.0 ps, loop gains 0.0998 and 0.00242 a cycle), model on schematic sensitivities. `doc/figures/phase_noise_tt.png` shows the spectra of the same run. The edges of the kicked ring fit their model to 1.7 fs rms. With 20 phases a node in place of 12, the phase noise at 1 MHz rose by 0.08 dB and the DCO's jitter by 1%. With half the kick charge it moved by 0.04 dB (both runs at tt with the same codes).
+The figures come from `python3 benches/noise.py` at tt (coarse 21, fine 32, K_DCO −822.5 kHz/LSB, TDC step 26.0 ps, loop gains 0.0998 and 0.00242 a cycle), model on schematic sensitivities. `doc/figures/phase_noise_tt.png` was made later with every source of the estimate, as the note on the jitter sources describes. The edges of the kicked ring fit their model to 1.7 fs rms. With 20 phases a node in place of 12, the phase noise at 1 MHz rose by 0.08 dB and the DCO's jitter by 1%. With half the kick charge it moved by 0.04 dB (both runs at tt with the same codes).
 
 The estimate leaves out the coarse-bank switches, the fine-bank capacitors and their kit drivers, the decision noise of the TDC's sense-amplifier flops and the supply. The switches and drivers reach the ring only through small capacitors, and a hand estimate puts the coarse switches below 1% of the ring's current noise at the carrier. The thermal edge jitter of the TDC line, its stop path and the retimer was added later and gives 0.14 ps at tt (see the note on the jitter sources).
