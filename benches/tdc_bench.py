@@ -14,6 +14,8 @@ from benches import tdc_fit  # noqa: E402
 from benches.waveform import WaveformError  # noqa: E402
 
 DECK = "tdc_thresholds.sp"
+SWEEP_DECK = "tdc_sweep.sp"
+NARROWEST_LSB = 0.5
 
 
 class BenchError(RuntimeError):
@@ -67,19 +69,42 @@ def main():
         line = where["folder"] / "line"
         seconds = tdc_fit.run_deck(DECK, where["header"], where["netlist"], line)
         result = tdc_fit.analyse_thresholds(line)
-        thresholds = result["thresholds_s"]
-        write_delays(where["folder"] / "stage_delays.txt", thresholds)
+        step = result["step_s"]
         say(f"reads {result['codes']} at {', '.join(f'{delay * 1e12:.0f}' for delay in result['delays_s'])} ps")
-        print(f"step_ps = {result['step_s'] * 1e12:.3f}")
-        print(f"span_ns = {(thresholds[-1] - thresholds[0] + result['step_s']) * 1e9:.4f}")
+
+        # Sweep the stop edge over the codes around lock
+        first, spacing = tdc_fit.sweep_window(result["thresholds_s"], step, tdc_fit.SWEEP_CODES, tdc_fit.SWEEP_READS)
+        lag = tdc_fit.source_lag(line)
+        window = tdc_fit.window_text(first - lag, spacing, tdc_fit.SWEEP_READS)
+        sweep = where["folder"] / "sweep"
+        sweep_seconds = tdc_fit.run_deck(SWEEP_DECK, where["header"], where["netlist"], sweep,
+                                         includes={"sweep_window.spice": window})
+        delays, codes = tdc_fit.analyse_sweep(sweep, tdc_fit.SWEEP_READS)
+        say("sweep reads " + ", ".join(f"{code} at {delay * 1e12:.1f}" for delay, code in zip(delays, codes)) + " ps")
+        widths = tdc_fit.code_widths(delays, codes, step)
+        say("code widths " + ", ".join(f"{code}: {width * 1e12:.1f}" for code, width in widths["widths"].items())
+            + " ps")
+
+        # Place the swept thresholds, and the rest by the constant of their parity
+        thresholds = tdc_fit.swept_thresholds(result["stage_times_s"], result["offset_s"], widths["thresholds"])
+        dnl, inl = tdc_fit.line_errors(thresholds, step)
+        write_delays(where["folder"] / "stage_delays.txt", thresholds)
+        print(f"step_ps = {step * 1e12:.3f}")
+        print(f"span_ns = {(thresholds[-1] - thresholds[0] + step) * 1e9:.4f}")
         print(f"first_threshold_ps = {thresholds[0] * 1e12:.2f}")
-        print(f"dnl_lsb = {result['dnl_lsb']:.4f}")
-        print(f"inl_lsb = {result['inl_lsb']:.4f}")
+        print(f"narrowest_code_lsb = {widths['narrowest_lsb']:.3f}")
+        print(f"widest_code_lsb = {widths['widest_lsb']:.3f}")
+        print(f"dnl_lsb = {dnl:.4f}")
+        print(f"inl_lsb = {inl:.4f}")
         print(f"line_cpu_s = {seconds:.1f}")
+        print(f"sweep_cpu_s = {sweep_seconds:.1f}")
 
         # Run the model's spur sweep on the sampled line
-        spur = worst_spur(result["step_s"], thresholds)
+        spur = worst_spur(step, thresholds)
         print(f"spur_dbc = {spur:.2f}")
+        if widths["narrowest_lsb"] < NARROWEST_LSB:
+            raise BenchError(f"code {widths['narrowest_code']} is {widths['narrowest_lsb']:.2f} steps wide, "
+                             f"narrower than {NARROWEST_LSB} of a step")
     except (BenchError, tdc_fit.FitError, WaveformError, ValueError) as error:
         print(f"tdc: {error}", file=sys.stderr)
         return 1

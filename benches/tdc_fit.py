@@ -21,9 +21,12 @@ BENCHES = Path(__file__).resolve().parent
 STANDARD_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1")
 FIT_READS = ("fit_first.txt", "fit_second.txt")
 THRESHOLD_READS = ("thresholds_second.txt", "thresholds_third.txt")
+SWEEP_CODES = (65, 66)
+SWEEP_READS = 10
+SWEEP_MARGIN = 0.3
 MINIMUM_FIT_STAGES = 20
-STOP_PATH_GATES = ("stop", "d[1]", "d[2]", "d[3]", "clock_b")
-STOP_PATH_SIGNALS = (*STOP_PATH_GATES, "nand", "clk")
+STOP_PATH_GATES = ("stop", "d[1]", "d[2]", "d[3]", "clock_b", "clock_c")
+STOP_PATH_SIGNALS = (*STOP_PATH_GATES, "nand", "clk", "clkb")
 STOP_PATH_NETS = (*STOP_PATH_SIGNALS, "vdd", "vss")
 
 
@@ -136,8 +139,11 @@ def edge_time(time, volts, vdd, rising, after=0.0):
     return second[0] - first[0]
 
 
-def run_deck(deck, header_path, netlist_paths, folder):
-    """Run one bench deck in folder with the corner header and the cell netlists; return its CPU seconds."""
+def run_deck(deck, header_path, netlist_paths, folder, includes=None):
+    """Run one bench deck in folder with the corner header and the cell netlists; return its CPU seconds.
+
+    includes maps the names of further files that the deck includes to their text.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if isinstance(netlist_paths, (str, Path)):
@@ -164,6 +170,8 @@ def run_deck(deck, header_path, netlist_paths, folder):
     (folder / "stdcells.spice").write_text(kit)
     (folder / "cells.spice").write_text(netlists)
     shutil.copyfile(BENCHES / deck, folder / deck)
+    for name, text in (includes or {}).items():
+        (folder / name).write_text(text)
 
     print(f"running {deck} in {folder}", flush=True)
     try:
@@ -177,8 +185,8 @@ def stop_stage(netlist_text):
     """The TDC's own stop stage as a subcircuit tdc_stop (stop, vdd, vss), taken from its netlist.
 
     It holds every device of subcircuit tdc on the path from stop to the flop clock: the pulse
-    generator, its NAND, the clock driver and the spine wire. The flops' clock inputs hang on clk
-    behind the clock driver and are left out, since they do not load stop.
+    generator, its NAND, the clock drivers of both flop types and their spine wires. The flops' clock
+    inputs hang on clk and clkb behind the clock drivers and are left out, since they do not load stop.
     """
     match = re.search(r"(?mis)^\.subckt\s+tdc\s(.*?)^\.ends", netlist_text)
     if not match:
@@ -326,6 +334,7 @@ def analyse_thresholds(folder):
     residual = thresholds - np.polyval(np.polyfit(np.arange(STAGES), thresholds, 1), np.arange(STAGES))
     return {
         "thresholds_s": thresholds,
+        "stage_times_s": stage_times,
         "step_s": step,
         "offset_s": offset,
         "dnl_lsb": float(np.max(np.abs(np.diff(thresholds) / step - 1))),
@@ -357,6 +366,132 @@ def threshold_offset(stage_times, delays, codes):
     if low >= high:
         raise FitError("the reads disagree with the stage crossings")
     return 0.5 * (low + high)
+
+
+def source_lag(folder):
+    """Delay of the stop path less that of the start path, from their sources to the TDC ports.
+
+    Taken from the second threshold read, which also records src and stp. A stop source edge placed
+    delay - lag after the source's fall then reaches the TDC delay after start.
+    """
+    read = read_waveforms(Path(folder) / THRESHOLD_READS[0])
+    vdd = float(np.max(_column(read, "start")))
+    start = crossings(read["time"], _column(read, "start"), 0.5 * vdd, True)
+    stop = crossings(read["time"], _column(read, "stop"), 0.5 * vdd, True)
+    source = crossings(read["time"], _column(read, "src"), 0.5 * vdd, False)
+    stop_source = crossings(read["time"], _column(read, "stp"), 0.5 * vdd, True)
+    if start.size != 1 or source.size != 1 or stop.size != 2 or stop_source.size != 2:
+        raise FitError(f"{THRESHOLD_READS[0]} needs one edge on src and start, and two on stp and stop")
+    return (stop[1] - stop_source[1]) - (start[0] - source[0])
+
+
+def sweep_window(thresholds, step, codes=SWEEP_CODES, reads=SWEEP_READS, margin=SWEEP_MARGIN):
+    """First stop delay and spacing of a sweep that brackets every threshold of the given codes."""
+    thresholds = np.asarray(thresholds, float)
+    if step <= 0 or reads < 2 or not 0 < codes[0] <= codes[-1] < thresholds.size:
+        raise FitError("the sweep needs a positive step, two reads and codes inside the line")
+    first = thresholds[codes[0] - 1] - margin * step
+    last = thresholds[codes[-1]] + margin * step
+    return first, (last - first) / (reads - 1)
+
+
+def window_text(first, spacing, reads):
+    """Include file of tdc_sweep.sp: stop source edges, from the fall of the source of start."""
+    return (f".csparam sweep_first={first:.6e}\n.csparam sweep_spacing={spacing:.6e}\n"
+            f".csparam sweep_count={int(reads)}\n")
+
+
+def analyse_sweep(folder, reads):
+    """Stop delay and code of every read of a finished tdc_sweep.sp run, in the order run."""
+    folder = Path(folder)
+    delays, codes = [], []
+    for index in range(reads):
+        path = folder / f"sweep_{index}.txt"
+        if not path.is_file():
+            raise FitError(f"read {index} of {reads} is missing from the sweep")
+        wave = read_waveforms(path)
+        vdd = float(np.max(_column(wave, "start")))
+        start = crossings(wave["time"], _column(wave, "start"), 0.5 * vdd, True)
+        stop = crossings(wave["time"], _column(wave, "stop"), 0.5 * vdd, True)
+        if start.size != 1 or stop.size != 2:
+            raise FitError(f"{path.name} needs one start edge, and two stop edges that clear and then sample")
+        bits = [_column(wave, f"q{bit}") for bit in range(STAGES)]
+        codes.append(read_code(wave["time"], bits, wave["time"][-1], vdd)[0])
+        delays.append(stop[1] - start[0])
+    return delays, codes
+
+
+def code_widths(delays, codes, step):
+    """Thresholds that a stop-delay sweep brackets, and the width of every code between two of them.
+
+    Where the code steps from a to b between two neighbouring reads, the thresholds of stages a to
+    b - 1 lie between their delays and are spread evenly over that gap. A code is measured only when
+    both of its thresholds lie inside the sweep. Widths are in seconds; the narrowest and widest
+    also in steps.
+    """
+    delays, codes = np.asarray(delays, float), np.asarray(codes)
+    if delays.ndim != 1 or delays.shape != codes.shape or delays.size < 3:
+        raise FitError("a sweep needs at least three reads, each with one delay and one code")
+    if not np.all(np.isfinite(delays)) or not step > 0:
+        raise FitError("the sweep holds a delay that is not finite, or the step is not positive")
+    if not np.issubdtype(codes.dtype, np.integer) or np.any((codes < 0) | (codes > STAGES)):
+        raise FitError("the sweep holds a code outside the line")
+
+    # Sort by delay; a code must never fall as the delay grows
+    order = np.argsort(delays, kind="stable")
+    delays, codes = delays[order], codes[order]
+    if np.any(np.diff(codes) < 0):
+        raise FitError("the code falls as the stop delay grows")
+    if np.any((np.diff(delays) <= 0) & (np.diff(codes) != 0)):
+        raise FitError("two reads at one delay give different codes")
+
+    # Place each threshold inside the gap that brackets it
+    located = {}
+    for index in np.flatnonzero(np.diff(codes)):
+        low, high = int(codes[index]), int(codes[index + 1])
+        for stage in range(low, high):
+            share = (stage - low + 1) / (high - low + 1)
+            located[stage] = delays[index] + share * (delays[index + 1] - delays[index])
+    widths = {code: located[code] - located[code - 1] for code in range(int(codes[0]) + 1, int(codes[-1]))}
+    if not widths:
+        raise FitError(f"the sweep from code {codes[0]} to {codes[-1]} brackets no whole code")
+
+    narrowest = min(widths, key=widths.get)
+    widest = max(widths, key=widths.get)
+    return {"thresholds": located, "widths": widths,
+            "narrowest_code": narrowest, "narrowest_lsb": widths[narrowest] / step,
+            "widest_code": widest, "widest_lsb": widths[widest] / step}
+
+
+def swept_thresholds(stage_times, offset, located):
+    """Threshold of every stage, with the swept ones where the sweep found them.
+
+    Even stages compare a rising node with the falling one behind it, odd stages the reverse, so
+    each parity keeps its own constant from crossing to threshold. Outside the sweep a stage takes
+    the mean constant of the swept stages of its parity, or offset where the sweep found none.
+    """
+    stage_times = np.asarray(stage_times, float)
+    thresholds = stage_times + offset
+    for parity in (0, 1):
+        swept = [stage for stage in located if stage % 2 == parity]
+        if swept:
+            shift = np.mean([located[stage] - stage_times[stage] for stage in swept])
+            thresholds[parity::2] = stage_times[parity::2] + shift
+    for stage, delay in located.items():
+        if not 0 <= stage < stage_times.size:
+            raise FitError(f"swept stage {stage} lies outside the line")
+        thresholds[stage] = delay
+    if np.any(np.diff(thresholds) <= 0):
+        raise FitError("the swept thresholds do not increase along the line")
+    return thresholds
+
+
+def line_errors(thresholds, step):
+    """Worst DNL and INL of a set of thresholds, in steps."""
+    thresholds = np.asarray(thresholds, float)
+    index = np.arange(thresholds.size)
+    residual = thresholds - np.polyval(np.polyfit(index, thresholds, 1), index)
+    return float(np.max(np.abs(np.diff(thresholds) / step - 1))), float(np.max(np.abs(residual)) / step)
 
 
 def _checked_thresholds(values, name):
@@ -532,14 +667,18 @@ def main():
     parser.add_argument("folder", help="run folder for the decks and waveforms")
     parser.add_argument("--transfer", action="store_true", help="run eight reference cycles instead of the fit")
     parser.add_argument("--resolve", action="store_true", help="bisect a stop edge onto a flop threshold instead")
+    parser.add_argument("--stage", type=int, default=40, help="flop that --resolve bisects onto (40 unless given)")
     arguments = parser.parse_args()
     try:
         if arguments.transfer:
             seconds = run_deck("tdc_transfer.sp", arguments.header, arguments.netlist, arguments.folder)
             return print_transfer(analyse_transfer(arguments.folder), seconds)
         if arguments.resolve:
-            seconds = run_deck("tdc_resolve.sp", arguments.header, arguments.netlist, arguments.folder)
-            return print_resolve(analyse_resolve(arguments.folder), seconds)
+            if not 0 <= arguments.stage < STAGES:
+                raise FitError(f"stage {arguments.stage} lies outside the line")
+            seconds = run_deck("tdc_resolve.sp", arguments.header, arguments.netlist, arguments.folder,
+                               includes={"resolve_stage.spice": f".csparam stage={arguments.stage}\n"})
+            return print_resolve(analyse_resolve(arguments.folder, arguments.stage), seconds)
         result = measure(arguments.header, arguments.netlist, arguments.folder)
     except (FitError, WaveformError) as error:
         print(f"tdc_fit: {error}", file=sys.stderr)

@@ -1,7 +1,8 @@
-TDC flop resolution: stop edge bisected onto the threshold of stage 40
+TDC flop resolution: stop edge bisected onto the threshold of one stage
 .include corner.spice
 .include stdcells.spice
 .include cells.spice
+.include resolve_stage.spice
 .options trtol=1
 
 * supplies, one per block for power
@@ -112,6 +113,7 @@ set wr_vecnames
 op
 let high = v(vdd)
 set high = "$&high"
+set stage = "$&stage"
 let early = 6.6e-9
 let late = 7.6e-9
 set early = "$&early"
@@ -137,8 +139,8 @@ while $round <= 15
   set read = "$&read"
   alter @vstp[pwl] = [ 0 0 0.1n 0 0.15n $high 0.6n $high 0.65n 0 $middle 0 $rise $high $fall $high $drop 0 $next 0 $nextrise $high ]
   tran 50p 17.8n
-  wrdata resolve_{$round}.txt start stop xtdc.clk "xtdc.sn[40]" "xtdc.sp[40]" q39 q40 q41
-  meas tran level find v(q40) at=$read
+  wrdata resolve_{$round}.txt start stop xtdc.clk "xtdc.sn[$stage]" "xtdc.sp[$stage]" q{$stage}
+  meas tran level find v(q{$stage}) at=$read
   if level > $high / 2
     set late = "$middle"
   else

@@ -81,16 +81,51 @@ def test_a_failed_simulation_makes_the_bench_exit_non_zero(tmp_path, monkeypatch
     assert "spur_dbc" not in capsys.readouterr().out
 
 
-def test_a_clean_sample_prints_its_spur(tmp_path, monkeypatch, capsys):
+def fake_runs(tmp_path, monkeypatch, sweep_line):
+    """Stand-ins for both decks: a uniform line of crossings, and a sweep read off sweep_line."""
     for name, value in (("SIGNOFF_HEADER", "h.spice"), ("SIGNOFF_NETLIST", "n.spice"), ("SIGNOFF_DIR", str(tmp_path))):
         monkeypatch.setenv(name, value)
-    fake_model(monkeypatch, spur=-41.25)
-    monkeypatch.setattr(tdc_fit, "run_deck", lambda *arguments: 61.0)
-    thresholds = np.array(LINE)
+    decks = []
+    monkeypatch.setattr(tdc_fit, "run_deck", lambda deck, *arguments, **options: decks.append((deck, options)) or 61.0)
+    crossings = np.array(LINE) - 6e-12
     monkeypatch.setattr(tdc_fit, "analyse_thresholds", lambda folder: {
-        "thresholds_s": thresholds, "step_s": 28e-12, "offset_s": 6e-12, "dnl_lsb": 0.0, "inl_lsb": 0.0,
-        "delays_s": [3.2e-9, 1.33e-9], "codes": [80, 47]})
+        "thresholds_s": crossings + 6e-12, "stage_times_s": crossings, "step_s": 28e-12, "offset_s": 6e-12,
+        "dnl_lsb": 0.0, "inl_lsb": 0.0, "delays_s": [3.2e-9, 1.33e-9], "codes": [80, 47]})
+    monkeypatch.setattr(tdc_fit, "source_lag", lambda folder: 65e-12)
+
+    def sweep(folder, reads):
+        delays = LINE[64] - 8e-12 + 2e-12 * np.arange(reads)
+        return list(delays), [int(np.count_nonzero(np.asarray(sweep_line) <= delay)) for delay in delays]
+
+    monkeypatch.setattr(tdc_fit, "SWEEP_READS", 60)
+    monkeypatch.setattr(tdc_fit, "analyse_sweep", sweep)
+    return decks
+
+
+def test_a_clean_sample_prints_its_spur(tmp_path, monkeypatch, capsys):
+    print("a uniform line through stand-in decks and model")
+    fake_model(monkeypatch, spur=-41.25)
+    decks = fake_runs(tmp_path, monkeypatch, LINE)
     assert tdc_bench.main() == 0
     out = capsys.readouterr().out
     assert "spur_dbc = -41.25" in out and "step_ps = 28.000" in out and "span_ns = 2.2400" in out
+    assert "narrowest_code_lsb = 1.0" in out or "narrowest_code_lsb = 0.9" in out
     assert (tmp_path / "stage_delays.txt").is_file()
+    assert [deck for deck, _ in decks] == ["tdc_thresholds.sp", "tdc_sweep.sp"]
+    window = decks[1][1]["includes"]["sweep_window.spice"]
+    assert "sweep_count=60" in window
+    first = float(window.split("sweep_first=")[1].split()[0])
+    assert first == pytest.approx(LINE[64] - 0.3 * 28e-12 - 65e-12, abs=0.01e-12)
+
+
+def test_a_narrow_code_makes_the_bench_exit_non_zero(tmp_path, monkeypatch, capsys):
+    print("odd codes a fifth of a step wide")
+    calls = fake_model(monkeypatch, spur=-38.0)
+    line = np.array(LINE)
+    line[1::2] = line[0::2] + 0.2 * 28e-12
+    fake_runs(tmp_path, monkeypatch, line)
+    assert tdc_bench.main() != 0
+    captured = capsys.readouterr()
+    assert "narrowest_code_lsb = 0.2" in captured.out and "spur_dbc = -38.00" in captured.out
+    assert "narrower than" in captured.err
+    assert calls[0][1][67] == pytest.approx(line[67], abs=1.5e-12)
