@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {TDC with an 80-stage delay line and StrongARM flops} 0 -400 0 0 0.5 0.5 {}
+T {TDC with an 80-stage delay line and complementary StrongARM flops} 0 -400 0 0 0.5 0.5 {}
 C {ipin.sym} 0 -300 0 0 {name=p1 lab=start}
 C {ipin.sym} 0 -260 0 0 {name=p2 lab=stop}
 C {opin.sym} 200 -300 0 0 {name=p3 lab=q[79:0]}
@@ -85,18 +85,18 @@ C {lab_pin.sym} 1920 30 0 0 {name=l45 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 1880 0 0 0 {name=l46 sig_type=std_logic lab=clock_b}
 C {lab_pin.sym} 1920 -30 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1920 0 0 0 {name=l48 sig_type=std_logic lab=vdd}
-T {80 flops and the spine, 92 ps clock edges at tt} 1960 -20 0 0 0.2 0.2 {}
+T {40 nfet flops, the clkb predriver and the spine} 1960 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 120 0 0 {name=MCN L=0.15 W=12.0 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 90 0 0 {name=l49 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 1880 120 0 0 {name=l50 sig_type=std_logic lab=clock_b}
 C {lab_pin.sym} 1920 150 0 0 {name=l51 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1920 120 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {80 flops and the spine, 92 ps clock edges at tt} 1960 100 0 0 0.2 0.2 {}
+T {40 nfet flops, the clkb predriver and the spine} 1960 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 60 0 0 {name=CWC model=cap_mim_m3_1 W=6.0 L=6.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2200 30 0 0 {name=l53 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 2200 90 0 0 {name=l54 sig_type=std_logic lab=vss}
 T {wire load estimate, 75 fF for the clock spine, 80 stage pitches of 5 um} 2230 40 0 0 0.2 0.2 {}
-T {Flops on even stages (start edge rises at the input)} 0 350 0 0 0.4 0.4 {}
+T {Flops on even stages (nfet StrongARM, the compared nodes cross near 1.45 V)} 0 350 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MTE[39:0] L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l55 sig_type=std_logic lab=tail[78:0:2]}
 C {lab_pin.sym} -20 800 0 0 {name=l56 sig_type=std_logic lab=clk}
@@ -187,94 +187,122 @@ C {lab_pin.sym} 1280 820 0 0 {name=l112 sig_type=std_logic lab=q[78:0:2]}
 C {lab_pin.sym} 1320 850 0 0 {name=l113 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 820 0 0 {name=l114 sig_type=std_logic lab=vss}
 T {long keeper so that set and reset win} 1360 800 0 0 0.2 0.2 {}
-T {Flops on odd stages (start edge rises at the output)} 0 1250 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1700 0 0 {name=MTO[39:0] L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1670 0 0 {name=l115 sig_type=std_logic lab=tail[79:1:2]}
-C {lab_pin.sym} -20 1700 0 0 {name=l116 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 20 1730 0 0 {name=l117 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1700 0 0 {name=l118 sig_type=std_logic lab=vss}
-T {tail, twice the input device for a fast decision} 60 1680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 1600 0 0 {name=MAO[39:0] L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -180 1570 0 0 {name=l119 sig_type=std_logic lab=x[79:1:2]}
-C {lab_pin.sym} -220 1600 0 0 {name=l120 sig_type=std_logic lab=n[80:2:2]}
-C {lab_pin.sym} -180 1630 0 0 {name=l121 sig_type=std_logic lab=tail[79:1:2]}
-C {lab_pin.sym} -180 1600 0 0 {name=l122 sig_type=std_logic lab=vss}
-T {small, two of these load every line node} -140 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1600 0 0 {name=MBO[39:0] L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 1570 0 0 {name=l123 sig_type=std_logic lab=y[79:1:2]}
-C {lab_pin.sym} 180 1600 0 0 {name=l124 sig_type=std_logic lab=n[79:1:2]}
-C {lab_pin.sym} 220 1630 0 0 {name=l125 sig_type=std_logic lab=tail[79:1:2]}
-C {lab_pin.sym} 220 1600 0 0 {name=l126 sig_type=std_logic lab=vss}
-T {small, two of these load every line node} 260 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 1500 0 0 {name=MXO[39:0] L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -180 1470 0 0 {name=l127 sig_type=std_logic lab=sn[79:1:2]}
-C {lab_pin.sym} -220 1500 0 0 {name=l128 sig_type=std_logic lab=sp[79:1:2]}
-C {lab_pin.sym} -180 1530 0 0 {name=l129 sig_type=std_logic lab=x[79:1:2]}
-C {lab_pin.sym} -180 1500 0 0 {name=l130 sig_type=std_logic lab=vss}
-T {regenerating pair} -140 1480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1500 0 0 {name=MYO[39:0] L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 1470 0 0 {name=l131 sig_type=std_logic lab=sp[79:1:2]}
-C {lab_pin.sym} 180 1500 0 0 {name=l132 sig_type=std_logic lab=sn[79:1:2]}
-C {lab_pin.sym} 220 1530 0 0 {name=l133 sig_type=std_logic lab=y[79:1:2]}
-C {lab_pin.sym} 220 1500 0 0 {name=l134 sig_type=std_logic lab=vss}
-T {regenerating pair} 260 1480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 1400 0 0 {name=MUO[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -180 1430 0 0 {name=l135 sig_type=std_logic lab=sn[79:1:2]}
-C {lab_pin.sym} -220 1400 0 0 {name=l136 sig_type=std_logic lab=sp[79:1:2]}
-C {lab_pin.sym} -180 1370 0 0 {name=l137 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -180 1400 0 0 {name=l138 sig_type=std_logic lab=vdd}
-T {minimum, restores the high side} -140 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1400 0 0 {name=MVO[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 1430 0 0 {name=l139 sig_type=std_logic lab=sp[79:1:2]}
-C {lab_pin.sym} 180 1400 0 0 {name=l140 sig_type=std_logic lab=sn[79:1:2]}
-C {lab_pin.sym} 220 1370 0 0 {name=l141 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 220 1400 0 0 {name=l142 sig_type=std_logic lab=vdd}
-T {minimum, restores the high side} 260 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -500 1400 0 0 {name=MPAO[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -480 1430 0 0 {name=l143 sig_type=std_logic lab=sn[79:1:2]}
-C {lab_pin.sym} -520 1400 0 0 {name=l144 sig_type=std_logic lab=clk}
-C {lab_pin.sym} -480 1370 0 0 {name=l145 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -480 1400 0 0 {name=l146 sig_type=std_logic lab=vdd}
-T {precharge, minimum to keep the clock load low} -440 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 1400 0 0 {name=MPBO[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 1430 0 0 {name=l147 sig_type=std_logic lab=sp[79:1:2]}
-C {lab_pin.sym} 480 1400 0 0 {name=l148 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 520 1370 0 0 {name=l149 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 520 1400 0 0 {name=l150 sig_type=std_logic lab=vdd}
-T {precharge, minimum to keep the clock load low} 560 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1400 0 0 {name=MSO[39:0] L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 1430 0 0 {name=l151 sig_type=std_logic lab=q[79:1:2]}
-C {lab_pin.sym} 880 1400 0 0 {name=l152 sig_type=std_logic lab=sn[79:1:2]}
-C {lab_pin.sym} 920 1370 0 0 {name=l153 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 920 1400 0 0 {name=l154 sig_type=std_logic lab=vdd}
-T {set, must overpower the long keeper nfet at every corner} 960 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 1400 0 0 {name=MRO[39:0] L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 1430 0 0 {name=l155 sig_type=std_logic lab=qb[79:1:2]}
-C {lab_pin.sym} 1280 1400 0 0 {name=l156 sig_type=std_logic lab=sp[79:1:2]}
-C {lab_pin.sym} 1320 1370 0 0 {name=l157 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1320 1400 0 0 {name=l158 sig_type=std_logic lab=vdd}
-T {reset, must overpower the long keeper nfet at every corner} 1360 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1600 0 0 {name=MKPO[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 1630 0 0 {name=l159 sig_type=std_logic lab=q[79:1:2]}
-C {lab_pin.sym} 880 1600 0 0 {name=l160 sig_type=std_logic lab=qb[79:1:2]}
-C {lab_pin.sym} 920 1570 0 0 {name=l161 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 920 1600 0 0 {name=l162 sig_type=std_logic lab=vdd}
-T {keeper, minimum} 960 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1720 0 0 {name=MKNO[39:0] L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 1690 0 0 {name=l163 sig_type=std_logic lab=q[79:1:2]}
-C {lab_pin.sym} 880 1720 0 0 {name=l164 sig_type=std_logic lab=qb[79:1:2]}
-C {lab_pin.sym} 920 1750 0 0 {name=l165 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 920 1720 0 0 {name=l166 sig_type=std_logic lab=vss}
-T {long keeper so that set and reset win} 960 1700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 1600 0 0 {name=MJPO[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 1630 0 0 {name=l167 sig_type=std_logic lab=qb[79:1:2]}
-C {lab_pin.sym} 1280 1600 0 0 {name=l168 sig_type=std_logic lab=q[79:1:2]}
-C {lab_pin.sym} 1320 1570 0 0 {name=l169 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1320 1600 0 0 {name=l170 sig_type=std_logic lab=vdd}
-T {keeper, minimum} 1360 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 1720 0 0 {name=MJNO[39:0] L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 1690 0 0 {name=l171 sig_type=std_logic lab=qb[79:1:2]}
-C {lab_pin.sym} 1280 1720 0 0 {name=l172 sig_type=std_logic lab=q[79:1:2]}
-C {lab_pin.sym} 1320 1750 0 0 {name=l173 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1320 1720 0 0 {name=l174 sig_type=std_logic lab=vss}
-T {long keeper so that set and reset win} 1360 1700 0 0 0.2 0.2 {}
+T {Flops on odd stages (pfet StrongARM, the compared nodes cross near 0.2 V)} 0 1250 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1700 0 0 {name=MTO[39:0] L=0.15 W=3.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1670 0 0 {name=l175 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 1700 0 0 {name=l176 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} 20 1730 0 0 {name=l177 sig_type=std_logic lab=tail[79:1:2]}
+C {lab_pin.sym} 20 1700 0 0 {name=l178 sig_type=std_logic lab=vdd}
+T {tail, sized with the regenerating pair so that an odd flop decides when an even one does} 60 1680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -200 1600 0 0 {name=MAO[39:0] L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -180 1570 0 0 {name=l179 sig_type=std_logic lab=tail[79:1:2]}
+C {lab_pin.sym} -220 1600 0 0 {name=l180 sig_type=std_logic lab=n[79:1:2]}
+C {lab_pin.sym} -180 1630 0 0 {name=l181 sig_type=std_logic lab=x[79:1:2]}
+C {lab_pin.sym} -180 1600 0 0 {name=l182 sig_type=std_logic lab=vdd}
+T {same gate area as an nfet input, so every line node carries one load} -140 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1600 0 0 {name=MBO[39:0] L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1570 0 0 {name=l183 sig_type=std_logic lab=tail[79:1:2]}
+C {lab_pin.sym} 180 1600 0 0 {name=l184 sig_type=std_logic lab=n[80:2:2]}
+C {lab_pin.sym} 220 1630 0 0 {name=l185 sig_type=std_logic lab=y[79:1:2]}
+C {lab_pin.sym} 220 1600 0 0 {name=l186 sig_type=std_logic lab=vdd}
+T {same gate area as an nfet input, so every line node carries one load} 260 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -200 1500 0 0 {name=MXO[39:0] L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -180 1470 0 0 {name=l187 sig_type=std_logic lab=x[79:1:2]}
+C {lab_pin.sym} -220 1500 0 0 {name=l188 sig_type=std_logic lab=sp[79:1:2]}
+C {lab_pin.sym} -180 1530 0 0 {name=l189 sig_type=std_logic lab=sn[79:1:2]}
+C {lab_pin.sym} -180 1500 0 0 {name=l190 sig_type=std_logic lab=vdd}
+T {regenerating pair, sized with the tail} -140 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1500 0 0 {name=MYO[39:0] L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1470 0 0 {name=l191 sig_type=std_logic lab=y[79:1:2]}
+C {lab_pin.sym} 180 1500 0 0 {name=l192 sig_type=std_logic lab=sn[79:1:2]}
+C {lab_pin.sym} 220 1530 0 0 {name=l193 sig_type=std_logic lab=sp[79:1:2]}
+C {lab_pin.sym} 220 1500 0 0 {name=l194 sig_type=std_logic lab=vdd}
+T {regenerating pair, sized with the tail} 260 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -200 1400 0 0 {name=MUO[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -180 1370 0 0 {name=l195 sig_type=std_logic lab=sn[79:1:2]}
+C {lab_pin.sym} -220 1400 0 0 {name=l196 sig_type=std_logic lab=sp[79:1:2]}
+C {lab_pin.sym} -180 1430 0 0 {name=l197 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -180 1400 0 0 {name=l198 sig_type=std_logic lab=vss}
+T {minimum, restores the low side} -140 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1400 0 0 {name=MVO[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1370 0 0 {name=l199 sig_type=std_logic lab=sp[79:1:2]}
+C {lab_pin.sym} 180 1400 0 0 {name=l200 sig_type=std_logic lab=sn[79:1:2]}
+C {lab_pin.sym} 220 1430 0 0 {name=l201 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 1400 0 0 {name=l202 sig_type=std_logic lab=vss}
+T {minimum, restores the low side} 260 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -500 1400 0 0 {name=MPAO[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -480 1370 0 0 {name=l203 sig_type=std_logic lab=sn[79:1:2]}
+C {lab_pin.sym} -520 1400 0 0 {name=l204 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} -480 1430 0 0 {name=l205 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -480 1400 0 0 {name=l206 sig_type=std_logic lab=vss}
+T {discharge, minimum to keep the clkb load low} -440 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1400 0 0 {name=MPBO[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 1370 0 0 {name=l207 sig_type=std_logic lab=sp[79:1:2]}
+C {lab_pin.sym} 480 1400 0 0 {name=l208 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} 520 1430 0 0 {name=l209 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 1400 0 0 {name=l210 sig_type=std_logic lab=vss}
+T {discharge, minimum to keep the clkb load low} 560 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1400 0 0 {name=MSO[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1370 0 0 {name=l211 sig_type=std_logic lab=qb[79:1:2]}
+C {lab_pin.sym} 880 1400 0 0 {name=l212 sig_type=std_logic lab=sn[79:1:2]}
+C {lab_pin.sym} 920 1430 0 0 {name=l213 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 1400 0 0 {name=l214 sig_type=std_logic lab=vss}
+T {set, must overpower the long keeper pfet at every corner} 960 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1400 0 0 {name=MRO[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 1370 0 0 {name=l215 sig_type=std_logic lab=q[79:1:2]}
+C {lab_pin.sym} 1280 1400 0 0 {name=l216 sig_type=std_logic lab=sp[79:1:2]}
+C {lab_pin.sym} 1320 1430 0 0 {name=l217 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 1400 0 0 {name=l218 sig_type=std_logic lab=vss}
+T {reset, must overpower the long keeper pfet at every corner} 1360 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1600 0 0 {name=MKPO[39:0] L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1570 0 0 {name=l219 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 880 1600 0 0 {name=l220 sig_type=std_logic lab=qb[79:1:2]}
+C {lab_pin.sym} 920 1630 0 0 {name=l221 sig_type=std_logic lab=q[79:1:2]}
+C {lab_pin.sym} 920 1600 0 0 {name=l222 sig_type=std_logic lab=vdd}
+T {long keeper so that set and reset win} 960 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1720 0 0 {name=MKNO[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1690 0 0 {name=l223 sig_type=std_logic lab=q[79:1:2]}
+C {lab_pin.sym} 880 1720 0 0 {name=l224 sig_type=std_logic lab=qb[79:1:2]}
+C {lab_pin.sym} 920 1750 0 0 {name=l225 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 1720 0 0 {name=l226 sig_type=std_logic lab=vss}
+T {keeper, minimum} 960 1700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 1600 0 0 {name=MJPO[39:0] L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 1570 0 0 {name=l227 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1280 1600 0 0 {name=l228 sig_type=std_logic lab=q[79:1:2]}
+C {lab_pin.sym} 1320 1630 0 0 {name=l229 sig_type=std_logic lab=qb[79:1:2]}
+C {lab_pin.sym} 1320 1600 0 0 {name=l230 sig_type=std_logic lab=vdd}
+T {long keeper so that set and reset win} 1360 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1720 0 0 {name=MJNO[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 1690 0 0 {name=l231 sig_type=std_logic lab=qb[79:1:2]}
+C {lab_pin.sym} 1280 1720 0 0 {name=l232 sig_type=std_logic lab=q[79:1:2]}
+C {lab_pin.sym} 1320 1750 0 0 {name=l233 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 1720 0 0 {name=l234 sig_type=std_logic lab=vss}
+T {keeper, minimum} 1360 1700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 0 0 0 {name=MBP1 L=0.15 W=16.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2520 -30 0 0 {name=l235 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2480 0 0 0 {name=l236 sig_type=std_logic lab=clock_b}
+C {lab_pin.sym} 2520 30 0 0 {name=l237 sig_type=std_logic lab=clock_c}
+C {lab_pin.sym} 2520 0 0 0 {name=l238 sig_type=std_logic lab=vdd}
+T {predriver, small so that clock_b and clk stay fast} 2560 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 120 0 0 {name=MBN1 L=0.15 W=8.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2520 90 0 0 {name=l239 sig_type=std_logic lab=clock_c}
+C {lab_pin.sym} 2480 120 0 0 {name=l240 sig_type=std_logic lab=clock_b}
+C {lab_pin.sym} 2520 150 0 0 {name=l241 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2520 120 0 0 {name=l242 sig_type=std_logic lab=vss}
+T {predriver, small so that clock_b and clk stay fast} 2560 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=MBP2 L=0.15 W=24.0 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 -30 0 0 {name=l243 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2780 0 0 0 {name=l244 sig_type=std_logic lab=clock_c}
+C {lab_pin.sym} 2820 30 0 0 {name=l245 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} 2820 0 0 0 {name=l246 sig_type=std_logic lab=vdd}
+T {40 pfet flops and their spine, the rising edge only ends a decision} 2860 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 120 0 0 {name=MBN2 L=0.15 W=24.0 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 90 0 0 {name=l247 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} 2780 120 0 0 {name=l248 sig_type=std_logic lab=clock_c}
+C {lab_pin.sym} 2820 150 0 0 {name=l249 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2820 120 0 0 {name=l250 sig_type=std_logic lab=vss}
+T {40 pfet flops and their spine, the falling edge starts the odd decisions} 2860 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3100 60 0 0 {name=CWCB model=cap_mim_m3_1 W=6.0 L=6.0 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3100 30 0 0 {name=l251 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} 3100 90 0 0 {name=l252 sig_type=std_logic lab=vss}
+T {wire load estimate, 75 fF for the clkb spine, which runs beside the clk spine} 3130 40 0 0 0.2 0.2 {}
