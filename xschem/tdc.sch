@@ -80,18 +80,18 @@ C {lab_pin.sym} 1580 220 0 0 {name=l42 sig_type=std_logic lab=d[3]}
 C {lab_pin.sym} 1620 250 0 0 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 220 0 0 {name=l44 sig_type=std_logic lab=vss}
 T {series pair, twice the inverter width} 1660 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 0 0 0 {name=MCP L=0.15 W=28.0 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 0 0 0 {name=MCP L=0.15 W=18.0 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 30 0 0 {name=l45 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 1880 0 0 0 {name=l46 sig_type=std_logic lab=clock_b}
 C {lab_pin.sym} 1920 -30 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1920 0 0 0 {name=l48 sig_type=std_logic lab=vdd}
-T {40 nfet flops, the clkb predriver and the spine} 1960 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 120 0 0 {name=MCN L=0.15 W=12.0 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {40 nfet flops and the spine, sized so that they decide when the pfet flops do} 1960 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 120 0 0 {name=MCN L=0.15 W=8.0 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 90 0 0 {name=l49 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 1880 120 0 0 {name=l50 sig_type=std_logic lab=clock_b}
 C {lab_pin.sym} 1920 150 0 0 {name=l51 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1920 120 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {40 nfet flops, the clkb predriver and the spine} 1960 100 0 0 0.2 0.2 {}
+T {40 nfet flops and the spine, sized so that they decide when the pfet flops do} 1960 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 60 0 0 {name=CWC model=cap_mim_m3_1 W=6.0 L=6.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2200 30 0 0 {name=l53 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 2200 90 0 0 {name=l54 sig_type=std_logic lab=vss}
@@ -188,12 +188,12 @@ C {lab_pin.sym} 1320 850 0 0 {name=l113 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 820 0 0 {name=l114 sig_type=std_logic lab=vss}
 T {long keeper so that set and reset win} 1360 800 0 0 0.2 0.2 {}
 T {Flops on odd stages (pfet StrongARM, the compared nodes cross near 0.2 V)} 0 1250 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1700 0 0 {name=MTO[39:0] L=0.15 W=3.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1700 0 0 {name=MTO[39:0] L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1670 0 0 {name=l175 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 1700 0 0 {name=l176 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 20 1730 0 0 {name=l177 sig_type=std_logic lab=tail[79:1:2]}
 C {lab_pin.sym} 20 1700 0 0 {name=l178 sig_type=std_logic lab=vdd}
-T {tail, sized with the regenerating pair so that an odd flop decides when an even one does} 60 1680 0 0 0.2 0.2 {}
+T {tail, four times the input device, as holes are slower} 60 1680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -200 1600 0 0 {name=MAO[39:0] L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 1570 0 0 {name=l179 sig_type=std_logic lab=tail[79:1:2]}
 C {lab_pin.sym} -220 1600 0 0 {name=l180 sig_type=std_logic lab=n[79:1:2]}
@@ -206,18 +206,18 @@ C {lab_pin.sym} 180 1600 0 0 {name=l184 sig_type=std_logic lab=n[80:2:2]}
 C {lab_pin.sym} 220 1630 0 0 {name=l185 sig_type=std_logic lab=y[79:1:2]}
 C {lab_pin.sym} 220 1600 0 0 {name=l186 sig_type=std_logic lab=vdd}
 T {same gate area as an nfet input, so every line node carries one load} 260 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 1500 0 0 {name=MXO[39:0] L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -200 1500 0 0 {name=MXO[39:0] L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 1470 0 0 {name=l187 sig_type=std_logic lab=x[79:1:2]}
 C {lab_pin.sym} -220 1500 0 0 {name=l188 sig_type=std_logic lab=sp[79:1:2]}
 C {lab_pin.sym} -180 1530 0 0 {name=l189 sig_type=std_logic lab=sn[79:1:2]}
 C {lab_pin.sym} -180 1500 0 0 {name=l190 sig_type=std_logic lab=vdd}
-T {regenerating pair, sized with the tail} -140 1480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1500 0 0 {name=MYO[39:0] L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {regenerating pair, twice the nfet pair for hole mobility} -140 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1500 0 0 {name=MYO[39:0] L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1470 0 0 {name=l191 sig_type=std_logic lab=y[79:1:2]}
 C {lab_pin.sym} 180 1500 0 0 {name=l192 sig_type=std_logic lab=sn[79:1:2]}
 C {lab_pin.sym} 220 1530 0 0 {name=l193 sig_type=std_logic lab=sp[79:1:2]}
 C {lab_pin.sym} 220 1500 0 0 {name=l194 sig_type=std_logic lab=vdd}
-T {regenerating pair, sized with the tail} 260 1480 0 0 0.2 0.2 {}
+T {regenerating pair, twice the nfet pair for hole mobility} 260 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 1400 0 0 {name=MUO[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 1370 0 0 {name=l195 sig_type=std_logic lab=sn[79:1:2]}
 C {lab_pin.sym} -220 1400 0 0 {name=l196 sig_type=std_logic lab=sp[79:1:2]}
@@ -278,25 +278,25 @@ C {lab_pin.sym} 1280 1720 0 0 {name=l232 sig_type=std_logic lab=q[79:1:2]}
 C {lab_pin.sym} 1320 1750 0 0 {name=l233 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 1720 0 0 {name=l234 sig_type=std_logic lab=vss}
 T {keeper, minimum} 1360 1700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 0 0 0 {name=MBP1 L=0.15 W=16.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 0 0 0 {name=MBP1 L=0.15 W=48.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 -30 0 0 {name=l235 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2480 0 0 0 {name=l236 sig_type=std_logic lab=clock_b}
 C {lab_pin.sym} 2520 30 0 0 {name=l237 sig_type=std_logic lab=clock_c}
 C {lab_pin.sym} 2520 0 0 0 {name=l238 sig_type=std_logic lab=vdd}
-T {predriver, small so that clock_b and clk stay fast} 2560 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 120 0 0 {name=MBN1 L=0.15 W=8.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {predriver, sized with the driver so that clkb falls in time with clk} 2560 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 120 0 0 {name=MBN1 L=0.15 W=24.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 90 0 0 {name=l239 sig_type=std_logic lab=clock_c}
 C {lab_pin.sym} 2480 120 0 0 {name=l240 sig_type=std_logic lab=clock_b}
 C {lab_pin.sym} 2520 150 0 0 {name=l241 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2520 120 0 0 {name=l242 sig_type=std_logic lab=vss}
-T {predriver, small so that clock_b and clk stay fast} 2560 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=MBP2 L=0.15 W=24.0 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {predriver, sized with the driver so that clkb falls in time with clk} 2560 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=MBP2 L=0.15 W=32.0 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 -30 0 0 {name=l243 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2780 0 0 0 {name=l244 sig_type=std_logic lab=clock_c}
 C {lab_pin.sym} 2820 30 0 0 {name=l245 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 2820 0 0 0 {name=l246 sig_type=std_logic lab=vdd}
 T {40 pfet flops and their spine, the rising edge only ends a decision} 2860 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 120 0 0 {name=MBN2 L=0.15 W=24.0 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 120 0 0 {name=MBN2 L=0.15 W=96.0 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 90 0 0 {name=l247 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 2780 120 0 0 {name=l248 sig_type=std_logic lab=clock_c}
 C {lab_pin.sym} 2820 150 0 0 {name=l249 sig_type=std_logic lab=vss}
