@@ -242,36 +242,36 @@ C {lab_pin.sym} 480 1400 0 0 {name=l208 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 520 1430 0 0 {name=l209 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 1400 0 0 {name=l210 sig_type=std_logic lab=vss}
 T {discharge, minimum to keep the clkb load low} 560 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1400 0 0 {name=MSO[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1400 0 0 {name=MSO[39:0] L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1370 0 0 {name=l211 sig_type=std_logic lab=qb[79:1:2]}
 C {lab_pin.sym} 880 1400 0 0 {name=l212 sig_type=std_logic lab=sn[79:1:2]}
 C {lab_pin.sym} 920 1430 0 0 {name=l213 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 1400 0 0 {name=l214 sig_type=std_logic lab=vss}
-T {set, must overpower the long keeper pfet at every corner} 960 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 1400 0 0 {name=MRO[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {set, overpowers the minimum keeper pfet, which is far weaker} 960 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1400 0 0 {name=MRO[39:0] L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 1370 0 0 {name=l215 sig_type=std_logic lab=q[79:1:2]}
 C {lab_pin.sym} 1280 1400 0 0 {name=l216 sig_type=std_logic lab=sp[79:1:2]}
 C {lab_pin.sym} 1320 1430 0 0 {name=l217 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 1400 0 0 {name=l218 sig_type=std_logic lab=vss}
-T {reset, must overpower the long keeper pfet at every corner} 1360 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1600 0 0 {name=MKPO[39:0] L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {reset, overpowers the minimum keeper pfet, which is far weaker} 1360 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1600 0 0 {name=MKPO[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1570 0 0 {name=l219 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 1600 0 0 {name=l220 sig_type=std_logic lab=qb[79:1:2]}
 C {lab_pin.sym} 920 1630 0 0 {name=l221 sig_type=std_logic lab=q[79:1:2]}
 C {lab_pin.sym} 920 1600 0 0 {name=l222 sig_type=std_logic lab=vdd}
-T {long keeper so that set and reset win} 960 1580 0 0 0.2 0.2 {}
+T {keeper, minimum, so that the latch resolves as fast as the even one} 960 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1720 0 0 {name=MKNO[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1690 0 0 {name=l223 sig_type=std_logic lab=q[79:1:2]}
 C {lab_pin.sym} 880 1720 0 0 {name=l224 sig_type=std_logic lab=qb[79:1:2]}
 C {lab_pin.sym} 920 1750 0 0 {name=l225 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 1720 0 0 {name=l226 sig_type=std_logic lab=vss}
 T {keeper, minimum} 960 1700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 1600 0 0 {name=MJPO[39:0] L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 1600 0 0 {name=MJPO[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 1570 0 0 {name=l227 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 1600 0 0 {name=l228 sig_type=std_logic lab=q[79:1:2]}
 C {lab_pin.sym} 1320 1630 0 0 {name=l229 sig_type=std_logic lab=qb[79:1:2]}
 C {lab_pin.sym} 1320 1600 0 0 {name=l230 sig_type=std_logic lab=vdd}
-T {long keeper so that set and reset win} 1360 1580 0 0 0.2 0.2 {}
+T {keeper, minimum, so that the latch resolves as fast as the even one} 1360 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 1720 0 0 {name=MJNO[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 1690 0 0 {name=l231 sig_type=std_logic lab=qb[79:1:2]}
 C {lab_pin.sym} 1280 1720 0 0 {name=l232 sig_type=std_logic lab=q[79:1:2]}
