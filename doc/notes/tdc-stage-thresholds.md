@@ -20,3 +20,7 @@ Even and odd stages alternate between 25.5 and 30.8 ps, because the rising front
 ## Thresholds before the start edge
 
 The first threshold lies about 167 ps before the start edge. The stop edge has to pass the pulse generator's NAND and the clock driver before the flops sample, which takes longer than the start edge needs to pass the first stages. The lean fit shows the same as its offset (−176.7 ps at tt). A model of the sampled line must therefore accept negative threshold delays.
+
+## Thresholds read by the flops
+
+One constant from crossing to threshold hides any difference between the flops that read even and odd stages, and that difference once made every odd code a few ps wide (see the note on the odd codes). The bench now sweeps the stop edge over codes 65 and 66 with `benches/tdc_sweep.sp`, takes the thresholds inside the sweep from the reads, and gives every other stage the constant of its own parity. DNL and INL are taken on those thresholds.
