@@ -42,7 +42,7 @@ The resolve bench on q[41] (`python3 benches/tdc_fit.py --resolve --stage 41`, t
 
 The tdc bench now sweeps the stop edge over codes 65 and 66 in 10 reads with `benches/tdc_sweep.sp`, each read on a cleared TDC. It prints `narrowest_code_lsb` and `widest_code_lsb`, places the swept thresholds where the reads bound them, and gives every other stage the constant from crossing to threshold that the sweep found for its parity. DNL, INL and the spur are therefore taken on the line that the flops really read. The bench exits non-zero when a code in the sweep is narrower than half a step. The reads are 0.29 of a step apart, so each width is known to about ±0.3 of a step.
 
-The sweep costs 6 to 9 minutes of CPU time a sample, on top of 2 to 3 minutes for the line run, so a sample takes 8 minutes at tt, 9 at ff and 9 to 13 at ss. That is close to or over the 10 minutes that the sign-off gives the bench.
+The sweep costs 6 to 9 minutes of CPU time a sample, on top of 2 to 3 minutes for the line run, so a sample takes about 8 minutes at tt, 9 at ff and 9 to 13 at ss. That is close to or over the 10 minutes that the sign-off gives the bench.
 
 ## Results
 
@@ -55,8 +55,8 @@ All figures are from the schematic. Before the fix, the new bench was run with 2
 | before, ss nominal | 37.68 ps | 2.986 ns | 0.15 | 1.85 | 0.86 | −28.0 dBc |
 | after, tt samples 1 to 5 | 27.88 to 27.99 ps | 2.230 to 2.243 ns | 0.58 to 1.16 | 1.15 to 1.16 | 0.16 to 0.44 | −38.1 to −33.2 dBc |
 | after, ff samples 1 and 2 | 21.57 to 21.65 ps | 1.719 to 1.730 ns | 0.58, 0.86 | 1.44, 1.15 | 0.46, 0.17 | −37.4, −41.5 dBc |
-| after, ss samples 1 to 3 | 37.36 to 37.51 ps | 3.000 to 3.016 ns | 0.57 to 0.87 | 1.15 | 0.23 to 0.43 | −36.5 to −33.7 dBc |
+| after, ss samples 1 to 5 | 37.36 to 37.51 ps | 2.999 to 3.016 ns | 0.57 to 0.87 | 0.87 to 1.15 | 0.16 to 0.43 | −36.5 to −33.7 dBc |
 
-The tt and ff samples after the fix come from `signoff sim signoff/ensclk.toml tdc --corner tt` and `--corner ff`. Sample 5 at tt and both ff samples passed their sweep but ran out of time in the model's spur sweep, so their spur was taken afterwards from the stage delays that they wrote. The other ff samples ran out of time in their sweep. The ss samples were run as the bench itself on the sign-off's ss mismatch headers (seeds 1 to 3), outside its time limit.
+The tt and ff samples after the fix come from `signoff sim signoff/ensclk.toml tdc --corner tt` and `--corner ff`. Sample 5 at tt and both ff samples passed their sweep but ran out of time in the model's spur sweep, so their spur was taken afterwards from the stage delays that they wrote. The other ff samples ran out of time in their sweep. The ss samples were run as the bench itself on the sign-off's ss mismatch headers (seeds 1 to 5), outside its time limit.
 
 The transfer run at tt gives 0.762 mW for the TDC before the fix and 0.932 mW after it. The extra 0.17 mW goes into the clkb driver, its spine and the pfet tails.
