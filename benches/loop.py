@@ -46,6 +46,9 @@ CLOSE_AFTER = 2
 FIRST_REFERENCE_EDGE = 6e-9
 EDGE_CYCLES = 50
 EDGE_SETTLING = 0.3
+EDGE_FINE_SPAN = 4
+RING_NODES = ("n1", "n2", "n3")
+RING_SETTLING = 3e-9
 ACQUIRE_CHOICES = range(0, 17)
 ACQUIRE_PPM = 50
 TRANSISTOR_OPTIONS = "method=trap klu reltol=2e-3"
@@ -118,15 +121,20 @@ def tune_dco(where):
             "fine_step": (1 / around[2][0] - 1 / around[0][0]) / 8}
 
 
-def edge_deck(text, wave, period):
-    """A DCO fit deck that starts like the loop and runs for several divider cycles.
+def ring_start(instance):
+    """Initial condition that holds every ring node low at the operating point.
 
-    The loop decks start from an operating point with one ring node held low, not from all nodes at
-    zero. The open bank plates keep their start charge for far longer than a run, so the ring settles
-    to another frequency from that start, and the loop is preset from this deck.
+    An open bank plate then starts at ground with its ring node, and its switch never conducts. A ring
+    node that starts high pumps its open plates below ground on its first fall, and they creep back
+    over microseconds, so the ring would drift through the whole run.
     """
+    return ".ic " + " ".join(f"v({instance}.{node})=0" for node in RING_NODES)
+
+
+def edge_deck(text, wave, period):
+    """A DCO fit deck that starts like the loop and runs for several divider cycles."""
     changes = ((r"(?m)^save .*$", "save v(out) v(divclk)"),
-               (r"(?m)^\.control$", ".ic v(xdco.n1)=0\n.control"),
+               (r"(?m)^\.control$", ring_start("xdco") + "\n.control"),
                (r"(?m)^tran .*$", f"tran {period / 100:.4g} {EDGE_CYCLES * period:.4g} 0 {period / 100:.4g}"),
                (r"(?m)^wrdata .*$", f"wrdata {wave} v(out) v(divclk)"))
     for pattern, line in changes:
@@ -136,38 +144,59 @@ def edge_deck(text, wave, period):
     return text
 
 
-def fit_edges(where, dco):
-    """Edge times of the loaded ring at its preset code, and the delay of the divider it clocks."""
-    folder = where["folder"] / "edges"
-    folder.mkdir(parents=True, exist_ok=True)
+def edge_run(where, coarse, fine, folder):
+    """Waveforms of the loaded ring at one code, started like the loop, and their CPU seconds."""
     period = 1 / CHANNEL_HZ
-    wave = folder / "edges.txt"
-    text = dco_fit.deck_text(where["header"], where["netlist"], dco_fit.buffer_cells(folder), dco["coarse"], dco["fine"],
-                             wave, period=period)
-    path = folder / "edges.sp"
+    wave = folder / f"edges_{fine}.txt"
+    text = dco_fit.deck_text(where["header"], where["netlist"], dco_fit.buffer_cells(folder), coarse, fine, wave,
+                             period=period)
+    path = folder / f"edges_{fine}.sp"
     path.write_text(edge_deck(text, wave, period))
     try:
         _, seconds = ngspice.run(path)
-        columns = read_wrdata(wave)
+        return read_wrdata(wave), seconds
     except (ngspice.SimulationError, WaveformError) as error:
-        raise BenchError(f"edge fit: {error}") from None
+        raise BenchError(f"edge fit at fine {fine}: {error}") from None
+
+
+def settled_frequency(columns, vdd):
+    time_s = columns["time"]
+    start = EDGE_CYCLES / CHANNEL_HZ * EDGE_SETTLING
+    return loop_measure.mean_frequency(crossings(time_s, columns["v(out)"], vdd / 2), start, time_s[-1])
+
+
+def fit_edges(where, dco):
+    """Edge times, divider delay and fine gain of the loaded ring around its preset, started like the loop."""
+    folder = where["folder"] / "edges"
+    folder.mkdir(parents=True, exist_ok=True)
+    columns, seconds = edge_run(where, dco["coarse"], dco["fine"], folder)
 
     time_s, out = columns["time"], columns["v(out)"]
-    settled = time_s > EDGE_CYCLES * period * EDGE_SETTLING
+    settled = time_s > EDGE_CYCLES / CHANNEL_HZ * EDGE_SETTLING
     rise, fall = loop_measure.transition_times(time_s[settled], out[settled], float(out[settled].min()),
                                                float(out[settled].max()))
     dco_rising = crossings(time_s, out, where["vdd"] / 2)
     divider_rising = crossings(time_s, columns["v(divclk)"], where["vdd"] / 2)
     delay = loop_measure.divider_delay(dco_rising, divider_rising, dco_fit.LOAD_MODULUS)
-    frequency = loop_measure.mean_frequency(dco_rising, time_s[settled][0], time_s[-1])
+    frequency = settled_frequency(columns, where["vdd"])
     try:
         _, duty, _ = dco_fit.cycle_figures(time_s[settled], out[settled], where["vdd"], settle_cycles=0)
     except WaveformError as error:
         raise BenchError(f"edge fit: {error}") from None
+
+    # Fit the fine gain on the same start, one span either side of the preset
+    sides = []
+    for fine in (max(dco["fine"] - EDGE_FINE_SPAN, 0), min(dco["fine"] + EDGE_FINE_SPAN, 64)):
+        side, side_seconds = edge_run(where, dco["coarse"], fine, folder)
+        sides.append((fine, settled_frequency(side, where["vdd"])))
+        seconds += side_seconds
+    gain, _ = loop_measure.fine_slope(*sides)
     say(f"DCO at coarse {dco['coarse']} fine {dco['fine']} from the loop's start: {frequency / 1e6:.3f} MHz settled, "
+        f"gain {gain / 1e6:.3f} MHz/LSB over fine {sides[0][0]} to {sides[1][0]}, "
         f"edges {rise * 1e12:.1f} ps rising and {fall * 1e12:.1f} ps falling (20-80%), divider delay "
         f"{delay * 1e12:.1f} ps ({seconds:.0f} s)")
-    return {"rise": rise, "fall": fall, "divider_delay": delay, "period": 1 / frequency, "duty": duty, "cpu_s": seconds}
+    return {"rise": rise, "fall": fall, "divider_delay": delay, "period": 1 / frequency, "duty": duty, "cpu_s": seconds,
+            "ring_gain": gain}
 
 
 def loop_preset(dco, edges):
@@ -309,7 +338,7 @@ def transistor_lines(folder, cosim, with_tdc):
     lines = [f".include {top}", "xana " + " ".join(analog) + " ensclk_analog",
              "* tile clock load", "xtile clk_out 0 sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=1 m=1",
              "xctrl " + " ".join(logic) + " ensclk_ctrl_cosim vsupply={vdd} tlogic=10p tedge=50p",
-             "* ring start", ".ic v(xana.xdco.n1)=0"]
+             "* ring start", ring_start("xana.xdco")]
     if not with_tdc:
         lines.append("* codes held low without the detector")
         lines += [f"vcode{index} tdc_q{index} 0 dc 0" for index in range(STAGES)]
@@ -688,7 +717,7 @@ def main():
         f"({settle_seconds:.0f} s)")
     ring = ring_frequency(transistor_state)
     transistor_duty = loop_measure.duty_error(transistor_state["cycles"], transistor_state["found"]["dco"])
-    transistor_fine = int(round(values["fine"] + (CHANNEL_HZ - ring) / dco["gain"]))
+    transistor_fine = int(round(values["fine"] + (CHANNEL_HZ - ring) / edges["ring_gain"]))
     say(f"transistor probe: ring at {ring / 1e6:.3f} MHz on fine {values['fine']}, so its preset is {transistor_fine}, "
         f"duty error {transistor_duty * 1e12:.1f} ps ({transistor_seconds:.0f} s)")
     if not 0 <= transistor_fine <= 64:
@@ -777,7 +806,11 @@ def main():
     counted = transistor["cycles"][ten]
     start_error = transistor["errors"][closing]
     moved = first_move(transistor["codes"], transistor["codes"][CLOSE_AFTER, 0], transistor_fine)
-    preset_frequency = 1 / np.mean([cycle.period for cycle in transistor["cycles"][:closing + 1]])
+
+    # Time the ring on its preset, from its settled start to the edge that launches the first correction
+    held = loop_measure.held_until(transistor["codes"], transistor_fine)
+    preset_frequency = loop_measure.whole_cycle_frequency(transistor["found"]["dco"], transistor["found"]["divider"],
+                                                          max(transistor["codes"][0, 0], RING_SETTLING), held)
     power = supply_power(transistor_wave, supplies, where["vdd"], counted[0].start, counted[-1].end)
     run_floor = loop_measure.correction_floor(design.kp_code.value, design.ki_code.value, transistor["step"])
     results |= {
@@ -791,6 +824,7 @@ def main():
         "transistor_lock_point_ps": transistor["lock"] * 1e12,
         "transistor_duty_error_ps": transistor["duty"] * 1e12,
         "transistor_preset_frequency_mhz": preset_frequency / 1e6,
+        "transistor_held_until_ns": held * 1e9,
         "transistor_probe_frequency_mhz": ring / 1e6,
         "transistor_preset_fine": transistor_fine,
         "analog_power_mw": sum(power.values()) * 1e3,
@@ -802,8 +836,9 @@ def main():
     law_period = law["period"] + (values["fine"] - law["fine"]) * law["fine_step"]
     settle_agreement, _ = agreement(settle, lambda step, duty: model_blocks(dco, step, duty), design, acquire,
                                     run_values, 1 / (law_period * CHANNEL_HZ) - 1)
+    ring_plant = dco | {"gain": edges["ring_gain"]}
     transistor_agreement, _ = agreement({**transistor, "errors": transistor["errors"][:closing + TRANSISTOR_CYCLES]},
-                                        lambda step, duty: model_blocks(dco, step, duty), design, acquire,
+                                        lambda step, duty: model_blocks(ring_plant, step, duty), design, acquire,
                                         transistor_values, preset_frequency / CHANNEL_HZ - 1)
     results |= {
         "step_agreement_pct": loop_measure.worst({"settle": settle_agreement, "transistor": transistor_agreement})[1],
@@ -818,6 +853,7 @@ def main():
         "fit_preset_frequency_mhz": 1e-6 / dco["period"],
         "loop_start_frequency_mhz": 1e-6 / edges["period"],
         "dco_gain_mhz_per_lsb": dco["gain"] / 1e6,
+        "ring_gain_mhz_per_lsb": edges["ring_gain"] / 1e6,
         "dco_rise_ps": edges["rise"] * 1e12,
         "dco_fall_ps": edges["fall"] * 1e12,
         "divider_delay_ps": edges["divider_delay"] * 1e12,

@@ -246,6 +246,56 @@ def follow_delay(leading, trailing, spread=0.1):
     return float(np.median(delays))
 
 
+def held_until(codes, preset):
+    """Time of the logic edge that launches the first fine code other than the preset.
+
+    codes holds rows (time, code, fine, ...) logged at each logic edge, and each row shows the fine
+    code set at the edge before it. A run that never leaves its preset holds it to its last row.
+    """
+    codes = np.asarray(codes, float)
+    if codes.ndim != 2 or codes.shape[0] < 2 or codes.shape[1] < 3 or not np.all(np.isfinite(codes[:, :3])):
+        raise MeasureError("the code log needs at least two rows of time, code and fine code")
+    if np.any(np.diff(codes[:, 0]) <= 0):
+        raise MeasureError("the code log's times must rise strictly")
+    if codes[0, 2] != preset:
+        raise MeasureError(f"the run starts on fine {codes[0, 2]:.0f}, not on its preset {preset}")
+    moved = np.flatnonzero(codes[:, 2] != preset)
+    return float(codes[moved[0] - 1, 0] if moved.size else codes[-1, 0])
+
+
+def whole_cycle_frequency(dco_rising, divider_rising, start, end):
+    """Mean DCO frequency over the whole divider cycles between start and end.
+
+    Each divider edge is timed back to the DCO edge that clocked it, so the window holds whole
+    divider cycles and any ripple that repeats within a cycle averages out.
+    """
+    dco_rising, divider_rising = _need("DCO edges", dco_rising), _need("divider edges", divider_rising)
+    inside = divider_rising[(divider_rising >= start) & (divider_rising <= end)]
+    if inside.size < 2:
+        raise MeasureError("the frequency needs two divider edges in its window")
+    clocking = np.searchsorted(dco_rising, inside) - 1
+    if clocking[0] < 0:
+        raise MeasureError("a divider edge comes before the first DCO edge")
+    periods = clocking[-1] - clocking[0]
+    return periods / (dco_rising[clocking[-1]] - dco_rising[clocking[0]])
+
+
+def fine_slope(low, high):
+    """Frequency and period step of one fine LSB between two (code, frequency) points of the ring.
+
+    Every fine unit adds load, so the frequency must fall as the code rises.
+    """
+    (low_code, low_hz), (high_code, high_hz) = low, high
+    if not all(np.isfinite([low_code, low_hz, high_code, high_hz])) or min(low_hz, high_hz) <= 0:
+        raise MeasureError("the fine slope needs finite codes and positive frequencies")
+    if high_code == low_code:
+        raise MeasureError("the fine slope needs two different codes")
+    gain = (high_hz - low_hz) / (high_code - low_code)
+    if not gain < 0:
+        raise MeasureError(f"the ring runs {gain / 1e6:+.3f} MHz an LSB, not slower with more fine units")
+    return gain, (1 / high_hz - 1 / low_hz) / (high_code - low_code)
+
+
 def correction_floor(kp, ki, step):
     """Smallest start error whose first correction moves the fine code.
 

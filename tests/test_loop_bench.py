@@ -159,7 +159,11 @@ def test_edge_deck_runs_longer_from_the_loop_start_and_saves_the_divider():
     deck = loop.edge_deck(text, "edges.txt", 1e-9)
     assert "save v(out) v(divclk)" in deck and "wrdata edges.txt v(out) v(divclk)" in deck
     assert f"{loop.EDGE_CYCLES * 1e-9:.4g} 0" in deck and "uic" not in deck
-    assert deck.index(".ic v(xdco.n1)=0") < deck.index(".control")
+    assert deck.index(".ic v(xdco.n1)=0 v(xdco.n2)=0 v(xdco.n3)=0") < deck.index(".control")
+
+
+def test_ring_starts_with_every_node_low():
+    assert loop.ring_start("xana.xdco") == ".ic v(xana.xdco.n1)=0 v(xana.xdco.n2)=0 v(xana.xdco.n3)=0"
 
 
 def test_edge_deck_needs_its_lines():

@@ -223,6 +223,74 @@ def test_unsteady_delay_fails():
         lm.follow_delay(leading, trailing)
 
 
+def logged_codes(fines, first=3e-9):
+    return np.array([(first + 10e-9 * index, 60, fine, 9194, -100) for index, fine in enumerate(fines)], float)
+
+
+def test_preset_is_held_until_the_edge_before_the_first_changed_row():
+    codes = logged_codes([43, 43, 43, 43, 41, 40])
+    assert lm.held_until(codes, 43) == pytest.approx(33e-9)
+    codes = logged_codes([43, 43, 45, 44])
+    assert lm.held_until(codes, 43) == pytest.approx(13e-9)
+
+
+def test_preset_never_left_is_held_to_the_last_row():
+    assert lm.held_until(logged_codes([43] * 5), 43) == pytest.approx(43e-9)
+
+
+@pytest.mark.parametrize("codes", [logged_codes([44, 43, 43]), logged_codes([43]), np.zeros((3, 2)),
+                                   logged_codes([43, 43])[::-1], logged_codes([43, float("nan"), 43])])
+def test_held_preset_needs_a_log_that_starts_on_it(codes):
+    with pytest.raises(lm.MeasureError):
+        lm.held_until(codes, 43)
+
+
+def rippled_edges(period=1e-9, cycles=12, modulus=10, delay=300e-12):
+    """DCO edges whose periods repeat a ripple every five edges, and the divider edges they clock."""
+    ripple = np.array([0.6, 0.2, -0.4, -0.4, 0.0]) * 1e-12
+    periods = period + np.resize(ripple, cycles * modulus + 5)
+    dco = np.concatenate([[0.5e-9], 0.5e-9 + np.cumsum(periods)])
+    return dco, dco[3:-5:modulus] + delay
+
+
+def test_whole_cycle_frequency_averages_the_ripple_out():
+    dco, divider = rippled_edges()
+    assert lm.whole_cycle_frequency(dco, divider, 0.0, 200e-9) == pytest.approx(1e9, rel=1e-9)
+    assert lm.whole_cycle_frequency(dco, divider, 20e-9, 70e-9) == pytest.approx(1e9, rel=1e-9)
+    assert lm.whole_cycle_frequency(dco * 2, divider * 2, 0.0, 400e-9) == pytest.approx(0.5e9, rel=1e-9)
+
+
+def test_whole_cycle_frequency_needs_two_divider_edges_in_its_window():
+    dco, divider = rippled_edges()
+    with pytest.raises(lm.MeasureError):
+        lm.whole_cycle_frequency(dco, divider, 20e-9, 25e-9)
+    with pytest.raises(lm.MeasureError):
+        lm.whole_cycle_frequency(dco[::-1], divider, 0.0, 200e-9)
+
+
+def test_fine_slope_of_a_known_ring():
+    gain, step = lm.fine_slope((28, 993.0e6), (36, 987.0e6))
+    assert gain == pytest.approx(-0.75e6)
+    assert step == pytest.approx((1 / 987.0e6 - 1 / 993.0e6) / 8)
+
+
+def test_fine_slope_is_the_same_from_either_end():
+    assert lm.fine_slope((36, 987.0e6), (28, 993.0e6)) == pytest.approx(
+        lm.fine_slope((28, 993.0e6), (36, 987.0e6)))
+
+
+def test_fine_slope_of_a_ring_that_speeds_up_fails():
+    with pytest.raises(lm.MeasureError):
+        lm.fine_slope((28, 987.0e6), (36, 993.0e6))
+
+
+@pytest.mark.parametrize("low,high", [((28, 993.0e6), (28, 987.0e6)), ((28, float("nan")), (36, 987.0e6)),
+                                      ((28, 0.0), (36, 987.0e6))])
+def test_fine_slope_needs_two_real_points(low, high):
+    with pytest.raises(lm.MeasureError):
+        lm.fine_slope(low, high)
+
+
 def test_correction_floor_of_known_gains():
     assert lm.correction_floor(0.25, 0.0, 26e-12) == pytest.approx(65e-12)
     assert lm.correction_floor(0.5, 0.0, 26e-12) == pytest.approx(39e-12)
