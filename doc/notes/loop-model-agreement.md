@@ -10,6 +10,55 @@ The ring of the transistor run is still settling from its start while the loop a
 
 The settling run has a behavioural DCO that holds its period law from the first edge, and its figure is well inside the limit.
 
-## Next step
+## Next step after the first attempt
 
-Start the transistor run after its ring has settled, by closing the loop a few reference cycles later (about 4 CPU-minutes at tt), and fit the fine gain of the ring on the loop's own start. The row is open until then.
+Start the transistor run after its ring has settled, by closing the loop a few reference cycles later (about 4 CPU-minutes at tt), and fit the fine gain of the ring on the loop's own start.
+
+## Second attempt
+
+### Where the drift comes from
+
+A DCO transient with the whole loop load, started like the loop decks (schematic, tt, coarse 21, fine 27, 300 ns), shows that the drift does not end within a few reference cycles. The loop decks held ring node n1 low at the operating point, so n2 started high while the plates of its open coarse bits started at ground. The first fall of n2 pulled those plates far below ground, the switch junctions clamped them near −0.66 V within the first nanosecond, and from there they crept back at a rate that falls with time, because the junction barely conducts near its clamp level:
+
+| Time after the start | Lowest level of an open plate on n2 | Ring period |
+|---|---|---|
+| 19 ns | −0.48 V | 917.3 ps |
+| 74 ns | −0.42 V | 916.9 ps |
+| 276 ns | −0.37 V | 916.5 ps |
+
+The open plates on n1 and n3 started at ground with their node low and swung between +0.03 and 1.69 V without moving. Waiting a few cycles longer before the loop closes would therefore have left most of the drift in the run.
+
+### Fix
+
+Every ring node is now held low at the operating point (an `.ic` on n1, n2 and n3) in the edge fit, the transistor probes and the ten-cycle run. Every open plate then starts at ground with its node, so no switch is driven into conduction. This is close to the state that the plates hold once the DCO has run for a long time, because the plates on n1 and n3 of the run above, which started this way, did not move in 300 ns. The same 300 ns deck, started this way, settled within its first two periods and held its period at 913.98 ps to within 0.01 ps from 19 to 130 ns. The transistor probe of the loop at tt held 1010.41 ps to within 0.02 ps from 10 to 90 ns.
+
+The model is now given the state of the ring from the run itself:
+
+- The frequency of the ring is its mean over the whole divider cycles from the first logic edge (no earlier than 3 ns) to the logic edge that launches the first correction, which spans 30 ns at tt. In the ten-cycle run the DCO period ripples by up to 1.5 ps with a repeat of five periods, so a window of whole divider cycles is needed. The closing cycle alone, which the bench used before, read about 100 ppm slow at tt.
+- The fine gain is fitted on the loop's start, from two more runs of the edge-fit deck four codes either side of the preset. At tt this gives −0.799 MHz/LSB against −0.743 MHz/LSB from the short decks of the DCO fit, which measure eight periods.
+
+The gains and the acquisition gear are still designed on the DCO fit, whose law the settling run's DCO follows. A run at tt that designed them on the gain from the loop's start chose a gear of 5 cycles instead of 13 and put the settling run's frequency at 990.001 MHz, on the edge of its limit. In that run the closing cycle's frequency gave 19.1%.
+
+### Results
+
+The loop bench (`signoff sim signoff/ensclk.toml loop`, schematic) gave these figures after the fix:
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Step agreement, worse run | 13.7% | | | at most 20% |
+| Step agreement of the ten-cycle run | 13.7% | | | |
+| Step agreement of the settling run | 10.2% | | | |
+| Ring frequency on its preset before the loop acts | 990.777 MHz | | | |
+| Fine gain from the loop's start (from the DCO fit) | −0.799 (−0.743) MHz/LSB | | | |
+| Start phase error, ten-cycle run | 84.5 ps | | | 60 to 100 ps |
+| Floor of the first correction | 51.4 ps | | | below the start |
+| Locked cycles of the ten-cycle run | 10 | | | 10 |
+| Cycles with the commanded count | 10 | | | 10 |
+| Sign of the first correction | +1 | | | +1 |
+| Locked cycles of the settling run | 31 | | | at least 20 |
+| Start phase error, settling run | 219.3 ps | | | at least 200 ps |
+| Mean DCO frequency, last 20 cycles | 990.066 MHz | | | 990.001 to 990.199 MHz |
+| Analog power | 5.40 mW | | | at most 14 mW at tt |
+| CPU time of the bench | 43.0 min | | | |
+
+The settling run's agreement moved from 7.0% to 10.2% at tt, because its DCO law now takes its period from the settled edge fit and its preset moved from fine 40 to 44.
