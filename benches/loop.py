@@ -190,7 +190,7 @@ def fit_edges(where, dco):
         side, side_seconds = edge_run(where, dco["coarse"], fine, folder)
         sides.append((fine, settled_frequency(side, where["vdd"])))
         seconds += side_seconds
-    gain, _ = loop_measure.fine_slope(*sides)
+    gain = loop_measure.fine_slope(*sides)
     say(f"DCO at coarse {dco['coarse']} fine {dco['fine']} from the loop's start: {frequency / 1e6:.3f} MHz settled, "
         f"gain {gain / 1e6:.3f} MHz/LSB over fine {sides[0][0]} to {sides[1][0]}, "
         f"edges {rise * 1e12:.1f} ps rising and {fall * 1e12:.1f} ps falling (20-80%), divider delay "

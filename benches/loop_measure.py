@@ -281,7 +281,7 @@ def whole_cycle_frequency(dco_rising, divider_rising, start, end):
 
 
 def fine_slope(low, high):
-    """Frequency and period step of one fine LSB between two (code, frequency) points of the ring.
+    """Frequency step of one fine LSB between two (code, frequency) points of the ring.
 
     Every fine unit adds load, so the frequency must fall as the code rises.
     """
@@ -293,7 +293,7 @@ def fine_slope(low, high):
     gain = (high_hz - low_hz) / (high_code - low_code)
     if not gain < 0:
         raise MeasureError(f"the ring runs {gain / 1e6:+.3f} MHz an LSB, not slower with more fine units")
-    return gain, (1 / high_hz - 1 / low_hz) / (high_code - low_code)
+    return gain
 
 
 def correction_floor(kp, ki, step):

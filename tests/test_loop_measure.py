@@ -269,9 +269,7 @@ def test_whole_cycle_frequency_needs_two_divider_edges_in_its_window():
 
 
 def test_fine_slope_of_a_known_ring():
-    gain, step = lm.fine_slope((28, 993.0e6), (36, 987.0e6))
-    assert gain == pytest.approx(-0.75e6)
-    assert step == pytest.approx((1 / 987.0e6 - 1 / 993.0e6) / 8)
+    assert lm.fine_slope((28, 993.0e6), (36, 987.0e6)) == pytest.approx(-0.75e6)
 
 
 def test_fine_slope_is_the_same_from_either_end():
