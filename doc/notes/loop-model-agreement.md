@@ -64,4 +64,4 @@ The loop bench (`signoff sim signoff/ensclk.toml loop`, schematic) gave these fi
 The settling run's agreement moved from 7.0% to 10.2% at tt, because its DCO law now takes its period from the settled edge fit and its preset moved from fine 40 to 44.
 
 
-At ss the model agreement is met, but the ten-cycle run started at 111.3 ps, above the 100 ps window, so its first three cycles lay outside the lock window. The run is aimed at 93.7 ps, halfway between its floor and 100 ps, from the transistor probe, which runs without its TDC. Two offsets that the probe cannot see moved the start. The run's own TDC placed its lock point 33.8 ps before the lock probe's, which adds that much to the start, and the ring ran 0.27 MHz faster with the TDC in place than in the probe. The ring's start changes both, and before the fix they nearly cancelled at ss (88.9 ps against an aim of 89 ps). The floor also rose from 79.1 to 87.4 ps, because the lock probe read a TDC step of 42.4 ps in the loop (37.7 ps from the TDC fit), which leaves only 12.6 ps between the floor and the top of the window.
+At ss the model agreement is met, but the ten-cycle run started at 111.3 ps, above the 100 ps window, so its first three cycles lay outside the lock window. The run is aimed at 93.7 ps, halfway between its floor and 100 ps, from the transistor probe, which runs without its TDC. Two offsets that the probe cannot see moved the start. The run's own TDC placed its lock point 33.8 ps before the lock probe's, which adds that much to the start, and the ring ran 0.27 MHz faster with the TDC in place than in the probe. The lock-point offset was there before the fix as well (see the note on the start of the ten-cycle run), and the old start still put the run at 88.9 ps against an aim of 89 ps at ss. The floor also rose from 79.1 to 87.4 ps, because the lock probe read a TDC step of 42.4 ps in the loop (37.7 ps from the TDC fit), which leaves only 12.6 ps between the floor and the top of the window.
