@@ -45,23 +45,24 @@ The loop bench (`signoff sim signoff/ensclk.toml loop`, schematic) gave these fi
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Step agreement, worse run | 13.7% | 18.7% | | at most 20% |
-| Step agreement of the ten-cycle run | 13.7% | 18.7% | | |
-| Step agreement of the settling run | 10.2% | 10.8% | | |
-| Ring frequency on its preset before the loop acts | 990.777 MHz | 989.874 MHz | | |
-| Fine gain from the loop's start (from the DCO fit) | −0.799 (−0.743) MHz/LSB | −1.171 (−1.182) MHz/LSB | | |
-| Start phase error, ten-cycle run | 84.5 ps | 111.3 ps (missed) | | 60 to 100 ps |
-| Floor of the first correction | 51.4 ps | 87.4 ps | | below the start |
-| Locked cycles of the ten-cycle run | 10 | 7 (missed) | | 10 |
-| Cycles with the commanded count | 10 | 10 | | 10 |
-| Sign of the first correction | +1 | +1 | | +1 |
-| Locked cycles of the settling run | 31 | 31 | | at least 20 |
-| Start phase error, settling run | 219.3 ps | 223.9 ps | | at least 200 ps |
-| Mean DCO frequency, last 20 cycles | 990.066 MHz | 990.051 MHz | | 990.001 to 990.199 MHz |
-| Analog power | 5.40 mW | 4.37 mW | | at most 14 mW at tt |
-| CPU time of the bench | 43.0 min | 30.7 min | | |
+| Step agreement, worse run | 13.7% | 18.7% | 35.3% (missed) | at most 20% |
+| Step agreement of the ten-cycle run | 13.7% | 18.7% | 35.3% | |
+| Step agreement of the settling run | 10.2% | 10.8% | 6.0% | |
+| Ring frequency on its preset before the loop acts | 990.777 MHz | 989.874 MHz | 990.296 MHz | |
+| Fine gain from the loop's start (from the DCO fit) | −0.799 (−0.743) MHz/LSB | −1.171 (−1.182) MHz/LSB | −0.602 (−0.413) MHz/LSB | |
+| Start phase error, ten-cycle run | 84.5 ps | 111.3 ps (missed) | 64.6 ps | 60 to 100 ps |
+| Floor of the first correction | 51.4 ps | 87.4 ps | 33.8 ps | below the start |
+| Locked cycles of the ten-cycle run | 10 | 7 (missed) | 10 | 10 |
+| Cycles with the commanded count | 10 | 10 | 10 | 10 |
+| Sign of the first correction | +1 | +1 | +1 | +1 |
+| Locked cycles of the settling run | 31 | 31 | 31 | at least 20 |
+| Start phase error, settling run | 219.3 ps | 223.9 ps | 234.0 ps | at least 200 ps |
+| Mean DCO frequency, last 20 cycles | 990.066 MHz | 990.051 MHz | 990.078 MHz | 990.001 to 990.199 MHz |
+| Analog power | 5.40 mW | 4.37 mW | 6.80 mW | at most 14 mW at tt |
+| CPU time of the bench | 43.0 min | 30.7 min | 45.8 min | |
 
 The settling run's agreement moved from 7.0% to 10.2% at tt, because its DCO law now takes its period from the settled edge fit and its preset moved from fine 40 to 44.
 
-
 At ss the model agreement is met, but the ten-cycle run started at 111.3 ps, above the 100 ps window, so its first three cycles lay outside the lock window. The run is aimed at 93.7 ps, halfway between its floor and 100 ps, from the transistor probe, which runs without its TDC. Two offsets that the probe cannot see moved the start. The run's own TDC placed its lock point 33.8 ps before the lock probe's, which adds that much to the start, and the ring ran 0.27 MHz faster with the TDC in place than in the probe. The lock-point offset was there before the fix as well (see the note on the start of the ten-cycle run), and the old start still put the run at 88.9 ps against an aim of 89 ps at ss. The floor also rose from 79.1 to 87.4 ps, because the lock probe read a TDC step of 42.4 ps in the loop (37.7 ps from the TDC fit), which leaves only 12.6 ps between the floor and the top of the window.
+
+At ff the agreement improved from 83.7% to 35.3% but still misses. The run falls faster than the model after the first corrections and undershoots to −65.5 ps, where the model reaches −44.6 ps. The fine gain fitted on the loop's start (−0.602 MHz/LSB) is 46% above the DCO fit's at ff, and the model with the DCO fit's gain gives 68.2%, so the gain of the ring in the loop is the first suspect. A third attempt should read the ring's fine step from the run's own cycles after the first correction and check it against the edge fit.
