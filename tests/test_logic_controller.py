@@ -37,7 +37,10 @@ def test_write_lands_at_the_next_edge():
     controller.write(CODES, (20 << 8) | 17)
     assert controller.read(CODES) == (32 << 8) | 64
     result = controller.step(66, 9)
-    assert (result.coarse, controller.read(CODES)) == (17, (20 << 8) | 17)
+    assert (result.coarse, controller.read(CODES)) == (64, (20 << 8) | 17)
+
+    # Check that the coarse code follows one edge later, with the fine path
+    assert controller.step(66, 9).coarse == 17
 
     # Check that open loop holds the new preset
     controller.write(CONTROL, 0b0111)
@@ -71,31 +74,44 @@ def test_garbled_inputs_fail(call):
 
 # Sequencer around the plant
 
-from benches.logic.plant_loop import LoopPlant, Outputs, sample_law  # noqa: E402
-from model.logic import FAIL, LAW_A, LAW_R, LAW_W0, NOMINAL, R_NOMINAL, START, TRACK  # noqa: E402
+from benches.logic.plant_loop import sample_law  # noqa: E402
+from model.logic import FAIL, LAW_A, LAW_R, LAW_W0, NOMINAL, R_NOMINAL, START, TRACK, Step  # noqa: E402
+from model.loop import LoopPlant  # noqa: E402
 from model.plant import Tdc  # noqa: E402
 
 CALIBRATE = 0b110101
 
 
 def close(controller, plant, cycles, until):
-    outputs = Outputs(controller.coarse_now, controller.fine, controller.modulus, controller.sel, 0)
+    step = Step(controller.coarse, controller.fine, controller.modulus, controller.sel, 0, 0, 0, controller.state)
     for taken in range(cycles):
-        step = controller.step(*plant.advance(outputs))
-        outputs = Outputs(*step[:5])
+        step = controller.step(*plant.advance(step))
         if until(step):
             return taken + 1, step
     return None, step
 
 
 @pytest.fixture(scope="module")
-def calibrated():
+def cold_started():
     plant = LoopPlant(sample_law(), Tdc(26e-12), temperature=27.0)
     controller = Controller()
     controller.write(CONTROL, CALIBRATE)
     print("\ncold start of the controller model on 990.1 MHz", flush=True)
     cycles, step = close(controller, plant, 25000, lambda step: step.lock or step.cal_fail)
     return controller, plant, cycles, step
+
+
+@pytest.fixture(scope="module")
+def calibrated(cold_started):
+    return copy.deepcopy(cold_started)
+
+
+@pytest.fixture
+def locked(cold_started):
+    """A copy of the loop at its first locked cycle, for a test to disturb"""
+    controller, plant, cycles, step = copy.deepcopy(cold_started)
+    assert cycles is not None and step.lock
+    return controller, plant, step
 
 
 def test_cold_start_locks_with_the_plant_law(calibrated):
@@ -144,17 +160,15 @@ def test_channel_outside_the_law_fails_on_the_nearest_band():
     controller.write(FCW, round(10.0 * (1 << 20)))
     cycles, step = close(controller, plant, 200, lambda step: step.cal_fail)
     print(f"1 GHz on a ring that tops out near 0.95 GHz: cal_fail after {cycles} cycles, coarse {step.coarse}")
-    assert cycles is not None and step.cal_fail and not step.lock and step.coarse == 0 and step.state == FAIL
+    assert cycles is not None and step.cal_fail and not step.lock and step.state == FAIL
+    step = controller.step(*plant.advance(step))
+    assert step.cal_fail and step.coarse == 0 and step.state == FAIL
 
 
 @pytest.mark.xfail(strict=False, reason="the acquisition steps the band toward the channel and relocks before "
                                         "the 4,000-cycle limit, so the cold start is not run again")
-def test_large_temperature_step_calibrates_again():
-    plant = LoopPlant(sample_law(), Tdc(26e-12), temperature=27.0)
-    controller = Controller()
-    controller.write(CONTROL, CALIBRATE)
-    cycles, step = close(controller, plant, 25000, lambda step: step.lock)
-    assert cycles is not None
+def test_large_temperature_step_calibrates_again(locked):
+    controller, plant, step = locked
 
     # Step the ring by 33 C at once, which moves it beyond the reach of its band
     plant.temperature = 60.0
@@ -165,12 +179,8 @@ def test_large_temperature_step_calibrates_again():
     assert lost is not None and restarted is not None and relocked is not None
 
 
-def test_large_temperature_step_relocks_on_another_band():
-    plant = LoopPlant(sample_law(), Tdc(26e-12), temperature=27.0)
-    controller = Controller()
-    controller.write(CONTROL, CALIBRATE)
-    cycles, step = close(controller, plant, 25000, lambda step: step.lock)
-    assert cycles is not None
+def test_large_temperature_step_relocks_on_another_band(locked):
+    controller, plant, step = locked
     before = step.coarse
 
     # Step the ring by 33 C at once, which moves it beyond the reach of its band
@@ -182,12 +192,8 @@ def test_large_temperature_step_relocks_on_another_band():
     assert step.coarse < before and step.state == TRACK
 
 
-def test_band_step_follows_the_slip_sign():
-    plant = LoopPlant(sample_law(), Tdc(26e-12), temperature=27.0)
-    controller = Controller()
-    controller.write(CONTROL, CALIBRATE)
-    cycles, step = close(controller, plant, 25000, lambda step: step.lock)
-    assert cycles is not None
+def test_band_step_follows_the_slip_sign(locked):
+    controller, plant, step = locked
 
     # Bend the law by two bands both ways and check that the preset band is walked back
     for error in (2, -2):
