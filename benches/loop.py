@@ -21,6 +21,7 @@ from benches import dco_fit, loop_measure, ngspice, tdc_fit  # noqa: E402
 from benches.cosim import presets as cosim_presets  # noqa: E402
 from benches.waveform import WaveformError, crossings, read_wrdata  # noqa: E402
 from model import gains, scenarios  # noqa: E402
+from model.logic import ERROR_FRACTION, ERROR_LIMITS, FINE_RESIDUE_START, INTEGRATOR_FRACTION  # noqa: E402
 from model.plant import PLANT_LATENCY  # noqa: E402
 
 CHANNEL_HZ = 990.1e6
@@ -240,11 +241,44 @@ def close_at_first_action(m, logic):
         logic.closed_last = False
 
 
+def closing_state(preset, code, stages=STAGES):
+    """Hook that gives the model's logic the state of the run's logic where the run's loop closes.
+
+    The run's logic holds its preset until the closing edge and first acts, one edge later, on the
+    code read at that edge. That code times the cycle set by the divider's power-up state, which the
+    logic cancels with an empty residue history, so it is not the phase error of the cycle. The model's
+    first edge is the run's closing cycle, whose code it reads at edge PLANT_LATENCY. Ahead of that
+    edge the hook clears the filter to the preset, restarts the gear and registers the error of the
+    run's code in place of the target code that the model read before its first edge.
+    """
+    if isinstance(code, bool) or not float(code).is_integer() or not 0 <= code <= stages:
+        raise BenchError(f"the code read where the loop closes, {code!r}, is not a TDC code")
+    if CLOSE_AFTER + 1 != PLANT_LATENCY:
+        raise BenchError(f"the run closes at edge {CLOSE_AFTER}, so its closing cycle is not the model's first edge")
+    code = int(code)
+
+    def hook(m, logic):
+        if m != PLANT_LATENCY:
+            return
+        logic.closed_last, logic.acquire_count = False, 0
+        logic.integrator, logic.fine, logic.fine_residue = preset << INTEGRATOR_FRACTION, preset, FINE_RESIDUE_START
+        logic.saturated = code in (0, stages)
+        if code == 0:
+            logic.error = -logic.saturation
+        elif code == stages:
+            logic.error = logic.saturation
+        else:
+            moved = logic.error + ((code - logic.target) << ERROR_FRACTION)
+            logic.error = min(max(moved, ERROR_LIMITS[0]), ERROR_LIMITS[1])
+
+    return hook
+
+
 def model_run(blocks, design, cycles, start, acquire_cycles, frequency_error=0.0, g_scale=1.0, d_offset=0.0,
-              preset=32):
+              preset=32, before_edge=close_at_first_action, mu_g=MU_G, mu_d=0):
     return scenarios.lock(cycles, blocks, start_phase_error=start, frequency_error=frequency_error, preset=preset,
-                          g_scale=g_scale, d_offset=d_offset, mu_g=MU_G, mu_d=0, delay=RESIDUE_DELAY, gains=design,
-                          acquire=acquire_cycles, before_edge=close_at_first_action)
+                          g_scale=g_scale, d_offset=d_offset, mu_g=mu_g, mu_d=mu_d, delay=RESIDUE_DELAY, gains=design,
+                          acquire=acquire_cycles, before_edge=before_edge)
 
 
 def window_ppm(phase_error, cycles=FREQUENCY_CYCLES):
@@ -626,6 +660,16 @@ def run_figures(path, wave, probes, vdd, step=None):
             "step": step, "errors": errors, "flags": flags}
 
 
+def lms_steps(values):
+    """Steps of g and d in register units that the logic takes from the preset shifts, or none with LMS off."""
+    if not values.get("lms", True):
+        return 0, 0
+    shifts = (values.get("mu_g"), values.get("mu_d"))
+    if not all(isinstance(shift, int) and not isinstance(shift, bool) and 0 <= shift <= 3 for shift in shifts):
+        raise BenchError(f"LMS step shifts {shifts} are not 2-bit fields")
+    return 1 << shifts[0], 1 << shifts[1]
+
+
 def agreement(run, blocks_of, design, acquire_cycles, values, frequency_error):
     """The model started from the run's state at its closing cycle, against the run's own errors."""
     closing, errors = run["closing"], run["errors"]
@@ -634,10 +678,11 @@ def agreement(run, blocks_of, design, acquire_cycles, values, frequency_error):
     g_scale = values["g"] / blocks.figures().g
     d_offset = values["d"] - run["duty"] / run["step"]
 
-    # The model's first edge is the one the loop first acts on, one cycle ahead of the first tracked one
-    start = tracked[0] + frequency_error * REFERENCE_PERIOD
-    model = model_run(blocks, design, len(tracked) + 1, start, acquire_cycles, frequency_error, g_scale, d_offset,
-                      values["fine"]).phase_error[1:]
+    # Start the model on the closing cycle with the error that the run's logic registered before it
+    hook = closing_state(values["fine"], run["codes"][CLOSE_AFTER, 1])
+    mu_g, mu_d = lms_steps(values)
+    model = model_run(blocks, design, len(tracked), tracked[0], acquire_cycles, frequency_error, g_scale, d_offset,
+                      values["fine"], before_edge=hook, mu_g=mu_g, mu_d=mu_d).phase_error
     return loop_measure.step_agreement(tracked, model, tracked[0]), model
 
 

@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from benches import loop, loop_measure
-from model.logic import TARGET_CODE, ControlLogic, ShiftAdd
+from model.logic import ERROR_FRACTION, TARGET_CODE, ControlLogic, ShiftAdd
+from model.plant import PLANT_LATENCY
 
 
 def test_late_edge_and_lower_code_is_the_right_correction():
@@ -196,6 +197,91 @@ def test_model_starts_from_the_given_error(typical):
     errors = loop.model_run(blocks, design, 6, 80e-12, 0).phase_error
     assert errors[0] == pytest.approx(80e-12, abs=1e-12)
     assert errors[-1] < errors[0]
+
+
+def closing_logic():
+    return ControlLogic(9, 944767, ShiftAdd(1, 1, 0, 0), ShiftAdd(0, 0, 0, 0), g=10342, preset=30, mu_g=0, mu_d=0)
+
+
+def test_closing_state_registers_the_run_code_at_the_model_first_read():
+    for code, moved in ((TARGET_CODE + 6, 6 << ERROR_FRACTION), (TARGET_CODE - 3, -3 << ERROR_FRACTION)):
+        logic = closing_logic()
+        logic.error, logic.fine, logic.integrator, logic.acquire_count, logic.closed_last = 40, 35, 35 << 16, 5, True
+        hook = loop.closing_state(30, code)
+        hook(PLANT_LATENCY - 1, logic)
+        assert logic.error == 40 and logic.fine == 35
+        hook(PLANT_LATENCY, logic)
+        assert logic.error == 40 + moved and not logic.saturated
+        assert (logic.fine, logic.integrator, logic.acquire_count, logic.closed_last) == (30, 30 << 16, 0, False)
+
+
+@pytest.mark.parametrize("code,sign", [(0, -1), (loop.STAGES, 1)])
+def test_closing_state_saturates_at_the_line_ends(code, sign):
+    logic = closing_logic()
+    loop.closing_state(30, code)(PLANT_LATENCY, logic)
+    assert logic.error == sign * logic.saturation and logic.saturated
+
+
+@pytest.mark.parametrize("code", [-1, loop.STAGES + 1, 66.5, float("nan"), True])
+def test_closing_state_needs_a_tdc_code(code):
+    with pytest.raises(loop.BenchError):
+        loop.closing_state(30, code)
+
+
+def test_model_first_move_follows_the_run_closing_code(typical):
+    dco, tdc, design = typical
+    blocks = loop.model_blocks(dco, tdc["step"], -20e-12)
+
+    def first_fine(code):
+        run = loop.model_run(blocks, design, 4, 80e-12, 0, preset=32, before_edge=loop.closing_state(32, code))
+        return run.fine[0]
+
+    assert first_fine(TARGET_CODE + 8) < first_fine(TARGET_CODE + 3) < 32
+    assert first_fine(TARGET_CODE - 8) > first_fine(TARGET_CODE - 3) > 32
+    assert first_fine(TARGET_CODE) == 32
+
+
+def test_lms_steps_are_the_shifts_the_logic_takes():
+    assert loop.lms_steps({"mu_g": 3, "mu_d": 0}) == (8, 1)
+    assert loop.lms_steps({"mu_g": 0, "mu_d": 3}) == (1, 8)
+    assert loop.lms_steps({"mu_g": 3, "mu_d": 0, "lms": False}) == (0, 0)
+
+
+@pytest.mark.parametrize("values", [{"mu_g": 4, "mu_d": 0}, {"mu_g": 3, "mu_d": -1}, {"mu_g": 1.0, "mu_d": 0}, {"mu_g": 3}])
+def test_lms_steps_need_two_bit_shifts(values):
+    with pytest.raises(loop.BenchError):
+        loop.lms_steps(values)
+
+
+def model_as_run(typical, code, cycles=10, start=80e-12):
+    dco, tdc, design = typical
+    duty = -20e-12
+    blocks = loop.model_blocks(dco, tdc["step"], duty)
+    values = {"g": blocks.figures().g, "d": duty / tdc["step"], "fine": 32, "mu_g": loop.MU_G, "mu_d": 0}
+    errors = loop.model_run(blocks, design, cycles, start, 4, 1e-4, preset=32, before_edge=loop.closing_state(32, code),
+                            mu_g=1 << loop.MU_G, mu_d=1).phase_error
+    codes = np.array([(6e-9 + 10e-9 * index, code, 32, 0, 0) for index in range(cycles)], float)
+    run = {"closing": 0, "errors": errors, "step": tdc["step"], "duty": duty, "codes": codes}
+    return run, (lambda step, duty_error: loop.model_blocks(dco, step, duty_error)), design, values
+
+
+def test_model_agrees_with_a_run_it_made(typical):
+    run, blocks_of, design, values = model_as_run(typical, TARGET_CODE + 5)
+    assert loop.agreement(run, blocks_of, design, 4, values, 1e-4)[0] < 0.5
+
+
+def test_agreement_sees_a_run_one_cycle_late(typical):
+    run, blocks_of, design, values = model_as_run(typical, TARGET_CODE + 5, cycles=11)
+    late = {**run, "errors": run["errors"][1:], "codes": run["codes"][:10]}
+    print(f"one cycle late: {loop.agreement(late, blocks_of, design, 4, values, 1e-4)[0]:.1f}%")
+    assert loop.agreement(late, blocks_of, design, 4, values, 1e-4)[0] > 5
+
+
+def test_agreement_sees_another_closing_code(typical):
+    run, blocks_of, design, values = model_as_run(typical, TARGET_CODE + 5)
+    run["codes"][loop.CLOSE_AFTER, 1] = TARGET_CODE - 5
+    print(f"closing code swapped about the target: {loop.agreement(run, blocks_of, design, 4, values, 1e-4)[0]:.1f}%")
+    assert loop.agreement(run, blocks_of, design, 4, values, 1e-4)[0] > 5
 
 
 def test_window_drift_of_a_slow_loop_reads_low():
