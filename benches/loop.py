@@ -623,6 +623,17 @@ def transistor_probe_deck(where, values, index):
                 with_tdc=False)
 
 
+def transistor_aim_state(state, step):
+    """Lock point, duty error, closing error and ring frequency of the transistor loop's probe with its detector.
+
+    The lock point is placed with the step that the ten-cycle run uses, so that the probe's start error
+    is the one the run would show from the same reference delay.
+    """
+    duty = loop_measure.duty_error(state["cycles"], state["found"]["dco"])
+    lock, _ = loop_measure.lock_point(state["cycles"][state["closing"]:], TARGET_CODE, STAGES, step=step)
+    return {"duty": duty, "lock": lock, "error": closing_error(state, duty, lock), "frequency": ring_frequency(state)}
+
+
 def ring_frequency(state):
     """Mean DCO frequency of a probe over its second half, once the ring has settled from its start."""
     edges = state["found"]["dco"]
@@ -768,33 +779,35 @@ def main():
     if not 0 <= transistor_fine <= 64:
         raise BenchError(f"the transistor run's fine preset {transistor_fine} lies outside the bank")
 
-    # Probe the settling loop with its detector near its aim, for the lock point of the loop
+    # Probe the settling loop with its detector near its aim, for the lock point of the loop, and the transistor
+    # loop with its detector on the run's preset, for the run's own lock point and the ring as the detector loads it
     lock_delay = shifted(0.0, closing_error(settle_state, duty, fit_lock(tdc)), SETTLE_START_AIM)
     lock_probe, lock_probes, _ = deck(where, "settle", build_logic(where, probe_values, "settle_lock_probe"),
                                       stop_time(lock_delay, LOCK_PROBE_CYCLES), lock_delay, "lock_probe", law=law)
-    retuned = transistor_fine != values["fine"]
-    if retuned:
-        transistor_probe, transistor_probes, _ = transistor_probe_deck(where, probe_values | {"fine": transistor_fine}, 1)
-        transistor_process = start(transistor_probe)
+    fit_floor = loop_measure.correction_floor(design.kp_code.value, design.ki_code.value, tdc["step"])
+    aim_delay = shifted(0.0, closing_error(transistor_state, transistor_duty, fit_lock(tdc)), transistor_aim(fit_floor))
+    aim_probe, aim_probes, _ = deck(where, "transistor", build_logic(where, probe_values | {"fine": transistor_fine},
+                                                                     "transistor_aim"),
+                                    stop_time(aim_delay, TRANSISTOR_PROBE_CYCLES), aim_delay, "transistor_aim")
+    aim_process = start(aim_probe)
     lock_wave, lock_seconds = simulate(lock_probe)
-    if retuned:
-        transistor_wave, seconds = finish(transistor_probe, transistor_process)
-        transistor_seconds += seconds
-        transistor_state = probe_state(transistor_probe, transistor_wave, transistor_probes, where["vdd"])
-        ring = ring_frequency(transistor_state)
-        transistor_duty = loop_measure.duty_error(transistor_state["cycles"], transistor_state["found"]["dco"])
-        say(f"transistor probe: ring at {ring / 1e6:.3f} MHz on fine {transistor_fine}, duty error "
-            f"{transistor_duty * 1e12:.1f} ps ({seconds:.0f} s)")
+    aim_wave, aim_seconds = finish(aim_probe, aim_process)
     lock_state = probe_state(lock_probe, lock_wave, lock_probes, where["vdd"])
     lock, lock_step = loop_measure.lock_point(lock_state["cycles"][lock_state["closing"]:], TARGET_CODE, STAGES)
-    probe_minutes = (settle_seconds + transistor_seconds + lock_seconds) / 60
     say(f"lock probe: lock point {lock * 1e12:.1f} ps ({(lock - fit_lock(tdc)) * 1e12:+.1f} ps from the TDC fit), "
         f"step {lock_step * 1e12:.2f} ps, closing error {closing_error(lock_state, duty, lock) * 1e12:.0f} ps "
         f"({lock_seconds:.0f} s)")
+    aim_state = probe_state(aim_probe, aim_wave, aim_probes, where["vdd"])
+    aim = transistor_aim_state(aim_state, lock_step)
+    transistor_duty = aim["duty"]
+    probe_minutes = (settle_seconds + transistor_seconds + lock_seconds + aim_seconds) / 60
+    say(f"transistor aim probe: lock point {aim['lock'] * 1e12:.1f} ps ({(aim['lock'] - lock) * 1e12:+.1f} ps from the "
+        f"lock probe), closing error {aim['error'] * 1e12:.1f} ps, ring at {aim['frequency'] / 1e6:.3f} MHz on fine "
+        f"{transistor_fine} with its detector, duty error {transistor_duty * 1e12:.1f} ps ({aim_seconds:.0f} s)")
 
     # Aim both runs, each with d preset from the duty error that its own loop shows
     settle_delay = shifted(lock_delay, closing_error(lock_state, duty, lock), SETTLE_START_AIM)
-    transistor_delay = shifted(0.0, closing_error(transistor_state, transistor_duty, lock),
+    transistor_delay = shifted(aim_delay, aim["error"],
                                transistor_aim(loop_measure.correction_floor(design.kp_code.value, design.ki_code.value,
                                                                             lock_step)))
     run_values = values | {"close_after": CLOSE_AFTER, "d": duty / tdc["step"]}
@@ -871,6 +884,9 @@ def main():
         "transistor_preset_frequency_mhz": preset_frequency / 1e6,
         "transistor_held_until_ns": held * 1e9,
         "transistor_probe_frequency_mhz": ring / 1e6,
+        "transistor_aim_frequency_mhz": aim["frequency"] / 1e6,
+        "transistor_aim_lock_point_ps": aim["lock"] * 1e12,
+        "transistor_aim_start_ps": aim["error"] * 1e12,
         "transistor_preset_fine": transistor_fine,
         "analog_power_mw": sum(power.values()) * 1e3,
         **{f"power_{supply.removeprefix('vdd_')}_mw": value * 1e3 for supply, value in power.items()},
