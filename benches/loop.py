@@ -869,6 +869,9 @@ def main():
     held = loop_measure.held_until(transistor["codes"], transistor_fine)
     preset_frequency = loop_measure.whole_cycle_frequency(transistor["found"]["dco"], transistor["found"]["divider"],
                                                           max(transistor["codes"][0, 0], RING_SETTLING), held)
+    run_gain, run_gain_intervals = loop_measure.run_fine_gain(transistor["found"]["dco"], transistor["codes"], held)
+    say(f"transistor run: ring gain {run_gain / 1e6:.3f} MHz/LSB over {run_gain_intervals} reference cycles from the "
+        f"first correction, against {edges['ring_gain'] / 1e6:.3f} MHz/LSB from the loop's start")
     power = supply_power(transistor_wave, supplies, where["vdd"], counted[0].start, counted[-1].end)
     run_floor = loop_measure.correction_floor(design.kp_code.value, design.ki_code.value, transistor["step"])
     results |= {
@@ -883,6 +886,7 @@ def main():
         "transistor_duty_error_ps": transistor["duty"] * 1e12,
         "transistor_preset_frequency_mhz": preset_frequency / 1e6,
         "transistor_held_until_ns": held * 1e9,
+        "transistor_run_gain_mhz_per_lsb": run_gain / 1e6,
         "transistor_probe_frequency_mhz": ring / 1e6,
         "transistor_aim_frequency_mhz": aim["frequency"] / 1e6,
         "transistor_aim_lock_point_ps": aim["lock"] * 1e12,

@@ -296,6 +296,37 @@ def fine_slope(low, high):
     return gain
 
 
+def run_fine_gain(dco_rising, codes, start, settling=1e-9, repeat=5):
+    """Frequency step of one fine LSB read from a closed-loop run, and the number of intervals it rests on.
+
+    codes holds rows (time, code, fine, ...) logged at each logic edge, and each row shows the fine
+    code set at the edge before it. Every interval between logic edges from start on gives the mean
+    DCO frequency on its fine code, over a whole number of repeat periods once settling has passed,
+    since the loaded ring's period ripples with that repeat. The gain is the straight-line slope.
+    """
+    dco_rising = _need("DCO edges", dco_rising)
+    codes = np.asarray(codes, float)
+    if codes.ndim != 2 or codes.shape[0] < 2 or codes.shape[1] < 3 or not np.all(np.isfinite(codes[:, :3])):
+        raise MeasureError("the code log needs at least two rows of time, code and fine code")
+    if np.any(np.diff(codes[:, 0]) <= 0):
+        raise MeasureError("the code log's times must rise strictly")
+    rows = []
+    for (begin, _, _), (end, _, fine) in zip(codes[:-1, :3], codes[1:, :3]):
+        if begin < start:
+            continue
+        inside = dco_rising[(dco_rising > begin + settling) & (dco_rising <= end)]
+        periods = (inside.size - 1) // repeat * repeat
+        if periods >= repeat:
+            rows.append((fine, periods / (inside[periods] - inside[0])))
+    if len({fine for fine, _ in rows}) < 2:
+        raise MeasureError("the run's fine gain needs intervals on at least two fine codes")
+    fines, frequencies = np.array(rows).T
+    gain = float(np.polyfit(fines, frequencies, 1)[0])
+    if not gain < 0:
+        raise MeasureError(f"the ring runs {gain / 1e6:+.3f} MHz an LSB in the run, not slower with more fine units")
+    return gain, len(rows)
+
+
 def correction_floor(kp, ki, step):
     """Smallest start error whose first correction moves the fine code.
 

@@ -289,6 +289,46 @@ def test_fine_slope_needs_two_real_points(low, high):
         lm.fine_slope(low, high)
 
 
+def stepped_ring(fines, base=990e6, gain=-0.6e6, interval=10e-9, first=3e-9):
+    """DCO edges of a ring that takes each logged fine code from the edge before its row, with a five-period ripple."""
+    codes = np.array([(first + interval * index, 60, fine, 0, 0) for index, fine in enumerate(fines)], float)
+    ripple = np.array([0.6, 0.2, -0.4, -0.4, 0.0]) * 1e-12
+    edges, time, index = [], 0.0, 0
+    while time < codes[-1, 0]:
+        row = min(np.searchsorted(codes[:, 0], time, side="right"), len(fines) - 1)
+        edges.append(time)
+        time += 1 / (base + gain * (codes[row, 2] - fines[0])) + ripple[index % 5]
+        index += 1
+    return np.array(edges), codes
+
+
+def test_run_fine_gain_of_a_known_ring():
+    edges, codes = stepped_ring([26, 26, 26, 26, 23, 20, 22, 24, 26, 25, 27])
+    gain, count = lm.run_fine_gain(edges, codes, codes[3, 0])
+    assert gain == pytest.approx(-0.6e6, rel=0.02) and count == 7
+
+
+def test_run_fine_gain_reads_a_doubled_gain():
+    edges, codes = stepped_ring([26, 26, 26, 26, 23, 20, 22, 24, 26, 25, 27], gain=-1.2e6)
+    assert lm.run_fine_gain(edges, codes, codes[3, 0])[0] == pytest.approx(-1.2e6, rel=0.02)
+
+
+def test_run_fine_gain_fails_on_a_ring_that_speeds_up_with_the_code():
+    edges, codes = stepped_ring([26, 26, 26, 26, 23, 20, 22, 24, 26], gain=0.6e6)
+    with pytest.raises(lm.MeasureError):
+        lm.run_fine_gain(edges, codes, codes[3, 0])
+
+
+def test_run_fine_gain_needs_two_codes_after_its_start():
+    edges, codes = stepped_ring([26, 26, 26, 26, 23, 23, 23])
+    with pytest.raises(lm.MeasureError):
+        lm.run_fine_gain(edges, codes, codes[3, 0])
+    with pytest.raises(lm.MeasureError):
+        lm.run_fine_gain(edges, codes[::-1], codes[3, 0])
+    with pytest.raises(lm.MeasureError):
+        lm.run_fine_gain(edges, codes[:, :2], codes[3, 0])
+
+
 def test_correction_floor_of_known_gains():
     assert lm.correction_floor(0.25, 0.0, 26e-12) == pytest.approx(65e-12)
     assert lm.correction_floor(0.5, 0.0, 26e-12) == pytest.approx(39e-12)
