@@ -14,9 +14,9 @@ The settling run has a behavioural DCO that holds its period law from the first 
 
 Start the transistor run after its ring has settled, by closing the loop a few reference cycles later (about 4 CPU-minutes at tt), and fit the fine gain of the ring on the loop's own start. The row is open until then.
 
-## Second attempt, not kept
+## Second attempt
 
-The change below was run at every corner and is not in the bench, because it moved the ten-cycle run's start at ss out of its window and with it the held cycles, two rows that the first attempt meets. The bench keeps the first attempt's ring start until the ten-cycle run can be aimed with its TDC in place.
+The change below was run at every corner. It moved the ten-cycle run's start at ss out of its window and with it the held cycles, two rows that the first attempt meets, so it was held back until the ten-cycle run could be aimed with its TDC in place. The bench now carries it together with the third attempt.
 
 ### Where the drift comes from
 
@@ -69,8 +69,43 @@ At ss the model agreement is met, but the ten-cycle run started at 111.3 ps, abo
 
 At ff the agreement improved from 83.7% to 35.3% but still misses. The run falls faster than the model after the first corrections and undershoots to −65.5 ps, where the model reaches −44.6 ps. The fine gain fitted on the loop's start (−0.602 MHz/LSB) is 46% above the DCO fit's at ff, and the model with the DCO fit's gain gives 68.2%, so the gain of the ring in the loop is the first suspect. A third attempt should read the ring's fine step from the run's own cycles after the first correction and check it against the edge fit.
 
-### Third attempt, to come
+## Third attempt
 
-Aim the ten-cycle run from a short transistor probe that carries its TDC, so that the run's own lock point and the TDC's pull on the ring are in the aim (about 7 CPU-minutes at ss). Read the ring's fine step from the run's own cycles after the first correction. The DCO fit measures eight periods, and the loaded ring's period ripples with a repeat of five periods, so its fine gain can be far off (−0.743 against −0.799 MHz/LSB at tt, −0.413 against −0.602 at ff); a window of whole divider cycles would mend that.
+### Aim with the detector in place
+
+The ten-cycle run is aimed from a second probe of the transistor loop that carries its TDC. The probe runs open loop on the run's fine preset until seven cycles after the closing edge. The probe without the TDC still sets the fine preset, and it places this probe's start near the aim with the lock point of the TDC fit. The new probe's lock point is placed with the lock probe's step, as the run's is, and the run's reference delay is shifted from the probe's by the difference between the probe's closing error and the aim. The probe also gives the duty error that presets the run's d, and the ring frequency with the TDC loading the loop. It takes the place of the probe without the TDC that was repeated on a new fine preset, and it runs beside the lock probe. The floor rule is unchanged, so the aim is halfway between the floor and 100 ps where the floor is high.
+
+In the recorded ten-cycle runs of the second attempt, the lock point from the first seven cycles lay within 2.3 ps of the one from all ten (1690.9 against 1692.0 ps at tt, 2283.8 against 2284.4 ps at ss, 1330.8 against 1333.1 ps at ff), so seven cycles are enough to place it.
+
+### First correction of the run
+
+The run fell faster than the model at every corner because its first correction is larger. The run's logic first acts on the code read at the closing edge. That code times the cycle set by the divider's power-up state, and the logic cancels it with an empty residue history, so it does not measure the cycle's phase error. In the recorded runs it was 70 at tt and ss and 72 at ff, which the logic took as 4, 4 and 6 steps late (114, 170 and 143 ps) while the closing cycles started 84.5, 111.3 and 64.6 ps late. The model also started one edge late. Its first edge stood for the cycle before the closing cycle, but it carried the residue of the closing cycle, so the model's raw codes and retimer paths ran one cycle out of step with the run's.
+
+The model is now started on the run's closing cycle with that cycle's phase error. At the edge where the run first acts, the model's logic is given the error of the code that the run's logic read at the closing edge, with its filter on the preset and its gear restarted. The model also takes the LMS steps that the logic takes. The presets hold the steps as shifts (3 for g and 0 for d), which the logic turns into steps of 8 and 1 register units, while the model had been given 3 and 0 as steps.
+
+Replayed on the recorded runs of the second attempt (schematic, model started from each run's own state), the comparison gives:
+
+| Step agreement | tt | ss | ff |
+|---|---|---|---|
+| Ten-cycle run, model given the run's closing code | 15.5% | 14.5% | 27.2% |
+| Ten-cycle run, as recorded | 13.7% | 18.7% | 35.3% |
+| Settling run, model given the run's closing code | 7.3% | not replayed | 6.9% |
+| Settling run, as recorded | 10.2% | 10.8% | 6.0% |
+
+The previous comparison, replayed the same way, gives the recorded figures to within 0.3 points except for the settling run at ss (14.4% against 10.8%), whose replay is therefore left out. The model's fine codes now follow the run's in the first cycles (23, 21, 21 against 23, 20, 22 at ff, where they were 24, 21, 23), and its g and d registers follow the run's exactly for the first five cycles.
+
+### Fine gain of the ring in the run
+
+The bench reads the ring's fine gain from the run's own cycles after the first correction. Each reference cycle gives the mean DCO frequency over a whole number of five-period ripples on the fine code in effect, and the gain is the slope of a straight line through them. On the recorded runs it gives −0.800, −1.179 and −0.620 MHz/LSB at tt, ss and ff, within 3% of the gain fitted on the loop's start (−0.799, −1.171 and −0.602 MHz/LSB) that the model is given. The ring's gain therefore does not make the run fall faster at ff. The DCO fit still measures eight periods, and its gain (−0.413 MHz/LSB at ff) still sets the loop gains and the gear, whose choice the comparison does not change.
+
+### Remaining miss at ff
+
+With the run's closing code in the model, the model and the run read codes within one of each other in every cycle at ff, but one code (23.8 ps) is 37% of the 64.6 ps start. The delay that each cycle's code implies about the run's own lock point spread from −30 to +21 ps in the recorded ff run, while quantisation accounts for ±12 ps, so the detector is not a uniform line at the codes the run reads. The model's TDC is a uniform line on the run's step. From the sixth cycle on the run fell to −65.5 ps where the model reached −47.9 ps.
+
+### Runs
+
+The loop bench with the third attempt has not been run yet at any corner, so the figures above are replays, and the start of the ten-cycle run at ss is still to be shown.
+
+## Start of the ring
 
 The run also shows a property of the DCO. An open coarse plate that is pulled below ground is clamped by its switch's junction and creeps back over hundreds of nanoseconds, so the ring's frequency depends on how it started. A drawn DCO may want a bleed path on those plates.
