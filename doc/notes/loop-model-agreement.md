@@ -104,7 +104,28 @@ With the run's closing code in the model, the model and the run read codes withi
 
 ### Runs
 
-The loop bench with the third attempt has not been run yet at any corner, so the figures above are replays, and the start of the ten-cycle run at ss is still to be shown.
+The loop bench with the third attempt (`signoff sim signoff/ensclk.toml loop --corner ss`, schematic) was run at ss only. tt and ff were not run, so their figures are the replays above.
+
+| Figure at ss | Third attempt | Second attempt | Limit |
+|---|---|---|---|
+| Step agreement, worse run | 15.6% | 18.7% | at most 20% |
+| Step agreement of the ten-cycle run | 15.6% | 18.7% | |
+| Step agreement of the settling run | 10.2% | 10.8% | |
+| Start phase error, ten-cycle run | 107.0 ps (missed) | 111.3 ps (missed) | 60 to 100 ps |
+| Floor of the first correction | 87.4 ps | 87.4 ps | below the start |
+| Locked cycles of the ten-cycle run | 8 (missed) | 7 (missed) | 10 |
+| Cycles with the commanded count | 10 | 10 | 10 |
+| Sign of the first correction | +1 | +1 | +1 |
+| Locked cycles of the settling run | 31 | 31 | at least 20 |
+| Start phase error, settling run | 223.9 ps | 223.9 ps | at least 200 ps |
+| Mean DCO frequency, last 20 cycles | 990.051 MHz | 990.051 MHz | 990.001 to 990.199 MHz |
+| Analog power | 4.37 mW | 4.37 mW | |
+| Ring gain read from the run (from the loop's start) | −1.185 (−1.171) MHz/LSB | | |
+| CPU time of the bench | 44.1 min | 30.7 min | |
+
+The bench took 29 minutes of wall time at ss, 8 more than before, because the probe with the detector (7.9 CPU-minutes) runs longer than the lock probe beside it.
+
+The aim still missed at ss. The probe with the detector placed its lock point at 2301.5 ps and started 52.1 ps late, so the run was aimed at 93.7 ps, but the run placed its own lock point at 2288.2 ps and started 107.0 ps late. Both lock points rest on the same step and differ only in the codes they were read from. The probe stays open at one phase, while the run moves about three codes over its ten cycles, and each code's implied delay about the line scatters by up to ±35 ps at ss (step 42.4 ps). An open-loop probe therefore cannot give the run's lock point to better than about 15 ps, and the window above the floor is 12.6 ps wide at ss. Aiming from a closed-loop trial of the run itself, which reads the same codes, would cost one more ten-cycle run (10.8 CPU-minutes at ss).
 
 ## Start of the ring
 
