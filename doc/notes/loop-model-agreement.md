@@ -125,7 +125,7 @@ The loop bench with the third attempt (`signoff sim signoff/ensclk.toml loop --c
 
 The bench took 29 minutes of wall time at ss, 8 more than before, because the probe with the detector (7.9 CPU-minutes) runs longer than the lock probe beside it.
 
-The aim still missed at ss. The probe with the detector placed its lock point at 2301.5 ps and started 52.1 ps late, so the run was aimed at 93.7 ps, but the run placed its own lock point at 2288.2 ps and started 107.0 ps late. Both lock points rest on the same step and differ only in the codes they were read from. The probe stays open at one phase, while the run moves about three codes over its ten cycles, and each code's implied delay about the line scatters by up to ±35 ps at ss (step 42.4 ps). An open-loop probe therefore cannot give the run's lock point to better than about 15 ps, and the window above the floor is 12.6 ps wide at ss. Aiming from a closed-loop trial of the run itself, which reads the same codes, would cost one more ten-cycle run (10.8 CPU-minutes at ss).
+The aim still missed at ss. The probe with the detector placed its lock point at 2301.5 ps and started 52.1 ps late, so the run was aimed at 93.7 ps, but the run placed its own lock point at 2288.2 ps and started 107.0 ps late. Both lock points rest on the same step and differ only in the codes they were read from. The probe stays open at one phase, while the run moves about three codes over its ten cycles, and each code's implied delay about the line scatters by up to ±35 ps at ss (step 42.4 ps). The open-loop probe therefore misplaced the run's lock point by 13.3 ps, while the window above the floor is 12.6 ps wide at ss. Aiming from a closed-loop trial of the run itself, which reads the same codes, would cost one more ten-cycle run (10.8 CPU-minutes at ss).
 
 ## Start of the ring
 
