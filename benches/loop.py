@@ -623,11 +623,11 @@ def transistor_probe_deck(where, values, index):
                 with_tdc=False)
 
 
-def transistor_aim_state(state, step):
-    """Lock point, duty error, closing error and ring frequency of the transistor loop's probe with its detector.
+def trial_state(state, step):
+    """Lock point, duty error, start error and ring frequency of the transistor loop's closed-loop trial.
 
-    The lock point is placed with the step that the ten-cycle run uses, so that the probe's start error
-    is the one the run would show from the same reference delay.
+    The lock point is placed from the trial's own codes with the step that the ten-cycle run uses, so that
+    the trial's start error is the one the run would show from the same reference delay.
     """
     duty = loop_measure.duty_error(state["cycles"], state["found"]["dco"])
     lock, _ = loop_measure.lock_point(state["cycles"][state["closing"]:], TARGET_CODE, STAGES, step=step)
@@ -779,50 +779,52 @@ def main():
     if not 0 <= transistor_fine <= 64:
         raise BenchError(f"the transistor run's fine preset {transistor_fine} lies outside the bank")
 
-    # Probe the settling loop with its detector near its aim, for the lock point of the loop, and the transistor
-    # loop with its detector on the run's preset, for the run's own lock point and the ring as the detector loads it
+    # Probe the settling loop with its detector near its aim, for the lock point of the loop. Beside it, run the
+    # transistor loop closed once as a trial, from an aim that the probe without its detector gives: its own codes
+    # place its lock point and start error, which an open-loop probe reads at other codes
     lock_delay = shifted(0.0, closing_error(settle_state, duty, fit_lock(tdc)), SETTLE_START_AIM)
     lock_probe, lock_probes, _ = deck(where, "settle", build_logic(where, probe_values, "settle_lock_probe"),
                                       stop_time(lock_delay, LOCK_PROBE_CYCLES), lock_delay, "lock_probe", law=law)
     fit_floor = loop_measure.correction_floor(design.kp_code.value, design.ki_code.value, tdc["step"])
-    aim_delay = shifted(0.0, closing_error(transistor_state, transistor_duty, fit_lock(tdc)), transistor_aim(fit_floor))
-    aim_probe, aim_probes, _ = deck(where, "transistor", build_logic(where, probe_values | {"fine": transistor_fine},
-                                                                     "transistor_aim"),
-                                    stop_time(aim_delay, TRANSISTOR_PROBE_CYCLES), aim_delay, "transistor_aim")
-    aim_process = start(aim_probe)
+    trial_delay = shifted(0.0, closing_error(transistor_state, transistor_duty, fit_lock(tdc)), transistor_aim(fit_floor))
+    run_values = values | {"close_after": CLOSE_AFTER, "d": duty / tdc["step"]}
+    transistor_values = run_values | {"fine": transistor_fine, "d": transistor_duty / tdc["step"]}
+    trial_path, trial_probes, _ = deck(where, "transistor", build_logic(where, transistor_values, "transistor_trial"),
+                                       stop_time(trial_delay, TRANSISTOR_CYCLES), trial_delay, "transistor_trial")
+    began = time.time()
+    trial_process = start(trial_path)
     lock_wave, lock_seconds = simulate(lock_probe)
-    aim_wave, aim_seconds = finish(aim_probe, aim_process)
     lock_state = probe_state(lock_probe, lock_wave, lock_probes, where["vdd"])
     lock, lock_step = loop_measure.lock_point(lock_state["cycles"][lock_state["closing"]:], TARGET_CODE, STAGES)
     say(f"lock probe: lock point {lock * 1e12:.1f} ps ({(lock - fit_lock(tdc)) * 1e12:+.1f} ps from the TDC fit), "
         f"step {lock_step * 1e12:.2f} ps, closing error {closing_error(lock_state, duty, lock) * 1e12:.0f} ps "
         f"({lock_seconds:.0f} s)")
-    aim_state = probe_state(aim_probe, aim_wave, aim_probes, where["vdd"])
-    aim = transistor_aim_state(aim_state, lock_step)
-    transistor_duty = aim["duty"]
-    probe_minutes = (settle_seconds + transistor_seconds + lock_seconds + aim_seconds) / 60
-    say(f"transistor aim probe: lock point {aim['lock'] * 1e12:.1f} ps ({(aim['lock'] - lock) * 1e12:+.1f} ps from the "
-        f"lock probe), closing error {aim['error'] * 1e12:.1f} ps, ring at {aim['frequency'] / 1e6:.3f} MHz on fine "
-        f"{transistor_fine} with its detector, duty error {transistor_duty * 1e12:.1f} ps ({aim_seconds:.0f} s)")
+    probe_minutes = (settle_seconds + transistor_seconds + lock_seconds) / 60
 
-    # Aim both runs, each with d preset from the duty error that its own loop shows
+    # Start the settling run as soon as its aim is known, while the trial runs on
     settle_delay = shifted(lock_delay, closing_error(lock_state, duty, lock), SETTLE_START_AIM)
-    transistor_delay = shifted(aim_delay, aim["error"],
-                               transistor_aim(loop_measure.correction_floor(design.kp_code.value, design.ki_code.value,
-                                                                            lock_step)))
-    run_values = values | {"close_after": CLOSE_AFTER, "d": duty / tdc["step"]}
     settle_path, settle_probes, _ = deck(where, "settle", build_logic(where, run_values, "settle"),
                                          stop_time(settle_delay, SETTLE_CYCLES), settle_delay, "settle", law=law)
-    transistor_values = run_values | {"fine": transistor_fine, "d": transistor_duty / tdc["step"]}
+    settle_process = start(settle_path)
+
+    # Aim the ten-cycle run from the trial's start error against the trial's own lock point
+    trial_wave, trial_seconds = finish(trial_path, trial_process)
+    trial = trial_state(probe_state(trial_path, trial_wave, trial_probes, where["vdd"]), lock_step)
+    target = transistor_aim(loop_measure.correction_floor(design.kp_code.value, design.ki_code.value, lock_step))
+    transistor_delay = shifted(trial_delay, trial["error"], target)
+    say(f"transistor trial: start {trial['error'] * 1e12:.1f} ps against its own lock point {trial['lock'] * 1e12:.1f} ps "
+        f"({(trial['lock'] - lock) * 1e12:+.1f} ps from the lock probe's), ring at {trial['frequency'] / 1e6:.3f} MHz "
+        f"over its second half, duty error {trial['duty'] * 1e12:.1f} ps; the run is moved "
+        f"{(target - trial['error']) * 1e12:+.1f} ps to start at {target * 1e12:.1f} ps ({trial_seconds:.0f} s)")
     transistor_path, transistor_probes, supplies = deck(where, "transistor", build_logic(where, transistor_values, "transistor"),
                                                         stop_time(transistor_delay, TRANSISTOR_CYCLES), transistor_delay,
                                                         "transistor")
-    began = time.time()
-    settle_process, transistor_process = start(settle_path), start(transistor_path)
+    transistor_process = start(transistor_path)
     transistor_wave, transistor_seconds = finish(transistor_path, transistor_process)
     settle_wave, settle_seconds = finish(settle_path, settle_process)
-    say(f"settling run {settle_seconds / 60:.1f} min and transistor run {transistor_seconds / 60:.1f} min of CPU time, "
-        f"{(time.time() - began) / 60:.1f} min of wall time side by side")
+    say(f"settling run {settle_seconds / 60:.1f} min, trial {trial_seconds / 60:.1f} min and transistor run "
+        f"{transistor_seconds / 60:.1f} min of CPU time, {(time.time() - began) / 60:.1f} min of wall time from the "
+        f"lock probe's start")
 
     # Measure the settling run against its own lock point
     settle = run_figures(settle_path, settle_wave, settle_probes, where["vdd"])
@@ -888,9 +890,10 @@ def main():
         "transistor_held_until_ns": held * 1e9,
         "transistor_run_gain_mhz_per_lsb": run_gain / 1e6,
         "transistor_probe_frequency_mhz": ring / 1e6,
-        "transistor_aim_frequency_mhz": aim["frequency"] / 1e6,
-        "transistor_aim_lock_point_ps": aim["lock"] * 1e12,
-        "transistor_aim_start_ps": aim["error"] * 1e12,
+        "transistor_trial_frequency_mhz": trial["frequency"] / 1e6,
+        "transistor_trial_lock_point_ps": trial["lock"] * 1e12,
+        "transistor_trial_start_ps": trial["error"] * 1e12,
+        "transistor_aim_ps": target * 1e12,
         "transistor_preset_fine": transistor_fine,
         "analog_power_mw": sum(power.values()) * 1e3,
         **{f"power_{supply.removeprefix('vdd_')}_mw": value * 1e3 for supply, value in power.items()},
@@ -931,6 +934,7 @@ def main():
         "probe_cpu_minutes": probe_minutes,
         "settle_cpu_minutes": settle_seconds / 60,
         "transistor_cpu_minutes": transistor_seconds / 60,
+        "trial_cpu_minutes": trial_seconds / 60,
         "loop_cpu_minutes": cpu_minutes(),
     }
     for name, value in results.items():

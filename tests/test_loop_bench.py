@@ -284,8 +284,8 @@ def test_agreement_sees_another_closing_code(typical):
     assert loop.agreement(run, blocks_of, design, 4, values, 1e-4)[0] > 5
 
 
-def aim_probe_state(lock=1300e-12, step=25e-12, duty=-20e-12, period=1e-9):
-    """Open-loop cycles of a linear detector, the first one read before the loop closes and off the line."""
+def trial_cycles(lock=1300e-12, step=25e-12, duty=-20e-12, period=1e-9):
+    """Cycles of a linear detector, the first one read before the loop closes and off the line."""
     dco = np.arange(0, 120) * period
     offsets = [8, 1, 2, 0, 3, 1, 2, 4, 1]
     residues = [0.5, 0.06, 0.96, 0.86, 0.76, 0.66, 0.56, 0.46, 0.36]
@@ -301,29 +301,29 @@ def aim_probe_state(lock=1300e-12, step=25e-12, duty=-20e-12, period=1e-9):
     return {"cycles": cycles, "found": {"dco": dco}, "closing": 1}
 
 
-def test_aim_probe_reads_lock_point_duty_start_and_ring():
-    aim = loop.transistor_aim_state(aim_probe_state(), 25e-12)
+def test_trial_reads_lock_point_duty_start_and_ring():
+    aim = loop.trial_state(trial_cycles(), 25e-12)
     assert aim["lock"] == pytest.approx(1300e-12, abs=1e-15)
     assert aim["duty"] == pytest.approx(-20e-12, abs=1e-15)
     assert aim["error"] == pytest.approx(25e-12 + 0.06e-9, abs=1e-15)
     assert aim["frequency"] == pytest.approx(1e9, rel=1e-9)
 
 
-def test_aim_probe_places_its_lock_point_with_the_run_step():
-    aim = loop.transistor_aim_state(aim_probe_state(step=25e-12), 50e-12)
+def test_trial_places_its_lock_point_with_the_run_step():
+    aim = loop.trial_state(trial_cycles(step=25e-12), 50e-12)
     assert aim["lock"] == pytest.approx(1300e-12 - 1.75 * 25e-12, abs=1e-15)
 
 
-def test_aim_probe_sees_a_duty_error_of_either_sign():
-    assert loop.transistor_aim_state(aim_probe_state(duty=35e-12), 25e-12)["duty"] == pytest.approx(35e-12, abs=1e-15)
+def test_trial_sees_a_duty_error_of_either_sign():
+    assert loop.trial_state(trial_cycles(duty=35e-12), 25e-12)["duty"] == pytest.approx(35e-12, abs=1e-15)
 
 
-def test_aim_probe_needs_codes_near_the_target():
-    state = aim_probe_state()
+def test_trial_needs_codes_near_the_target():
+    state = trial_cycles()
     for cycle in state["cycles"]:
         cycle.code = loop.STAGES
     with pytest.raises(loop_measure.MeasureError):
-        loop.transistor_aim_state(state, 25e-12)
+        loop.trial_state(state, 25e-12)
 
 
 def test_window_drift_of_a_slow_loop_reads_low():
