@@ -73,9 +73,11 @@ At ff the agreement improved from 83.7% to 35.3% but still misses. The run falls
 
 ### Aim with the detector in place
 
-The ten-cycle run is aimed from a second probe of the transistor loop that carries its TDC. The probe runs open loop on the run's fine preset until seven cycles after the closing edge. The probe without the TDC still sets the fine preset, and it places this probe's start near the aim with the lock point of the TDC fit. The new probe's lock point is placed with the lock probe's step, as the run's is, and the run's reference delay is shifted from the probe's by the difference between the probe's closing error and the aim. The probe also gives the duty error that presets the run's d, and the ring frequency with the TDC loading the loop. It takes the place of the probe without the TDC that was repeated on a new fine preset, and it runs beside the lock probe. The floor rule is unchanged, so the aim is halfway between the floor and 100 ps where the floor is high.
+The ten-cycle run was first aimed from a second probe of the transistor loop that carried its TDC and ran open loop on the run's fine preset until seven cycles after the closing edge, with its lock point placed by the lock probe's step. That probe missed the run's own lock point by 13.3 ps at ss (see Runs below), and it has been replaced by a closed-loop trial of the run itself.
 
-In the recorded ten-cycle runs of the second attempt, the lock point from the first seven cycles lay within 2.3 ps of the one from all ten (1690.9 against 1692.0 ps at tt, 2283.8 against 2284.4 ps at ss, 1330.8 against 1333.1 ps at ff), so seven cycles are enough to place it.
+### Aim from a closed-loop trial
+
+The bench now runs the ten-cycle run twice. The trial starts from the aim that the probe without the TDC gives with the lock point of the TDC fit, beside the lock probe. Its own codes place its lock point, with the lock probe's step, and its start error against that point shifts the reference delay of the recorded run to the aim. Both runs have the same presets, so the recorded run differs from the trial only in its reference delay. The settling run starts as soon as the lock probe ends, so the trial adds its own CPU time but little wall time.
 
 ### First correction of the run
 
@@ -126,6 +128,32 @@ The loop bench with the third attempt (`signoff sim signoff/ensclk.toml loop --c
 The bench took 29 minutes of wall time at ss, 8 more than before, because the probe with the detector (7.9 CPU-minutes) runs longer than the lock probe beside it.
 
 The aim still missed at ss. The probe with the detector placed its lock point at 2301.5 ps and started 52.1 ps late, so the run was aimed at 93.7 ps, but the run placed its own lock point at 2288.2 ps and started 107.0 ps late. Both lock points rest on the same step and differ only in the codes they were read from. The probe stays open at one phase, while the run moves about three codes over its ten cycles, and each code's implied delay about the line scatters by up to ±35 ps at ss (step 42.4 ps). The open-loop probe therefore misplaced the run's lock point by 13.3 ps, while the window above the floor is 12.6 ps wide at ss. Aiming from a closed-loop trial of the run itself, which reads the same codes, would cost one more ten-cycle run (10.8 CPU-minutes at ss).
+
+### Runs with the trial
+
+The loop bench with the trial (`signoff sim signoff/ensclk.toml loop`, schematic, each corner run once) gave:
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Step agreement, worse run | 15.2% | 15.1% | 18.8% | at most 20% |
+| Step agreement of the settling run | 7.3% | 10.2% | 6.9% | |
+| Trial start against its own lock point | 30.1 ps | 58.6 ps | 26.4 ps | |
+| Aim of the ten-cycle run | 80.0 ps | 93.7 ps | 80.0 ps | |
+| Start phase error, ten-cycle run | 81.7 ps | 106.9 ps (missed) | 78.5 ps | 60 to 100 ps |
+| Lock point of the trial, of the run | 1692.5, 1690.1 ps | 2295.3, 2281.8 ps | 1329.2, 1330.2 ps | |
+| Floor of the first correction | 51.4 ps | 87.4 ps | 33.8 ps | below the start |
+| Locked cycles of the ten-cycle run | 10 | 8 (missed) | 10 | 10 |
+| Cycles with the commanded count, sign of the first correction | 10, +1 | 10, +1 | 10, +1 | 10, +1 |
+| Locked cycles and start of the settling run | 31, 219.3 ps | 31, 223.9 ps | 31, 234.0 ps | at least 20, 200 ps |
+| Mean DCO frequency, last 20 cycles | 990.066 MHz | 990.051 MHz | 990.078 MHz | 990.001 to 990.199 MHz |
+| Analog power | 5.40 mW | 4.37 mW | 6.80 mW | at most 14 mW at tt |
+| CPU time of the bench (of it the trial) | 51.6 (11.9) min | 41.9 (9.7) min | 58.9 (13.7) min | |
+
+The model agreement is met at every corner, and the ten-cycle run starts within 2 ps of its aim at tt and ff. At ss the run read exactly the codes of the third attempt's run (58, 60, 62, 64, 66, 56, 58, 60, 62, 66), although its reference edge came 35 ps later than the trial's, so its lock point moved with the delay and its start stayed at 107 ps.
+
+### Cause of the miss at ss
+
+The codes of every ten-cycle run are almost all even (all ten at ss and ff, eight of ten at tt). A sweep of the stop delay against the TDC alone (schematic, ff, 40 stop edges 4 ps apart) read code 60 over 68 ps, 61 and 63 once each, and 62 over 40 ps, against a line step of 21.8 ps. The TDC's odd codes are therefore almost empty, and the loop sees a quantiser of two line stages (85 ps at ss). A lock point placed from ten such codes moves with the reference delay by whole steps, so no aim can move the start at ss by less than about one code. The TDC is being repaired in its own note; the ss rows of the ten-cycle run wait on that repair.
 
 ## Start of the ring
 
