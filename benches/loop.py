@@ -808,9 +808,11 @@ def main():
     settle_process = start(settle_path)
 
     # Aim the ten-cycle run from the trial's start error against the trial's own lock point
+    # Both runs place their lock points with the line's step, since a slope fitted on the lock probe's
+    # four codes scatters by a quarter at ss
     trial_wave, trial_seconds = finish(trial_path, trial_process)
-    trial = trial_state(probe_state(trial_path, trial_wave, trial_probes, where["vdd"]), lock_step)
-    target = transistor_aim(loop_measure.correction_floor(design.kp_code.value, design.ki_code.value, lock_step))
+    trial = trial_state(probe_state(trial_path, trial_wave, trial_probes, where["vdd"]), tdc["step"])
+    target = transistor_aim(fit_floor)
     transistor_delay = shifted(trial_delay, trial["error"], target)
     say(f"transistor trial: start {trial['error'] * 1e12:.1f} ps against its own lock point {trial['lock'] * 1e12:.1f} ps "
         f"({(trial['lock'] - lock) * 1e12:+.1f} ps from the lock probe's), ring at {trial['frequency'] / 1e6:.3f} MHz "
@@ -853,7 +855,7 @@ def main():
                         f"below {SETTLE_START_LEAST * 1e12:.0f} ps")
 
     # Measure the ten transistor cycles from the closing one against their own lock point
-    transistor = run_figures(transistor_path, transistor_wave, transistor_probes, where["vdd"], lock_step)
+    transistor = run_figures(transistor_path, transistor_wave, transistor_probes, where["vdd"], tdc["step"])
     closing = transistor["closing"]
     ten = slice(closing, closing + TRANSISTOR_CYCLES)
     if len(transistor["cycles"]) < closing + TRANSISTOR_CYCLES:
