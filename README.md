@@ -105,9 +105,9 @@ signoff sim signoff/ensclk.toml loop --corner tt
 A run of the whole loop on transistors costs about 8 s of CPU time a simulated nanosecond at tt, so the loop bench takes the two-run form of the specification. At the corner that it is given, it does the following:
 
 1. It fits the DCO with its whole loop load (codes for 990.1 MHz, fine-bank gain, period law, duty cycle, edge rate and divider delay) and the TDC from its lean fit, and designs the PI gains for 2.8 MHz at a damping of 1.05. The model picks the length of the acquisition gear at the corner.
-2. Open-loop probes find the lock point of the loop with its TDC, the duty error of each loop and the frequency of the ring as it starts in the loop.
+2. Open-loop probes find the lock point of the settling loop with its TDC, the duty error of each loop and the frequency of the ring as it starts in the loop, with every ring node started low.
 3. The settling run has a behavioural DCO on the fitted period law (an XSPICE `d_osc`) and a behavioural divider, with refbuf, retimer and TDC on transistors and the logic co-simulated in Icarus through `d_cosim`. It starts about 230 ps from lock, runs 34 cycles after the loop closes and prints `locked_cycles`, `start_phase_error_ps` and `frequency_mhz`, the mean DCO frequency over the last 20 reference cycles.
-4. The ten-cycle run has every block on transistors, starts inside the lock window near 80 ps (clear of the floor below which its first correction rounds to no move), and prints `transistor_start_phase_error_ps`, `transistor_locked_cycles`, `transistor_counts_right`, `transistor_correction_sign`, the floor and `analog_power_mw` with its breakdown by block.
+4. The ten-cycle run has every block on transistors. A first closed-loop trial of it places its own lock point with the TDC line's step, and the recorded run is moved from the trial to start inside the lock window near 80 ps (clear of the floor below which its first correction rounds to no move). It prints `transistor_start_phase_error_ps`, `transistor_locked_cycles`, `transistor_counts_right`, `transistor_correction_sign`, the floor and `analog_power_mw` with its breakdown by block.
 5. The model is started from the state of each run with the figures fitted in the same bench run, and `step_agreement_pct` is the worse of the two runs.
 
 A locked cycle is a reference cycle in which the divider gave the commanded count and the cancelled phase error, measured on the waveforms against the lock point of the same run, is below 100 ps.
