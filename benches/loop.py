@@ -21,6 +21,7 @@ from benches import dco_fit, loop_measure, ngspice, tdc_fit  # noqa: E402
 from benches.cosim import presets as cosim_presets  # noqa: E402
 from benches.waveform import WaveformError, crossings, read_wrdata  # noqa: E402
 from model import gains, scenarios  # noqa: E402
+from model.logic import ERROR_FRACTION, ERROR_LIMITS, FINE_RESIDUE_START, INTEGRATOR_FRACTION  # noqa: E402
 from model.plant import PLANT_LATENCY  # noqa: E402
 
 CHANNEL_HZ = 990.1e6
@@ -46,6 +47,9 @@ CLOSE_AFTER = 2
 FIRST_REFERENCE_EDGE = 6e-9
 EDGE_CYCLES = 50
 EDGE_SETTLING = 0.3
+EDGE_FINE_SPAN = 4
+RING_NODES = ("n1", "n2", "n3")
+RING_SETTLING = 3e-9
 ACQUIRE_CHOICES = range(0, 17)
 ACQUIRE_PPM = 50
 TRANSISTOR_OPTIONS = "method=trap klu reltol=2e-3"
@@ -118,15 +122,20 @@ def tune_dco(where):
             "fine_step": (1 / around[2][0] - 1 / around[0][0]) / 8}
 
 
-def edge_deck(text, wave, period):
-    """A DCO fit deck that starts like the loop and runs for several divider cycles.
+def ring_start(instance):
+    """Initial condition that holds every ring node low at the operating point.
 
-    The loop decks start from an operating point with one ring node held low, not from all nodes at
-    zero. The open bank plates keep their start charge for far longer than a run, so the ring settles
-    to another frequency from that start, and the loop is preset from this deck.
+    An open bank plate then starts at ground with its ring node, and its switch never conducts. A ring
+    node that starts high pumps its open plates below ground on its first fall, and they creep back
+    over microseconds, so the ring would drift through the whole run.
     """
+    return ".ic " + " ".join(f"v({instance}.{node})=0" for node in RING_NODES)
+
+
+def edge_deck(text, wave, period):
+    """A DCO fit deck that starts like the loop and runs for several divider cycles."""
     changes = ((r"(?m)^save .*$", "save v(out) v(divclk)"),
-               (r"(?m)^\.control$", ".ic v(xdco.n1)=0\n.control"),
+               (r"(?m)^\.control$", ring_start("xdco") + "\n.control"),
                (r"(?m)^tran .*$", f"tran {period / 100:.4g} {EDGE_CYCLES * period:.4g} 0 {period / 100:.4g}"),
                (r"(?m)^wrdata .*$", f"wrdata {wave} v(out) v(divclk)"))
     for pattern, line in changes:
@@ -136,38 +145,59 @@ def edge_deck(text, wave, period):
     return text
 
 
-def fit_edges(where, dco):
-    """Edge times of the loaded ring at its preset code, and the delay of the divider it clocks."""
-    folder = where["folder"] / "edges"
-    folder.mkdir(parents=True, exist_ok=True)
+def edge_run(where, coarse, fine, folder):
+    """Waveforms of the loaded ring at one code, started like the loop, and their CPU seconds."""
     period = 1 / CHANNEL_HZ
-    wave = folder / "edges.txt"
-    text = dco_fit.deck_text(where["header"], where["netlist"], dco_fit.buffer_cells(folder), dco["coarse"], dco["fine"],
-                             wave, period=period)
-    path = folder / "edges.sp"
+    wave = folder / f"edges_{fine}.txt"
+    text = dco_fit.deck_text(where["header"], where["netlist"], dco_fit.buffer_cells(folder), coarse, fine, wave,
+                             period=period)
+    path = folder / f"edges_{fine}.sp"
     path.write_text(edge_deck(text, wave, period))
     try:
         _, seconds = ngspice.run(path)
-        columns = read_wrdata(wave)
+        return read_wrdata(wave), seconds
     except (ngspice.SimulationError, WaveformError) as error:
-        raise BenchError(f"edge fit: {error}") from None
+        raise BenchError(f"edge fit at fine {fine}: {error}") from None
+
+
+def settled_frequency(columns, vdd):
+    time_s = columns["time"]
+    start = EDGE_CYCLES / CHANNEL_HZ * EDGE_SETTLING
+    return loop_measure.mean_frequency(crossings(time_s, columns["v(out)"], vdd / 2), start, time_s[-1])
+
+
+def fit_edges(where, dco):
+    """Edge times, divider delay and fine gain of the loaded ring around its preset, started like the loop."""
+    folder = where["folder"] / "edges"
+    folder.mkdir(parents=True, exist_ok=True)
+    columns, seconds = edge_run(where, dco["coarse"], dco["fine"], folder)
 
     time_s, out = columns["time"], columns["v(out)"]
-    settled = time_s > EDGE_CYCLES * period * EDGE_SETTLING
+    settled = time_s > EDGE_CYCLES / CHANNEL_HZ * EDGE_SETTLING
     rise, fall = loop_measure.transition_times(time_s[settled], out[settled], float(out[settled].min()),
                                                float(out[settled].max()))
     dco_rising = crossings(time_s, out, where["vdd"] / 2)
     divider_rising = crossings(time_s, columns["v(divclk)"], where["vdd"] / 2)
     delay = loop_measure.divider_delay(dco_rising, divider_rising, dco_fit.LOAD_MODULUS)
-    frequency = loop_measure.mean_frequency(dco_rising, time_s[settled][0], time_s[-1])
+    frequency = settled_frequency(columns, where["vdd"])
     try:
         _, duty, _ = dco_fit.cycle_figures(time_s[settled], out[settled], where["vdd"], settle_cycles=0)
     except WaveformError as error:
         raise BenchError(f"edge fit: {error}") from None
+
+    # Fit the fine gain on the same start, one span either side of the preset
+    sides = []
+    for fine in (max(dco["fine"] - EDGE_FINE_SPAN, 0), min(dco["fine"] + EDGE_FINE_SPAN, 64)):
+        side, side_seconds = edge_run(where, dco["coarse"], fine, folder)
+        sides.append((fine, settled_frequency(side, where["vdd"])))
+        seconds += side_seconds
+    gain = loop_measure.fine_slope(*sides)
     say(f"DCO at coarse {dco['coarse']} fine {dco['fine']} from the loop's start: {frequency / 1e6:.3f} MHz settled, "
+        f"gain {gain / 1e6:.3f} MHz/LSB over fine {sides[0][0]} to {sides[1][0]}, "
         f"edges {rise * 1e12:.1f} ps rising and {fall * 1e12:.1f} ps falling (20-80%), divider delay "
         f"{delay * 1e12:.1f} ps ({seconds:.0f} s)")
-    return {"rise": rise, "fall": fall, "divider_delay": delay, "period": 1 / frequency, "duty": duty, "cpu_s": seconds}
+    return {"rise": rise, "fall": fall, "divider_delay": delay, "period": 1 / frequency, "duty": duty, "cpu_s": seconds,
+            "ring_gain": gain}
 
 
 def loop_preset(dco, edges):
@@ -211,11 +241,44 @@ def close_at_first_action(m, logic):
         logic.closed_last = False
 
 
+def closing_state(preset, code, stages=STAGES):
+    """Hook that gives the model's logic the state of the run's logic where the run's loop closes.
+
+    The run's logic holds its preset until the closing edge and first acts, one edge later, on the
+    code read at that edge. That code times the cycle set by the divider's power-up state, which the
+    logic cancels with an empty residue history, so it is not the phase error of the cycle. The model's
+    first edge is the run's closing cycle, whose code it reads at edge PLANT_LATENCY. Ahead of that
+    edge the hook clears the filter to the preset, restarts the gear and registers the error of the
+    run's code in place of the target code that the model read before its first edge.
+    """
+    if isinstance(code, bool) or not float(code).is_integer() or not 0 <= code <= stages:
+        raise BenchError(f"the code read where the loop closes, {code!r}, is not a TDC code")
+    if CLOSE_AFTER + 1 != PLANT_LATENCY:
+        raise BenchError(f"the run closes at edge {CLOSE_AFTER}, so its closing cycle is not the model's first edge")
+    code = int(code)
+
+    def hook(m, logic):
+        if m != PLANT_LATENCY:
+            return
+        logic.closed_last, logic.acquire_count = False, 0
+        logic.integrator, logic.fine, logic.fine_residue = preset << INTEGRATOR_FRACTION, preset, FINE_RESIDUE_START
+        logic.saturated = code in (0, stages)
+        if code == 0:
+            logic.error = -logic.saturation
+        elif code == stages:
+            logic.error = logic.saturation
+        else:
+            moved = logic.error + ((code - logic.target) << ERROR_FRACTION)
+            logic.error = min(max(moved, ERROR_LIMITS[0]), ERROR_LIMITS[1])
+
+    return hook
+
+
 def model_run(blocks, design, cycles, start, acquire_cycles, frequency_error=0.0, g_scale=1.0, d_offset=0.0,
-              preset=32):
+              preset=32, before_edge=close_at_first_action, mu_g=MU_G, mu_d=0):
     return scenarios.lock(cycles, blocks, start_phase_error=start, frequency_error=frequency_error, preset=preset,
-                          g_scale=g_scale, d_offset=d_offset, mu_g=MU_G, mu_d=0, delay=RESIDUE_DELAY, gains=design,
-                          acquire=acquire_cycles, before_edge=close_at_first_action)
+                          g_scale=g_scale, d_offset=d_offset, mu_g=mu_g, mu_d=mu_d, delay=RESIDUE_DELAY, gains=design,
+                          acquire=acquire_cycles, before_edge=before_edge)
 
 
 def window_ppm(phase_error, cycles=FREQUENCY_CYCLES):
@@ -309,7 +372,7 @@ def transistor_lines(folder, cosim, with_tdc):
     lines = [f".include {top}", "xana " + " ".join(analog) + " ensclk_analog",
              "* tile clock load", "xtile clk_out 0 sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=1 m=1",
              "xctrl " + " ".join(logic) + " ensclk_ctrl_cosim vsupply={vdd} tlogic=10p tedge=50p",
-             "* ring start", ".ic v(xana.xdco.n1)=0"]
+             "* ring start", ring_start("xana.xdco")]
     if not with_tdc:
         lines.append("* codes held low without the detector")
         lines += [f"vcode{index} tdc_q{index} 0 dc 0" for index in range(STAGES)]
@@ -560,6 +623,17 @@ def transistor_probe_deck(where, values, index):
                 with_tdc=False)
 
 
+def trial_state(state, step):
+    """Lock point, duty error, start error and ring frequency of the transistor loop's closed-loop trial.
+
+    The lock point is placed from the trial's own codes with the step that the ten-cycle run uses, so that
+    the trial's start error is the one the run would show from the same reference delay.
+    """
+    duty = loop_measure.duty_error(state["cycles"], state["found"]["dco"])
+    lock, _ = loop_measure.lock_point(state["cycles"][state["closing"]:], TARGET_CODE, STAGES, step=step)
+    return {"duty": duty, "lock": lock, "error": closing_error(state, duty, lock), "frequency": ring_frequency(state)}
+
+
 def ring_frequency(state):
     """Mean DCO frequency of a probe over its second half, once the ring has settled from its start."""
     edges = state["found"]["dco"]
@@ -597,6 +671,16 @@ def run_figures(path, wave, probes, vdd, step=None):
             "step": step, "errors": errors, "flags": flags}
 
 
+def lms_steps(values):
+    """Steps of g and d in register units that the logic takes from the preset shifts, or none with LMS off."""
+    if not values.get("lms", True):
+        return 0, 0
+    shifts = (values.get("mu_g"), values.get("mu_d"))
+    if not all(isinstance(shift, int) and not isinstance(shift, bool) and 0 <= shift <= 3 for shift in shifts):
+        raise BenchError(f"LMS step shifts {shifts} are not 2-bit fields")
+    return 1 << shifts[0], 1 << shifts[1]
+
+
 def agreement(run, blocks_of, design, acquire_cycles, values, frequency_error):
     """The model started from the run's state at its closing cycle, against the run's own errors."""
     closing, errors = run["closing"], run["errors"]
@@ -605,10 +689,11 @@ def agreement(run, blocks_of, design, acquire_cycles, values, frequency_error):
     g_scale = values["g"] / blocks.figures().g
     d_offset = values["d"] - run["duty"] / run["step"]
 
-    # The model's first edge is the one the loop first acts on, one cycle ahead of the first tracked one
-    start = tracked[0] + frequency_error * REFERENCE_PERIOD
-    model = model_run(blocks, design, len(tracked) + 1, start, acquire_cycles, frequency_error, g_scale, d_offset,
-                      values["fine"]).phase_error[1:]
+    # Start the model on the closing cycle with the error that the run's logic registered before it
+    hook = closing_state(values["fine"], run["codes"][CLOSE_AFTER, 1])
+    mu_g, mu_d = lms_steps(values)
+    model = model_run(blocks, design, len(tracked), tracked[0], acquire_cycles, frequency_error, g_scale, d_offset,
+                      values["fine"], before_edge=hook, mu_g=mu_g, mu_d=mu_d).phase_error
     return loop_measure.step_agreement(tracked, model, tracked[0]), model
 
 
@@ -688,54 +773,60 @@ def main():
         f"({settle_seconds:.0f} s)")
     ring = ring_frequency(transistor_state)
     transistor_duty = loop_measure.duty_error(transistor_state["cycles"], transistor_state["found"]["dco"])
-    transistor_fine = int(round(values["fine"] + (CHANNEL_HZ - ring) / dco["gain"]))
+    transistor_fine = int(round(values["fine"] + (CHANNEL_HZ - ring) / edges["ring_gain"]))
     say(f"transistor probe: ring at {ring / 1e6:.3f} MHz on fine {values['fine']}, so its preset is {transistor_fine}, "
         f"duty error {transistor_duty * 1e12:.1f} ps ({transistor_seconds:.0f} s)")
     if not 0 <= transistor_fine <= 64:
         raise BenchError(f"the transistor run's fine preset {transistor_fine} lies outside the bank")
 
-    # Probe the settling loop with its detector near its aim, for the lock point of the loop
+    # Probe the settling loop with its detector near its aim, for the lock point of the loop. Beside it, run the
+    # transistor loop closed once as a trial, from an aim that the probe without its detector gives: its own codes
+    # place its lock point and start error, which an open-loop probe reads at other codes
     lock_delay = shifted(0.0, closing_error(settle_state, duty, fit_lock(tdc)), SETTLE_START_AIM)
     lock_probe, lock_probes, _ = deck(where, "settle", build_logic(where, probe_values, "settle_lock_probe"),
                                       stop_time(lock_delay, LOCK_PROBE_CYCLES), lock_delay, "lock_probe", law=law)
-    retuned = transistor_fine != values["fine"]
-    if retuned:
-        transistor_probe, transistor_probes, _ = transistor_probe_deck(where, probe_values | {"fine": transistor_fine}, 1)
-        transistor_process = start(transistor_probe)
+    fit_floor = loop_measure.correction_floor(design.kp_code.value, design.ki_code.value, tdc["step"])
+    trial_delay = shifted(0.0, closing_error(transistor_state, transistor_duty, fit_lock(tdc)), transistor_aim(fit_floor))
+    run_values = values | {"close_after": CLOSE_AFTER, "d": duty / tdc["step"]}
+    transistor_values = run_values | {"fine": transistor_fine, "d": transistor_duty / tdc["step"]}
+    trial_path, trial_probes, _ = deck(where, "transistor", build_logic(where, transistor_values, "transistor_trial"),
+                                       stop_time(trial_delay, TRANSISTOR_CYCLES), trial_delay, "transistor_trial")
+    began = time.time()
+    trial_process = start(trial_path)
     lock_wave, lock_seconds = simulate(lock_probe)
-    if retuned:
-        transistor_wave, seconds = finish(transistor_probe, transistor_process)
-        transistor_seconds += seconds
-        transistor_state = probe_state(transistor_probe, transistor_wave, transistor_probes, where["vdd"])
-        ring = ring_frequency(transistor_state)
-        transistor_duty = loop_measure.duty_error(transistor_state["cycles"], transistor_state["found"]["dco"])
-        say(f"transistor probe: ring at {ring / 1e6:.3f} MHz on fine {transistor_fine}, duty error "
-            f"{transistor_duty * 1e12:.1f} ps ({seconds:.0f} s)")
     lock_state = probe_state(lock_probe, lock_wave, lock_probes, where["vdd"])
     lock, lock_step = loop_measure.lock_point(lock_state["cycles"][lock_state["closing"]:], TARGET_CODE, STAGES)
-    probe_minutes = (settle_seconds + transistor_seconds + lock_seconds) / 60
     say(f"lock probe: lock point {lock * 1e12:.1f} ps ({(lock - fit_lock(tdc)) * 1e12:+.1f} ps from the TDC fit), "
         f"step {lock_step * 1e12:.2f} ps, closing error {closing_error(lock_state, duty, lock) * 1e12:.0f} ps "
         f"({lock_seconds:.0f} s)")
+    probe_minutes = (settle_seconds + transistor_seconds + lock_seconds) / 60
 
-    # Aim both runs, each with d preset from the duty error that its own loop shows
+    # Start the settling run as soon as its aim is known, while the trial runs on
     settle_delay = shifted(lock_delay, closing_error(lock_state, duty, lock), SETTLE_START_AIM)
-    transistor_delay = shifted(0.0, closing_error(transistor_state, transistor_duty, lock),
-                               transistor_aim(loop_measure.correction_floor(design.kp_code.value, design.ki_code.value,
-                                                                            lock_step)))
-    run_values = values | {"close_after": CLOSE_AFTER, "d": duty / tdc["step"]}
     settle_path, settle_probes, _ = deck(where, "settle", build_logic(where, run_values, "settle"),
                                          stop_time(settle_delay, SETTLE_CYCLES), settle_delay, "settle", law=law)
-    transistor_values = run_values | {"fine": transistor_fine, "d": transistor_duty / tdc["step"]}
+    settle_process = start(settle_path)
+
+    # Aim the ten-cycle run from the trial's start error against the trial's own lock point
+    # Both runs place their lock points with the line's step, since a slope fitted on the lock probe's
+    # four codes scatters by a quarter at ss
+    trial_wave, trial_seconds = finish(trial_path, trial_process)
+    trial = trial_state(probe_state(trial_path, trial_wave, trial_probes, where["vdd"]), tdc["step"])
+    target = transistor_aim(fit_floor)
+    transistor_delay = shifted(trial_delay, trial["error"], target)
+    say(f"transistor trial: start {trial['error'] * 1e12:.1f} ps against its own lock point {trial['lock'] * 1e12:.1f} ps "
+        f"({(trial['lock'] - lock) * 1e12:+.1f} ps from the lock probe's), ring at {trial['frequency'] / 1e6:.3f} MHz "
+        f"over its second half, duty error {trial['duty'] * 1e12:.1f} ps; the run is moved "
+        f"{(target - trial['error']) * 1e12:+.1f} ps to start at {target * 1e12:.1f} ps ({trial_seconds:.0f} s)")
     transistor_path, transistor_probes, supplies = deck(where, "transistor", build_logic(where, transistor_values, "transistor"),
                                                         stop_time(transistor_delay, TRANSISTOR_CYCLES), transistor_delay,
                                                         "transistor")
-    began = time.time()
-    settle_process, transistor_process = start(settle_path), start(transistor_path)
+    transistor_process = start(transistor_path)
     transistor_wave, transistor_seconds = finish(transistor_path, transistor_process)
     settle_wave, settle_seconds = finish(settle_path, settle_process)
-    say(f"settling run {settle_seconds / 60:.1f} min and transistor run {transistor_seconds / 60:.1f} min of CPU time, "
-        f"{(time.time() - began) / 60:.1f} min of wall time side by side")
+    say(f"settling run {settle_seconds / 60:.1f} min, trial {trial_seconds / 60:.1f} min and transistor run "
+        f"{transistor_seconds / 60:.1f} min of CPU time, {(time.time() - began) / 60:.1f} min of wall time from the "
+        f"lock probe's start")
 
     # Measure the settling run against its own lock point
     settle = run_figures(settle_path, settle_wave, settle_probes, where["vdd"])
@@ -764,7 +855,7 @@ def main():
                         f"below {SETTLE_START_LEAST * 1e12:.0f} ps")
 
     # Measure the ten transistor cycles from the closing one against their own lock point
-    transistor = run_figures(transistor_path, transistor_wave, transistor_probes, where["vdd"], lock_step)
+    transistor = run_figures(transistor_path, transistor_wave, transistor_probes, where["vdd"], tdc["step"])
     closing = transistor["closing"]
     ten = slice(closing, closing + TRANSISTOR_CYCLES)
     if len(transistor["cycles"]) < closing + TRANSISTOR_CYCLES:
@@ -777,7 +868,14 @@ def main():
     counted = transistor["cycles"][ten]
     start_error = transistor["errors"][closing]
     moved = first_move(transistor["codes"], transistor["codes"][CLOSE_AFTER, 0], transistor_fine)
-    preset_frequency = 1 / np.mean([cycle.period for cycle in transistor["cycles"][:closing + 1]])
+
+    # Time the ring on its preset, from its settled start to the edge that launches the first correction
+    held = loop_measure.held_until(transistor["codes"], transistor_fine)
+    preset_frequency = loop_measure.whole_cycle_frequency(transistor["found"]["dco"], transistor["found"]["divider"],
+                                                          max(transistor["codes"][0, 0], RING_SETTLING), held)
+    run_gain, run_gain_intervals = loop_measure.run_fine_gain(transistor["found"]["dco"], transistor["codes"], held)
+    say(f"transistor run: ring gain {run_gain / 1e6:.3f} MHz/LSB over {run_gain_intervals} reference cycles from the "
+        f"first correction, against {edges['ring_gain'] / 1e6:.3f} MHz/LSB from the loop's start")
     power = supply_power(transistor_wave, supplies, where["vdd"], counted[0].start, counted[-1].end)
     run_floor = loop_measure.correction_floor(design.kp_code.value, design.ki_code.value, transistor["step"])
     results |= {
@@ -791,7 +889,13 @@ def main():
         "transistor_lock_point_ps": transistor["lock"] * 1e12,
         "transistor_duty_error_ps": transistor["duty"] * 1e12,
         "transistor_preset_frequency_mhz": preset_frequency / 1e6,
+        "transistor_held_until_ns": held * 1e9,
+        "transistor_run_gain_mhz_per_lsb": run_gain / 1e6,
         "transistor_probe_frequency_mhz": ring / 1e6,
+        "transistor_trial_frequency_mhz": trial["frequency"] / 1e6,
+        "transistor_trial_lock_point_ps": trial["lock"] * 1e12,
+        "transistor_trial_start_ps": trial["error"] * 1e12,
+        "transistor_aim_ps": target * 1e12,
         "transistor_preset_fine": transistor_fine,
         "analog_power_mw": sum(power.values()) * 1e3,
         **{f"power_{supply.removeprefix('vdd_')}_mw": value * 1e3 for supply, value in power.items()},
@@ -802,8 +906,9 @@ def main():
     law_period = law["period"] + (values["fine"] - law["fine"]) * law["fine_step"]
     settle_agreement, _ = agreement(settle, lambda step, duty: model_blocks(dco, step, duty), design, acquire,
                                     run_values, 1 / (law_period * CHANNEL_HZ) - 1)
+    ring_plant = dco | {"gain": edges["ring_gain"]}
     transistor_agreement, _ = agreement({**transistor, "errors": transistor["errors"][:closing + TRANSISTOR_CYCLES]},
-                                        lambda step, duty: model_blocks(dco, step, duty), design, acquire,
+                                        lambda step, duty: model_blocks(ring_plant, step, duty), design, acquire,
                                         transistor_values, preset_frequency / CHANNEL_HZ - 1)
     results |= {
         "step_agreement_pct": loop_measure.worst({"settle": settle_agreement, "transistor": transistor_agreement})[1],
@@ -818,6 +923,7 @@ def main():
         "fit_preset_frequency_mhz": 1e-6 / dco["period"],
         "loop_start_frequency_mhz": 1e-6 / edges["period"],
         "dco_gain_mhz_per_lsb": dco["gain"] / 1e6,
+        "ring_gain_mhz_per_lsb": edges["ring_gain"] / 1e6,
         "dco_rise_ps": edges["rise"] * 1e12,
         "dco_fall_ps": edges["fall"] * 1e12,
         "divider_delay_ps": edges["divider_delay"] * 1e12,
@@ -830,6 +936,7 @@ def main():
         "probe_cpu_minutes": probe_minutes,
         "settle_cpu_minutes": settle_seconds / 60,
         "transistor_cpu_minutes": transistor_seconds / 60,
+        "trial_cpu_minutes": trial_seconds / 60,
         "loop_cpu_minutes": cpu_minutes(),
     }
     for name, value in results.items():

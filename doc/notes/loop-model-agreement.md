@@ -14,9 +14,9 @@ The settling run has a behavioural DCO that holds its period law from the first 
 
 Start the transistor run after its ring has settled, by closing the loop a few reference cycles later (about 4 CPU-minutes at tt), and fit the fine gain of the ring on the loop's own start. The row is open until then.
 
-## Second attempt, not kept
+## Second attempt
 
-The change below was run at every corner and is not in the bench, because it moved the ten-cycle run's start at ss out of its window and with it the held cycles, two rows that the first attempt meets. The bench keeps the first attempt's ring start until the ten-cycle run can be aimed with its TDC in place.
+The change below was run at every corner. It moved the ten-cycle run's start at ss out of its window and with it the held cycles, two rows that the first attempt meets, so it was held back until the ten-cycle run could be aimed with its TDC in place. The bench now carries it together with the third attempt.
 
 ### Where the drift comes from
 
@@ -69,8 +69,92 @@ At ss the model agreement is met, but the ten-cycle run started at 111.3 ps, abo
 
 At ff the agreement improved from 83.7% to 35.3% but still misses. The run falls faster than the model after the first corrections and undershoots to −65.5 ps, where the model reaches −44.6 ps. The fine gain fitted on the loop's start (−0.602 MHz/LSB) is 46% above the DCO fit's at ff, and the model with the DCO fit's gain gives 68.2%, so the gain of the ring in the loop is the first suspect. A third attempt should read the ring's fine step from the run's own cycles after the first correction and check it against the edge fit.
 
-### Third attempt, to come
+## Third attempt
 
-Aim the ten-cycle run from a short transistor probe that carries its TDC, so that the run's own lock point and the TDC's pull on the ring are in the aim (about 7 CPU-minutes at ss). Read the ring's fine step from the run's own cycles after the first correction. The DCO fit measures eight periods, and the loaded ring's period ripples with a repeat of five periods, so its fine gain can be far off (−0.743 against −0.799 MHz/LSB at tt, −0.413 against −0.602 at ff); a window of whole divider cycles would mend that.
+### Aim with the detector in place
+
+The ten-cycle run was first aimed from a second probe of the transistor loop that carried its TDC and ran open loop on the run's fine preset until seven cycles after the closing edge, with its lock point placed by the lock probe's step. That probe missed the run's own lock point by 13.3 ps at ss (see Runs below), and it has been replaced by a closed-loop trial of the run itself.
+
+### Aim from a closed-loop trial
+
+The bench now runs the ten-cycle run twice. The trial starts from the aim that the probe without the TDC gives with the lock point of the TDC fit, beside the lock probe. Its own codes place its lock point, with the lock probe's step, and its start error against that point shifts the reference delay of the recorded run to the aim. Both runs have the same presets, so the recorded run differs from the trial only in its reference delay. The settling run starts as soon as the lock probe ends, so the trial adds its own CPU time but little wall time.
+
+### First correction of the run
+
+The run fell faster than the model at every corner because its first correction is larger. The run's logic first acts on the code read at the closing edge. That code times the cycle set by the divider's power-up state, and the logic cancels it with an empty residue history, so it does not measure the cycle's phase error. In the recorded runs it was 70 at tt and ss and 72 at ff, which the logic took as 4, 4 and 6 steps late (114, 170 and 143 ps) while the closing cycles started 84.5, 111.3 and 64.6 ps late. The model also started one edge late. Its first edge stood for the cycle before the closing cycle, but it carried the residue of the closing cycle, so the model's raw codes and retimer paths ran one cycle out of step with the run's.
+
+The model is now started on the run's closing cycle with that cycle's phase error. At the edge where the run first acts, the model's logic is given the error of the code that the run's logic read at the closing edge, with its filter on the preset and its gear restarted. The model also takes the LMS steps that the logic takes. The presets hold the steps as shifts (3 for g and 0 for d), which the logic turns into steps of 8 and 1 register units, while the model had been given 3 and 0 as steps.
+
+Replayed on the recorded runs of the second attempt (schematic, model started from each run's own state), the comparison gives:
+
+| Step agreement | tt | ss | ff |
+|---|---|---|---|
+| Ten-cycle run, model given the run's closing code | 15.5% | 14.5% | 27.2% |
+| Ten-cycle run, as recorded | 13.7% | 18.7% | 35.3% |
+| Settling run, model given the run's closing code | 7.3% | not replayed | 6.9% |
+| Settling run, as recorded | 10.2% | 10.8% | 6.0% |
+
+The previous comparison, replayed the same way, gives the recorded figures to within 0.3 points except for the settling run at ss (14.4% against 10.8%), whose replay is therefore left out. The model's fine codes now follow the run's in the first cycles (23, 21, 21 against 23, 20, 22 at ff, where they were 24, 21, 23), and its g and d registers follow the run's exactly for the first five cycles.
+
+### Fine gain of the ring in the run
+
+The bench reads the ring's fine gain from the run's own cycles after the first correction. Each reference cycle gives the mean DCO frequency over a whole number of five-period ripples on the fine code in effect, and the gain is the slope of a straight line through them. On the recorded runs it gives −0.800, −1.179 and −0.620 MHz/LSB at tt, ss and ff, within 3% of the gain fitted on the loop's start (−0.799, −1.171 and −0.602 MHz/LSB) that the model is given. The ring's gain therefore does not make the run fall faster at ff. The DCO fit still measures eight periods, and its gain (−0.413 MHz/LSB at ff) still sets the loop gains and the gear, whose choice the comparison does not change.
+
+### Remaining miss at ff
+
+With the run's closing code in the model, the model and the run read codes within one of each other in every cycle at ff, but one code (23.8 ps) is 37% of the 64.6 ps start. The delay that each cycle's code implies about the run's own lock point spread from −30 to +21 ps in the recorded ff run, while quantisation accounts for ±12 ps, so the detector is not a uniform line at the codes the run reads. The model's TDC is a uniform line on the run's step. From the sixth cycle on the run fell to −65.5 ps where the model reached −47.9 ps.
+
+### Runs
+
+The loop bench with the third attempt (`signoff sim signoff/ensclk.toml loop --corner ss`, schematic) was run at ss only. tt and ff were not run, so their figures are the replays above.
+
+| Figure at ss | Third attempt | Second attempt | Limit |
+|---|---|---|---|
+| Step agreement, worse run | 15.6% | 18.7% | at most 20% |
+| Step agreement of the ten-cycle run | 15.6% | 18.7% | |
+| Step agreement of the settling run | 10.2% | 10.8% | |
+| Start phase error, ten-cycle run | 107.0 ps (missed) | 111.3 ps (missed) | 60 to 100 ps |
+| Floor of the first correction | 87.4 ps | 87.4 ps | below the start |
+| Locked cycles of the ten-cycle run | 8 (missed) | 7 (missed) | 10 |
+| Cycles with the commanded count | 10 | 10 | 10 |
+| Sign of the first correction | +1 | +1 | +1 |
+| Locked cycles of the settling run | 31 | 31 | at least 20 |
+| Start phase error, settling run | 223.9 ps | 223.9 ps | at least 200 ps |
+| Mean DCO frequency, last 20 cycles | 990.051 MHz | 990.051 MHz | 990.001 to 990.199 MHz |
+| Analog power | 4.37 mW | 4.37 mW | |
+| Ring gain read from the run (from the loop's start) | −1.185 (−1.171) MHz/LSB | | |
+| CPU time of the bench | 44.1 min | 30.7 min | |
+
+The bench took 29 minutes of wall time at ss, 8 more than before, because the probe with the detector (7.9 CPU-minutes) runs longer than the lock probe beside it.
+
+The aim still missed at ss. The probe with the detector placed its lock point at 2301.5 ps and started 52.1 ps late, so the run was aimed at 93.7 ps, but the run placed its own lock point at 2288.2 ps and started 107.0 ps late. Both lock points rest on the same step and differ only in the codes they were read from. The probe stays open at one phase, while the run moves about three codes over its ten cycles, and each code's implied delay about the line scatters by up to ±35 ps at ss (step 42.4 ps). The open-loop probe therefore misplaced the run's lock point by 13.3 ps, while the window above the floor is 12.6 ps wide at ss. Aiming from a closed-loop trial of the run itself, which reads the same codes, would cost one more ten-cycle run (10.8 CPU-minutes at ss).
+
+### Runs with the trial
+
+The loop bench with the trial (`signoff sim signoff/ensclk.toml loop`, schematic, each corner run once) gave:
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Step agreement, worse run | 15.2% | 15.1% | 18.8% | at most 20% |
+| Step agreement of the settling run | 7.3% | 10.2% | 6.9% | |
+| Trial start against its own lock point | 30.1 ps | 58.6 ps | 26.4 ps | |
+| Aim of the ten-cycle run | 80.0 ps | 93.7 ps | 80.0 ps | |
+| Start phase error, ten-cycle run | 81.7 ps | 106.9 ps (missed) | 78.5 ps | 60 to 100 ps |
+| Lock point of the trial, of the run | 1692.5, 1690.1 ps | 2295.3, 2281.8 ps | 1329.2, 1330.2 ps | |
+| Floor of the first correction | 51.4 ps | 87.4 ps | 33.8 ps | below the start |
+| Locked cycles of the ten-cycle run | 10 | 8 (missed) | 10 | 10 |
+| Cycles with the commanded count, sign of the first correction | 10, +1 | 10, +1 | 10, +1 | 10, +1 |
+| Locked cycles and start of the settling run | 31, 219.3 ps | 31, 223.9 ps | 31, 234.0 ps | at least 20, 200 ps |
+| Mean DCO frequency, last 20 cycles | 990.066 MHz | 990.051 MHz | 990.078 MHz | 990.001 to 990.199 MHz |
+| Analog power | 5.40 mW | 4.37 mW | 6.80 mW | at most 14 mW at tt |
+| CPU time of the bench (of it the trial) | 51.6 (11.9) min | 41.9 (9.7) min | 58.9 (13.7) min | |
+
+The model agreement is met at every corner, and the ten-cycle run starts within 2 ps of its aim at tt and ff. At ss the run read exactly the codes of the third attempt's run (58, 60, 62, 64, 66, 56, 58, 60, 62, 66), although its reference edge came 35 ps later than the trial's, so its lock point moved with the delay and its start stayed at 107 ps.
+
+### Cause of the miss at ss
+
+The codes of every ten-cycle run are almost all even (all ten at ss and ff, eight of ten at tt). A sweep of the stop delay against the TDC alone (schematic, ff, 40 stop edges 4 ps apart) read code 60 over 68 ps, 61 and 63 once each, and 62 over 40 ps, against a line step of 21.8 ps. The TDC's odd codes are therefore almost empty, and the loop sees a quantiser of two line stages (85 ps at ss). A lock point placed from ten such codes moves with the reference delay by whole steps, so no aim can move the start at ss by less than about one code. The TDC is being repaired in its own note; the ss rows of the ten-cycle run wait on that repair.
+
+## Start of the ring
 
 The run also shows a property of the DCO. An open coarse plate that is pulled below ground is clamped by its switch's junction and creeps back over hundreds of nanoseconds, so the ring's frequency depends on how it started. A drawn DCO may want a bleed path on those plates.
