@@ -153,7 +153,24 @@ The model agreement is met at every corner, and the ten-cycle run starts within 
 
 ### Cause of the miss at ss
 
-The codes of every ten-cycle run are almost all even (all ten at ss and ff, eight of ten at tt). A sweep of the stop delay against the TDC alone (schematic, ff, 40 stop edges 4 ps apart) read code 60 over 68 ps, 61 and 63 once each, and 62 over 40 ps, against a line step of 21.8 ps. The TDC's odd codes are therefore almost empty, and the loop sees a quantiser of two line stages (85 ps at ss). A lock point placed from ten such codes moves with the reference delay by whole steps, so no aim can move the start at ss by less than about one code. The TDC is being repaired in its own note; the ss rows of the ten-cycle run wait on that repair.
+The codes of every ten-cycle run are almost all even (all ten at ss and ff, eight of ten at tt). A sweep of the stop delay against the TDC alone (schematic, ff, 40 stop edges 4 ps apart) read code 60 over 68 ps, 61 and 63 once each, and 62 over 40 ps, against a line step of 21.8 ps. The TDC's odd codes are therefore almost empty, and the loop sees a quantiser of two line stages (85 ps at ss). A lock point placed from ten such codes moves with the reference delay by whole steps, so no aim can move the start at ss by less than about one code. The TDC's odd stages now have flops of their own type (note on the TDC odd codes).
+
+### Runs with the repaired TDC
+
+With the repaired TDC, the loop bench read odd and even codes alike in the trial (56, 58, 61, 63, 65 among them at ss). The lock probe's step, a slope fitted on its four codes, came out at 46.4 ps at ss against 37.5 ps along the line and 40.3 and 39.7 ps in the trial and the run, so the floor came to 95.8 ps and left 4 ps below the top of the window. Placed with that slope, the lock points of the trial and the run differed by 7.7 ps, and the run started at 105.0 ps. Placed with the line's step, the same two runs give lock points 2.2 ps apart. The trial and the run now place their lock points, and the floor, with the line's step from the TDC fit. One run at ss (`signoff sim signoff/ensclk.toml loop --corner ss`, schematic) then gave:
+
+| Figure at ss | Repaired TDC, line step | Limit |
+|---|---|---|
+| Step agreement, worse run | 11.0% | at most 20% |
+| Step agreement of the settling run | 4.8% | |
+| Trial start, aim | 41.1 ps, 88.6 ps | |
+| Start phase error, ten-cycle run | 94.6 ps | 60 to 100 ps |
+| Floor of the first correction | 77.2 ps | below the start |
+| Locked cycles of the ten-cycle run | 10 | 10 |
+| Mean DCO frequency, last 20 cycles | 990.110 MHz | 990.001 to 990.199 MHz |
+| Analog power | 4.53 mW | |
+
+The tt and ff runs beside it ran past the bench's 45 minutes with three loop benches and the TDC benches on the machine and were stopped, so their figures come from the clean-clone CI run given in the README. The bench now has 75 minutes.
 
 ## Start of the ring
 
