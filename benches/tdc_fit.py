@@ -303,6 +303,16 @@ def analyse_fit(folder):
     }
 
 
+def cleared_read(wave, name, vdd):
+    """Stop delay and code of a read whose first stop edge clears the flops and whose second samples"""
+    start = crossings(wave["time"], _column(wave, "start"), 0.5 * vdd, True)
+    stop = crossings(wave["time"], _column(wave, "stop"), 0.5 * vdd, True)
+    if start.size != 1 or stop.size != 2:
+        raise FitError(f"{name} needs one start edge, and two stop edges that clear and then sample")
+    bits = [_column(wave, f"q{bit}") for bit in range(STAGES)]
+    return stop[1] - start[0], read_code(wave["time"], bits, wave["time"][-1], vdd)[0]
+
+
 def analyse_thresholds(folder):
     """Threshold delay of every stage from a finished tdc_thresholds.sp run.
 
@@ -317,14 +327,9 @@ def analyse_thresholds(folder):
     # Read every code, the first of them full
     delays, codes = [], []
     for name in ("thresholds_first.txt", *THRESHOLD_READS):
-        read = read_waveforms(folder / name)
-        start = crossings(read["time"], _column(read, "start"), 0.5 * vdd, True)
-        stop = crossings(read["time"], _column(read, "stop"), 0.5 * vdd, True)
-        if start.size != 1 or stop.size != 2:
-            raise FitError(f"{name} needs one start edge, and two stop edges that clear and then sample")
-        bits = [_column(read, f"q{bit}") for bit in range(STAGES)]
-        codes.append(read_code(read["time"], bits, read["time"][-1], vdd)[0])
-        delays.append(stop[1] - start[0])
+        delay, code = cleared_read(read_waveforms(folder / name), name, vdd)
+        delays.append(delay)
+        codes.append(code)
     if codes[0] != STAGES or stage_times[-1] >= delays[0]:
         raise FitError(f"the first read gave {codes[0]} of {STAGES}, so the line was not passed before the sample")
 
@@ -410,14 +415,9 @@ def analyse_sweep(folder, reads):
         if not path.is_file():
             raise FitError(f"read {index} of {reads} is missing from the sweep")
         wave = read_waveforms(path)
-        vdd = float(np.max(_column(wave, "start")))
-        start = crossings(wave["time"], _column(wave, "start"), 0.5 * vdd, True)
-        stop = crossings(wave["time"], _column(wave, "stop"), 0.5 * vdd, True)
-        if start.size != 1 or stop.size != 2:
-            raise FitError(f"{path.name} needs one start edge, and two stop edges that clear and then sample")
-        bits = [_column(wave, f"q{bit}") for bit in range(STAGES)]
-        codes.append(read_code(wave["time"], bits, wave["time"][-1], vdd)[0])
-        delays.append(stop[1] - start[0])
+        delay, code = cleared_read(wave, path.name, float(np.max(_column(wave, "start"))))
+        delays.append(delay)
+        codes.append(code)
     return delays, codes
 
 
