@@ -25,23 +25,23 @@ The loop bench takes the two-run form of the specification (`signoff run signoff
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Start phase error | 232.9 ps | 211.6 ps | 219.4 ps | at least 200 ps | settling run |
+| Start phase error | 231.0 ps | 236.2 ps | 232.2 ps | at least 200 ps | settling run |
 | Locked cycles at the end of the run | 31 | 31 | 31 | at least 20 | settling run |
-| Mean DCO frequency over the last 20 cycles | 990.068 MHz | 990.135 MHz | 990.083 MHz | 990.001 to 990.199 MHz | settling run |
-| Start phase error | 76.5 ps | 88.9 ps | 64.8 ps | 60 to 100 ps | ten-cycle run |
-| Floor below which the first correction rounds to no move | 54.2 ps | 79.1 ps | 33.4 ps | below the start | ten-cycle run |
+| Mean DCO frequency over the last 20 cycles | 990.104 MHz | 990.107 MHz | 990.080 MHz | 990.001 to 990.199 MHz | settling run |
+| Start phase error | 85.5 ps | 92.6 ps | 81.7 ps | 60 to 100 ps | ten-cycle run |
+| Floor below which the first correction rounds to no move | 50.4 ps | 77.2 ps | 30.7 ps | below the start | ten-cycle run |
 | Cycles inside the lock window | 10 | 10 | 10 | 10 | ten-cycle run |
 | Cycles with the commanded divider count | 10 | 10 | 10 | 10 | ten-cycle run |
 | Sign of the first correction | +1 | +1 | +1 | +1 | ten-cycle run |
-| Step agreement with the model, worse run (missed) | 65.4% | 62.4% | 83.7% | at most 20% | both runs |
-| Step agreement of the settling run alone | 7.0% | 5.5% | 5.7% | | settling run |
-| Analog power, locked on 990.1 MHz | 5.40 mW | 4.37 mW | 6.80 mW | at most 14 mW at tt | ten-cycle run |
-| Acquisition gear chosen by the model | 13 cycles | 7 cycles | 6 cycles | | bench fit |
-| CPU time of the whole bench | 45.4 min | 38.1 min | 51.5 min | | |
+| Step agreement with the model, worse run | 12.2% | 5.0% | 19.8% | at most 20% | both runs |
+| Step agreement of the settling run alone | 5.9% | 5.0% | 6.0% | | settling run |
+| Analog power, locked on 990.1 MHz | 5.57 mW | 4.54 mW | 6.98 mW | at most 14 mW at tt | ten-cycle run |
+| Acquisition gear chosen by the model | 10 cycles | 5 cycles | 6 cycles | | bench fit |
+| CPU time of the whole bench | 47.5 min | 39.3 min | 53.3 min | | |
 
-Power at tt by block, from the same ten-cycle run: DCO 3.14 mW, outbuf into 200 fF 1.14 mW, TDC 0.72 mW, divider 0.24 mW, retimer 0.14 mW, refbuf 0.02 mW, kit buffers 0.002 mW. The logic's power comes with the OpenROAD flow, so the total power goal is open.
+Power at tt by block, from the same ten-cycle run: DCO 3.14 mW, outbuf into 200 fF 1.14 mW, TDC 0.89 mW, divider 0.24 mW, retimer 0.14 mW, refbuf 0.02 mW, kit buffers 0.002 mW. The logic's power comes with the OpenROAD flow, so the total power goal is open.
 
-The model agreement misses because the ring of the ten-cycle run keeps drifting by about 0.07% after its start, while the model holds one frequency for each code. The open coarse plates of the ring node that starts high are pulled below ground, clamped by their switch junctions, and creep back over hundreds of nanoseconds. A second attempt that started every ring node low met the row at tt and ss (13.7 and 18.7%) and gave 35.3% at ff, but it moved the ten-cycle run's start at ss to 111.3 ps, out of its window, and was not kept (note on the model agreement of the transistor run). The settling run, whose DCO holds its law from the first edge, agrees within 7%.
+The ten-cycle run is run twice. A closed-loop trial places the run's own lock point from its codes with the TDC line's step, and the recorded run is moved from the trial's start to its aim, so the start lands within 6 ps of it (aims 80.0, 88.6 and 80.0 ps). Every ring node starts low, because an open coarse plate pulled below ground creeps back over hundreds of nanoseconds and the ring would drift through the run. The model starts on the run's closing cycle with the code that the run's logic registered there and with the logic's own LMS steps. The agreement at ff has little margin (19.8% against 20%). The earlier attempts and their figures are in the note on the model agreement of the transistor run. The TDC read almost no odd codes until its odd stages got flops of their own type (note on the TDC odd codes).
 
 ### Model
 
@@ -49,15 +49,16 @@ The model bench fits the plant at each corner from lean block decks of the schem
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Worst relock over the channel set, band search included | 2.22 µs | 2.19 µs | 1.26 µs | at most 4 µs |
+| Worst relock over the channel set, band search included | 2.06 µs | 2.25 µs | 1.21 µs | at most 4 µs |
 | Cycle slips through the temperature ramp | 0 | 0 | 0 | 0 |
-| Largest phase error through the ramp | 84 ps | 113 ps | 44 ps | at most 150 ps |
-| Random jitter, 10 kHz to 50 MHz on 990.1 MHz, from device noise | 3.74 ps | | | at most 12 ps (stretch 9 ps) |
-| Worst fractional spur after LMS trim | −39.3 dBc | −35.6 dBc | −40.5 dBc | at most −32 dBc |
-| Worst fractional spur, five TDC mismatch samples (tdc bench) | −39.2 to −40.8 dBc | | | at most −32 dBc |
-| Bandwidth after gain trim, worst of 0.5 and 1.0 GHz | 3.49 MHz | 2.32 MHz | 2.35 MHz | 2 to 4 MHz |
-| Peaking after gain trim | 1.37 dB | 1.69 dB | 1.56 dB | at most 2 dB |
-| LMS convergence from cold start | 1.17 µs | 5.82 µs | 4.22 µs | stretch: at most 20 µs |
+| Largest phase error through the ramp | 56 ps | 113 ps | 43 ps | at most 150 ps |
+| Random jitter, 10 kHz to 50 MHz on 990.1 MHz, from device noise | 3.73 ps | | | at most 12 ps (stretch 9 ps) |
+| Worst fractional spur after LMS trim | −39.7 dBc | −35.3 dBc | −42.7 dBc | at most −32 dBc |
+| Worst fractional spur, five TDC mismatch samples (tdc bench) | −33.2 to −38.1 dBc | | | at most −32 dBc |
+| Narrowest code of the stop-delay sweep, five TDC mismatch samples (tdc bench) | 0.58 to 1.16 steps | | | own gate: at least 0.5 |
+| Bandwidth after gain trim, worst of 0.5 and 1.0 GHz | 3.52 MHz | 2.34 MHz | 2.37 MHz | 2 to 4 MHz |
+| Peaking after gain trim | 1.37 dB | 1.67 dB | 1.56 dB | at most 2 dB |
+| LMS convergence from cold start | 1.17 µs | 6.07 µs | 4.31 µs | stretch: at most 20 µs |
 
 The jitter at tt splits into the fine code's quantisation 2.4 ps as the loop dithers it, the TDC's quantisation 2.4 ps, the DCO's device noise 1.5 ps, the thermal edge jitter of the TDC line, its stop path and the retimer 0.14 ps, and the reference buffer 0.02 ps. The DCO's free-running phase noise is −103.3 dBc/Hz at 1 MHz. A rounded fine code would give 6.5 ps and a halved fine step 4.1 ps (note on the jitter sources). Through the temperature ramp the loop feeds the slope of its fine level forward and launches each band switch with the offset fine code in the same cycle, so it holds lock with no slip (note on re-centring through the ramp). The law of the model carries a cubic term and the codes either side of the top coarse bit, which the ring needs (note on the DCO law at the top coarse bit).
 

@@ -45,11 +45,11 @@ After reset the logic is in manual mode and drives the codes in its registers. T
 
 ### Channel change
 
-Each write of a new channel to FCW in automatic mode starts a channel change. The sequencer solves the law for the coarse code and a fine code aimed at 16 of the 64 units, rescales the gains and the LMS seed of g for the new frequency, restarts the divider on `ref`, presets the fine code and closes the loop. The proportional gain is doubled for the first `acquire_cycles` cycles and the integrator is kept when the tracking gains return. When the divclk count runs off by two edges or the fine code sits at an end for 16 cycles, the sequencer solves again on the next coarse code. The model gives the worst relock over its channel set as 2.22, 2.19 and 1.26 µs at tt, ss and ff (model bench in the clean-clone CI run, model fitted to the schematics).
+Each write of a new channel to FCW in automatic mode starts a channel change. The sequencer solves the law for the coarse code and a fine code aimed at 16 of the 64 units, rescales the gains and the LMS seed of g for the new frequency, restarts the divider on `ref`, presets the fine code and closes the loop. The proportional gain is doubled for the first `acquire_cycles` cycles and the integrator is kept when the tracking gains return. When the divclk count runs off by two edges or the fine code sits at an end for 16 cycles, the sequencer solves again on the next coarse code. The model gives the worst relock over its channel set as 2.06, 2.25 and 1.21 µs at tt, ss and ff (model bench in the clean-clone CI run, model fitted to the schematics).
 
 ### Temperature tracking
 
-While locked, the fine code is averaged over windows of 64 cycles, and the change of that level from one window to the next is fed forward to the integrator, so the loop follows the ring's drift of about 0.19% per °C without a standing phase error. When the average leaves 10% to 90% of the bank, the coarse code steps by one and the integrator is offset by the predicted step. The coarse output waits one cycle for the fine path, so the new band and the offset fine code reach the ring together, and the proportional gain is doubled for four times `acquire_cycles` after the switch. The scale s is learned from the settled jump two windows later, and k follows the fine code on the channel. Through the specification's ramp, −40 to 125 °C in 200 µs on 0.5 and 1.0 GHz, heating and cooling, the model gives no cycle slip and a largest phase error of 84, 113 and 44 ps at tt, ss and ff (model bench in the clean-clone CI run, model fitted to the schematics).
+While locked, the fine code is averaged over windows of 64 cycles, and the change of that level from one window to the next is fed forward to the integrator, so the loop follows the ring's drift of about 0.19% per °C without a standing phase error. When the average leaves 10% to 90% of the bank, the coarse code steps by one and the integrator is offset by the predicted step. The coarse output waits one cycle for the fine path, so the new band and the offset fine code reach the ring together, and the proportional gain is doubled for four times `acquire_cycles` after the switch. The scale s is learned from the settled jump two windows later, and k follows the fine code on the channel. Through the specification's ramp, −40 to 125 °C in 200 µs on 0.5 and 1.0 GHz, heating and cooling, the model gives no cycle slip and a largest phase error of 56, 113 and 43 ps at tt, ss and ff (model bench in the clean-clone CI run, model fitted to the schematics).
 
 ### Loss of lock and failed calibration
 
@@ -75,7 +75,7 @@ An LC oscillator would have lower phase noise, but a tile has no room for a coil
 
 ## Power
 
-The analog blocks draw 5.40 mW locked on 990.1 MHz at tt (ten-cycle transistor run, schematic): DCO 3.14 mW, outbuf into 200 fF about 1.1 mW, TDC 0.72 mW, divider 0.24 mW, retimer 0.14 mW, refbuf 0.02 mW. The logic synthesises to 393 free-running flops and 1,268 flops behind clock gates, and its power comes with the OpenROAD flow.
+The analog blocks draw 5.57 mW locked on 990.1 MHz at tt (ten-cycle transistor run in the clean-clone CI run, schematic): DCO 3.14 mW, outbuf into 200 fF about 1.1 mW, TDC 0.89 mW, divider 0.24 mW, retimer 0.14 mW, refbuf 0.02 mW. The logic synthesises to 393 free-running flops and 1,268 flops behind clock gates, and its power comes with the OpenROAD flow.
 
 ## Simulation notes
 
