@@ -17,7 +17,7 @@ ensclk is a fractional-N all-digital PLL that clocks one tile of an accelerator 
 
 Every figure below names the run that made it and whether it comes from the model, the schematic or an extracted layout. No block is drawn yet, so every transistor figure is from the schematics, simulated with junction areas and estimated wire loads, and the model is fitted at each corner to block simulations of those schematics. The rows that are not met or not built yet are listed in `signoff/pending`, which CI prints.
 
-The figures of the tables below come from `signoff run signoff/ensclk.toml` and `signoff run signoff/dco.toml` as `.ci/run` ran them on a clean clone. That run gave SIGNOFF OPEN for both configurations, with every failed item in `signoff/pending`, caught 3 of 3 planted faults and passed 701 tests with 11 listed misses. It took 60 minutes of wall time on 8 cores and 225.8 CPU-minutes of benches (loop 138.7, dco 41.4 over both configurations, model 33.5, tdc 11.4, logic 0.7), which is over the 200 CPU-minutes that CI aims at. `doc/figures/loop_settling_tt.png` is the settling run at tt, `doc/figures/dco_tuning_tt.png` the DCO's bands at tt and both temperature ends, and `doc/figures/phase_noise_tt.png` the phase noise by source at tt.
+The figures of the tables below come from `signoff run signoff/ensclk.toml` and `signoff run signoff/dco.toml` as `.ci/run` ran them on a clean clone. That run gave SIGNOFF OPEN for both configurations, with every failed item in `signoff/pending`, caught 3 of 3 planted faults and passed 766 tests with 11 listed misses. It took 60 minutes of wall time on 8 cores and 251.1 CPU-minutes of benches (loop 140.1, tdc 40.1 with its new stop-delay sweep, dco 38.5 over both configurations, model 31.9, logic 0.7), which is over the 200 CPU-minutes that CI aims at. `doc/figures/loop_settling_tt.png` is the settling run at tt, `doc/figures/dco_tuning_tt.png` the DCO's bands at tt and both temperature ends, and `doc/figures/phase_noise_tt.png` the phase noise by source at tt.
 
 ### Loop
 
