@@ -172,6 +172,10 @@ With the repaired TDC, the loop bench read odd and even codes alike in the trial
 
 The tt and ff runs beside it ran past the bench's 45 minutes with three loop benches and the TDC benches on the machine and were stopped, so their figures come from the clean-clone CI run given in the README. The bench now has 75 minutes.
 
+### Result
+
+The clean-clone CI run (`.ci/run`, schematic) gave a step agreement of 12.2%, 5.0% and 19.8% at tt, ss and ff (settling run 5.9%, 5.0% and 6.0%), with the ten-cycle run starting at 85.5, 92.6 and 81.7 ps above floors of 50.4, 77.2 and 30.7 ps and holding all ten cycles at every corner. The row is met, with little margin at ff.
+
 ## Start of the ring
 
 The run also shows a property of the DCO. An open coarse plate that is pulled below ground is clamped by its switch's junction and creeps back over hundreds of nanoseconds, so the ring's frequency depends on how it started. A drawn DCO may want a bleed path on those plates.
