@@ -877,14 +877,13 @@ def main():
     say(f"transistor run: ring gain {run_gain / 1e6:.3f} MHz/LSB over {run_gain_intervals} reference cycles from the "
         f"first correction, against {edges['ring_gain'] / 1e6:.3f} MHz/LSB from the loop's start")
     power = supply_power(transistor_wave, supplies, where["vdd"], counted[0].start, counted[-1].end)
-    run_floor = loop_measure.correction_floor(design.kp_code.value, design.ki_code.value, transistor["step"])
     results |= {
         "transistor_start_phase_error_ps": start_error * 1e12,
         "transistor_locked_cycles": int(np.count_nonzero(transistor["flags"][ten])),
         "transistor_counts_right": sum(cycle.count == cycle.commanded for cycle in counted),
         "transistor_correction_sign": correction_sign(start_error, moved),
         "transistor_fine_move": moved,
-        "transistor_floor_ps": run_floor * 1e12,
+        "transistor_floor_ps": fit_floor * 1e12,
         "transistor_last_error_ps": transistor["errors"][ten][-1] * 1e12,
         "transistor_lock_point_ps": transistor["lock"] * 1e12,
         "transistor_duty_error_ps": transistor["duty"] * 1e12,
@@ -900,7 +899,7 @@ def main():
         "analog_power_mw": sum(power.values()) * 1e3,
         **{f"power_{supply.removeprefix('vdd_')}_mw": value * 1e3 for supply, value in power.items()},
     }
-    failures += start_failures(start_error, run_floor)
+    failures += start_failures(start_error, fit_floor)
 
     # Start the model from the state of each run and compare
     law_period = law["period"] + (values["fine"] - law["fine"]) * law["fine_step"]

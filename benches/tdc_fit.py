@@ -336,14 +336,14 @@ def analyse_thresholds(folder):
     offset = threshold_offset(stage_times, delays, codes)
     thresholds = stage_times + offset
     step = fit_step(thresholds)
-    residual = thresholds - np.polyval(np.polyfit(np.arange(STAGES), thresholds, 1), np.arange(STAGES))
+    dnl, inl = line_errors(thresholds, step)
     return {
         "thresholds_s": thresholds,
         "stage_times_s": stage_times,
         "step_s": step,
         "offset_s": offset,
-        "dnl_lsb": float(np.max(np.abs(np.diff(thresholds) / step - 1))),
-        "inl_lsb": float(np.max(np.abs(residual)) / step),
+        "dnl_lsb": dnl,
+        "inl_lsb": inl,
         "delays_s": delays,
         "codes": codes,
     }
