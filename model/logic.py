@@ -218,11 +218,12 @@ WRITABLE = {FCW: 0xFFFFFF, CONTROL: 0x3F, CODES: 0x7F7F, GAINS: 0x1FFF1FFF, TARG
             LMS: 0xFFFFFFFF, NOMINAL: 0xFFFFF, LAW_INDEX: 0xF}
 
 R_NOMINAL = 198541
+CHANNEL_INTEGERS = range(5, 11)
 RESET_REGISTERS = {
     FCW: (9 << 20) | 944767,
     CONTROL: 0b0101,
     CODES: (32 << 8) | 64,
-    GAINS: (0x0A68 << 16) | 0x0A22,
+    GAINS: (0x1B27 << 16) | 0x0922,
     TARGET: (E_SAT << 8) | TARGET_CODE,
     LMS: 40 << G_FRACTION,
     NOMINAL: R_NOMINAL,
@@ -256,13 +257,21 @@ PIN_CYCLES = 16
 CLOSE_DELAY = 3
 ACQUIRE_LIMIT = 4000
 
-TRAIN_FRACTION = 0x4CCCD
+TRAIN_FRACTION = 316000
+TRAIN_INTEGER_MAX = 9
 FINE_LOW, FINE_HIGH = 410, 3686
 QUOTIENT_MAX = (1 << 24) - 1
+DIVISOR_BITS = 42
 COUNT_MODULUS = 16
 
 # Doubled proportional gain after a band switch, in multiples of the acquisition gear (a shift)
 SWITCH_GEAR_SHIFT = 2
+
+# Tracking parts that sum the weights of a band step and of the present band, one weight a cycle
+SUM_STEP, SUM_BAND = 11, 12
+
+# Tracking part that scales the settled jump of a band switch by sigma
+LEARN = 13
 
 # A level slope of one unit a window is 16 integrator units a cycle
 DRIFT_SHIFT = 4
@@ -287,7 +296,7 @@ def gain_from_field(word):
 def divide(numerator, denominator):
     """Quotient of the serial divider, all ones when it would not fit in 24 bits"""
     numerator &= (1 << 48) - 1
-    denominator &= (1 << 48) - 1
+    denominator &= (1 << DIVISOR_BITS) - 1
     if denominator == 0 or numerator >> 24 >= denominator:
         return QUOTIENT_MAX
     return numerator // denominator
@@ -355,11 +364,14 @@ class Controller(ControlLogic):
         self.registers = dict(RESET_REGISTERS)
         for address, value in (registers or {}).items():
             self.check_write(address, value)
+            if address == FCW and field(value, FRACTION_BITS, 4) not in CHANNEL_INTEGERS:
+                raise ValueError(f"channel word {value:#x} has an integer part outside 5 to 10")
             self.registers[address] = value & WRITABLE.get(address, 0)
         super().__init__(5, 0, ShiftAdd(0, 0, 0, 0), ShiftAdd(0, 0, 0, 0), g=G_LIMITS[0],
                          delay=delay, stages=stages)
         self.pending = []
         self.reload = False
+        self.fcw_refused = 0
         self.carry = 0
         self.select_next = 0
         self.load_registers()
@@ -399,11 +411,11 @@ class Controller(ControlLogic):
         self.quotient = 0
         self.rho = self.units = self.remainder = self.scale = 0
         self.search_coarse = self.count_high = self.count_low = 0
-        self.base_at_search = 0
         self.level_a = self.guess = 0
         self.g_reference = self.g_start = self.units_start = self.scale_word = self.error_limit = 0
         self.lock_count = self.saturated_count = self.pinned = 0
         self.pending_switch = 0
+        self.band_sum = self.jump = 0
         self.predicted = 0
         self.sigma_used = 0
 
@@ -457,8 +469,8 @@ class Controller(ControlLogic):
         if address in WRITABLE:
             return self.registers[address]
         if address == STATUS:
-            return ((self.error & 0xFFFF) << 16) | (self.out["cal_fail"] << 9) | (self.out["lock"] << 8) \
-                | (int(self.saturated) << 7) | self.fine
+            return ((self.error & 0xFFFF) << 16) | (self.fcw_refused << 10) | (self.out["cal_fail"] << 9) \
+                | (self.out["lock"] << 8) | (int(self.saturated) << 7) | self.fine
         if address == TAPS:
             return ((self.d & 0xFFF) << 16) | self.g
         if address == LAW_DATA:
@@ -552,7 +564,7 @@ class Controller(ControlLogic):
             elif self.part == 1:
                 if starting:
                     self.units_start = self.product >> 18
-                    self.multiply(self.phi_register, self.g_seed)
+                    self.multiply(RESET_REGISTERS[FCW], self.g_seed)
                 else:
                     self.g_reference = self.product >> 24
                     self.multiply(self.units_start, self.g_reference)
@@ -621,7 +633,7 @@ class Controller(ControlLogic):
                 self.quotient = divide(3072 * self.count_low, spread)
                 self.part, self.timer = 3, DIVIDE_CYCLES
                 return
-            self.base_at_search = self.quotient - (8 << 6)
+            self.store(LAW_A, self.quotient - (8 << 6))
             if not self.r_nominal >> 1 <= law[LAW_R] <= self.r_nominal << 1:
                 self.fail()
                 return
@@ -646,7 +658,7 @@ class Controller(ControlLogic):
         self.calibrated, self.point_valid = 0, 0
         self.store(LAW_SIGMA, SIGMA_ONE)
         self.state, self.part, self.timer = START, 0, DIVIDE_CYCLES
-        self.quotient = divide(1 << 40, self.phi_register)
+        self.quotient = divide(1 << 40, RESET_REGISTERS[FCW])
 
     def weight_count(self):
         """Count the lower code of bit i with its lower bits all set"""
@@ -721,10 +733,11 @@ class Controller(ControlLogic):
             self.weight_count()
             return
 
-        # Refer the base to coarse code 0 and train on a safe fraction
-        self.store(LAW_A, self.base_at_search - sum(law[LAW_W0 + bit] for bit in range(7) if self.search_coarse >> bit & 1))
+        # Refer the base to coarse code 0 and train on a safe fraction, one integer lower on 1.0 GHz
+        self.store(LAW_A, law[LAW_A] - sum(law[LAW_W0 + bit] for bit in range(7) if self.search_coarse >> bit & 1))
         self.calibrated = 1
-        self.start_solve((self.phi_register & ~(MODULUS - 1)) | TRAIN_FRACTION, TRAIN)
+        integer = min(self.phi_register >> FRACTION_BITS, TRAIN_INTEGER_MAX)
+        self.start_solve(integer << FRACTION_BITS | TRAIN_FRACTION, TRAIN)
 
     def solve(self):
         law, out = self.law, self.out
@@ -889,20 +902,18 @@ class Controller(ControlLogic):
             jump = -(level - self.sample_before)
             self.pending_switch = 0
             if jump * self.predicted > 0:
-                self.multiply(self.sigma_used, abs(jump))
-                self.part = 4
+                self.jump = abs(jump)
+                self.part = LEARN
         else:
             # Feed the fine level's slope forward to the integrator
             self.drift = clamp(level - previous, -DRIFT_LIMIT, DRIFT_LIMIT)
+            # Sum the weights of the band step, or of the band, over the next cycles
+            self.band_sum, self.bit = 0, 0
             if level < FINE_LOW and code > 0 or level > FINE_HIGH and code < 127:
-                # Step one band and offset the integrator by the predicted step
-                new = code - 1 if level < FINE_LOW else code + 1
-                self.multiply(self.band_difference(code, new), law[LAW_SIGMA])
                 self.sample_before = previous
-                self.part = 5
+                self.part = SUM_STEP
             else:
-                self.multiply(sum(law[LAW_W0 + bit] for bit in range(7) if code >> bit & 1), law[LAW_SIGMA])
-                self.part = 6
+                self.part = SUM_BAND
 
     def step_band(self, code, new):
         """Solve again on the next band, with the fine code preset where the last band ran out"""
@@ -910,6 +921,10 @@ class Controller(ControlLogic):
         end = FINE_MAX if new > code else 0
         self.start_solve(self.phi_register, ACQUIRE, forced=new,
                          preset=clamp(end - ((difference + 32) >> 6), 0, FINE_MAX))
+
+        # Keep the channel's divide, gains and g product, since only the band changes
+        self.part = 6
+        self.multiply(self.rho, self.g_reference)
 
     def band_difference(self, code, new):
         """Law units of coarse code new less those of code, in 1/64 fine LSB and unscaled"""
@@ -926,20 +941,34 @@ class Controller(ControlLogic):
         law, out = self.law, self.out
         part = self.part
         if self.wait:
-            # Finish a scale, g or base update that is dividing
+            # Finish a scale or base update that is dividing
             self.wait -= 1
             if self.wait:
                 return
             if part == 1:
                 self.store(LAW_SIGMA, clamp(self.quotient, SIGMA_ONE >> 1, SIGMA_ONE << 1))
-            elif part == 2:
-                out.update(set_g=1, g=clamp(self.quotient, *G_LIMITS))
             elif part == 3:
                 self.store(LAW_A, -self.quotient if self.negative else self.quotient)
             self.part = 0
+        elif part == LEARN:
+            self.multiply(self.sigma_used, self.jump)
+            self.part = 4
         elif part == 4:
             self.quotient = divide(self.product, abs(self.predicted))
             self.part, self.wait = 1, DIVIDE_CYCLES
+        elif part in (SUM_STEP, SUM_BAND):
+            # Add one weight a cycle, then scale the sum by sigma
+            code = out["coarse"]
+            if self.bit == 7:
+                self.multiply(self.band_sum, law[LAW_SIGMA])
+                self.part = 5 if part == SUM_STEP else 6
+                return
+            if part == SUM_STEP:
+                new = code - 1 if self.sample < FINE_LOW else code + 1
+                self.band_sum += self.band_difference(code & 1 << self.bit, new & 1 << self.bit)
+            else:
+                self.band_sum += law[LAW_W0 + self.bit] if code >> self.bit & 1 else 0
+            self.bit += 1
         elif part == 5:
             code = out["coarse"]
             self.predicted = clamp(self.product >> 12, -(FINE_MAX << 6), FINE_MAX << 6)
@@ -972,19 +1001,12 @@ class Controller(ControlLogic):
             self.point_phi, self.point_units, self.point_valid = self.target_phi, self.settled, 1
             self.part, self.wait = 3, DIVIDE_CYCLES
         elif part == 9:
+            # A frozen g is not scaled with r, because the TDC step moves far less with temperature than
+            # the fine unit that r follows, and no law word follows the step more closely
             r = (self.product >> 22) & ((1 << LAW_BITS[LAW_R][0]) - 1)
             self.point_phi, self.point_units, self.point_valid = self.target_phi, self.settled, 1
-            if self.freeze_g and law[LAW_R]:
-                self.held = r
-                self.multiply(self.g, r)
-                self.part = 10
-            else:
-                self.store(LAW_R, r)
-                self.part = 0
-        elif part == 10:
-            self.quotient = divide(self.product, law[LAW_R])
-            self.store(LAW_R, self.held)
-            self.part, self.wait = 2, DIVIDE_CYCLES
+            self.store(LAW_R, r)
+            self.part = 0
 
     def step(self, code, count):
         if not isinstance(code, int) or isinstance(code, bool) or not 0 <= code <= self.stages:
@@ -1047,6 +1069,11 @@ class Controller(ControlLogic):
         self.closed_last, self.acquire_count = closed, acquire_count
         self.coarse = self.coarse_now
         for address, data in self.pending:
+            if address == FCW:
+                # Refuse an integer part that the divider can't take, keeping the channel
+                self.fcw_refused = int(field(data, FRACTION_BITS, 4) not in CHANNEL_INTEGERS)
+                if self.fcw_refused:
+                    continue
             if address in WRITABLE:
                 self.registers[address] = data & WRITABLE[address]
             elif address == LAW_DATA and self.registers[LAW_INDEX] < 10 and not self.auto:

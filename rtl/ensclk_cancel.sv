@@ -7,7 +7,7 @@ module ensclk_cancel #(
     input  logic                 clk,
     input  logic                 rst_n,
     input  logic [K-1:0]         tdc_q,
-    input  logic [CODE_BITS-1:0] q0,
+    input  logic [7:0]           q0,
     input  logic [14:0]          e_sat,
     input  logic [15:0]          g,
     input  logic signed [11:0]   d,

@@ -7,8 +7,8 @@ module ensclk_ctrl #(
     parameter logic [5:0]  CONTROL_RESET = 6'b000101,
     parameter logic [6:0]  COARSE_RESET = 7'd64,
     parameter logic [6:0]  FINE_RESET = 7'd32,
-    parameter logic [12:0] KP_RESET = 13'h0a22,
-    parameter logic [12:0] KI_RESET = 13'h0a68,
+    parameter logic [12:0] KP_RESET = 13'h0922,
+    parameter logic [12:0] KI_RESET = 13'h1b27,
     parameter logic [7:0]  Q0_RESET = 8'd66,
     parameter logic [14:0] E_SAT_RESET = 15'd1536,
     parameter logic [7:0]  ACQUIRE_CYCLES_RESET = 8'd0,
@@ -69,6 +69,7 @@ module ensclk_ctrl #(
     logic [1:0]  mu_g, mu_d;
     logic [19:0] r_nominal;
     logic [3:0]  law_index;
+    logic        fcw_accepted, fcw_refused;
 
     logic               run, closed, reload;
     logic               closed_last, acquire;
@@ -95,9 +96,15 @@ module ensclk_ctrl #(
     logic [3:0]         seq_state;
     logic [23:0]        law_read;
 
+    // Refuse a channel whose integer part the divider can't take, and flag it until the next channel
+    assign fcw_accepted = wdata[23:20] >= 4'd5 && wdata[23:20] <= 4'd10;
+
+    ensclk_gated_register #(.WIDTH(1)) fcw_refused_register (
+        .clk, .rst_n, .load(we && addr == FCW), .value(!fcw_accepted), .q(fcw_refused));
+
     // Write the register bus through one clock gate a register
     ensclk_gated_register #(.WIDTH(24), .RESET(FCW_RESET)) fcw_register (
-        .clk, .rst_n, .load(we && addr == FCW), .value(wdata[23:0]), .q({fcw_integer, fcw_fraction}));
+        .clk, .rst_n, .load(we && addr == FCW && fcw_accepted), .value(wdata[23:0]), .q({fcw_integer, fcw_fraction}));
     ensclk_gated_register #(.WIDTH(6), .RESET(CONTROL_RESET)) control_register (
         .clk, .rst_n, .load(we && addr == CONTROL), .value(wdata[5:0]),
         .q({calibrate, automatic_mode, restart, lms_enable, open_loop, enable}));
@@ -123,7 +130,7 @@ module ensclk_ctrl #(
             GAINS:   rdata = {3'd0, ki, 3'd0, kp};
             TARGET:  rdata = {1'b0, acquire_cycles, e_sat, q0};
             LMS:     rdata = {mu_d, mu_g, d_seed, g_seed};
-            STATUS:  rdata = {error, 6'd0, cal_fail, lock, saturated, fine_code};
+            STATUS:  rdata = {error, 5'd0, fcw_refused, cal_fail, lock, saturated, fine_code};
             TAPS:    rdata = {4'd0, d, g};
             NOMINAL: rdata = {12'd0, r_nominal};
             LAW_INDEX: rdata = {28'd0, law_index};
@@ -190,7 +197,7 @@ module ensclk_ctrl #(
         .clk,
         .rst_n,
         .tdc_q,
-        .q0(q0[CODE_BITS-1:0]),
+        .q0,
         .e_sat,
         .g,
         .d,
@@ -252,7 +259,9 @@ module ensclk_ctrl #(
         .count(divider_count)
     );
 
-    ensclk_sequencer sequencer (
+    ensclk_sequencer #(
+        .NOMINAL_CHANNEL(FCW_RESET)
+    ) sequencer (
         .clk,
         .rst_n,
         .automatic_mode,
@@ -270,7 +279,6 @@ module ensclk_ctrl #(
         .error,
         .saturated,
         .g,
-        .freeze_g,
         .coarse(seq_coarse),
         .phi(seq_phi),
         .run(seq_run),

@@ -1,19 +1,22 @@
 // Serial restoring divider, one quotient bit a cycle
 
-module ensclk_divide (
-    input  logic        clk,
-    input  logic        rst_n,
-    input  logic        start,
-    input  logic [47:0] numerator,
-    input  logic [47:0] denominator,
-    output logic [23:0] quotient
+module ensclk_divide #(
+    parameter int DIVISOR_BITS = 42
+) (
+    input  logic                    clk,
+    input  logic                    rst_n,
+    input  logic                    start,
+    input  logic [47:0]             numerator,
+    input  logic [47:0]             denominator,
+    input  logic [DIVISOR_BITS-1:0] divisor,
+    output logic [23:0]             quotient
 );
 
-    logic        busy, gated;
-    logic [4:0]  steps;
-    logic [48:0] remainder, trial;
-    logic [47:0] divisor;
-    logic [23:0] low;
+    logic                    busy, gated, borrow;
+    logic [4:0]              steps;
+    logic [DIVISOR_BITS-1:0] divisor_in, remainder;
+    logic [DIVISOR_BITS:0]   shifted, trial;
+    logic [23:0]             low;
 
     ensclk_clock_gate gate (
         .clk,
@@ -21,8 +24,13 @@ module ensclk_divide (
         .gated
     );
 
-    assign trial = {remainder[47:0], low[23]} - {1'b0, divisor};
+    // Keep only the divisor's low bits, which hold every divisor of words in range
+    assign divisor_in = denominator[DIVISOR_BITS-1:0];
 
+    assign shifted = {remainder, low[23]};
+    assign {borrow, trial} = {1'b0, shifted} - {2'b0, divisor};
+
+    // Shift the quotient bits in behind the numerator's low half, so the two share one register
     // Start from the top half, which must be below the divisor for a 24-bit quotient.
     // A quotient that would not fit, or a zero divisor, gives all ones at once.
     always_ff @(posedge gated or negedge rst_n) begin
@@ -30,28 +38,35 @@ module ensclk_divide (
             busy      <= 1'b0;
             steps     <= '0;
             remainder <= '0;
-            divisor   <= '0;
             low       <= '0;
-            quotient  <= '0;
         end else if (start) begin
-            divisor <= denominator;
-            if ({24'd0, numerator[47:24]} >= denominator) begin
-                busy     <= 1'b0;
-                quotient <= '1;
+            if ({{DIVISOR_BITS - 24{1'b0}}, numerator[47:24]} >= divisor_in) begin
+                busy <= 1'b0;
+                low  <= '1;
             end else begin
                 busy      <= 1'b1;
                 steps     <= 5'd24;
-                remainder <= {25'd0, numerator[47:24]};
+                remainder <= DIVISOR_BITS'(numerator[47:24]);
                 low       <= numerator[23:0];
             end
         end else if (busy) begin
-            if (!trial[48]) remainder <= trial;
-            else            remainder <= {remainder[47:0], low[23]};
-            low      <= {low[22:0], 1'b0};
-            quotient <= {quotient[22:0], !trial[48]};
-            steps    <= steps - 5'd1;
-            busy     <= steps != 5'd1;
+            remainder <= borrow ? shifted[DIVISOR_BITS-1:0] : trial[DIVISOR_BITS-1:0];
+            low       <= {low[22:0], !borrow};
+            steps     <= steps - 5'd1;
+            busy      <= steps != 5'd1;
         end
     end
+
+    assign quotient = low;
+
+    // Stop the simulation when the divisor, which the caller holds in its own register, moves during a division
+`ifndef SYNTHESIS
+    logic [DIVISOR_BITS-1:0] divisor_start;
+
+    always @(posedge clk) begin
+        if (start) divisor_start <= divisor_in;
+        else if (busy && divisor != divisor_start) $fatal(1, "ensclk_divide: the divisor moved during a division");
+    end
+`endif
 
 endmodule

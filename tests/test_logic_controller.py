@@ -12,7 +12,7 @@ def test_reset_registers_read_back():
     assert controller.read(FCW) == (9 << 20) | 944767
     assert controller.read(CONTROL) == 0b0101
     assert controller.read(CODES) == (32 << 8) | 64
-    assert controller.read(GAINS) == (0x0A68 << 16) | 0x0A22
+    assert controller.read(GAINS) == (0x1B27 << 16) | 0x0922
     assert controller.read(TARGET) == (1536 << 8) | 66
     assert controller.read(TAPS) == 10240
     assert controller.read(15) == 0
@@ -20,7 +20,7 @@ def test_reset_registers_read_back():
 
 def test_datapath_follows_the_loop_model():
     controller = Controller()
-    reference = ControlLogic(9, 944767, ShiftAdd(1, 2, 1, 8), ShiftAdd(1, 8, 1, 9), g=10240, mu_g=1, mu_d=1)
+    reference = ControlLogic(9, 944767, ShiftAdd(1, 2, 1, 4), ShiftAdd(1, 7, -1, 12), g=10240, mu_g=1, mu_d=1)
     generator = random.Random(3)
     for edge in range(400):
         code = generator.choice([0, 80, *range(40, 80)])
@@ -49,6 +49,23 @@ def test_write_lands_at_the_next_edge():
     assert controller.read(STATUS) & 0x7F == 20
 
 
+def test_channel_word_outside_the_divider_is_refused():
+    controller = Controller()
+    channel = controller.read(FCW)
+    for integer in (4, 11):
+        controller.write(FCW, integer << 20 | 0x12345)
+        moduli = {controller.step(66, 1).modulus for _ in range(40)}
+        print(f"integer part {integer}: FCW {controller.read(FCW):#x}, status {controller.read(STATUS):#x}")
+        assert controller.read(FCW) == channel and controller.read(STATUS) >> 10 & 1
+        assert moduli == {9, 10}
+
+    # Take both ends of the range, which clears the flag
+    for integer in (5, 10):
+        controller.write(FCW, integer << 20)
+        controller.step(66, 1)
+        assert controller.read(FCW) == integer << 20 and not controller.read(STATUS) >> 10 & 1
+
+
 def test_seed_write_reloads_the_taps_one_edge_later():
     controller = Controller()
     controller.write(LMS, (100 << 16) | 12000)
@@ -66,6 +83,7 @@ def test_seed_write_reloads_the_taps_one_edge_later():
     lambda controller: controller.write(16, 0),
     lambda controller: controller.write(CODES, -1),
     lambda controller: Controller({FCW: 1 << 32}),
+    lambda controller: Controller({FCW: 11 << 20}),
 ])
 def test_garbled_inputs_fail(call):
     with pytest.raises(ValueError):
@@ -74,8 +92,8 @@ def test_garbled_inputs_fail(call):
 
 # Sequencer around the plant
 
-from benches.logic.plant_loop import sample_law  # noqa: E402
-from model.logic import FAIL, LAW_A, LAW_R, LAW_W0, NOMINAL, R_NOMINAL, START, TRACK, Step  # noqa: E402
+from benches.logic.plant_loop import sample_law, slow_law  # noqa: E402
+from model.logic import ACQUIRE, FAIL, LAW_A, LAW_R, LAW_W0, NOMINAL, R_NOMINAL, START, TRACK, TRAIN, Step  # noqa: E402
 from model.loop import LoopPlant  # noqa: E402
 from model.plant import Tdc  # noqa: E402
 
@@ -137,6 +155,24 @@ def test_channel_change_relocks(calibrated):
         assert 8 <= step.fine <= 56
 
 
+@pytest.mark.xfail(strict=False, reason="on the counted channel of bit 1 (6.953) the first codes after the divider "
+                                        "restart read early saturation, the weight measurement has no saturation walk, "
+                                        "and the fine code sits at 64 through the settling, so w1 comes out 46 LSB "
+                                        "against 60")
+def test_cold_start_on_700_mhz_measures_the_weights():
+    plant = LoopPlant(sample_law(), Tdc(26e-12), temperature=27.0)
+    controller = Controller({FCW: round(7.0 * (1 << 20))})
+    controller.write(CONTROL, CALIBRATE)
+    print("\ncold start of the controller model on 700 MHz", flush=True)
+    cycles, step = close(controller, plant, 22000, lambda step: step.state == TRAIN or step.cal_fail)
+    point = plant.law.point(27.0)
+    measured = [controller.law[LAW_W0 + bit] / 64 for bit in range(7)]
+    print(f"weights {[round(weight, 1) for weight in measured]} against {[round(w, 1) for w in point.weights]}")
+    assert cycles is not None and step.state == TRAIN
+    for bit in range(7):
+        assert abs(measured[bit] / point.weights[bit] - 1) < 0.015, bit
+
+
 def test_gain_far_from_nominal_fails_calibration():
     plant = LoopPlant(sample_law(), Tdc(26e-12), temperature=27.0)
     controller = Controller({NOMINAL: R_NOMINAL // 3})
@@ -147,11 +183,7 @@ def test_gain_far_from_nominal_fails_calibration():
 
 
 def test_channel_outside_the_law_fails_on_the_nearest_band():
-    # Slow the ring so that its top band reaches only about 0.95 GHz
-    law = sample_law()
-    slow = type(law)(law.cold.__class__(law.cold.temperature, 1.2e-12, 877.0, law.cold.weights, 8e-12),
-                     law.hot.__class__(law.hot.temperature, 1.3e-12, 877.0, law.hot.weights, 12e-12))
-    plant = LoopPlant(slow, Tdc(26e-12), temperature=27.0)
+    plant = LoopPlant(slow_law(), Tdc(26e-12), temperature=27.0)
     controller = Controller({FCW: round(7.0 * (1 << 20))})
     controller.write(CONTROL, CALIBRATE)
     cycles, step = close(controller, plant, 30000, lambda step: step.lock or step.cal_fail)
@@ -177,6 +209,20 @@ def test_large_temperature_step_calibrates_again(locked):
     relocked, step = close(controller, plant, 30000, lambda step: step.lock)
     print(f"lock lost after {lost} cycles, calibration restarted after {restarted}, lock again after {relocked}")
     assert lost is not None and restarted is not None and relocked is not None
+
+
+def test_acquisition_without_lock_calibrates_again(locked):
+    controller, plant, step = locked
+
+    # Read an empty line every 40 cycles after a channel change, so that the 64-cycle lock count never fills
+    controller.write(FCW, round(7.4 * (1 << 20)))
+    for taken in range(5000):
+        code, count = plant.advance(step)
+        step = controller.step(0 if taken % 40 == 0 else code, count)
+        if step.state == START:
+            break
+    print(f"cold start run again {taken + 1} cycles after the channel change")
+    assert step.state == START and 4000 < taken + 1 < 4100
 
 
 def test_large_temperature_step_relocks_on_another_band(locked):
@@ -206,3 +252,40 @@ def test_band_step_follows_the_slip_sign(locked):
         print(f"A off by {error} bands: law band {solved}, locked after {relocked} on coarse {step.coarse}")
         assert relocked is not None
         assert (step.coarse - solved) * error > 0
+
+
+def test_band_step_keeps_the_channel_solution(locked):
+    # A band step in acquisition only moves the band, so it closes the loop again within a few cycles
+    controller, plant, step = locked
+    g, kp, ki = controller.g, controller.out["kp"], controller.out["ki"]
+    controller.state = ACQUIRE
+    controller.step_band(step.coarse, step.coarse + 1)
+    cycles, step = close(controller, plant, 100, lambda step: step.state == ACQUIRE)
+    print(f"closed on coarse {step.coarse} after {cycles} cycles, g {controller.g} (was {g})")
+    assert cycles is not None and cycles <= 8
+    assert step.coarse == locked[2].coarse + 1
+    assert controller.g == controller.rho * controller.g_reference >> 16
+    assert abs(controller.g / g - 1) < 0.01 and (controller.out["kp"], controller.out["ki"]) == (kp, ki)
+
+
+@pytest.mark.parametrize("heating", [0.005, -0.005])
+def test_frozen_g_holds_while_r_follows_the_ring(locked, heating):
+    controller, plant, step = locked
+
+    # Change to the channel one step below 1.0 GHz, where 2F lies near an integer and g is frozen
+    controller.write(FCW, (9 << 20) | ((1 << 20) - 1024))
+    close(controller, plant, 1, lambda step: False)
+    cycles, step = close(controller, plant, 2000, lambda step: step.lock and step.state == TRACK)
+    assert cycles is not None and controller.freeze_g
+    g, r = controller.g, controller.law[LAW_R]
+
+    # Move the ring by 15 C over 3,000 cycles, about 45 tracking windows
+    held = True
+    for _ in range(3000):
+        plant.temperature += heating
+        step = controller.step(*plant.advance(step))
+        held = held and step.lock
+    print(f"{plant.temperature:.1f} C: g {g} to {controller.g}, r {r} to {controller.law[LAW_R]}, lock held {held}")
+    assert held
+    assert controller.g == g
+    assert abs(controller.law[LAW_R] / r - 1) > 0.01

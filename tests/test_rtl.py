@@ -1,14 +1,14 @@
 """ensclk_ctrl testbenches in Icarus and the synthesis check in Yosys."""
 
 import functools
-import json
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+from benches.logic import synthesis as logic_synthesis
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "tests" / "rtl"
@@ -37,6 +37,9 @@ CHECKS = {
     "divclk": ["divclk_count_exact", "divclk_count_total"],
     "freeze": ["freeze_integer_channel", "freeze_half_channel", "freeze_near_integer_channel",
                "freeze_fractional_channel_trains"],
+    "channel_word": ["fcw_integer_4_flagged", "fcw_integer_4_channel_kept", "fcw_integer_4_div_mod_held",
+                     "fcw_integer_11_flagged", "fcw_integer_11_channel_kept", "fcw_integer_11_div_mod_held",
+                     "fcw_flag_cleared", "fcw_integer_5_taken", "fcw_integer_10_taken"],
 }
 
 
@@ -81,47 +84,14 @@ def test_reset_command_prints_count():
     assert re.search(r"^reset_unknown_outputs = 0$", result.stdout, re.MULTILINE)
 
 
-KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 FREE_RUNNING_BUDGET = 400
-
-
-def kit_module(name):
-    """Interface of one kit cell from the kit's blackbox Verilog"""
-    text = (KIT_VERILOG / "sky130_fd_sc_hd__blackbox.v").read_text()
-    found = re.search(rf"^module {name} \(.*?^endmodule", text, re.MULTILINE | re.DOTALL)
-    assert found, f"the kit has no {name}"
-    return found.group(0)
-
-
-def count_flops(netlist):
-    """Flip-flop bits clocked by clk and by the kit clock gates, from a Yosys JSON netlist"""
-    cells = netlist["modules"]["ensclk_ctrl"]["cells"].values()
-    gated_clocks = {bit for cell in cells if cell["type"].startswith("sky130_fd_sc_hd__dlclkp")
-                    for bit in cell["connections"]["GCLK"]}
-    free_running = gated = 0
-    for cell in cells:
-        if "dff" in cell["type"].lower():
-            width = int(cell["parameters"]["WIDTH"], 2)
-            if cell["connections"]["CLK"][0] in gated_clocks:
-                gated += width
-            else:
-                free_running += width
-    return free_running, gated
 
 
 @functools.cache
 def synthesis(folder):
-    """Coarse synthesis of ensclk_ctrl with the kit's clock gate, as a netlist and a log"""
-    (Path(folder) / "dlclkp.v").write_text(kit_module("sky130_fd_sc_hd__dlclkp_1"))
-    script = (f"read_verilog -lib {folder}/dlclkp.v; read_slang -D SYNTHESIS {' '.join(map(str, SOURCES))}; "
-              "synth -flatten -top ensclk_ctrl -run begin:fine; "
-              f"select -assert-none t:$_DLATCH* t:$dlatch* t:$_SR_* t:$sr; stat; write_json {folder}/ctrl.json")
-    environment = dict(os.environ, TMPDIR="/tmp", TERM="xterm")
-    print("\nsynthesising ensclk_ctrl with yosys", flush=True)
-    result = subprocess.run(["yosys", "-l", f"{folder}/yosys.log", "-q", "-p", script],
-                            capture_output=True, text=True, env=environment, timeout=600)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return json.loads((Path(folder) / "ctrl.json").read_text()), (Path(folder) / "yosys.log").read_text()
+    """Coarse netlist of ensclk_ctrl with the kit's clock gate, and the Yosys log"""
+    netlist, _ = logic_synthesis.synthesise(Path(folder) / "yosys")
+    return logic_synthesis.read_netlist(netlist), (Path(folder) / "yosys" / "yosys.log").read_text()
 
 
 def test_synthesis_has_no_latch(build_folder):
@@ -133,21 +103,11 @@ def test_synthesis_has_no_latch(build_folder):
 
 
 def test_flop_count(build_folder):
-    free_running, gated = count_flops(synthesis(build_folder)[0])
+    free_running, gated = logic_synthesis.count_flops(synthesis(build_folder)[0])
     print(f"flops: {free_running} free-running, {gated} behind clock gates", flush=True)
     assert free_running > 200 and gated > 200, "the flop count lost one of its groups"
 
 
 def test_free_running_flops_within_budget(build_folder):
-    free_running, _ = count_flops(synthesis(build_folder)[0])
+    free_running, _ = logic_synthesis.count_flops(synthesis(build_folder)[0])
     assert free_running <= FREE_RUNNING_BUDGET, f"{free_running} free-running flops"
-
-
-def test_flop_count_reads_the_clock_of_each_flop():
-    netlist = {"modules": {"ensclk_ctrl": {"cells": {
-        "gate": {"type": "sky130_fd_sc_hd__dlclkp_1", "connections": {"GCLK": [7], "CLK": [2], "GATE": [3]}},
-        "gated": {"type": "$adff", "parameters": {"WIDTH": "101"}, "connections": {"CLK": [7]}},
-        "free": {"type": "$adffe", "parameters": {"WIDTH": "11"}, "connections": {"CLK": [2]}},
-        "logic": {"type": "$and", "parameters": {"WIDTH": "1000"}, "connections": {}},
-    }}}}
-    assert count_flops(netlist) == (3, 5)

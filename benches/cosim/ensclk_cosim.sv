@@ -40,10 +40,10 @@ module ensclk_cosim (
 `define FINE_RESET 7'd32
 `endif
 `ifndef KP_RESET
-`define KP_RESET 13'h0a22
+`define KP_RESET 13'h0922
 `endif
 `ifndef KI_RESET
-`define KI_RESET 13'h0a68
+`define KI_RESET 13'h1b27
 `endif
 `ifndef Q0_RESET
 `define Q0_RESET 8'd66

@@ -17,7 +17,7 @@ x1 clk 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd v
 + coarse2 coarse1 coarse0 div_mod3 div_mod2 div_mod1 div_mod0 ret_sel div_restart vdd 0
 + ensclk_ctrl_cosim
 
-.options interp
+.options interp klu
 .control
 set num_threads=1
 set wr_singlescale

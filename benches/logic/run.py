@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Logic bench: cocotb cases of ensclk_ctrl around the plant, then the Icarus reset test"""
+"""Logic bench: cocotb cases of ensclk_ctrl around the plant, the Icarus reset test and the Yosys figures"""
 
 import json
 import os
@@ -11,8 +11,15 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-CASES = ["cold_start", "channel_down", "channel_up", "band_switch", "loss_of_lock", "temperature_step",
-         "calibration_fails"]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from benches.logic import synthesis  # noqa: E402
+
+CASES = ["register_readback", "channel_word_integer", "cold_start", "channel_down", "channel_up",
+         "channel_word_refused", "relock_set", "band_switch_cooling", "band_switch_heating", "loss_of_lock",
+         "loss_of_lock_count", "band_step_slip_down", "band_step_slip_up", "band_step_pinned", "recalibration",
+         "calibration_fails", "channel_outside_law", "recovery_after_fail"]
 
 
 def run_cases(folder):
@@ -23,12 +30,13 @@ def run_cases(folder):
     results.unlink(missing_ok=True)
     runner = get_runner("icarus")
     print("building ensclk_ctrl for cocotb", flush=True)
-    runner.build(sources=sorted((ROOT / "rtl").glob("*.sv")), hdl_toplevel="ensclk_ctrl", build_dir=folder / "build",
+    sources = sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "benches" / "logic" / "ensclk_bench.sv"]
+    runner.build(sources=sources, hdl_toplevel="ensclk_bench", build_dir=folder / "build",
                  build_args=["-g2012"], timescale=("1ps", "1ps"), always=True)
     print("running the closed-loop cases", flush=True)
     if str(ROOT) not in sys.path:
         sys.path.insert(0, str(ROOT))
-    runner.test(test_module="benches.logic.test_ensclk", hdl_toplevel="ensclk_ctrl", build_dir=folder / "build",
+    runner.test(test_module="benches.logic.test_ensclk", hdl_toplevel="ensclk_bench", build_dir=folder / "build",
                 test_dir=folder, results_xml=str(folder / "results.xml"),
                 extra_env={"LOGIC_RESULTS": str(results)})
     return read_results(results)
@@ -82,6 +90,7 @@ def main():
     try:
         found = run_cases(folder)
         unknown = reset_count(folder / "reset")
+        synthesised = synthesis.figures(folder / "synthesis", sorted((ROOT / "rtl").glob("*.sv")))
     except Exception as error:
         print(f"logic bench could not run: {error}", file=sys.stderr)
         return 1
@@ -92,6 +101,8 @@ def main():
     print(f"failures = {failures}")
     print(f"cases = {len(CASES)}")
     print(f"reset_unknown_outputs = {unknown}")
+    for name, value in synthesised.items():
+        print(f"{name} = {value}")
 
     # Fail the run when a case left no result, since its simulation did not finish
     missing = [name for name in CASES if name not in found]
@@ -102,8 +113,6 @@ def main():
 
 
 if __name__ == "__main__":
-    if str(ROOT) not in sys.path:
-        sys.path.insert(0, str(ROOT))
     from benches import cpu
     cpu.print_at_exit()
     sys.exit(main())

@@ -10,6 +10,8 @@ In manual mode (`automatic` clear) the loop runs from the registers exactly as w
 
 To calibrate, write the channel to FCW, then write CONTROL with `automatic`, `calibrate`, `lms_enable` and `enable` set. The rising edge of `calibrate` starts the cold start. `lock` rises when the loop has locked on the channel, or `cal_fail` rises when calibration can't succeed. After that, each write of a new channel to FCW starts a channel change. Clear `calibrate` before you start a second calibration.
 
+The divider serves integer parts 5 to 10 only. A write to FCW with an integer part outside that range is refused: FCW keeps its channel, the loop stays on it, and `fcw_refused` in STATUS is set. The flag clears at the next write to FCW that is taken, and you can rewrite the present channel to clear it without a channel change.
+
 ## Register map
 
 | Address | Name | Bits | Field | Access | Reset parameter | Default | Meaning |
@@ -24,8 +26,8 @@ To calibrate, write the channel to FCW, then write CONTROL with `automatic`, `ca
 | | | 5 | calibrate | RW | `CONTROL_RESET[5]` | 0 | A rising edge starts the cold start in automatic mode |
 | 0x2 | CODES | 6:0 | coarse | RW | `COARSE_RESET` | 64 | Coarse code driven on `coarse[6:0]` in manual mode |
 | | | 14:8 | fine preset | RW | `FINE_RESET` | 32 | Fine code in open loop and the integrator start value (0 to 64) |
-| 0x3 | GAINS | 12:0 | kp | RW | `KP_RESET` | 0x0a22 | Proportional gain, 2^-2 + 2^-8 fine LSB per TDC step |
-| | | 28:16 | ki | RW | `KI_RESET` | 0x0a68 | Integral gain, 2^-8 + 2^-9 fine LSB per TDC step |
+| 0x3 | GAINS | 12:0 | kp | RW | `KP_RESET` | 0x0922 | Proportional gain, 2^-2 + 2^-4 fine LSB per TDC step |
+| | | 28:16 | ki | RW | `KI_RESET` | 0x1b27 | Integral gain, 2^-7 − 2^-12 fine LSB per TDC step |
 | 0x4 | TARGET | 7:0 | q0 | RW | `Q0_RESET` | 66 | Lock code of the TDC |
 | | | 22:8 | E_SAT | RW | `E_SAT_RESET` | 1536 | Error given to a saturated code, in 1/64 TDC step |
 | | | 30:23 | acquire_cycles | RW | `ACQUIRE_CYCLES_RESET` | 0 | Cycles with the proportional gain doubled after the loop closes, and four times as many after a band switch while locked |
@@ -37,6 +39,7 @@ To calibrate, write the channel to FCW, then write CONTROL with `automatic`, `ca
 | | | 7 | saturated | RO | | 0 | The last code was saturated (empty line, falling front or full line) |
 | | | 8 | lock | RO | | 0 | Same as the `lock` output |
 | | | 9 | cal_fail | RO | | 0 | Same as the `cal_fail` output |
+| | | 10 | fcw_refused | RO | | 0 | The last write to FCW was refused because its integer part lay outside 5 to 10 |
 | | | 31:16 | e | RO | | 0 | Last cancelled error, signed, in 1/64 TDC step |
 | 0x7 | TAPS | 15:0 | g | RO | | 10240 | Trained g |
 | | | 27:16 | d | RO | | 0 | Trained d |
@@ -58,7 +61,7 @@ kp and ki use the same 13-bit format, gain = s0 2^-a0 + s1 2^-a1, in fine-code L
 | 11 | s1 on | Second term on |
 | 12 | s1 negative | Second term subtracted |
 
-The defaults (kp = 0.254, ki = 0.0059) give a closed-loop bandwidth of 2.78 MHz and 1.41 dB of peaking with the two cycles of latency, at a damping of 1.05, for a TDC step of 25 ps and a fine step of 1 MHz on 990.1 MHz (`model.gains.reset_words`, model). In manual mode, scale both in proportion to 1/(g K_DCO) when g or the fine-bank gain moves. In automatic mode the sequencer does this at every channel change: it scales the register gains by (X/G)/(X0/G0), where X is the channel's period in fine units and G the reference period in TDC steps, and X0 and G0 are the same for the FCW channel, the nominal fine-bank gain and the g seed at the start of calibration. It then writes the nearest two-term gains.
+The default gains (kp = 0.3125, ki = 0.00757) are designed on the figures that the other defaults stand for: 0.79 MHz per fine LSB from r nominal and a TDC step of 25.25 ps from the g seed of 40.0, on 990.1 MHz. They give a closed-loop bandwidth of 2.68 MHz and 1.50 dB of peaking with the two cycles of latency, at a damping of 1.05 (`model.gains.reset_words`, model). The sequencer scales the gains by the ratio of the measured figures to these, so the three defaults must be changed together. In manual mode, scale both in proportion to 1/(g K_DCO) when g or the fine-bank gain moves. In automatic mode the sequencer does this at every channel change: it scales the register gains by (X/G)/(X0/G0), where X is the channel's period in fine units and G the reference period in TDC steps, and X0 and G0 are the same for the reset channel (`FCW_RESET`), the nominal fine-bank gain and the g seed. The register gains, the nominal gain and the g seed therefore stand for the reset channel, whatever channel you calibrate on. It then writes the nearest two-term gains.
 
 ## DCO law
 
@@ -67,7 +70,7 @@ The sequencer keeps the DCO law in ten words. The period is k (A + Σ c_i w_i/s 
 | Index | Word | Bits | Format | Written by |
 |---|---|---|---|---|
 | 0 | r | 20 | fine units in one reference period, 4 fraction bits | the fine-gain counts, then every tracking window |
-| 1 | A | 18, signed | fine units at coarse code 0 and fine code 0, 6 fraction bits | the end of calibration, then two well-separated channels |
+| 1 | A | 18, signed | fine units at coarse code 0 and fine code 0, 6 fraction bits | the fine-gain counts (the base of the searched band), the end of calibration, then two well-separated channels |
 | 2 to 8 | w0 to w6 | 13 to 18 | coarse weights in fine units, 6 fraction bits | the weight measurement |
 | 9 | σ | 14 | 1/s, 12 fraction bits (4096 is 1) | every band switch |
 
@@ -80,13 +83,13 @@ The sequencer keeps the DCO law in ten words. The period is k (A + Σ c_i w_i/s 
 | SEARCH | 2 | Binary search of the coarse code by divclk counts over 256 cycles at divider ratio 5 and fine code 32, keeping the highest code that still runs at or above the channel |
 | GAIN | 3 | Counts over 2,048 cycles at fine codes 8 and 56, then r and the base of the searched band |
 | WEIGHT | 4 | Measures each weight against all lower bits, from bit 0 up |
-| TRAIN | 5 | Locks on N + 0.3 (N from FCW) and trains the LMS for 2,048 cycles, where neither tap freezes |
+| TRAIN | 5 | Locks on N + 316000/2^20 (N from FCW, 9 for a 1.0 GHz channel) and trains the LMS for 2,048 cycles, where neither tap freezes and the residues do not repeat within a few cycles |
 | SOLVE | 6 | Solves the law for a channel, restarts the divider and presets the codes and gains |
 | ACQUIRE | 7 | Closed loop until 64 cycles in a row have \|e\| below 50 ps and no saturated code. Steps the coarse code toward the channel when the loop slips or holds the fine code at an end. After 4,000 cycles without lock the cold start runs again |
 | TRACK | 8 | Locked, with background re-centring and law updates |
 | FAIL | 9 | cal_fail. The DCO stays on the nearest band with LOCK low |
 
-The sequencer's arithmetic goes through one shared multiplier, whose product is read at the next edge, and one serial divider that takes 25 cycles, so no reference cycle holds more than one product.
+The sequencer's arithmetic goes through one shared multiplier, whose product is read at the next edge, and one serial divider that takes 25 cycles, so no reference cycle holds more than one product. The divider takes its divisor from the multiplier's register, which no step reads while a division runs. Words that only one part of the sequence needs (the solve, the tracking updates, the calibration counts) share one gated register, and each gated word loads on a strobe decoded from the state.
 
 A weight is measured in closed loop. The lower code of bit i (its lower bits all set) is counted at fine code 56, the loop locks on the channel that the count gives, the fine code is averaged over 256 cycles after 256 cycles of settling, then the upper code (bit i alone) is switched in with the integrator offset by the last step, and the fine code is averaged again. The difference is the step of bit i over all lower bits. Where the count gives a channel outside the divider's ratios (5 to 10 in the integer part), both codes are instead counted over 2,048 cycles and the step comes from the two counts and r.
 
@@ -94,7 +97,7 @@ A channel change solves r/(N + F) = A + Σ c_i w_i σ + n greedily from the top 
 
 The law is linear, and the ring's period curves over the coarse range, so the solved band can miss the channel by a band or two at the ends of the range. In acquisition the divclk edges are counted against the reference cycles, and the fine code is watched at its ends. When the count is off by 2 in either direction, or the fine code sits at 0 or 64 for 16 cycles in a row, the channel is solved again on the next coarse code in that direction (down when the DCO runs slow or the fine code sits at 0). The fine code is preset where the last band ran out, moved by the law's step between the two codes (Σ ±w_i, unscaled), and the divider restarts.
 
-While locked, the fine code is averaged over windows of 64 cycles, which see at most 1.6 LSB of drift on the specification's temperature ramp. When the average leaves 10% to 90% of the fine range, the coarse code steps by one and the integrator is offset by the predicted step Σ ±w_i σ. The coarse output is registered once more than the sequencer, so the new band and the offset fine code reach the ring in the same reference cycle. The proportional gain is then doubled for four times `acquire_cycles`. The window after the switch is skipped while the step settles, and the next one measures the settled jump against the level that the slope before the switch would have reached (three times the level at the switch less twice the level before). σ is scaled by the jump over the prediction. In every window without a switch, the change of the level since the last window is fed forward to the integrator on each cycle that follows (16 integrator units a cycle for each unit of change, up to ±1,023), so that a temperature ramp is followed without a standing phase error. In a window without a switch, r follows the fine code on the channel (k alone), and where g is frozen (2F near an integer) g is scaled by the change of r. The first such window on a channel whose frequency differs by more than a quarter from the last settled channel solves A from the two settled periods instead, and r follows from the next window.
+While locked, the fine code is averaged over windows of 64 cycles, which see at most 1.6 LSB of drift on the specification's temperature ramp. When the average leaves 10% to 90% of the fine range, the coarse code steps by one and the integrator is offset by the predicted step Σ ±w_i σ. The weights are summed one a cycle after the window ends and the sum is scaled by σ in a cycle of its own, so the sequencer steps the coarse code nine cycles after the window ends. The window decision never feeds the multiplier. The coarse output is registered once more than the sequencer, so the new band and the offset fine code reach the ring in the same reference cycle. The proportional gain is then doubled for four times `acquire_cycles`. The window after the switch is skipped while the step settles, and the next one measures the settled jump against the level that the slope before the switch would have reached (three times the level at the switch less twice the level before). σ is scaled by the jump over the prediction. In every window without a switch, the change of the level since the last window is fed forward to the integrator on each cycle that follows (16 integrator units a cycle for each unit of change, up to ±1,023), so that a temperature ramp is followed without a standing phase error. In a window without a switch, r follows the fine code on the channel (k alone). A frozen g (2F near an integer) keeps the value that the channel change set, because the TDC step moves only 3 to 10% over the temperature range while the fine unit that r follows moves 33 to 47%. The first such window on a channel whose frequency differs by more than a quarter from the last settled channel solves A from the two settled periods instead, and r follows from the next window.
 
 Lock is lost after 8 saturated codes in a row, or when the divclk edges over 1,024 cycles differ from the cycles by more than one, and the channel change is then run again. cal_fail is set when the fine-gain counts do not fall with the fine code, when r lies outside 0.5 to 2 times the nominal (K_DCO scaled to the nominal channel outside 0.5 to 2 times its nominal value), or when the solved fine code of a channel lies outside 0 to 64.
 
