@@ -16,6 +16,7 @@ if str(ROOT) not in sys.path:
 from benches import dco_fit, divider_fit, ngspice, noise, tdc_fit  # noqa: E402
 from benches.waveform import WaveformError, crossings, read_wrdata  # noqa: E402
 from model import gains, plant, scenarios  # noqa: E402
+from model.logic import LAW_A, LAW_R  # noqa: E402
 from model.spectrum import SpectrumError  # noqa: E402
 
 CHANNEL_HZ = 990.1e6
@@ -112,7 +113,7 @@ def reference_points(cycles=2):
     return points
 
 
-def tdc_deck(header, netlist, cells, wave):
+def tdc_deck(header, netlist, cells, wave, temperature=None):
     reference = reference_points()
     stop = REFERENCE_FALL + TDC_STOPS[-1] + LAST_READ
     outputs = " ".join(f"q{bit}" for bit in reversed(range(STAGES)))
@@ -123,7 +124,8 @@ def tdc_deck(header, netlist, cells, wave):
         f".include {header}",
         f".include {netlist}",
         f".include {cells}",
-        ".options trtol=1",
+        ".options trtol=1 klu",
+        *([] if temperature is None else [f".temp {temperature:g}"]),
         "",
         "* supplies",
         "vdd vdd 0 {vdd}",
@@ -232,21 +234,31 @@ def check_transfer(line, reads):
                              f"the model's line {expected}")
 
 
-def fit_tdc(where):
-    folder = where["folder"] / "tdc"
+def fit_tdc(where, temperature=None):
+    folder = where["folder"] / ("tdc" if temperature is None else f"tdc_{temperature:+.0f}C")
     folder.mkdir(parents=True, exist_ok=True)
     wave = folder / "transfer.txt"
     wave.unlink(missing_ok=True)
     deck = folder / "tdc_period.sp"
-    deck.write_text(tdc_deck(where["header"], where["netlist"], kit_cells(where, folder), wave.name))
+    deck.write_text(tdc_deck(where["header"], where["netlist"], kit_cells(where, folder), wave.name, temperature))
     _, seconds = ngspice.run(deck)
     figures = analyse_tdc(read_wrdata(wave), where["vdd"])
     line = plant.Tdc.from_fit({"step_s": figures["step"], "offset_s": figures["offset"]}, REFERENCE_PERIOD,
                               figures["high_time"])
-    say(f"TDC step {figures['step'] * 1e12:.2f} ps over {figures['stages_fitted']} stages, code 1 from "
+    label = "" if temperature is None else f" at {temperature:+.0f} C"
+    say(f"TDC{label} step {figures['step'] * 1e12:.2f} ps over {figures['stages_fitted']} stages, code 1 from "
         f"{figures['offset'] * 1e12:.1f} ps, start high {figures['high_time'] * 1e9:.3f} ns, {seconds:.0f} s")
     check_transfer(line, figures["reads"])
     return line, seconds
+
+
+def fit_tdc_ends(where, line):
+    """TDC over temperature from lines at both ends, taking line at the end that is the corner's own"""
+    cold, hot = (line if temperature == where["temperature"] else fit_tdc(where, temperature)[0]
+                 for temperature in TEMPERATURE_ENDS)
+    say(f"TDC step {cold.step * 1e12:.2f} ps at {TEMPERATURE_ENDS[0]:+.0f} C and {hot.step * 1e12:.2f} ps at "
+        f"{TEMPERATURE_ENDS[1]:+.0f} C")
+    return plant.TdcLaw(TEMPERATURE_ENDS[0], cold, TEMPERATURE_ENDS[1], hot)
 
 
 # Divider and retimer on the channel
@@ -262,6 +274,7 @@ def divider_deck(header, netlist, cells, wave, frequency):
         f".include {header}",
         f".include {netlist}",
         f".include {cells}",
+        ".options klu",
         "",
         "* supplies",
         "vbench vbench 0 {vdd}",
@@ -381,35 +394,63 @@ def jitter(where, law, blocks):
     return noise.jitter(where["header"], where["netlist"], where["folder"] / "noise", design)
 
 
-def relock_and_ramp(where, law, line, divider, retimer, blocks):
+def response_rows(loop):
+    """Print bandwidth_mhz and peaking_db on the gains that the controller holds"""
+    width, peak, rows = scenarios.response_sweep(loop)
+    for channel, bandwidth, peaking in rows:
+        say(f"gains held on {channel / 1e6:.1f} MHz: {bandwidth / 1e6:.2f} MHz, peaking {peaking:.2f} dB")
+    print(f"bandwidth_mhz = {width / 1e6:.3f}")
+    print(f"peaking_db = {peak:.3f}")
+
+
+def spur_rows(loop, blocks):
+    """Print spur_dbc with the taps and gains that the controller sets on each channel"""
+    rows = scenarios.spur_sweep(blocks, held=lambda channel: scenarios.held_taps(loop, channel))
+    channel, position, tone, level = scenarios.worst_row(rows)
+    say(f"worst spur over {len(rows)} runs of {scenarios.SPUR_CYCLES} cycles: {level:.1f} dBc at {tone / 1e3:.0f} kHz "
+        f"on {channel / 1e6:.4f} MHz, DCO {position} LSB off its code")
+    print(f"spur_dbc = {level:.2f}")
+
+
+def lms_rows(blocks):
+    """Print lms_converge_us, the time for both taps to come to the plant's own from their reset seeds"""
+    cycles, run, true_g, true_d = scenarios.lms_convergence(blocks)
+    say(f"LMS after {run.g.size} cycles: g {run.g[-1] / 256:.2f} against {true_g:.2f} and d {run.d[-1] / 64:.2f} "
+        f"against {true_d:.2f} TDC steps")
+    if cycles is None:
+        say(f"the LMS taps did not come within {scenarios.G_TOLERANCE:.0%} and {scenarios.D_TOLERANCE} steps of the "
+            "plant's own, so lms_converge_us is printed as the run length")
+        cycles = run.g.size
+    print(f"lms_converge_us = {cycles * REFERENCE_PERIOD * 1e6:.2f}")
+
+
+def relock_and_ramp(where, law, line, divider, retimer, blocks, loop):
     """Print relock_us, ramp_slips and ramp_phase_error_ps; a cold start that ends without lock leaves
     its rows unprinted, since the loop then has no relock time or ramp to measure"""
-    try:
-        relock = scenarios.relock_sweep(law, line, where["temperature"], divider, retimer, blocks)
-    except scenarios.ColdStartError as error:
-        say(f"relock: {error}, so relock_us is not printed")
-    else:
-        for before, after, seconds in relock:
-            settled = "did not settle within the run" if seconds is None else f"{seconds * 1e6:.2f} us"
-            say(f"relock {before / 1e6:.2f} to {after / 1e6:.2f} MHz: {settled}")
+    if loop is not None:
+        rows = [(f"relock {before / 1e6:.2f} to {after / 1e6:.2f} MHz", seconds)
+                for before, after, seconds in scenarios.relock_sweep(loop)]
+        rows += [(f"relock {before / 1e6:.0f} to {after / 1e6:.0f} MHz after a ramp to {end:+.0f} C", seconds)
+                 for end, before, after, seconds in scenarios.swing_sweep(loop)]
+        for name, seconds in rows:
+            say(f"{name}: {'did not settle within the run' if seconds is None else f'{seconds * 1e6:.2f} us'}")
         run_us = scenarios.RELOCK_CYCLES * REFERENCE_PERIOD * 1e6
-        if any(seconds is None for _, _, seconds in relock):
+        if any(seconds is None for _, seconds in rows):
             say(f"relock_us is printed as the run length, {run_us:.0f} us, which the worst change exceeds")
             print(f"relock_us = {run_us:.2f}")
         else:
-            print(f"relock_us = {max(seconds for _, _, seconds in relock) * 1e6:.2f}")
+            print(f"relock_us = {max(seconds for _, seconds in rows) * 1e6:.2f}")
 
-    slips, worst = 0, 0.0
+    lines = fit_tdc_ends(where, line)
     try:
-        for channel in scenarios.RAMP_CHANNELS:
-            for heating in (True, False):
-                count, error, switches, _ = scenarios.ramp(law, line, channel, heating, divider, retimer, blocks)
-                say(f"ramp {'heating' if heating else 'cooling'} on {channel / 1e6:.0f} MHz: {count} slips, "
-                    f"largest phase error {error * 1e12:.0f} ps, {switches} band switches")
-                slips, worst = slips + count, max(worst, error)
+        rows = scenarios.ramp_sweep(law, lines, divider, retimer, blocks)
     except scenarios.ColdStartError as error:
         say(f"ramp: {error}, so ramp_slips and ramp_phase_error_ps are not printed")
         return
+    for channel, heating, count, error, switches in rows:
+        say(f"ramp {'heating' if heating else 'cooling'} on {channel / 1e6:.3f} MHz: {count} slips, "
+            f"largest phase error {error * 1e12:.0f} ps, {switches} band switches")
+    slips, worst = sum(row[2] for row in rows), scenarios.worst_row([row[:4] for row in rows])[-1]
     print(f"ramp_slips = {slips}")
     print(f"ramp_phase_error_ps = {worst * 1e12:.1f}")
 
@@ -428,29 +469,20 @@ def main():
         say(f"K_DCO {blocks.dco_gain / 1e6:.3f} MHz/LSB at 990.1 MHz, duty error {blocks.duty_error * 1e12:.1f} ps "
             f"with the retimer paths, divider delay {divider.delay * 1e12:.0f} ps")
 
-        # Loop response after trim
-        width, peak, rows = scenarios.response_after_trim(
-            blocks, dco_gain=lambda channel: law.fine_gain(channel, where["temperature"]))
-        for channel, low, high, worst in rows:
-            say(f"{channel / 1e6:.0f} MHz after trim: {low / 1e6:.2f} to {high / 1e6:.2f} MHz, peaking up to "
-                f"{worst:.2f} dB")
-        print(f"bandwidth_mhz = {width / 1e6:.3f}")
-        print(f"peaking_db = {peak:.3f}")
-
-        # Fractional spur
-        rows = scenarios.spur_sweep(blocks)
-        channel, position, tone, level = scenarios.worst_row(rows)
-        say(f"worst spur over {len(rows)} runs: {level:.1f} dBc at {tone / 1e3:.0f} kHz on {channel / 1e6:.4f} MHz, "
-            f"DCO {position} LSB off its code")
-        print(f"spur_dbc = {level:.2f}")
-
-        # LMS from cold start
-        cycles, run = scenarios.lms_convergence(blocks)
-        if cycles is None:
-            say("the LMS taps did not settle within the run, so lms_converge_us is not printed")
+        # Cold start on the fitted plant
+        try:
+            loop = scenarios.cold_started(law, line, where["temperature"], divider, retimer, blocks)
+        except scenarios.ColdStartError as error:
+            say(f"cold start: {error}, so bandwidth_mhz, peaking_db, spur_dbc and relock_us are not printed")
+            loop = None
         else:
-            say(f"LMS settled in {cycles} cycles, g {run.g[-1] / 256:.2f} and d {run.d[-1] / 64:.2f} TDC steps")
-            print(f"lms_converge_us = {cycles * REFERENCE_PERIOD * 1e6:.2f}")
+            controller = loop.controller
+            say(f"cold start: g {controller.g / 256:.2f} and d {controller.d / 64:.2f} TDC steps, law r "
+                f"{controller.law[LAW_R]}, A {controller.law[LAW_A]}")
+            response_rows(loop)
+            spur_rows(loop, blocks)
+
+        lms_rows(blocks)
 
         # Random jitter at the typical corner
         if where["corner"] == "tt":
@@ -458,7 +490,7 @@ def main():
             for name, value in figures.items():
                 print(f"{name} = {value:.4g}")
 
-        relock_and_ramp(where, law, line, divider, retimer, blocks)
+        relock_and_ramp(where, law, line, divider, retimer, blocks, loop)
     except (BenchError, dco_fit.FitError, tdc_fit.FitError, divider_fit.MeasureError, WaveformError,
             ngspice.SimulationError, noise.NoiseError, plant.PlantError, SpectrumError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr, flush=True)

@@ -7,7 +7,7 @@ from functools import lru_cache
 
 from scipy.optimize import brentq
 
-from model.logic import G_FRACTION, ShiftAdd
+from model.logic import FCW, G_FRACTION, LMS, MODULUS, R_NOMINAL, RESET_REGISTERS, ShiftAdd
 from model.plant import REFERENCE_PERIOD
 from model.response import bandwidth, closed_loop_db, frequency_grid, peaking, stable
 
@@ -211,8 +211,14 @@ def trim_spread(result, dco_tolerance=0.05, g_tolerance=0.02, bias=1.0):
     return min(bandwidths), max(bandwidths), max(peaks)
 
 
-# Reset gains: the plan's nominal channel, 990.1 MHz with a 25 ps TDC step and 1 MHz per fine LSB
-RESET_FIGURES = BlockFigures(dco_gain=-1e6, frequency=990.1e6, tdc_step=25e-12)
+# Reset figures: the nominal fine unit and g seed of the reset words on the reset channel. The sequencer
+# scales the reset gains by the measured unit against r nominal and the trained g against the seed, so the
+# reset gains must be designed on exactly these figures. r nominal holds fine units in one reference
+# period with 4 fraction bits.
+RESET_CHANNEL = RESET_REGISTERS[FCW] / MODULUS / REFERENCE_PERIOD
+RESET_FIGURES = BlockFigures(
+    dco_gain=-16 * REFERENCE_PERIOD * RESET_CHANNEL ** 2 / R_NOMINAL, frequency=RESET_CHANNEL,
+    tdc_step=(1 << G_FRACTION) / (RESET_CHANNEL * (RESET_REGISTERS[LMS] & 0xFFFF)))
 
 
 def gain_word(code):

@@ -261,6 +261,6 @@ class LoopPlant:
         inside = [time for time in self.pending_stops if start < time <= end]
         self.pending_stops = [time for time in self.pending_stops if time > end]
         if inside:
-            self.code = self.tdc.code(inside[-1] - start)
+            self.code = self.tdc.at(self.temperature).code(inside[-1] - start)
         self.edge += 1
         return self.code, count

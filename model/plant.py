@@ -341,6 +341,49 @@ class Tdc:
             return 0
         return rising
 
+    def at(self, temperature):
+        """The line at a temperature, which a line fitted at one temperature ignores"""
+        return self
+
+
+@dataclass(frozen=True)
+class TdcLaw:
+    """Uniform TDC line over temperature
+
+    Step, offset and high time move linearly between the lines fitted at
+    the two temperatures, as the DCO law does.
+    """
+
+    cold_temperature: float
+    cold: Tdc
+    hot_temperature: float
+    hot: Tdc
+
+    def __post_init__(self):
+        if not _finite("cold temperature", self.cold_temperature) < _finite("hot temperature", self.hot_temperature):
+            raise PlantError("the TDC's two temperatures must differ, cold first")
+        if self.cold.stage_delays is not None or self.hot.stage_delays is not None:
+            raise PlantError("a TDC over temperature needs uniform lines at both ends")
+        if (self.cold.stages, self.cold.reference_period) != (self.hot.stages, self.hot.reference_period):
+            raise PlantError("the TDC lines at both ends differ in stages or reference period")
+
+    @property
+    def stages(self):
+        return self.cold.stages
+
+    @property
+    def reference_period(self):
+        return self.cold.reference_period
+
+    def at(self, temperature):
+        temperature = _finite("temperature", temperature)
+        low, high = self.cold_temperature, self.hot_temperature
+
+        def blend(name):
+            return _between(temperature, low, high, getattr(self.cold, name), getattr(self.hot, name))
+
+        return Tdc(blend("step"), self.stages, blend("offset"), self.reference_period, blend("high_time"))
+
 
 # Divider and retimer
 

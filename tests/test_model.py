@@ -8,7 +8,8 @@ import pytest
 from model.gains import (
     RESET_FIGURES, TARGET_DAMPING, BlockFigures, design, encode, g_register, gain_word, register_fields, reset_words,
     response, trim_spread)
-from model.logic import E_SAT, GAINS, MODULUS, RESET_REGISTERS, TARGET_CODE, ControlLogic, ShiftAdd
+from model.logic import (
+    E_SAT, FCW, GAINS, LMS, MODULUS, NOMINAL as NOMINAL_GAIN, RESET_REGISTERS, TARGET_CODE, ControlLogic, ShiftAdd)
 from model.loop import fcw, settling_cycle
 from model.plant import Dco, Tdc
 from model.response import bandwidth, peaking, phase_step_response
@@ -230,7 +231,7 @@ def test_reset_gains_are_the_nominal_design():
     print(f"reset kp {words['kp']:#06x}, ki {words['ki']:#06x}, {result.bandwidth / 1e6:.2f} MHz, "
           f"{result.peaking:.2f} dB")
     assert words == {"kp": gain_word(result.kp_code), "ki": gain_word(result.ki_code)}
-    assert reset_words(damping=1.2) == {"kp": 0x09a2, "ki": 0x0aa8}
+    assert reset_words(damping=1.2) == {"kp": 0x0922, "ki": 0x0a68}
 
 
 def test_logic_reset_gains_match_the_model():
@@ -239,6 +240,26 @@ def test_logic_reset_gains_match_the_model():
     print(f"RTL reset kp {found.get('KP')}, ki {found.get('KI')}")
     assert {name: int(value, 16) for name, value in found.items()} == {"KP": words["kp"], "KI": words["ki"]}
     assert RESET_REGISTERS[GAINS] == words["ki"] << 16 | words["kp"]
+
+
+def test_reset_gains_nominal_gain_and_g_seed_share_one_set_of_figures():
+    # r nominal is the fine units in one reference period with 4 fraction bits, and the g seed the DCO
+    # period in TDC steps with 8, both on the reset channel
+    channel = RESET_FIGURES.frequency
+    r = 16 * 10e-9 * channel ** 2 / -RESET_FIGURES.dco_gain
+    print(f"reset figures {RESET_FIGURES.dco_gain / 1e6:.4f} MHz/LSB, {RESET_FIGURES.tdc_step * 1e12:.3f} ps on "
+          f"{channel / 1e6:.3f} MHz: r {r:.1f}, g seed {g_register(RESET_FIGURES)}")
+    assert abs(channel - ((RESET_REGISTERS[FCW] >> 20) + (RESET_REGISTERS[FCW] & 0xFFFFF) / MODULUS) * 1e8) < 1
+    assert round(r) == RESET_REGISTERS[NOMINAL_GAIN]
+    assert g_register(RESET_FIGURES) == RESET_REGISTERS[LMS] & 0xFFFF
+    assert RESET_REGISTERS[GAINS] == reset_words()["ki"] << 16 | reset_words()["kp"]
+
+
+def test_logic_reset_seed_and_nominal_gain_match_the_model():
+    found = dict(re.findall(r"\b(G_RESET|R_NOMINAL_RESET)\s*=\s*\d+'d(\d+)", RTL.read_text()))
+    print(f"RTL g seed {found.get('G_RESET')}, r nominal {found.get('R_NOMINAL_RESET')}")
+    assert {name: int(value) for name, value in found.items()} == {
+        "G_RESET": RESET_REGISTERS[LMS] & 0xFFFF, "R_NOMINAL_RESET": RESET_REGISTERS[NOMINAL_GAIN]}
 
 
 @pytest.mark.parametrize("estimate_scale", [2.0, 0.5])

@@ -1,7 +1,11 @@
+import re
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
 from benches import model as bench
+from model import scenarios
 from model.plant import DcoLaw, LawPoint, Retimer, Tdc
 
 VDD = 1.8
@@ -119,6 +123,33 @@ def test_stops_rise_in_order_and_clear_of_each_other():
     assert bench.TDC_STOPS[3] < 10e-9 < bench.TDC_STOPS[4]
 
 
+# TDC at both temperature ends
+
+def test_tdc_deck_takes_its_temperature():
+    plain = bench.tdc_deck("header.spice", "cells.spice", "kit.spice", "wave.txt")
+    cold = bench.tdc_deck("header.spice", "cells.spice", "kit.spice", "wave.txt", -40.0)
+    assert ".temp" not in plain
+    assert ".temp -40" in cold.splitlines()
+    assert cold.replace(".temp -40\n", "") == plain
+
+
+@pytest.mark.parametrize("corner_temperature, fitted", [(27.0, [-40.0, 125.0]), (125.0, [-40.0]), (-40.0, [125.0])])
+def test_tdc_ends_fit_only_the_ends_the_corner_does_not_cover(monkeypatch, corner_temperature, fitted):
+    runs = []
+
+    def fit_tdc(where, temperature=None):
+        runs.append(temperature)
+        return Tdc(20e-12 if temperature < 0 else 30e-12), 1.0
+
+    monkeypatch.setattr(bench, "fit_tdc", fit_tdc)
+    corner = Tdc(25e-12)
+    lines = bench.fit_tdc_ends({"temperature": corner_temperature}, corner)
+    assert runs == fitted
+    expected = {-40.0: 20e-12, 125.0: 30e-12, corner_temperature: 25e-12}
+    assert lines.at(-40.0).step == pytest.approx(expected[-40.0])
+    assert lines.at(125.0).step == pytest.approx(expected[125.0])
+
+
 # Divider and retimer
 
 def divider_wave(frequency=990.1e6, divider_delay=300e-12, rise=150e-12, fall=180e-12, wrong_path=False):
@@ -184,3 +215,68 @@ def test_blocks_take_the_law_at_the_corner_temperature():
 def test_bench_without_its_conditions_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert bench.main() == 1
+
+
+# Rows of the scenarios
+
+def figures(text):
+    return dict((name, float(value)) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M))
+
+
+@pytest.mark.parametrize("rows", [
+    [(990.1e6, 2.9e6, 1.2), (500e6, 2.2e6, 1.7), (1000e6, 3.1e6, 1.4)],
+    [(1000e6, 3.1e6, 1.4), (500e6, 2.2e6, 1.7), (990.1e6, 2.9e6, 1.2)],
+])
+def test_response_rows_print_the_worst_held_gains(monkeypatch, capsys, rows):
+    monkeypatch.setattr(bench.scenarios, "response_sweep",
+                        lambda loop: (scenarios.worst_bandwidth([row[1] for row in rows]), max(row[2] for row in rows),
+                                      rows))
+    bench.response_rows(None)
+    found = figures(capsys.readouterr().out)
+    assert found == {"bandwidth_mhz": 2.2, "peaking_db": 1.7}
+
+
+@pytest.mark.parametrize("rows", [
+    [(900e6, 0.25, 97.6e3, -30.5), (700.1e6, 0.5, 5e6, -44.0)],
+    [(700.1e6, 0.5, 5e6, -44.0), (900e6, 0.25, 97.6e3, -30.5)],
+])
+def test_spur_rows_print_the_worst_run_and_pass_the_held_taps(monkeypatch, capsys, rows):
+    seen = {}
+
+    def sweep(blocks, held):
+        seen["taps"] = held(500e6)
+        return rows
+
+    monkeypatch.setattr(bench.scenarios, "spur_sweep", sweep)
+    monkeypatch.setattr(bench.scenarios, "held_taps", lambda loop, channel: ((loop, channel), None))
+    bench.spur_rows("loop", None)
+    assert figures(capsys.readouterr().out) == {"spur_dbc": -30.5}
+    assert seen["taps"] == (("loop", 500e6), None)
+
+
+@pytest.mark.parametrize("cycles, expected", [(150, 1.5), (None, 60.0)])
+def test_lms_row_is_the_time_to_the_plant_taps_or_the_run_length(monkeypatch, capsys, cycles, expected):
+    run = SimpleNamespace(g=np.full(6000, 40 * 256), d=np.zeros(6000))
+    monkeypatch.setattr(bench.scenarios, "lms_convergence", lambda blocks: (cycles, run, 40.0, 0.0))
+    bench.lms_rows(None)
+    assert figures(capsys.readouterr().out) == {"lms_converge_us": expected}
+
+
+@pytest.mark.parametrize("sweep, swing, expected", [
+    ([(990.1e6, 500e6, 2.1e-6), (500e6, 1000e6, 1.2e-6)], [(125.0, 1000e6, 500e6, 3.5e-6)], 3.5),
+    ([(990.1e6, 500e6, 3.5e-6), (500e6, 1000e6, 1.2e-6)], [(125.0, 1000e6, 500e6, 2.1e-6)], 3.5),
+    ([(990.1e6, 500e6, 2.1e-6)], [(-40.0, 500e6, 1000e6, None)], 10.0),
+])
+def test_relock_is_the_worst_change_with_the_swings(monkeypatch, capsys, sweep, swing, expected):
+    monkeypatch.setattr(bench.scenarios, "relock_sweep", lambda loop: sweep)
+    monkeypatch.setattr(bench.scenarios, "swing_sweep", lambda loop: swing)
+    monkeypatch.setattr(bench, "fit_tdc_ends", lambda where, line: line)
+
+    # Leave the ramps out, since this case is about the relock rows alone
+    def no_ramp(*arguments):
+        raise bench.scenarios.ColdStartError("ramps left out of this case")
+
+    monkeypatch.setattr(bench.scenarios, "ramp_sweep", no_ramp)
+    bench.relock_and_ramp(None, None, None, None, None, None, "loop")
+    found = figures(capsys.readouterr().out)
+    assert found["relock_us"] == expected

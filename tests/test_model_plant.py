@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from model.plant import (
-    Dco, DcoLaw, Divider, LawPoint, Plant, PlantError, Retimer, Tdc, fit_law_point, fit_retimer, law_codes)
+    Dco, DcoLaw, Divider, LawPoint, Plant, PlantError, Retimer, Tdc, TdcLaw, fit_law_point, fit_retimer,
+    law_codes)
 
 COLD = LawPoint(-40.0, 1.2e-12, 700.0, (29.0, 58.5, 117.0, 235.0, 468.0, 940.0, 1875.0), 8e-12)
 HOT = LawPoint(125.0, 1.5e-12, 690.0, (25.0, 50.0, 101.0, 202.0, 404.0, 808.0, 1615.0), 14e-12)
@@ -87,6 +88,43 @@ def test_garbled_stop_delay_raises():
 
 
 # DCO law
+
+# TDC line over temperature
+
+def test_line_over_temperature_moves_between_its_ends():
+    lines = TdcLaw(-40.0, Tdc(20e-12, offset=-50e-12, high_time=4.9e-9), 125.0,
+                   Tdc(30e-12, offset=-20e-12, high_time=5.1e-9))
+    middle = lines.at(42.5)
+    assert middle.step == pytest.approx(25e-12)
+    assert middle.offset == pytest.approx(-35e-12)
+    assert middle.high_time == pytest.approx(5.0e-9)
+    assert lines.at(-40.0).step == pytest.approx(20e-12) and lines.at(125.0).step == pytest.approx(30e-12)
+
+    # A stop 1 ns after ref reads fewer codes on the slower, hotter line
+    assert lines.at(-40.0).code(1e-9) == 52 and lines.at(125.0).code(1e-9) == 34
+
+
+def test_line_of_one_temperature_ignores_temperature():
+    line = Tdc(25e-12)
+    assert line.at(-40.0) is line and line.at(125.0) is line
+
+
+@pytest.mark.parametrize("arguments", [
+    (125.0, Tdc(20e-12), -40.0, Tdc(30e-12)),
+    (-40.0, Tdc(20e-12), -40.0, Tdc(30e-12)),
+    (-40.0, Tdc(20e-12, stages=60), 125.0, Tdc(30e-12)),
+    (-40.0, Tdc.sampled(25e-12 * np.arange(1, 81)), 125.0, Tdc(30e-12)),
+    (float("nan"), Tdc(20e-12), 125.0, Tdc(30e-12)),
+])
+def test_garbled_line_over_temperature_raises(arguments):
+    with pytest.raises(PlantError):
+        TdcLaw(*arguments)
+
+
+def test_line_over_temperature_refuses_a_garbled_temperature():
+    with pytest.raises(PlantError):
+        TdcLaw(-40.0, Tdc(20e-12), 125.0, Tdc(30e-12)).at(float("nan"))
+
 
 def test_law_adds_the_weights_of_the_set_bits():
     assert LAW.band(5, -40) == 29.0 + 117.0
