@@ -28,9 +28,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 test: setup all
 	$(PYTHON) -m pytest -q tests
-	@status=0; \
+	@status=0; started=$$(date +%s); \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
-	echo "CPU time of the benches:"; $(PYTHON) -m benches.cpu build/signoff || status=1; \
+	echo "CPU time of the benches and the fault reruns:"; $(PYTHON) -m benches.cpu build/signoff || status=1; \
+	echo "wall time of the sign-off: $$(( ($$(date +%s) - started) / 60 )) minutes"; \
 	echo "Open items in signoff/pending:"; cat signoff/pending; \
 	exit $$status
 

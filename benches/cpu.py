@@ -4,10 +4,16 @@ import atexit
 import re
 import resource
 import sys
+from collections import defaultdict
 from pathlib import Path
 
 FIGURE = "bench_cpu_minutes"
 LINE = re.compile(rf"^{FIGURE} = (\S+)\s*$", re.M)
+
+# A sign-off run keeps each bench run's log at CONFIG/spec/BENCH/WHERE/command.log, and each
+# fault's reruns at CONFIG/faults/FAULT/run/spec/BENCH/WHERE/command.log.
+BENCH_LOGS = "*/spec/*/*/command.log"
+FAULT_LOGS = "*/faults/*/run/spec/*/*/command.log"
 
 
 class ReportError(RuntimeError):
@@ -38,33 +44,64 @@ def bench_minutes(text):
         value = float(found[-1])
     except ValueError:
         raise ReportError(f"unreadable {FIGURE} value {found[-1]!r}") from None
-    if not value >= 0:
+    if not value >= 0 or value == float("inf"):
         raise ReportError(f"{FIGURE} = {value} is not a CPU time")
     return value
 
 
 def collect(folder):
-    """Rows of (configuration, bench, where, minutes or None) from a sign-off run's command logs"""
+    """Rows of (configuration, fault or None, bench, where, log) for every bench run of a sign-off run"""
+    folder = Path(folder)
     rows = []
-    for log in sorted(Path(folder).glob("*/spec/*/*/command.log")):
-        where, bench, configuration = log.parent.name, log.parent.parent.name, log.parents[3].name
-        rows.append((configuration, bench, where, bench_minutes(log.read_text(errors="replace"))))
+    for log in sorted(folder.glob(BENCH_LOGS)):
+        rows.append((log.parents[3].name, None, log.parent.parent.name, log.parent.name, log))
+    for log in sorted(folder.glob(FAULT_LOGS)):
+        rows.append((log.parents[6].name, log.parents[4].name, log.parent.parent.name, log.parent.name, log))
     return rows
 
 
+def read_minutes(log):
+    try:
+        return bench_minutes(Path(log).read_text(errors="replace"))
+    except ReportError as error:
+        raise ReportError(f"{log}: {error}") from None
+
+
 def report(folder):
+    """Print the CPU minutes of every bench run, each bench, each fault and the total; return the total
+
+    Every run must print its figure, since a run without one would count as no time at all.
+    """
     rows = collect(folder)
     if not rows:
         raise ReportError(f"no bench logs under {folder}")
-    total = 0.0
-    print(f"{'configuration':14} {'bench':10} {'where':24} CPU minutes")
-    for configuration, bench, where, value in rows:
-        shown = "not printed" if value is None else f"{value:.1f}"
-        print(f"{configuration:14} {bench:10} {where:24} {shown}")
-        total += value or 0.0
-    missing = sum(value is None for *_, value in rows)
-    print(f"total CPU minutes of the benches: {total:.1f} over {len(rows)} runs"
-          + (f", {missing} runs without a CPU figure" if missing else ""))
+
+    # List every run
+    print(f"{'configuration':14} {'fault':26} {'bench':8} {'where':26} CPU minutes")
+    missing = []
+    benches, faults = defaultdict(float), defaultdict(float)
+    for configuration, fault, bench, where, log in rows:
+        value = read_minutes(log)
+        print(f"{configuration:14} {fault or '-':26} {bench:8} {where:26} "
+              + ("not printed" if value is None else f"{value:.1f}"))
+        if value is None:
+            missing.append(log)
+        elif fault:
+            faults[(configuration, fault)] += value
+        else:
+            benches[(configuration, bench)] += value
+
+    # Sum by bench and by fault
+    for (configuration, bench), value in sorted(benches.items()):
+        print(f"bench {configuration}/{bench}: {value:.1f} CPU minutes")
+    for (configuration, fault), value in sorted(faults.items()):
+        print(f"fault {configuration}/{fault}: {value:.1f} CPU minutes")
+    bench_total, fault_total = sum(benches.values()), sum(faults.values())
+    total = bench_total + fault_total
+    print(f"benches {bench_total:.1f}, faults {fault_total:.1f}, total {total:.1f} CPU minutes over {len(rows)} runs")
+    if missing:
+        raise ReportError(f"{len(missing)} of {len(rows)} bench runs printed no {FIGURE}, so the total is not known "
+                          f"(first {missing[0]})")
     return total
 
 

@@ -385,7 +385,8 @@ def plot(logs, labels, path, title):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("action", nargs="?", default="bench", choices=["bench", "plot"])
+    parser.add_argument("action", nargs="?", default="bench", choices=["bench", "top", "plot"],
+                        help="bench sweeps every band, top runs the top band (coarse 0, fine bank empty) alone")
     parser.add_argument("logs", nargs="*", help="bench logs to plot")
     parser.add_argument("--label", action="append", default=[], help="legend label of each log")
     parser.add_argument("--title", default="DCO tuning curves")
@@ -400,7 +401,31 @@ def main(argv=None):
             print(f"error: {error}", file=sys.stderr)
             return 1
         return 0
-    return bench()
+    if args.logs or args.label:
+        parser.error(f"{args.action} takes no logs or labels")
+    return top_band() if args.action == "top" else bench()
+
+
+def top_band():
+    """Highest frequency alone: the top band with the fine bank empty, timed as the band sweep times it"""
+    try:
+        header, netlist, folder, vdd = environment()
+        folder.mkdir(parents=True, exist_ok=True)
+        cells = dco_fit.buffer_cells(folder, [FINE_BITS // 2])
+        print(f"running the top band at {os.environ.get('SIGNOFF_CORNER', '?')}, {os.environ.get('SIGNOFF_TEMP', '?')} C",
+              flush=True)
+
+        # Probe the period, then run the code as one segment of the sweep
+        probe = Segment(0, 0, dco_fit.period_guess(0, 0), cycles=PROBE_CYCLES)
+        (frequency,), seconds = measure(folder, "probe", header, netlist, cells, [probe], vdd)
+        (frequency,), used = measure(folder, "top", header, netlist, cells, [Segment(0, 0, 1 / frequency)], vdd)
+        seconds += used
+    except (BandError, dco_fit.FitError, ngspice.SimulationError, WaveformError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"f_high_ghz = {frequency / 1e9:.6g}")
+    print(f"cpu_minutes = {seconds / 60:.6g}")
+    return 0
 
 
 def bench():

@@ -107,7 +107,7 @@ def deck_text(header, netlist, buffers, coarse, fine, wave, temperature=None, se
         f".include {netlist}",
         f".include {buffers}",
         ".csparam supply={vdd}",
-        f".options method=trap seed={seed}",
+        f".options method=trap klu seed={seed}",
         "",
         "* supplies",
         "vdco vdd_dco 0 dc {vdd}",

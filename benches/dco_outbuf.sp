@@ -13,6 +13,8 @@ vbuffer vdd_buffer 0 dc {vdd}
 xdut in out vdd_buffer 0 outbuf
 xtile out 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 m=1
 
+.options klu
+
 .control
 set num_threads=1
 tran 2p 12n 0 2p

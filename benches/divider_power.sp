@@ -7,6 +7,7 @@ divider and retimer supply power
 .include retimer.spice
 .include tdc_stop.spice
 
+.options klu
 .param T={1/fin} td={2*T}
 Vbench vbench 0 {vdd}
 Vdiv vdiv 0 {vdd}

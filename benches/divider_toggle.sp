@@ -7,6 +7,7 @@ divider toggle bench, ratios 5 and 11 and the range switch
 .include retimer.spice
 .include tdc_stop.spice
 
+.options klu
 .param T={1/fin} td={2*T}
 Vbench vbench 0 {vdd}
 Vdiv vdiv 0 {vdd}

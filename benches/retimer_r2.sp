@@ -7,6 +7,7 @@ retimer and divider at 545 MHz with mod and sel launched on the reference
 .include retimer.spice
 .include tdc_stop.spice
 
+.options klu
 .param T={1/fin} td={2*T}
 Vbench vbench 0 {vdd}
 Vdiv vdiv 0 {vdd}

@@ -280,3 +280,66 @@ def test_opened_bits_get_more_periods_to_settle():
     segments = [Segment(3, 64, 1e-9), Segment(4, 0, 1e-9), Segment(4, 64, 1e-9), Segment(5, 0, 1e-9)]
     skips = [segment.skip for segment in dco_bench.settled(segments)]
     assert skips == [dco_bench.SKIP_EDGES, dco_bench.OPENED_SKIP_EDGES, dco_bench.SKIP_EDGES, dco_bench.SKIP_EDGES]
+
+
+@pytest.mark.parametrize("argv, mode", [([], "bench"), (["bench"], "bench"), (["top"], "top")])
+def test_the_action_picks_the_run(monkeypatch, argv, mode):
+    print(f"arguments {argv}")
+    monkeypatch.setattr(dco_bench, "bench", lambda: "bench")
+    monkeypatch.setattr(dco_bench, "top_band", lambda: "top")
+    assert dco_bench.main(argv) == mode
+
+
+@pytest.mark.parametrize("argv", [["high"], ["top", "extra.log"], ["top", "--label", "cold"], ["bench", "run.log"],
+                                  ["top", "--corner", "tt"]])
+def test_bad_arguments_are_refused(monkeypatch, argv):
+    monkeypatch.setattr(dco_bench, "bench", lambda: pytest.fail("the full bench ran"))
+    monkeypatch.setattr(dco_bench, "top_band", lambda: pytest.fail("the top band ran"))
+    with pytest.raises(SystemExit) as stop:
+        dco_bench.main(argv)
+    assert stop.value.code != 0
+
+
+def signoff_environment(monkeypatch, folder):
+    for name, value in (("SIGNOFF_HEADER", "h.spice"), ("SIGNOFF_NETLIST", "n.spice"), ("SIGNOFF_DIR", str(folder)),
+                        ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_TEMP", "-40")):
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(dco_bench.dco_fit, "buffer_cells", lambda folder, counts: folder / "buffers.spice")
+
+
+def test_top_band_runs_code_zero_on_the_probed_period(tmp_path, monkeypatch, capsys):
+    print("top band through a stand-in ring at 2.2 and then 2.25 GHz")
+    signoff_environment(monkeypatch, tmp_path)
+    runs = []
+
+    def measure(folder, name, header, netlist, cells, segments, vdd):
+        runs.append((name, segments))
+        return [2.2e9 if name == "probe" else 2.25e9], 30.0
+
+    monkeypatch.setattr(dco_bench, "measure", measure)
+    assert dco_bench.main(["top"]) == 0
+    assert [name for name, _ in runs] == ["probe", "top"]
+    probe, top = runs[0][1], runs[1][1]
+    assert [(segment.coarse, segment.fine) for segment in probe + top] == [(0, 0), (0, 0)]
+    assert top[0].period == pytest.approx(1 / 2.2e9) and top[0].cycles == 1
+    output = capsys.readouterr().out
+    assert "f_high_ghz = 2.25\n" in output and "cpu_minutes = 1\n" in output
+    assert not dco_bench.BAND_LINE.search(output) and "overlap_pct" not in output
+
+
+def test_top_band_that_fails_exits_non_zero(tmp_path, monkeypatch, capsys):
+    signoff_environment(monkeypatch, tmp_path)
+
+    def measure(*arguments):
+        raise BandError("too few cycles at codes [(0, 0)]")
+
+    monkeypatch.setattr(dco_bench, "measure", measure)
+    assert dco_bench.main(["top"]) == 1
+    captured = capsys.readouterr()
+    assert "f_high_ghz" not in captured.out and "too few cycles" in captured.err
+
+
+def test_top_band_without_signoff_fails(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert dco_bench.main(["top"]) == 1

@@ -1,0 +1,78 @@
+# CPU time of CI
+
+## Failure
+
+The clean-clone CI run took 60 minutes of wall time on 8 cores and 251.1 CPU minutes of benches: loop 140.1 (47.5, 39.3 and 53.3 at tt, ss and ff), tdc 40.1, dco 38.5 over both configurations, model 31.9 and logic 0.7. The fault reruns were not counted. CI must finish within 120 minutes on a machine of 2 cores, so the benches and the faults together must come to about 170 CPU minutes. The CPU total also counted a bench run that printed no CPU figure as zero.
+
+## Cause
+
+The block decks ran on ngspice's default sparse solver. The DCO configuration ran the whole band sweep at every corner and temperature end for one row on the highest frequency. The tdc bench read the stop delay on a grid of ten reads a sample (note on the TDC threshold bisection).
+
+## Fix
+
+Every transient deck of the benches runs on KLU (`.options klu`), the static decks in `benches/` as well as those that the Python benches write. The `.noise` deck of the noise estimate stays on the sparse solver, because KLU gives wrong noise results. KLU changes the fitted figures by numerical noise only:
+
+| Deck, tt, schematic | Sparse | KLU | Figures with KLU |
+|---|---|---|---|
+| TDC lean fit, `python3 benches/tdc_fit.py` | 134 s | 72 s | step 27.94 ps, offset −214.4 ps, settle 719 ps, each within 1e-6 fs of the sparse run |
+| DCO fit at codes (24, 20) and (24, 28), `python3 benches/dco_fit.py point` | 45.7 s | 38.3 s | 1009.641 and 1003.321 MHz, duty 47.0 and 46.9%, within 0.004 ppm of the sparse run |
+| Quiet transient of the noise estimate's TDC line deck | 93.1 s | 53.1 s | not compared |
+| Line run of the tdc bench, mismatch samples 1 and 2 | 205 and 214 s | 124 and 109 s | identical reads |
+
+The times are ngspice CPU seconds on a machine loaded to 8 to 9.6 on 8 cores, with the nominal tt header and every block's netlist.
+
+The DCO configuration runs `benches/dco_bench.py top`, which times only code 0 with the fine bank empty, the one code that its row needs, at the corner and at each temperature end. It gave the same 2.2304 and 1.707 GHz at −40 and 125 °C as the whole sweep (`signoff sim signoff/dco.toml dco --corner tt`, schematic) in 0.10 CPU minutes a run instead of 3.2 to 3.6. The whole sweep now runs once, in `ensclk.toml`.
+
+`python3 -m benches.cpu build/signoff`, which `make test` runs after the sign-off, lists the CPU minutes of every bench run and of every fault rerun (`build/signoff/CONFIG/faults/FAULT/run/spec/BENCH/WHERE/command.log`), sums them by bench and by fault, and fails when any run printed no `bench_cpu_minutes`, as a run stopped by its time-out does. `make test` then prints the sign-off's wall time.
+
+## Faults
+
+Each fault reruns the bench of its row at the row's corners, in a patched copy:
+
+| Fault | Row | Bench runs | CPU minutes |
+|---|---|---|---|
+| logic_recentre_direction | logic_failures | logic once | 1.1 on this machine, 0.7 in CI |
+| model_fine_unit_length | jitter (tt only) | model at tt | about the model bench at tt |
+| dco_bit0_capacitor | dco_band_overlap (every corner, −40 and 125 °C) | six whole DCO sweeps | about 13.6 from the CI run's 2.26 a run |
+
+Run alone with `--only faults`, the sign-off also reruns the row without the fault (`faults/clean-spec`), which a whole run takes from its own results.
+
+## Results
+
+The runs below were made with `signoff sim signoff/ensclk.toml BENCH --corner tt -j 1` (schematic, model bench on schematic fits), before and after the change, on a machine loaded to 8 to 9.6 on 8 cores. Their CPU minutes are about 1.9 times those of the clean-clone CI run, so the last column scales the CI run's own figures by the measured ratio. The loop bench was not run.
+
+| Bench | Runs in CI | CI run, before | Here at tt, before | Here at tt, after | CI, expected after |
+|---|---|---|---|---|---|
+| loop | tt, ss, ff | 140.1 | not run | not run | not changed here |
+| model | tt, ss, ff | 31.9 | 26.4 | 21.4 | 25.8 |
+| tdc | five samples at tt | 40.1 | 15.1 and 15.1 a sample | 8.8 and 8.4 a sample | 22.8 |
+| dco in `ensclk.toml` | three corners at −40 and 125 °C, five samples at tt | 24.9 | 3.6 and 3.2 at −40 and 125 °C | not changed | 24.9 |
+| dco in `dco.toml` | three corners at −40 and 125 °C | 13.6 | as above | 0.10 and 0.09 | 0.3 |
+| logic | once | 0.7 | 1.1 | not changed | 0.7 |
+| faults | three | not counted | | | 25.7 |
+
+The CI run's dco figure of 38.5 is split over its 17 runs at 2.26 CPU minutes each. The faults come to 0.7 for the logic, about 11.4 for the model at tt (21.4 here, scaled by 1.9) and 13.6 for six DCO sweeps. The model bench's figures at tt were the same before and after, except `relock_us`, which moved from 2.45 to 2.51 µs. A relock time is read where the phase and frequency first stay inside their windows, so a change at the level of round-off in the fitted plant can move it by a few reference cycles.
+
+Without the loop, CI's benches and faults are expected to take about 100 CPU minutes. To stay within 170, the loop bench must come to at most about 70 CPU minutes over its three corners.
+
+The model bench has since gained the scenarios on the logic as built. The same bench at tt with those scenarios, run on this machine at a load average of 2.4 to 4, took 19.4 CPU minutes, against the 11.4 that the table assumes for tt. If its other corners grew alike, the model bench and its fault add about 25 CPU minutes to the figure above, and the loop bench must then come to at most about 45 CPU minutes.
+
+## Time-outs
+
+Each bench's `minutes` is at least three times its CPU minutes at its slowest corner or sample in the clean-clone CI run given above, which ran on a busy machine: loop 180 (58.3 at ff), model 60 (15.8 at tt, where the noise estimate runs too), tdc 25 (7.5 for its slowest sample), dco 12 in `ensclk.toml` (2.6) and 2 in `dco.toml` (0.2), logic 6 (1.0).
+
+## Result
+
+The clean-clone CI run of d068e95 (`.ci/run`, 8 cores) took 56 minutes of wall time for the sign-off and 266.7 CPU minutes of benches and faults, as `make test` printed them.
+
+| Bench or fault | CPU minutes |
+|---|---|
+| loop (52.6, 42.9 and 58.3 at tt, ss and ff) | 153.8 |
+| model (15.8, 8.4 and 8.8 at tt, ss and ff) | 32.9 |
+| tdc (5.5 to 7.5 a sample) | 29.8 |
+| dco in `ensclk.toml` and `dco.toml` | 25.3 and 0.4 |
+| logic | 1.0 |
+| faults (dco 10.1, model 12.2, logic 1.0) | 23.4 |
+| total | 266.7 |
+
+The model bench with its new scenarios is inside its aim of about 20 CPU minutes at tt and 15 at ss and ff. The total is not inside about 170, and the loop bench alone is over it: its trial, settling run and recorded ten-cycle run take 12 to 19 CPU minutes each at every corner. The runs made side by side on the busy machine cost up to 1.5 times what they cost alone (the dco bench took 1.6 to 1.8 CPU minutes a run in the fault reruns, which ran one at a time, against 2.4 to 2.6 in the bench runs). The budget stands in `signoff/pending`.
