@@ -199,7 +199,7 @@ def ring_deck(header, netlist, folder, coarse, fine, period, stop, kicks=None):
 def preamble(title, header, netlist, cells, rails):
     """Title, includes and supplies of a kicked deck: the kit drivers' supply and one per block rail"""
     return [title, f".include {header}", f".include {netlist}", f".include {cells}", ".csparam supply={vdd}",
-            ".options method=trap", "", "vsource vdd_source 0 dc {vdd}",
+            ".options method=trap klu", "", "vsource vdd_source 0 dc {vdd}",
             *(f"v{rail} vdd_{rail} 0 dc {{vdd}}" for rail in rails), ""]
 
 

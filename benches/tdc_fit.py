@@ -22,8 +22,18 @@ STANDARD_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1")
 FIT_READS = ("fit_first.txt", "fit_second.txt")
 THRESHOLD_READS = ("thresholds_second.txt", "thresholds_third.txt")
 SWEEP_CODES = (65, 66)
-SWEEP_READS = 10
-SWEEP_MARGIN = 0.3
+
+# The stop edge is bisected onto each threshold of the swept codes until two reads at most
+# BISECT_LIMIT steps apart bracket it. The deck aims at BISECT_AIM of it, because the delays taken at
+# the TDC ports differ from the source edges that the deck places by a small share of a step. A
+# bracket starts BISECT_HALF steps either side of the threshold that the line run predicts, so three
+# halvings reach the aim, or BISECT_NEAR either side where a threshold of the same parity has been
+# placed, since the flops of one parity share their offset from the stage crossing.
+BISECT_LIMIT = 0.1
+BISECT_AIM = 0.95
+BISECT_HALF = 0.37
+BISECT_NEAR = 0.15
+BISECT_MOST = 24
 MINIMUM_FIT_STAGES = 20
 STOP_PATH_GATES = ("stop", "d[1]", "d[2]", "d[3]", "clock_b", "clock_c")
 STOP_PATH_SIGNALS = (*STOP_PATH_GATES, "nand", "clk", "clkb")
@@ -390,24 +400,49 @@ def source_lag(folder):
     return (stop[1] - stop_source[1]) - (start[0] - source[0])
 
 
-def sweep_window(thresholds, step, codes=SWEEP_CODES, reads=SWEEP_READS, margin=SWEEP_MARGIN):
-    """First stop delay and spacing of a sweep that brackets every threshold of the given codes."""
+def bisect_targets(thresholds, step, lag, codes=SWEEP_CODES):
+    """Include file of tdc_bisect.sp: for each threshold of the codes, its flop, the centre and half
+    width of its first bracket as stop source edges after the fall of the source of start, and the
+    earlier target of the same parity whose offset it follows"""
     thresholds = np.asarray(thresholds, float)
-    if step <= 0 or reads < 2 or not 0 < codes[0] <= codes[-1] < thresholds.size:
-        raise FitError("the sweep needs a positive step, two reads and codes inside the line")
-    first = thresholds[codes[0] - 1] - margin * step
-    last = thresholds[codes[-1]] + margin * step
-    return first, (last - first) / (reads - 1)
+    stages = list(range(codes[0] - 1, codes[-1] + 1))
+    if step <= 0 or len(stages) != 3 or not 0 < stages[0] < stages[-1] < thresholds.size:
+        raise FitError("the bisection needs a positive step and two neighbouring codes inside the line")
+    lines = [f".csparam bisect_limit={BISECT_AIM * BISECT_LIMIT * step:.6e}", f".csparam bisect_most={BISECT_MOST}"]
+    for index, stage in enumerate(stages):
+        follow = index - 2 if index >= 2 else -1
+        half = BISECT_NEAR if follow >= 0 else BISECT_HALF
+        lines += [f".csparam bit_{index}={stage}", f".csparam centre_{index}={thresholds[stage] - lag:.6e}",
+                  f".csparam half_{index}={half * step:.6e}", f".csparam follow_{index}={follow}"]
+    return "\n".join(lines) + "\n"
 
 
-def window_text(first, spacing, reads):
-    """Include file of tdc_sweep.sp: stop source edges, from the fall of the source of start."""
-    return (f".csparam sweep_first={first:.6e}\n.csparam sweep_spacing={spacing:.6e}\n"
-            f".csparam sweep_count={int(reads)}\n")
+def bisected_reads(folder):
+    """Number of reads that a finished tdc_bisect.sp run wrote, which must be numbered from 0 without a gap"""
+    numbers = sorted(int(path.stem.split("_")[1]) for path in Path(folder).glob("sweep_*.txt"))
+    if not numbers:
+        raise FitError("the bisection wrote no reads")
+    if numbers != list(range(len(numbers))):
+        raise FitError(f"the bisection's reads are numbered {numbers[0]} to {numbers[-1]} with gaps")
+    return len(numbers)
+
+
+def brackets(delays, codes, stages):
+    """Gap between the two reads that bracket each threshold: the latest read below it and the earliest above"""
+    delays, codes = np.asarray(delays, float), np.asarray(codes)
+    gaps = {}
+    for stage in stages:
+        below, above = delays[codes <= stage], delays[codes > stage]
+        if not below.size or not above.size:
+            raise FitError(f"threshold {stage} is not bracketed by the reads")
+        gaps[stage] = float(above.min() - below.max())
+        if gaps[stage] <= 0:
+            raise FitError(f"the reads around threshold {stage} disagree")
+    return gaps
 
 
 def analyse_sweep(folder, reads):
-    """Stop delay and code of every read of a finished tdc_sweep.sp run, in the order run."""
+    """Stop delay and code of every read of a finished tdc_bisect.sp run, in the order run."""
     folder = Path(folder)
     delays, codes = [], []
     for index in range(reads):
@@ -421,13 +456,14 @@ def analyse_sweep(folder, reads):
     return delays, codes
 
 
-def code_widths(delays, codes, step):
+def code_widths(delays, codes, step, measured=None):
     """Thresholds that a stop-delay sweep brackets, and the width of every code between two of them.
 
     Where the code steps from a to b between two neighbouring reads, the thresholds of stages a to
     b - 1 lie between their delays and are spread evenly over that gap. A code is measured only when
-    both of its thresholds lie inside the sweep. Widths are in seconds; the narrowest and widest
-    also in steps.
+    both of its thresholds lie inside the sweep. Where measured names the codes, only those codes and
+    their thresholds are kept, and each must be bracketed. Widths are in seconds; the narrowest and
+    widest also in steps.
     """
     delays, codes = np.asarray(delays, float), np.asarray(codes)
     if delays.ndim != 1 or delays.shape != codes.shape or delays.size < 3:
@@ -453,6 +489,12 @@ def code_widths(delays, codes, step):
             share = (stage - low + 1) / (high - low + 1)
             located[stage] = delays[index] + share * (delays[index + 1] - delays[index])
     widths = {code: located[code] - located[code - 1] for code in range(int(codes[0]) + 1, int(codes[-1]))}
+    if measured is not None:
+        missing = [code for code in measured if code not in widths]
+        if missing:
+            raise FitError(f"the reads do not bracket code {missing[0]}")
+        widths = {code: widths[code] for code in measured}
+        located = {stage: located[stage] for stage in range(min(measured) - 1, max(measured) + 1)}
     if not widths:
         raise FitError(f"the sweep from code {codes[0]} to {codes[-1]} brackets no whole code")
 

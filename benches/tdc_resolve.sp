@@ -3,7 +3,7 @@ TDC flop resolution: stop edge bisected onto the threshold of one stage
 .include stdcells.spice
 .include cells.spice
 .include resolve_stage.spice
-.options trtol=1
+.options trtol=1 klu
 
 * supplies, one per block for power
 Vdd vdd 0 {vdd}

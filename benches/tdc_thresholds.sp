@@ -2,7 +2,7 @@ TDC stage thresholds: the whole line timed before the sample, then two reads ins
 .include corner.spice
 .include stdcells.spice
 .include cells.spice
-.options trtol=1
+.options trtol=1 klu
 
 * supplies, one per block for power
 Vdd vdd 0 {vdd}

@@ -2,7 +2,7 @@ TDC transfer over eight reference cycles
 .include corner.spice
 .include stdcells.spice
 .include cells.spice
-.options trtol=1
+.options trtol=1 klu
 
 * supplies, one per block for power
 Vdd vdd 0 {vdd}

@@ -2,8 +2,7 @@ import numpy as np
 import pytest
 
 from benches import tdc_fit
-from benches.tdc_fit import (FitError, analyse_sweep, code_widths, line_errors, source_lag, swept_thresholds,
-                             sweep_window, window_text)
+from benches.tdc_fit import FitError, analyse_sweep, code_widths, line_errors, source_lag, swept_thresholds
 
 STEP = 22e-12
 VDD = 1.8
@@ -110,14 +109,15 @@ def test_swept_thresholds_that_do_not_increase_fail():
         swept_thresholds(uniform_line(), 0.0, {10: 0.0, 11: -1e-9})
 
 
-def test_the_window_brackets_the_outer_thresholds():
-    line = uniform_line()
-    first, spacing = sweep_window(line, STEP, codes=(65, 66, 67), reads=14, margin=0.3)
-    assert first == pytest.approx(line[64] - 0.3 * STEP)
-    assert first + 13 * spacing == pytest.approx(line[67] + 0.3 * STEP)
-    assert "sweep_count=14" in window_text(first, spacing, 14)
-    with pytest.raises(FitError):
-        sweep_window(line, STEP, codes=(79, 80), reads=14)
+def test_only_the_measured_codes_are_kept():
+    print("reads from code 62 to 68, codes 65 and 66 measured")
+    line = alternating_line(0.6)
+    delays, codes = sweep_of(line, line[61] + 3e-12, 1e-12, 180)
+    result = code_widths(delays, codes, STEP, measured=(65, 66))
+    assert sorted(result["widths"]) == [65, 66] and sorted(result["thresholds"]) == [64, 65, 66]
+    assert result["narrowest_code"] == 65 and result["narrowest_lsb"] == pytest.approx(0.6, abs=0.05)
+    with pytest.raises(FitError, match="do not bracket code"):
+        code_widths(delays[:70], codes[:70], STEP, measured=(66, 67))
 
 
 def write_sweep_read(path, stop_delay, code, start=3.1e-9):

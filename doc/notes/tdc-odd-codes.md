@@ -44,6 +44,8 @@ The tdc bench now sweeps the stop edge over codes 65 and 66 in 10 reads with `be
 
 The sweep costs 6 to 9 minutes of CPU time a sample, on top of 2 to 3 minutes for the line run, so a sample takes about 8 minutes at tt, 9 at ff and 9 to 13 at ss. That is close to or over the 10 minutes that the sign-off gives the bench.
 
+The sweep has since been replaced by a bisection onto each threshold, with reads at most 0.1 of a step apart (note on the TDC threshold bisection).
+
 ## Results
 
 All figures are from the schematic. Before the fix, the new bench was run with 24 reads on the nominal corners, and the first line gives the old bench's own figures for its five tt mismatch samples.

@@ -23,4 +23,4 @@ The first threshold lies about 167 ps before the start edge. The stop edge has t
 
 ## Thresholds read by the flops
 
-One constant from crossing to threshold hides any difference between the flops that read even and odd stages, and that difference once made every odd code a few ps wide (see the note on the odd codes). The bench now sweeps the stop edge over codes 65 and 66 with `benches/tdc_sweep.sp`, takes the thresholds inside the sweep from the reads, and gives every other stage the constant of its own parity. DNL and INL are taken on those thresholds.
+One constant from crossing to threshold hides any difference between the flops that read even and odd stages, and that difference once made every odd code a few ps wide (see the note on the odd codes). The bench now bisects the stop edge onto the thresholds of codes 65 and 66 with `benches/tdc_bisect.sp` (note on the TDC threshold bisection), takes those thresholds from the reads, and gives every other stage the constant of its own parity. DNL and INL are taken on those thresholds.
