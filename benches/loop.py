@@ -4,7 +4,6 @@
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -17,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from benches import dco_fit, loop_measure, ngspice, tdc_fit  # noqa: E402
+from benches import cpu, dco_fit, loop_measure, ngspice, tdc_fit  # noqa: E402
 from benches.cosim import presets as cosim_presets  # noqa: E402
 from benches.waveform import WaveformError, crossings, read_wrdata  # noqa: E402
 from model import gains, scenarios  # noqa: E402
@@ -45,8 +44,9 @@ LOCK_PROBE_CYCLES = 4
 TRANSISTOR_PROBE_CYCLES = 7
 CLOSE_AFTER = 2
 FIRST_REFERENCE_EDGE = 6e-9
-EDGE_CYCLES = 50
-EDGE_SETTLING = 0.3
+EDGE_CYCLES = 40
+EDGE_SIDE_CYCLES = 25
+EDGE_SETTLING_PERIODS = 12
 EDGE_FINE_SPAN = 4
 RING_NODES = ("n1", "n2", "n3")
 RING_SETTLING = 3e-9
@@ -55,7 +55,8 @@ ACQUIRE_PPM = 50
 TRANSISTOR_OPTIONS = "method=trap klu reltol=2e-3"
 SETTLE_OPTIONS = "method=trap klu reltol=4e-3"
 SUPPLIES = ("vdd_ref", "vdd_dco", "vdd_div", "vdd_ret", "vdd_tdc", "vdd_out", "vdd_buf")
-COARSE_PROBES = (0, 8, 16, 24, 32, 48, 64)
+COARSE_PROBES = (0, 16, 32, 64)
+COARSE_WALK = 4
 WIRE_LOADS = (("ref", 4), ("dco", 4), ("divclk", 3), ("ckr", 4))
 KIT_CELLS = ("sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__buf_2")
 
@@ -86,6 +87,41 @@ def conditions():
 
 # Block fits
 
+def band_position(where, code, folder):
+    """Fine code that puts one coarse band on the channel, or the direction of the band that holds it."""
+    rows = dco_fit.measure(where["header"], where["netlist"], [(code, fine) for fine in (0, 32, 64)], folder)
+    empty, middle, full = (frequency for frequency, _ in rows)
+    if CHANNEL_HZ >= empty:
+        return None, -1
+    if CHANNEL_HZ <= full:
+        return None, 1
+    fine = float(np.interp(1 / CHANNEL_HZ, [1 / empty, 1 / middle, 1 / full], [0, 32, 64]))
+    return fine, 1 if fine > 32 else -1
+
+
+def nearest_band(position, guess, steps=COARSE_WALK):
+    """Coarse code whose band holds the channel nearest mid-bank, and its fine position, walked to from a guess.
+
+    The fine position falls as the coarse code rises, so the walk stops at the first band that lies no nearer.
+    """
+    code, best, seen = guess, None, set()
+    for _ in range(steps):
+        if code in seen or not 0 <= code <= 127:
+            break
+        seen.add(code)
+        fine, direction = position(code)
+        if fine is not None:
+            if best is not None and abs(fine - 32) >= abs(best[1] - 32):
+                break
+            best = (code, fine)
+        elif best is not None:
+            break
+        code += direction
+    if best is None:
+        raise BenchError(f"no coarse code within {steps} of {guess} holds {CHANNEL_HZ / 1e6:.1f} MHz inside its fine range")
+    return best
+
+
 def tune_dco(where):
     """Coarse and fine codes for the channel, and the period law around them, from short DCO transients."""
     folder = where["folder"] / "dco"
@@ -93,20 +129,12 @@ def tune_dco(where):
     frequencies = np.array([frequency for frequency, _ in probes])
     if np.any(np.diff(frequencies) >= 0):
         raise BenchError("the DCO frequency does not fall with the coarse code")
+    if not frequencies[-1] < CHANNEL_HZ < frequencies[0]:
+        raise BenchError(f"coarse codes {COARSE_PROBES[0]} to {COARSE_PROBES[-1]} do not bracket the channel")
     guess = int(round(np.interp(1 / CHANNEL_HZ, 1 / frequencies, COARSE_PROBES)))
-    candidates = [code for code in (guess - 1, guess, guess + 1) if 0 <= code <= 127]
-    rows = dco_fit.measure(where["header"], where["netlist"], [(code, fine) for code in candidates for fine in (0, 32, 64)],
-                           folder)
-    best = None
-    for index, code in enumerate(candidates):
-        empty, middle, full = (rows[3 * index + offset][0] for offset in range(3))
-        if not full < CHANNEL_HZ < empty:
-            continue
-        fine = np.interp(1 / CHANNEL_HZ, [1 / empty, 1 / middle, 1 / full], [0, 32, 64])
-        if best is None or abs(fine - 32) < abs(best[1] - 32):
-            best = (code, fine, index)
-    if best is None:
-        raise BenchError(f"no coarse code near {guess} holds {CHANNEL_HZ / 1e6:.1f} MHz inside its fine range")
+
+    # Walk to the band nearest mid-bank, then fit the fine law around it
+    best = nearest_band(lambda code: band_position(where, code, folder), guess)
     coarse, fine = best[0], int(round(best[1]))
     around = dco_fit.measure(where["header"], where["netlist"], [(coarse, fine - 4), (coarse, fine), (coarse, fine + 4)], folder)
     gain = (around[2][0] - around[0][0]) / 8
@@ -132,11 +160,12 @@ def ring_start(instance):
     return ".ic " + " ".join(f"v({instance}.{node})=0" for node in RING_NODES)
 
 
-def edge_deck(text, wave, period):
+def edge_deck(text, wave, period, cycles=EDGE_CYCLES):
     """A DCO fit deck that starts like the loop and runs for several divider cycles."""
-    changes = ((r"(?m)^save .*$", "save v(out) v(divclk)"),
+    changes = ((r"(?m)^\.options .*$", lambda line: line[0] + " klu" * ("klu" not in line[0].split())),
+               (r"(?m)^save .*$", "save v(out) v(divclk)"),
                (r"(?m)^\.control$", ring_start("xdco") + "\n.control"),
-               (r"(?m)^tran .*$", f"tran {period / 100:.4g} {EDGE_CYCLES * period:.4g} 0 {period / 100:.4g}"),
+               (r"(?m)^tran .*$", f"tran {period / 100:.4g} {cycles * period:.4g} 0 {period / 100:.4g}"),
                (r"(?m)^wrdata .*$", f"wrdata {wave} v(out) v(divclk)"))
     for pattern, line in changes:
         text, count = re.subn(pattern, line, text)
@@ -145,14 +174,14 @@ def edge_deck(text, wave, period):
     return text
 
 
-def edge_run(where, coarse, fine, folder):
+def edge_run(where, coarse, fine, folder, cycles=EDGE_CYCLES):
     """Waveforms of the loaded ring at one code, started like the loop, and their CPU seconds."""
     period = 1 / CHANNEL_HZ
     wave = folder / f"edges_{fine}.txt"
     text = dco_fit.deck_text(where["header"], where["netlist"], dco_fit.buffer_cells(folder), coarse, fine, wave,
                              period=period)
     path = folder / f"edges_{fine}.sp"
-    path.write_text(edge_deck(text, wave, period))
+    path.write_text(edge_deck(text, wave, period, cycles))
     try:
         _, seconds = ngspice.run(path)
         return read_wrdata(wave), seconds
@@ -162,7 +191,7 @@ def edge_run(where, coarse, fine, folder):
 
 def settled_frequency(columns, vdd):
     time_s = columns["time"]
-    start = EDGE_CYCLES / CHANNEL_HZ * EDGE_SETTLING
+    start = EDGE_SETTLING_PERIODS / CHANNEL_HZ
     return loop_measure.mean_frequency(crossings(time_s, columns["v(out)"], vdd / 2), start, time_s[-1])
 
 
@@ -173,7 +202,7 @@ def fit_edges(where, dco):
     columns, seconds = edge_run(where, dco["coarse"], dco["fine"], folder)
 
     time_s, out = columns["time"], columns["v(out)"]
-    settled = time_s > EDGE_CYCLES / CHANNEL_HZ * EDGE_SETTLING
+    settled = time_s > EDGE_SETTLING_PERIODS / CHANNEL_HZ
     rise, fall = loop_measure.transition_times(time_s[settled], out[settled], float(out[settled].min()),
                                                float(out[settled].max()))
     dco_rising = crossings(time_s, out, where["vdd"] / 2)
@@ -185,10 +214,11 @@ def fit_edges(where, dco):
     except WaveformError as error:
         raise BenchError(f"edge fit: {error}") from None
 
-    # Fit the fine gain on the same start, one span either side of the preset
+    # Fit the fine gain on the same start, one span either side of the preset. These runs are cut short,
+    # because they give only a frequency and the ring settles within its first twelve periods.
     sides = []
     for fine in (max(dco["fine"] - EDGE_FINE_SPAN, 0), min(dco["fine"] + EDGE_FINE_SPAN, 64)):
-        side, side_seconds = edge_run(where, dco["coarse"], fine, folder)
+        side, side_seconds = edge_run(where, dco["coarse"], fine, folder, EDGE_SIDE_CYCLES)
         sides.append((fine, settled_frequency(side, where["vdd"])))
         seconds += side_seconds
     gain = loop_measure.fine_slope(*sides)
@@ -214,8 +244,8 @@ def fit_tdc(where):
     step, offset = figures["step_s"], figures["offset_s"]
     if not 5e-12 < step < 100e-12:
         raise BenchError(f"TDC step {step * 1e12:.1f} ps is not a credible step")
-    say(f"TDC step {step * 1e12:.2f} ps, offset {offset * 1e12:.1f} ps")
-    return {"step": step, "offset": offset}
+    say(f"TDC step {step * 1e12:.2f} ps, offset {offset * 1e12:.1f} ps ({figures['cpu_s']:.0f} s)")
+    return {"step": step, "offset": offset, "cpu_s": figures["cpu_s"]}
 
 
 def fit_lock(tdc):
@@ -719,9 +749,13 @@ def plot(where, run, name):
     plt.close(figure)
 
 
-def cpu_minutes():
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+def cpu_phases(seconds, total):
+    """Print the CPU seconds of each phase, and what the phases leave out of the bench's total."""
+    other = total - sum(seconds.values())
+    for name, value in (seconds | {"other": other}).items():
+        print(f"cpu_{name}_s = {value:.1f}")
+    say("CPU minutes by phase: " + ", ".join(f"{name} {value / 60:.1f}" for name, value in seconds.items())
+        + f", logic builds and measurement {other / 60:.1f}, total {total / 60:.1f}")
 
 
 def main():
@@ -735,12 +769,15 @@ def main():
         dco = tune_dco(where)
         edges = fit_edges(where, dco)
         tdc = tdc_run.result()
-    fit_minutes = cpu_minutes()
+    fit_seconds = cpu.minutes() * 60
+    phases = {"dco_fit": fit_seconds - tdc["cpu_s"] - edges["cpu_s"], "edge_fit": edges["cpu_s"], "tdc_fit": tdc["cpu_s"]}
 
     # Design the gains and the gear with the model
     design = loop_design(dco, tdc)
     peaking = gains.trim_spread(design)[2]
+    began = time.process_time()
     acquire, model_ppm = acquisition_cycles(model_blocks(dco, tdc["step"], (dco["duty"] - 0.5) * dco["period"]), design)
+    phases["model"] = time.process_time() - began
     values = loop_presets(dco, tdc, design, acquire)
     floor = loop_measure.correction_floor(design.kp_code.value, design.ki_code.value, tdc["step"])
     say(f"gains kp {design.kp_code.value:.5g} ki {design.ki_code.value:.5g} at damping {gains.TARGET_DAMPING}, "
@@ -799,7 +836,7 @@ def main():
     say(f"lock probe: lock point {lock * 1e12:.1f} ps ({(lock - fit_lock(tdc)) * 1e12:+.1f} ps from the TDC fit), "
         f"step {lock_step * 1e12:.2f} ps, closing error {closing_error(lock_state, duty, lock) * 1e12:.0f} ps "
         f"({lock_seconds:.0f} s)")
-    probe_minutes = (settle_seconds + transistor_seconds + lock_seconds) / 60
+    phases |= {"settle_probe": settle_seconds, "transistor_probe": transistor_seconds, "lock_probe": lock_seconds}
 
     # Start the settling run as soon as its aim is known, while the trial runs on
     settle_delay = shifted(lock_delay, closing_error(lock_state, duty, lock), SETTLE_START_AIM)
@@ -902,6 +939,7 @@ def main():
     failures += start_failures(start_error, fit_floor)
 
     # Start the model from the state of each run and compare
+    began = time.process_time()
     law_period = law["period"] + (values["fine"] - law["fine"]) * law["fine_step"]
     settle_agreement, _ = agreement(settle, lambda step, duty: model_blocks(dco, step, duty), design, acquire,
                                     run_values, 1 / (law_period * CHANNEL_HZ) - 1)
@@ -909,6 +947,8 @@ def main():
     transistor_agreement, _ = agreement({**transistor, "errors": transistor["errors"][:closing + TRANSISTOR_CYCLES]},
                                         lambda step, duty: model_blocks(ring_plant, step, duty), design, acquire,
                                         transistor_values, preset_frequency / CHANNEL_HZ - 1)
+    phases["model"] += time.process_time() - began
+    phases |= {"trial": trial_seconds, "settle": settle_seconds, "transistor": transistor_seconds}
     results |= {
         "step_agreement_pct": loop_measure.worst({"settle": settle_agreement, "transistor": transistor_agreement})[1],
         "settle_agreement_pct": settle_agreement,
@@ -931,21 +971,15 @@ def main():
         "probe_lock_point_ps": lock * 1e12,
         "settle_probe_duty_error_ps": duty * 1e12,
         "transistor_probe_duty_error_ps": transistor_duty * 1e12,
-        "fit_cpu_minutes": fit_minutes,
-        "probe_cpu_minutes": probe_minutes,
-        "settle_cpu_minutes": settle_seconds / 60,
-        "transistor_cpu_minutes": transistor_seconds / 60,
-        "trial_cpu_minutes": trial_seconds / 60,
-        "loop_cpu_minutes": cpu_minutes(),
     }
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
+    cpu_phases(phases, cpu.minutes() * 60)
     if failures:
         raise BenchError("; ".join(failures))
 
 
 if __name__ == "__main__":
-    from benches import cpu
     cpu.print_at_exit()
     try:
         main()

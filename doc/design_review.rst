@@ -26,12 +26,12 @@ The plan of ensclk was read by reviewers who had no part in it and worked concre
      - Gain trim at 990.1 MHz, then a change to 500 MHz. K_DCO falls as f² and g rises as 1/f, so the loop gain halves: 1.5 MHz of bandwidth and 2.65 dB of peaking.
      - high
      - The DCO law rescales α, ρ and the LMS seed of g at every channel change, and cal_fail judges K_DCO scaled to f_nom.
-     - Comes with the DCO law and the model bench (bandwidth and peaking rows after channel changes in both directions).
+     - bandwidth and peaking at every corner, taken on the gain words that the controller holds after its cold start and after changes to 0.5, 0.75 and 1.0 GHz (R32).
    * - R4
      - Relock with the band checked by a 16-cycle count, which is ±6% (about ±3 bands). A 0.78% preset error saturates the TDC for 74 to 309 cycles.
      - high
      - Long counts at cold start only, weights measured in closed loop, and a channel change that solves the law.
-     - Comes with the sequencer and the model relock row.
+     - relock at every corner, over the model's channel set and after temperature swings, judged on the plant's phase and frequency (R34). The logic bench runs the same channel set on the RTL (case relock_set).
    * - R5
      - A 128-entry band table in free-running flops draws 5.3 mW, so the total reaches about 18 mW.
      - high
@@ -76,12 +76,12 @@ The plan of ensclk was read by reviewers who had no part in it and worked concre
      - Locked at 1.0 GHz, heating raises k by 10% and the integrator settles at 909 units. That reading fits k = 1.1 with A = 550 as well as k = 1 with A = 641. A change to 0.5 GHz with the second solution lands 91 units off, more than the whole fine range.
      - high
      - While locked on one channel only k follows the integrator. A is updated only from readings at two well-separated periods. Relock cases follow a full temperature swing between 0.5 and 1.0 GHz in both directions.
-     - Comes with re-centring and the DCO law, with the relock cases in the model bench.
+     - relock at every corner takes changes between 0.5 and 1.0 GHz in both directions after ramps to 125 °C and to −40 °C (R34, note on the relock after a temperature swing).
    * - C3
      - A band step is about half of the 64-unit fine range, so switching coarse bit 1 alone in closed loop needs 64 units from the integrator and only about 32 are there. Bits 2 to 6 are worse, and measuring carries instead doubles the error with each bit.
      - high
      - Bit i is switched against all lower bits, so the net step is one band, on a channel where that carry is reachable, and averaged long enough that the accumulated weight error stays within the 0.3% relock budget.
-     - Comes with the cold-start sequencer and its logic bench case.
+     - The logic bench's cold_start case, and the model bench's cold start at every corner, whose weights set every later solve. A cold start on 700 MHz with the bench's sample law measures its weights with the fine code in saturation and stands as a listed miss in ``signoff/pending``.
 
 Review of the first loop
 ------------------------
@@ -152,3 +152,65 @@ The first closed loop was read in the same way: the six schematics and the SPICE
      - high
      - The run is preset from the ring as it runs in the loop (a transistor probe before the run, every ring node started low), starts near 80 ps, and every one of its ten cycles must stay inside 100 ps.
      - lock_transistor_held at every corner.
+
+Review of the calibrating loop
+------------------------------
+
+The loop with its calibration, model and corners was read in the same way: the six schematics and the SPICE level, the logic against its model, the model's scenarios, and the loop, model, tdc and dco benches with their figures, beside a clean-clone CI run. The cases marked as runs were simulated with the project's own model, fitted at the corner by the model bench's own fit functions, or with one short ngspice deck. The rows below are those taken so far. R23 to R29 and R38 (the floating coarse plates, the drivers' supply, the TDC's odd-even skew, the bank's span, the model comparison on a larger step, the loop's gain figures, the correction sign and the settled mean of the settling run) are open and have no test yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R30
+     - The tdc bench's spur took the model's default DCO (−1 MHz/LSB and +10 ps of duty error) against −0.794 MHz/LSB and −37.6 ps fitted at tt, on a row that passed by 1.2 dB.
+     - medium
+     - The tdc bench fits K_DCO and the duty error at its corner from short DCO decks (the dco bench's period-law probe at the channel code ±4) and feeds them to its spur sweep. The duty error is the DCO's own and leaves out the retimer's paths.
+     - fractional_spur_mismatch, with ``dco_gain_mhz_per_lsb`` and ``duty_error_ps`` printed for every sample (note on the TDC threshold bisection).
+   * - R31
+     - CI took 60 minutes of wall time and 251 bench CPU-minutes on 8 cores, past 120 minutes on a 2-core machine. The block decks ran on the sparse solver, the DCO configuration ran the whole sweep for one row, and the CPU total counted a bench without a CPU figure as zero and left the faults out.
+     - high
+     - KLU in every transient deck (not in ``.noise``), the DCO configuration on the top band alone, the TDC thresholds bisected instead of swept, shorter DCO decks in the loop bench, and a CPU total that fails on a missing figure and counts the fault runs. The loop bench is still about 135 CPU-minutes over its three corners, so the total stays above the budget of about 170 until the loop's runs are rearranged (``signoff/pending``).
+     - The CPU table that ``make test`` prints, with ``tests/test_cpu.py`` for a missing or garbled figure and the fault logs (note on the CPU time of CI).
+   * - R32
+     - The bandwidth and peaking rows came from gains designed on ideal figures, while the bench left the nominal gain register at its reset value, so at ss and ff the correction was applied twice. On the words that the controller held the loop ran 3.75 to 4.22 MHz at ff.
+     - high
+     - The reset gains are designed on the figures that r nominal and the g seed stand for, the bench leaves the trim to the controller, and a cold start on another channel scales the gains from the reset channel.
+     - bandwidth and peaking at every corner, on the gain words that the controller holds after its cold start and after changes to 0.5, 0.75 and 1.0 GHz, and ``tests/test_model.py`` for the reset words (note on the bandwidth on the gains the controller holds).
+   * - R33
+     - On 500.098 MHz (5 + 1/1024) the ramp peaked at 322 to 553 ps with 4 slips at ff, and on 999.902 MHz at 138 to 227 ps, against 150 ps. A frozen g was scaled with the DCO's fine unit, which moves 33 to 47% over the temperature range, while the TDC step moves 3 to 10%.
+     - high
+     - The TDC is fitted at both temperature ends and the plant's line moves between them. A frozen g keeps the value that the channel change set, in the RTL and the model.
+     - ramp_slips and ramp_phase_error at every corner, heating and cooling on 500.0, 1000.0, 500.098 and 999.902 MHz, and the held g in ``tests/test_logic_controller.py`` (note on the temperature ramp on near-integer channels).
+   * - R34
+     - Calibrated at 27 °C, held on 1.0 GHz through a ramp to 125 °C and then changed to 0.5 GHz, the loop took 4.51 µs at tt. The solve put the band four to five steps off, and each band step ran the whole solve again.
+     - high
+     - A band step in acquisition keeps the channel's divide, gains and g product and closes the loop within about five cycles. The law's base is left as it is, since scaling it with the learned fine-unit scale put the band five steps off after cooling at ss.
+     - relock at every corner, the worst of the channel set and of changes between 0.5 and 1.0 GHz after ramps to 125 °C and −40 °C (note on the relock after a temperature swing).
+   * - R35
+     - The cold start trained the LMS on N + 0.3, whose ten residues bias g, and the spur rows seeded the exact taps over 4,096 cycles. On the ss fit, after changes to 999.9 and 500.1 MHz, the frozen g was 7.6% low and the spur −27.9 dBc.
+     - high
+     - One training fraction, 316000/2^20, in the RTL and the model, one integer lower on 1.0 GHz so that the training channel stays in range. The spur runs from the taps that the controller holds on each channel, over 16,384 cycles, and the LMS convergence is judged against the plant's own taps.
+     - fractional_spur and lms_convergence at every corner (note on the fractional spur from the controller's own taps). Changes to 999.9 and then 500.1 MHz on the ss plant still leave g 6.8% low and −29.4 dBc, a case outside the row's sweep, listed in that note.
+   * - R36
+     - The logic bench compared no rdata and reached neither the band step at a pinned fine end, the +1 band step, a heating band switch, cal_fail in the solve, loss of lock from the divclk count, the recalibration nor register read-back.
+     - medium
+     - A case for each branch, each failing unless its branch was taken, rdata compared every cycle, and the model's relock channel set as one case.
+     - logic_failures and logic_cases, with 18 cases. The read-back case found the TDC target losing its top bit in the RTL (note on the TDC target code), and a cold start on 700 MHz that measures its weights in saturation stands as a listed miss in ``signoff/pending``.
+   * - R37
+     - ensclk_ctrl synthesised to 1,661 flops, and the tracking path ran a seven-term add and a 62 × 62 multiply in one cycle.
+     - high
+     - Law words at their widths, shared scratch, strobes decoded from the state, serial band sums, and the settled jump registered before its multiply. The three recorded cuts came to 1,194, 1,140 and 1,124 flops (1,125 with the channel word's flag), above the budget of about 800, because the registers, the law, the product, the divider and the datapath alone hold 714.
+     - The logic bench prints ``flops_free_running``, ``flops_gated`` and ``tracking_path_gates`` (374, 751 and 21 kit cells), with the note on the flop cut of the loop logic. The budget stands in ``signoff/pending``. Slack comes with the flow bench.
+   * - R39
+     - In a clean-clone CI run on a loaded machine, the noise estimate's TDC transient stopped at 6.8 of 14 ns for 40 minutes, until the sign-off's time-out voided every model row at tt.
+     - medium
+     - ngspice-45 ignores its total iteration count, so the runner reads the simulated time in each run's log every 10 s and stops a run that has advanced less than 10 ps over 30 reads, naming the deck and its last time. Every bench's time-out is three times its CPU minutes at its slowest corner.
+     - ``tests/test_ngspice.py`` runs a deck that cannot advance and one that can (note on the stalled ngspice run). One attempt to reproduce the stall did not stall.
+
+The lesser findings of the same reading: an integer part of 4 or 11 in the channel word is refused and flagged in STATUS bit 10 (``tests/rtl/tb_channel_word.sv`` and the cases channel_word_integer and channel_word_refused), a cold start on 1.0 GHz trains on 9 + 316000/2^20, and the relock figure is judged on the plant's phase and frequency against the channel.

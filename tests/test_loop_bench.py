@@ -156,11 +156,43 @@ def test_transistor_start_must_clear_its_floor(error, floor, count):
 
 
 def test_edge_deck_runs_longer_from_the_loop_start_and_saves_the_divider():
-    text = "title\n.control\nsave v(out) i(vdco)\ntran 1p 12n 0 1p uic\nwrdata a.txt v(out) i(vdco)\n.endc\n"
+    text = ("title\n.options method=trap seed=3\n.control\nsave v(out) i(vdco)\ntran 1p 12n 0 1p uic\n"
+            "wrdata a.txt v(out) i(vdco)\n.endc\n")
     deck = loop.edge_deck(text, "edges.txt", 1e-9)
     assert "save v(out) v(divclk)" in deck and "wrdata edges.txt v(out) v(divclk)" in deck
+    assert ".options method=trap seed=3 klu\n" in deck
+    assert loop.edge_deck(deck, "edges.txt", 1e-9).count("klu") == 1
     assert f"{loop.EDGE_CYCLES * 1e-9:.4g} 0" in deck and "uic" not in deck
     assert deck.index(".ic v(xdco.n1)=0 v(xdco.n2)=0 v(xdco.n3)=0") < deck.index(".control")
+
+
+def linear_bands(visited):
+    """Fine position of each coarse band on a law where one coarse code spans 26 fine codes."""
+    def position(code):
+        visited.append(code)
+        fine = 33.7 + (23 - code) * 26.3
+        if fine < 0:
+            return None, -1
+        if fine > 64:
+            return None, 1
+        return fine, 1 if fine > 32 else -1
+    return position
+
+
+@pytest.mark.parametrize("guess", [21, 22, 23, 24, 25])
+def test_band_walk_finds_the_band_nearest_mid_bank(guess):
+    visited = []
+    code, fine = loop.nearest_band(linear_bands(visited), guess)
+    print(f"from {guess}: bands {visited}")
+    assert (code, fine) == (23, pytest.approx(33.7))
+    assert len(visited) <= 4 and len(set(visited)) == len(visited)
+
+
+def test_band_walk_fails_without_a_band_on_the_channel():
+    with pytest.raises(loop.BenchError):
+        loop.nearest_band(lambda code: (None, 1), 23)
+    with pytest.raises(loop.BenchError):
+        loop.nearest_band(linear_bands([]), 60)
 
 
 def test_ring_starts_with_every_node_low():
@@ -361,3 +393,35 @@ def test_logic_include_needs_one_image(tmp_path):
     cosim.write_text(".model ensclk_logic d_cosim simulation=\"ivlng\"\n")
     with pytest.raises(loop.BenchError):
         loop.logic_include(cosim, tmp_path)
+
+
+def test_cpu_phases_print_each_phase_and_the_rest(capsys):
+    loop.cpu_phases({"settle": 120.0, "trial": 60.0}, 200.0)
+    lines = capsys.readouterr().out.splitlines()
+    assert "cpu_settle_s = 120.0" in lines and "cpu_trial_s = 60.0" in lines and "cpu_other_s = 20.0" in lines
+    assert lines[-1].endswith("settle 2.0, trial 1.0, logic builds and measurement 0.3, total 3.3")
+
+
+def linear_dco(monkeypatch, base=0.5e-9):
+    """DCO fit on a law where one coarse code adds 21 ps and one fine code 0.8 ps, logging each deck."""
+    decks = []
+
+    def measure(header, netlist, codes, folder, temperature=None):
+        decks.extend(codes)
+        return [(1 / (base + coarse * 21e-12 + fine * 0.8e-12), 0.47) for coarse, fine in codes]
+
+    monkeypatch.setattr(loop.dco_fit, "measure", measure)
+    return decks
+
+
+def test_tune_picks_the_band_nearest_mid_bank(monkeypatch, tmp_path):
+    decks = linear_dco(monkeypatch)
+    dco = loop.tune_dco({"header": "h", "netlist": "n", "folder": tmp_path})
+    assert dco["coarse"] == 23 and abs(1 / dco["period"] - loop.CHANNEL_HZ) < 0.5 * abs(dco["gain"])
+    assert dco["fine_step"] == pytest.approx(0.8e-12) and len(decks) <= 13
+
+
+def test_tune_fails_when_the_probes_miss_the_channel(monkeypatch, tmp_path):
+    linear_dco(monkeypatch, base=1.2e-9)
+    with pytest.raises(loop.BenchError, match="bracket"):
+        loop.tune_dco({"header": "h", "netlist": "n", "folder": tmp_path})

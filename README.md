@@ -17,7 +17,7 @@ ensclk is a fractional-N all-digital PLL that clocks one tile of an accelerator 
 
 Every figure below names the run that made it and whether it comes from the model, the schematic or an extracted layout. No block is drawn yet, so every transistor figure is from the schematics, simulated with junction areas and estimated wire loads, and the model is fitted at each corner to block simulations of those schematics. The rows that are not met or not built yet are listed in `signoff/pending`, which CI prints.
 
-The figures of the tables below come from `signoff run signoff/ensclk.toml` and `signoff run signoff/dco.toml` as `.ci/run` ran them on a clean clone. That run gave SIGNOFF OPEN for both configurations, with every failed item in `signoff/pending`, caught 3 of 3 planted faults and passed 766 tests with 11 listed misses. It took 60 minutes of wall time on 8 cores and 251.1 CPU-minutes of benches (loop 140.1, tdc 40.1 with its new stop-delay sweep, dco 38.5 over both configurations, model 31.9, logic 0.7), which is over the 200 CPU-minutes that CI aims at. `doc/figures/loop_settling_tt.png` is the settling run at tt, `doc/figures/dco_tuning_tt.png` the DCO's bands at tt and both temperature ends, and `doc/figures/phase_noise_tt.png` the phase noise by source at tt.
+The figures of the tables below come from `signoff run signoff/ensclk.toml` and `signoff run signoff/dco.toml` as `.ci/run` ran them on a clean clone of d068e95. That run gave SIGNOFF OPEN for `dco.toml` and SIGNOFF FAIL for `ensclk.toml`, whose one failed item outside `signoff/pending` was the model agreement at ff (20.01% against 20%), now listed there. It caught 3 of 3 planted faults and passed 911 tests with 11 listed misses. The sign-off took 56 minutes of wall time on 8 cores and 266.7 CPU-minutes of benches and faults: loop 153.8, model 32.9, tdc 29.8, dco 25.3 and 0.4 in the two configurations, logic 1.0, and the fault runs 23.4 (dco 10.1, model 12.2, logic 1.0). That is over the budget of about 170 CPU-minutes. On a machine of 2 cores the sign-off would take about 135 minutes, half its CPU time, plus about 3 minutes of tests, which is past CI's 120 minutes, so the budget stands in `signoff/pending` until the loop bench's runs are rearranged. The CPU minutes of runs made side by side on a busy machine come out up to 1.5 times those of a quiet one (the dco bench took 1.6 to 1.8 CPU-minutes a run in the fault reruns, alone, against 2.4 to 2.6 in the bench runs). `doc/figures/loop_settling_tt.png` is the settling run at tt of an earlier clean-clone CI run, `doc/figures/dco_tuning_tt.png` the DCO's bands at tt and both temperature ends, and `doc/figures/phase_noise_tt.png` the phase noise by source at tt.
 
 ### Loop
 
@@ -25,50 +25,50 @@ The loop bench takes the two-run form of the specification (`signoff run signoff
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Start phase error | 231.0 ps | 236.2 ps | 232.2 ps | at least 200 ps | settling run |
+| Start phase error | 234.1 ps | 236.3 ps | 231.5 ps | at least 200 ps | settling run |
 | Locked cycles at the end of the run | 31 | 31 | 31 | at least 20 | settling run |
-| Mean DCO frequency over the last 20 cycles | 990.104 MHz | 990.107 MHz | 990.080 MHz | 990.001 to 990.199 MHz | settling run |
-| Start phase error | 85.5 ps | 92.6 ps | 81.7 ps | 60 to 100 ps | ten-cycle run |
+| Mean DCO frequency over the last 20 cycles | 990.140 MHz | 990.108 MHz | 990.083 MHz | 990.001 to 990.199 MHz | settling run |
+| Start phase error | 85.5 ps | 92.6 ps | 80.8 ps | 60 to 100 ps | ten-cycle run |
 | Floor below which the first correction rounds to no move | 50.4 ps | 77.2 ps | 30.7 ps | below the start | ten-cycle run |
 | Cycles inside the lock window | 10 | 10 | 10 | 10 | ten-cycle run |
 | Cycles with the commanded divider count | 10 | 10 | 10 | 10 | ten-cycle run |
 | Sign of the first correction | +1 | +1 | +1 | +1 | ten-cycle run |
-| Step agreement with the model, worse run | 12.2% | 5.0% | 19.8% | at most 20% | both runs |
-| Step agreement of the settling run alone | 5.9% | 5.0% | 6.0% | | settling run |
+| Step agreement with the model, worse run | 12.3% | 5.0% | 20.01% (missed) | at most 20% | both runs |
+| Step agreement of the settling run alone | 3.3% | 5.0% | 5.9% | | settling run |
 | Analog power, locked on 990.1 MHz | 5.57 mW | 4.54 mW | 6.98 mW | at most 14 mW at tt | ten-cycle run |
-| Acquisition gear chosen by the model | 10 cycles | 5 cycles | 6 cycles | | bench fit |
-| CPU time of the whole bench | 47.5 min | 39.3 min | 53.3 min | | |
+| Acquisition gear chosen by the model | 10 cycles | 5 cycles | 16 cycles | | bench fit |
+| CPU time of the whole bench | 52.6 min | 42.9 min | 58.3 min | | |
 
 Power at tt by block, from the same ten-cycle run: DCO 3.14 mW, outbuf into 200 fF 1.14 mW, TDC 0.89 mW, divider 0.24 mW, retimer 0.14 mW, refbuf 0.02 mW, kit buffers 0.002 mW. The logic's power comes with the OpenROAD flow, so the total power goal is open.
 
-The ten-cycle run is run twice. A closed-loop trial places the run's own lock point from its codes with the TDC line's step, and the recorded run is moved from the trial's start to its aim, so the start lands within 6 ps of it (aims 80.0, 88.6 and 80.0 ps). Every ring node starts low, because an open coarse plate pulled below ground creeps back over hundreds of nanoseconds and the ring would drift through the run. The model starts on the run's closing cycle with the code that the run's logic registered there and with the logic's own LMS steps. The agreement at ff has little margin (19.8% against 20%). The earlier attempts and their figures are in the note on the model agreement of the transistor run. The TDC read almost no odd codes until its odd stages got flops of their own type (note on the TDC odd codes).
+The ten-cycle run is run twice. A closed-loop trial places the run's own lock point from its codes with the TDC line's step, and the recorded run is moved from the trial's start to its aim, so the start lands within 6 ps of it (aims 80.0, 88.6 and 80.0 ps). Every ring node starts low, because an open coarse plate pulled below ground creeps back over hundreds of nanoseconds and the ring would drift through the run. The model starts on the run's closing cycle with the code that the run's logic registered there and with the logic's own LMS steps. The agreement at ff missed by 0.01 of a point (20.01% against 20%), after the model chose a gear of 16 cycles in place of 6, so the whole ten-cycle run ran with the doubled proportional gain. On a start of about 80 ps the allowance is less than one TDC code at ff, so the row stands in `signoff/pending` until the comparison is made on a step of at least 200 ps. The earlier attempts and their figures are in the note on the model agreement of the transistor run. The TDC read almost no odd codes until its odd stages got flops of their own type (note on the TDC odd codes).
 
 ### Model
 
-The model bench fits the plant at each corner from lean block decks of the schematics (the DCO law at −40 and 125 °C, the TDC over the whole reference period, the divider and retimer delays), closes the loop around the bit-true model of ensclk_ctrl and runs the scenarios (`signoff run signoff/ensclk.toml`, bench model, model).
+The model bench fits the plant at each corner from lean block decks of the schematics (the DCO law at −40 and 125 °C, the TDC over the whole reference period and at both temperature ends, the divider and retimer delays), cold-starts the bit-true model of ensclk_ctrl on it and runs the scenarios on the logic as built (`signoff run signoff/ensclk.toml`, bench model, model).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Worst relock over the channel set, band search included | 2.06 µs | 2.25 µs | 1.21 µs | at most 4 µs |
-| Cycle slips through the temperature ramp | 0 | 0 | 0 | 0 |
-| Largest phase error through the ramp | 56 ps | 113 ps | 43 ps | at most 150 ps |
+| Worst relock, channel set and changes between 0.5 and 1.0 GHz after ramps to both temperature ends, judged on the plant | 2.98 µs | 1.60 µs | 2.93 µs | at most 4 µs |
+| Cycle slips through the temperature ramp on 500.0, 1000.0, 500.098 and 999.902 MHz, heating and cooling | 0 | 0 | 0 | 0 |
+| Largest phase error through those ramps | 88.2 ps | 95.8 ps | 118.8 ps | at most 150 ps |
 | Random jitter, 10 kHz to 50 MHz on 990.1 MHz, from device noise | 3.73 ps | | | at most 12 ps (stretch 9 ps) |
-| Worst fractional spur after LMS trim | −39.7 dBc | −35.3 dBc | −42.7 dBc | at most −32 dBc |
-| Worst fractional spur, five TDC mismatch samples (tdc bench) | −33.2 to −38.1 dBc | | | at most −32 dBc |
-| Narrowest code of the stop-delay sweep, five TDC mismatch samples (tdc bench) | 0.58 to 1.16 steps | | | own gate: at least 0.5 |
-| Bandwidth after gain trim, worst of 0.5 and 1.0 GHz | 3.52 MHz | 2.34 MHz | 2.37 MHz | 2 to 4 MHz |
-| Peaking after gain trim | 1.37 dB | 1.67 dB | 1.56 dB | at most 2 dB |
-| LMS convergence from cold start | 1.17 µs | 6.07 µs | 4.31 µs | stretch: at most 20 µs |
+| Worst fractional spur, from the taps the controller holds, 16,384 cycles | −42.2 dBc | −36.0 dBc | −44.2 dBc | at most −32 dBc |
+| Worst fractional spur, five TDC mismatch samples with the DCO fitted at the corner (tdc bench) | −36.5 to −38.4 dBc | | | at most −32 dBc |
+| Narrowest code, thresholds bisected to 0.1 step, five TDC mismatch samples (tdc bench) | 0.73 to 0.97 steps | | | own gate: at least 0.5 |
+| Bandwidth on the gain words the controller holds after its cold start and changes to 0.5, 0.75 and 1.0 GHz, worst | 2.46 MHz | 2.53 MHz | 2.58 MHz | 2 to 4 MHz |
+| Peaking on the same gain words, worst | 1.72 dB | 1.65 dB | 1.55 dB | at most 2 dB |
+| LMS convergence from cold start, against the plant's own taps | 1.17 µs | 5.80 µs | 4.02 µs | stretch: at most 20 µs |
 
-The jitter at tt splits into the fine code's quantisation 2.4 ps as the loop dithers it, the TDC's quantisation 2.4 ps, the DCO's device noise 1.5 ps, the thermal edge jitter of the TDC line, its stop path and the retimer 0.14 ps, and the reference buffer 0.02 ps. The DCO's free-running phase noise is −103.3 dBc/Hz at 1 MHz. A rounded fine code would give 6.5 ps and a halved fine step 4.1 ps (note on the jitter sources). Through the temperature ramp the loop feeds the slope of its fine level forward and launches each band switch with the offset fine code in the same cycle, so it holds lock with no slip (note on re-centring through the ramp). The law of the model carries a cubic term and the codes either side of the top coarse bit, which the ring needs (note on the DCO law at the top coarse bit).
+The jitter at tt splits into the fine code's quantisation 2.4 ps as the loop dithers it, the TDC's quantisation 2.4 ps, the DCO's device noise 1.5 ps, the thermal edge jitter of the TDC line, its stop path and the retimer 0.14 ps, and the reference buffer 0.02 ps. The DCO's free-running phase noise is −103.3 dBc/Hz at 1 MHz. A rounded fine code would give 6.5 ps and a halved fine step 4.1 ps (note on the jitter sources). Through the temperature ramp the loop feeds the slope of its fine level forward and launches each band switch with the offset fine code in the same cycle, so it holds lock with no slip (note on re-centring through the ramp). On the near-integer channels the g tap is frozen and keeps the value that the channel change set, since the TDC step moves only 3 to 10% over the temperature range while the DCO's fine unit moves 33 to 47% (note on the temperature ramp on near-integer channels). The reset gains are designed on the same figures as the nominal gain and the g seed, so the sequencer's trim is applied once (note on the bandwidth on the gains the controller holds). A band step in acquisition keeps the channel's solution, which brought the relock after a swing to 125 °C from 4.5 µs to under 3 µs at tt (note on the relock after a temperature swing). The law of the model carries a cubic term and the codes either side of the top coarse bit, which the ring needs (note on the DCO law at the top coarse bit).
 
 ### Logic
 
-The logic bench closes ensclk_ctrl, simulated in Icarus under cocotb, around the plant model and checks every output against the bit-true model in every reference cycle (`signoff run signoff/ensclk.toml`, bench logic). It ran 7 cases (cold start, channel changes down and up, a band switch on a cooling ramp, loss of lock and relock, a temperature step, a calibration that cannot succeed) with 0 failures, and the reset test found 0 unknown outputs. A coarse synthesis in Yosys gives 393 free-running flops and 1,268 behind clock gates. The logic is not yet taken through the OpenROAD flow.
+The logic bench closes ensclk_ctrl, simulated in Icarus under cocotb, around the plant model and checks every output, rdata among them, against the bit-true model in every reference cycle (`signoff run signoff/ensclk.toml`, bench logic). It ran 18 cases with 0 failures, each of which fails unless the sequencer branch it is written for was taken: register read-back, the channel word's integer part in manual mode and while locked, cold start, channel changes down and up, the model's relock channel set, band switches while heating and cooling, loss of lock from saturation and from the divclk count, band steps on slips in both directions and at a pinned fine end, the recalibration after 4,000 cycles without lock, a calibration that cannot succeed, a channel outside the law and the recovery on the next channel. The reset test found 0 unknown outputs. Yosys gives 374 free-running flops and 751 behind clock gates, and the deepest path out of the tracking window is 21 kit cells (same bench). That is above the budget of about 800 flops, which stands in `signoff/pending` (note on the flop cut of the loop logic). The logic is not yet taken through the OpenROAD flow.
 
 ### DCO
 
-The dco bench sweeps every coarse code at both fine ends with short transients, at each corner and both temperature ends, with the outbuf and its 200 fF tile as load (`signoff run signoff/dco.toml`, schematic). The rows of `dco.toml` stay open until the DCO is drawn and extracted.
+The dco bench sweeps every coarse code at both fine ends with short transients, at each corner and both temperature ends, with the outbuf and its 200 fF tile as load (`signoff run signoff/ensclk.toml`, bench dco, schematic). `dco.toml` holds the one row of the drawn DCO, the highest frequency, and runs only the top band. It stays open until the DCO is drawn and extracted.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -89,13 +89,13 @@ make loop    # the main job: the loop bench at the typical corner
 make test    # the project's tests, then the whole sign-off
 ```
 
-Both install the Python packages of `requirements.txt` (numpy, scipy, matplotlib, pytest, cocotb) and netlist the schematics first. `make test` runs `signoff run` on every configuration in `signoff/` (`dco.toml` and `ensclk.toml`), prints the CPU minutes of each bench run and their total, and prints `signoff/pending`. `.ci/run` installs the system packages it needs and runs `make test`.
+Both install the Python packages of `requirements.txt` (numpy, scipy, matplotlib, pytest, cocotb) and netlist the schematics first. `make test` runs `signoff run` on every configuration in `signoff/` (`dco.toml` and `ensclk.toml`), prints the CPU minutes of each bench run and each fault run, their sums by bench and by fault, the total and the sign-off's wall time, and prints `signoff/pending`. The CPU table fails when any bench or fault run printed no CPU figure. `.ci/run` installs the system packages it needs and runs `make test`.
 
 ## Sign-off
 
 The project needs the `signoff` command, which judges what the project has built against the locked limits of the specification. It builds nothing itself. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason, so the IP is not signed off while that list holds a row.
 
-`signoff/ensclk.toml` lists the six leaf blocks as cells, includes `signoff/ensclk.limits.toml`, an unchanged copy of the locked limits, and holds the benches loop, model, dco, tdc and logic with three planted faults. `signoff/dco.toml` holds the DCO rows for the drawn and extracted DCO, which is not drawn yet. While you work, you run one bench at one corner:
+`signoff/ensclk.toml` lists the six leaf blocks as cells, includes `signoff/ensclk.limits.toml`, an unchanged copy of the locked limits, and holds the benches loop, model, dco, tdc and logic with three planted faults. `signoff/dco.toml` includes `signoff/dco.limits.toml` and holds the one row of the drawn DCO alone, its highest frequency, for its DRC, LVS and extraction once it is drawn. Every DCO row is judged in `ensclk.toml`. While you work, you run one bench at one corner:
 
 ```
 signoff sim signoff/ensclk.toml loop --corner tt

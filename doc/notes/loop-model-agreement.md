@@ -179,3 +179,11 @@ The clean-clone CI run (`.ci/run`, schematic) gave a step agreement of 12.2%, 5.
 ## Start of the ring
 
 The run also shows a property of the DCO. An open coarse plate that is pulled below ground is clamped by its switch's junction and creeps back over hundreds of nanoseconds, so the ring's frequency depends on how it started. A drawn DCO may want a bleed path on those plates.
+
+## Miss at ff after the model rows on the logic as built
+
+The clean-clone CI run of d068e95 (`.ci/run`, schematic) gave a step agreement of 12.3%, 5.0% and 20.01% at tt, ss and ff, so the row misses at ff by 0.01 of a point, where it had passed at 19.8%. The settling run agreed within 3.3%, 5.0% and 5.9%, and the ten-cycle run again started inside its window (85.5, 92.6 and 80.8 ps) and held all ten cycles at every corner.
+
+At ff the model chose an acquisition gear of 16 cycles (3 ppm over its last window) in place of 6, so the whole ten-cycle run ran with the doubled proportional gain. The gear is the minimum of misses that jump between neighbouring counts. The bench's gear search was run again in Python on the ff figures that the run printed (−0.416 MHz/LSB, a TDC step of 21.6 ps), once with the model as it stood before this work and once with the model after it. Both chose 13 cycles at a duty cycle of 48.0% and 16 cycles at 48.2%, and gave the same misses at every count. The model's changes therefore did not turn the choice. The fitted figures did, and the loop bench's DCO edge decks were shortened in the same work, which moves its fitted duty cycle and gain by small amounts. A choice that moves with 0.2 points of duty cycle is itself a fault of the gear search, to be mended with the comparison.
+
+The figure shows again that the comparison on a start of about 80 ps has an allowance of less than one TDC code at ff (22 ps), so its verdict follows the aim and the gear. The row stands in `signoff/pending` until the comparison is made on a phase step of at least 200 ps, eight TDC codes or more, with the DCO gain taken from the edge fit.
