@@ -81,7 +81,7 @@ The plan of ensclk was read by reviewers who had no part in it and worked concre
      - A band step is about half of the 64-unit fine range, so switching coarse bit 1 alone in closed loop needs 64 units from the integrator and only about 32 are there. Bits 2 to 6 are worse, and measuring carries instead doubles the error with each bit.
      - high
      - Bit i is switched against all lower bits, so the net step is one band, on a channel where that carry is reachable, and averaged long enough that the accumulated weight error stays within the 0.3% relock budget.
-     - The logic bench's cold_start case, and the model bench's cold start at every corner, whose weights set every later solve. A cold start on 700 MHz with the bench's sample law measures its weights with the fine code in saturation and stands as a listed miss in ``signoff/pending``.
+     - The logic bench's cold_start case, and the model bench's cold start at every corner, whose weights set every later solve. A cold start on 700 MHz with the bench's sample law, which once measured its weights with the fine code in saturation, now measures them within 0.04% (note on the weight start in saturation).
 
 Review of the first loop
 ------------------------
@@ -196,12 +196,12 @@ The loop with its calibration, model and corners was read in the same way: the s
      - The cold start trained the LMS on N + 0.3, whose ten residues bias g, and the spur rows seeded the exact taps over 4,096 cycles. On the ss fit, after changes to 999.9 and 500.1 MHz, the frozen g was 7.6% low and the spur −27.9 dBc.
      - high
      - One training fraction, 316000/2^20, in the RTL and the model, one integer lower on 1.0 GHz so that the training channel stays in range. The spur runs from the taps that the controller holds on each channel, over 16,384 cycles, and the LMS convergence is judged against the plant's own taps.
-     - fractional_spur and lms_convergence at every corner (note on the fractional spur from the controller's own taps). Changes to 999.9 and then 500.1 MHz on the ss plant still leave g 6.8% low and −29.4 dBc, a case outside the row's sweep, listed in that note.
+     - fractional_spur and lms_convergence at every corner (note on the fractional spur from the controller's own taps). Changes to 999.9 and then 500.1 MHz on the ss plant left g 6.8% low and −29.4 dBc until the frozen g was held, and now leave it 1.39% high, as on 500.1 MHz alone, with −42.4 dBc (same note).
    * - R36
      - The logic bench compared no rdata and reached neither the band step at a pinned fine end, the +1 band step, a heating band switch, cal_fail in the solve, loss of lock from the divclk count, the recalibration nor register read-back.
      - medium
      - A case for each branch, each failing unless its branch was taken, rdata compared every cycle, and the model's relock channel set as one case.
-     - logic_failures and logic_cases, with 18 cases. The read-back case found the TDC target losing its top bit in the RTL (note on the TDC target code), and a cold start on 700 MHz that measures its weights in saturation stands as a listed miss in ``signoff/pending``.
+     - logic_failures and logic_cases, with 18 cases. The read-back case found the TDC target losing its top bit in the RTL (note on the TDC target code), and a cold start on 700 MHz measured its weights in saturation until the later changes of the sequencer (note on the weight start in saturation).
    * - R37
      - ensclk_ctrl synthesised to 1,661 flops, and the tracking path ran a seven-term add and a 62 × 62 multiply in one cycle.
      - high

@@ -137,7 +137,7 @@ class HeldGains:
 
 def held_taps(loop, channel, cycles=SPUR_TRIM_CYCLES):
     """g and d words and the gains that the controller holds once it has locked on channel after its cold
-    start and run on it for cycles more, which lets the updates of a frozen g act"""
+    start and run on it for cycles more, which lets the LMS and the tracking updates act"""
     loop = copy.deepcopy(loop)
     if channel_word(channel, loop.tdc.reference_period) != loop.controller.registers[FCW]:
         loop.change_channel(channel)

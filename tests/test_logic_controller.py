@@ -155,10 +155,6 @@ def test_channel_change_relocks(calibrated):
         assert 8 <= step.fine <= 56
 
 
-@pytest.mark.xfail(strict=False, reason="on the counted channel of bit 1 (6.953) the first codes after the divider "
-                                        "restart read early saturation, the weight measurement has no saturation walk, "
-                                        "and the fine code sits at 64 through the settling, so w1 comes out 46 LSB "
-                                        "against 60")
 def test_cold_start_on_700_mhz_measures_the_weights():
     plant = LoopPlant(sample_law(), Tdc(26e-12), temperature=27.0)
     controller = Controller({FCW: round(7.0 * (1 << 20))})

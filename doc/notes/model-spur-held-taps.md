@@ -1,6 +1,6 @@
 # Fractional spur from the controller's own taps
 
-The spur row starts every run of the sweep from the g, d and gains that the controller holds on the channel. The controller is cold-started once on the fitted plant, changed to the channel and run there for 2,000 cycles, so that a frozen g has taken its tracking updates (`model.scenarios.held_taps`). Each run then records 16,384 reference cycles after 2,000 cycles of trim, which resolves the f_ref/1024 tone of the N ± 1/1024 channels. The LMS convergence row is judged against the plant's own taps, the DCO period in TDC steps and the duty error in steps, and no longer against the taps' own final mean.
+The spur row starts every run of the sweep from the g, d and gains that the controller holds on the channel. The controller is cold-started once on the fitted plant, changed to the channel and run there for 2,000 cycles, so that the tracking updates of the law have acted (`model.scenarios.held_taps`). Each run then records 16,384 reference cycles after 2,000 cycles of trim, which resolves the f_ref/1024 tone of the N ± 1/1024 channels. The LMS convergence row is judged against the plant's own taps, the DCO period in TDC steps and the duty error in steps, and no longer against the taps' own final mean.
 
 ## Cold-start training
 
@@ -8,7 +8,7 @@ The cold start trains the LMS on 316000/2^20, one integer lower on 1.0 GHz. g le
 
 ## Frozen g away from the cold-start band
 
-The training fraction does not mend the frozen g on channels far from the cold-start band. On a near-integer channel both taps freeze, and the tracking updates rescale g with the unit r that the law fits on the channel by itself. The linear law fitted near 990 MHz gives a different r near 500 MHz at the same temperature, so g moves though the TDC step has not moved.
+The training fraction alone did not mend the frozen g on channels far from the cold-start band. On a near-integer channel both taps freeze, and the tracking updates then rescaled g with the unit r that the law fits on the channel by itself. The linear law fitted near 990 MHz gives a different r near 500 MHz at the same temperature, so g moved though the TDC step had not:
 
 | Corner | g on 500.1 MHz after 2,000 cycles | g on 999.9 MHz |
 |---|---|---|
@@ -16,15 +16,18 @@ The training fraction does not mend the frozen g on channels far from the cold-s
 | ss | 2.9% low | 0.2% high |
 | ff | 1.0% high | 0.3% high |
 
-The worst spur of the sweep is then −36.8 dBc at tt, against −42.6 dBc with the taps that the solve sets before the updates.
+At ss the drift went on. A closed loop on the ss plant, changed to 999.9 MHz and then to 500.1 MHz with 2,000 cycles on each, held g 6.8% low and gave −29.4 dBc at 201 kHz over 16,384 cycles, against −32 dBc.
 
-| Corner | Worst spur | Tone and channel |
+A frozen g now keeps the value that the channel change set, the g trained at cold start scaled by the channel's period (note on the ramp on near-integer channels). The same sequence on a new ss fit (`model.scenarios.cold_started`, `change_channel` and `spur_sweep` on the plant that `benches/model.py` fits at ss, model) gives the same g on a channel whatever the channels before it:
+
+| Channels, 2,000 cycles on each | g on the last channel, against the DCO period in TDC steps | Worst spur on the last channel |
 |---|---|---|
-| tt | −36.8 dBc | 781 kHz on 500.39 MHz |
-| ss | −35.3 dBc | 781 kHz on 500.39 MHz |
-| ff | −43.7 dBc | 4.49 MHz on 999.90 MHz |
+| 500.1 MHz | 1.39% high | −42.4 dBc at 201 kHz |
+| 999.9, then 500.1 MHz | 1.39% high | −42.4 dBc at 201 kHz |
+| 999.9 MHz | 1.39% high | −39.7 dBc at 2.80 MHz |
+| 500.1, then 999.9 MHz | 1.39% high | −39.5 dBc at 2.70 MHz |
 
-At ss the drift goes on. A closed loop on the ss plant, changed to 999.9 MHz and then to 500.1 MHz with 2,000 cycles on each, holds g 6.8% low and gives −29.4 dBc at 201 kHz over 16,384 cycles, against −32 dBc. That path is not in the row. The frozen g must follow the TDC step that the logic can measure, not the law's unit, and the spur row should be run again once it does.
+The 1.39% is the cold start's own g on the ss fit (27.18 against 26.93 steps on 990.1 MHz), carried to each channel.
 
 Figures from the model bench (`signoff sim signoff/ensclk.toml model --corner X`, model) and from `model.scenarios.held_taps` and `spur_sweep` on the plant that it fitted.
 
