@@ -57,6 +57,22 @@ Without the loop, CI's benches and faults are expected to take about 100 CPU min
 
 The model bench has since gained the scenarios on the logic as built. The same bench at tt with those scenarios, run on this machine at a load average of 2.4 to 4, took 19.4 CPU minutes, against the 11.4 that the table assumes for tt. If its other corners grew alike, the model bench and its fault add about 25 CPU minutes to the figure above, and the loop bench must then come to at most about 45 CPU minutes.
 
+## Simulator tolerances of the transistor decks
+
+The loop bench's three long runs are the bulk of the total, and each is a deck whose CPU time follows its time points. The trial deck of the loop bench at tt (every block on transistors, the logic co-simulated) was run for its first 30 ns with the bench's options and with one tolerance changed at a time, five runs side by side on this machine at a load of 5 to 9 (`ngspice -b` on copies of the deck from `signoff sim signoff/ensclk.toml loop --corner tt`, schematic, `rusage all`). The edges are compared with those of the bench's options over the same 30 ns.
+
+| Options beside `method=trap klu` | Accepted and rejected points | Newton iterations | Analysis CPU | Largest DCO edge shift | Largest ckr edge shift |
+|---|---|---|---|---|---|
+| `reltol=2e-3`, the bench's | 2,466 and 958 | 13,511 | 179 s | | |
+| `reltol=2e-3 abstol=1e-10 vntol=1e-5` | 2,466 and 955 | 13,198 | 168 s | 0.19 ps | 0.27 ps |
+| `reltol=2e-3 trtol=10` | 2,466 and 958 | 13,511 | 175 s | 0 | 0 |
+| `reltol=2e-3 chgtol=1e-13` | 1,634 and 153 | 7,928 | 109 s | 13.7 ps | 13.5 ps |
+| `reltol=4e-3` | 1,951 and 605 | 10,526 | 133 s | 7.2 ps | 7.0 ps |
+
+The two settings that cut the time points cut the accuracy with them. A looser charge tolerance saves 39% of the CPU but moves the DCO edges by 13.7 ps in 30 ns, about 450 ppm, and a reltol of 4e-3 saves 26% for 7.2 ps, where the ten-cycle run must place its start within 60 to 100 ps and the model agreement reads errors of a few ps. The Newton tolerances save 6% of the iterations and leave the points as they were, and trtol changes nothing. None of them was taken into the benches, so the transistor runs keep their cost of about 6 CPU-seconds a simulated nanosecond on a loaded machine.
+
+The same bench at tt, on this machine at a load of 3 to 9, took 112 s for the transistor probe and 168 s for the lock probe, against 206 and 273 s in the runs of the note on the CPU time of the loop bench at a load of 8 to 10. The CPU figures that CI prints on 8 busy cores are therefore higher than a machine of 2 cores, running two jobs, would spend on the same runs.
+
 ## Time-outs
 
 Each bench's `minutes` is at least three times its CPU minutes at its slowest corner or sample in the clean-clone CI run given above, which ran on a busy machine: loop 180 (58.3 at ff), model 60 (15.8 at tt, where the noise estimate runs too), tdc 25 (7.5 for its slowest sample), dco 12 in `ensclk.toml` (2.6) and 2 in `dco.toml` (0.2), logic 6 (1.0).
