@@ -175,7 +175,7 @@ The loop with its calibration, model and corners was read in the same way: the s
    * - R31
      - CI took 60 minutes of wall time and 251 bench CPU-minutes on 8 cores, past 120 minutes on a 2-core machine. The block decks ran on the sparse solver, the DCO configuration ran the whole sweep for one row, and the CPU total counted a bench without a CPU figure as zero and left the faults out.
      - high
-     - KLU in every transient deck (not in ``.noise``), the DCO configuration on the top band alone, the TDC thresholds bisected instead of swept, shorter DCO decks in the loop bench, and a CPU total that fails on a missing figure and counts the fault runs. The loop bench is still about 135 CPU-minutes over its three corners, so the total stays above the budget of about 170 until the loop's runs are rearranged (``signoff/pending``).
+     - KLU in every transient deck (not in ``.noise``), the DCO configuration on the top band alone, the TDC thresholds bisected instead of swept, shorter DCO decks in the loop bench, and a CPU total that fails on a missing figure and counts the fault runs. The clean-clone CI run of c826072 took 252.7 CPU-minutes of benches and faults, 142.8 of them in the loop bench, whose three long decks a corner take 10 to 16 CPU-minutes each. Looser simulator tolerances on those decks moved the DCO's edges by 7 to 14 ps, so the budget of about 170 stands unmet in ``signoff/pending`` after three recorded attempts.
      - The CPU table that ``make test`` prints, with ``tests/test_cpu.py`` for a missing or garbled figure and the fault logs (note on the CPU time of CI).
    * - R32
      - The bandwidth and peaking rows came from gains designed on ideal figures, while the bench left the nominal gain register at its reset value, so at ss and ff the correction was applied twice. On the words that the controller held the loop ran 3.75 to 4.22 MHz at ff.

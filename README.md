@@ -17,7 +17,7 @@ ensclk is a fractional-N all-digital PLL that clocks one tile of an accelerator 
 
 Every figure below names the run that made it and whether it comes from the model, the schematic or an extracted layout. No block is drawn yet, so every transistor figure is from the schematics, simulated with junction areas and estimated wire loads, and the model is fitted at each corner to block simulations of those schematics. The rows that are not met or not built yet are listed in `signoff/pending`, which CI prints.
 
-The figures of the tables below come from `signoff run signoff/ensclk.toml` and `signoff run signoff/dco.toml` as `.ci/run` ran them on a clean clone of d068e95. That run gave SIGNOFF OPEN for `dco.toml` and SIGNOFF FAIL for `ensclk.toml`, whose one failed item outside `signoff/pending` was the model agreement at ff (20.01% against 20%), now listed there. It caught 3 of 3 planted faults and passed 911 tests with 11 listed misses. The sign-off took 56 minutes of wall time on 8 cores and 266.7 CPU-minutes of benches and faults: loop 153.8, model 32.9, tdc 29.8, dco 25.3 and 0.4 in the two configurations, logic 1.0, and the fault runs 23.4 (dco 10.1, model 12.2, logic 1.0). That is over the budget of about 170 CPU-minutes. On a machine of 2 cores the sign-off would take about 135 minutes, half its CPU time, plus about 3 minutes of tests, which is past CI's 120 minutes, so the budget stands in `signoff/pending` until the loop bench's runs are rearranged. The CPU minutes of runs made side by side on a busy machine come out up to 1.5 times those of a quiet one (the dco bench took 1.6 to 1.8 CPU-minutes a run in the fault reruns, alone, against 2.4 to 2.6 in the bench runs). `doc/figures/loop_settling_tt.png` is the settling run at tt of an earlier clean-clone CI run, `doc/figures/dco_tuning_tt.png` the DCO's bands at tt and both temperature ends, and `doc/figures/phase_noise_tt.png` the phase noise by source at tt.
+The figures of the tables below come from `signoff run signoff/ensclk.toml` and `signoff run signoff/dco.toml` as `.ci/run` ran them on a clean clone of c826072. That run gave SIGNOFF OPEN for both configurations, with every failed item in `signoff/pending`. It caught 3 of 3 planted faults and passed 912 tests with 11 listed misses. The sign-off took 55 minutes of wall time on 8 cores and 252.7 CPU-minutes of benches and faults: loop 142.8 (47.9, 40.5 and 54.4 at tt, ss and ff), model 31.9, tdc 30.4, dco 21.9 and 0.3 in the two configurations, logic 0.9, and the fault runs 24.6 (dco 10.9, model 12.6, logic 1.1). That is over the budget of about 170 CPU-minutes. On a machine of 2 cores the sign-off would take about 126 minutes, half its CPU time, plus about 2 minutes of tests, which is past CI's 120 minutes, so the budget stands in `signoff/pending` (note on the CPU time of CI). The loop bench's three long runs hold most of it, and tighter simulator tolerances on their decks cut the time only by moving the DCO's edges by several picoseconds. `doc/figures/loop_settling_tt.png` is the settling run at tt of an earlier clean-clone CI run, `doc/figures/dco_tuning_tt.png` the DCO's bands at tt and both temperature ends, and `doc/figures/phase_noise_tt.png` the phase noise by source at tt.
 
 ### Loop
 
@@ -37,7 +37,7 @@ The loop bench takes the two-run form of the specification (`signoff run signoff
 | Step agreement of the settling run alone | 3.3% | 5.0% | 5.9% | | settling run |
 | Analog power, locked on 990.1 MHz | 5.57 mW | 4.54 mW | 6.98 mW | at most 14 mW at tt | ten-cycle run |
 | Acquisition gear chosen by the model | 10 cycles | 5 cycles | 16 cycles | | bench fit |
-| CPU time of the whole bench | 52.6 min | 42.9 min | 58.3 min | | |
+| CPU time of the whole bench | 47.9 min | 40.5 min | 54.4 min | | |
 
 Power at tt by block, from the same ten-cycle run: DCO 3.14 mW, outbuf into 200 fF 1.14 mW, TDC 0.89 mW, divider 0.24 mW, retimer 0.14 mW, refbuf 0.02 mW, kit buffers 0.002 mW. The logic's power comes with the OpenROAD flow, so the total power goal is open.
 
@@ -49,15 +49,15 @@ The model bench fits the plant at each corner from lean block decks of the schem
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Worst relock, channel set and changes between 0.5 and 1.0 GHz after ramps to both temperature ends, judged on the plant | 2.98 µs | 1.60 µs | 2.93 µs | at most 4 µs |
+| Worst relock, channel set and changes between 0.5 and 1.0 GHz after ramps to both temperature ends, judged on the plant | 2.99 µs | 1.63 µs | 2.94 µs | at most 4 µs |
 | Cycle slips through the temperature ramp on 500.0, 1000.0, 500.098 and 999.902 MHz, heating and cooling | 0 | 0 | 0 | 0 |
-| Largest phase error through those ramps | 88.2 ps | 95.8 ps | 118.8 ps | at most 150 ps |
+| Largest phase error through those ramps | 88.2 ps | 111.5 ps | 118.8 ps | at most 150 ps |
 | Random jitter, 10 kHz to 50 MHz on 990.1 MHz, from device noise | 3.73 ps | | | at most 12 ps (stretch 9 ps) |
-| Worst fractional spur, from the taps the controller holds, 16,384 cycles | −42.2 dBc | −36.0 dBc | −44.2 dBc | at most −32 dBc |
+| Worst fractional spur, from the taps the controller holds, 16,384 cycles | −41.0 dBc | −37.0 dBc | −43.8 dBc | at most −32 dBc |
 | Worst fractional spur, five TDC mismatch samples with the DCO fitted at the corner (tdc bench) | −36.5 to −38.4 dBc | | | at most −32 dBc |
 | Narrowest code, thresholds bisected to 0.1 step, five TDC mismatch samples (tdc bench) | 0.73 to 0.97 steps | | | own gate: at least 0.5 |
-| Bandwidth on the gain words the controller holds after its cold start and changes to 0.5, 0.75 and 1.0 GHz, worst | 2.46 MHz | 2.53 MHz | 2.58 MHz | 2 to 4 MHz |
-| Peaking on the same gain words, worst | 1.72 dB | 1.65 dB | 1.55 dB | at most 2 dB |
+| Bandwidth on the gain words the controller holds after its cold start and changes to 0.5, 0.75 and 1.0 GHz, worst | 2.46 MHz | 2.52 MHz | 2.58 MHz | 2 to 4 MHz |
+| Peaking on the same gain words, worst | 1.72 dB | 1.62 dB | 1.55 dB | at most 2 dB |
 | LMS convergence from cold start, against the plant's own taps | 1.17 µs | 5.80 µs | 4.02 µs | stretch: at most 20 µs |
 
 The jitter at tt splits into the fine code's quantisation 2.4 ps as the loop dithers it, the TDC's quantisation 2.4 ps, the DCO's device noise 1.5 ps, the thermal edge jitter of the TDC line, its stop path and the retimer 0.14 ps, and the reference buffer 0.02 ps. The DCO's free-running phase noise is −103.3 dBc/Hz at 1 MHz. A rounded fine code would give 6.5 ps and a halved fine step 4.1 ps (note on the jitter sources). Through the temperature ramp the loop feeds the slope of its fine level forward and launches each band switch with the offset fine code in the same cycle, so it holds lock with no slip (note on re-centring through the ramp). On the near-integer channels the g tap is frozen and keeps the value that the channel change set, since the TDC step moves only 3 to 10% over the temperature range while the DCO's fine unit moves 33 to 47% (note on the temperature ramp on near-integer channels). The reset gains are designed on the same figures as the nominal gain and the g seed, so the sequencer's trim is applied once (note on the bandwidth on the gains the controller holds). A band step in acquisition keeps the channel's solution, which brought the relock after a swing to 125 °C from 4.5 µs to under 3 µs at tt (note on the relock after a temperature swing). The law of the model carries a cubic term and the codes either side of the top coarse bit, which the ring needs (note on the DCO law at the top coarse bit).

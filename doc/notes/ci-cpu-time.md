@@ -92,3 +92,17 @@ The clean-clone CI run of d068e95 (`.ci/run`, 8 cores) took 56 minutes of wall t
 | total | 266.7 |
 
 The model bench with its new scenarios is inside its aim of about 20 CPU minutes at tt and 15 at ss and ff. The total is not inside about 170, and the loop bench alone is over it: its trial, settling run and recorded ten-cycle run take 12 to 19 CPU minutes each at every corner. The runs made side by side on the busy machine cost up to 1.5 times what they cost alone (the dco bench took 1.6 to 1.8 CPU minutes a run in the fault reruns, which ran one at a time, against 2.4 to 2.6 in the bench runs). The budget stands in `signoff/pending`.
+
+The clean-clone CI run of c826072, made after the tolerance runs above on a machine that ran nothing else, took 55 minutes of wall time for the sign-off and 252.7 CPU minutes of benches and faults.
+
+| Bench or fault | CPU minutes |
+|---|---|
+| loop (47.9, 40.5 and 54.4 at tt, ss and ff) | 142.8 |
+| model (14.4, 8.5 and 8.9 at tt, ss and ff) | 31.9 |
+| tdc (5.7 to 7.3 a sample) | 30.4 |
+| dco in `ensclk.toml` and `dco.toml` | 21.9 and 0.3 |
+| logic | 0.9 |
+| faults (dco 10.9, model 12.6, logic 1.1) | 24.6 |
+| total | 252.7 |
+
+Three attempts are recorded: the solver, DCO configuration and TDC bisection of the fix above, the shorter fits of the loop bench (note on the CPU time of the loop bench), and the simulator tolerances of the transistor decks. The best figure is this run's 252.7 CPU minutes, about 126 minutes of sign-off on 2 cores. The loop bench's settling run, closed-loop trial and ten-cycle run take 10 to 16 CPU minutes each at every corner, and each is a deck of 130 to 370 simulated nanoseconds whose cost follows its time points, so the budget is out of reach while the bench runs three such decks a corner.
