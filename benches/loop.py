@@ -37,12 +37,16 @@ TIME_STEP = 20e-12
 SETTLE_START_AIM = 230e-12
 SETTLE_START_LEAST = 200e-12
 TRANSISTOR_START_AIM = 80e-12
+STEP_LEAST = 200e-12
+STEP_LEAST_CODES = 8
+STEP_AIM_CODES = 11
 TRANSISTOR_WINDOW = (60e-12, 100e-12)
 TRANSISTOR_FLOOR_MARGIN = 20e-12
 SETTLE_PROBE_CYCLES = 7
 LOCK_PROBE_CYCLES = 4
 TRANSISTOR_PROBE_CYCLES = 7
 CLOSE_AFTER = 2
+LOGIC_LATENCY = 2
 FIRST_REFERENCE_EDGE = 6e-9
 EDGE_CYCLES = 40
 EDGE_SIDE_CYCLES = 25
@@ -52,6 +56,7 @@ RING_NODES = ("n1", "n2", "n3")
 RING_SETTLING = 3e-9
 ACQUIRE_CHOICES = range(0, 17)
 ACQUIRE_PPM = 50
+GAIN_SPREAD = 0.10
 TRANSISTOR_OPTIONS = "method=trap klu reltol=2e-3"
 SETTLE_OPTIONS = "method=trap klu reltol=4e-3"
 SUPPLIES = ("vdd_ref", "vdd_dco", "vdd_div", "vdd_ret", "vdd_tdc", "vdd_out", "vdd_buf")
@@ -133,21 +138,39 @@ def tune_dco(where):
         raise BenchError(f"coarse codes {COARSE_PROBES[0]} to {COARSE_PROBES[-1]} do not bracket the channel")
     guess = int(round(np.interp(1 / CHANNEL_HZ, 1 / frequencies, COARSE_PROBES)))
 
-    # Walk to the band nearest mid-bank, then fit the fine law around it
-    best = nearest_band(lambda code: band_position(where, code, folder), guess)
-    coarse, fine = best[0], int(round(best[1]))
-    around = dco_fit.measure(where["header"], where["netlist"], [(coarse, fine - 4), (coarse, fine), (coarse, fine + 4)], folder)
-    gain = (around[2][0] - around[0][0]) / 8
-    if not gain < 0:
-        raise BenchError("the fine bank does not lower the frequency")
-    fine = int(round(fine + (CHANNEL_HZ - around[1][0]) / gain))
+    # Walk to the band nearest mid-bank
+    coarse, fine = nearest_band(lambda code: band_position(where, code, folder), guess)
+    say(f"DCO band coarse {coarse}, channel near fine {fine:.1f}")
+    return {"coarse": coarse, "fine": int(round(fine))}
+
+
+def channel_law(dco, edges):
+    """Preset and period law of the ring on the channel, from the edge fit started like the loop.
+
+    The short decks started with every node at 0 V gave a fine gain 30% low at ff, so the loop's gain,
+    preset and the settling run's law all come from the edge fit.
+    """
+    gain, period = edges["ring_gain"], edges["period"]
+    fine = int(round(dco["fine"] + (CHANNEL_HZ - 1 / period) / gain))
     if not 0 <= fine <= 64:
-        raise BenchError(f"fine code {fine} for the channel lies outside the bank")
-    period = 1 / around[1][0] + (fine - int(round(best[1]))) * (1 / around[2][0] - 1 / around[0][0]) / 8
-    say(f"DCO preset coarse {coarse} fine {fine}, {1e-6 / period:.3f} MHz, gain {gain / 1e6:.3f} MHz/LSB, "
-        f"duty {around[1][1]:.3f}")
-    return {"coarse": coarse, "fine": fine, "gain": gain, "duty": around[1][1], "period": period,
-            "fine_step": (1 / around[2][0] - 1 / around[0][0]) / 8}
+        raise BenchError(f"the ring runs at {1e-6 / period:.3f} MHz from the loop's start on fine {dco['fine']}, "
+                         f"and fine code {fine} for the channel lies outside the bank")
+    fine_step = -gain * period ** 2
+    return {"coarse": dco["coarse"], "fine": fine, "gain": gain, "duty": edges["duty"],
+            "period": period + (fine - dco["fine"]) * fine_step, "fine_step": fine_step}
+
+
+def gain_spread(figures, limit=GAIN_SPREAD):
+    """Why the fine gains that the bench holds disagree, if they do: the largest over the smallest magnitude."""
+    if len(figures) < 2 or not all(math.isfinite(value) and value < 0 for value in figures.values()):
+        raise BenchError(f"the fine gains {figures} are not two or more negative figures")
+    magnitudes = {name: abs(value) for name, value in figures.items()}
+    high, low = max(magnitudes, key=magnitudes.get), min(magnitudes, key=magnitudes.get)
+    ratio = magnitudes[high] / magnitudes[low]
+    if ratio > 1 + limit:
+        return ratio, [f"the fine gain of the {high} is {ratio:.3f} times that of the {low}, more than "
+                       f"{1 + limit:.2f}"]
+    return ratio, []
 
 
 def ring_start(instance):
@@ -228,15 +251,6 @@ def fit_edges(where, dco):
         f"{delay * 1e12:.1f} ps ({seconds:.0f} s)")
     return {"rise": rise, "fall": fall, "divider_delay": delay, "period": 1 / frequency, "duty": duty, "cpu_s": seconds,
             "ring_gain": gain}
-
-
-def loop_preset(dco, edges):
-    """Fine code that puts the ring, as it runs from the loop's start, on the channel."""
-    fine = int(round(dco["fine"] + (CHANNEL_HZ - 1 / edges["period"]) / dco["gain"]))
-    if not 0 <= fine <= 64:
-        raise BenchError(f"the ring runs at {1e-6 / edges['period']:.3f} MHz from the loop's start, and fine code "
-                         f"{fine} for the channel lies outside the bank")
-    return fine
 
 
 def fit_tdc(where):
@@ -614,6 +628,20 @@ def first_move(codes, closing, preset):
     return float(moved[0, 2] - preset) if moved.size else 0.0
 
 
+def carried_move(codes, preset, latency=LOGIC_LATENCY):
+    """Move of the fine code from its preset once the logic has acted on the closing cycle's code.
+
+    The logic's first move answers the code read at the closing edge, whose cycle the divider's start
+    set and whose residue history was empty, so its sign need not be the start error's. The closing
+    cycle's code, the next one, is the first that carries the start error, and the fine code logged
+    latency edges after it holds the answer to it.
+    """
+    row = CLOSE_AFTER + 1 + latency
+    if codes.shape[0] <= row:
+        raise BenchError(f"the logic logged {codes.shape[0]} codes, too few to see its answer to the start error")
+    return float(codes[row, 2] - preset)
+
+
 def correction_sign(error, fine_move):
     """+1 when the fine code moved against the phase error (a late edge lowers it), -1 when with it, 0 for no move."""
     if not (math.isfinite(error) and math.isfinite(fine_move)):
@@ -653,15 +681,24 @@ def transistor_probe_deck(where, values, index):
                 with_tdc=False)
 
 
-def trial_state(state, step):
-    """Lock point, duty error, start error and ring frequency of the transistor loop's closed-loop trial.
+def step_aim(step, least=STEP_LEAST, codes=STEP_AIM_CODES):
+    """Start error of the step run: early by enough codes that a miss of a few still leaves a step of eight.
 
-    The lock point is placed from the trial's own codes with the step that the ten-cycle run uses, so that
-    the trial's start error is the one the run would show from the same reference delay.
+    The early side has 66 codes of line below the lock point and the late side only 14, so the step is
+    taken early.
     """
-    duty = loop_measure.duty_error(state["cycles"], state["found"]["dco"])
-    lock, _ = loop_measure.lock_point(state["cycles"][state["closing"]:], TARGET_CODE, STAGES, step=step)
-    return {"duty": duty, "lock": lock, "error": closing_error(state, duty, lock), "frequency": ring_frequency(state)}
+    if not step > 0:
+        raise BenchError("the step run's aim needs a positive TDC step")
+    return -max(least + 2 * step, codes * step)
+
+
+def step_failures(error, step, least=STEP_LEAST, codes=STEP_LEAST_CODES):
+    """Why the step run's start is too small to judge the model by, if it is."""
+    size = max(least, codes * step)
+    if not abs(error) >= size:
+        return [f"the step run starts {error * 1e12:.1f} ps from lock, less than {size * 1e12:.0f} ps "
+                f"({codes} codes of {step * 1e12:.1f} ps, and at least {least * 1e12:.0f} ps)"]
+    return []
 
 
 def ring_frequency(state):
@@ -711,13 +748,16 @@ def lms_steps(values):
     return 1 << shifts[0], 1 << shifts[1]
 
 
-def agreement(run, blocks_of, design, acquire_cycles, values, frequency_error):
-    """The model started from the run's state at its closing cycle, against the run's own errors."""
+def agreement(run, blocks, design, acquire_cycles, values, frequency_error):
+    """The model started from the run's state at its closing cycle, against the run's own errors.
+
+    blocks hold the DCO gain, TDC step and duty error of the block fits, never figures read off the run
+    that the model is compared with.
+    """
     closing, errors = run["closing"], run["errors"]
     tracked = errors[closing:]
-    blocks = blocks_of(run["step"], run["duty"])
     g_scale = values["g"] / blocks.figures().g
-    d_offset = values["d"] - run["duty"] / run["step"]
+    d_offset = values["d"] - blocks.duty_error / blocks.tdc_step
 
     # Start the model on the closing cycle with the error that the run's logic registered before it
     hook = closing_state(values["fine"], run["codes"][CLOSE_AFTER, 1])
@@ -766,9 +806,12 @@ def main():
     # Fit the DCO, its edges and the TDC at this corner, side by side
     with ThreadPoolExecutor(2) as pool:
         tdc_run = pool.submit(fit_tdc, where)
-        dco = tune_dco(where)
-        edges = fit_edges(where, dco)
+        band = tune_dco(where)
+        edges = fit_edges(where, band)
         tdc = tdc_run.result()
+    dco = channel_law(band, edges)
+    say(f"DCO preset coarse {dco['coarse']} fine {dco['fine']}, {1e-6 / dco['period']:.3f} MHz, gain "
+        f"{dco['gain'] / 1e6:.3f} MHz/LSB and duty {dco['duty']:.3f} from the edge fit")
     fit_seconds = cpu.minutes() * 60
     phases = {"dco_fit": fit_seconds - tdc["cpu_s"] - edges["cpu_s"], "edge_fit": edges["cpu_s"], "tdc_fit": tdc["cpu_s"]}
 
@@ -788,11 +831,9 @@ def main():
         raise BenchError(f"the gains peak {peaking:.2f} dB after trim")
 
     # Probe both loops open without the detector, for the duty error and the start of each ring
-    law = dco | edges | {"fine": dco["fine"], "tdivider": edges["divider_delay"] - BRIDGE_DELAY}
+    law = edges | dco | {"tdivider": edges["divider_delay"] - BRIDGE_DELAY}
     if law["tdivider"] <= 0:
         raise BenchError(f"the divider delay {edges['divider_delay'] * 1e12:.0f} ps is below the bridges' own")
-    values["fine"] = loop_preset(dco, edges)
-    say(f"fine preset {values['fine']} for the ring as it runs in the loop")
     probe_values = values | {"open_loop": True, "lms": False}
     settle_probe, settle_probes, _ = deck(where, "settle", build_logic(where, probe_values, "settle_probe"),
                                          stop_time(0.0, SETTLE_PROBE_CYCLES), 0.0, "settle_probe", with_tdc=False, law=law)
@@ -816,20 +857,21 @@ def main():
     if not 0 <= transistor_fine <= 64:
         raise BenchError(f"the transistor run's fine preset {transistor_fine} lies outside the bank")
 
-    # Probe the settling loop with its detector near its aim, for the lock point of the loop. Beside it, run the
-    # transistor loop closed once as a trial, from an aim that the probe without its detector gives: its own codes
-    # place its lock point and start error, which an open-loop probe reads at other codes
+    # Probe the settling loop with its detector near its aim, for the lock point of the loop. Beside it, start
+    # the transistor loop early by several codes: its step response is what the model is judged on, and its
+    # own codes place the lock point that the ten-cycle run is aimed from
     lock_delay = shifted(0.0, closing_error(settle_state, duty, fit_lock(tdc)), SETTLE_START_AIM)
     lock_probe, lock_probes, _ = deck(where, "settle", build_logic(where, probe_values, "settle_lock_probe"),
                                       stop_time(lock_delay, LOCK_PROBE_CYCLES), lock_delay, "lock_probe", law=law)
     fit_floor = loop_measure.correction_floor(design.kp_code.value, design.ki_code.value, tdc["step"])
-    trial_delay = shifted(0.0, closing_error(transistor_state, transistor_duty, fit_lock(tdc)), transistor_aim(fit_floor))
+    step_target = step_aim(tdc["step"])
+    step_delay = shifted(0.0, closing_error(transistor_state, transistor_duty, fit_lock(tdc)), step_target)
     run_values = values | {"close_after": CLOSE_AFTER, "d": duty / tdc["step"]}
     transistor_values = run_values | {"fine": transistor_fine, "d": transistor_duty / tdc["step"]}
-    trial_path, trial_probes, _ = deck(where, "transistor", build_logic(where, transistor_values, "transistor_trial"),
-                                       stop_time(trial_delay, TRANSISTOR_CYCLES), trial_delay, "transistor_trial")
+    step_path, step_probes, _ = deck(where, "transistor", build_logic(where, transistor_values, "transistor_step"),
+                                     stop_time(step_delay, TRANSISTOR_CYCLES), step_delay, "transistor_step")
     began = time.time()
-    trial_process = start(trial_path)
+    step_process = start(step_path)
     lock_wave, lock_seconds = simulate(lock_probe)
     lock_state = probe_state(lock_probe, lock_wave, lock_probes, where["vdd"])
     lock, lock_step = loop_measure.lock_point(lock_state["cycles"][lock_state["closing"]:], TARGET_CODE, STAGES)
@@ -838,30 +880,39 @@ def main():
         f"({lock_seconds:.0f} s)")
     phases |= {"settle_probe": settle_seconds, "transistor_probe": transistor_seconds, "lock_probe": lock_seconds}
 
-    # Start the settling run as soon as its aim is known, while the trial runs on
+    # Start the settling run as soon as its aim is known, while the step run goes on
     settle_delay = shifted(lock_delay, closing_error(lock_state, duty, lock), SETTLE_START_AIM)
     settle_path, settle_probes, _ = deck(where, "settle", build_logic(where, run_values, "settle"),
                                          stop_time(settle_delay, SETTLE_CYCLES), settle_delay, "settle", law=law)
     settle_process = start(settle_path)
 
-    # Aim the ten-cycle run from the trial's start error against the trial's own lock point
-    # Both runs place their lock points with the line's step, since a slope fitted on the lock probe's
-    # four codes scatters by a quarter at ss
-    trial_wave, trial_seconds = finish(trial_path, trial_process)
-    trial = trial_state(probe_state(trial_path, trial_wave, trial_probes, where["vdd"]), tdc["step"])
+    # Aim the ten-cycle run from the step run's start error against the step run's own lock point, placed with
+    # the line's step, since a slope fitted on a few codes scatters by a quarter at ss
+    step_wave, step_seconds = finish(step_path, step_process)
+    stepped = run_figures(step_path, step_wave, step_probes, where["vdd"], tdc["step"])
+    step_closing = stepped["closing"]
+    if len(stepped["cycles"]) < step_closing + TRANSISTOR_CYCLES:
+        raise BenchError(f"the step run has {len(stepped['cycles']) - step_closing} cycles from its closing one, "
+                         f"not {TRANSISTOR_CYCLES}")
+    step_error = stepped["errors"][step_closing]
     target = transistor_aim(fit_floor)
-    transistor_delay = shifted(trial_delay, trial["error"], target)
-    say(f"transistor trial: start {trial['error'] * 1e12:.1f} ps against its own lock point {trial['lock'] * 1e12:.1f} ps "
-        f"({(trial['lock'] - lock) * 1e12:+.1f} ps from the lock probe's), ring at {trial['frequency'] / 1e6:.3f} MHz "
-        f"over its second half, duty error {trial['duty'] * 1e12:.1f} ps; the run is moved "
-        f"{(target - trial['error']) * 1e12:+.1f} ps to start at {target * 1e12:.1f} ps ({trial_seconds:.0f} s)")
+    transistor_delay = shifted(step_delay, step_error, target)
+    say(f"step run: start {step_error * 1e12:.1f} ps ({step_error / tdc['step']:+.1f} codes, aimed at "
+        f"{step_target * 1e12:.1f} ps) against its own lock point {stepped['lock'] * 1e12:.1f} ps "
+        f"({(stepped['lock'] - lock) * 1e12:+.1f} ps from the lock probe's), duty error {stepped['duty'] * 1e12:.1f} ps; "
+        f"the ten-cycle run is moved {(target - step_error) * 1e12:+.1f} ps to start at {target * 1e12:.1f} ps "
+        f"({step_seconds:.0f} s)")
+    for index, (cycle, error) in enumerate(zip(stepped["cycles"], stepped["errors"])):
+        say(f"step cycle {index:2d} at {cycle.feedback * 1e9:7.2f} ns: count {cycle.count} of {cycle.commanded}, "
+            f"sel {cycle.sel}, code {cycle.code:4.0f}, phase error {error * 1e12:7.1f} ps"
+            + ", loop closes" * (index == step_closing))
     transistor_path, transistor_probes, supplies = deck(where, "transistor", build_logic(where, transistor_values, "transistor"),
                                                         stop_time(transistor_delay, TRANSISTOR_CYCLES), transistor_delay,
                                                         "transistor")
     transistor_process = start(transistor_path)
     transistor_wave, transistor_seconds = finish(transistor_path, transistor_process)
     settle_wave, settle_seconds = finish(settle_path, settle_process)
-    say(f"settling run {settle_seconds / 60:.1f} min, trial {trial_seconds / 60:.1f} min and transistor run "
+    say(f"settling run {settle_seconds / 60:.1f} min, step run {step_seconds / 60:.1f} min and ten-cycle run "
         f"{transistor_seconds / 60:.1f} min of CPU time, {(time.time() - began) / 60:.1f} min of wall time from the "
         f"lock probe's start")
 
@@ -905,21 +956,29 @@ def main():
     counted = transistor["cycles"][ten]
     start_error = transistor["errors"][closing]
     moved = first_move(transistor["codes"], transistor["codes"][CLOSE_AFTER, 0], transistor_fine)
+    carried = carried_move(transistor["codes"], transistor_fine)
 
     # Time the ring on its preset, from its settled start to the edge that launches the first correction
     held = loop_measure.held_until(transistor["codes"], transistor_fine)
     preset_frequency = loop_measure.whole_cycle_frequency(transistor["found"]["dco"], transistor["found"]["divider"],
                                                           max(transistor["codes"][0, 0], RING_SETTLING), held)
     run_gain, run_gain_intervals = loop_measure.run_fine_gain(transistor["found"]["dco"], transistor["codes"], held)
-    say(f"transistor run: ring gain {run_gain / 1e6:.3f} MHz/LSB over {run_gain_intervals} reference cycles from the "
-        f"first correction, against {edges['ring_gain'] / 1e6:.3f} MHz/LSB from the loop's start")
+    step_gain, step_gain_intervals = loop_measure.run_fine_gain(stepped["found"]["dco"], stepped["codes"],
+                                                                loop_measure.held_until(stepped["codes"], transistor_fine))
+    spread, spread_failures = gain_spread({"edge fit": edges["ring_gain"], "ten-cycle run": run_gain,
+                                           "step run": step_gain})
+    say(f"fine gains: {edges['ring_gain'] / 1e6:.3f} MHz/LSB from the edge fit started like the loop, "
+        f"{run_gain / 1e6:.3f} over {run_gain_intervals} cycles of the ten-cycle run and {step_gain / 1e6:.3f} over "
+        f"{step_gain_intervals} cycles of the step run from their first corrections, spread {spread:.3f}")
+    failures += spread_failures
     power = supply_power(transistor_wave, supplies, where["vdd"], counted[0].start, counted[-1].end)
     results |= {
         "transistor_start_phase_error_ps": start_error * 1e12,
         "transistor_locked_cycles": int(np.count_nonzero(transistor["flags"][ten])),
         "transistor_counts_right": sum(cycle.count == cycle.commanded for cycle in counted),
-        "transistor_correction_sign": correction_sign(start_error, moved),
+        "transistor_correction_sign": correction_sign(start_error, carried),
         "transistor_fine_move": moved,
+        "transistor_carried_move": carried,
         "transistor_floor_ps": fit_floor * 1e12,
         "transistor_last_error_ps": transistor["errors"][ten][-1] * 1e12,
         "transistor_lock_point_ps": transistor["lock"] * 1e12,
@@ -928,41 +987,54 @@ def main():
         "transistor_held_until_ns": held * 1e9,
         "transistor_run_gain_mhz_per_lsb": run_gain / 1e6,
         "transistor_probe_frequency_mhz": ring / 1e6,
-        "transistor_trial_frequency_mhz": trial["frequency"] / 1e6,
-        "transistor_trial_lock_point_ps": trial["lock"] * 1e12,
-        "transistor_trial_start_ps": trial["error"] * 1e12,
+        "step_start_phase_error_ps": step_error * 1e12,
+        "step_start_codes": step_error / tdc["step"],
+        "step_lock_point_ps": stepped["lock"] * 1e12,
+        "step_duty_error_ps": stepped["duty"] * 1e12,
         "transistor_aim_ps": target * 1e12,
         "transistor_preset_fine": transistor_fine,
         "analog_power_mw": sum(power.values()) * 1e3,
         **{f"power_{supply.removeprefix('vdd_')}_mw": value * 1e3 for supply, value in power.items()},
     }
     failures += start_failures(start_error, fit_floor)
+    failures += step_failures(step_error, tdc["step"])
 
-    # Start the model from the state of each run and compare
+    # Start the model from the state of each run, with the DCO gain and TDC step of the block fits, and judge
+    # it on the step run
     began = time.process_time()
     law_period = law["period"] + (values["fine"] - law["fine"]) * law["fine_step"]
-    settle_agreement, _ = agreement(settle, lambda step, duty: model_blocks(dco, step, duty), design, acquire,
-                                    run_values, 1 / (law_period * CHANNEL_HZ) - 1)
-    ring_plant = dco | {"gain": edges["ring_gain"]}
+    step_held = loop_measure.held_until(stepped["codes"], transistor_fine)
+    step_frequency = loop_measure.whole_cycle_frequency(stepped["found"]["dco"], stepped["found"]["divider"],
+                                                        max(stepped["codes"][0, 0], RING_SETTLING), step_held)
+    step_agreement, step_model = agreement(
+        {**stepped, "errors": stepped["errors"][:step_closing + TRANSISTOR_CYCLES]},
+        model_blocks(dco, tdc["step"], transistor_duty), design, acquire, transistor_values,
+        step_frequency / CHANNEL_HZ - 1)
+    for index, (measured, modelled) in enumerate(zip(stepped["errors"][step_closing:], step_model)):
+        say(f"step cycle {index:2d} from closing: run {measured * 1e12:7.1f} ps, model {modelled * 1e12:7.1f} ps")
+    settle_agreement, _ = agreement(settle, model_blocks(dco, tdc["step"], duty), design, acquire, run_values,
+                                    1 / (law_period * CHANNEL_HZ) - 1)
     transistor_agreement, _ = agreement({**transistor, "errors": transistor["errors"][:closing + TRANSISTOR_CYCLES]},
-                                        lambda step, duty: model_blocks(ring_plant, step, duty), design, acquire,
+                                        model_blocks(dco, tdc["step"], transistor_duty), design, acquire,
                                         transistor_values, preset_frequency / CHANNEL_HZ - 1)
     phases["model"] += time.process_time() - began
-    phases |= {"trial": trial_seconds, "settle": settle_seconds, "transistor": transistor_seconds}
+    phases |= {"step": step_seconds, "settle": settle_seconds, "transistor": transistor_seconds}
     results |= {
-        "step_agreement_pct": loop_measure.worst({"settle": settle_agreement, "transistor": transistor_agreement})[1],
+        "step_agreement_pct": step_agreement,
         "settle_agreement_pct": settle_agreement,
         "transistor_agreement_pct": transistor_agreement,
+        "step_preset_frequency_mhz": step_frequency / 1e6,
         "acquire_cycles": acquire,
         "damping": gains.TARGET_DAMPING,
         "peaking_after_trim_db": peaking,
         "preset_coarse": dco["coarse"],
         "preset_fine": values["fine"],
-        "fit_preset_fine": dco["fine"],
-        "fit_preset_frequency_mhz": 1e-6 / dco["period"],
-        "loop_start_frequency_mhz": 1e-6 / edges["period"],
-        "dco_gain_mhz_per_lsb": dco["gain"] / 1e6,
+        "band_fine": band["fine"],
+        "preset_law_frequency_mhz": 1e-6 / dco["period"],
+        "band_fine_frequency_mhz": 1e-6 / edges["period"],
         "ring_gain_mhz_per_lsb": edges["ring_gain"] / 1e6,
+        "step_run_gain_mhz_per_lsb": step_gain / 1e6,
+        "gain_spread": spread,
         "dco_rise_ps": edges["rise"] * 1e12,
         "dco_fall_ps": edges["fall"] * 1e12,
         "divider_delay_ps": edges["divider_delay"] * 1e12,

@@ -113,6 +113,25 @@ def test_no_move_reads_zero():
     assert loop.correction_sign(80e-12, loop.first_move(codes, codes[loop.CLOSE_AFTER, 0], 32)) == 0
 
 
+def test_carried_move_is_read_two_edges_after_the_closing_cycle_code():
+    codes = code_rows([32, 32, 32, 32, 34, 29, 28])
+    assert loop.carried_move(codes, 32) == -3
+    assert loop.correction_sign(80e-12, loop.carried_move(codes, 32)) == 1
+    assert loop.correction_sign(80e-12, loop.first_move(codes, codes[loop.CLOSE_AFTER, 0], 32)) == -1
+
+
+def test_carried_move_of_an_early_start_raises_the_code():
+    codes = code_rows([32, 32, 32, 32, 30, 35, 36])
+    assert loop.carried_move(codes, 32) == 3
+    assert loop.correction_sign(-80e-12, loop.carried_move(codes, 32)) == 1
+    assert loop.correction_sign(80e-12, loop.carried_move(codes, 32)) == -1
+
+
+def test_carried_move_needs_the_answer_logged():
+    with pytest.raises(loop.BenchError):
+        loop.carried_move(code_rows([32] * 5), 32)
+
+
 def test_closing_cycle_is_the_one_read_after_the_closing_edge():
     codes = code_rows([32] * 6)
     cycles = [loop_measure.Cycle(0, 1, 9, 9, 0.0, 0, code_time=time) for time in codes[1:, 0]]
@@ -293,69 +312,62 @@ def model_as_run(typical, code, cycles=10, start=80e-12):
     errors = loop.model_run(blocks, design, cycles, start, 4, 1e-4, preset=32, before_edge=loop.closing_state(32, code),
                             mu_g=1 << loop.MU_G, mu_d=1).phase_error
     codes = np.array([(6e-9 + 10e-9 * index, code, 32, 0, 0) for index in range(cycles)], float)
-    run = {"closing": 0, "errors": errors, "step": tdc["step"], "duty": duty, "codes": codes}
-    return run, (lambda step, duty_error: loop.model_blocks(dco, step, duty_error)), design, values
+    run = {"closing": 0, "errors": errors, "codes": codes}
+    return run, blocks, design, values
 
 
 def test_model_agrees_with_a_run_it_made(typical):
-    run, blocks_of, design, values = model_as_run(typical, TARGET_CODE + 5)
-    assert loop.agreement(run, blocks_of, design, 4, values, 1e-4)[0] < 0.5
+    run, blocks, design, values = model_as_run(typical, TARGET_CODE + 5)
+    assert loop.agreement(run, blocks, design, 4, values, 1e-4)[0] < 0.5
 
 
 def test_agreement_sees_a_run_one_cycle_late(typical):
-    run, blocks_of, design, values = model_as_run(typical, TARGET_CODE + 5, cycles=11)
+    run, blocks, design, values = model_as_run(typical, TARGET_CODE + 5, cycles=11)
     late = {**run, "errors": run["errors"][1:], "codes": run["codes"][:10]}
-    print(f"one cycle late: {loop.agreement(late, blocks_of, design, 4, values, 1e-4)[0]:.1f}%")
-    assert loop.agreement(late, blocks_of, design, 4, values, 1e-4)[0] > 5
+    print(f"one cycle late: {loop.agreement(late, blocks, design, 4, values, 1e-4)[0]:.1f}%")
+    assert loop.agreement(late, blocks, design, 4, values, 1e-4)[0] > 5
 
 
 def test_agreement_sees_another_closing_code(typical):
-    run, blocks_of, design, values = model_as_run(typical, TARGET_CODE + 5)
+    run, blocks, design, values = model_as_run(typical, TARGET_CODE + 5)
     run["codes"][loop.CLOSE_AFTER, 1] = TARGET_CODE - 5
-    print(f"closing code swapped about the target: {loop.agreement(run, blocks_of, design, 4, values, 1e-4)[0]:.1f}%")
-    assert loop.agreement(run, blocks_of, design, 4, values, 1e-4)[0] > 5
+    print(f"closing code swapped about the target: {loop.agreement(run, blocks, design, 4, values, 1e-4)[0]:.1f}%")
+    assert loop.agreement(run, blocks, design, 4, values, 1e-4)[0] > 5
 
 
-def trial_cycles(lock=1300e-12, step=25e-12, duty=-20e-12, period=1e-9):
-    """Cycles of a linear detector, the first one read before the loop closes and off the line."""
-    dco = np.arange(0, 120) * period
-    offsets = [8, 1, 2, 0, 3, 1, 2, 4, 1]
-    residues = [0.5, 0.06, 0.96, 0.86, 0.76, 0.66, 0.56, 0.46, 0.36]
-    cycles = []
-    for index, (offset, residue) in enumerate(zip(offsets, residues)):
-        sel = int(residue >= 0.5)
-        launch = (10 * index + 11) * period
-        feedback = launch + 400e-12 + sel * (period / 2 + duty)
-        raw = lock + offset * step + (200e-12 if index == 0 else 0.0)
-        cycles.append(loop_measure.Cycle(10 * index * period + 0.3e-9, 10 * (index + 1) * period + 0.3e-9, 10, 10,
-                                         residue, sel, reference=feedback - raw, feedback=feedback, period=period,
-                                         code=TARGET_CODE + offset, code_time=feedback + 5e-9))
-    return {"cycles": cycles, "found": {"dco": dco}, "closing": 1}
+def step_as_run(typical):
+    """The model's own response to an early start of eleven codes, as the step run gives it"""
+    dco, tdc, design = typical
+    start = loop.step_aim(tdc["step"])
+    return model_as_run(typical, TARGET_CODE + round(start / tdc["step"]), start=start)
 
 
-def test_trial_reads_lock_point_duty_start_and_ring():
-    aim = loop.trial_state(trial_cycles(), 25e-12)
-    assert aim["lock"] == pytest.approx(1300e-12, abs=1e-15)
-    assert aim["duty"] == pytest.approx(-20e-12, abs=1e-15)
-    assert aim["error"] == pytest.approx(25e-12 + 0.06e-9, abs=1e-15)
-    assert aim["frequency"] == pytest.approx(1e9, rel=1e-9)
+def test_step_agreement_passes_on_the_true_figures(typical):
+    run, blocks, design, values = step_as_run(typical)
+    assert loop.agreement(run, blocks, design, 4, values, 1e-4)[0] < 1
 
 
-def test_trial_places_its_lock_point_with_the_run_step():
-    aim = loop.trial_state(trial_cycles(step=25e-12), 50e-12)
-    assert aim["lock"] == pytest.approx(1300e-12 - 1.75 * 25e-12, abs=1e-15)
+@pytest.mark.parametrize("change", [{"dco_gain": 2.0}, {"dco_gain": 0.5}, {"tdc_step": 2.0}])
+def test_step_agreement_fails_on_a_wrong_gain_or_step(typical, change):
+    run, blocks, design, values = step_as_run(typical)
+    name, factor = next(iter(change.items()))
+    wrong = blocks.changed(**{name: getattr(blocks, name) * factor})
+    score = loop.agreement(run, wrong, design, 4, values, 1e-4)[0]
+    print(f"{name} times {factor}: {score:.1f}%")
+    assert score > 20
 
 
-def test_trial_sees_a_duty_error_of_either_sign():
-    assert loop.trial_state(trial_cycles(duty=35e-12), 25e-12)["duty"] == pytest.approx(35e-12, abs=1e-15)
+def test_step_aim_is_early_by_eleven_codes_or_more_than_the_least_step():
+    assert loop.step_aim(25e-12) == pytest.approx(-275e-12)
+    assert loop.step_aim(15e-12) == pytest.approx(-230e-12)
+    with pytest.raises(loop.BenchError):
+        loop.step_aim(0.0)
 
 
-def test_trial_needs_codes_near_the_target():
-    state = trial_cycles()
-    for cycle in state["cycles"]:
-        cycle.code = loop.STAGES
-    with pytest.raises(loop_measure.MeasureError):
-        loop.trial_state(state, 25e-12)
+@pytest.mark.parametrize("error, step, count", [(-275e-12, 25e-12, 0), (-199e-12, 20e-12, 1), (210e-12, 30e-12, 1),
+                                                 (250e-12, 30e-12, 0), (-240e-12, 30e-12, 0)])
+def test_step_run_must_start_eight_codes_and_200_ps_out(error, step, count):
+    assert len(loop.step_failures(error, step)) == count
 
 
 def test_window_drift_of_a_slow_loop_reads_low():
@@ -416,9 +428,51 @@ def linear_dco(monkeypatch, base=0.5e-9):
 
 def test_tune_picks_the_band_nearest_mid_bank(monkeypatch, tmp_path):
     decks = linear_dco(monkeypatch)
-    dco = loop.tune_dco({"header": "h", "netlist": "n", "folder": tmp_path})
-    assert dco["coarse"] == 23 and abs(1 / dco["period"] - loop.CHANNEL_HZ) < 0.5 * abs(dco["gain"])
-    assert dco["fine_step"] == pytest.approx(0.8e-12) and len(decks) <= 13
+    band = loop.tune_dco({"header": "h", "netlist": "n", "folder": tmp_path})
+    period = 0.5e-9 + 23 * 21e-12 + band["fine"] * 0.8e-12
+    assert band["coarse"] == 23 and abs(1 / period - loop.CHANNEL_HZ) < 0.5 * 0.8e-12 * loop.CHANNEL_HZ ** 2
+    assert len(decks) <= 10
+
+
+def edge_figures(fine, period=1 / 992e6, gain=-0.8e6):
+    return {"period": period, "ring_gain": gain, "duty": 0.47, "fine": fine}
+
+
+def test_channel_law_moves_the_preset_onto_the_channel_with_the_edge_gain():
+    law = loop.channel_law({"coarse": 23, "fine": 30}, edge_figures(30))
+    frequency = 1 / (1 / 992e6) + (law["fine"] - 30) * -0.8e6
+    assert law["fine"] == 32 and abs(frequency - loop.CHANNEL_HZ) < 0.5 * 0.8e6
+    assert 1 / law["period"] == pytest.approx(992e6 - 2 * 0.8e6, rel=1e-5)
+    assert law["gain"] == -0.8e6 and law["fine_step"] == pytest.approx(0.8e6 / 992e6 ** 2)
+
+
+def test_channel_law_with_a_slow_ring_moves_the_other_way():
+    law = loop.channel_law({"coarse": 23, "fine": 30}, edge_figures(30, period=1 / 988e6))
+    assert law["fine"] == 27
+
+
+def test_channel_law_fails_off_the_bank():
+    with pytest.raises(loop.BenchError, match="outside the bank"):
+        loop.channel_law({"coarse": 23, "fine": 62}, edge_figures(62, period=1 / 995e6))
+
+
+def test_gain_spread_passes_within_ten_percent_in_either_order():
+    assert loop.gain_spread({"edge fit": -0.80e6, "run": -0.86e6})[1] == []
+    assert loop.gain_spread({"run": -0.86e6, "edge fit": -0.80e6})[1] == []
+
+
+def test_gain_spread_names_the_pair_that_differs_in_either_order():
+    ratio, failures = loop.gain_spread({"edge fit": -0.602e6, "fit": -0.413e6, "run": -0.62e6})
+    assert ratio == pytest.approx(0.62 / 0.413) and "run" in failures[0] and "fit" in failures[0]
+    ratio, failures = loop.gain_spread({"run": -0.62e6, "fit": -0.413e6, "edge fit": -0.602e6})
+    assert ratio == pytest.approx(0.62 / 0.413) and "run" in failures[0]
+
+
+@pytest.mark.parametrize("figures", [{"edge fit": -0.8e6}, {"edge fit": -0.8e6, "run": 0.8e6},
+                                     {"edge fit": -0.8e6, "run": float("nan")}])
+def test_gain_spread_needs_two_negative_gains(figures):
+    with pytest.raises(loop.BenchError):
+        loop.gain_spread(figures)
 
 
 def test_tune_fails_when_the_probes_miss_the_channel(monkeypatch, tmp_path):
