@@ -738,6 +738,21 @@ def run_figures(path, wave, probes, vdd, step=None):
             "step": step, "errors": errors, "flags": flags}
 
 
+def logic_errors(cycles, codes, target=TARGET_CODE):
+    """The logic's own cancelled error of each cycle in TDC steps, (q - q0) + g r' - d sel, from its code log.
+
+    g and d are the taps logged with each cycle's code, in 1/256 and 1/64 of a step.
+    """
+    errors = []
+    for cycle in cycles:
+        rows = np.flatnonzero(np.abs(codes[:, 0] - cycle.code_time) < 1e-12)
+        if len(rows) != 1 or not np.isfinite(cycle.code):
+            raise BenchError(f"no single code row was logged at {cycle.code_time * 1e9:.3f} ns")
+        g, d = codes[rows[0], 3] / 256, codes[rows[0], 4] / 64
+        errors.append(cycle.code - target + g * (cycle.residue - cycle.sel / 2) - d * cycle.sel)
+    return np.array(errors)
+
+
 def lms_steps(values):
     """Steps of g and d in register units that the logic takes from the preset shifts, or none with LMS off."""
     if not values.get("lms", True):
@@ -933,6 +948,8 @@ def main():
         "settle_lock_point_ps": settle["lock"] * 1e12,
         "settle_final_error_ps": settle["errors"][-1] * 1e12,
         "settle_last20_mean_error_ps": float(np.mean(settle["errors"][-FREQUENCY_CYCLES:])) * 1e12,
+        "settle_last20_logic_error_steps": float(np.mean(logic_errors(
+            [cycle for cycle in settle["cycles"] if np.isfinite(cycle.code)][-FREQUENCY_CYCLES:], settle["codes"]))),
         "settle_divider_delay_ps": loop_measure.follow_delay(found["dco"], found["divider"]) * 1e12,
         "settle_final_fine": settle["codes"][-1, 2],
         "settle_final_g": settle["codes"][-1, 3] / 256,

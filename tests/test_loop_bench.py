@@ -479,3 +479,19 @@ def test_tune_fails_when_the_probes_miss_the_channel(monkeypatch, tmp_path):
     linear_dco(monkeypatch, base=1.2e-9)
     with pytest.raises(loop.BenchError, match="bracket"):
         loop.tune_dco({"header": "h", "netlist": "n", "folder": tmp_path})
+
+
+def test_logic_errors_cancel_the_residue_and_the_falling_path():
+    codes = np.array([(10e-9, 60, 32, 36 * 256, -3 * 64), (20e-9, 50, 32, 36 * 256, -3 * 64)], float)
+    cycles = [loop_measure.Cycle(0, 1, 10, 10, 1 / 6, 0, code=60, code_time=10e-9),
+              loop_measure.Cycle(0, 1, 10, 10, 0.5 + 1 / 4, 1, code=50, code_time=20e-9)]
+    errors = loop.logic_errors(cycles, codes)
+    assert errors[0] == pytest.approx(60 - 66 + 36 / 6)
+    assert errors[1] == pytest.approx(50 - 66 + 36 / 4 + 3)
+
+
+def test_logic_errors_need_the_code_row_of_each_cycle():
+    codes = np.array([(10e-9, 60, 32, 36 * 256, 0)], float)
+    cycles = [loop_measure.Cycle(0, 1, 10, 10, 0.2, 0, code=60, code_time=11e-9)]
+    with pytest.raises(loop.BenchError):
+        loop.logic_errors(cycles, codes)
