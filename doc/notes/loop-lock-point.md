@@ -22,3 +22,11 @@ Two other faults were found on the way, and both are mended:
 - d is preset from the duty error that each loop shows in its own open-loop probe.
 
 The rest itself stays. It lies inside the lock window, and since the phase only creeps along the edge of the dead zone, the last 20 cycles of the tt run still averaged 990.123 MHz (+23 ppm). Removing it needs a finer effective fine step (a dithered LSB) or a faster integral path, both changes to the logic.
+
+## The rest after the dithered fine code
+
+The fine code now carries eight bits of its level below one LSB to the next cycle, so the dead zone of the fine code is gone, yet the settling run at tt still rests at −60.3 ps against its own lock point over its last 20 cycles (`signoff sim signoff/ensclk.toml loop --corner tt`, schematic, behavioural DCO and divider). The logic's own cancelled error, (q − 66) + g r' − d sel from its code log with the taps logged beside each code, averages −1.64 TDC steps over the same cycles, with a spread of 0.58 steps. Pairing each code with the residue of the cycle before or after it spreads the error by 7 to 9 steps, so the pairing is the logic's. The bench's zero and the logic's zero therefore agree to within half a step (−60.3 ps is 2.03 steps of the line's 29.75 ps), and neither the lock point, q0, nor the g r' and d sel terms is wrong.
+
+The rest is the tail of the loop's own step response. The bit-true model with the bench's gains at tt (kp 0.375, ki 0.00879, a 10-cycle gear, `benches.loop.model_run` on K_DCO −0.743 MHz/LSB and a 27.94 ps step) and a 234 ps start overshoots to −30 ps by cycle 15 and is still at −22 ps at cycle 34, −15 ps at cycle 50, −7 ps at cycle 80 and within 1 ps by cycle 200, with the same shape for a start 300 ppm off the channel either way (−40 and −3 ps at cycle 34). Its slow part decays over about 40 cycles, the ratio kp/ki of the PI filter's zero, which a 34-cycle run does not outlast. The settling run's mean frequency over its last 20 cycles is 990.14 MHz, 40 ppm from the channel, because the tail still drifts by a picosecond or two a cycle.
+
+The loop bench prints `settle_last20_logic_error_steps`, the logic's own mean error over the last 20 cycles, beside `settle_last20_mean_error_ps`, so that a wrong zero would show as a difference between the two. No logic change is made for the tail, since it lies inside the lock window with 40 ps to spare, and a faster integral path would lower the damping and raise the peaking, which the gain design holds at 1.5 to 1.7 dB against the 2 dB limit.
