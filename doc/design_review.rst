@@ -156,7 +156,7 @@ The first closed loop was read in the same way: the six schematics and the SPICE
 Review of the calibrating loop
 ------------------------------
 
-The loop with its calibration, model and corners was read in the same way: the six schematics and the SPICE level, the logic against its model, the model's scenarios, and the loop, model, tdc and dco benches with their figures, beside a clean-clone CI run. The cases marked as runs were simulated with the project's own model, fitted at the corner by the model bench's own fit functions, or with one short ngspice deck. The rows below are those taken so far. R23 to R29 and R38 (the floating coarse plates, the drivers' supply, the TDC's odd-even skew, the bank's span, the model comparison on a larger step, the loop's gain figures, the correction sign and the settled mean of the settling run) are open and have no test yet.
+The loop with its calibration, model and corners was read in the same way: the six schematics and the SPICE level, the logic against its model, the model's scenarios, and the loop, model, tdc and dco benches with their figures, beside a clean-clone CI run. The cases marked as runs were simulated with the project's own model, fitted at the corner by the model bench's own fit functions, or with one short ngspice deck. The rows below are those taken so far. R23 to R26 (the floating coarse plates, the drivers' supply, the TDC's odd-even skew and the bank's span) are open and have no test yet.
 
 .. list-table::
    :header-rows: 1
@@ -167,6 +167,21 @@ The loop with its calibration, model and corners was read in the same way: the s
      - Severity
      - Fix
      - Test or run
+   * - R27
+     - The step agreement of the ten-cycle run was the largest model-to-transistor difference over its cycles divided by a start of 80 to 89 ps, so the allowance was less than one TDC code and the verdict followed the aim. The settling run's half compared the model with a behavioural DCO built on the model's own law, and no test showed that a wrong DCO gain or TDC step fails the bar.
+     - high
+     - A transistor step run starts about eleven codes early and its ten cycles from the closing one are compared with the model, which takes the DCO gain of the edge fit and the step of the TDC fit, never the run's own. The settling and ten-cycle runs' agreements are printed beside it.
+     - model_agreement on the step run: 2.54%, 4.82% and 6.67% at tt, ss and ff on starts of −12.9, −12.2 and −13.2 codes (loop bench, schematic). ``tests/test_loop_bench.py`` fails a doubled DCO gain (63.6%), a halved one (41.4%) and a doubled TDC step (80.1%) and passes the true figures (note on the model agreement of the transistor run).
+   * - R28
+     - At ff the ±4 LSB fit of eight-period decks started with every node at 0 V gave −0.413 MHz/LSB against −0.602 from the edge fit started like the loop, and the settling run's DCO and the loop gains were built on it.
+     - high
+     - The loop's gain, preset and the settling run's law come from the edge fit, and the bench fails when the edge fit and the gains read from the ten-cycle and step runs differ by more than 10%.
+     - gain_spread 1.039, 1.032 and 1.032 at tt, ss and ff (edge fit −0.798, −1.171 and −0.603 MHz/LSB), with ``tests/test_loop_bench.py`` for the spread in both orders and a gain of the wrong sign.
+   * - R29
+     - correction_sign compared the logic's first move with the start error, but that move answers the code read at the closing edge, which times a cycle that the divider's start set.
+     - medium
+     - The sign is taken on the fine code logged two edges after the closing cycle's code, the first that carries the start error.
+     - lock_transistor_sign at every corner, moves of −3, −2 and −4 LSB against starts of 78.9, 98.4 and 80.7 ps, with ``tests/test_loop_bench.py`` for a first move of the other sign.
    * - R30
      - The tdc bench's spur took the model's default DCO (−1 MHz/LSB and +10 ps of duty error) against −0.794 MHz/LSB and −37.6 ps fitted at tt, on a row that passed by 1.2 dB.
      - medium
@@ -207,6 +222,11 @@ The loop with its calibration, model and corners was read in the same way: the s
      - high
      - Law words at their widths, shared scratch, strobes decoded from the state, serial band sums, and the settled jump registered before its multiply. The three recorded cuts came to 1,194, 1,140 and 1,124 flops (1,125 with the channel word's flag), above the budget of about 800, because the registers, the law, the product, the divider and the datapath alone hold 714.
      - The logic bench prints ``flops_free_running``, ``flops_gated`` and ``tracking_path_gates`` (374, 751 and 21 kit cells), with the note on the flop cut of the loop logic. The budget stands in ``signoff/pending``. Slack comes with the flow bench.
+   * - R38
+     - The settling run at tt rested at −60 to −70 ps against its own lock point from 120 ns to its end, although a type-II loop drives its detector's mean error to zero.
+     - medium
+     - The logic's own cancelled error, from its code log and taps, is printed beside the bench's over the last 20 cycles. They agree within half a step (−1.64 steps against −60.3 ps at tt), so no zero is wrong. The rest is the tail of the PI loop's step response, whose slow part decays over about kp/ki, 40 cycles, and which the bit-true model shows alike.
+     - lock and lock_frequency at every corner, with settle_last20_mean_error_ps of −54.3, −60.5 and −28.6 ps and settle_last20_logic_error_steps of −1.34, −1.13 and −1.17 (note on the settled phase off the lock point).
    * - R39
      - In a clean-clone CI run on a loaded machine, the noise estimate's TDC transient stopped at 6.8 of 14 ns for 40 minutes, until the sign-off's time-out voided every model row at tt.
      - medium

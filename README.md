@@ -21,27 +21,29 @@ The figures of the tables below come from `signoff run signoff/ensclk.toml` and 
 
 ### Loop
 
-The loop bench takes the two-run form of the specification (`signoff run signoff/ensclk.toml`, bench loop, schematic). The settling run has a behavioural DCO and divider fitted at the corner, with refbuf, retimer and TDC on transistors. The ten-cycle run has every block on transistors. `doc/figures/loop_settling_tt.png` is the settling run at tt.
+The loop bench takes the two-run form of the specification, with a third run on transistors for the model comparison. The settling run has a behavioural DCO and divider fitted at the corner, with refbuf, retimer and TDC on transistors. The step run and the ten-cycle run have every block on transistors. The figures below come from `signoff sim signoff/ensclk.toml loop --corner X` at 862bc4b's loop bench (schematic), run at the three corners side by side on a machine loaded to about 10 on 8 cores. `doc/figures/loop_settling_tt.png` is the settling run at tt of an earlier clean-clone CI run.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Start phase error | 234.1 ps | 236.3 ps | 231.5 ps | at least 200 ps | settling run |
+| Start phase error | 227.9 ps | 228.4 ps | 236.3 ps | at least 200 ps | settling run |
 | Locked cycles at the end of the run | 31 | 31 | 31 | at least 20 | settling run |
-| Mean DCO frequency over the last 20 cycles | 990.140 MHz | 990.108 MHz | 990.083 MHz | 990.001 to 990.199 MHz | settling run |
-| Start phase error | 85.5 ps | 92.6 ps | 80.8 ps | 60 to 100 ps | ten-cycle run |
-| Floor below which the first correction rounds to no move | 50.4 ps | 77.2 ps | 30.7 ps | below the start | ten-cycle run |
+| Mean DCO frequency over the last 20 cycles | 990.121 MHz | 990.107 MHz | 990.043 MHz | 990.001 to 990.199 MHz | settling run |
+| Mean phase error over the last 20 cycles, bench and logic | −54.3 ps, −1.34 steps | −60.5 ps, −1.13 steps | −28.6 ps, −1.17 steps | | settling run |
+| Start phase error | −359.3 ps (−12.9 codes) | −456.9 ps (−12.2 codes) | −284.6 ps (−13.2 codes) | at least 200 ps and 8 codes | step run |
+| Step agreement with the model | 2.5% | 4.8% | 6.7% | at most 20% | step run |
+| Fine gain, largest over smallest of edge fit, step run and ten-cycle run | 1.039 | 1.032 | 1.032 | at most 1.10 | all |
+| Start phase error | 78.9 ps | 98.4 ps | 80.7 ps | 60 to 100 ps | ten-cycle run |
+| Floor below which the first correction rounds to no move | 50.4 ps | 77.2 ps | 39.0 ps | below the start | ten-cycle run |
 | Cycles inside the lock window | 10 | 10 | 10 | 10 | ten-cycle run |
 | Cycles with the commanded divider count | 10 | 10 | 10 | 10 | ten-cycle run |
-| Sign of the first correction | +1 | +1 | +1 | +1 | ten-cycle run |
-| Step agreement with the model, worse run | 12.3% | 5.0% | 20.01% (missed) | at most 20% | both runs |
-| Step agreement of the settling run alone | 3.3% | 5.0% | 5.9% | | settling run |
+| Sign of the answer to the first code that carries the start error | +1 | +1 | +1 | +1 | ten-cycle run |
 | Analog power, locked on 990.1 MHz | 5.57 mW | 4.54 mW | 6.98 mW | at most 14 mW at tt | ten-cycle run |
-| Acquisition gear chosen by the model | 10 cycles | 5 cycles | 16 cycles | | bench fit |
-| CPU time of the whole bench | 47.9 min | 40.5 min | 54.4 min | | |
+| Acquisition gear chosen by the model | 16 cycles | 10 cycles | 7 cycles | | bench fit |
+| CPU time of the whole bench, loaded machine | 51.5 min | 40.8 min | 57.1 min | | |
 
 Power at tt by block, from the same ten-cycle run: DCO 3.14 mW, outbuf into 200 fF 1.14 mW, TDC 0.89 mW, divider 0.24 mW, retimer 0.14 mW, refbuf 0.02 mW, kit buffers 0.002 mW. The logic's power comes with the OpenROAD flow, so the total power goal is open.
 
-The ten-cycle run is run twice. A closed-loop trial places the run's own lock point from its codes with the TDC line's step, and the recorded run is moved from the trial's start to its aim, so the start lands within 6 ps of it (aims 80.0, 88.6 and 80.0 ps). Every ring node starts low, because an open coarse plate pulled below ground creeps back over hundreds of nanoseconds and the ring would drift through the run. The model starts on the run's closing cycle with the code that the run's logic registered there and with the logic's own LMS steps. The agreement at ff missed by 0.01 of a point (20.01% against 20%), after the model chose a gear of 16 cycles in place of 6, so the whole ten-cycle run ran with the doubled proportional gain. On a start of about 80 ps the allowance is less than one TDC code at ff, so the row stands in `signoff/pending` until the comparison is made on a step of at least 200 ps. The earlier attempts and their figures are in the note on the model agreement of the transistor run. The TDC read almost no odd codes until its odd stages got flops of their own type (note on the TDC odd codes).
+The step run starts about eleven TDC codes early, on the side of the line that has 66 codes below the lock point, and the model is started on its closing cycle with the DCO gain of the edge fit and the step of the TDC fit, never with figures read off the run. Its own codes place its lock point with the line's step, and the ten-cycle run is moved from the step run's start to its aim (80.0, 88.6 and 80.0 ps). At ss the ten-cycle run landed 10 ps from its aim, because a lock point placed from four or five codes scatters by a few picoseconds, and its start of 98.4 ps lies 1.6 ps inside the window. The agreements of the settling run (14.5%, 14.0% and 5.3%) and of the ten-cycle run (16.6%, 10.5% and 20.5%) are printed beside the row and judge nothing, since the first compares the model with a behavioural DCO and the second has less than one TDC code of allowance. Every ring node starts low, because an open coarse plate pulled below ground creeps back over hundreds of nanoseconds. The settling run's rest at −30 to −60 ps is the tail of the loop's own step response, which the logic's own error shows alike (note on the settled phase off the lock point). The earlier attempts at the model agreement and their figures are in the note on the model agreement of the transistor run.
 
 ### Model
 
@@ -105,11 +107,12 @@ signoff sim signoff/ensclk.toml loop --corner tt
 
 A run of the whole loop on transistors costs about 8 s of CPU time a simulated nanosecond at tt, so the loop bench takes the two-run form of the specification. At the corner that it is given, it does the following:
 
-1. It fits the DCO with its whole loop load (codes for 990.1 MHz, fine-bank gain, period law, duty cycle, edge rate and divider delay) and the TDC from its lean fit, and designs the PI gains for 2.8 MHz at a damping of 1.05. The model picks the length of the acquisition gear at the corner.
-2. Open-loop probes find the lock point of the settling loop with its TDC, the duty error of each loop and the frequency of the ring as it starts in the loop, with every ring node started low.
+1. It fits the DCO with its whole loop load, started like the loop (codes for 990.1 MHz, fine-bank gain, period law, duty cycle, edge rate and divider delay), and the TDC from its lean fit, and designs the PI gains for 2.8 MHz at a damping of 1.05. The model picks the length of the acquisition gear at the corner.
+2. Open-loop probes find the lock point of the settling loop with its TDC, the duty error of each loop and the frequency of the ring as it starts in the transistor loop, with every ring node started low.
 3. The settling run has a behavioural DCO on the fitted period law (an XSPICE `d_osc`) and a behavioural divider, with refbuf, retimer and TDC on transistors and the logic co-simulated in Icarus through `d_cosim`. It starts about 230 ps from lock, runs 34 cycles after the loop closes and prints `locked_cycles`, `start_phase_error_ps` and `frequency_mhz`, the mean DCO frequency over the last 20 reference cycles.
-4. The ten-cycle run has every block on transistors. A first closed-loop trial of it places its own lock point with the TDC line's step, and the recorded run is moved from the trial to start inside the lock window near 80 ps (clear of the floor below which its first correction rounds to no move). It prints `transistor_start_phase_error_ps`, `transistor_locked_cycles`, `transistor_counts_right`, `transistor_correction_sign`, the floor and `analog_power_mw` with its breakdown by block.
-5. The model is started from the state of each run with the figures fitted in the same bench run, and `step_agreement_pct` is the worse of the two runs.
+4. The step run has every block on transistors and starts about eleven TDC codes early, at least 200 ps and eight codes. Its own codes place its lock point with the TDC line's step, and it prints `step_start_phase_error_ps` and `step_agreement_pct`, the largest difference between the run and the model over its ten cycles from the closing one as a share of the start. The model takes its DCO gain from the edge fit and its step from the TDC fit.
+5. The ten-cycle run has every block on transistors and is moved from the step run's start to start inside the lock window near 80 ps (clear of the floor below which its first correction rounds to no move). It prints `transistor_start_phase_error_ps`, `transistor_locked_cycles`, `transistor_counts_right`, `transistor_correction_sign` (taken on the logic's answer to the closing cycle's code, the first that carries the start error), the floor and `analog_power_mw` with its breakdown by block.
+6. The bench fails when the fine gains of the edge fit, the step run and the ten-cycle run differ by more than 10%.
 
 A locked cycle is a reference cycle in which the divider gave the commanded count and the cancelled phase error, measured on the waveforms against the lock point of the same run, is below 100 ps.
 

@@ -187,3 +187,19 @@ The clean-clone CI run of d068e95 (`.ci/run`, schematic) gave a step agreement o
 At ff the model chose an acquisition gear of 16 cycles (3 ppm over its last window) in place of 6, so the whole ten-cycle run ran with the doubled proportional gain. The gear is the minimum of misses that jump between neighbouring counts. The bench's gear search was run again in Python on the ff figures that the run printed (−0.416 MHz/LSB, a TDC step of 21.6 ps), once with the model as it stood before this work and once with the model after it. Both chose 13 cycles at a duty cycle of 48.0% and 16 cycles at 48.2%, and gave the same misses at every count. The model's changes therefore did not turn the choice. The fitted figures did, and the loop bench's DCO edge decks were shortened in the same work, which moves its fitted duty cycle and gain by small amounts. A choice that moves with 0.2 points of duty cycle is itself a fault of the gear search, to be mended with the comparison.
 
 The figure shows again that the comparison on a start of about 80 ps has an allowance of less than one TDC code at ff (22 ps), so its verdict follows the aim and the gear. The row stands in `signoff/pending` until the comparison is made on a phase step of at least 200 ps, eight TDC codes or more, with the DCO gain taken from the edge fit.
+
+## Agreement on a step of eleven codes
+
+The model is now judged on a transistor step run. The bench starts it about eleven TDC codes early (at least 200 ps and two steps beyond it), on the side of the line that has 66 codes below the lock point, and compares its ten cycles from the closing one with the model started on the closing cycle. The model takes the DCO gain of the edge fit and the step of the TDC fit of the same bench run, and the duty error of the open-loop transistor probe. The step run then takes the place of the closed-loop trial: its own codes place its lock point, and the ten-cycle run is aimed from it.
+
+| Corner | Step run start | Step agreement | Ten-cycle run start (aim) | Agreement of the settling and ten-cycle runs, printed only |
+|---|---|---|---|---|
+| tt | −359.3 ps, −12.9 codes | 2.54% | 78.9 ps (80.0) | 14.5% and 16.6% |
+| ss | −456.9 ps, −12.2 codes | 4.82% | 98.4 ps (88.6) | 14.0% and 10.5% |
+| ff | −284.6 ps, −13.2 codes | 6.67% | 80.7 ps (80.0) | 5.3% and 20.5% |
+
+Runs of `signoff sim signoff/ensclk.toml loop --corner X` (schematic) at the three corners side by side. The largest difference at ss was 22 ps at the third cycle, where the run fell faster than the model (−314.1 against −292.1 ps).
+
+`tests/test_loop_bench.py` runs the model against its own response to the same early start: the true figures agree within 1%, a doubled DCO gain scores 63.6%, a halved one 41.4% and a doubled TDC step 80.1%, so each fails the 20% bar.
+
+The settling run's agreement rose from 3 to 6% to 5 to 15%, because its model now takes the TDC fit's step (27.9, 37.4 and 21.6 ps) and no longer the step of the run's own lock-point line (29.8 ps at tt, 40.6 ps at ss). The ten-cycle run lands within a few picoseconds of its aim at tt and ff but 10 ps off at ss, because the step run places its lock point from the four or five codes within 12 of 66 that its settling cycles read, each of which places it only to within half a step.
