@@ -23,78 +23,82 @@ xwire_dco dco vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
 xwire_divclk divclk vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
 xwire_ckr ckr vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
 
-* Kit buffers between the logic and the analog blocks
-xbuf_coarse6 coarse_d[6] vss vss vdd_buf vdd_buf coarse[6] sky130_fd_sc_hd__buf_2
-xbuf_coarse5 coarse_d[5] vss vss vdd_buf vdd_buf coarse[5] sky130_fd_sc_hd__buf_2
-xbuf_coarse4 coarse_d[4] vss vss vdd_buf vdd_buf coarse[4] sky130_fd_sc_hd__buf_2
-xbuf_coarse3 coarse_d[3] vss vss vdd_buf vdd_buf coarse[3] sky130_fd_sc_hd__buf_2
-xbuf_coarse2 coarse_d[2] vss vss vdd_buf vdd_buf coarse[2] sky130_fd_sc_hd__buf_2
-xbuf_coarse1 coarse_d[1] vss vss vdd_buf vdd_buf coarse[1] sky130_fd_sc_hd__buf_2
-xbuf_coarse0 coarse_d[0] vss vss vdd_buf vdd_buf coarse[0] sky130_fd_sc_hd__buf_2
-xbuf_fine63 fine_d[63] vss vss vdd_buf vdd_buf fine[63] sky130_fd_sc_hd__buf_2
-xbuf_fine62 fine_d[62] vss vss vdd_buf vdd_buf fine[62] sky130_fd_sc_hd__buf_2
-xbuf_fine61 fine_d[61] vss vss vdd_buf vdd_buf fine[61] sky130_fd_sc_hd__buf_2
-xbuf_fine60 fine_d[60] vss vss vdd_buf vdd_buf fine[60] sky130_fd_sc_hd__buf_2
-xbuf_fine59 fine_d[59] vss vss vdd_buf vdd_buf fine[59] sky130_fd_sc_hd__buf_2
-xbuf_fine58 fine_d[58] vss vss vdd_buf vdd_buf fine[58] sky130_fd_sc_hd__buf_2
-xbuf_fine57 fine_d[57] vss vss vdd_buf vdd_buf fine[57] sky130_fd_sc_hd__buf_2
-xbuf_fine56 fine_d[56] vss vss vdd_buf vdd_buf fine[56] sky130_fd_sc_hd__buf_2
-xbuf_fine55 fine_d[55] vss vss vdd_buf vdd_buf fine[55] sky130_fd_sc_hd__buf_2
-xbuf_fine54 fine_d[54] vss vss vdd_buf vdd_buf fine[54] sky130_fd_sc_hd__buf_2
-xbuf_fine53 fine_d[53] vss vss vdd_buf vdd_buf fine[53] sky130_fd_sc_hd__buf_2
-xbuf_fine52 fine_d[52] vss vss vdd_buf vdd_buf fine[52] sky130_fd_sc_hd__buf_2
-xbuf_fine51 fine_d[51] vss vss vdd_buf vdd_buf fine[51] sky130_fd_sc_hd__buf_2
-xbuf_fine50 fine_d[50] vss vss vdd_buf vdd_buf fine[50] sky130_fd_sc_hd__buf_2
-xbuf_fine49 fine_d[49] vss vss vdd_buf vdd_buf fine[49] sky130_fd_sc_hd__buf_2
-xbuf_fine48 fine_d[48] vss vss vdd_buf vdd_buf fine[48] sky130_fd_sc_hd__buf_2
-xbuf_fine47 fine_d[47] vss vss vdd_buf vdd_buf fine[47] sky130_fd_sc_hd__buf_2
-xbuf_fine46 fine_d[46] vss vss vdd_buf vdd_buf fine[46] sky130_fd_sc_hd__buf_2
-xbuf_fine45 fine_d[45] vss vss vdd_buf vdd_buf fine[45] sky130_fd_sc_hd__buf_2
-xbuf_fine44 fine_d[44] vss vss vdd_buf vdd_buf fine[44] sky130_fd_sc_hd__buf_2
-xbuf_fine43 fine_d[43] vss vss vdd_buf vdd_buf fine[43] sky130_fd_sc_hd__buf_2
-xbuf_fine42 fine_d[42] vss vss vdd_buf vdd_buf fine[42] sky130_fd_sc_hd__buf_2
-xbuf_fine41 fine_d[41] vss vss vdd_buf vdd_buf fine[41] sky130_fd_sc_hd__buf_2
-xbuf_fine40 fine_d[40] vss vss vdd_buf vdd_buf fine[40] sky130_fd_sc_hd__buf_2
-xbuf_fine39 fine_d[39] vss vss vdd_buf vdd_buf fine[39] sky130_fd_sc_hd__buf_2
-xbuf_fine38 fine_d[38] vss vss vdd_buf vdd_buf fine[38] sky130_fd_sc_hd__buf_2
-xbuf_fine37 fine_d[37] vss vss vdd_buf vdd_buf fine[37] sky130_fd_sc_hd__buf_2
-xbuf_fine36 fine_d[36] vss vss vdd_buf vdd_buf fine[36] sky130_fd_sc_hd__buf_2
-xbuf_fine35 fine_d[35] vss vss vdd_buf vdd_buf fine[35] sky130_fd_sc_hd__buf_2
-xbuf_fine34 fine_d[34] vss vss vdd_buf vdd_buf fine[34] sky130_fd_sc_hd__buf_2
-xbuf_fine33 fine_d[33] vss vss vdd_buf vdd_buf fine[33] sky130_fd_sc_hd__buf_2
-xbuf_fine32 fine_d[32] vss vss vdd_buf vdd_buf fine[32] sky130_fd_sc_hd__buf_2
-xbuf_fine31 fine_d[31] vss vss vdd_buf vdd_buf fine[31] sky130_fd_sc_hd__buf_2
-xbuf_fine30 fine_d[30] vss vss vdd_buf vdd_buf fine[30] sky130_fd_sc_hd__buf_2
-xbuf_fine29 fine_d[29] vss vss vdd_buf vdd_buf fine[29] sky130_fd_sc_hd__buf_2
-xbuf_fine28 fine_d[28] vss vss vdd_buf vdd_buf fine[28] sky130_fd_sc_hd__buf_2
-xbuf_fine27 fine_d[27] vss vss vdd_buf vdd_buf fine[27] sky130_fd_sc_hd__buf_2
-xbuf_fine26 fine_d[26] vss vss vdd_buf vdd_buf fine[26] sky130_fd_sc_hd__buf_2
-xbuf_fine25 fine_d[25] vss vss vdd_buf vdd_buf fine[25] sky130_fd_sc_hd__buf_2
-xbuf_fine24 fine_d[24] vss vss vdd_buf vdd_buf fine[24] sky130_fd_sc_hd__buf_2
-xbuf_fine23 fine_d[23] vss vss vdd_buf vdd_buf fine[23] sky130_fd_sc_hd__buf_2
-xbuf_fine22 fine_d[22] vss vss vdd_buf vdd_buf fine[22] sky130_fd_sc_hd__buf_2
-xbuf_fine21 fine_d[21] vss vss vdd_buf vdd_buf fine[21] sky130_fd_sc_hd__buf_2
-xbuf_fine20 fine_d[20] vss vss vdd_buf vdd_buf fine[20] sky130_fd_sc_hd__buf_2
-xbuf_fine19 fine_d[19] vss vss vdd_buf vdd_buf fine[19] sky130_fd_sc_hd__buf_2
-xbuf_fine18 fine_d[18] vss vss vdd_buf vdd_buf fine[18] sky130_fd_sc_hd__buf_2
-xbuf_fine17 fine_d[17] vss vss vdd_buf vdd_buf fine[17] sky130_fd_sc_hd__buf_2
-xbuf_fine16 fine_d[16] vss vss vdd_buf vdd_buf fine[16] sky130_fd_sc_hd__buf_2
-xbuf_fine15 fine_d[15] vss vss vdd_buf vdd_buf fine[15] sky130_fd_sc_hd__buf_2
-xbuf_fine14 fine_d[14] vss vss vdd_buf vdd_buf fine[14] sky130_fd_sc_hd__buf_2
-xbuf_fine13 fine_d[13] vss vss vdd_buf vdd_buf fine[13] sky130_fd_sc_hd__buf_2
-xbuf_fine12 fine_d[12] vss vss vdd_buf vdd_buf fine[12] sky130_fd_sc_hd__buf_2
-xbuf_fine11 fine_d[11] vss vss vdd_buf vdd_buf fine[11] sky130_fd_sc_hd__buf_2
-xbuf_fine10 fine_d[10] vss vss vdd_buf vdd_buf fine[10] sky130_fd_sc_hd__buf_2
-xbuf_fine9 fine_d[9] vss vss vdd_buf vdd_buf fine[9] sky130_fd_sc_hd__buf_2
-xbuf_fine8 fine_d[8] vss vss vdd_buf vdd_buf fine[8] sky130_fd_sc_hd__buf_2
-xbuf_fine7 fine_d[7] vss vss vdd_buf vdd_buf fine[7] sky130_fd_sc_hd__buf_2
-xbuf_fine6 fine_d[6] vss vss vdd_buf vdd_buf fine[6] sky130_fd_sc_hd__buf_2
-xbuf_fine5 fine_d[5] vss vss vdd_buf vdd_buf fine[5] sky130_fd_sc_hd__buf_2
-xbuf_fine4 fine_d[4] vss vss vdd_buf vdd_buf fine[4] sky130_fd_sc_hd__buf_2
-xbuf_fine3 fine_d[3] vss vss vdd_buf vdd_buf fine[3] sky130_fd_sc_hd__buf_2
-xbuf_fine2 fine_d[2] vss vss vdd_buf vdd_buf fine[2] sky130_fd_sc_hd__buf_2
-xbuf_fine1 fine_d[1] vss vss vdd_buf vdd_buf fine[1] sky130_fd_sc_hd__buf_2
-xbuf_fine0 fine_d[0] vss vss vdd_buf vdd_buf fine[0] sky130_fd_sc_hd__buf_2
+* Code drivers on the DCO rail
+* Their high level sets the fine bank's inversion, so the ring and its drivers share one rail and
+* one ripple budget.
+xbuf_coarse6 coarse_d[6] vss vss vdd_dco vdd_dco coarse[6] sky130_fd_sc_hd__buf_2
+xbuf_coarse5 coarse_d[5] vss vss vdd_dco vdd_dco coarse[5] sky130_fd_sc_hd__buf_2
+xbuf_coarse4 coarse_d[4] vss vss vdd_dco vdd_dco coarse[4] sky130_fd_sc_hd__buf_2
+xbuf_coarse3 coarse_d[3] vss vss vdd_dco vdd_dco coarse[3] sky130_fd_sc_hd__buf_2
+xbuf_coarse2 coarse_d[2] vss vss vdd_dco vdd_dco coarse[2] sky130_fd_sc_hd__buf_2
+xbuf_coarse1 coarse_d[1] vss vss vdd_dco vdd_dco coarse[1] sky130_fd_sc_hd__buf_2
+xbuf_coarse0 coarse_d[0] vss vss vdd_dco vdd_dco coarse[0] sky130_fd_sc_hd__buf_2
+xbuf_fine63 fine_d[63] vss vss vdd_dco vdd_dco fine[63] sky130_fd_sc_hd__buf_2
+xbuf_fine62 fine_d[62] vss vss vdd_dco vdd_dco fine[62] sky130_fd_sc_hd__buf_2
+xbuf_fine61 fine_d[61] vss vss vdd_dco vdd_dco fine[61] sky130_fd_sc_hd__buf_2
+xbuf_fine60 fine_d[60] vss vss vdd_dco vdd_dco fine[60] sky130_fd_sc_hd__buf_2
+xbuf_fine59 fine_d[59] vss vss vdd_dco vdd_dco fine[59] sky130_fd_sc_hd__buf_2
+xbuf_fine58 fine_d[58] vss vss vdd_dco vdd_dco fine[58] sky130_fd_sc_hd__buf_2
+xbuf_fine57 fine_d[57] vss vss vdd_dco vdd_dco fine[57] sky130_fd_sc_hd__buf_2
+xbuf_fine56 fine_d[56] vss vss vdd_dco vdd_dco fine[56] sky130_fd_sc_hd__buf_2
+xbuf_fine55 fine_d[55] vss vss vdd_dco vdd_dco fine[55] sky130_fd_sc_hd__buf_2
+xbuf_fine54 fine_d[54] vss vss vdd_dco vdd_dco fine[54] sky130_fd_sc_hd__buf_2
+xbuf_fine53 fine_d[53] vss vss vdd_dco vdd_dco fine[53] sky130_fd_sc_hd__buf_2
+xbuf_fine52 fine_d[52] vss vss vdd_dco vdd_dco fine[52] sky130_fd_sc_hd__buf_2
+xbuf_fine51 fine_d[51] vss vss vdd_dco vdd_dco fine[51] sky130_fd_sc_hd__buf_2
+xbuf_fine50 fine_d[50] vss vss vdd_dco vdd_dco fine[50] sky130_fd_sc_hd__buf_2
+xbuf_fine49 fine_d[49] vss vss vdd_dco vdd_dco fine[49] sky130_fd_sc_hd__buf_2
+xbuf_fine48 fine_d[48] vss vss vdd_dco vdd_dco fine[48] sky130_fd_sc_hd__buf_2
+xbuf_fine47 fine_d[47] vss vss vdd_dco vdd_dco fine[47] sky130_fd_sc_hd__buf_2
+xbuf_fine46 fine_d[46] vss vss vdd_dco vdd_dco fine[46] sky130_fd_sc_hd__buf_2
+xbuf_fine45 fine_d[45] vss vss vdd_dco vdd_dco fine[45] sky130_fd_sc_hd__buf_2
+xbuf_fine44 fine_d[44] vss vss vdd_dco vdd_dco fine[44] sky130_fd_sc_hd__buf_2
+xbuf_fine43 fine_d[43] vss vss vdd_dco vdd_dco fine[43] sky130_fd_sc_hd__buf_2
+xbuf_fine42 fine_d[42] vss vss vdd_dco vdd_dco fine[42] sky130_fd_sc_hd__buf_2
+xbuf_fine41 fine_d[41] vss vss vdd_dco vdd_dco fine[41] sky130_fd_sc_hd__buf_2
+xbuf_fine40 fine_d[40] vss vss vdd_dco vdd_dco fine[40] sky130_fd_sc_hd__buf_2
+xbuf_fine39 fine_d[39] vss vss vdd_dco vdd_dco fine[39] sky130_fd_sc_hd__buf_2
+xbuf_fine38 fine_d[38] vss vss vdd_dco vdd_dco fine[38] sky130_fd_sc_hd__buf_2
+xbuf_fine37 fine_d[37] vss vss vdd_dco vdd_dco fine[37] sky130_fd_sc_hd__buf_2
+xbuf_fine36 fine_d[36] vss vss vdd_dco vdd_dco fine[36] sky130_fd_sc_hd__buf_2
+xbuf_fine35 fine_d[35] vss vss vdd_dco vdd_dco fine[35] sky130_fd_sc_hd__buf_2
+xbuf_fine34 fine_d[34] vss vss vdd_dco vdd_dco fine[34] sky130_fd_sc_hd__buf_2
+xbuf_fine33 fine_d[33] vss vss vdd_dco vdd_dco fine[33] sky130_fd_sc_hd__buf_2
+xbuf_fine32 fine_d[32] vss vss vdd_dco vdd_dco fine[32] sky130_fd_sc_hd__buf_2
+xbuf_fine31 fine_d[31] vss vss vdd_dco vdd_dco fine[31] sky130_fd_sc_hd__buf_2
+xbuf_fine30 fine_d[30] vss vss vdd_dco vdd_dco fine[30] sky130_fd_sc_hd__buf_2
+xbuf_fine29 fine_d[29] vss vss vdd_dco vdd_dco fine[29] sky130_fd_sc_hd__buf_2
+xbuf_fine28 fine_d[28] vss vss vdd_dco vdd_dco fine[28] sky130_fd_sc_hd__buf_2
+xbuf_fine27 fine_d[27] vss vss vdd_dco vdd_dco fine[27] sky130_fd_sc_hd__buf_2
+xbuf_fine26 fine_d[26] vss vss vdd_dco vdd_dco fine[26] sky130_fd_sc_hd__buf_2
+xbuf_fine25 fine_d[25] vss vss vdd_dco vdd_dco fine[25] sky130_fd_sc_hd__buf_2
+xbuf_fine24 fine_d[24] vss vss vdd_dco vdd_dco fine[24] sky130_fd_sc_hd__buf_2
+xbuf_fine23 fine_d[23] vss vss vdd_dco vdd_dco fine[23] sky130_fd_sc_hd__buf_2
+xbuf_fine22 fine_d[22] vss vss vdd_dco vdd_dco fine[22] sky130_fd_sc_hd__buf_2
+xbuf_fine21 fine_d[21] vss vss vdd_dco vdd_dco fine[21] sky130_fd_sc_hd__buf_2
+xbuf_fine20 fine_d[20] vss vss vdd_dco vdd_dco fine[20] sky130_fd_sc_hd__buf_2
+xbuf_fine19 fine_d[19] vss vss vdd_dco vdd_dco fine[19] sky130_fd_sc_hd__buf_2
+xbuf_fine18 fine_d[18] vss vss vdd_dco vdd_dco fine[18] sky130_fd_sc_hd__buf_2
+xbuf_fine17 fine_d[17] vss vss vdd_dco vdd_dco fine[17] sky130_fd_sc_hd__buf_2
+xbuf_fine16 fine_d[16] vss vss vdd_dco vdd_dco fine[16] sky130_fd_sc_hd__buf_2
+xbuf_fine15 fine_d[15] vss vss vdd_dco vdd_dco fine[15] sky130_fd_sc_hd__buf_2
+xbuf_fine14 fine_d[14] vss vss vdd_dco vdd_dco fine[14] sky130_fd_sc_hd__buf_2
+xbuf_fine13 fine_d[13] vss vss vdd_dco vdd_dco fine[13] sky130_fd_sc_hd__buf_2
+xbuf_fine12 fine_d[12] vss vss vdd_dco vdd_dco fine[12] sky130_fd_sc_hd__buf_2
+xbuf_fine11 fine_d[11] vss vss vdd_dco vdd_dco fine[11] sky130_fd_sc_hd__buf_2
+xbuf_fine10 fine_d[10] vss vss vdd_dco vdd_dco fine[10] sky130_fd_sc_hd__buf_2
+xbuf_fine9 fine_d[9] vss vss vdd_dco vdd_dco fine[9] sky130_fd_sc_hd__buf_2
+xbuf_fine8 fine_d[8] vss vss vdd_dco vdd_dco fine[8] sky130_fd_sc_hd__buf_2
+xbuf_fine7 fine_d[7] vss vss vdd_dco vdd_dco fine[7] sky130_fd_sc_hd__buf_2
+xbuf_fine6 fine_d[6] vss vss vdd_dco vdd_dco fine[6] sky130_fd_sc_hd__buf_2
+xbuf_fine5 fine_d[5] vss vss vdd_dco vdd_dco fine[5] sky130_fd_sc_hd__buf_2
+xbuf_fine4 fine_d[4] vss vss vdd_dco vdd_dco fine[4] sky130_fd_sc_hd__buf_2
+xbuf_fine3 fine_d[3] vss vss vdd_dco vdd_dco fine[3] sky130_fd_sc_hd__buf_2
+xbuf_fine2 fine_d[2] vss vss vdd_dco vdd_dco fine[2] sky130_fd_sc_hd__buf_2
+xbuf_fine1 fine_d[1] vss vss vdd_dco vdd_dco fine[1] sky130_fd_sc_hd__buf_2
+xbuf_fine0 fine_d[0] vss vss vdd_dco vdd_dco fine[0] sky130_fd_sc_hd__buf_2
+
+* Kit buffers of the divider word, the retimer select and the restart
 xbuf_mod3 mod_d[3] vss vss vdd_buf vdd_buf mod[3] sky130_fd_sc_hd__buf_2
 xbuf_mod2 mod_d[2] vss vss vdd_buf vdd_buf mod[2] sky130_fd_sc_hd__buf_2
 xbuf_mod1 mod_d[1] vss vss vdd_buf vdd_buf mod[1] sky130_fd_sc_hd__buf_2
