@@ -24,6 +24,11 @@ GUESS_PERIOD_S = 0.75e-9
 GUESS_FIXED_UNITS = 600.0
 GUESS_BAND_UNITS = 32.0
 
+# Each deck starts from power-up: every rail and code level ramps from 0 V over RAMP_S, and the
+# ring runs POWER_UP_S before its settling cycles, which covers the mid-rail bias of the coarse
+# bank and the plates that it holds.
+RAMP_S = 1e-9
+POWER_UP_S = 20e-9
 SETTLE_CYCLES = 3
 MEASURED_CYCLES = 8
 STEPS_PER_CYCLE = 100
@@ -95,7 +100,7 @@ def deck_text(header, netlist, buffers, coarse, fine, wave, temperature=None, se
     coarse_ports = " ".join(f"bc{bit}" for bit in reversed(range(COARSE_BITS)))
     fine_ports = " ".join("fine_high" if fine_bits[bit] else "fine_low" for bit in reversed(range(FINE_BITS)))
     period = period_guess(coarse, fine) if period is None else period
-    stop = (SETTLE_CYCLES + MEASURED_CYCLES + 1) * period
+    stop = POWER_UP_S + (SETTLE_CYCLES + MEASURED_CYCLES + 1) * period
     step = period / STEPS_PER_CYCLE
     lines = [
         f"dco fit at coarse {coarse} fine {fine}",
@@ -109,10 +114,8 @@ def deck_text(header, netlist, buffers, coarse, fine, wave, temperature=None, se
         ".csparam supply={vdd}",
         f".options method=trap klu seed={seed}",
         "",
-        "* supplies",
-        "vdco vdd_dco 0 dc {vdd}",
-        "vlogic vdd_logic 0 dc {vdd}",
-        "vload vdd_load 0 dc {vdd}",
+        "* supplies from power-up, joined outside as on the tile",
+        *(f"v{rail} vdd_{rail} 0 pwl(0 0 {RAMP_S:.6g} {{vdd}})" for rail in ("dco", "logic", "load")),
         "",
         "* oscillator and what it drives in the loop",
         f"xdco {coarse_ports} {fine_ports} out vdd_dco 0 dco",
@@ -121,15 +124,15 @@ def deck_text(header, netlist, buffers, coarse, fine, wave, temperature=None, se
 
     # Drivers go last: their number changes with the code, and the mismatch draws of the
     # oscillator must not shift with it.
-    lines += ["", "* code drivers"]
+    lines += ["", "* code drivers on the ring rail"]
     for bit, level in enumerate(coarse_bits):
-        lines.append(f"xc{bit} {rail[level]} 0 0 vdd_logic vdd_logic bc{bit} sky130_fd_sc_hd__buf_2")
+        lines.append(f"xc{bit} {rail[level]} 0 0 vdd_dco vdd_dco bc{bit} sky130_fd_sc_hd__buf_2")
     # Fine bits at one level share a buf_2 scaled by their count. The lines are identical, so each one
     # sees the impedance of its own buf_2, and the deck runs several times faster.
     for level, count in ((1, fine), (0, FINE_BITS - fine)):
         if count:
             net = "fine_high" if level else "fine_low"
-            lines.append(f"xf{level} {rail[level]} 0 0 vdd_logic vdd_logic {net} buf_2_times{count}")
+            lines.append(f"xf{level} {rail[level]} 0 0 vdd_dco vdd_dco {net} buf_2_times{count}")
     lines += [
         "",
         ".control",
@@ -138,7 +141,7 @@ def deck_text(header, netlist, buffers, coarse, fine, wave, temperature=None, se
         "set wr_vecnames",
         "save v(out) i(vdco)",
         "print supply",
-        f"tran {step:.4g} {stop:.4g} 0 {step:.4g} uic",
+        f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
         f"wrdata {wave} v(out) i(vdco)",
         "quit",
         ".endc",
@@ -148,12 +151,12 @@ def deck_text(header, netlist, buffers, coarse, fine, wave, temperature=None, se
     return "\n".join(lines)
 
 
-def cycle_figures(time_s, volts, supply, settle_cycles=SETTLE_CYCLES):
-    """Frequency and duty of a rail-to-rail clock, from the edges after settle_cycles periods."""
+def cycle_figures(time_s, volts, supply, settle_cycles=SETTLE_CYCLES, start=0.0):
+    """Frequency and duty of a rail-to-rail clock, from the edges after start and settle_cycles periods."""
     level = supply / 2
     rising = crossings(time_s, volts, level, rising=True)
     falling = crossings(time_s, volts, level, rising=False)
-    rising = rising[settle_cycles:]
+    rising = rising[rising >= start][settle_cycles:]
     if rising.size < 3:
         raise WaveformError(f"only {rising.size} rising edges after settling")
     periods = np.diff(rising)
@@ -196,7 +199,7 @@ def run_code(folder, name, deck):
     columns = read_wrdata(wave)
     if "v(out)" not in columns or "i(vdco)" not in columns:
         raise FitError(f"{wave} lacks v(out) or i(vdco)")
-    frequency, duty, window = cycle_figures(columns["time"], columns["v(out)"], supply)
+    frequency, duty, window = cycle_figures(columns["time"], columns["v(out)"], supply, start=POWER_UP_S)
     power = supply_power(columns["time"], columns["i(vdco)"], supply, window)
     return {"frequency_hz": frequency, "duty": duty, "power_w": power}, seconds
 

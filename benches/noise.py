@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from benches.dco_fit import buffer_cells, deck_text  # noqa: E402
+from benches.dco_fit import POWER_UP_S, buffer_cells, deck_text  # noqa: E402
 from benches.ngspice import SimulationError, run, write_kit_cells  # noqa: E402
 from benches.waveform import WaveformError, crossings, read_wrdata  # noqa: E402
 from model import noise as equations  # noqa: E402
@@ -186,7 +186,7 @@ def ring_deck(header, netlist, folder, coarse, fine, period, stop, kicks=None):
         "set wr_vecnames",
         f"save {probes}",
         "print supply",
-        f"tran {step:.4g} {stop:.4g} 0 {step:.4g} uic",
+        f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
         f"wrdata ring.txt {probes}",
         "quit",
         ".endc",
@@ -346,10 +346,10 @@ def oscillator_noise(header, netlist, folder, coarse, fine, offsets, frequency=C
     text = Path(netlist).read_text()
     seconds = 0.0
 
-    # Settle the ring and find its period and the phase of its reference edge
+    # Settle the ring from power-up and find its period and the phase of its reference edge
     guess = 1 / frequency
     log, used = simulate(folder, "settle", ring_deck(header, netlist, folder, coarse, fine, guess,
-                                                     SETTLE_CYCLES * guess), "ring.txt")
+                                                     POWER_UP_S + SETTLE_CYCLES * guess), "ring.txt")
     seconds += used
     supply = supply_of(log)
     settle = read_ring(folder / "ring.txt")

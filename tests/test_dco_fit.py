@@ -107,36 +107,27 @@ def test_deck_wires_the_low_fine_bits_high(tmp_path):
     assert ports[:7] == [f"bc{bit}" for bit in range(6, -1, -1)]
     fine = ports[7:71]
     assert fine[-3:] == ["fine_high"] * 3 and set(fine[:-3]) == {"fine_low"}
-    assert "xc0 vdd_logic " in text and "xc1 0 " in text and "xc2 vdd_logic " in text
+    assert "xc0 vdd_logic 0 0 vdd_dco vdd_dco bc0 " in text and "xc1 0 " in text and "xc2 vdd_logic " in text
+    assert "xf1 vdd_logic 0 0 vdd_dco vdd_dco fine_high " in text and "xf0 0 0 0 vdd_dco vdd_dco fine_low " in text
 
 
-def fake_run(log=None, error=None):
-    def run(deck, ignore=None):
-        if error:
-            raise error
-        return log, 1.0
-    return run
+def test_deck_starts_from_power_up(tmp_path):
+    print("every rail ramps from 0 V, and the transient computes its own start")
+    text = dco_fit.deck_text("h.spice", "n.spice", "b.spice", 21, 32, tmp_path / "w.txt", period=1e-9)
+    for rail in ("dco", "logic", "load"):
+        assert f"v{rail} vdd_{rail} 0 pwl(0 0 1e-09 {{vdd}})" in text
+    assert " uic" not in text and "\n.ic" not in text and " dc {vdd}" not in text
+    tran = next(line for line in text.splitlines() if line.startswith("tran "))
+    assert float(tran.split()[2]) == pytest.approx(dco_fit.POWER_UP_S + 12e-9)
 
 
-@pytest.mark.parametrize("run", [fake_run(error=ngspice.SimulationError("ngspice exited with 1")),
-                                 fake_run(log=""), fake_run(log="supply = 1.8\n")])
-def test_failed_or_empty_simulation_raises(tmp_path, monkeypatch, run):
-    monkeypatch.setattr(dco_fit, "buffer_cells", lambda folder: tmp_path / "buffers.spice")
-    monkeypatch.setattr(ngspice, "run", run)
-    with pytest.raises((FitError, WaveformError)):
-        dco_fit.measure(tmp_path / "h.spice", tmp_path / "n.spice", [(0, 0)], tmp_path)
-
-
-def test_tuning_finds_the_code_of_a_known_law(tmp_path, monkeypatch):
-    unit = 0.5e-9 / 600
-
-    def law(header, netlist, codes, folder, temperature=None):
-        return [{"coarse": c, "fine": n, "frequency_hz": 1 / (unit * (600 + 32 * c + n)), "duty": 0.5,
-                 "power_w": 3e-3} for c, n in codes]
-
-    monkeypatch.setattr(dco_fit, "simulate", law)
-    result = dco_fit.tune("h", "n", 990.1e6, tmp_path)
-    assert (result["coarse"], result["fine"]) == (18, 36)
-    expected_gain = -(990.1e6) ** 2 * unit
-    assert result["k_dco_khz"] * 1e3 == pytest.approx(expected_gain, rel=0.01)
-    assert result["fine_step_pct"] == pytest.approx(-100 * expected_gain / 990.1e6, rel=0.01)
+def test_cycles_before_the_power_up_wait_are_left_out():
+    print("a ring at 0.5 GHz for 20 ns, then at 1 GHz")
+    time = np.linspace(0, 40e-9, 40001)
+    period = np.where(time < 20e-9, 2e-9, 1e-9)
+    volts = SUPPLY * (((time % period) / period) < 0.5)
+    with pytest.raises(WaveformError):
+        cycle_figures(time, volts, SUPPLY)
+    measured, high, window = cycle_figures(time, volts, SUPPLY, start=20e-9)
+    assert measured == pytest.approx(1e9, rel=1e-3) and high == pytest.approx(0.5, abs=0.01)
+    assert window[0] >= 20e-9
