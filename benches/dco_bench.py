@@ -21,6 +21,12 @@ from benches.waveform import WaveformError, crossings, read_wrdata  # noqa: E402
 STEPS_PER_CYCLE = 50
 SETTLE_S = 0.25e-9
 START_CYCLES = 5
+
+# Every transient starts from power-up: all rails and code levels ramp from 0 V together, and the
+# ring runs POWER_UP_S before its first code is measured, which covers the mid-rail bias of the
+# coarse bank and the plates that it holds.
+RAMP_S = 1e-9
+POWER_UP_S = 20e-9
 LENGTH_MARGIN = 1.06
 STEADY_SPREAD = 0.03
 SOURCE_EDGE_S = 20e-12
@@ -46,6 +52,26 @@ SUPPLY_CYCLES = 4
 SUPPLY_SKIP_EDGES = 2
 RIPPLE_V = 1e-3
 RIPPLE_HZ = 10e6
+SPUR_LIMIT_DBC = -32
+
+# Band step after a carry: the ring runs (c, 64), the code goes to (c + 1, 0) at the middle of
+# the high and then the low half of n2, where bits 0 and 1 hang, and (c + 1, 64) follows once
+# the step has settled, which gives the fine LSB of the settled law.
+CARRIES = (31, 63)
+PHASES = ("high", "low")
+CARRY_READ_S = 20e-9
+CARRY_SETTLED_S = 60e-9
+CARRY_OLD_PERIODS = 8
+CARRY_READ_PERIODS = 4
+CARRY_SETTLED_PERIODS = 8
+CARRY_FINE_SKIP = 2
+CARRY_FINE_PERIODS = 6
+CARRY_PROBE_TAIL_S = 1e-9
+CARRY_GUARD_S = 0.3e-9
+CARRY_STEPS_PER_CYCLE = 50
+CARRY_OPTIONS = ".options method=trap klu reltol=2e-3"
+SETTLED_WITHIN_LSB = 0.1
+PHASE_NODE = "xdco.n2"
 
 # A bit whose weight is below half its binary share of the bank is taken as dead.
 DEAD_BIT_SHARE = 0.5
@@ -60,7 +86,7 @@ OUTPUT_LOAD = [
     "xwire_out out 0 sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1",
 ]
 
-SOURCES = [f"vcode{bit}" for bit in range(COARSE_BITS)] + ["vfine_lower", "vfine_upper", "vdco", "vfine"]
+SOURCES = [f"vcode{bit}" for bit in range(COARSE_BITS)] + ["vfine_lower", "vfine_upper", "vdco"]
 
 
 class BandError(RuntimeError):
@@ -73,7 +99,6 @@ class Segment:
     fine: int
     period: float
     ring_step: float = 0.0
-    rail_step: float = 0.0
     cycles: int = 1
     skip: int = SKIP_EDGES
     stretch: float = 1.0
@@ -93,7 +118,7 @@ def fine_halves(fine):
 
 def timeline(segments):
     """Start time of each segment, after the ring has started up, and the stop time"""
-    times, now = [], START_CYCLES * segments[0].period
+    times, now = [], POWER_UP_S + START_CYCLES * segments[0].period
     for segment in segments:
         times.append(now)
         now += segment.length
@@ -101,8 +126,8 @@ def timeline(segments):
 
 
 def pwl_points(levels, times):
-    """PWL points that hold each level from its start time, with a source edge at each change"""
-    points = [(0.0, levels[0])]
+    """PWL points that ramp up to the first level, then hold each level from its start time"""
+    points = [(0.0, 0.0), (RAMP_S, levels[0])]
     for level, previous, time in zip(levels[1:], levels[:-1], times[1:]):
         if level != previous:
             points += [(time, previous), (time + SOURCE_EDGE_S, level)]
@@ -113,7 +138,7 @@ def source_levels(segments, vdd):
     """Level of each PWL source in each segment, in the order of SOURCES"""
     levels = [[vdd * ((segment.coarse >> bit) & 1) for segment in segments] for bit in range(COARSE_BITS)]
     levels += [[vdd * fine_halves(segment.fine)[half] for segment in segments] for half in (0, 1)]
-    levels += [[vdd + segment.ring_step for segment in segments], [vdd + segment.rail_step for segment in segments]]
+    levels += [[vdd + segment.ring_step for segment in segments]]
     return levels
 
 
@@ -138,38 +163,42 @@ def groups_of(segments):
     return groups
 
 
-def deck_text(header, netlist, cells, groups, name, vdd):
-    """One transient for each group of segments, codes and supplies set by PWL sources altered between them"""
-    first = [pwl_points(levels, timeline(groups[0])[0]) for levels in source_levels(groups[0], vdd)]
+def circuit_lines(header, netlist, cells, first, vdd, title, options=".options method=trap klu reltol=2e-3"):
+    """Ring, load and code drivers, every source as PWL from power-up, in the order of SOURCES"""
     coarse_ports = " ".join(f"coarse{bit}" for bit in reversed(range(COARSE_BITS)))
     half = FINE_BITS // 2
     fine_ports = " ".join(["fine_upper"] * half + ["fine_lower"] * half)
     lines = [
-        "dco band edges",
+        title,
         f".include {header}",
         f".include {netlist}",
         f".include {cells}",
         # reltol 2e-3 moves a period by under 1e-4 and saves a fifth of the CPU time
-        ".options method=trap klu reltol=2e-3",
+        options,
         "",
-        "* supplies, ring and fine rail stepped for the sensitivities",
-        f"vdco vdd_dco 0 pwl({first[9]})",
-        f"vfine vdd_fine 0 pwl({first[10]})",
-        "vlogic vdd_logic 0 dc {vdd}",
-        "vload vdd_load 0 dc {vdd}",
+        "* supplies from power-up, the ring rail stepped for its pushing",
+        f"vdco vdd_dco 0 pwl({first[COARSE_BITS + 2]})",
+        f"vload vdd_load 0 pwl(0 0 {RAMP_S:.6g} {{vdd}})",
         "",
         "* oscillator, output buffer into the tile load, and the wire estimate of the dco net",
         f"xdco {coarse_ports} {fine_ports} out vdd_dco 0 dco",
         *OUTPUT_LOAD,
         "",
-        "* code drivers",
+        "* code drivers on the ring rail",
     ]
     for bit in range(COARSE_BITS):
         lines += [f"vcode{bit} code{bit} 0 pwl({first[bit]})",
-                  f"xcode{bit} code{bit} 0 0 vdd_logic vdd_logic coarse{bit} sky130_fd_sc_hd__buf_2"]
+                  f"xcode{bit} code{bit} 0 0 vdd_dco vdd_dco coarse{bit} sky130_fd_sc_hd__buf_2"]
     for index, part in enumerate(("lower", "upper")):
         lines += [f"vfine_{part} fine_code_{part} 0 pwl({first[COARSE_BITS + index]})",
-                  f"xfine_{part} fine_code_{part} 0 0 vdd_fine vdd_fine fine_{part} {dco_fit.scaled_buffer(half)}"]
+                  f"xfine_{part} fine_code_{part} 0 0 vdd_dco vdd_dco fine_{part} {dco_fit.scaled_buffer(half)}"]
+    return lines
+
+
+def deck_text(header, netlist, cells, groups, name, vdd):
+    """One transient for each group of segments, codes and supplies set by PWL sources altered between them"""
+    first = [pwl_points(levels, timeline(groups[0])[0]) for levels in source_levels(groups[0], vdd)]
+    lines = circuit_lines(header, netlist, cells, first, vdd, "dco band edges")
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save v(out)"]
     for index, group in enumerate(groups):
         times, stop = timeline(group)
@@ -177,7 +206,7 @@ def deck_text(header, netlist, cells, groups, name, vdd):
         if index:
             lines += [f"alter @{source}[pwl] = [ {pwl_points(levels, times)} ]"
                       for source, levels in zip(SOURCES, source_levels(group, vdd))]
-        lines += [f"tran {step:.4g} {stop:.6g} 0 {step:.4g} uic", f"wrdata {name}{index}.txt v(out)", "destroy all"]
+        lines += [f"tran {step:.4g} {stop:.6g} 0 {step:.4g}", f"wrdata {name}{index}.txt v(out)", "destroy all"]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -257,6 +286,189 @@ def measure(folder, name, header, netlist, cells, segments, vdd, retry=True):
     return frequencies, seconds
 
 
+def opening_top_bit(coarse):
+    """Highest coarse bit that opens when coarse steps to coarse + 1"""
+    opened = coarse & ~(coarse + 1)
+    if not 0 <= coarse < COARSE_TOP or not opened:
+        raise BandError(f"coarse {coarse} to {coarse + 1} opens no bit")
+    return opened.bit_length() - 1
+
+
+def carry_levels(coarse, vdd):
+    """Levels of every code source before the change, after it, and after the fine bank fills"""
+    codes = [(coarse, FINE_BITS), (coarse + 1, 0), (coarse + 1, FINE_BITS)]
+    return [[vdd * level for level in column]
+            for column in zip(*[[(code >> bit) & 1 for bit in range(COARSE_BITS)] + list(fine_halves(fine))
+                                for code, fine in codes])]
+
+
+def carry_pwl(levels, change, change_edge, fill, fill_edge):
+    """PWL of one code source from power-up, with its two changes given as times or ngspice variables"""
+    before, after, filled = levels
+    points = [("0", 0.0), (f"{RAMP_S:.6g}", before), (change, before), (change_edge, after),
+              (fill, after), (fill_edge, filled)]
+    return " ".join(f"{time} {value:.6g}" for time, value in points)
+
+
+def carry_change_time(period):
+    """Time of the probe's change: power-up, the start cycles and the periods read before the change"""
+    return POWER_UP_S + (START_CYCLES + CARRY_OLD_PERIODS) * period
+
+
+def carry_deck_text(header, netlist, cells, periods, vdd, settled_s=CARRY_SETTLED_S):
+    """Every carry of CARRIES at both phases of n2, in one ngspice process.
+
+    periods maps each carry's coarse code to the periods of (coarse, 64) and (coarse + 1, 0). A probe
+    transient finds the phase of n2 and the delay of the top opening bit's driver, and the two runs
+    that follow start alike and change the code at the middle of the high and of the low half of n2.
+    """
+    half = vdd / 2
+    first = CARRIES[0]
+    change = carry_change_time(periods[first][0])
+    probe_levels = [carry_pwl(levels, f"{change:.6g}", f"{change + SOURCE_EDGE_S:.6g}", "1", "1")
+                    for levels in carry_levels(first, vdd)]
+    lines = circuit_lines(header, netlist, cells, probe_levels + [f"0 0 {RAMP_S:.6g} {vdd:.6g}"], vdd,
+                          "dco band step after a carry", CARRY_OPTIONS)
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for coarse in CARRIES:
+        period, new_period = periods[coarse]
+        change = carry_change_time(period)
+        top = opening_top_bit(coarse)
+        # Hold the step half a step off a whole fraction of the new period. Its time points then slide
+        # by half a step each period, and the error that they leave in each period alternates and
+        # averages out over the read periods. A whole fraction leaves a beat of 10 to 20 periods that
+        # moves a four-period mean by up to 0.2 LSB.
+        step = new_period / (CARRY_STEPS_PER_CYCLE + 0.5)
+        levels = carry_levels(coarse, vdd)
+        lines += [f"* carry {coarse}: probe the phase of n2 and the delay of the coarse{top} driver"]
+        if coarse != first:
+            lines += [f"alter @{source}[pwl] = [ {carry_pwl(column, f'{change:.6g}', f'{change + SOURCE_EDGE_S:.6g}', '1', '1')} ]"
+                      for source, column in zip(SOURCES, levels)]
+        lines += [
+            f"save v({PHASE_NODE}) v(coarse{top})",
+            f"tran {step:.4g} {change + CARRY_PROBE_TAIL_S:.6g} 0 {step:.4g}",
+            f"meas tran rise when v({PHASE_NODE})={half:.6g} rise=last to={change:.6g}",
+            f"meas tran fall when v({PHASE_NODE})={half:.6g} fall=last to={change:.6g}",
+            f"meas tran drive when v(coarse{top})={half:.6g} fall=1 from={change:.6g}",
+            "let high = fall - rise",
+            "if high < 0",
+            f"  let high = high + {period:.6g}",
+            "end",
+            f"let delay = drive - {change:.6g}",
+            f"let aim_high = rise + high / 2 + {2 * period:.6g} - delay",
+            f"let aim_low = rise + ({period:.6g} + high) / 2 + {2 * period:.6g} - delay",
+        ]
+        for phase in PHASES:
+            lines += [
+                f"let edge_{phase} = aim_{phase} + {SOURCE_EDGE_S:.6g}",
+                f"let fill_{phase} = aim_{phase} + {settled_s:.6g}",
+                f"let filled_{phase} = fill_{phase} + {SOURCE_EDGE_S:.6g}",
+                f"let stop_{phase} = fill_{phase} + {(CARRY_FINE_SKIP + CARRY_FINE_PERIODS + 1.5) * period:.6g}",
+                *(f"set {name}_{phase} = $&{name}_{phase}" for name in ("aim", "edge", "fill", "filled", "stop")),
+            ]
+        lines += ["set delay = $&delay", f'echo "carry {coarse}: driver delay $delay s"', "destroy all"]
+        for phase in PHASES:
+            lines += [f"* carry {coarse} at the {phase} half of n2"]
+            lines += [f"alter @{source}[pwl] = [ {carry_pwl(column, f'$aim_{phase}', f'$edge_{phase}', f'$fill_{phase}', f'$filled_{phase}')} ]"
+                      for source, column in zip(SOURCES, levels)]
+            lines += [f"save v(out) v({PHASE_NODE}) v(coarse{top})",
+                      f"tran {step:.4g} $stop_{phase} 0 {step:.4g}",
+                      f"wrdata carry_{coarse}_{phase}.txt v(out) v({PHASE_NODE}) v(coarse{top})",
+                      "destroy all"]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def mean_period(edges, begin, count, end=None):
+    """Mean period of the count periods that start at the first edge after begin, or end at the last before end"""
+    if end is None:
+        inside = edges[edges >= begin][:count + 1]
+    else:
+        inside = edges[(edges >= begin) & (edges <= end)][-(count + 1):]
+    if inside.size < count + 1:
+        raise WaveformError(f"fewer than {count} periods between {begin:.4g} and {end if end else edges[-1]:.4g} s")
+    return (inside[-1] - inside[0]) / count
+
+
+def settling_time(edges, switch, settled, lsb, window=CARRY_READ_PERIODS, within=SETTLED_WITHIN_LSB):
+    """Time after switch from which every mean over window periods stays within `within` LSB of settled"""
+    after = edges[edges > switch]
+    if after.size < window + 2:
+        raise WaveformError("too few periods after the change to see it settle")
+    means = (after[window:] - after[:-window]) / window
+    outside = np.flatnonzero(np.abs(means - settled) > within * abs(lsb))
+    return 0.0 if outside.size == 0 else float(after[outside[-1] + window] - switch)
+
+
+def carry_step(columns, coarse, vdd, read_s=CARRY_READ_S, settled_s=CARRY_SETTLED_S):
+    """Band step of one carry 20 ns after the change and settled, in fine LSB of the settled law"""
+    top = opening_top_bit(coarse)
+    names = ("time", "v(out)", f"v({PHASE_NODE})", f"v(coarse{top})")
+    missing = [name for name in names if name not in columns]
+    if missing:
+        raise WaveformError(f"the carry waveform lacks {', '.join(missing)}")
+    time = columns["time"]
+    edges = crossings(time, columns["v(out)"], vdd / 2, rising=True)
+    drops = crossings(time, columns[f"v(coarse{top})"], vdd / 2, rising=False)
+    rises = crossings(time, columns[f"v(coarse{top})"], vdd / 2, rising=True)
+    if drops.size != 1 or rises.size != 1:
+        raise WaveformError(f"coarse{top} should rise once at power-up and fall once, not {rises.size} and {drops.size}")
+    switch = float(drops[0])
+    old = mean_period(edges, 0.0, CARRY_OLD_PERIODS, end=switch - CARRY_GUARD_S)
+    read = mean_period(edges, switch + read_s, CARRY_READ_PERIODS)
+    fill = switch + settled_s
+    settled = mean_period(edges, switch, CARRY_SETTLED_PERIODS, end=fill)
+    filled_start = edges[edges > fill]
+    if filled_start.size < CARRY_FINE_SKIP + 1:
+        raise WaveformError("the run ends before the fine bank fills")
+    filled = mean_period(edges, filled_start[CARRY_FINE_SKIP], CARRY_FINE_PERIODS)
+    lsb = (filled - settled) / FINE_BITS
+    if not lsb > 0:
+        raise BandError(f"filling the fine bank of band {coarse + 1} did not slow the ring")
+    return {
+        "node_volts": float(np.interp(switch, time, columns[f"v({PHASE_NODE})"])),
+        "lsb_s": lsb,
+        "read_lsb": (read - old) / lsb,
+        "settled_lsb": (settled - old) / lsb,
+        "difference_lsb": (read - settled) / lsb,
+        "settling_s": settling_time(edges[edges < fill], switch, settled, lsb),
+    }
+
+
+def settling_figure(steps):
+    """Largest difference, read against settled, over the carries and phases; its case and sign"""
+    if not steps:
+        raise BandError("no carry was measured")
+    worst = max(steps, key=lambda case: abs(steps[case]["difference_lsb"]))
+    return abs(steps[worst]["difference_lsb"]), worst
+
+
+def run_carries(folder, header, netlist, cells, periods, vdd, settled_s=CARRY_SETTLED_S):
+    """Band step of every carry at both phases, in one ngspice process, and its CPU seconds"""
+    deck = Path(folder) / "carry.sp"
+    for coarse in CARRIES:
+        for phase in PHASES:
+            (Path(folder) / f"carry_{coarse}_{phase}.txt").unlink(missing_ok=True)
+    deck.write_text(carry_deck_text(header, netlist, cells, periods, vdd, settled_s))
+    _, seconds = ngspice.run(deck)
+    steps = {}
+    for coarse in CARRIES:
+        for phase in PHASES:
+            columns = read_wrdata(Path(folder) / f"carry_{coarse}_{phase}.txt")
+            try:
+                steps[(coarse, phase)] = case = carry_step(columns, coarse, vdd, settled_s=settled_s)
+            except WaveformError as error:
+                raise WaveformError(f"carry {coarse} at the {phase} half of n2: {error}") from None
+            print(f"carry {coarse} to {coarse + 1}, {phase} half of n2 ({case['node_volts']:.2f} V as "
+                  f"coarse{opening_top_bit(coarse)} opened): band step {case['read_lsb'] + FINE_BITS:.2f} LSB at "
+                  f"{CARRY_READ_S * 1e9:.0f} ns, {case['settled_lsb'] + FINE_BITS:.2f} settled, difference "
+                  f"{case['difference_lsb']:+.3f} LSB, within {SETTLED_WITHIN_LSB} LSB after "
+                  f"{case['settling_s'] * 1e9:.1f} ns (LSB {case['lsb_s'] * 1e15:.0f} fs)", flush=True)
+    print(f"carries: {len(steps)} runs and {len(CARRIES)} probes in one process, {seconds:.1f} s of CPU time",
+          flush=True)
+    return steps, seconds
+
+
 def check_bands(edges):
     """Raise BandError on a band that does not fall with the fine code, a band out of order, or a dead bit"""
     codes = sorted(edges)
@@ -313,21 +525,25 @@ def sideband_dbc(hz_per_volt, ripple=RIPPLE_V, rate=RIPPLE_HZ):
     return 20 * math.log10(abs(hz_per_volt) * ripple / (2 * rate))
 
 
+def ripple_limit_mv(hz_per_volt, limit=SPUR_LIMIT_DBC, rate=RIPPLE_HZ):
+    """Sine ripple amplitude at rate whose first sidebands reach limit"""
+    return 1e3 * 2 * rate * 10 ** (limit / 20) / abs(hz_per_volt)
+
+
 def supply_segments(coarse, period):
     step = SUPPLY_STEP_V
-    return [Segment(coarse, FINE_BITS // 2, period, ring, rail, SUPPLY_CYCLES, SUPPLY_SKIP_EDGES)
-            for ring, rail in ((0, 0), (step, 0), (-step, 0), (0, step), (0, -step))]
+    return [Segment(coarse, FINE_BITS // 2, period, ring, SUPPLY_CYCLES, SUPPLY_SKIP_EDGES) for ring in (0, step, -step)]
 
 
 def supply_figures(frequencies):
-    nominal, ring_high, ring_low, rail_high, rail_low = frequencies
-    ring = (ring_high - ring_low) / (2 * SUPPLY_STEP_V)
-    rail = (rail_high - rail_low) / (2 * SUPPLY_STEP_V)
+    """Pushing of the ring rail, which feeds the ring and its code drivers, and the ripple it allows"""
+    nominal, high, low = frequencies
+    pushing = (high - low) / (2 * SUPPLY_STEP_V)
     return {
         "dco_supply_frequency_mhz": nominal / 1e6,
-        "dco_supply_mhz_per_v": ring / 1e6,
-        "dco_fine_rail_khz_per_mv": rail / 1e6,
-        "dco_ripple_sideband_dbc": sideband_dbc(ring),
+        "dco_pushing_mhz_per_v": pushing / 1e6,
+        "dco_ripple_sideband_dbc": sideband_dbc(pushing),
+        "dco_ripple_limit_mv": ripple_limit_mv(pushing),
     }
 
 
@@ -466,11 +682,20 @@ def bench():
 
         # Step both rails near the target
         coarse = sensitivity_code(edges)
-        print(f"stepping the ring supply and the fine rail at coarse {coarse}, fine {FINE_BITS // 2}", flush=True)
+        print(f"stepping the ring rail with its code drivers at coarse {coarse}, fine {FINE_BITS // 2}", flush=True)
         frequencies, used = measure(folder, "supply", header, netlist, cells,
                                     supply_segments(coarse, (1 / edges[coarse][0] + 1 / edges[coarse][1]) / 2), vdd)
         seconds += used
         figures.update(supply_figures(frequencies))
+
+        # Open a minor and a major carry at both phases of n2
+        print(f"opening carries {' and '.join(f'{c} to {c + 1}' for c in CARRIES)} at both halves of n2", flush=True)
+        periods = {c: (1 / edges[c][1], 1 / edges[c + 1][0]) for c in CARRIES}
+        steps, used = run_carries(folder, header, netlist, cells, periods, vdd)
+        seconds += used
+        figures["band_step_settling_lsb"], (coarse, phase) = settling_figure(steps)
+        print(f"largest difference at carry {coarse} to {coarse + 1}, {phase} half of n2", flush=True)
+        figures["carry_cpu_minutes"] = used / 60
         figures["cpu_minutes"] = seconds / 60
     except (BandError, dco_fit.FitError, ngspice.SimulationError, WaveformError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -101,14 +101,27 @@ def test_sideband_of_the_review_figure():
 
 
 def test_supply_figures_of_known_steps():
+    print("pushing of a ring that moves 700 MHz/V with its drivers")
     step = dco_bench.SUPPLY_STEP_V
     nominal = 990e6
-    frequencies = [nominal, nominal + 0.7e9 * step, nominal - 0.7e9 * step, nominal - 59e6 * step,
-                   nominal + 59e6 * step]
+    frequencies = [nominal, nominal + 0.7e9 * step, nominal - 0.7e9 * step]
     figures = dco_bench.supply_figures(frequencies)
-    assert figures["dco_supply_mhz_per_v"] == pytest.approx(700)
-    assert figures["dco_fine_rail_khz_per_mv"] == pytest.approx(-59)
+    assert figures["dco_pushing_mhz_per_v"] == pytest.approx(700)
     assert figures["dco_supply_frequency_mhz"] == pytest.approx(990)
+    assert figures["dco_ripple_limit_mv"] == pytest.approx(2 * 10e6 * 10 ** (-32 / 20) / 0.7e9 * 1e3)
+    swapped = dco_bench.supply_figures([nominal, nominal - 0.7e9 * step, nominal + 0.7e9 * step])
+    assert swapped["dco_pushing_mhz_per_v"] == pytest.approx(-700)
+    assert swapped["dco_ripple_limit_mv"] == pytest.approx(figures["dco_ripple_limit_mv"])
+    with pytest.raises(ValueError):
+        dco_bench.supply_figures(frequencies[:2])
+
+
+def test_ripple_limit_of_the_datasheet_figure():
+    # 926 MHz/V allows 0.54 mV at 10 MHz for -32 dBc, and the sideband of that ripple is the limit
+    limit = dco_bench.ripple_limit_mv(926e6)
+    assert limit == pytest.approx(0.5425, abs=0.001)
+    assert dco_bench.sideband_dbc(926e6, ripple=limit * 1e-3) == pytest.approx(-32, abs=1e-9)
+    assert dco_bench.ripple_limit_mv(463e6) == pytest.approx(2 * limit)
 
 
 def clock_edges(period, start, stop):
@@ -170,21 +183,30 @@ def test_slow_ring_leaves_short_segments():
     assert found[0] == pytest.approx(1e9, rel=2e-3) and found[1] is None
 
 
-def test_pwl_holds_each_level_until_its_segment():
+def test_pwl_ramps_up_then_holds_each_level_until_its_segment():
     text = dco_bench.pwl_points([0, 0, 1.8, 1.8, 0], [0, 1e-9, 2e-9, 3e-9, 4e-9])
     values = [float(value) for value in text.split()]
-    assert values[0::2] == pytest.approx([0, 2e-9, 2.02e-9, 4e-9, 4.02e-9])
-    assert values[1::2] == [0, 0, 1.8, 1.8, 0]
+    assert values[0::2] == pytest.approx([0, dco_bench.RAMP_S, 2e-9, 2.02e-9, 4e-9, 4.02e-9])
+    assert values[1::2] == [0, 0, 0, 1.8, 1.8, 0]
+    text = dco_bench.pwl_points([1.8, 0], [0, 3e-9])
+    assert [float(value) for value in text.split()][:4] == pytest.approx([0, 0, dco_bench.RAMP_S, 1.8])
 
 
 def test_source_levels_follow_the_codes():
-    segments = [Segment(5, 0, 1e-9), Segment(64, 64, 1e-9), Segment(0, 32, 1e-9, ring_step=0.045, rail_step=-0.045)]
+    segments = [Segment(5, 0, 1e-9), Segment(64, 64, 1e-9), Segment(0, 32, 1e-9, ring_step=0.045)]
     levels = dco_bench.source_levels(segments, 1.8)
+    assert len(levels) == len(dco_bench.SOURCES)
     assert [level[0] for level in levels[:7]] == [1.8, 0, 1.8, 0, 0, 0, 0]
     assert [level[1] for level in levels[:7]] == [0] * 6 + [1.8]
     assert [level[2] for level in levels[7:9]] == [1.8, 0]
     assert [level[1] for level in levels[7:9]] == [1.8, 1.8]
-    assert levels[9] == pytest.approx([1.8, 1.8, 1.845]) and levels[10] == pytest.approx([1.8, 1.8, 1.755])
+    assert levels[9] == pytest.approx([1.8, 1.8, 1.845])
+
+
+def test_segments_start_after_power_up():
+    times, stop = dco_bench.timeline([Segment(0, 0, 1e-9), Segment(0, 64, 1e-9)])
+    assert times[0] == pytest.approx(dco_bench.POWER_UP_S + dco_bench.START_CYCLES * 1e-9)
+    assert stop > times[1] > times[0]
 
 
 def test_groups_keep_periods_within_their_spread():
@@ -200,6 +222,10 @@ def test_deck_alters_every_source_between_transients():
     for source in dco_bench.SOURCES:
         assert f"alter @{source}[pwl]" in text
     assert "klu" in text and "method=trap" in text
+    assert " uic" not in text and "\n.ic" not in text
+    assert "vdco vdd_dco 0 pwl(0 0 1e-09 1.8" in text and "vload vdd_load 0 pwl(0 0 1e-09 {vdd})" in text
+    drivers = [line for line in text.splitlines() if line.startswith(("xcode", "xfine_"))]
+    assert len(drivers) == 9 and all(" 0 0 vdd_dco vdd_dco " in line for line in drivers)
     ports = next(line for line in text.splitlines() if line.startswith("xdco ")).split()[1:]
     assert ports[:7] == [f"coarse{bit}" for bit in range(6, -1, -1)]
     assert ports[7:39] == ["fine_upper"] * 32 and ports[39:71] == ["fine_lower"] * 32
@@ -343,3 +369,129 @@ def test_top_band_without_signoff_fails(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
     assert dco_bench.main(["top"]) == 1
+
+
+# Band step after a carry
+
+LSB = 0.7e-12
+OLD_PERIOD = 1.13e-9
+NEW_PERIOD = OLD_PERIOD + (30 - 64) * LSB
+
+
+def carry_wave(drift_lsb=0.0, tau=40e-9, switch=20e-9, settled_s=60e-9, step=2e-12, falls=1, lsb=LSB,
+               node_high=True):
+    """Waveforms of one carry run: a ring whose new period drifts back by drift_lsb e^(-t/tau) after the switch"""
+    fill = switch + settled_s
+    stop = fill + 12 * NEW_PERIOD
+    edges, now = [], 1e-9
+    while now < stop:
+        edges.append(now)
+        if now < switch:
+            period = OLD_PERIOD
+        elif now < fill:
+            period = NEW_PERIOD + drift_lsb * lsb * math.exp(-(now - switch) / tau)
+        else:
+            period = NEW_PERIOD + 64 * lsb
+        now += period
+    # Trapezoid edges of 20 ps, so that interpolated crossings land exactly on the edge times
+    edges = np.array(edges)
+    time = np.arange(0, stop, step)
+    points, levels = [0.0], [0.0]
+    for rise, after in zip(edges[:-1], edges[1:]):
+        fall = (rise + after) / 2
+        points += [rise - 10e-12, rise + 10e-12, fall - 10e-12, fall + 10e-12]
+        levels += [0.0, 1.8, 1.8, 0.0]
+    out = np.interp(time, points, levels)
+    changes = [0.0, 0.5e-9, 0.52e-9, switch, switch + 20e-12]
+    for count in range(1, falls):
+        changes += [switch + count * 5e-9 - 2.5e-9, switch + count * 5e-9 - 2.48e-9, switch + count * 5e-9,
+                    switch + count * 5e-9 + 20e-12]
+    levels = [0.0, 0.0, 1.8, 1.8, 0.0] + [0.0, 1.8, 1.8, 0.0] * (falls - 1)
+    driver = np.interp(time, changes, levels)
+    node = np.full_like(time, 1.7 if node_high else 0.1)
+    return {"time": time, "v(out)": out, "v(xdco.n2)": node, "v(coarse4)": driver}
+
+
+def test_settled_carry_has_no_difference():
+    print("carry with no drift after the switch")
+    case = dco_bench.carry_step(carry_wave(), 31, 1.8)
+    assert case["lsb_s"] == pytest.approx(LSB, rel=1e-3)
+    assert case["settled_lsb"] + 64 == pytest.approx(30, abs=0.01)
+    assert case["difference_lsb"] == pytest.approx(0, abs=0.01)
+    assert case["node_volts"] == pytest.approx(1.7)
+
+
+@pytest.mark.parametrize("drift", [0.5, -0.5, 2.0])
+def test_drift_at_twenty_nanoseconds_is_read_with_its_sign(drift):
+    print(f"carry whose period drifts by {drift} LSB with a 40 ns time constant")
+    case = dco_bench.carry_step(carry_wave(drift_lsb=drift), 31, 1.8)
+    expected = drift * (math.exp(-22.1 / 40) - math.exp(-55.6 / 40))
+    assert case["difference_lsb"] == pytest.approx(expected, abs=0.01 + 0.02 * abs(drift))
+    assert case["read_lsb"] - case["settled_lsb"] == pytest.approx(case["difference_lsb"])
+
+
+def test_settling_time_of_a_known_drift():
+    print("settling time of a 2 LSB drift with a 10 ns time constant")
+    case = dco_bench.carry_step(carry_wave(drift_lsb=2.0, tau=10e-9, settled_s=100e-9), 31, 1.8,
+                                settled_s=100e-9)
+    assert case["settling_s"] == pytest.approx(10e-9 * math.log(2.0 / 0.1), abs=3e-9)
+    assert dco_bench.carry_step(carry_wave(), 31, 1.8)["settling_s"] < 2e-9
+
+
+def test_largest_difference_is_found_in_either_order():
+    print("worst carry in both orders of the cases")
+    cases = {(31, "high"): {"difference_lsb": 0.05}, (31, "low"): {"difference_lsb": -0.3},
+             (63, "high"): {"difference_lsb": 0.2}, (63, "low"): {"difference_lsb": 0.1}}
+    assert dco_bench.settling_figure(cases) == (pytest.approx(0.3), (31, "low"))
+    reversed_cases = dict(reversed(list(cases.items())))
+    assert dco_bench.settling_figure(reversed_cases) == (pytest.approx(0.3), (31, "low"))
+    with pytest.raises(BandError):
+        dco_bench.settling_figure({})
+
+
+def test_garbled_carry_waveforms_fail():
+    print("carry waveforms with a lost column, a driver that falls twice and a run cut short")
+    wave = carry_wave()
+    del wave["v(coarse4)"]
+    with pytest.raises(WaveformError, match="lacks"):
+        dco_bench.carry_step(wave, 31, 1.8)
+    with pytest.raises(WaveformError, match="fall once"):
+        dco_bench.carry_step(carry_wave(falls=2), 31, 1.8)
+    wave = carry_wave()
+    short = wave["time"] < 70e-9
+    with pytest.raises(WaveformError):
+        dco_bench.carry_step({name: column[short] for name, column in wave.items()}, 31, 1.8)
+    with pytest.raises(BandError, match="did not slow"):
+        dco_bench.carry_step(carry_wave(lsb=-LSB), 31, 1.8)
+
+
+def test_opening_bits_of_the_carries():
+    assert dco_bench.opening_top_bit(31) == 4 and dco_bench.opening_top_bit(63) == 5
+    assert dco_bench.opening_top_bit(1) == 0
+    for coarse in (0, 2, 127, -1):
+        with pytest.raises(BandError):
+            dco_bench.opening_top_bit(coarse)
+
+
+def test_carry_levels_step_the_code_then_fill_the_fine_bank():
+    levels = dco_bench.carry_levels(31, 1.8)
+    assert [column[0] for column in levels[:7]] == [1.8] * 5 + [0, 0]
+    assert [column[1] for column in levels[:7]] == [0] * 5 + [1.8, 0]
+    assert [column[2] for column in levels[:7]] == [0] * 5 + [1.8, 0]
+    assert [column for column in levels[7:]] == [[1.8, 0, 1.8], [1.8, 0, 1.8]]
+
+
+def test_carry_deck_runs_every_case_in_one_process():
+    text = dco_bench.carry_deck_text("h.spice", "n.spice", "b.spice", {31: (1.13e-9, 1.11e-9), 63: (1.84e-9, 1.8e-9)},
+                                     1.8)
+    assert f"tran {1.11e-9 / 50.5:.4g} " in text and f"tran {1.8e-9 / 50.5:.4g} " in text
+    assert text.count("\ntran ") == 6
+    assert text.count("wrdata carry_") == 4
+    for coarse in dco_bench.CARRIES:
+        for phase in dco_bench.PHASES:
+            assert f"wrdata carry_{coarse}_{phase}.txt" in text
+    assert text.count("meas tran rise when v(xdco.n2)=0.9 rise=last") == 2
+    assert "v(coarse4)=0.9 fall=1" in text and "v(coarse5)=0.9 fall=1" in text
+    assert " uic" not in text and "\n.ic" not in text
+    assert "xcode0 code0 0 0 vdd_dco vdd_dco coarse0" in text
+    assert "vdco vdd_dco 0 pwl(0 0 1e-09 1.8)" in text
