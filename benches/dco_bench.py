@@ -22,19 +22,21 @@ STEPS_PER_CYCLE = 50
 SETTLE_S = 0.25e-9
 START_CYCLES = 5
 
-# Every transient starts from power-up: all rails and code levels ramp from 0 V together, and the
-# ring runs POWER_UP_S before its first code is measured, which covers the mid-rail bias of the
-# coarse bank and the plates that it holds.
+# Every transient starts from power-up: all rails and code levels ramp from 0 V together, as the
+# tile's joined supply comes up with the logic's codes applied. Every node then starts at 0 V, and
+# each open plate follows its ring node up with no charge on its capacitor, which is the level its
+# tie holds. The ring's period is within 0.05 fine LSB of its settled value 2 ns after the ramp.
 RAMP_S = 1e-9
-POWER_UP_S = 20e-9
+POWER_UP_S = 5e-9
 LENGTH_MARGIN = 1.06
 STEADY_SPREAD = 0.03
 SOURCE_EDGE_S = 20e-12
 
 # The period that holds a code change, and the one after it, are off by up to 20%. A coarse bit
-# that opens leaves its capacitor plate floating at ground, and the plate takes a few periods to
-# find its level, so the ring drifts by up to 1% over the next three periods (the note on the
-# settling of the coarse bank).
+# that opens while its ring node is high pulls its plate below ground on the next fall, and the
+# plate's tie brings it back over the next few nanoseconds, so three periods are dropped after a
+# change that opens a bit. The carry case reads what is left of that drift (the note on the
+# floating coarse plates).
 SKIP_EDGES = 1
 OPENED_SKIP_EDGES = 3
 

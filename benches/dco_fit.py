@@ -25,10 +25,10 @@ GUESS_FIXED_UNITS = 600.0
 GUESS_BAND_UNITS = 32.0
 
 # Each deck starts from power-up: every rail and code level ramps from 0 V over RAMP_S, and the
-# ring runs POWER_UP_S before its settling cycles, which covers the mid-rail bias of the coarse
-# bank and the plates that it holds.
+# ring runs POWER_UP_S before its settling cycles. Every open plate then starts with no charge on
+# its capacitor, the level that its tie holds.
 RAMP_S = 1e-9
-POWER_UP_S = 20e-9
+POWER_UP_S = 5e-9
 SETTLE_CYCLES = 3
 MEASURED_CYCLES = 8
 STEPS_PER_CYCLE = 100
