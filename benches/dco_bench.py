@@ -64,12 +64,13 @@ PHASES = ("high", "low")
 CARRY_READ_S = 20e-9
 CARRY_SETTLED_S = 60e-9
 CARRY_OLD_PERIODS = 8
-CARRY_READ_PERIODS = 4
+CARRY_READ_PERIODS = 8
 CARRY_SETTLED_PERIODS = 8
 CARRY_FINE_SKIP = 2
 CARRY_FINE_PERIODS = 6
 CARRY_PROBE_TAIL_S = 1e-9
 CARRY_GUARD_S = 0.3e-9
+CARRY_FILL_GUARD_S = 1e-9
 CARRY_STEPS_PER_CYCLE = 50
 CARRY_OPTIONS = ".options method=trap klu reltol=2e-3"
 SETTLED_WITHIN_LSB = 0.1
@@ -336,11 +337,7 @@ def carry_deck_text(header, netlist, cells, periods, vdd, settled_s=CARRY_SETTLE
         period, new_period = periods[coarse]
         change = carry_change_time(period)
         top = opening_top_bit(coarse)
-        # Hold the step half a step off a whole fraction of the new period. Its time points then slide
-        # by half a step each period, and the error that they leave in each period alternates and
-        # averages out over the read periods. A whole fraction leaves a beat of 10 to 20 periods that
-        # moves a four-period mean by up to 0.2 LSB.
-        step = new_period / (CARRY_STEPS_PER_CYCLE + 0.5)
+        step = new_period / CARRY_STEPS_PER_CYCLE
         levels = carry_levels(coarse, vdd)
         lines += [f"* carry {coarse}: probe the phase of n2 and the delay of the coarse{top} driver"]
         if coarse != first:
@@ -373,9 +370,9 @@ def carry_deck_text(header, netlist, cells, periods, vdd, settled_s=CARRY_SETTLE
             lines += [f"* carry {coarse} at the {phase} half of n2"]
             lines += [f"alter @{source}[pwl] = [ {carry_pwl(column, f'$aim_{phase}', f'$edge_{phase}', f'$fill_{phase}', f'$filled_{phase}')} ]"
                       for source, column in zip(SOURCES, levels)]
-            lines += [f"save v(out) v({PHASE_NODE}) v(coarse{top})",
+            lines += [f"save v({PHASE_NODE}) v(coarse{top})",
                       f"tran {step:.4g} $stop_{phase} 0 {step:.4g}",
-                      f"wrdata carry_{coarse}_{phase}.txt v(out) v({PHASE_NODE}) v(coarse{top})",
+                      f"wrdata carry_{coarse}_{phase}.txt v({PHASE_NODE}) v(coarse{top})",
                       "destroy all"]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -393,33 +390,43 @@ def mean_period(edges, begin, count, end=None):
 
 
 def settling_time(edges, switch, settled, lsb, window=CARRY_READ_PERIODS, within=SETTLED_WITHIN_LSB):
-    """Time after switch from which every mean over window periods stays within `within` LSB of settled"""
+    """Time after switch, at the middle of a window of periods, from which every window's mean period stays
+    within `within` LSB of settled"""
     after = edges[edges > switch]
     if after.size < window + 2:
         raise WaveformError("too few periods after the change to see it settle")
     means = (after[window:] - after[:-window]) / window
+    centres = (after[window:] + after[:-window]) / 2
     outside = np.flatnonzero(np.abs(means - settled) > within * abs(lsb))
-    return 0.0 if outside.size == 0 else float(after[outside[-1] + window] - switch)
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] + 1 >= means.size:
+        return float(centres[-1] - switch)
+    return float(centres[outside[-1] + 1] - switch)
 
 
 def carry_step(columns, coarse, vdd, read_s=CARRY_READ_S, settled_s=CARRY_SETTLED_S):
     """Band step of one carry 20 ns after the change and settled, in fine LSB of the settled law"""
     top = opening_top_bit(coarse)
-    names = ("time", "v(out)", f"v({PHASE_NODE})", f"v(coarse{top})")
+    names = ("time", f"v({PHASE_NODE})", f"v(coarse{top})")
     missing = [name for name in names if name not in columns]
     if missing:
         raise WaveformError(f"the carry waveform lacks {', '.join(missing)}")
+    # Time the ring on n2 rather than on the output: its slower edges leave a quarter of the output's
+    # crossing error between time points, 10 to 25 fs over eight periods against 35 to 130 fs.
     time = columns["time"]
-    edges = crossings(time, columns["v(out)"], vdd / 2, rising=True)
+    edges = crossings(time, columns[f"v({PHASE_NODE})"], vdd / 2, rising=True)
     drops = crossings(time, columns[f"v(coarse{top})"], vdd / 2, rising=False)
     rises = crossings(time, columns[f"v(coarse{top})"], vdd / 2, rising=True)
     if drops.size != 1 or rises.size != 1:
         raise WaveformError(f"coarse{top} should rise once at power-up and fall once, not {rises.size} and {drops.size}")
     switch = float(drops[0])
     old = mean_period(edges, 0.0, CARRY_OLD_PERIODS, end=switch - CARRY_GUARD_S)
-    read = mean_period(edges, switch + read_s, CARRY_READ_PERIODS)
+    # The fine bank fills settled_s after the code change's source edge, which leads the switch by
+    # the driver's delay, so the settled periods end a guard time before the switch's settled_s.
     fill = switch + settled_s
-    settled = mean_period(edges, switch, CARRY_SETTLED_PERIODS, end=fill)
+    settled = mean_period(edges, switch, CARRY_SETTLED_PERIODS, end=fill - CARRY_GUARD_S - CARRY_FILL_GUARD_S)
+    read = mean_period(edges, switch + read_s - CARRY_READ_PERIODS * settled / 2, CARRY_READ_PERIODS)
     filled_start = edges[edges > fill]
     if filled_start.size < CARRY_FINE_SKIP + 1:
         raise WaveformError("the run ends before the fine bank fills")
@@ -433,7 +440,7 @@ def carry_step(columns, coarse, vdd, read_s=CARRY_READ_S, settled_s=CARRY_SETTLE
         "read_lsb": (read - old) / lsb,
         "settled_lsb": (settled - old) / lsb,
         "difference_lsb": (read - settled) / lsb,
-        "settling_s": settling_time(edges[edges < fill], switch, settled, lsb),
+        "settling_s": settling_time(edges[edges < fill - CARRY_GUARD_S - CARRY_FILL_GUARD_S], switch, settled, lsb),
     }
 
 

@@ -378,8 +378,7 @@ OLD_PERIOD = 1.13e-9
 NEW_PERIOD = OLD_PERIOD + (30 - 64) * LSB
 
 
-def carry_wave(drift_lsb=0.0, tau=40e-9, switch=20e-9, settled_s=60e-9, step=2e-12, falls=1, lsb=LSB,
-               node_high=True):
+def carry_wave(drift_lsb=0.0, tau=40e-9, switch=20e-9, settled_s=60e-9, step=2e-12, falls=1, lsb=LSB):
     """Waveforms of one carry run: a ring whose new period drifts back by drift_lsb e^(-t/tau) after the switch"""
     fill = switch + settled_s
     stop = fill + 12 * NEW_PERIOD
@@ -393,6 +392,7 @@ def carry_wave(drift_lsb=0.0, tau=40e-9, switch=20e-9, settled_s=60e-9, step=2e-
         else:
             period = NEW_PERIOD + 64 * lsb
         now += period
+
     # Trapezoid edges of 20 ps, so that interpolated crossings land exactly on the edge times
     edges = np.array(edges)
     time = np.arange(0, stop, step)
@@ -401,15 +401,14 @@ def carry_wave(drift_lsb=0.0, tau=40e-9, switch=20e-9, settled_s=60e-9, step=2e-
         fall = (rise + after) / 2
         points += [rise - 10e-12, rise + 10e-12, fall - 10e-12, fall + 10e-12]
         levels += [0.0, 1.8, 1.8, 0.0]
-    out = np.interp(time, points, levels)
+    node = np.interp(time, points, levels)
     changes = [0.0, 0.5e-9, 0.52e-9, switch, switch + 20e-12]
     for count in range(1, falls):
         changes += [switch + count * 5e-9 - 2.5e-9, switch + count * 5e-9 - 2.48e-9, switch + count * 5e-9,
                     switch + count * 5e-9 + 20e-12]
     levels = [0.0, 0.0, 1.8, 1.8, 0.0] + [0.0, 1.8, 1.8, 0.0] * (falls - 1)
     driver = np.interp(time, changes, levels)
-    node = np.full_like(time, 1.7 if node_high else 0.1)
-    return {"time": time, "v(out)": out, "v(xdco.n2)": node, "v(coarse4)": driver}
+    return {"time": time, "v(xdco.n2)": node, "v(coarse4)": driver}
 
 
 def test_settled_carry_has_no_difference():
@@ -418,14 +417,21 @@ def test_settled_carry_has_no_difference():
     assert case["lsb_s"] == pytest.approx(LSB, rel=1e-3)
     assert case["settled_lsb"] + 64 == pytest.approx(30, abs=0.01)
     assert case["difference_lsb"] == pytest.approx(0, abs=0.01)
-    assert case["node_volts"] == pytest.approx(1.7)
+
+
+@pytest.mark.parametrize("phase, level", [(0.25, 1.8), (0.75, 0.0)])
+def test_node_level_at_the_switch_is_read(phase, level):
+    print(f"switch {phase} of a period after a rise of n2, where n2 sits at {level} V")
+    switch = 1e-9 + (17 + phase) * OLD_PERIOD
+    case = dco_bench.carry_step(carry_wave(switch=switch), 31, 1.8)
+    assert case["node_volts"] == pytest.approx(level, abs=0.05)
 
 
 @pytest.mark.parametrize("drift", [0.5, -0.5, 2.0])
 def test_drift_at_twenty_nanoseconds_is_read_with_its_sign(drift):
     print(f"carry whose period drifts by {drift} LSB with a 40 ns time constant")
     case = dco_bench.carry_step(carry_wave(drift_lsb=drift), 31, 1.8)
-    expected = drift * (math.exp(-22.1 / 40) - math.exp(-55.6 / 40))
+    expected = drift * (math.exp(-20 / 40) - math.exp(-55.7 / 40))
     assert case["difference_lsb"] == pytest.approx(expected, abs=0.01 + 0.02 * abs(drift))
     assert case["read_lsb"] - case["settled_lsb"] == pytest.approx(case["difference_lsb"])
 
@@ -484,7 +490,7 @@ def test_carry_levels_step_the_code_then_fill_the_fine_bank():
 def test_carry_deck_runs_every_case_in_one_process():
     text = dco_bench.carry_deck_text("h.spice", "n.spice", "b.spice", {31: (1.13e-9, 1.11e-9), 63: (1.84e-9, 1.8e-9)},
                                      1.8)
-    assert f"tran {1.11e-9 / 50.5:.4g} " in text and f"tran {1.8e-9 / 50.5:.4g} " in text
+    assert f"tran {1.11e-9 / 50:.4g} " in text and f"tran {1.8e-9 / 50:.4g} " in text
     assert text.count("\ntran ") == 6
     assert text.count("wrdata carry_") == 4
     for coarse in dco_bench.CARRIES:

@@ -264,7 +264,7 @@ C {lab_pin.sym} 420 2430 0 0 {name=l156 sig_type=std_logic lab=fine[63:0]}
 C {lab_pin.sym} 420 2400 0 0 {name=l157 sig_type=std_logic lab=vdd}
 T {gate on n1, channel fed by fine[i], so a 1 adds capacitance; L 0.48 sets the fine step to about 0.08% at 990 MHz at tt} 460 2435 0 0 0.2 0.2 {}
 T {plate ties} 380 2640 0 0 0.4 0.4 {}
-T {while a coarse bit is off, its plates are tied to their own ring node through a weak resistor, so each plate rests at its node's mean, mid-rail, whatever the phase at which the bit opened} 380 2690 0 0 0.2 0.2 {}
+T {while a coarse bit is off, its plates are tied to their own ring node, so each plate rests at its node's mean, mid-rail, whatever the phase at which the bit opened; a tie carries only the few tens of mV that the plate's own parasitic divides off, so it takes no static current and adds no loss} 380 2690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 2800 0 0 {name=MIP[6:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 2770 0 0 {name=lt1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 2800 0 1 {name=lt2 sig_type=std_logic lab=coarse[6:0]}
@@ -281,7 +281,7 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 420 3200 0 0 {name=RL0 L=7.15 model=res_x
 C {lab_pin.sym} 420 3170 0 0 {name=lt9 sig_type=std_logic lab=cl0}
 C {lab_pin.sym} 420 3230 0 0 {name=lt10 sig_type=std_logic lab=tie_cl0}
 C {lab_pin.sym} 400 3200 0 1 {name=lt11 sig_type=std_logic lab=vss}
-T {53 kOhm with the 23 fF plate of bit 0 and a switch that conducts in the low half: the plate finds its level within 2.5 ns} 460 3190 0 0 0.2 0.2 {}
+T {53 kOhm with the 23 fF plate of bit 0 and a tie that conducts in the low half: the plate finds its level within 2.5 ns} 460 3190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 3400 0 0 {name=MTL0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 3370 0 0 {name=lt12 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 380 3400 0 1 {name=lt13 sig_type=std_logic lab=hold[0]}
@@ -321,146 +321,101 @@ C {lab_pin.sym} 1080 3820 0 1 {name=lt34 sig_type=std_logic lab=hold[3]}
 C {lab_pin.sym} 1120 3850 0 0 {name=lt35 sig_type=std_logic lab=tie_ch1_3}
 C {lab_pin.sym} 1120 3820 0 0 {name=lt36 sig_type=std_logic lab=vss}
 T {as MTL0} 1160 3855 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1820 3620 0 0 {name=RH1_4 L=1.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1820 3590 0 0 {name=lt37 sig_type=std_logic lab=ch1_4}
-C {lab_pin.sym} 1820 3650 0 0 {name=lt38 sig_type=std_logic lab=tie_ch1_4}
-C {lab_pin.sym} 1800 3620 0 1 {name=lt39 sig_type=std_logic lab=vss}
-T {a quarter of RH1_2, less the switch} 1860 3610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 3820 0 0 {name=MTH1_4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 3790 0 0 {name=lt40 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1780 3820 0 1 {name=lt41 sig_type=std_logic lab=hold[4]}
-C {lab_pin.sym} 1820 3850 0 0 {name=lt42 sig_type=std_logic lab=tie_ch1_4}
-C {lab_pin.sym} 1820 3820 0 0 {name=lt43 sig_type=std_logic lab=vss}
-T {as MTL0} 1860 3855 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2520 3620 0 0 {name=RH1_5 L=0.6 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2520 3590 0 0 {name=lt44 sig_type=std_logic lab=ch1_5}
-C {lab_pin.sym} 2520 3650 0 0 {name=lt45 sig_type=std_logic lab=tie_ch1_5}
-C {lab_pin.sym} 2500 3620 0 1 {name=lt46 sig_type=std_logic lab=vss}
-T {the switch takes half of the path, so the resistor is short} 2560 3610 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1820 3790 0 0 {name=lt37 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 1780 3820 0 1 {name=lt38 sig_type=std_logic lab=hold[4]}
+C {lab_pin.sym} 1820 3850 0 0 {name=lt39 sig_type=std_logic lab=ch1_4}
+C {lab_pin.sym} 1820 3820 0 0 {name=lt40 sig_type=std_logic lab=vss}
+T {no resistor from four units up: the nfet alone ties these plates within a few ns, and nine more resistors of the kit model took a third more CPU time in the band sweep} 1860 3855 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 3820 0 0 {name=MTH1_5 L=0.15 W=0.42 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2520 3790 0 0 {name=lt47 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 2480 3820 0 1 {name=lt48 sig_type=std_logic lab=hold[5]}
-C {lab_pin.sym} 2520 3850 0 0 {name=lt49 sig_type=std_logic lab=tie_ch1_5}
-C {lab_pin.sym} 2520 3820 0 0 {name=lt50 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2520 3790 0 0 {name=lt41 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 2480 3820 0 1 {name=lt42 sig_type=std_logic lab=hold[5]}
+C {lab_pin.sym} 2520 3850 0 0 {name=lt43 sig_type=std_logic lab=ch1_5}
+C {lab_pin.sym} 2520 3820 0 0 {name=lt44 sig_type=std_logic lab=vss}
 T {two minimum nfets for eight units} 2560 3855 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3220 3620 0 0 {name=RH1_6 L=0.5 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 3220 3590 0 0 {name=lt51 sig_type=std_logic lab=ch1_6}
-C {lab_pin.sym} 3220 3650 0 0 {name=lt52 sig_type=std_logic lab=tie_ch1_6}
-C {lab_pin.sym} 3200 3620 0 1 {name=lt53 sig_type=std_logic lab=vss}
-T {the switches set most of the path; the shortest resistor that is drawn} 3260 3610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 3820 0 0 {name=MTH1_6 L=0.15 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3220 3790 0 0 {name=lt54 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 3180 3820 0 1 {name=lt55 sig_type=std_logic lab=hold[6]}
-C {lab_pin.sym} 3220 3850 0 0 {name=lt56 sig_type=std_logic lab=tie_ch1_6}
-C {lab_pin.sym} 3220 3820 0 0 {name=lt57 sig_type=std_logic lab=vss}
-T {four minimum nfets for sixteen units, 2.5 to 4 ns with RH_6} 3260 3855 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3220 3790 0 0 {name=lt45 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 3180 3820 0 1 {name=lt46 sig_type=std_logic lab=hold[6]}
+C {lab_pin.sym} 3220 3850 0 0 {name=lt47 sig_type=std_logic lab=ch1_6}
+C {lab_pin.sym} 3220 3820 0 0 {name=lt48 sig_type=std_logic lab=vss}
+T {four minimum nfets for sixteen units} 3260 3855 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 420 4040 0 0 {name=RH2_2 L=5.45 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 420 4010 0 0 {name=lt58 sig_type=std_logic lab=ch2_2}
-C {lab_pin.sym} 420 4070 0 0 {name=lt59 sig_type=std_logic lab=tie_ch2_2}
-C {lab_pin.sym} 400 4040 0 1 {name=lt60 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 4010 0 0 {name=lt49 sig_type=std_logic lab=ch2_2}
+C {lab_pin.sym} 420 4070 0 0 {name=lt50 sig_type=std_logic lab=tie_ch2_2}
+C {lab_pin.sym} 400 4040 0 1 {name=lt51 sig_type=std_logic lab=vss}
 T {as RH1_2} 460 4030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 4240 0 0 {name=MTH2_2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 4210 0 0 {name=lt61 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 380 4240 0 1 {name=lt62 sig_type=std_logic lab=hold[2]}
-C {lab_pin.sym} 420 4270 0 0 {name=lt63 sig_type=std_logic lab=tie_ch2_2}
-C {lab_pin.sym} 420 4240 0 0 {name=lt64 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 4210 0 0 {name=lt52 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 380 4240 0 1 {name=lt53 sig_type=std_logic lab=hold[2]}
+C {lab_pin.sym} 420 4270 0 0 {name=lt54 sig_type=std_logic lab=tie_ch2_2}
+C {lab_pin.sym} 420 4240 0 0 {name=lt55 sig_type=std_logic lab=vss}
 T {as MTL0} 460 4275 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1120 4040 0 0 {name=RH2_3 L=2.6 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1120 4010 0 0 {name=lt65 sig_type=std_logic lab=ch2_3}
-C {lab_pin.sym} 1120 4070 0 0 {name=lt66 sig_type=std_logic lab=tie_ch2_3}
-C {lab_pin.sym} 1100 4040 0 1 {name=lt67 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 4010 0 0 {name=lt56 sig_type=std_logic lab=ch2_3}
+C {lab_pin.sym} 1120 4070 0 0 {name=lt57 sig_type=std_logic lab=tie_ch2_3}
+C {lab_pin.sym} 1100 4040 0 1 {name=lt58 sig_type=std_logic lab=vss}
 T {as RH1_3} 1160 4030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 4240 0 0 {name=MTH2_3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 4210 0 0 {name=lt68 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 1080 4240 0 1 {name=lt69 sig_type=std_logic lab=hold[3]}
-C {lab_pin.sym} 1120 4270 0 0 {name=lt70 sig_type=std_logic lab=tie_ch2_3}
-C {lab_pin.sym} 1120 4240 0 0 {name=lt71 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 4210 0 0 {name=lt59 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 1080 4240 0 1 {name=lt60 sig_type=std_logic lab=hold[3]}
+C {lab_pin.sym} 1120 4270 0 0 {name=lt61 sig_type=std_logic lab=tie_ch2_3}
+C {lab_pin.sym} 1120 4240 0 0 {name=lt62 sig_type=std_logic lab=vss}
 T {as MTL0} 1160 4275 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1820 4040 0 0 {name=RH2_4 L=1.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1820 4010 0 0 {name=lt72 sig_type=std_logic lab=ch2_4}
-C {lab_pin.sym} 1820 4070 0 0 {name=lt73 sig_type=std_logic lab=tie_ch2_4}
-C {lab_pin.sym} 1800 4040 0 1 {name=lt74 sig_type=std_logic lab=vss}
-T {as RH1_4} 1860 4030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 4240 0 0 {name=MTH2_4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 4210 0 0 {name=lt75 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 1780 4240 0 1 {name=lt76 sig_type=std_logic lab=hold[4]}
-C {lab_pin.sym} 1820 4270 0 0 {name=lt77 sig_type=std_logic lab=tie_ch2_4}
-C {lab_pin.sym} 1820 4240 0 0 {name=lt78 sig_type=std_logic lab=vss}
-T {as MTL0} 1860 4275 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2520 4040 0 0 {name=RH2_5 L=0.6 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2520 4010 0 0 {name=lt79 sig_type=std_logic lab=ch2_5}
-C {lab_pin.sym} 2520 4070 0 0 {name=lt80 sig_type=std_logic lab=tie_ch2_5}
-C {lab_pin.sym} 2500 4040 0 1 {name=lt81 sig_type=std_logic lab=vss}
-T {as RH1_5} 2560 4030 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1820 4210 0 0 {name=lt63 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 1780 4240 0 1 {name=lt64 sig_type=std_logic lab=hold[4]}
+C {lab_pin.sym} 1820 4270 0 0 {name=lt65 sig_type=std_logic lab=ch2_4}
+C {lab_pin.sym} 1820 4240 0 0 {name=lt66 sig_type=std_logic lab=vss}
+T {as MTH1_4} 1860 4275 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 4240 0 0 {name=MTH2_5 L=0.15 W=0.42 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2520 4210 0 0 {name=lt82 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 2480 4240 0 1 {name=lt83 sig_type=std_logic lab=hold[5]}
-C {lab_pin.sym} 2520 4270 0 0 {name=lt84 sig_type=std_logic lab=tie_ch2_5}
-C {lab_pin.sym} 2520 4240 0 0 {name=lt85 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2520 4210 0 0 {name=lt67 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 2480 4240 0 1 {name=lt68 sig_type=std_logic lab=hold[5]}
+C {lab_pin.sym} 2520 4270 0 0 {name=lt69 sig_type=std_logic lab=ch2_5}
+C {lab_pin.sym} 2520 4240 0 0 {name=lt70 sig_type=std_logic lab=vss}
 T {as MTH1_5} 2560 4275 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3220 4040 0 0 {name=RH2_6 L=0.5 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 3220 4010 0 0 {name=lt86 sig_type=std_logic lab=ch2_6}
-C {lab_pin.sym} 3220 4070 0 0 {name=lt87 sig_type=std_logic lab=tie_ch2_6}
-C {lab_pin.sym} 3200 4040 0 1 {name=lt88 sig_type=std_logic lab=vss}
-T {as RH1_6} 3260 4030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 4240 0 0 {name=MTH2_6 L=0.15 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3220 4210 0 0 {name=lt89 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 3180 4240 0 1 {name=lt90 sig_type=std_logic lab=hold[6]}
-C {lab_pin.sym} 3220 4270 0 0 {name=lt91 sig_type=std_logic lab=tie_ch2_6}
-C {lab_pin.sym} 3220 4240 0 0 {name=lt92 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3220 4210 0 0 {name=lt71 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 3180 4240 0 1 {name=lt72 sig_type=std_logic lab=hold[6]}
+C {lab_pin.sym} 3220 4270 0 0 {name=lt73 sig_type=std_logic lab=ch2_6}
+C {lab_pin.sym} 3220 4240 0 0 {name=lt74 sig_type=std_logic lab=vss}
 T {as MTH1_6} 3260 4275 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 420 4460 0 0 {name=RH3_2 L=5.45 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 420 4430 0 0 {name=lt93 sig_type=std_logic lab=ch3_2}
-C {lab_pin.sym} 420 4490 0 0 {name=lt94 sig_type=std_logic lab=tie_ch3_2}
-C {lab_pin.sym} 400 4460 0 1 {name=lt95 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 4430 0 0 {name=lt75 sig_type=std_logic lab=ch3_2}
+C {lab_pin.sym} 420 4490 0 0 {name=lt76 sig_type=std_logic lab=tie_ch3_2}
+C {lab_pin.sym} 400 4460 0 1 {name=lt77 sig_type=std_logic lab=vss}
 T {as RH1_2} 460 4450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 4660 0 0 {name=MTH3_2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 4630 0 0 {name=lt96 sig_type=std_logic lab=n3}
-C {lab_pin.sym} 380 4660 0 1 {name=lt97 sig_type=std_logic lab=hold[2]}
-C {lab_pin.sym} 420 4690 0 0 {name=lt98 sig_type=std_logic lab=tie_ch3_2}
-C {lab_pin.sym} 420 4660 0 0 {name=lt99 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 4630 0 0 {name=lt78 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 380 4660 0 1 {name=lt79 sig_type=std_logic lab=hold[2]}
+C {lab_pin.sym} 420 4690 0 0 {name=lt80 sig_type=std_logic lab=tie_ch3_2}
+C {lab_pin.sym} 420 4660 0 0 {name=lt81 sig_type=std_logic lab=vss}
 T {as MTL0} 460 4695 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1120 4460 0 0 {name=RH3_3 L=2.6 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1120 4430 0 0 {name=lt100 sig_type=std_logic lab=ch3_3}
-C {lab_pin.sym} 1120 4490 0 0 {name=lt101 sig_type=std_logic lab=tie_ch3_3}
-C {lab_pin.sym} 1100 4460 0 1 {name=lt102 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 4430 0 0 {name=lt82 sig_type=std_logic lab=ch3_3}
+C {lab_pin.sym} 1120 4490 0 0 {name=lt83 sig_type=std_logic lab=tie_ch3_3}
+C {lab_pin.sym} 1100 4460 0 1 {name=lt84 sig_type=std_logic lab=vss}
 T {as RH1_3} 1160 4450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 4660 0 0 {name=MTH3_3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 4630 0 0 {name=lt103 sig_type=std_logic lab=n3}
-C {lab_pin.sym} 1080 4660 0 1 {name=lt104 sig_type=std_logic lab=hold[3]}
-C {lab_pin.sym} 1120 4690 0 0 {name=lt105 sig_type=std_logic lab=tie_ch3_3}
-C {lab_pin.sym} 1120 4660 0 0 {name=lt106 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 4630 0 0 {name=lt85 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 1080 4660 0 1 {name=lt86 sig_type=std_logic lab=hold[3]}
+C {lab_pin.sym} 1120 4690 0 0 {name=lt87 sig_type=std_logic lab=tie_ch3_3}
+C {lab_pin.sym} 1120 4660 0 0 {name=lt88 sig_type=std_logic lab=vss}
 T {as MTL0} 1160 4695 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1820 4460 0 0 {name=RH3_4 L=1.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1820 4430 0 0 {name=lt107 sig_type=std_logic lab=ch3_4}
-C {lab_pin.sym} 1820 4490 0 0 {name=lt108 sig_type=std_logic lab=tie_ch3_4}
-C {lab_pin.sym} 1800 4460 0 1 {name=lt109 sig_type=std_logic lab=vss}
-T {as RH1_4} 1860 4450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 4660 0 0 {name=MTH3_4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 4630 0 0 {name=lt110 sig_type=std_logic lab=n3}
-C {lab_pin.sym} 1780 4660 0 1 {name=lt111 sig_type=std_logic lab=hold[4]}
-C {lab_pin.sym} 1820 4690 0 0 {name=lt112 sig_type=std_logic lab=tie_ch3_4}
-C {lab_pin.sym} 1820 4660 0 0 {name=lt113 sig_type=std_logic lab=vss}
-T {as MTL0} 1860 4695 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2520 4460 0 0 {name=RH3_5 L=0.6 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2520 4430 0 0 {name=lt114 sig_type=std_logic lab=ch3_5}
-C {lab_pin.sym} 2520 4490 0 0 {name=lt115 sig_type=std_logic lab=tie_ch3_5}
-C {lab_pin.sym} 2500 4460 0 1 {name=lt116 sig_type=std_logic lab=vss}
-T {as RH1_5} 2560 4450 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1820 4630 0 0 {name=lt89 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 1780 4660 0 1 {name=lt90 sig_type=std_logic lab=hold[4]}
+C {lab_pin.sym} 1820 4690 0 0 {name=lt91 sig_type=std_logic lab=ch3_4}
+C {lab_pin.sym} 1820 4660 0 0 {name=lt92 sig_type=std_logic lab=vss}
+T {as MTH1_4} 1860 4695 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 4660 0 0 {name=MTH3_5 L=0.15 W=0.42 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2520 4630 0 0 {name=lt117 sig_type=std_logic lab=n3}
-C {lab_pin.sym} 2480 4660 0 1 {name=lt118 sig_type=std_logic lab=hold[5]}
-C {lab_pin.sym} 2520 4690 0 0 {name=lt119 sig_type=std_logic lab=tie_ch3_5}
-C {lab_pin.sym} 2520 4660 0 0 {name=lt120 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2520 4630 0 0 {name=lt93 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 2480 4660 0 1 {name=lt94 sig_type=std_logic lab=hold[5]}
+C {lab_pin.sym} 2520 4690 0 0 {name=lt95 sig_type=std_logic lab=ch3_5}
+C {lab_pin.sym} 2520 4660 0 0 {name=lt96 sig_type=std_logic lab=vss}
 T {as MTH1_5} 2560 4695 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3220 4460 0 0 {name=RH3_6 L=0.5 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 3220 4430 0 0 {name=lt121 sig_type=std_logic lab=ch3_6}
-C {lab_pin.sym} 3220 4490 0 0 {name=lt122 sig_type=std_logic lab=tie_ch3_6}
-C {lab_pin.sym} 3200 4460 0 1 {name=lt123 sig_type=std_logic lab=vss}
-T {as RH1_6} 3260 4450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 4660 0 0 {name=MTH3_6 L=0.15 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3220 4630 0 0 {name=lt124 sig_type=std_logic lab=n3}
-C {lab_pin.sym} 3180 4660 0 1 {name=lt125 sig_type=std_logic lab=hold[6]}
-C {lab_pin.sym} 3220 4690 0 0 {name=lt126 sig_type=std_logic lab=tie_ch3_6}
-C {lab_pin.sym} 3220 4660 0 0 {name=lt127 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3220 4630 0 0 {name=lt97 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 3180 4660 0 1 {name=lt98 sig_type=std_logic lab=hold[6]}
+C {lab_pin.sym} 3220 4690 0 0 {name=lt99 sig_type=std_logic lab=ch3_6}
+C {lab_pin.sym} 3220 4660 0 0 {name=lt100 sig_type=std_logic lab=vss}
 T {as MTH1_6} 3260 4695 0 0 0.2 0.2 {}
