@@ -548,6 +548,8 @@ def supply_figures(frequencies):
     """Pushing of the ring rail, which feeds the ring and its code drivers, and the ripple it allows"""
     nominal, high, low = frequencies
     pushing = (high - low) / (2 * SUPPLY_STEP_V)
+    if pushing == 0:
+        raise BandError("stepping the ring rail did not move the ring")
     return {
         "dco_supply_frequency_mhz": nominal / 1e6,
         "dco_pushing_mhz_per_v": pushing / 1e6,

@@ -501,3 +501,56 @@ def test_carry_deck_runs_every_case_in_one_process():
     assert " uic" not in text and "\n.ic" not in text
     assert "xcode0 code0 0 0 vdd_dco vdd_dco coarse0" in text
     assert "vdco vdd_dco 0 pwl(0 0 1e-09 1.8)" in text
+
+
+def stand_in_measure(edges):
+    """measure() of a ring that follows edges, with 700 MHz/V on its rail"""
+    def measure(folder, name, header, netlist, cells, segments, vdd):
+        found = []
+        for segment in segments:
+            top, bottom = edges[segment.coarse]
+            found.append(top if segment.fine == 0 else bottom if segment.fine == 64 else 2 / (1 / top + 1 / bottom))
+        if name == "supply":
+            found = [found[0], found[0] + 0.7e9 * dco_bench.SUPPLY_STEP_V, found[0] - 0.7e9 * dco_bench.SUPPLY_STEP_V]
+        return found, 6.0
+    return measure
+
+
+def test_bench_runs_the_carries_on_the_swept_periods(tmp_path, monkeypatch, capsys):
+    print("whole bench through a stand-in ring on a binary law")
+    signoff_environment(monkeypatch, tmp_path)
+    edges = law_edges()
+    calls = {}
+
+    def run_carries(folder, header, netlist, cells, periods, vdd):
+        calls["periods"] = periods
+        return {(31, "high"): {"difference_lsb": 0.02}, (31, "low"): {"difference_lsb": -0.05},
+                (63, "high"): {"difference_lsb": 0.12}, (63, "low"): {"difference_lsb": 0.01}}, 30.0
+
+    monkeypatch.setattr(dco_bench, "measure", stand_in_measure(edges))
+    monkeypatch.setattr(dco_bench, "run_carries", run_carries)
+    assert dco_bench.main([]) == 0
+    assert calls["periods"][31] == pytest.approx((1 / edges[31][1], 1 / edges[32][0]))
+    assert calls["periods"][63] == pytest.approx((1 / edges[63][1], 1 / edges[64][0]))
+    output = capsys.readouterr().out
+    assert "band_step_settling_lsb = 0.12\n" in output and "carry_cpu_minutes = 0.5\n" in output
+    assert "dco_pushing_mhz_per_v = 700\n" in output and "dco_ripple_limit_mv = " in output
+    assert "largest difference at carry 63 to 64, high half of n2" in output
+
+
+def test_bench_whose_carry_fails_exits_non_zero(tmp_path, monkeypatch, capsys):
+    signoff_environment(monkeypatch, tmp_path)
+    monkeypatch.setattr(dco_bench, "measure", stand_in_measure(law_edges()))
+
+    def run_carries(*arguments):
+        raise WaveformError("carry 63 at the low half of n2: the run ends before the fine bank fills")
+
+    monkeypatch.setattr(dco_bench, "run_carries", run_carries)
+    assert dco_bench.main([]) == 1
+    captured = capsys.readouterr()
+    assert "band_step_settling_lsb" not in captured.out and "fine bank fills" in captured.err
+
+
+def test_rail_that_does_not_move_the_ring_fails():
+    with pytest.raises(BandError, match="did not move"):
+        dco_bench.supply_figures([990e6, 990e6, 990e6])

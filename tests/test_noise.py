@@ -340,3 +340,13 @@ def test_design_from_gains_carries_the_loop_gains():
     assert mapping["residue_bits"] == 8 and mapping["stages"] == 56.4
     assert mapping["fine_step"] == pytest.approx(822.5e3 / 990.1e6)
     assert loop_of(mapping).latency == figures.latency
+
+
+def test_ring_deck_starts_from_power_up(tmp_path):
+    print("kicked ring deck: rails ramp from 0 V and the transient computes its own start")
+    text = bench.ring_deck("h.spice", "n.spice", tmp_path, 23, 34, 1e-9, 30e-9, kicks=[(20e-9, "n1")])
+    assert " uic" not in text and "\n.ic" not in text
+    assert "vdco vdd_dco 0 pwl(0 0 1e-09 {vdd})" in text
+    tran = next(line for line in text.splitlines() if line.startswith("tran "))
+    assert float(tran.split()[2]) == pytest.approx(30e-9)
+    assert "ikick_n1 0 xdco.n1 pwl(" in text
