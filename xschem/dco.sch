@@ -88,13 +88,13 @@ T {coarse bank, bits 0 and 1 on n2} 380 520 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 640 0 0 {name=CL0 model=cap_mim_m3_1 W=3.05 L=3.05 MF=1 spiceprefix=X}
 C {lab_pin.sym} 420 610 0 0 {name=l52 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 420 670 0 0 {name=l53 sig_type=std_logic lab=cl0}
-T {one band step: 0.44 of the fine range at tt, -40 C and 0.56 at ss, -40 C, so every pair of bands overlaps by at least 37%} 480 675 0 0 0.2 0.2 {}
+T {one band step: 0.43 of the fine range at tt, -40 C and 0.54 at ss, -40 C; the plate ties make the carries the largest steps, and every pair of bands overlaps by at least 36%} 480 675 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 800 0 0 {name=ML0 L=0.15 W=0.97 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 770 0 0 {name=l54 sig_type=std_logic lab=cl0}
 C {lab_pin.sym} 380 800 0 1 {name=l55 sig_type=std_logic lab=coarse[0]}
 C {lab_pin.sym} 420 830 0 0 {name=l56 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 800 0 0 {name=l57 sig_type=std_logic lab=vss}
-T {two fingers share the drain, halving the junction on the floating plate; W follows C as in bits 2 to 6} 460 835 0 0 0.2 0.2 {}
+T {two fingers share the drain, halving the junction on the open plate; W follows C as in bits 2 to 6} 460 835 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 640 0 0 {name=CL1 model=cap_mim_m3_1 W=3.05 L=3.05 MF=2 spiceprefix=X}
 C {lab_pin.sym} 1120 610 0 0 {name=l58 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 1120 670 0 0 {name=l59 sig_type=std_logic lab=cl1}

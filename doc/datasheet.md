@@ -14,20 +14,20 @@ ensclk synthesises 0.5 to 1.0 GHz from a 100 MHz reference on SKY130 at 1.8 V ±
 | `lock`, `cal_fail` | out | status of the sequencer, also in the STATUS register |
 | `vdd_ref`, `vdd_dco`, `vdd_div`, `vdd_ret`, `vdd_tdc`, `vdd_out`, `vdd_buf`, `vss` | supply | one supply a block, joined outside; the separate pins give the power breakdown |
 
-Between the analog blocks and the logic run `tdc_q[79:0]` (TDC to logic), `coarse[6:0]`, `fine[63:0]`, `div_mod[3:0]`, `ret_sel` and `div_restart` (logic to blocks, each through sky130_fd_sc_hd__buf_2), and `divclk` (divider to the logic's edge counter).
+Between the analog blocks and the logic run `tdc_q[79:0]` (TDC to logic), `coarse[6:0]`, `fine[63:0]`, `div_mod[3:0]`, `ret_sel` and `div_restart` (logic to blocks, each through sky130_fd_sc_hd__buf_2), and `divclk` (divider to the logic's edge counter). The buffers of `coarse[6:0]` and `fine[63:0]` run from `vdd_dco`, the others from `vdd_buf`.
 
 ## Blocks
 
 | Block | Design | Ports |
 |---|---|---|
 | refbuf | one inverter driving the TDC start and the logic clock tree | in, out, vdd, vss |
-| dco | three-stage inverter ring on nfet_01v8_lvt, binary cap_mim_m3_1 coarse bank (7 bits), 64 unary MOS fine capacitors, output buffer | coarse[6:0], fine[63:0], out, vdd, vss |
+| dco | three-stage inverter ring on nfet_01v8_lvt, binary cap_mim_m3_1 coarse bank (7 bits) whose off plates are tied to their own ring node, 64 unary MOS fine capacitors, output buffer | coarse[6:0], fine[63:0], out, vdd, vss |
 | divider | TSPC chain of 2/3 cells with range extension, ratios 5 to 11, mod latched on the rising edge of out for the next cycle, synchronous restart | in, mod[3:0], restart, out, vdd, vss |
 | retimer | sampler A on the rising DCO edge, sampler B on the next falling edge, sel latched on the rising edge of divclk | dco, divclk, sel, ckr, vdd, vss |
 | tdc | 80 lvt inverter stages started by ref, each node loaded by 2.4 fF of wire, StrongARM flops with nfet inputs on the even stages and pfet inputs on the odd stages (whose nodes cross low), fired by a short pulse from ckr and its complement, held until the next ckr | start, stop, q[79:0], vdd, vss |
 | outbuf | tapered inverter chain into the 200 fF tile clock load | in, out, vdd, vss |
 
-A coarse or fine bit at 1 adds capacitance and lowers the frequency. The DCO period follows k·(A + Σ c_i·w_i/s + n) in fine units, where n is the number of fine bits at 1 and s the scale of the fine unit against its size at calibration.
+A coarse or fine bit at 1 adds capacitance and lowers the frequency. The DCO period follows k·(A + Σ c_i·w_i/s + n) in fine units, where n is the number of fine bits at 1 and s the scale of the fine unit against its size at calibration. A coarse bit that opens leaves its plates tied to their ring node, so its band step does not depend on the ring's phase at the switch. After the carries 31 to 32 and 63 to 64, opened at either half of n2, the band step read 20 ns later lies within 0.051 fine LSB of its settled value, and it settles within 0.1 LSB in 4 to 17 ns (dco bench at tt, ss and ff and both temperature ends, schematic).
 
 ## Operation
 
@@ -57,15 +57,15 @@ Lock is lost after 8 saturated codes in a row or when the divclk count over 1,02
 
 ## Supply
 
-The ring runs from its rails, so its supply sets a large share of the output spurs. The dco bench prints both sensitivities at every corner and temperature end (schematic, `signoff run signoff/dco.toml`).
+The ring and its 71 code drivers run from `vdd_dco`. The drivers' high level sets the inversion of the fine bank's MOS capacitors, so on the logic rail they would carry that rail's ripple into the ring. The dco bench steps `vdd_dco` by ±45 mV with the drivers on it, near 990 MHz at every corner and temperature end, and prints the pushing, the sideband of a 1 mV ripple at 10 MHz and the ripple that gives the specification's −32 dBc (schematic, `signoff sim signoff/ensclk.toml dco --samples 0` at tt, ss and ff). The figures before the drivers moved come from the same bench with the drivers on the logic rail, where it stepped the ring and the fine lines' rail apart, on the schematic before the coarse plates were tied.
 
-| Corner | Ring supply (MHz/V near 990 MHz) | Fine bits' logic rail (kHz/mV) | Sideband of 1 mV at 10 MHz |
-|---|---|---|---|
-| tt, −40 and 125 °C | 741 and 717 | −33.9 and −39.8 | −28.6 and −28.9 dBc |
-| ss, −40 and 125 °C | 926 and 835 | −45.3 and −49.5 | −26.7 and −27.6 dBc |
-| ff, −40 and 125 °C | 609 and 604 | −27.5 and −30.7 | −30.3 and −30.4 dBc |
+| Corner | Ring and drivers on `vdd_dco` | Sideband of 1 mV at 10 MHz | Ripple for −32 dBc at 10 MHz | Before: ring alone | Before: fine lines' logic rail | Before: ring ripple for −32 dBc |
+|---|---|---|---|---|---|---|
+| tt, −40 and 125 °C | 685 and 642 MHz/V | −29.3 and −29.9 dBc | 0.73 and 0.78 mV | 741 and 717 MHz/V | −33.9 and −39.8 kHz/mV | 0.68 and 0.70 mV |
+| ss, −40 and 125 °C | 844 and 735 MHz/V | −27.5 and −28.7 dBc | 0.60 and 0.68 mV | 926 and 835 MHz/V | −45.3 and −49.5 kHz/mV | 0.54 and 0.60 mV |
+| ff, −40 and 125 °C | 568 and 553 MHz/V | −30.9 and −31.2 dBc | 0.88 and 0.91 mV | 609 and 604 MHz/V | −27.5 and −30.7 kHz/mV | 0.83 and 0.83 mV |
 
-A ripple of amplitude V at an offset f_m above the loop bandwidth gives a sideband of 20·log10(K·V / 2f_m). To keep it below the specification's −32 dBc at the worst sensitivity (926 MHz/V), the ring supply must hold its ripple under 2·f_m·0.025/926 MHz/V, which is 0.54 mV at 10 MHz and rises in proportion to the offset. Below the loop bandwidth (about 3 MHz) the loop suppresses the ripple. Give `vdd_dco` its own filtered supply, and keep the logic rail of the fine bits quiet to the same order, since it moves the ring by about 50 kHz/mV.
+A ripple of amplitude V at an offset f_m above the loop bandwidth gives a sideband of 20·log10(K·V / 2f_m). At the worst pushing, 844 MHz/V at ss and −40 °C, the tile supply that feeds `vdd_dco` must therefore hold its ripple under 0.60 mV at 10 MHz, and the limit rises in proportion to the offset. Below the loop bandwidth (about 3 MHz) the loop suppresses the ripple. The fine bank's rise in capacitance with the rail works against the ring's own pushing, so the ring and its drivers together move 7 to 12% less than the ring alone did before. Give `vdd_dco` its own filtered supply. The logic rail `vdd_buf` now feeds only the divider word, the retimer select and the restart, and no longer reaches the ring.
 
 ## Why a TDC and a ring
 
