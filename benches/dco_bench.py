@@ -74,6 +74,11 @@ CARRY_FILL_GUARD_S = 1e-9
 CARRY_STEPS_PER_CYCLE = 50
 CARRY_OPTIONS = ".options method=trap klu reltol=2e-3"
 SETTLED_WITHIN_LSB = 0.1
+
+# A step that is still moving 25 ns after the change gives no settled value by 60 ns. The plates of
+# the untied bank crept for over a microsecond, and their 60 ns reading lay 0.5 to 1 LSB from the
+# step at 1 us, so such a run fails instead of giving a figure.
+CARRY_SETTLED_BY_S = 25e-9
 PHASE_NODE = "xdco.n2"
 
 # A bit whose weight is below half its binary share of the bank is taken as dead.
@@ -434,13 +439,17 @@ def carry_step(columns, coarse, vdd, read_s=CARRY_READ_S, settled_s=CARRY_SETTLE
     lsb = (filled - settled) / FINE_BITS
     if not lsb > 0:
         raise BandError(f"filling the fine bank of band {coarse + 1} did not slow the ring")
+    settling = settling_time(edges[edges < fill - CARRY_GUARD_S - CARRY_FILL_GUARD_S], switch, settled, lsb)
+    if settling > CARRY_SETTLED_BY_S:
+        raise BandError(f"the band step of carry {coarse} to {coarse + 1} was still moving {settling * 1e9:.1f} ns "
+                        f"after the change, so {settled_s * 1e9:.0f} ns gives no settled step")
     return {
         "node_volts": float(np.interp(switch, time, columns[f"v({PHASE_NODE})"])),
         "lsb_s": lsb,
         "read_lsb": (read - old) / lsb,
         "settled_lsb": (settled - old) / lsb,
         "difference_lsb": (read - settled) / lsb,
-        "settling_s": settling_time(edges[edges < fill - CARRY_GUARD_S - CARRY_FILL_GUARD_S], switch, settled, lsb),
+        "settling_s": settling,
     }
 
 
@@ -466,8 +475,8 @@ def run_carries(folder, header, netlist, cells, periods, vdd, settled_s=CARRY_SE
             columns = read_wrdata(Path(folder) / f"carry_{coarse}_{phase}.txt")
             try:
                 steps[(coarse, phase)] = case = carry_step(columns, coarse, vdd, settled_s=settled_s)
-            except WaveformError as error:
-                raise WaveformError(f"carry {coarse} at the {phase} half of n2: {error}") from None
+            except (WaveformError, BandError) as error:
+                raise type(error)(f"carry {coarse} at the {phase} half of n2: {error}") from None
             print(f"carry {coarse} to {coarse + 1}, {phase} half of n2 ({case['node_volts']:.2f} V as "
                   f"coarse{opening_top_bit(coarse)} opened): band step {case['read_lsb'] + FINE_BITS:.2f} LSB at "
                   f"{CARRY_READ_S * 1e9:.0f} ns, {case['settled_lsb'] + FINE_BITS:.2f} settled, difference "

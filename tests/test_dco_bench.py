@@ -429,19 +429,26 @@ def test_node_level_at_the_switch_is_read(phase, level):
 
 @pytest.mark.parametrize("drift", [0.5, -0.5, 2.0])
 def test_drift_at_twenty_nanoseconds_is_read_with_its_sign(drift):
-    print(f"carry whose period drifts by {drift} LSB with a 40 ns time constant")
-    case = dco_bench.carry_step(carry_wave(drift_lsb=drift), 31, 1.8)
-    expected = drift * (math.exp(-20 / 40) - math.exp(-55.7 / 40))
-    assert case["difference_lsb"] == pytest.approx(expected, abs=0.01 + 0.02 * abs(drift))
+    print(f"carry whose period drifts by {drift} LSB with a 7 ns time constant")
+    case = dco_bench.carry_step(carry_wave(drift_lsb=drift, tau=7e-9), 31, 1.8)
+    expected = drift * (math.exp(-20 / 7) - math.exp(-55.7 / 7))
+    assert case["difference_lsb"] == pytest.approx(expected, abs=0.005 + 0.01 * abs(drift))
+    assert abs(case["difference_lsb"]) > 0.5 * abs(expected)
     assert case["read_lsb"] - case["settled_lsb"] == pytest.approx(case["difference_lsb"])
 
 
 def test_settling_time_of_a_known_drift():
-    print("settling time of a 2 LSB drift with a 10 ns time constant")
-    case = dco_bench.carry_step(carry_wave(drift_lsb=2.0, tau=10e-9, settled_s=100e-9), 31, 1.8,
-                                settled_s=100e-9)
-    assert case["settling_s"] == pytest.approx(10e-9 * math.log(2.0 / 0.1), abs=3e-9)
+    print("settling time of a 2 LSB drift with a 6 ns time constant")
+    case = dco_bench.carry_step(carry_wave(drift_lsb=2.0, tau=6e-9), 31, 1.8)
+    assert case["settling_s"] == pytest.approx(6e-9 * math.log(2.0 / 0.1), abs=3e-9)
     assert dco_bench.carry_step(carry_wave(), 31, 1.8)["settling_s"] < 2e-9
+
+
+@pytest.mark.parametrize("drift", [0.5, -0.5])
+def test_step_still_moving_at_the_end_fails(drift):
+    print(f"a {drift} LSB drift with a 40 ns time constant has not settled within the run")
+    with pytest.raises(BandError, match="still moving"):
+        dco_bench.carry_step(carry_wave(drift_lsb=drift, tau=40e-9), 31, 1.8)
 
 
 def test_largest_difference_is_found_in_either_order():
