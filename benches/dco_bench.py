@@ -25,7 +25,7 @@ START_CYCLES = 5
 # Every transient starts from power-up: all rails and code levels ramp from 0 V together, as the
 # tile's joined supply comes up with the logic's codes applied. Every node then starts at 0 V, and
 # each open plate follows its ring node up with no charge on its capacitor, which is the level its
-# tie holds. The ring's period is within 0.05 fine LSB of its settled value 2 ns after the ramp.
+# tie holds. The ring's period shows no trend from 2 ns after the ramp on.
 RAMP_S = 1e-9
 POWER_UP_S = 5e-9
 LENGTH_MARGIN = 1.06

@@ -19,4 +19,4 @@ A coarse switch that opens leaves its MIM plate floating at ground. Each time th
 
 The bench waits 0.25 ns after each change, then drops one period after a change of the fine code or a change that only closes coarse switches, and three periods after a change that opens one. A fresh transient starts every coarse plate at ground too, so its first code runs five periods before it is measured.
 
-The periods above show only the first few nanoseconds. A carry that opens many bits on the schematic of that time kept drifting far longer: the dco bench's carry case on the schematic of c826072, with its settled step read 1 µs after the change, put the band step 20 ns after carries 31 to 32 and 63 to 64 at 0.5 to 1.35 fine LSB from the step at 1 µs, at tt and both temperature ends, and the ring was still moving at 1 µs. The drift therefore did not end within three periods or within the first reference cycle, as the loop bench's notes say. Since every off plate is tied to its own ring node, the step settles within 0.1 LSB in 6 to 14 ns (the note on the floating coarse plates).
+The periods above show only the first few nanoseconds. A carry that opens many bits on the schematic of that time kept drifting far longer: the dco bench's carry case on the schematic of c826072, with its settled step read 1 µs after the change, put the band step 20 ns after carries 31 to 32 and 63 to 64 at 0.5 to 1.35 fine LSB from the step at 1 µs, at tt and both temperature ends, and the ring was still moving at 1 µs. The drift therefore did not end within three periods or within the first reference cycle, as the loop bench's notes say. Since every off plate is tied to its own ring node, the step settles within 0.1 LSB in 4 to 17 ns at tt, ss and ff (the note on the floating coarse plates).

@@ -39,29 +39,31 @@ The resistors give a time constant of about 2.5 ns with a tie that conducts half
 
 A shared mid-rail bias was simulated first, at tt and −40 °C. It was a divider of two xhigh_po resistors drawing 3 µA, with each off plate tied to its middle node through a resistor sized for 3.5 ns and an nfet held by the inverted bit. A major carry needs about 0.5 pC to lift its plates, which pulled the middle node down, and the node recovered only with the divider's own time constant, so the band step read at 20 ns was 1.17 LSB off the step at 100 ns. The resistors to the middle node also carry the plate's whole swing, which sped the ring up by 5% at coarse 21, fine 32 and cut the swing of n1 from 1.69 to 1.57 V. Holding the middle node through a major carry would take a divider of about 0.3 mA by estimate.
 
-The dco bench, the DCO fit and the model bench's kicked ring decks now start every transient from power-up. All rails and code levels ramp from 0 V over 1 ns, with no `.ic` and no `uic`, and the first code is measured 5 ns later. Every node then starts at 0 V, and each open plate comes up with no charge on its capacitor, which is the level its tie holds. Two runs of 60 ns at coarse 0 and at coarse 63, fine 64 (tt, −40 °C) held their period within 0.05 ps from 2 ns after the ramp.
+The dco bench, the DCO fit and the model bench's kicked ring decks now start every transient from power-up. All rails and code levels ramp from 0 V over 1 ns, with no `.ic` and no `uic`, and the first code is measured 5 ns later. Every node then starts at 0 V, and each open plate comes up with no charge on its capacitor, which is the level its tie holds. Two runs of 60 ns at coarse 0 and at coarse 63, fine 64 (tt, −40 °C) showed no trend in their period from 2 ns after the ramp on, and their means over 4 ns spread by 0.03 and 0.14 ps.
 
 ## Results
 
-The dco bench (`signoff sim signoff/ensclk.toml dco --corner X --samples 0`, schematic) gave these band steps after the fix. The settled step is read 60 ns after the change. The settling time is taken at the middle of the first window of eight periods from which every later window's mean period stays within 0.1 LSB of the settled one.
+The dco bench (`signoff sim signoff/ensclk.toml dco --corner X --samples 0`, schematic) reads the settled step 60 ns after the change. The settling time is taken at the middle of the first window of eight periods from which every later window's mean period stays within 0.1 LSB of the settled one. The same bench ran on the schematic of c826072 for the figures before the fix.
 
-| Corner | Largest difference, −40 °C | Largest difference, 125 °C | Settling time within 0.1 LSB | Band step 31 to 32, −40 and 125 °C |
-|---|---|---|---|---|
-| tt | 0.037 LSB | 0.021 LSB | 5.4 to 12.5 ns | 31.2 and 24.7 LSB |
-| ss | 0.021 LSB | 0.051 LSB | 8.1 to 16.9 ns | 38.6 and 30.0 LSB |
-| ff | 0.008 LSB | 0.009 LSB | 4.0 to 9.4 ns | 25.2 and 20.3 LSB |
+| Corner | Largest difference before, −40 and 125 °C | Settling time before | Largest difference after, −40 and 125 °C | Settling time after | Band step 31 to 32 after, −40 and 125 °C |
+|---|---|---|---|---|---|
+| tt | 0.185 and 0.146 LSB | 17.7 to 40.5 ns | 0.037 and 0.021 LSB | 5.4 to 12.5 ns | 31.2 and 24.7 LSB |
+| ss | 0.130 and 0.500 LSB | 9.4 to 33.5 ns | 0.021 and 0.051 LSB | 8.1 to 16.9 ns | 38.6 and 30.0 LSB |
+| ff | 0.230 and 0.194 LSB | 30.4 to 40.3 ns | 0.008 and 0.009 LSB | 4.0 to 9.4 ns | 25.2 and 20.3 LSB |
+
+Before the fix the 60 ns reading was itself no settled step, so these differences understate the drift of 0.5 to 1.35 LSB against 1 µs, and tt would have met the row. The bench therefore fails a carry whose step is still moving 25 ns after the change. Every run before the fix fails that test, with steps still moving 25.4 to 32.6 ns after the change in the first case each run reached, and every run after the fix passes it. The five mismatch samples at tt gave 0.004 to 0.045 LSB.
 
 The ties add a node capacitance of their own to each plate net while its bit is off, which does not scale with the bit's weight. The top band therefore lost about 6%, and the carries grew by 4 to 5 LSB, so the least overlap moved from the plain steps of bits 0 and 1 to the carries, 15 to 16 at five of the six ends.
 
 | Figure | tt, −40 and 125 °C | ss, −40 and 125 °C | ff, −40 and 125 °C |
 |---|---|---|---|
-| Highest frequency, before | 2.230 and 1.707 GHz | 1.756 and 1.385 GHz | 2.731 and 2.058 GHz |
+| Highest frequency, before | 2.231 and 1.707 GHz | 1.757 and 1.385 GHz | 2.732 and 2.058 GHz |
 | Highest frequency, after | 2.098 and 1.609 GHz | 1.649 and 1.303 GHz | 2.576 and 1.943 GHz |
-| Lowest frequency, before | 0.341 and 0.273 GHz | 0.238 and 0.199 GHz | 0.471 and 0.369 GHz |
+| Lowest frequency, before | 0.340 and 0.273 GHz | 0.238 and 0.199 GHz | 0.471 and 0.369 GHz |
 | Lowest frequency, after | 0.339 and 0.272 GHz | 0.238 and 0.198 GHz | 0.469 and 0.368 GHz |
-| Least overlap, before | 49.9 and 60.2% | 37.5 and 52.5% | 61.0 and 66.3% |
+| Least overlap, before | 50.1 and 60.6% | 33.8 and 51.6% | 60.7 and 66.7% |
 | Least overlap, after | 47.7 and 57.0% | 36.1 and 47.9% | 56.1 and 63.9% |
 
-The figures before the fix come from the same bench on the schematic of c826072, with the drivers on the DCO rail and the power-up start. Every DCO row stays met. The highest frequency at ss and 125 °C, 1.303 GHz, now lies only just above the 1.3 GHz that the schematic keeps as room for the drawn DCO.
+The figures before the fix come from the same bench on the schematic of c826072. The bench of c826072, which started every transient with all nodes at 0 V (`uic`) and drove the codes from the logic rail, gave 37.5% in place of 33.8% at ss and −40 °C on that schematic, so the untied bank's band edges depended on how the ring was started. Every DCO row stays met after the fix, and the five mismatch samples at tt overlap by 50.5 to 52.3% (at least 30%). The highest frequency at ss and 125 °C, 1.303 GHz, now lies only just above the 1.3 GHz that the schematic keeps as room for the drawn DCO.
 
 The DCO fit (`benches/dco_fit.py tune`, tt, 27 °C, with the loop's load of outbuf, divider and retimer) drew 3.140 mW at 989.8 MHz (coarse 24, fine 44) before the fix and 3.138 mW at 990.3 MHz (coarse 23, fine 34) after it, so the ties cost no power at 990 MHz.
