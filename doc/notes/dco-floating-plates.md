@@ -67,3 +67,5 @@ The ties add a node capacitance of their own to each plate net while its bit is 
 The figures before the fix come from the same bench on the schematic of c826072. The bench of c826072, which started every transient with all nodes at 0 V (`uic`) and drove the codes from the logic rail, gave 37.5% in place of 33.8% at ss and −40 °C on that schematic, so the untied bank's band edges depended on how the ring was started. Every DCO row stays met after the fix, and the five mismatch samples at tt overlap by 50.5 to 52.3% (at least 30%). The highest frequency at ss and 125 °C, 1.303 GHz, now lies only just above the 1.3 GHz that the schematic keeps as room for the drawn DCO.
 
 The DCO fit (`benches/dco_fit.py tune`, tt, 27 °C, with the loop's load of outbuf, divider and retimer) drew 3.140 mW at 989.8 MHz (coarse 24, fine 44) before the fix and 3.138 mW at 990.3 MHz (coarse 23, fine 34) after it, so the ties cost no power at 990 MHz.
+
+The model bench's kicked ring decks, started from power-up at the same codes (`oscillator_noise` of `benches/noise.py`, tt, 27 °C), gave a free-running phase noise of −103.47 dBc/Hz at 1 MHz before the fix and −103.49 dBc/Hz after it, with edge fits within 1.7 fs, so the ties cost the ring no measurable Q. Their kicked deck took 120 s of CPU time against 84 s before, and the dco bench took 2.6 to 3.3 CPU-minutes a corner and temperature end against 1.4 to 2.0, of which 0.4 to 0.8 go to the carry case (machine shared with a CI run).
