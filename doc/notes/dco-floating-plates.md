@@ -28,14 +28,14 @@ While a bit is off, each of its plates is tied to its own ring node. A minimum n
 | Plate nets | Units | Resistor | Tie nfets (0.42/0.15 µm) |
 |---|---|---|---|
 | cl0 (bit 0, n2) | 1 | 53 kΩ (7.15 µm) | 1 |
-| cl1 (bit 1, n2) | 2 | 26 kΩ (3.45 µm) | 1 |
+| cl1 (bit 1, n2) | 2 | 25 kΩ (3.45 µm) | 1 |
 | ch1_2 to ch3_2 | 1 each | 40 kΩ (5.45 µm) | 1 |
 | ch1_3 to ch3_3 | 2 each | 19 kΩ (2.6 µm) | 1 |
 | ch1_4 to ch3_4 | 4 each | none | 1 |
 | ch1_5 to ch3_5 | 8 each | none | 2 |
 | ch1_6 to ch3_6 | 16 each | none | 4 |
 
-The resistors give a time constant of about 2.5 ns with a tie that conducts half of each period. From four units up the nfets alone tie the plate within a few ns. With resistors on those nets too, the band sweep at tt, −40 °C took 160 s of CPU time against 118 s without them and 95 s on the schematic of c826072, because the kit's xhigh_po model is slow to solve.
+The resistors were sized for a time constant of about 2.5 ns with a tie that conducts in half of each period. From four units up the nfets alone tie the plate within a few ns. With resistors on those nets too, the band sweep at tt, −40 °C took 160 s of CPU time against 118 s without them and 95 s on the schematic of c826072, because the kit's xhigh_po model is slow to solve.
 
 A shared mid-rail bias was simulated first, at tt and −40 °C. It was a divider of two xhigh_po resistors drawing 3 µA, with each off plate tied to its middle node through a resistor sized for 3.5 ns and an nfet held by the inverted bit. A major carry needs about 0.5 pC to lift its plates, which pulled the middle node down, and the node recovered only with the divider's own time constant, so the band step read at 20 ns was 1.17 LSB off the step at 100 ns. The resistors to the middle node also carry the plate's whole swing, which sped the ring up by 5% at coarse 21, fine 32 and cut the swing of n1 from 1.69 to 1.57 V. Holding the middle node through a major carry would take a divider of about 0.3 mA by estimate.
 
@@ -53,7 +53,7 @@ The dco bench (`signoff sim signoff/ensclk.toml dco --corner X --samples 0`, sch
 
 Before the fix the 60 ns reading was itself no settled step, so these differences understate the drift of 0.5 to 1.35 LSB against 1 µs, and tt would have met the row. The bench therefore fails a carry whose step is still moving 25 ns after the change. Every run before the fix fails that test, with steps still moving 25.4 to 32.6 ns after the change in the first case each run reached, and every run after the fix passes it. The five mismatch samples at tt gave 0.004 to 0.045 LSB.
 
-The ties add a node capacitance of their own to each plate net while its bit is off, which does not scale with the bit's weight. The top band therefore lost about 6%, and the carries grew by 4 to 5 LSB, so the least overlap moved from the plain steps of bits 0 and 1 to the carries, 15 to 16 at five of the six ends.
+The ties add a node capacitance of their own to each plate net while its bit is off, which does not scale with the bit's weight. The top band therefore lost about 6%, and the carries grew by 4 to 5 LSB, so the least overlap moved from plain steps of bit 0 to the carries, 15 to 16 at five of the six ends.
 
 | Figure | tt, −40 and 125 °C | ss, −40 and 125 °C | ff, −40 and 125 °C |
 |---|---|---|---|
