@@ -52,7 +52,7 @@ EDGE_CYCLES = 40
 EDGE_SIDE_CYCLES = 25
 EDGE_SETTLING_PERIODS = 12
 EDGE_FINE_SPAN = 4
-RING_NODES = ("n1", "n2", "n3")
+POWER_UP_RAMP = 1e-9
 RING_SETTLING = 3e-9
 ACQUIRE_CHOICES = range(0, 17)
 ACQUIRE_PPM = 50
@@ -173,21 +173,18 @@ def gain_spread(figures, limit=GAIN_SPREAD):
     return ratio, []
 
 
-def ring_start(instance):
-    """Initial condition that holds every ring node low at the operating point.
+def power_up(name, node):
+    """A rail that ramps from 0 V at the start of a run, as the tile's supply does at power-up.
 
-    An open bank plate then starts at ground with its ring node, and its switch never conducts. A ring
-    node that starts high pumps its open plates below ground on its first fall, and they creep back
-    over microseconds, so the ring would drift through the whole run.
+    The ring then starts as silicon starts, with its open plates at the level their ties hold.
     """
-    return ".ic " + " ".join(f"v({instance}.{node})=0" for node in RING_NODES)
+    return f"{name} {node} 0 pwl(0 0 {POWER_UP_RAMP:.3g} {{vdd}})"
 
 
 def edge_deck(text, wave, period, cycles=EDGE_CYCLES):
     """A DCO fit deck that starts like the loop and runs for several divider cycles."""
     changes = ((r"(?m)^\.options .*$", lambda line: line[0] + " klu" * ("klu" not in line[0].split())),
                (r"(?m)^save .*$", "save v(out) v(divclk)"),
-               (r"(?m)^\.control$", ring_start("xdco") + "\n.control"),
                (r"(?m)^tran .*$", f"tran {period / 100:.4g} {cycles * period:.4g} 0 {period / 100:.4g}"),
                (r"(?m)^wrdata .*$", f"wrdata {wave} v(out) v(divclk)"))
     for pattern, line in changes:
@@ -415,8 +412,7 @@ def transistor_lines(folder, cosim, with_tdc):
         top.write_text(text)
     lines = [f".include {top}", "xana " + " ".join(analog) + " ensclk_analog",
              "* tile clock load", "xtile clk_out 0 sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=1 m=1",
-             "xctrl " + " ".join(logic) + " ensclk_ctrl_cosim vsupply={vdd} tlogic=10p tedge=50p",
-             "* ring start", ring_start("xana.xdco")]
+             "xctrl " + " ".join(logic) + " ensclk_ctrl_cosim vsupply={vdd} tlogic=10p tedge=50p"]
     if not with_tdc:
         lines.append("* codes held low without the detector")
         lines += [f"vcode{index} tdc_q{index} 0 dc 0" for index in range(STAGES)]
@@ -494,9 +490,9 @@ def deck(where, kind, cosim, stop, reference_delay, name, with_tdc=True, law=Non
         f".options {options}",
         "",
         "* supplies, one a block for the power breakdown",
-        *(f"v{supply} {supply} 0 dc {{vdd}}" for supply in supplies),
-        "vlogic vdd_logic 0 dc {vdd}",
-        "vsource vdd_source 0 dc {vdd}",
+        *(power_up(f"v{supply}", supply) for supply in supplies),
+        power_up("vlogic", "vdd_logic"),
+        power_up("vsource", "vdd_source"),
         "",
         *reference_lines(reference_delay),
         "",

@@ -182,7 +182,7 @@ def test_edge_deck_runs_longer_from_the_loop_start_and_saves_the_divider():
     assert ".options method=trap seed=3 klu\n" in deck
     assert loop.edge_deck(deck, "edges.txt", 1e-9).count("klu") == 1
     assert f"{loop.EDGE_CYCLES * 1e-9:.4g} 0" in deck and "uic" not in deck
-    assert deck.index(".ic v(xdco.n1)=0 v(xdco.n2)=0 v(xdco.n3)=0") < deck.index(".control")
+    assert ".ic" not in deck
 
 
 def linear_bands(visited):
@@ -214,8 +214,8 @@ def test_band_walk_fails_without_a_band_on_the_channel():
         loop.nearest_band(linear_bands([]), 60)
 
 
-def test_ring_starts_with_every_node_low():
-    assert loop.ring_start("xana.xdco") == ".ic v(xana.xdco.n1)=0 v(xana.xdco.n2)=0 v(xana.xdco.n3)=0"
+def test_rails_ramp_from_zero_at_power_up():
+    assert loop.power_up("vvdd_dco", "vdd_dco") == "vvdd_dco vdd_dco 0 pwl(0 0 1e-09 {vdd})"
 
 
 def test_edge_deck_needs_its_lines():
