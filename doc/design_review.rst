@@ -156,7 +156,7 @@ The first closed loop was read in the same way: the six schematics and the SPICE
 Review of the calibrating loop
 ------------------------------
 
-The loop with its calibration, model and corners was read in the same way: the six schematics and the SPICE level, the logic against its model, the model's scenarios, and the loop, model, tdc and dco benches with their figures, beside a clean-clone CI run. The cases marked as runs were simulated with the project's own model, fitted at the corner by the model bench's own fit functions, or with one short ngspice deck. The rows below are those taken so far. R23 to R26 (the floating coarse plates, the drivers' supply, the TDC's odd-even skew and the bank's span) are open and have no test yet.
+The loop with its calibration, model and corners was read in the same way: the six schematics and the SPICE level, the logic against its model, the model's scenarios, and the loop, model, tdc and dco benches with their figures, beside a clean-clone CI run. The cases marked as runs were simulated with the project's own model, fitted at the corner by the model bench's own fit functions, or with one short ngspice deck. The rows below are those taken so far. R25 and R26 (the TDC's odd-even skew and the bank's span) are open and have no test yet.
 
 .. list-table::
    :header-rows: 1
@@ -167,6 +167,16 @@ The loop with its calibration, model and corners was read in the same way: the s
      - Severity
      - Fix
      - Test or run
+   * - R23
+     - A coarse switch that opens leaves its MIM plate floating. If its ring node is high then, the next fall pulls the plate below ground and it creeps back for longer than a microsecond, so a band step read 20 ns after a carry was 0.50 to 1.35 fine LSB off its value at 1 µs at tt. The benches hid it by starting every ring node low.
+     - high
+     - While its bit is off, each plate is tied to its own ring node by a minimum nfet gated by the inverted bit, with a kit xhigh_po resistor on the nets of one and two units, so it rests at the node's mean level with no static current. Every deck starts from power-up. A divider to mid-rail was simulated and dropped, because a major carry pulled its middle node and its resistors loaded the ring.
+     - dco_band_step_settling at every corner and both temperature ends: 0.037 and 0.021, 0.021 and 0.051, 0.008 and 0.009 LSB at tt, ss and ff against 0.2 (dco bench, schematic, note on the floating coarse plates).
+   * - R24
+     - The fine lines were buf_2 outputs on the logic rail, so the DCO moved 27.5 to 49.5 kHz per mV of that rail on top of its own rail's pushing.
+     - medium
+     - The coarse and fine code drivers run from the DCO's rail, in the analog top level and in every bench deck.
+     - The dco bench's pushing with ring and drivers together, 553 to 844 MHz/V, and the ripple at 10 MHz that keeps the sideband at −32 dBc, 0.60 to 0.91 mV, in the datasheet's section on the supply.
    * - R27
      - The step agreement of the ten-cycle run was the largest model-to-transistor difference over its cycles divided by a start of 80 to 89 ps, so the allowance was less than one TDC code and the verdict followed the aim. The settling run's half compared the model with a behavioural DCO built on the model's own law, and no test showed that a wrong DCO gain or TDC step fails the bar.
      - high

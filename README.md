@@ -43,7 +43,7 @@ The loop bench takes the two-run form of the specification, with a third run on 
 
 Power at tt by block, from the same ten-cycle run: DCO 3.14 mW, outbuf into 200 fF 1.14 mW, TDC 0.89 mW, divider 0.24 mW, retimer 0.14 mW, refbuf 0.02 mW, kit buffers 0.002 mW. The logic's power comes with the OpenROAD flow, so the total power goal is open.
 
-The step run starts about eleven TDC codes early, on the side of the line that has 66 codes below the lock point, and the model is started on its closing cycle with the DCO gain of the edge fit and the step of the TDC fit, never with figures read off the run. Its own codes place its lock point with the line's step, and the ten-cycle run is moved from the step run's start to its aim (80.0, 88.6 and 80.0 ps). At ss the ten-cycle run landed 10 ps from its aim, because a lock point placed from four or five codes scatters by a few picoseconds, and its start of 98.4 ps lies 1.6 ps inside the window. The agreements of the settling run (14.5%, 14.0% and 5.3%) and of the ten-cycle run (16.6%, 10.5% and 20.5%) are printed beside the row and judge nothing, since the first compares the model with a behavioural DCO and the second has less than one TDC code of allowance. Every ring node starts low, because an open coarse plate pulled below ground creeps back over hundreds of nanoseconds. The settling run's rest at −30 to −60 ps is the tail of the loop's own step response, which the logic's own error shows alike (note on the settled phase off the lock point). The earlier attempts at the model agreement and their figures are in the note on the model agreement of the transistor run.
+The step run starts about eleven TDC codes early, on the side of the line that has 66 codes below the lock point, and the model is started on its closing cycle with the DCO gain of the edge fit and the step of the TDC fit, never with figures read off the run. Its own codes place its lock point with the line's step, and the ten-cycle run is moved from the step run's start to its aim (80.0, 88.6 and 80.0 ps). At ss the ten-cycle run landed 10 ps from its aim, because a lock point placed from four or five codes scatters by a few picoseconds, and its start of 98.4 ps lies 1.6 ps inside the window. The agreements of the settling run (14.5%, 14.0% and 5.3%) and of the ten-cycle run (16.6%, 10.5% and 20.5%) are printed beside the row and judge nothing, since the first compares the model with a behavioural DCO and the second has less than one TDC code of allowance. Every deck starts from power-up, every rail ramped from 0 V over 1 ns, since the coarse plates are tied while their bits are off. The settling run's rest at −30 to −60 ps is the tail of the loop's own step response, which the logic's own error shows alike (note on the settled phase off the lock point). The earlier attempts at the model agreement and their figures are in the note on the model agreement of the transistor run.
 
 ### Model
 
@@ -70,15 +70,17 @@ The logic bench closes ensclk_ctrl, simulated in Icarus under cocotb, around the
 
 ### DCO
 
-The dco bench sweeps every coarse code at both fine ends with short transients, at each corner and both temperature ends, with the outbuf and its 200 fF tile as load (`signoff run signoff/ensclk.toml`, bench dco, schematic). `dco.toml` holds the one row of the drawn DCO, the highest frequency, and runs only the top band. It stays open until the DCO is drawn and extracted.
+The dco bench sweeps every coarse code at both fine ends with short transients, at each corner and both temperature ends, with the outbuf and its 200 fF tile as load, and opens a minor and a major carry at both phases of the ring (`signoff sim signoff/ensclk.toml dco --corner X`, schematic, on the DCO with its plate ties). While a coarse bit is off, each of its plates is tied to its own ring node through a minimum nfet gated by the inverted bit, so it rests at the node's mean level and a band step settles within 17 ns whatever the ring's phase when the bit opens (note on the floating coarse plates). The code drivers run from the DCO's rail. Every deck starts from power-up, every rail ramped from 0 V. `dco.toml` holds the one row of the drawn DCO, the highest frequency, and runs only the top band. It stays open until the DCO is drawn and extracted.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Lowest frequency (code 127, fine bank full), −40 and 125 °C | 0.341 and 0.273 GHz | 0.238 and 0.199 GHz | 0.471 and 0.369 GHz | at most 0.5 GHz |
-| Highest frequency (code 0, fine bank empty), −40 and 125 °C | 2.230 and 1.707 GHz | 1.756 and 1.385 GHz | 2.731 and 2.058 GHz | at least 1.0 GHz |
-| Least overlap of adjacent bands, −40 and 125 °C | 49.9 and 60.2% | 37.5 and 52.5% | 61.0 and 66.3% | at least 30% |
-| Least overlap, five mismatch samples at tt | 54.8 to 56.7% | | | at least 30% |
-| Ring supply sensitivity near 990 MHz, −40 and 125 °C | 741 and 717 MHz/V | 926 and 835 MHz/V | 609 and 604 MHz/V | |
+| Lowest frequency (code 127, fine bank full), −40 and 125 °C | 0.339 and 0.272 GHz | 0.238 and 0.198 GHz | 0.469 and 0.368 GHz | at most 0.5 GHz |
+| Highest frequency (code 0, fine bank empty), −40 and 125 °C | 2.098 and 1.609 GHz | 1.649 and 1.303 GHz | 2.576 and 1.943 GHz | at least 1.0 GHz |
+| Least overlap of adjacent bands, −40 and 125 °C | 47.7 and 57.0% | 36.1 and 47.9% | 56.1 and 63.9% | at least 30% |
+| Band step 20 ns after a carry opens, against its settled step, carries 31 to 32 and 63 to 64 at both phases of n2, −40 and 125 °C | 0.037 and 0.021 LSB | 0.021 and 0.051 LSB | 0.008 and 0.009 LSB | own row: at most 0.2 LSB |
+| Least overlap, five mismatch samples at tt | 50.5 to 52.3% | | | at least 30% |
+| Supply sensitivity near 990 MHz, ring and code drivers on the DCO rail, −40 and 125 °C | 685 and 642 MHz/V | 844 and 735 MHz/V | 568 and 553 MHz/V | |
+| DCO rail ripple at 10 MHz that keeps the sideband at −32 dBc, −40 and 125 °C | 0.73 and 0.78 mV | 0.60 and 0.68 mV | 0.88 and 0.91 mV | |
 
 The DCO's crossings of the corners (ss at −40 °C, ff at 1.71 V and 125 °C, MIM high with ff devices and MIM low with ss devices) are in the note on the DCO crossings, and those of the other blocks in the note on the crossings of the blocks.
 
@@ -108,7 +110,7 @@ signoff sim signoff/ensclk.toml loop --corner tt
 A run of the whole loop on transistors costs about 8 s of CPU time a simulated nanosecond at tt, so the loop bench takes the two-run form of the specification. At the corner that it is given, it does the following:
 
 1. It fits the DCO with its whole loop load, started like the loop (codes for 990.1 MHz, fine-bank gain, period law, duty cycle, edge rate and divider delay), and the TDC from its lean fit, and designs the PI gains for 2.8 MHz at a damping of 1.05. The model picks the length of the acquisition gear at the corner.
-2. Open-loop probes find the lock point of the settling loop with its TDC, the duty error of each loop and the frequency of the ring as it starts in the transistor loop, with every ring node started low.
+2. Open-loop probes find the lock point of the settling loop with its TDC, the duty error of each loop and the frequency of the ring as it starts in the transistor loop from power-up.
 3. The settling run has a behavioural DCO on the fitted period law (an XSPICE `d_osc`) and a behavioural divider, with refbuf, retimer and TDC on transistors and the logic co-simulated in Icarus through `d_cosim`. It starts about 230 ps from lock, runs 34 cycles after the loop closes and prints `locked_cycles`, `start_phase_error_ps` and `frequency_mhz`, the mean DCO frequency over the last 20 reference cycles.
 4. The step run has every block on transistors and starts about eleven TDC codes early, at least 200 ps and eight codes. Its own codes place its lock point with the TDC line's step, and it prints `step_start_phase_error_ps` and `step_agreement_pct`, the largest difference between the run and the model over its ten cycles from the closing one as a share of the start. The model takes its DCO gain from the edge fit and its step from the TDC fit.
 5. The ten-cycle run has every block on transistors and is moved from the step run's start to start inside the lock window near 80 ps (clear of the floor below which its first correction rounds to no move). It prints `transistor_start_phase_error_ps`, `transistor_locked_cycles`, `transistor_counts_right`, `transistor_correction_sign` (taken on the logic's answer to the closing cycle's code, the first that carries the start error), the floor and `analog_power_mw` with its breakdown by block.
