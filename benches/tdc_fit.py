@@ -343,7 +343,9 @@ def analyse_thresholds(folder):
     if codes[0] != STAGES or stage_times[-1] >= delays[0]:
         raise FitError(f"the first read gave {codes[0]} of {STAGES}, so the line was not passed before the sample")
 
-    offset = threshold_offset(stage_times, delays, codes)
+    # Let the reads miss one constant by less than a first bracket, since the two flop types keep their
+    # own constants and the bisection places both. At ss, -40 C the bounds cross by about 1 ps.
+    offset = threshold_offset(stage_times, delays, codes, BISECT_HALF * fit_step(stage_times))
     thresholds = stage_times + offset
     step = fit_step(thresholds)
     dnl, inl = line_errors(thresholds, step)
@@ -359,11 +361,13 @@ def analyse_thresholds(folder):
     }
 
 
-def threshold_offset(stage_times, delays, codes):
+def threshold_offset(stage_times, delays, codes, slack=0.0):
     """Constant from stage crossing to flop threshold that agrees with every read.
 
     A read of code c at delay D puts the thresholds of stages c - 1 and c on either side of D, which
-    bounds the constant. The middle of the bounds that all reads share is returned.
+    bounds the constant. The middle of the bounds that all reads share is returned. The bounds may
+    cross by less than slack, since the flops of the two parities have their own constants: the
+    middle then lies between them.
     """
     stage_times = np.asarray(stage_times, float)
     if len(delays) != len(codes) or not len(delays):
@@ -378,8 +382,8 @@ def threshold_offset(stage_times, delays, codes):
             high = min(high, delay - stage_times[code - 1])
     if not np.isfinite(low) or not np.isfinite(high):
         raise FitError("the reads do not bound the thresholds on both sides")
-    if low >= high:
-        raise FitError("the reads disagree with the stage crossings")
+    if low - high >= slack:
+        raise FitError(f"the reads disagree with the stage crossings by {(low - high) * 1e12:.1f} ps")
     return 0.5 * (low + high)
 
 

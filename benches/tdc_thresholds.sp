@@ -111,7 +111,9 @@ set wr_singlescale
 set wr_vecnames
 
 * clear the flops, then sample after the start edge has left the line, so that no flop loads it
-tran 50p 10.6n
+* Every read ends 2 ns after its stop edge, as in the bisection, because at ss and -40 C the nfet flops
+* finish writing their latches only about 1.2 ns after stop, close to the end of the flop clock pulse.
+tran 50p 11.3n
 wrdata thresholds_line.txt ref_in start stop xtdc.clk "xtdc.n[1]" "xtdc.n[2]" "xtdc.n[3]" "xtdc.n[4]" "xtdc.n[5]"
 + "xtdc.n[6]" "xtdc.n[7]" "xtdc.n[8]" "xtdc.n[9]" "xtdc.n[10]" "xtdc.n[11]" "xtdc.n[12]" "xtdc.n[13]"
 + "xtdc.n[14]" "xtdc.n[15]" "xtdc.n[16]" "xtdc.n[17]" "xtdc.n[18]" "xtdc.n[19]" "xtdc.n[20]" "xtdc.n[21]"
@@ -132,14 +134,14 @@ set high = "$&high"
 
 * two reads on the same start edge, about 47 and 31 typical steps into the line
 alter @vstp[pwl] = [ 0 0 0.1n 0 0.15n $high 0.6n $high 0.65n 0 7.465n 0 7.515n $high ]
-tran 50p 9.1n
+tran 50p 9.465n
 wrdata thresholds_second.txt start stop src stp q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21
 + q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47 q48
 + q49 q50 q51 q52 q53 q54 q55 q56 q57 q58 q59 q60 q61 q62 q63 q64 q65 q66 q67 q68 q69 q70 q71 q72 q73 q74 q75
 + q76 q77 q78 q79
 
 alter @vstp[pwl] = [ 0 0 0.1n 0 0.15n $high 0.6n $high 0.65n 0 7.0n 0 7.05n $high ]
-tran 50p 8.6n
+tran 50p 9.0n
 wrdata thresholds_third.txt start stop q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21
 + q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47 q48
 + q49 q50 q51 q52 q53 q54 q55 q56 q57 q58 q59 q60 q61 q62 q63 q64 q65 q66 q67 q68 q69 q70 q71 q72 q73 q74 q75

@@ -484,6 +484,29 @@ def test_threshold_offset_is_the_middle_of_the_shared_bounds(order):
     assert threshold_offset(stage_times, delays, codes) == pytest.approx(-1.5e-12, abs=1e-16)
 
 
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_threshold_offset_allows_bounds_that_cross_by_less_than_the_slack(order):
+    print("reads bounding the constant to (-5, 5] and (7, 17] ps, 2 ps apart")
+    stage_times = np.arange(80) * 10e-12
+    reads = [(305e-12, 31), (527e-12, 52)]
+    delays, codes = zip(*[reads[index] for index in order])
+    assert threshold_offset(stage_times, delays, codes, slack=3.7e-12) == pytest.approx(6e-12, abs=1e-16)
+    with pytest.raises(FitError, match="by 2.0 ps"):
+        threshold_offset(stage_times, delays, codes, slack=1.5e-12)
+    with pytest.raises(FitError):
+        threshold_offset(stage_times, delays, codes)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_a_read_two_stages_off_fails_despite_the_slack(order):
+    print("a read of 54 where the line gives 52, bounds crossing by 13 ps")
+    stage_times = np.arange(80) * 10e-12
+    reads = [(305e-12, 31), (512e-12, 54)]
+    delays, codes = zip(*[reads[index] for index in order])
+    with pytest.raises(FitError, match="disagree"):
+        threshold_offset(stage_times, delays, codes, slack=3.7e-12)
+
+
 @pytest.mark.parametrize("delays, codes", [([305e-12, 512e-12], [31, 40]), ([305e-12], [0]), ([305e-12], [1, 2]),
                                            ([305e-12], [90])])
 def test_threshold_offset_fails_on_reads_that_disagree_or_do_not_bound(delays, codes):
