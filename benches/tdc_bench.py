@@ -147,6 +147,7 @@ def main():
 
         # Place the swept thresholds, and the rest by the constant of their parity
         thresholds = tdc_fit.swept_thresholds(result["stage_times_s"], result["offset_s"], widths["thresholds"])
+        lead = tdc_fit.odd_lead(result["stage_times_s"], widths["thresholds"])
         dnl, inl = tdc_fit.line_errors(thresholds, step)
         write_delays(where["folder"] / "stage_delays.txt", thresholds)
         print(f"step_ps = {step * 1e12:.3f}")
@@ -156,6 +157,8 @@ def main():
         print(f"narrowest_code_lsb = {widths['narrowest_lsb']:.3f}")
         print(f"code_resolution_lsb = {resolution:.3f}")
         print(f"widest_code_lsb = {widths['widest_lsb']:.3f}")
+        print(f"odd_flop_lead_ps = {lead * 1e12:.2f}")
+        print(f"odd_flop_lead_lsb = {lead / step:.3f}")
         print(f"dnl_lsb = {dnl:.4f}")
         print(f"inl_lsb = {inl:.4f}")
         print(f"line_cpu_s = {seconds:.1f}")

@@ -532,6 +532,29 @@ def swept_thresholds(stage_times, offset, located):
     return thresholds
 
 
+def odd_lead(stage_times, located):
+    """How much earlier the odd flops decide after stop than the even ones, from the swept thresholds.
+
+    A flop that samples d after stop reads one when its stage crossing comes at most d after the stop
+    edge, so its threshold less its crossing is -d. The mean of that constant over the swept odd stages,
+    less the mean over the swept even stages, is the lead of the odd flops, positive when they decide
+    first. Taking it against the crossings leaves out the alternation of the line's own stage delays.
+    """
+    stage_times = np.asarray(stage_times, float)
+    if stage_times.ndim != 1 or not np.all(np.isfinite(stage_times)):
+        raise FitError("the stage crossings must be a list of finite times")
+    constants = {0: [], 1: []}
+    for stage, delay in located.items():
+        if int(stage) != stage or not 0 <= stage < stage_times.size:
+            raise FitError(f"swept stage {stage} lies outside the line")
+        if not np.isfinite(delay):
+            raise FitError(f"the threshold of stage {stage} is not a number")
+        constants[int(stage) % 2].append(delay - stage_times[int(stage)])
+    if not constants[0] or not constants[1]:
+        raise FitError("the lead of the odd flops needs a swept threshold of each parity")
+    return float(np.mean(constants[1]) - np.mean(constants[0]))
+
+
 def line_errors(thresholds, step):
     """Worst DNL and INL of a set of thresholds, in steps."""
     thresholds = np.asarray(thresholds, float)

@@ -168,6 +168,7 @@ def test_a_clean_sample_prints_its_spur(tmp_path, monkeypatch, capsys):
     assert "narrowest_code_lsb = 1.0" in out or "narrowest_code_lsb = 0.9" in out
     assert (tmp_path / "stage_delays.txt").is_file()
     assert "narrowest_code = " in out and "code_resolution_lsb = 0.071" in out
+    assert abs(float(out.split("odd_flop_lead_ps = ")[1].split()[0])) < 1.5
     assert [deck for deck, _ in decks] == ["tdc_thresholds.sp", "tdc_bisect.sp"]
     targets = decks[1][1]["includes"]["bisect_targets.spice"]
     centre = float(targets.split("centre_0=")[1].split()[0])
@@ -187,6 +188,7 @@ def test_a_narrow_code_makes_the_bench_exit_non_zero(tmp_path, monkeypatch, caps
     assert tdc_bench.main() != 0
     captured = capsys.readouterr()
     assert float(captured.out.split("narrowest_code_lsb = ")[1].split()[0]) == pytest.approx(narrow, abs=0.03)
+    assert float(captured.out.split("odd_flop_lead_lsb = ")[1].split()[0]) == pytest.approx(narrow - 1, abs=0.03)
     assert "spur_dbc = -38.00" in captured.out
     assert "narrowest_code = 65" in captured.out and "narrower than" in captured.err
     assert calls[0][1][67] == pytest.approx(line[67], abs=1.5e-12)

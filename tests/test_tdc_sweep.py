@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from benches import tdc_fit
-from benches.tdc_fit import FitError, analyse_sweep, code_widths, line_errors, source_lag, swept_thresholds
+from benches.tdc_fit import FitError, analyse_sweep, code_widths, line_errors, odd_lead, source_lag, swept_thresholds
 
 STEP = 22e-12
 VDD = 1.8
@@ -107,6 +107,54 @@ def test_swept_thresholds_take_the_parity_constant_outside_the_sweep():
 def test_swept_thresholds_that_do_not_increase_fail():
     with pytest.raises(FitError):
         swept_thresholds(uniform_line(), 0.0, {10: 0.0, 11: -1e-9})
+
+
+def uneven_crossings(first=100e-12, stages=80):
+    """Stage crossings of a line whose even and odd stages take 25.5 and 30.8 ps, as the line does at tt"""
+    delays = np.where(np.arange(stages) % 2, 30.8e-12, 25.5e-12)
+    return first + np.concatenate([[0.0], np.cumsum(delays[:-1])])
+
+
+@pytest.mark.parametrize("lead", [14e-12, -3e-12])
+def test_odd_lead_of_a_swept_uneven_line(lead):
+    print(f"odd flops deciding {lead * 1e12:.0f} ps before the even ones on an uneven line")
+    crossings = uneven_crossings()
+    line = crossings - 200e-12
+    line[1::2] += lead
+    delays, codes = sweep_of(line, line[64] - 3e-12, 0.25e-12, 300)
+    result = code_widths(delays, codes, STEP, measured=(65, 66))
+    assert odd_lead(crossings, result["thresholds"]) == pytest.approx(lead, abs=0.3e-12)
+    assert result["widths"][65] == pytest.approx(crossings[65] - crossings[64] + lead, abs=0.5e-12)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_odd_lead_takes_the_mean_of_unequal_even_constants_in_either_order(reverse):
+    print(f"even constants -204 and -196 ps, odd -190 ps, stages reversed: {reverse}")
+    crossings = uneven_crossings()
+    located = {64: crossings[64] - 204e-12, 65: crossings[65] - 190e-12, 66: crossings[66] - 196e-12}
+    if reverse:
+        located = dict(reversed(list(located.items())))
+    assert odd_lead(crossings, located) == pytest.approx(10e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("located", [
+    {64: 1.0e-9, 66: 1.05e-9},
+    {65: 1.0e-9},
+    {},
+    {64: 1.0e-9, 65: np.nan, 66: 1.05e-9},
+    {64: 1.0e-9, 65: 1.02e-9, 80: 1.05e-9},
+    {64: 1.0e-9, 65.5: 1.02e-9},
+])
+def test_odd_lead_of_garbled_thresholds_fails(located):
+    with pytest.raises(FitError):
+        odd_lead(uneven_crossings(), located)
+
+
+def test_odd_lead_of_garbled_crossings_fails():
+    crossings = uneven_crossings()
+    crossings[65] = np.nan
+    with pytest.raises(FitError):
+        odd_lead(crossings, {64: 1.0e-9, 65: 1.02e-9})
 
 
 def test_only_the_measured_codes_are_kept():
