@@ -151,42 +151,54 @@ C {lab_pin.sym} 480 500 0 0 {name=l88 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 520 470 0 0 {name=l89 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 520 500 0 0 {name=l90 sig_type=std_logic lab=vdd}
 T {precharge, minimum to keep the clock load low} 560 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 500 0 0 {name=MSE[39:0] L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 500 0 0 {name=MSE[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 530 0 0 {name=l91 sig_type=std_logic lab=q[78:0:2]}
 C {lab_pin.sym} 880 500 0 0 {name=l92 sig_type=std_logic lab=sn[78:0:2]}
 C {lab_pin.sym} 920 470 0 0 {name=l93 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 500 0 0 {name=l94 sig_type=std_logic lab=vdd}
-T {set, must overpower the long keeper nfet at every corner} 960 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 500 0 0 {name=MRE[39:0] L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {set, minimum, as its foot takes the keeper nfet off q while sn is low} 960 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 500 0 0 {name=MRE[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 530 0 0 {name=l95 sig_type=std_logic lab=qb[78:0:2]}
 C {lab_pin.sym} 1280 500 0 0 {name=l96 sig_type=std_logic lab=sp[78:0:2]}
 C {lab_pin.sym} 1320 470 0 0 {name=l97 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 500 0 0 {name=l98 sig_type=std_logic lab=vdd}
-T {reset, must overpower the long keeper nfet at every corner} 1360 480 0 0 0.2 0.2 {}
+T {reset, minimum, as its foot takes the keeper nfet off qb while sp is low} 1360 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 700 0 0 {name=MKPE[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 730 0 0 {name=l99 sig_type=std_logic lab=q[78:0:2]}
 C {lab_pin.sym} 880 700 0 0 {name=l100 sig_type=std_logic lab=qb[78:0:2]}
 C {lab_pin.sym} 920 670 0 0 {name=l101 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 700 0 0 {name=l102 sig_type=std_logic lab=vdd}
 T {keeper, minimum} 960 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 820 0 0 {name=MKNE[39:0] L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 820 0 0 {name=MKNE[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 790 0 0 {name=l103 sig_type=std_logic lab=q[78:0:2]}
 C {lab_pin.sym} 880 820 0 0 {name=l104 sig_type=std_logic lab=qb[78:0:2]}
-C {lab_pin.sym} 920 850 0 0 {name=l105 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 850 0 0 {name=l105 sig_type=std_logic lab=sfoot[78:0:2]}
 C {lab_pin.sym} 920 820 0 0 {name=l106 sig_type=std_logic lab=vss}
-T {long keeper so that set and reset win} 960 800 0 0 0.2 0.2 {}
+T {keeper, minimum, so that the latch regenerates fast after the pulse} 960 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 700 0 0 {name=MJPE[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 730 0 0 {name=l107 sig_type=std_logic lab=qb[78:0:2]}
 C {lab_pin.sym} 1280 700 0 0 {name=l108 sig_type=std_logic lab=q[78:0:2]}
 C {lab_pin.sym} 1320 670 0 0 {name=l109 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 700 0 0 {name=l110 sig_type=std_logic lab=vdd}
 T {keeper, minimum} 1360 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 820 0 0 {name=MJNE[39:0] L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 820 0 0 {name=MJNE[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 790 0 0 {name=l111 sig_type=std_logic lab=qb[78:0:2]}
 C {lab_pin.sym} 1280 820 0 0 {name=l112 sig_type=std_logic lab=q[78:0:2]}
-C {lab_pin.sym} 1320 850 0 0 {name=l113 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 850 0 0 {name=l113 sig_type=std_logic lab=rfoot[78:0:2]}
 C {lab_pin.sym} 1320 820 0 0 {name=l114 sig_type=std_logic lab=vss}
-T {long keeper so that set and reset win} 1360 800 0 0 0.2 0.2 {}
+T {keeper, minimum, so that the latch regenerates fast after the pulse} 1360 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 940 0 0 {name=MFSE[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 910 0 0 {name=l253 sig_type=std_logic lab=sfoot[78:0:2]}
+C {lab_pin.sym} 880 940 0 0 {name=l254 sig_type=std_logic lab=sn[78:0:2]}
+C {lab_pin.sym} 920 970 0 0 {name=l255 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 940 0 0 {name=l256 sig_type=std_logic lab=vss}
+T {foot, minimum, opens the keeper while sn is low, so that the latch is two NAND gates and q is written against nothing} 960 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 940 0 0 {name=MFRE[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 910 0 0 {name=l257 sig_type=std_logic lab=rfoot[78:0:2]}
+C {lab_pin.sym} 1280 940 0 0 {name=l258 sig_type=std_logic lab=sp[78:0:2]}
+C {lab_pin.sym} 1320 970 0 0 {name=l259 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 940 0 0 {name=l260 sig_type=std_logic lab=vss}
+T {foot, minimum, opens the keeper while sp is low, so that the latch is two NAND gates and qb is written against nothing} 1360 920 0 0 0.2 0.2 {}
 T {Flops on odd stages (pfet StrongARM, the compared nodes cross near 0.2 V)} 0 1250 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1700 0 0 {name=MTO[39:0] L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1670 0 0 {name=l175 sig_type=std_logic lab=vdd}
