@@ -164,7 +164,7 @@ while target < 3
     let edge = 3n + probe
     let top = edge + 50p
 * Read 3 ns after the stop edge. A flop read within a few fs of its threshold may still be undecided when
-* its pulse ends, and at ss it then takes up to about 2.1 ns to settle. The loop reads the code much later.
+* its pulse ends, and at ss it then takes up to about 2.1 ns to settle.
     let finish = edge + 3n
     let sample = finish - 20p
     set edge = "$&edge"

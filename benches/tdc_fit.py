@@ -344,7 +344,7 @@ def analyse_thresholds(folder):
         raise FitError(f"the first read gave {codes[0]} of {STAGES}, so the line was not passed before the sample")
 
     # Let the reads miss one constant by less than a first bracket, since the two flop types keep their
-    # own constants and the bisection places both. At ss, -40 C the bounds cross by about 1 ps.
+    # own constants and the bisection places both. At ss, -40 C they once crossed by 0.9 ps.
     offset = threshold_offset(stage_times, delays, codes, BISECT_HALF * fit_step(stage_times))
     thresholds = stage_times + offset
     step = fit_step(thresholds)

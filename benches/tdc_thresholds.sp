@@ -111,8 +111,8 @@ set wr_singlescale
 set wr_vecnames
 
 * clear the flops, then sample after the start edge has left the line, so that no flop loads it
-* Every read ends 2 ns after its stop edge, as in the bisection, because at ss and -40 C the nfet flops
-* finish writing their latches only about 1.2 ns after stop, close to the end of the flop clock pulse.
+* Every read ends 2 ns after its stop edge, past the end of the flop pulse, which comes 1.2 to 1.4 ns
+* after stop at ss. A read taken inside the pulse found latches still being written at ss and -40 C.
 tran 50p 11.3n
 wrdata thresholds_line.txt ref_in start stop xtdc.clk "xtdc.n[1]" "xtdc.n[2]" "xtdc.n[3]" "xtdc.n[4]" "xtdc.n[5]"
 + "xtdc.n[6]" "xtdc.n[7]" "xtdc.n[8]" "xtdc.n[9]" "xtdc.n[10]" "xtdc.n[11]" "xtdc.n[12]" "xtdc.n[13]"
