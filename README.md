@@ -78,7 +78,7 @@ The dco bench sweeps every coarse code at both fine ends with short transients, 
 | Least overlap, five mismatch samples at tt | 54.8 to 56.7% | | | at least 30% |
 | Ring supply sensitivity near 990 MHz, −40 and 125 °C | 741 and 717 MHz/V | 926 and 835 MHz/V | 609 and 604 MHz/V | |
 
-The DCO's crossings of the corners (ss at −40 °C, ff at 1.71 V and 125 °C, MIM high with ff devices and MIM low with ss devices) are in the note on the DCO crossings, and those of the other blocks in the note on the crossings of the blocks. At ss, 1.71 V and −40 °C the TDC's even flops lost some writes until their set-reset latch became two NAND gates, and the tdc bench there now gives a narrowest code of 0.871 of a step (note on the TDC flops at the slow-cold crossing).
+The DCO's crossings of the corners (ss at −40 °C, ff at 1.71 V and 125 °C, MIM high with ff devices and MIM low with ss devices) are in the note on the DCO crossings, and those of the other blocks in the note on the crossings of the blocks. At ss, 1.71 V and −40 °C the TDC's even flops lost some writes until their set-reset latch became two NAND gates, and the tdc bench there now gives a narrowest code of 0.871 of a step over nominal devices and two mismatch samples (schematic) (note on the TDC flops at the slow-cold crossing).
 
 ## Two commands
 

@@ -80,6 +80,8 @@ The runs are `signoff sim signoff/ensclk.toml tdc` at the corner given, with `--
 
 The narrowest code of the five tt samples was 0.813, 0.897, 0.969, 0.910 and 0.726 of a step before the repair and 0.720, 0.801, 0.966, 1.002 and 0.819 after it. The new devices take their own mismatch draws, so a sample after the repair is not the same draw as before it. The ss, 125 °C samples gave a narrowest code of 0.822 and 0.827 before the repair (note on the TDC threshold bisection). The ff row before the repair is a line run and a bisection on a copy of the netlist. The tt, ff and nominal runs after the repair read their bisection at 2 ns and had no read between the rails. A sample of the bench took 4.8 to 7.7 minutes of CPU time, on a machine whose load average was 7 to 9 on 8 cores.
 
+The transfer run at tt with nominal devices (`python3 benches/tdc_fit.py --transfer HEADER NETLIST FOLDER`) read codes 0, 13, 31, 49, 67 and 80 without bubbles after the repair, where it read 66 in place of 67 before. The flop that changed, q[66], sat next to its threshold in that read and settled 1034 ps after stop. Every other flop that changed in a read settled within 473 ps, against 525 ps before. The TDC drew 0.915 mW, against 0.932 mW before.
+
 ## Odd-even skew
 
 At the crossing the odd flops now decide 6.1 ps before the even ones with nominal devices, 0.17 of a step, and 0.8 and 7.4 ps before them in seeds 1 and 2. Before the repair they decided 2.6 ps after the even ones, nominal. No code at the crossing is narrower than half a step: the narrowest is 0.871 of a step, a margin of 0.37 of a step over the bench's gate, and every threshold is bracketed to 0.095 of a step or better. Much of the difference between codes 65 and 66 comes from the line's own stage delays, which alternate between 31.4 and 40.4 ps at the crossing.
