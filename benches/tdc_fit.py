@@ -343,7 +343,9 @@ def analyse_thresholds(folder):
     if codes[0] != STAGES or stage_times[-1] >= delays[0]:
         raise FitError(f"the first read gave {codes[0]} of {STAGES}, so the line was not passed before the sample")
 
-    offset = threshold_offset(stage_times, delays, codes)
+    # Let the reads miss one constant by less than a first bracket, since the two flop types keep their
+    # own constants and the bisection places both. At ss, -40 C they once crossed by 0.9 ps.
+    offset = threshold_offset(stage_times, delays, codes, BISECT_HALF * fit_step(stage_times))
     thresholds = stage_times + offset
     step = fit_step(thresholds)
     dnl, inl = line_errors(thresholds, step)
@@ -359,11 +361,13 @@ def analyse_thresholds(folder):
     }
 
 
-def threshold_offset(stage_times, delays, codes):
+def threshold_offset(stage_times, delays, codes, slack=0.0):
     """Constant from stage crossing to flop threshold that agrees with every read.
 
     A read of code c at delay D puts the thresholds of stages c - 1 and c on either side of D, which
-    bounds the constant. The middle of the bounds that all reads share is returned.
+    bounds the constant. The middle of the bounds that all reads share is returned. The bounds may
+    cross by less than slack, since the flops of the two parities have their own constants: the
+    middle then lies between them.
     """
     stage_times = np.asarray(stage_times, float)
     if len(delays) != len(codes) or not len(delays):
@@ -378,8 +382,8 @@ def threshold_offset(stage_times, delays, codes):
             high = min(high, delay - stage_times[code - 1])
     if not np.isfinite(low) or not np.isfinite(high):
         raise FitError("the reads do not bound the thresholds on both sides")
-    if low >= high:
-        raise FitError("the reads disagree with the stage crossings")
+    if low - high >= slack:
+        raise FitError(f"the reads disagree with the stage crossings by {(low - high) * 1e12:.1f} ps")
     return 0.5 * (low + high)
 
 
@@ -526,6 +530,29 @@ def swept_thresholds(stage_times, offset, located):
     if np.any(np.diff(thresholds) <= 0):
         raise FitError("the swept thresholds do not increase along the line")
     return thresholds
+
+
+def odd_lead(stage_times, located):
+    """How much earlier the odd flops decide after stop than the even ones, from the swept thresholds.
+
+    A flop that samples d after stop reads one when its stage crossing comes at most d after the stop
+    edge, so its threshold less its crossing is -d. The mean of that constant over the swept odd stages,
+    less the mean over the swept even stages, is the lead of the odd flops, positive when they decide
+    first. Taking it against the crossings leaves out the alternation of the line's own stage delays.
+    """
+    stage_times = np.asarray(stage_times, float)
+    if stage_times.ndim != 1 or not np.all(np.isfinite(stage_times)):
+        raise FitError("the stage crossings must be a list of finite times")
+    constants = {0: [], 1: []}
+    for stage, delay in located.items():
+        if int(stage) != stage or not 0 <= stage < stage_times.size:
+            raise FitError(f"swept stage {stage} lies outside the line")
+        if not np.isfinite(delay):
+            raise FitError(f"the threshold of stage {stage} is not a number")
+        constants[int(stage) % 2].append(delay - stage_times[int(stage)])
+    if not constants[0] or not constants[1]:
+        raise FitError("the lead of the odd flops needs a swept threshold of each parity")
+    return float(np.mean(constants[1]) - np.mean(constants[0]))
 
 
 def line_errors(thresholds, step):

@@ -82,7 +82,7 @@ The dco bench sweeps every coarse code at both fine ends with short transients, 
 | Supply sensitivity near 990 MHz, ring and code drivers on the DCO rail, −40 and 125 °C | 685 and 642 MHz/V | 844 and 735 MHz/V | 568 and 553 MHz/V | |
 | DCO rail ripple at 10 MHz that keeps the sideband at −32 dBc, −40 and 125 °C | 0.73 and 0.78 mV | 0.60 and 0.68 mV | 0.88 and 0.91 mV | |
 
-The DCO's crossings of the corners (ss at −40 °C, ff at 1.71 V and 125 °C, MIM high with ff devices and MIM low with ss devices) are in the note on the DCO crossings, and those of the other blocks in the note on the crossings of the blocks.
+The DCO's crossings of the corners (ss at −40 °C, ff at 1.71 V and 125 °C, MIM high with ff devices and MIM low with ss devices) are in the note on the DCO crossings, and those of the other blocks in the note on the crossings of the blocks. At ss, 1.71 V and −40 °C the TDC's even flops lost some writes until their set-reset latch became two NAND gates, and the tdc bench there now gives a narrowest code of 0.871 of a step over nominal devices and two mismatch samples (schematic) (note on the TDC flops at the slow-cold crossing).
 
 ## Two commands
 
