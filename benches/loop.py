@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """ensclk loop bench"""
 
+import dataclasses
 import math
 import os
 import re
@@ -42,9 +43,10 @@ STEP_LEAST_CODES = 8
 STEP_AIM_CODES = 11
 TRANSISTOR_WINDOW = (60e-12, 100e-12)
 TRANSISTOR_FLOOR_MARGIN = 20e-12
+# The ten-cycle run has landed 7 to 10 ps above its aim at ss, because its own lock point came out earlier
+# than the step run's
+TRANSISTOR_TOP_MARGIN = 15e-12
 SETTLE_PROBE_CYCLES = 7
-LOCK_PROBE_CYCLES = 4
-TRANSISTOR_PROBE_CYCLES = 7
 CLOSE_AFTER = 2
 LOGIC_LATENCY = 2
 FIRST_REFERENCE_EDGE = 6e-9
@@ -57,6 +59,14 @@ RING_SETTLING = 3e-9
 ACQUIRE_CHOICES = range(0, 17)
 ACQUIRE_PPM = 50
 GAIN_SPREAD = 0.10
+REFERENCE_DELAYS = (-4e-9, 6e-9)
+DELAY_GRID = 2e-12
+LAUNCH_SETUP = 0.3e-9
+LAUNCH_CLEARANCE = 0.2e-9
+STEP_AIM_SPREAD = 2
+# The settling loop read its target code 9 to 33 ps later than the step run in the loop bench runs of 862bc4b
+# and the clean-clone CI run of 3354423, so its aim against the step run's lock point is raised by about the middle
+SETTLE_LOCK_ALLOWANCE = 25e-12
 TRANSISTOR_OPTIONS = "method=trap klu reltol=2e-3"
 SETTLE_OPTIONS = "method=trap klu reltol=4e-3"
 SUPPLIES = ("vdd_ref", "vdd_dco", "vdd_div", "vdd_ret", "vdd_tdc", "vdd_out", "vdd_buf")
@@ -73,6 +83,10 @@ RAMP_SHARE = 0.6
 
 class BenchError(RuntimeError):
     pass
+
+
+class UnclosedError(BenchError):
+    """A run whose logic edges hold no feedback edge where its loop closes."""
 
 
 def say(text):
@@ -247,7 +261,7 @@ def fit_edges(where, dco):
         f"edges {rise * 1e12:.1f} ps rising and {fall * 1e12:.1f} ps falling (20-80%), divider delay "
         f"{delay * 1e12:.1f} ps ({seconds:.0f} s)")
     return {"rise": rise, "fall": fall, "divider_delay": delay, "period": 1 / frequency, "duty": duty, "cpu_s": seconds,
-            "ring_gain": gain}
+            "ring_gain": gain, "dco_rising": dco_rising, "divider_rising": divider_rising}
 
 
 def fit_tdc(where):
@@ -671,12 +685,6 @@ def probe_state(path, wave, probes, vdd):
     return {"cycles": cycles, "found": found, "codes": codes, "closing": closing_cycle(cycles, codes)}
 
 
-def transistor_probe_deck(where, values, index):
-    name = f"transistor_probe{index}"
-    return deck(where, "transistor", build_logic(where, values, name), stop_time(0.0, TRANSISTOR_PROBE_CYCLES), 0.0, name,
-                with_tdc=False)
-
-
 def step_aim(step, least=STEP_LEAST, codes=STEP_AIM_CODES):
     """Start error of the step run: early by enough codes that a miss of a few still leaves a step of eight.
 
@@ -688,38 +696,224 @@ def step_aim(step, least=STEP_LEAST, codes=STEP_AIM_CODES):
     return -max(least + 2 * step, codes * step)
 
 
-def step_failures(error, step, least=STEP_LEAST, codes=STEP_LEAST_CODES):
-    """Why the step run's start is too small to judge the model by, if it is."""
-    size = max(least, codes * step)
+def step_failures(error, step, codes=None, least=STEP_LEAST, count=STEP_LEAST_CODES, stages=STAGES):
+    """Why the step run's start cannot judge the model, if it cannot: too small, or read at an end of the line."""
+    size = max(least, count * step)
+    failures = []
     if not abs(error) >= size:
-        return [f"the step run starts {error * 1e12:.1f} ps from lock, less than {size * 1e12:.0f} ps "
-                f"({codes} codes of {step * 1e12:.1f} ps, and at least {least * 1e12:.0f} ps)"]
-    return []
+        failures.append(f"the step run starts {error * 1e12:.1f} ps from lock, less than {size * 1e12:.0f} ps "
+                        f"({count} codes of {step * 1e12:.1f} ps, and at least {least * 1e12:.0f} ps)")
+    ends = [] if codes is None else [code for code in codes if not 0 < code < stages]
+    if ends:
+        failures.append(f"the step run read {len(ends)} saturated codes in its tracked cycles, so its start is "
+                        f"not on the line")
+    return failures
 
 
-def ring_frequency(state):
-    """Mean DCO frequency of a probe over its second half, once the ring has settled from its start."""
-    edges = state["found"]["dco"]
-    return loop_measure.mean_frequency(edges, edges[len(edges) // 2], edges[-1])
+def transistor_aim(floor, window=TRANSISTOR_WINDOW, aim=TRANSISTOR_START_AIM, margin=TRANSISTOR_FLOOR_MARGIN,
+                   top_margin=TRANSISTOR_TOP_MARGIN):
+    """Start error to aim the transistor run at: near aim, and clear of the floor where the floor is high.
 
-
-def closing_error(state, duty, lock):
-    closing = state["closing"]
-    return loop_measure.phase_errors(state["cycles"][closing:closing + 1], duty, lock)[0]
-
-
-def transistor_aim(floor, window=TRANSISTOR_WINDOW, aim=TRANSISTOR_START_AIM, margin=TRANSISTOR_FLOOR_MARGIN):
-    """Start error to aim the transistor run at: near aim, and clear of the floor where the floor is high."""
+    The aim stays top_margin below the window's top, unless that would bring it within a third of the
+    room above the floor.
+    """
     target = max(aim, min(floor + margin, (floor + window[1]) / 2))
+    target = min(target, max(window[1] - top_margin, floor + (window[1] - floor) / 3))
     if not window[0] <= target <= window[1] or target <= floor:
         raise BenchError(f"no start between the floor of {floor * 1e12:.1f} ps and {window[1] * 1e12:.0f} ps")
     return target
 
 
-def shifted(delay, error, target):
-    """Reference delay that moves a start error to the target; a later reference edge lowers the error."""
-    delay = (delay + error - target) % REFERENCE_PERIOD
-    return delay - REFERENCE_PERIOD if delay > REFERENCE_PERIOD / 2 else delay
+def window_failures(error, window=TRANSISTOR_WINDOW):
+    """Why the ten-cycle run's start lies outside its window, if it does."""
+    if not window[0] <= error <= window[1]:
+        return [f"the ten-cycle run starts {error * 1e12:.1f} ps from lock, outside {window[0] * 1e12:.0f} to "
+                f"{window[1] * 1e12:.0f} ps"]
+    return []
+
+
+def ring_duty_error(settle_duty, rise, fall, share=RAMP_SHARE):
+    """Duty error of the loop on transistors, from the settling probe's and the ring's own edges.
+
+    The behavioural DCO's linear ramps cross mid-supply half a ramp after their edges, and the rising
+    ramp is the longer, so the settling loop's falling path reads (t_rise - t_fall) / 2 early against
+    the ring's.
+    """
+    if not all(math.isfinite(value) for value in (settle_duty, rise, fall)) or min(rise, fall) <= 0:
+        raise BenchError("the ring's duty error needs a finite probe figure and positive edge times")
+    return settle_duty + (rise - fall) / (2 * share)
+
+
+# Aim
+
+@dataclasses.dataclass
+class Timeline:
+    """What fixes the closing cycle of a run before its loop acts.
+
+    dco holds the rising DCO edges and first the index of the one that the divider's first edge
+    follows, by divider_delay. launches holds rows (time, modulus, accumulator), and code_times and
+    references the logic's and the reference's rising edges, all at the run's own reference delay.
+    retimer is the delay from the DCO edge after a divider edge to the feedback edge on the rising
+    path, and modulus the divide before the logic's first launch.
+    """
+
+    dco: np.ndarray
+    first: int
+    divider_delay: float
+    launches: np.ndarray
+    code_times: np.ndarray
+    references: np.ndarray
+    retimer: float
+    duty: float
+    modulus: int
+
+
+def timeline_from(dco, divider, launches, code_times, references, retimer, duty, modulus):
+    """A timeline from edge times, checked, with the divider's first edge after the first DCO edge.
+
+    The divider's output glitches while the rails ramp, before the ring's first edge, so that edge
+    does not start a count.
+    """
+    def edges(name, values, least=2):
+        array = np.asarray(values, float)
+        if array.ndim != 1 or array.size < least or not np.all(np.isfinite(array)) or np.any(np.diff(array) <= 0):
+            raise BenchError(f"the aim needs at least {least} rising {name} times")
+        return array
+
+    dco, divider = edges("DCO edge", dco), edges("divider edge", divider, 1)
+    code_times, references = edges("logic edge", code_times, CLOSE_AFTER + 2), edges("reference edge", references)
+    launches = np.asarray(launches, float)
+    if launches.ndim != 2 or launches.shape[1] != 3 or launches.shape[0] < 1 or not np.all(np.isfinite(launches)):
+        raise BenchError("the aim needs launch rows of time, modulus and accumulator")
+    if not (math.isfinite(retimer) and retimer > 0 and math.isfinite(duty)):
+        raise BenchError("the aim needs a positive retimer delay and a finite duty error")
+    if isinstance(modulus, bool) or not float(modulus).is_integer() or not 2 <= modulus <= 16:
+        raise BenchError(f"the first divide {modulus!r} is not a divider ratio")
+    started = divider[divider > dco[0]]
+    if started.size == 0:
+        raise BenchError("no divider edge follows the first DCO edge")
+    first = int(np.searchsorted(dco, started[0]) - 1)
+    return Timeline(dco, first, float(started[0] - dco[first]), launches, code_times, references, float(retimer),
+                    float(duty), int(modulus))
+
+
+def scaled(timeline, ratio):
+    """The timeline of a ring whose period is ratio times longer, started at the same edge."""
+    if not (math.isfinite(ratio) and 0.9 < ratio < 1.1):
+        raise BenchError(f"a period ratio of {ratio!r} is no fine-code change")
+    dco = timeline.dco[0] + (timeline.dco - timeline.dco[0]) * ratio
+    return dataclasses.replace(timeline, dco=dco)
+
+
+def extended(dco, end, count=10):
+    """DCO edges carried on past end with the mean period of the last count edges."""
+    period = float(np.mean(np.diff(dco[-count:])))
+    if not period > 0:
+        raise BenchError("the DCO edges have no period to carry on with")
+    if dco[-1] >= end:
+        return dco
+    more = int(math.ceil((end - dco[-1]) / period)) + 1
+    return np.concatenate([dco, dco[-1] + period * np.arange(1, more + 1)])
+
+
+def predict_start(timeline, delay, lock, close_after=CLOSE_AFTER, setup=LAUNCH_SETUP):
+    """Start error of a run moved by delay, and the least clearance between a launch and a divider edge.
+
+    Moving the reference moves the logic's launches and code edges, while the divider counts from its
+    own first edge. Each divider edge takes the launch that arrived setup before it, so a launch that
+    crosses a divider edge moves every later edge by a DCO period. The feedback edge, its reference and
+    its code follow the measurement's own rules, and the error is the cancelled delay against lock.
+    """
+    launches = timeline.launches + [delay, 0.0, 0.0]
+    code_times, references = timeline.code_times + delay, timeline.references + delay
+    closing_code = code_times[close_after + 1]
+    dco = extended(timeline.dco, closing_code + 2 * REFERENCE_PERIOD)
+    index, clearance = timeline.first, math.inf
+    while True:
+        edge = dco[index] + timeline.divider_delay
+        for launch in launches[:, 0]:
+            # Measure a launch against the window from setup before the edge to the edge itself
+            if launch < edge - setup:
+                clearance = min(clearance, edge - setup - launch)
+            elif launch > edge:
+                clearance = min(clearance, launch - edge)
+            else:
+                clearance = 0.0
+        arrived = np.flatnonzero(launches[:, 0] < edge - setup)
+        latched = launches[arrived[-1]] if arrived.size else None
+        following = index + (int(latched[1]) if latched is not None else timeline.modulus)
+        if following + 1 >= dco.size:
+            raise BenchError("the DCO edges end before the closing cycle")
+        if latched is not None:
+            residue = latched[2] / 2 ** loop_measure.FRACTION_BITS
+            sel = int(residue >= 0.5)
+            end = dco[following] + timeline.divider_delay
+            launch = dco[np.searchsorted(dco, end, side="right")]
+            period = float(np.mean(np.diff(dco[index + 1:following + 1])))
+            feedback = launch + timeline.retimer + sel * (period / 2 + timeline.duty)
+            if feedback > closing_code:
+                raise UnclosedError(f"no feedback edge of the run moved by {delay * 1e12:.0f} ps falls before "
+                                 f"its logic edge at {closing_code * 1e9:.3f} ns")
+            if feedback > code_times[close_after]:
+                earlier = references[references < feedback]
+                if earlier.size == 0:
+                    raise BenchError(f"no reference edge comes before the feedback edge at {feedback * 1e9:.3f} ns")
+                reference = earlier[-1]
+                error = feedback - reference + (residue - sel / 2) * period - timeline.duty * sel - lock
+                return float(error), float(clearance)
+        index = following
+
+
+def aim_delay(timeline, lock, target, low, high, delays=REFERENCE_DELAYS, grid=DELAY_GRID,
+              clearance=LAUNCH_CLEARANCE):
+    """Reference delay whose start lies nearest target within low to high, every launch clear of the divider.
+
+    The search runs over a whole reference period of delays, so that a start one DCO period off, where a
+    launch has crossed a divider edge, is found and passed over.
+    """
+    if not low <= target <= high:
+        raise BenchError(f"the aim {target * 1e12:.1f} ps lies outside {low * 1e12:.1f} to {high * 1e12:.1f} ps")
+    best = None
+    for delay in np.arange(delays[0], delays[1], grid):
+        try:
+            error, clear = predict_start(timeline, delay, lock)
+        except UnclosedError:
+            continue
+        if low <= error <= high and clear >= clearance:
+            miss = abs(error - target)
+            if best is None or miss < best[0]:
+                best = (miss, float(delay), error, clear)
+    if best is None:
+        raise BenchError(f"no reference delay from {delays[0] * 1e9:.1f} to {delays[1] * 1e9:.1f} ns starts the run "
+                         f"between {low * 1e12:.1f} and {high * 1e12:.1f} ps with every launch "
+                         f"{clearance * 1e12:.0f} ps clear of the divider's edges")
+    return best[1:]
+
+
+def probe_timeline(state, launches, retimer, duty, modulus):
+    """Timeline of a run from its own waveforms and logs."""
+    found = state["found"]
+    return timeline_from(found["dco"], found["divider"], launches, state["codes"][:, 0], found["ref"], retimer, duty,
+                         modulus)
+
+
+def retimer_delay(cycles, dco_rising):
+    """Median delay from the DCO edge after a divider edge to the feedback edge, over the rising-path cycles."""
+    delays = []
+    for cycle in cycles:
+        launch = dco_rising[dco_rising > cycle.end]
+        if cycle.sel == 0 and np.isfinite(cycle.feedback) and launch.size and launch[0] < cycle.feedback:
+            delays.append(cycle.feedback - launch[0])
+    if not delays:
+        raise BenchError("no rising-path cycle gives the retimer's delay")
+    return float(np.median(delays))
+
+
+def launches_of(path):
+    """Launch rows of a run, in seconds."""
+    rows = read_log(Path(path).parent / "launches.log", 3)
+    rows[:, 0] *= 1e-12
+    return rows
 
 
 def run_figures(path, wave, probes, vdd, step=None):
@@ -841,91 +1035,114 @@ def main():
     if peaking >= 2.0:
         raise BenchError(f"the gains peak {peaking:.2f} dB after trim")
 
-    # Probe both loops open without the detector, for the duty error and the start of each ring
+    # Probe the settling loop open without the detector, for its duty error, divider delay and start
     law = edges | dco | {"tdivider": edges["divider_delay"] - BRIDGE_DELAY}
     if law["tdivider"] <= 0:
         raise BenchError(f"the divider delay {edges['divider_delay'] * 1e12:.0f} ps is below the bridges' own")
     probe_values = values | {"open_loop": True, "lms": False}
     settle_probe, settle_probes, _ = deck(where, "settle", build_logic(where, probe_values, "settle_probe"),
                                          stop_time(0.0, SETTLE_PROBE_CYCLES), 0.0, "settle_probe", with_tdc=False, law=law)
-    transistor_probe, transistor_probes, _ = transistor_probe_deck(where, probe_values, 0)
-    settle_process, transistor_process = start(settle_probe), start(transistor_probe)
-    settle_wave, settle_seconds = finish(settle_probe, settle_process)
-    transistor_wave, transistor_seconds = finish(transistor_probe, transistor_process)
+    settle_wave, settle_seconds = simulate(settle_probe)
     settle_state = probe_state(settle_probe, settle_wave, settle_probes, where["vdd"])
-    transistor_state = probe_state(transistor_probe, transistor_wave, transistor_probes, where["vdd"])
     duty = loop_measure.duty_error(settle_state["cycles"], settle_state["found"]["dco"])
     realized = loop_measure.follow_delay(settle_state["found"]["dco"], settle_state["found"]["divider"])
     law["tdivider"] += edges["divider_delay"] - realized
     say(f"settling probe: duty error {duty * 1e12:.1f} ps, divider delay {realized * 1e12:.1f} ps against "
         f"{edges['divider_delay'] * 1e12:.1f} ps fitted, so the run's digital delay is {law['tdivider'] * 1e12:.1f} ps "
         f"({settle_seconds:.0f} s)")
-    ring = ring_frequency(transistor_state)
-    transistor_duty = loop_measure.duty_error(transistor_state["cycles"], transistor_state["found"]["dco"])
-    transistor_fine = int(round(values["fine"] + (CHANNEL_HZ - ring) / edges["ring_gain"]))
-    say(f"transistor probe: ring at {ring / 1e6:.3f} MHz on fine {values['fine']}, so its preset is {transistor_fine}, "
-        f"duty error {transistor_duty * 1e12:.1f} ps ({transistor_seconds:.0f} s)")
-    if not 0 <= transistor_fine <= 64:
-        raise BenchError(f"the transistor run's fine preset {transistor_fine} lies outside the bank")
+    phases["settle_probe"] = settle_seconds
 
-    # Probe the settling loop with its detector near its aim, for the lock point of the loop. Beside it, start
-    # the transistor loop early by several codes: its step response is what the model is judged on, and its
-    # own codes place the lock point that the ten-cycle run is aimed from
-    lock_delay = shifted(0.0, closing_error(settle_state, duty, fit_lock(tdc)), SETTLE_START_AIM)
-    lock_probe, lock_probes, _ = deck(where, "settle", build_logic(where, probe_values, "settle_lock_probe"),
-                                      stop_time(lock_delay, LOCK_PROBE_CYCLES), lock_delay, "lock_probe", law=law)
-    fit_floor = loop_measure.correction_floor(design.kp_code.value, design.ki_code.value, tdc["step"])
+    # Aim the step run on the ring's own start from the edge fit, with the probe's launches, logic edges and
+    # retimer, since the divider of a closed run counts from power-up whatever the reference delay
+    first_modulus = cosim_presets.channel(CHANNEL_HZ)[0]
+    probe_launches = launches_of(settle_probe)
+    retimer = retimer_delay(settle_state["cycles"], settle_state["found"]["dco"])
+    ring_duty = ring_duty_error(duty, edges["rise"], edges["fall"])
+    ring_start = timeline_from(edges["dco_rising"], edges["divider_rising"], probe_launches,
+                               settle_state["codes"][:, 0], settle_state["found"]["ref"], retimer, ring_duty,
+                               first_modulus)
     step_target = step_aim(tdc["step"])
-    step_delay = shifted(0.0, closing_error(transistor_state, transistor_duty, fit_lock(tdc)), step_target)
+    aim_spread = STEP_AIM_SPREAD * tdc["step"]
+    step_delay, step_predicted, step_clearance = aim_delay(scaled(ring_start, dco["period"] / edges["period"]),
+                                                           fit_lock(tdc), step_target, step_target - aim_spread,
+                                                           step_target + aim_spread)
+    fit_floor = loop_measure.correction_floor(design.kp_code.value, design.ki_code.value, tdc["step"])
+    say(f"step run: aimed at {step_target * 1e12:.1f} ps on fine {values['fine']} with a ring duty error of "
+        f"{ring_duty * 1e12:.1f} ps, reference moved {step_delay * 1e12:+.0f} ps for a start of "
+        f"{step_predicted * 1e12:.1f} ps against the TDC fit's lock point, launches {step_clearance * 1e9:.2f} ns clear "
+        f"of the divider's edges")
     run_values = values | {"close_after": CLOSE_AFTER, "d": duty / tdc["step"]}
-    transistor_values = run_values | {"fine": transistor_fine, "d": transistor_duty / tdc["step"]}
-    step_path, step_probes, _ = deck(where, "transistor", build_logic(where, transistor_values, "transistor_step"),
+    step_values = run_values | {"d": ring_duty / tdc["step"]}
+    step_path, step_probes, _ = deck(where, "transistor", build_logic(where, step_values, "transistor_step"),
                                      stop_time(step_delay, TRANSISTOR_CYCLES), step_delay, "transistor_step")
     began = time.time()
-    step_process = start(step_path)
-    lock_wave, lock_seconds = simulate(lock_probe)
-    lock_state = probe_state(lock_probe, lock_wave, lock_probes, where["vdd"])
-    lock, lock_step = loop_measure.lock_point(lock_state["cycles"][lock_state["closing"]:], TARGET_CODE, STAGES)
-    say(f"lock probe: lock point {lock * 1e12:.1f} ps ({(lock - fit_lock(tdc)) * 1e12:+.1f} ps from the TDC fit), "
-        f"step {lock_step * 1e12:.2f} ps, closing error {closing_error(lock_state, duty, lock) * 1e12:.0f} ps "
-        f"({lock_seconds:.0f} s)")
-    phases |= {"settle_probe": settle_seconds, "transistor_probe": transistor_seconds, "lock_probe": lock_seconds}
+    step_wave, step_seconds = simulate(step_path)
 
-    # Start the settling run as soon as its aim is known, while the step run goes on
-    settle_delay = shifted(lock_delay, closing_error(lock_state, duty, lock), SETTLE_START_AIM)
-    settle_path, settle_probes, _ = deck(where, "settle", build_logic(where, run_values, "settle"),
-                                         stop_time(settle_delay, SETTLE_CYCLES), settle_delay, "settle", law=law)
-    settle_process = start(settle_path)
-
-    # Aim the ten-cycle run from the step run's start error against the step run's own lock point, placed with
-    # the line's step, since a slope fitted on a few codes scatters by a quarter at ss
-    step_wave, step_seconds = finish(step_path, step_process)
+    # Measure the step run against its own lock point, placed with the line's step, since a slope fitted on a
+    # few codes scatters by a quarter at ss
     stepped = run_figures(step_path, step_wave, step_probes, where["vdd"], tdc["step"])
     step_closing = stepped["closing"]
     if len(stepped["cycles"]) < step_closing + TRANSISTOR_CYCLES:
         raise BenchError(f"the step run has {len(stepped['cycles']) - step_closing} cycles from its closing one, "
                          f"not {TRANSISTOR_CYCLES}")
     step_error = stepped["errors"][step_closing]
-    target = transistor_aim(fit_floor)
-    transistor_delay = shifted(step_delay, step_error, target)
-    say(f"step run: start {step_error * 1e12:.1f} ps ({step_error / tdc['step']:+.1f} codes, aimed at "
-        f"{step_target * 1e12:.1f} ps) against its own lock point {stepped['lock'] * 1e12:.1f} ps "
-        f"({(stepped['lock'] - lock) * 1e12:+.1f} ps from the lock probe's), duty error {stepped['duty'] * 1e12:.1f} ps; "
-        f"the ten-cycle run is moved {(target - step_error) * 1e12:+.1f} ps to start at {target * 1e12:.1f} ps "
-        f"({step_seconds:.0f} s)")
+    step_codes = [cycle.code for cycle in stepped["cycles"][step_closing:step_closing + TRANSISTOR_CYCLES]]
     for index, (cycle, error) in enumerate(zip(stepped["cycles"], stepped["errors"])):
         say(f"step cycle {index:2d} at {cycle.feedback * 1e9:7.2f} ns: count {cycle.count} of {cycle.commanded}, "
             f"sel {cycle.sel}, code {cycle.code:4.0f}, phase error {error * 1e12:7.1f} ps"
             + ", loop closes" * (index == step_closing))
+    step_held = loop_measure.held_until(stepped["codes"], values["fine"])
+    step_frequency = loop_measure.whole_cycle_frequency(stepped["found"]["dco"], stepped["found"]["divider"],
+                                                        max(stepped["codes"][0, 0], RING_SETTLING), step_held)
+    transistor_fine = int(round(values["fine"] + (CHANNEL_HZ - step_frequency) / edges["ring_gain"]))
+    say(f"step run: start {step_error * 1e12:.1f} ps ({step_error / tdc['step']:+.1f} codes, predicted "
+        f"{step_predicted * 1e12:.1f} ps against the TDC fit's lock point) against its own lock point "
+        f"{stepped['lock'] * 1e12:.1f} ps ({(stepped['lock'] - fit_lock(tdc)) * 1e12:+.1f} ps from the TDC fit's), "
+        f"duty error {stepped['duty'] * 1e12:.1f} ps, ring at {step_frequency / 1e6:.3f} MHz on fine {values['fine']}, "
+        f"so the ten-cycle run takes fine {transistor_fine} ({step_seconds:.0f} s)")
+    failures += step_failures(step_error, tdc["step"], step_codes)
+    if not 0 <= transistor_fine <= 64:
+        raise BenchError(f"the ten-cycle run's fine preset {transistor_fine} lies outside the bank")
+
+    # Aim the ten-cycle run on the step run's own start, with its ring moved to the new preset
+    step_start = probe_timeline(stepped, launches_of(step_path),
+                                retimer_delay(stepped["cycles"], stepped["found"]["dco"]), stepped["duty"],
+                                first_modulus)
+    step_start = dataclasses.replace(step_start, dco=step_start.dco[step_start.dco <= step_held])
+    base, _ = predict_start(step_start, 0.0, stepped["lock"])
+    preset_frequency_aim = step_frequency + (transistor_fine - values["fine"]) * edges["ring_gain"]
+    target = transistor_aim(fit_floor)
+    shift, transistor_predicted, transistor_clearance = aim_delay(
+        scaled(step_start, step_frequency / preset_frequency_aim), stepped["lock"] - (step_error - base), target,
+        max(TRANSISTOR_WINDOW[0], fit_floor), TRANSISTOR_WINDOW[1], delays=(REFERENCE_DELAYS[0] - step_delay,
+                                                                           REFERENCE_DELAYS[1] - step_delay))
+    transistor_delay = step_delay + shift
+    transistor_values = run_values | {"fine": transistor_fine, "d": stepped["duty"] / tdc["step"]}
+    say(f"ten-cycle run: aimed at {target * 1e12:.1f} ps, reference moved {shift * 1e12:+.1f} ps from the step run's "
+        f"for a start of {transistor_predicted * 1e12:.1f} ps, launches {transistor_clearance * 1e9:.2f} ns clear of "
+        f"the divider's edges")
+
+    # Aim the settling run on the probe's own start against the step run's lock point
+    settle_lock = stepped["lock"] + SETTLE_LOCK_ALLOWANCE
+    settle_start = probe_timeline(settle_state, probe_launches, retimer, duty, first_modulus)
+    settle_delay, settle_predicted, settle_clearance = aim_delay(settle_start, settle_lock, SETTLE_START_AIM,
+                                                                 SETTLE_START_LEAST, SETTLE_START_AIM + aim_spread)
+    say(f"settling run: aimed at {SETTLE_START_AIM * 1e12:.0f} ps against the step run's lock point and "
+        f"{SETTLE_LOCK_ALLOWANCE * 1e12:.0f} ps, reference moved {settle_delay * 1e12:+.0f} ps for a start of "
+        f"{settle_predicted * 1e12:.1f} ps, launches {settle_clearance * 1e9:.2f} ns clear of the divider's edges")
+
+    # Run the settling and ten-cycle runs side by side
+    settle_path, settle_probes, _ = deck(where, "settle", build_logic(where, run_values, "settle"),
+                                         stop_time(settle_delay, SETTLE_CYCLES), settle_delay, "settle", law=law)
     transistor_path, transistor_probes, supplies = deck(where, "transistor", build_logic(where, transistor_values, "transistor"),
                                                         stop_time(transistor_delay, TRANSISTOR_CYCLES), transistor_delay,
                                                         "transistor")
-    transistor_process = start(transistor_path)
+    settle_process, transistor_process = start(settle_path), start(transistor_path)
     transistor_wave, transistor_seconds = finish(transistor_path, transistor_process)
     settle_wave, settle_seconds = finish(settle_path, settle_process)
-    say(f"settling run {settle_seconds / 60:.1f} min, step run {step_seconds / 60:.1f} min and ten-cycle run "
+    say(f"step run {step_seconds / 60:.1f} min, settling run {settle_seconds / 60:.1f} min and ten-cycle run "
         f"{transistor_seconds / 60:.1f} min of CPU time, {(time.time() - began) / 60:.1f} min of wall time from the "
-        f"lock probe's start")
+        f"step run's start")
 
     # Measure the settling run against its own lock point
     settle = run_figures(settle_path, settle_wave, settle_probes, where["vdd"])
@@ -976,8 +1193,7 @@ def main():
     preset_frequency = loop_measure.whole_cycle_frequency(transistor["found"]["dco"], transistor["found"]["divider"],
                                                           max(transistor["codes"][0, 0], RING_SETTLING), held)
     run_gain, run_gain_intervals = loop_measure.run_fine_gain(transistor["found"]["dco"], transistor["codes"], held)
-    step_gain, step_gain_intervals = loop_measure.run_fine_gain(stepped["found"]["dco"], stepped["codes"],
-                                                                loop_measure.held_until(stepped["codes"], transistor_fine))
+    step_gain, step_gain_intervals = loop_measure.run_fine_gain(stepped["found"]["dco"], stepped["codes"], step_held)
     spread, spread_failures = gain_spread({"edge fit": edges["ring_gain"], "ten-cycle run": run_gain,
                                            "step run": step_gain})
     say(f"fine gains: {edges['ring_gain'] / 1e6:.3f} MHz/LSB from the edge fit started like the loop, "
@@ -999,36 +1215,37 @@ def main():
         "transistor_preset_frequency_mhz": preset_frequency / 1e6,
         "transistor_held_until_ns": held * 1e9,
         "transistor_run_gain_mhz_per_lsb": run_gain / 1e6,
-        "transistor_probe_frequency_mhz": ring / 1e6,
+        "transistor_predicted_start_ps": transistor_predicted * 1e12,
         "step_start_phase_error_ps": step_error * 1e12,
         "step_start_codes": step_error / tdc["step"],
         "step_lock_point_ps": stepped["lock"] * 1e12,
         "step_duty_error_ps": stepped["duty"] * 1e12,
+        "step_aim_ps": step_target * 1e12,
+        "step_predicted_start_ps": step_predicted * 1e12,
+        "step_preset_fine": values["fine"],
         "transistor_aim_ps": target * 1e12,
         "transistor_preset_fine": transistor_fine,
+        "settle_predicted_start_ps": settle_predicted * 1e12,
+        "launch_clearance_ns": min(step_clearance, transistor_clearance, settle_clearance) * 1e9,
         "analog_power_mw": sum(power.values()) * 1e3,
         **{f"power_{supply.removeprefix('vdd_')}_mw": value * 1e3 for supply, value in power.items()},
     }
     failures += start_failures(start_error, fit_floor)
-    failures += step_failures(step_error, tdc["step"])
+    failures += window_failures(start_error)
 
     # Start the model from the state of each run, with the DCO gain and TDC step of the block fits, and judge
     # it on the step run
     began = time.process_time()
     law_period = law["period"] + (values["fine"] - law["fine"]) * law["fine_step"]
-    step_held = loop_measure.held_until(stepped["codes"], transistor_fine)
-    step_frequency = loop_measure.whole_cycle_frequency(stepped["found"]["dco"], stepped["found"]["divider"],
-                                                        max(stepped["codes"][0, 0], RING_SETTLING), step_held)
     step_agreement, step_model = agreement(
         {**stepped, "errors": stepped["errors"][:step_closing + TRANSISTOR_CYCLES]},
-        model_blocks(dco, tdc["step"], transistor_duty), design, acquire, transistor_values,
-        step_frequency / CHANNEL_HZ - 1)
+        model_blocks(dco, tdc["step"], ring_duty), design, acquire, step_values, step_frequency / CHANNEL_HZ - 1)
     for index, (measured, modelled) in enumerate(zip(stepped["errors"][step_closing:], step_model)):
         say(f"step cycle {index:2d} from closing: run {measured * 1e12:7.1f} ps, model {modelled * 1e12:7.1f} ps")
     settle_agreement, _ = agreement(settle, model_blocks(dco, tdc["step"], duty), design, acquire, run_values,
                                     1 / (law_period * CHANNEL_HZ) - 1)
     transistor_agreement, _ = agreement({**transistor, "errors": transistor["errors"][:closing + TRANSISTOR_CYCLES]},
-                                        model_blocks(dco, tdc["step"], transistor_duty), design, acquire,
+                                        model_blocks(dco, tdc["step"], ring_duty), design, acquire,
                                         transistor_values, preset_frequency / CHANNEL_HZ - 1)
     phases["model"] += time.process_time() - began
     phases |= {"step": step_seconds, "settle": settle_seconds, "transistor": transistor_seconds}
@@ -1053,9 +1270,9 @@ def main():
         "divider_delay_ps": edges["divider_delay"] * 1e12,
         "tdc_step_ps": tdc["step"] * 1e12,
         "fit_lock_point_ps": fit_lock(tdc) * 1e12,
-        "probe_lock_point_ps": lock * 1e12,
         "settle_probe_duty_error_ps": duty * 1e12,
-        "transistor_probe_duty_error_ps": transistor_duty * 1e12,
+        "ring_duty_error_ps": ring_duty * 1e12,
+        "retimer_delay_ps": retimer * 1e12,
     }
     for name, value in results.items():
         print(f"{name} = {value:.6g}")

@@ -149,12 +149,6 @@ def test_closing_cycle_must_exist():
         loop.closing_cycle(cycles, codes[:loop.CLOSE_AFTER + 1])
 
 
-def test_a_late_start_moves_the_reference_later():
-    assert loop.shifted(0.0, 300e-12, 80e-12) == pytest.approx(220e-12)
-    assert loop.shifted(1e-9, -100e-12, 80e-12) == pytest.approx(0.82e-9)
-    assert loop.shifted(0.0, -6e-9, 0.0) == pytest.approx(4e-9)
-
-
 def test_supply_power_counts_current_drawn_from_the_source():
     time = np.linspace(0, 10e-9, 101)
     wave = {"time": time, "i(vvdd_dco)": np.full_like(time, -2e-3), "i(vvdd_tdc)": np.full_like(time, -1e-3)}
@@ -370,6 +364,28 @@ def test_step_run_must_start_eight_codes_and_200_ps_out(error, step, count):
     assert len(loop.step_failures(error, step)) == count
 
 
+@pytest.mark.parametrize("codes, count", [([52, 54, 58, 61, 66], 0), ([80, 80, 80, 60, 59], 1), ([0, 12, 30], 1)])
+def test_step_run_must_read_its_codes_on_the_line(codes, count):
+    assert len(loop.step_failures(-300e-12, 25e-12, codes)) == count
+
+
+@pytest.mark.parametrize("error, count", [(80e-12, 0), (100e-12, 0), (100.1e-12, 1), (59e-12, 1), (-80e-12, 1)])
+def test_ten_cycle_run_must_start_inside_its_window(error, count):
+    assert len(loop.window_failures(error)) == count
+
+
+def test_ring_duty_error_takes_back_half_the_ramp_difference():
+    # Settling probe, edge fit and ten-cycle run of the loop bench at ff in the clean-clone CI run of 3354423
+    assert loop.ring_duty_error(-54.8e-12, 98.5e-12, 53.0e-12) == pytest.approx(-16.9e-12, abs=0.1e-12)
+    assert loop.ring_duty_error(-54.8e-12, 53.0e-12, 98.5e-12) == pytest.approx(-92.7e-12, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("duty, rise, fall", [(float("nan"), 98e-12, 53e-12), (-50e-12, 0.0, 53e-12)])
+def test_ring_duty_error_needs_finite_figures(duty, rise, fall):
+    with pytest.raises(loop.BenchError):
+        loop.ring_duty_error(duty, rise, fall)
+
+
 def test_window_drift_of_a_slow_loop_reads_low():
     errors = np.linspace(0, 20e-12, 30)
     assert loop.window_ppm(errors) == pytest.approx(-20e-12 * 20 / 29 / 200e-9 * 1e6)
@@ -379,9 +395,13 @@ def test_transistor_aim_stays_near_eighty_above_a_low_floor():
     assert loop.transistor_aim(50e-12) == pytest.approx(80e-12)
 
 
-def test_transistor_aim_clears_a_high_floor():
-    aim = loop.transistor_aim(78e-12)
-    assert 78e-12 < aim <= 100e-12 and aim == pytest.approx(89e-12)
+def test_transistor_aim_clears_a_high_floor_and_keeps_off_the_top():
+    aim = loop.transistor_aim(77.2e-12)
+    assert 77.2e-12 < aim <= 100e-12 - loop.TRANSISTOR_TOP_MARGIN and aim == pytest.approx(85e-12)
+
+
+def test_transistor_aim_keeps_a_third_of_the_room_above_a_higher_floor():
+    assert loop.transistor_aim(88e-12) == pytest.approx(92e-12)
 
 
 def test_transistor_aim_fails_without_room():
@@ -495,3 +515,115 @@ def test_logic_errors_need_the_code_row_of_each_cycle():
     cycles = [loop_measure.Cycle(0, 1, 10, 10, 0.2, 0, code=60, code_time=11e-9)]
     with pytest.raises(loop.BenchError):
         loop.logic_errors(cycles, codes)
+
+
+# Aim on the run's own start
+
+PERIOD = 1e-9
+
+
+def sawtooth_timeline(**changes):
+    """A ring of 1 ns from 1 ns on, whose divider first follows its fourth edge and divides by 10, then by 9.
+
+    The logic launches 0.7 ns after each of its edges, so its second launch meets a divider edge near a
+    start error of zero and each crossing moves the count by one period.
+    """
+    dco = 1e-9 + PERIOD * np.arange(90)
+    codes = 4.6e-9 + 10e-9 * np.arange(8)
+    moduli = [10, 9, 10, 10, 10, 10, 10, 10]
+    figures = {"dco": dco, "divider": [dco[3] + 0.3e-9],
+               "launches": np.array([[code + 0.7e-9, modulus, 0] for code, modulus in zip(codes, moduli)]),
+               "code_times": codes, "references": codes - 10e-12, "retimer": 0.2e-9, "duty": 0.0, "modulus": 10}
+    return loop.timeline_from(**(figures | changes))
+
+
+LOCK = 1e-9
+
+
+def test_a_linear_aim_on_a_sawtooth_lands_one_period_off():
+    timeline = sawtooth_timeline()
+    probe, target = -1.6e-9, -400e-12
+    start, clearance = loop.predict_start(timeline, probe, LOCK)
+    print(f"probe at {probe * 1e12:.0f} ps starts {start * 1e12:.1f} ps, {clearance * 1e12:.0f} ps clear")
+    linear = probe + start - target
+    landed, _ = loop.predict_start(timeline, linear, LOCK)
+    print(f"linear aim at {linear * 1e12:.0f} ps lands at {landed * 1e12:.1f} ps against {target * 1e12:.0f} ps")
+    assert landed - target == pytest.approx(PERIOD, abs=2e-12)
+
+
+def test_the_aim_lands_on_a_sawtooth_with_its_launches_clear():
+    timeline = sawtooth_timeline()
+    delay, start, clearance = loop.aim_delay(timeline, LOCK, -400e-12, -450e-12, -350e-12)
+    print(f"aim at {delay * 1e12:.0f} ps starts {start * 1e12:.1f} ps, launches {clearance * 1e12:.0f} ps clear")
+    assert start == pytest.approx(-400e-12, abs=2e-12) and clearance >= loop.LAUNCH_CLEARANCE
+    assert loop.predict_start(timeline, delay, LOCK)[0] == pytest.approx(start)
+
+
+@pytest.mark.parametrize("side, delay", [("before", -1.35e-9), ("after", -0.95e-9)])
+def test_a_launch_near_a_divider_edge_is_passed_over_on_either_side(side, delay):
+    timeline = sawtooth_timeline()
+    start, clearance = loop.predict_start(timeline, delay, LOCK)
+    print(f"launch {side} the divider edge: start {start * 1e12:.1f} ps, {clearance * 1e12:.0f} ps clear")
+    assert clearance == pytest.approx(50e-12, abs=1e-12)
+    chosen, landed, clear = loop.aim_delay(timeline, LOCK, start, start - 50e-12, start + 50e-12)
+    print(f"aim for the same start moves the reference to {chosen * 1e12:.0f} ps, {clear * 1e12:.0f} ps clear")
+    assert landed == pytest.approx(start, abs=2e-12) and clear >= loop.LAUNCH_CLEARANCE
+    assert abs(chosen - delay) == pytest.approx(PERIOD, abs=0.1e-9)
+
+
+def test_the_count_differs_by_a_period_across_a_divider_edge():
+    timeline = sawtooth_timeline()
+    before, _ = loop.predict_start(timeline, -1.35e-9, LOCK)
+    after, _ = loop.predict_start(timeline, -0.95e-9, LOCK)
+    assert after - before == pytest.approx(PERIOD - 0.4e-9, abs=1e-12)
+
+
+def test_the_aim_fails_without_a_clear_delay_in_range():
+    timeline = sawtooth_timeline()
+    with pytest.raises(loop.BenchError):
+        loop.aim_delay(timeline, LOCK, -40e-12, -45e-12, -35e-12, delays=(-1.4e-9, -0.9e-9))
+    with pytest.raises(loop.BenchError):
+        loop.aim_delay(timeline, LOCK, 0.0, 10e-12, 20e-12)
+
+
+def test_a_slower_ring_starts_later():
+    timeline = sawtooth_timeline()
+    start, _ = loop.predict_start(timeline, 0.0, LOCK)
+    slower, _ = loop.predict_start(loop.scaled(timeline, 1.001), 0.0, LOCK)
+    # The closing feedback edge is 24 periods after the ring's first edge
+    assert slower - start == pytest.approx(24 * PERIOD * 0.001, abs=0.1e-12)
+    with pytest.raises(loop.BenchError):
+        loop.scaled(timeline, 2.0)
+
+
+@pytest.mark.parametrize("change", [{"dco": [1e-9]}, {"dco": [2e-9, 1e-9, 3e-9]}, {"dco": [1e-9, float("nan"), 3e-9]},
+                                    {"divider": []}, {"divider": [0.5e-9]}, {"launches": np.zeros((0, 3))},
+                                    {"launches": np.zeros((4, 2))}, {"code_times": [4.6e-9, 14.6e-9]},
+                                    {"retimer": 0.0}, {"duty": float("nan")}, {"modulus": True}, {"modulus": 9.5}])
+def test_a_missing_or_garbled_timeline_fails(change):
+    with pytest.raises(loop.BenchError):
+        sawtooth_timeline(**change)
+
+
+@pytest.mark.parametrize("text", ["", "8914 9\n", "8914 9 x\n", "8914.5 9 944767\n"])
+def test_garbled_launch_log_fails(tmp_path, text):
+    (tmp_path / "launches.log").write_text(text)
+    with pytest.raises(loop.BenchError):
+        loop.launches_of(tmp_path / "run.sp")
+
+
+def test_launch_log_is_read_in_seconds(tmp_path):
+    (tmp_path / "launches.log").write_text("8914 9 944767\n18913 10 840958\n")
+    rows = loop.launches_of(tmp_path / "run.sp")
+    assert rows[1, 0] == pytest.approx(18.913e-9) and rows[1, 1] == 10 and rows[0, 2] == 944767
+
+
+def test_retimer_delay_takes_the_rising_path_only():
+    dco = np.arange(1, 40) * 1e-9
+    cycles = [loop_measure.Cycle(start=0, end=end, count=10, commanded=10, residue=0.0, sel=sel,
+                                 feedback=edge + delay)
+              for end, edge, sel, delay in ((9.3e-9, 10e-9, 0, 0.4e-9), (19.3e-9, 20e-9, 1, 0.9e-9),
+                                            (29.3e-9, 30e-9, 0, 0.42e-9))]
+    assert loop.retimer_delay(cycles, dco) == pytest.approx(0.41e-9)
+    with pytest.raises(loop.BenchError):
+        loop.retimer_delay([cycle for cycle in cycles if cycle.sel], dco)
