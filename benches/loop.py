@@ -44,7 +44,7 @@ STEP_AIM_CODES = 11
 TRANSISTOR_WINDOW = (60e-12, 100e-12)
 TRANSISTOR_FLOOR_MARGIN = 20e-12
 # The ten-cycle run has landed 7 to 10 ps above its aim at ss, because its own lock point came out earlier
-# than the step run's
+# than the step run's near 66
 TRANSISTOR_TOP_MARGIN = 15e-12
 SETTLE_PROBE_CYCLES = 7
 CLOSE_AFTER = 2
@@ -1104,21 +1104,26 @@ def main():
     if not 0 <= transistor_fine <= 64:
         raise BenchError(f"the ten-cycle run's fine preset {transistor_fine} lies outside the bank")
 
-    # Aim the ten-cycle run on the step run's own start, with its ring moved to the new preset
+    # Aim the ten-cycle run on the step run's own start, with its ring moved to the new preset. The lock point
+    # of the aim takes every unsaturated code of the step run's ten cycles, because the few within 12 of 66
+    # placed it 20 ps after the ten-cycle run's own at ss, where each code scatters by up to a step about the line.
     step_start = probe_timeline(stepped, launches_of(step_path),
                                 retimer_delay(stepped["cycles"], stepped["found"]["dco"]), stepped["duty"],
                                 first_modulus)
     step_start = dataclasses.replace(step_start, dco=step_start.dco[step_start.dco <= step_held])
+    aim_lock, _ = loop_measure.lock_point(stepped["cycles"][step_closing:step_closing + TRANSISTOR_CYCLES], TARGET_CODE,
+                                          STAGES, reach=STAGES, step=tdc["step"])
     base, _ = predict_start(step_start, 0.0, stepped["lock"])
     preset_frequency_aim = step_frequency + (transistor_fine - values["fine"]) * edges["ring_gain"]
     target = transistor_aim(fit_floor)
     shift, transistor_predicted, transistor_clearance = aim_delay(
-        scaled(step_start, step_frequency / preset_frequency_aim), stepped["lock"] - (step_error - base), target,
+        scaled(step_start, step_frequency / preset_frequency_aim), aim_lock - (step_error - base), target,
         max(TRANSISTOR_WINDOW[0], fit_floor), TRANSISTOR_WINDOW[1], delays=(REFERENCE_DELAYS[0] - step_delay,
                                                                            REFERENCE_DELAYS[1] - step_delay))
     transistor_delay = step_delay + shift
     transistor_values = run_values | {"fine": transistor_fine, "d": stepped["duty"] / tdc["step"]}
-    say(f"ten-cycle run: aimed at {target * 1e12:.1f} ps, reference moved {shift * 1e12:+.1f} ps from the step run's "
+    say(f"ten-cycle run: aimed at {target * 1e12:.1f} ps against the step run's lock point from every code, "
+        f"{aim_lock * 1e12:.1f} ps, reference moved {shift * 1e12:+.1f} ps from the step run's "
         f"for a start of {transistor_predicted * 1e12:.1f} ps, launches {transistor_clearance * 1e9:.2f} ns clear of "
         f"the divider's edges")
 
@@ -1219,6 +1224,7 @@ def main():
         "step_start_phase_error_ps": step_error * 1e12,
         "step_start_codes": step_error / tdc["step"],
         "step_lock_point_ps": stepped["lock"] * 1e12,
+        "step_aim_lock_point_ps": aim_lock * 1e12,
         "step_duty_error_ps": stepped["duty"] * 1e12,
         "step_aim_ps": step_target * 1e12,
         "step_predicted_start_ps": step_predicted * 1e12,
