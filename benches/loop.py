@@ -890,6 +890,27 @@ def aim_delay(timeline, lock, target, low, high, delays=REFERENCE_DELAYS, grid=D
     return best[1:]
 
 
+def divider_start(dco, divider):
+    """Time of the divider's first edge after the ring's first edge."""
+    dco, divider = np.asarray(dco, float), np.asarray(divider, float)
+    if dco.size < 1 or not np.all(np.isfinite(dco)) or not np.all(np.isfinite(divider)):
+        raise BenchError("the divider's start needs finite DCO and divider edges")
+    started = divider[divider > dco[0]]
+    if started.size == 0:
+        raise BenchError("no divider edge follows the first DCO edge")
+    return float(started[0])
+
+
+def start_failures_of_divider(name, measured, predicted, period):
+    """Why a run's divider started away from where the aim put it, if it did, in DCO periods."""
+    if not all(math.isfinite(value) for value in (measured, predicted, period)) or period <= 0:
+        raise BenchError("the divider's start needs finite times and a positive period")
+    if abs(measured - predicted) > period / 2:
+        return [f"the {name}'s divider first gave an edge at {measured * 1e9:.2f} ns, where the aim put it at "
+                f"{predicted * 1e9:.2f} ns, {(measured - predicted) / period:+.1f} DCO periods off"]
+    return []
+
+
 def probe_timeline(state, launches, retimer, duty, modulus):
     """Timeline of a run from its own waveforms and logs."""
     found = state["found"]
@@ -1078,6 +1099,15 @@ def main():
     began = time.time()
     step_wave, step_seconds = simulate(step_path)
 
+    # Stop when the step run's divider started off the edge fit's, since every later aim rests on it
+    step_ring = scaled(ring_start, dco["period"] / edges["period"])
+    step_divider = divider_start(crossings(step_wave["time"], step_wave[step_probes["dco"]], where["vdd"] / 2),
+                                 crossings(step_wave["time"], step_wave[step_probes["divider"]], where["vdd"] / 2))
+    divider_failures = start_failures_of_divider("step run", step_divider,
+                                                 step_ring.dco[step_ring.first] + step_ring.divider_delay, dco["period"])
+    if divider_failures:
+        raise BenchError(divider_failures[0])
+
     # Measure the step run against its own lock point, placed with the line's step, since a slope fitted on a
     # few codes scatters by a quarter at ss
     stepped = run_figures(step_path, step_wave, step_probes, where["vdd"], tdc["step"])
@@ -1238,6 +1268,10 @@ def main():
     }
     failures += start_failures(start_error, fit_floor)
     failures += window_failures(start_error)
+    failures += start_failures_of_divider("ten-cycle run", divider_start(transistor["found"]["dco"],
+                                                                         transistor["found"]["divider"]),
+                                          divider_start(stepped["found"]["dco"], stepped["found"]["divider"]),
+                                          1 / step_frequency)
 
     # Start the model from the state of each run, with the DCO gain and TDC step of the block fits, and judge
     # it on the step run

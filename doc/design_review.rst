@@ -110,7 +110,7 @@ The first closed loop was read in the same way: the six schematics and the SPICE
    * - R14
      - The settling run's mean frequency over all locked cycles measured the entry transient, and the settled phase rested 55 to 79 ps off the run's own lock point.
      - high
-     - The locked frequency is the mean over the last 20 reference cycles. Each run is measured against the lock point that its own codes place. The settling run is aimed from a detector probe, and the ten-cycle run from a closed-loop trial of itself whose lock point is placed with the TDC line's step.
+     - The locked frequency is the mean over the last 20 reference cycles. Each run is measured against the lock point that its own codes place. The settling run is aimed from its open-loop probe against the step run's lock point, and the ten-cycle run from the step run's own start and lock point, placed with the TDC line's step.
      - The loop bench's ``frequency_mhz`` at every corner (lock_frequency). The notes on the settled phase and on the mean frequency of the settling run record the three attempts.
    * - R15
      - The settling run's divider switched 46 to 56 ps after its DCO edge and its DCO rose in 36 ps, against 263 to 471 ps and 94 to 187 ps on transistors.
@@ -150,7 +150,7 @@ The first closed loop was read in the same way: the six schematics and the SPICE
    * - R22
      - The ten-cycle transistor run never locked, because at its preset codes the ring ran 0.17 to 0.66% slow.
      - high
-     - The run is preset from the ring as it runs in the loop (a transistor probe before the run, every ring node started low), starts near 80 ps, and every one of its ten cycles must stay inside 100 ps.
+     - The run is preset from the ring as it runs in the loop (the step run before it, every deck started from power-up), starts near 80 ps, and every one of its ten cycles must stay inside 100 ps.
      - lock_transistor_held at every corner.
 
 Review of the calibrating loop

@@ -523,10 +523,11 @@ PERIOD = 1e-9
 
 
 def sawtooth_timeline(**changes):
-    """A ring of 1 ns from 1 ns on, whose divider first follows its fourth edge and divides by 10, then by 9.
+    """A ring of 1 ns from 1 ns on, whose divider first follows its fourth edge and divides by 10, once by 9.
 
-    The logic launches 0.7 ns after each of its edges, so its second launch meets a divider edge near a
-    start error of zero and each crossing moves the count by one period.
+    The logic launches 0.7 ns after each of its edges rather than half a reference period, so its second
+    launch, the 9, meets a divider edge near a start error of zero, and crossing it moves the count by
+    one period.
     """
     dco = 1e-9 + PERIOD * np.arange(90)
     codes = 4.6e-9 + 10e-9 * np.arange(8)
@@ -627,3 +628,26 @@ def test_retimer_delay_takes_the_rising_path_only():
     assert loop.retimer_delay(cycles, dco) == pytest.approx(0.41e-9)
     with pytest.raises(loop.BenchError):
         loop.retimer_delay([cycle for cycle in cycles if cycle.sel], dco)
+
+
+def test_divider_start_skips_the_power_up_glitch():
+    assert loop.divider_start([1.44e-9, 2.42e-9], [0.97e-9, 5.71e-9, 14.8e-9]) == pytest.approx(5.71e-9)
+    with pytest.raises(loop.BenchError):
+        loop.divider_start([1.44e-9, 2.42e-9], [0.97e-9])
+    with pytest.raises(loop.BenchError):
+        loop.divider_start([float("nan")], [5.71e-9])
+
+
+@pytest.mark.parametrize("measured, count", [(5.71e-9, 0), (5.95e-9, 0), (13.81e-9, 1), (4.70e-9, 1)])
+def test_divider_started_off_its_prediction_fails_either_way(measured, count):
+    # Step run at ff whose divider first gave an edge at 13.81 ns, where the edge fit put it at 5.71 ns
+    failures = loop.start_failures_of_divider("step run", measured, 5.71e-9, 1.01e-9)
+    print(failures)
+    assert len(failures) == count
+
+
+def test_divider_start_check_needs_finite_figures():
+    with pytest.raises(loop.BenchError):
+        loop.start_failures_of_divider("step run", float("nan"), 5.71e-9, 1.01e-9)
+    with pytest.raises(loop.BenchError):
+        loop.start_failures_of_divider("step run", 5.71e-9, 5.71e-9, 0.0)

@@ -21,29 +21,29 @@ The figures of the tables below come from `signoff run signoff/ensclk.toml` and 
 
 ### Loop
 
-The loop bench takes the two-run form of the specification, with a third run on transistors for the model comparison. The settling run has a behavioural DCO and divider fitted at the corner, with refbuf, retimer and TDC on transistors. The step run and the ten-cycle run have every block on transistors. The figures below come from `signoff sim signoff/ensclk.toml loop --corner X` at 862bc4b's loop bench (schematic), run at the three corners side by side on a machine loaded to about 10 on 8 cores. `doc/figures/loop_settling_tt.png` is the settling run at tt of an earlier clean-clone CI run.
+The loop bench takes the two-run form of the specification, with a third run on transistors for the model comparison. The settling run has a behavioural DCO and divider fitted at the corner, with refbuf, retimer and TDC on transistors. The step run and the ten-cycle run have every block on transistors. The figures below come from `signoff sim signoff/ensclk.toml loop --corner X` on the schematic, at ea14320's loop bench for ss and at c556255's for tt, one corner at a time. c556255 placed the ten-cycle run's aim on a lock point 6.7 ps later at tt and is otherwise the same. At ff the bench failed at ea14320, because the step run's divider started eight DCO periods late and the run started about a DCO period early, reading code 0 from its closing edge (note on the model agreement of the transistor run), so the ff column is open. `doc/figures/loop_settling_tt.png` is the settling run at tt of an earlier clean-clone CI run.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Start phase error | 227.9 ps | 228.4 ps | 236.3 ps | at least 200 ps | settling run |
-| Locked cycles at the end of the run | 31 | 31 | 31 | at least 20 | settling run |
-| Mean DCO frequency over the last 20 cycles | 990.121 MHz | 990.107 MHz | 990.043 MHz | 990.001 to 990.199 MHz | settling run |
-| Mean phase error over the last 20 cycles, bench and logic | −54.3 ps, −1.34 steps | −60.5 ps, −1.13 steps | −28.6 ps, −1.17 steps | | settling run |
-| Start phase error | −359.3 ps (−12.9 codes) | −456.9 ps (−12.2 codes) | −284.6 ps (−13.2 codes) | at least 200 ps and 8 codes | step run |
-| Step agreement with the model | 2.5% | 4.8% | 6.7% | at most 20% | step run |
-| Fine gain, largest over smallest of edge fit, step run and ten-cycle run | 1.039 | 1.032 | 1.032 | at most 1.10 | all |
-| Start phase error | 78.9 ps | 98.4 ps | 80.7 ps | 60 to 100 ps | ten-cycle run |
-| Floor below which the first correction rounds to no move | 50.4 ps | 77.2 ps | 39.0 ps | below the start | ten-cycle run |
-| Cycles inside the lock window | 10 | 10 | 10 | 10 | ten-cycle run |
-| Cycles with the commanded divider count | 10 | 10 | 10 | 10 | ten-cycle run |
-| Sign of the answer to the first code that carries the start error | +1 | +1 | +1 | +1 | ten-cycle run |
-| Analog power, locked on 990.1 MHz | 5.57 mW | 4.54 mW | 6.98 mW | at most 14 mW at tt | ten-cycle run |
-| Acquisition gear chosen by the model | 16 cycles | 10 cycles | 7 cycles | | bench fit |
-| CPU time of the whole bench, loaded machine | 51.5 min | 40.8 min | 57.1 min | | |
+| Start phase error | 237.8 ps | 233.2 ps | | at least 200 ps | settling run |
+| Locked cycles at the end of the run | 30 | 30 | | at least 20 | settling run |
+| Mean DCO frequency over the last 20 cycles | 990.123 MHz | 990.084 MHz | | 990.001 to 990.199 MHz | settling run |
+| Mean phase error over the last 20 cycles, bench and logic | −30.5 ps, −0.80 steps | −3.1 ps, +0.44 steps | | | settling run |
+| Start phase error | −317.5 ps (−11.4 codes) | −411.5 ps (−11.0 codes) | code 0 from its closing edge, no lock point | at least 200 ps and 8 codes, unsaturated | step run |
+| Step agreement with the model | 5.4% | 9.3% | | at most 20% | step run |
+| Fine gain, largest over smallest of edge fit, step run and ten-cycle run | 1.030 | 1.026 | | at most 1.10 | all |
+| Start phase error (aim) | 87.0 ps (80.0) | 89.2 ps (85.0) | | 60 to 100 ps | ten-cycle run |
+| Floor below which the first correction rounds to no move | 57.6 ps | 77.2 ps | | below the start | ten-cycle run |
+| Cycles inside the lock window | 10 | 10 | | 10 | ten-cycle run |
+| Cycles with the commanded divider count | 10 | 10 | | 10 | ten-cycle run |
+| Sign of the answer to the first code that carries the start error | +1 | +1 | | +1 | ten-cycle run |
+| Analog power, locked on 990.1 MHz | 5.56 mW | 4.53 mW | | at most 14 mW at tt | ten-cycle run |
+| Acquisition gear chosen by the model | 7 cycles | 14 cycles | | | bench fit |
+| CPU time of the whole bench | 46.7 min | 31.1 min | 11.3 min to the failure | | |
 
-Power at tt by block, from the same ten-cycle run: DCO 3.14 mW, outbuf into 200 fF 1.14 mW, TDC 0.89 mW, divider 0.24 mW, retimer 0.14 mW, refbuf 0.02 mW, kit buffers 0.002 mW. The logic's power comes with the OpenROAD flow, so the total power goal is open.
+Power at tt by block, from the same ten-cycle run: DCO 3.14 mW, outbuf into 200 fF 1.14 mW, TDC 0.88 mW, divider 0.24 mW, retimer 0.14 mW, refbuf 0.02 mW, kit buffers 0.001 mW. The logic's power comes with the OpenROAD flow, so the total power goal is open.
 
-The step run starts about eleven TDC codes early, on the side of the line that has 66 codes below the lock point, and the model is started on its closing cycle with the DCO gain of the edge fit and the step of the TDC fit, never with figures read off the run. Its own codes place its lock point with the line's step, and the ten-cycle run is moved from the step run's start to its aim (80.0, 88.6 and 80.0 ps). At ss the ten-cycle run landed 10 ps from its aim, because a lock point placed from four or five codes scatters by a few picoseconds, and its start of 98.4 ps lies 1.6 ps inside the window. The agreements of the settling run (14.5%, 14.0% and 5.3%) and of the ten-cycle run (16.6%, 10.5% and 20.5%) are printed beside the row and judge nothing, since the first compares the model with a behavioural DCO and the second has less than one TDC code of allowance. Every deck starts from power-up, every rail ramped from 0 V over 1 ns, since the coarse plates are tied while their bits are off. The settling run's rest at −30 to −60 ps is the tail of the loop's own step response, which the logic's own error shows alike (note on the settled phase off the lock point). The earlier attempts at the model agreement and their figures are in the note on the model agreement of the transistor run.
+The step run starts about eleven TDC codes early, on the side of the line that has 66 codes below the lock point, and the model is started on its closing cycle with the DCO gain of the edge fit and the step of the TDC fit, never with figures read off the run. No run is made only to aim another. The bench predicts each run's closing cycle from the edges that fix it, the step run from the edge fit and the settling probe, the ten-cycle run from the step run and the settling run from its probe, and keeps every launch of the logic at least 200 ps clear of the divider's edges. The step run now starts on the edge fit's fine code, where the ring ran 480 ppm slow at tt and 1,020 ppm slow at ss, and its agreement rose from 2.8% and 5.0% in the clean-clone CI run of 3354423 to 5.4% and 9.3%. The ten-cycle run starts on the step run's own ring and landed 7.0 and 4.2 ps above its aim, which at ss is held 15 ps below the window's top. The agreements of the settling run (6.8% and 10.2%) and of the ten-cycle run (11.9% and 4.5%) are printed beside the row and judge nothing, since the first compares the model with a behavioural DCO and the second has less than one TDC code of allowance. Every deck starts from power-up, every rail ramped from 0 V over 1 ns, since the coarse plates are tied while their bits are off. The settling run's rest is the tail of the loop's own step response, which the logic's own error shows alike (note on the settled phase off the lock point). The earlier attempts at the model agreement and their figures are in the note on the model agreement of the transistor run.
 
 ### Model
 
@@ -110,10 +110,10 @@ signoff sim signoff/ensclk.toml loop --corner tt
 A run of the whole loop on transistors costs about 8 s of CPU time a simulated nanosecond at tt, so the loop bench takes the two-run form of the specification. At the corner that it is given, it does the following:
 
 1. It fits the DCO with its whole loop load, started like the loop (codes for 990.1 MHz, fine-bank gain, period law, duty cycle, edge rate and divider delay), and the TDC from its lean fit, and designs the PI gains for 2.8 MHz at a damping of 1.05. The model picks the length of the acquisition gear at the corner.
-2. Open-loop probes find the lock point of the settling loop with its TDC, the duty error of each loop and the frequency of the ring as it starts in the transistor loop from power-up.
-3. The settling run has a behavioural DCO on the fitted period law (an XSPICE `d_osc`) and a behavioural divider, with refbuf, retimer and TDC on transistors and the logic co-simulated in Icarus through `d_cosim`. It starts about 230 ps from lock, runs 34 cycles after the loop closes and prints `locked_cycles`, `start_phase_error_ps` and `frequency_mhz`, the mean DCO frequency over the last 20 reference cycles.
-4. The step run has every block on transistors and starts about eleven TDC codes early, at least 200 ps and eight codes. Its own codes place its lock point with the TDC line's step, and it prints `step_start_phase_error_ps` and `step_agreement_pct`, the largest difference between the run and the model over its ten cycles from the closing one as a share of the start. The model takes its DCO gain from the edge fit and its step from the TDC fit.
-5. The ten-cycle run has every block on transistors and is moved from the step run's start to start inside the lock window near 80 ps (clear of the floor below which its first correction rounds to no move). It prints `transistor_start_phase_error_ps`, `transistor_locked_cycles`, `transistor_counts_right`, `transistor_correction_sign` (taken on the logic's answer to the closing cycle's code, the first that carries the start error), the floor and `analog_power_mw` with its breakdown by block.
+2. An open-loop probe of the settling loop without its TDC (about 10 s) gives the loop's launches, logic edges, retimer delay and duty error. The duty error of the loop on transistors is taken from it by adding back half the difference of the behavioural DCO's rising and falling ramps.
+3. The step run has every block on transistors and is aimed about eleven TDC codes early, at least 200 ps and eight codes, on the ring's own start. The edge fit gives the DCO edges and the divider's first edge after power-up, the probe gives the launches, and the bench predicts the closing cycle as the measurement reads it, including any launch that crosses a divider edge. It chooses the reference delay nearest the aim that keeps every launch at least 200 ps clear of the divider's edges. Its own codes place its lock point with the TDC line's step, and it prints `step_start_phase_error_ps` and `step_agreement_pct`, the largest difference between the run and the model over its ten cycles from the closing one as a share of the start. The model takes its DCO gain from the edge fit and its step from the TDC fit. The bench fails when the run starts less than eight codes or 200 ps from lock or reads a saturated code, and stops when its divider's first edge lies more than half a DCO period from the edge fit's.
+4. The ten-cycle run has every block on transistors. Its fine preset and d come from the step run's own ring frequency and duty error, and it is aimed on the step run's own start, with the ring moved to the new preset and the lock point placed from every unsaturated code of the step run's ten cycles, inside the lock window near 80 ps (clear of the floor below which its first correction rounds to no move, and 15 ps below 100 ps where the floor leaves room). It prints `transistor_start_phase_error_ps`, `transistor_locked_cycles`, `transistor_counts_right`, `transistor_correction_sign` (taken on the logic's answer to the closing cycle's code, the first that carries the start error), the floor and `analog_power_mw` with its breakdown by block. The bench fails when the run starts outside 60 to 100 ps or below the floor.
+5. The settling run has a behavioural DCO on the fitted period law (an XSPICE `d_osc`) and a behavioural divider, with refbuf, retimer and TDC on transistors and the logic co-simulated in Icarus through `d_cosim`. It is aimed on the probe's own start at 230 ps against the step run's lock point plus 25 ps, runs beside the ten-cycle run for 34 cycles after the loop closes, and prints `locked_cycles`, `start_phase_error_ps` and `frequency_mhz`, the mean DCO frequency over the last 20 reference cycles.
 6. The bench fails when the fine gains of the edge fit, the step run and the ten-cycle run differ by more than 10%.
 
 A locked cycle is a reference cycle in which the divider gave the commanded count and the cancelled phase error, measured on the waveforms against the lock point of the same run, is below 100 ps.

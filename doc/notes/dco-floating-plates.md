@@ -74,4 +74,4 @@ The model bench's kicked ring decks, started from power-up at the same codes (`o
 
 The clean-clone CI run of 3354423 (the ties, the drivers on the DCO rail and every loop deck started from power-up) met every loop row at tt, ss and ff, with step agreements of 2.81%, 5.00% and 1.89% and ten-cycle starts of 81.2, 95.8 and 66.9 ps. It failed on the model bench at ff, which stopped with "no lock on 598.44 MHz within 1000 cycles (state 7)" while it set the held taps of the spur sweep, so the relock, ramp, spur, bandwidth and peaking rows had no value at ff. The law fitted at ff on the tied DCO (unit 438.8 fs at −40 °C, weights 22.3 to 1453.8 fine units) leaves the controller in acquisition on that channel. A model run on the same fit (cold start, then the channel word of 598.44 MHz, 6 − 1/64) shows the fine code ramping through coarse 96 from 0 toward 64 and through coarse 95 up to 64, with the acquisition stepping between the two bands every 400 to 500 cycles for 4,000 cycles, while the plant's law puts the channel at coarse 95, fine 34.5. The cause is not found yet.
 
-At ff the step run also started at +715 ps (+33 codes, saturated for five cycles) where it was aimed at −243 ps. The miss is one DCO period: moving the reference edge moves the divider's restart with it, and once the restart crosses a DCO edge the divider starts a period later, so the start error is a sawtooth of the reference delay with the DCO period, not a straight line. The aim must place the restart clear of the DCO edges that the probe shows.
+At ff the step run also started at +715 ps (+33 codes, saturated for five cycles) where it was aimed at −243 ps. The miss is one DCO period: moving the reference edge moves the divider's restart with it, and once the restart crosses a DCO edge the divider starts a period later, so the start error is a sawtooth of the reference delay with the DCO period, not a straight line. The aim must place the restart clear of the DCO edges that the probe shows. The note on the model agreement of the transistor run traces the miss to the probe's divider, which started eight DCO periods late, gives the aim that replaced the probe, and records the same late start in a closed step run on the same fine code.

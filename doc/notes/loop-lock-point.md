@@ -30,3 +30,7 @@ The fine code now carries eight bits of its level below one LSB to the next cycl
 The rest is the tail of the loop's own step response. The bit-true model with the bench's gains at tt (kp 0.375, ki 0.00879, a 10-cycle gear, `benches.loop.model_run` on K_DCO −0.743 MHz/LSB and a 27.94 ps step) and a 234 ps start overshoots to −30 ps by cycle 15 and is still at −22 ps at cycle 34, −15 ps at cycle 50, −7 ps at cycle 80 and within 1 ps by cycle 200, with the same shape for a start 300 ppm off the channel either way (−40 and −3 ps at cycle 34). Its slow part decays over about 40 cycles, the ratio kp/ki of the PI filter's zero, which a 34-cycle run does not outlast. The settling run's mean frequency over its last 20 cycles is 990.14 MHz, 40 ppm from the channel, because the tail still drifts by a picosecond or two a cycle.
 
 The loop bench prints `settle_last20_logic_error_steps`, the logic's own mean error over the last 20 cycles, beside `settle_last20_mean_error_ps`, so that a wrong zero would show as a difference between the two. No logic change is made for the tail, since it lies inside the lock window with 40 ps to spare, and a faster integral path would lower the damping and raise the peaking, which the gain design holds at 1.5 to 1.7 dB against the 2 dB limit.
+
+## Aim without the lock probe
+
+The lock probe is gone (note on the model agreement of the transistor run). The settling run is now aimed on its open-loop probe, without the TDC, against the step run's own lock point plus 25 ps, since the settling loop read its target code 9 to 33 ps later than the step run in the loop bench runs of 862bc4b and the clean-clone CI run of 3354423. The settling run therefore starts after the step run. Its d is still preset from the settling probe's duty error, and the transistor runs take theirs from the estimate and the step run described in that note.

@@ -203,3 +203,82 @@ Runs of `signoff sim signoff/ensclk.toml loop --corner X` (schematic) at the thr
 `tests/test_loop_bench.py` runs the model against its own response to the same early start: the true figures agree within 1%, a doubled DCO gain scores 63.6%, a halved one 41.4% and a doubled TDC step 80.1%, so each fails the 20% bar.
 
 The settling run's agreement rose from 3 to 6% to 5 to 15%, because its model now takes the TDC fit's step (27.9, 37.4 and 21.6 ps) and no longer the step of the run's own lock-point line (29.8 ps at tt, 40.6 ps at ss). The ten-cycle run lands within a few picoseconds of its aim at tt and ff but 10 ps off at ss, because the step run places its lock point from the four or five codes within 12 of 66 that its settling cycles read, each of which places it only to within half a step.
+
+## Aim without the probes
+
+### Miss at ff
+
+The step run at ff in the clean-clone CI run of 3354423 started at +715.0 ps (+33.1 codes, its first five codes saturated) where it was aimed at −243.2 ps. The bench aimed it from the closing error of the transistor probe, which ran open loop with its TDC replaced by its input load, and moved the reference by the difference, as if the start error fell one for one with the reference delay. The probe's divider did not count like the closed runs' divider. Its first edge after power-up came at 13.81 ns, against 5.71 ns in the step run, the ten-cycle run and the edge fit, and by the closing cycle its edges stood 0.96 ns, about one DCO period, ahead of the step run's. The step run therefore started one period later than aimed. At tt and ss the probe's divider started with the others. A closed run on the same fine code later started just as late (see the failure at ff below).
+
+In the clean-clone CI run of 3354423 the first divider edge of the step and ten-cycle runs came within 13 ps of the edge fit's at every corner, although their reference delays differed by 450 to 640 ps. What moves with the reference is the logic's launches. Each divider edge takes the word launched before it, so a launch that crosses a divider edge moves every later divider edge by one DCO period, and the start error is a sawtooth of the reference delay with the DCO period. The loop's launches come half a reference period after each logic edge, so on the edge fits of that CI run the crossing lies 5 to 6 ns of start error away from lock, far from every aim.
+
+### Aim on the runs' own start
+
+The bench now predicts the closing cycle of each run from the edges that fix it, by the measurement's own rules, and the transistor probe and the lock probe are gone.
+
+- The step run is predicted on the edge fit, which starts the ring, divider and retimer from power-up like the loop. Its DCO edges, scaled to the run's fine code, and its first divider edge set the divider's counts. The settling probe gives the launches, the logic and reference edges and the retimer's delay, and the lock point is the TDC fit's.
+- The ten-cycle run is predicted on the step run's own edges up to its first correction, scaled to the ten-cycle run's preset, and pinned to the step run's start against the lock point that every unsaturated code of its ten cycles places (see the first run at ss below).
+- The settling run is predicted on its own probe against the step run's lock point plus 25 ps, because the settling loop read its target code 9 to 33 ps later than the step run in the loop bench runs of 862bc4b and the clean-clone CI run of 3354423. It now starts after the step run, beside the ten-cycle run.
+
+Each aim scans the reference delay over a whole reference period in steps of 2 ps and takes the delay whose predicted start lies nearest its aim, inside the range that the run allows, with every launch at least 200 ps clear of the divider's edges up to the closing cycle. A start one period off from a crossed launch is therefore seen in the prediction and passed over, as long as the divider starts where the edge fit puts it (see the failure at ff below). The bench fails when the step run starts less than eight codes or 200 ps from lock or reads a saturated code in its ten cycles, and when the ten-cycle run starts outside 60 to 100 ps or below its floor.
+
+The step run is preset on the edge fit's fine code. Its d comes from the settling probe's duty error with half the difference of the behavioural DCO's rise and fall ramps added back, since those ramps cross mid-supply half a ramp after their edges. The ten-cycle run takes its fine preset from the step run's ring frequency on its preset and its d from the step run's duty error. The model is given the estimated duty error for both transistor runs. The ten-cycle run is aimed at 80 ps as before, but no higher than 85 ps unless the floor leaves less than a third of the room, because at ss it had landed 7 to 10 ps above its aim of 88.6 ps in the loop bench runs of 862bc4b and the clean-clone CI run of 3354423.
+
+Replayed on the recorded runs of the clean-clone CI run of 3354423 (schematic), the prediction gives:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Settling run start against its own lock point, predicted on its probe and measured | 227.0 and 226.3 ps | 223.8 and 225.8 ps | 230.5 and 230.4 ps |
+| Step run start against the TDC fit's lock point, predicted on the edge fit and measured | −362.4 and −347.1 ps | −501.3 and −466.1 ps | +700.8 and +715.5 ps |
+| Ten-cycle run start, predicted on the step run and measured | 80.0 and 81.2 ps | 88.8 and 95.8 ps | 80.0 and 66.9 ps |
+| Duty error on transistors, estimated and measured in the step run | −39.7 and −37.3 ps | −72.0 and −66.0 ps | −16.9 and −17.1 ps |
+
+The prediction on the edge fit gives the step run's one-period miss at ff. Against the same lock point its starts lie 15 to 35 ps earlier than the runs', because the ring runs 400 to 470 ppm slower in the loop than in the edge fit, and the settling probe's retimer, which lacks the TDC's stop input, switches 7 to 19 ps sooner than the transistor runs'. The step run's own lock point lies 22 to 37 ps after the TDC fit's in the unsaturated runs and more than makes up for it, so the step runs at tt and ss below started at or beyond their aims. The ten-cycle predictions miss by the difference between the two runs' lock points, which each run places from its own codes.
+
+### First run at ss
+
+The first run at ss (`signoff sim signoff/ensclk.toml loop --corner ss` at c556255, schematic) aimed the ten-cycle run against the step run's lock point from the codes within 12 of 66, as the step run is measured. The ten-cycle run started at 101.0 ps against a predicted 84.3 ps and held 9 of its 10 cycles, so the bench failed. Its lock point lay 20.0 ps before the step run's. The delays that the step run's ten codes imply for the lock point spread from 2157 to 2229 ps in that run, on a line step of 37.4 ps, and the six codes within reach held the high end. Placed from every unsaturated code of its ten cycles, the step run's lock point would have lain 9.4 ps after the ten-cycle run's in that run. Over that run, the tt run below and the runs of 862bc4b and 3354423, it lies 2.5 to 9.4 ps after at ss and −7.4 to +1.9 ps at tt and ff, against 7.7 to 20.0 ps and −0.4 to +8.5 ps from the codes within reach. The saturated ff step run of 3354423 is left out. The aim now takes that lock point. The step run is still measured against its own lock point from the codes within reach.
+
+### Runs
+
+The loop bench (`signoff sim signoff/ensclk.toml loop --corner X`, schematic, one corner at a time) gave these figures at ea14320 for ss and ff, where it failed at the step run. The tt run was made at c556255, before the aim took the lock point from every code. It placed the ten-cycle run's aim on a lock point 6.7 ps later than ea14320 would have, and every other step is the same.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Settling run start, predicted | 237.8 ps, 230.5 ps | 233.2 ps, 229.7 ps |  | at least 200 ps |
+| Locked cycles of the settling run | 30 | 30 |  | at least 20 |
+| Mean DCO frequency, last 20 cycles | 990.123 MHz | 990.084 MHz |  | 990.001 to 990.199 MHz |
+| Step run start, aim, predicted against the TDC fit's lock point | −317.5 ps (−11.4 codes), −307.3 ps, −307.2 ps | −411.5 ps (−11.0 codes), −411.9 ps, −411.1 ps | read code 0 from its closing edge, −242.7 ps predicted | at least 200 ps and 8 codes |
+| Step agreement with the model | 5.42% | 9.32% |  | at most 20% |
+| Fine gain spread, edge fit, step run and ten-cycle run | 1.030 | 1.026 |  | at most 1.10 |
+| Ten-cycle run start, aim, predicted | 87.0 ps, 80.0 ps, 80.1 ps | 89.2 ps, 85.0 ps, 85.0 ps |  | 60 to 100 ps, above the floor |
+| Floor of the first correction | 57.6 ps | 77.2 ps |  | below the start |
+| Locked cycles, commanded counts and sign of the ten-cycle run | 10, 10, +1 | 10, 10, +1 |  | 10, 10, +1 |
+| Fine preset of the step run and of the ten-cycle run | 35 and 34 | 20 and 19 | 23 | |
+| Ring on the step run's preset | 989.624 MHz | 989.088 MHz |  | |
+| Duty error on transistors, estimated and in the step run | −39.7 and −37.1 ps | −72.0 and −66.0 ps | −17.0 ps estimated | |
+| Analog power | 5.56 mW | 4.53 mW |  | at most 14 mW at tt |
+| CPU time of the bench | 46.7 min | 31.1 min | 11.3 min to the failure | |
+
+The step run now starts on the edge fit's fine code, where the ring runs 480 ppm slow at tt and 1,020 ppm slow at ss, and its agreement rose from 2.8% and 5.0% in the clean-clone CI run of 3354423 to 5.4% and 9.3%. The model leads the run by up to 38 ps at ss, five cycles after the closing one. The ten-cycle run starts on the step run's own ring, 360 ppm and 160 ppm off the channel.
+
+CPU minutes by phase, against the clean-clone CI run of 3354423:
+
+| Phase | tt, CI | tt | ss, CI | ss | ff, CI | ff |
+|---|---|---|---|---|---|---|
+| DCO, edge and TDC fits | 5.5 | 4.4 | 5.1 | 4.2 | 5.7 |  |
+| Settling probe | 0.2 | 0.2 | 0.2 | 0.1 | 0.2 |  |
+| Transistor probe | 3.1 | | 2.6 | | 3.7 | |
+| Lock probe | 4.0 | | 3.3 | | 3.4 | |
+| Step run | 12.3 | 12.1 | 10.8 | 7.6 | 13.4 |  |
+| Settling run | 16.0 | 17.3 | 12.6 | 10.5 | 17.6 |  |
+| Ten-cycle run | 12.7 | 12.7 | 9.5 | 8.5 | 13.4 |  |
+| Total | 53.7 | 46.7 | 44.0 | 31.1 | 57.4 | 11.3 to the failure |
+
+The same step run at ss took 9.8 CPU-minutes in the first run and 7.6 in the second, so the machine's load moves these figures by a fifth. The settling run now waits for the step run, so the bench's wall time is about that of the step run and the settling run together, 33 minutes at tt and 26 at ss.
+
+### Failure at ff
+
+At ff the bench failed at ea14320. The step run was aimed at −243.2 ps on fine 23, the edge fit's preset, and predicted at −242.7 ps against the TDC fit's lock point. Its logic read code 0 at its first five edges and then 1, 12, 22, 16, 31, 41, 50 and 58, so the run started about a DCO period early and read too few codes near 66 to place its lock point, and the bench stopped. Its divider gave no edge between the power-up glitch at 0.97 ns and 13.81 ns, where the edge fit's divider gave its first edge at 5.71 ns, as did edge decks run at fine 23 and at fine 21 on the same corner (`edge_run` of the loop bench, 25 periods). That is the late start of the transistor probe of 3354423 at ff, which also ran on fine 23, whose divider also first gave an edge at 13.81 ns, and whose divider supply current matched to within 1 µA in every nanosecond. The step and ten-cycle runs of that CI run, on fine 21, started their dividers at 5.71 ns. The late start therefore belongs neither to the probe nor to the reference delay, which differed by 1.3 ns between the two late runs. The loop decks drive the divider's word and restart from the co-simulated logic, whose outputs sit at mid-supply until its first evaluation, while the edge decks tie them through kit buffers. What makes the first divider cycle eight periods longer on fine 23 was not traced.
+
+The aim cannot see that start, because it takes the divider's first edge from the edge fit. The bench now checks the step run's first divider edge against the edge fit's and stops with that cause when they lie more than half a DCO period apart, and it fails a ten-cycle run whose divider starts away from the step run's. Replayed on this run, the check reads +8.0 DCO periods. A fix needs the loop decks' logic outputs defined from power-up, or the divider's first edge read from a deck that drives the word and restart as the loop does. A step run that lands off but still places its lock point runs to the end and fails on its start. tt and ss, whose step runs started where the edge fit put them, are not affected, and lock, model_agreement and the ten-cycle rows stay open at ff until the fix.
