@@ -156,7 +156,7 @@ The first closed loop was read in the same way: the six schematics and the SPICE
 Review of the calibrating loop
 ------------------------------
 
-The loop with its calibration, model and corners was read in the same way: the six schematics and the SPICE level, the logic against its model, the model's scenarios, and the loop, model, tdc and dco benches with their figures, beside a clean-clone CI run. The cases marked as runs were simulated with the project's own model, fitted at the corner by the model bench's own fit functions, or with one short ngspice deck. The rows below are those taken so far. R25 and R26 (the TDC's odd-even skew and the bank's span) are open and have no test yet.
+The loop with its calibration, model and corners was read in the same way: the six schematics and the SPICE level, the logic against its model, the model's scenarios, and the loop, model, tdc and dco benches with their figures, beside a clean-clone CI run. The cases marked as runs were simulated with the project's own model, fitted at the corner by the model bench's own fit functions, or with one short ngspice deck. R26, the bank's span, waits for the drawn DCO and is marked open.
 
 .. list-table::
    :header-rows: 1
@@ -177,6 +177,16 @@ The loop with its calibration, model and corners was read in the same way: the s
      - medium
      - The coarse and fine code drivers run from the DCO's rail, in the analog top level and in every bench deck.
      - The dco bench's pushing with ring and drivers together, 553 to 844 MHz/V, and the ripple at 10 MHz that keeps the sideband at −32 dBc, 0.60 to 0.91 mV, in the datasheet's section on the supply.
+   * - R25
+     - The odd TDC flops decided 14 ps before the even ones at ss, 0.37 of a step, and the stop-delay sweep read 0.29 of a step apart, so each code's width was known to about ±0.3 of a step against the bench's gate of 0.5.
+     - medium
+     - The tdc bench places each threshold it sweeps by bisection, to 0.1 of a step or better, and prints the odd flops' lead. At ss, 1.71 V, −40 °C the even flops lost writes against their keepers, so their set-reset latch became two NAND gates.
+     - The tdc bench's narrowest code at every corner, and one run at ss, 1.71 V, −40 °C outside CI (``signoff sim signoff/ensclk.toml tdc --corner ss --at temp=-40``): narrowest code 0.871 of a step, odd lead 6.1 ps with nominal devices (note on the TDC flops at the slow-cold crossing).
+   * - R26
+     - The coarse bank spans 5.8 to 7 times in capacitance where about 4 covers 2:1 with process and temperature. On the first drawn DCO the top band at ss, 125 °C reached 1.063 GHz, 6% above the range.
+     - medium
+     - Open. The bank's capacitance is cut by about a quarter once the drawn ring's speed factor is measured, and the speed is spent at the top. The schematic with its plate ties reaches 1.303 GHz at ss, 125 °C and 0.469 GHz at ff, −40 °C (dco bench, schematic).
+     - The DCO rows on the extracted layout, not yet run.
    * - R27
      - The step agreement of the ten-cycle run was the largest model-to-transistor difference over its cycles divided by a start of 80 to 89 ps, so the allowance was less than one TDC code and the verdict followed the aim. The settling run's half compared the model with a behavioural DCO built on the model's own law, and no test showed that a wrong DCO gain or TDC step fails the bar.
      - high
@@ -230,8 +240,8 @@ The loop with its calibration, model and corners was read in the same way: the s
    * - R37
      - ensclk_ctrl synthesised to 1,661 flops, and the tracking path ran a seven-term add and a 62 × 62 multiply in one cycle.
      - high
-     - Law words at their widths, shared scratch, strobes decoded from the state, serial band sums, and the settled jump registered before its multiply. The three recorded cuts came to 1,194, 1,140 and 1,124 flops (1,125 with the channel word's flag), above the budget of about 800, because the registers, the law, the product, the divider and the datapath alone hold 714.
-     - The logic bench prints ``flops_free_running``, ``flops_gated`` and ``tracking_path_gates`` (374, 751 and 21 kit cells), with the note on the flop cut of the loop logic. The budget stands in ``signoff/pending``. Slack comes with the flow bench.
+     - Law words at their widths, shared scratch, strobes decoded from the state, serial band sums, and the settled jump registered before its multiply. The three recorded cuts came to 1,194, 1,140 and 1,124 flops (1,125 with the channel word's flag, 1,126 with the band step's flag that keeps the divider counting), above the budget of about 800, because the registers, the law, the product, the divider and the datapath alone hold 714.
+     - The logic bench prints ``flops_free_running``, ``flops_gated`` and ``tracking_path_gates`` (374, 752 and 21 kit cells), with the note on the flop cut of the loop logic. The budget stands in ``signoff/pending``. Slack comes with the flow bench.
    * - R38
      - The settling run at tt rested at −60 to −70 ps against its own lock point from 120 ns to its end, although a type-II loop drives its detector's mean error to zero.
      - medium

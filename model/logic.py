@@ -504,6 +504,7 @@ class Controller(ControlLogic):
         self.drift = 0
         self.forced = forced is not None
         self.forced_code, self.forced_preset = (forced or 0), preset
+        self.keep_divider = False
         self.quotient = divide(1 << 40, phi)
         self.out["lock"] = 0
 
@@ -780,13 +781,16 @@ class Controller(ControlLogic):
             self.multiply(self.rho, self.g_reference)
             self.part = 6
         elif part == 6:
-            # Preset the codes and gains, and restart the divider
+            # Preset the codes and gains, and restart the divider on a new channel
             level = self.remainder + (16 << 6)
             if self.forced:
                 code, preset = self.forced_code, self.forced_preset
             else:
                 code, preset = self.code, clamp((level + 32) >> 6, 0, FINE_MAX)
-            out.update(coarse=code, phi=self.target_phi, run=0, closed=0, preset=preset, restart=1, train=0,
+            # A band step on a pinned fine code keeps the divider counting, since the phase is slewing toward
+            # the line and a restart would land it anew. After slips the phase means nothing, so it restarts
+            keep = self.forced and self.after == ACQUIRE and self.keep_divider
+            out.update(coarse=code, phi=self.target_phi, run=int(keep), closed=0, preset=preset, restart=int(not keep), train=0,
                        kp=self.kp_hold, ki=self.ki_hold, set_g=1, g=clamp(self.product >> 16, *G_LIMITS))
             if not self.forced and not 0 <= level <= FINE_MAX << 6:
                 self.fail()
@@ -842,7 +846,7 @@ class Controller(ControlLogic):
                 direction = 0
             code = out["coarse"]
             if direction and 0 <= code + direction <= 127:
-                self.step_band(code, code + direction)
+                self.step_band(code, code + direction, keep_divider=abs(self.total) < SLIP_LIMIT)
                 return
 
             # Walk the fine code out of a long saturation, then take the walk back
@@ -915,12 +919,13 @@ class Controller(ControlLogic):
             else:
                 self.part = SUM_BAND
 
-    def step_band(self, code, new):
+    def step_band(self, code, new, keep_divider=False):
         """Solve again on the next band, with the fine code preset where the last band ran out"""
         difference = self.band_difference(code, new)
         end = FINE_MAX if new > code else 0
         self.start_solve(self.phi_register, ACQUIRE, forced=new,
                          preset=clamp(end - ((difference + 32) >> 6), 0, FINE_MAX))
+        self.keep_divider = keep_divider
 
         # Keep the channel's divide, gains and g product, since only the band changes
         self.part = 6

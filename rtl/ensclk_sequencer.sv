@@ -86,6 +86,7 @@ module ensclk_sequencer #(
         logic               forced;
         logic [6:0]         forced_code, forced_preset;
         logic [3:0]         after, resume;
+        logic               keep_divider;
     } solve_words_t;
 
     typedef struct packed {
@@ -95,12 +96,13 @@ module ensclk_sequencer #(
         logic signed [25:0] settled;
         logic signed [50:0] held;
         logic               negative;
+        logic               spare;
     } track_words_t;
 
     typedef struct packed {
         logic [15:0]        count_high, count_low;
         logic [12:0]        level_a;
-        logic [74:0]        spare;
+        logic [75:0]        spare;
     } count_words_t;
 
     typedef union packed {
@@ -298,6 +300,7 @@ module ensclk_sequencer #(
             state_n = SOLVE; part_n = 4'd0; timer_n = 12'(DIVIDE_CYCLES); \
             scratch_n.solution.target = CHANNEL; scratch_n.solution.after = AFTER; scratch_n.solution.forced = FORCED; \
             scratch_n.solution.forced_code = CODE; scratch_n.solution.forced_preset = PRESET; \
+            scratch_n.solution.keep_divider = 1'b0; \
             divide_start = 1'b1; numerator = 48'd1 << 40; denominator = 48'(CHANNEL); \
             lock_n = 1'b0; drift_n = '0; \
             scratch_load = 1'b1; drift_load = 1'b1; \
@@ -356,6 +359,7 @@ module ensclk_sequencer #(
         logic [6:0]          trial, new_code, band_preset;
         logic [27:0]         channel_count;
         logic signed [7:0]   direction, band_step;
+        logic                band_kept;
 
         // Hold every register by default
         state_n = state_q; part_n = part_q; timer_n = timer_q; bit_n = bit_q;
@@ -377,7 +381,7 @@ module ensclk_sequencer #(
         denominator = '0;
         counted = 1'b0;
         product = '0; sum = '0; step = '0; jump = '0; level = '0; units = '0; r = '0; spread = '0;
-        trial = '0; new_code = '0; band_preset = '0; channel_count = '0; direction = '0; band_step = '0;
+        trial = '0; new_code = '0; band_preset = '0; channel_count = '0; direction = '0; band_step = '0; band_kept = 1'b0;
 
         // Clear the pulses
         offset_n = '0;
@@ -664,7 +668,7 @@ module ensclk_sequencer #(
                         `MULTIPLY(quotient, g_reference_q)
                         part_n = 4'd6;
                     end else if (part_q == 4'd6) begin
-                        // Preset the codes and gains, and restart the divider
+                        // Preset the codes and gains, and restart the divider on a new channel
                         level = 64'(scratch_q.solution.remainder) + 64'sd1024;
                         if (scratch_q.solution.forced) begin
                             coarse_n = scratch_q.solution.forced_code;
@@ -674,7 +678,10 @@ module ensclk_sequencer #(
                             product = (level + 64'sd32) >>> 6;
                             preset_n = product < 0 ? 7'd0 : product > 64 ? 7'd64 : 7'(product);
                         end
-                        phi_n = scratch_q.solution.target; run_n = 1'b0; closed_n = 1'b0; restart_n = 1'b1; train_n = 1'b0;
+                        // A band step on a pinned fine code keeps the divider counting, since the phase is slewing toward
+                        // the line and a restart would land it anew. After slips the phase means nothing, so it restarts
+                        band_kept = scratch_q.solution.forced && scratch_q.solution.after == ACQUIRE && scratch_q.solution.keep_divider;
+                        phi_n = scratch_q.solution.target; run_n = band_kept; closed_n = 1'b0; restart_n = !band_kept; train_n = 1'b0;
                         kp_n = scratch_q.solution.kp_hold;
                         ki_n = scratch_q.solution.ki_hold;
                         set_g_n = 1'b1;
@@ -744,6 +751,7 @@ module ensclk_sequencer #(
                                 level = (band_step > 0 ? 64'sd64 : 64'sd0) - ((sum + 64'sd32) >>> 6);
                                 band_preset = level < 0 ? 7'd0 : level > 64 ? 7'd64 : 7'(level);
                                 `START_SOLVE(channel, ACQUIRE, 1'b1, new_code, band_preset)
+                                scratch_n.solution.keep_divider = total_n > -16'(SLIP_LIMIT) && total_n < 16'(SLIP_LIMIT);
 
                                 // Keep the channel's divide, gains and g product, since only the band changes
                                 divide_start = 1'b0;

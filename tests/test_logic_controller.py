@@ -285,3 +285,43 @@ def test_frozen_g_holds_while_r_follows_the_ring(locked, heating):
     assert held
     assert controller.g == g
     assert abs(controller.law[LAW_R] / r - 1) > 0.01
+
+
+def band_step_outputs(controller, plant, cycles=100):
+    """Restart and run of every edge from a band step until the loop closes on the new band"""
+    seen = []
+    taken, step = close(controller, plant, cycles,
+                        lambda step: seen.append((step.restart, controller.out["run"])) or step.state == ACQUIRE)
+    return taken, step, seen
+
+
+@pytest.mark.parametrize("count", [1, 0])
+def test_band_step_on_a_pinned_code_keeps_the_divider_counting(locked, count):
+    # Pins while the phase slews keep the divider, since a restart would land the phase anew; slips restart it
+    controller, plant, step = locked
+    band = step.coarse
+    controller.write(FCW, round(9.95 * (1 << 20)))
+    cycles, step = close(controller, plant, 100, lambda step: step.state == ACQUIRE)
+    assert cycles is not None
+    for cycle in range(200):
+        step = controller.step(0, count)
+        if step.state != ACQUIRE:
+            break
+    print(f"count {count}: band step after {cycle + 1} cycles, total {controller.total}, pinned {controller.pinned}")
+    taken, step, seen = band_step_outputs(controller, plant)
+    print(f"band {band} -> {step.coarse} in {taken} cycles, restart and run {seen}")
+    assert taken is not None and step.coarse != band
+    if count:
+        assert all(run and not restart for restart, run in seen)
+    else:
+        assert any(restart for restart, _ in seen)
+
+
+def test_channel_change_restarts_the_divider(locked):
+    controller, plant, step = locked
+    controller.write(FCW, round(7.4 * (1 << 20)))
+    seen = []
+    cycles, step = close(controller, plant, 200, lambda step: seen.append(step.restart) or (
+        len(seen) > 2 and step.state == ACQUIRE))
+    print(f"channel change: restart in {sum(seen)} of {cycles} cycles")
+    assert cycles is not None and any(seen)

@@ -66,7 +66,7 @@ The jitter at tt splits into the fine code's quantisation 2.4 ps as the loop dit
 
 ### Logic
 
-The logic bench closes ensclk_ctrl, simulated in Icarus under cocotb, around the plant model and checks every output, rdata among them, against the bit-true model in every reference cycle (`signoff run signoff/ensclk.toml`, bench logic). It ran 18 cases with 0 failures, each of which fails unless the sequencer branch it is written for was taken: register read-back, the channel word's integer part in manual mode and while locked, cold start, channel changes down and up, the model's relock channel set, band switches while heating and cooling, loss of lock from saturation and from the divclk count, band steps on slips in both directions and at a pinned fine end, the recalibration after 4,000 cycles without lock, a calibration that cannot succeed, a channel outside the law and the recovery on the next channel. The reset test found 0 unknown outputs. Yosys gives 374 free-running flops and 751 behind clock gates, and the deepest path out of the tracking window is 21 kit cells (same bench). That is above the budget of about 800 flops, which stands in `signoff/pending` (note on the flop cut of the loop logic). The logic is not yet taken through the OpenROAD flow.
+The logic bench closes ensclk_ctrl, simulated in Icarus under cocotb, around the plant model and checks every output, rdata among them, against the bit-true model in every reference cycle (`signoff run signoff/ensclk.toml`, bench logic). It ran 18 cases with 0 failures, each of which fails unless the sequencer branch it is written for was taken: register read-back, the channel word's integer part in manual mode and while locked, cold start, channel changes down and up, the model's relock channel set, band switches while heating and cooling, loss of lock from saturation and from the divclk count, band steps on slips in both directions and at a pinned fine end, the recalibration after 4,000 cycles without lock, a calibration that cannot succeed, a channel outside the law and the recovery on the next channel. The reset test found 0 unknown outputs. Yosys gives 374 free-running flops and 752 behind clock gates, and the deepest path out of the tracking window is 21 kit cells (same bench). That is above the budget of about 800 flops, which stands in `signoff/pending` (note on the flop cut of the loop logic). The logic is not yet taken through the OpenROAD flow.
 
 ### DCO
 

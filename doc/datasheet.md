@@ -45,7 +45,7 @@ After reset the logic is in manual mode and drives the codes in its registers. T
 
 ### Channel change
 
-Each write of a new channel to FCW in automatic mode starts a channel change. The sequencer solves the law for the coarse code and a fine code aimed at 16 of the 64 units, rescales the gains and the LMS seed of g for the new frequency, restarts the divider on `ref`, presets the fine code and closes the loop. The proportional gain is doubled for the first `acquire_cycles` cycles and the integrator is kept when the tracking gains return. When the divclk count runs off by two edges or the fine code sits at an end for 16 cycles, the sequencer steps to the next coarse code and keeps the channel's solution and gains, so the loop closes again within about five cycles. A write to FCW whose integer part lies outside 5 to 10 is refused: FCW keeps its channel, the loop stays on it, and STATUS bit 10 is set until the next write that is taken. The model gives the worst relock, over its channel set and over changes between 0.5 and 1.0 GHz after ramps to both temperature ends, as 2.98, 1.60 and 2.93 µs at tt, ss and ff, judged on the DCO's phase and frequency against the channel (model bench in the clean-clone CI run of d068e95, model fitted to the schematics).
+Each write of a new channel to FCW in automatic mode starts a channel change. The sequencer solves the law for the coarse code and a fine code aimed at 16 of the 64 units, rescales the gains and the LMS seed of g for the new frequency, restarts the divider on `ref`, presets the fine code and closes the loop. The proportional gain is doubled for the first `acquire_cycles` cycles and the integrator is kept when the tracking gains return. When the divclk count runs off by two edges or the fine code sits at an end for 16 cycles, the sequencer steps to the next coarse code and keeps the channel's solution and gains, so the loop closes again within about five cycles. A band step leaves the divider counting, so the phase that the loop has slewed is kept. A write to FCW whose integer part lies outside 5 to 10 is refused: FCW keeps its channel, the loop stays on it, and STATUS bit 10 is set until the next write that is taken. The model gives the worst relock, over its channel set and over changes between 0.5 and 1.0 GHz after ramps to both temperature ends, as 2.98, 1.60 and 2.93 µs at tt, ss and ff, judged on the DCO's phase and frequency against the channel (model bench in the clean-clone CI run of d068e95, model fitted to the schematics).
 
 ### Temperature tracking
 
@@ -75,7 +75,7 @@ An LC oscillator would have lower phase noise, but a tile has no room for a coil
 
 ## Power
 
-The analog blocks draw 5.57 mW locked on 990.1 MHz at tt (ten-cycle transistor run in the clean-clone CI run, schematic): DCO 3.14 mW, outbuf into 200 fF about 1.1 mW, TDC 0.89 mW, divider 0.24 mW, retimer 0.14 mW, refbuf 0.02 mW. The logic synthesises to 374 free-running flops and 751 flops behind clock gates (logic bench, Yosys), and its power comes with the OpenROAD flow.
+The analog blocks draw 5.57 mW locked on 990.1 MHz at tt (ten-cycle transistor run in the clean-clone CI run, schematic): DCO 3.14 mW, outbuf into 200 fF about 1.1 mW, TDC 0.89 mW, divider 0.24 mW, retimer 0.14 mW, refbuf 0.02 mW. The logic synthesises to 374 free-running flops and 752 flops behind clock gates (logic bench, Yosys), and its power comes with the OpenROAD flow.
 
 ## Simulation notes
 

@@ -70,8 +70,8 @@ The DCO fit (`benches/dco_fit.py tune`, tt, 27 °C, with the loop's load of outb
 
 The model bench's kicked ring decks, started from power-up at the same codes (`oscillator_noise` of `benches/noise.py`, tt, 27 °C), gave a free-running phase noise of −103.47 dBc/Hz at 1 MHz before the fix and −103.49 dBc/Hz after it, with edge fits within 1.7 fs, so the ties cost the ring no measurable Q. Their kicked deck took 120 s of CPU time against 84 s before, and the dco bench took 2.6 to 3.3 CPU-minutes a corner and temperature end against 1.4 to 2.0, of which 0.4 to 0.8 go to the carry case (machine shared with a CI run).
 
-## Open after the first clean-clone CI run with the ties
+## After the first clean-clone CI run with the ties
 
-The clean-clone CI run of 3354423 (the ties, the drivers on the DCO rail and every loop deck started from power-up) met every loop row at tt, ss and ff, with step agreements of 2.81%, 5.00% and 1.89% and ten-cycle starts of 81.2, 95.8 and 66.9 ps. It failed on the model bench at ff, which stopped with "no lock on 598.44 MHz within 1000 cycles (state 7)" while it set the held taps of the spur sweep, so the relock, ramp, spur, bandwidth and peaking rows had no value at ff. The law fitted at ff on the tied DCO (unit 438.8 fs at −40 °C, weights 22.3 to 1453.8 fine units) leaves the controller in acquisition on that channel. A model run on the same fit (cold start, then the channel word of 598.44 MHz, 6 − 1/64) shows the fine code ramping through coarse 96 from 0 toward 64 and through coarse 95 up to 64, with the acquisition stepping between the two bands every 400 to 500 cycles for 4,000 cycles, while the plant's law puts the channel at coarse 95, fine 34.5. The cause is not found yet.
+The clean-clone CI run of 3354423 (the ties, the drivers on the DCO rail and every loop deck started from power-up) met every loop row at tt, ss and ff, with step agreements of 2.81%, 5.00% and 1.89% and ten-cycle starts of 81.2, 95.8 and 66.9 ps. It failed on the model bench at ff, which stopped with "no lock on 598.44 MHz within 1000 cycles (state 7)" while it set the held taps of the spur sweep. The law fitted on the tied DCO solves that channel 8.5 fine LSB from the plant's, and the acquisition's band steps restarted the divider each time, so the loop stepped between coarse 95 and 96. A band step now keeps the divider counting (note on a band step that restarted the divider).
 
 At ff the step run also started at +715 ps (+33 codes, saturated for five cycles) where it was aimed at −243 ps. The miss is one DCO period: moving the reference edge moves the divider's restart with it, and once the restart crosses a DCO edge the divider starts a period later, so the start error is a sawtooth of the reference delay with the DCO period, not a straight line. The aim must place the restart clear of the DCO edges that the probe shows.
