@@ -440,6 +440,8 @@ def settle_lines(cosim, with_tdc, law):
         "xrefbuf ref_in ref vdd_ref 0 refbuf",
         f"xtdc ref ckr {tdc_nodes()} vdd_tdc 0 tdc" if with_tdc else "* detector left out of the aiming probe",
         "xretimer dco divclk sel ckr vdd_ret 0 retimer",
+        *(f"xwire_tdc_q{index} tdc_q{index} 0 sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1"
+          for index in range(STAGES) if with_tdc),
         "xbuf_sel sel_d 0 0 vdd_buf vdd_buf sel sky130_fd_sc_hd__buf_2",
         *(f"xwire_{node} {node} 0 sky130_fd_pr__cap_mim_m3_1 W={side} L={side} MF=1 m=1" for node, side in WIRE_LOADS),
         "xctrl " + " ".join(logic) + f" ensclk_settle_cosim vsupply={{vdd}} tlogic=10p tedge=50p "

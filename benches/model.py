@@ -142,10 +142,11 @@ def tdc_deck(header, netlist, cells, wave, temperature=None):
         f"vstp stp 0 pwl({pwl(stop_points())})",
         "xstp stp 0 0 vdd vdd stop sky130_fd_sc_hd__buf_2",
         "",
-        "* TDC, each output loaded by a logic input",
+        "* TDC, each output loaded by a logic input and 10 fF of route (wire load estimate)",
         f"xtdc start stop {outputs} vdd_tdc 0 tdc",
     ]
     lines += [f"xload{bit} q{bit} 0 0 vdd vdd qb{bit} sky130_fd_sc_hd__inv_1" for bit in range(STAGES)]
+    lines += [f"xwire{bit} q{bit} 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1" for bit in range(STAGES)]
     lines += [
         "",
         ".control",

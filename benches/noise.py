@@ -613,10 +613,11 @@ def line_deck(header, netlist, cells, cycles, saved, kicks=()):
         f"vstop stop_pulse 0 pwl({' '.join(stop_points)})",
         "xstop stop_pulse 0 0 vdd_source vdd_source stop sky130_fd_sc_hd__buf_2",
         "",
-        "* TDC, each output loaded by a logic input",
+        "* TDC, each output loaded by a logic input and 10 fF of route (wire load estimate)",
         f"xtdc start stop {outputs} vdd_tdc 0 tdc",
     ]
     lines += [f"xload{bit} q{bit} 0 0 vdd_source vdd_source qb{bit} sky130_fd_sc_hd__inv_1" for bit in range(80)]
+    lines += [f"xwire{bit} q{bit} 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1" for bit in range(80)]
     lines += ["", *kick_sources(kicks), ""]
     stop = cycles * LINE_PERIOD + REFERENCE_EDGE
     return "\n".join(lines + control(saved, stop, 20e-12, "paths.txt"))

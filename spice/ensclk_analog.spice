@@ -23,6 +23,88 @@ xwire_dco dco vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
 xwire_divclk divclk vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
 xwire_ckr ckr vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
 
+* Route and logic input on each code bit (wire load estimate, 10 fF of route and the 2.3 fF of a kit inv_1)
+xwire_tdc_q79 tdc_q[79] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q78 tdc_q[78] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q77 tdc_q[77] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q76 tdc_q[76] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q75 tdc_q[75] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q74 tdc_q[74] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q73 tdc_q[73] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q72 tdc_q[72] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q71 tdc_q[71] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q70 tdc_q[70] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q69 tdc_q[69] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q68 tdc_q[68] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q67 tdc_q[67] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q66 tdc_q[66] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q65 tdc_q[65] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q64 tdc_q[64] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q63 tdc_q[63] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q62 tdc_q[62] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q61 tdc_q[61] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q60 tdc_q[60] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q59 tdc_q[59] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q58 tdc_q[58] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q57 tdc_q[57] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q56 tdc_q[56] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q55 tdc_q[55] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q54 tdc_q[54] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q53 tdc_q[53] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q52 tdc_q[52] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q51 tdc_q[51] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q50 tdc_q[50] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q49 tdc_q[49] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q48 tdc_q[48] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q47 tdc_q[47] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q46 tdc_q[46] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q45 tdc_q[45] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q44 tdc_q[44] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q43 tdc_q[43] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q42 tdc_q[42] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q41 tdc_q[41] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q40 tdc_q[40] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q39 tdc_q[39] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q38 tdc_q[38] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q37 tdc_q[37] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q36 tdc_q[36] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q35 tdc_q[35] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q34 tdc_q[34] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q33 tdc_q[33] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q32 tdc_q[32] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q31 tdc_q[31] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q30 tdc_q[30] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q29 tdc_q[29] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q28 tdc_q[28] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q27 tdc_q[27] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q26 tdc_q[26] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q25 tdc_q[25] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q24 tdc_q[24] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q23 tdc_q[23] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q22 tdc_q[22] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q21 tdc_q[21] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q20 tdc_q[20] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q19 tdc_q[19] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q18 tdc_q[18] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q17 tdc_q[17] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q16 tdc_q[16] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q15 tdc_q[15] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q14 tdc_q[14] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q13 tdc_q[13] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q12 tdc_q[12] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q11 tdc_q[11] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q10 tdc_q[10] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q9 tdc_q[9] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q8 tdc_q[8] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q7 tdc_q[7] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q6 tdc_q[6] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q5 tdc_q[5] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q4 tdc_q[4] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q3 tdc_q[3] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q2 tdc_q[2] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q1 tdc_q[1] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+xwire_tdc_q0 tdc_q[0] vss sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1
+
 * Code drivers on the DCO rail
 * Their high level sets the fine bank's inversion, so the ring and its drivers share one rail and
 * one ripple budget.

@@ -495,3 +495,35 @@ def test_logic_errors_need_the_code_row_of_each_cycle():
     cycles = [loop_measure.Cycle(0, 1, 10, 10, 0.2, 0, code=60, code_time=11e-9)]
     with pytest.raises(loop.BenchError):
         loop.logic_errors(cycles, codes)
+
+
+# Logic load on the TDC outputs
+
+LAW = {"period": 1.01e-9, "fine": 32, "fine_step": 1.3e-12, "duty": 0.47, "rise": 40e-12, "fall": 35e-12,
+       "tdivider": 300e-12}
+
+
+def loaded_bits(lines, prefix):
+    return sorted(int(line.split()[1][len(prefix):].strip("[]")) for line in lines
+                  if line.startswith("xwire_tdc_q") and "cap_mim" in line)
+
+
+def test_settling_deck_loads_every_tdc_output_with_the_logic():
+    print("settling deck with the TDC: a route and input load on each of the 80 codes")
+    lines, _ = loop.settle_lines(loop.ROOT / "benches/cosim/ensclk_settle_cosim.spice", True, LAW)
+    assert loaded_bits(lines, "tdc_q") == list(range(loop.STAGES))
+
+
+def test_settling_probe_without_the_tdc_holds_the_codes_and_loads_nothing():
+    print("settling probe without the TDC: codes held by sources, no logic load")
+    lines, _ = loop.settle_lines(loop.ROOT / "benches/cosim/ensclk_settle_cosim.spice", False, LAW)
+    assert loaded_bits(lines, "tdc_q") == []
+    assert sum(line.startswith("vcode") for line in lines) == loop.STAGES
+
+
+def test_analog_top_loads_every_tdc_output_with_the_logic():
+    print("analog top: a route and input load on each tdc_q port")
+    text = (loop.ROOT / "spice/ensclk_analog.spice").read_text().splitlines()
+    assert loaded_bits(text, "tdc_q") == list(range(loop.STAGES))
+    ports = loop.ports(loop.ROOT / "spice/ensclk_analog.spice", "ensclk_analog")
+    assert all(f"tdc_q[{bit}]" in ports for bit in range(loop.STAGES))

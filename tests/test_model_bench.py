@@ -133,6 +133,15 @@ def test_tdc_deck_takes_its_temperature():
     assert cold.replace(".temp -40\n", "") == plain
 
 
+def test_tdc_deck_loads_every_output_with_a_logic_input_and_its_route():
+    print("model TDC deck: a kit inv_1 and a route on each of the 80 codes")
+    lines = bench.tdc_deck("header.spice", "cells.spice", "kit.spice", "wave.txt").splitlines()
+    inputs = [line.split()[1] for line in lines if line.startswith("xload") and line.endswith("sky130_fd_sc_hd__inv_1")]
+    routes = [line.split()[1] for line in lines if line.startswith("xwire") and "cap_mim_m3_1" in line]
+    expected = [f"q{bit}" for bit in range(80)]
+    assert inputs == expected and routes == expected
+
+
 @pytest.mark.parametrize("corner_temperature, fitted", [(27.0, [-40.0, 125.0]), (125.0, [-40.0]), (-40.0, [125.0])])
 def test_tdc_ends_fit_only_the_ends_the_corner_does_not_cover(monkeypatch, corner_temperature, fitted):
     runs = []

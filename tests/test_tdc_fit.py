@@ -1,4 +1,5 @@
 import os
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -578,3 +579,13 @@ def test_inputs_inside_the_run_folder_survive_the_clean_up(tmp_path, monkeypatch
     assert "refbuf" in (folder / "cells.spice").read_text()
     assert (folder / "corner.spice").read_text() == "* corner of the sign-off run\n"
     assert not (folder / "fit_line.txt").exists()
+
+
+@pytest.mark.parametrize("deck", ["tdc_thresholds.sp", "tdc_bisect.sp", "tdc_fit.sp", "tdc_resolve.sp", "tdc_transfer.sp"])
+def test_deck_loads_every_output_with_a_logic_input_and_its_route(deck):
+    print(f"{deck}: a kit inv_1 and a route on each of the 80 codes")
+    lines = (Path(__file__).resolve().parents[1] / "benches" / deck).read_text().splitlines()
+    inputs = [line.split()[1] for line in lines if line.startswith("XL") and line.endswith("sky130_fd_sc_hd__inv_1")]
+    routes = [line.split()[1] for line in lines if line.startswith("Xwire") and "cap_mim_m3_1" in line]
+    expected = [f"q{bit}" for bit in range(80)]
+    assert inputs == expected and routes == expected

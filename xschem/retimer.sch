@@ -441,30 +441,30 @@ C {lab_pin.sym} 400 4650 0 0 {name=l278 sig_type=std_logic lab=gate_a}
 C {lab_pin.sym} 440 4680 0 1 {name=l279 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 440 4650 0 1 {name=l280 sig_type=std_logic lab=vss}
 T {half stack, input B on top} 360 4700 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 4650 0 0 {name=Md1p L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 4650 0 0 {name=Md1p L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 4680 0 1 {name=l281 sig_type=std_logic lab=ckr_b}
 C {lab_pin.sym} 820 4650 0 0 {name=l282 sig_type=std_logic lab=ckr_pre}
 C {lab_pin.sym} 860 4620 0 1 {name=l283 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 860 4650 0 1 {name=l284 sig_type=std_logic lab=vdd}
-T {pre-driver, fanout about 4, pull-up} 780 4700 0 0 0.22 0.22 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 4650 0 0 {name=Md1n L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {pre-driver, fan-out about 2.5 into the driver, for edges near 50 ps on ckr_b at tt} 780 4700 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 4650 0 0 {name=Md1n L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 4620 0 1 {name=l285 sig_type=std_logic lab=ckr_b}
 C {lab_pin.sym} 1240 4650 0 0 {name=l286 sig_type=std_logic lab=ckr_pre}
 C {lab_pin.sym} 1280 4680 0 1 {name=l287 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 4650 0 1 {name=l288 sig_type=std_logic lab=vss}
-T {pre-driver, fanout about 4, pull-down} 1200 4700 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 4650 0 0 {name=Md2p L=0.15 W=3 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {pre-driver, fan-out about 2.5 into the driver, for edges near 50 ps on ckr_b at tt} 1200 4700 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 4650 0 0 {name=Md2p L=0.15 W=3 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 4680 0 1 {name=l289 sig_type=std_logic lab=ckr}
 C {lab_pin.sym} 1660 4650 0 0 {name=l290 sig_type=std_logic lab=ckr_b}
 C {lab_pin.sym} 1700 4620 0 1 {name=l291 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1700 4650 0 1 {name=l292 sig_type=std_logic lab=vdd}
-T {4 x 3 um, drives 80 sense-amp clocks} 1620 4700 0 0 0.22 0.22 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 4650 0 0 {name=Md2n L=0.15 W=3 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {3 x 3 um, fan-out about 3 into the TDC's stop stage and its 35 fF of wire, so ckr rises in 64 ps at tt} 1620 4700 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 4650 0 0 {name=Md2n L=0.15 W=1.5 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 4620 0 1 {name=l293 sig_type=std_logic lab=ckr}
 C {lab_pin.sym} 2080 4650 0 0 {name=l294 sig_type=std_logic lab=ckr_b}
 C {lab_pin.sym} 2120 4680 0 1 {name=l295 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 4650 0 1 {name=l296 sig_type=std_logic lab=vss}
-T {2 x 3 um, drives 80 sense-amp clocks} 2040 4700 0 0 0.22 0.22 {}
+T {3 x 1.5 um, same fan-out, ckr falls in 45 ps at tt} 2040 4700 0 0 0.22 0.22 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 4950 0 0 {name=Cgm W=0.85 L=0.85 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 4920 0 1 {name=l297 sig_type=std_logic lab=ckr_pre}
 C {lab_pin.sym} 0 4980 0 1 {name=l298 sig_type=std_logic lab=vss}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {TDC with an 80-stage delay line and complementary StrongARM flops} 0 -400 0 0 0.5 0.5 {}
+T {TDC with an 80-stage delay line, complementary StrongARM flops and buffered outputs} 0 -400 0 0 0.5 0.5 {}
 C {ipin.sym} 0 -300 0 0 {name=p1 lab=start}
 C {ipin.sym} 0 -260 0 0 {name=p2 lab=stop}
 C {opin.sym} 200 -300 0 0 {name=p3 lab=q[79:0]}
@@ -152,7 +152,7 @@ C {lab_pin.sym} 520 470 0 0 {name=l89 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 520 500 0 0 {name=l90 sig_type=std_logic lab=vdd}
 T {precharge, minimum to keep the clock load low} 560 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 500 0 0 {name=MSE[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 530 0 0 {name=l91 sig_type=std_logic lab=q[78:0:2]}
+C {lab_pin.sym} 920 530 0 0 {name=l91 sig_type=std_logic lab=latch[78:0:2]}
 C {lab_pin.sym} 880 500 0 0 {name=l92 sig_type=std_logic lab=sn[78:0:2]}
 C {lab_pin.sym} 920 470 0 0 {name=l93 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 500 0 0 {name=l94 sig_type=std_logic lab=vdd}
@@ -164,26 +164,26 @@ C {lab_pin.sym} 1320 470 0 0 {name=l97 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 500 0 0 {name=l98 sig_type=std_logic lab=vdd}
 T {reset, minimum, as its foot takes the keeper nfet off qb while sp is low} 1360 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 700 0 0 {name=MKPE[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 730 0 0 {name=l99 sig_type=std_logic lab=q[78:0:2]}
+C {lab_pin.sym} 920 730 0 0 {name=l99 sig_type=std_logic lab=latch[78:0:2]}
 C {lab_pin.sym} 880 700 0 0 {name=l100 sig_type=std_logic lab=qb[78:0:2]}
 C {lab_pin.sym} 920 670 0 0 {name=l101 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 700 0 0 {name=l102 sig_type=std_logic lab=vdd}
 T {keeper, minimum} 960 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 820 0 0 {name=MKNE[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 790 0 0 {name=l103 sig_type=std_logic lab=q[78:0:2]}
+C {lab_pin.sym} 920 790 0 0 {name=l103 sig_type=std_logic lab=latch[78:0:2]}
 C {lab_pin.sym} 880 820 0 0 {name=l104 sig_type=std_logic lab=qb[78:0:2]}
 C {lab_pin.sym} 920 850 0 0 {name=l105 sig_type=std_logic lab=sfoot[78:0:2]}
 C {lab_pin.sym} 920 820 0 0 {name=l106 sig_type=std_logic lab=vss}
 T {keeper, minimum, so that the latch regenerates fast after the pulse} 960 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 700 0 0 {name=MJPE[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 730 0 0 {name=l107 sig_type=std_logic lab=qb[78:0:2]}
-C {lab_pin.sym} 1280 700 0 0 {name=l108 sig_type=std_logic lab=q[78:0:2]}
+C {lab_pin.sym} 1280 700 0 0 {name=l108 sig_type=std_logic lab=latch[78:0:2]}
 C {lab_pin.sym} 1320 670 0 0 {name=l109 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 700 0 0 {name=l110 sig_type=std_logic lab=vdd}
 T {keeper, minimum} 1360 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 820 0 0 {name=MJNE[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 790 0 0 {name=l111 sig_type=std_logic lab=qb[78:0:2]}
-C {lab_pin.sym} 1280 820 0 0 {name=l112 sig_type=std_logic lab=q[78:0:2]}
+C {lab_pin.sym} 1280 820 0 0 {name=l112 sig_type=std_logic lab=latch[78:0:2]}
 C {lab_pin.sym} 1320 850 0 0 {name=l113 sig_type=std_logic lab=rfoot[78:0:2]}
 C {lab_pin.sym} 1320 820 0 0 {name=l114 sig_type=std_logic lab=vss}
 T {keeper, minimum, so that the latch regenerates fast after the pulse} 1360 800 0 0 0.2 0.2 {}
@@ -192,7 +192,7 @@ C {lab_pin.sym} 920 910 0 0 {name=l253 sig_type=std_logic lab=sfoot[78:0:2]}
 C {lab_pin.sym} 880 940 0 0 {name=l254 sig_type=std_logic lab=sn[78:0:2]}
 C {lab_pin.sym} 920 970 0 0 {name=l255 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 940 0 0 {name=l256 sig_type=std_logic lab=vss}
-T {foot, minimum, opens the keeper while sn is low, so that the latch is two NAND gates and q is written against nothing} 960 920 0 0 0.2 0.2 {}
+T {foot, minimum, opens the keeper while sn is low, so that the latch is two NAND gates and its true node is written against nothing} 960 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 940 0 0 {name=MFRE[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 910 0 0 {name=l257 sig_type=std_logic lab=rfoot[78:0:2]}
 C {lab_pin.sym} 1280 940 0 0 {name=l258 sig_type=std_logic lab=sp[78:0:2]}
@@ -261,7 +261,7 @@ C {lab_pin.sym} 920 1430 0 0 {name=l213 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 1400 0 0 {name=l214 sig_type=std_logic lab=vss}
 T {set, overpowers the minimum keeper pfet, which is far weaker} 960 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 1400 0 0 {name=MRO[39:0] L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 1370 0 0 {name=l215 sig_type=std_logic lab=q[79:1:2]}
+C {lab_pin.sym} 1320 1370 0 0 {name=l215 sig_type=std_logic lab=latch[79:1:2]}
 C {lab_pin.sym} 1280 1400 0 0 {name=l216 sig_type=std_logic lab=sp[79:1:2]}
 C {lab_pin.sym} 1320 1430 0 0 {name=l217 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 1400 0 0 {name=l218 sig_type=std_logic lab=vss}
@@ -269,24 +269,24 @@ T {reset, overpowers the minimum keeper pfet, which is far weaker} 1360 1380 0 0
 C {sky130_fd_pr/pfet_01v8.sym} 900 1600 0 0 {name=MKPO[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1570 0 0 {name=l219 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 1600 0 0 {name=l220 sig_type=std_logic lab=qb[79:1:2]}
-C {lab_pin.sym} 920 1630 0 0 {name=l221 sig_type=std_logic lab=q[79:1:2]}
+C {lab_pin.sym} 920 1630 0 0 {name=l221 sig_type=std_logic lab=latch[79:1:2]}
 C {lab_pin.sym} 920 1600 0 0 {name=l222 sig_type=std_logic lab=vdd}
 T {keeper, minimum, so that the latch resolves as fast as the even one} 960 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1720 0 0 {name=MKNO[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 1690 0 0 {name=l223 sig_type=std_logic lab=q[79:1:2]}
+C {lab_pin.sym} 920 1690 0 0 {name=l223 sig_type=std_logic lab=latch[79:1:2]}
 C {lab_pin.sym} 880 1720 0 0 {name=l224 sig_type=std_logic lab=qb[79:1:2]}
 C {lab_pin.sym} 920 1750 0 0 {name=l225 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 1720 0 0 {name=l226 sig_type=std_logic lab=vss}
 T {keeper, minimum} 960 1700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 1600 0 0 {name=MJPO[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 1570 0 0 {name=l227 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1280 1600 0 0 {name=l228 sig_type=std_logic lab=q[79:1:2]}
+C {lab_pin.sym} 1280 1600 0 0 {name=l228 sig_type=std_logic lab=latch[79:1:2]}
 C {lab_pin.sym} 1320 1630 0 0 {name=l229 sig_type=std_logic lab=qb[79:1:2]}
 C {lab_pin.sym} 1320 1600 0 0 {name=l230 sig_type=std_logic lab=vdd}
 T {keeper, minimum, so that the latch resolves as fast as the even one} 1360 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 1720 0 0 {name=MJNO[39:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 1690 0 0 {name=l231 sig_type=std_logic lab=qb[79:1:2]}
-C {lab_pin.sym} 1280 1720 0 0 {name=l232 sig_type=std_logic lab=q[79:1:2]}
+C {lab_pin.sym} 1280 1720 0 0 {name=l232 sig_type=std_logic lab=latch[79:1:2]}
 C {lab_pin.sym} 1320 1750 0 0 {name=l233 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 1720 0 0 {name=l234 sig_type=std_logic lab=vss}
 T {keeper, minimum} 1360 1700 0 0 0.2 0.2 {}
@@ -318,3 +318,28 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3100 60 0 0 {name=CWCB model=cap_mim_m3_1 W=6.
 C {lab_pin.sym} 3100 30 0 0 {name=l251 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 3100 90 0 0 {name=l252 sig_type=std_logic lab=vss}
 T {wire load estimate, 75 fF for the clkb spine, which runs beside the clk spine} 3130 40 0 0 0.2 0.2 {}
+T {Output buffers, on the TDC's own supply} 0 2050 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=MOAP[79:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2230 0 0 {name=l301 sig_type=std_logic lab=latch_b[79:0]}
+C {lab_pin.sym} -20 2200 0 0 {name=l302 sig_type=std_logic lab=latch[79:0]}
+C {lab_pin.sym} 20 2170 0 0 {name=l303 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 2200 0 0 {name=l304 sig_type=std_logic lab=vdd}
+T {minimum, half the gate of a kit inv_1, so the latch node no longer carries the logic's wire and input} 60 2180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2320 0 0 {name=MOAN[79:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2290 0 0 {name=l305 sig_type=std_logic lab=latch_b[79:0]}
+C {lab_pin.sym} -20 2320 0 0 {name=l306 sig_type=std_logic lab=latch[79:0]}
+C {lab_pin.sym} 20 2350 0 0 {name=l307 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2320 0 0 {name=l308 sig_type=std_logic lab=vss}
+T {minimum, half the gate of a kit inv_1, so the latch node no longer carries the logic's wire and input} 60 2300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2200 0 0 {name=MOBP[79:0] L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 2230 0 0 {name=l309 sig_type=std_logic lab=q[79:0]}
+C {lab_pin.sym} 780 2200 0 0 {name=l310 sig_type=std_logic lab=latch_b[79:0]}
+C {lab_pin.sym} 820 2170 0 0 {name=l311 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 2200 0 0 {name=l312 sig_type=std_logic lab=vdd}
+T {kit inv_1 sizes, fan-out about 5 into the logic's wire and input, about 12 fF} 860 2180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2320 0 0 {name=MOBN[79:0] L=0.15 W=0.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 2290 0 0 {name=l313 sig_type=std_logic lab=q[79:0]}
+C {lab_pin.sym} 780 2320 0 0 {name=l314 sig_type=std_logic lab=latch_b[79:0]}
+C {lab_pin.sym} 820 2350 0 0 {name=l315 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 2320 0 0 {name=l316 sig_type=std_logic lab=vss}
+T {kit inv_1 sizes, fan-out about 5 into the logic's wire and input, about 12 fF} 860 2300 0 0 0.2 0.2 {}

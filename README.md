@@ -56,11 +56,13 @@ The model bench fits the plant at each corner from lean block decks of the schem
 | Largest phase error through those ramps | 88.2 ps | 111.5 ps | 118.8 ps | at most 150 ps |
 | Random jitter, 10 kHz to 50 MHz on 990.1 MHz, from device noise | 3.73 ps | | | at most 12 ps (stretch 9 ps) |
 | Worst fractional spur, from the taps the controller holds, 16,384 cycles | −41.0 dBc | −37.0 dBc | −43.8 dBc | at most −32 dBc |
-| Worst fractional spur, five TDC mismatch samples with the DCO fitted at the corner (tdc bench) | −36.5 to −38.4 dBc | | | at most −32 dBc |
-| Narrowest code, thresholds bisected to 0.1 step, five TDC mismatch samples (tdc bench) | 0.73 to 0.97 steps | | | own gate: at least 0.5 |
+| Worst fractional spur, five TDC mismatch samples with the DCO fitted at the corner (tdc bench) | −35.7 to −38.6 dBc | −30.2 to −36.6 dBc | | at most −32 dBc |
+| Narrowest code, thresholds bisected to 0.1 step, five TDC mismatch samples (tdc bench) | 0.72 to 1.00 steps | 0.65 to 0.99 steps | | own gate: at least 0.5 |
 | Bandwidth on the gain words the controller holds after its cold start and changes to 0.5, 0.75 and 1.0 GHz, worst | 2.46 MHz | 2.52 MHz | 2.58 MHz | 2 to 4 MHz |
 | Peaking on the same gain words, worst | 1.72 dB | 1.62 dB | 1.55 dB | at most 2 dB |
 | LMS convergence from cold start, against the plant's own taps | 1.17 µs | 5.80 µs | 4.02 µs | stretch: at most 20 µs |
+
+The two rows of the tdc bench come from `signoff sim signoff/ensclk.toml tdc --corner tt` and `--corner ss` on the schematic with the TDC's buffered outputs. At ss, samples 3, 4 and 5 give −30.2, −30.8 and −31.0 dBc, over the limit, and samples 3 and 4 gave the same on the schematic before the buffers. In those samples the odd flops lead the even ones by 0.31 to 0.39 of a step. The miss stands in `signoff/pending` (note on the TDC output buffers and the ckr driver).
 
 The jitter at tt splits into the fine code's quantisation 2.4 ps as the loop dithers it, the TDC's quantisation 2.4 ps, the DCO's device noise 1.5 ps, the thermal edge jitter of the TDC line, its stop path and the retimer 0.14 ps, and the reference buffer 0.02 ps. The DCO's free-running phase noise is −103.3 dBc/Hz at 1 MHz. A rounded fine code would give 6.5 ps and a halved fine step 4.1 ps (note on the jitter sources). Through the temperature ramp the loop feeds the slope of its fine level forward and launches each band switch with the offset fine code in the same cycle, so it holds lock with no slip (note on re-centring through the ramp). On the near-integer channels the g tap is frozen and keeps the value that the channel change set, since the TDC step moves only 3 to 10% over the temperature range while the DCO's fine unit moves 33 to 47% (note on the temperature ramp on near-integer channels). The reset gains are designed on the same figures as the nominal gain and the g seed, so the sequencer's trim is applied once (note on the bandwidth on the gains the controller holds). A band step in acquisition keeps the channel's solution, which brought the relock after a swing to 125 °C from 4.5 µs to under 3 µs at tt (note on the relock after a temperature swing). The law of the model carries a cubic term and the codes either side of the top coarse bit, which the ring needs (note on the DCO law at the top coarse bit).
 
@@ -82,7 +84,7 @@ The dco bench sweeps every coarse code at both fine ends with short transients, 
 | Supply sensitivity near 990 MHz, ring and code drivers on the DCO rail, −40 and 125 °C | 685 and 642 MHz/V | 844 and 735 MHz/V | 568 and 553 MHz/V | |
 | DCO rail ripple at 10 MHz that keeps the sideband at −32 dBc, −40 and 125 °C | 0.73 and 0.78 mV | 0.60 and 0.68 mV | 0.88 and 0.91 mV | |
 
-The DCO's crossings of the corners (ss at −40 °C, ff at 1.71 V and 125 °C, MIM high with ff devices and MIM low with ss devices) are in the note on the DCO crossings, and those of the other blocks in the note on the crossings of the blocks. At ss, 1.71 V and −40 °C the TDC's even flops lost some writes until their set-reset latch became two NAND gates, and the tdc bench there now gives a narrowest code of 0.871 of a step over nominal devices and two mismatch samples (schematic) (note on the TDC flops at the slow-cold crossing).
+The DCO's crossings of the corners (ss at −40 °C, ff at 1.71 V and 125 °C, MIM high with ff devices and MIM low with ss devices) are in the note on the DCO crossings, and those of the other blocks in the note on the crossings of the blocks. At ss, 1.71 V and −40 °C the TDC's even flops lost some writes until their set-reset latch became two NAND gates, (note on the TDC flops at the slow-cold crossing). With the buffered outputs the tdc bench there gives a narrowest code of 0.799 of a step and a worst spur of −35.0 dBc over five mismatch samples (`signoff sim signoff/ensclk.toml tdc --corner ss --at temp=-40`, schematic).
 
 ## Two commands
 

@@ -24,7 +24,7 @@ Between the analog blocks and the logic run `tdc_q[79:0]` (TDC to logic), `coars
 | dco | three-stage inverter ring on nfet_01v8_lvt, binary cap_mim_m3_1 coarse bank (7 bits) whose off plates are tied to their own ring node, 64 unary MOS fine capacitors, output buffer | coarse[6:0], fine[63:0], out, vdd, vss |
 | divider | TSPC chain of 2/3 cells with range extension, ratios 5 to 11, mod latched on the rising edge of out for the next cycle, synchronous restart | in, mod[3:0], restart, out, vdd, vss |
 | retimer | sampler A on the rising DCO edge, sampler B on the next falling edge, sel latched on the rising edge of divclk | dco, divclk, sel, ckr, vdd, vss |
-| tdc | 80 lvt inverter stages started by ref, each node loaded by 2.4 fF of wire, StrongARM flops with nfet inputs on the even stages and pfet inputs on the odd stages (whose nodes cross low), fired by a short pulse from ckr and its complement, held until the next ckr | start, stop, q[79:0], vdd, vss |
+| tdc | 80 lvt inverter stages started by ref, each node loaded by 2.4 fF of wire, StrongARM flops with nfet inputs on the even stages and pfet inputs on the odd stages (whose nodes cross low), fired by a short pulse from ckr and its complement, held until the next ckr and buffered by two inverters on the TDC's supply before the logic's route | start, stop, q[79:0], vdd, vss |
 | outbuf | tapered inverter chain into the 200 fF tile clock load | in, out, vdd, vss |
 
 A coarse or fine bit at 1 adds capacitance and lowers the frequency. The DCO period follows k·(A + Σ c_i·w_i/s + n) in fine units, where n is the number of fine bits at 1 and s the scale of the fine unit against its size at calibration. A coarse bit that opens leaves its plates tied to their ring node, so its band step does not depend on the ring's phase at the switch. After the carries 31 to 32 and 63 to 64, opened at either half of n2, the band step read 20 ns later lies within 0.051 fine LSB of its settled value, and it settles within 0.1 LSB in 4 to 17 ns (dco bench at tt, ss and ff and both temperature ends, schematic).

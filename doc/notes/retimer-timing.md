@@ -20,13 +20,13 @@ The setup margin is the latest divclk arrival that sampler A still takes on time
 
 ## Measured
 
-The results are from the schematic with junction areas and wire load estimates, with ckr loaded by the TDC's own stop stage and 35 fF of wire (see the note on the ckr load).
+The results are from the schematic with junction areas and wire load estimates, with ckr loaded by the TDC's own stop stage and 35 fF of wire (see the note on the ckr load), and with the driver sized for that load (note on the TDC output buffers and the ckr driver).
 
 | Corner | ckr after rising DCO edge | ckr after falling DCO edge | Difference |
 |---|---|---|---|
-| tt, 1.8 V, 27 °C | 468.3 ps | 464.9 ps | −3.5 ps |
-| ss, 1.71 V, 125 °C | 615.2 ps | 612.1 ps | −3.2 ps |
-| ff, 1.89 V, −40 °C | 368.0 ps | 367.5 ps | −0.5 ps |
+| tt, 1.8 V, 27 °C | 464.8 ps | 461.3 ps | −3.5 ps |
+| ss, 1.71 V, 125 °C | 607.1 ps | 604.1 ps | −3.0 ps |
+| ff, 1.89 V, −40 °C | 367.2 ps | 366.3 ps | −0.9 ps |
 
 The delays come from `benches/retimer_r2.sp` at 545 MHz and vary by less than 0.2 ps from cycle to cycle. The crossings of supply, temperature and the capacitor corner are in the note on the block crossings.
 
@@ -34,6 +34,8 @@ The delays come from `benches/retimer_r2.sp` at 545 MHz and vary by less than 0.
 |---|---|
 | 1.3 GHz | 298 ps |
 | 1.4 GHz | 247 ps |
-| 1.6 GHz | 165 ps |
+| 1.6 GHz | 164 ps |
 
-At 990.1 MHz, tt, the retimer drew 0.177 mW (`benches/divider_power.sp`) into the earlier 145 fF load, which is an upper bound now. The schematic has 72 transistors (76 with the driver multipliers) and 6 wire load capacitors. A setup run takes about 180 s of CPU time and an R2 run 70 to 105 s.
+The margin at 1.6 GHz is the same with the driver before and after its resizing (164.4 ps), since sampler A does not see the driver.
+
+At 990.1 MHz, tt, the retimer drew 0.177 mW (`benches/divider_power.sp`) into the earlier 145 fF load, which is an upper bound now. The schematic has 72 transistors (76 with the driver multipliers) and 6 wire load capacitors. A setup run takes 110 to 180 s of CPU time and an R2 run 55 to 105 s.
