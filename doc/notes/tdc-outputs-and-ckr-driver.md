@@ -71,6 +71,25 @@ The crossing is ss at 1.71 V and −40 °C. The span of the line is 2.23 ns at t
 
 The buffers move the code's arrival at q. In the line run at tt with nominal devices, the outputs that changed reached half the supply a median of 401 ps after the stop edge before and 522 ps after, and the latest one, a flop read next to its threshold, 719 ps and 818 ps after. The logic registers the code on the next reference edge, about 8 ns later.
 
+## Loop
+
+`signoff sim signoff/ensclk.toml loop --corner tt` on the schematics with the buffered outputs and the new driver met every row of the bench. The figures before are those of the loop table in the project's README, from the loop bench at 862bc4b, so they also carry the changes made since then.
+
+| Figure | Before | After |
+|---|---|---|
+| Locked cycles of the settling run | 31 | 30 |
+| Start phase error, settling run | 227.9 ps | 237.7 ps |
+| Mean DCO frequency over the last 20 cycles | 990.121 MHz | 990.122 MHz |
+| Start phase error, step run | −359.3 ps (−12.9 codes) | −365.4 ps (−13.1 codes) |
+| Step agreement with the model | 2.5% | 4.2% |
+| Fine gain spread | 1.039 | 1.015 |
+| Start phase error, ten-cycle run | 78.9 ps | 81.3 ps |
+| Cycles inside the lock window and with the commanded count, ten-cycle run | 10 and 10 | 10 and 10 |
+| Analog power, ten-cycle run | 5.57 mW | 5.57 mW |
+| TDC and retimer power, ten-cycle run | 0.89 and 0.14 mW | 0.89 and 0.14 mW |
+
+The TDC's power did not move, because in lock only a few code bits change from one reference cycle to the next, so the buffers and their 12 fF loads rarely switch. The bench took 44.6 CPU-minutes, of which the step run took 11.8, the settling run 15.1 and the ten-cycle run 9.6.
+
 ## Spur at ss
 
 At ss, 125 °C, samples 3, 4 and 5 give a worst fractional spur of −30.15, −30.84 and −30.95 dBc, against the limit of −32 dBc. Samples 3 and 4 gave the same spur on the previous schematics (−30.15 and −30.70 dBc), so the buffers and the driver did not cause it. In these samples the odd flops lead by 11.7 to 14.6 ps (0.31 to 0.39 of a step) and code 66 is 0.65 to 0.80 of a step wide. The note on the TDC flops at the slow-cold crossing ran ss, 125 °C with nominal devices and samples 1 and 2 only. No fix is made here.
@@ -87,5 +106,6 @@ At ss, 125 °C, samples 3, 4 and 5 give a worst fractional spur of −30.15, −
 | retimer_r2, tt, ss and ff | 54, 65 and 56 s (63 and 57 s before at tt and ss) |
 | retimer_setup, ss, 1.6 GHz | 136 s (108 s before) |
 | driver sweep, five sizes at tt | 42 to 61 s each |
+| loop bench, tt | 44.6 min |
 
 The samples ran one at a time beside other jobs on a shared machine.
