@@ -42,6 +42,8 @@ STEP_LEAST_CODES = 8
 STEP_AIM_CODES = 11
 TRANSISTOR_WINDOW = (60e-12, 100e-12)
 TRANSISTOR_FLOOR_MARGIN = 20e-12
+# The ten-cycle run has landed up to 12.5 ps above its aim at ss, where the step run's lock point scatters
+TRANSISTOR_TOP_MARGIN = 15e-12
 SETTLE_PROBE_CYCLES = 7
 LOCK_PROBE_CYCLES = 4
 TRANSISTOR_PROBE_CYCLES = 7
@@ -710,11 +712,13 @@ def closing_error(state, duty, lock):
     return loop_measure.phase_errors(state["cycles"][closing:closing + 1], duty, lock)[0]
 
 
-def transistor_aim(floor, window=TRANSISTOR_WINDOW, aim=TRANSISTOR_START_AIM, margin=TRANSISTOR_FLOOR_MARGIN):
-    """Start error to aim the transistor run at: near aim, and clear of the floor where the floor is high."""
-    target = max(aim, min(floor + margin, (floor + window[1]) / 2))
-    if not window[0] <= target <= window[1] or target <= floor:
-        raise BenchError(f"no start between the floor of {floor * 1e12:.1f} ps and {window[1] * 1e12:.0f} ps")
+def transistor_aim(floor, window=TRANSISTOR_WINDOW, aim=TRANSISTOR_START_AIM, margin=TRANSISTOR_FLOOR_MARGIN,
+                   top=TRANSISTOR_TOP_MARGIN):
+    """Start error to aim the transistor run at: near aim, clear of the floor where the floor is high, and
+    top below the window's end."""
+    target = max(aim, min(floor + margin, (floor + window[1]) / 2, window[1] - top))
+    if not window[0] <= target <= window[1] - top or target <= floor:
+        raise BenchError(f"no start between the floor of {floor * 1e12:.1f} ps and {(window[1] - top) * 1e12:.0f} ps")
     return target
 
 
@@ -908,12 +912,18 @@ def main():
         raise BenchError(f"the step run has {len(stepped['cycles']) - step_closing} cycles from its closing one, "
                          f"not {TRANSISTOR_CYCLES}")
     step_error = stepped["errors"][step_closing]
+
+    # Place the aim's lock point on every unsaturated code of the step run's ten cycles, since the few within
+    # reach of the target code scatter by up to a step about the line at ss
+    aim_lock, _ = loop_measure.lock_point(stepped["cycles"][step_closing:step_closing + TRANSISTOR_CYCLES], TARGET_CODE,
+                                          STAGES, reach=STAGES, step=tdc["step"])
     target = transistor_aim(fit_floor)
-    transistor_delay = shifted(step_delay, step_error, target)
+    transistor_delay = shifted(step_delay, step_error + stepped["lock"] - aim_lock, target)
     say(f"step run: start {step_error * 1e12:.1f} ps ({step_error / tdc['step']:+.1f} codes, aimed at "
         f"{step_target * 1e12:.1f} ps) against its own lock point {stepped['lock'] * 1e12:.1f} ps "
         f"({(stepped['lock'] - lock) * 1e12:+.1f} ps from the lock probe's), duty error {stepped['duty'] * 1e12:.1f} ps; "
-        f"the ten-cycle run is moved {(target - step_error) * 1e12:+.1f} ps to start at {target * 1e12:.1f} ps "
+        f"the ten-cycle run is moved {(target - step_error - stepped['lock'] + aim_lock) * 1e12:+.1f} ps to start at "
+        f"{target * 1e12:.1f} ps against the lock point of every code, {aim_lock * 1e12:.1f} ps "
         f"({step_seconds:.0f} s)")
     for index, (cycle, error) in enumerate(zip(stepped["cycles"], stepped["errors"])):
         say(f"step cycle {index:2d} at {cycle.feedback * 1e9:7.2f} ns: count {cycle.count} of {cycle.commanded}, "
@@ -1005,6 +1015,7 @@ def main():
         "step_start_phase_error_ps": step_error * 1e12,
         "step_start_codes": step_error / tdc["step"],
         "step_lock_point_ps": stepped["lock"] * 1e12,
+        "step_aim_lock_point_ps": aim_lock * 1e12,
         "step_duty_error_ps": stepped["duty"] * 1e12,
         "transistor_aim_ps": target * 1e12,
         "transistor_preset_fine": transistor_fine,
