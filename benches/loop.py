@@ -42,8 +42,9 @@ STEP_LEAST_CODES = 8
 STEP_AIM_CODES = 11
 TRANSISTOR_WINDOW = (60e-12, 100e-12)
 TRANSISTOR_FLOOR_MARGIN = 20e-12
-# The ten-cycle run has landed up to 12.5 ps above its aim at ss, where the step run's lock point scatters
-TRANSISTOR_TOP_MARGIN = 15e-12
+# The ten-cycle run has landed up to 12.5 ps above its aim at ss, where the step run's lock point scatters,
+# and 7.6 ps above it there with the lock point of every code, so the aim keeps 20 ps below the window's end
+TRANSISTOR_TOP_MARGIN = 20e-12
 SETTLE_PROBE_CYCLES = 7
 LOCK_PROBE_CYCLES = 4
 TRANSISTOR_PROBE_CYCLES = 7

@@ -380,16 +380,16 @@ def test_transistor_aim_stays_near_eighty_above_a_low_floor():
 
 
 def test_transistor_aim_clears_a_high_floor():
-    aim = loop.transistor_aim(70e-12)
-    assert 70e-12 < aim <= 85e-12 and aim == pytest.approx(85e-12)
-    assert loop.transistor_aim(62e-12) == pytest.approx(82e-12)
+    assert loop.transistor_aim(55e-12) == pytest.approx(80e-12)
+    assert loop.transistor_aim(77.2e-12) == pytest.approx(80e-12)
 
 
 def test_transistor_aim_keeps_its_margin_below_the_window_end():
-    print("floor 77.2 ps as at ss: the aim stops 15 ps below 100 ps")
-    assert loop.transistor_aim(77.2e-12) == pytest.approx(85e-12)
-    with pytest.raises(loop.BenchError, match="85 ps"):
-        loop.transistor_aim(86e-12)
+    print("a floor of 81 ps leaves no start 20 ps below 100 ps")
+    with pytest.raises(loop.BenchError, match="80 ps"):
+        loop.transistor_aim(81e-12)
+    assert loop.transistor_aim(50e-12, top=5e-12, aim=85e-12) == pytest.approx(85e-12)
+    assert loop.transistor_aim(75e-12, top=5e-12) == pytest.approx(87.5e-12)
 
 
 def test_transistor_aim_fails_without_room():
