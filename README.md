@@ -21,7 +21,7 @@ The figures of the tables below come from `signoff run signoff/ensclk.toml` and 
 
 ### Loop
 
-The loop bench takes the two-run form of the specification, with a third run on transistors for the model comparison. The settling run has a behavioural DCO and divider fitted at the corner, with refbuf, retimer and TDC on transistors. The step run and the ten-cycle run have every block on transistors. The figures below come from `signoff sim signoff/ensclk.toml loop --corner X` at 862bc4b's loop bench (schematic), run at the three corners side by side on a machine loaded to about 10 on 8 cores. `doc/figures/loop_settling_tt.png` is the settling run at tt of an earlier clean-clone CI run.
+The loop bench takes the two-run form of the specification, with a third run on transistors for the model comparison. The settling run has a behavioural DCO and divider fitted at the corner, with refbuf, retimer and TDC on transistors. The step run and the ten-cycle run have every block on transistors. The figures below come from `signoff sim signoff/ensclk.toml loop --corner X` at 862bc4b's loop bench (schematic), run at the three corners side by side on a machine loaded to about 10 on 8 cores, and the clean-clone CI run of 307686a gave the same figures (SIGNOFF OPEN on both configurations with every failed item in `signoff/pending`, 3 of 3 faults caught, 931 tests passed with 11 listed misses). `doc/figures/loop_settling_tt.png` is the settling run at tt of an earlier clean-clone CI run.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
