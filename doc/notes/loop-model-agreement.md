@@ -203,3 +203,5 @@ Runs of `signoff sim signoff/ensclk.toml loop --corner X` (schematic) at the thr
 `tests/test_loop_bench.py` runs the model against its own response to the same early start: the true figures agree within 1%, a doubled DCO gain scores 63.6%, a halved one 41.4% and a doubled TDC step 80.1%, so each fails the 20% bar.
 
 The settling run's agreement rose from 3 to 6% to 5 to 15%, because its model now takes the TDC fit's step (27.9, 37.4 and 21.6 ps) and no longer the step of the run's own lock-point line (29.8 ps at tt, 40.6 ps at ss). The ten-cycle run lands within a few picoseconds of its aim at tt and ff but 10 ps off at ss, because the step run places its lock point from the four or five codes within 12 of 66 that its settling cycles read, each of which places it only to within half a step.
+
+The bench aims a run by moving the reference edge by the difference between the probe's start error and the aim, as if the start error fell linearly with the reference delay. It falls linearly only between DCO edges: the divider's restart follows the reference edge, and once it crosses a DCO edge the divider starts a period later, so the start error is a sawtooth of the reference delay with the DCO period. The step run moves the reference by 300 to 550 ps from the probe, so it can cross such an edge. A loop bench run at ff on a DCO with its coarse plates tied landed its step run at +715 ps (+33 codes, saturated for five cycles) where it was aimed at −243 ps, one DCO period off. That run still met its rows (1.89%), but the aim should place the restart clear of the DCO edges that the probe shows.
