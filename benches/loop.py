@@ -738,6 +738,15 @@ def run_figures(path, wave, probes, vdd, step=None):
             "step": step, "errors": errors, "flags": flags}
 
 
+def preset_figures(run, preset):
+    """When a closed run first moved off its preset, the ring's frequency until then, and its fine gain after."""
+    codes, found = run["codes"], run["found"]
+    held = loop_measure.held_until(codes, preset)
+    frequency = loop_measure.whole_cycle_frequency(found["dco"], found["divider"], max(codes[0, 0], RING_SETTLING), held)
+    gain, intervals = loop_measure.run_fine_gain(found["dco"], codes, held)
+    return {"held": held, "frequency": frequency, "gain": gain, "intervals": intervals}
+
+
 def logic_errors(cycles, codes, target=TARGET_CODE):
     """The logic's own cancelled error of each cycle in TDC steps, (q - q0) + g r' - d sel, from its code log.
 
@@ -976,17 +985,15 @@ def main():
     carried = carried_move(transistor["codes"], transistor_fine)
 
     # Time the ring on its preset, from its settled start to the edge that launches the first correction
-    held = loop_measure.held_until(transistor["codes"], transistor_fine)
-    preset_frequency = loop_measure.whole_cycle_frequency(transistor["found"]["dco"], transistor["found"]["divider"],
-                                                          max(transistor["codes"][0, 0], RING_SETTLING), held)
-    run_gain, run_gain_intervals = loop_measure.run_fine_gain(transistor["found"]["dco"], transistor["codes"], held)
-    step_gain, step_gain_intervals = loop_measure.run_fine_gain(stepped["found"]["dco"], stepped["codes"],
-                                                                loop_measure.held_until(stepped["codes"], transistor_fine))
+    transistor_preset = preset_figures(transistor, transistor_fine)
+    stepped_preset = preset_figures(stepped, transistor_fine)
+    held, preset_frequency, run_gain = (transistor_preset[name] for name in ("held", "frequency", "gain"))
+    step_gain = stepped_preset["gain"]
     spread, spread_failures = gain_spread({"edge fit": edges["ring_gain"], "ten-cycle run": run_gain,
                                            "step run": step_gain})
     say(f"fine gains: {edges['ring_gain'] / 1e6:.3f} MHz/LSB from the edge fit started like the loop, "
-        f"{run_gain / 1e6:.3f} over {run_gain_intervals} cycles of the ten-cycle run and {step_gain / 1e6:.3f} over "
-        f"{step_gain_intervals} cycles of the step run from their first corrections, spread {spread:.3f}")
+        f"{run_gain / 1e6:.3f} over {transistor_preset['intervals']} cycles of the ten-cycle run and {step_gain / 1e6:.3f} over "
+        f"{stepped_preset['intervals']} cycles of the step run from their first corrections, spread {spread:.3f}")
     failures += spread_failures
     power = supply_power(transistor_wave, supplies, where["vdd"], counted[0].start, counted[-1].end)
     results |= {
@@ -1019,10 +1026,7 @@ def main():
     # Start the model from the state of each run, with the DCO gain and TDC step of the block fits, and judge
     # it on the step run
     began = time.process_time()
-    law_period = law["period"] + (values["fine"] - law["fine"]) * law["fine_step"]
-    step_held = loop_measure.held_until(stepped["codes"], transistor_fine)
-    step_frequency = loop_measure.whole_cycle_frequency(stepped["found"]["dco"], stepped["found"]["divider"],
-                                                        max(stepped["codes"][0, 0], RING_SETTLING), step_held)
+    step_frequency = stepped_preset["frequency"]
     step_agreement, step_model = agreement(
         {**stepped, "errors": stepped["errors"][:step_closing + TRANSISTOR_CYCLES]},
         model_blocks(dco, tdc["step"], transistor_duty), design, acquire, transistor_values,
@@ -1030,7 +1034,7 @@ def main():
     for index, (measured, modelled) in enumerate(zip(stepped["errors"][step_closing:], step_model)):
         say(f"step cycle {index:2d} from closing: run {measured * 1e12:7.1f} ps, model {modelled * 1e12:7.1f} ps")
     settle_agreement, _ = agreement(settle, model_blocks(dco, tdc["step"], duty), design, acquire, run_values,
-                                    1 / (law_period * CHANNEL_HZ) - 1)
+                                    1 / (dco["period"] * CHANNEL_HZ) - 1)
     transistor_agreement, _ = agreement({**transistor, "errors": transistor["errors"][:closing + TRANSISTOR_CYCLES]},
                                         model_blocks(dco, tdc["step"], transistor_duty), design, acquire,
                                         transistor_values, preset_frequency / CHANNEL_HZ - 1)
