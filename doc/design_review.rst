@@ -191,17 +191,17 @@ The loop with its calibration, model and corners was read in the same way: the s
      - The step agreement of the ten-cycle run was the largest model-to-transistor difference over its cycles divided by a start of 80 to 89 ps, so the allowance was less than one TDC code and the verdict followed the aim. The settling run's half compared the model with a behavioural DCO built on the model's own law, and no test showed that a wrong DCO gain or TDC step fails the bar.
      - high
      - A transistor step run starts about eleven codes early and its ten cycles from the closing one are compared with the model, which takes the DCO gain of the edge fit and the step of the TDC fit, never the run's own. The settling and ten-cycle runs' agreements are printed beside it.
-     - model_agreement on the step run: 2.54%, 4.82% and 6.67% at tt, ss and ff on starts of −12.9, −12.2 and −13.2 codes (loop bench, schematic). ``tests/test_loop_bench.py`` fails a doubled DCO gain (63.6%), a halved one (41.4%) and a doubled TDC step (80.1%) and passes the true figures (note on the model agreement of the transistor run).
+     - model_agreement on the step run: 4.2%, 5.1% and 4.3% at tt, ss and ff on starts of −13.1, −13.1 and +32.9 codes (loop bench in the clean-clone CI run of 8137d04, schematic). At ff the divider's first count after power-up came out a DCO period long, so the step started late and saturated, which the bench does not yet catch. ``tests/test_loop_bench.py`` fails a doubled DCO gain (63.6%), a halved one (41.4%) and a doubled TDC step (80.1%) and passes the true figures (note on the model agreement of the transistor run).
    * - R28
      - At ff the ±4 LSB fit of eight-period decks started with every node at 0 V gave −0.413 MHz/LSB against −0.602 from the edge fit started like the loop, and the settling run's DCO and the loop gains were built on it.
      - high
      - The loop's gain, preset and the settling run's law come from the edge fit, and the bench fails when the edge fit and the gains read from the ten-cycle and step runs differ by more than 10%.
-     - gain_spread 1.039, 1.032 and 1.032 at tt, ss and ff (edge fit −0.798, −1.171 and −0.603 MHz/LSB), with ``tests/test_loop_bench.py`` for the spread in both orders and a gain of the wrong sign.
+     - gain_spread 1.023, 1.018 and 1.047 at tt, ss and ff (edge fit −0.837, −1.156 and −0.619 MHz/LSB, loop bench in the clean-clone CI run of 8137d04), with ``tests/test_loop_bench.py`` for the spread in both orders and a gain of the wrong sign.
    * - R29
      - correction_sign compared the logic's first move with the start error, but that move answers the code read at the closing edge, which times a cycle that the divider's start set.
      - medium
      - The sign is taken on the fine code logged two edges after the closing cycle's code, the first that carries the start error.
-     - lock_transistor_sign at every corner, moves of −3, −2 and −4 LSB against starts of 78.9, 98.4 and 80.7 ps, with ``tests/test_loop_bench.py`` for a first move of the other sign.
+     - lock_transistor_sign at every corner, moves of −3, −1 and −2 LSB against starts of 80.9, 80.8 and 77.4 ps (clean-clone CI run of 8137d04), with ``tests/test_loop_bench.py`` for a first move of the other sign.
    * - R30
      - The tdc bench's spur took the model's default DCO (−1 MHz/LSB and +10 ps of duty error) against −0.794 MHz/LSB and −37.6 ps fitted at tt, on a row that passed by 1.2 dB.
      - medium
@@ -210,7 +210,7 @@ The loop with its calibration, model and corners was read in the same way: the s
    * - R31
      - CI took 60 minutes of wall time and 251 bench CPU-minutes on 8 cores, past 120 minutes on a 2-core machine. The block decks ran on the sparse solver, the DCO configuration ran the whole sweep for one row, and the CPU total counted a bench without a CPU figure as zero and left the faults out.
      - high
-     - KLU in every transient deck (not in ``.noise``), the DCO configuration on the top band alone, the TDC thresholds bisected instead of swept, shorter DCO decks in the loop bench, and a CPU total that fails on a missing figure and counts the fault runs. The clean-clone CI run of c826072 took 252.7 CPU-minutes of benches and faults, 142.8 of them in the loop bench, whose three long decks a corner take 10 to 16 CPU-minutes each. Looser simulator tolerances on those decks moved the DCO's edges by 7 to 14 ps, so the budget of about 170 stands unmet in ``signoff/pending`` after three recorded attempts.
+     - KLU in every transient deck (not in ``.noise``), the DCO configuration on the top band alone, the TDC thresholds bisected instead of swept, shorter DCO decks in the loop bench, and a CPU total that fails on a missing figure and counts the fault runs. The clean-clone CI run of c826072 took 252.7 CPU-minutes of benches and faults, 142.8 of them in the loop bench, whose three long decks a corner take 10 to 16 CPU-minutes each. Looser simulator tolerances on those decks moved the DCO's edges by 7 to 14 ps, so the budget of about 170 stands unmet in ``signoff/pending`` after three recorded attempts. The clean-clone CI run of 8137d04, on a quiet machine, took 193.6 CPU-minutes, about 97 minutes of sign-off on 2 cores.
      - The CPU table that ``make test`` prints, with ``tests/test_cpu.py`` for a missing or garbled figure and the fault logs (note on the CPU time of CI).
    * - R32
      - The bandwidth and peaking rows came from gains designed on ideal figures, while the bench left the nominal gain register at its reset value, so at ss and ff the correction was applied twice. On the words that the controller held the loop ran 3.75 to 4.22 MHz at ff.
@@ -246,7 +246,7 @@ The loop with its calibration, model and corners was read in the same way: the s
      - The settling run at tt rested at −60 to −70 ps against its own lock point from 120 ns to its end, although a type-II loop drives its detector's mean error to zero.
      - medium
      - The logic's own cancelled error, from its code log and taps, is printed beside the bench's over the last 20 cycles. They agree within half a step (−1.64 steps against −60.3 ps at tt), so no zero is wrong. The rest is the tail of the PI loop's step response, whose slow part decays over about kp/ki, 40 cycles, and which the bit-true model shows alike.
-     - lock and lock_frequency at every corner, with settle_last20_mean_error_ps of −54.3, −60.5 and −28.6 ps and settle_last20_logic_error_steps of −1.34, −1.13 and −1.17 (note on the settled phase off the lock point).
+     - lock and lock_frequency at every corner, with settle_last20_mean_error_ps of −25.3, 3.2 and −3.8 ps and settle_last20_logic_error_steps of −0.72, 0.41 and −0.21 in the clean-clone CI run of 8137d04 (note on the settled phase off the lock point).
    * - R39
      - In a clean-clone CI run on a loaded machine, the noise estimate's TDC transient stopped at 6.8 of 14 ns for 40 minutes, until the sign-off's time-out voided every model row at tt.
      - medium

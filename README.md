@@ -17,33 +17,33 @@ ensclk is a fractional-N all-digital PLL that clocks one tile of an accelerator 
 
 Every figure below names the run that made it and whether it comes from the model, the schematic or an extracted layout. No block is drawn yet, so every transistor figure is from the schematics, simulated with junction areas and estimated wire loads, and the model is fitted at each corner to block simulations of those schematics. The rows that are not met or not built yet are listed in `signoff/pending`, which CI prints.
 
-The figures of the tables below come from `signoff run signoff/ensclk.toml` and `signoff run signoff/dco.toml` as `.ci/run` ran them on a clean clone of c826072. That run gave SIGNOFF OPEN for both configurations, with every failed item in `signoff/pending`. It caught 3 of 3 planted faults and passed 912 tests with 11 listed misses. The sign-off took 55 minutes of wall time on 8 cores and 252.7 CPU-minutes of benches and faults: loop 142.8 (47.9, 40.5 and 54.4 at tt, ss and ff), model 31.9, tdc 30.4, dco 21.9 and 0.3 in the two configurations, logic 0.9, and the fault runs 24.6 (dco 10.9, model 12.6, logic 1.1). That is over the budget of about 170 CPU-minutes. On a machine of 2 cores the sign-off would take about 126 minutes, half its CPU time, plus about 2 minutes of tests, which is past CI's 120 minutes, so the budget stands in `signoff/pending` (note on the CPU time of CI). The loop bench's three long runs hold most of it, and tighter simulator tolerances on their decks cut the time only by moving the DCO's edges by several picoseconds. `doc/figures/loop_settling_tt.png` is the settling run at tt of an earlier clean-clone CI run, `doc/figures/dco_tuning_tt.png` the DCO's bands at tt and both temperature ends, and `doc/figures/phase_noise_tt.png` the phase noise by source at tt.
+The figures of the tables below come from `signoff run signoff/ensclk.toml` and `signoff run signoff/dco.toml` as `.ci/run` ran them on a clean clone of 8137d04, unless a row names another run. That run gave SIGNOFF OPEN for both configurations, with every failed item in `signoff/pending`. It caught 3 of 3 planted faults and passed 977 tests with 11 listed misses. The sign-off took 40 minutes of wall time on 8 cores, on a machine that ran nothing else, and 193.6 CPU-minutes of benches and faults: loop 97.5 (33.4, 28.0 and 36.2 at tt, ss and ff), model 24.1, dco 24.4 and 0.4 in the two configurations, tdc 21.2, logic 0.7, and the fault runs 25.4 (dco 14.4, model 10.3, logic 0.7). That is over the budget of about 170 CPU-minutes, so the budget stands in `signoff/pending`, although a machine of 2 cores would take about 97 minutes, inside CI's 120 (note on the CPU time of CI). `doc/figures/loop_settling_tt.png` is the settling run at tt of an earlier clean-clone CI run, `doc/figures/dco_tuning_tt.png` the DCO's bands at tt and both temperature ends, and `doc/figures/phase_noise_tt.png` the phase noise by source at tt.
 
 ### Loop
 
-The loop bench takes the two-run form of the specification, with a third run on transistors for the model comparison. The settling run has a behavioural DCO and divider fitted at the corner, with refbuf, retimer and TDC on transistors. The step run and the ten-cycle run have every block on transistors. The figures below come from `signoff sim signoff/ensclk.toml loop --corner X` at 862bc4b's loop bench (schematic), run at the three corners side by side on a machine loaded to about 10 on 8 cores, and the clean-clone CI run of 307686a gave the same figures (SIGNOFF OPEN on both configurations with every failed item in `signoff/pending`, 3 of 3 faults caught, 931 tests passed with 11 listed misses). `doc/figures/loop_settling_tt.png` is the settling run at tt of an earlier clean-clone CI run.
+The loop bench takes the two-run form of the specification, with a third run on transistors for the model comparison. The settling run has a behavioural DCO and divider fitted at the corner, with refbuf, retimer and TDC on transistors. The step run and the ten-cycle run have every block on transistors. The figures below come from the loop bench in the clean-clone CI run of 8137d04 (schematic). `doc/figures/loop_settling_tt.png` is the settling run at tt of an earlier clean-clone CI run.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Start phase error | 227.9 ps | 228.4 ps | 236.3 ps | at least 200 ps | settling run |
-| Locked cycles at the end of the run | 31 | 31 | 31 | at least 20 | settling run |
-| Mean DCO frequency over the last 20 cycles | 990.121 MHz | 990.107 MHz | 990.043 MHz | 990.001 to 990.199 MHz | settling run |
-| Mean phase error over the last 20 cycles, bench and logic | −54.3 ps, −1.34 steps | −60.5 ps, −1.13 steps | −28.6 ps, −1.17 steps | | settling run |
-| Start phase error | −359.3 ps (−12.9 codes) | −456.9 ps (−12.2 codes) | −284.6 ps (−13.2 codes) | at least 200 ps and 8 codes | step run |
-| Step agreement with the model | 2.5% | 4.8% | 6.7% | at most 20% | step run |
-| Fine gain, largest over smallest of edge fit, step run and ten-cycle run | 1.039 | 1.032 | 1.032 | at most 1.10 | all |
-| Start phase error | 78.9 ps | 98.4 ps | 80.7 ps | 60 to 100 ps | ten-cycle run |
-| Floor below which the first correction rounds to no move | 50.4 ps | 77.2 ps | 39.0 ps | below the start | ten-cycle run |
+| Start phase error | 237.7 ps | 252.5 ps | 228.1 ps | at least 200 ps | settling run |
+| Locked cycles at the end of the run | 30 | 30 | 30 | at least 20 | settling run |
+| Mean DCO frequency over the last 20 cycles | 990.122 MHz | 990.081 MHz | 990.096 MHz | 990.001 to 990.199 MHz | settling run |
+| Mean phase error over the last 20 cycles, bench and logic | −25.3 ps, −0.72 steps | 3.2 ps, 0.41 steps | −3.8 ps, −0.21 steps | | settling run |
+| Start phase error | −365.4 ps (−13.1 codes) | −492.3 ps (−13.1 codes) | 710.5 ps (+32.9 codes) | at least 200 ps and 8 codes | step run |
+| Step agreement with the model | 4.2% | 5.1% | 4.3% | at most 20% | step run |
+| Fine gain, largest over smallest of edge fit, step run and ten-cycle run | 1.023 | 1.018 | 1.047 | at most 1.10 | all |
+| Start phase error | 80.9 ps | 80.8 ps | 77.4 ps | 60 to 100 ps | ten-cycle run |
+| Floor below which the first correction rounds to no move | 57.6 ps | 77.2 ps | 39.0 ps | below the start | ten-cycle run |
 | Cycles inside the lock window | 10 | 10 | 10 | 10 | ten-cycle run |
 | Cycles with the commanded divider count | 10 | 10 | 10 | 10 | ten-cycle run |
 | Sign of the answer to the first code that carries the start error | +1 | +1 | +1 | +1 | ten-cycle run |
-| Analog power, locked on 990.1 MHz | 5.57 mW | 4.54 mW | 6.98 mW | at most 14 mW at tt | ten-cycle run |
-| Acquisition gear chosen by the model | 16 cycles | 10 cycles | 7 cycles | | bench fit |
-| CPU time of the whole bench, loaded machine | 51.5 min | 40.8 min | 57.1 min | | |
+| Analog power, locked on 990.1 MHz | 5.57 mW | 4.54 mW | 6.97 mW | at most 14 mW at tt | ten-cycle run |
+| Acquisition gear chosen by the model | 7 cycles | 14 cycles | 4 cycles |  | bench fit |
+| CPU time of the whole bench, quiet machine | 33.4 min | 28.0 min | 36.2 min |  |  |
 
-Power at tt by block, from the same ten-cycle run: DCO 3.14 mW, outbuf into 200 fF 1.14 mW, TDC 0.89 mW, divider 0.24 mW, retimer 0.14 mW, refbuf 0.02 mW, kit buffers 0.002 mW. The logic's power comes with the OpenROAD flow, so the total power goal is open.
+Power at tt by block, from the same ten-cycle run: DCO 3.14 mW, outbuf into 200 fF 1.14 mW, TDC 0.89 mW, divider 0.24 mW, retimer 0.14 mW, refbuf 0.02 mW, kit buffers 0.001 mW. The logic's power comes with the OpenROAD flow, so the total power goal is open.
 
-The step run starts about eleven TDC codes early, on the side of the line that has 66 codes below the lock point, and the model is started on its closing cycle with the DCO gain of the edge fit and the step of the TDC fit, never with figures read off the run. Its own codes place its lock point with the line's step, and the ten-cycle run is moved from the step run's start to its aim (80.0, 88.6 and 80.0 ps). At ss the ten-cycle run landed 10 ps from its aim, because a lock point placed from four or five codes scatters by a few picoseconds, and its start of 98.4 ps lies 1.6 ps inside the window. The agreements of the settling run (14.5%, 14.0% and 5.3%) and of the ten-cycle run (16.6%, 10.5% and 20.5%) are printed beside the row and judge nothing, since the first compares the model with a behavioural DCO and the second has less than one TDC code of allowance. Every deck starts from power-up, every rail ramped from 0 V over 1 ns, since the coarse plates are tied while their bits are off. The settling run's rest at −30 to −60 ps is the tail of the loop's own step response, which the logic's own error shows alike (note on the settled phase off the lock point). The earlier attempts at the model agreement and their figures are in the note on the model agreement of the transistor run.
+The step run starts about eleven TDC codes early, on the side of the line that has 66 codes below the lock point, and the model is started on its closing cycle with the DCO gain of the edge fit and the step of the TDC fit, never with figures read off the run. Its own codes place its lock point with the line's step. The ten-cycle run is moved from the step run's start to 80 ps against the lock point of every unsaturated code of the step run's ten cycles, which lay within 1.7, 1.0 and 4.4 ps of the ten-cycle run's own (note on the start of the ten-cycle transistor run). At ff the step run started 32.9 codes after the lock point where it was aimed 11 codes before it, with its first codes saturated, because the divider's first count after power-up came out a DCO period long on that run. The agreement held, but the bench does not yet see that start. The agreements of the settling run (6.9%, 9.0% and 6.1%) and of the ten-cycle run (14.4%, 4.2% and 13.9%) are printed beside the row and judge nothing, since the first compares the model with a behavioural DCO and the second has less than one TDC code of allowance. Every deck starts from power-up, every rail ramped from 0 V over 1 ns, since the coarse plates are tied while their bits are off. The settling run's rest of −25.3, 3.2 and −3.8 ps is the tail of the loop's own step response, which the logic's own error shows alike (note on the settled phase off the lock point). The earlier attempts at the model agreement and their figures are in the note on the model agreement of the transistor run.
 
 ### Model
 
@@ -51,20 +51,20 @@ The model bench fits the plant at each corner from lean block decks of the schem
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Worst relock, channel set and changes between 0.5 and 1.0 GHz after ramps to both temperature ends, judged on the plant | 2.99 µs | 1.63 µs | 2.94 µs | at most 4 µs |
+| Worst relock, channel set and changes between 0.5 and 1.0 GHz after ramps to both temperature ends, judged on the plant | 2.67 µs | 2.05 µs | 2.84 µs | at most 4 µs |
 | Cycle slips through the temperature ramp on 500.0, 1000.0, 500.098 and 999.902 MHz, heating and cooling | 0 | 0 | 0 | 0 |
-| Largest phase error through those ramps | 88.2 ps | 111.5 ps | 118.8 ps | at most 150 ps |
+| Largest phase error through those ramps | 91.4 ps | 111.8 ps | 118.8 ps | at most 150 ps |
 | Random jitter, 10 kHz to 50 MHz on 990.1 MHz, from device noise | 3.73 ps | | | at most 12 ps (stretch 9 ps) |
-| Worst fractional spur, from the taps the controller holds, 16,384 cycles | −41.0 dBc | −37.0 dBc | −43.8 dBc | at most −32 dBc |
-| Worst fractional spur, five TDC mismatch samples with the DCO fitted at the corner (tdc bench) | −35.7 to −38.6 dBc | −30.2 to −36.6 dBc | | at most −32 dBc |
+| Worst fractional spur, from the taps the controller holds, 16,384 cycles | −41.3 dBc | −36.2 dBc | −43.8 dBc | at most −32 dBc |
+| Worst fractional spur, five TDC mismatch samples with the DCO fitted at the corner (tdc bench) | −35.7 to −38.7 dBc | −30.2 to −36.6 dBc | | at most −32 dBc |
 | Narrowest code, thresholds bisected to 0.1 step, five TDC mismatch samples (tdc bench) | 0.72 to 1.00 steps | 0.65 to 0.99 steps | | own gate: at least 0.5 |
-| Bandwidth on the gain words the controller holds after its cold start and changes to 0.5, 0.75 and 1.0 GHz, worst | 2.46 MHz | 2.52 MHz | 2.58 MHz | 2 to 4 MHz |
-| Peaking on the same gain words, worst | 1.72 dB | 1.62 dB | 1.55 dB | at most 2 dB |
-| LMS convergence from cold start, against the plant's own taps | 1.17 µs | 5.80 µs | 4.02 µs | stretch: at most 20 µs |
+| Bandwidth on the gain words the controller holds after its cold start and changes to 0.5, 0.75 and 1.0 GHz, worst | 2.45 MHz | 2.52 MHz | 2.61 MHz | 2 to 4 MHz |
+| Peaking on the same gain words, worst | 1.72 dB | 1.65 dB | 1.55 dB | at most 2 dB |
+| LMS convergence from cold start, against the plant's own taps | 1.17 µs | 5.79 µs | 4.15 µs | stretch: at most 20 µs |
 
 The two rows of the tdc bench come from `signoff sim signoff/ensclk.toml tdc --corner tt` and `--corner ss` on the schematic with the TDC's buffered outputs. At ss, samples 3, 4 and 5 give −30.2, −30.8 and −31.0 dBc, over the limit, and samples 3 and 4 gave the same on the schematic before the buffers. In those samples the odd flops lead the even ones by 0.31 to 0.39 of a step. The miss stands in `signoff/pending` (note on the TDC output buffers and the ckr driver).
 
-The jitter at tt splits into the fine code's quantisation 2.4 ps as the loop dithers it, the TDC's quantisation 2.4 ps, the DCO's device noise 1.5 ps, the thermal edge jitter of the TDC line, its stop path and the retimer 0.14 ps, and the reference buffer 0.02 ps. The DCO's free-running phase noise is −103.3 dBc/Hz at 1 MHz. A rounded fine code would give 6.5 ps and a halved fine step 4.1 ps (note on the jitter sources). Through the temperature ramp the loop feeds the slope of its fine level forward and launches each band switch with the offset fine code in the same cycle, so it holds lock with no slip (note on re-centring through the ramp). On the near-integer channels the g tap is frozen and keeps the value that the channel change set, since the TDC step moves only 3 to 10% over the temperature range while the DCO's fine unit moves 33 to 47% (note on the temperature ramp on near-integer channels). The reset gains are designed on the same figures as the nominal gain and the g seed, so the sequencer's trim is applied once (note on the bandwidth on the gains the controller holds). A band step in acquisition keeps the channel's solution, which brought the relock after a swing to 125 °C from 4.5 µs to under 3 µs at tt (note on the relock after a temperature swing). The law of the model carries a cubic term and the codes either side of the top coarse bit, which the ring needs (note on the DCO law at the top coarse bit).
+The jitter at tt splits into the fine code's quantisation 2.4 ps as the loop dithers it, the TDC's quantisation 2.4 ps, the DCO's device noise 1.5 ps, the thermal edge jitter of the TDC line, its stop path and the retimer 0.13 ps, and the reference buffer 0.02 ps. The DCO's free-running phase noise is −103.3 dBc/Hz at 1 MHz. A rounded fine code would give 6.5 ps and a halved fine step 4.1 ps (note on the jitter sources). Through the temperature ramp the loop feeds the slope of its fine level forward and launches each band switch with the offset fine code in the same cycle, so it holds lock with no slip (note on re-centring through the ramp). On the near-integer channels the g tap is frozen and keeps the value that the channel change set, since the TDC step moves only 3 to 10% over the temperature range while the DCO's fine unit moves 33 to 47% (note on the temperature ramp on near-integer channels). The reset gains are designed on the same figures as the nominal gain and the g seed, so the sequencer's trim is applied once (note on the bandwidth on the gains the controller holds). A band step in acquisition keeps the channel's solution, which brought the relock after a swing to 125 °C from 4.5 µs to under 3 µs at tt (note on the relock after a temperature swing). The law of the model carries a cubic term and the codes either side of the top coarse bit, which the ring needs (note on the DCO law at the top coarse bit).
 
 ### Logic
 
@@ -115,7 +115,7 @@ A run of the whole loop on transistors costs about 8 s of CPU time a simulated n
 2. Open-loop probes find the lock point of the settling loop with its TDC, the duty error of each loop and the frequency of the ring as it starts in the transistor loop from power-up.
 3. The settling run has a behavioural DCO on the fitted period law (an XSPICE `d_osc`) and a behavioural divider, with refbuf, retimer and TDC on transistors and the logic co-simulated in Icarus through `d_cosim`. It starts about 230 ps from lock, runs 34 cycles after the loop closes and prints `locked_cycles`, `start_phase_error_ps` and `frequency_mhz`, the mean DCO frequency over the last 20 reference cycles.
 4. The step run has every block on transistors and starts about eleven TDC codes early, at least 200 ps and eight codes. Its own codes place its lock point with the TDC line's step, and it prints `step_start_phase_error_ps` and `step_agreement_pct`, the largest difference between the run and the model over its ten cycles from the closing one as a share of the start. The model takes its DCO gain from the edge fit and its step from the TDC fit.
-5. The ten-cycle run has every block on transistors and is moved from the step run's start to start inside the lock window near 80 ps (clear of the floor below which its first correction rounds to no move). It prints `transistor_start_phase_error_ps`, `transistor_locked_cycles`, `transistor_counts_right`, `transistor_correction_sign` (taken on the logic's answer to the closing cycle's code, the first that carries the start error), the floor and `analog_power_mw` with its breakdown by block.
+5. The ten-cycle run has every block on transistors and is moved from the step run's start to start at 80 ps, against the step run's lock point from every unsaturated code of its ten cycles, 20 ps below the lock window's end and clear of the floor below which its first correction rounds to no move. It prints `transistor_start_phase_error_ps`, `transistor_locked_cycles`, `transistor_counts_right`, `transistor_correction_sign` (taken on the logic's answer to the closing cycle's code, the first that carries the start error), the floor and `analog_power_mw` with its breakdown by block.
 6. The bench fails when the fine gains of the edge fit, the step run and the ten-cycle run differ by more than 10%.
 
 A locked cycle is a reference cycle in which the divider gave the commanded count and the cancelled phase error, measured on the waveforms against the lock point of the same run, is below 100 ps.

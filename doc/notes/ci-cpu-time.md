@@ -106,3 +106,19 @@ The clean-clone CI run of c826072, made after the tolerance runs above on a mach
 | total | 252.7 |
 
 Three attempts are recorded: the solver, DCO configuration and TDC bisection of the fix above, the shorter fits of the loop bench (note on the CPU time of the loop bench), and the simulator tolerances of the transistor decks. The best figure is this run's 252.7 CPU minutes, about 126 minutes of sign-off on 2 cores. The loop bench's settling run, closed-loop trial and ten-cycle run take 10 to 16 CPU minutes each at every corner, and each is a deck of 130 to 370 simulated nanoseconds whose cost follows its time points, so the budget is out of reach while the bench runs three such decks a corner.
+
+## The clean-clone CI run of 8137d04
+
+The run of 8137d04 (the DCO with its plate ties and drivers on its rail, the TDC with its NAND latches and buffered outputs, the ckr driver resized) was made on a machine that ran nothing else. It took 40 minutes of wall time for the sign-off and 193.6 CPU minutes of benches and faults.
+
+| Bench or fault | CPU minutes |
+|---|---|
+| loop (33.4, 28.0 and 36.2 at tt, ss and ff) | 97.5 |
+| model (11.2, 6.1 and 6.8 at tt, ss and ff) | 24.1 |
+| dco in `ensclk.toml` and `dco.toml` (2.0 to 2.4 a run) | 24.4 and 0.4 |
+| tdc (five samples at tt) | 21.2 |
+| logic | 0.7 |
+| faults (dco 14.4, model 10.3, logic 0.7) | 25.4 |
+| total | 193.6 |
+
+On 2 cores the sign-off would take about 97 minutes, inside CI's 120, but the total stays above about 170. The two runs differ in the machine's load as well as in the circuits and benches, and runs made side by side on a busy machine cost up to 1.5 times what they cost alone, so the drop from 252.7 is not credited to any one change. The loop bench still runs two probes, about 7 CPU minutes a corner, whose only use is to aim other runs.

@@ -17,3 +17,7 @@ The transistor probe (open loop, TDC replaced by its input load) now runs seven 
 At tt the run then started at 75.7 ps (floor 50.7 ps), every one of its ten cycles stayed inside 100 ps (down to −46.3 ps), the divider gave the commanded count in all ten, and the first correction lowered the fine code by two LSB against the late start.
 
 At ff it started at 66.6 ps (floor 35.2 ps) and held all ten cycles inside 100 ps. At ss the floor is 79.4 ps (TDC step 38.5 ps in the loop), so the run is aimed at 89 ps, halfway between the floor and the top of the window. It started at 104.6 ps and three of its first cycles lay above 100 ps. The transistor loop's own lock point lay 35 ps before the settling loop's (8 ps at tt), and the aim cannot know that offset, because the transistor probe runs without its TDC to stay affordable. With a window only 21 ps wide above the floor, lock_transistor_start and lock_transistor_held stay open at ss. A transistor probe with its TDC would give the offset for about 8 CPU-minutes more, beyond the bench's 45.
+
+## Start at ss after the TDC's output buffers
+
+In the clean-clone CI run of 407e9a7 the ten-cycle run at ss started at 101.1 ps against its aim of 88.6 ps and held 9 of its 10 cycles. The aim was taken against the step run's lock point, which the bench places from the step run's codes within 12 of 66. Those are few, because the step run starts 13 codes early, and they put the lock point 12.7 ps after the ten-cycle run's own (2203.5 against 2190.8 ps). The aim now takes the lock point from every unsaturated code of the step run's ten cycles, which puts it at 2198.4 ps on the same run, and it stays 20 ps below the window's end, so it is 80 ps at every corner. A replay of the aim on that run's waveforms (`benches.loop.run_figures` and `loop_measure.lock_point` on the saved step run) gives starts of about 77, 87 and 77 ps at tt, ss and ff, against floors of 57.6, 77.2 and 39.0 ps.
