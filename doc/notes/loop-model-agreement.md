@@ -204,4 +204,4 @@ Runs of `signoff sim signoff/ensclk.toml loop --corner X` (schematic) at the thr
 
 The settling run's agreement rose from 3 to 6% to 5 to 15%, because its model now takes the TDC fit's step (27.9, 37.4 and 21.6 ps) and no longer the step of the run's own lock-point line (29.8 ps at tt, 40.6 ps at ss). The ten-cycle run lands within a few picoseconds of its aim at tt and ff but 10 ps off at ss, because the step run places its lock point from the four or five codes within 12 of 66 that its settling cycles read, each of which places it only to within half a step.
 
-The bench aims a run by moving the reference edge by the difference between the probe's start error and the aim, as if the start error fell linearly with the reference delay. It falls linearly only between DCO edges: the divider's restart follows the reference edge, and once it crosses a DCO edge the divider starts a period later, so the start error is a sawtooth of the reference delay with the DCO period. The step run moves the reference by 300 to 550 ps from the probe, so it can cross such an edge. A loop bench run at ff on a DCO with its coarse plates tied landed its step run at +715 ps (+33 codes, saturated for five cycles) where it was aimed at −243 ps, one DCO period off. That run still met its rows (1.89%), but the aim should place the restart clear of the DCO edges that the probe shows.
+The bench aims a run by moving the reference edge by the difference between the probe's start error and the aim, as if the start error fell linearly with the reference delay. A loop bench run at ff on a DCO with its coarse plates tied landed its step run at +715 ps (+33 codes, saturated for five cycles) where it was aimed at −243 ps, one DCO period off, and the clean-clone CI run of 8137d04 landed it at +32.9 codes again. That was first read as a sawtooth, the divider's restart following the reference edge across a DCO edge. The waveforms of the clean-clone CI run of 3354423 do not show that. There the step and ten-cycle runs' first divider edges agree with the edge fit's to within 13 ps although their reference delays differ by 450 to 640 ps, so the first divider edge is fixed at power-up. The transistor probe at ff, on fine 23, gave its first divider edge at 13.81 ns instead of 5.71 ns, a first count 8 DCO periods long, and the step run on the same fine code did the same. Loop runs on fine 21, and edge decks at fine 21 and 23 with the divider's word and restart tied low, start normally (schematic). The cause of the long first count is not found. The co-simulated logic holds its outputs at mid-supply until it first evaluates, and the divider counts from its power-up state with no restart, and either may set it. Until it is found, the aim cannot see that start, and the rows at ff pass on a step run that starts on the wrong side of the lock point.
