@@ -43,9 +43,9 @@ STEP_LEAST_CODES = 8
 STEP_AIM_CODES = 11
 TRANSISTOR_WINDOW = (60e-12, 100e-12)
 TRANSISTOR_FLOOR_MARGIN = 20e-12
-# The ten-cycle run has landed 7 to 10 ps above its aim at ss, because its own lock point came out earlier
-# than the step run's near 66
-TRANSISTOR_TOP_MARGIN = 15e-12
+# The ten-cycle run has landed up to 12.5 ps above its aim at ss, where the step run's lock point scatters,
+# and 7.6 ps above it there with the lock point of every code, so the aim keeps 20 ps below the window's end
+TRANSISTOR_TOP_MARGIN = 20e-12
 SETTLE_PROBE_CYCLES = 7
 CLOSE_AFTER = 2
 LOGIC_LATENCY = 2
@@ -454,6 +454,8 @@ def settle_lines(cosim, with_tdc, law):
         "xrefbuf ref_in ref vdd_ref 0 refbuf",
         f"xtdc ref ckr {tdc_nodes()} vdd_tdc 0 tdc" if with_tdc else "* detector left out of the aiming probe",
         "xretimer dco divclk sel ckr vdd_ret 0 retimer",
+        *(f"xwire_tdc_q{index} tdc_q{index} 0 sky130_fd_pr__cap_mim_m3_1 W=2.25 L=2.25 MF=1 m=1"
+          for index in range(STAGES) if with_tdc),
         "xbuf_sel sel_d 0 0 vdd_buf vdd_buf sel sky130_fd_sc_hd__buf_2",
         *(f"xwire_{node} {node} 0 sky130_fd_pr__cap_mim_m3_1 W={side} L={side} MF=1 m=1" for node, side in WIRE_LOADS),
         "xctrl " + " ".join(logic) + f" ensclk_settle_cosim vsupply={{vdd}} tlogic=10p tedge=50p "
@@ -711,16 +713,12 @@ def step_failures(error, step, codes=None, least=STEP_LEAST, count=STEP_LEAST_CO
 
 
 def transistor_aim(floor, window=TRANSISTOR_WINDOW, aim=TRANSISTOR_START_AIM, margin=TRANSISTOR_FLOOR_MARGIN,
-                   top_margin=TRANSISTOR_TOP_MARGIN):
-    """Start error to aim the transistor run at: near aim, and clear of the floor where the floor is high.
-
-    The aim stays top_margin below the window's top, unless that would bring it within a third of the
-    room above the floor.
-    """
-    target = max(aim, min(floor + margin, (floor + window[1]) / 2))
-    target = min(target, max(window[1] - top_margin, floor + (window[1] - floor) / 3))
-    if not window[0] <= target <= window[1] or target <= floor:
-        raise BenchError(f"no start between the floor of {floor * 1e12:.1f} ps and {window[1] * 1e12:.0f} ps")
+                   top=TRANSISTOR_TOP_MARGIN):
+    """Start error to aim the transistor run at: near aim, clear of the floor where the floor is high, and
+    top below the window's end."""
+    target = max(aim, min(floor + margin, (floor + window[1]) / 2, window[1] - top))
+    if not window[0] <= target <= window[1] - top or target <= floor:
+        raise BenchError(f"no start between the floor of {floor * 1e12:.1f} ps and {(window[1] - top) * 1e12:.0f} ps")
     return target
 
 
@@ -949,6 +947,15 @@ def run_figures(path, wave, probes, vdd, step=None):
             "step": step, "errors": errors, "flags": flags}
 
 
+def preset_figures(run, preset):
+    """When a closed run first moved off its preset, the ring's frequency until then, and its fine gain after."""
+    codes, found = run["codes"], run["found"]
+    held = loop_measure.held_until(codes, preset)
+    frequency = loop_measure.whole_cycle_frequency(found["dco"], found["divider"], max(codes[0, 0], RING_SETTLING), held)
+    gain, intervals = loop_measure.run_fine_gain(found["dco"], codes, held)
+    return {"held": held, "frequency": frequency, "gain": gain, "intervals": intervals}
+
+
 def logic_errors(cycles, codes, target=TARGET_CODE):
     """The logic's own cancelled error of each cycle in TDC steps, (q - q0) + g r' - d sel, from its code log.
 
@@ -1121,9 +1128,8 @@ def main():
         say(f"step cycle {index:2d} at {cycle.feedback * 1e9:7.2f} ns: count {cycle.count} of {cycle.commanded}, "
             f"sel {cycle.sel}, code {cycle.code:4.0f}, phase error {error * 1e12:7.1f} ps"
             + ", loop closes" * (index == step_closing))
-    step_held = loop_measure.held_until(stepped["codes"], values["fine"])
-    step_frequency = loop_measure.whole_cycle_frequency(stepped["found"]["dco"], stepped["found"]["divider"],
-                                                        max(stepped["codes"][0, 0], RING_SETTLING), step_held)
+    stepped_preset = preset_figures(stepped, values["fine"])
+    step_held, step_frequency = stepped_preset["held"], stepped_preset["frequency"]
     transistor_fine = int(round(values["fine"] + (CHANNEL_HZ - step_frequency) / edges["ring_gain"]))
     say(f"step run: start {step_error * 1e12:.1f} ps ({step_error / tdc['step']:+.1f} codes, predicted "
         f"{step_predicted * 1e12:.1f} ps against the TDC fit's lock point) against its own lock point "
@@ -1224,16 +1230,14 @@ def main():
     carried = carried_move(transistor["codes"], transistor_fine)
 
     # Time the ring on its preset, from its settled start to the edge that launches the first correction
-    held = loop_measure.held_until(transistor["codes"], transistor_fine)
-    preset_frequency = loop_measure.whole_cycle_frequency(transistor["found"]["dco"], transistor["found"]["divider"],
-                                                          max(transistor["codes"][0, 0], RING_SETTLING), held)
-    run_gain, run_gain_intervals = loop_measure.run_fine_gain(transistor["found"]["dco"], transistor["codes"], held)
-    step_gain, step_gain_intervals = loop_measure.run_fine_gain(stepped["found"]["dco"], stepped["codes"], step_held)
+    transistor_preset = preset_figures(transistor, transistor_fine)
+    held, preset_frequency, run_gain = (transistor_preset[name] for name in ("held", "frequency", "gain"))
+    step_gain = stepped_preset["gain"]
     spread, spread_failures = gain_spread({"edge fit": edges["ring_gain"], "ten-cycle run": run_gain,
                                            "step run": step_gain})
     say(f"fine gains: {edges['ring_gain'] / 1e6:.3f} MHz/LSB from the edge fit started like the loop, "
-        f"{run_gain / 1e6:.3f} over {run_gain_intervals} cycles of the ten-cycle run and {step_gain / 1e6:.3f} over "
-        f"{step_gain_intervals} cycles of the step run from their first corrections, spread {spread:.3f}")
+        f"{run_gain / 1e6:.3f} over {transistor_preset['intervals']} cycles of the ten-cycle run and {step_gain / 1e6:.3f} over "
+        f"{stepped_preset['intervals']} cycles of the step run from their first corrections, spread {spread:.3f}")
     failures += spread_failures
     power = supply_power(transistor_wave, supplies, where["vdd"], counted[0].start, counted[-1].end)
     results |= {
@@ -1276,14 +1280,13 @@ def main():
     # Start the model from the state of each run, with the DCO gain and TDC step of the block fits, and judge
     # it on the step run
     began = time.process_time()
-    law_period = law["period"] + (values["fine"] - law["fine"]) * law["fine_step"]
     step_agreement, step_model = agreement(
         {**stepped, "errors": stepped["errors"][:step_closing + TRANSISTOR_CYCLES]},
         model_blocks(dco, tdc["step"], ring_duty), design, acquire, step_values, step_frequency / CHANNEL_HZ - 1)
     for index, (measured, modelled) in enumerate(zip(stepped["errors"][step_closing:], step_model)):
         say(f"step cycle {index:2d} from closing: run {measured * 1e12:7.1f} ps, model {modelled * 1e12:7.1f} ps")
     settle_agreement, _ = agreement(settle, model_blocks(dco, tdc["step"], duty), design, acquire, run_values,
-                                    1 / (law_period * CHANNEL_HZ) - 1)
+                                    1 / (dco["period"] * CHANNEL_HZ) - 1)
     transistor_agreement, _ = agreement({**transistor, "errors": transistor["errors"][:closing + TRANSISTOR_CYCLES]},
                                         model_blocks(dco, tdc["step"], ring_duty), design, acquire,
                                         transistor_values, preset_frequency / CHANNEL_HZ - 1)

@@ -156,7 +156,7 @@ The first closed loop was read in the same way: the six schematics and the SPICE
 Review of the calibrating loop
 ------------------------------
 
-The loop with its calibration, model and corners was read in the same way: the six schematics and the SPICE level, the logic against its model, the model's scenarios, and the loop, model, tdc and dco benches with their figures, beside a clean-clone CI run. The cases marked as runs were simulated with the project's own model, fitted at the corner by the model bench's own fit functions, or with one short ngspice deck. The rows below are those taken so far. R25 and R26 (the TDC's odd-even skew and the bank's span) are open and have no test yet.
+The loop with its calibration, model and corners was read in the same way: the six schematics and the SPICE level, the logic against its model, the model's scenarios, and the loop, model, tdc and dco benches with their figures, beside a clean-clone CI run. The cases marked as runs were simulated with the project's own model, fitted at the corner by the model bench's own fit functions, or with one short ngspice deck. R26, the bank's span, waits for the drawn DCO and is marked open.
 
 .. list-table::
    :header-rows: 1
@@ -177,21 +177,31 @@ The loop with its calibration, model and corners was read in the same way: the s
      - medium
      - The coarse and fine code drivers run from the DCO's rail, in the analog top level and in every bench deck.
      - The dco bench's pushing with ring and drivers together, 553 to 844 MHz/V, and the ripple at 10 MHz that keeps the sideband at −32 dBc, 0.60 to 0.91 mV, in the datasheet's section on the supply.
+   * - R25
+     - The odd TDC flops decided 14 ps before the even ones at ss, 0.37 of a step, and the stop-delay sweep read 0.29 of a step apart, so each code's width was known to about ±0.3 of a step against the bench's gate of 0.5.
+     - medium
+     - The tdc bench places each threshold it sweeps by bisection, to 0.1 of a step or better, and prints the odd flops' lead. At ss, 1.71 V, −40 °C the even flops lost writes against their keepers, so their set-reset latch became two NAND gates.
+     - The tdc bench's narrowest code at every corner, and one run at ss, 1.71 V, −40 °C outside CI (``signoff sim signoff/ensclk.toml tdc --corner ss --at temp=-40``): narrowest code 0.871 of a step, odd lead 6.1 ps with nominal devices (note on the TDC flops at the slow-cold crossing).
+   * - R26
+     - The coarse bank spans 5.8 to 7 times in capacitance where about 4 covers 2:1 with process and temperature. On the first drawn DCO the top band at ss, 125 °C reached 1.063 GHz, 6% above the range.
+     - medium
+     - Open. The bank's capacitance is cut by about a quarter once the drawn ring's speed factor is measured, and the speed is spent at the top. The schematic with its plate ties reaches 1.303 GHz at ss, 125 °C and 0.469 GHz at ff, −40 °C (dco bench, schematic).
+     - The DCO rows on the extracted layout, not yet run.
    * - R27
      - The step agreement of the ten-cycle run was the largest model-to-transistor difference over its cycles divided by a start of 80 to 89 ps, so the allowance was less than one TDC code and the verdict followed the aim. The settling run's half compared the model with a behavioural DCO built on the model's own law, and no test showed that a wrong DCO gain or TDC step fails the bar.
      - high
      - A transistor step run starts about eleven codes early and its ten cycles from the closing one are compared with the model, which takes the DCO gain of the edge fit and the step of the TDC fit, never the run's own. The settling and ten-cycle runs' agreements are printed beside it.
-     - model_agreement on the step run: 2.54%, 4.82% and 6.67% at tt, ss and ff on starts of −12.9, −12.2 and −13.2 codes (loop bench, schematic). ``tests/test_loop_bench.py`` fails a doubled DCO gain (63.6%), a halved one (41.4%) and a doubled TDC step (80.1%) and passes the true figures (note on the model agreement of the transistor run).
+     - model_agreement on the step run: 4.2%, 5.1% and 4.3% at tt, ss and ff on starts of −13.1, −13.1 and +32.9 codes (loop bench in the clean-clone CI run of 8137d04, schematic). At ff the divider's first count after power-up came out a DCO period long, so the step started late and saturated, which the bench does not yet catch. ``tests/test_loop_bench.py`` fails a doubled DCO gain (63.6%), a halved one (41.4%) and a doubled TDC step (80.1%) and passes the true figures (note on the model agreement of the transistor run).
    * - R28
      - At ff the ±4 LSB fit of eight-period decks started with every node at 0 V gave −0.413 MHz/LSB against −0.602 from the edge fit started like the loop, and the settling run's DCO and the loop gains were built on it.
      - high
      - The loop's gain, preset and the settling run's law come from the edge fit, and the bench fails when the edge fit and the gains read from the ten-cycle and step runs differ by more than 10%.
-     - gain_spread 1.039, 1.032 and 1.032 at tt, ss and ff (edge fit −0.798, −1.171 and −0.603 MHz/LSB), with ``tests/test_loop_bench.py`` for the spread in both orders and a gain of the wrong sign.
+     - gain_spread 1.023, 1.018 and 1.047 at tt, ss and ff (edge fit −0.837, −1.156 and −0.619 MHz/LSB, loop bench in the clean-clone CI run of 8137d04), with ``tests/test_loop_bench.py`` for the spread in both orders and a gain of the wrong sign.
    * - R29
      - correction_sign compared the logic's first move with the start error, but that move answers the code read at the closing edge, which times a cycle that the divider's start set.
      - medium
      - The sign is taken on the fine code logged two edges after the closing cycle's code, the first that carries the start error.
-     - lock_transistor_sign at every corner, moves of −3, −2 and −4 LSB against starts of 78.9, 98.4 and 80.7 ps, with ``tests/test_loop_bench.py`` for a first move of the other sign.
+     - lock_transistor_sign at every corner, moves of −3, −1 and −2 LSB against starts of 80.9, 80.8 and 77.4 ps (clean-clone CI run of 8137d04), with ``tests/test_loop_bench.py`` for a first move of the other sign.
    * - R30
      - The tdc bench's spur took the model's default DCO (−1 MHz/LSB and +10 ps of duty error) against −0.794 MHz/LSB and −37.6 ps fitted at tt, on a row that passed by 1.2 dB.
      - medium
@@ -200,7 +210,7 @@ The loop with its calibration, model and corners was read in the same way: the s
    * - R31
      - CI took 60 minutes of wall time and 251 bench CPU-minutes on 8 cores, past 120 minutes on a 2-core machine. The block decks ran on the sparse solver, the DCO configuration ran the whole sweep for one row, and the CPU total counted a bench without a CPU figure as zero and left the faults out.
      - high
-     - KLU in every transient deck (not in ``.noise``), the DCO configuration on the top band alone, the TDC thresholds bisected instead of swept, shorter DCO decks in the loop bench, and a CPU total that fails on a missing figure and counts the fault runs. The clean-clone CI run of c826072 took 252.7 CPU-minutes of benches and faults, 142.8 of them in the loop bench, whose three long decks a corner take 10 to 16 CPU-minutes each. Looser simulator tolerances on those decks moved the DCO's edges by 7 to 14 ps, so the budget of about 170 stands unmet in ``signoff/pending`` after three recorded attempts.
+     - KLU in every transient deck (not in ``.noise``), the DCO configuration on the top band alone, the TDC thresholds bisected instead of swept, shorter DCO decks in the loop bench, and a CPU total that fails on a missing figure and counts the fault runs. The clean-clone CI run of c826072 took 252.7 CPU-minutes of benches and faults, 142.8 of them in the loop bench, whose three long decks a corner take 10 to 16 CPU-minutes each. Looser simulator tolerances on those decks moved the DCO's edges by 7 to 14 ps, so the budget of about 170 stands unmet in ``signoff/pending`` after three recorded attempts. The clean-clone CI run of 8137d04, on a quiet machine, took 193.6 CPU-minutes, about 97 minutes of sign-off on 2 cores.
      - The CPU table that ``make test`` prints, with ``tests/test_cpu.py`` for a missing or garbled figure and the fault logs (note on the CPU time of CI).
    * - R32
      - The bandwidth and peaking rows came from gains designed on ideal figures, while the bench left the nominal gain register at its reset value, so at ss and ff the correction was applied twice. On the words that the controller held the loop ran 3.75 to 4.22 MHz at ff.
@@ -230,13 +240,13 @@ The loop with its calibration, model and corners was read in the same way: the s
    * - R37
      - ensclk_ctrl synthesised to 1,661 flops, and the tracking path ran a seven-term add and a 62 × 62 multiply in one cycle.
      - high
-     - Law words at their widths, shared scratch, strobes decoded from the state, serial band sums, and the settled jump registered before its multiply. The three recorded cuts came to 1,194, 1,140 and 1,124 flops (1,125 with the channel word's flag), above the budget of about 800, because the registers, the law, the product, the divider and the datapath alone hold 714.
-     - The logic bench prints ``flops_free_running``, ``flops_gated`` and ``tracking_path_gates`` (374, 751 and 21 kit cells), with the note on the flop cut of the loop logic. The budget stands in ``signoff/pending``. Slack comes with the flow bench.
+     - Law words at their widths, shared scratch, strobes decoded from the state, serial band sums, and the settled jump registered before its multiply. The three recorded cuts came to 1,194, 1,140 and 1,124 flops (1,125 with the channel word's flag, 1,126 with the band step's flag that keeps the divider counting), above the budget of about 800, because the registers, the law, the product, the divider and the datapath alone hold 714.
+     - The logic bench prints ``flops_free_running``, ``flops_gated`` and ``tracking_path_gates`` (374, 752 and 21 kit cells), with the note on the flop cut of the loop logic. The budget stands in ``signoff/pending``. Slack comes with the flow bench.
    * - R38
      - The settling run at tt rested at −60 to −70 ps against its own lock point from 120 ns to its end, although a type-II loop drives its detector's mean error to zero.
      - medium
      - The logic's own cancelled error, from its code log and taps, is printed beside the bench's over the last 20 cycles. They agree within half a step (−1.64 steps against −60.3 ps at tt), so no zero is wrong. The rest is the tail of the PI loop's step response, whose slow part decays over about kp/ki, 40 cycles, and which the bit-true model shows alike.
-     - lock and lock_frequency at every corner, with settle_last20_mean_error_ps of −54.3, −60.5 and −28.6 ps and settle_last20_logic_error_steps of −1.34, −1.13 and −1.17 (note on the settled phase off the lock point).
+     - lock and lock_frequency at every corner, with settle_last20_mean_error_ps of −25.3, 3.2 and −3.8 ps and settle_last20_logic_error_steps of −0.72, 0.41 and −0.21 in the clean-clone CI run of 8137d04 (note on the settled phase off the lock point).
    * - R39
      - In a clean-clone CI run on a loaded machine, the noise estimate's TDC transient stopped at 6.8 of 14 ns for 40 minutes, until the sign-off's time-out voided every model row at tt.
      - medium

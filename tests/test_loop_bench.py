@@ -395,13 +395,17 @@ def test_transistor_aim_stays_near_eighty_above_a_low_floor():
     assert loop.transistor_aim(50e-12) == pytest.approx(80e-12)
 
 
-def test_transistor_aim_clears_a_high_floor_and_keeps_off_the_top():
-    aim = loop.transistor_aim(77.2e-12)
-    assert 77.2e-12 < aim <= 100e-12 - loop.TRANSISTOR_TOP_MARGIN and aim == pytest.approx(85e-12)
+def test_transistor_aim_clears_a_high_floor():
+    assert loop.transistor_aim(55e-12) == pytest.approx(80e-12)
+    assert loop.transistor_aim(77.2e-12) == pytest.approx(80e-12)
 
 
-def test_transistor_aim_keeps_a_third_of_the_room_above_a_higher_floor():
-    assert loop.transistor_aim(88e-12) == pytest.approx(92e-12)
+def test_transistor_aim_keeps_its_margin_below_the_window_end():
+    print("a floor of 81 ps leaves no start 20 ps below 100 ps")
+    with pytest.raises(loop.BenchError, match="80 ps"):
+        loop.transistor_aim(81e-12)
+    assert loop.transistor_aim(50e-12, top=5e-12, aim=85e-12) == pytest.approx(85e-12)
+    assert loop.transistor_aim(75e-12, top=5e-12) == pytest.approx(87.5e-12)
 
 
 def test_transistor_aim_fails_without_room():
@@ -651,3 +655,35 @@ def test_divider_start_check_needs_finite_figures():
         loop.start_failures_of_divider("step run", float("nan"), 5.71e-9, 1.01e-9)
     with pytest.raises(loop.BenchError):
         loop.start_failures_of_divider("step run", 5.71e-9, 5.71e-9, 0.0)
+
+
+# Logic load on the TDC outputs
+
+LAW = {"period": 1.01e-9, "fine": 32, "fine_step": 1.3e-12, "duty": 0.47, "rise": 40e-12, "fall": 35e-12,
+       "tdivider": 300e-12}
+
+
+def loaded_bits(lines, prefix):
+    return sorted(int(line.split()[1][len(prefix):].strip("[]")) for line in lines
+                  if line.startswith("xwire_tdc_q") and "cap_mim" in line)
+
+
+def test_settling_deck_loads_every_tdc_output_with_the_logic():
+    print("settling deck with the TDC: a route and input load on each of the 80 codes")
+    lines, _ = loop.settle_lines(loop.ROOT / "benches/cosim/ensclk_settle_cosim.spice", True, LAW)
+    assert loaded_bits(lines, "tdc_q") == list(range(loop.STAGES))
+
+
+def test_settling_probe_without_the_tdc_holds_the_codes_and_loads_nothing():
+    print("settling probe without the TDC: codes held by sources, no logic load")
+    lines, _ = loop.settle_lines(loop.ROOT / "benches/cosim/ensclk_settle_cosim.spice", False, LAW)
+    assert loaded_bits(lines, "tdc_q") == []
+    assert sum(line.startswith("vcode") for line in lines) == loop.STAGES
+
+
+def test_analog_top_loads_every_tdc_output_with_the_logic():
+    print("analog top: a route and input load on each tdc_q port")
+    text = (loop.ROOT / "spice/ensclk_analog.spice").read_text().splitlines()
+    assert loaded_bits(text, "tdc_q") == list(range(loop.STAGES))
+    ports = loop.ports(loop.ROOT / "spice/ensclk_analog.spice", "ensclk_analog")
+    assert all(f"tdc_q[{bit}]" in ports for bit in range(loop.STAGES))

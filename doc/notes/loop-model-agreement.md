@@ -222,7 +222,7 @@ The bench now predicts the closing cycle of each run from the edges that fix it,
 
 Each aim scans the reference delay over a whole reference period in steps of 2 ps and takes the delay whose predicted start lies nearest its aim, inside the range that the run allows, with every launch at least 200 ps clear of the divider's edges up to the closing cycle. A start one period off from a crossed launch is therefore seen in the prediction and passed over, as long as the divider starts where the edge fit puts it (see the failure at ff below). The bench fails when the step run starts less than eight codes or 200 ps from lock or reads a saturated code in its ten cycles, and when the ten-cycle run starts outside 60 to 100 ps or below its floor.
 
-The step run is preset on the edge fit's fine code. Its d comes from the settling probe's duty error with half the difference of the behavioural DCO's rise and fall ramps added back, since those ramps cross mid-supply half a ramp after their edges. The ten-cycle run takes its fine preset from the step run's ring frequency on its preset and its d from the step run's duty error. The model is given the estimated duty error for both transistor runs. The ten-cycle run is aimed at 80 ps as before, but no higher than 85 ps unless the floor leaves less than a third of the room, because at ss it had landed 7 to 10 ps above its aim of 88.6 ps in the loop bench runs of 862bc4b and the clean-clone CI run of 3354423.
+The step run is preset on the edge fit's fine code. Its d comes from the settling probe's duty error with half the difference of the behavioural DCO's rise and fall ramps added back, since those ramps cross mid-supply half a ramp after their edges. The ten-cycle run takes its fine preset from the step run's ring frequency on its preset and its d from the step run's duty error. The model is given the estimated duty error for both transistor runs. The runs below aimed the ten-cycle run at 80 ps, but no higher than 85 ps unless the floor left less than a third of the room, because at ss it had landed 7 to 10 ps above its aim of 88.6 ps in the loop bench runs of 862bc4b and the clean-clone CI run of 3354423. On merging, the bench took the aim of the note on the start of the ten-cycle transistor run instead: 80 ps at every corner, 20 ps below the window's end.
 
 Replayed on the recorded runs of the clean-clone CI run of 3354423 (schematic), the prediction gives:
 
