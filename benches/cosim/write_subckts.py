@@ -25,6 +25,14 @@ def digital(nodes):
     return ["d_" + node for node in nodes]
 
 
+def shares(nodes):
+    return [node + "_share" for node in nodes]
+
+
+def followers(nodes):
+    return "\n".join(f"b{node} {node} vss v=v({node}_share)*v(vdd,vss)" for node in nodes)
+
+
 def subckt(name, title, outputs, pins, order_note, extra_inputs=(), delayed=None):
     """The bridges and d_cosim instance around the logic. Icarus takes its vectors as tdc_q[79:0], clk, then the extra inputs.
 
@@ -54,14 +62,19 @@ a{delayed}_delay d_{delayed}_early d_{delayed} ensclk_divider_delay
 {wrap("alogic [", digital(tdc + ["clk"] + list(extra_inputs)))} ]
 {wrap("+ [", digital(logic_outputs))} ] ensclk_logic
 {delay}
-* Logic levels out
+* Logic levels out, as a share of the supply
 {wrap("aoutputs [", digital(outputs))} ]
-{wrap("+ [", outputs)} ] ensclk_dac
+{wrap("+ [", shares(outputs))} ] ensclk_dac
+
+* Each output follows the logic's supply as a cell's output does, so the blocks that the logic drives power up
+* as in silicon and as in the decks that tie their inputs through kit buffers; a level held at the full supply
+* while the rails ramp set the divider's first count after power-up 8 DCO periods long at ff
+{followers(outputs)}
 
 .model ensclk_adc adc_bridge in_low={{0.5*vsupply}} in_high={{0.5*vsupply}}
 + rise_delay={{tlogic}} fall_delay={{tlogic}}
 .model ensclk_logic d_cosim simulation="ivlng" sim_args=["ensclk_cosim.vvp"] delay={{tlogic}}
-.model ensclk_dac dac_bridge out_low=0 out_high={{vsupply}} out_undef={{0.5*vsupply}}
+.model ensclk_dac dac_bridge out_low=0 out_high=1 out_undef=0.5
 + t_rise={{tedge}} t_fall={{tedge}}
 
 .ends {name}

@@ -74,4 +74,4 @@ The model bench's kicked ring decks, started from power-up at the same codes (`o
 
 The clean-clone CI run of 3354423 (the ties, the drivers on the DCO rail and every loop deck started from power-up) met every loop row at tt, ss and ff, with step agreements of 2.81%, 5.00% and 1.89% and ten-cycle starts of 81.2, 95.8 and 66.9 ps. It failed on the model bench at ff, which stopped with "no lock on 598.44 MHz within 1000 cycles (state 7)" while it set the held taps of the spur sweep. The law fitted on the tied DCO solves that channel 8.5 fine LSB from the plant's, and the acquisition's band steps restarted the divider each time, so the loop stepped between coarse 95 and 96. A band step now keeps the divider counting (note on a band step that restarted the divider).
 
-At ff the step run also started at +715 ps (+33 codes, saturated for five cycles) where it was aimed at −243 ps. The divider's first count after power-up came out 8 DCO periods long on that run's fine code, which the note on the model agreement of the transistor run describes.
+At ff the step run also started at +715 ps (+33 codes, saturated for five cycles) where it was aimed at −243 ps. The divider's first count after power-up came out 8 DCO periods long on that run's fine code, because the co-simulated logic drove the divider's word at the full supply while the rails still ramped. The note on the model agreement of the transistor run gives the cause and the fix.

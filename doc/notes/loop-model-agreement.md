@@ -279,6 +279,12 @@ The same step run at ss took 9.8 CPU-minutes in the first run and 7.6 in the sec
 
 ### Failure at ff
 
-At ff the bench failed at ea14320. The step run was aimed at −243.2 ps on fine 23, the edge fit's preset, and predicted at −242.7 ps against the TDC fit's lock point. Its logic read code 0 at its first five edges and then 1, 12, 22, 16, 31, 41, 50 and 58, so the run started about a DCO period early and read too few codes near 66 to place its lock point, and the bench stopped. Its divider gave no edge between the power-up glitch at 0.97 ns and 13.81 ns, where the edge fit's divider gave its first edge at 5.71 ns, as did edge decks run at fine 23 and at fine 21 on the same corner (`edge_run` of the loop bench, 25 periods). That is the late start of the transistor probe of 3354423 at ff, which also ran on fine 23, whose divider also first gave an edge at 13.81 ns, and whose divider supply current matched to within 1 µA in every nanosecond. The step and ten-cycle runs of that CI run, on fine 21, started their dividers at 5.71 ns. The late start therefore belongs neither to the probe nor to the reference delay, which differed by 1.3 ns between the two late runs. The loop decks drive the divider's word and restart from the co-simulated logic, whose outputs sit at mid-supply until its first evaluation, while the edge decks tie them through kit buffers. What makes the first divider cycle eight periods longer on fine 23 was not traced.
+At ff the bench failed at ea14320. The step run was aimed at −243.2 ps on fine 23, the edge fit's preset, and predicted at −242.7 ps against the TDC fit's lock point. Its logic read code 0 at its first five edges and then 1, 12, 22, 16, 31, 41, 50 and 58, so the run started about a DCO period early and read too few codes near 66 to place its lock point, and the bench stopped. Its divider gave no edge between the power-up glitch at 0.97 ns and 13.81 ns, where the edge fit's divider gave its first edge at 5.71 ns, as did edge decks run at fine 23 and at fine 21 on the same corner (`edge_run` of the loop bench, 25 periods). That is the late start of the transistor probe of 3354423 at ff, which also ran on fine 23, whose divider also first gave an edge at 13.81 ns, and whose divider supply current matched to within 1 µA in every nanosecond. The step and ten-cycle runs of that CI run, on fine 21, started their dividers at 5.71 ns. The late start therefore belongs neither to the probe nor to the reference delay, which differed by 1.3 ns between the two late runs. The loop decks drive the divider's word and restart from the co-simulated logic, while the edge decks tie them through kit buffers.
 
-The aim cannot see that start, because it takes the divider's first edge from the edge fit. The bench now checks the step run's first divider edge against the edge fit's and stops with that cause when they lie more than half a DCO period apart, and it fails a ten-cycle run whose divider starts away from the step run's. Replayed on this run, the check reads +8.0 DCO periods. A fix needs the loop decks' logic outputs defined from power-up, or the divider's first edge read from a deck that drives the word and restart as the loop does. A step run that lands off but still places its lock point runs to the end and fails on its start. tt and ss, whose step runs started where the edge fit put them, are not affected, and lock, model_agreement and the ten-cycle rows stay open at ff until the fix.
+The aim cannot see that start, because it takes the divider's first edge from the edge fit. The bench now checks the step run's first divider edge against the edge fit's and stops with that cause when they lie more than half a DCO period apart, and it fails a ten-cycle run whose divider starts away from the step run's. Replayed on this run, the check reads +8.0 DCO periods. A step run that lands off but still places its lock point runs to the end and fails on its start.
+
+### Cause at ff and fix
+
+The co-simulated logic set its outputs from its reset at 31 ps, at the full 1.89 V of the ff supply, while every rail of the deck still ramped from 0 V over 1 ns. The divider's word bits therefore stood above its own supply through its power-up, and the divider came up in another state than in the edge decks, whose kit buffers ramp with their supply. A rerun of the failed step run to 20 ns with the word, restart and code nodes saved (ff, schematic) showed the word at 1.89 V from 31 ps and the divider's first edge at 13.80 ns. The same deck with each logic output scaled by the logic's supply gave its first edge at 5.71 ns, as in the edge fit.
+
+Each output of the co-simulation subcircuits now follows the logic's supply, as a cell's output does: the bridge gives a share of the supply and a behavioural source multiplies it by the supply. The loop bench at ff on the merged tree then started the step run at −236.7 ps (−11.0 codes) against a prediction of −243.9 ps, with its divider where the edge fit puts it.
