@@ -110,3 +110,18 @@ def test_subcircuits_are_those_that_their_script_writes():
 
     for name, text in write_subckts.texts().items():
         assert (ROOT / "benches" / "cosim" / name).read_text() == text, f"{name} differs from write_subckts.py"
+
+
+@pytest.mark.parametrize("name", ["ensclk_ctrl_cosim.spice", "ensclk_settle_cosim.spice"])
+def test_every_logic_output_follows_the_logic_supply(name):
+    from benches.cosim import write_subckts
+
+    text = write_subckts.texts()[name]
+    bridge = text.split("aoutputs [", 1)[1].split("ensclk_dac", 1)[0]
+    shares = [token for token in bridge.split() if token.endswith("_share")]
+    print(f"{name}: {len(shares)} outputs")
+    assert len(shares) in (66, 77)
+    for share in shares:
+        node = share.removesuffix("_share")
+        assert f"\nb{node} {node} vss v=v({share})*v(vdd,vss)\n" in text, node
+    assert "out_high=1 out_undef=0.5" in text
