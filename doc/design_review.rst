@@ -191,17 +191,17 @@ The loop with its calibration, model and corners was read in the same way: the s
      - The step agreement of the ten-cycle run was the largest model-to-transistor difference over its cycles divided by a start of 80 to 89 ps, so the allowance was less than one TDC code and the verdict followed the aim. The settling run's half compared the model with a behavioural DCO built on the model's own law, and no test showed that a wrong DCO gain or TDC step fails the bar.
      - high
      - A transistor step run starts about eleven codes early and its ten cycles from the closing one are compared with the model, which takes the DCO gain of the edge fit and the step of the TDC fit, never the run's own. The settling and ten-cycle runs' agreements are printed beside it.
-     - model_agreement on the step run: 4.2%, 5.1% and 4.3% at tt, ss and ff on starts of −13.1, −13.1 and +32.9 codes (loop bench in the clean-clone CI run of 8137d04, schematic). At ff the divider's first count after power-up came out a DCO period long, so the step started late and saturated, which the bench does not yet catch. ``tests/test_loop_bench.py`` fails a doubled DCO gain (63.6%), a halved one (41.4%) and a doubled TDC step (80.1%) and passes the true figures (note on the model agreement of the transistor run).
+     - model_agreement on the step run: 3.4%, 4.0% and 5.0% at tt, ss and ff on starts of −11.0, −11.3 and −11.0 codes (loop bench in the clean-clone CI run of 8e197ca, schematic). The bench fails a step run that reads a saturated code in its ten cycles and stops one whose divider starts more than half a DCO period from the edge fit's. ``tests/test_loop_bench.py`` fails a doubled DCO gain (63.6%), a halved one (41.4%) and a doubled TDC step (80.1%) and passes the true figures (note on the model agreement of the transistor run).
    * - R28
      - At ff the ±4 LSB fit of eight-period decks started with every node at 0 V gave −0.413 MHz/LSB against −0.602 from the edge fit started like the loop, and the settling run's DCO and the loop gains were built on it.
      - high
      - The loop's gain, preset and the settling run's law come from the edge fit, and the bench fails when the edge fit and the gains read from the ten-cycle and step runs differ by more than 10%.
-     - gain_spread 1.023, 1.018 and 1.047 at tt, ss and ff (edge fit −0.837, −1.156 and −0.619 MHz/LSB, loop bench in the clean-clone CI run of 8137d04), with ``tests/test_loop_bench.py`` for the spread in both orders and a gain of the wrong sign.
+     - gain_spread 1.030, 1.022 and 1.040 at tt, ss and ff (edge fit −0.837, −1.156 and −0.619 MHz/LSB, loop bench in the clean-clone CI run of 8e197ca), with ``tests/test_loop_bench.py`` for the spread in both orders and a gain of the wrong sign.
    * - R29
      - correction_sign compared the logic's first move with the start error, but that move answers the code read at the closing edge, which times a cycle that the divider's start set.
      - medium
      - The sign is taken on the fine code logged two edges after the closing cycle's code, the first that carries the start error.
-     - lock_transistor_sign at every corner, moves of −3, −1 and −2 LSB against starts of 80.9, 80.8 and 77.4 ps (clean-clone CI run of 8137d04), with ``tests/test_loop_bench.py`` for a first move of the other sign.
+     - lock_transistor_sign at every corner, moves of −3, −1 and −2 LSB against starts of 72.8, 89.4 and 73.3 ps (clean-clone CI run of 8e197ca), with ``tests/test_loop_bench.py`` for a first move of the other sign.
    * - R30
      - The tdc bench's spur took the model's default DCO (−1 MHz/LSB and +10 ps of duty error) against −0.794 MHz/LSB and −37.6 ps fitted at tt, on a row that passed by 1.2 dB.
      - medium
@@ -246,7 +246,7 @@ The loop with its calibration, model and corners was read in the same way: the s
      - The settling run at tt rested at −60 to −70 ps against its own lock point from 120 ns to its end, although a type-II loop drives its detector's mean error to zero.
      - medium
      - The logic's own cancelled error, from its code log and taps, is printed beside the bench's over the last 20 cycles. They agree within half a step (−1.64 steps against −60.3 ps at tt), so no zero is wrong. The rest is the tail of the PI loop's step response, whose slow part decays over about kp/ki, 40 cycles, and which the bit-true model shows alike.
-     - lock and lock_frequency at every corner, with settle_last20_mean_error_ps of −25.3, 3.2 and −3.8 ps and settle_last20_logic_error_steps of −0.72, 0.41 and −0.21 in the clean-clone CI run of 8137d04 (note on the settled phase off the lock point).
+     - lock and lock_frequency at every corner, with settle_last20_mean_error_ps of −27.9, −6.7 and −10.6 ps and settle_last20_logic_error_steps of −0.77, 0.34 and −0.21 in the clean-clone CI run of 8e197ca (note on the settled phase off the lock point).
    * - R39
      - In a clean-clone CI run on a loaded machine, the noise estimate's TDC transient stopped at 6.8 of 14 ns for 40 minutes, until the sign-off's time-out voided every model row at tt.
      - medium

@@ -17,33 +17,33 @@ ensclk is a fractional-N all-digital PLL that clocks one tile of an accelerator 
 
 Every figure below names the run that made it and whether it comes from the model, the schematic or an extracted layout. No block is drawn yet, so every transistor figure is from the schematics, simulated with junction areas and estimated wire loads, and the model is fitted at each corner to block simulations of those schematics. The rows that are not met or not built yet are listed in `signoff/pending`, which CI prints.
 
-The figures of the tables below come from `signoff run signoff/ensclk.toml` and `signoff run signoff/dco.toml` as `.ci/run` ran them on a clean clone of 8137d04, unless a row names another run. That run gave SIGNOFF OPEN for both configurations, with every failed item in `signoff/pending`. It caught 3 of 3 planted faults and passed 977 tests with 11 listed misses. The sign-off took 40 minutes of wall time on 8 cores, on a machine that ran nothing else, and 193.6 CPU-minutes of benches and faults: loop 97.5 (33.4, 28.0 and 36.2 at tt, ss and ff), model 24.1, dco 24.4 and 0.4 in the two configurations, tdc 21.2, logic 0.7, and the fault runs 25.4 (dco 14.4, model 10.3, logic 0.7). That is over the budget of about 170 CPU-minutes, so the budget stands in `signoff/pending`, although a machine of 2 cores would take about 97 minutes, inside CI's 120 (note on the CPU time of CI). `doc/figures/loop_settling_tt.png` is the settling run at tt of an earlier clean-clone CI run, `doc/figures/dco_tuning_tt.png` the DCO's bands at tt and both temperature ends, and `doc/figures/phase_noise_tt.png` the phase noise by source at tt.
+The figures of the tables below come from `signoff run signoff/ensclk.toml` and `signoff run signoff/dco.toml` as `.ci/run` ran them on a clean clone of 8e197ca, unless a row names another run. That run gave SIGNOFF OPEN for both configurations, with every failed item in `signoff/pending`. It caught 3 of 3 planted faults and passed 1,020 tests with 11 listed misses. The sign-off took 45 minutes of wall time on 8 cores, on a machine that also ran DCO simulations on 3 cores, and 184.6 CPU-minutes of benches and faults: loop 92.4 (31.8, 26.0 and 34.6 at tt, ss and ff), model 23.4, dco 26.2 and 0.4 in the two configurations, tdc 19.0, logic 0.6, and the fault runs 22.7 (dco 13.1, model 8.9, logic 0.6). Only the loop bench changed since the clean-clone CI run of 8137d04, and every row of the other benches came out the same. The total is over the budget of about 170 CPU-minutes, so the budget stands in `signoff/pending`, although a machine of 2 cores would take about 92 minutes, inside CI's 120 (note on the CPU time of CI). `doc/figures/loop_settling_tt.png` is the settling run at tt of an earlier clean-clone CI run, `doc/figures/dco_tuning_tt.png` the DCO's bands at tt and both temperature ends, and `doc/figures/phase_noise_tt.png` the phase noise by source at tt.
 
 ### Loop
 
-The loop bench takes the two-run form of the specification, with a third run on transistors for the model comparison. The settling run has a behavioural DCO and divider fitted at the corner, with refbuf, retimer and TDC on transistors. The step run and the ten-cycle run have every block on transistors. The figures below come from the loop bench in the clean-clone CI run of 8137d04 (schematic). `doc/figures/loop_settling_tt.png` is the settling run at tt of an earlier clean-clone CI run.
+The loop bench takes the two-run form of the specification, with a third run on transistors for the model comparison. The settling run has a behavioural DCO and divider fitted at the corner, with refbuf, retimer and TDC on transistors. The step run and the ten-cycle run have every block on transistors. The figures below come from the loop bench in the clean-clone CI run of 8e197ca (schematic). `doc/figures/loop_settling_tt.png` is the settling run at tt of an earlier clean-clone CI run.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Start phase error | 237.7 ps | 252.5 ps | 228.1 ps | at least 200 ps | settling run |
+| Start phase error | 237.4 ps | 239.6 ps | 240.0 ps | at least 200 ps | settling run |
 | Locked cycles at the end of the run | 30 | 30 | 30 | at least 20 | settling run |
-| Mean DCO frequency over the last 20 cycles | 990.122 MHz | 990.081 MHz | 990.096 MHz | 990.001 to 990.199 MHz | settling run |
-| Mean phase error over the last 20 cycles, bench and logic | −25.3 ps, −0.72 steps | 3.2 ps, 0.41 steps | −3.8 ps, −0.21 steps | | settling run |
-| Start phase error | −365.4 ps (−13.1 codes) | −492.3 ps (−13.1 codes) | 710.5 ps (+32.9 codes) | at least 200 ps and 8 codes | step run |
-| Step agreement with the model | 4.2% | 5.1% | 4.3% | at most 20% | step run |
-| Fine gain, largest over smallest of edge fit, step run and ten-cycle run | 1.023 | 1.018 | 1.047 | at most 1.10 | all |
-| Start phase error | 80.9 ps | 80.8 ps | 77.4 ps | 60 to 100 ps | ten-cycle run |
+| Mean DCO frequency over the last 20 cycles | 990.124 MHz | 990.142 MHz | 990.124 MHz | 990.001 to 990.199 MHz | settling run |
+| Mean phase error over the last 20 cycles, bench and logic | −27.9 ps, −0.77 steps | −6.7 ps, 0.34 steps | −10.6 ps, −0.21 steps | | settling run |
+| Start phase error | −307.2 ps (−11.0 codes) | −424.7 ps (−11.3 codes) | −236.7 ps (−11.0 codes) | at least 200 ps and 8 codes, unsaturated | step run |
+| Step agreement with the model | 3.4% | 4.0% | 5.0% | at most 20% | step run |
+| Fine gain, largest over smallest of edge fit, step run and ten-cycle run | 1.030 | 1.022 | 1.040 | at most 1.10 | all |
+| Start phase error (aim 80 ps) | 72.8 ps | 89.4 ps | 73.3 ps | 60 to 100 ps | ten-cycle run |
 | Floor below which the first correction rounds to no move | 57.6 ps | 77.2 ps | 39.0 ps | below the start | ten-cycle run |
 | Cycles inside the lock window | 10 | 10 | 10 | 10 | ten-cycle run |
 | Cycles with the commanded divider count | 10 | 10 | 10 | 10 | ten-cycle run |
 | Sign of the answer to the first code that carries the start error | +1 | +1 | +1 | +1 | ten-cycle run |
 | Analog power, locked on 990.1 MHz | 5.57 mW | 4.54 mW | 6.97 mW | at most 14 mW at tt | ten-cycle run |
 | Acquisition gear chosen by the model | 7 cycles | 14 cycles | 4 cycles |  | bench fit |
-| CPU time of the whole bench, quiet machine | 33.4 min | 28.0 min | 36.2 min |  |  |
+| CPU time of the whole bench | 31.8 min | 26.0 min | 34.6 min |  |  |
 
 Power at tt by block, from the same ten-cycle run: DCO 3.14 mW, outbuf into 200 fF 1.14 mW, TDC 0.89 mW, divider 0.24 mW, retimer 0.14 mW, refbuf 0.02 mW, kit buffers 0.001 mW. The logic's power comes with the OpenROAD flow, so the total power goal is open.
 
-The step run starts about eleven TDC codes early, on the side of the line that has 66 codes below the lock point, and the model is started on its closing cycle with the DCO gain of the edge fit and the step of the TDC fit, never with figures read off the run. Its own codes place its lock point with the line's step. The ten-cycle run is moved from the step run's start to 80 ps against the lock point of every unsaturated code of the step run's ten cycles, which lay within 1.7, 1.0 and 4.4 ps of the ten-cycle run's own (note on the start of the ten-cycle transistor run). At ff the step run started 32.9 codes after the lock point where it was aimed 11 codes before it, with its first codes saturated, because the divider's first count after power-up came out a DCO period long on that run. The agreement held, but the bench does not yet see that start. The agreements of the settling run (6.9%, 9.0% and 6.1%) and of the ten-cycle run (14.4%, 4.2% and 13.9%) are printed beside the row and judge nothing, since the first compares the model with a behavioural DCO and the second has less than one TDC code of allowance. Every deck starts from power-up, every rail ramped from 0 V over 1 ns, since the coarse plates are tied while their bits are off. The settling run's rest of −25.3, 3.2 and −3.8 ps is the tail of the loop's own step response, which the logic's own error shows alike (note on the settled phase off the lock point). The earlier attempts at the model agreement and their figures are in the note on the model agreement of the transistor run.
+The step run starts about eleven TDC codes early, on the side of the line that has 66 codes below the lock point, and the model is started on its closing cycle with the DCO gain of the edge fit and the step of the TDC fit, never with figures read off the run. Its own codes place its lock point with the line's step. No run is made only to aim another. The bench predicts each run's closing cycle from the edges that fix it (the step run from the edge fit and a 10 s settling probe, the ten-cycle run from the step run and the settling run from its probe) and keeps every launch of the logic at least 200 ps clear of the divider's edges. The step runs started 0.8, 13.6 and 7.2 ps from their predictions, which are made against the TDC fit's lock point while each run is measured against its own. The ten-cycle run is aimed at 80 ps against the lock point of every unsaturated code of the step run's ten cycles, which lay 4.2 ps before, 13.2 ps after and 4.5 ps before the ten-cycle run's own, so the run at ss landed 9.4 ps above its aim (note on the start of the ten-cycle transistor run). The co-simulated logic's outputs follow the logic's supply as it ramps, as a cell's do. While they stood at the full supply from the start, the divider at ff powered up in another state than in the edge fit, made its first count 8 DCO periods long, and the step run of the clean-clone CI run of 8137d04 started 32.9 codes late and saturated. The bench now stops when a run's divider starts more than half a DCO period from the edge fit's. The agreements of the settling run (6.9%, 13.9% and 5.6%) and of the ten-cycle run (15.0%, 3.5% and 6.8%) are printed beside the row and judge nothing, since the first compares the model with a behavioural DCO and the second has less than one TDC code of allowance. Every deck starts from power-up, every rail ramped from 0 V over 1 ns, since the coarse plates are tied while their bits are off. The settling run's rest of −27.9, −6.7 and −10.6 ps is the tail of the loop's own step response, which the logic's own error shows alike (note on the settled phase off the lock point). The earlier attempts at the model agreement and their figures are in the note on the model agreement of the transistor run.
 
 ### Model
 

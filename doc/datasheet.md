@@ -75,7 +75,7 @@ An LC oscillator would have lower phase noise, but a tile has no room for a coil
 
 ## Power
 
-The analog blocks draw 5.57 mW locked on 990.1 MHz at tt (ten-cycle transistor run in the clean-clone CI run of 8137d04, schematic): DCO 3.14 mW, outbuf into 200 fF about 1.1 mW, TDC 0.89 mW, divider 0.24 mW, retimer 0.14 mW, refbuf 0.02 mW. The logic synthesises to 374 free-running flops and 752 flops behind clock gates (logic bench, Yosys), and its power comes with the OpenROAD flow.
+The analog blocks draw 5.57 mW locked on 990.1 MHz at tt (ten-cycle transistor run in the clean-clone CI run of 8e197ca, schematic): DCO 3.14 mW, outbuf into 200 fF about 1.1 mW, TDC 0.89 mW, divider 0.24 mW, retimer 0.14 mW, refbuf 0.02 mW. The logic synthesises to 374 free-running flops and 752 flops behind clock gates (logic bench, Yosys), and its power comes with the OpenROAD flow.
 
 ## Simulation notes
 

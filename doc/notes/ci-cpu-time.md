@@ -121,4 +121,20 @@ The run of 8137d04 (the DCO with its plate ties and drivers on its rail, the TDC
 | faults (dco 14.4, model 10.3, logic 0.7) | 25.4 |
 | total | 193.6 |
 
-On 2 cores the sign-off would take about 97 minutes, inside CI's 120, but the total stays above about 170. The two runs differ in the machine's load as well as in the circuits and benches, and runs made side by side on a busy machine cost up to 1.5 times what they cost alone, so the drop from 252.7 is not credited to any one change. The loop bench still runs two probes, about 7 CPU minutes a corner, whose only use is to aim other runs.
+On 2 cores the sign-off would take about 97 minutes, inside CI's 120, but the total stays above about 170. The two runs differ in the machine's load as well as in the circuits and benches, and runs made side by side on a busy machine cost up to 1.5 times what they cost alone, so the drop from 252.7 is not credited to any one change. The loop bench still ran two probes, whose only use was to aim other runs.
+
+## The clean-clone CI run of 8e197ca
+
+The run of 8e197ca (the loop bench without its transistor and lock probes, and the co-simulated logic's outputs following the logic's supply) was made while DCO simulations ran on 3 of the 8 cores. It took 45 minutes of wall time for the sign-off and 184.6 CPU minutes of benches and faults.
+
+| Bench or fault | CPU minutes |
+|---|---|
+| loop (31.8, 26.0 and 34.6 at tt, ss and ff) | 92.4 |
+| model (10.9, 5.9 and 6.5 at tt, ss and ff) | 23.4 |
+| dco in `ensclk.toml` and `dco.toml` (2.2 to 2.6 a run) | 26.2 and 0.4 |
+| tdc (3.5 to 4.4 a sample at tt) | 19.0 |
+| logic | 0.6 |
+| faults (dco 13.1, model 8.9, logic 0.6) | 22.7 |
+| total | 184.6 |
+
+On 2 cores the sign-off would take about 92 minutes, inside CI's 120, and the total stays above about 170. The loop bench lost its two probes, 3.5, 2.8 and 3.7 CPU minutes at tt, ss and ff in the run of 8137d04, but its step and ten-cycle runs took 0.2 to 1.1 CPU minutes more each on the busier machine, so the bench fell only from 97.5 to 92.4.

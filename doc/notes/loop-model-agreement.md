@@ -288,3 +288,7 @@ The aim cannot see that start, because it takes the divider's first edge from th
 The co-simulated logic set its outputs from its reset at 31 ps, at the full 1.89 V of the ff supply, while every rail of the deck still ramped from 0 V over 1 ns. The divider's word bits therefore stood above its own supply through its power-up, and the divider came up in another state than in the edge decks, whose kit buffers ramp with their supply. A rerun of the failed step run to 20 ns with the word, restart and code nodes saved (ff, schematic) showed the word at 1.89 V from 31 ps and the divider's first edge at 13.80 ns. The same deck with each logic output scaled by the logic's supply gave its first edge at 5.71 ns, as in the edge fit.
 
 Each output of the co-simulation subcircuits now follows the logic's supply, as a cell's output does: the bridge gives a share of the supply and a behavioural source multiplies it by the supply. The loop bench at ff on the merged tree then started the step run at −236.7 ps (−11.0 codes) against a prediction of −243.9 ps, with its divider where the edge fit puts it.
+
+### Clean-clone CI run of 8e197ca
+
+With the fix, the loop bench met every row at every corner (schematic). The step runs started at −11.0, −11.3 and −11.0 codes at tt, ss and ff, against their own lock points, with agreements of 3.4%, 4.0% and 5.0%. The ten-cycle runs started at 72.8, 89.4 and 73.3 ps on an aim of 80 ps, the fine gains spread 1.030, 1.022 and 1.040, and the bench took 31.8, 26.0 and 34.6 CPU minutes on a machine that also ran other simulations on 3 of its 8 cores.

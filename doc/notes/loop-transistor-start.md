@@ -21,3 +21,5 @@ At ff it started at 66.6 ps (floor 35.2 ps) and held all ten cycles inside 100 p
 ## Start at ss after the TDC's output buffers
 
 In the clean-clone CI run of 407e9a7 the ten-cycle run at ss started at 101.1 ps against its aim of 88.6 ps and held 9 of its 10 cycles. The aim was taken against the step run's lock point, which the bench places from the step run's codes within 12 of 66. Those are few, because the step run starts 13 codes early, and they put the lock point 12.7 ps after the ten-cycle run's own (2203.5 against 2190.8 ps). The aim now takes the lock point from every unsaturated code of the step run's ten cycles, which puts it at 2198.4 ps on the same run, and it stays 20 ps below the window's end, so it is 80 ps at every corner. A replay of the aim on that run's waveforms (`benches.loop.run_figures` and `loop_measure.lock_point` on the saved step run) gives starts of about 77, 87 and 77 ps at tt, ss and ff, against floors of 57.6, 77.2 and 39.0 ps.
+
+In the clean-clone CI run of 8137d04 the ten-cycle runs started at 80.9, 80.8 and 77.4 ps. In that of 8e197ca, whose step runs start where the edge fit predicts, they started at 72.8, 89.4 and 73.3 ps at tt, ss and ff. At ss the lock point from every code of the step run lay 13.2 ps after the ten-cycle run's own (2207.1 against 2193.9 ps), and the run held all ten cycles with 10.6 ps left below the window's end.
