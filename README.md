@@ -43,7 +43,7 @@ The loop bench takes the two-run form of the specification, with a third run on 
 
 Power at tt by block, from the same ten-cycle run: DCO 3.14 mW, outbuf into 200 fF 1.14 mW, TDC 0.89 mW, divider 0.24 mW, retimer 0.14 mW, refbuf 0.02 mW, kit buffers 0.001 mW. The logic's power comes with the OpenROAD flow, so the total power goal is open.
 
-The step run starts about eleven TDC codes early, on the side of the line that has 66 codes below the lock point, and the model is started on its closing cycle with the DCO gain of the edge fit and the step of the TDC fit, never with figures read off the run. Its own codes place its lock point with the line's step. No run is made only to aim another. The bench predicts each run's closing cycle from the edges that fix it (the step run from the edge fit and a 10 s settling probe, the ten-cycle run from the step run and the settling run from its probe) and keeps every launch of the logic at least 200 ps clear of the divider's edges. The step runs started 0.8, 13.6 and 7.2 ps from their predictions, which are made against the TDC fit's lock point while each run is measured against its own. The ten-cycle run is aimed at 80 ps against the lock point of every unsaturated code of the step run's ten cycles, which lay 4.2 ps before, 13.2 ps after and 4.5 ps before the ten-cycle run's own, so the run at ss landed 9.4 ps above its aim (note on the start of the ten-cycle transistor run). The co-simulated logic's outputs follow the logic's supply as it ramps, as a cell's do. While they stood at the full supply from the start, the divider at ff powered up in another state than in the edge fit, made its first count 8 DCO periods long, and the step run of the clean-clone CI run of 8137d04 started 32.9 codes late and saturated. The bench now stops when a run's divider starts more than half a DCO period from the edge fit's. The agreements of the settling run (6.9%, 13.9% and 5.6%) and of the ten-cycle run (15.0%, 3.5% and 6.8%) are printed beside the row and judge nothing, since the first compares the model with a behavioural DCO and the second has less than one TDC code of allowance. Every deck starts from power-up, every rail ramped from 0 V over 1 ns, since the coarse plates are tied while their bits are off. The settling run's rest of −27.9, −6.7 and −10.6 ps is the tail of the loop's own step response, which the logic's own error shows alike (note on the settled phase off the lock point). The earlier attempts at the model agreement and their figures are in the note on the model agreement of the transistor run.
+The step run starts about eleven TDC codes early, on the side of the line that has 66 codes below the lock point, and the model is started on its closing cycle with the DCO gain of the edge fit and the step of the TDC fit, never with figures read off the run. Its own codes place its lock point with the line's step. No run is made only to aim another. The bench predicts each run's closing cycle from the edges that fix it (the step run from the edge fit and the settling probe, the ten-cycle run from the step run and the settling run from its probe). The settling probe, 5 to 6 s of CPU time, fits the settling run's digital delay and the duty error, and its launches serve the aims. The bench keeps every launch of the logic at least 200 ps clear of the divider's edges. The step runs started 0.8, 13.6 and 7.2 ps from their predictions, which are made against the TDC fit's lock point while each run is measured against its own. The ten-cycle run is aimed at 80 ps against the lock point of every unsaturated code of the step run's ten cycles, which lay 4.2 ps before, 13.2 ps after and 4.5 ps before the ten-cycle run's own, so the run at ss landed 9.4 ps above its aim (note on the start of the ten-cycle transistor run). The co-simulated logic's outputs follow the logic's supply as it ramps, as a cell's do. While they stood at the full supply from the start, the divider at ff powered up in another state than in the edge fit, made its first count 8 DCO periods long, and the step run of the clean-clone CI run of 8137d04 started 32.9 codes late and saturated. The bench now stops when a run's divider starts more than half a DCO period from the edge fit's. The agreements of the settling run (6.9%, 13.9% and 5.6%) and of the ten-cycle run (15.0%, 3.5% and 6.8%) are printed beside the row and judge nothing, since the first compares the model with a behavioural DCO and the second has less than one TDC code of allowance. Every deck starts from power-up, every rail ramped from 0 V over 1 ns, since the coarse plates are tied while their bits are off. The settling run's rest of −27.9, −6.7 and −10.6 ps is the tail of the loop's own step response, which the logic's own error shows alike (note on the settled phase off the lock point). The earlier attempts at the model agreement and their figures are in the note on the model agreement of the transistor run.
 
 ### Model
 
