@@ -84,6 +84,9 @@ def load_lines(rail):
         f"xdivider out {' '.join(f'mod{bit}' for bit in reversed(range(4)))} restart divclk vdd_load 0 divider",
         "xretimer out divclk sel ckr vdd_load 0 retimer",
         *(f"xwire_{node} {node} 0 sky130_fd_pr__cap_mim_m3_1 W={side} L={side} MF=1 m=1" for node, side in WIRE_LOADS),
+        "* divclk to the logic's edge counter through its kit buffer, with the logic's route and clock pins",
+        "xbuf_divclk divclk 0 0 vdd_logic vdd_logic divclk_logic sky130_fd_sc_hd__buf_2",
+        "xwire_divclk_logic divclk_logic 0 sky130_fd_pr__cap_mim_m3_1 W=2.75 L=2.75 MF=1 m=1",
         "",
         "* divider word of the main channel, restart and sel low, through kit buffers as in the loop",
         *(f"xmod{bit} {rail[(LOAD_MODULUS >> bit) & 1]} 0 0 vdd_logic vdd_logic mod{bit} sky130_fd_sc_hd__buf_2"

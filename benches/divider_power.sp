@@ -36,6 +36,9 @@ Xdivider dco mod3 mod2 mod1 mod0 restart divclk vdiv 0 divider
 Xretimer dco divclk sel ckr vret 0 retimer
 * Load divclk with its route, and ckr with the TDC's own stop stage and the route of the loop (wire load estimates)
 Xwire_divclk divclk 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
+* divclk to the logic's edge counter through its kit buffer, with the logic's route and clock pins
+Xbuf_divclk divclk 0 0 vbench vbench divclk_logic sky130_fd_sc_hd__buf_2
+Xwire_divclk_logic divclk_logic 0 sky130_fd_pr__cap_mim_m3_1 W=2.75 L=2.75 MF=1 m=1
 Xstop ckr vstop 0 tdc_stop
 Xwire_ckr ckr 0 sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
 

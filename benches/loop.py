@@ -430,7 +430,7 @@ def transistor_lines(folder, cosim, with_tdc):
     if not with_tdc:
         lines.append("* codes held low without the detector")
         lines += [f"vcode{index} tdc_q{index} 0 dc 0" for index in range(STAGES)]
-    return lines, {"ref": "v(ref)", "feedback": "v(xana.ckr)", "dco": "v(xana.dco)", "divider": "v(xana.divclk)"}
+    return lines, {"ref": "v(ref)", "feedback": "v(xana.ckr)", "dco": "v(xana.dco)", "divider": "v(xana.div_out)"}
 
 
 def settle_lines(cosim, with_tdc, law):
@@ -607,7 +607,7 @@ def cycles_of(path, wave, probes, vdd):
     found = {name: crossings(wave["time"], wave[probe], level) for name, probe in probes.items()}
     launches = read_log(path.parent / "launches.log", 3)
     launches[:, 0] *= 1e-12
-    codes = read_log(path.parent / "codes.log", 5)
+    codes = read_log(path.parent / "codes.log", 6)
     codes[:, 0] *= 1e-12
     cycles = loop_measure.divider_cycles(found["divider"], found["dco"], launches)
     loop_measure.attach_edges(cycles, found["ref"], found["feedback"], codes[:, :2])

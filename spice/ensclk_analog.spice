@@ -4,7 +4,7 @@
 + tdc_q[79] tdc_q[78] tdc_q[77] tdc_q[76] tdc_q[75] tdc_q[74] tdc_q[73] tdc_q[72] tdc_q[71] tdc_q[70] tdc_q[69] tdc_q[68] tdc_q[67] tdc_q[66] tdc_q[65] tdc_q[64] tdc_q[63] tdc_q[62] tdc_q[61] tdc_q[60] tdc_q[59] tdc_q[58] tdc_q[57] tdc_q[56] tdc_q[55] tdc_q[54] tdc_q[53] tdc_q[52] tdc_q[51] tdc_q[50] tdc_q[49] tdc_q[48] tdc_q[47] tdc_q[46] tdc_q[45] tdc_q[44] tdc_q[43] tdc_q[42] tdc_q[41] tdc_q[40] tdc_q[39] tdc_q[38] tdc_q[37] tdc_q[36] tdc_q[35] tdc_q[34] tdc_q[33] tdc_q[32] tdc_q[31] tdc_q[30] tdc_q[29] tdc_q[28] tdc_q[27] tdc_q[26] tdc_q[25] tdc_q[24] tdc_q[23] tdc_q[22] tdc_q[21] tdc_q[20] tdc_q[19] tdc_q[18] tdc_q[17] tdc_q[16] tdc_q[15] tdc_q[14] tdc_q[13] tdc_q[12] tdc_q[11] tdc_q[10] tdc_q[9] tdc_q[8] tdc_q[7] tdc_q[6] tdc_q[5] tdc_q[4] tdc_q[3] tdc_q[2] tdc_q[1] tdc_q[0]
 + coarse_d[6] coarse_d[5] coarse_d[4] coarse_d[3] coarse_d[2] coarse_d[1] coarse_d[0]
 + fine_d[63] fine_d[62] fine_d[61] fine_d[60] fine_d[59] fine_d[58] fine_d[57] fine_d[56] fine_d[55] fine_d[54] fine_d[53] fine_d[52] fine_d[51] fine_d[50] fine_d[49] fine_d[48] fine_d[47] fine_d[46] fine_d[45] fine_d[44] fine_d[43] fine_d[42] fine_d[41] fine_d[40] fine_d[39] fine_d[38] fine_d[37] fine_d[36] fine_d[35] fine_d[34] fine_d[33] fine_d[32] fine_d[31] fine_d[30] fine_d[29] fine_d[28] fine_d[27] fine_d[26] fine_d[25] fine_d[24] fine_d[23] fine_d[22] fine_d[21] fine_d[20] fine_d[19] fine_d[18] fine_d[17] fine_d[16] fine_d[15] fine_d[14] fine_d[13] fine_d[12] fine_d[11] fine_d[10] fine_d[9] fine_d[8] fine_d[7] fine_d[6] fine_d[5] fine_d[4] fine_d[3] fine_d[2] fine_d[1] fine_d[0]
-+ mod_d[3] mod_d[2] mod_d[1] mod_d[0] sel_d restart_d
++ mod_d[3] mod_d[2] mod_d[1] mod_d[0] sel_d restart_d divclk
 + vdd_ref vdd_dco vdd_div vdd_ret vdd_tdc vdd_out vdd_buf vss
 
 * Reference and detector
@@ -13,14 +13,14 @@ xtdc ref ckr tdc_q[79] tdc_q[78] tdc_q[77] tdc_q[76] tdc_q[75] tdc_q[74] tdc_q[7
 
 * Oscillator and feedback path
 xdco coarse[6] coarse[5] coarse[4] coarse[3] coarse[2] coarse[1] coarse[0] fine[63] fine[62] fine[61] fine[60] fine[59] fine[58] fine[57] fine[56] fine[55] fine[54] fine[53] fine[52] fine[51] fine[50] fine[49] fine[48] fine[47] fine[46] fine[45] fine[44] fine[43] fine[42] fine[41] fine[40] fine[39] fine[38] fine[37] fine[36] fine[35] fine[34] fine[33] fine[32] fine[31] fine[30] fine[29] fine[28] fine[27] fine[26] fine[25] fine[24] fine[23] fine[22] fine[21] fine[20] fine[19] fine[18] fine[17] fine[16] fine[15] fine[14] fine[13] fine[12] fine[11] fine[10] fine[9] fine[8] fine[7] fine[6] fine[5] fine[4] fine[3] fine[2] fine[1] fine[0] dco vdd_dco vss dco
-xdivider dco mod[3] mod[2] mod[1] mod[0] restart divclk vdd_div vss divider
-xretimer dco divclk sel ckr vdd_ret vss retimer
+xdivider dco mod[3] mod[2] mod[1] mod[0] restart div_out vdd_div vss divider
+xretimer dco div_out sel ckr vdd_ret vss retimer
 xoutbuf dco clk_out vdd_out vss outbuf
 
 * Wire load estimates of the block-to-block nets
 xwire_ref ref vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
 xwire_dco dco vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-xwire_divclk divclk vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
+xwire_div_out div_out vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
 xwire_ckr ckr vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
 
 * Route and logic input on each code bit (wire load estimate, 10 fF of route and the 2.3 fF of a kit inv_1)
@@ -187,4 +187,11 @@ xbuf_mod1 mod_d[1] vss vss vdd_buf vdd_buf mod[1] sky130_fd_sc_hd__buf_2
 xbuf_mod0 mod_d[0] vss vss vdd_buf vdd_buf mod[0] sky130_fd_sc_hd__buf_2
 xbuf_sel sel_d vss vss vdd_buf vdd_buf sel sky130_fd_sc_hd__buf_2
 xbuf_restart restart_d vss vss vdd_buf vdd_buf restart sky130_fd_sc_hd__buf_2
+
+* Divider output to the logic's edge counter
+* The buffer keeps the logic's route off the divider's output, which also clocks the retimer. A buf_2
+* is used because its 1.7 fF input loads the divider less than a buf_1's 2.1 fF.
+xbuf_divclk div_out vss vss vdd_buf vdd_buf divclk sky130_fd_sc_hd__buf_2
+* 10 fF of route and the clock pins of four kit dfrtp_1 flops, 7.2 fF (wire load estimate)
+xwire_divclk divclk vss sky130_fd_pr__cap_mim_m3_1 W=2.75 L=2.75 MF=1 m=1
 .ends ensclk_analog

@@ -65,7 +65,7 @@ def smoke(tmp_path_factory):
     (folder / "ngspice.log").write_text(result.stdout + result.stderr)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     print(f"cosim_wall_s_per_us = {wall / SIMULATED_US:.1f}", flush=True)
-    return read_wrdata(folder / "smoke.txt"), wall
+    return read_wrdata(folder / "smoke.txt"), wall, folder
 
 
 def samples(columns, cycles):
@@ -79,7 +79,7 @@ def samples(columns, cycles):
 
 
 def test_divider_modulus_follows_the_carries(smoke):
-    columns, _ = smoke
+    columns = smoke[0]
     cycles = int(SIMULATED_US * 100) - 1
     div_mod, ret_sel, _ = samples(columns, cycles)
     integer, fraction = channel(990.1e6)
@@ -92,7 +92,7 @@ def test_divider_modulus_follows_the_carries(smoke):
 
 
 def test_fine_code_falls_on_a_late_code(smoke):
-    columns, _ = smoke
+    columns = smoke[0]
     _, _, fine = samples(columns, int(SIMULATED_US * 100) - 1)
     print(f"fine code every 10 cycles: {fine[::10].tolist()}")
     assert fine[0] == PRESET_FINE
@@ -100,8 +100,19 @@ def test_fine_code_falls_on_a_late_code(smoke):
     assert fine[-10:].mean() < PRESET_FINE - 5
 
 
+def test_logic_counts_the_divider_pin(smoke):
+    """smoke.sp drives divclk every 4 ns, five rising edges in each two reference cycles."""
+    codes = np.loadtxt(smoke[2] / "codes.log", ndmin=2)
+    assert codes.shape[1] == 6
+    counts = codes[4:, 5].astype(int)
+    print(f"divclk counts of the first cycles: {counts[:8].tolist()}")
+    assert len(counts) > 90
+    assert set(counts) == {2, 3}
+    assert np.all(counts[1:] + counts[:-1] == 5)
+
+
 def test_cosim_time_is_small(smoke):
-    _, wall = smoke
+    wall = smoke[1]
     assert wall / SIMULATED_US < LIMIT_S_PER_US
 
 

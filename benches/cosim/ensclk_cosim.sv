@@ -3,16 +3,12 @@
 
 // The Icarus shim of d_cosim carries at most 32 bits a port and takes the
 // ports in declaration order, most significant bit first. The single input
-// vector {tdc_q, clk} and output vector {div_restart, ret_sel, div_mod,
-// coarse, fine} are therefore cut into slices of at most 32 bits.
+// vector {tdc_q, clk, divclk or dco} and output vector {div_restart, ret_sel,
+// div_mod, coarse, fine} are therefore cut into slices of at most 32 bits.
 module ensclk_cosim (
     input  wire [31:0] tdc_high,
     input  wire [31:0] tdc_middle,
-`ifdef DIVIDER_MODEL
     input  wire [17:0] tdc_low_clk,
-`else
-    input  wire [16:0] tdc_low_clk,
-`endif
 `ifdef DIVIDER_MODEL
     output wire [1:0]  controls,
 `else
@@ -70,20 +66,16 @@ module ensclk_cosim (
 `define RESET_RELEASE_PS 1000
 `endif
 
-`ifdef DIVIDER_MODEL
-    // The behavioural oscillator's output comes in below clk
+    // The divider's output, or the behavioural oscillator's, comes in below clk
     wire [81:0] all_inputs = {tdc_high, tdc_middle, tdc_low_clk};
     wire [80:0] inputs = all_inputs[81:1];
-    wire        dco = all_inputs[0] === 1'b1;
-`else
-    wire [80:0] inputs = {tdc_high, tdc_middle, tdc_low_clk};
-`endif
+    wire        edge_input = all_inputs[0] === 1'b1;
     wire [79:0] tdc_q;
     wire        clk;
     wire [6:0]  coarse;
     wire [63:0] fine;
     wire [3:0]  div_mod;
-    wire        ret_sel, div_restart;
+    wire        ret_sel, div_restart, divclk;
     wire [31:0] rdata;
     reg         rst_n = 1'b1;
 
@@ -147,8 +139,7 @@ module ensclk_cosim (
         .div_mod,
         .ret_sel,
         .div_restart,
-        // The bench runs the logic in manual mode, where the divclk count feeds only the sequencer
-        .divclk(1'b0),
+        .divclk,
         .addr(bus_addr),
         .wdata(bus_wdata),
         .we(bus_we),
@@ -171,24 +162,25 @@ module ensclk_cosim (
     end
 
     always @(posedge clk) if (rst_n) begin
-        $fdisplay(code_log, "%0d %0d %0d %0d %0d", $time, ctrl.cancel.count, ctrl.fine_code, ctrl.g, $signed(ctrl.d));
+        $fdisplay(code_log, "%0d %0d %0d %0d %0d %0d", $time, ctrl.cancel.count, ctrl.fine_code, ctrl.g, $signed(ctrl.d),
+                  ctrl.divider_count);
         $fflush(code_log);
     end
 
 `ifdef DIVIDER_MODEL
     // Stand in for the divider with its behaviour
-    wire divclk;
-
     ensclk_divider_model #(
         .FIRST_MODULUS(`FCW_RESET >> 20)
     ) divider (
-        .dco,
+        .dco(edge_input),
         .div_mod,
         .divclk
     );
 
     assign controls  = {ret_sel, divclk};
 `else
+    assign divclk = edge_input;
+
     assign controls  = {div_restart, ret_sel, div_mod, coarse};
 `endif
     assign fine_high = fine[63:32];

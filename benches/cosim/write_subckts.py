@@ -86,7 +86,8 @@ def texts():
     return {
         "ensclk_ctrl_cosim.spice": subckt("ensclk_ctrl_cosim", "ensclk_ctrl co-simulation", controls,
                                           names("fine", 63) + names("coarse", 6) + names("div_mod", 3) + ["ret_sel", "div_restart"],
-                                          "The output vector is div_restart, ret_sel, div_mod[3:0], coarse[6:0], fine[63:0]"),
+                                          "The output vector is div_restart, ret_sel, div_mod[3:0], coarse[6:0], fine[63:0]",
+                                          extra_inputs=["divclk"]),
         "ensclk_settle_cosim.spice": subckt("ensclk_settle_cosim", "ensclk_ctrl with the behavioural divider",
                                             ["ret_sel", "divclk"] + names("fine", 63),
                                             ["ret_sel", "divclk"] + names("fine", 63),

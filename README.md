@@ -7,7 +7,7 @@ ensclk is a fractional-N all-digital PLL that clocks one tile of an accelerator 
                                           ckr ─► tdc stop                       │
  dco ─┬─► outbuf ─► CLK_OUT (200 fF)                                            ▼
       ├─► divider (5 to 11) ─► divclk ─► retimer (rise or fall) ─► ckr    ensclk_ctrl (ref domain)
-      │                          └────────────────────────────────────► divclk count, sequencer,
+      │                          └─► sky130_fd_sc_hd__buf_2 ──────────► divclk count, sequencer,
       └──────────────────────────────────────► retimer clock             DCO law, cancellation,
  ▲  coarse[6:0] fine[63:0] ◄── sky130_fd_sc_hd__buf_2 ◄──────────────── two-tap LMS, PI filter,
  └──────────── div_mod[3:0] ret_sel ◄── sky130_fd_sc_hd__buf_2 ◄──────── registers

@@ -9,12 +9,13 @@ ensclk synthesises 0.5 to 1.0 GHz from a 100 MHz reference on SKY130 at 1.8 V ±
 | `REF_IN` | in | 100 MHz reference, rail to rail, inverted by refbuf so that its falling edge is the reference edge |
 | `CLK_OUT` | out | tile clock into 200 fF |
 | `ref` | out | buffered reference, the clock of ensclk_ctrl |
+| `divclk` | out | divider output in the DCO domain, one rising edge a divider cycle and asynchronous to `ref`, driven by a sky130_fd_sc_hd__buf_2 on `vdd_buf`; join it to the `divclk` input of ensclk_ctrl, whose Gray counter carries the count into the `ref` domain |
 | `addr[3:0]`, `wdata[31:0]`, `we`, `rdata[31:0]` | bus | register bus of ensclk_ctrl, in the `ref` domain |
 | `rst_n` | in | asynchronous reset of ensclk_ctrl, active low |
 | `lock`, `cal_fail` | out | status of the sequencer, also in the STATUS register |
 | `vdd_ref`, `vdd_dco`, `vdd_div`, `vdd_ret`, `vdd_tdc`, `vdd_out`, `vdd_buf`, `vss` | supply | one supply a block, joined outside; the separate pins give the power breakdown |
 
-Between the analog blocks and the logic run `tdc_q[79:0]` (TDC to logic), `coarse[6:0]`, `fine[63:0]`, `div_mod[3:0]`, `ret_sel` and `div_restart` (logic to blocks, each through sky130_fd_sc_hd__buf_2), and `divclk` (divider to the logic's edge counter). The buffers of `coarse[6:0]` and `fine[63:0]` run from `vdd_dco`, the others from `vdd_buf`.
+Between the analog blocks and the logic run `tdc_q[79:0]` and `divclk` (blocks to logic), and `coarse[6:0]`, `fine[63:0]`, `div_mod[3:0]`, `ret_sel` and `div_restart` (logic to blocks, each through sky130_fd_sc_hd__buf_2). The buffers of `coarse[6:0]` and `fine[63:0]` run from `vdd_dco`, the others from `vdd_buf`. Every input of ensclk_ctrl other than its clock, reset and register bus has a pin of the same name on ensclk_analog.
 
 ## Blocks
 

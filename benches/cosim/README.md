@@ -34,11 +34,11 @@ Include the built copy and place one instance:
 
 ```
 .include RUN/ensclk_ctrl_cosim.spice
-xlogic clk tdc_q79 ... tdc_q0 fine63 ... fine0 coarse6 ... coarse0 div_mod3 ... div_mod0
+xlogic clk tdc_q79 ... tdc_q0 divclk fine63 ... fine0 coarse6 ... coarse0 div_mod3 ... div_mod0
 + ret_sel div_restart vdd vss ensclk_ctrl_cosim vsupply=1.8
 ```
 
-The ports are, in order: clk, tdc_q[79:0], fine[63:0], coarse[6:0], div_mod[3:0], ret_sel, div_restart, vdd, vss, each vector most significant bit first. Net names must not contain brackets, because ngspice copies them into the XSPICE vector lists, where brackets end the list.
+The ports are, in order: clk, tdc_q[79:0], divclk, fine[63:0], coarse[6:0], div_mod[3:0], ret_sel, div_restart, vdd, vss, each vector most significant bit first. In the loop decks divclk is the pin of the same name on ensclk_analog. ensclk_settle_cosim has dco in its place, and its logic counts the behavioural divider's output. Net names must not contain brackets, because ngspice copies them into the XSPICE vector lists, where brackets end the list.
 
 | Parameter | Default | Meaning |
 |---|---|---|
@@ -53,6 +53,6 @@ Inputs are compared with vsupply/2 against ground, and outputs swing from 0 to v
 
 ## Smoke test
 
-smoke.sp runs the image for 1 µs with a 100 MHz clock and tdc_q held at 72, six steps late of q0 = 66. tests/test_cosim.py builds it with a fine preset of 40, checks div_mod and ret_sel against the accumulator carries in every cycle and checks that the fine code falls.
+smoke.sp runs the image for 1 µs with a 100 MHz clock, tdc_q held at 72, six steps late of q0 = 66, and divclk at 250 MHz. tests/test_cosim.py builds it with a fine preset of 40, checks div_mod and ret_sel against the accumulator carries in every cycle, checks that the fine code falls and that the logic counts 2 and 3 divclk edges in alternate cycles.
 
 With a 10 ps maximum step, the deck took about 30 s of wall time for each simulated microsecond, of which about 12 s is the bridges. A deck with only the clock source took under 1 s. The transistor loop is planned at about 22 minutes for 0.5 µs (2,640 s a microsecond), so the co-simulation adds about 1%.
