@@ -428,7 +428,7 @@ def lms_rows(blocks):
     print(f"lms_converge_us = {cycles * REFERENCE_PERIOD * 1e6:.2f}")
 
 
-def relock_and_ramp(where, law, line, divider, retimer, blocks, loop):
+def relock_and_ramp(where, law, line, divider, retimer, loop):
     """Print relock_us, ramp_slips and ramp_phase_error_ps; a cold start that ends without lock leaves
     its rows unprinted, since the loop then has no relock time or ramp to measure"""
     if loop is not None:
@@ -447,7 +447,7 @@ def relock_and_ramp(where, law, line, divider, retimer, blocks, loop):
 
     lines = fit_tdc_ends(where, line)
     try:
-        rows = scenarios.ramp_sweep(law, lines, divider, retimer, blocks)
+        rows = scenarios.ramp_sweep(law, lines, divider, retimer)
     except scenarios.ColdStartError as error:
         say(f"ramp: {error}, so ramp_slips and ramp_phase_error_ps are not printed")
         return
@@ -475,7 +475,7 @@ def main():
 
         # Cold start on the fitted plant
         try:
-            loop = scenarios.cold_started(law, line, where["temperature"], divider, retimer, blocks)
+            loop = scenarios.cold_started(law, line, where["temperature"], divider, retimer)
         except scenarios.ColdStartError as error:
             say(f"cold start: {error}, so bandwidth_mhz, peaking_db, spur_dbc and relock_us are not printed")
             loop = None
@@ -494,7 +494,7 @@ def main():
             for name, value in figures.items():
                 print(f"{name} = {value:.4g}")
 
-        relock_and_ramp(where, law, line, divider, retimer, blocks, loop)
+        relock_and_ramp(where, law, line, divider, retimer, loop)
     except (BenchError, dco_fit.FitError, tdc_fit.FitError, divider_fit.MeasureError, WaveformError,
             ngspice.SimulationError, noise.NoiseError, plant.PlantError, SpectrumError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr, flush=True)

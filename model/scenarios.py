@@ -7,8 +7,8 @@ import numpy as np
 
 from model.gains import BlockFigures, design, g_register, response
 from model.logic import (
-    CONTROL, E_SAT, FCW, G_FRACTION, INTEGRATOR_FRACTION, LMS, MODULUS, RESET_REGISTERS, STAGES, TARGET,
-    TARGET_CODE, TRACK, ControlLogic, Controller, ShiftAdd)
+    CONTROL, FCW, G_FRACTION, INTEGRATOR_FRACTION, LMS, MODULUS, RESET_REGISTERS, STAGES, TRACK, ControlLogic,
+    Controller, ShiftAdd)
 from model.loop import LoopPlant, fcw, simulate
 from model.plant import PLANT_LATENCY, REFERENCE_PERIOD, Dco, Tdc
 from model.spectrum import phase_radians, worst_tone
@@ -251,11 +251,12 @@ PHASE_LIMIT = 100e-12
 FREQUENCY_LIMIT = 100e-6
 
 # Channel changes over the range in both directions: full-range, integer, near-integer and fractional
-RELOCK_CHANNELS = (500.0e6, 1000.0e6, 743.17e6, (6 + 1 / 1024) * 100e6, 899.9e6, 533.3e6, 990.1e6)
+RELOCK_CHANNELS = (500.0e6, 1000.0e6, 743.17e6, (6 + 1 / 1024) * 100e6, 899.9e6, 533.3e6, 990.1e6,
+                   (5 + 1 / 1024) * 100e6)
 
 # Before each change the ring is delayed by a share of the reference period, so that the first
 # codes come from anywhere in it
-RELOCK_KICKS = (0.0, 2.9e-9, 6.1e-9, 7.6e-9, 4.4e-9, 9.3e-9, 1.7e-9)
+RELOCK_KICKS = (0.0, 2.9e-9, 6.1e-9, 7.6e-9, 4.4e-9, 9.3e-9, 1.7e-9, 5.3e-9)
 
 RAMP_SPAN = (-40.0, 125.0)
 RAMP_CYCLES = 20000
@@ -271,12 +272,10 @@ def channel_word(frequency, reference_period=REFERENCE_PERIOD):
     return integer << 20 | fraction
 
 
-def controller_registers(blocks, frequency=990.1e6, acquire=ACQUIRE_CYCLES):
-    """Register words for a cold start on frequency: the model's LMS steps and acquisition gear, with the
-    reset gains, nominal gain and g seed, which the controller trims to the plant itself"""
-    target = acquire << 23 | E_SAT << 8 | TARGET_CODE
-    lms = 3 << 28 | 0 << 30 | RESET_REGISTERS[LMS] & 0xFFFF
-    return {FCW: channel_word(frequency, blocks.reference_period), TARGET: target, LMS: lms}
+def controller_registers(frequency=990.1e6, reference_period=REFERENCE_PERIOD):
+    """Register words of the datasheet's cold start on frequency before CONTROL: the channel alone, with
+    every other register at its reset value"""
+    return {FCW: channel_word(frequency, reference_period)}
 
 
 @dataclass
@@ -397,12 +396,10 @@ def settled_cycle(trace, channel, reference_period=REFERENCE_PERIOD, window=FREQ
     return settled if settled <= phase.size - 2 * window else None
 
 
-def cold_started(law, tdc, temperature, divider=None, retimer=None, blocks=None):
+def cold_started(law, tdc, temperature, divider=None, retimer=None):
     """Controller and plant after a cold start on 990.1 MHz at temperature; tdc may be a line over
     temperature"""
-    line = tdc.at(temperature)
-    blocks = Blocks(tdc_step=line.step, dco_gain=law.fine_gain(990.1e6, temperature)) if blocks is None else blocks
-    loop = ClosedLoop(law, tdc, temperature, divider, retimer, controller_registers(blocks))
+    loop = ClosedLoop(law, tdc, temperature, divider, retimer, controller_registers(reference_period=tdc.reference_period))
     loop.cold_start()
     return loop
 
@@ -492,7 +489,7 @@ def ramp_phase_error(error, steps):
     return float(np.max(np.abs(error) / 64 * steps))
 
 
-def ramp(law, tdc, channel, heating, divider=None, retimer=None, blocks=None, cycles=RAMP_CYCLES, started=None):
+def ramp(law, tdc, channel, heating, divider=None, retimer=None, cycles=RAMP_CYCLES, started=None):
     """Slips, the largest phase error (s) and the band switches through a full-range temperature ramp
     on a channel, and the run
 
@@ -504,7 +501,7 @@ def ramp(law, tdc, channel, heating, divider=None, retimer=None, blocks=None, cy
     low, high = RAMP_SPAN
     begin, end = (low, high) if heating else (high, low)
     if started is None:
-        loop = cold_started(law, tdc, begin, divider, retimer, blocks)
+        loop = cold_started(law, tdc, begin, divider, retimer)
     elif started.plant.temperature != begin:
         raise ValueError(f"the started loop is at {started.plant.temperature} C, not at {begin} C")
     else:
@@ -520,14 +517,14 @@ def ramp(law, tdc, channel, heating, divider=None, retimer=None, blocks=None, cy
     return slips, error, switches, trace
 
 
-def ramp_sweep(law, tdc, divider=None, retimer=None, blocks=None, channels=RAMP_CHANNELS + NEAR_INTEGER_CHANNELS,
+def ramp_sweep(law, tdc, divider=None, retimer=None, channels=RAMP_CHANNELS + NEAR_INTEGER_CHANNELS,
                cycles=RAMP_CYCLES):
     """Rows of (channel, heating, slips, largest phase error, band switches) over the channels, heating and
     cooling, with one cold start at each end"""
     rows = []
     for heating in (True, False):
-        started = cold_started(law, tdc, RAMP_SPAN[0] if heating else RAMP_SPAN[1], divider, retimer, blocks)
+        started = cold_started(law, tdc, RAMP_SPAN[0] if heating else RAMP_SPAN[1], divider, retimer)
         for channel in channels:
-            slips, error, switches, _ = ramp(law, tdc, channel, heating, divider, retimer, blocks, cycles, started)
+            slips, error, switches, _ = ramp(law, tdc, channel, heating, divider, retimer, cycles, started)
             rows.append((channel, heating, slips, error, switches))
     return rows

@@ -286,6 +286,6 @@ def test_relock_is_the_worst_change_with_the_swings(monkeypatch, capsys, sweep, 
         raise bench.scenarios.ColdStartError("ramps left out of this case")
 
     monkeypatch.setattr(bench.scenarios, "ramp_sweep", no_ramp)
-    bench.relock_and_ramp(None, None, None, None, None, None, "loop")
+    bench.relock_and_ramp(None, None, None, None, None, "loop")
     found = figures(capsys.readouterr().out)
     assert found["relock_us"] == expected

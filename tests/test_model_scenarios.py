@@ -6,7 +6,7 @@ import pytest
 
 from benches.logic.plant_loop import sample_law
 from model.gains import BlockFigures, design
-from model.logic import FCW, GAINS, LMS, NOMINAL, RESET_REGISTERS, ShiftAdd, Step
+from model.logic import FCW, RESET_REGISTERS, ShiftAdd, Step
 from model.loop import LoopPlant
 from model.plant import DcoLaw, LawPoint, Tdc
 from model.scenarios import (
@@ -78,11 +78,9 @@ def sample_loop():
     return cold_started(sample_law(), Tdc(26e-12), 27.0)
 
 
-def test_cold_start_registers_leave_the_trim_to_the_controller():
-    registers = controller_registers(Blocks(tdc_step=34e-12, dco_gain=-1.6e6))
-    assert GAINS not in registers and NOMINAL not in registers
-    assert registers[LMS] & 0xFFFF == RESET_REGISTERS[LMS] & 0xFFFF
-    assert registers[FCW] == RESET_REGISTERS[FCW]
+def test_cold_start_writes_the_channel_alone():
+    assert controller_registers() == {FCW: RESET_REGISTERS[FCW]}
+    assert controller_registers(500e6) == {FCW: 5 << 20}
 
 
 def test_held_gains_after_trim_are_inside_the_limits(sample_loop):
@@ -96,7 +94,7 @@ def test_held_gains_after_trim_are_inside_the_limits(sample_loop):
 
 def test_held_gains_do_not_depend_on_the_cold_start_channel(sample_loop):
     # The register gains stand for the reset channel whatever channel the cold start is made on
-    loop = ClosedLoop(sample_law(), Tdc(26e-12), 27.0, registers=controller_registers(Blocks(), frequency=600e6))
+    loop = ClosedLoop(sample_law(), Tdc(26e-12), 27.0, registers=controller_registers(600e6))
     loop.cold_start()
     widths = [response_sweep(start, channels=(750e6,))[2][-1][1] for start in (sample_loop, loop)]
     print(f"750 MHz after a cold start on 990.1 MHz: {widths[0] / 1e6:.2f} MHz, on 600 MHz: {widths[1] / 1e6:.2f} MHz")
@@ -161,6 +159,19 @@ def test_relock_time_of_a_change(sample_loop):
     print(f"990.1 to 500 MHz: {seconds}")
     assert seconds is not None and 0.2e-6 < seconds < 4e-6
     assert loop.controller.registers[FCW] >> 20 == 5
+
+
+@pytest.mark.parametrize("step", [37.8e-12, 21.7e-12])
+def test_documented_cold_start_trains_g_at_the_corner_steps(step):
+    # The reset g seed stands for a 25.25 ps step, so the slow corner's 37.8 ps needs g to move about 14 steps
+    # in training, and a near-integer channel keeps the trained g frozen
+    loop = cold_started(sample_law(), Tdc(step), 27.0)
+    true_g = 1 / (990.1e6 * step)
+    trained = loop.controller.g / 256
+    seconds = relock_time(copy.deepcopy(loop), (5 + 1 / 1024) * 100e6)
+    print(f"{step * 1e12:.1f} ps: g {trained:.2f} against {true_g:.2f} steps, relock on 500.098 MHz {seconds}")
+    assert abs(trained / true_g - 1) < 0.03
+    assert seconds is not None and seconds < 4e-6
 
 
 def test_swing_rows_cover_both_ends_and_directions(sample_loop):
