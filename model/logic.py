@@ -17,6 +17,13 @@ STAGES = 80
 TARGET_CODE = 66
 E_SAT = 24 << ERROR_FRACTION
 
+# Reference cycles of doubled proportional gain after the loop closes. Eight settle a 320 ps,
+# 0.05% start within 6 cycles at every corner step, six take 7 to 8, and longer gears gain nothing.
+ACQUIRE_RESET = 8
+
+# g step of 8 LSB a cycle, so the 2,048 training cycles can move g by 64 TDC steps from its seed
+MU_G_RESET = 3
+
 G_FRACTION = 8
 G_LIMITS = (1 << G_FRACTION, (1 << 16) - 1)
 D_LIMITS = (-(1 << 11), (1 << 11) - 1)
@@ -224,8 +231,8 @@ RESET_REGISTERS = {
     CONTROL: 0b0101,
     CODES: (32 << 8) | 64,
     GAINS: (0x1B27 << 16) | 0x0922,
-    TARGET: (E_SAT << 8) | TARGET_CODE,
-    LMS: 40 << G_FRACTION,
+    TARGET: (ACQUIRE_RESET << 23) | (E_SAT << 8) | TARGET_CODE,
+    LMS: (MU_G_RESET << 28) | (40 << G_FRACTION),
     NOMINAL: R_NOMINAL,
     LAW_INDEX: 0,
 }

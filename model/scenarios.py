@@ -7,15 +7,13 @@ import numpy as np
 
 from model.gains import BlockFigures, design, g_register, response
 from model.logic import (
-    CONTROL, FCW, G_FRACTION, INTEGRATOR_FRACTION, LMS, MODULUS, RESET_REGISTERS, STAGES, TRACK, ControlLogic,
+    ACQUIRE_RESET, CONTROL, FCW, G_FRACTION, INTEGRATOR_FRACTION, LMS, MODULUS, RESET_REGISTERS, STAGES, TRACK, ControlLogic,
     Controller, ShiftAdd)
 from model.loop import LoopPlant, fcw, simulate
 from model.plant import PLANT_LATENCY, REFERENCE_PERIOD, Dco, Tdc
 from model.spectrum import phase_radians, worst_tone
 
-# Reference cycles of doubled proportional gain after the loop closes. Eight settle a 320 ps,
-# 0.05% start within 6 cycles at every corner step, six take 7 to 8, and longer gears gain nothing.
-ACQUIRE_CYCLES = 8
+ACQUIRE_CYCLES = ACQUIRE_RESET
 
 BANDWIDTH_LIMITS = (2e6, 4e6)
 RESPONSE_CHANNELS = (500e6, 750e6, 1000e6)

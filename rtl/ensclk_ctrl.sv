@@ -11,10 +11,10 @@ module ensclk_ctrl #(
     parameter logic [12:0] KI_RESET = 13'h1b27,
     parameter logic [7:0]  Q0_RESET = 8'd66,
     parameter logic [14:0] E_SAT_RESET = 15'd1536,
-    parameter logic [7:0]  ACQUIRE_CYCLES_RESET = 8'd0,
+    parameter logic [7:0]  ACQUIRE_CYCLES_RESET = 8'd8,
     parameter logic [15:0] G_RESET = 16'd10240,
     parameter logic [11:0] D_RESET = 12'd0,
-    parameter logic [1:0]  MU_G_RESET = 2'd0,
+    parameter logic [1:0]  MU_G_RESET = 2'd3,
     parameter logic [1:0]  MU_D_RESET = 2'd0,
     parameter logic [19:0] R_NOMINAL_RESET = 20'd198541
 ) (

@@ -13,14 +13,16 @@ def test_reset_registers_read_back():
     assert controller.read(CONTROL) == 0b0101
     assert controller.read(CODES) == (32 << 8) | 64
     assert controller.read(GAINS) == (0x1B27 << 16) | 0x0922
-    assert controller.read(TARGET) == (1536 << 8) | 66
+    assert controller.read(TARGET) == (8 << 23) | (1536 << 8) | 66
+    assert controller.read(LMS) == (3 << 28) | 10240
     assert controller.read(TAPS) == 10240
     assert controller.read(15) == 0
 
 
 def test_datapath_follows_the_loop_model():
     controller = Controller()
-    reference = ControlLogic(9, 944767, ShiftAdd(1, 2, 1, 4), ShiftAdd(1, 7, -1, 12), g=10240, mu_g=1, mu_d=1)
+    reference = ControlLogic(9, 944767, ShiftAdd(1, 2, 1, 4), ShiftAdd(1, 7, -1, 12), g=10240, mu_g=8, mu_d=1,
+                             acquire_cycles=8)
     generator = random.Random(3)
     for edge in range(400):
         code = generator.choice([0, 80, *range(40, 80)])

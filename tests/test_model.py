@@ -9,7 +9,8 @@ from model.gains import (
     RESET_FIGURES, TARGET_DAMPING, BlockFigures, design, encode, g_register, gain_word, register_fields, reset_words,
     response, trim_spread)
 from model.logic import (
-    E_SAT, FCW, GAINS, LMS, MODULUS, NOMINAL as NOMINAL_GAIN, RESET_REGISTERS, TARGET_CODE, ControlLogic, ShiftAdd)
+    E_SAT, FCW, GAINS, LMS, MODULUS, NOMINAL as NOMINAL_GAIN, RESET_REGISTERS, TARGET, TARGET_CODE, ControlLogic,
+    ShiftAdd)
 from model.loop import fcw, settling_cycle
 from model.plant import Dco, Tdc
 from model.response import bandwidth, peaking, phase_step_response
@@ -260,6 +261,16 @@ def test_logic_reset_seed_and_nominal_gain_match_the_model():
     print(f"RTL g seed {found.get('G_RESET')}, r nominal {found.get('R_NOMINAL_RESET')}")
     assert {name: int(value) for name, value in found.items()} == {
         "G_RESET": RESET_REGISTERS[LMS] & 0xFFFF, "R_NOMINAL_RESET": RESET_REGISTERS[NOMINAL_GAIN]}
+
+
+def test_logic_reset_lms_step_and_gear_match_the_model():
+    # The datasheet's cold start writes only FCW and CONTROL, so these resets are the design's values
+    found = dict(re.findall(r"\b(MU_G_RESET|MU_D_RESET|ACQUIRE_CYCLES_RESET)\s*=\s*\d+'d(\d+)", RTL.read_text()))
+    print(f"RTL resets {found}")
+    assert {name: int(value) for name, value in found.items()} == {
+        "MU_G_RESET": RESET_REGISTERS[LMS] >> 28 & 3, "MU_D_RESET": RESET_REGISTERS[LMS] >> 30 & 3,
+        "ACQUIRE_CYCLES_RESET": RESET_REGISTERS[TARGET] >> 23 & 0xFF}
+    assert RESET_REGISTERS[LMS] >> 28 & 3 == 3 and RESET_REGISTERS[TARGET] >> 23 == ACQUIRE_CYCLES
 
 
 @pytest.mark.parametrize("estimate_scale", [2.0, 0.5])

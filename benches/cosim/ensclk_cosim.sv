@@ -48,7 +48,7 @@ module ensclk_cosim (
 `define E_SAT_RESET 15'd1536
 `endif
 `ifndef ACQUIRE_CYCLES_RESET
-`define ACQUIRE_CYCLES_RESET 8'd0
+`define ACQUIRE_CYCLES_RESET 8'd8
 `endif
 `ifndef G_RESET
 `define G_RESET 16'd10240
@@ -57,7 +57,7 @@ module ensclk_cosim (
 `define D_RESET 12'd0
 `endif
 `ifndef MU_G_RESET
-`define MU_G_RESET 2'd0
+`define MU_G_RESET 2'd3
 `endif
 `ifndef MU_D_RESET
 `define MU_D_RESET 2'd0

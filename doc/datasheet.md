@@ -34,15 +34,15 @@ A coarse or fine bit at 1 adds capacitance and lowers the frequency. The DCO per
 
 ### Cold start
 
-After reset the logic is in manual mode and drives the codes in its registers. To calibrate, write the channel to FCW and then write CONTROL with `automatic`, `calibrate`, `lms_enable` and `enable` set. The sequencer then runs these steps:
+After reset the logic is in manual mode and drives the codes in its registers. To calibrate, write the channel to FCW and then write CONTROL with `automatic`, `calibrate`, `lms_enable` and `enable` set (0x35). Every other register can stay at its reset value, which is the design's. The sequencer then runs these steps:
 
 1. A binary search of the coarse code by divclk counts over 256 reference cycles, with the divider at 5.
 2. The fine-bank gain from two counts over 2,048 cycles at fine codes 8 and 56.
 3. Each coarse weight, measured in closed loop against all lower bits as the settled step of the fine code.
-4. The LMS trained for 2,048 cycles on N + 316000/2^20 (9 + 316000/2^20 for a 1.0 GHz channel), where neither tap freezes and the residues do not repeat within a few cycles.
+4. The LMS trained for 2,048 cycles on N + 316000/2^20 (9 + 316000/2^20 for a 1.0 GHz channel), where neither tap freezes and the residues do not repeat within a few cycles. At the reset step of 8 LSB a cycle (mu_g = 3), training can move g by 64 TDC steps, far more than the 13 steps between its seed of 40 and the slow corner's 27 on 990.1 MHz.
 5. The channel change onto the FCW channel.
 
-`lock` rises after 64 cycles in a row with |e| below 50 ps and no saturated code. The cold start takes about 20,800 reference cycles (208 µs) in the logic bench.
+`lock` rises after 64 cycles in a row with |e| below 50 ps and no saturated code. The cold start takes about 20,700 reference cycles (207 µs) in the logic bench.
 
 ### Channel change
 

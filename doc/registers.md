@@ -8,7 +8,7 @@ Every writable register sits behind its own clock gate (`sky130_fd_sc_hd__dlclkp
 
 In manual mode (`automatic` clear) the loop runs from the registers exactly as written: the coarse code, the fine preset, the gains and the g seed are yours. In automatic mode the sequencer drives the coarse code, the divider channel, the fine preset, the gains, the g seed and `div_restart`, and the registers give it the channel, the gains at the design point and the nominal fine-bank gain.
 
-To calibrate, write the channel to FCW, then write CONTROL with `automatic`, `calibrate`, `lms_enable` and `enable` set. The rising edge of `calibrate` starts the cold start. `lock` rises when the loop has locked on the channel, or `cal_fail` rises when calibration can't succeed. After that, each write of a new channel to FCW starts a channel change. Clear `calibrate` before you start a second calibration.
+To calibrate, write the channel to FCW, then write CONTROL with `automatic`, `calibrate`, `lms_enable` and `enable` set. The reset values of TARGET and LMS are the design's, so a cold start needs no other write. With mu_g at 3 the 2,048 training cycles can move g by up to 64 TDC steps from its seed of 40, which covers the TDC step of every corner. The rising edge of `calibrate` starts the cold start. `lock` rises when the loop has locked on the channel, or `cal_fail` rises when calibration can't succeed. After that, each write of a new channel to FCW starts a channel change. Clear `calibrate` before you start a second calibration.
 
 The divider serves integer parts 5 to 10 only. A write to FCW with an integer part outside that range is refused: FCW keeps its channel, the loop stays on it, and `fcw_refused` in STATUS is set. The flag clears at the next write to FCW that is taken, and you can rewrite the present channel to clear it without a channel change.
 
@@ -30,10 +30,10 @@ The divider serves integer parts 5 to 10 only. A write to FCW with an integer pa
 | | | 28:16 | ki | RW | `KI_RESET` | 0x1b27 | Integral gain, 2^-7 − 2^-12 fine LSB per TDC step |
 | 0x4 | TARGET | 7:0 | q0 | RW | `Q0_RESET` | 66 | Lock code of the TDC |
 | | | 22:8 | E_SAT | RW | `E_SAT_RESET` | 1536 | Error given to a saturated code, in 1/64 TDC step |
-| | | 30:23 | acquire_cycles | RW | `ACQUIRE_CYCLES_RESET` | 0 | Cycles with the proportional gain doubled after the loop closes, and four times as many after a band switch while locked |
+| | | 30:23 | acquire_cycles | RW | `ACQUIRE_CYCLES_RESET` | 8 | Cycles with the proportional gain doubled after the loop closes, and four times as many after a band switch while locked |
 | 0x5 | LMS | 15:0 | g seed | RW | `G_RESET` | 10240 | DCO period in TDC steps on the FCW channel, 8 fraction bits (40.0) |
 | | | 27:16 | d seed | RW | `D_RESET` | 0 | Duty-cycle error in TDC steps, signed, 6 fraction bits |
-| | | 29:28 | mu_g | RW | `MU_G_RESET` | 0 | g step of 2^mu_g LSB |
+| | | 29:28 | mu_g | RW | `MU_G_RESET` | 3 | g step of 2^mu_g LSB, so 8 LSB at reset |
 | | | 31:30 | mu_d | RW | `MU_D_RESET` | 0 | d step of 2^mu_d LSB |
 | 0x6 | STATUS | 6:0 | fine code | RO | | 32 | Fine code n now driven on `fine[63:0]` |
 | | | 7 | saturated | RO | | 0 | The last code was saturated (empty line, falling front or full line) |
