@@ -2,7 +2,7 @@
 
 The loop logic has a small register bus in the reference clock domain. A write takes effect on the rising edge of `clk` at which `we` is high, with the register chosen by `addr[3:0]` and the value on `wdata[31:0]`. `rdata[31:0]` is combinational from `addr`, so you can read a register in the same cycle that you address it. Unused bits and unused addresses read as 0, and writes to the read-only addresses are ignored.
 
-Every writable register sits behind its own clock gate (`sky130_fd_sc_hd__dlclkp_1` in synthesis, a latch and an AND gate in simulation), which opens only for the write. Every reset value is a module parameter of `ensclk_ctrl`. The defaults start the 990.1 MHz channel in manual mode with the loop and the LMS running, so a transistor bench can start closed at the first reference edge.
+Every writable register sits behind its own clock gate (`sky130_fd_sc_hd__dlclkp_1` in synthesis, a latch and an AND gate in simulation), which opens only for the write. Every reset value is a module parameter of `ensclk_ctrl`. The defaults set the 990.1 MHz channel word in manual mode with the loop and the LMS running. The coarse and fine defaults (64 and 32) put the ring on a middle band, not on 990.1 MHz, so in manual mode you write the coarse code and the fine preset for your channel and corner, or you calibrate in automatic mode.
 
 ## Modes
 
