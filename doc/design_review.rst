@@ -252,5 +252,20 @@ The loop with its calibration, model and corners was read in the same way: the s
      - medium
      - ngspice-45 ignores its total iteration count, so the runner reads the simulated time in each run's log every 10 s and stops a run that has advanced less than 10 ps over 30 reads, naming the deck and its last time. Every bench's time-out is three times its CPU minutes at its slowest corner.
      - ``tests/test_ngspice.py`` runs a deck that cannot advance and one that can (note on the stalled ngspice run). One attempt to reproduce the stall did not stall.
+   * - R40
+     - ensclk_analog had no divclk pin, so ensclk_ctrl's band search and count check would see no edge.
+     - high
+     - divclk out through a kit buf_2 on vdd_buf, fed to the co-simulated logic.
+     - ``tests/test_top_pins.py`` and the smoke test's count.
+   * - R41
+     - At ss the documented cold start left g 24% high (mu_g reset to 0 moves g 8 steps), so 500.098 MHz, with g frozen, sawed past 100 ps.
+     - high
+     - mu_g resets to 3, acquire_cycles to 8.
+     - relock with 500.098 MHz, documented writes only.
+   * - R42
+     - The register map said the defaults start 990.1 MHz, but coarse 64 and fine 32 put the ring on a middle band.
+     - low
+     - The text now says to write the coarse code and fine preset, or to calibrate.
+     - The register map read against the reset parameters.
 
 The lesser findings of the same reading: an integer part of 4 or 11 in the channel word is refused and flagged in STATUS bit 10 (``tests/rtl/tb_channel_word.sv`` and the cases channel_word_integer and channel_word_refused), a cold start on 1.0 GHz trains on 9 + 316000/2^20, and the relock figure is judged on the plant's phase and frequency against the channel.

@@ -687,3 +687,15 @@ def test_analog_top_loads_every_tdc_output_with_the_logic():
     assert loaded_bits(text, "tdc_q") == list(range(loop.STAGES))
     ports = loop.ports(loop.ROOT / "spice/ensclk_analog.spice", "ensclk_analog")
     assert all(f"tdc_q[{bit}]" in ports for bit in range(loop.STAGES))
+
+
+def test_transistor_deck_feeds_the_divclk_pin_to_the_logic(tmp_path):
+    print("transistor deck: the logic's divclk input on the analog top's divclk pin")
+    lines, probes = loop.transistor_lines(tmp_path, loop.ROOT / "benches/cosim/ensclk_ctrl_cosim.spice", True)
+    analog = next(line for line in lines if line.startswith("xana ")).split()
+    logic = next(line for line in lines if line.startswith("xctrl ")).split()
+    analog_ports = loop.ports(loop.ROOT / "spice/ensclk_analog.spice", "ensclk_analog")
+    logic_ports = loop.ports(loop.ROOT / "benches/cosim/ensclk_ctrl_cosim.spice", "ensclk_ctrl_cosim")
+    assert analog[1 + analog_ports.index("divclk")] == logic[1 + logic_ports.index("divclk")] == "divclk"
+    assert probes["divider"] == "v(xana.div_out)"
+    assert not any(line.split()[0].startswith("v") and " divclk " in f" {line} " for line in lines)

@@ -47,11 +47,11 @@ The step run starts about eleven TDC codes early, on the side of the line that h
 
 ### Model
 
-The model bench fits the plant at each corner from lean block decks of the schematics (the DCO law at −40 and 125 °C, the TDC over the whole reference period and at both temperature ends, the divider and retimer delays), cold-starts the bit-true model of ensclk_ctrl on it and runs the scenarios on the logic as built (`signoff run signoff/ensclk.toml`, bench model, model).
+The model bench fits the plant at each corner from lean block decks of the schematics (the DCO law at −40 and 125 °C, the TDC over the whole reference period and at both temperature ends, the divider and retimer delays), cold-starts the bit-true model of ensclk_ctrl on it with the datasheet's writes alone (FCW, then CONTROL) and runs the scenarios on the logic as built (`signoff run signoff/ensclk.toml`, bench model, model).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Worst relock, channel set and changes between 0.5 and 1.0 GHz after ramps to both temperature ends, judged on the plant | 2.67 µs | 2.05 µs | 2.84 µs | at most 4 µs |
+| Worst relock, channel set ending on 500.098 MHz, where g is frozen, and changes between 0.5 and 1.0 GHz after ramps to both temperature ends, judged on the plant | 2.67 µs | 2.05 µs | 2.84 µs | at most 4 µs |
 | Cycle slips through the temperature ramp on 500.0, 1000.0, 500.098 and 999.902 MHz, heating and cooling | 0 | 0 | 0 | 0 |
 | Largest phase error through those ramps | 91.4 ps | 111.8 ps | 118.8 ps | at most 150 ps |
 | Random jitter, 10 kHz to 50 MHz on 990.1 MHz, from device noise | 3.73 ps | | | at most 12 ps (stretch 9 ps) |
