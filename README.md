@@ -17,33 +17,33 @@ ensclk is a fractional-N all-digital PLL that clocks one tile of an accelerator 
 
 Every figure below names the run that made it and whether it comes from the model, the schematic or an extracted layout. No block is drawn yet, so every transistor figure is from the schematics, simulated with junction areas and estimated wire loads, and the model is fitted at each corner to block simulations of those schematics. The rows that are not met or not built yet are listed in `signoff/pending`, which CI prints.
 
-The figures of the tables below come from `signoff run signoff/ensclk.toml` and `signoff run signoff/dco.toml` as `.ci/run` ran them on a clean clone of 8e197ca, unless a row names another run. That run gave SIGNOFF OPEN for both configurations, with every failed item in `signoff/pending`. It caught 3 of 3 planted faults and passed 1,020 tests with 11 listed misses. The sign-off took 45 minutes of wall time on 8 cores, on a machine that also ran DCO simulations on 3 cores, and 184.6 CPU-minutes of benches and faults: loop 92.4 (31.8, 26.0 and 34.6 at tt, ss and ff), model 23.4, dco 26.2 and 0.4 in the two configurations, tdc 19.0, logic 0.6, and the fault runs 22.7 (dco 13.1, model 8.9, logic 0.6). Only the loop bench changed since the clean-clone CI run of 8137d04, and every row of the other benches came out the same. The total is over the budget of about 170 CPU-minutes, so the budget stands in `signoff/pending`, although a machine of 2 cores would take about 92 minutes, inside CI's 120 (note on the CPU time of CI). `doc/figures/loop_settling_tt.png` is the settling run at tt of an earlier clean-clone CI run, `doc/figures/dco_tuning_tt.png` the DCO's bands at tt and both temperature ends, and `doc/figures/phase_noise_tt.png` the phase noise by source at tt.
+The figures of the tables below come from `signoff run signoff/ensclk.toml` and `signoff run signoff/dco.toml` as `.ci/run` ran them on a clean clone of 47609c9, unless a row names another run. That run gave SIGNOFF OPEN for both configurations, with every failed item in `signoff/pending`. It caught 3 of 3 planted faults and passed 1,031 tests with 11 listed misses. The sign-off took 50 minutes of wall time on 8 cores, on a machine that also ran a loop bench on 2 cores for its first 23 minutes, and 227.7 CPU-minutes of benches and faults: loop 109.7 (37.8, 31.7 and 40.2 at tt, ss and ff), model 30.9, dco 32.1 and 0.6 in the two configurations, tdc 28.8, logic 0.9, and the fault runs 24.8 (dco 14.2, model 10.1, logic 0.5). Since the clean-clone CI run of 8e197ca the divider's output has its own pin and kit buffer, and the model cold-starts on the datasheet's writes alone, and every row of the dco and tdc benches came out the same. The total is over the budget of about 170 CPU-minutes, so the budget stands in `signoff/pending`, and a machine of 2 cores would take about 114 minutes at this run's figures, close to CI's 120 (note on the CPU time of CI). `doc/figures/loop_settling_tt.png` is the settling run at tt of an earlier clean-clone CI run, `doc/figures/dco_tuning_tt.png` the DCO's bands at tt and both temperature ends, and `doc/figures/phase_noise_tt.png` the phase noise by source at tt.
 
 ### Loop
 
-The loop bench takes the two-run form of the specification, with a third run on transistors for the model comparison. The settling run has a behavioural DCO and divider fitted at the corner, with refbuf, retimer and TDC on transistors. The step run and the ten-cycle run have every block on transistors. The figures below come from the loop bench in the clean-clone CI run of 8e197ca (schematic). `doc/figures/loop_settling_tt.png` is the settling run at tt of an earlier clean-clone CI run.
+The loop bench takes the two-run form of the specification, with a third run on transistors for the model comparison. The settling run has a behavioural DCO and divider fitted at the corner, with refbuf, retimer and TDC on transistors. The step run and the ten-cycle run have every block on transistors. The figures below come from the loop bench in the clean-clone CI run of 47609c9 (schematic). `doc/figures/loop_settling_tt.png` is the settling run at tt of an earlier clean-clone CI run.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Start phase error | 237.4 ps | 239.6 ps | 240.0 ps | at least 200 ps | settling run |
+| Start phase error | 233.7 ps | 245.2 ps | 241.1 ps | at least 200 ps | settling run |
 | Locked cycles at the end of the run | 30 | 30 | 30 | at least 20 | settling run |
-| Mean DCO frequency over the last 20 cycles | 990.124 MHz | 990.142 MHz | 990.124 MHz | 990.001 to 990.199 MHz | settling run |
-| Mean phase error over the last 20 cycles, bench and logic | −27.9 ps, −0.77 steps | −6.7 ps, 0.34 steps | −10.6 ps, −0.21 steps | | settling run |
-| Start phase error | −307.2 ps (−11.0 codes) | −424.7 ps (−11.3 codes) | −236.7 ps (−11.0 codes) | at least 200 ps and 8 codes, unsaturated | step run |
-| Step agreement with the model | 3.4% | 4.0% | 5.0% | at most 20% | step run |
-| Fine gain, largest over smallest of edge fit, step run and ten-cycle run | 1.030 | 1.022 | 1.040 | at most 1.10 | all |
-| Start phase error (aim 80 ps) | 72.8 ps | 89.4 ps | 73.3 ps | 60 to 100 ps | ten-cycle run |
+| Mean DCO frequency over the last 20 cycles | 990.125 MHz | 990.139 MHz | 990.127 MHz | 990.001 to 990.199 MHz | settling run |
+| Mean phase error over the last 20 cycles, bench and logic | −31.0 ps, −0.72 steps | 0.1 ps, 0.44 steps | −8.0 ps, −0.17 steps | | settling run |
+| Start phase error | −303.0 ps (−10.8 codes) | −424.8 ps (−11.3 codes) | −233.0 ps (−10.8 codes) | at least 200 ps and 8 codes, unsaturated | step run |
+| Step agreement with the model | 3.0% | 3.9% | 5.0% | at most 20% | step run |
+| Fine gain, largest over smallest of edge fit, step run and ten-cycle run | 1.030 | 1.022 | 1.032 | at most 1.10 | all |
+| Start phase error (aim 80 ps) | 72.9 ps | 89.2 ps | 72.9 ps | 60 to 100 ps | ten-cycle run |
 | Floor below which the first correction rounds to no move | 57.6 ps | 77.2 ps | 39.0 ps | below the start | ten-cycle run |
 | Cycles inside the lock window | 10 | 10 | 10 | 10 | ten-cycle run |
 | Cycles with the commanded divider count | 10 | 10 | 10 | 10 | ten-cycle run |
 | Sign of the answer to the first code that carries the start error | +1 | +1 | +1 | +1 | ten-cycle run |
-| Analog power, locked on 990.1 MHz | 5.57 mW | 4.54 mW | 6.97 mW | at most 14 mW at tt | ten-cycle run |
+| Analog power, locked on 990.1 MHz | 5.58 mW | 4.54 mW | 6.98 mW | at most 14 mW at tt | ten-cycle run |
 | Acquisition gear chosen by the model | 7 cycles | 14 cycles | 4 cycles |  | bench fit |
-| CPU time of the whole bench | 31.8 min | 26.0 min | 34.6 min |  |  |
+| CPU time of the whole bench | 37.8 min | 31.7 min | 40.2 min |  |  |
 
-Power at tt by block, from the same ten-cycle run: DCO 3.14 mW, outbuf into 200 fF 1.14 mW, TDC 0.89 mW, divider 0.24 mW, retimer 0.14 mW, refbuf 0.02 mW, kit buffers 0.001 mW. The logic's power comes with the OpenROAD flow, so the total power goal is open.
+Power at tt by block, from the same ten-cycle run: DCO 3.14 mW, outbuf into 200 fF 1.14 mW, TDC 0.89 mW, divider 0.24 mW, retimer 0.14 mW, refbuf 0.02 mW, kit buffers on `vdd_buf` with the divclk buffer 0.009 mW. The logic's power comes with the OpenROAD flow, so the total power goal is open.
 
-The step run starts about eleven TDC codes early, on the side of the line that has 66 codes below the lock point, and the model is started on its closing cycle with the DCO gain of the edge fit and the step of the TDC fit, never with figures read off the run. Its own codes place its lock point with the line's step. No run is made only to aim another. The bench predicts each run's closing cycle from the edges that fix it (the step run from the edge fit and the settling probe, the ten-cycle run from the step run and the settling run from its probe). The settling probe, 5 to 6 s of CPU time, fits the settling run's digital delay and the duty error, and its launches serve the aims. The bench keeps every launch of the logic at least 200 ps clear of the divider's edges. The step runs started 0.8, 13.6 and 7.2 ps from their predictions, which are made against the TDC fit's lock point while each run is measured against its own. The ten-cycle run is aimed at 80 ps against the lock point of every unsaturated code of the step run's ten cycles, which lay 4.2 ps before, 13.2 ps after and 4.5 ps before the ten-cycle run's own, so the run at ss landed 9.4 ps above its aim (note on the start of the ten-cycle transistor run). The co-simulated logic's outputs follow the logic's supply as it ramps, as a cell's do. While they stood at the full supply from the start, the divider at ff powered up in another state than in the edge fit, made its first count 8 DCO periods long, and the step run of the clean-clone CI run of 8137d04 started 32.9 codes late and saturated. The bench now stops when a run's divider starts more than half a DCO period from the edge fit's. The agreements of the settling run (6.9%, 13.9% and 5.6%) and of the ten-cycle run (15.0%, 3.5% and 6.8%) are printed beside the row and judge nothing, since the first compares the model with a behavioural DCO and the second has less than one TDC code of allowance. Every deck starts from power-up, every rail ramped from 0 V over 1 ns, since the coarse plates are tied while their bits are off. The settling run's rest of −27.9, −6.7 and −10.6 ps is the tail of the loop's own step response, which the logic's own error shows alike (note on the settled phase off the lock point). The earlier attempts at the model agreement and their figures are in the note on the model agreement of the transistor run.
+The step run starts about eleven TDC codes early, on the side of the line that has 66 codes below the lock point, and the model is started on its closing cycle with the DCO gain of the edge fit and the step of the TDC fit, never with figures read off the run. Its own codes place its lock point with the line's step. No run is made only to aim another. The bench predicts each run's closing cycle from the edges that fix it (the step run from the edge fit and the settling probe, the ten-cycle run from the step run and the settling run from its probe). The settling probe, 5 to 6 s of CPU time, fits the settling run's digital delay and the duty error, and its launches serve the aims. The bench keeps every launch of the logic at least 200 ps clear of the divider's edges. The step runs started 3.4, 13.7 and 9.3 ps from their predictions, which are made against the TDC fit's lock point while each run is measured against its own. The ten-cycle run is aimed at 80 ps against the lock point of every unsaturated code of the step run's ten cycles, which lay 4.7 ps before, 13.2 ps after and 5.1 ps before the ten-cycle run's own, so the run at ss landed 9.2 ps above its aim (note on the start of the ten-cycle transistor run). The co-simulated logic counts the analog top's `divclk` pin in the step and ten-cycle runs and the behavioural divider's output in the settling run. The co-simulated logic's outputs follow the logic's supply as it ramps, as a cell's do. While they stood at the full supply from the start, the divider at ff powered up in another state than in the edge fit, made its first count 8 DCO periods long, and the step run of the clean-clone CI run of 8137d04 started 32.9 codes late and saturated. The bench now stops when a run's divider starts more than half a DCO period from the edge fit's. The agreements of the settling run (7.2%, 9.4% and 5.2%) and of the ten-cycle run (15.8%, 3.9% and 7.1%) are printed beside the row and judge nothing, since the first compares the model with a behavioural DCO and the second has less than one TDC code of allowance. Every deck starts from power-up, every rail ramped from 0 V over 1 ns, since the coarse plates are tied while their bits are off. The settling run's rest of −31.0, 0.1 and −8.0 ps is the tail of the loop's own step response, which the logic's own error shows alike (note on the settled phase off the lock point). The earlier attempts at the model agreement and their figures are in the note on the model agreement of the transistor run.
 
 ### Model
 
@@ -51,15 +51,15 @@ The model bench fits the plant at each corner from lean block decks of the schem
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Worst relock, channel set ending on 500.098 MHz, where g is frozen, and changes between 0.5 and 1.0 GHz after ramps to both temperature ends, judged on the plant | 2.67 µs | 2.05 µs | 2.84 µs | at most 4 µs |
+| Worst relock, channel set ending on 500.098 MHz, where g is frozen, and changes between 0.5 and 1.0 GHz after ramps to both temperature ends, judged on the plant | 2.68 µs | 1.84 µs | 2.49 µs | at most 4 µs |
 | Cycle slips through the temperature ramp on 500.0, 1000.0, 500.098 and 999.902 MHz, heating and cooling | 0 | 0 | 0 | 0 |
-| Largest phase error through those ramps | 91.4 ps | 111.8 ps | 118.8 ps | at most 150 ps |
+| Largest phase error through those ramps | 87.9 ps | 111.8 ps | 118.8 ps | at most 150 ps |
 | Random jitter, 10 kHz to 50 MHz on 990.1 MHz, from device noise | 3.73 ps | | | at most 12 ps (stretch 9 ps) |
-| Worst fractional spur, from the taps the controller holds, 16,384 cycles | −41.3 dBc | −36.2 dBc | −43.8 dBc | at most −32 dBc |
+| Worst fractional spur, from the taps the controller holds, 16,384 cycles | −41.7 dBc | −34.4 dBc | −44.5 dBc | at most −32 dBc |
 | Worst fractional spur, five TDC mismatch samples with the DCO fitted at the corner (tdc bench) | −35.7 to −38.7 dBc | −30.2 to −36.6 dBc | | at most −32 dBc |
 | Narrowest code, thresholds bisected to 0.1 step, five TDC mismatch samples (tdc bench) | 0.72 to 1.00 steps | 0.65 to 0.99 steps | | own gate: at least 0.5 |
-| Bandwidth on the gain words the controller holds after its cold start and changes to 0.5, 0.75 and 1.0 GHz, worst | 2.45 MHz | 2.52 MHz | 2.61 MHz | 2 to 4 MHz |
-| Peaking on the same gain words, worst | 1.72 dB | 1.65 dB | 1.55 dB | at most 2 dB |
+| Bandwidth on the gain words the controller holds after its cold start and changes to 0.5, 0.75 and 1.0 GHz, worst | 2.42 MHz | 2.52 MHz | 2.61 MHz | 2 to 4 MHz |
+| Peaking on the same gain words, worst | 1.73 dB | 1.65 dB | 1.55 dB | at most 2 dB |
 | LMS convergence from cold start, against the plant's own taps | 1.17 µs | 5.79 µs | 4.15 µs | stretch: at most 20 µs |
 
 The two rows of the tdc bench come from `signoff sim signoff/ensclk.toml tdc --corner tt` and `--corner ss` on the schematic with the TDC's buffered outputs. At ss, samples 3, 4 and 5 give −30.2, −30.8 and −31.0 dBc, over the limit, and samples 3 and 4 gave the same on the schematic before the buffers. In those samples the odd flops lead the even ones by 0.31 to 0.39 of a step. The miss stands in `signoff/pending` (note on the TDC output buffers and the ckr driver).
@@ -68,7 +68,7 @@ The jitter at tt splits into the fine code's quantisation 2.4 ps as the loop dit
 
 ### Logic
 
-The logic bench closes ensclk_ctrl, simulated in Icarus under cocotb, around the plant model and checks every output, rdata among them, against the bit-true model in every reference cycle (`signoff run signoff/ensclk.toml`, bench logic). It ran 18 cases with 0 failures, each of which fails unless the sequencer branch it is written for was taken: register read-back, the channel word's integer part in manual mode and while locked, cold start, channel changes down and up, the model's relock channel set, band switches while heating and cooling, loss of lock from saturation and from the divclk count, band steps on slips in both directions and at a pinned fine end, the recalibration after 4,000 cycles without lock, a calibration that cannot succeed, a channel outside the law and the recovery on the next channel. The reset test found 0 unknown outputs. Yosys gives 374 free-running flops and 752 behind clock gates, and the deepest path out of the tracking window is 21 kit cells (same bench). That is above the budget of about 800 flops, which stands in `signoff/pending` (note on the flop cut of the loop logic). The logic is not yet taken through the OpenROAD flow.
+The logic bench closes ensclk_ctrl, simulated in Icarus under cocotb, around the plant model and checks every output, rdata among them, against the bit-true model in every reference cycle (`signoff run signoff/ensclk.toml`, bench logic). It ran 18 cases with 0 failures, each of which fails unless the sequencer branch it is written for was taken: register read-back, the channel word's integer part in manual mode and while locked, cold start, channel changes down and up, the model's relock channel set, band switches while heating and cooling, loss of lock from saturation and from the divclk count, band steps on slips in both directions and at a pinned fine end, the recalibration after 4,000 cycles without lock, a calibration that cannot succeed, a channel outside the law and the recovery on the next channel. The reset test found 0 unknown outputs. Yosys gives 374 free-running flops and 752 behind clock gates, and the deepest path out of the tracking window is 22 kit cells (same bench). That is above the budget of about 800 flops, which stands in `signoff/pending` (note on the flop cut of the loop logic). The logic is not yet taken through the OpenROAD flow.
 
 ### DCO
 

@@ -138,3 +138,19 @@ The run of 8e197ca (the loop bench without its transistor and lock probes, and t
 | total | 184.6 |
 
 On 2 cores the sign-off would take about 92 minutes, inside CI's 120, and the total stays above about 170. The loop bench lost its two probes, 3.5, 2.8 and 3.7 CPU minutes at tt, ss and ff in the run of 8137d04, but its step and ten-cycle runs took 0.2 to 1.1 CPU minutes more each on the busier machine, so the bench fell only from 97.5 to 92.4.
+
+## The clean-clone CI run of 47609c9
+
+The run of 47609c9 (the divider's output on its own pin through a kit buffer, the co-simulated logic counting it, and the model cold-started on the datasheet's writes with 500.098 MHz added to its relock channels) was made while a loop bench at ff ran on 2 of the 8 cores for its first 23 minutes. It took 50 minutes of wall time for the sign-off and 227.7 CPU minutes of benches and faults.
+
+| Bench or fault | CPU minutes |
+|---|---|
+| loop (37.8, 31.7 and 40.2 at tt, ss and ff) | 109.7 |
+| model (14.4, 7.8 and 8.7 at tt, ss and ff) | 30.9 |
+| dco in `ensclk.toml` and `dco.toml` (2.7 to 3.2 a run) | 32.1 and 0.6 |
+| tdc (5.3 to 6.6 a sample at tt) | 28.8 |
+| logic | 0.9 |
+| faults (dco 14.2, model 10.1, logic 0.5) | 24.8 |
+| total | 227.7 |
+
+The dco and tdc benches, which did not change and gave the same figures, took 23% and 52% more than in the run of 8e197ca, so most of the rise is the machine's load. The loop bench's phases at tt (step run 11.0, settling run 15.7 and ten-cycle run 10.8 CPU minutes in a run of the same tree made beside the model benches) lie within the figures of earlier runs, so the divclk input of the co-simulated logic adds no measurable cost. On 2 cores the sign-off would take about 114 minutes at these figures, inside CI's 120 with little margin, and the total stays above about 170.

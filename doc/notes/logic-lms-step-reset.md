@@ -25,9 +25,10 @@ The model bench at every corner on 18a0371 (`signoff sim signoff/ensclk.toml mod
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Trained g after the cold start, against the true g | 36.14 | 26.94 against 26.93 | 47.01 |
-| Relock on 500.098 MHz | | 0.97 µs | 1.01 µs |
-| Worst relock | | 1.84 µs | 2.49 µs |
-| Ramp slips and largest phase error | | 0, 111.8 ps | 0, 118.8 ps |
+| Trained g after the cold start, in TDC steps | 36.14 | 26.94 | 47.01 |
+| DCO period on 990.1 MHz in the TDC fit's steps | 36.12 | 26.93 | 46.72 |
+| Relock on 500.098 MHz | 0.40 µs | 0.97 µs | 1.01 µs |
+| Worst relock | 2.68 µs | 1.84 µs | 2.49 µs |
+| Ramp slips and largest phase error | 0, 87.9 ps | 0, 111.8 ps | 0, 118.8 ps |
 | Worst fractional spur from the held taps | −41.67 dBc | −34.38 dBc | −44.51 dBc |
 | LMS convergence | 1.17 µs | 5.79 µs | 4.15 µs |

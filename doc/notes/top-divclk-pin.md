@@ -26,3 +26,5 @@ The loop bench at tt on the buffered pin (`signoff sim signoff/ensclk.toml loop 
 | Locked cycles, right counts, sign of the ten-cycle run | 10, 10, +1 | 10, 10, +1 |
 | Analog power | 5.57 mW | 5.58 mW |
 | Kit buffers on `vdd_buf` | 0.001 mW | 0.009 mW |
+
+The loop bench at ss and ff on the same tree (3287134) met every loop row as well. At ss the settling run started at 245.2 ps and ended on 990.139 MHz, the step run at −424.8 ps (−11.3 codes) with 3.9% agreement, and the ten-cycle run at 89.2 ps above a floor of 77.2 ps, with 4.54 mW. At ff they gave 241.1 ps and 990.127 MHz, −233.0 ps (−10.8 codes) with 5.0%, and 72.9 ps above 39.0 ps, with 6.98 mW. The kit buffers on `vdd_buf` drew 0.009 mW at ss and 0.008 mW at ff.
