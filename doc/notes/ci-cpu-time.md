@@ -153,4 +153,4 @@ The run of 47609c9 (the divider's output on its own pin through a kit buffer, th
 | faults (dco 14.2, model 10.1, logic 0.5) | 24.8 |
 | total | 227.7 |
 
-The dco and tdc benches, which did not change and gave the same figures, took 23% and 52% more than in the run of 8e197ca, so most of the rise is the machine's load. The loop bench's phases at tt (step run 11.0, settling run 15.7 and ten-cycle run 10.8 CPU minutes in a run of the same tree made beside the model benches) lie within the figures of earlier runs, so the divclk input of the co-simulated logic adds no measurable cost. On 2 cores the sign-off would take about 114 minutes at these figures, inside CI's 120 with little margin, and the total stays above about 170.
+The dco and tdc benches, which did not change and gave the same figures, took 23% and 52% more than in the run of 8e197ca, so most of the rise is the machine's load. The loop bench's phases at tt (step run 11.0, settling run 15.7 and ten-cycle run 10.8 CPU minutes in a run of the same tree made beside the model benches) are at or below the 12.1 to 12.3, 16.0 to 17.3 and 12.7 CPU minutes of earlier runs (note on the model agreement of the transistor run), so the divclk input of the co-simulated logic adds no measurable cost. On 2 cores the sign-off would take about 114 minutes at these figures, inside CI's 120 with little margin, and the total stays above about 170.
