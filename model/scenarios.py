@@ -7,8 +7,8 @@ import numpy as np
 
 from model.gains import BlockFigures, design, g_register, response
 from model.logic import (
-    ACQUIRE_RESET, CONTROL, FCW, G_FRACTION, INTEGRATOR_FRACTION, LMS, MODULUS, RESET_REGISTERS, STAGES, TRACK, ControlLogic,
-    Controller, ShiftAdd)
+    ACQUIRE_RESET, CONTROL, FCW, G_FRACTION, INTEGRATOR_FRACTION, LMS, MODULUS, RESET_REGISTERS, STAGES, TRACK,
+    ControlLogic, Controller, ShiftAdd)
 from model.loop import LoopPlant, fcw, simulate
 from model.plant import PLANT_LATENCY, REFERENCE_PERIOD, Dco, Tdc
 from model.spectrum import phase_radians, worst_tone
@@ -397,7 +397,8 @@ def settled_cycle(trace, channel, reference_period=REFERENCE_PERIOD, window=FREQ
 def cold_started(law, tdc, temperature, divider=None, retimer=None):
     """Controller and plant after a cold start on 990.1 MHz at temperature; tdc may be a line over
     temperature"""
-    loop = ClosedLoop(law, tdc, temperature, divider, retimer, controller_registers(reference_period=tdc.reference_period))
+    registers = controller_registers(reference_period=tdc.reference_period)
+    loop = ClosedLoop(law, tdc, temperature, divider, retimer, registers)
     loop.cold_start()
     return loop
 
