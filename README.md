@@ -17,11 +17,11 @@ ensclk is a fractional-N all-digital PLL that clocks one tile of an accelerator 
 
 Every figure below names the run that made it and whether it comes from the model, the schematic or an extracted layout. No block is drawn yet, so every transistor figure is from the schematics, simulated with junction areas and estimated wire loads, and the model is fitted at each corner to block simulations of those schematics. The rows that are not met or not built yet are listed in `signoff/pending`, which CI prints.
 
-The figures of the tables below come from `signoff run signoff/ensclk.toml` and `signoff run signoff/dco.toml` as `.ci/run` ran them on a clean clone of 47609c9, unless a row names another run. That run gave SIGNOFF OPEN for both configurations, with every failed item in `signoff/pending`. It caught 3 of 3 planted faults and passed 1,031 tests with 11 listed misses. The sign-off took 50 minutes of wall time on 8 cores, on a machine that also ran a loop bench on 2 cores for its first 23 minutes, and 227.7 CPU-minutes of benches and faults: loop 109.7 (37.8, 31.7 and 40.2 at tt, ss and ff), model 30.9, dco 32.1 and 0.6 in the two configurations, tdc 28.8, logic 0.9, and the fault runs 24.8 (dco 14.2, model 10.1, logic 0.5). Since the clean-clone CI run of 8e197ca the divider's output has its own pin and kit buffer, and the model cold-starts on the datasheet's writes alone, and every row of the dco and tdc benches came out the same. The total is over the budget of about 170 CPU-minutes, so the budget stands in `signoff/pending`, and a machine of 2 cores would take about 114 minutes at this run's figures, close to CI's 120 (note on the CPU time of CI). `doc/figures/loop_settling_tt.png` is the settling run at tt of an earlier clean-clone CI run, `doc/figures/dco_tuning_tt.png` the DCO's bands at tt and both temperature ends, and `doc/figures/phase_noise_tt.png` the phase noise by source at tt.
+The figures of the tables below come from `signoff run signoff/ensclk.toml` and `signoff run signoff/dco.toml` as `.ci/run` ran them on a clean clone of bfbb518, unless a row names another run. That run gave SIGNOFF OPEN for both configurations, with every failed item in `signoff/pending`. It caught 3 of 3 planted faults and passed 1,031 tests with 11 listed misses. The sign-off took 42 minutes of wall time on 8 cores, on a machine that ran nothing else, and 189.2 CPU-minutes of benches and faults: loop 94.5 (32.3, 27.3 and 34.9 at tt, ss and ff), model 24.0, dco 26.0 and 0.4 in the two configurations, tdc 21.6, logic 0.6, and the fault runs 22.2 (dco 13.0, model 8.6, logic 0.6). Since the clean-clone CI run of 8e197ca the divider's output has its own pin and kit buffer, and the model cold-starts on the datasheet's writes alone, and every row of the dco and tdc benches came out the same. The total is over the budget of about 170 CPU-minutes, so the budget stands in `signoff/pending`, although a machine of 2 cores would take about 95 minutes, inside CI's 120 (note on the CPU time of CI). `doc/figures/loop_settling_tt.png` is the settling run at tt of an earlier clean-clone CI run, `doc/figures/dco_tuning_tt.png` the DCO's bands at tt and both temperature ends, and `doc/figures/phase_noise_tt.png` the phase noise by source at tt.
 
 ### Loop
 
-The loop bench takes the two-run form of the specification, with a third run on transistors for the model comparison. The settling run has a behavioural DCO and divider fitted at the corner, with refbuf, retimer and TDC on transistors. The step run and the ten-cycle run have every block on transistors. The figures below come from the loop bench in the clean-clone CI run of 47609c9 (schematic). `doc/figures/loop_settling_tt.png` is the settling run at tt of an earlier clean-clone CI run.
+The loop bench takes the two-run form of the specification, with a third run on transistors for the model comparison. The settling run has a behavioural DCO and divider fitted at the corner, with refbuf, retimer and TDC on transistors. The step run and the ten-cycle run have every block on transistors. The figures below come from the loop bench in the clean-clone CI run of bfbb518 (schematic). `doc/figures/loop_settling_tt.png` is the settling run at tt of an earlier clean-clone CI run.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
@@ -39,7 +39,7 @@ The loop bench takes the two-run form of the specification, with a third run on 
 | Sign of the answer to the first code that carries the start error | +1 | +1 | +1 | +1 | ten-cycle run |
 | Analog power, locked on 990.1 MHz | 5.58 mW | 4.54 mW | 6.98 mW | at most 14 mW at tt | ten-cycle run |
 | Acquisition gear chosen by the model | 7 cycles | 14 cycles | 4 cycles |  | bench fit |
-| CPU time of the whole bench | 37.8 min | 31.7 min | 40.2 min |  |  |
+| CPU time of the whole bench | 32.3 min | 27.3 min | 34.9 min |  |  |
 
 Power at tt by block, from the same ten-cycle run: DCO 3.14 mW, outbuf into 200 fF 1.14 mW, TDC 0.89 mW, divider 0.24 mW, retimer 0.14 mW, refbuf 0.02 mW, kit buffers on `vdd_buf` with the divclk buffer 0.009 mW. The logic's power comes with the OpenROAD flow, so the total power goal is open.
 

@@ -46,11 +46,11 @@ After reset the logic is in manual mode and drives the codes in its registers. T
 
 ### Channel change
 
-Each write of a new channel to FCW in automatic mode starts a channel change. The sequencer solves the law for the coarse code and a fine code aimed at 16 of the 64 units, rescales the gains and the LMS seed of g for the new frequency, restarts the divider on `ref`, presets the fine code and closes the loop. The proportional gain is doubled for the first `acquire_cycles` cycles and the integrator is kept when the tracking gains return. When the divclk count runs off by two edges or the fine code sits at an end for 16 cycles, the sequencer steps to the next coarse code and keeps the channel's solution and gains, so the loop closes again within about five cycles. A band step leaves the divider counting, so the phase that the loop has slewed is kept. A write to FCW whose integer part lies outside 5 to 10 is refused: FCW keeps its channel, the loop stays on it, and STATUS bit 10 is set until the next write that is taken. The model gives the worst relock, over its channel set and over changes between 0.5 and 1.0 GHz after ramps to both temperature ends, as 2.68, 1.84 and 2.49 µs at tt, ss and ff, judged on the DCO's phase and frequency against the channel, after a cold start on the writes above alone (model bench in the clean-clone CI run of 47609c9, model fitted to the schematics). The channel set ends on 500.098 MHz, where g is frozen, which relocks in 0.40, 0.97 and 1.01 µs.
+Each write of a new channel to FCW in automatic mode starts a channel change. The sequencer solves the law for the coarse code and a fine code aimed at 16 of the 64 units, rescales the gains and the LMS seed of g for the new frequency, restarts the divider on `ref`, presets the fine code and closes the loop. The proportional gain is doubled for the first `acquire_cycles` cycles and the integrator is kept when the tracking gains return. When the divclk count runs off by two edges or the fine code sits at an end for 16 cycles, the sequencer steps to the next coarse code and keeps the channel's solution and gains, so the loop closes again within about five cycles. A band step leaves the divider counting, so the phase that the loop has slewed is kept. A write to FCW whose integer part lies outside 5 to 10 is refused: FCW keeps its channel, the loop stays on it, and STATUS bit 10 is set until the next write that is taken. The model gives the worst relock, over its channel set and over changes between 0.5 and 1.0 GHz after ramps to both temperature ends, as 2.68, 1.84 and 2.49 µs at tt, ss and ff, judged on the DCO's phase and frequency against the channel, after a cold start on the writes above alone (model bench in the clean-clone CI run of bfbb518, model fitted to the schematics). The channel set ends on 500.098 MHz, where g is frozen, which relocks in 0.40, 0.97 and 1.01 µs.
 
 ### Temperature tracking
 
-While locked, the fine code is averaged over windows of 64 cycles, and the change of that level from one window to the next is fed forward to the integrator, so the loop follows the ring's drift of about 0.19% per °C without a standing phase error. When the average leaves 10% to 90% of the bank, the coarse code steps by one and the integrator is offset by the predicted step. The coarse output waits one cycle for the fine path, so the new band and the offset fine code reach the ring together, and the proportional gain is doubled for four times `acquire_cycles` after the switch. The scale s is learned from the settled jump two windows later, and k follows the fine code on the channel. Where the g tap is frozen (twice the fraction within 1/16 of an integer), g keeps the value that the channel change set, because the TDC step moves only 3 to 10% over the temperature range. Through the specification's ramp, −40 to 125 °C in 200 µs, heating and cooling on 500.0, 1000.0, 500.098 and 999.902 MHz, the model gives no cycle slip and a largest phase error of 87.9, 111.8 and 118.8 ps at tt, ss and ff (model bench in the clean-clone CI run of 47609c9, model fitted to the schematics, with the TDC fitted at both temperature ends).
+While locked, the fine code is averaged over windows of 64 cycles, and the change of that level from one window to the next is fed forward to the integrator, so the loop follows the ring's drift of about 0.19% per °C without a standing phase error. When the average leaves 10% to 90% of the bank, the coarse code steps by one and the integrator is offset by the predicted step. The coarse output waits one cycle for the fine path, so the new band and the offset fine code reach the ring together, and the proportional gain is doubled for four times `acquire_cycles` after the switch. The scale s is learned from the settled jump two windows later, and k follows the fine code on the channel. Where the g tap is frozen (twice the fraction within 1/16 of an integer), g keeps the value that the channel change set, because the TDC step moves only 3 to 10% over the temperature range. Through the specification's ramp, −40 to 125 °C in 200 µs, heating and cooling on 500.0, 1000.0, 500.098 and 999.902 MHz, the model gives no cycle slip and a largest phase error of 87.9, 111.8 and 118.8 ps at tt, ss and ff (model bench in the clean-clone CI run of bfbb518, model fitted to the schematics, with the TDC fitted at both temperature ends).
 
 ### Loss of lock and failed calibration
 
@@ -76,7 +76,7 @@ An LC oscillator would have lower phase noise, but a tile has no room for a coil
 
 ## Power
 
-The analog blocks draw 5.58 mW locked on 990.1 MHz at tt (ten-cycle transistor run in the clean-clone CI run of 47609c9, schematic): DCO 3.14 mW, outbuf into 200 fF about 1.1 mW, TDC 0.89 mW, divider 0.24 mW, retimer 0.14 mW, refbuf 0.02 mW, and the kit buffers on `vdd_buf`, the divclk buffer among them, 0.009 mW. The logic synthesises to 374 free-running flops and 752 flops behind clock gates (logic bench, Yosys), and its power comes with the OpenROAD flow.
+The analog blocks draw 5.58 mW locked on 990.1 MHz at tt (ten-cycle transistor run in the clean-clone CI run of bfbb518, schematic): DCO 3.14 mW, outbuf into 200 fF about 1.1 mW, TDC 0.89 mW, divider 0.24 mW, retimer 0.14 mW, refbuf 0.02 mW, and the kit buffers on `vdd_buf`, the divclk buffer among them, 0.009 mW. The logic synthesises to 374 free-running flops and 752 flops behind clock gates (logic bench, Yosys), and its power comes with the OpenROAD flow.
 
 ## Simulation notes
 

@@ -8,7 +8,7 @@ Every writable register sits behind its own clock gate (`sky130_fd_sc_hd__dlclkp
 
 In manual mode (`automatic` clear) the loop runs from the registers exactly as written: the coarse code, the fine preset, the gains and the g seed are yours. In automatic mode the sequencer drives the coarse code, the divider channel, the fine preset, the gains, the g seed and `div_restart`, and the registers give it the channel, the gains at the design point and the nominal fine-bank gain.
 
-To calibrate, write the channel to FCW, then write CONTROL with `automatic`, `calibrate`, `lms_enable` and `enable` set. The reset values of TARGET and LMS are the design's, so a cold start needs no other write. With mu_g at 3 the 2,048 training cycles can move g by up to 64 TDC steps from its seed of 40, which covers the TDC step of every corner. The rising edge of `calibrate` starts the cold start. `lock` rises when the loop has locked on the channel, or `cal_fail` rises when calibration can't succeed. After that, each write of a new channel to FCW starts a channel change. Clear `calibrate` before you start a second calibration.
+To calibrate, write the channel to FCW, then write CONTROL with `automatic`, `calibrate`, `lms_enable` and `enable` set. The reset values of TARGET and LMS are the design's, so a cold start needs no other write. The rising edge of `calibrate` starts the cold start. `lock` rises when the loop has locked on the channel, or `cal_fail` rises when calibration can't succeed. After that, each write of a new channel to FCW starts a channel change. Clear `calibrate` before you start a second calibration.
 
 The divider serves integer parts 5 to 10 only. A write to FCW with an integer part outside that range is refused: FCW keeps its channel, the loop stays on it, and `fcw_refused` in STATUS is set. The flag clears at the next write to FCW that is taken, and you can rewrite the present channel to clear it without a channel change.
 

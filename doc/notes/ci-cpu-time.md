@@ -154,3 +154,19 @@ The run of 47609c9 (the divider's output on its own pin through a kit buffer, th
 | total | 227.7 |
 
 The dco and tdc benches, which did not change and gave the same figures, took 23% and 52% more than in the run of 8e197ca, so most of the rise is the machine's load. The loop bench's phases at tt (step run 11.0, settling run 15.7 and ten-cycle run 10.8 CPU minutes in a run of the same tree made beside the model benches) are at or below the 12.1 to 12.3, 16.0 to 17.3 and 12.7 CPU minutes of earlier runs (note on the model agreement of the transistor run), so the divclk input of the co-simulated logic adds no measurable cost. On 2 cores the sign-off would take about 114 minutes at these figures, inside CI's 120 with little margin, and the total stays above about 170.
+
+## The clean-clone CI run of bfbb518
+
+The run of bfbb518, the tree of 47609c9 with two long lines of the model's scenarios wrapped and its documents, was made on a machine that ran nothing else. It took 42 minutes of wall time for the sign-off and 189.2 CPU minutes of benches and faults, and every figure of every bench came out as in the run of 47609c9.
+
+| Bench or fault | CPU minutes |
+|---|---|
+| loop (32.3, 27.3 and 34.9 at tt, ss and ff) | 94.5 |
+| model (10.9, 6.2 and 6.9 at tt, ss and ff) | 24.0 |
+| dco in `ensclk.toml` and `dco.toml` | 26.0 and 0.4 |
+| tdc (five samples at tt) | 21.6 |
+| logic | 0.6 |
+| faults (dco 13.0, model 8.6, logic 0.6) | 22.2 |
+| total | 189.2 |
+
+Against the run of 8e197ca, the loop bench rose by 2.1 CPU minutes and the model bench, which now relocks on one more channel, by 0.6. On 2 cores the sign-off would take about 95 minutes, inside CI's 120, and the total stays above about 170.
