@@ -21,7 +21,7 @@ from benches import cpu, dco_fit, loop_measure, ngspice, tdc_fit  # noqa: E402
 from benches.cosim import presets as cosim_presets  # noqa: E402
 from benches.waveform import WaveformError, crossings, read_wrdata  # noqa: E402
 from model import gains, scenarios  # noqa: E402
-from model.logic import ERROR_FRACTION, ERROR_LIMITS, FINE_RESIDUE_START, INTEGRATOR_FRACTION  # noqa: E402
+from model.logic import ERROR_FRACTION, ERROR_LIMITS, FINE_RESIDUE_START, INTEGRATOR_FRACTION, MU_G_RESET  # noqa: E402
 from model.plant import PLANT_LATENCY  # noqa: E402
 
 CHANNEL_HZ = 990.1e6
@@ -29,7 +29,7 @@ REFERENCE_PERIOD = 10e-9
 TARGET_CODE = 66
 STAGES = 80
 RESIDUE_DELAY = 3
-MU_G = 3
+MU_G = MU_G_RESET
 SETTLE_CYCLES = 34
 TRANSISTOR_CYCLES = 10
 FREQUENCY_CYCLES = 20

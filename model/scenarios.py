@@ -7,13 +7,11 @@ import numpy as np
 
 from model.gains import BlockFigures, design, g_register, response
 from model.logic import (
-    ACQUIRE_RESET, CONTROL, FCW, G_FRACTION, INTEGRATOR_FRACTION, LMS, MODULUS, RESET_REGISTERS, STAGES, TRACK,
+    CONTROL, FCW, G_FRACTION, INTEGRATOR_FRACTION, LMS, MODULUS, RESET_REGISTERS, STAGES, TRACK,
     ControlLogic, Controller, ShiftAdd)
 from model.loop import LoopPlant, fcw, simulate
 from model.plant import PLANT_LATENCY, REFERENCE_PERIOD, Dco, Tdc
 from model.spectrum import phase_radians, worst_tone
-
-ACQUIRE_CYCLES = ACQUIRE_RESET
 
 BANDWIDTH_LIMITS = (2e6, 4e6)
 RESPONSE_CHANNELS = (500e6, 750e6, 1000e6)

@@ -9,12 +9,12 @@ from model.gains import (
     RESET_FIGURES, TARGET_DAMPING, BlockFigures, design, encode, g_register, gain_word, register_fields, reset_words,
     response, trim_spread)
 from model.logic import (
-    E_SAT, FCW, GAINS, LMS, MODULUS, NOMINAL as NOMINAL_GAIN, RESET_REGISTERS, TARGET, TARGET_CODE, ControlLogic,
-    ShiftAdd)
+    ACQUIRE_RESET, E_SAT, FCW, GAINS, LMS, MODULUS, NOMINAL as NOMINAL_GAIN, RESET_REGISTERS, TARGET, TARGET_CODE,
+    ControlLogic, ShiftAdd)
 from model.loop import fcw, settling_cycle
 from model.plant import Dco, Tdc
 from model.response import bandwidth, peaking, phase_step_response
-from model.scenarios import ACQUIRE_CYCLES, Blocks, lock
+from model.scenarios import Blocks, lock
 
 NOMINAL = Blocks()
 PERIOD = 1 / NOMINAL.frequency
@@ -270,7 +270,7 @@ def test_logic_reset_lms_step_and_gear_match_the_model():
     assert {name: int(value) for name, value in found.items()} == {
         "MU_G_RESET": RESET_REGISTERS[LMS] >> 28 & 3, "MU_D_RESET": RESET_REGISTERS[LMS] >> 30 & 3,
         "ACQUIRE_CYCLES_RESET": RESET_REGISTERS[TARGET] >> 23 & 0xFF}
-    assert RESET_REGISTERS[LMS] >> 28 & 3 == 3 and RESET_REGISTERS[TARGET] >> 23 == ACQUIRE_CYCLES
+    assert RESET_REGISTERS[LMS] >> 28 & 3 == 3 and RESET_REGISTERS[TARGET] >> 23 == ACQUIRE_RESET == 8
 
 
 @pytest.mark.parametrize("estimate_scale", [2.0, 0.5])
@@ -307,7 +307,7 @@ def test_edge_model_follows_the_z_domain_loop(start):
 @pytest.mark.parametrize("start", [300e-12, -300e-12])
 @pytest.mark.parametrize("frequency_error", [5e-4, -5e-4])
 def test_lock_from_the_nearest_fine_code(start, frequency_error):
-    run = lock(200, NOMINAL, start, frequency_error, acquire=ACQUIRE_CYCLES)
+    run = lock(200, NOMINAL, start, frequency_error, acquire=ACQUIRE_RESET)
     cycles = settling_cycle(run.phase_error, 100e-12)
     print(f"{start * 1e12:+.0f} ps, {frequency_error * 100:+.2f} %: below 100 ps from edge {cycles}")
     assert cycles is not None and cycles <= 25
@@ -317,7 +317,7 @@ def test_lock_from_the_nearest_fine_code(start, frequency_error):
 def test_acquisition_gear_shortens_settling(corner):
     blocks = NOMINAL.changed(tdc_step=CORNER_STEPS[corner])
     worst = {}
-    for gear in (0, ACQUIRE_CYCLES):
+    for gear in (0, ACQUIRE_RESET):
         cycles = []
         for start in (320e-12, -320e-12):
             for frequency_error in (5e-4, -5e-4):
@@ -325,9 +325,9 @@ def test_acquisition_gear_shortens_settling(corner):
                 cycles.append(settling_cycle(run.phase_error, 100e-12))
         assert None not in cycles
         worst[gear] = max(cycles)
-    print(f"{corner}: settles within {worst[0]} edges without the gear, {worst[ACQUIRE_CYCLES]} with it")
-    assert worst[ACQUIRE_CYCLES] <= 8
-    assert worst[ACQUIRE_CYCLES] <= worst[0]
+    print(f"{corner}: settles within {worst[0]} edges without the gear, {worst[ACQUIRE_RESET]} with it")
+    assert worst[ACQUIRE_RESET] <= 8
+    assert worst[ACQUIRE_RESET] <= worst[0]
 
 
 @pytest.mark.xfail(strict=True, reason="a 0.2 % preset error settles in 35 to 73 edges, see model-preset-settling")

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from benches.loop import BenchError, ports
+
 ROOT = Path(__file__).resolve().parents[1]
 LOGIC = ROOT / "rtl" / "ensclk_ctrl.sv"
 TOP = ROOT / "spice" / "ensclk_analog.spice"
@@ -34,21 +36,14 @@ def logic_inputs(text):
     return inputs
 
 
-def top_pins(text, name="ensclk_analog"):
-    match = re.search(rf"(?ms)^\.subckt\s+{name}\s+(.*?)^(?!\+)", text)
-    if not match:
-        raise ValueError(f"no .subckt {name}")
-    return set(match[1].replace("\n+", " ").split())
-
-
-def missing_pins(logic_text, top_text):
+def missing_pins(logic_text, top_path):
     inputs = logic_inputs(logic_text)
-    pins = top_pins(top_text)
+    pins = set(ports(top_path, "ensclk_analog"))
     return sorted(bit for name, bits in inputs.items() if name not in CHIP_INPUTS for bit in bits if bit not in pins)
 
 
 def test_every_block_input_of_the_logic_has_a_pin_on_the_analog_top():
-    missing = missing_pins(LOGIC.read_text(), TOP.read_text())
+    missing = missing_pins(LOGIC.read_text(), TOP)
     print(f"logic inputs without a pin on ensclk_analog: {missing}")
     assert missing == []
 
@@ -64,23 +59,33 @@ endmodule
 """
 
 
-def test_a_missing_bit_and_a_missing_pin_are_found():
-    top = ".subckt ensclk_analog ref tdc_q[3] tdc_q[2]\n+ tdc_q[0] vss\n.ends\n"
+def top_file(folder, text):
+    path = folder / "top.spice"
+    path.write_text(text)
+    return path
+
+
+def test_a_missing_bit_and_a_missing_pin_are_found(tmp_path):
+    top = top_file(tmp_path, ".subckt ensclk_analog ref tdc_q[3] tdc_q[2]\n+ tdc_q[0] vss\n.ends\n")
     assert missing_pins(LOGIC_CASE, top) == ["divclk", "tdc_q[1]"]
 
 
-def test_all_pins_present_pass():
-    top = ".subckt ensclk_analog tdc_q[3] tdc_q[2] tdc_q[1]\n+ tdc_q[0] divclk vss\n.ends\n"
+def test_all_pins_present_pass(tmp_path):
+    top = top_file(tmp_path, ".subckt ensclk_analog tdc_q[3] tdc_q[2] tdc_q[1]\n+ tdc_q[0] divclk vss\n.ends\n")
     assert missing_pins(LOGIC_CASE, top) == []
 
 
-def test_an_internal_net_is_no_pin():
-    top = ".subckt ensclk_analog tdc_q[3] tdc_q[2] tdc_q[1] tdc_q[0] vss\nxbuf a vss divclk buf\n.ends\n"
+def test_an_internal_net_is_no_pin(tmp_path):
+    text = ".subckt ensclk_analog tdc_q[3] tdc_q[2] tdc_q[1] tdc_q[0] vss\nxbuf a vss divclk buf\n.ends\n"
+    top = top_file(tmp_path, text)
     assert missing_pins(LOGIC_CASE, top) == ["divclk"]
 
 
-@pytest.mark.parametrize("logic, top", [("module m (output logic y);\nendmodule\n", ".subckt ensclk_analog a\n.ends\n"),
-                                        (LOGIC_CASE, ".subckt other a\n.ends\n")])
-def test_garbled_sources_fail(logic, top):
+def test_a_logic_without_inputs_fails(tmp_path):
     with pytest.raises(ValueError):
-        missing_pins(logic, top)
+        missing_pins("module m (output logic y);\nendmodule\n", top_file(tmp_path, ".subckt ensclk_analog a\n.ends\n"))
+
+
+def test_a_top_without_the_subcircuit_fails(tmp_path):
+    with pytest.raises(BenchError):
+        missing_pins(LOGIC_CASE, top_file(tmp_path, ".subckt other a\n.ends\n"))
